@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/dtcpll.toml
+CORNER ?= tt
+
+.PHONY: setup loop check test signoff behavioural clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# MAIN JOB
+# The closed loop at one corner through the sign-off command, then its lock
+# transient as a plot.
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) docs/plots/lock_$(CORNER).png
+
+# TESTS AND SIGN-OFF
+check: setup test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+behavioural:
+	mkdir -p build/behavioural
+	iverilog -g2012 -s top_behavioural -o build/behavioural/loop_behavioural.vvp \
+	  rtl/modulator.sv rtl/dtc_code.sv rtl/dtcpll_core.sv tb/loop/*.sv
+	cp benches/loop_behavioural.sp build/behavioural/
+	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
+	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
+
+clean:
+	rm -rf build
+
+include rtl/Makefile.inc

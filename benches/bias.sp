@@ -1,0 +1,106 @@
+* bias start-up on supply ramps from 0 V
+
+.param tend=14u
+
+* SUPPLIES
+Vfast vdd_fast 0 pwl(0 0 10p {vdd})
+Vmedium vdd_medium 0 pwl(0 0 1u {vdd})
+Vslow vdd_slow 0 pwl(0 0 10u {vdd})
+
+* DEVICES UNDER TEST
+Xfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast vmid_fast vdd_fast 0 bias
+Xmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vmid_medium vdd_medium 0 bias
+Xslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vmid_slow vdd_slow 0 bias
+
+* CONSUMER DIODES
+.subckt loads ib_cp ib_vtoi ib_uga ib_dtc
+Vcp ib_cp load_cp 0
+Vvtoi ib_vtoi load_vtoi 0
+Vuga ib_uga load_uga 0
+Vdtc ib_dtc load_dtc 0
+Ncp load_cp load_cp 0 0 nmos_lvt nfin=2 l=42n
+Nvtoi load_vtoi load_vtoi 0 0 nmos_lvt nfin=2 l=42n
+Nuga load_uga load_uga 0 0 nmos_lvt nfin=2 l=42n
+Ndtc load_dtc load_dtc 0 0 nmos_lvt nfin=2 l=42n
+.ends loads
+Xloadfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast loads
+Xloadmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium loads
+Xloadslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow loads
+
+.options method=trap
+.tran 1n {tend} 0 1n
+
+.control
+* an aborted run leaves a short plot, so print nothing then
+run
+set finished = 0
+if time[length(time)-1] ge 13.99u
+  set finished = 1
+end
+let last = length(time) - 1
+let late = time ge 13u
+let ramp_end = vector(3)
+let ramp_end[0] = 10p
+let ramp_end[1] = 1u
+let ramp_end[2] = 10u
+let reference = i(v.xloadslow.vcp)[last]
+let started = 1
+let start_worst = 0
+let index = 0
+
+* EACH RAMP AND OUTPUT
+foreach run fast medium slow
+  foreach out cp vtoi uga dtc
+    let current = i(v.xload{$run}.v{$out})
+    let final = current[last]
+    let top = vecmax(current*late)
+    let bottom = vecmin(current + 1 - late)
+    if final lt 5u
+      let started = 0
+    end
+    if top gt 1.2*final
+      let started = 0
+    end
+    if bottom lt 0.8*final
+      let started = 0
+    end
+    if abs(final - reference) gt 0.02*reference
+      let started = 0
+    end
+
+    * last time outside the 20 % band
+    let outside = (current lt 0.8*final) or (current gt 1.2*final)
+    let entry = vecmax(time*outside)
+    let delay = entry - ramp_end[index]
+    if delay gt start_worst
+      let start_worst = delay
+    end
+  end
+  let index = index + 1
+end
+
+* OPERATING POINT AFTER THE SLOW RAMP
+let ib_cp_ua = 1e6*i(v.xloadslow.vcp)[last]
+let ib_vtoi_ua = 1e6*i(v.xloadslow.vvtoi)[last]
+let ib_uga_ua = 1e6*i(v.xloadslow.vuga)[last]
+let ib_dtc_ua = 1e6*i(v.xloadslow.vdtc)[last]
+let vmid_v = v(vmid_slow)[last]
+let kick_mv = 1e3*v(xslow.kick)[last]
+let supply = -i(vslow)*v(vdd_slow)
+let bias_power_uw = 1e6*mean(supply[last-20,last])
+let start_us = 1e6*start_worst
+
+if $finished eq 1
+  echo "started = $&started"
+  echo "start_us = $&start_us"
+  echo "ib_cp_ua = $&ib_cp_ua"
+  echo "ib_vtoi_ua = $&ib_vtoi_ua"
+  echo "ib_uga_ua = $&ib_uga_ua"
+  echo "ib_dtc_ua = $&ib_dtc_ua"
+  echo "vmid_v = $&vmid_v"
+  echo "bias_power_uw = $&bias_power_uw"
+  echo "kick_mv = $&kick_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,141 @@
+import math
+from dataclasses import dataclass
+
+FEMTO = 1e-15
+
+# LOCK JUDGEMENT
+# A loop counts as locked when, over its last LOCK_WINDOW reference cycles,
+# every divider cycle had the length that the core asked for, the phase error
+# stayed within LOCK_SPREAD_PS peak to peak and its mean did not move by more
+# than LOCK_DRIFT_PS between the two halves of the window.
+LOCK_WINDOW = 64
+LOCK_SPREAD_PS = 10.0
+LOCK_DRIFT_PS = 2.0
+SETTLE_BAND_PS = 5.0
+
+
+class EdgeLogError(ValueError):
+    pass
+
+
+@dataclass
+class DividerEdge:
+    time: float
+    count: int
+    program: int
+    code: int
+
+
+@dataclass
+class EdgeLog:
+    reference: list
+    delayed: list
+    divider: list
+    gaps: list
+
+
+def read_edges(path):
+    reference, delayed, divider, gaps = [], [], [], []
+    with open(path) as log:
+        for number, line in enumerate(log, 1):
+            fields = line.split()
+            try:
+                if fields[0] == "R" and len(fields) == 2:
+                    reference.append(int(fields[1]) * FEMTO)
+                elif fields[0] == "D" and len(fields) == 2:
+                    delayed.append(int(fields[1]) * FEMTO)
+                elif fields[0] == "G" and len(fields) == 2:
+                    gaps.append(int(fields[1]) * FEMTO)
+                elif fields[0] == "V" and len(fields) == 5:
+                    time, count, program, code = (int(field) for field in fields[1:])
+                    divider.append(DividerEdge(time * FEMTO, count, program, code))
+                else:
+                    raise EdgeLogError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            except (IndexError, ValueError) as error:
+                raise EdgeLogError(f"{path}:{number}: unreadable line {line.strip()!r}") from error
+    if not reference or not delayed or not divider:
+        raise EdgeLogError(f"{path}: no reference, delayed or divider edges")
+    return EdgeLog(reference, delayed, divider, gaps)
+
+
+def check_reference(log, period):
+    """Every reference edge is one period after the last, and no VCO edge went
+    missing: the co-simulation has dropped no edge and added none."""
+    if log.gaps:
+        raise EdgeLogError(f"{len(log.gaps)} VCO edges missing, the first near "
+                           f"{log.gaps[0] * 1e9:.3f} ns")
+    for before, after in zip(log.reference, log.reference[1:]):
+        if not math.isclose(after - before, period, rel_tol=1e-3):
+            raise EdgeLogError(f"reference edge missing or extra near {after * 1e9:.3f} ns")
+
+
+def phase_errors(log, start=0.0):
+    """Delayed divider edge minus its reference edge, one value a reference
+    cycle from `start` on. Positive means the divider edge is late."""
+    errors = []
+    for edge in log.reference:
+        if edge < start:
+            continue
+        nearest = min(log.delayed, key=lambda delayed: abs(delayed - edge))
+        if abs(nearest - edge) > 0.5 * (log.reference[1] - log.reference[0]):
+            raise EdgeLogError(f"no divider edge within half a period of {edge * 1e9:.3f} ns")
+        errors.append((edge, nearest - edge))
+    return errors
+
+
+def count_errors(log, start=0.0):
+    """Divider cycles, after `start`, whose length in VCO periods differs from
+    16 + p, p being the program present as the cycle ended."""
+    cycles = [edge for edge in log.divider[1:] if edge.time >= start]
+    if not cycles:
+        raise EdgeLogError("no whole divider cycle to count")
+    return sum(1 for edge in cycles if edge.count != 16 + edge.program), len(cycles)
+
+
+@dataclass
+class Settling:
+    locked: bool
+    initial_ps: float
+    final_mean_ps: float
+    final_spread_ps: float
+    final_drift_ps: float
+    settle_ns: float
+    count_errors: int
+    cycles: int
+
+
+def judge_lock(log, start, period):
+    check_reference(log, period)
+    errors = phase_errors(log, start)
+    if len(errors) < 2 * LOCK_WINDOW:
+        raise EdgeLogError(f"only {len(errors)} reference cycles after the start, "
+                           f"{2 * LOCK_WINDOW} needed to judge lock")
+    window = [error * 1e12 for _, error in errors[-LOCK_WINDOW:]]
+    half = LOCK_WINDOW // 2
+    mean = sum(window) / LOCK_WINDOW
+    spread = max(window) - min(window)
+    drift = sum(window[half:]) / half - sum(window[:half]) / half
+    settle = start
+    for time, error in errors:
+        if abs(error * 1e12 - mean) > SETTLE_BAND_PS:
+            settle = time
+    wrong, cycles = count_errors(log, start)
+    locked = wrong == 0 and spread <= LOCK_SPREAD_PS and abs(drift) <= LOCK_DRIFT_PS
+    return Settling(locked, errors[0][1] * 1e12, mean, spread, drift,
+                    (settle - start) * 1e9, wrong, cycles)
+
+
+def correction_sign(errors_ps, vctrl_start, vctrl_end):
+    """A late divider edge (positive error) must raise vctrl and then shrink
+    the error; an early one must do the opposite. Returns 1 when both moves
+    have the sign that the first error asks for, else 0."""
+    if len(errors_ps) < 3:
+        raise EdgeLogError("fewer than three cycles to judge the correction")
+    direction = 1 if errors_ps[0] > 0 else -1
+    rises = (vctrl_end - vctrl_start) * direction > 0
+    count = len(errors_ps)
+    mean_index = (count - 1) / 2
+    mean_error = sum(errors_ps) / count
+    slope = sum((index - mean_index) * (error - mean_error) for index, error in enumerate(errors_ps))
+    shrinks = slope * direction < 0
+    return int(rises and shrinks)

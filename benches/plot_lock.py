@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+
+
+def main(run_folder, output):
+    folder = Path(run_folder) / "settling"
+    log = edges.read_edges(folder / "edges.txt")
+    errors = edges.phase_errors(log, log.reference[2])
+    vctrl = np.loadtxt(folder / "vctrl.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot([t * 1e9 for t, _ in errors], [e * 1e12 for _, e in errors], ".", markersize=2)
+    top.set_ylabel("divd - ref (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(vctrl[:, 0] * 1e9, vctrl[:, 1] * 1e3, linewidth=0.6)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    top.set_title("settling run at " + Path(run_folder).name)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])

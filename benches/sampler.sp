@@ -1,0 +1,190 @@
+sampler: flip point, trim and resolve time of the sign sampler
+
+* STIMULUS
+* four REF cycles: divd forced early, divd at the offset under test, divd
+* forced late, divd at the offset again, so the sign toggles in one of them
+.param period=3.2n
+.param edge=20p
+.param first=1n
+.param offset=0
+.param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+.csparam supply={vdd}
+.csparam period={period}
+.csparam edge2={first+period}
+.csparam edge4={first+3*period}
+.csparam decide2={first+1.5*period+0.1n}
+.csparam decide4={first+3.5*period+0.1n}
+
+vsupply vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vdut vdds 0 {vdd}
+
+* sources drive the pins inverted through bench inverters
+vrefsrc refsrc 0 pulse({vdd} 0 {first} {edge} {edge} {period/2-edge} {period})
+vdivsrc divsrc 0 pwl(0 {vdd}
++ {first-200p} {vdd} {first-200p+edge} 0 {first+1.2n} 0 {first+1.2n+edge} {vdd}
++ {first+period+offset} {vdd} {first+period+offset+edge} 0 {first+period+1.2n} 0 {first+period+1.2n+edge} {vdd}
++ {first+2*period+200p} {vdd} {first+2*period+200p+edge} 0 {first+2*period+1.2n} 0 {first+2*period+1.2n+edge} {vdd}
++ {first+3*period+offset} {vdd} {first+3*period+offset+edge} 0 {first+3*period+1.2n} 0 {first+3*period+1.2n+edge} {vdd})
+
+Nrp ref refsrc vddb vddb pmos_lvt nfin=4 l=21n
+Nrn ref refsrc 0 0 nmos_lvt nfin=4 l=21n
+Ndp divd divsrc vddb vddb pmos_lvt nfin=4 l=21n
+Ndn divd divsrc 0 0 nmos_lvt nfin=4 l=21n
+* the PFD's input buffers also sit on both pins
+Nrlp 0 ref vddb vddb pmos_lvt nfin=2 l=21n
+Nrln vddb ref 0 0 nmos_lvt nfin=2 l=21n
+Ndlp 0 divd vddb vddb pmos_lvt nfin=2 l=21n
+Ndln vddb divd 0 0 nmos_lvt nfin=2 l=21n
+
+vt5 trim5 0 {bit5*vdd}
+vt4 trim4 0 {bit4*vdd}
+vt3 trim3 0 {bit3*vdd}
+vt2 trim2 0 {bit2*vdd}
+vt1 trim1 0 {bit1*vdd}
+vt0 trim0 0 {bit0*vdd}
+
+* DEVICE UNDER TEST
+Xdut ref divd trim5 trim4 trim3 trim2 trim1 trim0 sign vdds 0 sampler
+
+* a logic flop's input
+Nslp 0 sign vddb vddb pmos_lvt nfin=1 l=21n
+Nsln vddb sign 0 0 nmos_lvt nfin=1 l=21n
+
+.tran 1p 13.4n 0 1p
+.options method=trap
+
+.control
+set noaskquit
+let half = supply/2
+let resolve = 0
+let failures = 0
+let power = 0
+let codes = vector(3)
+let codes[0] = 32
+let codes[1] = 0
+let codes[2] = 63
+let flips = vector(3)
+
+* BISECTION ON THE FLIP POINT
+* the first two runs check the bracket's ends
+let ci = 0
+while ci < 3
+  let code = codes[ci]
+  let b5 = floor(code/32)
+  let b4 = floor(code/16) - 2*floor(code/32)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alterparam bit5 = $&b5
+  alterparam bit4 = $&b4
+  alterparam bit3 = $&b3
+  alterparam bit2 = $&b2
+  alterparam bit1 = $&b1
+  alterparam bit0 = $&b0
+  let lo = -60e-12
+  let hi = 60e-12
+  if code = 32
+    let lo = -20e-12
+    let hi = 20e-12
+  end
+  let lo_pin = 0
+  let hi_pin = 0
+  let mid = lo
+  let steps = 0
+  while steps < 16
+    alterparam offset = $&mid
+    reset
+    run
+    let dec2 = -1
+    let dec4 = -1
+    let pin = 1
+    let r2 = -1
+    let r4 = -1
+    let pwr = 1
+    meas tran dec2 find v(sign) at=$&decide2
+    meas tran dec4 find v(sign) at=$&decide4
+    meas tran pin trig v(ref) val=$&half rise=2 targ v(divd) val=$&half rise=2
+    meas tran r2 trig v(ref) val=$&half rise=2 targ v(sign) val=$&half rise=1 td=$&edge2
+    meas tran r4 trig v(ref) val=$&half rise=4 targ v(sign) val=$&half fall=1 td=$&edge4
+    meas tran pwr avg i(vdut) from=$&decide2 to=$&decide4
+    set sdec2 = "$&dec2"
+    set sdec4 = "$&dec4"
+    set spin = "$&pin"
+    set sr2 = "$&r2"
+    set sr4 = "$&r4"
+    set spwr = "$&pwr"
+    destroy all
+    setplot const
+
+    let s2 = $sdec2 gt half
+    let s4 = $sdec4 gt half
+    let pin = $spin
+    if $sdec2 < 0 | $sdec4 < 0 | pin = 1 | $spwr = 1
+      let failures = failures + 1
+    end
+    if s2 <> s4
+      let failures = failures + 1
+    end
+    * sign toggles in cycle 2 when late and in cycle 4 when early
+    if s2 = 1
+      if $sr2 < 0 | $sr2 > period/2
+        let failures = failures + 1
+      end
+      if $sr2 > resolve
+        let resolve = $sr2
+      end
+    else
+      if $sr4 < 0 | $sr4 > period/2
+        let failures = failures + 1
+      end
+      if $sr4 > resolve
+        let resolve = $sr4
+      end
+    end
+    if code = 63
+      let power = -$spwr*supply
+    end
+
+    if steps = 0
+      if s2 <> 0
+        let failures = failures + 1
+      end
+      let lo_pin = pin
+      let mid = hi
+    end
+    if steps = 1
+      if s2 <> 1
+        let failures = failures + 1
+      end
+      let hi_pin = pin
+    end
+    if steps > 1
+      if s2 = 1
+        let hi = mid
+        let hi_pin = pin
+      else
+        let lo = mid
+        let lo_pin = pin
+      end
+    end
+    if steps > 0
+      let mid = (lo + hi)/2
+    end
+    let steps = steps + 1
+  end
+  let flips[ci] = (lo_pin + hi_pin)/2
+  let ci = ci + 1
+end
+
+* FIGURES
+let offset_ps = flips[0]*1e12
+let trim_range_ps = (flips[2] - flips[1])*1e12
+let trim_step_ps = trim_range_ps/63
+let resolve_ns = resolve*1e9
+let sampler_power_uw = power*1e6
+echo "failures = $&failures"
+print offset_ps trim_range_ps trim_step_ps resolve_ns sampler_power_uw
+.endc
+.end

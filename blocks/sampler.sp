@@ -1,0 +1,102 @@
+* sampler
+
+* TRIMMED DELAY LINE
+.subckt sampler_delay in out trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wl=1
+* input stage drives the trim node, so its strength sets the step
+Nip slow in vdd vdd pmos_lvt nfin=3 l=21n
+Nin slow in vss vss nmos_lvt nfin=3 l=21n
+C1 slow vss {cwire*wl}
+
+* binary-weighted capacitors, switched at their bottom plates
+Ns5 b5 trim5 vss vss nmos_lvt nfin=32 l=21n
+Cb5 slow b5 {10f*cscale}
+Ns4 b4 trim4 vss vss nmos_lvt nfin=16 l=21n
+Cb4 slow b4 {5f*cscale}
+Ns3 b3 trim3 vss vss nmos_lvt nfin=8 l=21n
+Cb3 slow b3 {2.5f*cscale}
+Ns2 b2 trim2 vss vss nmos_lvt nfin=4 l=21n
+Cb2 slow b2 {1.25f*cscale}
+Ns1 b1 trim1 vss vss nmos_lvt nfin=2 l=21n
+Cb1 slow b1 {0.625f*cscale}
+Ns0 b0 trim0 vss vss nmos_lvt nfin=1 l=21n
+Cb0 slow b0 {0.3125f*cscale}
+C5 b5 vss {cwire*wl}
+C6 b4 vss {cwire*wl}
+C7 b3 vss {cwire*wl}
+C8 b2 vss {cwire*wl}
+C9 b1 vss {cwire*wl}
+C10 b0 vss {cwire*wl}
+
+* restore the slow edge
+Nap fast1 slow vdd vdd pmos_lvt nfin=2 l=21n
+Nan fast1 slow vss vss nmos_lvt nfin=2 l=21n
+C2 fast1 vss {cwire*wl}
+Nbp fast2 fast1 vdd vdd pmos_lvt nfin=3 l=21n
+Nbn fast2 fast1 vss vss nmos_lvt nfin=3 l=21n
+C3 fast2 vss {cwire*wl}
+Ncp out fast2 vdd vdd pmos_lvt nfin=6 l=21n
+Ncn out fast2 vss vss nmos_lvt nfin=6 l=21n
+C4 out vss {cwire*wl}
+.ends sampler_delay
+
+.subckt sampler ref divd trim5 trim4 trim3 trim2 trim1 trim0 sign vdd vss wl=1
+* REFERENCE PATH
+Xref ref clock trim5 trim4 trim3 trim2 trim1 trim0 vdd vss sampler_delay wl={wl}
+
+* DIVD PATH
+* a copy of the reference path held at the middle code, so the two cancel there
+Xdivd divd data vdd vss vss vss vss vss vdd vss sampler_delay wl={wl}
+
+* THRESHOLD
+R1 vdd threshold {40k*rscale}
+R2 threshold vss {40k*rscale}
+C1 threshold vss {20f*cscale}
+C2 threshold vdd {20f*cscale}
+
+* SENSE AMPLIFIER
+Ntail tail clock vss vss nmos_lvt nfin=4 l=21n
+Nina early data tail vss nmos_slvt nfin=4 l=42n
+Ninb late threshold tail vss nmos_slvt nfin=4 l=42n
+Nna outm outp early vss nmos_lvt nfin=2 l=21n
+Nnb outp outm late vss nmos_lvt nfin=2 l=21n
+Npa outm outp vdd vdd pmos_lvt nfin=2 l=21n
+Npb outp outm vdd vdd pmos_lvt nfin=2 l=21n
+Nra outm clock vdd vdd pmos_lvt nfin=1 l=21n
+Nrb outp clock vdd vdd pmos_lvt nfin=1 l=21n
+Nrc early clock vdd vdd pmos_lvt nfin=1 l=21n
+Nrd late clock vdd vdd pmos_lvt nfin=1 l=21n
+C3 tail vss {cwire*wl}
+C4 early vss {cwire*wl}
+C5 late vss {cwire*wl}
+C6 outm vss {cwire*wl}
+C7 outp vss {cwire*wl}
+
+* SR LATCH
+* inverters give the sense amplifier a load that does not depend on the
+* latched state, which otherwise leaves a hysteresis of a few picoseconds
+Nsp set outp vdd vdd pmos_lvt nfin=1 l=21n
+Nsn set outp vss vss nmos_lvt nfin=1 l=21n
+Nrp reset outm vdd vdd pmos_lvt nfin=1 l=21n
+Nrn reset outm vss vss nmos_lvt nfin=1 l=21n
+C8 set vss {cwire*wl}
+C9 reset vss {cwire*wl}
+
+* set rises when divd is still low at the clock
+Nqp1 qx reset vdd vdd pmos_lvt nfin=2 l=21n
+Nqp2 q qb qx vdd pmos_lvt nfin=2 l=21n
+Nqn1 q reset vss vss nmos_lvt nfin=1 l=21n
+Nqn2 q qb vss vss nmos_lvt nfin=1 l=21n
+Nbp1 bx set vdd vdd pmos_lvt nfin=2 l=21n
+Nbp2 qb q bx vdd pmos_lvt nfin=2 l=21n
+Nbn1 qb set vss vss nmos_lvt nfin=1 l=21n
+Nbn2 qb q vss vss nmos_lvt nfin=1 l=21n
+C10 q vss {cwire*wl}
+C11 qb vss {cwire*wl}
+C12 qx vss {cwire*wl}
+C13 bx vss {cwire*wl}
+
+* OUTPUT
+Nop sign qb vdd vdd pmos_lvt nfin=2 l=21n
+Non sign qb vss vss nmos_lvt nfin=2 l=21n
+C14 sign vss {cwire*wl}
+.ends sampler

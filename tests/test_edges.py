@@ -1,0 +1,104 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import edges  # noqa: E402
+
+PERIOD = 3.2e-9
+VCO = PERIOD / 25.6
+
+
+def write_log(path, errors_ps, counts=None, drop_reference=None):
+    """A log with one reference edge a period, the delayed divider edge
+    errors_ps[k] after it and a divider edge 100 ps before that."""
+    lines = []
+    program = 9
+    for k, error in enumerate(errors_ps):
+        reference = 1e-9 + k * PERIOD
+        if k != drop_reference:
+            lines.append(f"R {round(reference / edges.FEMTO)}")
+        divider = reference + error * 1e-12 - 100e-12
+        count = counts[k] if counts else 16 + program
+        lines.append(f"V {round(divider / edges.FEMTO)} {count} {program} 0")
+        lines.append(f"D {round((divider + 100e-12) / edges.FEMTO)}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def decaying(initial, cycles, tau=20.0, offset=0.0):
+    return [offset + initial * math.exp(-k / tau) for k in range(cycles)]
+
+
+def test_settled_loop_is_locked(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 200, offset=-3.0)))
+    result = edges.judge_lock(log, 0.0, PERIOD)
+    assert result.locked
+    assert result.initial_ps == pytest.approx(97.0, abs=0.01)
+    assert result.final_mean_ps == pytest.approx(-3.0, abs=0.1)
+    assert 2.5 < result.settle_ns / (PERIOD * 1e9) / 20.0 < 3.5  # 100 ps to 5 ps takes 3 tau
+
+
+def test_phase_error_sign_follows_the_late_edge(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", [7.0, -4.0, 2.0]))
+    values = [error * 1e12 for _, error in edges.phase_errors(log)]
+    assert values == pytest.approx([7.0, -4.0, 2.0], abs=1e-3)
+
+
+def test_slow_loop_is_not_locked(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 200, tau=80.0)))
+    assert not edges.judge_lock(log, 0.0, PERIOD).locked
+
+
+def test_wrong_cycle_length_unlocks(tmp_path):
+    counts = [25] * 200
+    counts[180] = 26
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(10.0, 200), counts))
+    result = edges.judge_lock(log, 0.0, PERIOD)
+    assert result.count_errors == 1
+    assert not result.locked
+
+
+def test_missing_reference_edge_fails(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(10.0, 200), drop_reference=150))
+    with pytest.raises(edges.EdgeLogError):
+        edges.judge_lock(log, 0.0, PERIOD)
+
+
+def test_short_run_cannot_be_judged(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(10.0, 100)))
+    with pytest.raises(edges.EdgeLogError):
+        edges.judge_lock(log, 0.0, PERIOD)
+
+
+@pytest.mark.parametrize("text", ["R 12\nX 5\n", "R 1 2\nD 3\nV 4 25 9 0\n", "", "R abc\n"])
+def test_garbled_log_fails(tmp_path, text):
+    path = tmp_path / "e.txt"
+    path.write_text(text)
+    with pytest.raises(edges.EdgeLogError):
+        edges.read_edges(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        edges.read_edges(tmp_path / "absent.txt")
+
+
+def test_correction_sign_both_orders():
+    late = [20.0, 18.0, 15.0, 13.0, 11.0]
+    early = [-value for value in late]
+    assert edges.correction_sign(late, 0.35, 0.351) == 1
+    assert edges.correction_sign(early, 0.35, 0.349) == 1
+    assert edges.correction_sign(late, 0.35, 0.349) == 0  # vctrl moved the wrong way
+    assert edges.correction_sign(list(reversed(late)), 0.35, 0.351) == 0  # error grew
+    assert edges.correction_sign(early, 0.35, 0.351) == 0
+
+
+def test_dropped_vco_edge_fails(tmp_path):
+    path = write_log(tmp_path / "e.txt", decaying(10.0, 200))
+    path.write_text(path.read_text() + "G 400000000\n")
+    with pytest.raises(edges.EdgeLogError):
+        edges.judge_lock(edges.read_edges(path), 0.0, PERIOD)
