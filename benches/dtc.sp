@@ -4,6 +4,7 @@ dtc: delay of every code, linearity, code settling and power of the constant-slo
 .param high=1n
 .param edge=20p
 .param maxstep=2p
+* 2 ps against 1 ps moved the INL of a 33-code sweep by about 0.1 ps
 .csparam supply={vdd}
 .csparam period={period}
 .csparam high={high}
@@ -36,10 +37,13 @@ Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
 Cload divd 0 3f
 
 * The run latch is bistable while div is low, and the operating point can
-* land between its states. Every run starts from the reset state.
-.ic v(xdut.run)=0
+* land between its states. Every run starts from the reset state, with the
+* low nodes of the logic path set.
+.ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 
-.options method=trap
+* rshunt gives every node 1 TOhm to ground, 0.7 pA at most, against the
+* singular starts that the models' floating thermal nodes cause
+.options method=trap rshunt=1e12
 
 .control
 set noaskquit
@@ -155,6 +159,8 @@ let widths[tail] = 0.5n
 let widths[tail + 1] = 2.2n
 let widths[tail + 2] = 2.2n
 
+* from the netlist's own operating point again
+reset
 let divwave = vector(2 + 8*count)
 let codewave = vector(2 + 4*count)
 let divwave[0] = 0

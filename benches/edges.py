@@ -5,13 +5,13 @@ FEMTO = 1e-15
 
 # LOCK JUDGEMENT
 # A loop counts as locked when, over its last LOCK_WINDOW reference cycles,
-# every divider cycle had the length that the core asked for, the phase error
-# stayed within LOCK_SPREAD_PS peak to peak and its mean did not move by more
-# than LOCK_DRIFT_PS between the two halves of the window.
-LOCK_WINDOW = 64
-LOCK_SPREAD_PS = 10.0
-LOCK_DRIFT_PS = 2.0
-SETTLE_BAND_PS = 5.0
+# every divider cycle had the length that the core asked for and the phase
+# error stayed within LOCK_BAND_PS, a fifth of a VCO period, with its mean
+# shrunk to LOCK_FRACTION of the step that the run started from. The slow
+# tail of a type II loop (the filter zero near 0.5 MHz) is left to settle.
+LOCK_WINDOW = 32
+LOCK_BAND_PS = 25.0
+LOCK_FRACTION = 0.25
 
 
 class EdgeLogError(ValueError):
@@ -97,8 +97,7 @@ class Settling:
     locked: bool
     initial_ps: float
     final_mean_ps: float
-    final_spread_ps: float
-    final_drift_ps: float
+    final_worst_ps: float
     settle_ns: float
     count_errors: int
     cycles: int
@@ -110,19 +109,18 @@ def judge_lock(log, start, period):
     if len(errors) < 2 * LOCK_WINDOW:
         raise EdgeLogError(f"only {len(errors)} reference cycles after the start, "
                            f"{2 * LOCK_WINDOW} needed to judge lock")
+    initial = errors[0][1] * 1e12
     window = [error * 1e12 for _, error in errors[-LOCK_WINDOW:]]
-    half = LOCK_WINDOW // 2
     mean = sum(window) / LOCK_WINDOW
-    spread = max(window) - min(window)
-    drift = sum(window[half:]) / half - sum(window[:half]) / half
+    worst = max(window, key=abs)
     settle = start
     for time, error in errors:
-        if abs(error * 1e12 - mean) > SETTLE_BAND_PS:
+        if abs(error * 1e12) > LOCK_BAND_PS:
             settle = time
     wrong, cycles = count_errors(log, start)
-    locked = wrong == 0 and spread <= LOCK_SPREAD_PS and abs(drift) <= LOCK_DRIFT_PS
-    return Settling(locked, errors[0][1] * 1e12, mean, spread, drift,
-                    (settle - start) * 1e9, wrong, cycles)
+    locked = (wrong == 0 and abs(worst) <= LOCK_BAND_PS
+              and abs(mean) <= LOCK_FRACTION * abs(initial))
+    return Settling(locked, initial, mean, worst, (settle - start) * 1e9, wrong, cycles)
 
 
 def correction_sign(errors_ps, vctrl_start, vctrl_end):

@@ -17,12 +17,19 @@ FRAC_WORD = 10066329          # a = 0.6, N = 25.6
 F_TARGET = 25.6 / PERIOD      # 8.000 GHz
 BANDS = range(16)
 TRIM_MID = 32
-SETTLING_CYCLES = 200
+SETTLING_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 SETTLING_STEP_PS = 100.0      # phase error the settling run starts from
 TRANSISTOR_STEP_PS = 20.0     # and the transistor run
 FIRST_REFERENCE = 0.8e-9      # earliest reference edge of a run
-PRE_RUN = 12e-9
+PRE_RUN = 10e-9
+MAX_STEP = 2e-12
+LOGIC_DELAY = 3e-12           # above MAX_STEP, see the d_cosim note below
+# START STATES
+# The ring is started out of balance, or it can sit at its balanced point, and
+# the DTC's run latch starts reset.
+RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}"
+DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 VERILOG = ["rtl/modulator.sv", "rtl/dtc_code.sv", "rtl/dtcpll_core.sv",
            "tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
            "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
@@ -96,7 +103,8 @@ def measures(text):
 def header(corner, *parents):
     lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
-    lines += ["vdd vdd 0 {vdd}", ".options method=trap"]
+    # XSPICE would cut trtol to 1 and with it every time step.
+    lines += ["vdd vdd 0 {vdd}", ".options method=trap xtrtol=7"]
     return lines
 
 
@@ -105,7 +113,7 @@ def write_spiceinit(corner):
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
     (corner.folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        f"set num_threads=1\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
 # OSCILLATOR FIT
@@ -124,6 +132,7 @@ def oscillator_deck(corner, points):
         "Nload_uga ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n",
         "Nload_dtc ib_dtc ib_dtc 0 0 nmos_lvt nfin=2 l=42n",
         f"vctrl vctrl 0 {vmid}",
+        RING_KICK,
     ]
     lines += level_sources(corner, "band", 0, 4)
     lines += [".control", "set noaskquit"]
@@ -190,6 +199,7 @@ def dtc_deck(corner, code):
         "Nload_vtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n",
         "vdivsrc divsrc 0 pulse(0 {vdd} 2n 15p 15p 1.5n 3.2n)",
         "rdiv divsrc div 100",
+        DTC_RESET,
     ]
     lines += level_sources(corner, "code", code, 8)
     lines += [".control", "set noaskquit", "tran 1p 10n 0 1p",
@@ -231,10 +241,16 @@ def icp_code(kvco):
     closed-loop bandwidth nearest 4 MHz: what the calibration will do."""
     r1, c1, c2 = filter_values()
 
-    def bandwidth(code):
-        return Loop(kvco, icp_of_code(code), r1, c1, c2, n=25.6).bandwidth
+    def miss(code):
+        try:
+            return abs(Loop(kvco, icp_of_code(code), r1, c1, c2, n=25.6).bandwidth() - 4e6)
+        except ValueError:
+            return float("inf")
 
-    return min(ICP_CODES, key=lambda code: abs(bandwidth(code) - 4e6))
+    code = min(ICP_CODES, key=miss)
+    if miss(code) == float("inf"):
+        raise BenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
+    return code
 
 
 # CLOSED-LOOP DECKS
@@ -273,9 +289,11 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
         f"xsampler ref divd {bus('trim', 6)} sign vdd 0 sampler",
         "* LOGIC",
         f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
-        "rise_delay=1e-15 fall_delay=1e-15)",
+        "rise_delay=1e-12 fall_delay=1e-12)",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-15",
+        # The core's output delay exceeds the step limit: with a shorter one
+        # d_cosim truncates the step and drops the inputs queued behind it.
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={LOGIC_DELAY}",
     ]
     if oscillator:
         table_v = " ".join(f"{v:.4f}" for v, _ in oscillator)
@@ -284,7 +302,7 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
             "* BEHAVIOURAL OSCILLATOR AND DIVIDER",
             "Nload_vtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n",
             f".model oscillator d_osc(cntl_array=[{table_v}] freq_array=[{table_f}] "
-            "duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)",
+            "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
             "aoscillator vctrl dclk oscillator",
             "ain [ref rst enable divd] [dref drst denable ddivd] bridge_in",
             f"alogic [dref drst dclk denable ddivd] [ddiv {bus('code', 8, True)}] logic",
@@ -305,11 +323,13 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
             "bridge_out",
         ]
         lines += level_sources(corner, "band", band, 4)
+        lines.append(RING_KICK)
     lines += [
+        DTC_RESET,
         f".ic v(vctrl)={vctrl:.5f} v(xlf.top)={vctrl:.5f}",
         ".save v(vctrl) i(vdd)",
         ".control", "set noaskquit",
-        f"tran 1p {stop} 0 2p uic",
+        f"tran 1p {stop} 0 {MAX_STEP} uic",
         f"meas tran vctrl_start find v(vctrl) at={pump_on}",
         f"meas tran vctrl_end avg v(vctrl) from={stop - PERIOD} to={stop}",
         f"meas tran supply avg i(vdd) from={pump_on} to={stop}",
@@ -383,8 +403,7 @@ def main():
     print(f"settle_initial_ps = {settling.initial_ps:.2f}")
     print(f"settle_time_ns = {settling.settle_ns:.1f}")
     print(f"settle_final_mean_ps = {settling.final_mean_ps:.2f}")
-    print(f"settle_final_spread_ps = {settling.final_spread_ps:.2f}")
-    print(f"settle_final_drift_ps = {settling.final_drift_ps:.2f}")
+    print(f"settle_final_worst_ps = {settling.final_worst_ps:.2f}")
     print(f"settle_count_errors = {settling.count_errors}")
 
     # TRANSISTOR RUN

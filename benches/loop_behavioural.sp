@@ -16,11 +16,13 @@ ven en 0 pwl(0 0 {tenable} 0 {tenable+20p} {vdd})
 vpump cp_en 0 pwl(0 0 {tpump} 0 {tpump+20p} {vdd})
 
 * LOGIC AND BEHAVIOURAL BLOCKS
-.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
+.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model vco d_osc(cntl_array=[0 0.7] freq_array=[{fvco-kvco*vmid} {fvco+kvco*(0.7-vmid)}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)
-.model logic d_cosim simulation="ivlng" sim_args=["loop_behavioural.vvp"] delay=1e-15
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+* The core's output delay must exceed the largest time step: with a shorter
+* one d_cosim truncates the step and drops the inputs queued behind it.
+.model logic d_cosim simulation="ivlng" sim_args=["loop_behavioural.vvp"] delay=10e-12
 abridge [rst en] [drst den] adc
 aosc vctrl dclk vco
 alogic [drst dclk den] [dup ddn] logic
@@ -34,7 +36,7 @@ c2 vctrl 0 {c2}
 
 .ic v(vctrl)={vstart} v(c1top)={vstart}
 .options method=trap
-.tran 5p 1.5u uic
+.tran 5p 1.5u 0 5p uic
 .control
 run
 meas tran vctrl_end avg v(vctrl) from=1.4u to=1.5u

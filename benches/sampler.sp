@@ -15,7 +15,6 @@ sampler: flip point, trim and resolve time of the sign sampler
 .csparam decide2={first+1.5*period+0.1n}
 .csparam decide4={first+3.5*period+0.1n}
 
-vsupply vdd 0 {vdd}
 vbench vddb 0 {vdd}
 vdut vdds 0 {vdd}
 
@@ -32,10 +31,10 @@ Nrn ref refsrc 0 0 nmos_lvt nfin=4 l=21n
 Ndp divd divsrc vddb vddb pmos_lvt nfin=4 l=21n
 Ndn divd divsrc 0 0 nmos_lvt nfin=4 l=21n
 * the PFD's input buffers also sit on both pins
-Nrlp 0 ref vddb vddb pmos_lvt nfin=2 l=21n
-Nrln vddb ref 0 0 nmos_lvt nfin=2 l=21n
-Ndlp 0 divd vddb vddb pmos_lvt nfin=2 l=21n
-Ndln vddb divd 0 0 nmos_lvt nfin=2 l=21n
+Nrlp refload ref vddb vddb pmos_lvt nfin=2 l=21n
+Nrln refload ref 0 0 nmos_lvt nfin=2 l=21n
+Ndlp divload divd vddb vddb pmos_lvt nfin=2 l=21n
+Ndln divload divd 0 0 nmos_lvt nfin=2 l=21n
 
 vt5 trim5 0 {bit5*vdd}
 vt4 trim4 0 {bit4*vdd}
@@ -48,11 +47,14 @@ vt0 trim0 0 {bit0*vdd}
 Xdut ref divd trim5 trim4 trim3 trim2 trim1 trim0 sign vdds 0 sampler
 
 * a logic flop's input
-Nslp 0 sign vddb vddb pmos_lvt nfin=1 l=21n
-Nsln vddb sign 0 0 nmos_lvt nfin=1 l=21n
+Nslp signload sign vddb vddb pmos_lvt nfin=1 l=21n
+Nsln signload sign 0 0 nmos_lvt nfin=1 l=21n
 
-.tran 1p 13.4n 0 1p
-.options method=trap
+.tran 1p 13.4n 0 10p
+* start the sign latch in a definite state, not at its balance point
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+* the default charge tolerance is far above these nodes' charge and stalls the step control
+.options method=trap reltol=1e-4 chgtol=1e-17
 
 .control
 set noaskquit
@@ -60,16 +62,17 @@ let half = supply/2
 let resolve = 0
 let failures = 0
 let power = 0
-let codes = vector(3)
+let flips = vector(3)
+let signs = vector(2)
+
+let codes = vector(5)
 let codes[0] = 32
 let codes[1] = 0
 let codes[2] = 63
-let flips = vector(3)
-
-* BISECTION ON THE FLIP POINT
-* the first two runs check the bracket's ends
+let codes[3] = 32
+let codes[4] = 32
 let ci = 0
-while ci < 3
+while ci < 5
   let code = codes[ci]
   let b5 = floor(code/32)
   let b4 = floor(code/16) - 2*floor(code/32)
@@ -83,17 +86,33 @@ while ci < 3
   alterparam bit2 = $&b2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
-  let lo = -60e-12
-  let hi = 60e-12
-  if code = 32
-    let lo = -20e-12
-    let hi = 20e-12
+
+  * BRACKET
+  * code 32 about zero, the ends where the middle code and 0.6 to 1.4 ps steps put them;
+  * the last two runs are single points 2 ps either side of zero at the pins
+  let runs = 11
+  let lo = -16e-12
+  let hi = 16e-12
+  if ci = 1
+    let runs = 11
+    let lo = flips[0] - 32e-12 - 24e-12
+    let hi = flips[0] - 32e-12 + 24e-12
+  end
+  if ci = 2
+    let runs = 11
+    let lo = flips[0] + 31e-12 - 24e-12
+    let hi = flips[0] + 31e-12 + 24e-12
+  end
+  if ci > 2
+    let runs = 1
+    let lo = (2*ci - 7)*2e-12 - skew
   end
   let lo_pin = 0
   let hi_pin = 0
   let mid = lo
   let steps = 0
-  while steps < 16
+  while steps < runs
+    let used = mid
     alterparam offset = $&mid
     reset
     run
@@ -118,10 +137,11 @@ while ci < 3
     destroy all
     setplot const
 
+    * CHECKS
     let s2 = $sdec2 gt half
     let s4 = $sdec4 gt half
     let pin = $spin
-    if $sdec2 < 0 | $sdec4 < 0 | pin = 1 | $spwr = 1
+    if $sdec2 < -0.5 | $sdec4 < -0.5 | pin = 1 | $spwr = 1
       let failures = failures + 1
     end
     if s2 <> s4
@@ -147,44 +167,60 @@ while ci < 3
       let power = -$spwr*supply
     end
 
-    if steps = 0
-      if s2 <> 0
-        let failures = failures + 1
-      end
-      let lo_pin = pin
-      let mid = hi
-    end
-    if steps = 1
-      if s2 <> 1
-        let failures = failures + 1
-      end
-      let hi_pin = pin
-    end
-    if steps > 1
-      if s2 = 1
-        let hi = mid
-        let hi_pin = pin
-      else
-        let lo = mid
+    * BISECTION
+    if runs = 1
+      let signs[ci - 3] = s2
+    else
+      if steps = 0
+        if s2 <> 0
+          let failures = failures + 1
+        end
         let lo_pin = pin
+        let mid = hi
       end
-    end
-    if steps > 0
-      let mid = (lo + hi)/2
+      if steps = 1
+        if s2 <> 1
+          let failures = failures + 1
+        end
+        let hi_pin = pin
+      end
+      if steps > 1
+        if s2 = 1
+          let hi = mid
+          let hi_pin = pin
+        else
+          let lo = mid
+          let lo_pin = pin
+        end
+      end
+      if steps > 0
+        let mid = (lo + hi)/2
+      end
     end
     let steps = steps + 1
   end
-  let flips[ci] = (lo_pin + hi_pin)/2
+  if ci < 3
+    let flips[ci] = (lo_pin + hi_pin)/2
+  end
+  * pins lag the sources by a bench skew, taken from the last run at code 32
+  if ci = 0
+    let skew = pin - used
+  end
   let ci = ci + 1
 end
 
 * FIGURES
+let sign_early = signs[0]
+let sign_late = signs[1]
 let offset_ps = flips[0]*1e12
 let trim_range_ps = (flips[2] - flips[1])*1e12
 let trim_step_ps = trim_range_ps/63
 let resolve_ns = resolve*1e9
 let sampler_power_uw = power*1e6
-echo "failures = $&failures"
-print offset_ps trim_range_ps trim_step_ps resolve_ns sampler_power_uw
+if failures = 0
+  print sign_early sign_late offset_ps trim_range_ps trim_step_ps resolve_ns sampler_power_uw
+else
+  echo "sampler bench: $&failures runs or measures failed, no figures printed"
+end
 .endc
 .end

@@ -221,6 +221,7 @@ else
   echo "kvco_max_ghzv = $&kmax"
   echo "kvco_var_pct = $&variation"
   echo "power_mw = $&power_near8"
+  echo "runs_repeated = $&tries"
   if near798 >= 0
     echo "band_798 = $&near798"
   else

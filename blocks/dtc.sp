@@ -7,7 +7,7 @@
 * their code bit is low, so start = vdd - Rstart (255 - code) Iunit and the
 * highest start, nearest the threshold, is code 0.
 Nib ib ib vss vss nmos_lvt nfin=40 l=84n                   $ 0.25 uA a fin from the 10 uA, the density of every sink below
-Nsink7 sink7 ib vss vss nmos_lvt nfin=128 l=84n           $ long, cascoded: their output conductance bows the span
+Nsink7 sink7 ib vss vss nmos_lvt nfin=128 l=84n           $ long and cascoded, as their output conductance bows the span
 Nsink6 sink6 ib vss vss nmos_lvt nfin=64 l=84n
 Nsink5 sink5 ib vss vss nmos_lvt nfin=32 l=84n
 Nsink4 sink4 ib vss vss nmos_lvt nfin=16 l=84n
@@ -15,7 +15,7 @@ Nsink3 sink3 ib vss vss nmos_lvt nfin=8 l=84n
 Nsink2 sink2 ib vss vss nmos_lvt nfin=4 l=84n
 Nsink1 sink1 ib vss vss nmos_lvt nfin=2 l=84n
 Nsink0 sink0 ib vss vss nmos_lvt nfin=1 l=84n
-Nshield7 steer7 vdd sink7 vss nmos_rvt nfin=128 l=42n      $ cascodes gated by vdd, which no code step can kick: rvt leaves the sinks 0.3 V
+Nshield7 steer7 vdd sink7 vss nmos_rvt nfin=128 l=42n      $ cascodes gated by vdd, which no code step can kick, rvt to leave the sinks 0.3 V
 Nshield6 steer6 vdd sink6 vss nmos_rvt nfin=64 l=42n
 Nshield5 steer5 vdd sink5 vss nmos_rvt nfin=32 l=42n
 Nshield4 steer4 vdd sink4 vss nmos_rvt nfin=16 l=42n
@@ -65,10 +65,10 @@ Nramp_sink ramp_sink ib vss vss nmos_lvt nfin=48 l=84n
 Nramp_shield ramp_steer vdd ramp_sink vss nmos_rvt nfin=48 l=42n
 Nramp_on ramp run ramp_steer vss nmos_lvt nfin=4 l=21n     $ a second cascode while the ramp is high
 Nramp_off ramp_steer run vdd vdd pmos_lvt nfin=1 l=21n
-Nreset ramp run start vdd pmos_lvt nfin=8 l=21n           $ 1.6 kOhm in the window: a larger switch kicks the ramp harder
-Nreset_n ramp reset start vss nmos_lvt nfin=8 l=21n       $ barely on in the window: its gate edge offsets the PMOS's
-Ndummy_ramp ramp reset ramp vdd pmos_lvt nfin=4 l=21n     $ half-size dummies take back the PMOS's channel charge
-Ndummy_start start reset start vdd pmos_lvt nfin=4 l=21n
+Nreset ramp run start vdd pmos_lvt nfin=8 l=21n           $ 1.6 kOhm in the window, no larger since its gate edge kicks the ramp
+Nreset_n ramp reset start vss nmos_lvt nfin=8 l=21n       $ barely on in the window, its gate edge offsets the PMOS's kick
+Ccancel_ramp ramp reset {0.3f*cscale}                    $ the falling reset takes back what the PMOS's channel leaves on each side
+Ccancel_start start reset {0.3f*cscale}
 Cramp ramp vss {20f*cscale}                               $ large against the nonlinear gate and junction charge on the node
 Cramp_sink ramp_sink vss {cwire*wl}
 Cramp_steer ramp_steer vss {cwire*wl}
@@ -86,8 +86,8 @@ Cfired_bar fired_bar vss {cwire*wl}
 Cdivd divd vss {cwire*wl}
 
 * RUN LATCH
-* reset = not (div or (run and not fired)): the ramp runs from the rising edge
-* of div until it has fired and div is low, so a short div still fires.
+* reset = not (div or (run and not fired)), so the ramp runs from the rising
+* edge of div until it has fired and div is low, and a short div still fires.
 Nlatch_div_p hold div vdd vdd pmos_lvt nfin=2 l=21n
 Nlatch_run_p reset run hold vdd pmos_lvt nfin=2 l=21n
 Nlatch_fired_p reset fired_bar hold vdd pmos_lvt nfin=2 l=21n

@@ -3,10 +3,11 @@
 .subckt lf vctrl vhold hold_hi hold_lo vmid vdd vss wl=1
 
 * FILTER
-* first sizing for K_vco 1.5 GHz/V and I_cp 80 uA, to be set by the loop model
-R1 vctrl top {3.7k*rscale}                           $ zero at 0.49 MHz with C1
-C1 top vss {88p*cscale}
-C2 vctrl vss {2.9p*cscale}                           $ C1/C2 = 30
+* sized by `python3 -m model.size --kvco-ghz-per-v 6.6 --icp-ua 20` for the vco
+* deck's K_vco at tt (band 5 at vmid): 4.0 MHz bandwidth, 68 deg margin
+R1 vctrl top {3.477k*rscale}                         $ zero at 0.50 MHz with C1
+C1 top vss {92.28p*cscale}
+C2 vctrl vss {3.076p*cscale}                         $ C1/C2 = 30
 Ctop top vss {cwire*wl}
 
 * CONTROL LOGIC

@@ -3,13 +3,14 @@
 .subckt mmd clk p3 p2 p1 p0 div vdd vss wl=1
 
 * CELLS
-* Cell k reads p(k-1) once an output cycle, at its input edge that ends the high
-* half of its own output while modin is high. In clk periods before the div
-* rising edge that closes the cycle, with m = 8 + 4 p2 + 2 p1 + p0 the length
-* of the last cell's long input period: p3 at m, p2 at m - 4, p1 at m - 6 and
-* p0 at m - 7 (for n = 25 p3..p0 at 9, 5, 3, 2, for n = 26 at 10, 6, 4, 3).
-* A p word set after one div rising edge so sets the length of the cycle that
-* it is in.
+* Let m = 8 + 4 p2 + 2 p1 + p0, the last cell's long input period in clk
+* periods. The first cell samples p0 at the clk edge m - 7 periods before the
+* div rising edge that ends the cycle. The static cells read p1, p2 and p3
+* through their toggle masters, so each must hold still over the half input
+* period before its cell's edge at 4 p2 + 2 p1, 4 p2 and 0 periods before that
+* div edge. Every read so falls in the last 8 clk periods of the cycle (the last
+* 5 for n = 25 and 26), and a p word may change at any time from just after a
+* div rising edge until then. It sets the length of the cycle that it is in.
 Xfirst clk mod2 p0 f1 vdd vss mmd_tspc wl={wl}
 Xsecond f1 mod3 p1 f2 mod2 vdd vss mmd_cell wl={wl}
 Xthird f2 mod4 p2 f3 mod3 vdd vss mmd_cell wl={wl}
@@ -17,7 +18,7 @@ Xfourth f3 vdd p3 f4 mod4 vdd vss mmd_cell wl={wl}
 
 * OUTPUT
 * div rises as the last cell's modulus pulse ends, after every swallow of the
-* cycle, and stays high for 16 + p - m clk periods.
+* cycle, and stays high for 8 + 8 p3 clk periods.
 Ndiv1 div mod4 vdd vdd pmos_slvt nfin=3 l=21n             $ a few fF of DTC input in under 10 ps
 Ndiv2 div mod4 vss vss nmos_slvt nfin=3 l=21n
 Cdiv div vss {cwire*wl}

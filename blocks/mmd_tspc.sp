@@ -10,7 +10,7 @@ Nta3 tx clk tpull vdd pmos_slvt nfin=3 l=21n
 Nta4 tx tb tstack vss nmos_slvt nfin=2 l=21n
 Nta5 tstack sb vss vss nmos_slvt nfin=2 l=21n
 Ntb1 ty clk vdd vdd pmos_slvt nfin=2 l=21n              $ precharge
-Ntb2 ty tx tfoot vss nmos_slvt nfin=3 l=21n             $ evaluation beats the output stage, so tb barely dips
+Ntb2 ty tx tfoot vss nmos_slvt nfin=3 l=21n             $ stronger than the output stage, to keep the dip of tb at the clock edge short
 Ntb3 tfoot clk vss vss nmos_slvt nfin=3 l=21n
 Ntc1 tb ty vdd vdd pmos_slvt nfin=2 l=21n
 Ntc2 tb clk tout vss nmos_slvt nfin=2 l=21n
@@ -31,7 +31,7 @@ Nsa5 sx t sstack1 vss nmos_slvt nfin=3 l=21n            $ late input nearest the
 Nsa6 sstack1 modin sstack2 vss nmos_slvt nfin=3 l=21n
 Nsa7 sstack2 p vss vss nmos_slvt nfin=3 l=21n
 Nsb1 sy clk vdd vdd pmos_slvt nfin=2 l=21n
-Nsb2 sy sx sfoot vss nmos_slvt nfin=3 l=21n
+Nsb2 sy sx sfoot vss nmos_slvt nfin=3 l=21n             $ as in the toggle flop
 Nsb3 sfoot clk vss vss nmos_slvt nfin=3 l=21n
 Nsc1 sb sy vdd vdd pmos_slvt nfin=2 l=21n
 Nsc2 sb clk sout vss nmos_slvt nfin=2 l=21n

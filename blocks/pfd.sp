@@ -1,4 +1,4 @@
-* tri-state phase-frequency detector with reference buffer and corner-flat reset delay
+* tri-state phase-frequency detector with reference buffer and starved reset delay
 
 .subckt pfd ref divd up upb dn dnb vdd vss wl=1
 
@@ -18,35 +18,29 @@ Cdivd_b divd_b vss {cwire*wl}
 Cdivd_clock divd_clock vss {cwire*wl}
 
 * FLIP-FLOPS
-Xup ref_clock reset reset_b up_b vdd vss pfd_flop wl={wl}
-Xdn divd_clock reset reset_b dn_b vdd vss pfd_flop wl={wl}
+Xup ref_clock reset reset_b up_b up_early vdd vss pfd_flop wl={wl}
+Xdn divd_clock reset reset_b dn_b dn_early vdd vss pfd_flop wl={wl}
 
 * RESET
-* the NOR of the inverted outputs is the AND of UP and DN in one stage
-Nandp1 and_stack up_b vdd vdd pmos_lvt nfin=6 l=21n    $ series pair, three times the NMOS width for the rise
-Nandp2 both dn_b and_stack vdd pmos_lvt nfin=6 l=21n
-Nandn1 both up_b vss vss nmos_lvt nfin=2 l=21n
-Nandn2 both dn_b vss vss nmos_lvt nfin=2 l=21n
-Cand_stack and_stack vss {cwire*wl}
-Cboth both vss {cwire*wl}
-
-* RESET DELAY
-* The falling edge of reset_b is starved by Nstarve, whose gate sits at a fixed fraction of
-* the supply. Near 0.25 V an lvt device conducts more when slow and hot, so this stage
-* speeds up at ss and slows at ff, and cancels the spread of the two logic stages in the loop.
-Rstarve_top vdd starve {500k*rscale}                    $ 1 uA divider, ratio only
-Rstarve_bottom starve vss {250k*rscale}
-Cstarve starve vss {20f*cscale}                         $ holds the gate against the edge's kick
-Ndelayp reset_b both vdd vdd pmos_lvt nfin=2 l=21n
-Ndelayn reset_b both starve_stack vss nmos_lvt nfin=4 l=21n
-Nstarve1 starve_stack starve vss vss nmos_lvt nfin=3 l=21n $ four instances average the weak-inversion offset
-Nstarve2 starve_stack starve vss vss nmos_lvt nfin=3 l=21n
-Nstarve3 starve_stack starve vss vss nmos_lvt nfin=3 l=21n
-Nstarve4 starve_stack starve vss vss nmos_lvt nfin=3 l=21n
-Nresetn reset reset_b vss vss nmos_lvt nfin=1 l=21n     $ clears the sense nodes, off the pulse's path
-Nresetp reset reset_b vdd vdd pmos_lvt nfin=1 l=21n
+* A NAND of the two early outputs pulls reset_b down through Nstarve, whose gate sits at a
+* fixed 0.44 of the supply. Near 0.3 V an lvt device conducts about as much slow and hot as
+* fast and cold, so the current of this stage, unlike the logic's, hardly moves over corners.
+Rstarve_top vdd starve {500k*rscale}                    $ 0.8 uA divider, ratio only
+Rstarve_bottom starve vss {400k*rscale}
+Cstarve starve vss {5f*cscale}                          $ holds the gate against the edge's kick
+Nandp1 reset_b up_early vdd vdd pmos_lvt nfin=1 l=21n
+Nandp2 reset_b dn_early vdd vdd pmos_lvt nfin=1 l=21n
+Nandn1 reset_b up_early and_stack vss nmos_lvt nfin=4 l=21n
+Nandn2 and_stack dn_early starve_stack vss nmos_lvt nfin=4 l=21n
+Nstarve1 starve_stack starve vss vss nmos_lvt nfin=6 l=21n $ four instances average the weak-inversion offset
+Nstarve2 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
+Nstarve3 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
+Nstarve4 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
+Nresetn reset reset_b vss vss nmos_lvt nfin=2 l=21n
+Nresetp reset reset_b vdd vdd pmos_lvt nfin=2 l=21n
 Cstarve_net starve vss {cwire*wl}
 Creset_b reset_b vss {cwire*wl}
+Cand_stack and_stack vss {cwire*wl}
 Cstarve_stack starve_stack vss {cwire*wl}
 Creset reset vss {cwire*wl}
 
@@ -57,20 +51,19 @@ Xdnout dn_b dn dnb vdd vss pfd_output wl={wl}
 .ends pfd
 
 * dynamic flip-flop with D tied high, set by the clock's rising edge
-* reset_b lifts q_b directly and opens its pull-down, reset clears the sense node behind it
-.subckt pfd_flop clock reset reset_b q_b vdd vss wl=1
+* reset_b opens the set stack and lifts q_b, and reset clears the sense node behind it. The
+* sense node must be low before reset_b returns, one stage ahead of the three-stage return
+* through q, so the early output's inverter is slow to fall.
+.subckt pfd_flop clock reset reset_b q_b q vdd vss wl=1
 Nprec sense clock vdd vdd pmos_lvt nfin=1 l=21n
-Nclear sense reset vss vss nmos_lvt nfin=1 l=21n
-Nsetp q_b sense vdd vdd pmos_lvt nfin=1 l=21n
+Nclear sense reset vss vss nmos_lvt nfin=2 l=21n
+Nsetn1 q_b clock set_stack1 vss nmos_lvt nfin=4 l=21n
+Nsetn2 set_stack1 sense set_stack2 vss nmos_lvt nfin=4 l=21n
+Nsetn3 set_stack2 reset_b vss vss nmos_lvt nfin=4 l=21n
 Nresetp q_b reset_b vdd vdd pmos_lvt nfin=4 l=21n      $ the pulse's last stage
-Nsetn1 q_b clock set_stack1 vss nmos_lvt nfin=3 l=21n
-Nsetn2 set_stack1 sense set_stack2 vss nmos_lvt nfin=3 l=21n
-Nsetn3 set_stack2 reset_b vss vss nmos_lvt nfin=3 l=21n
-
-* keeper for q_b while the clock is low
-Nkeepinvn q q_b vss vss nmos_lvt nfin=1 l=21n
-Nkeepinvp q q_b vdd vdd pmos_lvt nfin=1 l=21n
-Nkeeper q_b q vdd vdd pmos_lvt nfin=1 l=63n               $ weak, loses to the set stack
+Nearlyp q q_b vdd vdd pmos_lvt nfin=2 l=21n             $ fast rise starts the reset
+Nearlyn q q_b vss vss nmos_lvt nfin=1 l=42n             $ slow fall holds reset_b low until sense is clear
+Nkeeper q_b q vdd vdd pmos_lvt nfin=1 l=42n              $ weak, holds q_b while the clock is low
 Csense sense vss {cwire*wl}
 Cq_b q_b vss {cwire*wl}
 Cset_stack1 set_stack1 vss {cwire*wl}
@@ -81,15 +74,19 @@ Cq q vss {cwire*wl}
 * true and complement outputs with matched delay
 .subckt pfd_output q_b out out_b vdd vss wl=1
 
-* a pass gate matches the first inverter of the other path
-Npasstn q_b_late vdd q_b vss nmos_lvt nfin=1 l=21n
-Npasstp q_b_late vss q_b vdd pmos_lvt nfin=1 l=21n
+* three stages a side, a pass gate in place of the first inverter on the complement side
+Npassn q_b_late vdd q_b vss nmos_lvt nfin=1 l=21n        $ small, q_b is on the reset loop
+Npassp q_b_late vss q_b vdd pmos_lvt nfin=1 l=21n
 Ninvn q_late q_b vss vss nmos_lvt nfin=1 l=21n
 Ninvp q_late q_b vdd vdd pmos_lvt nfin=1 l=21n
-Noutn out q_b_late vss vss nmos_lvt nfin=2 l=21n
-Noutp out q_b_late vdd vdd pmos_lvt nfin=2 l=21n
-Noutbn out_b q_late vss vss nmos_lvt nfin=2 l=21n
-Noutbp out_b q_late vdd vdd pmos_lvt nfin=2 l=21n
+Nmidn q_mid q_b_late vss vss nmos_lvt nfin=2 l=21n
+Nmidp q_mid q_b_late vdd vdd pmos_lvt nfin=2 l=21n
+Nmidbn q_b_mid q_late vss vss nmos_lvt nfin=2 l=21n
+Nmidbp q_b_mid q_late vdd vdd pmos_lvt nfin=2 l=21n
+Noutn out_b q_mid vss vss nmos_lvt nfin=6 l=21n           $ drives the pump's switch gates
+Noutp out_b q_mid vdd vdd pmos_lvt nfin=6 l=21n
+Noutbn out q_b_mid vss vss nmos_lvt nfin=6 l=21n
+Noutbp out q_b_mid vdd vdd pmos_lvt nfin=6 l=21n
 
 * weak cross-coupled pair aligns the two crossings
 Nkeepn1 out out_b vss vss nmos_lvt nfin=1 l=21n
@@ -98,6 +95,8 @@ Nkeepn2 out_b out vss vss nmos_lvt nfin=1 l=21n
 Nkeepp2 out_b out vdd vdd pmos_lvt nfin=1 l=21n
 Cq_b_late q_b_late vss {cwire*wl}
 Cq_late q_late vss {cwire*wl}
+Cq_mid q_mid vss {cwire*wl}
+Cq_b_mid q_b_mid vss {cwire*wl}
 Cout out vss {cwire*wl}
 Cout_b out_b vss {cwire*wl}
 .ends pfd_output

@@ -4,10 +4,12 @@
 .subckt sampler_delay in out trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wl=1
 * input stage drives the trim node, so its strength sets the step
 Nip slow in vdd vdd pmos_lvt nfin=3 l=21n
-Nin slow in vss vss nmos_lvt nfin=3 l=21n
+Nin slow in vss vss nmos_lvt nfin=3 l=21n        $ about 1 ps for each 0.31 fF at tt
 C1 slow vss {cwire*wl}
 
 * binary-weighted capacitors, switched at their bottom plates
+* Switch fins follow the capacitor, so every bit has the same R x C and an off
+* switch leaves the same share of its capacitor on the node.
 Ns5 b5 trim5 vss vss nmos_lvt nfin=32 l=21n
 Cb5 slow b5 {10f*cscale}
 Ns4 b4 trim4 vss vss nmos_lvt nfin=16 l=21n
@@ -19,7 +21,7 @@ Cb2 slow b2 {1.25f*cscale}
 Ns1 b1 trim1 vss vss nmos_lvt nfin=2 l=21n
 Cb1 slow b1 {0.625f*cscale}
 Ns0 b0 trim0 vss vss nmos_lvt nfin=1 l=21n
-Cb0 slow b0 {0.3125f*cscale}
+Cb0 slow b0 {0.3125f*cscale}                      $ one step, 1 ps at tt
 C5 b5 vss {cwire*wl}
 C6 b4 vss {cwire*wl}
 C7 b3 vss {cwire*wl}
@@ -34,7 +36,7 @@ C2 fast1 vss {cwire*wl}
 Nbp fast2 fast1 vdd vdd pmos_lvt nfin=3 l=21n
 Nbn fast2 fast1 vss vss nmos_lvt nfin=3 l=21n
 C3 fast2 vss {cwire*wl}
-Ncp out fast2 vdd vdd pmos_lvt nfin=6 l=21n
+Ncp out fast2 vdd vdd pmos_lvt nfin=6 l=21n       $ drives the sense amplifier's clock, 8 fins of gate
 Ncn out fast2 vss vss nmos_lvt nfin=6 l=21n
 C4 out vss {cwire*wl}
 .ends sampler_delay
@@ -45,17 +47,25 @@ Xref ref clock trim5 trim4 trim3 trim2 trim1 trim0 vdd vss sampler_delay wl={wl}
 
 * DIVD PATH
 * a copy of the reference path held at the middle code, so the two cancel there
-Xdivd divd data vdd vss vss vss vss vss vdd vss sampler_delay wl={wl}
+Xdivd divd line vdd vss vss vss vss vss vdd vss sampler_delay wl={wl}
+* two more stages stand for the sense amplifier's own delay from its clock
+* to the moment it decides
+Nep lineb line vdd vdd pmos_lvt nfin=1 l=21n
+Nen lineb line vss vss nmos_lvt nfin=1 l=21n
+C12 lineb vss {cwire*wl}
+Nfp data lineb vdd vdd pmos_lvt nfin=2 l=21n
+Nfn data lineb vss vss nmos_lvt nfin=2 l=21n
+C13 data vss {cwire*wl}
 
 * THRESHOLD
-R1 vdd threshold {40k*rscale}
+R1 vdd threshold {40k*rscale}                     $ 9 uA, a tenth of the power budget
 R2 threshold vss {40k*rscale}
-C1 threshold vss {20f*cscale}
+C1 threshold vss {20f*cscale}                     $ holds the threshold through the input pair's kick
 C2 threshold vdd {20f*cscale}
 
 * SENSE AMPLIFIER
 Ntail tail clock vss vss nmos_lvt nfin=4 l=21n
-Nina early data tail vss nmos_slvt nfin=4 l=42n
+Nina early data tail vss nmos_slvt nfin=4 l=42n  $ slvt for 0.33 V of common mode at ss, long for matching
 Ninb late threshold tail vss nmos_slvt nfin=4 l=42n
 Nna outm outp early vss nmos_lvt nfin=2 l=21n
 Nnb outp outm late vss nmos_lvt nfin=2 l=21n
@@ -92,11 +102,11 @@ Nbn1 qb set vss vss nmos_lvt nfin=1 l=21n
 Nbn2 qb q vss vss nmos_lvt nfin=1 l=21n
 C10 q vss {cwire*wl}
 C11 qb vss {cwire*wl}
-C12 qx vss {cwire*wl}
-C13 bx vss {cwire*wl}
+C14 qx vss {cwire*wl}
+C15 bx vss {cwire*wl}
 
 * OUTPUT
 Nop sign qb vdd vdd pmos_lvt nfin=2 l=21n
 Non sign qb vss vss nmos_lvt nfin=2 l=21n
-C14 sign vss {cwire*wl}
+C16 sign vss {cwire*wl}
 .ends sampler

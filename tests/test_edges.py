@@ -39,7 +39,9 @@ def test_settled_loop_is_locked(tmp_path):
     assert result.locked
     assert result.initial_ps == pytest.approx(97.0, abs=0.01)
     assert result.final_mean_ps == pytest.approx(-3.0, abs=0.1)
-    assert 2.5 < result.settle_ns / (PERIOD * 1e9) / 20.0 < 3.5  # 100 ps to 5 ps takes 3 tau
+    # 100 ps falls into the 25 ps band after ln(100 / 28) tau with the offset
+    cycles = result.settle_ns / (PERIOD * 1e9)
+    assert 20.0 * math.log(100 / 28) - 1 < cycles < 20.0 * math.log(100 / 28) + 1
 
 
 def test_phase_error_sign_follows_the_late_edge(tmp_path):
@@ -49,8 +51,22 @@ def test_phase_error_sign_follows_the_late_edge(tmp_path):
 
 
 def test_slow_loop_is_not_locked(tmp_path):
-    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 200, tau=80.0)))
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 200, tau=200.0)))
     assert not edges.judge_lock(log, 0.0, PERIOD).locked
+
+
+def test_offset_larger_than_a_quarter_of_the_step_is_not_locked(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(60.0, 200, offset=24.0)))
+    assert not edges.judge_lock(log, 0.0, PERIOD).locked
+
+
+def test_late_and_early_steps_judge_alike(tmp_path):
+    late = edges.judge_lock(edges.read_edges(write_log(tmp_path / "a.txt", decaying(100.0, 200))),
+                            0.0, PERIOD)
+    early = edges.judge_lock(edges.read_edges(write_log(tmp_path / "b.txt", decaying(-100.0, 200))),
+                             0.0, PERIOD)
+    assert late.locked and early.locked
+    assert late.settle_ns == pytest.approx(early.settle_ns)
 
 
 def test_wrong_cycle_length_unlocks(tmp_path):
@@ -69,7 +85,7 @@ def test_missing_reference_edge_fails(tmp_path):
 
 
 def test_short_run_cannot_be_judged(tmp_path):
-    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(10.0, 100)))
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(10.0, 2 * edges.LOCK_WINDOW - 2)))
     with pytest.raises(edges.EdgeLogError):
         edges.judge_lock(log, 0.0, PERIOD)
 

@@ -1,0 +1,300 @@
+divider bench: moduli 25 and 26 from the ring's fastest band, first stage swept alone
+
+.include blocks/mmd.sp
+
+* SUPPLIES AND BIAS
+Vsupply vdd 0 {vdd}
+Vdivider vdd_divider 0 {vdd}
+Vstage vdd_stage 0 {vdd}
+Vbias_supply vdd_bias 0 {vdd}
+Rbias vdd_bias ib {29k*rscale}
+.csparam supply = {vdd}
+
+* OSCILLATOR AT ITS FASTEST BAND
+Vcontrol vctrl 0 {vdd-0.2}
+Xvtoi vctrl ib ihdr vdd 0 vtoi
+Xring ihdr 0 0 0 0 osc vdd 0 ring
+Xrestore osc clk vdd 0 restore
+
+* OUTPUT BUFFER INPUT
+Nbuffer_true_p buffer_true clk vdd vdd pmos_lvt nfin=2 l=21n
+Nbuffer_true_n buffer_true clk 0 0 nmos_lvt nfin=2 l=21n
+Nbuffer_comp_p buffer_comp clk vdd vdd pmos_lvt nfin=2 l=21n
+Nbuffer_comp_n buffer_comp clk 0 0 nmos_lvt nfin=2 l=21n
+
+* DIVIDER UNDER TEST
+Vp3 p3 0 {vdd}
+Vp2 p2 0 0
+Vp1 p1 0 pwl(0 0 1u 0)
+Vp0 p0 0 pwl(0 {vdd} 1u {vdd})
+Xdivider clk p3 p2 p1 p0 div vdd_divider 0 mmd
+
+* DTC INPUT
+Ndtc_p dtc_input div vdd vdd pmos_lvt nfin=2 l=21n
+Ndtc_n dtc_input div 0 0 nmos_lvt nfin=4 l=21n
+
+* FIRST STAGE ALONE
+* A chirp of 15 segments from 6 to 20 GHz, built in the control section.
+Vchirp chirp 0 pwl(0 0 1u 0)
+Rchirp chirp chirp_gate 100
+Nchirp_p stage_clk chirp_gate vdd_stage vdd_stage pmos_slvt nfin=4 l=21n
+Nchirp_n stage_clk chirp_gate 0 0 nmos_slvt nfin=4 l=21n
+Vstage_p stage_p 0 pwl(0 0 1u 0)
+Xstage stage_clk vdd_stage stage_p stage_out vdd_stage 0 mmd_tspc
+* The next cell's clock input: its inverter and eight clocked gates.
+Nstage_load_p stage_load stage_out vdd_stage vdd_stage pmos_slvt nfin=9 l=21n
+Nstage_load_n stage_load stage_out 0 0 nmos_slvt nfin=9 l=21n
+
+* One node held low and the next high starts the ring away from its balanced point.
+* The operating point is solved with them held, and the step is kept to 0.8 ps,
+* because runs started with uic or stepped at 1 ps stalled at ff on a
+* non-number in the bias diode.
+.ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}
+.options method=trap
+
+.control
+set noaskquit
+save v(clk) v(div) v(p1) v(p0) v(stage_out) i(Vdivider)
+let high = supply
+let threshold = supply/2
+let edge = 20p
+let ok = 1
+
+* CHIRP
+let segments = 15
+let periods = 24
+let segment_start = vector(segments)
+let segment_period = vector(segments)
+let chirp = vector(8*segments*periods)
+let stage_p = vector(8*segments)
+let t = 0.3n
+let point = 0
+let s = 0
+while s < segments
+  let period = 1/((6 + s)*1e9)
+  let segment_start[s] = t
+  let segment_period[s] = period
+  let stage_p[8*s] = t + edge
+  let stage_p[8*s+1] = 0
+  let stage_p[8*s+2] = t + 10*period
+  let stage_p[8*s+3] = 0
+  let stage_p[8*s+4] = t + 10*period + edge
+  let stage_p[8*s+5] = high
+  let stage_p[8*s+6] = t + periods*period
+  let stage_p[8*s+7] = high
+  let k = 0
+  while k < periods
+    let chirp[point] = t
+    let chirp[point+1] = 0
+    let chirp[point+2] = t + 0.2*period
+    let chirp[point+3] = high
+    let chirp[point+4] = t + 0.5*period
+    let chirp[point+5] = high
+    let chirp[point+6] = t + 0.7*period
+    let chirp[point+7] = 0
+    let point = point + 8
+    let t = t + period
+    let k = k + 1
+  end
+  let s = s + 1
+end
+let chirp_end = t + 0.2n
+alter @Vchirp[pwl] = chirp
+alter @Vstage_p[pwl] = stage_p
+
+* SETTLING AND CLOCK PERIOD
+stop when time > 2n
+tran 0.8p 100n 0 0.8p
+let clock_first = -1
+let clock_last = -1
+meas tran clock_first when v(clk)=threshold rise=1 td=0.5n
+meas tran clock_last when v(clk)=threshold rise=11 td=0.5n
+if clock_first < 0 or clock_last <= clock_first
+  echo "error: the ring gave no clock by 2 ns"
+  let ok = 0
+end
+let clock_period = (clock_last - clock_first)/10
+let stop_align = 2n + 27*clock_period
+delete all
+stop when time > $&stop_align
+resume
+
+* MODULUS SEQUENCE
+* REF's falling edge comes half a reference cycle after the div rising edge
+* that it follows. Each change is put at 0.15, 0.5 or 0.75 of its cycle to show
+* the whole window in which p may move.
+let first_rise = -1
+meas tran first_rise when v(div)=threshold rise=1 td=2n
+if first_rise < 0
+  echo "error: no div rising edge after 2 ns"
+  let ok = 0
+end
+compose moduli values 26 26 25 25 26 25 26 25
+compose phases values 0.15 0.5 0.75 0.15 0.5 0.75 0.15 0.5
+let cycles = length(moduli)
+let p1_wave = vector(4*cycles + 2)
+let p0_wave = vector(4*cycles + 2)
+let p0_wave[1] = high
+let cycle_start = first_rise + 25*clock_period
+let old_modulus = 25
+let c = 0
+while c < cycles
+  let change = cycle_start + phases[c]*moduli[c]*clock_period
+  let p1_wave[4*c+2] = change
+  let p1_wave[4*c+3] = high*(old_modulus - 25)
+  let p1_wave[4*c+4] = change + edge
+  let p1_wave[4*c+5] = high*(moduli[c] - 25)
+  let p0_wave[4*c+2] = change
+  let p0_wave[4*c+3] = high*(26 - old_modulus)
+  let p0_wave[4*c+4] = change + edge
+  let p0_wave[4*c+5] = high*(26 - moduli[c])
+  let old_modulus = moduli[c]
+  let cycle_start = cycle_start + moduli[c]*clock_period
+  let c = c + 1
+end
+alter @Vp1[pwl] = p1_wave
+alter @Vp0[pwl] = p0_wave
+let stop_end = cycle_start + 10*clock_period
+if stop_end < chirp_end
+  let stop_end = chirp_end
+end
+delete all
+stop when time > $&stop_end
+resume
+if time[length(time)-1] < stop_end - 1p
+  echo "error: the run ended early"
+  let ok = 0
+end
+
+* COUNT
+* Cycle c runs from div rising edge c to edge c+1 and must last moduli[c]
+* clock periods, counted from the ring's own period over the same span.
+let rises = vector(cycles + 1)
+let c = 0
+while c <= cycles
+  let edge_time = -1
+  let number = c + 1
+  meas tran edge_time when v(div)=threshold rise=$&number td=$&first_rise
+  if edge_time < 0
+    echo "error: div rising edge $&number missing"
+    let ok = 0
+  end
+  let rises[c] = edge_time
+  let c = c + 1
+end
+let span_clocks = 0
+let c = 0
+while c < cycles
+  let span_clocks = span_clocks + moduli[c]
+  let c = c + 1
+end
+let span_clocks = span_clocks - 2
+let span_start = rises[0]
+let span_end = rises[cycles]
+let count_first = -1
+let count_last = -1
+meas tran count_first when v(clk)=threshold rise=1 td=$&span_start
+meas tran count_last when v(clk)=threshold rise=$&span_clocks td=$&span_start
+if count_first < 0 or count_last <= count_first
+  echo "error: clock edges missing in the counted span"
+  let ok = 0
+end
+let clock_period = (count_last - count_first)/(span_clocks - 1)
+let count_errors = 0
+let c = 0
+while c < cycles
+  let length_clocks = (rises[c+1] - rises[c])/clock_period
+  let counted = floor(length_clocks + 0.5)
+  if abs(length_clocks - counted) > 0.25 or counted ne moduli[c]
+    let count_errors = count_errors + 1
+  end
+  let c = c + 1
+end
+
+* PULSE WIDTH
+let high_time = 1
+let c = 0
+while c < cycles
+  let fall_time = -1
+  let rise_time = rises[c]
+  meas tran fall_time when v(div)=threshold fall=1 td=$&rise_time
+  if fall_time < 0
+    echo "error: div falling edge missing"
+    let ok = 0
+  end
+  if fall_time - rises[c] < high_time
+    let high_time = fall_time - rises[c]
+  end
+  let c = c + 1
+end
+
+* POWER
+* Logic power goes with the clock, so the divider's mean power over the
+* counted cycles is scaled from the ring's rate to 8 GHz.
+let charge = 0
+meas tran charge integ i(Vdivider) from=$&span_start to=$&span_end
+let power_fast = -charge*supply/(span_end - span_start)
+
+* FIRST STAGE SWEEP
+* Each segment must give two periods of 2 while p is low and two of 3 after it
+* rises; the highest frequency below which every segment passes is reported.
+* The windows leave one output period for each change to take effect.
+let stage_fmax = 0
+let failed = 0
+let s = 0
+while s < segments
+  let period = segment_period[s]
+  let start = segment_start[s]
+  let passed = 1
+  let window = 2*period + start
+  let a = -1
+  let b = -1
+  let d = -1
+  meas tran a when v(stage_out)=threshold rise=1 td=$&window
+  meas tran b when v(stage_out)=threshold rise=2 td=$&window
+  meas tran d when v(stage_out)=threshold rise=3 td=$&window
+  if a < 0 or b < 0 or d < 0
+    let passed = 0
+  else
+    if abs((b - a)/period - 2) > 0.25 or abs((d - b)/period - 2) > 0.25
+      let passed = 0
+    end
+  end
+  let window = 13*period + start
+  let a = -1
+  let b = -1
+  let d = -1
+  meas tran a when v(stage_out)=threshold rise=1 td=$&window
+  meas tran b when v(stage_out)=threshold rise=2 td=$&window
+  meas tran d when v(stage_out)=threshold rise=3 td=$&window
+  if a < 0 or b < 0 or d < 0
+    let passed = 0
+  else
+    if abs((b - a)/period - 3) > 0.25 or abs((d - b)/period - 3) > 0.25
+      let passed = 0
+    end
+  end
+  if passed = 0
+    let failed = 1
+  end
+  if failed = 0
+    let stage_fmax = 6 + s
+  end
+  let s = s + 1
+end
+
+* FIGURES
+if ok = 1
+  let fin_ghz = 1e-9/clock_period
+  let div_power_mw = power_fast*8e9*clock_period*1e3
+  let div_high_ns = high_time*1e9
+  echo "count_errors = $&count_errors"
+  echo "stage1_fmax_ghz = $&stage_fmax"
+  echo "fin_ghz = $&fin_ghz"
+  echo "div_high_ns = $&div_high_ns"
+  echo "div_power_mw = $&div_power_mw"
+else
+  echo "error: the divider bench did not complete, no figures"
+end
+.endc
+.end

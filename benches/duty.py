@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+
+import itertools
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+TARGET_HZ = 7.96e9
+WINDOW_MARGIN_V = 0.20
+BANDS = 16
+SEEDS = 32
+SIGMA_V = 0.010
+WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
+TOLERANCE_HZ = 10e6
+
+# SIMULATION TIMES
+# restore's coupling capacitor and feedback resistor settle with about 0.8 ns,
+# so the duty is read over the last nine cycles of a 4.2 ns run
+FREQUENCY_STOP = 1.6e-9
+FREQUENCY_FROM = 0.6e-9
+DUTY_STOP = 4.2e-9
+DUTY_FROM = 3.0e-9
+MINIMUM_CYCLES = 8
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# MEASUREMENT
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file: time, then one signal per name."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable waveform file ({error})") from error
+    # wrdata writes a time column before every vector
+    if data.shape[0] < 10 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, got shape {data.shape}")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: time not increasing or values not finite")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, voltage, level, rising):
+    """Linearly interpolated times at which voltage crosses level in one direction."""
+    above = voltage > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def duty_pct(time, voltage, level, start):
+    """Mean high time over mean period, in %, over the whole cycles after start."""
+    rises = crossings(time, voltage, level, True)
+    falls = crossings(time, voltage, level, False)
+    rises = rises[rises >= start]
+    if rises.size < MINIMUM_CYCLES + 1:
+        raise MeasureError(f"only {rises.size} rising edges after {start:.3g} s")
+    highs = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle from {first:.4g} s")
+        highs.append(inside[0] - first)
+    periods = np.diff(rises)
+    return 100.0 * np.mean(highs) / np.mean(periods)
+
+
+def frequency_hz(time, voltage, start, cycles=MINIMUM_CYCLES):
+    """Mean frequency from rising crossings of the waveform's own mid level after start."""
+    window = time >= start
+    level = 0.5 * (voltage[window].max() + voltage[window].min())
+    rises = crossings(time, voltage, level, True)
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"only {rises.size} rising edges after {start:.3g} s")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def skew_s(time, true, complement, level, start):
+    """Largest gap between a true edge and the opposite edge of the complement after start."""
+    pairs = [
+        (crossings(time, true, level, True), crossings(time, complement, level, False)),
+        (crossings(time, true, level, False), crossings(time, complement, level, True)),
+    ]
+    worst = 0.0
+    for edges, others in pairs:
+        edges = edges[edges >= start]
+        if edges.size < MINIMUM_CYCLES or others.size == 0:
+            raise MeasureError("too few edges for the skew")
+        nearest = others[np.abs(others[None, :] - edges[:, None]).argmin(axis=1)]
+        worst = max(worst, float(np.abs(nearest - edges).max()))
+    return worst
+
+
+# NETLIST
+def read_subcircuits(path):
+    """Subcircuits of a netlist: name -> (header line, body lines), comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r"\s\$", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    subcircuits, current = {}, None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            current = line.split()[1]
+            subcircuits[current] = (line, [])
+        elif word == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(line)
+    if not subcircuits:
+        raise MeasureError(f"{path}: no subcircuits")
+    return subcircuits
+
+
+def child_name(line):
+    """The subcircuit that an X line instantiates: its last word without '='."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    return words[-1]
+
+
+def mismatched_netlist(subcircuits, tops, rng):
+    """A copy of the hierarchy in which every instance has its own subcircuit and
+    every transistor its own delvtrand, drawn in netlist order."""
+    written = []
+    count = [0]
+
+    def copy(name, path):
+        if name not in subcircuits:
+            raise MeasureError(f"subcircuit {name} is not in the netlist")
+        header, body = subcircuits[name]
+        unique = f"{name}__{path}"
+        lines = []
+        for line in body:
+            kind = line[0].upper()
+            if kind == "N":
+                line = re.sub(r"\s+delvtrand=\S+", "", line)
+                line += f" delvtrand={rng.normal(0.0, SIGMA_V):.6f}"
+                count[0] += 1
+            elif kind == "X":
+                words = line.split()
+                child = child_name(line)
+                position = len(words) - 1 - words[::-1].index(child)
+                words[position] = copy(child, f"{path}_{words[0]}")
+                line = " ".join(words)
+            lines.append(line)
+        words = header.split()
+        words[1] = unique
+        written.append("\n".join([" ".join(words)] + lines + [f".ends {unique}"]))
+        return unique
+
+    names = {top: copy(top, top) for top in tops}
+    return "\n\n".join(written) + "\n", names, count[0]
+
+
+# DECKS
+def deck(header, netlist, names, band, vctrl, stop, vdd):
+    bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
+    sources = "\n".join(
+        f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)
+    )
+    return f"""duty: ring, restore and output buffer
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vtune vctrl 0 {vctrl:.6f}
+* the bias block's 10 uA, with a mirror's output resistance
+iib vdd ib 10u
+rib vdd ib 10meg
+{sources}
+
+Xvtoi vctrl ib ihdr vdd 0 {names["vtoi"]}
+Xring ihdr {bits} osc vdd 0 {names["ring"]}
+Xrestore osc clk vdd 0 {names["restore"]}
+Xobuf clk clkp clkn vdd 0 {names["obuf"]}
+* the divider's first stage and the serializer loads
+cdivider clk 0 2f
+cloadp clkp 0 20f
+cloadn clkn 0 20f
+
+.tran 1p {stop:.4g} 0 2p
+.options method=trap chgtol=1e-17
+.control
+run
+wrdata waves.txt v(osc) v(clk) v(clkp) v(clkn)
+.endc
+.end
+"""
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit())
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"aborted|too small|fatal|no simulations", log, re.I):
+        raise MeasureError(f"{folder}: ngspice failed, see run.log")
+    return read_waveforms(folder / "waves.txt", ["osc", "clk", "clkp", "clkn"])
+
+
+def spiceinit():
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+# TUNING
+class Ring:
+    """Nominal ring (no mismatch) through restore and obuf, frequency by band and vctrl."""
+
+    def __init__(self, work, header, netlist, names, vdd):
+        self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
+        self.cache = {}
+        self.runs = itertools.count()
+        self.lock = threading.Lock()
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in self.cache:
+            with self.lock:
+                folder = self.work / f"tune{next(self.runs):03d}"
+            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd)
+            time, waves = simulate(folder, text)
+            # the slowest bands give only about four cycles in the window
+            self.cache[key] = frequency_hz(time, waves["clk"], FREQUENCY_FROM, cycles=3)
+        return self.cache[key]
+
+    def band_for(self, vctrl, reach_from_below, start=None):
+        """Band whose frequency at vctrl sits nearest 7.96 GHz on the side that keeps
+        vctrl inside the window: the fastest band at or below it at the window's
+        bottom, the slowest at or above it at the top. Higher band codes are slower.
+        With a start band it walks from there, otherwise it bisects."""
+        if reach_from_below:
+            fits = lambda band: self.frequency(band, vctrl) <= TARGET_HZ
+        else:
+            fits = lambda band: self.frequency(band, vctrl) >= TARGET_HZ
+        # fits() holds for the slow bands at the bottom end and the fast ones at the top
+        outward = -1 if reach_from_below else 1
+        if start is None:
+            low, high = 0, BANDS - 1
+            edge = high if reach_from_below else low
+            if not fits(edge):
+                raise MeasureError(f"no band reaches 7.96 GHz from the window end at {vctrl:.3f} V")
+            while low < high:
+                if reach_from_below:
+                    middle = (low + high) // 2
+                    low, high = (low, middle) if fits(middle) else (middle + 1, high)
+                else:
+                    middle = (low + high + 1) // 2
+                    low, high = (middle, high) if fits(middle) else (low, middle - 1)
+            return low
+        band = start
+        if fits(band):
+            while 0 <= band + outward < BANDS and fits(band + outward):
+                band += outward
+            return band
+        while not fits(band):
+            band -= outward
+            if not 0 <= band < BANDS:
+                raise MeasureError(f"no band reaches 7.96 GHz from the window end at {vctrl:.3f} V")
+        return band
+
+    def vctrl_for(self, band, bottom, top):
+        """Bisection, with a secant step, on vctrl for 7.96 GHz within [bottom, top]."""
+        f_bottom, f_top = self.frequency(band, bottom), self.frequency(band, top)
+        if not f_bottom <= TARGET_HZ <= f_top:
+            raise MeasureError(
+                f"band {band}: 7.96 GHz not between {f_bottom / 1e9:.3f} and {f_top / 1e9:.3f} GHz"
+            )
+        for _ in range(12):
+            guess = bottom + (TARGET_HZ - f_bottom) * (top - bottom) / (f_top - f_bottom)
+            guess = min(max(guess, bottom + 0.1 * (top - bottom)), top - 0.1 * (top - bottom))
+            f_guess = self.frequency(band, guess)
+            if abs(f_guess - TARGET_HZ) <= TOLERANCE_HZ:
+                return guess, f_guess
+            if f_guess < TARGET_HZ:
+                bottom, f_bottom = guess, f_guess
+            else:
+                top, f_top = guess, f_guess
+        raise MeasureError(f"band {band}: no vctrl within {TOLERANCE_HZ / 1e6:.0f} MHz of 7.96 GHz")
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    source = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(spiceinit())
+    subcircuits = read_subcircuits(source)
+    tops = ["vtoi", "ring", "restore", "obuf"]
+
+    # NOMINAL RING AT 7.96 GHZ
+    nominal = work / "nominal.sp"
+    text, names, _ = mismatched_netlist(subcircuits, tops, np.random.default_rng(0))
+    text = re.sub(r"\s+delvtrand=\S+", "", text)
+    nominal.write_text(text)
+    ring = Ring(work, header, nominal, names, vdd)
+    bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    with ThreadPoolExecutor(WORKERS) as pool:
+        low_end = pool.submit(lambda: ring.band_for(bottom, True))
+        high_end = pool.submit(lambda: ring.band_for(top, False))
+        band_low, band_high = low_end.result(), high_end.result()
+        low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
+        high_end = pool.submit(ring.vctrl_for, band_high, bottom, top)
+        (vctrl_low, f_low), (vctrl_high, f_high) = low_end.result(), high_end.result()
+
+    # MISMATCH RUNS
+    # Mismatch in vtoi and the header moves the ring by up to a third, which the
+    # loop would take out by band and vctrl, so each seed is tuned again from the
+    # nominal band before its duty run.
+    def one(case):
+        end, start, seed = case
+        folder = work / f"{end}_seed{seed:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
+        (folder / "netlist.sp").write_text(text)
+        tuned = Ring(folder, header, folder / "netlist.sp", names, vdd)
+        band = tuned.band_for(bottom if end == "low" else top, end == "low", start)
+        vctrl, _ = tuned.vctrl_for(band, bottom, top)
+        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl, DUTY_STOP, vdd))
+        level = vdd / 2
+        frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
+        if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
+            raise MeasureError(f"{folder}: duty run at {frequency / 1e9:.3f} GHz")
+        return (
+            duty_pct(time, waves["clkp"], level, DUTY_FROM),
+            duty_pct(time, waves["clkn"], level, DUTY_FROM),
+            skew_s(time, waves["clkp"], waves["clkn"], level, DUTY_FROM),
+            frequency,
+            devices,
+            band,
+            vctrl,
+        )
+
+    cases = [("low", band_low, seed) for seed in range(1, SEEDS + 1)]
+    cases += [("high", band_high, seed) for seed in range(1, SEEDS + 1)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, cases))
+
+    duties = np.array([[result[0], result[1]] for result in results])
+    skews = np.array([result[2] for result in results])
+    frequencies = np.array([result[3] for result in results])
+    low = [result[5:] for result in results[:SEEDS]]
+    high = [result[5:] for result in results[SEEDS:]]
+    print(f"band_low = {band_low}")
+    print(f"vctrl_low_v = {vctrl_low:.4f}")
+    print(f"band_high = {band_high}")
+    print(f"vctrl_high_v = {vctrl_high:.4f}")
+    print(f"mismatch_devices = {results[0][4]}")
+    print(f"seed_bands_low = {min(b for b, _ in low)} to {max(b for b, _ in low)}")
+    print(f"seed_vctrl_low_max_v = {max(v for _, v in low):.4f}")
+    print(f"seed_bands_high = {min(b for b, _ in high)} to {max(b for b, _ in high)}")
+    print(f"seed_vctrl_high_min_v = {min(v for _, v in high):.4f}")
+    print(f"frequency_min_ghz = {frequencies.min() / 1e9:.4f}")
+    print(f"frequency_max_ghz = {frequencies.max() / 1e9:.4f}")
+    print(f"skew_max_ps = {skews.max() * 1e12:.3f}")
+    print(f"duty_min_pct = {duties.min():.3f}")
+    print(f"duty_max_pct = {duties.max():.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"duty: {error}", file=sys.stderr)
+        sys.exit(1)

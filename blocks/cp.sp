@@ -1,0 +1,161 @@
+* cascoded current-steering charge pump with replica servo and 4-bit current
+
+.subckt cp up upb dn dnb icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd vss wl=1
+
+* BIAS
+Nbias1 ib ib vss vss nmos_lvt nfin=1 l=168n            $ four 2.5 uA instances, the same unit as every sink
+Nbias2 ib ib vss vss nmos_lvt nfin=1 l=168n
+Nbias3 ib ib vss vss nmos_lvt nfin=1 l=168n
+Nbias4 ib ib vss vss nmos_lvt nfin=1 l=168n
+Nugabias1 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
+Nugabias2 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
+Nugabias3 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
+Nugabias4 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
+Cib ib vss {cwire*wl}
+Cib_uga ib_uga vss {cwire*wl}
+
+* cascode gates from a divider, so the sinks and sources keep about 0.12 V each
+Rcascode_top vdd cascode_n {160k*rscale}
+Rcascode_mid cascode_n cascode_p {410k*rscale}
+Rcascode_bottom cascode_p vss {130k*rscale}
+Ccascode_n cascode_n vss {100f*cscale}
+Ccascode_p cascode_p vss {100f*cscale}
+
+* P-SIDE REFERENCE
+* The servo adds or takes up to 5 uA at the diode, so vbp moves the sources by about -+50 %.
+Nreferencen1 vbp ib vss vss nmos_lvt nfin=1 l=168n
+Nreferencen2 vbp ib vss vss nmos_lvt nfin=1 l=168n
+Nreferencen3 vbp ib vss vss nmos_lvt nfin=1 l=168n
+Nreferencen4 vbp ib vss vss nmos_lvt nfin=1 l=168n
+Nreferencep1 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ one source unit without its cascode
+Nreferencep2 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
+Nreferencep3 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
+Nreferencep4 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
+Cvbp vbp vdd {200f*cscale}                              $ quiet gate line for 64 sources
+
+* REPLICA
+* two units each way, always on, with switches held closed like the pump's own
+Xreplicap1 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
+Xreplicap2 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
+Nswitchp_replica replica vss replica_mid_p vdd pmos_lvt nfin=4 l=21n $ switch densities match the pump at code 7
+Nswitchn_replica replica vdd replica_mid_n vss nmos_lvt nfin=4 l=21n
+Xreplican1 replica_mid_n ib cascode_n vss cp_sink wl={wl}
+Xreplican2 replica_mid_n ib cascode_n vss cp_sink wl={wl}
+Creplica replica vss {500f*cscale}                     $ meant as the servo loop's dominant pole
+Creplica_mid_p replica_mid_p vss {cwire*wl}
+Creplica_mid_n replica_mid_n vss {cwire*wl}
+
+* SERVO AND DUMP FOLLOWER
+* the servo's output current lands on the low-impedance P diode, so its own pole is far out
+Xservo replica vctrl vbp ib_uga vdd vss uga wl={wl}
+Xfollower vctrl dump dump ib_uga vdd vss uga wl={wl}
+Cdump dump vss {200f*cscale}                            $ holds the dump node through a pulse
+Ccascode_n_wire cascode_n vss {cwire*wl}
+Ccascode_p_wire cascode_p vss {cwire*wl}
+
+* CURRENT SELECT
+* base unit on with cp_en, bit k adds 2^k units
+Xenable0 cp_en icp0 enable0 enable0_b vdd vss cp_enable wl={wl}
+Xenable1 cp_en icp1 enable1 enable1_b vdd vss cp_enable wl={wl}
+Xenable2 cp_en icp2 enable2 enable2_b vdd vss cp_enable wl={wl}
+Xenable3 cp_en icp3 enable3 enable3_b vdd vss cp_enable wl={wl}
+Xenablebase cp_en vdd enable_base enable_base_b vdd vss cp_enable wl={wl}
+Xgatebase enable_base enable_base_b ib vbp gate_n_base gate_p_base vdd vss cp_gate wl={wl}
+Xgate0 enable0 enable0_b ib vbp gate_n0 gate_p0 vdd vss cp_gate wl={wl}
+Xgate1 enable1 enable1_b ib vbp gate_n1 gate_p1 vdd vss cp_gate wl={wl}
+Xgate2 enable2 enable2_b ib vbp gate_n2 gate_p2 vdd vss cp_gate wl={wl}
+Xgate3 enable3 enable3_b ib vbp gate_n3 gate_p3 vdd vss cp_gate wl={wl}
+
+* SOURCES
+Xsourcebase mid_p gate_p_base cascode_p vdd vss cp_source wl={wl}
+Xsource0 mid_p gate_p0 cascode_p vdd vss cp_source wl={wl}
+Xsource1a mid_p gate_p1 cascode_p vdd vss cp_source wl={wl}
+Xsource1b mid_p gate_p1 cascode_p vdd vss cp_source wl={wl}
+Xsource2a mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
+Xsource2b mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
+Xsource2c mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
+Xsource2d mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
+Xsource3a mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3b mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3c mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3d mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3e mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3f mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3g mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource3h mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Cmid_p mid_p vss {cwire*wl}
+
+* SINKS
+Xsinkbase mid_n gate_n_base cascode_n vss cp_sink wl={wl}
+Xsink0 mid_n gate_n0 cascode_n vss cp_sink wl={wl}
+Xsink1a mid_n gate_n1 cascode_n vss cp_sink wl={wl}
+Xsink1b mid_n gate_n1 cascode_n vss cp_sink wl={wl}
+Xsink2a mid_n gate_n2 cascode_n vss cp_sink wl={wl}
+Xsink2b mid_n gate_n2 cascode_n vss cp_sink wl={wl}
+Xsink2c mid_n gate_n2 cascode_n vss cp_sink wl={wl}
+Xsink2d mid_n gate_n2 cascode_n vss cp_sink wl={wl}
+Xsink3a mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3b mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3c mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3d mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3e mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3f mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3g mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink3h mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Cmid_n mid_n vss {cwire*wl}
+
+* STEERING
+Nupon vctrl upb mid_p vdd pmos_lvt nfin=16 l=21n         $ triode, 2 fins a unit at code 7 as in the replica
+Nupoff dump up mid_p vdd pmos_lvt nfin=16 l=21n
+Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n
+Ndnoff dump dnb mid_n vss nmos_lvt nfin=16 l=21n
+Cvctrl vctrl vss {cwire*wl}
+Cdump_wire dump vss {cwire*wl}
+
+.ends cp
+
+* 10 uA sink unit, four 2.5 uA devices averaging four threshold offsets under its own cascode
+* so that every unit, and the replica, runs at the same density whatever the code
+.subckt cp_sink drain gate cascode vss wl=1
+Nsink1 inner gate vss vss nmos_lvt nfin=1 l=168n         $ 8x minimum length for output resistance, gm/I about 10
+Nsink2 inner gate vss vss nmos_lvt nfin=1 l=168n
+Nsink3 inner gate vss vss nmos_lvt nfin=1 l=168n
+Nsink4 inner gate vss vss nmos_lvt nfin=1 l=168n
+Ncascode drain cascode inner vss nmos_lvt nfin=2 l=42n   $ 5 uA a fin, gm/I about 8
+Cinner inner vss {cwire*wl}
+.ends cp_sink
+
+* 10 uA source unit
+.subckt cp_source drain gate cascode vdd vss wl=1
+Nsource1 inner gate vdd vdd pmos_lvt nfin=2 l=168n      $ two fins bring the PMOS to the NMOS unit's gm/I of about 10
+Nsource2 inner gate vdd vdd pmos_lvt nfin=2 l=168n
+Nsource3 inner gate vdd vdd pmos_lvt nfin=2 l=168n
+Nsource4 inner gate vdd vdd pmos_lvt nfin=2 l=168n
+Ncascode drain cascode inner vdd pmos_lvt nfin=2 l=42n   $ gm/I about 8
+Cinner inner vss {cwire*wl}
+.ends cp_source
+
+* enable and its complement for one current bit, gated by cp_en
+.subckt cp_enable cp_en bit enable enable_b vdd vss wl=1
+Nnandn1 enable_b cp_en nand_stack vss nmos_lvt nfin=1 l=21n
+Nnandn2 nand_stack bit vss vss nmos_lvt nfin=1 l=21n
+Nnandp1 enable_b cp_en vdd vdd pmos_lvt nfin=1 l=21n
+Nnandp2 enable_b bit vdd vdd pmos_lvt nfin=1 l=21n
+Ninvn enable enable_b vss vss nmos_lvt nfin=1 l=21n
+Ninvp enable enable_b vdd vdd pmos_lvt nfin=1 l=21n
+Cnand_stack nand_stack vss {cwire*wl}
+Cenable_b enable_b vss {cwire*wl}
+Cenable enable vss {cwire*wl}
+.ends cp_enable
+
+* gate switches of one current bit, to the bias lines or hard off
+.subckt cp_gate enable enable_b vbn vbp gate_n gate_p vdd vss wl=1
+Npassnn gate_n enable vbn vss nmos_lvt nfin=1 l=21n
+Npassnp gate_n enable_b vbn vdd pmos_lvt nfin=1 l=21n
+Noffn gate_n enable_b vss vss nmos_lvt nfin=1 l=21n
+Npasspn gate_p enable vbp vss nmos_lvt nfin=1 l=21n
+Npasspp gate_p enable_b vbp vdd pmos_lvt nfin=1 l=21n
+Noffp gate_p enable vdd vdd pmos_lvt nfin=1 l=21n
+Cgate_n gate_n vss {cwire*wl}
+Cgate_p gate_p vss {cwire*wl}
+.ends cp_gate
