@@ -5,7 +5,7 @@ CORNER ?= tt
 .PHONY: setup loop check test signoff behavioural clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # MAIN JOB
 # The closed loop at one corner through the sign-off command, then its lock
@@ -20,10 +20,11 @@ check: setup test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed whatever the verdict, and the verdict's exit
+# status is kept: FAIL and ERROR fail the target, OPEN and PASS do not.
 signoff:
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 behavioural:
 	mkdir -p build/behavioural

@@ -100,8 +100,13 @@ def skew_s(time, true, complement, level, start):
         edges = edges[edges >= start]
         if edges.size < MINIMUM_CYCLES or others.size == 0:
             raise MeasureError("too few edges for the skew")
-        nearest = others[np.abs(others[None, :] - edges[:, None]).argmin(axis=1)]
-        worst = max(worst, float(np.abs(nearest - edges).max()))
+        # the last edge may have lost its partner to the end of the record
+        half = 0.5 * np.median(np.diff(edges))
+        edges = edges[edges <= time[-1] - half]
+        gaps = np.abs(others[None, :] - edges[:, None]).min(axis=1)
+        if gaps.max() >= half:
+            raise MeasureError("an edge of the true output has no partner on the complement")
+        worst = max(worst, float(gaps.max()))
     return worst
 
 

@@ -47,7 +47,9 @@ def read_edges(path):
                 elif fields[0] == "G" and len(fields) == 2:
                     gaps.append(int(fields[1]) * FEMTO)
                 elif fields[0] == "V" and len(fields) == 5:
-                    time, count, program, code = (int(field) for field in fields[1:])
+                    # The core's outputs read x until its reset has been seen.
+                    time, count = int(fields[1]), int(fields[2])
+                    program, code = (None if field == "x" else int(field) for field in fields[3:])
                     divider.append(DividerEdge(time * FEMTO, count, program, code))
                 else:
                     raise EdgeLogError(f"{path}:{number}: unreadable line {line.strip()!r}")
@@ -58,18 +60,22 @@ def read_edges(path):
     return EdgeLog(reference, delayed, divider, gaps)
 
 
-def check_reference(log, period):
-    """Every reference edge is one period after the last, and no VCO edge went
-    missing: the co-simulation has dropped no edge and added none."""
+def check_reference(log, period, start=0.0):
+    """From `start` on, every reference edge is one period after the last, and
+    no VCO edge went missing: the co-simulation has dropped no edge and added
+    none."""
     if log.gaps:
         raise EdgeLogError(f"{len(log.gaps)} VCO edges missing, the first near "
                            f"{log.gaps[0] * 1e9:.3f} ns")
-    for before, after in zip(log.reference, log.reference[1:]):
+    train = [edge for edge in log.reference if edge >= start]
+    if len(train) < 2:
+        raise EdgeLogError(f"fewer than two reference edges after {start * 1e9:.3f} ns")
+    for before, after in zip(train, train[1:]):
         if not math.isclose(after - before, period, rel_tol=1e-3):
             raise EdgeLogError(f"reference edge missing or extra near {after * 1e9:.3f} ns")
 
 
-def phase_errors(log, start=0.0):
+def phase_errors(log, start, period):
     """Delayed divider edge minus its reference edge, one value a reference
     cycle from `start` on. Positive means the divider edge is late."""
     errors = []
@@ -77,7 +83,7 @@ def phase_errors(log, start=0.0):
         if edge < start:
             continue
         nearest = min(log.delayed, key=lambda delayed: abs(delayed - edge))
-        if abs(nearest - edge) > 0.5 * (log.reference[1] - log.reference[0]):
+        if abs(nearest - edge) > 0.5 * period:
             raise EdgeLogError(f"no divider edge within half a period of {edge * 1e9:.3f} ns")
         errors.append((edge, nearest - edge))
     return errors
@@ -85,11 +91,28 @@ def phase_errors(log, start=0.0):
 
 def count_errors(log, start=0.0):
     """Divider cycles, after `start`, whose length in VCO periods differs from
-    16 + p, p being the program present as the cycle ended."""
+    16 + p, p being the program present as the cycle ended. A cycle whose
+    program was unknown counts as wrong."""
     cycles = [edge for edge in log.divider[1:] if edge.time >= start]
     if not cycles:
         raise EdgeLogError("no whole divider cycle to count")
-    return sum(1 for edge in cycles if edge.count != 16 + edge.program), len(cycles)
+    wrong = sum(1 for edge in cycles if edge.program is None or edge.count != 16 + edge.program)
+    return wrong, len(cycles)
+
+
+def counts_from_period(log, vco_period):
+    """The same log with each divider cycle's length in VCO periods taken from
+    its edge times and the mean VCO period, for runs that log no VCO edges."""
+    if not vco_period > 0:
+        raise EdgeLogError(f"VCO period {vco_period!r} is not positive")
+    divider = [log.divider[0]]
+    for before, edge in zip(log.divider, log.divider[1:]):
+        periods = (edge.time - before.time) / vco_period
+        if abs(periods - round(periods)) > 0.25:
+            raise EdgeLogError(f"divider cycle ending at {edge.time * 1e9:.3f} ns is "
+                               f"{periods:.2f} VCO periods long")
+        divider.append(DividerEdge(edge.time, round(periods), edge.program, edge.code))
+    return EdgeLog(log.reference, log.delayed, divider, log.gaps)
 
 
 @dataclass
@@ -104,8 +127,8 @@ class Settling:
 
 
 def judge_lock(log, start, period):
-    check_reference(log, period)
-    errors = phase_errors(log, start)
+    check_reference(log, period, start)
+    errors = phase_errors(log, start, period)
     if len(errors) < 2 * LOCK_WINDOW:
         raise EdgeLogError(f"only {len(errors)} reference cycles after the start, "
                            f"{2 * LOCK_WINDOW} needed to judge lock")

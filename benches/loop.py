@@ -18,18 +18,22 @@ F_TARGET = 25.6 / PERIOD      # 8.000 GHz
 BANDS = range(16)
 TRIM_MID = 32
 SETTLING_CYCLES = 64
+VCO_PERIODS = 200             # VCO period averaged over this many in the transistor run
 TRANSISTOR_CYCLES = 10
 SETTLING_STEP_PS = 100.0      # phase error the settling run starts from
 TRANSISTOR_STEP_PS = 20.0     # and the transistor run
-FIRST_REFERENCE = 0.8e-9      # earliest reference edge of a run
-PRE_RUN = 10e-9
+WAKE_REFERENCE = 0.8e-9       # a lone early reference pulse, see reference_source
+FIRST_REFERENCE = 2.6e-9      # earliest edge of the reference train
+PRE_RUN = 13e-9
 MAX_STEP = 2e-12
 LOGIC_DELAY = 3e-12           # above MAX_STEP, see the d_cosim note below
 # START STATES
-# The ring is started out of balance, or it can sit at its balanced point, and
-# the DTC's run latch starts reset.
+# The ring is started out of balance, or it can sit at its balanced point, the
+# DTC's run latch starts reset and the sampler's output latch starts set to
+# one side: left balanced, it stops the run on a time step too small.
 RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
+SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
 VERILOG = ["rtl/modulator.sv", "rtl/dtc_code.sv", "rtl/dtcpll_core.sv",
            "tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
            "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
@@ -100,12 +104,20 @@ def measures(text):
     return values
 
 
-def header(corner, *parents):
+def header(corner, *parents, ramp=False):
     lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
     # XSPICE would cut trtol to 1 and with it every time step.
-    lines += ["vdd vdd 0 {vdd}", ".options method=trap xtrtol=7"]
-    return lines
+    options = ".options method=trap xtrtol=7"
+    if ramp:
+        # With the ring on transistors the start from zero needs the supply
+        # ramped and a charge tolerance near the femtofarad nets' charge, or
+        # ff at -40 C stops on a time step too small.
+        lines += ["vdd vdd 0 pwl(0 0 300p {vdd})"]
+        options += " chgtol=1e-17"
+    else:
+        lines += ["vdd vdd 0 {vdd}"]
+    return lines + [options]
 
 
 def write_spiceinit(corner):
@@ -143,11 +155,11 @@ def oscillator_deck(corner, points):
             f"alter vctrl dc={vctrl}",
             "let first = 0",
             "let last = 0",
-            "tran 1p 6n 0 1p uic",
-            f"meas tran first when v(clk)={vmid} rise=8",
-            f"meas tran last when v(clk)={vmid} rise=20",
+            "tran 1p 8n 0 1p uic",
+            f"meas tran first when v(clk)={vmid} rise=5",
+            f"meas tran last when v(clk)={vmid} rise=13",
             "if first > 0 and last > first",
-            "  let frequency = 12/(last-first)",
+            "  let frequency = 8/(last-first)",
             f"  echo f{index} = $&frequency",
             "end",
             "destroy all",
@@ -264,13 +276,29 @@ def compile_logic(corner, top, gain):
     return output.name
 
 
+def reference_source(vdd, first, stop):
+    """One reference pulse at WAKE_REFERENCE, then the reference train from
+    `first`, with 20 ps edges. Left low until the train, the PFD and sampler
+    stopped a run on a time step too small, so they are woken early; the core
+    is still in reset and the pump off, so the lone pulse is not compared."""
+    points = []
+    rises = [WAKE_REFERENCE]
+    time = first
+    while time < stop:
+        rises.append(time)
+        time += PERIOD
+    for rise in rises:
+        points += [(rise, 0.0), (rise + 20e-12, vdd), (rise + 1.6e-9, vdd), (rise + 1.62e-9, 0.0)]
+    return "vref_source ref_source 0 pwl(0 0 " + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
 def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band, icp, vvp,
               oscillator=None):
     vdd = corner.vdd
-    lines = [f"closed loop, {run} run"] + header(corner, "cp.sp", "mmd.sp")
+    lines = [f"closed loop, {run} run"] + header(corner, "cp.sp", "mmd.sp", ramp=not oscillator)
     lines += [
         "* REFERENCE AND CONTROLS",
-        f"vref_source ref_source 0 pulse(0 {{vdd}} {first_reference} 20p 20p 1.58n 3.2n)",
+        reference_source(vdd, first_reference, stop),
         "rref ref_source ref 100",
         f"vrst rst 0 pwl(0 {vdd} 50p {vdd} 70p 0 {release} 0 {release + 20e-12} {vdd})",
         f"vpump cp_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12} {vdd})",
@@ -317,8 +345,8 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
             f"xmmd clk {bus('p', 4)} div vdd 0 mmd",
             "xobuf clk clkp clkn vdd 0 obuf",
             "cclkp clkp 0 20f", "cclkn clkn 0 20f",
-            "ain [ref rst clk div divd] [dref drst dclk ddiv ddivd] bridge_in",
-            f"alogic [dref drst dclk ddiv ddivd] [{bus('p', 4, True)} {bus('code', 8, True)}] logic",
+            "ain [ref rst div divd] [dref drst ddiv ddivd] bridge_in",
+            f"alogic [dref drst ddiv ddivd] [{bus('p', 4, True)} {bus('code', 8, True)}] logic",
             f"aout [{bus('p', 4, True)} {bus('code', 8, True)}] [{bus('p', 4)} {bus('code', 8)}] "
             "bridge_out",
         ]
@@ -326,13 +354,19 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
         lines.append(RING_KICK)
     lines += [
         DTC_RESET,
+        SAMPLER_LATCH,
         f".ic v(vctrl)={vctrl:.5f} v(xlf.top)={vctrl:.5f}",
-        ".save v(vctrl) i(vdd)",
+        ".save v(vctrl) i(vdd)" + ("" if oscillator else " v(clk)"),
         ".control", "set noaskquit",
         f"tran 1p {stop} 0 {MAX_STEP} uic",
         f"meas tran vctrl_start find v(vctrl) at={pump_on}",
         f"meas tran vctrl_end avg v(vctrl) from={stop - PERIOD} to={stop}",
         f"meas tran supply avg i(vdd) from={pump_on} to={stop}",
+        *([] if oscillator else [
+            f"meas tran vco_first when v(clk)={vdd / 2} rise=1 td={pump_on}",
+            f"meas tran vco_last when v(clk)={vdd / 2} rise={VCO_PERIODS + 1} td={pump_on}",
+            f"let vco_period = (vco_last - vco_first) / {VCO_PERIODS}",
+            "echo vco_period = $&vco_period"]),
         "wrdata vctrl.txt v(vctrl)",
         "echo RUN COMPLETE", ".endc", ".end",
     ]
@@ -407,16 +441,24 @@ def main():
     print(f"settle_count_errors = {settling.count_errors}")
 
     # TRANSISTOR RUN
+    transistor_run(corner, values["vctrl_end"], band, icp, gain)
+
+
+def transistor_run(corner, vctrl, band, icp, gain):
     vvp = compile_logic(corner, "top_transistor", gain)
     log, values, start = closed_loop(corner, "transistor", TRANSISTOR_CYCLES, TRANSISTOR_STEP_PS,
-                                     values["vctrl_end"], band, icp, vvp)
-    edges.check_reference(log, PERIOD)
+                                     vctrl, band, icp, vvp)
+    edges.check_reference(log, PERIOD, start - 2.5 * PERIOD)
+    if "vco_period" not in values:
+        raise BenchError("the transistor run gave no VCO period")
+    log = edges.counts_from_period(log, values["vco_period"])
     wrong, cycles = edges.count_errors(log, start + 0.5 * PERIOD)
-    errors = [error * 1e12 for _, error in edges.phase_errors(log, start - 0.5 * PERIOD)]
+    errors = [error * 1e12 for _, error in edges.phase_errors(log, start - 0.5 * PERIOD, PERIOD)]
     sign = edges.correction_sign(errors, values["vctrl_start"], values["vctrl_end"])
     power = -values["supply"] * corner.vdd
     print("transistor run: every analog block on transistors, RTL core in d_cosim, "
-          f"{cycles} divider cycles counted")
+          f"{cycles} divider cycles, each measured in VCO periods of "
+          f"{values['vco_period'] * 1e12:.3f} ps (the run's mean)")
     print(f"count_ok = {int(wrong == 0 and cycles >= TRANSISTOR_CYCLES - 1)}")
     print(f"sign_ok = {sign}")
     print(f"power_mw = {power * 1e3:.3f}")

@@ -125,8 +125,12 @@ while ci < 5
     meas tran dec2 find v(sign) at=$&decide2
     meas tran dec4 find v(sign) at=$&decide4
     meas tran pin trig v(ref) val=$&half rise=2 targ v(divd) val=$&half rise=2
-    meas tran r2 trig v(ref) val=$&half rise=2 targ v(sign) val=$&half rise=1 td=$&edge2
-    meas tran r4 trig v(ref) val=$&half rise=4 targ v(sign) val=$&half fall=1 td=$&edge4
+    * sign toggles in cycle 2 when late and in cycle 4 when early
+    if dec2 > half
+      meas tran r2 trig v(ref) val=$&half rise=2 targ v(sign) val=$&half rise=1 td=$&edge2
+    else
+      meas tran r4 trig v(ref) val=$&half rise=4 targ v(sign) val=$&half fall=1 td=$&edge4
+    end
     meas tran pwr avg i(vdut) from=$&decide2 to=$&decide4
     set sdec2 = "$&dec2"
     set sdec4 = "$&dec4"
@@ -147,7 +151,6 @@ while ci < 5
     if s2 <> s4
       let failures = failures + 1
     end
-    * sign toggles in cycle 2 when late and in cycle 4 when early
     if s2 = 1
       if $sr2 < 0 | $sr2 > period/2
         let failures = failures + 1

@@ -72,6 +72,16 @@ def test_skew_takes_the_worse_edge_in_both_orders():
         assert duty.skew_s(time, first, second, VDD / 2, 2 * PERIOD) == pytest.approx(3e-12, abs=0.1e-12)
 
 
+def test_complement_missing_an_edge_raises():
+    time, true = clock(0.5)
+    complement = VDD - true
+    # hold the complement high through one cycle in the middle
+    hole = (time > 8 * PERIOD) & (time < 9.5 * PERIOD)
+    complement[hole] = VDD
+    with pytest.raises(duty.MeasureError):
+        duty.skew_s(time, true, complement, VDD / 2, 2 * PERIOD)
+
+
 # WAVEFORM FILES
 def test_file_round_trip(tmp_path):
     time, voltage = clock(0.40)

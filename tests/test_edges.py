@@ -46,7 +46,7 @@ def test_settled_loop_is_locked(tmp_path):
 
 def test_phase_error_sign_follows_the_late_edge(tmp_path):
     log = edges.read_edges(write_log(tmp_path / "e.txt", [7.0, -4.0, 2.0]))
-    values = [error * 1e12 for _, error in edges.phase_errors(log)]
+    values = [error * 1e12 for _, error in edges.phase_errors(log, 0.0, PERIOD)]
     assert values == pytest.approx([7.0, -4.0, 2.0], abs=1e-3)
 
 
@@ -118,3 +118,35 @@ def test_dropped_vco_edge_fails(tmp_path):
     path.write_text(path.read_text() + "G 400000000\n")
     with pytest.raises(edges.EdgeLogError):
         edges.judge_lock(edges.read_edges(path), 0.0, PERIOD)
+
+
+def test_unknown_program_before_the_start_is_ignored_and_after_it_counts(tmp_path):
+    path = write_log(tmp_path / "e.txt", decaying(10.0, 200))
+    text = "V 10533 0 x x\n" + path.read_text()
+    path.write_text(text)
+    log = edges.read_edges(path)
+    assert log.divider[0].program is None
+    assert edges.count_errors(log, 1e-9)[0] == 0
+    path.write_text(text + "V 700000000 25 x x\n")
+    assert edges.count_errors(edges.read_edges(path), 1e-9)[0] == 1
+
+
+def test_reference_train_is_checked_from_the_start_only(tmp_path):
+    path = write_log(tmp_path / "e.txt", decaying(10.0, 200))
+    path.write_text("R 300000\n" + path.read_text())
+    log = edges.read_edges(path)
+    with pytest.raises(edges.EdgeLogError):
+        edges.check_reference(log, PERIOD)
+    edges.check_reference(log, PERIOD, 0.9e-9)
+
+
+def test_counts_from_the_vco_period(tmp_path):
+    log = edges.read_edges(write_log(tmp_path / "e.txt", [0.0] * 10))
+    wrong, _ = edges.count_errors(edges.counts_from_period(log, PERIOD / 25.0), 1e-9)
+    assert wrong == 0  # every cycle is one reference period, 25 VCO periods at this VCO
+    wrong, cycles = edges.count_errors(edges.counts_from_period(log, PERIOD / 26.0), 1e-9)
+    assert wrong == cycles  # the same edges read as 26 periods against a program of 9
+    with pytest.raises(edges.EdgeLogError):
+        edges.counts_from_period(log, PERIOD / 25.5)  # half a period off
+    with pytest.raises(edges.EdgeLogError):
+        edges.counts_from_period(log, 0.0)

@@ -7,7 +7,6 @@ module top_transistor #(
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
-  input  logic       clk,
   input  logic       div,
   input  logic       divd,
   output logic [3:0] program_word,
@@ -16,6 +15,9 @@ module top_transistor #(
 
   dtcpll_core core (ref_clk, rst_n, 24'(FRAC), 14'(GAIN), program_word, code);
 
-  monitor monitor (ref_clk, div, divd, clk, program_word, code);
+  // The VCO edges are not brought in: an 8 GHz input stopped the
+  // co-simulation on time steps too small, so the bench counts VCO periods
+  // from the divider edge times instead.
+  monitor monitor (ref_clk, div, divd, 1'b0, program_word, code);
 
 endmodule
