@@ -26,6 +26,7 @@ WAKE_REFERENCE = 0.8e-9       # a lone early reference pulse, see reference_sour
 FIRST_REFERENCE = 2.6e-9      # earliest edge of the reference train
 PRE_RUN = 13e-9
 MAX_STEP = 2e-12
+RETRY_STEPS = (1e-12, 0.7e-12)  # step limits tried, in order, after a time step too small
 LOGIC_DELAY = 3e-12           # above MAX_STEP, see the d_cosim note below
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
@@ -75,6 +76,10 @@ def bus(prefix, width, digital=False):
 
 
 # NGSPICE
+class StepTooSmall(BenchError):
+    pass
+
+
 def ngspice(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
@@ -83,12 +88,14 @@ def ngspice(corner, name, deck):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
+    if "imestep too small" in text:
+        raise StepTooSmall(f"ngspice run {name} stopped on a time step too small: see {log_path}")
     # An aborted ASAP7 run can still exit with 0, so the log must reach its end.
     if result.returncode != 0 or "RUN COMPLETE" not in text:
         raise BenchError(f"ngspice run {name} failed: see {log_path}")
     # A measure that finds no crossing prints an error too: those are judged
     # by the figure that is then missing.
-    for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
+    for marker in ("aborted", "no such variable", "rror on line",
                    "solution failed"):
         if marker in text:
             raise BenchError(f"ngspice run {name}: '{marker}' in {log_path}")
@@ -293,7 +300,7 @@ def reference_source(vdd, first, stop):
 
 
 def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band, icp, vvp,
-              oscillator=None):
+              oscillator=None, max_step=MAX_STEP):
     vdd = corner.vdd
     lines = [f"closed loop, {run} run"] + header(corner, "cp.sp", "mmd.sp", ramp=not oscillator)
     lines += [
@@ -358,11 +365,11 @@ def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band,
         f".ic v(vctrl)={vctrl:.5f} v(xlf.top)={vctrl:.5f}",
         ".save v(vctrl) i(vdd)" + ("" if oscillator else " v(clk)"),
         ".control", "set noaskquit",
-        f"tran 1p {stop} 0 {MAX_STEP} uic",
-        f"meas tran vctrl_start find v(vctrl) at={pump_on}",
+        f"tran 1p {stop} 0 {max_step} uic",
+        f"meas tran vctrl_start find v(vctrl) at={min(pump_on, stop)}",
         f"meas tran vctrl_end avg v(vctrl) from={stop - PERIOD} to={stop}",
         f"meas tran supply avg i(vdd) from={pump_on} to={stop}",
-        *([] if oscillator else [
+        *([] if oscillator or pump_on >= stop else [
             f"meas tran vco_first when v(clk)={vdd / 2} rise=1 td={pump_on}",
             f"meas tran vco_last when v(clk)={vdd / 2} rise={VCO_PERIODS + 1} td={pump_on}",
             f"let vco_period = (vco_last - vco_first) / {VCO_PERIODS}",
@@ -384,27 +391,60 @@ def placed_reference(log, step):
     raise BenchError("no delayed divider edge late enough in the pre-run")
 
 
-def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=None):
+def with_step_retries(corner, name, make_deck):
+    """Runs a deck at the bench's step limit and, if the solver stops on a time
+    step too small, again at each of RETRY_STEPS. Returns the log and the step
+    limit that completed, or raises the last failure."""
+    for max_step in (MAX_STEP,) + RETRY_STEPS:
+        try:
+            return ngspice(corner, name, make_deck(max_step)), max_step
+        except StepTooSmall as failure:
+            last = failure
+            print(f"{corner.folder.name} {name}: {failure}; retried with a smaller step limit")
+    raise last
+
+
+def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=None, kvco=None):
     """A pre-run with the core in reset and the pump off finds when the delayed
     divider edges come; the real run then places the reference so that the
     core's first step meets a divider edge `step` late, and turns the pump on
-    between the two edges before it."""
+    between the two edges before it. With `kvco` given, vctrl is first moved
+    by the pre-run's frequency error, so the run starts in lock."""
     folder = corner.folder / run
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
     (folder / vvp).write_bytes((corner.folder / vvp).read_bytes())
     local = Corner(corner.name, corner.vdd, corner.header, corner.netlist, folder)
 
-    ngspice(local, "pre", loop_deck(local, run, PRE_RUN, FIRST_REFERENCE, 1.0, 1.0, vctrl,
-                                    band, icp, vvp, oscillator))
+    def pre_deck(max_step):
+        return loop_deck(local, run, PRE_RUN, FIRST_REFERENCE, 1.0, 1.0, vctrl, band, icp, vvp,
+                         oscillator, max_step)
+
+    with_step_retries(local, "pre", pre_deck)
     pre = edges.read_edges(folder / "edges.txt")
+    if kvco:
+        vctrl += (F_TARGET - pre_run_frequency(pre)) / kvco
+        print(f"{run} run: vctrl {vctrl:.5f} V after the pre-run's frequency error")
     first, third = placed_reference(pre, step * 1e-12)
     release = first - 0.4e-9
     pump_on = third - PERIOD + 0.6e-9
     stop = third + cycles * PERIOD + 0.2e-9
-    text = ngspice(local, "run", loop_deck(local, run, stop, first, release, pump_on, vctrl,
-                                           band, icp, vvp, oscillator))
+
+    def run_deck(max_step):
+        return loop_deck(local, run, stop, first, release, pump_on, vctrl, band, icp, vvp,
+                         oscillator, max_step)
+
+    text, max_step = with_step_retries(local, "run", run_deck)
+    print(f"{run} run: step limit {max_step * 1e12:.1f} ps")
     return edges.read_edges(folder / "edges.txt"), measures(text), third
+
+
+def pre_run_frequency(log):
+    """VCO frequency from the pre-run's divider, which the core holds at 25."""
+    times = [edge.time for edge in log.divider[1:] if edge.time > 2e-9]
+    if len(times) < 3:
+        raise BenchError("fewer than three divider edges in the pre-run")
+    return 25 * (len(times) - 1) / (times[-1] - times[0])
 
 
 def main():
@@ -441,13 +481,13 @@ def main():
     print(f"settle_count_errors = {settling.count_errors}")
 
     # TRANSISTOR RUN
-    transistor_run(corner, values["vctrl_end"], band, icp, gain)
+    transistor_run(corner, values["vctrl_end"], band, icp, gain, kvco)
 
 
-def transistor_run(corner, vctrl, band, icp, gain):
+def transistor_run(corner, vctrl, band, icp, gain, kvco):
     vvp = compile_logic(corner, "top_transistor", gain)
     log, values, start = closed_loop(corner, "transistor", TRANSISTOR_CYCLES, TRANSISTOR_STEP_PS,
-                                     vctrl, band, icp, vvp)
+                                     vctrl, band, icp, vvp, kvco=kvco)
     edges.check_reference(log, PERIOD, start - 2.5 * PERIOD)
     if "vco_period" not in values:
         raise BenchError("the transistor run gave no VCO period")

@@ -7,7 +7,7 @@ Nn1 nbias nbias vss vss nmos_lvt nfin=2 l=42n        $ weak inversion at 1 uA, s
 Nn2 pbias nbias degen vss nmos_lvt nfin=8 l=42n      $ 4x density step sets I R = n Vt ln 4
 Rdegen degen vss {46k*rscale}                        $ 1 uA at tt
 Np1 nbias pbias vdd vdd pmos_lvt nfin=1 l=42n        $ unit of every mirror below
-Np2 pbias pbias vdd vdd pmos_lvt nfin=1 l=42n
+Np2 pbias pbias vdd vdd pmos_lvt nfin=1 l=42n        $ as Np1, 1 to 1 core mirror
 Cnbias nbias vss {cwire*wl}
 Cpbias pbias vss {cwire*wl}
 Cdegen degen vss {cwire*wl}
@@ -20,9 +20,9 @@ Ckick kick vss {cwire*wl}
 
 * OUTPUTS
 Ncp ib_cp pbias vdd vdd pmos_lvt nfin=10 l=42n       $ 10 x unit gives 10 uA
-Nvtoi ib_vtoi pbias vdd vdd pmos_lvt nfin=10 l=42n
-Nuga ib_uga pbias vdd vdd pmos_lvt nfin=10 l=42n
-Ndtc ib_dtc pbias vdd vdd pmos_lvt nfin=10 l=42n
+Nvtoi ib_vtoi pbias vdd vdd pmos_lvt nfin=10 l=42n   $ as Ncp, 10 uA
+Nuga ib_uga pbias vdd vdd pmos_lvt nfin=10 l=42n     $ as Ncp, 10 uA
+Ndtc ib_dtc pbias vdd vdd pmos_lvt nfin=10 l=42n     $ as Ncp, 10 uA
 Cib_cp ib_cp vss {cwire*wl}
 Cib_vtoi ib_vtoi vss {cwire*wl}
 Cib_uga ib_uga vss {cwire*wl}

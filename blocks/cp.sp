@@ -4,13 +4,13 @@
 
 * BIAS
 Nbias1 ib ib vss vss nmos_lvt nfin=1 l=168n            $ four 2.5 uA instances, the same unit as every sink
-Nbias2 ib ib vss vss nmos_lvt nfin=1 l=168n
-Nbias3 ib ib vss vss nmos_lvt nfin=1 l=168n
-Nbias4 ib ib vss vss nmos_lvt nfin=1 l=168n
-Nugabias1 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
-Nugabias2 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
-Nugabias3 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
-Nugabias4 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n
+Nbias2 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
+Nbias3 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
+Nbias4 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
+Nugabias1 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ the 2.5 uA unit the UGA tails copy
+Nugabias2 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
+Nugabias3 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
+Nugabias4 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
 Cib ib vss {cwire*wl}
 Cib_uga ib_uga vss {cwire*wl}
 
@@ -23,14 +23,14 @@ Ccascode_p cascode_p vss {100f*cscale}
 
 * P-SIDE REFERENCE
 * The servo adds or takes up to 5 uA at the diode, so vbp moves the sources by about -+50 %.
-Nreferencen1 vbp ib vss vss nmos_lvt nfin=1 l=168n
-Nreferencen2 vbp ib vss vss nmos_lvt nfin=1 l=168n
-Nreferencen3 vbp ib vss vss nmos_lvt nfin=1 l=168n
-Nreferencen4 vbp ib vss vss nmos_lvt nfin=1 l=168n
+Nreferencen1 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ 1:1 copy of Nbias1, four give 10 uA
+Nreferencen2 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
+Nreferencen3 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
+Nreferencen4 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
 Nreferencep1 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ one source unit without its cascode
-Nreferencep2 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
-Nreferencep3 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
-Nreferencep4 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n
+Nreferencep2 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
+Nreferencep3 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
+Nreferencep4 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
 Cvbp vbp vdd {200f*cscale}                              $ quiet gate line for 64 sources
 
 * REPLICA
@@ -38,7 +38,7 @@ Cvbp vbp vdd {200f*cscale}                              $ quiet gate line for 64
 Xreplicap1 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
 Xreplicap2 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
 Nswitchp_replica replica vss replica_mid_p vdd pmos_lvt nfin=4 l=21n $ switch densities match the pump at code 7
-Nswitchn_replica replica vdd replica_mid_n vss nmos_lvt nfin=4 l=21n
+Nswitchn_replica replica vdd replica_mid_n vss nmos_lvt nfin=4 l=21n $ as Nswitchp_replica, 4 fins for 2 units
 Xreplican1 replica_mid_n ib cascode_n vss cp_sink wl={wl}
 Xreplican2 replica_mid_n ib cascode_n vss cp_sink wl={wl}
 Creplica replica vss {500f*cscale}                     $ meant as the servo loop's dominant pole
@@ -106,9 +106,9 @@ Cmid_n mid_n vss {cwire*wl}
 
 * STEERING
 Nupon vctrl upb mid_p vdd pmos_lvt nfin=16 l=21n         $ triode, 2 fins a unit at code 7 as in the replica
-Nupoff dump up mid_p vdd pmos_lvt nfin=16 l=21n
-Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n
-Ndnoff dump dnb mid_n vss nmos_lvt nfin=16 l=21n
+Nupoff dump up mid_p vdd pmos_lvt nfin=16 l=21n          $ as Nupon, same drop into dump
+Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n          $ as Nupon, 2 fins a unit at code 7
+Ndnoff dump dnb mid_n vss nmos_lvt nfin=16 l=21n         $ as Ndnon, same drop into dump
 Cvctrl vctrl vss {cwire*wl}
 Cdump_wire dump vss {cwire*wl}
 
@@ -118,9 +118,9 @@ Cdump_wire dump vss {cwire*wl}
 * so that every unit, and the replica, runs at the same density whatever the code
 .subckt cp_sink drain gate cascode vss wl=1
 Nsink1 inner gate vss vss nmos_lvt nfin=1 l=168n         $ 8x minimum length for output resistance, gm/I about 10
-Nsink2 inner gate vss vss nmos_lvt nfin=1 l=168n
-Nsink3 inner gate vss vss nmos_lvt nfin=1 l=168n
-Nsink4 inner gate vss vss nmos_lvt nfin=1 l=168n
+Nsink2 inner gate vss vss nmos_lvt nfin=1 l=168n         $ as Nsink1
+Nsink3 inner gate vss vss nmos_lvt nfin=1 l=168n         $ as Nsink1
+Nsink4 inner gate vss vss nmos_lvt nfin=1 l=168n         $ as Nsink1
 Ncascode drain cascode inner vss nmos_lvt nfin=2 l=42n   $ 5 uA a fin, gm/I about 8
 Cinner inner vss {cwire*wl}
 .ends cp_sink
@@ -128,21 +128,21 @@ Cinner inner vss {cwire*wl}
 * 10 uA source unit
 .subckt cp_source drain gate cascode vdd vss wl=1
 Nsource1 inner gate vdd vdd pmos_lvt nfin=2 l=168n      $ two fins bring the PMOS to the NMOS unit's gm/I of about 10
-Nsource2 inner gate vdd vdd pmos_lvt nfin=2 l=168n
-Nsource3 inner gate vdd vdd pmos_lvt nfin=2 l=168n
-Nsource4 inner gate vdd vdd pmos_lvt nfin=2 l=168n
+Nsource2 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ as Nsource1
+Nsource3 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ as Nsource1
+Nsource4 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ as Nsource1
 Ncascode drain cascode inner vdd pmos_lvt nfin=2 l=42n   $ gm/I about 8
 Cinner inner vss {cwire*wl}
 .ends cp_source
 
 * enable and its complement for one current bit, gated by cp_en
 .subckt cp_enable cp_en bit enable enable_b vdd vss wl=1
-Nnandn1 enable_b cp_en nand_stack vss nmos_lvt nfin=1 l=21n
-Nnandn2 nand_stack bit vss vss nmos_lvt nfin=1 l=21n
-Nnandp1 enable_b cp_en vdd vdd pmos_lvt nfin=1 l=21n
-Nnandp2 enable_b bit vdd vdd pmos_lvt nfin=1 l=21n
-Ninvn enable enable_b vss vss nmos_lvt nfin=1 l=21n
-Ninvp enable enable_b vdd vdd pmos_lvt nfin=1 l=21n
+Nnandn1 enable_b cp_en nand_stack vss nmos_lvt nfin=1 l=21n $ minimum: static, moves only with the code
+Nnandn2 nand_stack bit vss vss nmos_lvt nfin=1 l=21n     $ as Nnandn1
+Nnandp1 enable_b cp_en vdd vdd pmos_lvt nfin=1 l=21n     $ as Nnandn1
+Nnandp2 enable_b bit vdd vdd pmos_lvt nfin=1 l=21n       $ as Nnandn1
+Ninvn enable enable_b vss vss nmos_lvt nfin=1 l=21n      $ minimum: three 1-fin gates, static
+Ninvp enable enable_b vdd vdd pmos_lvt nfin=1 l=21n      $ as Ninvn
 Cnand_stack nand_stack vss {cwire*wl}
 Cenable_b enable_b vss {cwire*wl}
 Cenable enable vss {cwire*wl}
@@ -150,12 +150,12 @@ Cenable enable vss {cwire*wl}
 
 * gate switches of one current bit, to the bias lines or hard off
 .subckt cp_gate enable enable_b vbn vbp gate_n gate_p vdd vss wl=1
-Npassnn gate_n enable vbn vss nmos_lvt nfin=1 l=21n
-Npassnp gate_n enable_b vbn vdd pmos_lvt nfin=1 l=21n
-Noffn gate_n enable_b vss vss nmos_lvt nfin=1 l=21n
-Npasspn gate_p enable vbp vss nmos_lvt nfin=1 l=21n
-Npasspp gate_p enable_b vbp vdd pmos_lvt nfin=1 l=21n
-Noffp gate_p enable vdd vdd pmos_lvt nfin=1 l=21n
+Npassnn gate_n enable vbn vss nmos_lvt nfin=1 l=21n      $ minimum: passes a gate bias, no DC
+Npassnp gate_n enable_b vbn vdd pmos_lvt nfin=1 l=21n    $ as Npassnn
+Noffn gate_n enable_b vss vss nmos_lvt nfin=1 l=21n      $ minimum: holds idle sink gates at vss
+Npasspn gate_p enable vbp vss nmos_lvt nfin=1 l=21n      $ as Npassnn
+Npasspp gate_p enable_b vbp vdd pmos_lvt nfin=1 l=21n    $ as Npassnn
+Noffp gate_p enable vdd vdd pmos_lvt nfin=1 l=21n        $ minimum: holds idle source gates at vdd
 Cgate_n gate_n vss {cwire*wl}
 Cgate_p gate_p vss {cwire*wl}
 .ends cp_gate

@@ -11,24 +11,24 @@ C2 vctrl vss {3.076p*cscale}                         $ C1/C2 = 30
 Ctop top vss {cwire*wl}
 
 * CONTROL LOGIC
-Nholdbn hold_b vhold vss vss nmos_lvt nfin=1 l=21n
-Nholdbp hold_b vhold vdd vdd pmos_lvt nfin=1 l=21n
-Nhibn hi_b hold_hi vss vss nmos_lvt nfin=1 l=21n
-Nhibp hi_b hold_hi vdd vdd pmos_lvt nfin=1 l=21n
-Nlobn lo_b hold_lo vss vss nmos_lvt nfin=1 l=21n
-Nlobp lo_b hold_lo vdd vdd pmos_lvt nfin=1 l=21n
-Nmidn1 select_mid hold_hi vss vss nmos_lvt nfin=1 l=21n
-Nmidn2 select_mid hold_lo vss vss nmos_lvt nfin=1 l=21n
-Nmidp1 mid_stack hold_hi vdd vdd pmos_lvt nfin=2 l=21n
-Nmidp2 select_mid hold_lo mid_stack vdd pmos_lvt nfin=2 l=21n
-Nmidbn mid_b select_mid vss vss nmos_lvt nfin=1 l=21n
-Nmidbp mid_b select_mid vdd vdd pmos_lvt nfin=1 l=21n
+Nholdbn hold_b vhold vss vss nmos_lvt nfin=1 l=21n  $ minimum: static hold control
+Nholdbp hold_b vhold vdd vdd pmos_lvt nfin=1 l=21n  $ as Nholdbn
+Nhibn hi_b hold_hi vss vss nmos_lvt nfin=1 l=21n  $ minimum: static select logic
+Nhibp hi_b hold_hi vdd vdd pmos_lvt nfin=1 l=21n  $ as Nhibn
+Nlobn lo_b hold_lo vss vss nmos_lvt nfin=1 l=21n  $ minimum: static select logic
+Nlobp lo_b hold_lo vdd vdd pmos_lvt nfin=1 l=21n  $ as Nlobn
+Nmidn1 select_mid hold_hi vss vss nmos_lvt nfin=1 l=21n  $ minimum: NOR pull-down, static select
+Nmidn2 select_mid hold_lo vss vss nmos_lvt nfin=1 l=21n  $ as Nmidn1
+Nmidp1 mid_stack hold_hi vdd vdd pmos_lvt nfin=2 l=21n  $ 2 fins: series pair matching one 1-fin pull-down
+Nmidp2 select_mid hold_lo mid_stack vdd pmos_lvt nfin=2 l=21n  $ as Nmidp1, same stack
+Nmidbn mid_b select_mid vss vss nmos_lvt nfin=1 l=21n  $ minimum: static select logic
+Nmidbp mid_b select_mid vdd vdd pmos_lvt nfin=1 l=21n  $ as Nmidbn
 Nlon1 select_lo hold_hi vss vss nmos_lvt nfin=1 l=21n $ low tap only without hold_hi
-Nlon2 select_lo lo_b vss vss nmos_lvt nfin=1 l=21n
-Nlop1 lo_stack hold_hi vdd vdd pmos_lvt nfin=2 l=21n
-Nlop2 select_lo lo_b lo_stack vdd pmos_lvt nfin=2 l=21n
-Nselbn select_lo_b select_lo vss vss nmos_lvt nfin=1 l=21n
-Nselbp select_lo_b select_lo vdd vdd pmos_lvt nfin=1 l=21n
+Nlon2 select_lo lo_b vss vss nmos_lvt nfin=1 l=21n    $ as Nlon1, NOR pull-down
+Nlop1 lo_stack hold_hi vdd vdd pmos_lvt nfin=2 l=21n  $ as Nmidp1, series pair
+Nlop2 select_lo lo_b lo_stack vdd pmos_lvt nfin=2 l=21n  $ as Nlop1, same stack
+Nselbn select_lo_b select_lo vss vss nmos_lvt nfin=1 l=21n  $ minimum: static select logic
+Nselbp select_lo_b select_lo vdd vdd pmos_lvt nfin=1 l=21n  $ as Nselbn
 Chold_b hold_b vss {cwire*wl}
 Chi_b hi_b vss {cwire*wl}
 Clo_b lo_b vss {cwire*wl}
@@ -53,19 +53,19 @@ Cstring_mid string_mid vss {cwire*wl}
 Ctap_lo tap_lo vss {cwire*wl}
 
 * TARGET SELECT
-Nmidsn vmid select_mid target vss nmos_lvt nfin=2 l=21n
-Nmidsp vmid mid_b target vdd pmos_lvt nfin=2 l=21n
-Nhisn tap_hi hold_hi target vss nmos_lvt nfin=2 l=21n
-Nhisp tap_hi hi_b target vdd pmos_lvt nfin=2 l=21n
-Nlosn tap_lo select_lo target vss nmos_lvt nfin=2 l=21n
-Nlosp tap_lo select_lo_b target vdd pmos_lvt nfin=2 l=21n
+Nmidsn vmid select_mid target vss nmos_lvt nfin=2 l=21n   $ small: loads only Nin_plus's gate
+Nmidsp vmid mid_b target vdd pmos_lvt nfin=2 l=21n        $ as Nmidsn, transmission-gate pair
+Nhisn tap_hi hold_hi target vss nmos_lvt nfin=2 l=21n     $ as Nmidsn
+Nhisp tap_hi hi_b target vdd pmos_lvt nfin=2 l=21n        $ as Nmidsp
+Nlosn tap_lo select_lo target vss nmos_lvt nfin=2 l=21n   $ as Nmidsn
+Nlosp tap_lo select_lo_b target vdd pmos_lvt nfin=2 l=21n  $ as Nmidsp
 Ctarget target vss {cwire*wl}
 
 * BUFFER BIAS
-Nbiasswitch bias_top hold_b vdd vdd pmos_lvt nfin=2 l=21n
+Nbiasswitch bias_top hold_b vdd vdd pmos_lvt nfin=2 l=21n  $ small against Rbias's 22 kOhm
 Rbias bias_top tail_gate {22k*rscale}                $ 16 uA at tt, kept off the bias block
-Nbiasdiode tail_gate tail_gate vss vss nmos_lvt nfin=4 l=42n
-Ngateoff tail_gate hold_b vss vss nmos_lvt nfin=1 l=21n
+Nbiasdiode tail_gate tail_gate vss vss nmos_lvt nfin=4 l=42n  $ mirror unit, Ntail is 4x
+Ngateoff tail_gate hold_b vss vss nmos_lvt nfin=1 l=21n   $ minimum: grounds tail_gate with hold off
 Cbias_top bias_top vss {cwire*wl}
 Ctail_gate tail_gate vss {cwire*wl}
 
@@ -73,16 +73,16 @@ Ctail_gate tail_gate vss {cwire*wl}
 * symmetrical OTA, 4x output mirrors, unity gain from drive
 Ntail tail tail_gate vss vss nmos_lvt nfin=16 l=42n  $ 65 uA, wide for 0.1 V headroom
 Nin_minus left drive tail vss nmos_slvt nfin=16 l=21n $ slvt for low Vgs at a 0.3 V input
-Nin_plus right target tail vss nmos_slvt nfin=16 l=21n
-Nleft left left vdd vdd pmos_lvt nfin=8 l=42n
-Nright right right vdd vdd pmos_lvt nfin=8 l=42n
-Nturn turn left vdd vdd pmos_lvt nfin=8 l=42n
-Nturndiode turn turn vss vss nmos_lvt nfin=8 l=42n
+Nin_plus right target tail vss nmos_slvt nfin=16 l=21n  $ as Nin_minus, matched pair
+Nleft left left vdd vdd pmos_lvt nfin=8 l=42n         $ diode, Nturn copies it 1 to 1
+Nright right right vdd vdd pmos_lvt nfin=8 l=42n      $ diode, Nsource is 4x, as Nleft
+Nturn turn left vdd vdd pmos_lvt nfin=8 l=42n         $ 1 to 1 copy of Nleft
+Nturndiode turn turn vss vss nmos_lvt nfin=8 l=42n    $ diode, Nsink is 4x
 Nsource drive right vdd vdd pmos_lvt nfin=32 l=42n   $ 4x, over 100 uA each way at the rails
-Nsink drive turn vss vss nmos_lvt nfin=32 l=42n
+Nsink drive turn vss vss nmos_lvt nfin=32 l=42n      $ as Nsource, 4x Nturndiode
 Nleftoff left vhold vdd vdd pmos_lvt nfin=1 l=21n    $ mirrors held off, no static current
-Nrightoff right vhold vdd vdd pmos_lvt nfin=1 l=21n
-Nturnoff turn hold_b vss vss nmos_lvt nfin=1 l=21n
+Nrightoff right vhold vdd vdd pmos_lvt nfin=1 l=21n  $ as Nleftoff
+Nturnoff turn hold_b vss vss nmos_lvt nfin=1 l=21n   $ as Nleftoff, holds turn at vss
 Ntailoff tail vhold vdd vdd pmos_lvt nfin=1 l=21n    $ pair reverse biased, tail not left floating
 Ctail tail vss {cwire*wl}
 Cleft left vss {cwire*wl}
@@ -92,9 +92,9 @@ Cdrive drive vss {cwire*wl}
 
 * OUTPUT SWITCHES
 * both filter nodes, so C1 does not charge through R1
-Ntopn drive vhold top vss nmos_lvt nfin=16 l=21n     $ 1 kOhm at mid-rail against 88 pF
-Ntopp drive hold_b top vdd pmos_lvt nfin=16 l=21n
-Nctrln drive vhold vctrl vss nmos_lvt nfin=4 l=21n
-Nctrlp drive hold_b vctrl vdd pmos_lvt nfin=4 l=21n
+Ntopn drive vhold top vss nmos_lvt nfin=16 l=21n     $ 1 kOhm at mid-rail against C1
+Ntopp drive hold_b top vdd pmos_lvt nfin=16 l=21n    $ as Ntopn, CMOS pair
+Nctrln drive vhold vctrl vss nmos_lvt nfin=4 l=21n   $ quarter of Ntopn, C2 is C1/30
+Nctrlp drive hold_b vctrl vdd pmos_lvt nfin=4 l=21n  $ as Nctrln, CMOS pair
 
 .ends lf

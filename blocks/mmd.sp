@@ -20,7 +20,7 @@ Xfourth f3 vdd p3 f4 mod4 vdd vss mmd_cell wl={wl}
 * div rises as the last cell's modulus pulse ends, after every swallow of the
 * cycle, and stays high for 8 + 8 p3 clk periods.
 Ndiv1 div mod4 vdd vdd pmos_slvt nfin=3 l=21n             $ a few fF of DTC input in under 10 ps
-Ndiv2 div mod4 vss vss nmos_slvt nfin=3 l=21n
+Ndiv2 div mod4 vss vss nmos_slvt nfin=3 l=21n             $ as Ndiv1
 Cdiv div vss {cwire*wl}
 
 .ends mmd

@@ -4,14 +4,14 @@
 
 * INPUT BUFFERS
 * divd gets the same two inverters as ref, so both edges reach the flip-flops equally late
-Nrefn1 ref_b ref vss vss nmos_lvt nfin=2 l=21n
-Nrefp1 ref_b ref vdd vdd pmos_lvt nfin=2 l=21n
-Nrefn2 ref_clock ref_b vss vss nmos_lvt nfin=2 l=21n
-Nrefp2 ref_clock ref_b vdd vdd pmos_lvt nfin=2 l=21n
-Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n
-Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n
-Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n
-Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n
+Nrefn1 ref_b ref vss vss nmos_lvt nfin=2 l=21n           $ 2 fins: fan-out of one into Nrefn2/p2
+Nrefp1 ref_b ref vdd vdd pmos_lvt nfin=2 l=21n           $ as Nrefn1
+Nrefn2 ref_clock ref_b vss vss nmos_lvt nfin=2 l=21n     $ drives 5 fins of flop clock gates
+Nrefp2 ref_clock ref_b vdd vdd pmos_lvt nfin=2 l=21n     $ as Nrefn2
+Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n         $ as Nrefn1, so both edges arrive alike
+Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n         $ as Nrefp1
+Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n   $ as Nrefn2
+Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n   $ as Nrefp2
 Cref_b ref_b vss {cwire*wl}
 Cref_clock ref_clock vss {cwire*wl}
 Cdivd_b divd_b vss {cwire*wl}
@@ -28,16 +28,16 @@ Xdn divd_clock reset reset_b dn_b dn_early vdd vss pfd_flop wl={wl}
 Rstarve_top vdd starve {500k*rscale}                    $ 0.8 uA divider, ratio only
 Rstarve_bottom starve vss {400k*rscale}
 Cstarve starve vss {5f*cscale}                          $ holds the gate against the edge's kick
-Nandp1 reset_b up_early vdd vdd pmos_lvt nfin=1 l=21n
-Nandp2 reset_b dn_early vdd vdd pmos_lvt nfin=1 l=21n
-Nandn1 reset_b up_early and_stack vss nmos_lvt nfin=4 l=21n
-Nandn2 and_stack dn_early starve_stack vss nmos_lvt nfin=4 l=21n
+Nandp1 reset_b up_early vdd vdd pmos_lvt nfin=1 l=21n    $ minimum: light load on the early output
+Nandp2 reset_b dn_early vdd vdd pmos_lvt nfin=1 l=21n    $ as Nandp1
+Nandn1 reset_b up_early and_stack vss nmos_lvt nfin=4 l=21n $ 4 fins at full drive, Nstarve sets the current
+Nandn2 and_stack dn_early starve_stack vss nmos_lvt nfin=4 l=21n $ as Nandn1
 Nstarve1 starve_stack starve vss vss nmos_lvt nfin=6 l=21n $ four instances average the weak-inversion offset
-Nstarve2 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
-Nstarve3 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
-Nstarve4 starve_stack starve vss vss nmos_lvt nfin=6 l=21n
-Nresetn reset reset_b vss vss nmos_lvt nfin=2 l=21n
-Nresetp reset reset_b vdd vdd pmos_lvt nfin=2 l=21n
+Nstarve2 starve_stack starve vss vss nmos_lvt nfin=6 l=21n $ as Nstarve1
+Nstarve3 starve_stack starve vss vss nmos_lvt nfin=6 l=21n $ as Nstarve1
+Nstarve4 starve_stack starve vss vss nmos_lvt nfin=6 l=21n $ as Nstarve1
+Nresetn reset reset_b vss vss nmos_lvt nfin=2 l=21n      $ drives both flops' 2-fin Nclear gates
+Nresetp reset reset_b vdd vdd pmos_lvt nfin=2 l=21n      $ as Nresetn
 Cstarve_net starve vss {cwire*wl}
 Creset_b reset_b vss {cwire*wl}
 Cand_stack and_stack vss {cwire*wl}
@@ -55,11 +55,11 @@ Xdnout dn_b dn dnb vdd vss pfd_output wl={wl}
 * sense node must be low before reset_b returns, one stage ahead of the three-stage return
 * through q, so the early output's inverter is slow to fall.
 .subckt pfd_flop clock reset reset_b q_b q vdd vss wl=1
-Nprec sense clock vdd vdd pmos_lvt nfin=1 l=21n
-Nclear sense reset vss vss nmos_lvt nfin=2 l=21n
-Nsetn1 q_b clock set_stack1 vss nmos_lvt nfin=4 l=21n
-Nsetn2 set_stack1 sense set_stack2 vss nmos_lvt nfin=4 l=21n
-Nsetn3 set_stack2 reset_b vss vss nmos_lvt nfin=4 l=21n
+Nprec sense clock vdd vdd pmos_lvt nfin=1 l=21n          $ minimum: precharges while the clock is low
+Nclear sense reset vss vss nmos_lvt nfin=2 l=21n         $ 2 fins: sense low within the pulse
+Nsetn1 q_b clock set_stack1 vss nmos_lvt nfin=4 l=21n    $ three in series, wide for a fast set
+Nsetn2 set_stack1 sense set_stack2 vss nmos_lvt nfin=4 l=21n $ as Nsetn1
+Nsetn3 set_stack2 reset_b vss vss nmos_lvt nfin=4 l=21n  $ as Nsetn1
 Nresetp q_b reset_b vdd vdd pmos_lvt nfin=4 l=21n      $ the pulse's last stage
 Nearlyp q q_b vdd vdd pmos_lvt nfin=2 l=21n             $ fast rise starts the reset
 Nearlyn q q_b vss vss nmos_lvt nfin=1 l=42n             $ slow fall holds reset_b low until sense is clear
@@ -76,23 +76,23 @@ Cq q vss {cwire*wl}
 
 * three stages a side, a pass gate in place of the first inverter on the complement side
 Npassn q_b_late vdd q_b vss nmos_lvt nfin=1 l=21n        $ small, q_b is on the reset loop
-Npassp q_b_late vss q_b vdd pmos_lvt nfin=1 l=21n
-Ninvn q_late q_b vss vss nmos_lvt nfin=1 l=21n
-Ninvp q_late q_b vdd vdd pmos_lvt nfin=1 l=21n
-Nmidn q_mid q_b_late vss vss nmos_lvt nfin=2 l=21n
-Nmidp q_mid q_b_late vdd vdd pmos_lvt nfin=2 l=21n
-Nmidbn q_b_mid q_late vss vss nmos_lvt nfin=2 l=21n
-Nmidbp q_b_mid q_late vdd vdd pmos_lvt nfin=2 l=21n
+Npassp q_b_late vss q_b vdd pmos_lvt nfin=1 l=21n        $ as Npassn
+Ninvn q_late q_b vss vss nmos_lvt nfin=1 l=21n           $ minimum, as Npassn: light load on q_b
+Ninvp q_late q_b vdd vdd pmos_lvt nfin=1 l=21n           $ as Ninvn
+Nmidn q_mid q_b_late vss vss nmos_lvt nfin=2 l=21n       $ 2 fins: taper from 1 to 6 fins
+Nmidp q_mid q_b_late vdd vdd pmos_lvt nfin=2 l=21n       $ as Nmidn
+Nmidbn q_b_mid q_late vss vss nmos_lvt nfin=2 l=21n      $ as Nmidn
+Nmidbp q_b_mid q_late vdd vdd pmos_lvt nfin=2 l=21n      $ as Nmidn
 Noutn out_b q_mid vss vss nmos_lvt nfin=6 l=21n           $ drives the pump's switch gates
-Noutp out_b q_mid vdd vdd pmos_lvt nfin=6 l=21n
-Noutbn out q_b_mid vss vss nmos_lvt nfin=6 l=21n
-Noutbp out q_b_mid vdd vdd pmos_lvt nfin=6 l=21n
+Noutp out_b q_mid vdd vdd pmos_lvt nfin=6 l=21n          $ as Noutn
+Noutbn out q_b_mid vss vss nmos_lvt nfin=6 l=21n         $ as Noutn
+Noutbp out q_b_mid vdd vdd pmos_lvt nfin=6 l=21n         $ as Noutn
 
 * weak cross-coupled pair aligns the two crossings
-Nkeepn1 out out_b vss vss nmos_lvt nfin=1 l=21n
-Nkeepp1 out out_b vdd vdd pmos_lvt nfin=1 l=21n
-Nkeepn2 out_b out vss vss nmos_lvt nfin=1 l=21n
-Nkeepp2 out_b out vdd vdd pmos_lvt nfin=1 l=21n
+Nkeepn1 out out_b vss vss nmos_lvt nfin=1 l=21n          $ weak: 1 fin against the 6-fin drivers
+Nkeepp1 out out_b vdd vdd pmos_lvt nfin=1 l=21n          $ as Nkeepn1
+Nkeepn2 out_b out vss vss nmos_lvt nfin=1 l=21n          $ as Nkeepn1
+Nkeepp2 out_b out vdd vdd pmos_lvt nfin=1 l=21n          $ as Nkeepn1
 Cq_b_late q_b_late vss {cwire*wl}
 Cq_late q_late vss {cwire*wl}
 Cq_mid q_mid vss {cwire*wl}
