@@ -77,10 +77,13 @@ def check_reference(log, period, start=0.0):
 
 def phase_errors(log, start, period):
     """Delayed divider edge minus its reference edge, one value a reference
-    cycle from `start` on. Positive means the divider edge is late."""
+    cycle from `start` on. Positive means the divider edge is late. A reference
+    edge later than the last delayed edge by half a period ends the list: its
+    divider edge fell after the end of the run."""
     errors = []
+    end = log.delayed[-1] + 0.5 * period
     for edge in log.reference:
-        if edge < start:
+        if edge < start or edge > end:
             continue
         nearest = min(log.delayed, key=lambda delayed: abs(delayed - edge))
         if abs(nearest - edge) > 0.5 * period:

@@ -423,12 +423,17 @@ def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=Non
     with_step_retries(local, "pre", pre_deck)
     pre = edges.read_edges(folder / "edges.txt")
     if kvco:
+        # A second pre-run at the moved vctrl gives the edge times to place
+        # the reference on.
         vctrl += (F_TARGET - pre_run_frequency(pre)) / kvco
         print(f"{run} run: vctrl {vctrl:.5f} V after the pre-run's frequency error")
+        with_step_retries(local, "pre", pre_deck)
+        pre = edges.read_edges(folder / "edges.txt")
+        print(f"{run} run: {pre_run_frequency(pre) / 1e9:.4f} GHz in the second pre-run")
     first, third = placed_reference(pre, step * 1e-12)
     release = first - 0.4e-9
     pump_on = third - PERIOD + 0.6e-9
-    stop = third + cycles * PERIOD + 0.2e-9
+    stop = third + cycles * PERIOD + 0.6e-9
 
     def run_deck(max_step):
         return loop_deck(local, run, stop, first, release, pump_on, vctrl, band, icp, vvp,
@@ -501,7 +506,9 @@ def transistor_run(corner, vctrl, band, icp, gain, kvco):
           f"{values['vco_period'] * 1e12:.3f} ps (the run's mean)")
     print(f"count_ok = {int(wrong == 0 and cycles >= TRANSISTOR_CYCLES - 1)}")
     print(f"sign_ok = {sign}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    # The power row asks for SSC on, which is not built yet: this figure is
+    # printed under its own name so that the row stays open.
+    print(f"power_ssc_off_mw = {power * 1e3:.3f}")
     print(f"transistor_initial_ps = {errors[0]:.2f}")
     print(f"transistor_final_ps = {errors[-1]:.2f}")
     print(f"transistor_vctrl_move_mv = {(values['vctrl_end'] - values['vctrl_start']) * 1e3:.3f}")

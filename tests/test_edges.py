@@ -150,3 +150,19 @@ def test_counts_from_the_vco_period(tmp_path):
         edges.counts_from_period(log, PERIOD / 25.5)  # half a period off
     with pytest.raises(edges.EdgeLogError):
         edges.counts_from_period(log, 0.0)
+
+
+def test_reference_edge_after_the_last_divider_edge_is_left_out(tmp_path):
+    path = write_log(tmp_path / "e.txt", [5.0, 4.0, 3.0])
+    path.write_text(path.read_text() + f"R {round((1e-9 + 3 * PERIOD) / edges.FEMTO)}\n")
+    values = edges.phase_errors(edges.read_edges(path), 0.0, PERIOD)
+    assert [round(error * 1e12, 3) for _, error in values] == [5.0, 4.0, 3.0]
+
+
+def test_missing_divider_edge_inside_the_run_fails(tmp_path):
+    path = write_log(tmp_path / "e.txt", [5.0, 4.0, 3.0, 2.0])
+    lines = [line for line in path.read_text().splitlines()
+             if line != f"D {round((1e-9 + PERIOD + 4e-12) / edges.FEMTO)}"]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(edges.EdgeLogError):
+        edges.phase_errors(edges.read_edges(path), 0.0, PERIOD)
