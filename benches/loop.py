@@ -391,11 +391,11 @@ def placed_reference(log, step):
     raise BenchError("no delayed divider edge late enough in the pre-run")
 
 
-def with_step_retries(corner, name, make_deck):
-    """Runs a deck at the bench's step limit and, if the solver stops on a time
-    step too small, again at each of RETRY_STEPS. Returns the log and the step
-    limit that completed, or raises the last failure."""
-    for max_step in (MAX_STEP,) + RETRY_STEPS:
+def with_step_retries(corner, name, make_deck, steps):
+    """Runs a deck at each step limit of `steps` in turn until the solver no
+    longer stops on a time step too small. Returns the log and the step limit
+    that completed, or raises the last failure."""
+    for max_step in steps:
         try:
             return ngspice(corner, name, make_deck(max_step)), max_step
         except StepTooSmall as failure:
@@ -405,6 +405,9 @@ def with_step_retries(corner, name, make_deck):
 
 
 def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=None, kvco=None):
+    # The settling run stays at MAX_STEP: at 1 ps its 64 cycles would not fit
+    # in the bench's time. The ten-cycle transistor run may retry smaller.
+    steps = (MAX_STEP,) if oscillator else (MAX_STEP,) + RETRY_STEPS
     """A pre-run with the core in reset and the pump off finds when the delayed
     divider edges come; the real run then places the reference so that the
     core's first step meets a divider edge `step` late, and turns the pump on
@@ -420,14 +423,14 @@ def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=Non
         return loop_deck(local, run, PRE_RUN, FIRST_REFERENCE, 1.0, 1.0, vctrl, band, icp, vvp,
                          oscillator, max_step)
 
-    with_step_retries(local, "pre", pre_deck)
+    with_step_retries(local, "pre", pre_deck, steps)
     pre = edges.read_edges(folder / "edges.txt")
     if kvco:
         # A second pre-run at the moved vctrl gives the edge times to place
         # the reference on.
         vctrl += (F_TARGET - pre_run_frequency(pre)) / kvco
         print(f"{run} run: vctrl {vctrl:.5f} V after the pre-run's frequency error")
-        with_step_retries(local, "pre", pre_deck)
+        with_step_retries(local, "pre", pre_deck, steps)
         pre = edges.read_edges(folder / "edges.txt")
         print(f"{run} run: {pre_run_frequency(pre) / 1e9:.4f} GHz in the second pre-run")
     first, third = placed_reference(pre, step * 1e-12)
@@ -439,7 +442,7 @@ def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=Non
         return loop_deck(local, run, stop, first, release, pump_on, vctrl, band, icp, vvp,
                          oscillator, max_step)
 
-    text, max_step = with_step_retries(local, "run", run_deck)
+    text, max_step = with_step_retries(local, "run", run_deck, steps)
     print(f"{run} run: step limit {max_step * 1e12:.1f} ps")
     return edges.read_edges(folder / "edges.txt"), measures(text), third
 

@@ -16,7 +16,7 @@ def main(run_folder, output):
     log = edges.read_edges(folder / "edges.txt")
     errors = edges.phase_errors(log, log.reference[3], 3.2e-9)
     vctrl = np.loadtxt(folder / "vctrl.txt")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=80)
     top.plot([t * 1e9 for t, _ in errors], [e * 1e12 for _, e in errors], ".", markersize=2)
     top.set_ylabel("divd - ref (ps)")
     top.grid(True, alpha=0.3)

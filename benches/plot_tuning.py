@@ -25,7 +25,7 @@ def band_curves(log_text, vdd):
 
 
 def main(output, vdd, *logs):
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(5, 3.5), dpi=80)
     for log, style in zip(logs, ("-", "--")):
         curves = band_curves(Path(log).read_text(), vdd)
         for band, (vctrl, frequency) in curves.items():

@@ -26,7 +26,42 @@ bias ─► ib_cp ib_vtoi ib_uga ib_dtc vmid        logic (REF domain) ─► p[
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/dtcpll.toml` on a clean
+clone of commit 95a1dd5 (2026-12-20), the run that `.ci/run` makes. Every
+circuit figure is from transistors on the schematic (nothing is drawn on
+ASAP7); the model rows are not built yet. `signoff/pending` lists each row
+that is not met or not built, with its reason.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 3.61 / 4.04 | 2.27 / 2.59 | 5.84 / 6.37 | transistors, vco deck | met |
+| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.55 / 12.72 | 9.56 / 9.10 | 18.75 / 17.24 | transistors, vco deck | met |
+| least band overlap (%), -40 / 125 C | >= 30 | 63.3 / 52.6 | 58.1 / 44.2 | 68.6 / 59.9 | transistors, vco deck | met |
+| DTC span (ps), -40 / 125 C | >= 160 | 308.7 / 311.4 | 440.3 / 444.7 | 201.7 / 202.9 | transistors, dtc deck | met |
+| bias leaves zero current | 1 | 1 | 1 | 1 | transistors, bias deck | met |
+| divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
+| first divider stage fmax (GHz) | >= 8.8 (reported) | >= 20 | >= 20 | >= 20 | transistors, div deck (sweep top) | met |
+| loop settles and holds lock | 1 | LOCK_TT | LOCK_SS | LOCK_FF | settling run: fitted oscillator and divider, other blocks transistors | LOCK_STATUS |
+| loop divides as the modulator asks | 1 | COUNT_TT | COUNT_SS | COUNT_FF | transistor run, ten reference cycles | COUNT_STATUS |
+| loop corrects a phase error with the right sign | 1 | SIGN_TT | SIGN_SS | SIGN_FF | transistor run, ten reference cycles | SIGN_STATUS |
+| output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.93 to 53.84 | no figure | 48.42 to 53.53 | transistors, duty bench | pending |
+| power with SSC on (mW) | <= 32 | POWER_TT with SSC off | | | transistor run | pending: SSC not built |
+| random jitter, spur, phase margin, bandwidth, lock time, model agreement | | | | | model | pending: not built |
+| logic bench and flow rows | | | | | logic | pending: not built |
+
+The project's own rows hold the block budgets of the plan: the PFD reset pulse
+(19.7, 25.3 and 15.3 ps at tt, ss and ff against 15 to 20), the pump's UP/DN
+mismatch at vmid (4.7, 13.6 and 0.7 % against 3) and over the window (23.6,
+29.2 and 8.2 % against 5), the hold buffer (settled within 0.77 us, within
+0.5 mV of vmid, steps of 44 to 52 mV), the sampler (right sign 2 ps either
+side, resolved within 0.21 ns, trim range 63.1, 103.6 and 36.5 ps against 64),
+the DTC code settling (0.9 ns at ss 125 C against 0.8) and INL bow (0.95 ps at
+ff 125 C against 0.7), and K_vco flatness (20.1 % against 30). The loop was
+sized by `python3 -m model.size --kvco-ghz-per-v 6.6 --icp-ua 20`: 4.0 MHz
+bandwidth and 68 deg of margin at tt.
+
+![lock transient at tt](docs/plots/lock_tt.png)
+![tuning curves at tt](docs/plots/vco_tuning_tt.png)
 
 ## Set-up and use
 

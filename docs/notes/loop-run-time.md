@@ -17,3 +17,9 @@ took no less time than 2 ps on the loaded machine. The bench keeps 2 ps.
 
 XSPICE lowers the time-step tolerance trtol to 1 when any A device is present.
 The loop decks set it back to the analog default of 7 with `xtrtol`.
+
+At ff and -40 C the settling run stops on a time step too small at the 2 ps
+limit after about 20 reference cycles. A retry at 1 ps would double the run's
+64 cycles and not fit in the bench's time, so the settling run does not
+retry and ff stays open. The ten-cycle transistor run retries at 1 ps and then
+0.7 ps before it gives up.
