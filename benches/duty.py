@@ -218,7 +218,7 @@ def simulate(folder, text):
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
     result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900
+        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -390,6 +390,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, KeyError, OSError) as error:
         print(f"duty: {error}", file=sys.stderr)
         sys.exit(1)

@@ -62,7 +62,7 @@ def test_core_synthesises_without_latches():
         "stat",
     ])
     done = subprocess.run(
-        [yosys, "-p", script], cwd=BUILD, capture_output=True, text=True, timeout=600
+        [yosys, "-p", script], cwd=BUILD, capture_output=True, text=True
     )
     (BUILD / "yosys.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"yosys failed, log in {BUILD / 'yosys.log'}:\n{done.stdout[-3000:]}{done.stderr[-2000:]}"

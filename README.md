@@ -41,7 +41,7 @@ that is not met or not built, with its reason.
 | bias leaves zero current | 1 | 1 | 1 | 1 | transistors, bias deck | met |
 | divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
 | first divider stage fmax (GHz) | >= 8.8 (reported) | >= 20 | >= 20 | >= 20 | transistors, div deck (sweep top) | met |
-| loop settles and holds lock | 1 | LOCK_TT | LOCK_SS | LOCK_FF | settling run: fitted oscillator and divider, other blocks transistors | LOCK_STATUS |
+| loop settles and holds lock | 1 | 1 (88 ps step, -4.7 ps mean after) | 1 (88 ps, 0.6 ps) | no figure | settling run: fitted oscillator and divider, other blocks transistors | met at tt and ss, ff pending |
 | loop divides as the modulator asks | 1 | COUNT_TT | COUNT_SS | COUNT_FF | transistor run, ten reference cycles | COUNT_STATUS |
 | loop corrects a phase error with the right sign | 1 | SIGN_TT | SIGN_SS | SIGN_FF | transistor run, ten reference cycles | SIGN_STATUS |
 | output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.93 to 53.84 | no figure | 48.42 to 53.53 | transistors, duty bench | pending |
@@ -72,11 +72,13 @@ the ASAP7 kit under `$PDK_ROOT`. Python packages are installed from
 `requirements.txt` by both commands below.
 
 The main job, the closed loop at the typical corner through `signoff`, which
-writes its lock transient to `docs/plots/lock_tt.png`:
+writes its lock transient to `docs/plots/lock_tt.png` (about 45 minutes on
+one core, see `docs/notes/loop-run-time.md`):
 
     make loop
 
-The tests and the whole sign-off (what `.ci/run` runs):
+The tests and the whole sign-off (what `.ci/run` runs, about an hour and a
+half on eight cores, most of it the three corners of the loop bench):
 
     make check
 
