@@ -150,16 +150,23 @@ def judge_lock(log, start, period):
 
 
 def correction_sign(errors_ps, vctrl_start, vctrl_end):
-    """A late divider edge (positive error) must raise vctrl and then shrink
-    the error; an early one must do the opposite. Returns 1 when both moves
-    have the sign that the first error asks for, else 0."""
-    if len(errors_ps) < 3:
-        raise EdgeLogError("fewer than three cycles to judge the correction")
-    direction = 1 if errors_ps[0] > 0 else -1
-    rises = (vctrl_end - vctrl_start) * direction > 0
-    count = len(errors_ps)
-    mean_index = (count - 1) / 2
-    mean_error = sum(errors_ps) / count
-    slope = sum((index - mean_index) * (error - mean_error) for index, error in enumerate(errors_ps))
-    shrinks = slope * direction < 0
-    return int(rises and shrinks)
+    """Whether the loop corrects its phase error in the right direction.
+
+    Each cycle's change of the error is fitted as e[k+1] - e[k] = d - g e[k]:
+    d is the drift from whatever frequency error the run started with, and g
+    the part of the error that the loop takes out each cycle, which must be
+    positive. vctrl must also move the way the mean error asks (up for a late
+    divider edge). Returns 1 when both hold, else 0."""
+    if len(errors_ps) < 4:
+        raise EdgeLogError("fewer than four cycles to judge the correction")
+    x = errors_ps[:-1]
+    y = [after - before for before, after in zip(errors_ps, errors_ps[1:])]
+    count = len(x)
+    mean_x, mean_y = sum(x) / count, sum(y) / count
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread < count * 1.0:
+        raise EdgeLogError("the phase error hardly moved, so its correction cannot be judged")
+    gain = -sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    mean_error = sum(errors_ps) / len(errors_ps)
+    follows = (vctrl_end - vctrl_start) * mean_error > 0
+    return int(gain > 0 and follows)

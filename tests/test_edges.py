@@ -103,14 +103,34 @@ def test_missing_log_fails(tmp_path):
         edges.read_edges(tmp_path / "absent.txt")
 
 
+def drifting(initial, gain, drift, cycles=10):
+    errors = [initial]
+    for _ in range(cycles - 1):
+        errors.append(errors[-1] + drift - gain * errors[-1])
+    return errors
+
+
 def test_correction_sign_both_orders():
-    late = [20.0, 18.0, 15.0, 13.0, 11.0]
+    late = drifting(20.0, 0.05, 0.0)
     early = [-value for value in late]
     assert edges.correction_sign(late, 0.35, 0.351) == 1
     assert edges.correction_sign(early, 0.35, 0.349) == 1
     assert edges.correction_sign(late, 0.35, 0.349) == 0  # vctrl moved the wrong way
-    assert edges.correction_sign(list(reversed(late)), 0.35, 0.351) == 0  # error grew
     assert edges.correction_sign(early, 0.35, 0.351) == 0
+
+
+def test_correction_sign_with_a_frequency_error():
+    # A slow VCO drifts the error up by 19 ps a cycle; the loop still takes 5 % out.
+    assert edges.correction_sign(drifting(20.0, 0.05, 19.0), 0.35, 0.351) == 1
+    # The same drift with the loop pushing the wrong way.
+    assert edges.correction_sign(drifting(20.0, -0.05, 19.0), 0.35, 0.351) == 0
+
+
+def test_correction_sign_needs_a_moving_error():
+    with pytest.raises(edges.EdgeLogError):
+        edges.correction_sign([10.0] * 10, 0.35, 0.351)
+    with pytest.raises(edges.EdgeLogError):
+        edges.correction_sign([10.0, 9.0, 8.0], 0.35, 0.351)
 
 
 def test_dropped_vco_edge_fails(tmp_path):
