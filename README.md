@@ -47,10 +47,10 @@ does not hide the correction.
 | divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
 | first divider stage fmax (GHz) | >= 8.8 (reported) | >= 20 | >= 20 | >= 20 | transistors, div deck (sweep top) | met |
 | loop settles and holds lock | 1 | 1 (88 ps step, -4.7 ps mean after) | 1 (88 ps, 0.6 ps) | no figure | settling run: fitted oscillator and divider, other blocks transistors | met at tt and ss, ff pending |
-| loop divides as the modulator asks | 1 | COUNT_TT | 1 | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
-| loop corrects a phase error with the right sign | 1 | SIGN_TT | 1 (9.7 ps step, vctrl +0.56 mV) | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
+| loop divides as the modulator asks | 1 | 1 (10 cycles, 1 ps step limit) | 1 | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
+| loop corrects a phase error with the right sign | 1 | 1 (7 ps step, VCO 0.6 % slow, vctrl +2.2 mV) | 1 (9.7 ps step, vctrl +0.56 mV) | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
 | output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.93 to 53.84 | no figure | 48.42 to 53.53 | transistors, duty bench | pending |
-| power with SSC on (mW) | <= 32 | POWER_TT with SSC off | | | transistor run | pending: SSC not built |
+| power with SSC on (mW) | <= 32 | 1.86 with SSC off | | | transistor run | pending: SSC not built |
 | random jitter, spur, phase margin, bandwidth, lock time, model agreement | | | | | model | pending: not built |
 | logic bench and flow rows | | | | | logic | pending: not built |
 
