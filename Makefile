@@ -12,7 +12,7 @@ setup:
 # transient as a plot.
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) docs/plots/lock_$(CORNER).png
+	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
 
 # TESTS AND SIGN-OFF
 check: setup test signoff

@@ -3,7 +3,7 @@ Design review
 
 The plan went through two reviews before and during the first build. The
 first round (R1 to R15) and the test or run that closes each of its findings
-are in ``docs/review.md``. This page keeps the second round, five cases found
+are in ``doc/review-first-round.md``. This page keeps the second round, five cases found
 by reading the plan and the specification. Each was checked against the
 design as built, with the shortest simulation that could show it where the
 part exists.

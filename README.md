@@ -65,8 +65,8 @@ ff 125 C against 0.7), and K_vco flatness (20.1 % against 30). The loop was
 sized by `python3 -m model.size --kvco-ghz-per-v 6.6 --icp-ua 20`: 4.0 MHz
 bandwidth and 68 deg of margin at tt.
 
-![lock transient at tt](docs/plots/lock_tt.png)
-![tuning curves at tt](docs/plots/vco_tuning_tt.png)
+![lock transient at tt](doc/plots/lock_tt.png)
+![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
 ## Set-up and use
 
@@ -77,8 +77,8 @@ the ASAP7 kit under `$PDK_ROOT`. Python packages are installed from
 `requirements.txt` by both commands below.
 
 The main job, the closed loop at the typical corner through `signoff`, which
-writes its lock transient to `docs/plots/lock_tt.png` (about 45 minutes on
-one core, see `docs/notes/loop-run-time.md`):
+writes its lock transient to `doc/plots/lock_tt.png` (about 45 minutes on
+one core, see `doc/notes/loop-run-time.md`):
 
     make loop
 
@@ -100,5 +100,5 @@ after it.
 | `rtl/`, `tb/` | the logic, its cocotb test, and the Verilog of the loop benches |
 | `model/` | the linear loop model that sizes the filter |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `docs/` | review table, design notes, plots |
+| `doc/` | review table, design notes, plots |
 | `tests/` | pytest for the measurement code, the model and the logic |
