@@ -1,64 +1,247 @@
 Design review
 =============
 
-The plan went through two reviews before and during the first build. The
-first round (R1 to R15) and the test or run that closes each of its findings
-are in ``doc/review-first-round.md``. This page keeps the second round, five cases found
-by reading the plan and the specification. Each was checked against the
-design as built, with the shortest simulation that could show it where the
-part exists.
+This is the project's one review table. The plan was reviewed three times:
+before any circuit existed (R1 to R15), by reading the plan and the
+specification again during the first build (S1 to S5), and after the first
+build landed, on its netlists, benches and CI run (N1 to N13). Each row gives
+the failing case, its severity, the fix, and the test or run that closes it,
+or the reason it is still open. Open rows carry a key of ``signoff/pending``.
+The first round's own table, with the first build's status, is kept in
+``doc/review-first-round.md``.
+
+Figures are named as the bench prints them (``bench.figure``). Where a row
+says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
+``logic`` bench. Where it says "model bench", the figure comes from
+``benches/model_bench.py`` at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 30 7 28 31
 
    * - Case
      - Failing case
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - R1
+     - REF-clocked logic samples ``div`` and counts the beat, so the search
+       count is not monotonic and lock is never declared.
+     - high
+     - A Gray-coded counter clocked by ``div``, read into REF through two
+       flops at each window's end (``rtl/div_count.sv``).
+     - Logic bench ``band_search`` at 0.97, 0.985 and 1.015 x f_ref: first
+       counts 496, 504 and 520 against 496.6, 504.3 and 519.7; locked windows
+       count 512. Slack on ``div`` in the flow is later work (pending
+       ``review-r1-div-counter``).
+   * - R2
+     - The sign of edge k may be read at the wrong REF edge, which reverses
+       LMS at a = 0.47 to 0.6 while a = 1/64 hides it.
+     - high
+     - The sampler latches its decision; the sign is captured on REF's
+       falling edge; ``SIGN_DEPTH`` and ``LAUNCH_DEPTH`` are stated once in
+       ``rtl/dtcpll_pkg.sv`` and read by the model.
+     - Logic bench ``lms`` at a = 0.536 and 1/64 with the sign 0.02 and
+       0.95 ns after REF: g within 1.2 % of ideal (figures in
+       ``doc/logic.md``). The ten-cycle transistor run with g 20 % high is
+       not built (pending ``review-r2-lms-pipeline``).
+   * - R3
+     - SSC's ramp tracking error and the offsets pin the sign; "64 equal
+       signs" trips loss of lock within a microsecond of SSC on.
+     - high
+     - Lock and loss of lock by count and the trim in range; a 6-bit REF
+       trim on the sampler servoed to zero mean sign.
+     - Logic bench ``ssc_low_gain``: three SSC periods on a low-gain plant
+       with +-15 ps offsets, jitter on and off: ``lol`` low, g within 1.4 %.
+       The plant is built from typical scaled down, not from the ss corner's
+       figures (pending ``review-r3-trim-servo``).
+   * - R4
+     - Cold start searches with vctrl far from vmid and never times out.
+     - high
+     - Hold buffer from reset; every sequencer wait has a timeout and raises
+       ``search_err``.
+     - ``hold.settle_us`` and ``hold.hold_err_mv`` at every corner; logic
+       bench ``bias_dead`` and ``calibration_fails``; ``model.lock_us`` from
+       cold start at every corner (row ``lock_time``).
+   * - R5
+     - The ring's reduced swing into full-swing logic skews the duty and
+       clocks the TSPC wrongly.
+     - high
+     - ``restore``, AC-coupled and self-biased.
+     - ``div.count_errors`` from the ring through ``restore`` (row
+       ``divider_count``); duty rows as in ``signoff/pending``.
+   * - R6
+     - The range flag can never rise, because any sign flip restarts its run.
+     - medium
+     - ``range_err`` from a leaky count of cycles with g near full scale.
+     - Logic bench ``dtc_range``: 120 ps raises ``range_err`` 9.98 us after
+       LMS starts; 130 and 165 ps raise none in 100 us (row
+       ``dtc_range_flag``).
+   * - R7
+     - A DTC span set by a bias current is too short at ff.
+     - high
+     - Ratiometric ramp.
+     - ``dtc.range_ps`` at every corner and both temperature ends (row
+       ``dtc_range``).
+   * - R8
+     - A header-gate-tuned ring has a 10:1 K_vco inside one band.
+     - high
+     - ``vtoi``; now a fixed header and a small tuning header.
+     - ``vco.kvco_var_pct`` at every corner and both temperature ends (row
+       ``kvco_flatness``).
+   * - R9
+     - R and C move together and the margin falls below 55 deg.
+     - high
+     - C1/C2 = 30 and calibrated loop gain.
+     - ``model.pm_deg`` and ``model.bw_mhz`` at every corner after
+       calibration (rows ``phase_margin``, ``loop_bandwidth``).
+   * - R10
+     - The spur budget does not close at -35 dBc.
+     - high
+     - Gain error <= 1.2 % after LMS, INL bow <= 0.7 ps, dithered code.
+     - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at |H| = 1;
+       ``model.spur_dbc`` at every corner with the measured INL (row
+       ``fractional_spur``).
+   * - R11
+     - The chosen band may not reach the SSC range.
+     - medium
+     - Count over 512 cycles, target 7.98 GHz, bands >= 0.45 GHz wide.
+     - ``vco.span_min_ghz`` (row ``band_span``); logic bench
+       ``band_search`` checks that the band reaches 7.96 and 8.00 GHz.
+   * - R12
+     - The pump and PFD budgets disagree on the static offset.
+     - medium
+     - Reset pulse 15 to 20 ps, mismatch <= 3 %, trim servo.
+     - Rows ``pfd_reset_pulse``, ``cp_mismatch_vmid``,
+       ``cp_mismatch_window``; the figures not yet met are in
+       ``signoff/pending`` with the pump's servo (N4).
+   * - R13
+     - Random jitter was not budgeted.
+     - high
+     - Noise budget by source, bandwidth floor.
+     - ``model.rj_ps`` at every corner with the noise bench's sources (row
+       ``random_jitter``); phase noise by source in ``doc/plots/``.
+   * - R14
+     - A whole-LSB SSC step misses the end points.
+     - medium
+     - Step with 8 fraction bits.
+     - ``tb/test_unit_ssc.py``: end points within 1 LSB, period exactly
+       10 000 cycles.
+   * - R15
+     - The code settles with less margin than planned.
+     - medium
+     - DAC settles within 0.8 ns, margin stated as >= 0.3 ns.
+     - ``dtc.settle_ns`` (row ``dtc_settle``); open at ss 125 C, see
+       ``signoff/pending``.
    * - S1
-     - The jitter estimate counts ring, charge pump and filter noise only.
-       vtoi mirrors a mostly fixed bias current up to the ring's several
-       milliamperes, so its relative noise and the bias block's reach the
-       output unfiltered by the ring, and may outweigh the ring's own.
+     - The jitter estimate left out vtoi, bias and header noise.
      - high
-     - Not built yet. The jitter model must take vtoi, bias and header noise
-       through the simulated frequency sensitivity to each of their currents,
-       and vtoi gets a phase-noise budget with the current it needs.
-     - Pending (``review-s1-vtoi-noise``) until ``rj_ps`` exists.
+     - The noise bench takes bias, vtoi and headers through the simulated
+       frequency sensitivity.
+     - ``model.tune_noise_hz`` by device group at every corner (noise part
+       of the model bench).
    * - S2
-     - The sampler's trim had only 3 ps left beside the SSC tracking error, and
-       the charge pump's mismatch with a 10 mV sigma a device adds a static
-       offset that no bench applied.
+     - The pump's mismatch offset and the SSC error can exhaust the trim.
      - high
-     - The trim is now 6 bits of 1 ps, +-32 ps. The cp deck runs 8 fixed
-       mismatch seeds and prints the worst UP/DN mismatch. Passing that
-       offset to the model with SSC on is not built yet.
-     - ``cp.mismatch_seed_max_pct``, ``sampler.trim_range_ps``; the model
-       part pending (``review-s2-offset-model``).
+     - 6-bit trim; the worst seed's offset goes to the model.
+     - ``cp.mismatch_seed_max_pct``; the model bench runs the plant with the
+       worst seed's offset.
    * - S3
-     - Lock stays asserted while the loop slips a cycle every thousand: each
-       512-cycle count reads 511 or 512 and the trim stays in range.
+     - Lock stays asserted while the loop slips a cycle every thousand.
      - medium
-     - Not built yet. Loss of lock must follow the difference between the
-       div and REF counts accumulated since lock, asserting when it exceeds 1.
-     - Pending (``review-s3-slip-lol``) until the lock detector exists.
+     - The count difference since lock is accumulated.
+     - Logic bench ``slow_slip``: ``lol`` after 2 049 cycles.
    * - S4
-     - The K_vco calibration needs vctrl held at vmid -+ 50 mV, but no port
-       could move the held voltage.
+     - No port could move the held vctrl for the K_vco count.
      - high
-     - ``lf`` has ``hold_hi`` and ``hold_lo``, which select taps at
-       VDD/2 -+ VDD/14 (50 mV at 0.7 V) for the hold buffer. The plant of the
-       model must move the held voltage only through them (not built yet).
-     - ``hold.step_hi_mv`` and ``hold.step_lo_mv`` (rows ``hold_step_hi`` and
-       ``hold_step_lo``); the model part pending (``review-s4-plant-port``).
+     - ``hold_hi`` and ``hold_lo`` select taps at vmid -+ VDD/14; the
+       plant moves the held voltage only through them.
+     - ``hold.step_hi_mv``, ``hold.step_lo_mv``; the logic bench drives the
+       plant's hold ports only.
    * - S5
-     - The model agreement figure, normalised by the step over a window of at
-       least 2/BW, passes a loop gain wrong by a factor of two.
+     - Model agreement normalised by the step passes a loop gain wrong by 2.
      - medium
-     - Not built yet. The window is fixed at 2/BW after the step and the rms
-       difference is divided by the rms of the transistor response in that
-       window.
-     - Pending with ``dtcpll:spec:model_agreement`` and
-       ``review-s5-agreement-norm``.
+     - Over 80 cycles from the step, normalised by the rms of the transistor
+       response.
+     - ``loop.step_err_pct`` (row ``model_agreement``);
+       ``tests/test_loop_measures.py`` holds a gain wrong by 2 to about 46 %.
+   * - N1
+     - The ring current is a 1 700 x copy of the bias core with nothing
+       filtering it: about 73 ps rms.
+     - critical
+     - Low-pass on the bias outputs that set a frequency or a delay, with the
+       ``fast`` switch.
+     - Noise part of the model bench; ``model.rj_ps`` at every corner.
+   * - N2
+     - K_vco 6.6 GHz/V and a pump at code 1 whose neighbours are -+50 %.
+     - high
+     - 6-bit pump DAC, K_vco stated per corner.
+     - ``vco.kvco_lock_ghzv`` at every corner; ``model.icp_code`` and
+       ``model.loop_gain_rel``.
+   * - N3
+     - R1's +-20 % stays in the loop gain.
+     - high
+     - I_cp from a bias that tracks 1/R of the filter's resistor kind.
+     - ``model.bw_mhz`` at ss and ff after calibration.
+   * - N4
+     - The pump's servo is proportional; mismatch 4.7 to 29 %.
+     - high
+     - Integrating servo, replica switches at the operating code.
+     - Pending for the next build (rows ``cp_mismatch_vmid``,
+       ``cp_mismatch_window`` in ``signoff/pending``).
+   * - N5
+     - The DTC's t0 follows the unfiltered bias and VDD.
+     - medium
+     - ib_dtc behind the bias low-pass now; the DAC's top from a threshold
+       replica is later work.
+     - DTC timing noise in the noise bench; t0 sensitivity to ib and VDD
+       pending for the next build (``review-n5-dtc-t0``).
+   * - N6
+     - Duty misses 53 % at tt and ff and stops at ss.
+     - high
+     - Equal-depth paths, a duty corrector if needed.
+     - Pending for the next build (rows ``duty_low``, ``duty_high``).
+   * - N7
+     - The loop bench's ``sign_ok`` and ``locked`` are not evidence.
+     - high
+     - Paired +-20 ps transistor runs judged on their difference; start in
+       lock within 0.02 %; absolute lock band and drift.
+     - ``tests/test_loop_measures.py``: a wrong-sign loop, a drift with no
+       loop and a right loop, both step directions; garbled logs fail; the
+       restored ``correction_sign`` case on a growing error.
+   * - N8
+     - CI took 76 minutes with more runs to come.
+     - high
+     - The loop bench's runs side by side; faults at short benches.
+     - The README gives CI's time and the longest bench's from a named run.
+   * - N9
+     - A 1 kHz bias low-pass makes the search 24 x too slow.
+     - high
+     - ``fast`` shorts the low-pass until before the first count.
+     - ``bias.settle_fast_us`` and ``bias.release_step_pct`` at every
+       corner; the plant's bias lag is in ``model.lock_us``.
+   * - N10
+     - Even from an ideal bias the 34 x header mirror gives 10 ps.
+     - critical
+     - Fixed header with an RC-filtered gate, a small tuning header, header
+       current sized for its own noise.
+     - ``model.tune_noise_hz`` at every corner (<= 50 Hz/rtHz at 1 MHz).
+   * - N11
+     - 16 bands at an acceptable K_vco cannot cover the corners.
+     - high
+     - A 2-bit coarse range on the fixed header beside the 16 bands.
+     - Rows ``osc_low_edge``, ``osc_high_edge``, ``band_overlap`` and
+       ``band_span`` at every corner and both temperature ends.
+   * - N12
+     - A 4-bit pump cannot hold the tt bandwidth inside 3.6 to 4.4 MHz.
+     - high
+     - 6-bit DAC with <= 4 % steps at the calibrated code; the logic holds
+       the typical table.
+     - ``model.bw_mhz`` at tt; logic bench ``calibration_fails``.
+   * - N13
+     - 80 cycles of the settling run take 31 minutes at tt and ff fails.
+     - high
+     - Finite-slope edges from real source impedances, breakpoints at them;
+       ff's failure mended at its cause.
+     - ``loop.seconds_per_cycle`` at every corner
+       (``doc/notes/loop-run-time.md``).
