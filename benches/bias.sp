@@ -1,4 +1,4 @@
-* bias start-up on supply ramps from 0 V
+* bias start-up on supply ramps from 0 V, settling with fast high and the step at its release
 
 .param tend=14u
 
@@ -6,28 +6,34 @@
 Vfast vdd_fast 0 pwl(0 0 10p {vdd})
 Vmedium vdd_medium 0 pwl(0 0 1u {vdd})
 Vslow vdd_slow 0 pwl(0 0 10u {vdd})
+Vrelease vdd_release 0 pwl(0 0 1u {vdd})
+Vfast_release fast_release 0 pwl(0 0 1u {vdd} 6u {vdd} 6.00002u 0)
 
 * DEVICES UNDER TEST
-Xfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast vmid_fast vdd_fast 0 bias
-Xmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vmid_medium vdd_medium 0 bias
-Xslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vmid_slow vdd_slow 0 bias
+* fast follows each supply, as the sequencer holds it high from reset
+Xfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast vmid_fast vdd_fast vdd_fast 0 bias
+Xmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vmid_medium vdd_medium vdd_medium 0 bias
+Xslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vmid_slow vdd_slow vdd_slow 0 bias
+Xrelease ib_cp_release ib_vtoi_release ib_uga_release ib_dtc_release vmid_release fast_release vdd_release 0 bias
 
 * CONSUMER DIODES
-.subckt loads ib_cp ib_vtoi ib_uga ib_dtc
+* ib_vtoi is a gate line, read by a copy of the fixed header's unit
+.subckt loads ib_cp ib_vtoi ib_uga ib_dtc vdd
 Vcp ib_cp load_cp 0
-Vvtoi ib_vtoi load_vtoi 0
+Vvtoi load_vtoi 0 0
 Vuga ib_uga load_uga 0
 Vdtc ib_dtc load_dtc 0
 Ncp load_cp load_cp 0 0 nmos_lvt nfin=2 l=42n
-Nvtoi load_vtoi load_vtoi 0 0 nmos_lvt nfin=2 l=42n
+Nvtoi load_vtoi ib_vtoi vdd vdd pmos_slvt nfin=8 l=42n
 Nuga load_uga load_uga 0 0 nmos_lvt nfin=2 l=42n
 Ndtc load_dtc load_dtc 0 0 nmos_lvt nfin=2 l=42n
 .ends loads
-Xloadfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast loads
-Xloadmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium loads
-Xloadslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow loads
+Xloadfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast vdd_fast loads
+Xloadmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vdd_medium loads
+Xloadslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vdd_slow loads
+Xloadrelease ib_cp_release ib_vtoi_release ib_uga_release ib_dtc_release vdd_release loads
 
-.options method=trap
+.options method=trap reltol=1e-4
 .tran 1n {tend} 0 1n
 
 .control
@@ -43,7 +49,6 @@ let ramp_end = vector(3)
 let ramp_end[0] = 10p
 let ramp_end[1] = 1u
 let ramp_end[2] = 10u
-let reference = i(v.xloadslow.vcp)[last]
 let started = 1
 let start_worst = 0
 let index = 0
@@ -53,6 +58,7 @@ foreach run fast medium slow
   foreach out cp vtoi uga dtc
     let current = i(v.xload{$run}.v{$out})
     let final = current[last]
+    let reference = i(v.xloadslow.v{$out})[last]
     let top = vecmax(current*late)
     let bottom = vecmin(current + 1 - late)
     if final lt 5u
@@ -79,6 +85,37 @@ foreach run fast medium slow
   let index = index + 1
 end
 
+* SETTLING WITH FAST HIGH
+* last time that a filtered output sits outside 0.1 % of its final value, from the ramp's end
+let settle_worst = 0
+let index = 0
+foreach run fast medium slow
+  foreach out vtoi dtc
+    let current = i(v.xload{$run}.v{$out})
+    let final = current[last]
+    let outside = abs(current - final) gt 1e-3*final
+    let settle = vecmax(time*outside) - ramp_end[index]
+    if settle gt settle_worst
+      let settle_worst = settle
+    end
+  end
+  let index = index + 1
+end
+
+* STEP AT THE RELEASE OF FAST
+* fast falls at 6 us; the largest move in the following 2 us against the mean of the 0.5 us before
+let before = (time ge 5.5u) and (time lt 6u)
+let after = (time gt 6u) and (time le 8u)
+let release_worst = 0
+foreach out vtoi dtc
+  let current = i(v.xloadrelease.v{$out})
+  let held = mean(current*before)/mean(before)
+  let move = vecmax(abs(current - held)*after)/held
+  if move gt release_worst
+    let release_worst = move
+  end
+end
+
 * OPERATING POINT AFTER THE SLOW RAMP
 let ib_cp_ua = 1e6*i(v.xloadslow.vcp)[last]
 let ib_vtoi_ua = 1e6*i(v.xloadslow.vvtoi)[last]
@@ -86,13 +123,18 @@ let ib_uga_ua = 1e6*i(v.xloadslow.vuga)[last]
 let ib_dtc_ua = 1e6*i(v.xloadslow.vdtc)[last]
 let vmid_v = v(vmid_slow)[last]
 let kick_mv = 1e3*v(xslow.kick)[last]
-let supply = -i(vslow)*v(vdd_slow)
+* the header unit's 50 uA is the ring's, not the bias's
+let supply = (-i(vslow) - i(v.xloadslow.vvtoi))*v(vdd_slow)
 let bias_power_uw = 1e6*mean(supply[last-20,last])
 let start_us = 1e6*start_worst
+let settle_fast_us = 1e6*settle_worst
+let release_step_pct = 100*release_worst
 
 if $finished eq 1
   echo "started = $&started"
   echo "start_us = $&start_us"
+  echo "settle_fast_us = $&settle_fast_us"
+  echo "release_step_pct = $&release_step_pct"
   echo "ib_cp_ua = $&ib_cp_ua"
   echo "ib_vtoi_ua = $&ib_vtoi_ua"
   echo "ib_uga_ua = $&ib_uga_ua"

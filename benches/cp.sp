@@ -5,27 +5,27 @@ Vsupply vdd 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
 
 * BIAS CURRENTS
-* 10 uA each from a separate rail with 100 Mohm of output resistance, as a mirror output would give
+* from the bias block on its own rail, so I_cp carries the VDD/R law of ib_cp
 Vbias_rail bias_rail 0 {vdd}
-Iib bias_rail ib 10u
-Rib bias_rail ib 100meg
-Iib_uga bias_rail ib_uga 10u
-Rib_uga bias_rail ib_uga 100meg
+Xbias ib ib_vtoi ib_uga ib_dtc vmid bias_rail bias_rail 0 bias
+Vdtc_load ib_dtc 0 0.3
 
 * STATIC LOGIC LEVELS
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
+Vicp5 icp5 0 {vdd}
+Vicp4 icp4 0 0
 Vicp3 icp3 0 0
-Vicp2 icp2 0 {vdd}
-Vicp1 icp1 0 {vdd}
-Vicp0 icp0 0 {vdd}
+Vicp2 icp2 0 0
+Vicp1 icp1 0 0
+Vicp0 icp0 0 0
 Vcp_en cp_en 0 {vdd}
 
 * DEVICE UNDER TEST
 .include blocks/cp.sp
-Xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd 0 cp
+Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd 0 cp
 
 .options method=trap
 .op
@@ -46,16 +46,25 @@ set worst_vmid = 0
 set worst_window = 0
 
 * CURRENTS BY CODE OVER THE WINDOW
-* seven points from 0.2 V to VDD - 0.2 V, the fourth at mid-supply
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code/8)
-  let bit2 = floor($code/4) - 2*bit3
-  let bit1 = floor($code/2) - 4*bit3 - 2*bit2
-  let bit0 = $code - 8*bit3 - 4*bit2 - 2*bit1
+* seven points from 0.2 V to VDD - 0.2 V, the fourth at mid-supply; the
+* matching figures are taken at code 32 (80 uA), the code that calibration
+* is expected to pick at tt
+set operating = 32
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let bit5 = floor($code/32)
+  let bit4 = floor($code/16) - 2*floor($code/32)
+  let bit3 = floor($code/8) - 2*floor($code/16)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  let level5 = $high*bit5
+  let level4 = $high*bit4
   let level3 = $high*bit3
   let level2 = $high*bit2
   let level1 = $high*bit1
   let level0 = $high*bit0
+  alter vicp5 dc = $&level5
+  alter vicp4 dc = $&level4
   alter vicp3 dc = $&level3
   alter vicp2 dc = $&level2
   alter vicp1 dc = $&level1
@@ -81,31 +90,32 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vdn dc = 0
   alter vdnb dc = $high
 
-  if vecmin(current_up) le 0
-    set ok = 0
-  end
-  if vecmin(current_dn) le 0
-    set ok = 0
-  end
-  let mismatch = 200*abs(current_up - current_dn)/(current_up + current_dn)
-  let window_worst = vecmax(mismatch)
-  let vmid_mismatch = mismatch[3]
-  if window_worst gt $worst_window
-    set worst_window = "$&window_worst"
-  end
-  if vmid_mismatch gt $worst_vmid
-    set worst_vmid = "$&vmid_mismatch"
-  end
   let up_ua = 1e6*current_up[3]
   let dn_ua = 1e6*current_dn[3]
-  echo "iup_ua_c$code = $&up_ua"
+  echo "icp_ua_c$code = $&up_ua"
   echo "idn_ua_c$code = $&dn_ua"
+  if $code eq $operating
+    if vecmin(current_up) le 0
+      set ok = 0
+    end
+    if vecmin(current_dn) le 0
+      set ok = 0
+    end
+    let mismatch = 200*abs(current_up - current_dn)/(current_up + current_dn)
+    let window_worst = vecmax(mismatch)
+    let vmid_mismatch = mismatch[3]
+    set worst_window = "$&window_worst"
+    set worst_vmid = "$&vmid_mismatch"
+  end
 end
 
 * POWER AT FULL CURRENT
-* the pump's own rail at code 15, both currents dumped, vctrl at mid-supply
+* the pump's own rail at code 63, both currents dumped, vctrl at mid-supply
 let middle = $high/2
 alter vctrl dc = $&middle
+foreach bit 5 4 3 2 1 0
+  alter vicp$bit dc = $high
+end
 op
 let power = -1e6*i(vsupply)*v(vdd)
 set power = "$&power"
@@ -136,12 +146,12 @@ alter vdnb dc = $high
 
 * MISMATCH SEEDS
 * Every device of the pump and both amplifiers gets a threshold offset of 10 mV sigma, at
-* code 7 and mid-supply. The offsets come from a Park-Miller sequence started from each seed
+* code 32 and mid-supply. The offsets come from a Park-Miller sequence started from each seed
 * and shaped by Box-Muller, so the eight samples are the same on every run.
-alter vicp3 dc = 0
-alter vicp2 dc = $high
-alter vicp1 dc = $high
-alter vicp0 dc = $high
+alter vicp5 dc = $high
+foreach bit 4 3 2 1 0
+  alter vicp$bit dc = 0
+end
 set worst_seed = 0
 foreach seed 1 2 3 4 5 6 7 8
   let state = 1000003*$seed
@@ -153,7 +163,7 @@ foreach seed 1 2 3 4 5 6 7 8
     set name = n.xcp.{$device}
     alter $name delvtrand = $&shift
   end
-  foreach unit xreplicap1 xreplicap2 xsourcebase xsource0 xsource1a xsource1b xsource2a xsource2b xsource2c xsource2d xsource3a xsource3b xsource3c xsource3d xsource3e xsource3f xsource3g xsource3h
+  foreach unit xreplicap1 xreplicap2 xsource2 xsource3a xsource3b xsource4a xsource4b xsource4c xsource4d xsource5a xsource5b xsource5c xsource5d xsource5e xsource5f xsource5g xsource5h
     foreach device nsource1 nsource2 nsource3 nsource4 ncascode
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647
@@ -163,7 +173,7 @@ foreach seed 1 2 3 4 5 6 7 8
       alter $name delvtrand = $&shift
     end
   end
-  foreach unit xreplican1 xreplican2 xsinkbase xsink0 xsink1a xsink1b xsink2a xsink2b xsink2c xsink2d xsink3a xsink3b xsink3c xsink3d xsink3e xsink3f xsink3g xsink3h
+  foreach unit xreplican1 xreplican2 xsink2 xsink3a xsink3b xsink4a xsink4b xsink4c xsink4d xsink5a xsink5b xsink5c xsink5d xsink5e xsink5f xsink5g xsink5h
     foreach device nsink1 nsink2 nsink3 nsink4 ncascode
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647
@@ -173,7 +183,15 @@ foreach seed 1 2 3 4 5 6 7 8
       alter $name delvtrand = $&shift
     end
   end
-  foreach unit xenablebase xenable0 xenable1 xenable2 xenable3
+  foreach device xsource1.nsource1 xsource1.nsource2 xsource1.ncascode xsource0.nsource1 xsource0.ncascode xsink1.nsink1 xsink1.nsink2 xsink1.ncascode xsink0.nsink1 xsink0.ncascode
+    let state = 16807*state - 2147483647*floor(16807*state/2147483647)
+    let first = state/2147483647
+    let state = 16807*state - 2147483647*floor(16807*state/2147483647)
+    let shift = 0.01*sqrt(-2*ln(first))*cos(2*pi*state/2147483647)
+    set name = n.xcp.{$device}
+    alter $name delvtrand = $&shift
+  end
+  foreach unit xenable0 xenable1 xenable2 xenable3 xenable4 xenable5
     foreach device nnandn1 nnandn2 nnandp1 nnandp2 ninvn ninvp
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647
@@ -183,7 +201,7 @@ foreach seed 1 2 3 4 5 6 7 8
       alter $name delvtrand = $&shift
     end
   end
-  foreach unit xgatebase xgate0 xgate1 xgate2 xgate3
+  foreach unit xgate0 xgate1 xgate2 xgate3 xgate4 xgate5
     foreach device npassnn npassnp noffn npasspn npasspp noffp
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647

@@ -7,13 +7,15 @@ Vsupply vdd 0 {vdd}
 Vdivider vdd_divider 0 {vdd}
 Vstage vdd_stage 0 {vdd}
 Vbias_supply vdd_bias 0 {vdd}
-Rbias vdd_bias ib {29k*rscale}
+Xbias ib_cp ib 0 0 vmid vdd_bias vdd_bias 0 bias
+Vbias_load ib_cp 0 0.3
 .csparam supply = {vdd}
 
-* OSCILLATOR AT ITS FASTEST BAND
+* OSCILLATOR AT ITS FASTEST SETTING
+* top range, band 0, vctrl at the window's top
 Vcontrol vctrl 0 {vdd-0.2}
-Xvtoi vctrl ib ihdr vdd 0 vtoi
-Xring ihdr 0 0 0 0 osc vdd 0 ring
+Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 vtoi
+Xring ihdr_fixed ihdr_tune 0 0 0 0 vdd vdd osc vdd 0 ring
 Xrestore osc clk vdd 0 restore
 
 * OUTPUT BUFFER INPUT

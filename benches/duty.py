@@ -14,6 +14,7 @@ import numpy as np
 TARGET_HZ = 7.96e9
 WINDOW_MARGIN_V = 0.20
 BANDS = 16
+RANGES = 4
 SEEDS = 32
 SIGMA_V = 0.010
 WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
@@ -178,10 +179,14 @@ def mismatched_netlist(subcircuits, tops, rng):
 
 
 # DECKS
-def deck(header, netlist, names, band, vctrl, stop, vdd):
+def deck(header, netlist, names, band, vctrl, stop, vdd, range_code=0):
     bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
+    bits += " " + " ".join(f"range{bit}" for bit in (1, 0))
     sources = "\n".join(
         f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)
+    )
+    sources += "\n" + "\n".join(
+        f"vrange{bit} range{bit} 0 {vdd if (range_code >> bit) & 1 else 0}" for bit in (1, 0)
     )
     return f"""duty: ring, restore and output buffer
 .include {header}
@@ -189,13 +194,13 @@ def deck(header, netlist, names, band, vctrl, stop, vdd):
 
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vtune vctrl 0 {vctrl:.6f}
-* the bias block's 10 uA, with a mirror's output resistance
-iib vdd ib 10u
-rib vdd ib 10meg
+* the bias block's fixed header line: the header's unit diode at 50 uA
+nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
+iib ib 0 50u
 {sources}
 
-Xvtoi vctrl ib ihdr vdd 0 {names["vtoi"]}
-Xring ihdr {bits} osc vdd 0 {names["ring"]}
+Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
+Xring ihdr_fixed ihdr_tune {bits} osc vdd 0 {names["ring"]}
 Xrestore osc clk vdd 0 {names["restore"]}
 Xobuf clk clkp clkn vdd 0 {names["obuf"]}
 * the divider's first stage and the serializer loads
@@ -234,10 +239,12 @@ def spiceinit():
 
 # TUNING
 class Ring:
-    """Nominal ring (no mismatch) through restore and obuf, frequency by band and vctrl."""
+    """Nominal ring (no mismatch) through restore and obuf, frequency by band and
+    vctrl in one coarse range."""
 
-    def __init__(self, work, header, netlist, names, vdd):
+    def __init__(self, work, header, netlist, names, vdd, range_code=0):
         self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
+        self.range_code = range_code
         self.cache = {}
         self.runs = itertools.count()
         self.lock = threading.Lock()
@@ -247,7 +254,8 @@ class Ring:
         if key not in self.cache:
             with self.lock:
                 folder = self.work / f"tune{next(self.runs):03d}"
-            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd)
+            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd,
+                        self.range_code)
             time, waves = simulate(folder, text)
             # the slowest bands give only about four cycles in the window
             self.cache[key] = frequency_hz(time, waves["clk"], FREQUENCY_FROM, cycles=3)
@@ -308,6 +316,17 @@ class Ring:
         raise MeasureError(f"band {band}: no vctrl within {TOLERANCE_HZ / 1e6:.0f} MHz of 7.96 GHz")
 
 
+def choose_range(rings, bottom, top):
+    """The lowest coarse range in which some band reaches 7.96 GHz from both
+    window ends. Returns the range, its ring and the two bands."""
+    for range_code, ring in enumerate(rings):
+        try:
+            return range_code, ring, ring.band_for(bottom, True), ring.band_for(top, False)
+        except MeasureError:
+            continue
+    raise MeasureError("no range reaches 7.96 GHz from both window ends")
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -323,12 +342,10 @@ def main():
     text, names, _ = mismatched_netlist(subcircuits, tops, np.random.default_rng(0))
     text = re.sub(r"\s+delvtrand=\S+", "", text)
     nominal.write_text(text)
-    ring = Ring(work, header, nominal, names, vdd)
     bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, code) for code in range(RANGES)]
+    range_code, ring, band_low, band_high = choose_range(rings, bottom, top)
     with ThreadPoolExecutor(WORKERS) as pool:
-        low_end = pool.submit(lambda: ring.band_for(bottom, True))
-        high_end = pool.submit(lambda: ring.band_for(top, False))
-        band_low, band_high = low_end.result(), high_end.result()
         low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
         high_end = pool.submit(ring.vctrl_for, band_high, bottom, top)
         (vctrl_low, f_low), (vctrl_high, f_high) = low_end.result(), high_end.result()
@@ -343,10 +360,11 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
         (folder / "netlist.sp").write_text(text)
-        tuned = Ring(folder, header, folder / "netlist.sp", names, vdd)
+        tuned = Ring(folder, header, folder / "netlist.sp", names, vdd, range_code)
         band = tuned.band_for(bottom if end == "low" else top, end == "low", start)
         vctrl, _ = tuned.vctrl_for(band, bottom, top)
-        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl, DUTY_STOP, vdd))
+        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl,
+                                                     DUTY_STOP, vdd, range_code))
         level = vdd / 2
         frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
         if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
@@ -371,6 +389,7 @@ def main():
     frequencies = np.array([result[3] for result in results])
     low = [result[5:] for result in results[:SEEDS]]
     high = [result[5:] for result in results[SEEDS:]]
+    print(f"range = {range_code}")
     print(f"band_low = {band_low}")
     print(f"vctrl_low_v = {vctrl_low:.4f}")
     print(f"band_high = {band_high}")

@@ -13,9 +13,9 @@ Rlow low_source hold_lo 1k
 
 * BIAS WITH CONSUMER DIODES
 .subckt biasload vmid vdd
-Xbias ib_cp ib_vtoi ib_uga ib_dtc vmid vdd 0 bias
+Xbias ib_cp ib_vtoi ib_uga ib_dtc vmid vdd vdd 0 bias
 Ncp ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
-Nvtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n
+Nvtoi 0 ib_vtoi vdd vdd pmos_slvt nfin=8 l=42n
 Nuga ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
 Ndtc ib_dtc ib_dtc 0 0 nmos_lvt nfin=2 l=42n
 .ends biasload

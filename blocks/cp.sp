@@ -1,6 +1,6 @@
-* cascoded current-steering charge pump with replica servo and 4-bit current
+* cascoded current-steering charge pump with replica servo and 6-bit current
 
-.subckt cp up upb dn dnb icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd vss wl=1
+.subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd vss wl=1
 
 * BIAS
 Nbias1 ib ib vss vss nmos_lvt nfin=1 l=168n            $ four 2.5 uA instances, the same unit as every sink
@@ -37,7 +37,7 @@ Cvbp vbp vdd {200f*cscale}                              $ quiet gate line for 64
 * two units each way, always on, with switches held closed like the pump's own
 Xreplicap1 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
 Xreplicap2 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
-Nswitchp_replica replica vss replica_mid_p vdd pmos_lvt nfin=4 l=21n $ switch densities match the pump at code 7
+Nswitchp_replica replica vss replica_mid_p vdd pmos_lvt nfin=4 l=21n $ switch densities match the pump at code 32
 Nswitchn_replica replica vdd replica_mid_n vss nmos_lvt nfin=4 l=21n $ as Nswitchp_replica, 4 fins for 2 units
 Xreplican1 replica_mid_n ib cascode_n vss cp_sink wl={wl}
 Xreplican2 replica_mid_n ib cascode_n vss cp_sink wl={wl}
@@ -54,60 +54,64 @@ Ccascode_n_wire cascode_n vss {cwire*wl}
 Ccascode_p_wire cascode_p vss {cwire*wl}
 
 * CURRENT SELECT
-* base unit on with cp_en, bit k adds 2^k units
+* bit k adds 2^k units of 2.5 uA, all gated by cp_en
 Xenable0 cp_en icp0 enable0 enable0_b vdd vss cp_enable wl={wl}
 Xenable1 cp_en icp1 enable1 enable1_b vdd vss cp_enable wl={wl}
 Xenable2 cp_en icp2 enable2 enable2_b vdd vss cp_enable wl={wl}
 Xenable3 cp_en icp3 enable3 enable3_b vdd vss cp_enable wl={wl}
-Xenablebase cp_en vdd enable_base enable_base_b vdd vss cp_enable wl={wl}
-Xgatebase enable_base enable_base_b ib vbp gate_n_base gate_p_base vdd vss cp_gate wl={wl}
+Xenable4 cp_en icp4 enable4 enable4_b vdd vss cp_enable wl={wl}
+Xenable5 cp_en icp5 enable5 enable5_b vdd vss cp_enable wl={wl}
 Xgate0 enable0 enable0_b ib vbp gate_n0 gate_p0 vdd vss cp_gate wl={wl}
 Xgate1 enable1 enable1_b ib vbp gate_n1 gate_p1 vdd vss cp_gate wl={wl}
 Xgate2 enable2 enable2_b ib vbp gate_n2 gate_p2 vdd vss cp_gate wl={wl}
 Xgate3 enable3 enable3_b ib vbp gate_n3 gate_p3 vdd vss cp_gate wl={wl}
+Xgate4 enable4 enable4_b ib vbp gate_n4 gate_p4 vdd vss cp_gate wl={wl}
+Xgate5 enable5 enable5_b ib vbp gate_n5 gate_p5 vdd vss cp_gate wl={wl}
 
 * SOURCES
-Xsourcebase mid_p gate_p_base cascode_p vdd vss cp_source wl={wl}
-Xsource0 mid_p gate_p0 cascode_p vdd vss cp_source wl={wl}
-Xsource1a mid_p gate_p1 cascode_p vdd vss cp_source wl={wl}
-Xsource1b mid_p gate_p1 cascode_p vdd vss cp_source wl={wl}
-Xsource2a mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
-Xsource2b mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
-Xsource2c mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
-Xsource2d mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
+Xsource0 mid_p gate_p0 cascode_p vdd vss cp_source_quarter wl={wl}
+Xsource1 mid_p gate_p1 cascode_p vdd vss cp_source_half wl={wl}
+Xsource2 mid_p gate_p2 cascode_p vdd vss cp_source wl={wl}
 Xsource3a mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
 Xsource3b mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3c mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3d mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3e mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3f mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3g mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
-Xsource3h mid_p gate_p3 cascode_p vdd vss cp_source wl={wl}
+Xsource4a mid_p gate_p4 cascode_p vdd vss cp_source wl={wl}
+Xsource4b mid_p gate_p4 cascode_p vdd vss cp_source wl={wl}
+Xsource4c mid_p gate_p4 cascode_p vdd vss cp_source wl={wl}
+Xsource4d mid_p gate_p4 cascode_p vdd vss cp_source wl={wl}
+Xsource5a mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5b mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5c mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5d mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5e mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5f mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5g mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
+Xsource5h mid_p gate_p5 cascode_p vdd vss cp_source wl={wl}
 Cmid_p mid_p vss {cwire*wl}
 
 * SINKS
-Xsinkbase mid_n gate_n_base cascode_n vss cp_sink wl={wl}
-Xsink0 mid_n gate_n0 cascode_n vss cp_sink wl={wl}
-Xsink1a mid_n gate_n1 cascode_n vss cp_sink wl={wl}
-Xsink1b mid_n gate_n1 cascode_n vss cp_sink wl={wl}
-Xsink2a mid_n gate_n2 cascode_n vss cp_sink wl={wl}
-Xsink2b mid_n gate_n2 cascode_n vss cp_sink wl={wl}
-Xsink2c mid_n gate_n2 cascode_n vss cp_sink wl={wl}
-Xsink2d mid_n gate_n2 cascode_n vss cp_sink wl={wl}
+Xsink0 mid_n gate_n0 cascode_n vss cp_sink_quarter wl={wl}
+Xsink1 mid_n gate_n1 cascode_n vss cp_sink_half wl={wl}
+Xsink2 mid_n gate_n2 cascode_n vss cp_sink wl={wl}
 Xsink3a mid_n gate_n3 cascode_n vss cp_sink wl={wl}
 Xsink3b mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3c mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3d mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3e mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3f mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3g mid_n gate_n3 cascode_n vss cp_sink wl={wl}
-Xsink3h mid_n gate_n3 cascode_n vss cp_sink wl={wl}
+Xsink4a mid_n gate_n4 cascode_n vss cp_sink wl={wl}
+Xsink4b mid_n gate_n4 cascode_n vss cp_sink wl={wl}
+Xsink4c mid_n gate_n4 cascode_n vss cp_sink wl={wl}
+Xsink4d mid_n gate_n4 cascode_n vss cp_sink wl={wl}
+Xsink5a mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5b mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5c mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5d mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5e mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5f mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5g mid_n gate_n5 cascode_n vss cp_sink wl={wl}
+Xsink5h mid_n gate_n5 cascode_n vss cp_sink wl={wl}
 Cmid_n mid_n vss {cwire*wl}
 
 * STEERING
-Nupon vctrl upb mid_p vdd pmos_lvt nfin=16 l=21n         $ triode, 2 fins a unit at code 7 as in the replica
+Nupon vctrl upb mid_p vdd pmos_lvt nfin=16 l=21n         $ triode, 2 fins a 10 uA unit at code 32 as in the replica
 Nupoff dump up mid_p vdd pmos_lvt nfin=16 l=21n          $ as Nupon, same drop into dump
-Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n          $ as Nupon, 2 fins a unit at code 7
+Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n          $ as Nupon, 2 fins a 10 uA unit at code 32
 Ndnoff dump dnb mid_n vss nmos_lvt nfin=16 l=21n         $ as Ndnon, same drop into dump
 Cvctrl vctrl vss {cwire*wl}
 Cdump_wire dump vss {cwire*wl}
@@ -134,6 +138,33 @@ Nsource4 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ as Nsource1
 Ncascode drain cascode inner vdd pmos_lvt nfin=2 l=42n   $ gm/I about 8
 Cinner inner vss {cwire*wl}
 .ends cp_source
+
+* 5 uA and 2.5 uA units for the two low bits, the same devices and density
+.subckt cp_sink_half drain gate cascode vss wl=1
+Nsink1 inner gate vss vss nmos_lvt nfin=1 l=168n         $ two of cp_sink's four devices
+Nsink2 inner gate vss vss nmos_lvt nfin=1 l=168n         $ as Nsink1
+Ncascode drain cascode inner vss nmos_lvt nfin=1 l=42n   $ half of cp_sink's cascode
+Cinner inner vss {cwire*wl}
+.ends cp_sink_half
+
+.subckt cp_sink_quarter drain gate cascode vss wl=1
+Nsink1 inner gate vss vss nmos_lvt nfin=1 l=168n         $ one of cp_sink's four devices
+Ncascode drain cascode inner vss nmos_lvt nfin=1 l=42n   $ smallest cascode, twice the density of cp_sink's
+Cinner inner vss {cwire*wl}
+.ends cp_sink_quarter
+
+.subckt cp_source_half drain gate cascode vdd vss wl=1
+Nsource1 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ two of cp_source's four devices
+Nsource2 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ as Nsource1
+Ncascode drain cascode inner vdd pmos_lvt nfin=1 l=42n   $ half of cp_source's cascode
+Cinner inner vss {cwire*wl}
+.ends cp_source_half
+
+.subckt cp_source_quarter drain gate cascode vdd vss wl=1
+Nsource1 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ one of cp_source's four devices
+Ncascode drain cascode inner vdd pmos_lvt nfin=1 l=42n   $ smallest cascode, twice the density of cp_source's
+Cinner inner vss {cwire*wl}
+.ends cp_source_quarter
 
 * enable and its complement for one current bit, gated by cp_en
 .subckt cp_enable cp_en bit enable enable_b vdd vss wl=1

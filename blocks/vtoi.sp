@@ -1,16 +1,23 @@
-* vtoi
-.subckt vtoi vctrl ib ihdr vdd vss wl=1
-* FIXED CURRENT
-Nbias ib ib vss vss nmos_lvt nfin=1 l=42n         $ ends the 10 uA from the bias
-Nfixed ihdr ib vss vss nmos_lvt nfin=5 l=42n      $ 50 uA floor keeps every band running at the window bottom
+* tuning transconductor and the ring's header lines
+
+.subckt vtoi vctrl ib ihdr_fixed ihdr_tune vdd vss wl=1
+
+* FIXED HEADER LINE
+* ib is the bias's filtered gate line of the fixed header. It passes straight
+* through, because any series resistor here would add its own noise unfiltered.
+Vfixed ib ihdr_fixed 0
+Cdecouple ihdr_fixed vdd {2p*cscale}                 $ holds the line against the ring's kicks through the header's Cgd
+Cihdr_fixed ihdr_fixed vss {cwire*wl}
 
 * TUNING CURRENT
-Ninput ihdr vctrl source vss nmos_slvt nfin=80 l=42n  $ wide so it stays near 0.2 V of gate drive with 6 uA at vctrl 0.2 V
-Rdegenerate source vss {10k*rscale}               $ sets about 80 uA/V, linear over the window
+* Wide slvt devices keep both gate drives small, so the input keeps its drain
+* headroom at the window's top.
+Ninput ihdr_tune vctrl source vss nmos_slvt nfin=256 l=42n  $ its own 1/gm is small against Rdegenerate
+Rdegenerate source vss {380*rscale}                         $ about 2 mA/V into the diode
 Csource source vss {cwire*wl}
 
-* HEADER REFERENCE
-* The diode must sit within about 0.3 V of vdd so the input keeps 50 mV of drain headroom at the window top.
-Ndiode ihdr ihdr vdd vdd pmos_slvt nfin=24 l=42n  $ header is 34 times this
-Cihdr ihdr vss {cwire*wl}
+* TUNING HEADER REFERENCE
+Ntune_diode ihdr_tune ihdr_tune vdd vdd pmos_slvt nfin=120 l=42n  $ the tuning header is 1 to 2 x this
+Cihdr_tune ihdr_tune vss {cwire*wl}
+
 .ends vtoi

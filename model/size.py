@@ -73,6 +73,9 @@ def main(argv=None):
                                      description="Size the loop filter for a measured K_vco.")
     parser.add_argument("--kvco-ghz-per-v", type=float, required=True)
     parser.add_argument("--icp-ua", type=float, help="force I_cp, (code + 1) x 10 uA")
+    parser.add_argument("--icp-measured-ua", type=float,
+                        help="I_cp as the cp bench measured it at the 6-bit DAC's code")
+    parser.add_argument("--icp-code", type=int, help="that code, for the report")
     parser.add_argument("--bandwidth-mhz", type=float, default=BANDWIDTH_TARGET / 1e6)
     parser.add_argument("--ratio", type=float, default=CAPACITOR_RATIO, help="C1/C2")
     parser.add_argument("--n", type=float, default=N_OPERATING)
@@ -83,6 +86,14 @@ def main(argv=None):
         bandwidth = positive("bandwidth", args.bandwidth_mhz) * 1e6
         ratio = positive("C1/C2", args.ratio)
         n = positive("N", args.n)
+        if args.icp_measured_ua is not None:
+            if args.icp_ua is not None:
+                raise ValueError("give --icp-ua or --icp-measured-ua, not both")
+            icp = positive("I_cp", args.icp_measured_ua) * 1e-6
+            code = "measured" if args.icp_code is None else f"{args.icp_code} of 6 bits, measured"
+            loop = size_filter(kvco, icp, bandwidth, ratio, n)
+            print(report(loop, code, ratio))
+            return 0
         if args.icp_ua is None:
             code = choose_code(kvco, bandwidth, ratio, n)
         else:

@@ -184,3 +184,27 @@ def test_unreachable_band_raises():
     ring = TableRing()
     with pytest.raises(duty.MeasureError):
         ring.vctrl_for(15, 0.20, 0.50)
+
+
+class ShiftedRing(TableRing):
+    """TableRing moved by a factor, as one coarse range of the ring."""
+
+    def __init__(self, factor):
+        super().__init__()
+        self.factor = factor
+
+    def frequency(self, band, vctrl):
+        return self.factor * super().frequency(band, vctrl)
+
+
+def test_lowest_range_that_reaches_both_ends_is_chosen():
+    rings = [ShiftedRing(0.5), ShiftedRing(1.0), ShiftedRing(1.2)]
+    range_code, ring, band_low, band_high = duty.choose_range(rings, 0.20, 0.50)
+    assert range_code == 1 and ring is rings[1]
+    assert ring.frequency(band_low, 0.20) <= duty.TARGET_HZ
+    assert ring.frequency(band_high, 0.50) >= duty.TARGET_HZ
+
+
+def test_no_range_reaching_raises():
+    with pytest.raises(duty.MeasureError):
+        duty.choose_range([ShiftedRing(0.3), ShiftedRing(0.4)], 0.20, 0.50)
