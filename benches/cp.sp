@@ -45,11 +45,12 @@ set ok = 1
 set worst_vmid = 0
 set worst_window = 0
 
-* CURRENTS BY CODE OVER THE WINDOW
-* seven points from 0.2 V to VDD - 0.2 V, the fourth at mid-supply; the
-* matching figures are taken at code 32 (80 uA), the code that calibration
-* is expected to pick at tt
-set operating = 32
+* CURRENTS BY CODE
+* every code at mid-supply; the operating code, 32 (about 70 uA, the code
+* calibration is expected to pick at tt), also at seven points from 0.2 V to
+* VDD - 0.2 V for the matching figures
+let middle = $high/2
+alter vctrl dc = $&middle
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let bit5 = floor($code/32)
   let bit4 = floor($code/16) - 2*floor($code/32)
@@ -73,45 +74,56 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   * UP alone
   alter vup dc = $high
   alter vupb dc = 0
-  alter vdn dc = 0
-  alter vdnb dc = $high
-  dc vctrl $low_end $high_end $step_size
-  let current_up = i(vctrl)
-  set up_plot = $curplot
-
-  * DN alone
+  op
+  let up_ua = 1e6*i(vctrl)
+  set up_ua = "$&up_ua"
   alter vup dc = 0
   alter vupb dc = $high
+
+  * DN alone
   alter vdn dc = $high
   alter vdnb dc = 0
-  dc vctrl $low_end $high_end $step_size
-  let current_up = {$up_plot}.current_up
-  let current_dn = -i(vctrl)
+  op
+  let dn_ua = -1e6*i(vctrl)
   alter vdn dc = 0
   alter vdnb dc = $high
-
-  let up_ua = 1e6*current_up[3]
-  let dn_ua = 1e6*current_dn[3]
-  echo "icp_ua_c$code = $&up_ua"
+  echo "icp_ua_c$code = $up_ua"
   echo "idn_ua_c$code = $&dn_ua"
-  if $code eq $operating
-    if vecmin(current_up) le 0
-      set ok = 0
-    end
-    if vecmin(current_dn) le 0
-      set ok = 0
-    end
-    let mismatch = 200*abs(current_up - current_dn)/(current_up + current_dn)
-    let window_worst = vecmax(mismatch)
-    let vmid_mismatch = mismatch[3]
-    set worst_window = "$&window_worst"
-    set worst_vmid = "$&vmid_mismatch"
-  end
 end
+
+* OPERATING CODE OVER THE WINDOW
+alter vicp5 dc = $high
+foreach bit 4 3 2 1 0
+  alter vicp$bit dc = 0
+end
+alter vup dc = $high
+alter vupb dc = 0
+dc vctrl $low_end $high_end $step_size
+let current_up = i(vctrl)
+set up_plot = $curplot
+alter vup dc = 0
+alter vupb dc = $high
+alter vdn dc = $high
+alter vdnb dc = 0
+dc vctrl $low_end $high_end $step_size
+let current_up = {$up_plot}.current_up
+let current_dn = -i(vctrl)
+alter vdn dc = 0
+alter vdnb dc = $high
+if vecmin(current_up) le 0
+  set ok = 0
+end
+if vecmin(current_dn) le 0
+  set ok = 0
+end
+let mismatch = 200*abs(current_up - current_dn)/(current_up + current_dn)
+let window_worst = vecmax(mismatch)
+let vmid_mismatch = mismatch[3]
+set worst_window = "$&window_worst"
+set worst_vmid = "$&vmid_mismatch"
 
 * POWER AT FULL CURRENT
 * the pump's own rail at code 63, both currents dumped, vctrl at mid-supply
-let middle = $high/2
 alter vctrl dc = $&middle
 foreach bit 5 4 3 2 1 0
   alter vicp$bit dc = $high

@@ -66,7 +66,8 @@ while range < 4
     alter Vband1 dc = supply*bit1
     alter Vband0 dc = supply*bit0
 
-* Frequency rises with vctrl and falls by under 10 % a band, so each run is sized from the last.
+* Frequency rises with vctrl and falls by under 10 % a band, so each run and its
+* 50 steps a period are sized from the last.
 * A run too short for its edges is repeated at twice and four times the length.
     let period = 1.15*band_period
 
@@ -77,7 +78,8 @@ while range < 4
       let done = 0
       while done = 0
         let stop = 10*period*stretch
-        tran 0.5p $&stop 0 2.5p
+        let largest = period/50
+        tran 0.5p $&stop 0 $&largest
         let start_edge = -1
         let end_edge = -1
         meas tran start_edge when v(osc)=0.2 rise=4
@@ -130,7 +132,10 @@ else
   set under = "_b"
   let fmin = 1e9
   let fmax = 0
+* The span that matters is that of a setting the search can lock in, one
+* reaching into 7.0 to 8.0 GHz; the least span of all 64 is printed beside it.
   let span_least = 1e9
+  let span_all = 1e9
   let variation = 0
   let setting = 0
   while setting < 64
@@ -146,7 +151,10 @@ else
     echo "f_mid_r$rname$under$bname$ghz = $&centre"
     echo "f_hi_r$rname$under$bname$ghz = $&high"
     echo "kvco_mid_r$rname$under$bname$ghzv = $&kmiddle"
-    if high - low < span_least
+    if high - low < span_all
+      let span_all = high - low
+    end
+    if high >= 7 and low <= 8 and high - low < span_least
       let span_least = high - low
     end
     let point = 0
@@ -216,6 +224,7 @@ else
   echo "fmax_ghz = $&fmax"
   echo "overlap_min_pct = $&overlap"
   echo "span_min_ghz = $&span_least"
+  echo "span_min_all_ghz = $&span_all"
   echo "kvco_var_pct = $&variation"
   echo "runs_repeated = $&tries"
   if near798 >= 0

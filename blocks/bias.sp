@@ -36,10 +36,10 @@ Ctap_wire tap vss {cwire*wl}
 Ntail tail pbias vdd vdd pmos_lvt nfin=2 l=42n                 $ 2 uA from the core
 Npair_tap amp_diode tap tail vdd pmos_lvt nfin=4 l=84n         $ PMOS pair, inputs near 0.1 V
 Npair_sense amp_out sense tail vdd pmos_lvt nfin=4 l=84n       $ as Npair_tap
-Nload_diode amp_diode amp_diode vss vss nmos_lvt nfin=1 l=168n $ long for gain
-Nload amp_out amp_diode vss vss nmos_lvt nfin=1 l=168n         $ as Nload_diode
+Nload_diode amp_diode amp_diode vss vss nmos_slvt nfin=1 l=84n $ slvt keeps the pair out of triode at 125 C
+Nload amp_out amp_diode vss vss nmos_slvt nfin=1 l=84n          $ as Nload_diode
 Ccompensate amp_out vss {1p*cscale}                            $ dominant pole of the reference loop
-Npass reference amp_out sense vss nmos_slvt nfin=8 l=42n      $ drain at the diode, well clear of triode
+Npass reference amp_out sense vss nmos_slvt nfin=16 l=42n     $ low gate drive, so the amplifier's output stays below its tail
 Rreference sense vss {10k*rscale}                              $ 10 uA at tt
 Nreference reference reference vdd vdd pmos_lvt nfin=10 l=42n  $ unit of the VDD/R mirrors
 Ctail tail vss {cwire*wl}
@@ -60,10 +60,15 @@ Cib_uga ib_uga vss {cwire*wl}
 * reference nor the diode reaches the ring above the filter's corner. A filter
 * after a mirror is the only kind that cuts the mirror's own noise, and only
 * this block has fast to short it.
+* The diode takes 65 uA on the VDD/R law less 16 uA on the PTAT law, so the
+* ring's fixed current falls about 18 % from -40 to 125 C. That cancels the
+* ring's own loss of frequency gain when hot and keeps K_vco a constant
+* share of the frequency.
 Nvtoi_copy vtoi_n reference vdd vdd pmos_lvt nfin=10 l=42n      $ 10 uA from the VDD/R reference
 Nvtoi_n vtoi_n vtoi_n vss vss nmos_lvt nfin=4 l=84n             $ 4 x L_min for matching
-Nvtoi_sink vtoi_diode vtoi_n vss vss nmos_lvt nfin=20 l=84n     $ 5 x Nvtoi_n, 50 uA
-Nvtoi_diode vtoi_diode vtoi_diode vdd vdd pmos_slvt nfin=8 l=42n $ the fixed header's unit, 6.25 uA a fin
+Nvtoi_sink vtoi_diode vtoi_n vss vss nmos_lvt nfin=26 l=84n     $ 6.5 x Nvtoi_n, 65 uA
+Nvtoi_ptat vtoi_diode pbias vdd vdd pmos_lvt nfin=16 l=42n      $ 16 x the core's unit, 16 uA at 25 C
+Nvtoi_diode vtoi_diode vtoi_diode vdd vdd pmos_slvt nfin=8 l=42n $ the fixed header's unit, 49 uA at 25 C
 Rvtoi vtoi_diode ib_vtoi {6.25meg*rscale}            $ 0.64 kHz with Cvtoi, 1 kHz at ff
 Cvtoi ib_vtoi vdd {40p*cscale}                       $ large, so the resistor's own noise stays below 3e-10 V/rtHz at 1 MHz
 Xvtoi_switch vtoi_diode ib_vtoi fast fast_b vdd vss bias_switch wl={wl}

@@ -3,6 +3,10 @@
 .subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd vss wl=1
 
 * BIAS
+* ib is the bias's VDD/(7 R) current, 10 uA at tt, and I_cp is code x 2.5 uA
+* scaled by it. I_cp R1 therefore holds at every R corner and moves with VDD
+* as the calibration taps do. Its temperature law is that of the reference:
+* flat, the sense node within 1 % from -40 to 125 C.
 Nbias1 ib ib vss vss nmos_lvt nfin=1 l=168n            $ four 2.5 uA instances, the same unit as every sink
 Nbias2 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
 Nbias3 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1

@@ -38,16 +38,16 @@ Cgate gate vss {cwire*wl}
 * INVERTER
 Nup out in supply supply pmos_slvt nfin=1200 l=42n  $ slvt and width keep the virtual supply low, so the headers stay saturated; 2 x L_min for flicker
 Ndown out in vss vss nmos_slvt nfin=1200 l=42n     $ as Nup, same fins
-Cfixed out vss {175f*cscale}                      $ sets the top band with the devices' own load
+Cfixed out vss {219f*cscale}                      $ sets the top band with the devices' own load
 Cout out vss {cwire*wl}
 
 * BAND CAPACITORS
 * Each switch sits between its capacitor and vss, so it sees the full gate drive whatever the ring swing.
 * An off bottom plate is held at vdd through a weak pull-up, far above its capacitor's impedance at 8 GHz.
-Cband3 out bottom3 {168f*cscale}
-Cband2 out bottom2 {84f*cscale}
-Cband1 out bottom1 {42f*cscale}
-Cband0 out bottom0 {21f*cscale}                   $ unit steps the top band by about 4.5 %
+Cband3 out bottom3 {210f*cscale}
+Cband2 out bottom2 {105f*cscale}
+Cband1 out bottom1 {52.5f*cscale}
+Cband0 out bottom0 {26.25f*cscale}                $ unit steps the top band by about 5 %
 Nswitch3 bottom3 band3 vss vss nmos_lvt nfin=240 l=21n  $ 30 fins a unit keeps R x C near 5 ps
 Nswitch2 bottom2 band2 vss vss nmos_lvt nfin=120 l=21n  $ 30 fins a unit, as Nswitch3
 Nswitch1 bottom1 band1 vss vss nmos_lvt nfin=60 l=21n   $ 30 fins a unit, as Nswitch3

@@ -13,7 +13,7 @@ Cihdr_fixed ihdr_fixed vss {cwire*wl}
 * Wide slvt devices keep both gate drives small, so the input keeps its drain
 * headroom at the window's top.
 Ninput ihdr_tune vctrl source vss nmos_slvt nfin=256 l=42n  $ its own 1/gm is small against Rdegenerate
-Rdegenerate source vss {380*rscale}                         $ about 2 mA/V into the diode
+Rdegenerate source vss {300*rscale}                         $ about 2.5 mA/V into the diode
 Csource source vss {cwire*wl}
 
 * TUNING HEADER REFERENCE
