@@ -50,7 +50,8 @@ set worst_window = 0
 * calibration is expected to pick at tt), also at seven points from 0.2 V to
 * VDD - 0.2 V for the matching figures
 let middle = $high/2
-alter vctrl dc = $&middle
+set middle = "$&middle"
+alter vctrl dc = $middle
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let bit5 = floor($code/32)
   let bit4 = floor($code/16) - 2*floor($code/32)
@@ -124,7 +125,7 @@ set worst_vmid = "$&vmid_mismatch"
 
 * POWER AT FULL CURRENT
 * the pump's own rail at code 63, both currents dumped, vctrl at mid-supply
-alter vctrl dc = $&middle
+alter vctrl dc = $middle
 foreach bit 5 4 3 2 1 0
   alter vicp$bit dc = $high
 end

@@ -69,8 +69,8 @@ Nvtoi_n vtoi_n vtoi_n vss vss nmos_lvt nfin=4 l=84n             $ 4 x L_min for 
 Nvtoi_sink vtoi_diode vtoi_n vss vss nmos_lvt nfin=26 l=84n     $ 6.5 x Nvtoi_n, 65 uA
 Nvtoi_ptat vtoi_diode pbias vdd vdd pmos_lvt nfin=16 l=42n      $ 16 x the core's unit, 16 uA at 25 C
 Nvtoi_diode vtoi_diode vtoi_diode vdd vdd pmos_slvt nfin=8 l=42n $ the fixed header's unit, 49 uA at 25 C
-Rvtoi vtoi_diode ib_vtoi {6.25meg*rscale}            $ 0.64 kHz with Cvtoi, 1 kHz at ff
-Cvtoi ib_vtoi vdd {40p*cscale}                       $ large, so the resistor's own noise stays below 3e-10 V/rtHz at 1 MHz
+Rvtoi vtoi_diode ib_vtoi {10.4meg*rscale}            $ 0.64 kHz with Cvtoi, 1 kHz at ff
+Cvtoi ib_vtoi vdd {24p*cscale}                       $ large, so the resistor's own noise stays near 3e-10 V/rtHz at 1 MHz
 Xvtoi_switch vtoi_diode ib_vtoi fast fast_b vdd vss bias_switch wl={wl}
 Cvtoi_n vtoi_n vss {cwire*wl}
 Cvtoi_diode vtoi_diode vss {cwire*wl}
