@@ -1,4 +1,4 @@
-* bias: beta multiplier with start-up, a VDD/R reference, the fixed header's filtered gate line, the DTC's filtered current and vmid
+* bias: beta multiplier, VDD/R reference, filtered lines for the ring and the DTC, vmid
 
 .subckt bias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd vss wl=1
 
@@ -55,15 +55,12 @@ Cib_cp ib_cp vss {cwire*wl}
 Cib_uga ib_uga vss {cwire*wl}
 
 * FIXED HEADER GATE
-* ib_vtoi is the gate line of the ring's fixed header, not a current: the
-* header's unit diode sits here, behind the 1 kHz filter, so neither the
-* reference nor the diode reaches the ring above the filter's corner. A filter
-* after a mirror is the only kind that cuts the mirror's own noise, and only
-* this block has fast to short it.
-* The diode takes 65 uA on the VDD/R law less 16 uA on the PTAT law, so the
-* ring's fixed current falls about 18 % from -40 to 125 C. That cancels the
-* ring's own loss of frequency gain when hot and keeps K_vco a constant
-* share of the frequency.
+* ib_vtoi is the fixed header's gate line, not a current. The header's unit
+* diode sits here behind the 1 kHz filter, because only a filter after the last
+* mirror cuts that mirror's own noise, and only this block has fast to short it.
+* The diode takes 65 uA on the VDD/R law less 16 uA PTAT, so the ring's fixed
+* current falls about 18 % from -40 to 125 C and offsets the ring's lower
+* frequency gain when hot.
 Nvtoi_copy vtoi_n reference vdd vdd pmos_lvt nfin=10 l=42n      $ 10 uA from the VDD/R reference
 Nvtoi_n vtoi_n vtoi_n vss vss nmos_lvt nfin=4 l=84n             $ 4 x L_min for matching
 Nvtoi_sink vtoi_diode vtoi_n vss vss nmos_lvt nfin=26 l=84n     $ 6.5 x Nvtoi_n, 65 uA
@@ -80,7 +77,7 @@ Cib_vtoi ib_vtoi vss {cwire*wl}
 * as the vtoi line, on the PTAT law that the DTC was designed with
 Ndtc_sink dtc_diode nbias vss vss nmos_lvt nfin=20 l=42n  $ 10 uA copy of the core
 Ndtc_diode dtc_diode dtc_diode vdd vdd pmos_lvt nfin=10 l=42n
-Rdtc dtc_diode dtc_quiet {25meg*rscale}              $ as Rvtoi
+Rdtc dtc_diode dtc_quiet {25meg*rscale}              $ 0.64 kHz with Cdtc, 1 kHz at ff
 Cdtc dtc_quiet vdd {10p*cscale}
 Xdtc_switch dtc_diode dtc_quiet fast fast_b vdd vss bias_switch wl={wl}
 Ndtc ib_dtc dtc_quiet vdd vdd pmos_lvt nfin=10 l=42n  $ 1 to 1 copy of the filtered diode, 10 uA

@@ -5,34 +5,36 @@
 * HEADERS
 * The range switches both headers by the same share, 1, 4/3, 5/3 and 2 of
 * the base, so K_vco stays the same share of the frequency in every range.
-Nfixed supply ihdr_fixed vdd vdd pmos_slvt nfin=600 l=42n        $ 75 x the unit diode in the bias, 3.75 mA
-Nfixed_range0 supply fixed_gate0 vdd vdd pmos_slvt nfin=200 l=42n $ a third of Nfixed
-Nfixed_range1 supply fixed_gate1 vdd vdd pmos_slvt nfin=400 l=42n $ 2 x Nfixed_range0
-Ntune supply ihdr_tune vdd vdd pmos_slvt nfin=120 l=42n          $ 1 x the vtoi tuning diode
-Ntune_range0 supply tune_gate0 vdd vdd pmos_slvt nfin=40 l=42n    $ a third of Ntune
-Ntune_range1 supply tune_gate1 vdd vdd pmos_slvt nfin=80 l=42n    $ 2 x Ntune_range0, mirror ratio 2 at range 3
-Xfixed_switch0 ihdr_fixed range0 fixed_gate0 vdd vss ring_range_switch wl={wl}
-Xfixed_switch1 ihdr_fixed range1 fixed_gate1 vdd vss ring_range_switch wl={wl}
-Xtune_switch0 ihdr_tune range0 tune_gate0 vdd vss ring_range_switch wl={wl}
-Xtune_switch1 ihdr_tune range1 tune_gate1 vdd vss ring_range_switch wl={wl}
+* Each segment is switched in its drain, where the header's output resistance
+* swamps the switch's own noise; a switch in the gate line would put its
+* channel noise straight onto the header's gate.
+Nfixed supply ihdr_fixed vdd vdd pmos_slvt nfin=600 l=42n              $ 75 x the unit diode in the bias, 3.75 mA
+Nfixed_range0 fixed_drain0 ihdr_fixed vdd vdd pmos_slvt nfin=200 l=42n $ a third of Nfixed
+Nfixed_range1 fixed_drain1 ihdr_fixed vdd vdd pmos_slvt nfin=400 l=42n $ 2 x Nfixed_range0
+Ntune supply ihdr_tune vdd vdd pmos_slvt nfin=120 l=42n                $ 1 x the vtoi tuning diode
+Ntune_range0 tune_drain0 ihdr_tune vdd vdd pmos_slvt nfin=40 l=42n     $ a third of Ntune
+Ntune_range1 tune_drain1 ihdr_tune vdd vdd pmos_slvt nfin=80 l=42n     $ 2 x Ntune_range0, mirror ratio 2 at range 3
+Nfixed_switch0 supply range0_b fixed_drain0 vdd pmos_slvt nfin=100 l=21n $ about 20 mV at 1.6 mA
+Nfixed_switch1 supply range1_b fixed_drain1 vdd pmos_slvt nfin=200 l=21n $ 2 x Nfixed_switch0
+Ntune_switch0 supply range0_b tune_drain0 vdd pmos_slvt nfin=20 l=21n    $ the tuning segments' share of Nfixed_switch0
+Ntune_switch1 supply range1_b tune_drain1 vdd pmos_slvt nfin=40 l=21n    $ 2 x Ntune_switch0
+Nrange0_n range0_b range0 vss vss nmos_lvt nfin=2 l=21n                  $ small: static, moves only with the range
+Nrange0_p range0_b range0 vdd vdd pmos_lvt nfin=2 l=21n                  $ as Nrange0_n
+Nrange1_n range1_b range1 vss vss nmos_lvt nfin=2 l=21n                  $ as Nrange0_n
+Nrange1_p range1_b range1 vdd vdd pmos_lvt nfin=2 l=21n                  $ as Nrange0_n
 Csupply supply vss {cwire*wl}
+Cfixed_drain0 fixed_drain0 vss {cwire*wl}
+Cfixed_drain1 fixed_drain1 vss {cwire*wl}
+Ctune_drain0 tune_drain0 vss {cwire*wl}
+Ctune_drain1 tune_drain1 vss {cwire*wl}
+Crange0_b range0_b vss {cwire*wl}
+Crange1_b range1_b vss {cwire*wl}
 
 * STAGES
 Xstage1 osc node1 supply band3 band2 band1 band0 vdd vss ring_stage wl={wl}
 Xstage2 node1 node2 supply band3 band2 band1 band0 vdd vss ring_stage wl={wl}
 Xstage3 node2 osc supply band3 band2 band1 band0 vdd vss ring_stage wl={wl}
 .ends ring
-
-* a header segment's gate, to the header line or held at vdd
-.subckt ring_range_switch line range gate vdd vss wl=1
-Ninvert_n range_b range vss vss nmos_lvt nfin=1 l=21n        $ minimum: static, moves only with the range
-Ninvert_p range_b range vdd vdd pmos_lvt nfin=1 l=21n        $ as Ninvert_n
-Npass_n gate range line vss nmos_lvt nfin=2 l=21n            $ passes the gate bias, no DC
-Npass_p gate range_b line vdd pmos_lvt nfin=2 l=21n          $ as Npass_n
-Noff gate range vdd vdd pmos_lvt nfin=2 l=21n                $ holds an idle segment off
-Crange_b range_b vss {cwire*wl}
-Cgate gate vss {cwire*wl}
-.ends ring_range_switch
 
 .subckt ring_stage in out supply band3 band2 band1 band0 vdd vss wl=1
 * INVERTER
