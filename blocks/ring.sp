@@ -6,7 +6,7 @@
 * The range switches both headers by the same share, 1, 4/3, 5/3 and 2 of
 * the base, so K_vco stays the same share of the frequency in every range.
 * Each segment is switched in its drain, where the header's output resistance
-* swamps the switch's own noise; a switch in the gate line would put its
+* swamps the switch's own noise. A switch in the gate line would put its
 * channel noise straight onto the header's gate.
 Nfixed supply ihdr_fixed vdd vdd pmos_slvt nfin=600 l=42n              $ 75 x the unit diode in the bias, 3.75 mA
 Nfixed_range0 fixed_drain0 ihdr_fixed vdd vdd pmos_slvt nfin=200 l=42n $ a third of Nfixed
@@ -14,14 +14,14 @@ Nfixed_range1 fixed_drain1 ihdr_fixed vdd vdd pmos_slvt nfin=400 l=42n $ 2 x Nfi
 Ntune supply ihdr_tune vdd vdd pmos_slvt nfin=120 l=42n                $ 1 x the vtoi tuning diode
 Ntune_range0 tune_drain0 ihdr_tune vdd vdd pmos_slvt nfin=40 l=42n     $ a third of Ntune
 Ntune_range1 tune_drain1 ihdr_tune vdd vdd pmos_slvt nfin=80 l=42n     $ 2 x Ntune_range0, mirror ratio 2 at range 3
-Nfixed_switch0 supply range0_b fixed_drain0 vdd pmos_slvt nfin=100 l=21n $ about 20 mV at 1.6 mA
-Nfixed_switch1 supply range1_b fixed_drain1 vdd pmos_slvt nfin=200 l=21n $ 2 x Nfixed_switch0
-Ntune_switch0 supply range0_b tune_drain0 vdd pmos_slvt nfin=20 l=21n    $ the tuning segments' share of Nfixed_switch0
-Ntune_switch1 supply range1_b tune_drain1 vdd pmos_slvt nfin=40 l=21n    $ 2 x Ntune_switch0
-Nrange0_n range0_b range0 vss vss nmos_lvt nfin=2 l=21n                  $ small: static, moves only with the range
-Nrange0_p range0_b range0 vdd vdd pmos_lvt nfin=2 l=21n                  $ as Nrange0_n
-Nrange1_n range1_b range1 vss vss nmos_lvt nfin=2 l=21n                  $ as Nrange0_n
-Nrange1_p range1_b range1 vdd vdd pmos_lvt nfin=2 l=21n                  $ as Nrange0_n
+Nfixed_switch0 supply range0_b fixed_drain0 vdd pmos_slvt nfin=200 l=21n $ about 10 mV at 1.6 mA
+Nfixed_switch1 supply range1_b fixed_drain1 vdd pmos_slvt nfin=400 l=21n $ 2 x Nfixed_switch0
+Ntune_switch0 supply range0_b tune_drain0 vdd pmos_slvt nfin=40 l=21n    $ the tuning segments' share of Nfixed_switch0
+Ntune_switch1 supply range1_b tune_drain1 vdd pmos_slvt nfin=80 l=21n    $ 2 x Ntune_switch0
+Nrange0_n range0_b range0 vss vss nmos_lvt nfin=4 l=21n                  $ small: static, moves only with the range
+Nrange0_p range0_b range0 vdd vdd pmos_lvt nfin=4 l=21n                  $ as Nrange0_n
+Nrange1_n range1_b range1 vss vss nmos_lvt nfin=4 l=21n                  $ as Nrange0_n
+Nrange1_p range1_b range1 vdd vdd pmos_lvt nfin=4 l=21n                  $ as Nrange0_n
 Csupply supply vss {cwire*wl}
 Cfixed_drain0 fixed_drain0 vss {cwire*wl}
 Cfixed_drain1 fixed_drain1 vss {cwire*wl}

@@ -9,7 +9,9 @@ switches' channel resistance, some kOhm, sits in series with the segment's gate
 with nothing to filter its thermal noise below tens of MHz.
 
 Each segment now keeps its gate on the line and is switched in its drain by a
-PMOS (100 and 200 fins for the fixed segments, 20 and 40 for the tuning ones).
-There the segment's output resistance swamps the switch's noise, and the switch
-costs about 20 mV of the header's headroom. The same check gives 6.76e-9 /rtHz,
+PMOS (200 and 400 fins for the fixed segments, 40 and 80 for the tuning ones).
+There the segment's output resistance swamps the switch's noise. At half
+these widths the switches' drop of about 20 mV raised the worst K_vco departure
+over the window at ff 125 C from 20 to 26 % and took the top of ss 125 C from
+8.95 to 8.58 GHz, so they were doubled. The same check gives 6.76e-9 /rtHz,
 with no switch among the leading contributions.
