@@ -3,14 +3,14 @@
 .subckt lf vctrl vhold hold_hi hold_lo vmid vdd vss wl=1
 
 * FILTER
-* sized by `python3 -m model.size --kvco-ghz-per-v 3.011 --icp-measured-ua 66.9
-* --icp-code 32` from the vco deck's K_vco of the locking setting at tt (range 2,
-* band 8, vmid) and the cp deck's I_cp at code 32 at tt (mean of UP and DN):
-* R1 2.279 kOhm, C1 140.82 pF, C2 4.694 pF, crossover 2.762 MHz, bandwidth
+* sized by `python3 -m model.size --kvco-ghz-per-v 2.994 --icp-measured-ua 66.9
+* --icp-code 32` from the vco deck's K_vco of the locking setting at tt (range 0,
+* band 1, vmid) and the cp deck's I_cp at code 32 at tt (mean of UP and DN):
+* R1 2.292 kOhm, C1 140.03 pF, C2 4.668 pF, crossover 2.762 MHz, bandwidth
 * 4.000 MHz, margin 68.05 deg with the T_ref/2 delay, |H(f_ref/64)| 0.600
-R1 vctrl top {2.279k*rscale}                         $ zero at 0.50 MHz with C1
-C1 top vss {140.82p*cscale}
-C2 vctrl vss {4.694p*cscale}                         $ C1/C2 = 30
+R1 vctrl top {2.292k*rscale}                         $ zero at 0.50 MHz with C1
+C1 top vss {140.03p*cscale}
+C2 vctrl vss {4.668p*cscale}                         $ C1/C2 = 30
 Ctop top vss {cwire*wl}
 
 * CONTROL LOGIC
