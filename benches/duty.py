@@ -192,7 +192,7 @@ def deck(header, netlist, names, band, vctrl, stop, vdd, range_code=0):
 .include {header}
 .include {netlist}
 
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {{vdd}}
 vtune vctrl 0 {vctrl:.6f}
 * the bias block's fixed header line: the header's unit diode at 50 uA
 nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
@@ -208,6 +208,9 @@ cdivider clk 0 2f
 cloadp clkp 0 20f
 cloadn clkn 0 20f
 
+* The operating point is solved with one ring node low and the next high, so
+* the header lines start settled and the ring starts away from its balanced point.
+.ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
 .tran 1p {stop:.4g} 0 2p
 .options method=trap chgtol=1e-17
 .control
