@@ -197,6 +197,7 @@ vtune vctrl 0 {vctrl:.6f}
 * the bias block's fixed header line: the header's unit diode at 50 uA
 nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
 iib ib 0 50u
+rib ib vdd 10meg
 {sources}
 
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
@@ -212,7 +213,7 @@ cloadn clkn 0 20f
 * the header lines start settled and the ring starts away from its balanced point.
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
 .tran 1p {stop:.4g} 0 2p
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 itl1=500 gminsteps=100
 .control
 run
 wrdata waves.txt v(osc) v(clk) v(clkp) v(clkn)
