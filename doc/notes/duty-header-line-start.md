@@ -12,3 +12,9 @@ The decks now solve the operating point at full supply with one ring node low
 and the next high, as the vco deck does. A nominal run at range 0, band 1 and
 vmid then gives 8.3334 GHz over 0.6 to 1.6 ns and 8.3318 GHz over 3.0 to 4.2 ns,
 0.02 % apart.
+
+With that start, seed 21 stopped at its first operating point ("trouble with
+node ib"): the unit diode hung from an ideal current source alone. The decks now
+give the source a 10 MOhm mirror resistance, as the earlier decks did, and allow
+more operating point iterations, and seed 21 tunes in range 0 from 7.31 to
+8.51 GHz over bands 0 and 1.
