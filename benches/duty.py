@@ -331,6 +331,23 @@ def choose_range(rings, bottom, top):
     raise MeasureError("no range reaches 7.96 GHz from both window ends")
 
 
+def retune(rings, nominal, start, reach_from_below, bottom, top):
+    """Band and vctrl for 7.96 GHz at the window end, from the nominal range and
+    band first; mismatch can move the ring out of its nominal range, so the
+    other ranges are tried nearest first. Returns the range, band and vctrl."""
+    order = sorted(range(len(rings)), key=lambda code: (abs(code - nominal), code))
+    for code in order:
+        ring = rings[code]
+        try:
+            band = ring.band_for(bottom if reach_from_below else top, reach_from_below,
+                                 start if code == nominal else None)
+            vctrl, _ = ring.vctrl_for(band, bottom, top)
+            return code, band, vctrl
+        except MeasureError:
+            continue
+    raise MeasureError("no range reaches 7.96 GHz from the window end")
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -356,19 +373,19 @@ def main():
 
     # MISMATCH RUNS
     # Mismatch in vtoi and the header moves the ring by up to a third, which the
-    # loop would take out by band and vctrl, so each seed is tuned again from the
-    # nominal band before its duty run.
+    # loop would take out by range, band and vctrl, so each seed is tuned again
+    # from the nominal range and band before its duty run.
     def one(case):
         end, start, seed = case
         folder = work / f"{end}_seed{seed:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
         (folder / "netlist.sp").write_text(text)
-        tuned = Ring(folder, header, folder / "netlist.sp", names, vdd, range_code)
-        band = tuned.band_for(bottom if end == "low" else top, end == "low", start)
-        vctrl, _ = tuned.vctrl_for(band, bottom, top)
+        rings = [Ring(folder / f"range{code}", header, folder / "netlist.sp", names, vdd, code)
+                 for code in range(RANGES)]
+        seed_range, band, vctrl = retune(rings, range_code, start, end == "low", bottom, top)
         time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl,
-                                                     DUTY_STOP, vdd, range_code))
+                                                     DUTY_STOP, vdd, seed_range))
         level = vdd / 2
         frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
         if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
@@ -381,6 +398,7 @@ def main():
             devices,
             band,
             vctrl,
+            seed_range,
         )
 
     cases = [("low", band_low, seed) for seed in range(1, SEEDS + 1)]
@@ -391,14 +409,16 @@ def main():
     duties = np.array([[result[0], result[1]] for result in results])
     skews = np.array([result[2] for result in results])
     frequencies = np.array([result[3] for result in results])
-    low = [result[5:] for result in results[:SEEDS]]
-    high = [result[5:] for result in results[SEEDS:]]
+    low = [result[5:7] for result in results[:SEEDS]]
+    high = [result[5:7] for result in results[SEEDS:]]
+    seed_ranges = [result[7] for result in results]
     print(f"range = {range_code}")
     print(f"band_low = {band_low}")
     print(f"vctrl_low_v = {vctrl_low:.4f}")
     print(f"band_high = {band_high}")
     print(f"vctrl_high_v = {vctrl_high:.4f}")
     print(f"mismatch_devices = {results[0][4]}")
+    print(f"seed_ranges = {min(seed_ranges)} to {max(seed_ranges)}")
     print(f"seed_bands_low = {min(b for b, _ in low)} to {max(b for b, _ in low)}")
     print(f"seed_vctrl_low_max_v = {max(v for _, v in low):.4f}")
     print(f"seed_bands_high = {min(b for b, _ in high)} to {max(b for b, _ in high)}")

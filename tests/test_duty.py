@@ -208,3 +208,23 @@ def test_lowest_range_that_reaches_both_ends_is_chosen():
 def test_no_range_reaching_raises():
     with pytest.raises(duty.MeasureError):
         duty.choose_range([ShiftedRing(0.3), ShiftedRing(0.4)], 0.20, 0.50)
+
+
+def test_retune_keeps_the_nominal_range_when_it_reaches():
+    rings = [ShiftedRing(0.8), ShiftedRing(1.0), ShiftedRing(1.2)]
+    code, band, vctrl = duty.retune(rings, 1, None, True, 0.20, 0.50)
+    assert code == 1
+    assert 0.20 <= vctrl <= 0.50
+
+
+def test_retune_moves_to_the_nearest_range_that_reaches():
+    # the nominal range 0 is too slow for this seed; range 1 is nearer than 2
+    rings = [ShiftedRing(0.5), ShiftedRing(1.0), ShiftedRing(1.2)]
+    code, band, vctrl = duty.retune(rings, 0, 3, False, 0.20, 0.50)
+    assert code == 1
+    assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+
+
+def test_retune_with_no_range_reaching_raises():
+    with pytest.raises(duty.MeasureError):
+        duty.retune([ShiftedRing(0.3), ShiftedRing(0.4)], 0, None, True, 0.20, 0.50)
