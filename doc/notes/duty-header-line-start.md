@@ -18,3 +18,10 @@ node ib"): the unit diode hung from an ideal current source alone. The decks now
 give the source a 10 MOhm mirror resistance, as the earlier decks did, and allow
 more operating point iterations, and seed 21 tunes in range 0 from 7.31 to
 8.51 GHz over bands 0 and 1.
+
+A later seed then stopped with band 0 of range 0 reaching only 6.31 to 7.12 GHz.
+The bench draws 10 mV of threshold mismatch for every device whatever its size,
+so the 600-fin header moves as much as a 1-fin one and the ring shifts by up to
+about 20 %. Each seed now retunes from the nominal range and band, and moves to
+the nearest range that reaches 7.96 GHz when its own does not, as the loop's
+search would.
