@@ -17,5 +17,7 @@ With the reference mended we took a PTAT share out of the fixed header's unit
 current: the diode now carries 65 uA on the VDD/R law less 16 uA on the PTAT law,
 so the fixed current falls about 18 % from -40 to 125 C and offsets the ring's
 loss of gain. The probe then gave K_vco/f of 0.24 to 0.34 /V over the six corner
-and temperature points, 1.42 : 1. The vco deck's K_vco of the locking setting is
-given per corner in the report of this change.
+and temperature points, 1.42 : 1. With the range switches and the final band
+plan, the vco deck's runs of 20 December 2026 give K_vco of the locking setting
+from 2.51 GHz/V (ss, 125 C) to 3.20 GHz/V (ss, -40 C), 1.27 : 1, and at most a
+24.8 % departure over the window in any setting.
