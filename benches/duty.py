@@ -14,6 +14,7 @@ import numpy as np
 TARGET_HZ = 7.96e9
 WINDOW_MARGIN_V = 0.20
 BANDS = 16
+RANGES = 4
 SEEDS = 32
 SIGMA_V = 0.010
 WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
@@ -178,24 +179,29 @@ def mismatched_netlist(subcircuits, tops, rng):
 
 
 # DECKS
-def deck(header, netlist, names, band, vctrl, stop, vdd):
+def deck(header, netlist, names, band, vctrl, stop, vdd, range_code=0):
     bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
+    bits += " " + " ".join(f"range{bit}" for bit in (1, 0))
     sources = "\n".join(
         f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)
+    )
+    sources += "\n" + "\n".join(
+        f"vrange{bit} range{bit} 0 {vdd if (range_code >> bit) & 1 else 0}" for bit in (1, 0)
     )
     return f"""duty: ring, restore and output buffer
 .include {header}
 .include {netlist}
 
-vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply vdd 0 {{vdd}}
 vtune vctrl 0 {vctrl:.6f}
-* the bias block's 10 uA, with a mirror's output resistance
-iib vdd ib 10u
-rib vdd ib 10meg
+* the bias block's fixed header line: the header's unit diode at 50 uA
+nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
+iib ib 0 50u
+rib ib vdd 10meg
 {sources}
 
-Xvtoi vctrl ib ihdr vdd 0 {names["vtoi"]}
-Xring ihdr {bits} osc vdd 0 {names["ring"]}
+Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
+Xring ihdr_fixed ihdr_tune {bits} osc vdd 0 {names["ring"]}
 Xrestore osc clk vdd 0 {names["restore"]}
 Xobuf clk clkp clkn vdd 0 {names["obuf"]}
 * the divider's first stage and the serializer loads
@@ -203,8 +209,11 @@ cdivider clk 0 2f
 cloadp clkp 0 20f
 cloadn clkn 0 20f
 
+* The operating point is solved with one ring node low and the next high, so
+* the header lines start settled and the ring starts away from its balanced point.
+.ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
 .tran 1p {stop:.4g} 0 2p
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 itl1=500 gminsteps=100
 .control
 run
 wrdata waves.txt v(osc) v(clk) v(clkp) v(clkn)
@@ -234,10 +243,12 @@ def spiceinit():
 
 # TUNING
 class Ring:
-    """Nominal ring (no mismatch) through restore and obuf, frequency by band and vctrl."""
+    """Nominal ring (no mismatch) through restore and obuf, frequency by band and
+    vctrl in one coarse range."""
 
-    def __init__(self, work, header, netlist, names, vdd):
+    def __init__(self, work, header, netlist, names, vdd, range_code=0):
         self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
+        self.range_code = range_code
         self.cache = {}
         self.runs = itertools.count()
         self.lock = threading.Lock()
@@ -247,7 +258,8 @@ class Ring:
         if key not in self.cache:
             with self.lock:
                 folder = self.work / f"tune{next(self.runs):03d}"
-            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd)
+            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd,
+                        self.range_code)
             time, waves = simulate(folder, text)
             # the slowest bands give only about four cycles in the window
             self.cache[key] = frequency_hz(time, waves["clk"], FREQUENCY_FROM, cycles=3)
@@ -308,6 +320,34 @@ class Ring:
         raise MeasureError(f"band {band}: no vctrl within {TOLERANCE_HZ / 1e6:.0f} MHz of 7.96 GHz")
 
 
+def choose_range(rings, bottom, top):
+    """The lowest coarse range in which some band reaches 7.96 GHz from both
+    window ends. Returns the range, its ring and the two bands."""
+    for range_code, ring in enumerate(rings):
+        try:
+            return range_code, ring, ring.band_for(bottom, True), ring.band_for(top, False)
+        except MeasureError:
+            continue
+    raise MeasureError("no range reaches 7.96 GHz from both window ends")
+
+
+def retune(rings, nominal, start, reach_from_below, bottom, top):
+    """Band and vctrl for 7.96 GHz at the window end, from the nominal range and
+    band first; mismatch can move the ring out of its nominal range, so the
+    other ranges are tried nearest first. Returns the range, band and vctrl."""
+    order = sorted(range(len(rings)), key=lambda code: (abs(code - nominal), code))
+    for code in order:
+        ring = rings[code]
+        try:
+            band = ring.band_for(bottom if reach_from_below else top, reach_from_below,
+                                 start if code == nominal else None)
+            vctrl, _ = ring.vctrl_for(band, bottom, top)
+            return code, band, vctrl
+        except MeasureError:
+            continue
+    raise MeasureError("no range reaches 7.96 GHz from the window end")
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -323,30 +363,29 @@ def main():
     text, names, _ = mismatched_netlist(subcircuits, tops, np.random.default_rng(0))
     text = re.sub(r"\s+delvtrand=\S+", "", text)
     nominal.write_text(text)
-    ring = Ring(work, header, nominal, names, vdd)
     bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
+    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, code) for code in range(RANGES)]
+    range_code, ring, band_low, band_high = choose_range(rings, bottom, top)
     with ThreadPoolExecutor(WORKERS) as pool:
-        low_end = pool.submit(lambda: ring.band_for(bottom, True))
-        high_end = pool.submit(lambda: ring.band_for(top, False))
-        band_low, band_high = low_end.result(), high_end.result()
         low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
         high_end = pool.submit(ring.vctrl_for, band_high, bottom, top)
         (vctrl_low, f_low), (vctrl_high, f_high) = low_end.result(), high_end.result()
 
     # MISMATCH RUNS
     # Mismatch in vtoi and the header moves the ring by up to a third, which the
-    # loop would take out by band and vctrl, so each seed is tuned again from the
-    # nominal band before its duty run.
+    # loop would take out by range, band and vctrl, so each seed is tuned again
+    # from the nominal range and band before its duty run.
     def one(case):
         end, start, seed = case
         folder = work / f"{end}_seed{seed:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
         (folder / "netlist.sp").write_text(text)
-        tuned = Ring(folder, header, folder / "netlist.sp", names, vdd)
-        band = tuned.band_for(bottom if end == "low" else top, end == "low", start)
-        vctrl, _ = tuned.vctrl_for(band, bottom, top)
-        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl, DUTY_STOP, vdd))
+        rings = [Ring(folder / f"range{code}", header, folder / "netlist.sp", names, vdd, code)
+                 for code in range(RANGES)]
+        seed_range, band, vctrl = retune(rings, range_code, start, end == "low", bottom, top)
+        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl,
+                                                     DUTY_STOP, vdd, seed_range))
         level = vdd / 2
         frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
         if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
@@ -359,6 +398,7 @@ def main():
             devices,
             band,
             vctrl,
+            seed_range,
         )
 
     cases = [("low", band_low, seed) for seed in range(1, SEEDS + 1)]
@@ -369,13 +409,16 @@ def main():
     duties = np.array([[result[0], result[1]] for result in results])
     skews = np.array([result[2] for result in results])
     frequencies = np.array([result[3] for result in results])
-    low = [result[5:] for result in results[:SEEDS]]
-    high = [result[5:] for result in results[SEEDS:]]
+    low = [result[5:7] for result in results[:SEEDS]]
+    high = [result[5:7] for result in results[SEEDS:]]
+    seed_ranges = [result[7] for result in results]
+    print(f"range = {range_code}")
     print(f"band_low = {band_low}")
     print(f"vctrl_low_v = {vctrl_low:.4f}")
     print(f"band_high = {band_high}")
     print(f"vctrl_high_v = {vctrl_high:.4f}")
     print(f"mismatch_devices = {results[0][4]}")
+    print(f"seed_ranges = {min(seed_ranges)} to {max(seed_ranges)}")
     print(f"seed_bands_low = {min(b for b, _ in low)} to {max(b for b, _ in low)}")
     print(f"seed_vctrl_low_max_v = {max(v for _, v in low):.4f}")
     print(f"seed_bands_high = {min(b for b, _ in high)} to {max(b for b, _ in high)}")
