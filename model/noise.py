@@ -184,7 +184,7 @@ def plot(profiles, loop, path, title="", f_low=F_LOW, f_high=F_HIGH, f_carrier=F
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title(title or f"output phase noise at {f_carrier / 1e9:.2f} GHz, reference ideal")
-    axes.set_ylim(max(-180, float(l_dbc(total).min()) - 30), float(l_dbc(total).max()) + 10)
+    axes.set_ylim(max(-180, float(l_dbc(total).min()) - 60), float(l_dbc(total).max()) + 10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

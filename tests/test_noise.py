@@ -161,6 +161,18 @@ def test_isf_from_edges_known_answer():
     assert h == pytest.approx(-2 * math.pi * shifts[order] / period / charge, rel=1e-6)
 
 
+def test_isf_with_kicks_of_both_signs():
+    period, charge = 125e-12, 2e-15
+    kicks = 24 * period + np.arange(6) * 6.618 * period
+    signs = bench.kick_signs(6)
+    h_true = np.array([1.0, -0.5, 2.0, 0.3, -1.0, 0.8]) * 1e13
+    shifts = -h_true * signs * charge * period / (2 * math.pi)
+    edges, kicked = synthetic_edges(period, 100, kicks, shifts)
+    phases, h = bench.isf_from_edges(edges, kicked, kicks, charge * signs)
+    order = np.argsort(((kicks - 0.3 * period) / period) % 1)
+    assert h == pytest.approx(h_true[order], rel=1e-6)
+
+
 def test_isf_fails_on_a_lost_edge():
     period = 125e-12
     kicks = 24 * period + np.arange(4) * 6.618 * period
@@ -177,6 +189,43 @@ def test_ring_spectrum_white_and_flicker_corner():
     assert flicker == pytest.approx(2500)
     assert s_phi[1] == pytest.approx((4e3 + 2500) / (2 * math.pi * 1e6) ** 2)
     assert bench.flicker_corner(white, flicker) == pytest.approx(1e6 * 2500 / 4e3)
+
+
+# DTC
+def dtc_case(ramp_own=0.0, start_own=0.0, ramp_bias=0.0, start_bias=0.0):
+    f = np.logspace(3, 12, 91)
+    ones = np.ones_like(f)
+    return {"slope": 0.5e9, "ramp_time": 442e-12, "current": 12e-6,
+            "spectra": {"current": (f, ramp_bias * ones, ramp_own * ones),
+                        "start": (f, start_bias * ones, start_own * ones),
+                        "threshold": (f, 0 * ones, 0 * ones)}}
+
+
+def test_white_ramp_current_gives_known_edge_jitter():
+    s_i = 1e-24
+    f, parts = bench.dtc_timing(dtc_case(ramp_own=s_i))
+    sigma = math.sqrt(bench.integrate(f, parts["ramp"]))
+    assert sigma == pytest.approx(math.sqrt(s_i * 442e-12 / 2) / 12e-6, rel=0.01)
+
+
+def test_start_level_noise_over_slope():
+    s_v = 1e-16
+    f, parts = bench.dtc_timing(dtc_case(start_own=s_v))
+    assert parts["start"][0] == pytest.approx(s_v / 0.5e9 ** 2)
+
+
+def test_bias_shares_add_in_amplitude():
+    f, parts = bench.dtc_timing(dtc_case(ramp_bias=1e-24, start_bias=1e-16))
+    ramp = (442e-12 / 12e-6) ** 2 * 1e-24 * np.sinc(f[0] * 442e-12) ** 2
+    start = 1e-16 / 0.5e9 ** 2
+    assert parts["bias"][0] == pytest.approx((math.sqrt(ramp) + math.sqrt(start)) ** 2, rel=1e-9)
+
+
+def test_sampling_keeps_the_variance_of_white_noise():
+    f = np.logspace(3, 12, 181)
+    level = 1e-30
+    folded = bench.sampled(f, np.full_like(f, level), np.array([1e6, 3e7]))
+    assert folded == pytest.approx(2 * level * 1e12 / 312.5e6, rel=0.01)
 
 
 # NGSPICE OUTPUT
