@@ -523,28 +523,32 @@ def finish(lines):
 
 
 # BAND SEARCH
-def band_search(corner, vctrl):
-    ranges = [corner.point.range] if corner.point.range is not None else (
-        [0, 1, 2, 3] if corner.has_range else [0])
-    lines = corner.start("noise bench: band search") + corner.oscillator(0, ranges[0], vctrl)
+def band_sweep(corner, vctrl, range_code):
+    lines = corner.start(f"noise bench: bands of range {range_code}") + corner.oscillator(0, range_code, vctrl)
     lines += corner.ring_start() + [".options method=trap", ".control", "set noaskquit"]
-    for range_code in ranges:
-        for band in range(16):
-            lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
-            if corner.has_range:
-                lines += [f"alter vrange{bit} dc={corner.vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
-            lines += ["tran 1p 2.5n 0 1p", f"wrdata band_{range_code}_{band}.txt v(osc)", "destroy all"]
-    folder = corner.folder / "bands"
+    for band in range(16):
+        lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+        lines += ["tran 1p 2.5n 0 1p", f"wrdata band_{band}.txt v(osc)", "destroy all"]
+    folder = corner.folder / f"bands_{range_code}"
     run_ngspice(folder, "bands", finish(lines))
     table = {}
-    for range_code in ranges:
-        for band in range(16):
-            time, columns = read_columns(folder / f"band_{range_code}_{band}.txt", ["osc"])
-            edges = crossings(time, columns["osc"], corner.vdd / 2)
-            if edges[edges >= 1e-9].size >= 9:
-                table[(range_code, band)] = mean_frequency(edges, 1e-9)
+    for band in range(16):
+        time, columns = read_columns(folder / f"band_{band}.txt", ["osc"])
+        edges = crossings(time, columns["osc"], corner.vdd / 2)
+        if edges[edges >= 1e-9].size >= 9:
+            table[(range_code, band)] = mean_frequency(edges, 1e-9)
+    return table
+
+
+def band_search(corner, vctrl, pool):
+    """The range and band nearest 7.98 GHz at vctrl, and every band's frequency."""
+    ranges = [corner.point.range] if corner.point.range is not None else (
+        [0, 1, 2, 3] if corner.has_range else [0])
+    table = {}
+    for found in [pool.submit(band_sweep, corner, vctrl, range_code) for range_code in ranges]:
+        table.update(found.result())
     if not table:
-        raise NoiseBenchError(f"{folder}: no band oscillated")
+        raise NoiseBenchError(f"{corner.folder}: no band oscillated")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
 
 
@@ -972,16 +976,17 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     r1, c1, c2 = corner.filter_values()
     n = F_TARGET / F_REF
 
-    if point.band is None or (corner.has_range and point.range is None):
-        (range_code, band), bands = band_search(corner, vctrl)
-    else:
-        range_code, band, bands = point.range or 0, point.band, {}
-    point = replace(point, band=band, range=range_code)
-    corner.point = point
-    period_guess = 1 / bands[(range_code, band)] if bands else 1 / F_TARGET
     targets = (None,) + RING_NODES + (SUPPLY_NODE,)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        if point.band is None or (corner.has_range and point.range is None):
+            (range_code, band), bands = band_search(corner, vctrl, pool)
+        else:
+            range_code, band, bands = point.range or 0, point.band, {}
+        point = replace(point, band=band, range=range_code)
+        corner.point = point
+        period_guess = 1 / bands[(range_code, band)] if bands else 1 / F_TARGET
+
         def sensitivity_then_pump():
             found = sensitivity(corner, band, range_code, vctrl)
             if point.icp_code is None:
@@ -1099,7 +1104,7 @@ def print_figures(figures, prefix="noise_"):
 
 
 # COMMAND LINE
-def corner_header(folder, corner_name):
+def corner_header(folder, corner_name, blocks):
     """A header like the sign-off command's, for runs outside it."""
     import tomllib
     limits = tomllib.loads((ROOT / "signoff/dtcpll.limits.toml").read_text())
@@ -1117,7 +1122,7 @@ def corner_header(folder, corner_name):
     header = folder / "header.sp"
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "blocks" / f"{cell}.sp").read_text() + "\n"
+    netlist.write_text("".join((blocks / f"{cell}.sp").read_text() + "\n"
                                for cell in ("bias", "vtoi", "ring", "restore", "cp", "uga", "lf", "dtc",
                                             "sampler")))
     return header, netlist, entry["vdd"]
@@ -1128,10 +1133,17 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="noise of every source at one corner")
     parser.add_argument("--corner", help="run outside the sign-off command at this corner of the limits")
     parser.add_argument("--plot", help="PNG of the output phase noise by source")
+    parser.add_argument("--blocks", default=str(ROOT / "blocks"), help="folder of the block netlists, with --corner")
+    parser.add_argument("--folder", help="run folder, with --corner (default build/noise/CORNER)")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--range", type=int)
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--icp-code", type=int)
     options = parser.parse_args(arguments)
+    point = LockPoint(band=options.band, range=options.range, vctrl=options.vctrl, icp_code=options.icp_code)
     if options.corner:
-        folder = ROOT / "build" / "noise" / options.corner
-        header, netlist, vdd = corner_header(folder, options.corner)
+        folder = Path(options.folder) if options.folder else ROOT / "build" / "noise" / options.corner
+        header, netlist, vdd = corner_header(folder, options.corner, Path(options.blocks))
         name = options.corner
     else:
         try:
@@ -1140,7 +1152,7 @@ def main(arguments):
             vdd, name = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise NoiseBenchError(f"{missing} is not set: give --corner or run through signoff") from None
-    result = measure(folder, header, netlist, vdd)
+    result = measure(folder, header, netlist, vdd, point)
     print_figures(result["figures"])
     if options.plot:
         phase_noise.plot(result["profiles"], result["loop"], options.plot,
