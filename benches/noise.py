@@ -477,7 +477,8 @@ class Corner:
     def levels(self, prefix, value, width):
         return [f"v{prefix}{bit} {prefix}{bit} 0 {self.vdd * ((value >> bit) & 1)}" for bit in range(width)]
 
-    def bias(self, loads=("ib_cp", "ib_uga", "ib_dtc", "ib_vtoi")):
+    def bias(self, loads):
+        # ib_vtoi is the fixed header's gate line, a voltage, so it is never loaded.
         lines = [instance(self.cells, "bias", "xbias", self.nets)]
         lines += [f"nload_{net} {net} {net} 0 0 nmos_lvt nfin=2 l=42n" for net in loads]
         return lines
@@ -744,7 +745,7 @@ def filter_noise(corner, vctrl):
 def pump_lines(corner, title, vctrl, code):
     nets = dict(corner.nets, up="up", upb="upb", dn="dn", dnb="dnb", cp_en="vdd", ib="ib_cp",
                 ib_uga="ib_uga", **{f"icp{bit}": f"icp{bit}" for bit in range(6)})
-    lines = corner.start(title) + corner.bias(loads=("ib_dtc", "ib_vtoi"))
+    lines = corner.start(title) + corner.bias(loads=("ib_dtc",))
     lines += [instance(corner.cells, "cp", "xcp", nets),
               f"vup up 0 {corner.vdd}", "vupb upb 0 0", f"vdn dn 0 {corner.vdd}", "vdnb dnb 0 0",
               f"vout vctrl 0 dc {vctrl} ac 1", "hpump pump_current 0 vout 1"]
@@ -792,7 +793,7 @@ def pump(corner, vctrl, choose_code):
 # DTC
 def dtc_lines(corner, title, div_source):
     nets = dict(corner.nets, div="div", ib="ib_dtc", divd="divd", **{f"code{bit}": f"code{bit}" for bit in range(8)})
-    lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga", "ib_vtoi"))
+    lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga"))
     lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source,
               "cdivd divd 0 3f"]   # PFD and sampler inputs
     lines += corner.levels("code", corner.point.dtc_code, 8)
