@@ -16,7 +16,6 @@ if str(ROOT) not in sys.path:
 from model import noise as phase_noise  # noqa: E402
 from model.noise import Profile  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 F_REF = 312.5e6
 F_TARGET = 7.98e9
 WORKERS = 3
@@ -28,8 +27,8 @@ PROFILE_HIGH = 1e9
 TUNING_OFFSET = 1e6
 
 # RING TRANSIENTS
-# 200 steps a cycle at 8 GHz; the kicks need edge times to about 10 fs, so the
-# step limit stays at 0.5 ps at every corner.
+# 250 steps a cycle at 8 GHz, above the 200 that jitter runs need, and
+# reltol 1e-5 in the kicked runs: a kick moves the edges by 0.1 to 1 ps.
 STEP = 0.5e-12
 SETTLE_CYCLES = 24
 KICKS = 32
@@ -48,7 +47,7 @@ SENSITIVITY_VCTRL = 0.01
 SENSITIVITY_STOP = 6e-9
 SENSITIVITY_FROM = 2e-9
 
-# DTC AND SAMPLER
+# DTC
 DTC_PERIOD = 3.2e-9
 
 
@@ -459,10 +458,6 @@ class Corner:
                      "osc": "osc", "clk": "clk"}
         self.nets.update({f"band{bit}": f"band{bit}" for bit in range(4)})
         self.nets.update({f"range{bit}": f"range{bit}" for bit in range(2)})
-
-    @property
-    def kelvin(self):
-        return self.temperature + 273.15
 
     @property
     def has_range(self):
@@ -964,8 +959,14 @@ def bandwidth_code(kvco, r1, c1, c2, n):
 
 
 def measure(corner_dir, header, netlist, vdd, point=None):
-    """Noise of every source at one corner's lock point. Returns the figures,
-    the phase-noise profiles (model.noise.Profile) and the loop it assumed."""
+    """Noise of every source at one corner's lock point, in corner_dir.
+
+    Returns a dict: figures (name to value, for print_figures), profiles (one
+    model.noise.Profile a source, for model.noise.rj_ps with the corner's
+    loop), loop (the model.loop.Loop that the figures' rj_* assumed: the
+    measured K_vco, the pump at point.icp_code or at the code nearest 4 MHz,
+    the netlist's filter), point (band and range resolved), bounded_flicker
+    (ring devices whose flicker is bounded, not signed) and not_measured."""
     import time as clock
     from model.loop import Loop
 
@@ -1062,6 +1063,7 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     loop = Loop(kvco, pumped["icp"], r1, c1, c2, n=n)
     jitter = phase_noise.rj_ps(profiles, loop)
     figures = {
+        "temperature_c": corner.temperature,
         "f_vco_ghz": f_vco / 1e9,
         "band": band,
         "range": range_code,
