@@ -335,6 +335,15 @@ def crossings(time, voltage, level, rising=True):
     return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
 
 
+def mid_level(time, voltage, start):
+    """Middle of a swing after start. The ring swings from vss to its supply,
+    well below VDD, so VDD/2 can sit at the top of the swing."""
+    window = voltage[time >= start]
+    if window.size < 10:
+        raise NoiseBenchError(f"no waveform after {start:.3g} s")
+    return 0.5 * (float(window.max()) + float(window.min()))
+
+
 def mean_frequency(edges, start):
     edges = edges[edges >= start]
     if edges.size < 9:
@@ -530,7 +539,7 @@ def band_sweep(corner, vctrl, range_code):
     table = {}
     for band in range(16):
         time, columns = read_columns(folder / f"band_{band}.txt", ["osc"])
-        edges = crossings(time, columns["osc"], corner.vdd / 2)
+        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 1e-9))
         if edges[edges >= 1e-9].size >= 9:
             table[(range_code, band)] = mean_frequency(edges, 1e-9)
     return table
@@ -570,7 +579,8 @@ def sensitivity(corner, band, range_code, vctrl):
     frequency, supply = {}, {}
     for name in SENSITIVITY_CASES:
         time, columns = read_columns(folder / f"{name}.txt", ["osc", "supply", "current"])
-        frequency[name] = mean_frequency(crossings(time, columns["osc"], corner.vdd / 2), SENSITIVITY_FROM)
+        level = mid_level(time, columns["osc"], SENSITIVITY_FROM)
+        frequency[name] = mean_frequency(crossings(time, columns["osc"], level), SENSITIVITY_FROM)
         window = time >= SENSITIVITY_FROM
         supply[name] = float(np.trapezoid(columns["supply"][window], time[window]) / (time[-1] - time[window][0]))
     dfdi = (frequency["current_up"] - frequency["current_down"]) / (2 * SENSITIVITY_CURRENT)
@@ -603,8 +613,7 @@ def isf_run(corner, band, range_code, vctrl, period, target):
     folder = corner.folder / f"ring_{name}"
     run_ngspice(folder, name, finish(lines))
     time, columns = read_columns(folder / f"{name}.txt", ["osc", "node1", "node2", "supply"])
-    return {"time": time, "columns": columns, "kicks": kicks,
-            "edges": crossings(time, columns["osc"], corner.vdd / 2)}
+    return {"time": time, "columns": columns, "kicks": kicks}
 
 
 # RING: DEVICE NOISE AT THE CYCLE'S BIAS POINTS
@@ -1008,9 +1017,12 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         comparator = pool.submit(sampler, corner)
 
         reference = runs[None].result()
+        level = mid_level(reference["time"], reference["columns"]["osc"], reference["kicks"][0])
+        reference["edges"] = crossings(reference["time"], reference["columns"]["osc"], level)
         isf = {}
         for target in targets[1:]:
             kicked = runs[target].result()
+            kicked["edges"] = crossings(kicked["time"], kicked["columns"]["osc"], level)
             isf[target] = isf_from_edges(reference["edges"], kicked["edges"], reference["kicks"],
                                          KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]

@@ -298,3 +298,15 @@ def test_passive_values():
     assert bench.passive("{92.28p*cscale}", params) == pytest.approx(73.824e-12)
     with pytest.raises(bench.NoiseBenchError):
         bench.passive("{1k*lscale}", params)
+
+
+def test_edges_cross_the_middle_of_a_low_swing():
+    time = np.linspace(0, 2e-9, 4001)
+    supply = 0.34                   # a ring swing that stops below VDD/2 = 0.3325 V plus margin
+    wave = 0.5 * supply * (1 + np.sin(2 * np.pi * 7.2e9 * time))
+    level = bench.mid_level(time, wave, 0.2e-9)
+    assert level == pytest.approx(0.17, abs=1e-3)
+    edges = bench.crossings(time, wave, level)
+    assert bench.mean_frequency(edges, 0.2e-9) == pytest.approx(7.2e9, rel=1e-4)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.mid_level(time, wave, 3e-9)
