@@ -58,7 +58,8 @@ class NoiseBenchError(RuntimeError):
 @dataclass(frozen=True)
 class LockPoint:
     """Where the loop sits when locked. band and range None: the band nearest
-    7.98 GHz at vctrl, from a sweep here. vctrl None: VDD/2."""
+    7.98 GHz at VDD/2, as the search picks it. vctrl None: where that band
+    runs at 7.98 GHz, or the window's nearer end."""
 
     band: int | None = None
     range: int | None = None
@@ -188,9 +189,11 @@ def run_ngspice(folder, name, deck):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+    error_path = folder / f"{name}.err"
+    # Kept apart: ngspice's notes on stderr can land inside a printed line of stdout.
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
+    check_log(error_path.read_text(errors="replace") + "\nRUN COMPLETE\n", error_path, result.returncode)
     return check_log(log_path.read_text(errors="replace"), log_path, result.returncode)
 
 
@@ -198,9 +201,11 @@ def check_log(text, where, returncode=0):
     # An aborted ASAP7 run can exit with 0, so the log must reach its end.
     if returncode != 0 or "RUN COMPLETE" not in text:
         raise NoiseBenchError(f"ngspice did not complete: see {where}")
+    lowered = text.lower()
     for marker in ("aborted", "no such variable", "rror on line", "imestep too small",
-                   "solution failed", "no such vector", "annot open"):
-        if marker in text:
+                   "solution failed", "no such vector", "annot open", "is not available",
+                   "too many iterations"):
+        if marker in lowered:
             raise NoiseBenchError(f"'{marker}' in {where}")
     for line in text.splitlines():
         if line.lstrip().lower().startswith("error"):
@@ -555,6 +560,34 @@ def band_search(corner, vctrl, pool):
     if not table:
         raise NoiseBenchError(f"{corner.folder}: no band oscillated")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
+
+
+# LOCK VOLTAGE
+WINDOW_MARGIN = 0.2
+
+
+def lock_vctrl(corner, band, range_code):
+    """vctrl where the band runs at 7.98 GHz, interpolated over the tuning
+    window; the window's nearer end when the band does not reach it."""
+    points = np.linspace(WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, 5)
+    lines = corner.start("noise bench: lock voltage") + corner.oscillator(band, range_code, points[0])
+    lines += corner.ring_start() + [".options method=trap", ".control", "set noaskquit"]
+    for index, vctrl in enumerate(points):
+        lines += [f"alter vctrl dc={vctrl:.6f}", "tran 1p 2.5n 0 1p", f"wrdata point_{index}.txt v(osc)",
+                  "destroy all"]
+    folder = corner.folder / "lock"
+    run_ngspice(folder, "lock", finish(lines))
+    frequency = []
+    for index in range(points.size):
+        time, columns = read_columns(folder / f"point_{index}.txt", ["osc"])
+        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 1e-9))
+        frequency.append(mean_frequency(edges, 1e-9))
+    frequency = np.array(frequency)
+    if np.any(np.diff(frequency) <= 0):
+        raise NoiseBenchError(f"{folder}: frequency not rising with vctrl: {frequency}")
+    if not frequency[0] <= F_TARGET <= frequency[-1]:
+        return float(points[0] if F_TARGET < frequency[0] else points[-1]), False
+    return float(np.interp(F_TARGET, frequency, points)), True
 
 
 # FREQUENCY SENSITIVITY
@@ -994,9 +1027,12 @@ def measure(corner_dir, header, netlist, vdd, point=None):
             (range_code, band), bands = band_search(corner, vctrl, pool)
         else:
             range_code, band, bands = point.range or 0, point.band, {}
-        point = replace(point, band=band, range=range_code)
+        reached = None
+        if point.vctrl is None:
+            vctrl, reached = lock_vctrl(corner, band, range_code)
+        point = replace(point, band=band, range=range_code, vctrl=vctrl)
         corner.point = point
-        period_guess = 1 / bands[(range_code, band)] if bands else 1 / F_TARGET
+        period_guess = 1 / F_TARGET
 
         def sensitivity_then_pump():
             found = sensitivity(corner, band, range_code, vctrl)
@@ -1107,6 +1143,8 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         "loop_pm_deg": loop.phase_margin(),
         "seconds": clock.monotonic() - began,
     }
+    if reached is not None:
+        figures["lock_reached"] = float(reached)
     return {"figures": figures, "profiles": profiles, "loop": loop, "point": point,
             "bounded_flicker": frozen["bounded"],
             "not_measured": ["divider", "restore and output buffer", "header noise upconverted "

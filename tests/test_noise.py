@@ -269,6 +269,9 @@ def test_log_without_completion_fails():
         bench.check_log("Circuit: x\n", "case")
     with pytest.raises(bench.NoiseBenchError):
         bench.check_log("Error: no such vector onoise\nRUN COMPLETE\n", "case")
+    with pytest.raises(bench.NoiseBenchError):
+        bench.check_log("Warning from checkvalid: vector x is not available or has zero length.\n"
+                        "RUN COMPLETE\n", "case")
     assert bench.check_log("Circuit: x\nRUN COMPLETE\n", "case")
 
 
