@@ -31,7 +31,7 @@ TUNING_OFFSET = 1e6
 # reltol 1e-5 in the kicked runs: a kick moves the edges by 0.1 to 1 ps.
 STEP = 0.5e-12
 SETTLE_CYCLES = 24
-KICKS = 32
+KICKS = 24
 KICK_SPACING = 6.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
 KICK_CHARGE = 2e-15           # about 2 % of a node's swing charge
 KICK_WIDTH = 2e-12
@@ -44,7 +44,7 @@ FLICKER_PROBE = 1e6
 # SENSITIVITY
 SENSITIVITY_CURRENT = 40e-6
 SENSITIVITY_VCTRL = 0.01
-SENSITIVITY_STOP = 6e-9
+SENSITIVITY_STOP = 4e-9
 SENSITIVITY_FROM = 2e-9
 
 # DTC
@@ -533,30 +533,61 @@ def finish(lines):
 
 
 # BAND SEARCH
-def band_sweep(corner, vctrl, range_code):
-    lines = corner.start(f"noise bench: bands of range {range_code}") + corner.oscillator(0, range_code, vctrl)
+COARSE_BANDS = (0, 5, 10, 15)
+
+
+def band_sweep(corner, vctrl, pairs, name):
+    """Frequency of each (range, band) at vctrl; a setting that does not
+    oscillate above 6 GHz is left out."""
+    lines = corner.start(f"noise bench: band sweep {name}") + corner.oscillator(0, 0, vctrl)
     lines += corner.ring_start() + [".options method=trap", ".control", "set noaskquit"]
-    for band in range(16):
+    for range_code, band in pairs:
         lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
-        lines += ["tran 1p 2.5n 0 1p", f"wrdata band_{band}.txt v(osc)", "destroy all"]
-    folder = corner.folder / f"bands_{range_code}"
+        if corner.has_range:
+            lines += [f"alter vrange{bit} dc={corner.vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
+        lines += ["tran 1p 2.2n 0 1p", f"wrdata band_{range_code}_{band}.txt v(osc)", "destroy all"]
+    folder = corner.folder / f"bands_{name}"
     run_ngspice(folder, "bands", finish(lines))
     table = {}
-    for band in range(16):
-        time, columns = read_columns(folder / f"band_{band}.txt", ["osc"])
-        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 1e-9))
-        if edges[edges >= 1e-9].size >= 9:
-            table[(range_code, band)] = mean_frequency(edges, 1e-9)
+    for range_code, band in pairs:
+        time, columns = read_columns(folder / f"band_{range_code}_{band}.txt", ["osc"])
+        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 0.7e-9))
+        if edges[edges >= 0.7e-9].size >= 9:
+            table[(range_code, band)] = mean_frequency(edges, 0.7e-9)
     return table
 
 
+def band_candidates(table, ranges):
+    """Bands next to 7.98 GHz in each range, from the coarse points by
+    interpolation of log f over the band code."""
+    wanted = set()
+    for range_code in ranges:
+        known = sorted((band, f) for (r, band), f in table.items() if r == range_code)
+        if len(known) < 2:
+            continue
+        bands = np.array([band for band, _ in known], dtype=float)
+        logs = np.log([f for _, f in known])
+        if np.any(np.diff(logs) >= 0):
+            raise NoiseBenchError(f"range {range_code}: frequency not falling with the band: {known}")
+        guess = float(np.interp(-math.log(F_TARGET), -logs, bands))
+        for band in range(int(math.floor(guess)) - 1, int(math.ceil(guess)) + 2):
+            if 0 <= band <= 15 and (range_code, band) not in table:
+                wanted.add((range_code, band))
+    return sorted(wanted)
+
+
 def band_search(corner, vctrl, pool):
-    """The range and band nearest 7.98 GHz at vctrl, and every band's frequency."""
+    """The range and band nearest 7.98 GHz at vctrl, and the frequencies seen."""
     ranges = [corner.point.range] if corner.point.range is not None else (
         [0, 1, 2, 3] if corner.has_range else [0])
     table = {}
-    for found in [pool.submit(band_sweep, corner, vctrl, range_code) for range_code in ranges]:
-        table.update(found.result())
+    for stage, pairs in (("coarse", [(r, b) for r in ranges for b in COARSE_BANDS]), ("fine", None)):
+        if pairs is None:
+            pairs = band_candidates(table, ranges)
+        jobs = [pairs[index::WORKERS] for index in range(WORKERS)]
+        for found in [pool.submit(band_sweep, corner, vctrl, job, f"{stage}{index}")
+                      for index, job in enumerate(jobs) if job]:
+            table.update(found.result())
     if not table:
         raise NoiseBenchError(f"{corner.folder}: no band oscillated")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
@@ -791,40 +822,46 @@ def pump_lines(corner, title, vctrl, code):
     return lines, devices
 
 
-def pump(corner, vctrl, choose_code):
-    """I_cp of every code (UP alone, DN alone, vctrl held), then the noise of
-    the output current with UP and DN both on at the chosen code."""
+def pump_table(corner, vctrl):
+    """I_cp of every code, UP alone into vctrl held at the lock voltage."""
     bits = corner.icp_bits()
-    folder = corner.folder / "pump"
+    folder = corner.folder / "pump_codes"
     lines, _ = pump_lines(corner, "noise bench: charge pump current by code", vctrl, 0)
+    lines[lines.index("vdnb dnb 0 0")] = f"vdnb dnb 0 {corner.vdd}"
+    lines[lines.index(f"vdn dn 0 {corner.vdd}")] = "vdn dn 0 0"
     lines += [".control", "set noaskquit"]
     for code in range(2 ** bits):
         lines += [f"alter vicp{bit} dc={corner.vdd * ((code >> bit) & 1)}" for bit in range(bits)]
-        lines += ["alter vdn dc=0", f"alter vdnb dc={corner.vdd}", "op",
-                  "let up_current = i(vout)", f"echo up_{code} = $&up_current", "destroy all",
-                  f"alter vdn dc={corner.vdd}", "alter vdnb dc=0", "alter vup dc=0", f"alter vupb dc={corner.vdd}",
-                  "op", "let down_current = -i(vout)", f"echo down_{code} = $&down_current", "destroy all",
-                  f"alter vup dc={corner.vdd}", "alter vupb dc=0"]
+        lines += ["op", "let up_current = i(vout)", f"echo up_{code} = $&up_current", "destroy all"]
     values = echoed(run_ngspice(folder, "codes", finish(lines)), folder)
-    table = {}
-    for code in range(2 ** bits):
-        up, down = require(values, [f"up_{code}", f"down_{code}"], folder)
-        if up <= 0 or down <= 0:
-            raise NoiseBenchError(f"pump code {code}: UP {up:.3g} A, DN {down:.3g} A, expected both positive")
-        table[code] = (up, down)
-    code = choose_code(table)
+    table = dict(zip(range(2 ** bits), require(values, [f"up_{code}" for code in range(2 ** bits)], folder)))
+    if min(table.values()) <= 0:
+        raise NoiseBenchError(f"{folder}: a code's UP current is not positive: {table}")
+    return table
 
+
+def pump(corner, vctrl, code):
+    """I_cp at the code (UP alone, DN alone), then the noise of the output
+    current with UP and DN both on, vctrl held."""
+    folder = corner.folder / "pump"
     lines, devices = pump_lines(corner, "noise bench: charge pump noise with UP and DN on", vctrl, code)
     lines += [".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "alter vdn dc=0", f"alter vdnb dc={corner.vdd}", "op",
+              "let up_current = i(vout)", "echo up_current = $&up_current", "destroy all",
+              f"alter vdn dc={corner.vdd}", "alter vdnb dc=0", "alter vup dc=0", f"alter vupb dc={corner.vdd}",
+              "op", "let down_current = -i(vout)", "echo down_current = $&down_current", "destroy all",
+              f"alter vup dc={corner.vdd}", "alter vupb dc=0",
               f"noise v(pump_current) vout {NOISE_SWEEP} 1", "write pump.txt noise1.all"]
-    run_ngspice(folder, "pump", finish(lines))
+    values = echoed(run_ngspice(folder, "pump", finish(lines)), folder)
+    up, down = require(values, ["up_current", "down_current"], folder)
+    if up <= 0 or down <= 0:
+        raise NoiseBenchError(f"pump code {code}: UP {up:.3g} A, DN {down:.3g} A, expected both positive")
     plot = read_raw(folder / "pump.txt")[0]
     noise = device_noise(plot, devices, folder)
     total = sum(noise[d.name][0] ** 2 for d in devices)
     flicker = sum(noise[d.name][1] ** 2 for d in devices)
-    up, down = table[code]
     return {"frequency": plot["frequency"], "white": np.maximum(total - flicker, 0.0), "flicker": flicker,
-            "code": code, "icp": 0.5 * (up + down), "table": table}
+            "code": code, "icp": 0.5 * (up + down), "mismatch": (up - down) / (0.5 * (up + down))}
 
 
 # DTC
@@ -990,7 +1027,7 @@ def bandwidth_code(kvco, r1, c1, c2, n):
     def choose(table):
         def miss(code):
             try:
-                return abs(Loop(kvco, sum(table[code]) / 2, r1, c1, c2, n=n).bandwidth() - 4e6)
+                return abs(Loop(kvco, table[code], r1, c1, c2, n=n).bandwidth() - 4e6)
             except ValueError:
                 return float("inf")
         code = min(table, key=miss)
@@ -1034,20 +1071,10 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         corner.point = point
         period_guess = 1 / F_TARGET
 
-        def sensitivity_then_pump():
-            found = sensitivity(corner, band, range_code, vctrl)
-            if point.icp_code is None:
-                chooser = bandwidth_code(found["kvco"], r1, c1, c2, n)
-            else:
-                def chooser(table):
-                    if point.icp_code not in table:
-                        raise NoiseBenchError(f"I_cp code {point.icp_code} is not in the pump's {len(table)} codes")
-                    return point.icp_code
-            return found, pump(corner, vctrl, chooser)
-
         runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, target)
                 for target in targets}
-        pumped = pool.submit(sensitivity_then_pump)
+        found = pool.submit(sensitivity, corner, band, range_code, vctrl)
+        table = pool.submit(pump_table, corner, vctrl) if point.icp_code is None else None
         filtered = pool.submit(filter_noise, corner, vctrl)
         converter = pool.submit(dtc, corner)
         comparator = pool.submit(sampler, corner)
@@ -1063,11 +1090,19 @@ def measure(corner_dir, header, netlist, vdd, point=None):
                                          KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]
         means = {key: float(np.mean(values[window])) for key, values in reference["columns"].items()}
+        found = found.result()
+        if table is None:
+            code = point.icp_code
+            if not 0 <= code < 2 ** corner.icp_bits():
+                raise NoiseBenchError(f"I_cp code {code} is outside the pump's {corner.icp_bits()} bits")
+        else:
+            code = bandwidth_code(found["kvco"], r1, c1, c2, n)(table.result())
+        pumped = pool.submit(pump, corner, vctrl, code)
         tuned = pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
                             [means["osc"], means["node1"], means["node2"]])
         frozen = pool.submit(frozen_noise, corner, band, range_code, vctrl, reference, isf)
 
-        found, pumped = pumped.result()
+        pumped = pumped.result()
         filtered, converter, comparator = filtered.result(), converter.result(), comparator.result()
         tuned, frozen = tuned.result(), frozen.result()
 
@@ -1128,6 +1163,7 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         "ring_isf_dfdi_ratio": isf_mean_supply / (2 * math.pi * dfdi),
         "icp_code": pumped["code"],
         "icp_ua": pumped["icp"] * 1e6,
+        "icp_mismatch_pct": pumped["mismatch"] * 100,
         "pump_on_na_rthz": math.sqrt(at(pumped["frequency"], pumped["white"] + pumped["flicker"], 1e6)) * 1e9,
         "pump_duty": duty,
         "r1_nv_rthz": math.sqrt(at(filtered["frequency"], filtered["r1"], 1e6)) * 1e9,

@@ -313,3 +313,15 @@ def test_edges_cross_the_middle_of_a_low_swing():
     assert bench.mean_frequency(edges, 0.2e-9) == pytest.approx(7.2e9, rel=1e-4)
     with pytest.raises(bench.NoiseBenchError):
         bench.mid_level(time, wave, 3e-9)
+
+
+def test_band_candidates_bracket_the_target():
+    # range 0 falls from 9.5 to 5.9 GHz over the bands, 7.98 GHz near band 4
+    table = {(0, 0): 9.52e9, (0, 5): 7.61e9, (0, 10): 6.29e9, (0, 15): 5.3e9,
+             (1, 0): 11.2e9, (1, 5): 9.06e9, (1, 10): 7.53e9, (1, 15): 6.42e9}
+    wanted = bench.band_candidates(table, [0, 1])
+    assert (0, 4) in wanted and (0, 3) in wanted
+    assert (1, 8) in wanted and (1, 9) in wanted
+    assert all(pair not in table for pair in wanted)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.band_candidates({(0, 0): 6e9, (0, 5): 7e9}, [0])

@@ -9,6 +9,12 @@ model (`model/noise.py`) turns each source into a phase-noise profile, shapes
 it by the loop and integrates it from 10 kHz to 100 MHz at 7.98 GHz. The
 reference is ideal in `rj_ps`.
 
+The lock point (range, band, vctrl, I_cp code, DTC code) is the caller's. Run
+alone, the bench picks the range and band nearest 7.98 GHz at VDD/2, as the
+search does, then the vctrl where that band runs at 7.98 GHz (or the window's
+nearer end, with `lock_reached = 0`), and the I_cp code that puts the
+bandwidth of the netlist's filter nearest 4 MHz at the measured K_vco.
+
 Every `.noise` run uses the sparse solver (KLU breaks `.noise`), asks for the
 per-device contributions and writes them as an ASCII table that the bench
 reads back. A device that the netlist holds and the table lacks, a value that
