@@ -349,9 +349,9 @@ def mid_level(time, voltage, start):
     return 0.5 * (float(window.max()) + float(window.min()))
 
 
-def mean_frequency(edges, start):
+def mean_frequency(edges, start, least=9):
     edges = edges[edges >= start]
-    if edges.size < 9:
+    if edges.size < least:
         raise NoiseBenchError(f"only {edges.size} edges after {start:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
@@ -537,8 +537,8 @@ COARSE_BANDS = (0, 5, 10, 15)
 
 
 def band_sweep(corner, vctrl, pairs, name):
-    """Frequency of each (range, band) at vctrl; a setting that does not
-    oscillate above 6 GHz is left out."""
+    """Frequency of each (range, band) at vctrl; a setting with fewer than
+    four edges in 1.5 ns (under about 2.5 GHz) is left out."""
     lines = corner.start(f"noise bench: band sweep {name}") + corner.oscillator(0, 0, vctrl)
     lines += corner.ring_start() + [".options method=trap", ".control", "set noaskquit"]
     for range_code, band in pairs:
@@ -552,8 +552,8 @@ def band_sweep(corner, vctrl, pairs, name):
     for range_code, band in pairs:
         time, columns = read_columns(folder / f"band_{range_code}_{band}.txt", ["osc"])
         edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 0.7e-9))
-        if edges[edges >= 0.7e-9].size >= 9:
-            table[(range_code, band)] = mean_frequency(edges, 0.7e-9)
+        if edges[edges >= 0.7e-9].size >= 4:
+            table[(range_code, band)] = mean_frequency(edges, 0.7e-9, least=4)
     return table
 
 
@@ -589,7 +589,7 @@ def band_search(corner, vctrl, pool):
                       for index, job in enumerate(jobs) if job]:
             table.update(found.result())
     if not table:
-        raise NoiseBenchError(f"{corner.folder}: no band oscillated")
+        raise NoiseBenchError(f"{corner.folder}: no band runs above 2.5 GHz")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
 
 
@@ -611,14 +611,15 @@ def lock_vctrl(corner, band, range_code):
     frequency = []
     for index in range(points.size):
         time, columns = read_columns(folder / f"point_{index}.txt", ["osc"])
-        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 1e-9))
-        frequency.append(mean_frequency(edges, 1e-9))
+        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 0.7e-9))
+        frequency.append(mean_frequency(edges, 0.7e-9, least=4))
     frequency = np.array(frequency)
     if np.any(np.diff(frequency) <= 0):
         raise NoiseBenchError(f"{folder}: frequency not rising with vctrl: {frequency}")
     if not frequency[0] <= F_TARGET <= frequency[-1]:
-        return float(points[0] if F_TARGET < frequency[0] else points[-1]), False
-    return float(np.interp(F_TARGET, frequency, points)), True
+        end = 0 if F_TARGET < frequency[0] else -1
+        return float(points[end]), False, float(frequency[end])
+    return float(np.interp(F_TARGET, frequency, points)), True, F_TARGET
 
 
 # FREQUENCY SENSITIVITY
@@ -1064,12 +1065,12 @@ def measure(corner_dir, header, netlist, vdd, point=None):
             (range_code, band), bands = band_search(corner, vctrl, pool)
         else:
             range_code, band, bands = point.range or 0, point.band, {}
-        reached = None
+        reached, running = None, F_TARGET
         if point.vctrl is None:
-            vctrl, reached = lock_vctrl(corner, band, range_code)
+            vctrl, reached, running = lock_vctrl(corner, band, range_code)
         point = replace(point, band=band, range=range_code, vctrl=vctrl)
         corner.point = point
-        period_guess = 1 / F_TARGET
+        period_guess = 1 / running
 
         runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, target)
                 for target in targets}
