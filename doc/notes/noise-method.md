@@ -33,7 +33,7 @@ share of each device is read from its own `_1overf` contribution and taken as
 
 | source | kind | how it is measured |
 |---|---|---|
-| ring devices | VCO side | impulse sensitivity from 32 kicks of 2 fC in one transient, against an unkicked run; `.noise` at 24 frozen points of one cycle |
+| ring devices | VCO side | impulse sensitivity from 24 kicks of 2 fC in one transient, against an unkicked run; `.noise` at 24 frozen points of one cycle |
 | bias, vtoi, headers | VCO side | `.noise` of the current into the ring's supply, times df/dI from two transients (+-40 uA injected into the supply) |
 | filter (R1) | VCO side | `.noise` of vctrl with the pump open and the hold buffer idle, times K_vco from two transients (vctrl -+10 mV) |
 | pump | input side | `.noise` of the output current with UP and DN on at the operating code, gated by the on-time at lock |
