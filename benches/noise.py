@@ -496,7 +496,9 @@ class Corner:
         nets = dict(self.nets, ib="ib_vtoi")
         lines = self.bias(loads=("ib_cp", "ib_uga", "ib_dtc")) + [
             instance(self.cells, "vtoi", "xvtoi", nets),
-            instance(self.cells, "ring", "xring", nets),
+            # the ring on its own source, which reads the headers' current
+            "vdd_ring vdd_ring 0 {vdd}",
+            instance(self.cells, "ring", "xring", dict(nets, vdd="vdd_ring")),
             instance(self.cells, "restore", "xrestore", nets),
             "cload clk 0 4f",       # divider and output buffer behind restore
             f"vctrl vctrl 0 dc {vctrl} ac 1",
@@ -510,7 +512,7 @@ class Corner:
         nets = dict(self.nets, ib="ib_vtoi")
         return {"bias": flatten(self.cells, "bias", "xbias", self.nets),
                 "vtoi": flatten(self.cells, "vtoi", "xvtoi", nets),
-                "ring": flatten(self.cells, "ring", "xring", nets)}
+                "ring": flatten(self.cells, "ring", "xring", dict(nets, vdd="vdd_ring"))}
 
     def ring_start(self):
         # .ic without uic: bias and vtoi start at their operating point and
@@ -638,21 +640,24 @@ def sensitivity(corner, band, range_code, vctrl):
         current, control = settings[name]
         lines += [f"alter iinject dc={current}", f"alter vctrl dc={control}",
                   f"tran {STEP} {SENSITIVITY_STOP} 0 {STEP}",
-                  f"wrdata {name}.txt v(osc) v({SUPPLY_NODE}) i(vdd)", "destroy all"]
+                  f"wrdata {name}.txt v(osc) v({SUPPLY_NODE}) i(vdd_ring)", "destroy all"]
     folder = corner.folder / "sensitivity"
     run_ngspice(folder, "sensitivity", finish(lines))
-    frequency, supply = {}, {}
+    frequency, supply, current = {}, {}, {}
     for name in SENSITIVITY_CASES:
         time, columns = read_columns(folder / f"{name}.txt", ["osc", "supply", "current"])
         level = mid_level(time, columns["osc"], SENSITIVITY_FROM)
         frequency[name] = mean_frequency(crossings(time, columns["osc"], level), SENSITIVITY_FROM)
         window = time >= SENSITIVITY_FROM
-        supply[name] = float(np.trapezoid(columns["supply"][window], time[window]) / (time[-1] - time[window][0]))
+        span = time[-1] - time[window][0]
+        supply[name] = float(np.trapezoid(columns["supply"][window], time[window]) / span)
+        current[name] = -float(np.trapezoid(columns["current"][window], time[window]) / span)
     dfdi = (frequency["current_up"] - frequency["current_down"]) / (2 * SENSITIVITY_CURRENT)
     kvco = (frequency["vctrl_up"] - frequency["vctrl_down"]) / (2 * SENSITIVITY_VCTRL)
     if dfdi <= 0 or kvco <= 0:
         raise NoiseBenchError(f"df/dI {dfdi:.3g} Hz/A or K_vco {kvco:.3g} Hz/V not positive")
-    return {"f_vco": frequency["nominal"], "dfdi": dfdi, "kvco": kvco, "supply": supply["nominal"]}
+    return {"f_vco": frequency["nominal"], "dfdi": dfdi, "kvco": kvco, "supply": supply["nominal"],
+            "header_current": current["nominal"]}
 
 
 # RING: REFERENCE AND KICKED RUNS
@@ -769,12 +774,10 @@ def tuning_noise(corner, band, range_code, vctrl, supply, node_means):
     for index, node in enumerate(RING_NODES):
         lines.append(f"vnode{index} {node} 0 dc {node_means[index]:.6f}")
     lines += [f"vsupply_hold {SUPPLY_NODE} 0 dc {supply:.6f}", "hsupply supply_current 0 vsupply_hold 1",
-              ".options sparse", ".control", "set noaskquit", "set filetype=ascii", "op",
-              "let header_current = i(vsupply_hold)", "echo header_current = $&header_current",
+              ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
               f"noise v(supply_current) vctrl {NOISE_SWEEP} 1", "write tuning.txt noise1.all"]
     folder = corner.folder / "tuning"
-    values = echoed(run_ngspice(folder, "tuning", finish(lines)), folder)
-    header_current, = require(values, ["header_current"], folder)
+    run_ngspice(folder, "tuning", finish(lines))
     plot = read_raw(folder / "tuning.txt")[0]
     devices = corner.oscillator_devices()
     groups = {"bias": devices["bias"], "vtoi": devices["vtoi"],
@@ -784,8 +787,7 @@ def tuning_noise(corner, band, range_code, vctrl, supply, node_means):
         if not members:
             raise NoiseBenchError(f"no devices in group {group}")
         psd[group] = group_psd(device_noise(plot, members, folder), [d.name for d in members])
-    return {"frequency": plot["frequency"], "current_psd": psd,
-            "vctrl_referred": plot["inoise_spectrum"], "header_current": abs(header_current)}
+    return {"frequency": plot["frequency"], "current_psd": psd, "vctrl_referred": plot["inoise_spectrum"]}
 
 
 # FILTER
@@ -1154,7 +1156,7 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         "vctrl_v": vctrl,
         "kvco_ghzv": kvco / 1e9,
         "dfdi_ghz_per_ma": dfdi / 1e12,
-        "header_current_ma": tuned["header_current"] * 1e3,
+        "header_current_ma": found["header_current"] * 1e3,
         "tuning_hz_rthz": tuning_total,
         **{f"tuning_{group}_hz_rthz": value for group, value in tuning_1mhz.items()},
         "tuning_l1mhz_dbc": float(phase_noise.l_dbc(tuning_total ** 2 / 1e12)),
