@@ -741,7 +741,7 @@ def frozen_noise(corner, band, range_code, vctrl, reference, isf):
                 for node in (drain, source):
                     if node in sensitivity_of:
                         ends.append(weights[k, sensitivity_of[node]])
-                    elif node in ("0", "vdd"):
+                    elif node in ("0", "vdd", "vdd_ring"):
                         ends.append(0.0)
                     else:
                         ends.append(None)
