@@ -1,8 +1,8 @@
 # DTC jitter an edge
 
-The DTC's budget is 0.3 ps rms an edge. The noise bench's tt run on the
-merged tuning blocks (`python3 benches/noise.py --corner tt`, DTC code 128,
-ramp 398 ps, slope 0.55 mV/ps) gives 4.0 ps:
+The DTC's budget is 0.3 ps rms an edge. The noise bench's tt run at commit
+eb62518 (`python3 benches/noise.py --corner tt`, DTC code 128, ramp 398 ps,
+slope 0.55 mV/ps) gives 4.0 ps, and ss and ff give 3.6 and 3.8 ps:
 
 | share | ps rms |
 |---|---|

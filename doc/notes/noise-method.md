@@ -103,6 +103,11 @@ held at the same level, the difference of the two output currents is the
 output, so the bench reads the input-referred density of the integrating
 pair. Its rms needs the integration time, which is not measured here.
 
+## Run time
+
+A corner takes 220 to 280 s on three threads, band search included (the runs
+in the note on noise at the corners), against 8 minutes.
+
 ## Not measured
 
 - The divider's jitter.
