@@ -305,7 +305,7 @@ def test_passive_values():
 
 def test_edges_cross_the_middle_of_a_low_swing():
     time = np.linspace(0, 2e-9, 4001)
-    supply = 0.34                   # a ring swing that stops below VDD/2 = 0.3325 V plus margin
+    supply = 0.34                   # the ring's swing at ss tops out near VDD/2
     wave = 0.5 * supply * (1 + np.sin(2 * np.pi * 7.2e9 * time))
     level = bench.mid_level(time, wave, 0.2e-9)
     assert level == pytest.approx(0.17, abs=1e-3)

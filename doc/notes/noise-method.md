@@ -113,6 +113,9 @@ in the note on noise at the corners), against 8 minutes.
 - The divider's jitter.
 - restore and the output buffer.
 - The headers' noise around the carrier's harmonics: the tuning path takes it
-  at baseband only.
+  at baseband only. The supply's sensitivity varies little over the cycle
+  (its variance over its squared mean is 0.014, 0.003 and 0.023 in the tt, ss
+  and ff runs of the note on noise at the corners), so this adds at most that
+  share to the headers' white part.
 - The reference: ideal in `rj_ps` by definition.
 - The sampler's rms input noise (density only).
