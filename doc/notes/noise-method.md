@@ -42,7 +42,7 @@ share of each device is read from its own `_1overf` contribution and taken as
 
 ### Ring
 
-The kicks are triangles 2 ps wide holding 2 fC, about 2 % of a node's swing
+The kicks are triangles 2 ps wide holding 2 fC, 1 to 2 % of a node's swing
 charge. They are placed every 6.618 cycles, so their phases fill the cycle
 without knowing the period exactly, and they alternate in sign, so the phase
 they leave does not pile up. The phase step of a kick is the mean edge shift
@@ -61,8 +61,15 @@ modulated over the cycle, and the devices then add in power. The sign is the
 sign of h(drain) - h(source). For a device whose drain or source is not a held
 node (the band switches) the magnitude is averaged instead, which bounds it.
 
-The supply's mean sensitivity must equal 2 pi df/dI from the injection runs:
-the bench prints their ratio (`ring_isf_dfdi_ratio`) as a check of both.
+While a stage's PMOS conducts, its drain and the supply have nearly the same
+sensitivity, so its weight is a small difference of two measured values, and
+the supply's kicks must be accurate. Their mean must equal 2 pi df/dI from the
+injection runs: the bench prints the ratio (`ring_isf_dfdi_ratio`) as a check
+of both. With kicks of one sign it read 0.984 on the first build and L(1 MHz)
+came out 1.9 dB higher than with alternating kicks, which read 1.000.
+
+`ring_l1mhz_dbc` is L(1 MHz) at the frequency the ring runs at, and
+`ring_l1mhz_8ghz_dbc` is scaled to 8 GHz by 20 log(8 GHz / f).
 
 ### Tuning path
 
