@@ -36,7 +36,9 @@ figures is the bench's own calibration, not the model's, so the model bench's
 `rj_ps` can differ by its calibrated code and filter.
 
 Each run includes the band search and the lock voltage (80 s at tt), which
-the model bench skips when it gives the lock point. The ring's transients are
+the model bench skips when it gives the lock point: tt with its lock point
+given (`--band 6 --range 2 --vctrl 0.361382 --icp-code 28`) took 189 s and
+gave the same figures within 0.05 %. The ring's transients are
 the longest part: five runs of about 190 cycles at a 0.5 ps step, 90 s each at
 tt, three at once.
 

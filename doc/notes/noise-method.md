@@ -112,8 +112,9 @@ pair. Its rms needs the integration time, which is not measured here.
 
 ## Run time
 
-A corner takes 220 to 280 s on three threads, band search included (the runs
-in the note on noise at the corners), against 8 minutes.
+A corner takes 220 to 280 s on three threads with the band search, and 189 s
+at tt with the lock point given (the runs in the note on noise at the
+corners), against 8 minutes.
 
 ## Not measured
 
