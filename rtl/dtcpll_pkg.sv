@@ -1,0 +1,24 @@
+// Constants shared by the logic and read by the model, the pipeline depths among them.
+`timescale 1ps/1ps
+
+package dtcpll_pkg;
+
+  // PIPELINE DEPTHS
+  // The model parses these lines, so each depth is stated here and nowhere else.
+  // Step k is the accumulator update at REF rising edge k, which makes r_k.
+  localparam int RESET_STAGES  = 2;  // REF rising edges from the release of rst_n to the first step
+  localparam int MODULUS_DEPTH = 1;  // REF falling edges from step k to its p at the pin
+  localparam int CODE_DEPTH    = 1;  // REF falling edges from step k to its code at the pin
+  localparam int SIGN_DEPTH    = 2;  // REF rising edges from step k to the LMS update with the sign of edge k
+
+  // WORDS
+  localparam int FRAC_BITS          = 24;
+  localparam int GAIN_BITS          = 14;
+  localparam int GAIN_FRACTION_BITS = 6;
+  localparam int DITHER_BITS        = 8;
+  localparam int COUNT_BITS         = 12;
+
+  localparam logic [3:0] PROGRAM_BASE   = 4'd9;   // modulus 25
+  localparam logic [3:0] PROGRAM_SEARCH = 4'd10;  // modulus 26
+
+endpackage

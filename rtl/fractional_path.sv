@@ -1,0 +1,81 @@
+// Modulator, DTC code and their launch to the divider and DTC on REF's falling edge.
+`timescale 1ps/1ps
+
+module fractional_path
+  import dtcpll_pkg::*;
+(
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        enable,    // low holds accumulator and dither at zero
+  input  logic        search,    // modulus 26 and code 0 while the bands are counted
+  input  logic [23:0] frac,
+  input  logic [13:0] gain,
+  output logic [3:0]  p,
+  output logic [7:0]  code,
+  output logic [23:0] residue
+);
+
+  // MODULATOR
+  logic carry;
+
+  modulator modulator (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .enable  (enable),
+    .frac    (frac),
+    .carry   (carry),
+    .residue (residue)
+  );
+
+  // DTC CODE AND DITHER
+  logic [7:0] code_next;
+  logic [7:0] dither;
+  logic [7:0] dither_next;
+
+  dtc_code dtc_code (
+    .gain        (gain),
+    .residue     (residue),
+    .dither      (dither),
+    .code        (code_next),
+    .dither_next (dither_next)
+  );
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      dither <= 8'd0;
+    else if (!enable)
+      dither <= 8'd0;
+    else
+      dither <= dither_next;
+
+  // LAUNCH ON THE FALLING EDGE
+  // The MMD reads p late in the cycle that began near the rising edge, and the
+  // code must settle in the DTC before the next divider edge, so both leave
+  // half a REF period after the step that made them.
+  logic [3:0] program_stage [MODULUS_DEPTH];
+  logic [7:0] code_stage    [CODE_DEPTH];
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) begin
+      for (int i = 0; i < MODULUS_DEPTH; i++)
+        program_stage[i] <= PROGRAM_BASE;
+    end else begin
+      program_stage[0] <= search ? PROGRAM_SEARCH : PROGRAM_BASE + 4'(carry);
+      for (int i = 1; i < MODULUS_DEPTH; i++)
+        program_stage[i] <= program_stage[i-1];
+    end
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) begin
+      for (int i = 0; i < CODE_DEPTH; i++)
+        code_stage[i] <= 8'd0;
+    end else begin
+      code_stage[0] <= search ? 8'd0 : code_next;
+      for (int i = 1; i < CODE_DEPTH; i++)
+        code_stage[i] <= code_stage[i-1];
+    end
+
+  assign p    = program_stage[MODULUS_DEPTH-1];
+  assign code = code_stage[CODE_DEPTH-1];
+
+endmodule
