@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-CORE = Path(__file__).resolve().parent.parent / "rtl" / "dtcpll_core.sv"
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "dtcpll_pkg.sv"
 
 FRAC_BITS = 24
 GAIN_FRACTION_BITS = 6
@@ -10,7 +10,7 @@ MODULUS_OFFSET = 16     # MMD divides by 16 + p
 CODE_MAX = 255
 
 
-def localparam(name, source=CORE):
+def localparam(name, source=PACKAGE):
     """Value of one integer localparam in the RTL. A missing or repeated one is an error."""
     text = Path(source).read_text()
     found = re.findall(rf"\blocalparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
@@ -19,9 +19,12 @@ def localparam(name, source=CORE):
     return int(found[0])
 
 
-# The RTL is the source of truth for both depths, so the model moves with it
+# The RTL is the source of truth for the depths, so the model moves with it
 RESET_STAGES = localparam("RESET_STAGES")
-LAUNCH_DEPTH = localparam("LAUNCH_DEPTH")
+MODULUS_DEPTH = localparam("MODULUS_DEPTH")
+CODE_DEPTH = localparam("CODE_DEPTH")
+SIGN_DEPTH = localparam("SIGN_DEPTH")
+DITHER_BITS = localparam("DITHER_BITS")
 
 
 def frac_word(a):
@@ -32,17 +35,21 @@ def gain_word(g):
     return int(g * (1 << GAIN_FRACTION_BITS))
 
 
-def dtc_code(gain, residue):
-    return min(CODE_MAX, (gain * residue) >> (FRAC_BITS + GAIN_FRACTION_BITS))
+def dtc_code(gain, residue, dither=0):
+    """Code and the fraction carried to the next code."""
+    total = ((gain * residue) >> (FRAC_BITS + GAIN_FRACTION_BITS - DITHER_BITS)) + dither
+    return min(CODE_MAX, total >> DITHER_BITS), total & ((1 << DITHER_BITS) - 1)
 
 
 def steps(frac, gain, count, residue=0):
     """Accumulator steps k = 0 .. count-1 as (p_k, code for edge k+1)."""
     out = []
+    dither = 0
     for _ in range(count):
         total = residue + frac
         carry, residue = total >> FRAC_BITS, total & ((1 << FRAC_BITS) - 1)
-        out.append((PROGRAM_BASE + carry, dtc_code(gain, residue)))
+        code, dither = dtc_code(gain, residue, dither)
+        out.append((PROGRAM_BASE + carry, code))
     return out
 
 
@@ -51,10 +58,12 @@ def outputs(frac, gain, cycles):
 
     Falling edge m follows rising edge m, counted from the release of rst_n.
     The first step is made at rising edge RESET_STAGES + 1 and launched at
-    falling edge RESET_STAGES + LAUNCH_DEPTH. Before that the outputs hold
+    falling edge RESET_STAGES + the launch depth. Before that the outputs hold
     their reset values.
     """
-    first = RESET_STAGES + LAUNCH_DEPTH
+    if MODULUS_DEPTH != CODE_DEPTH:
+        raise ValueError("the reference launches p and code together")
+    first = RESET_STAGES + CODE_DEPTH
     made = steps(frac, gain, max(0, cycles - first + 1))
     reset = (PROGRAM_BASE, 0)
     return [made[m - first] if m >= first else reset for m in range(1, cycles + 1)]

@@ -75,7 +75,7 @@ async def sequence(dut, a, g):
     assert not moved, f"outputs moved on a rising edge, first (edge, before, after): {moved[:4]}"
 
     # Mean modulus
-    first = reference.RESET_STAGES + reference.LAUNCH_DEPTH
+    first = reference.RESET_STAGES + reference.CODE_DEPTH
     programs = [p for p, _ in seen[first - 1 : first - 1 + MEAN_WINDOW]]
     assert len(programs) == MEAN_WINDOW
     mean = reference.mean_modulus(programs)
@@ -86,8 +86,8 @@ async def sequence(dut, a, g):
 
 
 # WORD ENDS
-# Largest words give code 255 at every step after the first, and a zero word
-# must leave the divider at 25 with a zero code.
+# Largest words hold the code at 255 through the dither's carries, and a zero
+# word must leave the divider at 25 with a zero code.
 @cocotb.test()
 @cocotb.parametrize(words=[(2**24 - 1, 2**14 - 1), (0, 2**14 - 1), (2**23, 0)])
 async def word_ends(dut, words):
@@ -114,7 +114,7 @@ async def reset_mid_run(dut):
     dut.rst_n.value = 0
     await Timer(10, unit="ps")
     assert sample(dut) == (reference.PROGRAM_BASE, 0), f"after reset: p, code = {sample(dut)}"
-    state = read(dut.modulator.carry), read(dut.modulator.residue)
+    state = read(dut.path.modulator.carry), read(dut.path.modulator.residue)
     assert state == (0, 0), f"after reset: carry, residue = {state}"
 
     await FallingEdge(dut.ref)

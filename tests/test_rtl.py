@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ("modulator.sv", "dtc_code.sv", "dtcpll_core.sv")]
+RTL = [ROOT / line.strip() for line in (ROOT / "rtl" / "sources.f").read_text().splitlines() if line.strip()]
 TB = ROOT / "tb"
 BUILD = Path(os.environ.get("RTL_BUILD", ROOT / "build" / "rtl"))
 
@@ -31,7 +31,7 @@ def test_core_on_icarus(monkeypatch):
         sources=RTL,
         hdl_toplevel="dtcpll_core",
         build_dir=BUILD / "icarus",
-        build_args=["-Wall"],
+        build_args=["-Wall", f"-I{ROOT / 'rtl'}"],
         timescale=("1ps", "1ps"),
         always=True,
     )
@@ -50,12 +50,13 @@ def test_core_on_icarus(monkeypatch):
     assert tests == COCOTB_TESTS, f"cocotb ran {tests} tests, expected {COCOTB_TESTS}"
 
 
-def test_core_synthesises_without_latches():
+@pytest.mark.parametrize("top", ["dtcpll_core", "dtcpll_logic", "ssc"])
+def test_synthesises_without_latches(top):
     yosys = require("yosys")
     BUILD.mkdir(parents=True, exist_ok=True)
     script = "; ".join([
-        "read_slang " + " ".join(str(path) for path in RTL),
-        "synth -top dtcpll_core",
+        f"read_slang --top {top} -I {ROOT / 'rtl'} " + " ".join(str(path) for path in RTL),
+        f"synth -top {top}",
         "check -assert",
         "select -assert-none t:$_DLATCH* t:$dlatch* t:$adlatch* t:$_SR_* t:$sr",
         "select -assert-min 1 t:$_DFF_*",
@@ -64,6 +65,7 @@ def test_core_synthesises_without_latches():
     done = subprocess.run(
         [yosys, "-p", script], cwd=BUILD, capture_output=True, text=True
     )
-    (BUILD / "yosys.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, f"yosys failed, log in {BUILD / 'yosys.log'}:\n{done.stdout[-3000:]}{done.stderr[-2000:]}"
+    log = BUILD / f"yosys_{top}.log"
+    log.write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"yosys failed, log in {log}:\n{done.stdout[-3000:]}{done.stderr[-2000:]}"
     assert "Latch inferred" not in done.stdout
