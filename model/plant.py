@@ -265,7 +265,7 @@ class Plant:
     edge to just after the next one. Times in the output are counted from the
     REF rising edge that began the cycle of the call."""
 
-    def __init__(self, params, seed=0, vctrl=0.0, bias=0.0, vco_phase=0.0):
+    def __init__(self, params, seed=0, vctrl=0.0, bias=0.0, vco_phase=0.0, div_phase=None):
         if not isinstance(params, PlantParams):
             raise TypeError("params must be PlantParams")
         self.params = params
@@ -275,7 +275,7 @@ class Plant:
         self.bias_target = 1.0
         self.fast = True
         self.phase = _real("vco_phase", vco_phase)   # VCO cycles
-        self.last_div_phase = math.floor(self.phase)
+        self.last_div_phase = math.floor(self.phase) if div_phase is None else _real("div_phase", div_phase)
         self.cycle = 0
         self.pfd_up = None          # time the UP output rose, absolute
         self.pfd_dn = None

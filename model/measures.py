@@ -1,0 +1,99 @@
+import math
+import re
+
+import numpy as np
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# NGSPICE OUTPUT
+def parse_figures(text, names):
+    """Figures printed as `name = value` by a deck. Every name asked for must
+    appear exactly once with a finite number, and a repeated name fails too,
+    because a failed meas in a loop keeps its old value."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: '{value}' is not a number") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{name} = {value} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def check_log(text, name):
+    """An ASAP7 run can stop early and still exit 0: the log must reach the
+    deck's last echo and carry none of ngspice's failure messages."""
+    if "RUN COMPLETE" not in text:
+        raise MeasureError(f"{name}: the run did not complete")
+    for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
+                   "solution failed", "failed to converge", "singular matrix"):
+        if marker in text:
+            raise MeasureError(f"{name}: '{marker}' in the log")
+
+
+# SPUR
+def spur_lines(time_error, period):
+    """Amplitude in seconds of each line k f_ref/period, k = 1 .. period/2,
+    of a time error sampled once a REF cycle over whole periods."""
+    x = np.asarray(time_error, dtype=float)
+    if x.ndim != 1 or len(x) < period or len(x) % period:
+        raise MeasureError(f"need whole periods of {period} samples, got {len(x)}")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("time error holds a non-finite sample")
+    folded = x.reshape(-1, period).mean(axis=0)
+    spectrum = np.fft.rfft(folded - folded.mean()) / period
+    amplitude = 2 * np.abs(spectrum[1:])
+    if period % 2 == 0:
+        amplitude[-1] /= 2      # the line at f_ref/2 has no mirror
+    return amplitude
+
+
+def spur_dbc(time_error, f_out, period):
+    """Largest spur in dBc of a carrier at f_out whose edges carry this time
+    error: narrow-band phase modulation, each sideband theta/2."""
+    if not f_out > 0:
+        raise MeasureError("carrier frequency must be positive")
+    largest = float(spur_lines(time_error, period).max())
+    theta = 2 * math.pi * f_out * largest
+    if theta <= 0:
+        return -math.inf
+    return 20 * math.log10(theta / 2)
+
+
+# WORST OF
+def worst_low(values):
+    """Least of a set of figures, all of which must be numbers."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"no worst of {values}")
+    return min(values)
+
+
+def worst_high(values):
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"no worst of {values}")
+    return max(values)
+
+
+def worst_magnitude(values):
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"no worst of {values}")
+    return max(values, key=abs)
