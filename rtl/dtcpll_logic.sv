@@ -248,7 +248,7 @@ module dtcpll_logic
     .reset_n    (reset_n),
     .enable     (warm[SIGN_DEPTH-1] && !gain_override),
     .load       (load),
-    .start      (14'd7168),
+    .start      (gain_value),
     .mu_shift   (mu_shift),
     .late       (late),
     .residue    (residue_line[SIGN_DEPTH-2]),

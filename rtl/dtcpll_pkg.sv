@@ -7,8 +7,7 @@ package dtcpll_pkg;
   // The model parses these lines, so each depth is stated here and nowhere else.
   // Step k is the accumulator update at REF rising edge k, which makes r_k.
   localparam int RESET_STAGES  = 2;  // REF rising edges from the release of rst_n to the first step
-  localparam int MODULUS_DEPTH = 1;  // REF falling edges from step k to its p at the pin
-  localparam int CODE_DEPTH    = 1;  // REF falling edges from step k to its code at the pin
+  localparam int LAUNCH_DEPTH  = 1;  // REF falling edges from step k to its p and code at the pins
   localparam int SIGN_DEPTH    = 2;  // REF rising edges from step k to the LMS update with the sign of edge k
 
   // WORDS

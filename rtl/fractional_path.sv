@@ -52,30 +52,30 @@ module fractional_path
   // The MMD reads p late in the cycle that began near the rising edge, and the
   // code must settle in the DTC before the next divider edge, so both leave
   // half a REF period after the step that made them.
-  logic [3:0] program_stage [MODULUS_DEPTH];
-  logic [7:0] code_stage    [CODE_DEPTH];
+  logic [3:0] program_stage [LAUNCH_DEPTH];
+  logic [7:0] code_stage    [LAUNCH_DEPTH];
 
   always_ff @(negedge clock or negedge reset_n)
     if (!reset_n) begin
-      for (int i = 0; i < MODULUS_DEPTH; i++)
+      for (int i = 0; i < LAUNCH_DEPTH; i++)
         program_stage[i] <= PROGRAM_BASE;
     end else begin
       program_stage[0] <= search ? PROGRAM_SEARCH : PROGRAM_BASE + 4'(carry);
-      for (int i = 1; i < MODULUS_DEPTH; i++)
+      for (int i = 1; i < LAUNCH_DEPTH; i++)
         program_stage[i] <= program_stage[i-1];
     end
 
   always_ff @(negedge clock or negedge reset_n)
     if (!reset_n) begin
-      for (int i = 0; i < CODE_DEPTH; i++)
+      for (int i = 0; i < LAUNCH_DEPTH; i++)
         code_stage[i] <= 8'd0;
     end else begin
       code_stage[0] <= search ? 8'd0 : code_next;
-      for (int i = 1; i < CODE_DEPTH; i++)
+      for (int i = 1; i < LAUNCH_DEPTH; i++)
         code_stage[i] <= code_stage[i-1];
     end
 
-  assign p    = program_stage[MODULUS_DEPTH-1];
-  assign code = code_stage[CODE_DEPTH-1];
+  assign p    = program_stage[LAUNCH_DEPTH-1];
+  assign code = code_stage[LAUNCH_DEPTH-1];
 
 endmodule

@@ -17,9 +17,9 @@ HOLD_STEP_V = 0.7 / 7  # hold_hi less hold_lo, taken at nominal VDD
 # One count of the K_vco difference, in GHz/V
 KVCO_PER_COUNT = F_REF * SEARCH_MODULUS / WINDOW / HOLD_STEP_V / 1e9
 
-# Nominal pump: a fixed 16 units under the 6-bit code, so the design point sits
-# at code 32 and a step is at most 3 % over codes 16 to 63
-NOMINAL_OFFSET = 16
+# Nominal pump: 8 units under the 6-bit code, the design point at code 32, so a
+# step is at most 4.2 % from code 16 up (the model's typical stand-in law)
+NOMINAL_OFFSET = 8
 NOMINAL_CODE = 32
 
 LINE = re.compile(r"^\s*icp_ua_c(\d+)\s*=\s*(\S+)\s*$")

@@ -21,8 +21,7 @@ def localparam(name, source=PACKAGE):
 
 # The RTL is the source of truth for the depths, so the model moves with it
 RESET_STAGES = localparam("RESET_STAGES")
-MODULUS_DEPTH = localparam("MODULUS_DEPTH")
-CODE_DEPTH = localparam("CODE_DEPTH")
+LAUNCH_DEPTH = localparam("LAUNCH_DEPTH")
 SIGN_DEPTH = localparam("SIGN_DEPTH")
 DITHER_BITS = localparam("DITHER_BITS")
 
@@ -58,12 +57,10 @@ def outputs(frac, gain, cycles):
 
     Falling edge m follows rising edge m, counted from the release of rst_n.
     The first step is made at rising edge RESET_STAGES + 1 and launched at
-    falling edge RESET_STAGES + the launch depth. Before that the outputs hold
+    falling edge RESET_STAGES + LAUNCH_DEPTH. Before that the outputs hold
     their reset values.
     """
-    if MODULUS_DEPTH != CODE_DEPTH:
-        raise ValueError("the reference launches p and code together")
-    first = RESET_STAGES + CODE_DEPTH
+    first = RESET_STAGES + LAUNCH_DEPTH
     made = steps(frac, gain, max(0, cycles - first + 1))
     reset = (PROGRAM_BASE, 0)
     return [made[m - first] if m >= first else reset for m in range(1, cycles + 1)]

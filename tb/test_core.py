@@ -75,7 +75,7 @@ async def sequence(dut, a, g):
     assert not moved, f"outputs moved on a rising edge, first (edge, before, after): {moved[:4]}"
 
     # Mean modulus
-    first = reference.RESET_STAGES + reference.CODE_DEPTH
+    first = reference.RESET_STAGES + reference.LAUNCH_DEPTH
     programs = [p for p, _ in seen[first - 1 : first - 1 + MEAN_WINDOW]]
     assert len(programs) == MEAN_WINDOW
     mean = reference.mean_modulus(programs)
