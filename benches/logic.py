@@ -36,14 +36,15 @@ def runner_for(build):
     return runner
 
 
-def run_module(build, module, env):
+def run_module(build, module, env, only=None):
     """Runs one cocotb test module; returns (cases, failures)."""
     from cocotb_tools.runner import get_results
 
     runner = runner_for(build)
     try:
         results = runner.test(test_module=module, hdl_toplevel=TOP, test_dir=build, seed=SEED,
-                              extra_env=env, results_xml=str(build / f"{module}.xml"))
+                              extra_env=env, results_xml=str(build / f"{module}.xml"),
+                              test_filter=only)
     except SystemExit as stop:
         raise BenchError(f"cocotb stopped with exit status {stop.code}") from None
     cases, failures = get_results(results)
@@ -62,11 +63,11 @@ def read_figures(out):
         raise BenchError(f"{path}: {error}") from None
 
 
-def bench(out):
+def bench(out, only=None):
     build = out / "logic"
     build.mkdir(parents=True, exist_ok=True)
     (out / "figures.json").unlink(missing_ok=True)
-    cases, failures = run_module(build, "test_logic", {"LOGIC_OUT": str(out)})
+    cases, failures = run_module(build, "test_logic", {"LOGIC_OUT": str(out)}, only)
     figures = read_figures(out)
 
     # A case that fails before it measures leaves its figure out. A missing
@@ -104,6 +105,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Logic bench: the RTL in Icarus around the sampled plant.")
     parser.add_argument("--cold-start", metavar="PARAMS.json", help="one cold start with this plant, printing lock_us")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--only", metavar="REGEX", help="cases whose names match, while working")
     args = parser.parse_args(argv)
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -111,7 +113,7 @@ def main(argv=None):
         if args.cold_start:
             cold_start(args.cold_start, out)
         else:
-            bench(out)
+            bench(out, args.only)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

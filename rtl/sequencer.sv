@@ -35,7 +35,7 @@ module sequencer
   `include "calibration.svh"
 
   // TIMING
-  localparam int BIAS_CYCLES       = 704;  // 2.25 us with fast high
+  localparam int BIAS_CYCLES       = 1024;  // 3.3 us with fast high, eight of its time constants
   localparam int RELEASE_CYCLES    = 32;
   localparam int BAND_SETTLE       = 32;
   localparam int HOLD_SETTLE       = 128;  // hold buffer moves vctrl by VDD/14
@@ -61,7 +61,7 @@ module sequencer
   state_t   state;
   measure_t measure;
 
-  logic [11:0]           timer;
+  logic [11:0]           timer;           // BIAS_CYCLES at most
   logic [3:0]            tries;
   logic [3:0]            windows;
   logic [1:0]            ranges_done;

@@ -118,7 +118,8 @@ async def registers(dut):
 @cocotb.test()
 @cocotb.parametrize(ratio=[0.97, 0.985, 1.015])
 async def band_search(dut, ratio):
-    """Counts of div at 0.97, 0.985 and 1.015 x f_ref right within 1, and a band that reaches 7.96 and 8.00 GHz."""
+    """Counts of div at 0.97, 0.985 and 1.015 x f_ref right within 1, the nearest band of the range chosen,
+    and that band reaching 7.96 and 8.00 GHz inside the window."""
     params = plants.search_ratio(TYPICAL, ratio)
     h = Harness(dut, params, seed=1)
     windows = []
@@ -132,16 +133,17 @@ async def band_search(dut, ratio):
     first = counted[0][1]
     expected_first = ratio * 512
     chosen = (h.last["range"], h.last["band"])
-    ideal = plants.nearest_band(params)
-    distance = abs(params.frequency(*chosen, params.vmid) - plants.F_CENTRE)
-    ideal_distance = abs(params.frequency(*ideal, params.vmid) - plants.F_CENTRE)
-    dut._log.info("ratio %.3f: first count %d (%.1f), %d windows, chosen %s at %.4f GHz, ideal %s at %.4f GHz",
-                  ratio, first, expected_first, len(counted), chosen,
-                  params.frequency(*chosen, params.vmid) / 1e9, ideal, params.frequency(*ideal, params.vmid) / 1e9)
+    frequency = params.frequency(*chosen, params.vmid)
+    in_range = min(range(16), key=lambda band: abs(params.frequency(chosen[0], band, params.vmid) - plants.F_CENTRE))
+    best = params.frequency(chosen[0], in_range, params.vmid)
+    dut._log.info("ratio %.3f: first count %d (%.1f), %d windows, chosen %s at %.4f GHz, nearest in its range "
+                  "band %d at %.4f GHz", ratio, first, expected_first, len(counted), chosen, frequency / 1e9,
+                  in_range, best / 1e9)
     assert not wrong, f"counts off the driven edges by more than 1 (cycle, count, driven, state): {wrong[:4]}"
-    assert abs(first - expected_first) <= 1.5, f"first count {first}, expected {expected_first:.1f}"
+    assert abs(first - expected_first) <= 1, f"first count {first}, expected {expected_first:.1f}"
     assert plants.window_covers(params, *chosen), f"band {chosen} does not reach 7.96 and 8.00 GHz in the window"
-    assert distance <= ideal_distance + 15.9e6, f"band {chosen} is {distance / 1e6:.1f} MHz off, ideal {ideal_distance / 1e6:.1f}"
+    assert abs(frequency - plants.F_CENTRE) <= abs(best - plants.F_CENTRE) + 15.9e6, \
+        f"band {chosen[1]} is not the nearest of range {chosen[0]}, band {in_range} is"
 
 
 # SEARCH ERRORS
@@ -210,10 +212,10 @@ async def lms(dut, fraction, delay_ns):
 
 # SSC
 @cocotb.test()
-@cocotb.parametrize(offset_ps=[15.0, -15.0])
-async def ssc_low_gain(dut, offset_ps):
+@cocotb.parametrize(offset_ps=[15.0, -15.0], jitter=[False, True])
+async def ssc_low_gain(dut, offset_ps, jitter):
     """Three SSC periods at the low-gain end with the sampler offset at either end of its budget."""
-    params = plants.low_gain(TYPICAL, offset_ps * 1e-12)
+    params = plants.changed(plants.low_gain(TYPICAL, offset_ps * 1e-12), noise=jitter)
     h = Harness(dut, params, seed=4)
     trace = []
     waited = await cold_start(h)
@@ -225,8 +227,8 @@ async def ssc_low_gain(dut, offset_ps):
     worst = np.max(np.abs(gains - centre)) / centre * 100
     lol = any(row[2] for row in trace)
     trims = [row[3] for row in trace]
-    dut._log.info("offset %+.0f ps: g %.2f to %.2f (ideal at the centre %.2f), worst %.2f %%, trim %d to %d, lol %d",
-                  offset_ps, gains.min(), gains.max(), centre, worst, min(trims), max(trims), lol)
+    dut._log.info("offset %+.0f ps, jitter %s: g %.2f to %.2f (ideal at the centre %.2f), worst %.2f %%, trim %d to %d, lol %d",
+                  offset_ps, jitter, gains.min(), gains.max(), centre, worst, min(trims), max(trims), lol)
     assert not lol, "lol rose under SSC"
     assert worst <= 2, f"g left 2 % of its ideal: {worst:.2f} %"
 
