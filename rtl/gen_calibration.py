@@ -17,8 +17,8 @@ HOLD_STEP_V = 0.7 / 7  # hold_hi less hold_lo, taken at nominal VDD
 # One count of the K_vco difference, in GHz/V
 KVCO_PER_COUNT = F_REF * SEARCH_MODULUS / WINDOW / HOLD_STEP_V / 1e9
 
-# Nominal pump: 8 units under the 6-bit code, the design point at code 32, so a
-# step is at most 4.2 % from code 16 up (the model's typical stand-in law)
+# Nominal pump: 8 units under the 6-bit code and the design point at code 32, so
+# a step is at most 4 % from code 18 up (the model's typical stand-in law)
 NOMINAL_OFFSET = 8
 NOMINAL_CODE = 32
 

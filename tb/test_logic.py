@@ -3,6 +3,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 import plants
+from measures import edges_in, gain_error_pct, worst_gain_pct
 from harness import (BAND, CONTROL, DEPTH, FREQUENCY, FRAC_ONE, GAIN, GAIN_ONE, HALF_PS, ICP, MU, OUTPUTS,
                      RATE, REF_PS, SSC_ENABLE, STATUS, TRIM, Harness, ideal_gain, record_figure, value)
 from model.plant import PlantParams
@@ -31,7 +32,7 @@ def count_windows(h, record):
             rising_ps = harness.now_ps() - HALF_PS
             end = rising_ps - 2 * REF_PS
             start = end - 512 * REF_PS
-            driven = sum(1 for t in harness.div_times if start <= t < end)
+            driven = edges_in(harness.div_times, start, end)
             record.append((harness.cycle, value(harness.dut.div_count.count), driven, harness.state()))
     return check
 
@@ -203,11 +204,11 @@ async def lms(dut, fraction, delay_ns):
     h.watch.append(track_gain(trace))
     await h.cycles(4096)
     target = ideal_gain(params, fraction)
-    settled = np.array([row[0] for row in trace[-1024:]]) / GAIN_ONE
-    error = (settled.mean() - target) / target * 100
+    gains = [row[0] / GAIN_ONE for row in trace]
+    error = gain_error_pct(gains, target, 1024)
     dut._log.info("a %.4f, sign %.2f ns: g %.2f (ideal %.2f, start 112), error %.2f %%",
-                  fraction, delay_ns, settled.mean(), target, error)
-    assert abs(error) <= 2, f"g {settled.mean():.2f} against {target:.2f}: {error:.2f} %"
+                  fraction, delay_ns, np.mean(gains[-1024:]), target, error)
+    assert abs(error) <= 2, f"g against {target:.2f}: {error:.2f} %"
 
 
 # SSC
@@ -224,7 +225,7 @@ async def ssc_low_gain(dut, offset_ps, jitter):
     await h.cycles(3 * SSC_PERIOD)
     gains = np.array([row[0] for row in trace]) / GAIN_ONE
     centre = ideal_gain(params, 0.6 - 0.064)
-    worst = np.max(np.abs(gains - centre)) / centre * 100
+    worst = worst_gain_pct(gains.tolist(), centre)
     lol = any(row[2] for row in trace)
     trims = [row[3] for row in trace]
     dut._log.info("offset %+.0f ps, jitter %s: g %.2f to %.2f (ideal at the centre %.2f), worst %.2f %%, trim %d to %d, lol %d",
