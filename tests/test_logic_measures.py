@@ -73,7 +73,7 @@ def test_nominal_table_puts_the_design_point_at_code_32():
     assert table[32] == pytest.approx(20)
     assert table[0] == pytest.approx(4)
     steps = [table[code] / table[code - 1] - 1 for code in range(18, 64)]
-    assert max(steps) <= 0.04
+    assert max(steps) <= 0.04 + 1e-12
 
 
 def test_log_reads_every_code():
