@@ -15,6 +15,7 @@ package dtcpll_pkg;
   localparam int GAIN_BITS          = 14;
   localparam int GAIN_FRACTION_BITS = 6;
   localparam int DITHER_BITS        = 8;
+  localparam logic [15:0] NOISE_SEED = 16'hACE1;  // dither LFSR after reset
   localparam int COUNT_BITS         = 12;
 
   localparam logic [3:0] PROGRAM_BASE   = 4'd9;   // modulus 25

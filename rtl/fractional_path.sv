@@ -28,25 +28,32 @@ module fractional_path
   );
 
   // DTC CODE AND DITHER
-  logic [7:0] code_next;
-  logic [7:0] dither;
-  logic [7:0] dither_next;
+  logic [7:0]        code_next;
+  logic signed [9:0] carried;
+  logic signed [9:0] carried_next;
+  logic [15:0]       noise;
 
   dtc_code dtc_code (
-    .gain        (gain),
-    .residue     (residue),
-    .dither      (dither),
-    .code        (code_next),
-    .dither_next (dither_next)
+    .gain         (gain),
+    .residue      (residue),
+    .carried      (carried),
+    .random       (noise[7:0]),
+    .code         (code_next),
+    .carried_next (carried_next)
   );
 
+  // x^16 + x^14 + x^13 + x^11 + 1, stepped with the accumulator
   always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n)
-      dither <= 8'd0;
-    else if (!enable)
-      dither <= 8'd0;
-    else
-      dither <= dither_next;
+    if (!reset_n) begin
+      carried <= '0;
+      noise   <= NOISE_SEED;
+    end else if (!enable) begin
+      carried <= '0;
+      noise   <= NOISE_SEED;
+    end else begin
+      carried <= carried_next;
+      noise   <= {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
+    end
 
   // LAUNCH ON THE FALLING EDGE
   // The MMD reads p late in the cycle that began near the rising edge, and the

@@ -34,20 +34,34 @@ def gain_word(g):
     return int(g * (1 << GAIN_FRACTION_BITS))
 
 
-def dtc_code(gain, residue, dither=0):
-    """Code and the fraction carried to the next code."""
-    total = ((gain * residue) >> (FRAC_BITS + GAIN_FRACTION_BITS - DITHER_BITS)) + dither
-    return min(CODE_MAX, total >> DITHER_BITS), total & ((1 << DITHER_BITS) - 1)
+NOISE_SEED = 0xACE1
+
+
+def dtc_code(gain, residue, carried=0, random=0):
+    """Code and the error carried to the next code, in 2^-8 codes."""
+    total = (gain * residue) >> (FRAC_BITS + GAIN_FRACTION_BITS - DITHER_BITS)
+    total += carried
+    code = min(CODE_MAX, max(0, (total + random) >> DITHER_BITS))
+    left = total - (code << DITHER_BITS)
+    return code, min(511, max(-512, left))
+
+
+def noise(state):
+    """Next state of the x^16 + x^14 + x^13 + x^11 + 1 dither LFSR."""
+    feedback = ((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1
+    return ((state << 1) | feedback) & 0xFFFF
 
 
 def steps(frac, gain, count, residue=0):
     """Accumulator steps k = 0 .. count-1 as (p_k, code for edge k+1)."""
     out = []
-    dither = 0
+    carried = 0
+    state = NOISE_SEED
     for _ in range(count):
         total = residue + frac
         carry, residue = total >> FRAC_BITS, total & ((1 << FRAC_BITS) - 1)
-        code, dither = dtc_code(gain, residue, dither)
+        state = noise(state)
+        code, carried = dtc_code(gain, residue, carried, state & 0xFF)
         out.append((PROGRAM_BASE + carry, code))
     return out
 

@@ -12,6 +12,8 @@ US = 312.5                  # REF cycles a microsecond
 LOCK_LIMIT = 40 * 312       # cycles from release, 40 us
 SEARCH_LIMIT = 12000        # cycles for bias settle, search and calibration
 SSC_PERIOD = 10000
+LMS_SETTLE = 4096           # cycles after lock before g is averaged
+LMS_AVERAGE = 8192          # g wanders by about a code, so its mean is taken over this many cycles
 TYPICAL = plants.quiet(PlantParams.typical())
 
 
@@ -193,21 +195,21 @@ async def loop_close(dut):
 
 # LMS
 @cocotb.test()
-@cocotb.parametrize(fraction=[0.536, 1 / 64], delay_ns=[0.02, 0.95])
-async def lms(dut, fraction, delay_ns):
+@cocotb.parametrize(fraction=[0.536, 1 / 64], delay_ns=[0.02, 0.95], jitter=[False, True])
+async def lms(dut, fraction, delay_ns, jitter):
     """g converges within 2 % from the typical start, the sign arriving early or late in the cycle."""
-    params = plants.dtc_span(TYPICAL, 250e-12)
+    params = plants.changed(plants.dtc_span(TYPICAL, 250e-12), noise=jitter)
     h = Harness(dut, params, seed=3, sign_delay_ps=round(delay_ns * 1000))
     trace = []
     waited = await cold_start(h, [(CONTROL, 0), (FREQUENCY, round(fraction * FRAC_ONE))])
     assert waited is not None, f"no lock, state {h.state()}"
     h.watch.append(track_gain(trace))
-    await h.cycles(4096)
+    await h.cycles(LMS_SETTLE + LMS_AVERAGE)
     target = ideal_gain(params, fraction)
     gains = [row[0] / GAIN_ONE for row in trace]
-    error = gain_error_pct(gains, target, 1024)
-    dut._log.info("a %.4f, sign %.2f ns: g %.2f (ideal %.2f, start 112), error %.2f %%",
-                  fraction, delay_ns, np.mean(gains[-1024:]), target, error)
+    error = gain_error_pct(gains, target, LMS_AVERAGE)
+    dut._log.info("a %.4f, sign %.2f ns, jitter %s: g %.2f (ideal %.2f, start 112), error %.2f %%",
+                  fraction, delay_ns, jitter, np.mean(gains[-LMS_AVERAGE:]), target, error)
     assert abs(error) <= 2, f"g against {target:.2f}: {error:.2f} %"
 
 
