@@ -1,0 +1,137 @@
+# Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, clocked by REF at
+312.5 MHz. The top is `dtcpll_logic`. It holds the start-up sequencer, the
+first-order modulator with the dithered DTC code, sign-sign LMS on the DTC
+gain, the sampler's trim servo, the SSC profile and an APB register block.
+Only one counter runs on another clock: a Gray-coded count of `div` edges,
+read into REF through two flops. Reset is asserted asynchronously by `rst_n`
+and released on REF through two flops. `rtl/sources.f` lists the files in
+compile order, and `rtl/calibration.svh` is included from `rtl/` (`-I rtl`).
+
+## Ports
+
+| port | dir | width | use |
+|---|---|---|---|
+| `ref` | in | 1 | reference clock, declared as `\ref ` |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `paddr pwdata pwrite psel penable` | in | 6, 32, 1, 1, 1 | APB, no wait states |
+| `prdata` | out | 32 | APB read data, zero while `psel` is low |
+| `sign` | in | 1 | sampler's latched decision, 1 = divd late |
+| `div` | in | 1 | MMD output, counted on its rising edges |
+| `band range icp` | out | 4, 2, 6 | ring band, coarse range, pump current |
+| `p code` | out | 4, 8 | MMD program (modulus 16 + p), DTC code |
+| `trim` | out | 6 | sampler's REF delay trim, higher delays REF more |
+| `cp_en vhold hold_hi hold_lo fast` | out | 1 each | pump enable, vctrl hold at vmid, hold at vmid + or - VDD/14, bias low-pass bypass |
+| `lock lol range_err search_err` | out | 1 each | status; the last three are held until cleared |
+
+`dtcpll_core` (`ref rst_n frac gain p code`) is the modulator and code path
+alone, as the loop bench runs it. `ssc` (`clock reset_n clear enable word
+depth half_period frac`) is the SSC profile alone.
+
+## Timing to the analog blocks
+
+`p` and `code` are launched on REF's falling edge and the sign is captured on
+REF's falling edge, about 0.6 ns after the sampler's 1 ns resolve bound. The
+depths below are stated once, in `rtl/dtcpll_pkg.sv`, and the model reads
+them there. Step k is the accumulator update at REF rising edge k, which makes
+the carry c_k and the residue r_k.
+
+| name | value | meaning |
+|---|---|---|
+| `RESET_STAGES` | 2 | REF rising edges from the release of `rst_n` to the first step |
+| `LAUNCH_DEPTH` | 1 | REF falling edges from step k to its `p` and `code` at the pins |
+| `SIGN_DEPTH` | 2 | REF rising edges from step k to the LMS update that uses the sign of edge k |
+
+The divider edge that ends the cycle programmed by c_k is delayed by the code
+of r_k, reaches the sampler at REF rising edge k + 1, and its sign is captured
+at the falling edge after it.
+
+## Start-up sequence
+
+Each count is the number of `div` edges over 512 REF cycles (1.64 us); at
+modulus 26 one count is 15.9 MHz. The sequencer steps through:
+
+1. Bias settle: `fast` high for 1024 cycles (3.3 us), then 32 cycles with it
+   released. `vhold` is high from reset to loop close.
+2. Band search at modulus 26 with vctrl held at vmid. The middle band of the
+   first range is counted until two counts agree within 1 (8 windows at most).
+   The middle band of each other range is counted, and the range whose middle
+   band is nearest the SSC centre is kept. A binary search over the band code
+   follows, and the nearer of the two bands that bracket the target is chosen.
+   The target is the SSC centre, (25 + a_c) x f_ref, compared as 208 x count
+   against (25 + a_c) x 2^12, so no division is needed.
+3. K_vco: counts at `hold_lo` and `hold_hi` after 128 cycles each. The
+   difference D is taken as K_vco over VDD/7 = 0.1 V (0.1587 GHz/V a count).
+4. I_cp: the code whose table current times D is nearest the target product
+   of `rtl/calibration.svh`. The calibration fails when D < 2 or the best code
+   misses the target by more than 1/16.
+5. Loop close: `vhold` low, `cp_en` high, the modulator on at the frequency
+   word, g loaded from the GAIN register and the trim set to 32.
+6. Frequency lock: a window of 512 +- 1 counts (8 windows at most).
+7. Tracking: LMS and the trim servo run until a window has 512 +- 1 counts,
+   the trim inside 1 to 62 and g moved by 4 codes or less (16 windows at most).
+8. Lock: `lock` high and SSC on when enabled.
+
+A count under 16 in any search window (a dead bias or ring), two counts that
+never agree, a failed calibration, or a wait that runs out raises
+`search_err` and restarts from bias settle. In lock, each window adds its
+count less 512 to a slip total. A window outside 512 +- 1, a slip total beyond
++-2 or the trim at an end raises `lol` and restarts the search.
+
+## Loops in the background
+
+- **Code**: `code = floor(g r + e + u)`, g unsigned 8.6, with e the error of
+  the last code (signed, 8 fraction bits) and u a uniform offset from a 16-bit
+  LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, 8 bits). The carried error
+  is `g r + e - code`, without u, so the code's error is its first difference
+  and first-order shaped, while u keeps it from repeating with the residue.
+  A code is clamped to 0 to 255 and the carried error to -2 to +2 codes.
+- **LMS**: `g <- g - mu s sgn(r - 1/2)` every cycle once tracking starts,
+  mu = 2^-4 code by default, g clamped to 0 to 255.98. A residue of exactly
+  one half makes no update.
+- **range_err**: a leaky count, up by one each cycle with g within one code of
+  full scale and down by one otherwise, raises the flag at 256.
+- **Trim servo**: a balance of signs steps the trim one code at +-8 net signs,
+  so a pinned sign slews 1 code in 8 cycles (about 1 ps in 26 ns).
+- **SSC**: a triangle below the frequency word, 2 x half-period cycles a
+  period. The step is depth x 2^8 / half-period, found by long division when
+  SSC starts, and the last step of each ramp loads the end point, so both ends
+  are exact. With SSC's enable low the profile finishes its period and stops
+  at the top. Loss of lock returns it to the top at once.
+
+## Registers
+
+Byte addresses. Writes out of a register's legal range are clamped to the
+nearest legal value and set the `clamped` status bit.
+
+| address | name | bits | reset | legal range |
+|---|---|---|---|---|
+| 0x00 | CONTROL | 0 ssc_enable, 1 bypass, 2 band and range override, 3 icp override, 4 gain override, 5 trim override, 8 restart (reads 0) | 0x001 | bits 0 to 8 |
+| 0x04 | FREQUENCY | 23:0 a x 2^24 | 0x99999A (a = 0.6) | 0 to 0xFFFFFF |
+| 0x08 | DEPTH | 21:0 spread in LSB of the word | 2147484 (0.5 %) | 0 to 2147484 |
+| 0x0C | RATE | 13:0 REF cycles a half period | 5000 (31.25 kHz) | 2500 to 8192 |
+| 0x10 | MU | 2:0 n, mu = 2^-n code | 4 | 2 to 6 |
+| 0x14 | BAND | 3:0 band, 5:4 range (override value) | 0x18 | 6 bits |
+| 0x18 | ICP | 5:0 (override value) | 32 | 6 bits |
+| 0x1C | GAIN | 13:0 g, 8.6: the LMS start value and the override value | 7168 (112 codes) | 14 bits |
+| 0x20 | TRIM | 5:0 (override value) | 32 | 6 bits |
+| 0x24 | STATUS | 0 lock, 1 lol, 2 range_err, 3 search_err, 4 clamped (bits 1 to 4 cleared by writing 1), 11:8 state, 15:12 retries | 0 | |
+| 0x28 | LOOP | 13:0 g in use, 21:16 trim in use | | read only |
+| 0x2C | COUNTS | 11:0 last count, 23:12 K_vco count difference | | read only |
+| 0x30 | CHOSEN | 3:0 band, 5:4 range, 13:8 icp in use | | read only |
+
+The bypass bit skips search and calibration, closing the loop with the band,
+range and pump code of the override registers when their override bits are
+set.
+
+## Verification
+
+`tests/test_rtl.py` runs the core against its Python reference and
+synthesises the core, the top and `ssc` in Yosys with no latch.
+`tests/test_logic_units.py` runs the div count, SSC, LMS and trim servo alone
+in cocotb, and `tests/test_logic_measures.py` gives the bench's measures and
+the table generator known answers. The `logic` bench (`benches/logic.py`)
+closes the loops around the model's sampled plant (`model/plant.py`); its cases
+are listed in its module `tb/test_logic.py`, and `python3 benches/logic.py
+--cold-start PARAMS.json --out DIR` runs one cold start and prints `lock_us`.
