@@ -31,8 +31,11 @@ def runner_for(build):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build, build_args=["-Wall", f"-I{ROOT / 'rtl'}"],
-                 timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build, build_args=["-Wall", f"-I{ROOT / 'rtl'}"],
+                     timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
+    except (RuntimeError, OSError, SystemExit) as error:
+        raise BenchError(f"the RTL did not build ({error}); log in {build / 'build.log'}") from None
     return runner
 
 
@@ -47,7 +50,12 @@ def run_module(build, module, env, only=None):
                               test_filter=only)
     except SystemExit as stop:
         raise BenchError(f"cocotb stopped with exit status {stop.code}") from None
-    cases, failures = get_results(results)
+    except (RuntimeError, OSError) as error:
+        raise BenchError(f"the simulation did not run: {error}") from None
+    try:
+        cases, failures = get_results(results)
+    except (RuntimeError, OSError, ValueError) as error:
+        raise BenchError(f"no results from {module}: {error}") from None
     if cases == 0:
         raise BenchError(f"{module} ran no case")
     return cases, failures

@@ -7,7 +7,7 @@ NO_LATCH := select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$adlatch* t:\$$_S
 .PHONY: rtl-test rtl-synth rtl-calibration
 
 rtl-test:
-	RTL_BUILD=$(abspath $(RTL_BUILD)) $(PYTHON) -m pytest tests/test_rtl.py tests/test_logic_units.py
+	RTL_BUILD=$(abspath $(RTL_BUILD)) $(PYTHON) -m pytest tests/test_rtl.py tests/test_logic_units.py tests/test_logic_measures.py tests/test_logic_bench.py
 
 rtl-synth: $(RTL_SOURCES) rtl/calibration.svh
 	mkdir -p $(RTL_BUILD)
