@@ -135,3 +135,28 @@ the table generator known answers. The `logic` bench (`benches/logic.py`)
 closes the loops around the model's sampled plant (`model/plant.py`); its cases
 are listed in its module `tb/test_logic.py`, and `python3 benches/logic.py
 --cold-start PARAMS.json --out DIR` runs one cold start and prints `lock_us`.
+
+## Results
+
+From `python3 benches/logic.py` at commit 18543f6 (2026-12-20), 25 cases, all
+passed, 7.1 minutes on one core. The plant is the model's typical stand-in
+(`PlantParams.typical()`), changed as each case says, with its noise off
+unless jitter is on.
+
+| case | plant | figure | limit |
+|---|---|---|---|
+| reset | typical | no unknown output from reset on, reset values right after an asynchronous assertion | 0 unknown |
+| registers | typical | every out-of-range write clamped and flagged, legal writes read back | all |
+| band search at 0.97, 0.985, 1.015 x f_ref | bands scaled | first counts 496, 504, 520 against 496.6, 504.3, 519.7; every count within 1 of the edges driven; chosen band nearest in its range and reaching 7.96 and 8.00 GHz | 1 count |
+| dead bias | bias never starts | zero count, `search_err`, retry from bias settle | raised |
+| calibration | K_vco 0 and 8 x typical | `search_err` before the loop closes | raised |
+| loop close | typical, vctrl from 0 | lock at 24.97 us, locked counts 512 | 40 us, 512 +- 1 |
+| LMS a = 0.536 | 250 ps span | g -0.08 % (jitter off), +0.07 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
+| LMS a = 1/64 | 250 ps span | g -1.16 % (off), +0.10 % (on) | 2 % |
+| SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.25 % (off) and 1.76 % (on) of the centre ideal; trim 9 to 57 | 2 % |
+| slow slip | typical, one div edge dropped in 1 000 cycles | `lol` 2049 cycles after the slip began | raised |
+| DTC span 120 ps | typical | `range_err` 9.97 us after LMS started | 20 us |
+| DTC span 130, 165 ps | typical | no `range_err` in 100 us | none |
+
+The low-gain plant is built from the typical one (K_vco and pump 20 % low,
+R and C 20 % high, 5 % pump mismatch), not from a corner's block runs.
