@@ -76,6 +76,7 @@ class PlantParams:
     bias_tau_slow: float = 159e-6
     bias_tau_fast: float = 0.4e-6
     bias_release_step: float = 0.0  # relative move of the bias outputs when fast falls
+    ring_tau: float = 0.1e-6        # ring current behind the bias, through the header's gate filter
     vco_noise_dbc: float = -90.0    # white FM, L(1 MHz) at 8 GHz
     dtc_jitter: float = 0.3e-12
     sampler_noise: float = 0.3e-12
@@ -86,7 +87,7 @@ class PlantParams:
 
     def __post_init__(self):
         for name in ("vdd", "r1", "c1", "c2", "dtc_t0", "trim_step", "pfd_reset", "pfd_gain",
-                     "pfd_linear", "hold_drive", "bias_tau_slow", "bias_tau_fast", "f_ref"):
+                     "pfd_linear", "hold_drive", "bias_tau_slow", "bias_tau_fast", "ring_tau", "f_ref"):
             setattr(self, name, _real(name, getattr(self, name), positive=True))
         for name in ("dtc_jitter", "sampler_noise"):
             setattr(self, name, _real(name, getattr(self, name), nonnegative=True))
@@ -266,12 +267,15 @@ class Plant:
     REF rising edge that began the cycle of the call."""
 
     def __init__(self, params, seed=0, vctrl=0.0, bias=0.0, vco_phase=0.0, div_phase=None):
+        # bias is the share of the settled bias currents, and of the ring's
+        # current behind them, at the start: 0 for a cold start.
         if not isinstance(params, PlantParams):
             raise TypeError("params must be PlantParams")
         self.params = params
         self.rng = np.random.default_rng(seed)
         self.filter = Filter(params, _real("vctrl", vctrl))
         self.bias = _real("bias", bias, nonnegative=True)
+        self.ring = self.bias
         self.bias_target = 1.0
         self.fast = True
         self.phase = _real("vco_phase", vco_phase)   # VCO cycles
@@ -325,14 +329,8 @@ class Plant:
         v0 = self.filter.vctrl
         f0 = params.frequency(controls["range"], controls["band"], v0)
         k0 = params.kvco(controls["range"], controls["band"], v0)
-        tau = params.bias_tau_fast if self.fast else params.bias_tau_slow
-        bias0, target_bias = self.bias, self.bias_target
-
-        def mean_bias(t):
-            if t <= 0:
-                return bias0
-            return target_bias + (bias0 - target_bias) * tau / t * -math.expm1(-t / tau)
-
+        # Both lags are microseconds or longer, so the ring's share is held over a segment.
+        ring = self.ring
         if controls["vhold"]:
             target = self._hold_target(controls)
             slew = math.copysign(params.hold_drive / self.filter.c_total, target - v0)
@@ -347,7 +345,7 @@ class Plant:
                 return self.filter.integral(current, t)
 
         def advance(t):
-            return mean_bias(t) * (f0 * t + k0 * (vintegral(t) - v0 * t))
+            return ring * (f0 * t + k0 * (vintegral(t) - v0 * t))
 
         phase0 = self.phase
         crossed = False
@@ -361,7 +359,7 @@ class Plant:
         self.phase = threshold if crossed else self.phase + advance(duration)
         if self.phase < phase0:
             raise ArithmeticError("VCO phase ran backwards, the tuning table is not positive here")
-        self.bias = target_bias + (bias0 - target_bias) * math.exp(-duration / tau)
+        self._settle(duration)
         if controls["vhold"]:
             self.filter.hold(target, params.hold_drive, duration)
         else:
@@ -369,6 +367,22 @@ class Plant:
         # The pump's output devices leave saturation at the rails.
         self.filter.clamp(0.0, params.vdd)
         return (start + duration if crossed else stop), crossed
+
+    # BIAS
+    def _settle(self, duration):
+        """Bias outputs lag their target, the ring's current lags the bias."""
+        params = self.params
+        tau = params.bias_tau_fast if self.fast else params.bias_tau_slow
+        lag = params.ring_tau
+        start, target = self.bias, self.bias_target
+        self.bias = target + (start - target) * math.exp(-duration / tau)
+        # exact response of the second lag to the first's exponential
+        if abs(lag - tau) > 1e-12 * tau:
+            k = (start - target) * tau / (tau - lag)
+            self.ring = (target + k * math.exp(-duration / tau)
+                         + (self.ring - target - k) * math.exp(-duration / lag))
+        else:
+            self.ring = target + ((self.ring - target) + (start - target) * duration / tau) * math.exp(-duration / tau)
 
     # PFD AND PUMP
     def _current(self, controls):
@@ -433,7 +447,7 @@ class Plant:
         sign, phase_error = self._sample(ref_edge, controls, divd_edges + self.divd_pending)
 
         # VCO noise, white FM as a random walk of the edges' time error
-        frequency = float(params.frequency(controls["range"], controls["band"], self.filter.vctrl)) * self.bias
+        frequency = float(params.frequency(controls["range"], controls["band"], self.filter.vctrl)) * self.ring
         if params.noise:
             self.phase += math.sqrt(self.diffusion * t_ref) * self.rng.standard_normal() * frequency
 
