@@ -26,7 +26,7 @@ SEEDS = range(1, 9)
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 60e-12         # offset search, each side of REF
+SAMPLER_SPAN = 50e-12         # offset search, each side of REF
 PFD_LEADS = (-8e-12, -2e-12, 2e-12, 8e-12)
 
 # START STATES
@@ -89,14 +89,19 @@ def ngspice(corner, name, deck, names):
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
+    error_path = folder / f"{name}.err"
+    # stderr apart, or its lines can split a printed figure
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+                                stdout=log, stderr=errors)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {result.returncode}: see {log_path}")
     try:
-        check_log(text, name)
+        check_log(text + error_path.read_text(errors="replace"), name)
+    except MeasureError as error:
+        raise BenchError(f"{error}: see {log_path}") from None
+    try:
         return parse_figures(text, names)
     except MeasureError as error:
         raise BenchError(f"{error}: see {log_path}") from None
@@ -160,16 +165,22 @@ def vco_deck(corner, points, temp=None):
         lines += alter_bits(corner, "band", band, 4) + alter_bits(corner, "range", range_code, 2)
         lines += [
             f"alter vctrl dc={vctrl:.6f}",
-            "tran 2p 4n",
             "let first = -1",
             "let last = -1",
-            f"meas tran first when v(clk)={corner.vmid} rise=6",
-            f"meas tran last when v(clk)={corner.vmid} rise=16",
+            "let stop = 4n",
+            "while stop < 20n and last < 0",
+            "  tran 2p $&stop",
+            f"  meas tran first when v(clk)={corner.vmid} rise=4",
+            f"  meas tran last when v(clk)={corner.vmid} rise=12",
+            "  let const.first = first",
+            "  let const.last = last",
+            "  destroy all",
+            "  let stop = 2.5*stop",
+            "end",
             "if first > 0 and last > first",
-            "  let frequency = 10/(last - first)",
+            "  let frequency = 8/(last - first)",
             f"  echo f{index} = $&frequency",
             "end",
-            "destroy all",
         ]
     lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -185,56 +196,56 @@ def split(items, parts):
     return [items[k::parts] for k in range(parts)]
 
 
-def measure_vco(corner):
-    """Every range and band at vmid, then the tuning curve of the searched
-    band and its neighbours, and of the searched band at the temperature
-    ends. Bands measured at vmid only take the curve's shape of the nearest
-    measured band."""
+CENTRE_BANDS = (0, 5, 10, 15)      # at the corner's own temperature
+END_BANDS = (0, 15)                # at the other temperature ends
+
+
+def fit_bands(bands, measured):
+    """Frequency of every band at vmid from a few measured ones, measured[r]
+    in the order of `bands`. The bank adds capacitance in equal steps, so
+    1/f^2 is fitted as a line in the band code."""
+    codes = np.asarray(bands, dtype=float)
+    table = np.zeros((RANGES, BANDS))
+    for r in range(RANGES):
+        slope, offset = np.polyfit(codes, 1 / np.asarray(measured[r], dtype=float) ** 2, 1)
+        fitted = offset + slope * np.arange(BANDS)
+        if np.any(fitted <= 0) or slope <= 0:
+            raise BenchError(f"range {r}: band frequencies do not follow a capacitor bank")
+        table[r] = 1 / np.sqrt(fitted)
+    return table
+
+
+def vco_grid(corner):
     vmid = corner.vmid
-    grid = np.array([0.1, WINDOW_MARGIN, vmid - corner.hold_step, vmid,
+    return np.array([0.1, WINDOW_MARGIN, vmid - corner.hold_step, vmid,
                      vmid + corner.hold_step, corner.vdd - WINDOW_MARGIN, corner.vdd - 0.1])
-    centre = [(r, b, vmid) for r in range(RANGES) for b in range(BANDS)]
-    parts = split(list(range(len(centre))), WORKERS)
-    results = parallel([(run_vco, (corner, f"vco_centre{k}", [centre[i] for i in part]))
-                        for k, part in enumerate(parts)])
-    at_vmid = np.zeros((RANGES, BANDS))
-    for part, values in zip(parts, results):
-        for i, value in zip(part, values):
-            r, b, _ = centre[i]
-            at_vmid[r, b] = value
 
-    searched = min(((r, b) for r in range(RANGES) for b in range(BANDS)),
-                   key=lambda rb: abs(at_vmid[rb] - F_CENTRE))
-    r0, b0 = searched
-    curve_bands = [(r0, b) for b in (b0 - 1, b0, b0 + 1) if 0 <= b < BANDS]
-    jobs = [(run_vco, (corner, f"vco_curve{k}", [(r, b, v) for v in grid]))
-            for k, (r, b) in enumerate(curve_bands)]
-    ends = [t for t in TEMPERATURE_ENDS if t != corner.temp]
-    jobs += [(run_vco, (corner, f"vco_temp{k}", [(r0, b0, v) for v in grid], t))
-             for k, t in enumerate(ends)]
-    # The centre of every band at the temperature ends too, for the band the search picks there.
-    jobs += [(run_vco, (corner, f"vco_temp_centre{k}", centre, t)) for k, t in enumerate(ends)]
-    results = parallel(jobs)
-    curves = {rb: np.array(values) for rb, values in zip(curve_bands, results[:len(curve_bands)])}
-    at_ends = {t: np.array(values) for t, values in zip(ends, results[len(curve_bands):len(curve_bands) + len(ends)])}
-    centre_ends = {t: np.array(values).reshape(RANGES, BANDS)
-                   for t, values in zip(ends, results[len(curve_bands) + len(ends):])}
 
-    for rb, curve in list(curves.items()) + [((r0, b0), c) for c in at_ends.values()]:
-        if np.any(np.diff(curve) <= 0):
-            raise BenchError(f"range {rb[0]} band {rb[1]}: frequency does not rise with vctrl: "
-                             f"{np.round(curve / 1e9, 4).tolist()} GHz")
+def nearest(centre):
+    """Range and band that an ideal search picks at vmid."""
+    return min(((r, b) for r in range(RANGES) for b in range(BANDS)),
+               key=lambda rb: abs(centre[rb] - F_CENTRE))
 
+
+def vco_table(grid, centre, curves):
+    """Measured curves where there are any, elsewhere the nearest measured
+    curve's shape scaled to the band's fitted centre."""
     table = np.zeros((RANGES, BANDS, len(grid)))
+    middle = len(grid) // 2
     for r in range(RANGES):
         for b in range(BANDS):
             if (r, b) in curves:
                 table[r, b] = curves[(r, b)]
             else:
-                shape = curves[min(curves, key=lambda rb: abs(rb[1] - b))]
-                table[r, b] = shape / shape[3] * at_vmid[r, b]
-    return {"grid": grid, "table": table, "at_vmid": at_vmid, "searched": searched,
-            "curve_bands": curve_bands, "at_ends": at_ends, "centre_ends": centre_ends}
+                shape = curves[min(curves, key=lambda rb: (rb[0] != r, abs(rb[1] - b)))]
+                table[r, b] = shape / shape[middle] * centre[r, b]
+    return table
+
+
+def check_curve(rb, temp, curve):
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"range {rb[0]} band {rb[1]} at {temp:g} C: frequency does not rise "
+                         f"with vctrl: {np.round(np.asarray(curve) / 1e9, 4).tolist()} GHz")
 
 
 # CHARGE PUMP
@@ -326,37 +337,23 @@ def run_cp(corner, name, codes, grid, temp=None, seeds=()):
     return ngspice(corner, name, cp_deck(corner, codes, grid, temp, seeds), names)
 
 
-def measure_cp(corner, code_ends=None):
-    grid = np.linspace(0.1, corner.vdd - 0.1, 11)
-    codes = list(range(ICP_CODES))
-    parts = split(codes, WORKERS)
-    jobs = [(run_cp, (corner, f"cp{k}", part, grid, None, SEEDS if k == 0 else ()))
-            for k, part in enumerate(parts)]
-    ends = [t for t in TEMPERATURE_ENDS if t != corner.temp]
-    jobs += [(run_cp, (corner, f"cp_temp{k}", codes, grid, t)) for k, t in enumerate(ends)]
-    results = parallel(jobs)
-    up, dn = np.zeros((ICP_CODES, len(grid))), np.zeros((ICP_CODES, len(grid)))
-    for part, values in zip(parts, results):
-        for code in part:
-            up[code] = [values[f"iup_{code}_{j}"] for j in range(len(grid))]
-            dn[code] = [values[f"idn_{code}_{j}"] for j in range(len(grid))]
-    if np.any(up <= 0) or np.any(dn <= 0):
-        raise BenchError("a pump current is not positive over the grid")
-    # Worst seed's UP/DN offset at vmid, on top of the nominal one (S2 of the review).
-    first = results[0]
+def cp_tables(values, codes, grid):
+    up = np.array([[values[f"iup_{c}_{j}"] for j in range(len(grid))] for c in codes])
+    dn = np.array([[values[f"idn_{c}_{j}"] for j in range(len(grid))] for c in codes])
+    if np.any(up < 0) or np.any(dn < 0):
+        raise BenchError("a pump current flows the wrong way over the grid")
+    return up, dn
+
+
+def cp_seed_ratio(values, up, dn, grid):
+    """The worst seed's DN/UP at vmid over the nominal one (S2 of the review)."""
     middle = len(grid) // 2
     nominal = dn[SEED_CODE, middle] / up[SEED_CODE, middle]
-    ratios = [first[f"seed_dn_{s}"] / first[f"seed_up_{s}"] for s in SEEDS]
+    ratios = [values[f"seed_dn_{s}"] / values[f"seed_up_{s}"] for s in SEEDS]
     if min(ratios) <= 0:
         raise BenchError("a mismatch seed gives no current")
     worst = max(ratios, key=lambda ratio: abs(math.log(ratio)))
-    temp_tables = {}
-    for t, values in zip(ends, results[len(parts):]):
-        temp_tables[t] = (np.array([[values[f"iup_{c}_{j}"] for j in range(len(grid))] for c in codes]),
-                          np.array([[values[f"idn_{c}_{j}"] for j in range(len(grid))] for c in codes]))
-    return {"grid": grid, "up": up, "dn": dn, "leak": first["leak"],
-            "seed_ratio": worst / nominal, "seed_mismatch_pct": (worst - 1) * 100,
-            "nominal_mismatch_pct": (nominal - 1) * 100, "at_ends": temp_tables}
+    return worst / nominal, (worst - 1) * 100, (nominal - 1) * 100
 
 
 # FILTER
@@ -391,11 +388,12 @@ def dtc_deck(corner, codes):
         DTC_RESET,
     ]
     lines += bias_loads("ib_cp", "ib_uga", "ib_vtoi") + bit_levels(corner, "code", 0, 8)
-    lines += [".control", "set noaskquit"]
+    # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
+    lines += [".control", "set noaskquit", "let stop = 1.5n"]
     for code in codes:
         lines += alter_bits(corner, "code", code, 8)
         lines += [
-            "tran 1p 1.2n",
+            "tran 1p $&stop",
             "let start = -1",
             "let fire = -1",
             f"meas tran start when v(div)={corner.vmid} rise=1",
@@ -403,6 +401,7 @@ def dtc_deck(corner, codes):
             "if start > 0 and fire > start",
             "  let delay = fire - start",
             f"  echo d{code} = $&delay",
+            "  let const.stop = fire + 0.3n",
             "end",
             "destroy all",
         ]
@@ -413,17 +412,6 @@ def dtc_deck(corner, codes):
 def run_dtc(corner, name, codes):
     values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes])
     return {c: values[f"d{c}"] for c in codes}
-
-
-def measure_dtc(corner):
-    parts = split(list(range(DTC_CODES)), WORKERS)
-    delays = {}
-    for values in parallel([(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(parts)]):
-        delays.update(values)
-    table = np.array([delays[c] for c in range(DTC_CODES)])
-    if table[-1] <= table[0]:
-        raise BenchError("DTC delay does not grow from code 0 to 255")
-    return table[0], table - table[0]
 
 
 # SAMPLER
@@ -454,7 +442,7 @@ def sampler_deck(corner, trim):
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
               "let flips = 0", "let tries = 0", "let cleared = 1",
-              "while tries < 14",
+              "while tries < 11",
               "  let late = (low + high)/2",
               f"  let edges[10] = {second:.6e} + late",
               f"  let edges[12] = {second + 20e-12:.6e} + late",
@@ -477,24 +465,11 @@ def sampler_deck(corner, trim):
               "  let tries = tries + 1",
               "end",
               "let threshold = (low + high)/2",
-              "if cleared > 0 and flips > 0 and flips < 14",
+              "if cleared > 0 and flips > 0 and flips < 11",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def measure_sampler(corner):
-    """Offset at the trim centre (divd this late reads as on time) and the
-    mean trim step from the ends of the trim."""
-    trims = (0, TRIM_CENTRE, 63)
-    results = parallel([(ngspice, (corner, f"sampler{trim}", sampler_deck(corner, trim), ["threshold"]))
-                        for trim in trims])
-    threshold = {trim: values["threshold"] for trim, values in zip(trims, results)}
-    step = (threshold[63] - threshold[0]) / 63
-    if step <= 0:
-        raise BenchError(f"sampler trim does not delay REF: thresholds {threshold}")
-    return -threshold[TRIM_CENTRE], step
 
 
 # PFD
@@ -548,125 +523,127 @@ def measure_pfd(corner):
 
 
 # BIAS SETTLING
-def bias_deck(corner):
-    """The ring's fixed header current through bias and vtoi from a dead
-    start, fast high through 2 us and then low, and with fast low throughout.
-    The header is a copy of the ring's own into a held supply node."""
-    lines = head(corner, "model: ring current settling from a dead bias", ramp=True)
-    body = [
-        "xbias{s} ib_cp{s} ib_vtoi{s} ib_uga{s} ib_dtc{s} vmid{s} fast{s} vdd 0 bias",
-        "xvtoi{s} vctrl ib_vtoi{s} ihdr_fixed{s} ihdr_tune{s} vdd 0 vtoi",
-        "Nheader{s} supply{s} ihdr_fixed{s} vdd vdd pmos_slvt nfin=640 l=42n",
-        "vsense{s} supply{s} 0 {{vdd - 0.2}}",
-        "Nload_cp{s} ib_cp{s} ib_cp{s} 0 0 nmos_lvt nfin=1 l=42n",
-        "Nload_uga{s} ib_uga{s} ib_uga{s} 0 0 nmos_lvt nfin=1 l=42n",
-        "Nload_dtc{s} ib_dtc{s} ib_dtc{s} 0 0 nmos_lvt nfin=1 l=42n",
-    ]
-    for s in ("a", "b"):
-        lines += [line.format(s=s) for line in body]
-    lines += [f"vctrl vctrl 0 {corner.vmid}",
-              "vfasta fasta 0 pwl(0 0 100n {vdd} 2u {vdd} 2.01u 0)",
-              "vfastb fastb 0 0",
-              ".control", "set noaskquit",
-              "tran 20n 60u",
-              "let current_a = -i(vsensea)", "let current_b = -i(vsenseb)",
-              "meas tran fast_early find current_a at=1.9u",
-              "meas tran fast_settled find current_a at=2u",
-              "meas tran released find current_a at=6u",
-              "meas tran final find current_a at=60u",
-              "meas tran slow_early find current_b at=20u",
-              "meas tran slow_late find current_b at=60u",
-              "echo fast_early = $&fast_early", "echo fast_settled = $&fast_settled",
-              "echo released = $&released", "echo final = $&final",
-              "echo slow_early = $&slow_early", "echo slow_late = $&slow_late",
-              "echo RUN COMPLETE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+BIAS_TIMES = [0.1e-6 * 1.25 ** k for k in range(28)]     # 0.1 to 41 us
+SLOW_TIMES = [10e-6 * 1.25 ** k for k in range(24)]      # 10 us to 1.7 ms
+BIAS_RELEASE = 60e-6
+BIAS_END = 70e-6
+SLOW_END = 2e-3
 
 
-def measure_bias(corner):
-    names = ["fast_early", "fast_settled", "released", "final", "slow_early", "slow_late"]
-    v = ngspice(corner, "bias", bias_deck(corner), names)
-    if v["final"] <= 0:
-        raise BenchError("no ring current from the bias")
-    # With fast high, the share settled at 2 us gives the time constant.
-    settled = v["fast_settled"] / v["final"]
-    if not 0 < settled < 1:
-        tau_fast = 2e-6 / 10
+def bias_deck(corner, fast):
+    """From a supply ramp, the bias current into vtoi and the ring's fixed
+    header current (a copy of the ring's own header into a held supply
+    node), with fast high until BIAS_RELEASE or low throughout."""
+    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=True)
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        "vsense_bias ib_vtoi ib_in 0",
+        "xvtoi vctrl ib_in ihdr_fixed ihdr_tune vdd 0 vtoi",
+        "Nheader supply ihdr_fixed vdd vdd pmos_slvt nfin=640 l=42n",
+        "vsense_ring supply 0 {vdd - 0.2}",
+        f"vctrl vctrl 0 {corner.vmid}",
+    ] + bias_loads("ib_cp", "ib_uga", "ib_dtc")
+    release = BIAS_RELEASE
+    if fast:
+        lines += [f"vfast fast 0 pwl(0 0 100n {corner.vdd} {release:.6e} {corner.vdd} {release + 100e-9:.6e} 0)"]
+        # A 10 ns step limit, a 100 ns release edge and a small charge tolerance: with
+        # any one missing, the release stops the run on a time step too small.
+        run = [".option chgtol=1e-17", f"tran 10n {BIAS_END:.6e} 0 10n"]
+        samples = [("bias", t) for t in BIAS_TIMES] + [("ring", t) for t in BIAS_TIMES]
+        samples += [("bias", BIAS_RELEASE - 0.1e-6), ("bias", BIAS_END - 0.1e-6),
+                    ("ring", BIAS_RELEASE - 0.1e-6)]
     else:
-        tau_fast = -2e-6 / math.log(1 - settled)
-    # With fast low from the start, the fast run's final value is the target.
-    share = v["slow_late"] / v["final"]
-    tau_slow = -60e-6 / math.log(1 - share) if 0 < share < 1 else 2e-6 / 10
-    release = v["released"] / v["fast_settled"] - 1
-    return {"tau_fast": tau_fast, "tau_slow": tau_slow, "release_step": release,
-            "settled_2us": settled}
+        lines += ["vfast fast 0 0"]
+        run = [".option chgtol=1e-17", f"tran 100n {SLOW_END:.6e} 0 1u"]
+        samples = [("bias", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
+    lines += [".control", "set noaskquit"] + run
+    lines += ["let bias = i(vsense_bias)", "let ring = i(vsense_ring)"]
+    for k, (vector, t) in enumerate(samples):
+        lines += [f"let m{k} = 0", f"meas tran m{k} find {vector} at={t:.6e}", f"echo s{k} = $&m{k}"]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(samples)
+
+
+def rise_time(times, values, share=1 - math.exp(-1)):
+    """Time at which a rising record first reaches `share` of its last value."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    level = values / values[-1]
+    above = np.nonzero(level >= share)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise BenchError(f"the record does not rise through {share:.2f} inside its sampled times")
+    k = above[0]
+    return float(np.interp(share, level[k - 1:k + 1], times[k - 1:k + 1]))
+
+
+def fit_lags(times, bias, ring):
+    """Time constants of the bias (first lag) and the ring current behind it
+    (second lag). The ring's settled value is fitted with its lag, as the
+    last sample may still be short of it."""
+    times = np.asarray(times, dtype=float)
+    tau = rise_time(times, bias)
+    ring = np.asarray(ring, dtype=float)
+
+    def two_lags(lag):
+        if abs(lag - tau) < 1e-3 * tau:
+            lag = tau * 1.001
+        return 1 - (tau * np.exp(-times / tau) - lag * np.exp(-times / lag)) / (tau - lag)
+
+    def miss(lag):
+        shape = two_lags(lag)
+        settled = shape @ ring / (shape @ shape)
+        return np.sum((settled * shape - ring) ** 2)
+
+    lags = np.geomspace(tau / 100, 1e-3, 800)
+    return tau, float(lags[int(np.argmin([miss(lag) for lag in lags]))])
+
+
+def run_bias(corner, fast):
+    deck, count = bias_deck(corner, fast)
+    names = [f"s{k}" for k in range(count)]
+    values = ngspice(corner, "bias_fast" if fast else "bias_slow", deck, names)
+    return [values[n] for n in names]
+
+
+def bias_figures(fast, slow):
+    count = len(BIAS_TIMES)
+    bias, ring = fast[:count], fast[count:2 * count]
+    before, final, ring_final = fast[2 * count:]
+    if min(final, ring_final, slow[-1]) <= 0:
+        raise BenchError("no current from the bias or into the ring's header")
+    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [before],
+                                  ring + [ring_final])
+    tau_slow = rise_time(SLOW_TIMES + [SLOW_END - 1e-6], slow)
+    return {"tau_fast": tau_fast, "tau_slow": tau_slow, "ring_tau": ring_tau,
+            "release_step": final / before - 1,
+            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / ring_final}
 
 
 # MODEL
-def plant_params(corner, vco, cp, r1c1c2, dtc, sampler, pfd, bias, pump_tables=None, vco_table=None):
-    up, dn = pump_tables if pump_tables is not None else (cp["up"], cp["dn"])
-    r1, c1, c2 = r1c1c2
-    t0, delays = dtc
-    offset, trim_step = sampler
-    pfd_gain, reset = pfd
+def plant_params(corner, blocks, vco_freq=None, pump=None):
+    up, dn = pump if pump is not None else (blocks["up"], blocks["dn"])
+    r1, c1, c2 = blocks["filter"]
+    t0, delays = blocks["dtc"]
+    offset, trim_step = blocks["sampler"]
+    pfd_gain, reset = blocks["pfd"]
+    bias = blocks["bias"]
     return PlantParams(
-        vdd=corner.vdd, vco_vctrl=vco["grid"], vco_freq=vco["table"] if vco_table is None else vco_table,
-        icp_vctrl=cp["grid"], icp_up=up, icp_dn=dn * cp["seed_ratio"],
+        vdd=corner.vdd, vco_vctrl=blocks["grid"],
+        vco_freq=blocks["vco"] if vco_freq is None else vco_freq,
+        icp_vctrl=blocks["cp_grid"], icp_up=up, icp_dn=dn * blocks["seed_ratio"],
         r1=r1, c1=c1, c2=c2, dtc_t0=t0, dtc_delay=delays, trim_step=trim_step,
-        sampler_offset=offset, pfd_reset=reset, pfd_gain=pfd_gain,
-        leakage=-cp["leak"], bias_tau_fast=bias["tau_fast"], bias_tau_slow=bias["tau_slow"],
-        bias_release_step=bias["release_step"], corner=corner.name,
-        source={"vco": "transistors: bias, vtoi, ring, restore; bands away from the searched one scaled from its curve",
-                "cp": "transistors: bias and pump; DN scaled by the worst of 8 mismatch seeds",
+        sampler_offset=offset, pfd_reset=reset, pfd_gain=pfd_gain, leakage=-blocks["leak"],
+        bias_tau_fast=bias["tau_fast"], bias_tau_slow=bias["tau_slow"],
+        bias_release_step=bias["release_step"], ring_tau=bias["ring_tau"], corner=corner.name,
+        source={"vco": "transistors: bias, vtoi, ring and restore; four bands a range at vmid with "
+                       "1/f^2 fitted over the bank, full curves of the searched band and its neighbours",
+                "cp": "transistors: bias and pump over code and vctrl; DN scaled by the worst of "
+                      "8 mismatch seeds at code 32",
                 "filter": "netlist values times the corner's rscale and cscale",
                 "dtc": "transistors: bias and DTC, all 256 codes",
                 "sampler": "transistors: offset and trim step by bisection",
                 "pfd": "transistors: net pulse at -+2 ps and the reset pulse",
-                "bias": "transistors: bias, vtoi and a copy of the fixed header",
+                "bias": "transistors: bias, vtoi and a copy of the ring's fixed header",
                 "noise": "first-build stand-ins for the sampled model's own noise"})
-
-
-def loop_cases(corner, vco, cp, params, table):
-    """Calibrate at each temperature where measured, run at each: the
-    margin and bandwidth of every pairing. Returns the corner's own case
-    and the list of all."""
-    temps = [corner.temp] + [t for t in TEMPERATURE_ENDS if t != corner.temp]
-    curves, pumps = {corner.temp: None}, {corner.temp: (cp["up"], cp["dn"])}
-    centres = {corner.temp: vco["at_vmid"]}
-    for t in temps[1:]:
-        curves[t] = vco["at_ends"][t]
-        pumps[t] = cp["at_ends"][t]
-        centres[t] = vco["centre_ends"][t]
-    r0, b0 = vco["searched"]
-
-    def params_at(t):
-        vco_table = np.array(params.vco_freq)
-        if curves[t] is not None:
-            vco_table[r0, b0] = curves[t]
-        up, dn = pumps[t]
-        return plant_params(corner, vco, cp, (params.r1, params.c1, params.c2),
-                            (params.dtc_t0, params.dtc_delay), (params.sampler_offset, params.trim_step),
-                            (params.pfd_gain, params.pfd_reset),
-                            {"tau_fast": params.bias_tau_fast, "tau_slow": params.bias_tau_slow,
-                             "release_step": params.bias_release_step},
-                            pump_tables=(up, dn), vco_table=vco_table)
-
-    cases = []
-    for calibrated_at in temps:
-        found = min(((r, b) for r in range(RANGES) for b in range(BANDS)),
-                    key=lambda rb: abs(centres[calibrated_at][rb] - F_CENTRE))
-        if found != (r0, b0):
-            # Only the corner's searched band has its curve at the other temperatures.
-            continue
-        at_calibration = params_at(calibrated_at)
-        code = calibration.calibrate(at_calibration, r0, b0, table)
-        for running_at in temps:
-            running = params_at(running_at)
-            loop = linear_loop(running, r0, b0, code)
-            cases.append({"calibrated": calibrated_at, "running": running_at, "code": code,
-                          "loop": loop})
-    own = next(c for c in cases if c["calibrated"] == corner.temp and c["running"] == corner.temp)
-    return own, cases
 
 
 def cold_start(corner, params):
@@ -689,45 +666,144 @@ def main():
     corner = Corner.from_environment()
     spiceinit(corner.folder)
     table = calibration.read_table()
+    temps = [corner.temp] + [t for t in TEMPERATURE_ENDS if t != corner.temp]
+    grid = vco_grid(corner)
+    cp_grid = np.linspace(0.1, corner.vdd - 0.1, 11)
 
-    vco = measure_vco(corner)
-    cp = measure_cp(corner)
-    dtc = measure_dtc(corner)
-    sampler = measure_sampler(corner)
-    pfd = measure_pfd(corner)
-    bias = measure_bias(corner)
-    params = plant_params(corner, vco, cp, filter_values(corner), dtc, sampler, pfd, bias)
+    # BLOCKS AT THE CORNER
+    band_sets = {t: CENTRE_BANDS if t == corner.temp else END_BANDS for t in temps}
+    centre_points = {t: [(r, b, corner.vmid) for r in range(RANGES) for b in band_sets[t]] for t in temps}
+    code_parts = split(list(range(ICP_CODES)), WORKERS)
+    dtc_parts = split(list(range(DTC_CODES)), WORKERS)
+    trims = (0, TRIM_CENTRE, 63)
+    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points[t], t)) for index, t in enumerate(temps)]
+    jobs += [(run_cp, (corner, f"cp{k}", part, cp_grid, None, SEEDS if k == 0 else ()))
+             for k, part in enumerate(code_parts)]
+    jobs += [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(dtc_parts)]
+    jobs += [(ngspice, (corner, f"sampler{trim}", sampler_deck(corner, trim), ["threshold"]))
+             for trim in trims]
+    jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)), (run_bias, (corner, False))]
+    results = iter(parallel(jobs))
+
+    centres = {}
+    for t in temps:
+        values = np.array(next(results)).reshape(RANGES, len(band_sets[t]))
+        centres[t] = fit_bands(band_sets[t], values)
+    pump_values = [next(results) for _ in code_parts]
+    up = np.zeros((ICP_CODES, len(cp_grid)))
+    dn = np.zeros((ICP_CODES, len(cp_grid)))
+    for part, values in zip(code_parts, pump_values):
+        up[part], dn[part] = cp_tables(values, part, cp_grid)
+    seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(pump_values[0], up, dn, cp_grid)
+    delays = {}
+    for _ in dtc_parts:
+        delays.update(next(results))
+    delay = np.array([delays[c] for c in range(DTC_CODES)])
+    if delay[-1] <= delay[0]:
+        raise BenchError("DTC delay does not grow from code 0 to 255")
+    threshold = {trim: next(results)["threshold"] for trim in trims}
+    trim_step = (threshold[63] - threshold[0]) / 63
+    if trim_step <= 0:
+        raise BenchError(f"sampler trim does not delay REF: thresholds {threshold}")
+    pfd = next(results)
+    fast, slow = next(results), next(results)
+    bias = bias_figures(fast, slow)
+
+    # TUNING CURVES NEAR THE CENTRE FREQUENCY
+    # The fitted pick gets a full curve and its neighbours a point at vmid,
+    # then every band picked at one temperature gets its curve at the others.
+    curves = {t: {} for t in temps}
+    picked = {t: nearest(centres[t]) for t in temps}
+    for round_index in range(4):
+        jobs = []
+        for t in temps:
+            r, b = picked[t]
+            for neighbour in (b - 1, b + 1):
+                if 0 <= neighbour < BANDS and (r, neighbour) not in curves[t]:
+                    jobs.append((t, (r, neighbour), [corner.vmid]))
+            for rb in set(picked.values()):
+                if rb not in curves[t]:
+                    jobs.append((t, rb, list(grid)))
+        if not jobs:
+            break
+        results = parallel([(run_vco, (corner, f"vco_round{round_index}_{k}",
+                                       [(rb[0], rb[1], v) for v in points], t))
+                            for k, (t, rb, points) in enumerate(jobs)])
+        for (t, rb, points), values in zip(jobs, results):
+            if len(points) == 1:
+                centres[t][rb] = values[0]
+            else:
+                check_curve(rb, t, values)
+                curves[t][rb] = np.array(values)
+                centres[t][rb] = values[len(grid) // 2]
+        picked = {t: nearest(centres[t]) for t in temps}
+    else:
+        raise BenchError("the band search's pick kept moving with each measurement")
+
+    blocks = {"grid": grid, "cp_grid": cp_grid, "up": up, "dn": dn, "seed_ratio": seed_ratio,
+              "leak": pump_values[0]["leak"], "filter": filter_values(corner),
+              "dtc": (delay[0], delay - delay[0]), "sampler": (-threshold[TRIM_CENTRE], trim_step),
+              "pfd": pfd, "bias": bias, "vco": vco_table(grid, centres[corner.temp], curves[corner.temp])}
+    params = plant_params(corner, blocks)
     params.to_json(corner.folder / "plant.json")
 
-    r0, b0 = vco["searched"]
-    own, cases = loop_cases(corner, vco, cp, params, table)
-    code = own["code"]
-    loop = own["loop"]
-    margins = [c["loop"].phase_margin() for c in cases]
-    bandwidths = [c["loop"].bandwidth() for c in cases]
-    design = calibration.design_gain(table)
+    # CALIBRATION AT EACH TEMPERATURE
+    searched = picked
+    tables = {t: vco_table(grid, centres[t], curves[t]) for t in temps}
+    codes = {t: calibration.calibrate(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
+             for t in temps}
+    end_codes = sorted(set(codes.values()))
+    ends = temps[1:]
+    results = parallel([(run_cp, (corner, f"cp_temp{k}", end_codes, cp_grid, t))
+                        for k, t in enumerate(ends)])
+    pumps = {corner.temp: (up, dn)}
+    for t, values in zip(ends, results):
+        end_up, end_dn = up.copy(), dn.copy()
+        end_up[end_codes], end_dn[end_codes] = cp_tables(values, end_codes, cp_grid)
+        pumps[t] = (end_up, end_dn)
 
-    start_gain = calibration.gain_start()
-    spur = spur_run(params, r0, b0, code, start_gain, seed=1)
+    # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE
+    # The loop stays in the band found at calibration while the temperature moves.
+    cases = []
+    nominal_r1 = blocks["filter"][0] / corner.rscale
+    for calibrated_at in temps:
+        r, b = searched[calibrated_at]
+        for running_at in temps:
+            running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
+            loop = linear_loop(running, r, b, codes[calibrated_at])
+            cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
+    own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
+    r0, b0 = searched[corner.temp]
+    code = codes[corner.temp]
+    design = calibration.design_gain(table, nominal_r1, own.n)
+
+    # SAMPLED MODEL
+    spur = spur_run(params, r0, b0, code, calibration.gain_start(), seed=1)
     lock_us = cold_start(corner, params)
 
     figures = {
-        "pm_deg": worst_low(margins),
-        "bw_mhz": loop.bandwidth() / 1e6,
-        "bw_low_mhz": min(bandwidths) / 1e6,
-        "bw_high_mhz": max(bandwidths) / 1e6,
+        "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
+        "bw_mhz": own.bandwidth() / 1e6,
+        "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
+        "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
         "spur_dbc": spur["spur_dbc"],
         "dtc_gain_err_pre_pct": spur["dtc_gain_err_pre_pct"],
         "dtc_gain_err_post_pct": spur["dtc_gain_err_post_pct"],
         "icp_code": code,
-        "loop_gain_rel": loop.loop_gain / design,
-        "kvco_ghz_per_v": loop.kvco / 1e9,
-        "icp_ua": loop.icp / params.pfd_gain * 1e6,
+        "loop_gain_rel": own.loop_gain / design,
+        "loop_gain_rel_low": min(c[3].loop_gain for c in cases) / design,
+        "loop_gain_rel_high": max(c[3].loop_gain for c in cases) / design,
+        "kvco_ghz_per_v": own.kvco / 1e9,
+        "icp_ua": own.icp / params.pfd_gain * 1e6,
         "pfd_gain": params.pfd_gain,
-        "h_spur": float(loop.magnitude(params.f_ref / 64)),
-        "cp_seed_mismatch_pct": cp["seed_mismatch_pct"],
+        "h_spur": float(own.magnitude(params.f_ref / 64)),
+        "cp_mismatch_pct": nominal_pct,
+        "cp_seed_mismatch_pct": seed_pct,
         "sampler_offset_ps": params.sampler_offset * 1e12,
+        "trim_step_ps": params.trim_step * 1e12,
         "dtc_lsb_ps": params.dtc_lsb * 1e12,
+        "ring_tau_us": params.ring_tau * 1e6,
+        "bias_tau_fast_us": params.bias_tau_fast * 1e6,
         "band": b0,
         "range": r0,
         "lock_vctrl": lock_vctrl(params, r0, b0, F_CENTRE),
@@ -737,11 +813,12 @@ def main():
         figures["lock_us"] = lock_us
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for case in cases:
-        print(f"# calibrated at {case['calibrated']:g} C, running at {case['running']:g} C: code {case['code']}, "
-              f"margin {case['loop'].phase_margin():.2f} deg, bandwidth {case['loop'].bandwidth() / 1e6:.3f} MHz")
+    for calibrated_at, running_at, case_code, loop in cases:
+        print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
+              f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
+    print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
     if lock_us is None:
-        print("# lock_us not printed: benches/logic.py, the cold start through the logic, is not there")
+        print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
     print(f"# {time.time() - started:.0f} s")
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     return 0

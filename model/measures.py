@@ -97,3 +97,23 @@ def worst_magnitude(values):
     if not values or not all(math.isfinite(v) for v in values):
         raise MeasureError(f"no worst of {values}")
     return max(values, key=abs)
+
+
+# JITTER
+def integrated_jitter(f, l_dbc, f0):
+    """RMS time jitter in s from single-sideband L(f) in dBc/Hz, a power law
+    between the given offsets, integrated exactly over both sidebands."""
+    f = np.asarray(f, dtype=float)
+    s = 2 * 10 ** (np.asarray(l_dbc, dtype=float) / 10)      # rad^2/Hz, one-sided
+    if f.ndim != 1 or len(f) < 2 or f.shape != s.shape or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("offsets must rise from above zero, one level each")
+    if not np.all(np.isfinite(s)) or not math.isfinite(f0) or f0 <= 0:
+        raise MeasureError("levels and carrier must be finite")
+    total = 0.0
+    for f1, f2, s1, s2 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total) / (2 * math.pi * f0)

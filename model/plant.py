@@ -39,7 +39,7 @@ def _real(name, value, positive=False, nonnegative=False):
     return value
 
 
-def _table(name, value, shape, positive=False):
+def _table(name, value, shape, positive=False, nonnegative=False):
     try:
         array = np.array(value, dtype=float)
     except (TypeError, ValueError) as error:
@@ -50,6 +50,8 @@ def _table(name, value, shape, positive=False):
         raise ValueError(f"{name} holds a non-finite value")
     if positive and np.any(array <= 0):
         raise ValueError(f"{name} must be positive everywhere")
+    if nonnegative and np.any(array < 0):
+        raise ValueError(f"{name} must not be negative anywhere")
     return array
 
 
@@ -105,8 +107,8 @@ class PlantParams:
             if len(grid) < 2 or np.any(np.diff(grid) <= 0):
                 raise ValueError(f"{name} must rise through at least two points")
         self.vco_freq = _table("vco_freq", self.vco_freq, (RANGES, BANDS, len(self.vco_vctrl)), positive=True)
-        self.icp_up = _table("icp_up", self.icp_up, (ICP_CODES, len(self.icp_vctrl)), positive=True)
-        self.icp_dn = _table("icp_dn", self.icp_dn, (ICP_CODES, len(self.icp_vctrl)), positive=True)
+        self.icp_up = _table("icp_up", self.icp_up, (ICP_CODES, len(self.icp_vctrl)), nonnegative=True)
+        self.icp_dn = _table("icp_dn", self.icp_dn, (ICP_CODES, len(self.icp_vctrl)), nonnegative=True)
         self.dtc_delay = _table("dtc_delay", self.dtc_delay, (DTC_CODES,))
         if self.dtc_delay[0] != 0:
             raise ValueError("dtc_delay is counted from code 0, so its first entry must be 0")

@@ -13,7 +13,7 @@ C_TOTAL_MAX = 100e-12
 R1_MAX = 10e3
 
 # GAIN WINDOW
-GAINS = (0.9, 1.0, 1.3)
+GAINS = (0.91, 1.0, 1.25)
 RC_SCALES = (0.8, 1.0, 1.2)  # R and C move together, R1 C1 x0.64 to x1.44
 
 

@@ -90,7 +90,10 @@ def test_closed_loop_unity_at_low_frequency(design):
 
 
 # GAIN WINDOW
-@pytest.mark.parametrize("gain", (0.9, 1.0, 1.3))
+# Calibration with the 6-bit pump holds the loop gain within 0.91 to 1.25 of
+# typical at every corner, temperature law included, and within -+5 % at the
+# corner where it calibrated.
+@pytest.mark.parametrize("gain", (0.91, 1.0, 1.25))
 @pytest.mark.parametrize("scale", (0.8, 1.0, 1.2))
 def test_margin_over_gain_window(design, gain, scale):
     assert design.scaled(gain, scale, scale).phase_margin() >= 63
@@ -98,24 +101,28 @@ def test_margin_over_gain_window(design, gain, scale):
 
 @pytest.mark.parametrize("scale", (0.8, 1.0, 1.2))
 def test_bandwidth_floor_over_gain_window(design, scale):
-    assert design.scaled(0.9, scale, scale).bandwidth() >= 3.5e6
+    assert design.scaled(0.91, scale, scale).bandwidth() >= 3.6e6
 
 
-# Listed miss: at 1.3 times the typical loop gain the bandwidth reaches 5.33
-# to 5.45 MHz and |H(f_ref/64)| 0.754 to 0.774. See the gain-window note.
-@pytest.mark.xfail(strict=True, reason="gain 1.3 overshoots the 5.3 MHz and 0.75 budgets")
-@pytest.mark.parametrize("scale", (1.0, 1.2))
+@pytest.mark.parametrize("scale", [0.8, 1.0, pytest.param(1.2, marks=pytest.mark.xfail(
+    strict=False, reason="gain-window ceiling: 5.22 MHz at gain 1.25 with R1 C1 x1.44, over 5.2"))])
 def test_bandwidth_ceiling_over_gain_window(design, scale):
-    corner = design.scaled(1.3, scale, scale)
-    assert corner.bandwidth() <= 5.3e6
+    corner = design.scaled(1.25, scale, scale)
+    assert corner.bandwidth() <= 5.2e6
     assert corner.magnitude(F_SPUR) <= 0.75
 
 
-def test_ceiling_holds_at_gain_1_25(design):
-    for scale in (0.8, 1.0, 1.2):
-        corner = design.scaled(1.25, scale, scale)
-        assert corner.bandwidth() <= 5.3e6
-        assert corner.magnitude(F_SPUR) <= 0.75
+@pytest.mark.parametrize("gain", (0.95, 1.05))
+def test_calibration_error_inside_the_locked_bandwidth(design, gain):
+    assert 3.6e6 <= design.scaled(gain).bandwidth() <= 4.4e6
+
+
+# Listed miss: -+5 % of loop gain gives 3.79 and 4.21 MHz, just outside the
+# 3.8 to 4.2 MHz that calibration aims at. See the gain-window note.
+@pytest.mark.xfail(strict=False, reason="calibration window: -+5 % gives 3.79 and 4.21 MHz at tt")
+@pytest.mark.parametrize("gain", (0.95, 1.05))
+def test_calibration_error_inside_the_aimed_bandwidth(design, gain):
+    assert 3.8e6 <= design.scaled(gain).bandwidth() <= 4.2e6
 
 
 # CODES

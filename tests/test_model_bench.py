@@ -1,0 +1,143 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measures import MeasureError, check_log, parse_figures, worst_high, worst_low
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+# PRINTED FIGURES
+def test_figures_read():
+    text = "junk\nf0 = 7.98E+09\n  f1=-1.5e-3 \nfirst = 2\n"
+    assert parse_figures(text, ["f0", "f1"]) == {"f0": 7.98e9, "f1": -1.5e-3}
+
+
+@pytest.mark.parametrize("text", ["f0 = 1\nf0 = 2\n", "f0 = \n", "f0 = abc\n", "f0 = nan\n", "g0 = 1\n"])
+def test_garbled_figures_fail(text):
+    with pytest.raises(MeasureError):
+        parse_figures(text, ["f0"])
+
+
+@pytest.mark.parametrize("text", ["f0 = 1\n", "f0 = 1\ndoAnalyses: TRAN:  Timestep too small\nRUN COMPLETE\n",
+                                  "Error on line 3\nRUN COMPLETE\n", "tran simulation(s) aborted\nRUN COMPLETE"])
+def test_failed_runs_fail(text):
+    with pytest.raises(MeasureError):
+        check_log(text, "deck")
+
+
+def test_complete_run_passes():
+    check_log("f0 = 1\nRUN COMPLETE\n", "deck")
+
+
+@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0)])
+def test_worst_in_either_order(values):
+    assert worst_low(values) == 1.0 and worst_high(values) == 3.0
+
+
+@pytest.mark.parametrize("values", [(), (1.0, float("nan"))])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(MeasureError):
+        worst_low(values)
+
+
+# BAND FIT
+def test_band_fit_recovers_a_capacitor_bank():
+    # f = 1/sqrt(a + c b) with a different a a range
+    truth = np.array([[1 / math.sqrt(a + 2e-22 * b) for b in range(16)]
+                      for a in (1.2e-20, 1.0e-20, 0.8e-20, 0.6e-20)])
+    bands = (0, 5, 10, 15)
+    fitted = bench.fit_bands(bands, truth[:, bands])
+    assert fitted == pytest.approx(truth, rel=1e-9)
+    assert bench.nearest(fitted) == min(((r, b) for r in range(4) for b in range(16)),
+                                        key=lambda rb: abs(truth[rb] - 7.98e9))
+
+
+def test_band_fit_rejects_rising_bands():
+    with pytest.raises(bench.BenchError):
+        bench.fit_bands((0, 15), np.array([[7e9, 8e9]] * 4))
+
+
+# LAGS
+def test_rise_time_of_an_exponential():
+    t = np.linspace(0, 40e-6, 8001)
+    assert bench.rise_time(t, 1 - np.exp(-t / 2e-6)) == pytest.approx(2e-6, rel=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.rise_time(t, np.exp(-t / 2e-6))
+
+
+def test_two_lags_recovered():
+    t = np.array(bench.BIAS_TIMES + [60e-6])
+    tau, lag = 0.8e-6, 20e-6
+    bias = 1 - np.exp(-t / tau)
+    ring = 1 - (tau * np.exp(-t / tau) - lag * np.exp(-t / lag)) / (tau - lag)
+    fitted_tau, fitted_lag = bench.fit_lags(t, bias, ring)
+    assert fitted_tau == pytest.approx(tau, rel=0.05)
+    assert fitted_lag == pytest.approx(lag, rel=0.02)
+
+
+# FILTER VALUES
+NETLIST = """* cells
+.subckt lf vctrl vhold hold_hi hold_lo vmid vdd vss wl=1
+R1 vctrl top {3.477k*rscale}
+C1 top vss {92.28p*cscale}
+C2 vctrl vss {3.076p*cscale}
+.ends lf
+"""
+
+
+def corner(tmp_path, text, rscale=1.2, cscale=0.8):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return bench.Corner("x", 0.7, 25.0, rscale, cscale, path, path, tmp_path)
+
+
+def test_filter_values_take_the_corner_scales(tmp_path):
+    r1, c1, c2 = bench.filter_values(corner(tmp_path, NETLIST))
+    assert (r1, c1, c2) == pytest.approx((3.477e3 * 1.2, 92.28e-12 * 0.8, 3.076e-12 * 0.8), rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("R1 ", "Rx "), NETLIST.replace(".subckt lf", ".subckt lff"),
+                                  NETLIST.replace("{92.28p*cscale}", "92.28p")])
+def test_filter_values_garbled_fail(tmp_path, text):
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(corner(tmp_path, text))
+
+
+# PUMP
+def pump_values(ratios):
+    values = {}
+    for seed, ratio in zip(bench.SEEDS, ratios):
+        values[f"seed_up_{seed}"], values[f"seed_dn_{seed}"] = 20e-6, 20e-6 * ratio
+    return values
+
+
+@pytest.mark.parametrize("ratios", [(1.02, 0.93, 1.05, 1.0, 1.0, 1.0, 1.0, 1.0),
+                                    (1.0, 1.0, 1.0, 1.0, 1.0, 1.05, 0.93, 1.02)])
+def test_worst_seed_in_either_order(ratios):
+    grid = np.linspace(0.1, 0.6, 11)
+    up = np.full((64, 11), 20e-6)
+    dn = up * 1.01
+    ratio, worst_pct, nominal_pct = bench.cp_seed_ratio(pump_values(ratios), up, dn, grid)
+    assert worst_pct == pytest.approx(-7.0) and nominal_pct == pytest.approx(1.0)
+    assert ratio == pytest.approx(0.93 / 1.01)
+
+
+def test_pump_tables_flowing_backwards_fail():
+    grid = [0.3, 0.4]
+    values = {"iup_0_0": 1e-6, "iup_0_1": 1e-6, "idn_0_0": 1e-6, "idn_0_1": -1e-6}
+    with pytest.raises(bench.BenchError):
+        bench.cp_tables(values, [0], grid)
+
+
+def test_missing_corner_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Corner.from_environment()

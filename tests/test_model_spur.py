@@ -1,0 +1,75 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.measures import MeasureError, spur_dbc, spur_lines
+from model.sampled import bow, residual_spur
+
+F_SPUR_CASE = 312.5e6 * (25 + 1 / 64)     # 7.8174 GHz
+LSB = 290e-12 / 255
+
+
+def used_codes():
+    return 1 / F_SPUR_CASE / LSB
+
+
+# PLANTED DTC ERRORS AT |H| = 1
+# 1.8 % of a 127.9 ps period is a 0.733 ps sawtooth fundamental, a 1 ps bow
+# over the codes in use adds 0.405 ps in quadrature: -33.7 dBc.
+def test_gain_error_and_bow_give_the_budget_figure():
+    spur = residual_spur(LSB, 0.018, bow(1e-12, used_codes()), F_SPUR_CASE)
+    assert spur == pytest.approx(-33.7, abs=0.4)
+
+
+def test_planted_errors_each_alone():
+    assert residual_spur(LSB, 0.018, bow(0, used_codes()), F_SPUR_CASE) == pytest.approx(-34.9, abs=0.3)
+    assert residual_spur(LSB, 0.0, bow(1e-12, used_codes()), F_SPUR_CASE) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_doubled_gain_error_is_6_db_up():
+    once = residual_spur(LSB, 0.018, bow(0, used_codes()), F_SPUR_CASE)
+    twice = residual_spur(LSB, 0.036, bow(0, used_codes()), F_SPUR_CASE)
+    assert twice - once == pytest.approx(6.0, abs=0.3)
+
+
+def test_sign_of_gain_error_does_not_matter():
+    minus = residual_spur(LSB, -0.018, bow(-1e-12, used_codes()), F_SPUR_CASE)
+    assert minus == pytest.approx(-33.7, abs=0.4)
+
+
+def test_dithered_code_alone_is_far_below_the_limit():
+    assert residual_spur(LSB, 0.0, bow(0, used_codes()), F_SPUR_CASE) < -60
+
+
+# SPUR MEASURE
+def tone(amplitude, line, period=64, periods=16, phase=0.3):
+    k = np.arange(period * periods)
+    return amplitude * np.sin(2 * np.pi * line * k / period + phase)
+
+
+def test_known_tone():
+    # 1 ps at 7.8174 GHz: theta = 0.04912 rad, -32.17 dBc
+    expected = 20 * math.log10(2 * math.pi * F_SPUR_CASE * 1e-12 / 2)
+    assert spur_dbc(tone(1e-12, 1), F_SPUR_CASE, 64) == pytest.approx(expected, abs=1e-6)
+    assert spur_dbc(tone(2e-12, 1), F_SPUR_CASE, 64) == pytest.approx(expected + 20 * math.log10(2), abs=1e-6)
+
+
+@pytest.mark.parametrize("big, small", [(1, 3), (3, 1)])
+def test_largest_line_in_either_order(big, small):
+    lines = spur_lines(tone(1e-12, big) + tone(0.2e-12, small), 64)
+    assert lines[big - 1] == pytest.approx(1e-12, rel=1e-9)
+    assert lines[small - 1] == pytest.approx(0.2e-12, rel=1e-9)
+    assert spur_dbc(tone(1e-12, big) + tone(0.2e-12, small), F_SPUR_CASE, 64) == pytest.approx(
+        spur_dbc(tone(1e-12, 1), F_SPUR_CASE, 64), abs=1e-9)
+
+
+def test_offset_is_not_a_spur():
+    assert spur_dbc(np.full(640, 5e-12), F_SPUR_CASE, 64) == -math.inf
+
+
+@pytest.mark.parametrize("record", [np.zeros(100), np.zeros(0), np.r_[np.zeros(63), np.nan],
+                                    np.zeros((2, 64))])
+def test_garbled_record_fails(record):
+    with pytest.raises(MeasureError):
+        spur_dbc(record, F_SPUR_CASE, 64)
