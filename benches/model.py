@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import os
@@ -17,10 +18,11 @@ sys.path.insert(0, str(ROOT))
 from model import calibration  # noqa: E402
 from model.measures import MeasureError, check_log, parse_figures, worst_low  # noqa: E402
 from model.plant import BANDS, DTC_CODES, ICP_CODES, RANGES, TRIM_CENTRE, PlantParams  # noqa: E402
-from model.sampled import (F_CENTRE, ideal_gain, linear_loop, lock_vctrl, search_band,  # noqa: E402
+from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, lock_vctrl,  # noqa: E402
                            spur_run)
 
 WORKERS = 3
+F_SPUR_OUT = 312.5e6 * (25 + SPUR_FRACTION)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SEEDS = range(1, 9)
 SEED_SIGMA = 0.01             # V of threshold a device
@@ -221,10 +223,10 @@ def vco_grid(corner):
                      vmid + corner.hold_step, corner.vdd - WINDOW_MARGIN, corner.vdd - 0.1])
 
 
-def nearest(centre):
+def nearest(centre, target=F_CENTRE):
     """Range and band that an ideal search picks at vmid."""
     return min(((r, b) for r in range(RANGES) for b in range(BANDS)),
-               key=lambda rb: abs(centre[rb] - F_CENTRE))
+               key=lambda rb: abs(centre[rb] - target))
 
 
 def vco_table(grid, centre, curves):
@@ -646,19 +648,49 @@ def plant_params(corner, blocks, vco_freq=None, pump=None):
                 "noise": "first-build stand-ins for the sampled model's own noise"})
 
 
-def cold_start(corner, params):
+def start_cold_start(corner, params):
+    """The cold start through the logic in cocotb, as its own process so that
+    it runs beside the spur run. Returns the process, or None without the
+    logic's bench."""
     script = ROOT / "benches" / "logic.py"
     if not script.exists():
         return None
     path = corner.folder / "plant.json"
     params.to_json(path)
-    out = corner.folder / "cold_start"
-    result = subprocess.run([sys.executable, str(script), "--cold-start", str(path), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
-    (corner.folder / "cold_start.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    with open(corner.folder / "cold_start.log", "w") as log:
+        return subprocess.Popen([sys.executable, str(script), "--cold-start", str(path),
+                                 "--out", str(corner.folder / "cold_start")],
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_cold_start(corner, process):
+    if process is None:
+        return None
+    process.wait()
+    text = (corner.folder / "cold_start.log").read_text(errors="replace")
+    if process.returncode != 0:
         raise BenchError(f"cold start through the logic failed: see {corner.folder / 'cold_start.log'}")
-    return parse_figures(result.stdout, ["lock_us"])["lock_us"]
+    return parse_figures(text, ["lock_us"])["lock_us"]
+
+
+def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
+    """The noise bench's sources at this corner's lock point, shaped by the
+    calibrated loop. Returns None without the noise bench."""
+    path = ROOT / "benches" / "noise.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("noise_bench", path)
+    noise_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(noise_bench)
+    from model import noise as phase_noise
+    point = noise_bench.LockPoint(band=band, range=range_code, vctrl=vctrl, icp_code=code, on_time=on_time)
+    try:
+        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(corner.netlist),
+                                     corner.vdd, point)
+    except noise_bench.NoiseBenchError as error:
+        raise BenchError(f"noise bench: {error}") from None
+    jitter = phase_noise.rj_ps(result["profiles"], loop)
+    return jitter, result["figures"]
 
 
 def main():
@@ -712,18 +744,25 @@ def main():
     # TUNING CURVES NEAR THE CENTRE FREQUENCY
     # The fitted pick gets a full curve and its neighbours a point at vmid,
     # then every band picked at one temperature gets its curve at the others.
+    # The spur case searches for its own frequency at the corner's temperature.
+    targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
     curves = {t: {} for t in temps}
-    picked = {t: nearest(centres[t]) for t in temps}
-    for round_index in range(4):
+    measured = {t: set() for t in temps}
+    picked = {key: nearest(centres[key[0]], key[1]) for key in targets}
+    for round_index in range(5):
+        needed = {t: {picked[(s, F_CENTRE)] for s in temps} for t in temps}
+        needed[corner.temp].add(picked[(corner.temp, F_SPUR_OUT)])
         jobs = []
-        for t in temps:
-            r, b = picked[t]
+        for t, _ in targets:
+            r, b = picked[(t, _)]
             for neighbour in (b - 1, b + 1):
-                if 0 <= neighbour < BANDS and (r, neighbour) not in curves[t]:
+                if 0 <= neighbour < BANDS and (r, neighbour) not in measured[t]:
                     jobs.append((t, (r, neighbour), [corner.vmid]))
-            for rb in set(picked.values()):
-                if rb not in curves[t]:
-                    jobs.append((t, rb, list(grid)))
+                    measured[t].add((r, neighbour))
+        for t in temps:
+            for rb in needed[t] - set(curves[t]):
+                jobs.append((t, rb, list(grid)))
+                measured[t].add(rb)
         if not jobs:
             break
         results = parallel([(run_vco, (corner, f"vco_round{round_index}_{k}",
@@ -736,7 +775,7 @@ def main():
                 check_curve(rb, t, values)
                 curves[t][rb] = np.array(values)
                 centres[t][rb] = values[len(grid) // 2]
-        picked = {t: nearest(centres[t]) for t in temps}
+        picked = {key: nearest(centres[key[0]], key[1]) for key in targets}
     else:
         raise BenchError("the band search's pick kept moving with each measurement")
 
@@ -748,7 +787,7 @@ def main():
     params.to_json(corner.folder / "plant.json")
 
     # CALIBRATION AT EACH TEMPERATURE
-    searched = picked
+    searched = {t: picked[(t, F_CENTRE)] for t in temps}
     tables = {t: vco_table(grid, centres[t], curves[t]) for t in temps}
     codes = {t: calibration.calibrate(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
              for t in temps}
@@ -777,9 +816,16 @@ def main():
     code = codes[corner.temp]
     design = calibration.design_gain(table, nominal_r1, own.n)
 
-    # SAMPLED MODEL
-    spur = spur_run(params, r0, b0, code, calibration.gain_start(), seed=1)
-    lock_us = cold_start(corner, params)
+    # NOISE, THEN THE SPUR RUN BESIDE THE COLD START
+    lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
+    noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
+    cold = start_cold_start(corner, params)
+    try:
+        spur_band = picked[(corner.temp, F_SPUR_OUT)]
+        spur_code = calibration.calibrate(params, *spur_band, table)
+        spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+    finally:
+        lock_us = finish_cold_start(corner, cold)
 
     figures = {
         "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
@@ -806,17 +852,25 @@ def main():
         "bias_tau_fast_us": params.bias_tau_fast * 1e6,
         "band": b0,
         "range": r0,
-        "lock_vctrl": lock_vctrl(params, r0, b0, F_CENTRE),
+        "lock_vctrl": lock_point,
         "gain_ideal": ideal_gain(params, F_CENTRE),
     }
     if lock_us is not None:
         figures["lock_us"] = lock_us
+    if noise is not None:
+        jitter, noise_figures = noise
+        figures["rj_ps"] = jitter.total_ps
+        figures.update({f"rj_{name}_ps": value for name, value in jitter.by_source_ps.items()})
+        for name in ("tuning_hz_rthz", "tuning_l1mhz_dbc", "ring_l1mhz_dbc", "ring_l1mhz_8ghz_dbc",
+                     "ring_flicker_corner_mhz", "dtc_jitter_ps"):
+            figures[f"noise_{name}"] = noise_figures[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for calibrated_at, running_at, case_code, loop in cases:
         print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
               f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
-    print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
+    if noise is None:
+        print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
     if lock_us is None:
         print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
     print(f"# {time.time() - started:.0f} s")

@@ -99,15 +99,20 @@ def test_depths_missing_fail(tmp_path):
 def table():
     p = PlantParams.typical()
     r, b = search_band(p)
-    icp = tuple(p.icp(code) for code in range(64))
-    vctrl = p.vmid
-    return calibration.Table(icp, icp[32] * p.kvco(r, b, vctrl))
+    icp = [p.icp(code) for code in range(64)]
+    return calibration.Table.from_currents(icp, icp[32] * p.kvco(r, b, p.vmid))
+
+
+def test_logic_table_is_read():
+    logic = calibration.read_table()
+    assert logic.current(32) == pytest.approx(20e-6)
+    assert logic.product == pytest.approx(6.6e9 * 20e-6, rel=0.01)
 
 
 def test_calibration_at_typical_picks_the_design_code():
     p = PlantParams.typical()
     r, b = search_band(p)
-    assert calibration.calibrate(p, r, b, table()) == 32
+    assert abs(calibration.calibrate(p, r, b, table()) - 32) <= 1
 
 
 @pytest.mark.parametrize("scale, direction", [(1.3, -1), (0.7, 1)])
@@ -118,9 +123,19 @@ def test_calibration_follows_kvco(scale, direction):
     curve[r, b] = p.frequency(r, b, p.vmid) + scale * (curve[r, b] - p.frequency(r, b, p.vmid))
     steep = replace(p, vco_freq=curve)
     code = calibration.calibrate(steep, r, b, table())
-    assert (code - 32) * direction > 0
-    icp = np.asarray(table().icp)
-    assert icp[code] * calibration.kvco_estimate(steep, r, b, table()) == pytest.approx(table().target, rel=0.04)
+    assert (code - 32) * direction > 3
+    logic = table()
+    product = logic.current(code) * calibration.kvco_estimate(steep, r, b, logic)
+    assert product == pytest.approx(logic.product, rel=0.04)
+
+
+def test_calibration_refuses_a_flat_band():
+    p = PlantParams.typical()
+    r, b = search_band(p)
+    curve = np.array(p.vco_freq)
+    curve[r, b] = p.frequency(r, b, p.vmid)
+    with pytest.raises(ValueError):
+        calibration.calibrate(replace(p, vco_freq=curve), r, b, table())
 
 
 def test_counted_kvco_is_near_the_slope():
@@ -136,8 +151,19 @@ def test_table_missing_fails(tmp_path):
         calibration.read_table(tmp_path / "calibration.svh")
 
 
-def test_table_garbled_fails(tmp_path):
+@pytest.mark.parametrize("cut", ["6'd40:", "CALIBRATION_TARGET", "ICP_FRACTION_BITS"])
+def test_table_garbled_fails(tmp_path, cut):
+    text = (calibration.ROOT / "rtl" / "calibration.svh").read_text()
+    lines = [line for line in text.splitlines() if cut not in line]
     path = tmp_path / "calibration.svh"
-    path.write_text("localparam int ICP_NA [0] = 2000;\nlocalparam int ICP_NA [2] = 6000;\n")
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        calibration.read_table(path)
+
+
+def test_table_repeated_code_fails(tmp_path):
+    text = (calibration.ROOT / "rtl" / "calibration.svh").read_text()
+    path = tmp_path / "calibration.svh"
+    path.write_text(text.replace("6'd41:", "6'd40:"))
     with pytest.raises(ValueError):
         calibration.read_table(path)

@@ -1,37 +1,40 @@
-# Loop gain window too wide for the bandwidth ceiling
+# Loop gain window against the bandwidth limits
 
-The architecture holds the loop gain `I_cp K_vco R1 / N` within 0.9 to 1.3 of
-typical by calibration and expects a phase margin of at least 63 deg, a
-closed-loop bandwidth of 3.5 to 5.3 MHz and |H(f_ref/64)| of at most 0.75 at
-every corner. We ran the linear model (`python3 -m model.size
---kvco-ghz-per-v 1.5`, filter sized for 4.00 MHz at I_cp 80 uA) over that
-window with R1 C1 at x0.64, x1 and x1.44.
+The loop gain `I_cp K_vco R1 / N` is set by calibration. The sequencer counts
+the divider at both hold taps, multiplies the count difference by each entry of
+the logic's I_cp table and keeps the code nearest the target product. With the
+6-bit pump the steps are at most 4 % near the operating code, so calibration
+lands within -+5 % of the design gain at the corner where it ran. The
+temperature law left in K_vco and I_cp moves the gain further once the die
+warms or cools, which the plan bounds at 0.91 to 1.25 of typical.
 
-The margin holds everywhere, with 64.5 deg at worst. The bandwidth and the
-spur transfer do not. At 1.3 times the typical gain the bandwidth is 5.25,
-5.33 and 5.45 MHz and |H(f_ref/64)| is 0.747, 0.754 and 0.774 for the three
-R1 C1 scales. The cause is plain. Above the zero the bandwidth grows almost in
-proportion to the loop gain, so 4.0 MHz at typical reaches 5.3 MHz at about
-1.3, and a slow R1 C1 adds a little peaking on top.
+We ran the linear model on the filter that `model.size` sizes for the
+architecture's example (K_vco 1.5 GHz/V, I_cp 80 uA, 4.00 MHz at typical),
+with R1 C1 at x0.64, x1 and x1.44.
 
-At the bottom of the window, gain 0.9 at typical gives 3.58 MHz, just under
-the specification's 3.6 MHz at the typical corner. The calibration's
-quantization at code 7 is about 6 % each way, so the typical corner itself
-lands at 0.94 to 1.06 and 3.75 to 4.24 MHz.
+| loop gain | margin (deg) | bandwidth (MHz) | abs H(f_ref/64) |
+|---|---|---|---|
+| 0.91 | 65.8 to 68.1 | 3.62 to 3.70 | 0.549 to 0.552 |
+| 0.95 | 66.1 to 68.1 | 3.79 to 3.86 | 0.572 to 0.574 |
+| 1.05 | 66.6 to 68.0 | 4.21 to 4.31 | 0.628 to 0.634 |
+| 1.25 | 64.9 to 67.3 | 5.04 to 5.22 | 0.725 to 0.748 |
 
-A second hazard sits in the calibration. It measures K_vco by counting and
-sets I_cp from that alone, so the 20 % spread of R1 stays in the loop gain. At
-ff (R1 x0.8) the gain comes out at 0.75 to 0.85 and the bandwidth at 3.1 to
-3.5 MHz, below the 3.5 MHz floor. This holds only if I_cp does not track 1/R1.
-A pump current set by a voltage across a resistor of the filter's kind would
-cancel it, while a beta multiplier's 1/R^2 current would not.
+The margin and the spur transfer hold across the window. Two cases miss by a
+little:
 
-## Fix
+- At typical R and C, -+5 % of gain gives 3.79 and 4.21 MHz, just outside the
+  3.8 to 4.2 MHz that calibration aims at. Both stay inside the locked 3.6 to
+  4.4 MHz. Above the zero the bandwidth follows the loop gain almost in
+  proportion, so a -+5 % window can only give -+5 % of bandwidth, and 4.0 MHz
+  -+5 % is 3.80 to 4.20 before any peaking. Holding the aim needs a finer pump
+  step at the operating code or a count over more cycles.
+- At gain 1.25 with R1 C1 x1.44 the bandwidth is 5.22 MHz against the plan's
+  5.2 MHz ceiling. The slow filter adds peaking on top of the high gain.
 
-- Hold the calibrated gain within 0.91 to 1.25 of typical. The model gives at
-  most 5.22 MHz and |H(f_ref/64)| 0.748 at 1.25, and 3.62 MHz at 0.91.
-- Make I_cp R1 independent of the resistor corner in the bias, or let the
-  calibration correct for R1.
+Both stay in `tests/test_model.py` as expected failures. The first build's
+case, a window of 0.9 to 1.3 with the 4-bit pump, is gone with that pump.
 
-Until either is in place the test suite keeps the 1.3 case as an expected
-failure (`test_bandwidth_ceiling_over_gain_window`).
+The corner's own figures come from the model bench, which calibrates with the
+logic's table and runs the corner's own I_cp(code). Note that the measured PFD
+gain near lock (about 1.3 in the first build) multiplies the loop gain seen by
+small phase errors, and the bench counts it.
