@@ -138,8 +138,8 @@ are listed in its module `tb/test_logic.py`, and `python3 benches/logic.py
 
 ## Results
 
-From `python3 benches/logic.py` at commit 18543f6 (2026-12-20), 25 cases, all
-passed, 7.1 minutes on one core. The plant is the model's typical stand-in
+From `python3 benches/logic.py` at commit 3f61902 (2026-12-20), 25 cases, all
+passed, 7.0 minutes on one core. The plant is the model's typical stand-in
 (`PlantParams.typical()`), changed as each case says, with its noise off
 unless jitter is on.
 
@@ -151,11 +151,11 @@ unless jitter is on.
 | dead bias | bias never starts | zero count, `search_err`, retry from bias settle | raised |
 | calibration | K_vco 0 and 8 x typical | `search_err` before the loop closes | raised |
 | loop close | typical, vctrl from 0 | lock at 24.97 us, locked counts 512 | 40 us, 512 +- 1 |
-| LMS a = 0.536 | 250 ps span | g -0.08 % (jitter off), +0.07 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
-| LMS a = 1/64 | 250 ps span | g -1.16 % (off), +0.10 % (on) | 2 % |
-| SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.25 % (off) and 1.76 % (on) of the centre ideal; trim 9 to 57 | 2 % |
+| LMS a = 0.536 | 250 ps span | g -0.08 % (jitter off), +0.03 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
+| LMS a = 1/64 | 250 ps span | g -1.16 % (off), -0.37 % (on) | 2 % |
+| SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.36 % of the centre ideal, jitter on or off; trim 9 to 57 | 2 % |
 | slow slip | typical, one div edge dropped in 1 000 cycles | `lol` 2049 cycles after the slip began | raised |
-| DTC span 120 ps | typical | `range_err` 9.97 us after LMS started | 20 us |
+| DTC span 120 ps | typical | `range_err` 9.98 us after LMS started | 20 us |
 | DTC span 130, 165 ps | typical | no `range_err` in 100 us | none |
 
 The low-gain plant is built from the typical one (K_vco and pump 20 % low,

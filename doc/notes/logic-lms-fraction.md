@@ -16,8 +16,8 @@ We added a uniform random offset from a 16-bit LFSR to the sum before the
 floor and carry the error without it, so the code's error stays the first
 difference of a bounded carried error (first-order shaped) but no longer
 follows the residue's pattern. With g averaged over 8192 cycles after 4096
-cycles of tracking, a = 1/64 now settles at -1.16 % with no noise and +0.10 %
-with noise, and a = 0.536 at -0.08 % and +0.07 % (logic bench at commit
-18543f6). The noiseless figure at
+cycles of tracking, a = 1/64 now settles at -1.16 % with no noise and -0.37 %
+with noise, and a = 0.536 at -0.08 % and +0.03 % (logic bench at commit
+3f61902). The noiseless figure at
 a = 1/64 is still about the spur budget's 1.2 %, so the spur row should be
 judged with the plant's noise on.
