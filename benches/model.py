@@ -1,0 +1,886 @@
+import importlib.util
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import calibration  # noqa: E402
+from model.measures import MeasureError, check_log, parse_figures, worst_low  # noqa: E402
+from model.plant import BANDS, DTC_CODES, ICP_CODES, RANGES, TRIM_CENTRE, PlantParams  # noqa: E402
+from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, lock_vctrl,  # noqa: E402
+                           spur_run)
+
+WORKERS = 3
+F_SPUR_OUT = 312.5e6 * (25 + SPUR_FRACTION)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+SEEDS = range(1, 9)
+SEED_SIGMA = 0.01             # V of threshold a device
+SEED_CODE = 32                # pump code of the mismatch seeds
+WINDOW_MARGIN = 0.2           # tuning window, V from each rail
+SAMPLER_SPAN = 50e-12         # offset search, each side of REF
+PFD_LEADS = (-8e-12, -2e-12, 2e-12, 8e-12)
+
+# START STATES
+# One ring node low and the next high, or the ring can sit at its balanced
+# point. The DTC's run latch and the sampler's latch start reset.
+RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd}"
+DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            env = os.environ
+            return cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                       float(env["SIGNOFF_RSCALE"]), float(env["SIGNOFF_CSCALE"]),
+                       Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                       Path(env["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this through signoff") from None
+        except ValueError as error:
+            raise BenchError(f"corner settings: {error}") from None
+
+    @property
+    def vmid(self):
+        return self.vdd / 2
+
+    @property
+    def hold_step(self):
+        return self.vdd / 14
+
+
+# NGSPICE
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def ngspice(corner, name, deck, names):
+    """One deck in its own folder, one thread. Returns the figures asked for."""
+    folder = corner.folder / name
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    error_path = folder / f"{name}.err"
+    # stderr apart, or its lines can split a printed figure
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log, stderr=errors)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with {result.returncode}: see {log_path}")
+    try:
+        check_log(text + error_path.read_text(errors="replace"), name)
+    except MeasureError as error:
+        raise BenchError(f"{error}: see {log_path}") from None
+    try:
+        return parse_figures(text, names)
+    except MeasureError as error:
+        raise BenchError(f"{error}: see {log_path}") from None
+
+
+def parallel(jobs):
+    """Runs (function, args) pairs, at most WORKERS at once, in order of the list."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *args) for function, args in jobs]
+        return [future.result() for future in futures]
+
+
+def head(corner, title, temp=None, parents=(), ramp=False):
+    lines = [title, f".include {corner.header}"]
+    if temp is not None and temp != corner.temp:
+        # A later .temp replaces the header's.
+        lines.append(f".temp {temp:g}")
+    lines.append(f".include {corner.netlist}")
+    lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
+    supply = "pwl(0 0 100n {vdd})" if ramp else "{vdd}"
+    lines += [f"vsupply vdd 0 {supply}", ".options method=trap rshunt=1e12"]
+    return lines
+
+
+def bit_levels(corner, prefix, value, width):
+    return [f"v{prefix}{bit} {prefix}{bit} 0 {corner.vdd * ((value >> bit) & 1)}"
+            for bit in reversed(range(width))]
+
+
+def alter_bits(corner, prefix, value, width):
+    return [f"alter v{prefix}{bit} dc={corner.vdd * ((value >> bit) & 1)}"
+            for bit in reversed(range(width))]
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+
+
+# Bias outputs that a deck does not use end in diodes, as in their own block.
+def bias_loads(*unused):
+    return [f"Nload_{name} {name} {name} 0 0 nmos_lvt nfin=1 l=42n" for name in unused]
+
+
+# OSCILLATOR
+def vco_deck(corner, points, temp=None):
+    lines = head(corner, "model: oscillator frequency over range, band and vctrl", temp)
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        "vfast fast 0 {vdd}",
+        "xvtoi vctrl ib_vtoi ihdr_fixed ihdr_tune vdd 0 vtoi",
+        f"xring ihdr_fixed ihdr_tune {bus('band', 4)} {bus('range', 2)} osc vdd 0 ring",
+        "xrestore osc clk vdd 0 restore",
+        "cload clk 0 4f",
+        f"vctrl vctrl 0 {corner.vmid}",
+        RING_KICK,
+    ]
+    lines += bias_loads("ib_cp", "ib_uga", "ib_dtc")
+    lines += bit_levels(corner, "band", 0, 4) + bit_levels(corner, "range", 0, 2)
+    lines += [".control", "set noaskquit"]
+    for index, (range_code, band, vctrl) in enumerate(points):
+        lines += alter_bits(corner, "band", band, 4) + alter_bits(corner, "range", range_code, 2)
+        lines += [
+            f"alter vctrl dc={vctrl:.6f}",
+            "let first = -1",
+            "let last = -1",
+            "let stop = 4n",
+            "while stop < 20n and last < 0",
+            "  tran 2p $&stop",
+            f"  meas tran first when v(clk)={corner.vmid} rise=4",
+            f"  meas tran last when v(clk)={corner.vmid} rise=12",
+            "  let const.first = first",
+            "  let const.last = last",
+            "  destroy all",
+            "  let stop = 2.5*stop",
+            "end",
+            "if first > 0 and last > first",
+            "  let frequency = 8/(last - first)",
+            f"  echo f{index} = $&frequency",
+            "end",
+        ]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_vco(corner, name, points, temp=None):
+    names = [f"f{index}" for index in range(len(points))]
+    values = ngspice(corner, name, vco_deck(corner, points, temp), names)
+    return [values[n] for n in names]
+
+
+def split(items, parts):
+    return [items[k::parts] for k in range(parts)]
+
+
+CENTRE_BANDS = (0, 5, 10, 15)      # at the corner's own temperature
+END_BANDS = (0, 15)                # at the other temperature ends
+
+
+def fit_bands(bands, measured):
+    """Frequency of every band at vmid from a few measured ones, measured[r]
+    in the order of `bands`. The bank adds capacitance in equal steps, so
+    1/f^2 is fitted as a line in the band code."""
+    codes = np.asarray(bands, dtype=float)
+    table = np.zeros((RANGES, BANDS))
+    for r in range(RANGES):
+        slope, offset = np.polyfit(codes, 1 / np.asarray(measured[r], dtype=float) ** 2, 1)
+        fitted = offset + slope * np.arange(BANDS)
+        if np.any(fitted <= 0) or slope <= 0:
+            raise BenchError(f"range {r}: band frequencies do not follow a capacitor bank")
+        table[r] = 1 / np.sqrt(fitted)
+    return table
+
+
+def vco_grid(corner):
+    vmid = corner.vmid
+    return np.array([0.1, WINDOW_MARGIN, vmid - corner.hold_step, vmid,
+                     vmid + corner.hold_step, corner.vdd - WINDOW_MARGIN, corner.vdd - 0.1])
+
+
+def nearest(centre, target=F_CENTRE):
+    """Range and band that an ideal search picks at vmid."""
+    return min(((r, b) for r in range(RANGES) for b in range(BANDS)),
+               key=lambda rb: abs(centre[rb] - target))
+
+
+def vco_table(grid, centre, curves):
+    """Measured curves where there are any, elsewhere the nearest measured
+    curve's shape scaled to the band's fitted centre."""
+    table = np.zeros((RANGES, BANDS, len(grid)))
+    middle = len(grid) // 2
+    for r in range(RANGES):
+        for b in range(BANDS):
+            if (r, b) in curves:
+                table[r, b] = curves[(r, b)]
+            else:
+                shape = curves[min(curves, key=lambda rb: (rb[0] != r, abs(rb[1] - b)))]
+                table[r, b] = shape / shape[middle] * centre[r, b]
+    return table
+
+
+def check_curve(rb, temp, curve):
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"range {rb[0]} band {rb[1]} at {temp:g} C: frequency does not rise "
+                         f"with vctrl: {np.round(np.asarray(curve) / 1e9, 4).tolist()} GHz")
+
+
+# CHARGE PUMP
+def cp_devices():
+    """Paths of every transistor under the pump, for the mismatch seeds."""
+    text = (ROOT / "blocks" / "cp.sp").read_text() + "\n" + (ROOT / "blocks" / "uga.sp").read_text()
+    subckts, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            subckts[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "NnXx":
+            if words[0][0] in "Nn":
+                subckts[current].append((words[0].lower(), None))
+            else:
+                model = next(w for w in reversed(words) if "=" not in w)
+                subckts[current].append((words[0].lower(), model.lower()))
+
+    def walk(name, prefix):
+        paths = []
+        for instance, model in subckts.get(name, []):
+            if model is None:
+                paths.append(f"n.{prefix}.{instance}")
+            elif model in subckts:
+                paths += walk(model, f"{prefix}.{instance}")
+        return paths
+
+    if "cp" not in subckts:
+        raise BenchError("blocks/cp.sp holds no subckt cp")
+    return walk("cp", "xcp")
+
+
+def cp_deck(corner, codes, grid, temp=None, seeds=()):
+    lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",))
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        "vfast fast 0 {vdd}",
+        f"xcp up upb dn dnb {bus('icp', 6)} cp_en ib_cp ib_uga vctrl vdd 0 cp",
+        f"vctrl vctrl 0 {corner.vmid}",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        "vcp_en cp_en 0 {vdd}",
+    ]
+    lines += bias_loads("ib_vtoi", "ib_dtc") + bit_levels(corner, "icp", 0, 6)
+    lines += [".control", "set noaskquit"]
+    step = grid[1] - grid[0]
+    up = ["alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", "alter vdnb dc={vdd}"]
+    down = ["alter vup dc=0", "alter vupb dc={vdd}", "alter vdn dc={vdd}", "alter vdnb dc=0"]
+    idle = ["alter vup dc=0", "alter vupb dc={vdd}", "alter vdn dc=0", "alter vdnb dc={vdd}"]
+
+    def levels(commands):
+        return [c.replace("{vdd}", f"{corner.vdd}") for c in commands]
+
+    for code in codes:
+        lines += alter_bits(corner, "icp", code, 6)
+        for name, sense, setting in (("up", "", up), ("dn", "-", down)):
+            lines += levels(setting)
+            lines += [f"dc vctrl {grid[0]:.6f} {grid[-1] + step / 2:.6f} {step:.6f}",
+                      f"let current = {sense}i(vctrl)"]
+            for j in range(len(grid)):
+                lines += [f"let value = current[{j}]", f"echo i{name}_{code}_{j} = $&value"]
+            lines += ["destroy all"]
+
+    # Current into vctrl with the pump enabled and idle, the lock point's leakage.
+    lines += levels(idle) + [f"alter vctrl dc={corner.vmid}", "op", "let leak = -i(vctrl)",
+                             "echo leak = $&leak", "destroy all"]
+
+    devices = cp_devices()
+    for seed in seeds:
+        rng = np.random.default_rng(1000 + seed)
+        shifts = rng.normal(0, SEED_SIGMA, len(devices))
+        lines += alter_bits(corner, "icp", SEED_CODE, 6)
+        lines += [f"alter {path} delvtrand = {shift:.6f}" for path, shift in zip(devices, shifts)]
+        for name, sense, setting in (("up", "", up), ("dn", "-", down)):
+            lines += levels(setting) + ["op", f"let current = {sense}i(vctrl)",
+                                        f"echo seed_{name}_{seed} = $&current", "destroy all"]
+        lines += [f"alter {path} delvtrand = 0" for path in devices]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_cp(corner, name, codes, grid, temp=None, seeds=()):
+    names = [f"i{kind}_{code}_{j}" for code in codes for kind in ("up", "dn") for j in range(len(grid))]
+    names += ["leak"] + [f"seed_{kind}_{seed}" for seed in seeds for kind in ("up", "dn")]
+    return ngspice(corner, name, cp_deck(corner, codes, grid, temp, seeds), names)
+
+
+def cp_tables(values, codes, grid):
+    up = np.array([[values[f"iup_{c}_{j}"] for j in range(len(grid))] for c in codes])
+    dn = np.array([[values[f"idn_{c}_{j}"] for j in range(len(grid))] for c in codes])
+    if np.any(up < 0) or np.any(dn < 0):
+        raise BenchError("a pump current flows the wrong way over the grid")
+    return up, dn
+
+
+def cp_seed_ratio(values, up, dn, grid):
+    """The worst seed's DN/UP at vmid over the nominal one (S2 of the review)."""
+    middle = len(grid) // 2
+    nominal = dn[SEED_CODE, middle] / up[SEED_CODE, middle]
+    ratios = [values[f"seed_dn_{s}"] / values[f"seed_up_{s}"] for s in SEEDS]
+    if min(ratios) <= 0:
+        raise BenchError("a mismatch seed gives no current")
+    worst = max(ratios, key=lambda ratio: abs(math.log(ratio)))
+    return worst / nominal, (worst - 1) * 100, (nominal - 1) * 100
+
+
+# FILTER
+def filter_values(corner):
+    """R1, C1 and C2 of the filter as netlisted here, times the corner's scales."""
+    text = corner.netlist.read_text()
+    body = re.search(r"^\.subckt\s+lf\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError("the netlist holds no subckt lf")
+    units = {"k": 1e3, "meg": 1e6, "p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}
+    values = {}
+    for name, scale in (("R1", corner.rscale), ("C1", corner.cscale), ("C2", corner.cscale)):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kpfn]?)\*[rc]scale\}}",
+                          body.group(1), re.M | re.I)
+        if not match:
+            raise BenchError(f"cannot read {name} of the filter from the netlist")
+        values[name] = float(match.group(1)) * units[match.group(2).lower()] * scale
+    return values["R1"], values["C1"], values["C2"]
+
+
+# DTC
+def dtc_deck(corner, codes):
+    lines = head(corner, "model: DTC delay of each code")
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        "vfast fast 0 {vdd}",
+        f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
+        "cload divd 0 3f",
+        "vdivsrc divsrc 0 pulse({vdd} 0 50p 20p 20p 1.5n 3.2n)",
+        "Ndivp div divsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
+        DTC_RESET,
+    ]
+    lines += bias_loads("ib_cp", "ib_uga", "ib_vtoi") + bit_levels(corner, "code", 0, 8)
+    # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
+    lines += [".control", "set noaskquit", "let stop = 1.5n"]
+    for code in codes:
+        lines += alter_bits(corner, "code", code, 8)
+        lines += [
+            "tran 1p $&stop",
+            "let start = -1",
+            "let fire = -1",
+            f"meas tran start when v(div)={corner.vmid} rise=1",
+            f"meas tran fire when v(divd)={corner.vmid} rise=1",
+            "if start > 0 and fire > start",
+            "  let delay = fire - start",
+            f"  echo d{code} = $&delay",
+            "  let const.stop = fire + 0.3n",
+            "end",
+            "destroy all",
+        ]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_dtc(corner, name, codes):
+    values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes])
+    return {c: values[f"d{c}"] for c in codes}
+
+
+# SAMPLER
+def sampler_deck(corner, trim):
+    """Bisection on divd's lateness against REF, from a real edge through an
+    inverter each. A first REF edge with divd 200 ps early sets the latch to
+    0, and the sign of the second edge is read 1 ns after it."""
+    vdd = corner.vdd
+    second = 1e-9 + 3.2e-9
+    lines = head(corner, "model: sampler offset")
+    lines += [
+        f"xsampler ref divd {bus('trim', 6)} sign vdd 0 sampler",
+        "Nsignp signload sign vdd vdd pmos_lvt nfin=1 l=21n",
+        "Nsignn signload sign 0 0 nmos_lvt nfin=1 l=21n",
+        f"vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd} 4.2n {vdd} 4.22n 0)",
+        f"vdivdsrc divdsrc 0 pwl(0 {vdd} 0.8n {vdd} 0.82n 0 2.2n 0 2.22n {vdd} 4.2n {vdd} 4.22n 0)",
+        "Nrefp ref refsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Nrefn ref refsrc 0 0 nmos_lvt nfin=4 l=21n",
+        "Ndivdp divd divdsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Ndivdn divd divdsrc 0 0 nmos_lvt nfin=4 l=21n",
+        ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}",
+    ]
+    lines += bit_levels(corner, "trim", trim, 6)
+    lines += [".control", "set noaskquit",
+              f"let low = {-SAMPLER_SPAN}", f"let high = {SAMPLER_SPAN}",
+              "let edges = vector(14)",
+              f"let edges[0] = 0", f"let edges[1] = {vdd}", "let edges[2] = 0.8n", f"let edges[3] = {vdd}",
+              "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
+              "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
+              "let flips = 0", "let tries = 0", "let cleared = 1",
+              "while tries < 11",
+              "  let late = (low + high)/2",
+              f"  let edges[10] = {second:.6e} + late",
+              f"  let edges[12] = {second + 20e-12:.6e} + late",
+              "  alter @vdivdsrc[pwl] = edges",
+              "  let first_sign = -1",
+              "  let level = -1",
+              "  tran 1p 5.3n",
+              "  meas tran first_sign find v(sign) at=3.0n",
+              "  meas tran level find v(sign) at=5.25n",
+              "  destroy all",
+              f"  if first_sign < 0 or first_sign > {vdd / 2} or level < 0",
+              "    let cleared = 0",
+              "  end",
+              f"  if level > {vdd / 2}",
+              "    let high = late",
+              "    let flips = flips + 1",
+              "  else",
+              "    let low = late",
+              "  end",
+              "  let tries = tries + 1",
+              "end",
+              "let threshold = (low + high)/2",
+              "if cleared > 0 and flips > 0 and flips < 11",
+              "  echo threshold = $&threshold",
+              "end",
+              "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# PFD
+def pfd_deck(corner, leads):
+    lines = head(corner, "model: PFD net pulse near lock")
+    lines += [
+        "xpfd ref divd up upb dn dnb vdd 0 pfd",
+        "cup up 0 1f", "cdn dn 0 1f", "cupb upb 0 1f", "cdnb dnb 0 1f",
+        "vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
+        "vdivdsrc divdsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
+        "Nrefp ref refsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Nrefn ref refsrc 0 0 nmos_lvt nfin=4 l=21n",
+        "Ndivdp divd divdsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Ndivdn divd divdsrc 0 0 nmos_lvt nfin=4 l=21n",
+    ]
+    lines += [".control", "set noaskquit", "let edges = vector(6)", "let edges[0] = 0",
+              f"let edges[1] = {corner.vdd}", f"let edges[3] = {corner.vdd}", "let edges[5] = 0"]
+    half = corner.vmid
+    for index, lead in enumerate((0.0,) + tuple(leads)):
+        lines += [
+            f"let edges[2] = {1e-9 + lead:.6e}",
+            f"let edges[4] = {1.02e-9 + lead:.6e}",
+            "alter @vdivdsrc[pwl] = edges",
+            "tran 0.5p 1.6n",
+            "let up_rise = -1", "let up_fall = -1", "let dn_rise = -1", "let dn_fall = -1",
+            f"meas tran up_rise when v(up)={half} rise=1",
+            f"meas tran up_fall when v(up)={half} fall=1",
+            f"meas tran dn_rise when v(dn)={half} rise=1",
+            f"meas tran dn_fall when v(dn)={half} fall=1",
+            "if up_rise > 0 and up_fall > up_rise and dn_rise > 0 and dn_fall > dn_rise",
+            "  let net = (up_fall - up_rise) - (dn_fall - dn_rise)",
+            "  let width = up_fall - up_rise",
+            f"  echo net{index} = $&net",
+            f"  echo width{index} = $&width",
+            "end",
+            "destroy all",
+        ]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pfd(corner):
+    count = len(PFD_LEADS) + 1
+    names = [f"net{i}" for i in range(count)] + ["width0"]
+    values = ngspice(corner, "pfd", pfd_deck(corner, PFD_LEADS), names)
+    net = {lead: values[f"net{i + 1}"] - values["net0"] for i, lead in enumerate(PFD_LEADS)}
+    near = (net[2e-12] - net[-2e-12]) / 4e-12
+    if not 0.5 < near < 2:
+        raise BenchError(f"PFD gain near lock {near:.2f} is not a pulse-width gain")
+    return near, values["width0"]
+
+
+# BIAS SETTLING
+BIAS_TIMES = [0.1e-6 * 1.25 ** k for k in range(28)]     # 0.1 to 41 us
+SLOW_TIMES = [10e-6 * 1.25 ** k for k in range(24)]      # 10 us to 1.7 ms
+BIAS_RELEASE = 60e-6
+BIAS_END = 70e-6
+SLOW_END = 2e-3
+
+
+def bias_deck(corner, fast):
+    """From a supply ramp, the bias current into vtoi and the ring's fixed
+    header current (a copy of the ring's own header into a held supply
+    node), with fast high until BIAS_RELEASE or low throughout."""
+    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=True)
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        "vsense_bias ib_vtoi ib_in 0",
+        "xvtoi vctrl ib_in ihdr_fixed ihdr_tune vdd 0 vtoi",
+        "Nheader supply ihdr_fixed vdd vdd pmos_slvt nfin=640 l=42n",
+        "vsense_ring supply 0 {vdd - 0.2}",
+        f"vctrl vctrl 0 {corner.vmid}",
+    ] + bias_loads("ib_cp", "ib_uga", "ib_dtc")
+    release = BIAS_RELEASE
+    if fast:
+        lines += [f"vfast fast 0 pwl(0 0 100n {corner.vdd} {release:.6e} {corner.vdd} {release + 100e-9:.6e} 0)"]
+        # A 10 ns step limit, a 100 ns release edge and a small charge tolerance: with
+        # any one missing, the release stops the run on a time step too small.
+        run = [".option chgtol=1e-17", f"tran 10n {BIAS_END:.6e} 0 10n"]
+        samples = [("bias", t) for t in BIAS_TIMES] + [("ring", t) for t in BIAS_TIMES]
+        samples += [("bias", BIAS_RELEASE - 0.1e-6), ("bias", BIAS_END - 0.1e-6),
+                    ("ring", BIAS_RELEASE - 0.1e-6)]
+    else:
+        lines += ["vfast fast 0 0"]
+        run = [".option chgtol=1e-17", f"tran 100n {SLOW_END:.6e} 0 1u"]
+        samples = [("bias", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
+    lines += [".control", "set noaskquit"] + run
+    lines += ["let bias = i(vsense_bias)", "let ring = i(vsense_ring)"]
+    for k, (vector, t) in enumerate(samples):
+        lines += [f"let m{k} = 0", f"meas tran m{k} find {vector} at={t:.6e}", f"echo s{k} = $&m{k}"]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(samples)
+
+
+def rise_time(times, values, share=1 - math.exp(-1)):
+    """Time at which a rising record first reaches `share` of its last value."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    level = values / values[-1]
+    above = np.nonzero(level >= share)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise BenchError(f"the record does not rise through {share:.2f} inside its sampled times")
+    k = above[0]
+    return float(np.interp(share, level[k - 1:k + 1], times[k - 1:k + 1]))
+
+
+def fit_lags(times, bias, ring):
+    """Time constants of the bias (first lag) and the ring current behind it
+    (second lag). The ring's settled value is fitted with its lag, as the
+    last sample may still be short of it."""
+    times = np.asarray(times, dtype=float)
+    tau = rise_time(times, bias)
+    ring = np.asarray(ring, dtype=float)
+
+    def two_lags(lag):
+        if abs(lag - tau) < 1e-3 * tau:
+            lag = tau * 1.001
+        return 1 - (tau * np.exp(-times / tau) - lag * np.exp(-times / lag)) / (tau - lag)
+
+    def miss(lag):
+        shape = two_lags(lag)
+        settled = shape @ ring / (shape @ shape)
+        return np.sum((settled * shape - ring) ** 2)
+
+    lags = np.geomspace(tau / 100, 1e-3, 800)
+    return tau, float(lags[int(np.argmin([miss(lag) for lag in lags]))])
+
+
+def run_bias(corner, fast):
+    deck, count = bias_deck(corner, fast)
+    names = [f"s{k}" for k in range(count)]
+    values = ngspice(corner, "bias_fast" if fast else "bias_slow", deck, names)
+    return [values[n] for n in names]
+
+
+def bias_figures(fast, slow):
+    count = len(BIAS_TIMES)
+    bias, ring = fast[:count], fast[count:2 * count]
+    before, final, ring_final = fast[2 * count:]
+    if min(final, ring_final, slow[-1]) <= 0:
+        raise BenchError("no current from the bias or into the ring's header")
+    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [before],
+                                  ring + [ring_final])
+    tau_slow = rise_time(SLOW_TIMES + [SLOW_END - 1e-6], slow)
+    return {"tau_fast": tau_fast, "tau_slow": tau_slow, "ring_tau": ring_tau,
+            "release_step": final / before - 1,
+            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / ring_final}
+
+
+# MODEL
+def plant_params(corner, blocks, vco_freq=None, pump=None):
+    up, dn = pump if pump is not None else (blocks["up"], blocks["dn"])
+    r1, c1, c2 = blocks["filter"]
+    t0, delays = blocks["dtc"]
+    offset, trim_step = blocks["sampler"]
+    pfd_gain, reset = blocks["pfd"]
+    bias = blocks["bias"]
+    return PlantParams(
+        vdd=corner.vdd, vco_vctrl=blocks["grid"],
+        vco_freq=blocks["vco"] if vco_freq is None else vco_freq,
+        icp_vctrl=blocks["cp_grid"], icp_up=up, icp_dn=dn * blocks["seed_ratio"],
+        r1=r1, c1=c1, c2=c2, dtc_t0=t0, dtc_delay=delays, trim_step=trim_step,
+        sampler_offset=offset, pfd_reset=reset, pfd_gain=pfd_gain, leakage=-blocks["leak"],
+        bias_tau_fast=bias["tau_fast"], bias_tau_slow=bias["tau_slow"],
+        bias_release_step=bias["release_step"], ring_tau=bias["ring_tau"], corner=corner.name,
+        source={"vco": "transistors: bias, vtoi, ring and restore; four bands a range at vmid with "
+                       "1/f^2 fitted over the bank, full curves of the searched band and its neighbours",
+                "cp": "transistors: bias and pump over code and vctrl; DN scaled by the worst of "
+                      "8 mismatch seeds at code 32",
+                "filter": "netlist values times the corner's rscale and cscale",
+                "dtc": "transistors: bias and DTC, all 256 codes",
+                "sampler": "transistors: offset and trim step by bisection",
+                "pfd": "transistors: net pulse at -+2 ps and the reset pulse",
+                "bias": "transistors: bias, vtoi and a copy of the ring's fixed header",
+                "noise": "first-build stand-ins for the sampled model's own noise"})
+
+
+def start_cold_start(corner, params):
+    """The cold start through the logic in cocotb, as its own process so that
+    it runs beside the spur run. Returns the process, or None without the
+    logic's bench."""
+    script = ROOT / "benches" / "logic.py"
+    if not script.exists():
+        return None
+    path = corner.folder / "plant.json"
+    params.to_json(path)
+    with open(corner.folder / "cold_start.log", "w") as log:
+        return subprocess.Popen([sys.executable, str(script), "--cold-start", str(path),
+                                 "--out", str(corner.folder / "cold_start")],
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_cold_start(corner, process):
+    if process is None:
+        return None
+    process.wait()
+    text = (corner.folder / "cold_start.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"cold start through the logic failed: see {corner.folder / 'cold_start.log'}")
+    return parse_figures(text, ["lock_us"])["lock_us"]
+
+
+def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
+    """The noise bench's sources at this corner's lock point, shaped by the
+    calibrated loop. Returns None without the noise bench."""
+    path = ROOT / "benches" / "noise.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("noise_bench", path)
+    noise_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(noise_bench)
+    from model import noise as phase_noise
+    point = noise_bench.LockPoint(band=band, range=range_code, vctrl=vctrl, icp_code=code, on_time=on_time)
+    try:
+        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(corner.netlist),
+                                     corner.vdd, point)
+    except noise_bench.NoiseBenchError as error:
+        raise BenchError(f"noise bench: {error}") from None
+    jitter = phase_noise.rj_ps(result["profiles"], loop)
+    return jitter, result["figures"]
+
+
+def main():
+    started = time.time()
+    corner = Corner.from_environment()
+    spiceinit(corner.folder)
+    table = calibration.read_table()
+    temps = [corner.temp] + [t for t in TEMPERATURE_ENDS if t != corner.temp]
+    grid = vco_grid(corner)
+    cp_grid = np.linspace(0.1, corner.vdd - 0.1, 11)
+
+    # BLOCKS AT THE CORNER
+    band_sets = {t: CENTRE_BANDS if t == corner.temp else END_BANDS for t in temps}
+    centre_points = {t: [(r, b, corner.vmid) for r in range(RANGES) for b in band_sets[t]] for t in temps}
+    code_parts = split(list(range(ICP_CODES)), WORKERS)
+    dtc_parts = split(list(range(DTC_CODES)), WORKERS)
+    trims = (0, TRIM_CENTRE, 63)
+    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points[t], t)) for index, t in enumerate(temps)]
+    jobs += [(run_cp, (corner, f"cp{k}", part, cp_grid, None, SEEDS if k == 0 else ()))
+             for k, part in enumerate(code_parts)]
+    jobs += [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(dtc_parts)]
+    jobs += [(ngspice, (corner, f"sampler{trim}", sampler_deck(corner, trim), ["threshold"]))
+             for trim in trims]
+    jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)), (run_bias, (corner, False))]
+    results = iter(parallel(jobs))
+
+    centres = {}
+    for t in temps:
+        values = np.array(next(results)).reshape(RANGES, len(band_sets[t]))
+        centres[t] = fit_bands(band_sets[t], values)
+    pump_values = [next(results) for _ in code_parts]
+    up = np.zeros((ICP_CODES, len(cp_grid)))
+    dn = np.zeros((ICP_CODES, len(cp_grid)))
+    for part, values in zip(code_parts, pump_values):
+        up[part], dn[part] = cp_tables(values, part, cp_grid)
+    seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(pump_values[0], up, dn, cp_grid)
+    delays = {}
+    for _ in dtc_parts:
+        delays.update(next(results))
+    delay = np.array([delays[c] for c in range(DTC_CODES)])
+    if delay[-1] <= delay[0]:
+        raise BenchError("DTC delay does not grow from code 0 to 255")
+    threshold = {trim: next(results)["threshold"] for trim in trims}
+    trim_step = (threshold[63] - threshold[0]) / 63
+    if trim_step <= 0:
+        raise BenchError(f"sampler trim does not delay REF: thresholds {threshold}")
+    pfd = next(results)
+    fast, slow = next(results), next(results)
+    bias = bias_figures(fast, slow)
+
+    # TUNING CURVES NEAR THE CENTRE FREQUENCY
+    # The fitted pick gets a full curve and its neighbours a point at vmid,
+    # then every band picked at one temperature gets its curve at the others.
+    # The spur case searches for its own frequency at the corner's temperature.
+    targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
+    curves = {t: {} for t in temps}
+    measured = {t: set() for t in temps}
+    picked = {key: nearest(centres[key[0]], key[1]) for key in targets}
+    for round_index in range(5):
+        needed = {t: {picked[(s, F_CENTRE)] for s in temps} for t in temps}
+        needed[corner.temp].add(picked[(corner.temp, F_SPUR_OUT)])
+        jobs = []
+        for t, _ in targets:
+            r, b = picked[(t, _)]
+            for neighbour in (b - 1, b + 1):
+                if 0 <= neighbour < BANDS and (r, neighbour) not in measured[t]:
+                    jobs.append((t, (r, neighbour), [corner.vmid]))
+                    measured[t].add((r, neighbour))
+        for t in temps:
+            for rb in needed[t] - set(curves[t]):
+                jobs.append((t, rb, list(grid)))
+                measured[t].add(rb)
+        if not jobs:
+            break
+        results = parallel([(run_vco, (corner, f"vco_round{round_index}_{k}",
+                                       [(rb[0], rb[1], v) for v in points], t))
+                            for k, (t, rb, points) in enumerate(jobs)])
+        for (t, rb, points), values in zip(jobs, results):
+            if len(points) == 1:
+                centres[t][rb] = values[0]
+            else:
+                check_curve(rb, t, values)
+                curves[t][rb] = np.array(values)
+                centres[t][rb] = values[len(grid) // 2]
+        picked = {key: nearest(centres[key[0]], key[1]) for key in targets}
+    else:
+        raise BenchError("the band search's pick kept moving with each measurement")
+
+    blocks = {"grid": grid, "cp_grid": cp_grid, "up": up, "dn": dn, "seed_ratio": seed_ratio,
+              "leak": pump_values[0]["leak"], "filter": filter_values(corner),
+              "dtc": (delay[0], delay - delay[0]), "sampler": (-threshold[TRIM_CENTRE], trim_step),
+              "pfd": pfd, "bias": bias, "vco": vco_table(grid, centres[corner.temp], curves[corner.temp])}
+    params = plant_params(corner, blocks)
+    params.to_json(corner.folder / "plant.json")
+
+    # CALIBRATION AT EACH TEMPERATURE
+    searched = {t: picked[(t, F_CENTRE)] for t in temps}
+    tables = {t: vco_table(grid, centres[t], curves[t]) for t in temps}
+    codes = {t: calibration.calibrate(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
+             for t in temps}
+    end_codes = sorted(set(codes.values()))
+    ends = temps[1:]
+    results = parallel([(run_cp, (corner, f"cp_temp{k}", end_codes, cp_grid, t))
+                        for k, t in enumerate(ends)])
+    pumps = {corner.temp: (up, dn)}
+    for t, values in zip(ends, results):
+        end_up, end_dn = up.copy(), dn.copy()
+        end_up[end_codes], end_dn[end_codes] = cp_tables(values, end_codes, cp_grid)
+        pumps[t] = (end_up, end_dn)
+
+    # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE
+    # The loop stays in the band found at calibration while the temperature moves.
+    cases = []
+    nominal_r1 = blocks["filter"][0] / corner.rscale
+    for calibrated_at in temps:
+        r, b = searched[calibrated_at]
+        for running_at in temps:
+            running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
+            loop = linear_loop(running, r, b, codes[calibrated_at])
+            cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
+    own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
+    r0, b0 = searched[corner.temp]
+    code = codes[corner.temp]
+    design = calibration.design_gain(table, nominal_r1, own.n)
+
+    # NOISE, THEN THE SPUR RUN BESIDE THE COLD START
+    lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
+    noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
+    cold = start_cold_start(corner, params)
+    try:
+        spur_band = picked[(corner.temp, F_SPUR_OUT)]
+        spur_code = calibration.calibrate(params, *spur_band, table)
+        spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+    finally:
+        lock_us = finish_cold_start(corner, cold)
+
+    figures = {
+        "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
+        "bw_mhz": own.bandwidth() / 1e6,
+        "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
+        "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
+        "spur_dbc": spur["spur_dbc"],
+        "dtc_gain_err_pre_pct": spur["dtc_gain_err_pre_pct"],
+        "dtc_gain_err_post_pct": spur["dtc_gain_err_post_pct"],
+        "icp_code": code,
+        "loop_gain_rel": own.loop_gain / design,
+        "loop_gain_rel_low": min(c[3].loop_gain for c in cases) / design,
+        "loop_gain_rel_high": max(c[3].loop_gain for c in cases) / design,
+        "kvco_ghz_per_v": own.kvco / 1e9,
+        "icp_ua": own.icp / params.pfd_gain * 1e6,
+        "pfd_gain": params.pfd_gain,
+        "h_spur": float(own.magnitude(params.f_ref / 64)),
+        "cp_mismatch_pct": nominal_pct,
+        "cp_seed_mismatch_pct": seed_pct,
+        "sampler_offset_ps": params.sampler_offset * 1e12,
+        "trim_step_ps": params.trim_step * 1e12,
+        "dtc_lsb_ps": params.dtc_lsb * 1e12,
+        "ring_tau_us": params.ring_tau * 1e6,
+        "bias_tau_fast_us": params.bias_tau_fast * 1e6,
+        "band": b0,
+        "range": r0,
+        "lock_vctrl": lock_point,
+        "gain_ideal": ideal_gain(params, F_CENTRE),
+    }
+    if lock_us is not None:
+        figures["lock_us"] = lock_us
+    if noise is not None:
+        jitter, noise_figures = noise
+        figures["rj_ps"] = jitter.total_ps
+        figures.update({f"rj_{name}_ps": value for name, value in jitter.by_source_ps.items()})
+        for name in ("tuning_hz_rthz", "tuning_l1mhz_dbc", "ring_l1mhz_dbc", "ring_l1mhz_8ghz_dbc",
+                     "ring_flicker_corner_mhz", "dtc_jitter_ps"):
+            figures[f"noise_{name}"] = noise_figures[name]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for calibrated_at, running_at, case_code, loop in cases:
+        print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
+              f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
+    if noise is None:
+        print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
+    if lock_us is None:
+        print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
+    print(f"# {time.time() - started:.0f} s")
+    (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
