@@ -4,14 +4,20 @@ from dataclasses import dataclass
 FEMTO = 1e-15
 
 # LOCK JUDGEMENT
-# A loop counts as locked when, over its last LOCK_WINDOW reference cycles,
-# every divider cycle had the length that the core asked for and the phase
-# error stayed within LOCK_BAND_PS, a fifth of a VCO period, with its mean
-# shrunk to LOCK_FRACTION of the step that the run started from. The slow
-# tail of a type II loop (the filter zero near 0.5 MHz) is left to settle.
-LOCK_WINDOW = 32
-LOCK_BAND_PS = 25.0
-LOCK_FRACTION = 0.25
+# Over the last LOCK_WINDOW reference cycles every phase error must lie within
+# LOCK_BAND_PS of their mean, and the mean may move by no more than
+# LOCK_DRIFT_PS a cycle (the slope of a straight line fitted to the window).
+# Every divider cycle of the run must also have its programmed length.
+LOCK_WINDOW = 16
+LOCK_BAND_PS = 5.0
+LOCK_DRIFT_PS = 0.5
+
+# PAIRED CORRECTION
+# The difference of the late and early runs must fall by at least
+# SHRINK_SHARE of its start, and by three standard errors of the fitted fall.
+SHRINK_SHARE = 0.05
+SHRINK_SIGMAS = 3.0
+PAIR_MIN_PS = 5.0
 
 
 class EdgeLogError(ValueError):
@@ -118,15 +124,54 @@ def counts_from_period(log, vco_period):
     return EdgeLog(log.reference, log.delayed, divider, log.gaps)
 
 
+def crossings(times, values, level, rising=True):
+    """Times at which a sampled waveform crosses `level` in one direction,
+    interpolated linearly between the two samples around each crossing."""
+    if len(times) != len(values) or len(times) < 2:
+        raise EdgeLogError("a waveform needs as many times as values, two at least")
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if not (math.isfinite(v0) and math.isfinite(v1) and t1 > t0):
+            raise EdgeLogError(f"unreadable waveform sample near {t0 * 1e9:.3f} ns")
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def with_analog_edges(log, reference, delayed):
+    """The log with its reference and delayed divider edges replaced by the
+    crossings of the analog nodes, which the bridges into the logic only
+    see at the next time point."""
+    if not reference or not delayed:
+        raise EdgeLogError("no analog reference or delayed divider crossing")
+    return EdgeLog(list(reference), list(delayed), log.divider, log.gaps)
+
+
 @dataclass
 class Settling:
     locked: bool
     initial_ps: float
     final_mean_ps: float
-    final_worst_ps: float
+    final_spread_ps: float
+    drift_ps: float
     settle_ns: float
     count_errors: int
     cycles: int
+
+
+def line_fit(values):
+    """Slope a step, intercept and residual standard deviation of a straight
+    line through equally spaced values."""
+    count = len(values)
+    if count < 3:
+        raise EdgeLogError("a line needs three points at least")
+    mean_k = (count - 1) / 2
+    mean_v = sum(values) / count
+    spread = sum((k - mean_k) ** 2 for k in range(count))
+    slope = sum((k - mean_k) * (v - mean_v) for k, v in enumerate(values)) / spread
+    intercept = mean_v - slope * mean_k
+    residual = sum((v - intercept - slope * k) ** 2 for k, v in enumerate(values))
+    return slope, intercept, math.sqrt(residual / (count - 2))
 
 
 def judge_lock(log, start, period):
@@ -138,35 +183,69 @@ def judge_lock(log, start, period):
     initial = errors[0][1] * 1e12
     window = [error * 1e12 for _, error in errors[-LOCK_WINDOW:]]
     mean = sum(window) / LOCK_WINDOW
-    worst = max(window, key=abs)
+    spread = max(abs(value - mean) for value in window)
+    drift = line_fit(window)[0]
     settle = start
     for time, error in errors:
-        if abs(error * 1e12) > LOCK_BAND_PS:
+        if abs(error * 1e12 - mean) > LOCK_BAND_PS:
             settle = time
     wrong, cycles = count_errors(log, start)
-    locked = (wrong == 0 and abs(worst) <= LOCK_BAND_PS
-              and abs(mean) <= LOCK_FRACTION * abs(initial))
-    return Settling(locked, initial, mean, worst, (settle - start) * 1e9, wrong, cycles)
+    locked = wrong == 0 and spread <= LOCK_BAND_PS and abs(drift) < LOCK_DRIFT_PS
+    return Settling(locked, initial, mean, spread, drift, (settle - start) * 1e9, wrong, cycles)
 
 
-def correction_sign(errors_ps, vctrl_start, vctrl_end):
-    """Whether the loop corrects its phase error in the right direction.
+def correction_sign(late_ps, early_ps, vctrl_late, vctrl_early):
+    """Whether the loop corrects a phase step in the right direction, judged on
+    two runs from one start that differ only in the sign of the step.
 
-    Each cycle's change of the error is fitted as e[k+1] - e[k] = d - g e[k]:
-    d is the drift from whatever frequency error the run started with, and g
-    the part of the error that the loop takes out each cycle, which must be
-    positive. vctrl must also move the way the mean error asks (up for a late
-    divider edge). Returns 1 when both hold, else 0."""
-    if len(errors_ps) < 4:
-        raise EdgeLogError("fewer than four cycles to judge the correction")
-    x = errors_ps[:-1]
-    y = [after - before for before, after in zip(errors_ps, errors_ps[1:])]
-    count = len(x)
-    mean_x, mean_y = sum(x) / count, sum(y) / count
-    spread = sum((value - mean_x) ** 2 for value in x)
-    if spread < count * 1.0:
-        raise EdgeLogError("the phase error hardly moved, so its correction cannot be judged")
-    gain = -sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
-    mean_error = sum(errors_ps) / len(errors_ps)
-    follows = (vctrl_end - vctrl_start) * mean_error > 0
-    return int(gain > 0 and follows)
+    Their difference d[k] = late[k] - early[k] carries no drift, kick or offset
+    that the runs share. It must shrink (a straight line fitted to it falls by
+    SHRINK_SHARE of d[0] and by SHRINK_SIGMAS standard errors), and vctrl must
+    end higher in the run whose divider edge was late. The runs may be given
+    in either order. Returns 1 when both hold, else 0."""
+    if len(late_ps) != len(early_ps) or len(late_ps) < 4:
+        raise EdgeLogError("the paired runs need the same number of cycles, four at least")
+    values = list(late_ps) + list(early_ps) + [vctrl_late, vctrl_early]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise EdgeLogError("a phase error or vctrl of the paired runs is not a number")
+    difference = [a - b for a, b in zip(late_ps, early_ps)]
+    if abs(difference[0]) < PAIR_MIN_PS:
+        raise EdgeLogError(f"the paired runs start only {difference[0]:.2f} ps apart")
+    direction = 1 if difference[0] > 0 else -1
+    slope, _, residual = line_fit([direction * d for d in difference])
+    count = len(difference)
+    mean_k = (count - 1) / 2
+    slope_error = residual / math.sqrt(sum((k - mean_k) ** 2 for k in range(count)))
+    fall = -slope * (count - 1)
+    shrinks = (fall > SHRINK_SHARE * abs(difference[0])
+               and fall > SHRINK_SIGMAS * slope_error * (count - 1))
+    follows = direction * (vctrl_late - vctrl_early) > 0
+    return int(shrinks and follows)
+
+
+def step_error_pct(errors_ps, model_share):
+    """Disagreement of a measured phase step response with the model's.
+
+    `errors_ps` holds the measured phase error at each reference edge from the
+    step on, `model_share` the model's phase error at the same edges as a share
+    of the step (1 at the step). The static offset, which the linear model
+    lacks, is the one free constant, fitted by least squares. Returns the rms
+    difference over the rms of the measured response about that offset, in %."""
+    if len(errors_ps) != len(model_share) or len(errors_ps) < 4:
+        raise EdgeLogError("the measured and model responses need the same length, four at least")
+    if not all(math.isfinite(v) for v in list(errors_ps) + list(model_share)):
+        raise EdgeLogError("a phase error or model value is not a number")
+    if abs(model_share[0] - 1) > 1e-6:
+        raise EdgeLogError("the model's response must start at the whole step")
+    first = errors_ps[0]
+    weight = sum((1 - s) ** 2 for s in model_share)
+    if weight == 0:
+        raise EdgeLogError("the model's response never leaves the step")
+    offset = sum((1 - s) * (e - first * s) for e, s in zip(errors_ps, model_share)) / weight
+    response = [e - offset for e in errors_ps]
+    model = [response[0] * s for s in model_share]
+    size = math.sqrt(sum(r * r for r in response) / len(response))
+    if size == 0:
+        raise EdgeLogError("the measured response is flat")
+    miss = math.sqrt(sum((r - m) ** 2 for r, m in zip(response, model)) / len(response))
+    return 100 * miss / size, offset

@@ -1,8 +1,12 @@
+import math
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,34 +14,58 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import edges  # noqa: E402
-from model.loop import ICP_CODES, Loop, icp_of_code  # noqa: E402
+from model.loop import Loop  # noqa: E402
 
+# FREQUENCY PLAN
 PERIOD = 3.2e-9
-FRAC_WORD = 10066329          # a = 0.6, N = 25.6
-F_TARGET = 25.6 / PERIOD      # 8.000 GHz
-BANDS = range(16)
+RATIO = 25.6
+FRAC_WORD = 10066329          # a = 0.6
+F_TARGET = RATIO / PERIOD     # 8.000 GHz
+PRE_RUN_MODULUS = 25          # the core holds p at 9 while in reset
 TRIM_MID = 32
-SETTLING_CYCLES = 64
-VCO_PERIODS = 200             # VCO period averaged over this many in the transistor run
+
+# RUNS
+SETTLING_CYCLES = 96          # from the step; lock is judged on the last 16
+STEP_WINDOW = 80              # cycles from the step compared with the model
+SETTLING_STEP_PS = 100.0
 TRANSISTOR_CYCLES = 10
-SETTLING_STEP_PS = 100.0      # phase error the settling run starts from
-TRANSISTOR_STEP_PS = 20.0     # and the transistor run
+TRANSISTOR_STEP_PS = 20.0
+START_ERROR_LIMIT = 2e-4      # relative frequency error the transistor runs may start from
+PRE_RUNS = 4                  # pre-runs allowed to reach it
+VCO_PERIODS = 200             # VCO periods averaged in the transistor runs
+PRE_RUN_PERIODS = 60          # and in a pre-run
 WAKE_REFERENCE = 0.8e-9       # a lone early reference pulse, see reference_source
 FIRST_REFERENCE = 2.6e-9      # earliest edge of the reference train
 PRE_RUN = 13e-9
-MAX_STEP = 2e-12
-RETRY_STEPS = (1e-12, 0.7e-12)  # step limits tried, in order, after a time step too small
-LOGIC_DELAY = 3e-12           # above MAX_STEP, see the d_cosim note below
+WORKERS = 3                   # ngspice runs side by side, one thread each
+
+# TIME STEPS
+# Sources and bridges reach the blocks through real impedances and finite
+# edges with breakpoints, so the solver takes long steps between edges. The
+# d_cosim delay must exceed the largest step, or d_cosim truncates the step
+# and drops the inputs queued behind an output.
+SETTLING_MAX_STEP = 20e-12
+TRANSISTOR_MAX_STEP = 5e-12
+LOGIC_DELAY = 25e-12
+BRIDGE_EDGE = 15e-12
+DRIVE_RESISTANCE = "1k"       # a small logic gate's output
+REFERENCE_EDGE = 20e-12
+REFERENCE_WIRE = "2f"
+TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
+
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
 # DTC's run latch starts reset and the sampler's output latch starts set to
-# one side: left balanced, it stops the run on a time step too small.
-RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}"
+# one side: left balanced, it stops the run on a time step too small. Every
+# deck solves its operating point with these nodes held, so the bias and the
+# filtered header gates start settled.
+RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
 VERILOG = ["rtl/modulator.sv", "rtl/dtc_code.sv", "rtl/dtcpll_core.sv",
            "tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
            "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(RuntimeError):
@@ -48,6 +76,8 @@ class BenchError(RuntimeError):
 class Corner:
     name: str
     vdd: float
+    rscale: float
+    cscale: float
     header: Path
     netlist: Path
     folder: Path
@@ -56,10 +86,35 @@ class Corner:
     def from_environment(cls):
         try:
             return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"]),
                        Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                        Path(os.environ["SIGNOFF_DIR"]))
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this through signoff") from None
+
+
+# CELLS AND NETS
+def subckt_ports(cell):
+    text = (ROOT / "blocks" / f"{cell}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise BenchError(f"blocks/{cell}.sp has no subcircuit {cell}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def bus_width(cell, prefix):
+    return sum(1 for port in subckt_ports(cell) if re.fullmatch(rf"{prefix}\d+", port))
+
+
+def instance(name, cell, **nets):
+    """An instance whose ports take the nets of the same name, vss ground,
+    unless `nets` names another."""
+    ports = subckt_ports(cell)
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise BenchError(f"{cell} has no port {sorted(unknown)}")
+    return (f"x{name} " + " ".join(nets.get(port, "0" if port == "vss" else port) for port in ports)
+            + f" {cell}")
 
 
 def bits(value, width):
@@ -67,106 +122,175 @@ def bits(value, width):
 
 
 def level_sources(corner, prefix, value, width):
+    if value >= 2 ** width or value < 0:
+        raise BenchError(f"{prefix} {value} does not fit in {width} bits")
     return [f"v{prefix}{bit} {prefix}{bit} 0 {corner.vdd * level}"
             for bit, level in zip(reversed(range(width)), bits(value, width))]
 
 
-def bus(prefix, width, digital=False):
-    return " ".join(f"{'d' if digital else ''}{prefix}{bit}" for bit in reversed(range(width)))
+def bus(prefix, width, suffix=""):
+    return " ".join(f"{prefix}{bit}{suffix}" for bit in reversed(range(width)))
 
 
-# NGSPICE
-class StepTooSmall(BenchError):
-    pass
+def defined_cells(corner):
+    return set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
 
 
-def ngspice(corner, name, deck):
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck)
-    log_path = corner.folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if "imestep too small" in text:
-        raise StepTooSmall(f"ngspice run {name} stopped on a time step too small: see {log_path}")
-    # An aborted ASAP7 run can still exit with 0, so the log must reach its end.
-    if result.returncode != 0 or "RUN COMPLETE" not in text:
-        raise BenchError(f"ngspice run {name} failed: see {log_path}")
-    # A measure that finds no crossing prints an error too: those are judged
-    # by the figure that is then missing.
-    for marker in ("aborted", "no such variable", "rror on line",
-                   "solution failed"):
-        if marker in text:
-            raise BenchError(f"ngspice run {name}: '{marker}' in {log_path}")
-    return text
-
-
-def measures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def header(corner, *parents, ramp=False):
-    lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
+def header(corner, cells, reltol=None):
+    """Title-less head of a deck: corner, cells, supply and options. Cells
+    that the sign-off netlist leaves out (the parents of listed cells) are
+    included from blocks/."""
+    known = defined_cells(corner)
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'blocks' / (cell + '.sp')}" for cell in cells if cell not in known]
+    lines += ["vdd vdd 0 {vdd}",
+              # The bias low-pass only filters noise, and its release moves the
+              # outputs by under 0.1 %, so a noiseless transient holds it shorted.
+              "vfast fast 0 {vdd}"]
     # XSPICE would cut trtol to 1 and with it every time step.
-    options = ".options method=trap xtrtol=7"
-    if ramp:
-        # With the ring on transistors the start from zero needs the supply
-        # ramped and a charge tolerance near the femtofarad nets' charge, or
-        # ff at -40 C stops on a time step too small.
-        lines += ["vdd vdd 0 pwl(0 0 300p {vdd})"]
-        options += " chgtol=1e-17"
-    else:
-        lines += ["vdd vdd 0 {vdd}"]
+    options = ".options method=trap xtrtol=7 klu"
+    if reltol:
+        options += f" reltol={reltol:g}"
     return lines + [options]
 
 
-def write_spiceinit(corner):
+def bias_instance():
+    return instance("bias", "bias")
+
+
+def bias_loads(*used):
+    """Diode loads on the bias outputs that a deck leaves unused."""
+    return [f"Nload_{name} ib_{name} ib_{name} 0 0 nmos_lvt nfin=2 l=42n"
+            for name in ("cp", "vtoi", "uga", "dtc") if name not in used]
+
+
+def oscillator_instances(corner, band, coarse):
+    lines = [instance("vtoi", "vtoi", ib="ib_vtoi"),
+             instance("ring", "ring"),
+             instance("restore", "restore")]
+    lines += level_sources(corner, "band", band, bus_width("ring", "band"))
+    width = bus_width("ring", "range")
+    if width:
+        lines += level_sources(corner, "range", coarse, width)
+    return lines
+
+
+# NGSPICE
+_slots = threading.Semaphore(WORKERS)
+
+
+def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
-    (corner.folder / ".spiceinit").write_text(
+    (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def ngspice(corner, name, deck, files=()):
+    """Runs one deck in its own folder. Returns the log and the seconds taken."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    for path in files:
+        (folder / Path(path).name).write_bytes(Path(path).read_bytes())
+    (folder / "run.sp").write_text(deck)
+    log_path = folder / "run.log"
+    with _slots:
+        began = time.monotonic()
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        seconds = time.monotonic() - began
+    text = log_path.read_text(errors="replace")
+    # An aborted ASAP7 run can still exit with 0, so the log must reach its end.
+    if result.returncode != 0 or "RUN COMPLETE" not in text:
+        raise BenchError(f"ngspice run {name} failed: see {log_path}")
+    for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
+                   "solution failed", "out of interval", "meas failed"):
+        if marker in text:
+            raise BenchError(f"ngspice run {name}: '{marker}' in {log_path}")
+    return text, seconds
+
+
+def measures(text, names):
+    """The figures `names` from lines 'name = number' of a log. A named line
+    whose value is not a number, or a name never printed, fails."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            if not re.fullmatch(NUMBER, match.group(2)):
+                raise BenchError(f"unreadable figure: {line.strip()!r}")
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"figures {missing} missing from the log")
+    return values
+
+
+def waveform_columns(path, count):
+    """Columns of a wrdata file written with one time scale: time and `count`
+    vectors. Returns the time list and one list a vector."""
+    columns = [[] for _ in range(count + 1)]
+    with open(path) as data:
+        for number, line in enumerate(data, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != count + 1:
+                raise BenchError(f"{path}:{number}: {len(fields)} columns, {count + 1} expected")
+            try:
+                for column, text in zip(columns, fields):
+                    column.append(float(text))
+            except ValueError:
+                raise BenchError(f"{path}:{number}: unreadable line") from None
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path}: fewer than two samples")
+    return columns[0], columns[1:]
+
+
+def analog_edges(folder, vdd):
+    """Rising crossings of ref and divd at VDD/2 from the run's waveform file."""
+    times, (reference, delayed) = waveform_columns(folder / "edges_analog.txt", 2)
+    return (edges.crossings(times, reference, vdd / 2),
+            edges.crossings(times, delayed, vdd / 2))
 
 
 # OSCILLATOR FIT
 # The settling run replaces vtoi, ring and restore by an oscillator whose
-# frequency against vctrl is this table, measured on the transistors here.
+# frequency against vctrl is this table, measured on the transistors here
+# from an operating point, so with the bias and header gates settled.
+OSCILLATOR_FIRST_RISE = 8
+OSCILLATOR_PERIODS = 16
+
+
 def oscillator_deck(corner, points):
     vmid = corner.vdd / 2
-    lines = ["oscillator fit: vtoi, ring and restore"] + header(corner)
-    lines += [
-        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid vdd 0 bias",
-        "xvtoi vctrl ib_vtoi ihdr vdd 0 vtoi",
-        f"xring ihdr {bus('band', 4)} osc vdd 0 ring",
-        "xrestore osc clk vdd 0 restore",
-        "cload clk 0 4f",
-        "Nload_cp ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n",
-        "Nload_uga ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n",
-        "Nload_dtc ib_dtc ib_dtc 0 0 nmos_lvt nfin=2 l=42n",
-        f"vctrl vctrl 0 {vmid}",
-        RING_KICK,
-    ]
-    lines += level_sources(corner, "band", 0, 4)
-    lines += [".control", "set noaskquit"]
-    for index, (band, vctrl) in enumerate(points):
+    lines = ["oscillator fit: vtoi, ring and restore"] + header(corner, ["vtoi", "ring", "restore"])
+    lines += [bias_instance(), *bias_loads("vtoi"),
+              *oscillator_instances(corner, 0, 0),
+              "cload clk 0 4f",
+              f"vctrl vctrl 0 {vmid}",
+              RING_KICK,
+              ".control", "set noaskquit"]
+    band_width = bus_width("ring", "band")
+    range_width = bus_width("ring", "range")
+    stop = (OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS + 4) / 3.5e9
+    for index, (coarse, band, vctrl) in enumerate(points):
         lines += [f"alter vband{bit} dc={corner.vdd * level}"
-                  for bit, level in zip(reversed(range(4)), bits(band, 4))]
+                  for bit, level in zip(reversed(range(band_width)), bits(band, band_width))]
+        lines += [f"alter vrange{bit} dc={corner.vdd * level}"
+                  for bit, level in zip(reversed(range(range_width)), bits(coarse, range_width))]
         lines += [
             f"alter vctrl dc={vctrl}",
             "let first = 0",
             "let last = 0",
-            "tran 1p 8n 0 1p uic",
-            f"meas tran first when v(clk)={vmid} rise=5",
-            f"meas tran last when v(clk)={vmid} rise=13",
+            f"tran 1p {stop:.4g} 0 2p",
+            f"meas tran first when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE}",
+            f"meas tran last when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS}",
             "if first > 0 and last > first",
-            "  let frequency = 8/(last-first)",
+            f"  let frequency = {OSCILLATOR_PERIODS}/(last-first)",
             f"  echo f{index} = $&frequency",
             "end",
             "destroy all",
@@ -175,351 +299,680 @@ def oscillator_deck(corner, points):
     return "\n".join(lines) + "\n"
 
 
+def oscillator_points(corner, name, points):
+    """Frequencies at (range, band, vctrl) points, split over parallel decks.
+    A point that gives no clock is left out."""
+    shares = [points[index::WORKERS] for index in range(WORKERS)]
+    jobs = [(f"{name}{part}", share) for part, share in enumerate(shares) if share]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        texts = list(pool.map(lambda job: ngspice(corner, job[0],
+                                                  oscillator_deck(corner, job[1]))[0], jobs))
+    found = {}
+    for (_, share), text in zip(jobs, texts):
+        for index, point in enumerate(share):
+            match = re.search(rf"^f{index} = ({NUMBER})$", text, re.M)
+            if match:
+                found[point] = float(match.group(1))
+    return found
+
+
+def choose_band(frequencies, target):
+    """(range, band) whose frequency is nearest the target, among the ranges
+    whose band span holds it; any range if none does."""
+    ranges = sorted({coarse for coarse, _ in frequencies})
+    holding = [coarse for coarse in ranges
+               if min(f for (c, _), f in frequencies.items() if c == coarse) <= target
+               <= max(f for (c, _), f in frequencies.items() if c == coarse)]
+    candidates = {key: f for key, f in frequencies.items() if key[0] in (holding or ranges)}
+    if not candidates:
+        raise BenchError("no band oscillated")
+    return min(candidates, key=lambda key: abs(candidates[key] - target))
+
+
+def lock_point(table, target):
+    """vctrl at which a monotonic (vctrl, frequency) table reaches the target,
+    and the table's slope K_vco there."""
+    if len(table) < 3:
+        raise BenchError(f"oscillator table too short: {table}")
+    table = sorted(table)
+    if not all(after[1] > before[1] for before, after in zip(table, table[1:])):
+        raise BenchError(f"oscillator table not rising with vctrl: {table}")
+    for (v0, f0), (v1, f1) in zip(table, table[1:]):
+        if f0 <= target <= f1:
+            kvco = (f1 - f0) / (v1 - v0)
+            return v0 + (target - f0) / kvco, kvco
+    raise BenchError(f"{target / 1e9:.3f} GHz lies outside the table "
+                     f"{table[0][1] / 1e9:.3f} to {table[-1][1] / 1e9:.3f} GHz")
+
+
 def fit_oscillator(corner):
     vmid = corner.vdd / 2
-    values = measures(ngspice(corner, "bands", oscillator_deck(corner, [(b, vmid) for b in BANDS])))
-    missing = [band for band in BANDS if f"f{band}" not in values]
+    ranges = range(2 ** bus_width("ring", "range"))
+    bands = range(2 ** bus_width("ring", "band"))
+    ends = oscillator_points(corner, "range", [(c, b, vmid) for c in ranges
+                                              for b in (bands[0], bands[-1])])
+    coarse, _ = choose_band({(c, b): f for (c, b, _), f in ends.items()}, F_TARGET)
+    found = oscillator_points(corner, "band", [(coarse, b, vmid) for b in bands])
+    missing = [band for band in bands if (coarse, band, vmid) not in found]
     if missing:
-        raise BenchError(f"bands {missing} did not oscillate at vctrl {vmid:.3f} V")
-    band = min(BANDS, key=lambda code: abs(values[f"f{code}"] - F_TARGET))
-    vctrl_points = [0.1, 0.2, 0.275, vmid, corner.vdd - 0.275, corner.vdd - 0.2, corner.vdd - 0.1]
-    values = measures(ngspice(corner, "oscillator",
-                              oscillator_deck(corner, [(band, v) for v in vctrl_points])))
-    table = [(vctrl, values[f"f{index}"]) for index, vctrl in enumerate(vctrl_points)
-             if f"f{index}" in values]
-    if len(table) < 5 or not all(b[1] > a[1] for a, b in zip(table, table[1:])):
-        raise BenchError(f"band {band}: oscillator table not monotonic or too short: {table}")
-    lock_vctrl = interpolate([(f, v) for v, f in table], F_TARGET)
-    if not 0.2 <= lock_vctrl <= corner.vdd - 0.2:
-        raise BenchError(f"band {band} reaches {F_TARGET / 1e9:.3f} GHz only at {lock_vctrl:.3f} V")
-    below = max((point for point in table if point[0] <= lock_vctrl), key=lambda p: p[0])
-    above = min((point for point in table if point[0] > lock_vctrl), key=lambda p: p[0])
-    kvco = (above[1] - below[1]) / (above[0] - below[0])
-    return band, table, lock_vctrl, kvco
-
-
-def interpolate(points, x):
-    points = sorted(points)
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    raise BenchError(f"{x:g} lies outside the table {points[0][0]:g} to {points[-1][0]:g}")
+        raise BenchError(f"range {coarse}: bands {missing} did not oscillate at {vmid:.3f} V")
+    coarse, band = choose_band({(c, b): f for (c, b, _), f in found.items()}, F_TARGET)
+    window = [0.2 + step * (corner.vdd - 0.4) / 8 for step in range(9)]
+    points = [0.1] + window + [corner.vdd - 0.1]
+    found = oscillator_points(corner, "table", [(coarse, band, v) for v in points])
+    table = sorted((v, f) for (_, _, v), f in found.items())
+    vctrl, kvco = lock_point(table, F_TARGET)
+    if not 0.2 <= vctrl <= corner.vdd - 0.2:
+        raise BenchError(f"range {coarse} band {band} reaches {F_TARGET / 1e9:.3f} GHz "
+                         f"only at {vctrl:.3f} V")
+    return coarse, band, table, vctrl, kvco
 
 
 # DTC GAIN
-def dtc_deck(corner, code):
-    lines = ["dtc fit: delay at one code"] + header(corner)
-    lines += [
-        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid vdd 0 bias",
-        f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
-        "cload divd 0 3f",
-        "Nload_cp ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n",
-        "Nload_uga ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n",
-        "Nload_vtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n",
-        "vdivsrc divsrc 0 pulse(0 {vdd} 2n 15p 15p 1.5n 3.2n)",
-        "rdiv divsrc div 100",
-        DTC_RESET,
-    ]
-    lines += level_sources(corner, "code", code, 8)
-    lines += [".control", "set noaskquit", "tran 1p 10n 0 1p",
-              f"meas tran div_edge when v(div)={corner.vdd / 2} rise=3",
-              f"meas tran divd_edge when v(divd)={corner.vdd / 2} rise=1 td=$&div_edge",
-              "let delay = divd_edge - div_edge",
-              "echo delay = $&delay",
-              "echo RUN COMPLETE", ".endc", ".end"]
+DTC_CODES = (0, 64, 128, 192, 255)
+
+
+def dtc_deck(corner):
+    lines = ["dtc fit: delay against code"] + header(corner, ["dtc"])
+    lines += [bias_instance(), *bias_loads("dtc"),
+              instance("dtc", "dtc", ib="ib_dtc"),
+              "cload divd 0 3f",
+              f"vdivsrc divsrc 0 pulse(0 {{vdd}} 2n {BRIDGE_EDGE} {BRIDGE_EDGE} 1.5n 3.2n)",
+              f"rdiv divsrc div {DRIVE_RESISTANCE}",
+              DTC_RESET]
+    lines += level_sources(corner, "code", 0, 8)
+    lines += [".control", "set noaskquit"]
+    for code in DTC_CODES:
+        lines += [f"alter vcode{bit} dc={corner.vdd * level}"
+                  for bit, level in zip(reversed(range(8)), bits(code, 8))]
+        lines += ["tran 1p 10n 0 1p",
+                  f"meas tran div_edge when v(div)={corner.vdd / 2} rise=3",
+                  f"meas tran divd_edge when v(divd)={corner.vdd / 2} rise=1 td=$&div_edge",
+                  "let delay = divd_edge - div_edge",
+                  f"echo delay{code} = $&delay",
+                  "destroy all"]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def dtc_gain(delays, vco_period):
+    """Least-squares DTC line through {code: delay} and the gain word that
+    the core takes: codes per VCO period in unsigned 8.6. Returns t0, the LSB
+    and the word."""
+    if len(delays) < 2:
+        raise BenchError("the DTC line needs two codes at least")
+    if not vco_period > 0:
+        raise BenchError(f"VCO period {vco_period!r} is not positive")
+    codes = sorted(delays)
+    mean_code = sum(codes) / len(codes)
+    mean_delay = sum(delays[c] for c in codes) / len(codes)
+    spread = sum((c - mean_code) ** 2 for c in codes)
+    lsb = sum((c - mean_code) * (delays[c] - mean_delay) for c in codes) / spread
+    if not lsb > 0:
+        raise BenchError(f"DTC LSB {lsb * 1e12:.3f} ps is not positive")
+    word = round(vco_period / lsb * 64)
+    if not 0 < word < 2 ** 14:
+        raise BenchError(f"DTC gain {word / 64:.2f} codes a VCO period does not fit 8.6 bits")
+    return mean_delay - lsb * mean_code, lsb, word
+
+
 def fit_dtc(corner):
-    delays = []
-    for code in (0, 255):
-        values = measures(ngspice(corner, f"dtc{code}", dtc_deck(corner, code)))
-        if "delay" not in values:
-            raise BenchError(f"no DTC delay at code {code}")
-        delays.append(values["delay"])
-    span = delays[1] - delays[0]
-    if span <= 0:
-        raise BenchError(f"DTC span {span * 1e12:.1f} ps is not positive")
-    return delays[0], span / 255
+    text, _ = ngspice(corner, "dtc", dtc_deck(corner))
+    values = measures(text, [f"delay{code}" for code in DTC_CODES])
+    return dtc_gain({code: values[f"delay{code}"] for code in DTC_CODES}, 1 / F_TARGET)
+
+
+# PUMP CURRENT
+def pump_deck(corner, vctrl):
+    width = bus_width("cp", "icp")
+    lines = ["pump fit: I_cp against code at the lock vctrl"] + header(corner, ["cp"])
+    lines += [bias_instance(), *bias_loads("cp", "uga"),
+              instance("cp", "cp", ib="ib_cp"),
+              f"vctrl vctrl 0 {vctrl:.5f}",
+              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+              "vcp_en cp_en 0 {vdd}"]
+    lines += level_sources(corner, "icp", 0, width)
+    lines += [".control", "set noaskquit"]
+    for code in range(2 ** width):
+        lines += [f"alter vicp{bit} dc={corner.vdd * level}"
+                  for bit, level in zip(reversed(range(width)), bits(code, width))]
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alter vup dc={corner.vdd * up}", f"alter vupb dc={corner.vdd * (1 - up)}",
+                      f"alter vdn dc={corner.vdd * dn}", f"alter vdnb dc={corner.vdd * (1 - dn)}",
+                      "op", f"let current = i(vctrl)", f"echo {side}{code} = $&current",
+                      "destroy all"]
+    lines += ["echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(values, codes):
+    """I_cp a code from the currents that the held vctrl source takes: UP
+    pushes current into it (positive), DN pulls it out. The mean of the two."""
+    currents = {}
+    for code in codes:
+        up, dn = values[f"up{code}"], -values[f"dn{code}"]
+        if not (up > 0 and dn > 0):
+            raise BenchError(f"I_cp code {code}: UP {up * 1e6:.2f} uA and DN "
+                             f"{dn * 1e6:.2f} uA must both flow the right way")
+        currents[code] = (up + dn) / 2
+    return currents
+
+
+def fit_pump(corner, vctrl):
+    codes = range(2 ** bus_width("cp", "icp"))
+    text, _ = ngspice(corner, "pump", pump_deck(corner, vctrl))
+    names = [f"{side}{code}" for code in codes for side in ("up", "dn")]
+    return pump_currents(measures(text, names), codes)
 
 
 # LOOP GAIN
-def filter_values():
+def filter_values(corner):
     text = (ROOT / "blocks" / "lf.sp").read_text()
     values = {}
-    for name in ("R1", "C1", "C2"):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kp])\*[rc]scale\}}", text, re.M)
+    units = {"k": 1e3, "p": 1e-12, "f": 1e-15, "meg": 1e6}
+    for name, scale in (("R1", corner.rscale), ("C1", corner.cscale), ("C2", corner.cscale)):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kpf])\*[rc]scale\}}", text,
+                          re.M)
         if not match:
             raise BenchError(f"cannot read {name} from blocks/lf.sp")
-        values[name] = float(match.group(1)) * {"k": 1e3, "p": 1e-12}[match.group(2)]
+        values[name] = float(match.group(1)) * units[match.group(2)] * scale
     return values["R1"], values["C1"], values["C2"]
 
 
-def icp_code(kvco):
-    """The code whose I_cp, with this K_vco and the filter as drawn, puts the
-    closed-loop bandwidth nearest 4 MHz: what the calibration will do."""
-    r1, c1, c2 = filter_values()
-
+def choose_pump_code(kvco, currents, filter_rc):
+    """The code whose measured I_cp, with this K_vco and the filter at the
+    corner, puts the closed-loop bandwidth nearest 4 MHz: what calibration
+    aims at."""
     def miss(code):
         try:
-            return abs(Loop(kvco, icp_of_code(code), r1, c1, c2, n=25.6).bandwidth() - 4e6)
+            return abs(Loop(kvco, currents[code], *filter_rc, n=RATIO).bandwidth() - 4e6)
         except ValueError:
             return float("inf")
 
-    code = min(ICP_CODES, key=miss)
+    code = min(currents, key=miss)
     if miss(code) == float("inf"):
         raise BenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
     return code
 
 
+# DIVIDER FIT
+# The behavioural divider copies the MMD's delay from the clk edge that ends a
+# cycle, the time div stays high and the last clk edge that still reads p. The
+# MMD runs from the ring at the chosen band; each run but the first moves p
+# from 25 to 26 at a chosen number of clk periods before a div edge.
+DIVIDER_OFFSETS = (1.5, 2.5, 3.5, 4.5, 5.5)
+DIVIDER_TEST_EDGE = 2           # div rising edge after DIVIDER_SETTLE whose next cycle is tested
+DIVIDER_SETTLE = 1e-9
+
+
+def divider_deck(corner, lock, change):
+    vdd = corner.vdd
+    lines = ["divider fit: delay, high time and p read of the MMD"]
+    lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"])
+    lines += [bias_instance(), *bias_loads("vtoi"),
+              *oscillator_instances(corner, lock.band, lock.coarse),
+              instance("mmd", "mmd"),
+              instance("obuf", "obuf"),
+              "cclkp clkp 0 20f", "cclkn clkn 0 20f",
+              "cdiv div 0 2f",
+              f"vctrl vctrl 0 {lock.vctrl:.5f}",
+              RING_KICK]
+    # p = 9 (modulus 25) throughout, or 10 (26) from `change` until 1 ns later.
+    for bit, base in zip((3, 2, 1, 0), bits(9, 4)):
+        new = bits(10, 4)[3 - bit]
+        if change is None or new == base:
+            lines.append(f"vp{bit} p{bit}_drive 0 {vdd * base}")
+        else:
+            lines.append(f"vp{bit} p{bit}_drive 0 pwl(0 {vdd * base} {change:.6g} {vdd * base} "
+                         f"{change + BRIDGE_EDGE:.6g} {vdd * new} {change + 1e-9:.6g} {vdd * new} "
+                         f"{change + 1e-9 + BRIDGE_EDGE:.6g} {vdd * base})")
+        lines.append(f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}")
+    stop = DIVIDER_SETTLE + (DIVIDER_TEST_EDGE + 2) * 26 / F_TARGET
+    lines += [".control", "set noaskquit", f"tran 1p {stop:.4g} 0 2p",
+              "let ok = 1"]
+    for rise in range(1, DIVIDER_TEST_EDGE + 2):
+        lines += [f"meas tran div{rise} when v(div)={vdd / 2} rise={rise} td={DIVIDER_SETTLE}",
+                  f"echo div{rise} = $&div{rise}"]
+    edge = DIVIDER_TEST_EDGE
+    lines += [f"meas tran fall when v(div)={vdd / 2} fall=1 td=$&div{edge}",
+              f"meas tran clk_before when v(clk)={vdd / 2} rise=1 td=$&div{edge - 1}",
+              f"meas tran clk_after when v(clk)={vdd / 2} rise=21 td=$&div{edge - 1}",
+              "let clock = (clk_after - clk_before)/20",
+              "echo fall = $&fall", "echo clock = $&clock"]
+    # the clk rising edges before the tested div edge, for its delay
+    lines += ["let last_clk = 0", "let index = 1",
+              "while index < 40",
+              "  let crossing = 0",
+              f"  meas tran crossing when v(clk)={vdd / 2} rise=$&index td=$&div{edge - 1}",
+              f"  if crossing < div{edge}",
+              "    let last_clk = crossing",
+              "  end",
+              "  let index = index + 1",
+              "end",
+              "echo last_clk = $&last_clk",
+              "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class DividerFit:
+    delay: float            # s from the clk edge that ends a cycle to the div edge
+    high_count: int         # clk periods that div stays high
+    read_offset: float      # clk periods before the div edge of the last p read
+    sample_count: int       # the behavioural divider's read, in periods after its edge
+
+
+def divider_fit(reference, tested):
+    """From the plain run's figures and, for each offset in clk periods before
+    the tested div edge, the length of that cycle: the MMD's fit. p moves from
+    9 to 10 (moduli 25 and 26); the cells read its bits at different edges, so
+    a change close to the edge gives 25 or a mixed word (24, 27). The read is
+    placed between the last offset not fully taken and the first taken, and
+    every offset beyond must be taken too."""
+    clock = reference["clock"]
+    edge = reference[f"div{DIVIDER_TEST_EDGE}"]
+    delay = edge - reference["last_clk"]
+    if not (clock > 0 and 0 <= delay < clock * 1.01):
+        raise BenchError(f"divider delay {delay * 1e12:.1f} ps against a clk period "
+                         f"of {clock * 1e12:.1f} ps")
+    outcome = []
+    for offset in sorted(tested):
+        periods = tested[offset]
+        if abs(periods - round(periods)) > 0.25 or not 24 <= round(periods) <= 27:
+            raise BenchError(f"p moved {offset} periods before the edge gave a cycle of "
+                             f"{periods:.2f} periods")
+        outcome.append((offset, round(periods) == 26))
+    taken = [offset for offset, seen in outcome if seen]
+    missed = [offset for offset, seen in outcome if not seen]
+    if not taken or not missed or max(missed) > min(taken):
+        raise BenchError(f"no single p read point in {outcome}")
+    read_offset = (max(missed) + min(taken)) / 2
+    high_count = round((reference["fall"] - edge) / clock)
+    sample_count = PRE_RUN_MODULUS - round(read_offset - delay / clock)
+    return DividerFit(delay, high_count, read_offset, sample_count)
+
+
+def fit_divider(corner, lock):
+    plain_names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
+    plain_names += ["fall", "clock", "last_clk"]
+    text, _ = ngspice(corner, "divider", divider_deck(corner, lock, None))
+    reference = measures(text, plain_names)
+    clock = reference["clock"]
+    edge = reference[f"div{DIVIDER_TEST_EDGE}"]
+    # the tested cycle ends at the edge after DIVIDER_TEST_EDGE
+    end = edge + PRE_RUN_MODULUS * clock
+    decks = [(f"divider{index}", divider_deck(corner, lock, end - offset * clock))
+             for index, offset in enumerate(DIVIDER_OFFSETS)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        texts = list(pool.map(lambda job: ngspice(corner, *job)[0], decks))
+    tested = {}
+    for offset, text in zip(DIVIDER_OFFSETS, texts):
+        values = measures(text, plain_names)
+        tested[offset] = (values[f"div{DIVIDER_TEST_EDGE + 1}"] - values[f"div{DIVIDER_TEST_EDGE}"]) / clock
+    return divider_fit(reference, tested)
+
+
 # CLOSED-LOOP DECKS
-def compile_logic(corner, top, gain):
+@dataclass
+class LockPoint:
+    coarse: int
+    band: int
+    vctrl: float
+    kvco: float
+    table: list
+    pump_code: int
+    icp: float
+    gain: int
+    t0: float
+    lsb: float
+    divider: DividerFit
+    filter_rc: tuple = field(default=())
+
+
+def compile_logic(corner, top, lock):
     output = corner.folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, f"-P{top}.FRAC={FRAC_WORD}",
-               f"-P{top}.GAIN={gain}", "-o", str(output)] + [str(ROOT / file) for file in VERILOG]
+    parameters = [f"-P{top}.FRAC={FRAC_WORD}", f"-P{top}.GAIN={lock.gain}"]
+    if top == "top_settling":
+        delay = max(0.0, lock.divider.delay - LOGIC_DELAY - BRIDGE_EDGE / 2)
+        parameters += [f"-P{top}.SAMPLE_COUNT={lock.divider.sample_count}",
+                       f"-P{top}.HIGH_COUNT={lock.divider.high_count}",
+                       f"-P{top}.DELAY_FS={delay * 1e15:.1f}"]
+    command = (["iverilog", "-g2012", "-s", top] + parameters + ["-o", str(output)]
+               + [str(ROOT / file) for file in VERILOG])
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed for {top}: {result.stderr}")
-    return output.name
+    return output
 
 
 def reference_source(vdd, first, stop):
     """One reference pulse at WAKE_REFERENCE, then the reference train from
-    `first`, with 20 ps edges. Left low until the train, the PFD and sampler
-    stopped a run on a time step too small, so they are woken early; the core
-    is still in reset and the pump off, so the lone pulse is not compared."""
+    `first`. Left low until the train, the PFD and sampler stopped a run on a
+    time step too small, so they are woken early; the core is still in reset
+    and the pump off, so the lone pulse is not compared."""
     points = []
     rises = [WAKE_REFERENCE]
-    time = first
-    while time < stop:
-        rises.append(time)
-        time += PERIOD
+    moment = first
+    while moment < stop:
+        rises.append(moment)
+        moment += PERIOD
     for rise in rises:
-        points += [(rise, 0.0), (rise + 20e-12, vdd), (rise + 1.6e-9, vdd), (rise + 1.62e-9, 0.0)]
-    return "vref_source ref_source 0 pwl(0 0 " + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd),
+                   (fall, vdd), (fall + REFERENCE_EDGE, 0.0)]
+    return "vref_source ref_source 0 pwl(0 0 " + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, run, stop, first_reference, release, pump_on, vctrl, band, icp, vvp,
-              oscillator=None, max_step=MAX_STEP):
+@dataclass
+class Timing:
+    stop: float
+    first_reference: float
+    release: float
+    pump_on: float
+
+
+def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
     vdd = corner.vdd
-    lines = [f"closed loop, {run} run"] + header(corner, "cp.sp", "mmd.sp", ramp=not oscillator)
+    icp_width = bus_width("cp", "icp")
+    code_drive = bus("code", 8, "_drive")
+    cells = ["pfd", "cp", "lf", "dtc", "sampler"]
+    if not settling:
+        cells += ["vtoi", "ring", "restore", "mmd", "obuf"]
+    lines = [f"closed loop, {run} run"]
+    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL)
     lines += [
         "* REFERENCE AND CONTROLS",
-        reference_source(vdd, first_reference, stop),
-        "rref ref_source ref 100",
-        f"vrst rst 0 pwl(0 {vdd} 50p {vdd} 70p 0 {release} 0 {release + 20e-12} {vdd})",
-        f"vpump cp_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12} {vdd})",
-        "venable enable 0 pwl(0 0 100p 0 120p {vdd})",
+        reference_source(vdd, timing.first_reference, timing.stop),
+        f"rref ref_source ref {DRIVE_RESISTANCE}",
+        f"cref ref 0 {REFERENCE_WIRE}",
+        f"vrst rst 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
+        f"{timing.release + 20e-12:.9g} {vdd})",
+        f"vpump cp_en 0 pwl(0 0 {timing.pump_on:.9g} 0 {timing.pump_on + 20e-12:.9g} {vdd})",
         "vhold vhold 0 0", "vhold_hi hold_hi 0 0", "vhold_lo hold_lo 0 0",
     ]
-    lines += level_sources(corner, "icp", icp, 4)
+    lines += level_sources(corner, "icp", lock.pump_code, icp_width)
     lines += level_sources(corner, "trim", TRIM_MID, 6)
     lines += [
         "* ANALOG BLOCKS",
-        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid vdd 0 bias",
-        "xpfd ref divd up upb dn dnb vdd 0 pfd",
-        f"xcp up upb dn dnb {bus('icp', 4)} cp_en ib_cp ib_uga vctrl vdd 0 cp",
-        "xlf vctrl vhold hold_hi hold_lo vmid vdd 0 lf",
-        f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
-        f"xsampler ref divd {bus('trim', 6)} sign vdd 0 sampler",
+        bias_instance(),
+        instance("pfd", "pfd"),
+        instance("cp", "cp", ib="ib_cp"),
+        instance("lf", "lf"),
+        instance("dtc", "dtc", ib="ib_dtc"),
+        instance("sampler", "sampler"),
         "* LOGIC",
         f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
         "rise_delay=1e-12 fall_delay=1e-12)",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
-        # The core's output delay exceeds the step limit: with a shorter one
-        # d_cosim truncates the step and drops the inputs queued behind it.
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={LOGIC_DELAY}",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} "
+        f"t_fall={BRIDGE_EDGE})",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] "
+        f"delay={LOGIC_DELAY}",
     ]
-    if oscillator:
-        table_v = " ".join(f"{v:.4f}" for v, _ in oscillator)
-        table_f = " ".join(f"{f:.6e}" for _, f in oscillator)
+    lines += [f"rcode{bit} code{bit}_drive code{bit} {DRIVE_RESISTANCE}" for bit in range(8)]
+    if settling:
+        table_v = " ".join(f"{v:.4f}" for v, _ in lock.table)
+        table_f = " ".join(f"{f:.6e}" for _, f in lock.table)
         lines += [
             "* BEHAVIOURAL OSCILLATOR AND DIVIDER",
             "Nload_vtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n",
+            "venable enable 0 pwl(0 0 100p 0 120p {vdd})",
             f".model oscillator d_osc(cntl_array=[{table_v}] freq_array=[{table_f}] "
             "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
             "aoscillator vctrl dclk oscillator",
             "ain [ref rst enable divd] [dref drst denable ddivd] bridge_in",
-            f"alogic [dref drst dclk denable ddivd] [ddiv {bus('code', 8, True)}] logic",
-            f"aout [ddiv {bus('code', 8, True)}] [div {bus('code', 8)}] bridge_out",
+            f"alogic [dref drst dclk denable ddivd] [ddiv {bus('dcode', 8)}] logic",
+            f"aout [ddiv {bus('dcode', 8)}] [div_drive {code_drive}] bridge_out",
+            f"rdiv div_drive div {DRIVE_RESISTANCE}",
         ]
     else:
+        p_drive = bus("p", 4, "_drive")
         lines += [
             "* TRANSISTOR OSCILLATOR, DIVIDER AND OUTPUT",
-            "xvtoi vctrl ib_vtoi ihdr vdd 0 vtoi",
-            f"xring ihdr {bus('band', 4)} osc vdd 0 ring",
-            "xrestore osc clk vdd 0 restore",
-            f"xmmd clk {bus('p', 4)} div vdd 0 mmd",
-            "xobuf clk clkp clkn vdd 0 obuf",
+            *oscillator_instances(corner, lock.band, lock.coarse),
+            instance("mmd", "mmd"),
+            instance("obuf", "obuf"),
             "cclkp clkp 0 20f", "cclkn clkn 0 20f",
             "ain [ref rst div divd] [dref drst ddiv ddivd] bridge_in",
-            f"alogic [dref drst ddiv ddivd] [{bus('p', 4, True)} {bus('code', 8, True)}] logic",
-            f"aout [{bus('p', 4, True)} {bus('code', 8, True)}] [{bus('p', 4)} {bus('code', 8)}] "
-            "bridge_out",
+            f"alogic [dref drst ddiv ddivd] [{bus('dp', 4)} {bus('dcode', 8)}] logic",
+            f"aout [{bus('dp', 4)} {bus('dcode', 8)}] [{p_drive} {code_drive}] bridge_out",
+            *[f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}" for bit in range(4)],
+            RING_KICK,
         ]
-        lines += level_sources(corner, "band", band, 4)
-        lines.append(RING_KICK)
+    last_reference = timing.first_reference + PERIOD * math.floor(
+        (timing.stop - timing.first_reference) / PERIOD)
+    quiet = last_reference + PERIOD / 4
+    if quiet > timing.stop:
+        quiet = timing.stop
     lines += [
         DTC_RESET,
         SAMPLER_LATCH,
-        f".ic v(vctrl)={vctrl:.5f} v(xlf.top)={vctrl:.5f}",
-        ".save v(vctrl) i(vdd)" + ("" if oscillator else " v(clk)"),
-        ".control", "set noaskquit",
-        f"tran 1p {stop} 0 {max_step} uic",
-        f"meas tran vctrl_start find v(vctrl) at={min(pump_on, stop)}",
-        f"meas tran vctrl_end avg v(vctrl) from={stop - PERIOD} to={stop}",
-        f"meas tran supply avg i(vdd) from={pump_on} to={stop}",
-        *([] if oscillator or pump_on >= stop else [
-            f"meas tran vco_first when v(clk)={vdd / 2} rise=1 td={pump_on}",
-            f"meas tran vco_last when v(clk)={vdd / 2} rise={VCO_PERIODS + 1} td={pump_on}",
-            f"let vco_period = (vco_last - vco_first) / {VCO_PERIODS}",
-            "echo vco_period = $&vco_period"]),
-        "wrdata vctrl.txt v(vctrl)",
-        "echo RUN COMPLETE", ".endc", ".end",
+        f".ic v(vctrl)={vctrl:.6f} v(xlf.top)={vctrl:.6f}",
+        ".save v(vctrl) i(vdd) v(ref) v(divd)" + ("" if settling else " v(clk)"),
+        ".control", "set noaskquit", "set wr_singlescale", "set numdgt=12",
+        f"tran 1p {timing.stop:.9g} 0 {SETTLING_MAX_STEP if settling else TRANSISTOR_MAX_STEP}",
+        f"meas tran vctrl_start find v(vctrl) at={min(timing.pump_on, timing.stop):.9g}",
+        f"meas tran vctrl_end find v(vctrl) at={quiet:.9g}",
+        f"meas tran supply avg i(vdd) from={min(timing.pump_on, timing.stop - PERIOD):.9g} "
+        f"to={timing.stop:.9g}",
+        "echo vctrl_start = $&vctrl_start", "echo vctrl_end = $&vctrl_end",
+        "echo supply = $&supply",
     ]
+    if not settling:
+        periods = VCO_PERIODS if timing.pump_on < timing.stop else PRE_RUN_PERIODS
+        begin = timing.pump_on if timing.pump_on < timing.stop else 4e-9
+        lines += [f"meas tran vco_first when v(clk)={vdd / 2} rise=1 td={begin:.9g}",
+                  f"meas tran vco_last when v(clk)={vdd / 2} rise={periods + 1} td={begin:.9g}",
+                  "echo vco_first = $&vco_first", "echo vco_last = $&vco_last"]
+    lines += ["wrdata edges_analog.txt v(ref) v(divd)",
+              "wrdata vctrl.txt v(vctrl)",
+              "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def placed_reference(log, step):
+def pre_run_frequency(values, periods):
+    """VCO frequency from the first and last of `periods` + 1 clk rising edges."""
+    first, last = values["vco_first"], values["vco_last"]
+    if not (math.isfinite(first) and math.isfinite(last) and last > first > 0):
+        raise BenchError(f"clk edges {first!r} and {last!r} give no frequency")
+    if not periods > 0:
+        raise BenchError(f"{periods!r} periods give no frequency")
+    return periods / (last - first)
+
+
+def placed_reference(delayed, step):
     """Reference timing that puts the third reference edge `step` before the
     first delayed divider edge late enough to leave two edges before it."""
-    for divider in log.delayed:
-        third = divider - step
+    for edge in delayed:
+        third = edge - step
         first = third - 2 * PERIOD
         if first >= FIRST_REFERENCE:
             return first, third
     raise BenchError("no delayed divider edge late enough in the pre-run")
 
 
-def with_step_retries(corner, name, make_deck, steps):
-    """Runs a deck at each step limit of `steps` in turn until the solver no
-    longer stops on a time step too small. Returns the log and the step limit
-    that completed, or raises the last failure."""
-    for max_step in steps:
-        try:
-            return ngspice(corner, name, make_deck(max_step)), max_step
-        except StepTooSmall as failure:
-            last = failure
-            print(f"{corner.folder.name} {name}: {failure}; retried with a smaller step limit")
-    raise last
+@dataclass
+class Run:
+    name: str
+    log: edges.EdgeLog
+    values: dict
+    start: float
+    seconds: float
+    cycles: float
 
 
-def closed_loop(corner, run, cycles, step, vctrl, band, icp, vvp, oscillator=None, kvco=None):
-    # The settling run stays at MAX_STEP: at 1 ps its 64 cycles would not fit
-    # in the bench's time. The ten-cycle transistor run may retry smaller.
-    steps = (MAX_STEP,) if oscillator else (MAX_STEP,) + RETRY_STEPS
-    """A pre-run with the core in reset and the pump off finds when the delayed
-    divider edges come; the real run then places the reference so that the
-    core's first step meets a divider edge `step` late, and turns the pump on
-    between the two edges before it. With `kvco` given, vctrl is first moved
-    by the pre-run's frequency error, so the run starts in lock."""
-    folder = corner.folder / run
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
-    (folder / vvp).write_bytes((corner.folder / vvp).read_bytes())
-    local = Corner(corner.name, corner.vdd, corner.header, corner.netlist, folder)
-
-    def pre_deck(max_step):
-        return loop_deck(local, run, PRE_RUN, FIRST_REFERENCE, 1.0, 1.0, vctrl, band, icp, vvp,
-                         oscillator, max_step)
-
-    with_step_retries(local, "pre", pre_deck, steps)
-    pre = edges.read_edges(folder / "edges.txt")
-    if kvco:
-        # A second pre-run at the moved vctrl gives the edge times to place
-        # the reference on.
-        vctrl += (F_TARGET - pre_run_frequency(pre)) / kvco
-        print(f"{run} run: vctrl {vctrl:.5f} V after the pre-run's frequency error")
-        with_step_retries(local, "pre", pre_deck, steps)
-        pre = edges.read_edges(folder / "edges.txt")
-        print(f"{run} run: {pre_run_frequency(pre) / 1e9:.4f} GHz in the second pre-run")
-    first, third = placed_reference(pre, step * 1e-12)
-    release = first - 0.4e-9
-    pump_on = third - PERIOD + 0.6e-9
-    stop = third + cycles * PERIOD + 0.6e-9
-
-    def run_deck(max_step):
-        return loop_deck(local, run, stop, first, release, pump_on, vctrl, band, icp, vvp,
-                         oscillator, max_step)
-
-    text, max_step = with_step_retries(local, "run", run_deck, steps)
-    print(f"{run} run: step limit {max_step * 1e12:.1f} ps")
-    return edges.read_edges(folder / "edges.txt"), measures(text), third
+def pre_run(corner, name, vctrl, lock, vvp, settling):
+    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
+    text, _ = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp, settling),
+                      [vvp])
+    names = ["vctrl_start", "vctrl_end", "supply"]
+    if not settling:
+        names += ["vco_first", "vco_last"]
+    _, delayed = analog_edges(corner.folder / name, corner.vdd)
+    return measures(text, names), delayed
 
 
-def pre_run_frequency(log):
-    """VCO frequency from the pre-run's divider, which the core holds at 25."""
-    times = [edge.time for edge in log.divider[1:] if edge.time > 2e-9]
-    if len(times) < 3:
-        raise BenchError("fewer than three divider edges in the pre-run")
-    return 25 * (len(times) - 1) / (times[-1] - times[0])
+def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling):
+    """The run proper: the core leaves reset so that its first step meets the
+    divider edge `step` late, the pump turning on between the two edges
+    before it."""
+    first, third = placed_reference(delayed, step * 1e-12)
+    timing = Timing(third + cycles * PERIOD + 0.6e-9, first, first - 0.4e-9,
+                    third - PERIOD + 0.6e-9)
+    text, seconds = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp,
+                                                    settling), [vvp])
+    names = ["vctrl_start", "vctrl_end", "supply"]
+    if not settling:
+        names += ["vco_first", "vco_last"]
+    folder = corner.folder / name
+    log = edges.read_edges(folder / "edges.txt")
+    log = edges.with_analog_edges(log, *analog_edges(folder, corner.vdd))
+    return Run(name, log, measures(text, names), third, seconds, timing.stop / PERIOD)
+
+
+# SETTLING RUN
+def settling_run(corner, lock):
+    vvp = compile_logic(corner, "top_settling", lock)
+    _, delayed = pre_run(corner, "settling_pre", lock.vctrl, lock, vvp, True)
+    return closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
+                       vvp, delayed, True)
+
+
+def model_share(lock, cycles):
+    loop = Loop(lock.kvco, lock.icp, *lock.filter_rc, n=RATIO)
+    _, share = loop.phase_error_step(duration=(cycles - 1) * PERIOD, points=cycles)
+    return list(share)
+
+
+# TRANSISTOR RUNS
+def transistor_runs(corner, lock):
+    vvp = compile_logic(corner, "top_transistor", lock)
+    vctrl = lock.vctrl
+    for attempt in range(PRE_RUNS):
+        values, delayed = pre_run(corner, f"transistor_pre{attempt}", vctrl, lock, vvp, False)
+        frequency = pre_run_frequency(values, PRE_RUN_PERIODS)
+        error = frequency / F_TARGET - 1
+        print(f"transistor pre-run {attempt}: vctrl {vctrl:.5f} V, "
+              f"{frequency / 1e9:.5f} GHz, error {error * 100:+.4f} %")
+        if abs(error) < START_ERROR_LIMIT:
+            break
+        vctrl += (F_TARGET - frequency) / lock.kvco
+    else:
+        raise BenchError(f"the transistor runs cannot start in lock: {error * 100:+.4f} % "
+                         f"after {PRE_RUNS} pre-runs")
+    with ThreadPoolExecutor(2) as pool:
+        late, early = pool.map(
+            lambda job: closed_loop(corner, job[0], TRANSISTOR_CYCLES, job[1], vctrl, lock, vvp,
+                                    delayed, False),
+            (("late", TRANSISTOR_STEP_PS), ("early", -TRANSISTOR_STEP_PS)))
+    return late, early, error
+
+
+def judge_transistor_run(run):
+    edges.check_reference(run.log, PERIOD, run.start - 2.5 * PERIOD)
+    period = (run.values["vco_last"] - run.values["vco_first"]) / VCO_PERIODS
+    log = edges.counts_from_period(run.log, period)
+    wrong, cycles = edges.count_errors(log, run.start + 0.5 * PERIOD)
+    errors = [error * 1e12 for _, error in edges.phase_errors(log, run.start - 0.5 * PERIOD,
+                                                                PERIOD)]
+    if len(errors) < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"{run.name} run: {len(errors)} phase errors, "
+                         f"{TRANSISTOR_CYCLES + 1} expected")
+    return errors[:TRANSISTOR_CYCLES + 1], wrong == 0 and cycles >= TRANSISTOR_CYCLES, period
+
+
+# BENCH
+def fit(corner):
+    with ThreadPoolExecutor(2) as pool:
+        dtc_job = pool.submit(fit_dtc, corner)
+        coarse, band, table, vctrl, kvco = fit_oscillator(corner)
+        t0, lsb, gain = dtc_job.result()
+    lock = LockPoint(coarse, band, vctrl, kvco, table, 0, 0.0, gain, t0, lsb, None,
+                     filter_values(corner))
+    with ThreadPoolExecutor(2) as pool:
+        pump_job = pool.submit(fit_pump, corner, vctrl)
+        lock.divider = fit_divider(corner, lock)
+        currents = pump_job.result()
+    lock.pump_code = choose_pump_code(kvco, currents, lock.filter_rc)
+    lock.icp = currents[lock.pump_code]
+    return lock
+
+
+def report_fit(lock):
+    loop = Loop(lock.kvco, lock.icp, *lock.filter_rc, n=RATIO)
+    print(f"fit: range {lock.coarse}, band {lock.band}, vctrl {lock.vctrl:.4f} V for "
+          f"{F_TARGET / 1e9:.3f} GHz, K_vco {lock.kvco / 1e9:.3f} GHz/V, I_cp code "
+          f"{lock.pump_code} ({lock.icp * 1e6:.2f} uA), DTC t0 {lock.t0 * 1e12:.1f} ps, "
+          f"LSB {lock.lsb * 1e12:.3f} ps, g {lock.gain / 64:.2f}; divider delay "
+          f"{lock.divider.delay * 1e12:.1f} ps, high {lock.divider.high_count} periods, "
+          f"p read {lock.divider.read_offset:.1f} periods before its edge; model loop "
+          f"{loop.bandwidth() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg")
+    print(f"range_code = {lock.coarse}")
+    print(f"band_code = {lock.band}")
+    print(f"kvco_ghzv = {lock.kvco / 1e9:.4f}")
+    print(f"icp_code = {lock.pump_code}")
+    print(f"icp_ua = {lock.icp * 1e6:.3f}")
+    print(f"dtc_lsb_ps = {lock.lsb * 1e12:.4f}")
 
 
 def main():
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(corner)
+    began = time.monotonic()
+    lock = fit(corner)
+    report_fit(lock)
 
-    band, table, lock_vctrl, kvco = fit_oscillator(corner)
-    t0, lsb = fit_dtc(corner)
-    gain = round(PERIOD / 25.6 / lsb * 64)
-    if not 0 < gain < 2 ** 14:
-        raise BenchError(f"DTC gain {gain / 64:.2f} codes a VCO period is out of range")
-    icp = icp_code(kvco)
-    print(f"fit: band {band}, vctrl {lock_vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, "
-          f"K_vco {kvco / 1e9:.3f} GHz/V, I_cp code {icp}, DTC t0 {t0 * 1e12:.1f} ps, "
-          f"LSB {lsb * 1e12:.3f} ps, g {gain / 64:.2f}")
-    print(f"band_code = {band}")
-    print(f"kvco_ghzv = {kvco / 1e9:.4f}")
-    print(f"icp_code = {icp}")
-    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
+    with ThreadPoolExecutor(2) as pool:
+        settling_job = pool.submit(settling_run, corner, lock)
+        transistor_job = pool.submit(transistor_runs, corner, lock)
+        settling = settling_job.result()
+        late, early, start_error = transistor_job.result()
 
-    # SETTLING RUN
-    vvp = compile_logic(corner, "top_settling", gain)
-    log, values, start = closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS,
-                                     lock_vctrl, band, icp, vvp, oscillator=table)
-    settling = edges.judge_lock(log, start - 0.5 * PERIOD, PERIOD)
-    print("settling run: behavioural oscillator and divider fitted above, "
-          "every other analog block on transistors, RTL core in d_cosim")
-    print(f"locked = {int(settling.locked)}")
-    print(f"settle_initial_ps = {settling.initial_ps:.2f}")
-    print(f"settle_time_ns = {settling.settle_ns:.1f}")
-    print(f"settle_final_mean_ps = {settling.final_mean_ps:.2f}")
-    print(f"settle_final_worst_ps = {settling.final_worst_ps:.2f}")
-    print(f"settle_count_errors = {settling.count_errors}")
+    # SETTLING FIGURES
+    judged = edges.judge_lock(settling.log, settling.start - 0.5 * PERIOD, PERIOD)
+    errors = [e * 1e12 for _, e in edges.phase_errors(settling.log,
+                                                       settling.start - 0.5 * PERIOD, PERIOD)]
+    if len(errors) < STEP_WINDOW:
+        raise BenchError(f"settling run: {len(errors)} phase errors, {STEP_WINDOW} needed")
+    step_error, offset = edges.step_error_pct(errors[:STEP_WINDOW], model_share(lock, STEP_WINDOW))
+    print("settling run: behavioural oscillator and divider fitted above, every other "
+          "analog block on transistors, RTL core in d_cosim")
+    print(f"locked = {int(judged.locked)}")
+    print(f"step_err_pct = {step_error:.2f}")
+    print(f"settle_initial_ps = {judged.initial_ps:.2f}")
+    print(f"settle_time_ns = {judged.settle_ns:.1f}")
+    print(f"settle_final_mean_ps = {judged.final_mean_ps:.2f}")
+    print(f"settle_final_spread_ps = {judged.final_spread_ps:.2f}")
+    print(f"settle_drift_ps = {judged.drift_ps:.3f}")
+    print(f"settle_count_errors = {judged.count_errors}")
+    print(f"settle_static_offset_ps = {offset:.2f}")
+    print(f"seconds_per_cycle_settling = {settling.seconds / settling.cycles:.2f}")
 
-    # TRANSISTOR RUN
-    transistor_run(corner, values["vctrl_end"], band, icp, gain, kvco)
-
-
-def transistor_run(corner, vctrl, band, icp, gain, kvco):
-    vvp = compile_logic(corner, "top_transistor", gain)
-    log, values, start = closed_loop(corner, "transistor", TRANSISTOR_CYCLES, TRANSISTOR_STEP_PS,
-                                     vctrl, band, icp, vvp, kvco=kvco)
-    edges.check_reference(log, PERIOD, start - 2.5 * PERIOD)
-    if "vco_period" not in values:
-        raise BenchError("the transistor run gave no VCO period")
-    log = edges.counts_from_period(log, values["vco_period"])
-    wrong, cycles = edges.count_errors(log, start + 0.5 * PERIOD)
-    errors = [error * 1e12 for _, error in edges.phase_errors(log, start - 0.5 * PERIOD, PERIOD)]
-    sign = edges.correction_sign(errors, values["vctrl_start"], values["vctrl_end"])
-    power = -values["supply"] * corner.vdd
-    print("transistor run: every analog block on transistors, RTL core in d_cosim, "
-          f"{cycles} divider cycles, each measured in VCO periods of "
-          f"{values['vco_period'] * 1e12:.3f} ps (the run's mean)")
-    print(f"count_ok = {int(wrong == 0 and cycles >= TRANSISTOR_CYCLES - 1)}")
+    # TRANSISTOR FIGURES
+    late_errors, late_counts, late_period = judge_transistor_run(late)
+    early_errors, early_counts, early_period = judge_transistor_run(early)
+    sign = edges.correction_sign(late_errors, early_errors, late.values["vctrl_end"],
+                                 early.values["vctrl_end"])
+    power = -(late.values["supply"] + early.values["supply"]) / 2 * corner.vdd
+    print("transistor runs: every analog block on transistors, RTL core in d_cosim, "
+          f"{TRANSISTOR_CYCLES} cycles from +{TRANSISTOR_STEP_PS:g} and "
+          f"-{TRANSISTOR_STEP_PS:g} ps, VCO periods of {late_period * 1e12:.3f} and "
+          f"{early_period * 1e12:.3f} ps")
+    print(f"count_ok = {int(late_counts and early_counts)}")
     print(f"sign_ok = {sign}")
-    # The power row asks for SSC on, which is not built yet: this figure is
-    # printed under its own name so that the row stays open.
+    print(f"start_error_pct = {start_error * 100:.4f}")
+    # SSC is not in the logic yet: this figure stays under its own name.
     print(f"power_ssc_off_mw = {power * 1e3:.3f}")
-    print(f"transistor_initial_ps = {errors[0]:.2f}")
-    print(f"transistor_final_ps = {errors[-1]:.2f}")
-    print(f"transistor_vctrl_move_mv = {(values['vctrl_end'] - values['vctrl_start']) * 1e3:.3f}")
+    print(f"pair_initial_ps = {late_errors[0] - early_errors[0]:.2f}")
+    print(f"pair_final_ps = {late_errors[-1] - early_errors[-1]:.2f}")
+    print(f"pair_vctrl_uv = {(late.values['vctrl_end'] - early.values['vctrl_end']) * 1e6:.2f}")
+    print(f"seconds_per_cycle_late = {late.seconds / late.cycles:.2f}")
+    print(f"seconds_per_cycle_early = {early.seconds / early.cycles:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, edges.EdgeLogError, OSError) as error:
+    except (BenchError, edges.EdgeLogError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,11 @@
 import math
+import random
 import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import edges  # noqa: E402
@@ -39,9 +41,10 @@ def test_settled_loop_is_locked(tmp_path):
     assert result.locked
     assert result.initial_ps == pytest.approx(97.0, abs=0.01)
     assert result.final_mean_ps == pytest.approx(-3.0, abs=0.1)
-    # 100 ps falls into the 25 ps band after ln(100 / 28) tau with the offset
+    assert abs(result.drift_ps) < 0.01
+    # 100 ps falls into the 5 ps band about the mean after ln(100 / 5) tau
     cycles = result.settle_ns / (PERIOD * 1e9)
-    assert 20.0 * math.log(100 / 28) - 1 < cycles < 20.0 * math.log(100 / 28) + 1
+    assert 20.0 * math.log(100 / 5) - 1 < cycles < 20.0 * math.log(100 / 5) + 1
 
 
 def test_phase_error_sign_follows_the_late_edge(tmp_path):
@@ -51,13 +54,47 @@ def test_phase_error_sign_follows_the_late_edge(tmp_path):
 
 
 def test_slow_loop_is_not_locked(tmp_path):
-    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 200, tau=200.0)))
-    assert not edges.judge_lock(log, 0.0, PERIOD).locked
+    log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(100.0, 64, tau=100.0)))
+    result = edges.judge_lock(log, 0.0, PERIOD)
+    assert not result.locked
+    # the slope of 100 exp(-k / 100) over cycles 48 to 63
+    assert result.drift_ps == pytest.approx(-math.exp(-55.5 / 100), rel=0.02)
 
 
-def test_offset_larger_than_a_quarter_of_the_step_is_not_locked(tmp_path):
+def test_drift_at_the_limit(tmp_path):
+    # a straight ramp of 0.4 ps a cycle passes the drift and its 3 ps spread the band
+    ramp = [0.4 * k for k in range(64)]
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "a.txt", ramp)), 0.0, PERIOD)
+    assert result.drift_ps == pytest.approx(0.4, abs=1e-3)
+    assert result.locked
+    # at 0.8 ps a cycle the drift fails while the 6 ps spread alone would too
+    ramp = [0.8 * k for k in range(64)]
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "b.txt", ramp)), 0.0, PERIOD)
+    assert not result.locked
+    # falling the same way is judged alike
+    ramp = [-0.4 * k for k in range(64)]
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "c.txt", ramp)), 0.0, PERIOD)
+    assert result.drift_ps == pytest.approx(-0.4, abs=1e-3) and result.locked
+
+
+def test_spread_outside_the_band_is_not_locked(tmp_path):
+    errors = [0.0] * 64
+    errors[-3] = 5.5
+    assert not edges.judge_lock(edges.read_edges(write_log(tmp_path / "a.txt", errors)),
+                                0.0, PERIOD).locked
+    errors[-3] = -5.5
+    assert not edges.judge_lock(edges.read_edges(write_log(tmp_path / "b.txt", errors)),
+                                0.0, PERIOD).locked
+    errors[-3] = 4.5
+    assert edges.judge_lock(edges.read_edges(write_log(tmp_path / "c.txt", errors)),
+                            0.0, PERIOD).locked
+
+
+def test_offset_alone_does_not_unlock(tmp_path):
     log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(60.0, 200, offset=24.0)))
-    assert not edges.judge_lock(log, 0.0, PERIOD).locked
+    result = edges.judge_lock(log, 0.0, PERIOD)
+    assert result.locked
+    assert result.final_mean_ps == pytest.approx(24.0, abs=0.01)
 
 
 def test_late_and_early_steps_judge_alike(tmp_path):
@@ -110,27 +147,143 @@ def drifting(initial, gain, drift, cycles=10):
     return errors
 
 
-def test_correction_sign_both_orders():
-    late = drifting(20.0, 0.05, 0.0)
+def paired(gain, drift, noise, seed, step=20.0, cycles=11, kick=0.0):
+    """Two runs from one start, +step and -step, of a loop that takes `gain`
+    of the error out each cycle (negative: the wrong way), with a shared drift
+    and pump-enable kick, and independent noise on each measured error. vctrl
+    follows the integral of the error, the wrong way round when the gain is
+    negative."""
+    rng = random.Random(seed)
+    runs = []
+    for sign in (1, -1):
+        clean = [sign * step + kick]
+        for _ in range(cycles - 1):
+            clean.append(clean[-1] + drift - gain * clean[-1])
+        integral = sum(clean)
+        errors = [value + rng.gauss(0, noise) for value in clean]
+        direction = 0 if gain == 0 else (1 if gain > 0 else -1)
+        vctrl = 0.35 + 2e-4 * drift + 2e-7 * direction * integral + rng.gauss(0, 5e-6)
+        runs.append((errors, vctrl))
+    (late, vctrl_late), (early, vctrl_early) = runs
+    return late, early, vctrl_late, vctrl_early
+
+
+def verdicts(gain, drift, noise, trials=200):
+    return [edges.correction_sign(*paired(gain, drift, noise, seed)) for seed in range(trials)]
+
+
+def test_correction_sign_right_loop_both_orders():
+    late, early, vctrl_late, vctrl_early = paired(0.05, 0.0, 0.0, 1)
+    assert edges.correction_sign(late, early, vctrl_late, vctrl_early) == 1
+    assert edges.correction_sign(early, late, vctrl_early, vctrl_late) == 1
+
+
+def test_correction_sign_wrong_vctrl_or_growing_difference():
+    late, early, vctrl_late, vctrl_early = paired(0.05, 0.0, 0.0, 1)
+    assert edges.correction_sign(late, early, vctrl_early, vctrl_late) == 0  # vctrl the wrong way
+    late, early, vctrl_late, vctrl_early = paired(-0.05, 0.0, 0.0, 1)
+    assert edges.correction_sign(late, early, vctrl_late, vctrl_early) == 0
+    assert edges.correction_sign(early, late, vctrl_early, vctrl_late) == 0
+
+
+def test_correction_sign_on_a_growing_error():
+    # The case removed with the single-run measure, restored on the paired one:
+    # a late error that grows, its early twin growing the other way.
+    late = list(reversed(drifting(20.0, 0.05, 0.0)))
     early = [-value for value in late]
-    assert edges.correction_sign(late, 0.35, 0.351) == 1
-    assert edges.correction_sign(early, 0.35, 0.349) == 1
-    assert edges.correction_sign(late, 0.35, 0.349) == 0  # vctrl moved the wrong way
-    assert edges.correction_sign(early, 0.35, 0.351) == 0
+    assert edges.correction_sign(late, early, 0.351, 0.349) == 0
 
 
-def test_correction_sign_with_a_frequency_error():
-    # A slow VCO drifts the error up by 19 ps a cycle; the loop still takes 5 % out.
-    assert edges.correction_sign(drifting(20.0, 0.05, 19.0), 0.35, 0.351) == 1
-    # The same drift with the loop pushing the wrong way.
-    assert edges.correction_sign(drifting(20.0, -0.05, 19.0), 0.35, 0.351) == 0
+def test_correction_sign_with_drift_kicks_and_noise():
+    # A slow VCO drifts both runs 19 ps a cycle and the pump's enable kicks both
+    # by 7 ps: the difference cancels them, 2 ps of noise stays in each run.
+    # With 1 ps of noise a loop that takes 5 % a cycle out is told apart from
+    # none in ten cycles; at 2 ps it is missed now and then.
+    assert sum(verdicts(0.05, 19.0, 1.0)) >= 0.99 * 200
+    assert sum(verdicts(0.05, 19.0, 2.0)) >= 0.95 * 200
+    wrong = verdicts(-0.05, 19.0, 2.0)
+    idle = verdicts(0.0, 19.0, 2.0)
+    assert sum(wrong) <= 0.01 * len(wrong)
+    assert sum(idle) <= 0.01 * len(idle)
+    assert edges.correction_sign(*paired(0.05, 19.0, 2.0, 3, kick=7.0)) == 1
+    assert edges.correction_sign(*paired(-0.05, 19.0, 2.0, 3, kick=7.0)) == 0
 
 
-def test_correction_sign_needs_a_moving_error():
+def test_correction_sign_needs_two_proper_runs():
+    late, early, vctrl_late, vctrl_early = paired(0.05, 0.0, 0.0, 1)
     with pytest.raises(edges.EdgeLogError):
-        edges.correction_sign([10.0] * 10, 0.35, 0.351)
+        edges.correction_sign(late, early[:-1], vctrl_late, vctrl_early)
     with pytest.raises(edges.EdgeLogError):
-        edges.correction_sign([10.0, 9.0, 8.0], 0.35, 0.351)
+        edges.correction_sign(late[:3], early[:3], vctrl_late, vctrl_early)
+    with pytest.raises(edges.EdgeLogError):
+        edges.correction_sign(late, late, vctrl_late, vctrl_early)  # no step between them
+    with pytest.raises(edges.EdgeLogError):
+        edges.correction_sign(late[:-1] + [float("nan")], early, vctrl_late, vctrl_early)
+    with pytest.raises(edges.EdgeLogError):
+        edges.correction_sign(late, early, float("nan"), vctrl_early)
+
+
+# ANALOG CROSSINGS
+def test_crossings_interpolate_both_directions():
+    times = [k * 1e-12 for k in range(101)]
+    wave = [0.7 * (0.5 - 0.5 * math.cos(2 * math.pi * t / 50e-12)) for t in times]
+    rising = edges.crossings(times, wave, 0.35)
+    falling = edges.crossings(times, wave, 0.35, rising=False)
+    assert rising == pytest.approx([12.5e-12, 62.5e-12], abs=0.05e-12)
+    assert falling == pytest.approx([37.5e-12, 87.5e-12], abs=0.05e-12)
+    ramp = edges.crossings([0.0, 10e-12], [0.0, 0.7], 0.35)
+    assert ramp == pytest.approx([5e-12], abs=1e-18)
+
+
+def test_crossings_refuse_a_garbled_waveform():
+    with pytest.raises(edges.EdgeLogError):
+        edges.crossings([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.5)
+    with pytest.raises(edges.EdgeLogError):
+        edges.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(edges.EdgeLogError):
+        edges.crossings([0.0, 0.0, 1.0], [0.0, 0.2, 1.0], 0.5)
+
+
+# MODEL AGREEMENT
+@pytest.fixture(scope="module")
+def tt_loop():
+    from model.loop import Loop
+    return Loop(6.6e9, 20e-6, 3.477e3, 92.28e-12, 3.076e-12, n=25.6)
+
+
+def share(loop, cycles=80):
+    _, values = loop.phase_error_step(duration=(cycles - 1) * PERIOD, points=cycles)
+    return list(values)
+
+
+def test_step_error_known_answers(tt_loop):
+    model = share(tt_loop)
+    same = [2.5 + 100.0 * value for value in model]
+    error, offset = edges.step_error_pct(same, model)
+    assert error == pytest.approx(0.0, abs=1e-6)
+    assert offset == pytest.approx(2.5, abs=1e-6)
+    early = [2.5 - 100.0 * value for value in model]
+    assert edges.step_error_pct(early, model)[0] == pytest.approx(0.0, abs=1e-6)
+    doubled = [2.5 + 100.0 * value for value in share(tt_loop.scaled(gain=2.0))]
+    halved = [2.5 + 100.0 * value for value in share(tt_loop.scaled(gain=0.5))]
+    assert 40 < edges.step_error_pct(doubled, model)[0] < 60
+    assert 25 < edges.step_error_pct(halved, model)[0] < 45
+    # a response that grows the wrong way
+    wrong = [100.0 * 1.03 ** k for k in range(len(model))]
+    assert edges.step_error_pct(wrong, model)[0] > 50
+
+
+def test_step_error_refuses_garbled_inputs(tt_loop):
+    model = share(tt_loop)
+    errors = [100.0 * value for value in model]
+    with pytest.raises(edges.EdgeLogError):
+        edges.step_error_pct(errors[:-1], model)
+    with pytest.raises(edges.EdgeLogError):
+        edges.step_error_pct(errors[:-1] + [float("nan")], model)
+    with pytest.raises(edges.EdgeLogError):
+        edges.step_error_pct(errors, [2 * value for value in model])
+    with pytest.raises(edges.EdgeLogError):
+        edges.step_error_pct([1.0] * 80, [1.0] * 80)
 
 
 def test_dropped_vco_edge_fails(tmp_path):

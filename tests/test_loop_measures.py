@@ -1,0 +1,200 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+
+VCO = loop.PERIOD / loop.RATIO
+
+
+# MEASURES PARSER
+def test_measures_reads_meas_and_echo_lines():
+    text = ("first               =  1.047657e-09\n"
+            "supply              = -1.2e-03 from=  9.8e-09 to=  1.3e-08\n"
+            "f3 = 8.9899E+09\n"
+            "vctrl_end = .35\n"
+            "unrelated = words\n")
+    values = loop.measures(text, ["first", "supply", "f3", "vctrl_end"])
+    assert values == {"first": 1.047657e-09, "supply": -1.2e-03, "f3": 8.9899e9,
+                      "vctrl_end": 0.35}
+
+
+@pytest.mark.parametrize("line", ["f3 = nan", "f3 = 1.2.3", "f3 =", "f3 = 5e", "f3 = --1"])
+def test_measures_refuses_an_unreadable_figure(line):
+    with pytest.raises(loop.BenchError):
+        loop.measures(line + "\n", ["f3"])
+
+
+def test_measures_refuses_a_missing_figure():
+    with pytest.raises(loop.BenchError):
+        loop.measures("first = 1e-9\n", ["first", "last"])
+
+
+# PRE-RUN FREQUENCY
+def test_pre_run_frequency_known_answer():
+    values = {"vco_first": 4e-9, "vco_last": 4e-9 + 60 / 8e9}
+    assert loop.pre_run_frequency(values, 60) == pytest.approx(8e9, rel=1e-12)
+    # counting twice the periods over the same span reads twice the frequency
+    assert loop.pre_run_frequency(values, 120) == pytest.approx(16e9, rel=1e-12)
+
+
+def test_pre_run_frequency_refuses_swapped_or_missing_edges():
+    with pytest.raises(loop.BenchError):
+        loop.pre_run_frequency({"vco_first": 5e-9, "vco_last": 4e-9}, 60)
+    with pytest.raises(loop.BenchError):
+        loop.pre_run_frequency({"vco_first": float("nan"), "vco_last": 4e-9}, 60)
+    with pytest.raises(loop.BenchError):
+        loop.pre_run_frequency({"vco_first": 4e-9, "vco_last": 5e-9}, 0)
+    with pytest.raises(KeyError):
+        loop.pre_run_frequency({"vco_first": 4e-9}, 60)
+
+
+# DTC LINE AND GAIN WORD
+def test_dtc_gain_known_answer():
+    delays = {code: 300e-12 + code * 1.1e-12 for code in loop.DTC_CODES}
+    t0, lsb, word = loop.dtc_gain(delays, VCO)
+    assert t0 == pytest.approx(300e-12, rel=1e-9)
+    assert lsb == pytest.approx(1.1e-12, rel=1e-9)
+    assert word == round(VCO / 1.1e-12 * 64)
+    assert word / 64 == pytest.approx(113.64, abs=0.01)
+    # twice the LSB halves the word
+    doubled = {code: 300e-12 + code * 2.2e-12 for code in loop.DTC_CODES}
+    assert loop.dtc_gain(doubled, VCO)[2] == pytest.approx(word / 2, abs=1)
+
+
+def test_dtc_gain_fits_through_a_bow():
+    # a parabola symmetric about mid-scale leaves the slope alone
+    delays = {code: 300e-12 + code * 1.1e-12 + 0.7e-12 * ((code - 127.5) / 127.5) ** 2
+              for code in range(256)}
+    assert loop.dtc_gain(delays, VCO)[1] == pytest.approx(1.1e-12, rel=1e-6)
+
+
+def test_dtc_gain_refuses_a_falling_or_short_line():
+    falling = {code: 600e-12 - code * 1.1e-12 for code in loop.DTC_CODES}
+    with pytest.raises(loop.BenchError):
+        loop.dtc_gain(falling, VCO)
+    with pytest.raises(loop.BenchError):
+        loop.dtc_gain({0: 300e-12}, VCO)
+    with pytest.raises(loop.BenchError):
+        loop.dtc_gain({0: 300e-12, 255: float("nan")}, VCO)
+    with pytest.raises(loop.BenchError):
+        loop.dtc_gain({0: 300e-12, 255: 300.1e-12}, VCO)  # the word would overflow 8.6 bits
+
+
+# K_VCO AND LOCK VCTRL
+def linear_table(kvco, lock=0.33, points=(0.1, 0.2, 0.3, 0.35, 0.4, 0.5, 0.6)):
+    return [(v, loop.F_TARGET + kvco * (v - lock)) for v in points]
+
+
+def test_lock_point_known_answer_in_any_order():
+    vctrl, kvco = loop.lock_point(linear_table(6e9), loop.F_TARGET)
+    assert vctrl == pytest.approx(0.33, abs=1e-9)
+    assert kvco == pytest.approx(6e9, rel=1e-9)
+    shuffled = list(reversed(linear_table(6e9)))
+    assert loop.lock_point(shuffled, loop.F_TARGET) == pytest.approx((vctrl, kvco))
+    # twice the gain about a lock point that is not on a table point
+    vctrl, kvco = loop.lock_point(linear_table(12e9, lock=0.32), loop.F_TARGET)
+    assert (vctrl, kvco) == pytest.approx((0.32, 12e9))
+
+
+def test_lock_point_refuses_a_falling_short_or_missing_table():
+    falling = [(v, loop.F_TARGET - 6e9 * (v - 0.33)) for v in (0.1, 0.3, 0.35, 0.5)]
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(falling, loop.F_TARGET)
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(linear_table(6e9)[:2], loop.F_TARGET)
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(linear_table(6e9, lock=0.7), loop.F_TARGET)
+
+
+def test_band_choice_in_both_orders():
+    frequencies = {(0, 4): 8.3e9, (0, 5): 8.05e9, (0, 6): 7.8e9, (1, 0): 7.99e9}
+    # range 1 holds one band that does not span the target, range 0 does
+    assert loop.choose_band(frequencies, 8.0e9) == (0, 5)
+    reordered = dict(reversed(list(frequencies.items())))
+    assert loop.choose_band(reordered, 8.0e9) == (0, 5)
+    with pytest.raises(loop.BenchError):
+        loop.choose_band({}, 8.0e9)
+
+
+# REFERENCE PLACEMENT
+def test_placed_reference_late_and_early():
+    delayed = [1.0e-9, 4.2e-9, 7.4e-9, 10.6e-9]
+    first, third = loop.placed_reference(delayed, 20e-12)
+    assert third == pytest.approx(10.6e-9 - 20e-12)
+    assert first == pytest.approx(third - 2 * loop.PERIOD)
+    first, third = loop.placed_reference(delayed, -20e-12)
+    assert third == pytest.approx(10.6e-9 + 20e-12)
+    with pytest.raises(loop.BenchError):
+        loop.placed_reference(delayed[:3], 20e-12)
+
+
+# PUMP CURRENT
+def test_pump_currents_known_answer_and_sign():
+    values = {"up0": 10e-6, "dn0": -9e-6, "up1": 20e-6, "dn1": -22e-6}
+    assert loop.pump_currents(values, range(2)) == pytest.approx({0: 9.5e-6, 1: 21e-6})
+    with pytest.raises(loop.BenchError):
+        loop.pump_currents({"up0": -10e-6, "dn0": 9e-6}, range(1))
+    with pytest.raises(KeyError):
+        loop.pump_currents({"up0": 10e-6}, range(1))
+
+
+# DIVIDER FIT
+def divider_reference(delay=40e-12, clock=125e-12, high=16):
+    edge = 5e-9
+    return {"clock": clock, f"div{loop.DIVIDER_TEST_EDGE}": edge, "last_clk": edge - delay,
+            "fall": edge + high * clock}
+
+
+def test_divider_fit_known_answer():
+    tested = {1.5: 27.0, 2.5: 25.0, 3.5: 26.0, 4.5: 26.0, 5.5: 26.0}
+    fit = loop.divider_fit(divider_reference(), tested)
+    assert fit.delay == pytest.approx(40e-12)
+    assert fit.high_count == 16
+    assert fit.read_offset == pytest.approx(3.0)
+    assert fit.sample_count == 25 - 3
+    assert loop.divider_fit(divider_reference(high=8), tested).high_count == 8
+
+
+def test_divider_fit_refuses_two_read_points_or_none():
+    with pytest.raises(loop.BenchError):
+        loop.divider_fit(divider_reference(), {1.5: 26.0, 2.5: 25.0, 3.5: 26.0})
+    with pytest.raises(loop.BenchError):
+        loop.divider_fit(divider_reference(), {1.5: 25.0, 2.5: 25.0})
+    with pytest.raises(loop.BenchError):
+        loop.divider_fit(divider_reference(), {1.5: 25.0, 2.5: 25.5})
+    with pytest.raises(loop.BenchError):
+        loop.divider_fit(divider_reference(delay=-5e-12), {1.5: 25.0, 2.5: 26.0})
+
+
+# WAVEFORM FILES
+def test_waveform_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0.0 0.0 0.7\n 1e-12 0.35 0.7\n 2e-12 0.7 0.0\n")
+    times, (first, second) = loop.waveform_columns(path, 2)
+    assert times == [0.0, 1e-12, 2e-12]
+    assert second == [0.7, 0.7, 0.0]
+    path.write_text(" 0.0 0.0\n 1e-12 0.35 0.7\n")
+    with pytest.raises(loop.BenchError):
+        loop.waveform_columns(path, 2)
+    path.write_text(" 0.0 0.0 x\n 1e-12 0.35 0.7\n")
+    with pytest.raises(loop.BenchError):
+        loop.waveform_columns(path, 2)
+
+
+# MODEL RESPONSE
+def test_model_share_starts_at_the_step_and_falls():
+    lock = loop.LockPoint(0, 5, 0.336, 6.56e9, [], 1, 17.5e-6, 7000, 3e-10, 1.2e-12, None,
+                          (3.477e3, 92.28e-12, 3.076e-12))
+    share = loop.model_share(lock, loop.STEP_WINDOW)
+    assert len(share) == loop.STEP_WINDOW
+    assert share[0] == pytest.approx(1.0, abs=1e-3)
+    assert 0.5 < share[10] < 0.9
+    assert min(share) < 0
+    assert not any(math.isnan(value) for value in share)
