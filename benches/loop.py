@@ -41,12 +41,14 @@ WORKERS = 3                   # ngspice runs side by side, one thread each
 
 # TIME STEPS
 # Sources and bridges reach the blocks through real impedances and finite
-# edges with breakpoints, so the solver takes long steps between edges. The
-# d_cosim delay must exceed the largest step, or d_cosim truncates the step
-# and drops the inputs queued behind an output.
-SETTLING_MAX_STEP = 20e-12
-TRANSISTOR_MAX_STEP = 5e-12
-LOGIC_DELAY = 25e-12
+# edges with breakpoints at them. Past a 3 ps step limit the solver stopped on
+# a time step too small as the sampler's sense amplifier fired, with or
+# without the XSPICE parts (see the note on the loop's time step). The d_cosim
+# delay must exceed the largest step, or d_cosim truncates the step and drops
+# the inputs queued behind an output.
+SETTLING_MAX_STEP = 3e-12
+TRANSISTOR_MAX_STEP = 2e-12
+LOGIC_DELAY = 5e-12
 BRIDGE_EDGE = 15e-12
 DRIVE_RESISTANCE = "1k"       # a small logic gate's output
 REFERENCE_EDGE = 20e-12
@@ -740,9 +742,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
         ]
     last_reference = timing.first_reference + PERIOD * math.floor(
         (timing.stop - timing.first_reference) / PERIOD)
-    quiet = last_reference + PERIOD / 4
-    if quiet > timing.stop:
-        quiet = timing.stop
+    quiet = min(last_reference + PERIOD / 4, timing.stop - 0.1e-9)
     lines += [
         DTC_RESET,
         SAMPLER_LATCH,
@@ -816,7 +816,7 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling)
     divider edge `step` late, the pump turning on between the two edges
     before it."""
     first, third = placed_reference(delayed, step * 1e-12)
-    timing = Timing(third + cycles * PERIOD + 0.6e-9, first, first - 0.4e-9,
+    timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
                     third - PERIOD + 0.6e-9)
     text, seconds = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp,
                                                     settling), [vvp])
