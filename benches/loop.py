@@ -64,9 +64,8 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
-VERILOG = ["rtl/modulator.sv", "rtl/dtc_code.sv", "rtl/dtcpll_core.sv",
-           "tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
-           "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
+TESTBENCH = ["tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
+             "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -161,9 +160,10 @@ def bias_instance():
 
 
 def bias_loads(*used):
-    """Diode loads on the bias outputs that a deck leaves unused."""
+    """Diode loads on the bias's current outputs that a deck leaves unused.
+    ib_vtoi is the fixed header's gate line, not a current, and stays unloaded."""
     return [f"Nload_{name} ib_{name} ib_{name} 0 0 nmos_lvt nfin=2 l=42n"
-            for name in ("cp", "vtoi", "uga", "dtc") if name not in used]
+            for name in ("cp", "uga", "dtc") if name not in used]
 
 
 def oscillator_instances(corner, band, coarse):
@@ -639,8 +639,10 @@ def compile_logic(corner, top, lock):
         parameters += [f"-P{top}.SAMPLE_COUNT={lock.divider.sample_count}",
                        f"-P{top}.HIGH_COUNT={lock.divider.high_count}",
                        f"-P{top}.DELAY_FS={delay * 1e15:.1f}"]
-    command = (["iverilog", "-g2012", "-s", top] + parameters + ["-o", str(output)]
-               + [str(ROOT / file) for file in VERILOG])
+    sources = (ROOT / "rtl" / "sources.f").read_text().split() + TESTBENCH
+    command = (["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", top] + parameters
+               + ["-o", str(output)]
+               + [str(ROOT / file) for file in sources])
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed for {top}: {result.stderr}")
@@ -716,7 +718,6 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
         table_f = " ".join(f"{f:.6e}" for _, f in lock.table)
         lines += [
             "* BEHAVIOURAL OSCILLATOR AND DIVIDER",
-            "Nload_vtoi ib_vtoi ib_vtoi 0 0 nmos_lvt nfin=2 l=42n",
             "venable enable 0 pwl(0 0 100p 0 120p {vdd})",
             f".model oscillator d_osc(cntl_array=[{table_v}] freq_array=[{table_f}] "
             "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
