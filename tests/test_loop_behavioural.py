@@ -10,15 +10,15 @@ import edges  # noqa: E402
 
 PERIOD = 3.2e-9
 FIRST_PUMPED_EDGE = 12.8e-9   # the reference edge after the pump turns on at 9.85 ns
-SOURCES = ["rtl/modulator.sv", "rtl/dtc_code.sv", "rtl/dtcpll_core.sv", "tb/loop/monitor.sv",
-           "tb/loop/behavioural_divider.sv", "tb/loop/behavioural_dtc.sv",
-           "tb/loop/behavioural_pfd.sv", "tb/loop/top_behavioural.sv"]
+SOURCES = (ROOT / "rtl" / "sources.f").read_text().split() + [
+    "tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv", "tb/loop/behavioural_dtc.sv",
+    "tb/loop/behavioural_pfd.sv", "tb/loop/top_behavioural.sv"]
 
 
 def test_behavioural_loop_locks_with_the_core_in_the_loop(tmp_path):
     for tool in ("iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    subprocess.run(["iverilog", "-g2012", "-s", "top_behavioural", "-o",
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "top_behavioural", "-o",
                     str(tmp_path / "loop_behavioural.vvp")] + [str(ROOT / f) for f in SOURCES],
                    check=True)
     shutil.copy(ROOT / "benches" / "loop_behavioural.sp", tmp_path)
