@@ -198,3 +198,26 @@ def test_model_share_starts_at_the_step_and_falls():
     assert 0.5 < share[10] < 0.9
     assert min(share) < 0
     assert not any(math.isnan(value) for value in share)
+
+
+# FILTER AND PUMP CODE
+def test_filter_values_follow_the_corner_scales(tmp_path):
+    typical = loop.Corner("tt", 0.7, 1.0, 1.0, tmp_path, tmp_path, tmp_path)
+    slow = loop.Corner("ss", 0.665, 1.2, 1.2, tmp_path, tmp_path, tmp_path)
+    r1, c1, c2 = loop.filter_values(typical)
+    assert c1 / c2 == pytest.approx(30, rel=0.01)
+    assert loop.filter_values(slow) == pytest.approx((1.2 * r1, 1.2 * c1, 1.2 * c2))
+
+
+def test_pump_code_puts_the_bandwidth_nearest_4_mhz():
+    from model.loop import Loop
+    filter_rc = (3.477e3, 92.28e-12, 3.076e-12)
+    currents = {code: (code + 1) * 5e-6 for code in range(64)}
+    code = loop.choose_pump_code(6.6e9, currents, filter_rc)
+    bandwidth = Loop(6.6e9, currents[code], *filter_rc, n=loop.RATIO).bandwidth()
+    for other in (code - 1, code + 1):
+        assert abs(Loop(6.6e9, currents[other], *filter_rc, n=loop.RATIO).bandwidth() - 4e6) \
+            >= abs(bandwidth - 4e6)
+    # twice the K_vco wants about half the current
+    half = loop.choose_pump_code(13.2e9, currents, filter_rc)
+    assert currents[half] == pytest.approx(currents[code] / 2, rel=0.15)

@@ -1,0 +1,46 @@
+# Time step limit of the closed-loop decks
+
+The settling run was meant to run at a step limit of 10 to 20 ps, with the
+reference and every logic output reaching the blocks through 1 kOhm and
+finite edges, so that the solver could take long steps between edges. It
+stopped instead on "timestep too small" within the first nanosecond.
+
+## What we saw
+
+All runs at tt on the first build's blocks, 13 ns pre-runs of the settling
+deck (20 December 2026, branch `loop`):
+
+| step limit | result |
+|---|---|
+| 20 ps | stopped at 0.844 ns, cause unrecorded |
+| 10 ps | stopped at 0.875 ns, cause unrecorded |
+| 5 ps | stopped at 3.70 ns, cause unrecorded |
+| 4 ps | pre-run completed, the settling run stopped at 9.94 ns |
+| 3 ps | completed, 36.6 ns in 128 s (12 258 points) |
+| 2 ps | completed, 13 ns in 62 s |
+
+At 10 ps we then took the XSPICE parts out (oscillator, bridges and
+d_cosim replaced by sources). The run stopped at the same 0.875 ns and now
+named the node `ref`. It did so with the reference driven through 1 kOhm,
+through 1 Ohm, with 10 fF on the node, with Gear instead of trap, with
+reltol 1e-4, trtol 1, gmin 1e-10 and rshunt 1e12. Behind a two-inverter
+buffer it stopped at 0.827 ns on the buffer's output. Without the sampler it
+stopped at 1.45 ns, and without the PFD at 0.875 ns, again on `ref`.
+
+0.875 ns is 55 ps after the lone wake-up edge of the reference, when the
+sampler's trim node has slewed through its threshold and the inverters
+behind it switch within one 10 ps step. The PFD's reference inverter shows
+a sign-alternating ripple of 3 mV after the edge at that step. We did not find
+which device's equations stop converging.
+
+## What we do
+
+The settling run uses a 3 ps limit and the all-transistor runs 2 ps, where
+the ring needs about 60 points a VCO period anyway. No run retries at a
+smaller step. The d_cosim delay stays above the limit (5 ps), or d_cosim
+truncates the step and drops the inputs queued behind an output (see the
+note on dropped co-simulation edges).
+
+At 3 ps the solver sits on the limit between edges, so a reference cycle
+costs about 1070 points. The cost a cycle is then set by the time a point
+takes, about 10 ms for the settling deck on a loaded machine.
