@@ -58,10 +58,12 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
 # DTC's run latch starts reset and the sampler's output latch starts set to
-# one side: left balanced, it stops the run on a time step too small. Every
-# deck solves its operating point with these nodes held, so the bias and the
-# filtered header gates start settled.
-RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0"
+# one side: left balanced, it stops the run on a time step too small. clk is
+# held low so that restore's self-biased output does not leave the divider
+# and the output buffer at their trip points. Every deck solves its operating
+# point with these nodes held, so the bias and the filtered header gates
+# start settled.
+RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(clk)=0"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
 TESTBENCH = ["tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
@@ -148,8 +150,10 @@ def header(corner, cells, reltol=None):
               # The bias low-pass only filters noise, and its release moves the
               # outputs by under 0.1 %, so a noiseless transient holds it shorted.
               "vfast fast 0 {vdd}"]
-    # XSPICE would cut trtol to 1 and with it every time step.
-    options = ".options method=trap xtrtol=7 klu"
+    # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
+    # dynamic nodes have no DC path, so the operating point needs the 1 TOhm
+    # shunt on every node (0.35 pA at vctrl).
+    options = ".options method=trap xtrtol=7 klu rshunt=1e12"
     if reltol:
         options += f" reltol={reltol:g}"
     return lines + [options]
