@@ -453,10 +453,15 @@ def pump_deck(corner, vctrl):
 
 def pump_currents(values, codes):
     """I_cp a code from the currents that the held vctrl source takes: UP
-    pushes current into it (positive), DN pulls it out. The mean of the two."""
+    pushes current into it (positive), DN pulls it out. The mean of the two.
+    A code whose currents stay under a thousandth of the largest is the DAC
+    switched off and is left out."""
+    largest = max(abs(values[f"{side}{code}"]) for code in codes for side in ("up", "dn"))
     currents = {}
     for code in codes:
         up, dn = values[f"up{code}"], -values[f"dn{code}"]
+        if max(abs(up), abs(dn)) < 1e-3 * largest:
+            continue
         if not (up > 0 and dn > 0):
             raise BenchError(f"I_cp code {code}: UP {up * 1e6:.2f} uA and DN "
                              f"{dn * 1e6:.2f} uA must both flow the right way")

@@ -141,6 +141,9 @@ def test_pump_currents_known_answer_and_sign():
     assert loop.pump_currents(values, range(2)) == pytest.approx({0: 9.5e-6, 1: 21e-6})
     with pytest.raises(loop.BenchError):
         loop.pump_currents({"up0": -10e-6, "dn0": 9e-6}, range(1))
+    # a code that is off is left out, whatever the sign of its leakage
+    off = {"up0": -1e-12, "dn0": 2e-12, "up1": 20e-6, "dn1": -22e-6}
+    assert loop.pump_currents(off, range(2)) == pytest.approx({1: 21e-6})
     with pytest.raises(KeyError):
         loop.pump_currents({"up0": 10e-6}, range(1))
 

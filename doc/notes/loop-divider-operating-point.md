@@ -1,0 +1,21 @@
+# Operating point of the loop decks with the divider in
+
+The loop decks now start from an operating point instead of a ramp from
+zero, because the tuning path's filtered gate lines (a 1 kHz low-pass in the
+bias, 2 pF on the fixed header line) would take tens of microseconds to
+settle from zero. The first deck with the MMD in it, the divider fit at tt,
+failed its operating point: gmin stepping, source stepping and the
+transient operating point all gave up, first on `xrestore.in` and, once clk
+was held, on `xmmd.xfirst.tpull`.
+
+Two things made the point ill-posed:
+- restore is AC-coupled and self-biased, so at DC its output clk sits at its
+  trip point, and with it the TSPC and the output buffer's first stages.
+- The TSPC's dynamic nodes have no DC path at all with the clock still.
+
+We now hold clk low with the ring's start state (`.ic`), and every deck sets
+`rshunt=1e12`, a 1 TOhm path from every node to ground. The shunt takes
+0.35 pA from vctrl, far below the filter's own 2 nA leakage budget. With
+both, the divider fit solved its operating point by source stepping and ran
+through, with the same edge times to 0.1 ps at shunts of 1 TOhm and
+10 GOhm.
