@@ -139,7 +139,7 @@ def defined_cells(corner):
     return set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
 
 
-def header(corner, cells, reltol=None):
+def header(corner, cells, reltol=None, method="trap"):
     """Title-less head of a deck: corner, cells, supply and options. Cells
     that the sign-off netlist leaves out (the parents of listed cells) are
     included from blocks/."""
@@ -153,9 +153,11 @@ def header(corner, cells, reltol=None):
     # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
     # dynamic nodes have no DC path, so the operating point needs the 1 TOhm
     # shunt on every node (0.35 pA at vctrl).
-    options = ".options method=trap xtrtol=7 klu rshunt=1e12"
+    options = f".options method={method} xtrtol=7 klu rshunt=1e12"
     if reltol:
-        options += f" reltol={reltol:g}"
+        # At reltol 1e-4 the bias core's operating point converges only with
+        # vntol raised to 10 uV.
+        options += f" reltol={reltol:g} vntol=1e-5"
     return lines + [options]
 
 
@@ -519,7 +521,10 @@ DIVIDER_SETTLE = 1e-9
 def divider_deck(corner, lock, change):
     vdd = corner.vdd
     lines = ["divider fit: delay, high time and p read of the MMD"]
-    lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"])
+    # Gear: with trap, two of five runs at tt stopped on a time step too small at
+    # the bias core's nodes as p moved. The fit reads edge times against clk,
+    # which Gear's damping of the ring does not move.
+    lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"], method="gear")
     lines += [bias_instance(), *bias_loads("vtoi"),
               *oscillator_instances(corner, lock.band, lock.coarse),
               instance("mmd", "mmd"),
