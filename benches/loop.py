@@ -151,9 +151,9 @@ def header(corner, cells, reltol=None, method="trap"):
               # outputs by under 0.1 %, so a noiseless transient holds it shorted.
               "vfast fast 0 {vdd}"]
     # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
-    # dynamic nodes have no DC path, so the operating point needs the 1 TOhm
-    # shunt on every node (0.35 pA at vctrl).
-    options = f".options method={method} xtrtol=7 klu rshunt=1e12"
+    # dynamic nodes have no DC path, so the operating point needs a 10 GOhm
+    # shunt on every node (35 pA at vctrl); 1 TOhm was not enough at reltol 1e-4.
+    options = f".options method={method} xtrtol=7 klu rshunt=1e10"
     if reltol:
         # At reltol 1e-4 the bias core's operating point converges only with
         # vntol raised to 10 uV.

@@ -14,8 +14,10 @@ Two things made the point ill-posed:
 - The TSPC's dynamic nodes have no DC path at all with the clock still.
 
 We now hold clk low with the ring's start state (`.ic`), and every deck sets
-`rshunt=1e12`, a 1 TOhm path from every node to ground. The shunt takes
-0.35 pA from vctrl, far below the filter's own 2 nA leakage budget. With
+`rshunt=1e10`, a 10 GOhm path from every node to ground. The shunt takes
+35 pA from vctrl, far below the filter's own 2 nA leakage budget. With
 both, the divider fit solved its operating point by source stepping and ran
 through, with the same edge times to 0.1 ps at shunts of 1 TOhm and
-10 GOhm.
+10 GOhm. The transistor runs' reltol of 1e-4 needs the 10 GOhm shunt and
+vntol raised to 10 uV: with 1 TOhm, or with the default vntol, the
+operating point failed on the TSPC or the bias core.
