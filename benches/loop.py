@@ -204,20 +204,24 @@ def ngspice(corner, name, deck, files=()):
         (folder / Path(path).name).write_bytes(Path(path).read_bytes())
     (folder / "run.sp").write_text(deck)
     log_path = folder / "run.log"
+    error_path = folder / "run.err"
+    # Warnings go to stderr unbuffered and would split the figures' lines, so
+    # the two streams are kept apart and the figures read from stdout alone.
     with _slots:
         began = time.monotonic()
-        with open(log_path, "w") as log:
+        with open(log_path, "w") as log, open(error_path, "w") as errors:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
+                                    stdout=log, stderr=errors)
         seconds = time.monotonic() - began
     text = log_path.read_text(errors="replace")
+    both = text + error_path.read_text(errors="replace")
     # An aborted ASAP7 run can still exit with 0, so the log must reach its end.
     if result.returncode != 0 or "RUN COMPLETE" not in text:
-        raise BenchError(f"ngspice run {name} failed: see {log_path}")
+        raise BenchError(f"ngspice run {name} failed: see {log_path} and {error_path}")
     for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
                    "solution failed", "out of interval", "meas failed"):
-        if marker in text:
-            raise BenchError(f"ngspice run {name}: '{marker}' in {log_path}")
+        if marker in both:
+            raise BenchError(f"ngspice run {name}: '{marker}' in {log_path} or {error_path}")
     return text, seconds
 
 
