@@ -43,11 +43,13 @@ WORKERS = 3                   # ngspice runs side by side, one thread each
 # Sources and bridges reach the blocks through real impedances and finite
 # edges with breakpoints at them. Past a 3 ps step limit the solver stopped on
 # a time step too small as the sampler's sense amplifier fired, with or
-# without the XSPICE parts (see the note on the loop's time step). The d_cosim
+# without the XSPICE parts, and the all-transistor pre-run at tt stopped at
+# 2 ps as the MMD's third cell switched (see the note on the loop's time
+# step). The d_cosim
 # delay must exceed the largest step, or d_cosim truncates the step and drops
 # the inputs queued behind an output.
 SETTLING_MAX_STEP = 3e-12
-TRANSISTOR_MAX_STEP = 2e-12
+TRANSISTOR_MAX_STEP = 1e-12
 LOGIC_DELAY = 5e-12
 BRIDGE_EDGE = 15e-12
 DRIVE_RESISTANCE = "1k"       # a small logic gate's output
@@ -940,13 +942,18 @@ def main():
     lock = fit(corner)
     report_fit(lock)
 
-    with ThreadPoolExecutor(2) as pool:
-        settling_job = pool.submit(settling_run, corner, lock)
-        transistor_job = pool.submit(transistor_runs, corner, lock)
-        settling = settling_job.result()
-        late, early, start_error = transistor_job.result()
+    pool = ThreadPoolExecutor(2)
+    settling_job = pool.submit(settling_run, corner, lock)
+    transistor_job = pool.submit(transistor_runs, corner, lock)
+    pool.shutdown(wait=False)
+    settling = settling_job.result()
+    report_settling(corner, lock, settling)
+    late, early, start_error = transistor_job.result()
+    report_transistor(corner, late, early, start_error)
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
-    # SETTLING FIGURES
+
+def report_settling(corner, lock, settling):
     judged = edges.judge_lock(settling.log, settling.start - 0.5 * PERIOD, PERIOD)
     errors = [e * 1e12 for _, e in edges.phase_errors(settling.log,
                                                        settling.start - 0.5 * PERIOD, PERIOD)]
@@ -966,7 +973,8 @@ def main():
     print(f"settle_static_offset_ps = {offset:.2f}")
     print(f"seconds_per_cycle_settling = {settling.seconds / settling.cycles:.2f}")
 
-    # TRANSISTOR FIGURES
+
+def report_transistor(corner, late, early, start_error):
     late_errors, late_counts, late_period = judge_transistor_run(late)
     early_errors, early_counts, early_period = judge_transistor_run(early)
     sign = edges.correction_sign(late_errors, early_errors, late.values["vctrl_end"],
@@ -987,7 +995,6 @@ def main():
     print(f"pair_vctrl_uv = {(late.values['vctrl_end'] - early.values['vctrl_end']) * 1e6:.2f}")
     print(f"seconds_per_cycle_late = {late.seconds / late.cycles:.2f}")
     print(f"seconds_per_cycle_early = {early.seconds / early.cycles:.2f}")
-    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 
 if __name__ == "__main__":
