@@ -33,11 +33,18 @@ behind it switch within one 10 ps step. The PFD's reference inverter shows
 a sign-alternating ripple of 3 mV after the edge at that step. We did not find
 which device's equations stop converging.
 
+The all-transistor pre-run on the tuning path's new blocks (tt, reltol 1e-4)
+stopped at 4.739 ns at a 2 ps limit, cause unrecorded, as the MMD's third
+cell switched. It stopped at exactly the same time with the default reltol,
+with the sparse solver instead of KLU, and, at 10.99 ns, with Gear. At 1 ps
+it ran through.
+
 ## What we do
 
-The settling run uses a 3 ps limit and the all-transistor runs 2 ps, where
-the ring needs about 60 points a VCO period anyway. No run retries at a
-smaller step. The d_cosim delay stays above the limit (5 ps), or d_cosim
+The settling run uses a 3 ps limit and the all-transistor runs 1 ps. No run
+retries at a smaller step. The divider fit, which only reads edge times
+against clk, uses Gear at 2 ps: with trap two of its five runs stopped on
+the bias core's nodes as p moved. The d_cosim delay stays above the limit (5 ps), or d_cosim
 truncates the step and drops the inputs queued behind an output (see the
 note on dropped co-simulation edges).
 
