@@ -522,6 +522,7 @@ def choose_pump_code(kvco, currents, filter_rc):
 DIVIDER_OFFSETS = (1.5, 2.5, 3.5, 4.5, 5.5)
 DIVIDER_TEST_EDGE = 2           # div rising edge after DIVIDER_SETTLE whose next cycle is tested
 DIVIDER_SETTLE = 1e-9
+BEHAVIOURAL_HIGH = 12           # clk periods div stays high in the settling run
 
 
 def divider_deck(corner, lock, change):
@@ -656,8 +657,12 @@ def compile_logic(corner, top, lock):
     parameters = [f"-P{top}.FRAC={FRAC_WORD}", f"-P{top}.GAIN={lock.gain}"]
     if top == "top_settling":
         delay = max(0.0, lock.divider.delay - LOGIC_DELAY - BRIDGE_EDGE / 2)
+        # div stays high for BEHAVIOURAL_HIGH periods, not the MMD's 16: with
+        # 16 its fall lands within picoseconds of REF's fall, which launches
+        # the code, and d_cosim then lost the div fall (see the note on the
+        # lost divider fall). The DTC only needs div low before its next edge.
         parameters += [f"-P{top}.SAMPLE_COUNT={lock.divider.sample_count}",
-                       f"-P{top}.HIGH_COUNT={lock.divider.high_count}",
+                       f"-P{top}.HIGH_COUNT={BEHAVIOURAL_HIGH}",
                        f"-P{top}.DELAY_FS={delay * 1e15:.1f}"]
     sources = (ROOT / "rtl" / "sources.f").read_text().split() + TESTBENCH
     command = (["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", top] + parameters
@@ -946,11 +951,19 @@ def main():
     settling_job = pool.submit(settling_run, corner, lock)
     transistor_job = pool.submit(transistor_runs, corner, lock)
     pool.shutdown(wait=False)
-    settling = settling_job.result()
-    report_settling(corner, lock, settling)
-    late, early, start_error = transistor_job.result()
-    report_transistor(corner, late, early, start_error)
+    # A failure of one run is raised only once the other has been reported.
+    failures = []
+    for job, report in ((settling_job, lambda result: report_settling(corner, lock, result)),
+                        (transistor_job, lambda result: report_transistor(corner, *result))):
+        try:
+            report(job.result())
+        except (BenchError, edges.EdgeLogError, OSError, ValueError) as error:
+            print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
+            failures.append(error)
+        sys.stdout.flush()
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+    if failures:
+        raise failures[0]
 
 
 def report_settling(corner, lock, settling):
