@@ -1,25 +1,48 @@
 # Run time of the closed loop on transistors
 
-An ASAP7 device costs about 12 us a model evaluation in ngspice, and the
-loop's blocks hold about 450 devices, so each time point takes some 15 ms. At
-the 2 ps step limit a reference cycle costs about 20 s, and the settling run
-of 64 cycles with behavioural oscillator and divider takes about 25 minutes
-at tt. With the ring, divider and buffer also on transistors a cycle costs
-more again. A settling run of a microsecond on transistors alone would take
-several hours a corner, so the loop bench uses the two-run scheme: the
-settling run with d_osc and a Verilog divider fitted at the corner, and ten
-reference cycles with every block on transistors.
+The loop bench runs in three stages at each corner. The fits come first
+(bands and ranges, the oscillator table, the DTC line, I_cp of every code
+and the MMD's delay and p read), in decks of a few blocks each, up to three
+side by side. Then the settling run (behavioural oscillator and divider,
+every other block on transistors) runs beside the all-transistor runs: one
+pre-run or two to start within 0.02 % of 8.000 GHz, then the +20 ps and
+-20 ps runs side by side. The bench never has more than three ngspice runs
+going, each on one thread.
 
-Step limits of 3 ps and more were tried to cut the cost. With 4, 5 and 10 ps
-the solver stopped on "timestep too small" within the first few nanoseconds,
-naming the reference node, also with every XSPICE part removed. 3 ps ran but
-took no less time than 2 ps on the loaded machine. The bench keeps 2 ps.
+The cost a reference cycle follows from the step limit, because between
+edges the solver sits on it. The settling run is held to 3 ps and the
+all-transistor runs to 1 ps by failures of the solver at larger steps (see
+the note on the loop's time step), not by accuracy.
 
-XSPICE lowers the time-step tolerance trtol to 1 when any A device is present.
-The loop decks set it back to the analog default of 7 with `xtrtol`.
+## Measured
 
-At ff and -40 C the settling run stops on a time step too small at the 2 ps
-limit after about 20 reference cycles. A retry at 1 ps would double the run's
-64 cycles and not fit in the bench's time, so the settling run does not
-retry and ff stays open. The ten-cycle transistor run retries at 1 ps and then
-0.7 ps before it gives up.
+At tt on 20 December 2026, branch `loop` at commit 1284ec8, with two other
+benches' ngspice runs on the machine:
+
+| stage | step limit | time | a reference cycle |
+|---|---|---|---|
+| fits | 1 to 2 ps | 5.0 min | |
+| settling run, 99 cycles | 3 ps | 19.6 min | 11.8 s |
+| transistor pre-run 0, 4.1 cycles | 1 ps | 5.6 min | 83 s |
+| transistor pre-run 1, 4.1 cycles | 1 ps | 5.8 min | 86 s |
+| late and early runs, side by side | 1 ps | stopped after 6.2 min at 15.13 ns | 78 s |
+
+The bench ended after 25.7 minutes, when both paired runs stopped on a time
+step too small at their second compared reference edge (see the note on the
+loop's time step). Run through, they would have taken about 17 minutes, so
+the bench about 37. ss and ff were not run with this bench.
+
+## Where the time goes
+
+- The all-transistor runs dominate: at 1 ps a reference cycle is 3200 points
+  of about 25 ms with the ring, MMD and output buffer in. Two pre-runs of
+  four cycles and the paired runs of thirteen cycles make about 29 minutes.
+- The settling run at 3 ps costs about 1070 points a cycle of 10 to 14 ms,
+  depending on how loaded the machine is. Its 100 cycles take about 20
+  minutes, so it finishes before the transistor runs do.
+- The fits take 5 to 7 minutes, half of it the divider fit, whose six runs
+  carry the ring and MMD on transistors.
+
+The target of 10 s a cycle for the settling run is met only on an unloaded
+machine, and the bench's 25-minute target is missed while the all-transistor
+runs need 1 ps.

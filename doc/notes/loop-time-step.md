@@ -39,6 +39,13 @@ cell switched. It stopped at exactly the same time with the default reltol,
 with the sparse solver instead of KLU, and, at 10.99 ns, with Gear. At 1 ps
 it ran through.
 
+At 1 ps both paired runs at tt (commit 1284ec8) then stopped on a time step
+too small at 15.13 ns and 15.17 ns, 40 ps apart as their references are, at
+the second reference edge that the pump compared, naming the branch of the
+ring's range source `vrange0`. The pre-runs, with the pump off, ran through.
+This is open: the all-transistor runs have no step limit yet at which they
+complete.
+
 ## What we do
 
 The settling run uses a 3 ps limit and the all-transistor runs 1 ps. No run
