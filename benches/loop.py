@@ -10,8 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# The project's root comes first: benches/ holds a model.py of its own.
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import edges  # noqa: E402
 from model.loop import Loop  # noqa: E402
