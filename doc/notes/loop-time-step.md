@@ -43,6 +43,10 @@ At 1 ps both paired runs at tt (commit 1284ec8) then stopped on a time step
 too small at 15.13 ns and 15.17 ns, 40 ps apart as their references are, at
 the second reference edge that the pump compared, naming the branch of the
 ring's range source `vrange0`. The pre-runs, with the pump off, ran through.
+The late run stopped at the same 15.1253 ns, 0.3 ps after the corner of the
+reference's PWL edge, with Gear at 1 ps, and with 1 kOhm in series with the
+range lines it named the band source `vband0` instead: the static source
+named is incidental, and the cause is at that edge.
 This is open: the all-transistor runs have no step limit yet at which they
 complete.
 
