@@ -1,0 +1,64 @@
+# Time step limit of the closed-loop decks
+
+The settling run was meant to run at a step limit of 10 to 20 ps, with the
+reference and every logic output reaching the blocks through 1 kOhm and
+finite edges, so that the solver could take long steps between edges. It
+stopped instead on "timestep too small" within the first nanosecond.
+
+## What we saw
+
+All runs at tt on the first build's blocks, 13 ns pre-runs of the settling
+deck (20 December 2026, branch `loop`):
+
+| step limit | result |
+|---|---|
+| 20 ps | stopped at 0.844 ns, cause unrecorded |
+| 10 ps | stopped at 0.875 ns, cause unrecorded |
+| 5 ps | stopped at 3.70 ns, cause unrecorded |
+| 4 ps | pre-run completed, the settling run stopped at 9.94 ns |
+| 3 ps | completed, 36.6 ns in 128 s (12 258 points) |
+| 2 ps | completed, 13 ns in 62 s |
+
+At 10 ps we then took the XSPICE parts out (oscillator, bridges and
+d_cosim replaced by sources). The run stopped at the same 0.875 ns and now
+named the node `ref`. It did so with the reference driven through 1 kOhm,
+through 1 Ohm, with 10 fF on the node, with Gear instead of trap, with
+reltol 1e-4, trtol 1, gmin 1e-10 and rshunt 1e12. Behind a two-inverter
+buffer it stopped at 0.827 ns on the buffer's output. Without the sampler it
+stopped at 1.45 ns, and without the PFD at 0.875 ns, again on `ref`.
+
+0.875 ns is 55 ps after the lone wake-up edge of the reference, when the
+sampler's trim node has slewed through its threshold and the inverters
+behind it switch within one 10 ps step. The PFD's reference inverter shows
+a sign-alternating ripple of 3 mV after the edge at that step. We did not find
+which device's equations stop converging.
+
+The all-transistor pre-run on the tuning path's new blocks (tt, reltol 1e-4)
+stopped at 4.739 ns at a 2 ps limit, cause unrecorded, as the MMD's third
+cell switched. It stopped at exactly the same time with the default reltol,
+with the sparse solver instead of KLU, and, at 10.99 ns, with Gear. At 1 ps
+it ran through.
+
+At 1 ps both paired runs at tt (commit 1284ec8) then stopped on a time step
+too small at 15.13 ns and 15.17 ns, 40 ps apart as their references are, at
+the second reference edge that the pump compared, naming the branch of the
+ring's range source `vrange0`. The pre-runs, with the pump off, ran through.
+The late run stopped at the same 15.1253 ns, 0.3 ps after the corner of the
+reference's PWL edge, with Gear at 1 ps, and with 1 kOhm in series with the
+range lines it named the band source `vband0` instead: the static source
+named is incidental, and the cause is at that edge.
+This is open: the all-transistor runs have no step limit yet at which they
+complete.
+
+## What we do
+
+The settling run uses a 3 ps limit and the all-transistor runs 1 ps. No run
+retries at a smaller step. The divider fit, which only reads edge times
+against clk, uses Gear at 2 ps: with trap two of its five runs stopped on
+the bias core's nodes as p moved. The d_cosim delay stays above the limit (5 ps), or d_cosim
+truncates the step and drops the inputs queued behind an output (see the
+note on dropped co-simulation edges).
+
+At 3 ps the solver sits on the limit between edges, so a reference cycle
+costs about 1070 points. The cost a cycle is then set by the time a point
+takes, about 10 ms for the settling deck on a loaded machine.
