@@ -29,7 +29,7 @@ signoff:
 behavioural:
 	mkdir -p build/behavioural
 	iverilog -g2012 -s top_behavioural -o build/behavioural/loop_behavioural.vvp \
-	  rtl/modulator.sv rtl/dtc_code.sv rtl/dtcpll_core.sv tb/loop/*.sv
+	  -I rtl $$(cat rtl/sources.f) tb/loop/*.sv
 	cp benches/loop_behavioural.sp build/behavioural/
 	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log

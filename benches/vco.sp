@@ -132,8 +132,9 @@ else
   set under = "_b"
   let fmin = 1e9
   let fmax = 0
-* The span that matters is that of a setting the search can lock in, one
-* reaching into 7.0 to 8.0 GHz; the least span of all 64 is printed beside it.
+* The least span of all 64 settings is the row's figure. The least span of a
+* setting the search can lock in, one reaching into 7.0 to 8.0 GHz, is printed
+* beside it.
   let span_least = 1e9
   let span_all = 1e9
   let variation = 0
@@ -223,8 +224,8 @@ else
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_min_pct = $&overlap"
-  echo "span_min_ghz = $&span_least"
-  echo "span_min_all_ghz = $&span_all"
+  echo "span_min_ghz = $&span_all"
+  echo "span_lock_min_ghz = $&span_least"
   echo "kvco_var_pct = $&variation"
   echo "runs_repeated = $&tries"
   if near798 >= 0
