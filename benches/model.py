@@ -142,7 +142,8 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
 
 
-# Bias outputs that a deck does not use end in diodes, as in their own block.
+# Bias currents that a deck does not use end in diodes, as in their own block.
+# ib_vtoi is the fixed header's gate line, and is left to its capacitors.
 def bias_loads(*unused):
     return [f"Nload_{name} {name} {name} 0 0 nmos_lvt nfin=1 l=42n" for name in unused]
 
@@ -198,8 +199,8 @@ def split(items, parts):
     return [items[k::parts] for k in range(parts)]
 
 
-CENTRE_BANDS = (0, 5, 10, 15)      # at the corner's own temperature
-END_BANDS = (0, 15)                # at the other temperature ends
+CENTRE_BANDS = (0, 7, 15)          # band 7 is where the logic's search compares the ranges
+SEARCH_BAND = 7
 
 
 def fit_bands(bands, measured):
@@ -224,9 +225,10 @@ def vco_grid(corner):
 
 
 def nearest(centre, target=F_CENTRE):
-    """Range and band that an ideal search picks at vmid."""
-    return min(((r, b) for r in range(RANGES) for b in range(BANDS)),
-               key=lambda rb: abs(centre[rb] - target))
+    """Range and band that the logic's search picks at vmid: the range whose
+    middle band is nearest the target, then the nearest band in it."""
+    r = min(range(RANGES), key=lambda k: abs(centre[k, SEARCH_BAND] - target))
+    return r, min(range(BANDS), key=lambda b: abs(centre[r, b] - target))
 
 
 def vco_table(grid, centre, curves):
@@ -295,7 +297,7 @@ def cp_deck(corner, codes, grid, temp=None, seeds=()):
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         "vcp_en cp_en 0 {vdd}",
     ]
-    lines += bias_loads("ib_vtoi", "ib_dtc") + bit_levels(corner, "icp", 0, 6)
+    lines += bias_loads("ib_dtc") + bit_levels(corner, "icp", 0, 6)
     lines += [".control", "set noaskquit"]
     step = grid[1] - grid[0]
     up = ["alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", "alter vdnb dc={vdd}"]
@@ -389,7 +391,7 @@ def dtc_deck(corner, codes):
         "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
         DTC_RESET,
     ]
-    lines += bias_loads("ib_cp", "ib_uga", "ib_vtoi") + bit_levels(corner, "code", 0, 8)
+    lines += bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
     # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
     for code in codes:
@@ -533,31 +535,32 @@ SLOW_END = 2e-3
 
 
 def bias_deck(corner, fast):
-    """From a supply ramp, the bias current into vtoi and the ring's fixed
-    header current (a copy of the ring's own header into a held supply
-    node), with fast high until BIAS_RELEASE or low throughout."""
+    """From a supply ramp, the pump's bias current and the ring's fixed
+    header current (a copy of the ring's own header into a held supply node),
+    with fast high until BIAS_RELEASE or low throughout."""
     lines = head(corner, "model: bias and ring current settling from a dead start", ramp=True)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
-        "vsense_bias ib_vtoi ib_in 0",
-        "xvtoi vctrl ib_in ihdr_fixed ihdr_tune vdd 0 vtoi",
+        "vsense_bias ib_cp cp_in 0",
+        "Nload_cp cp_in cp_in 0 0 nmos_lvt nfin=1 l=42n",
+        "xvtoi vctrl ib_vtoi ihdr_fixed ihdr_tune vdd 0 vtoi",
         "Nheader supply ihdr_fixed vdd vdd pmos_slvt nfin=640 l=42n",
         "vsense_ring supply 0 {vdd - 0.2}",
         f"vctrl vctrl 0 {corner.vmid}",
-    ] + bias_loads("ib_cp", "ib_uga", "ib_dtc")
+    ] + bias_loads("ib_uga", "ib_dtc")
     release = BIAS_RELEASE
     if fast:
         lines += [f"vfast fast 0 pwl(0 0 100n {corner.vdd} {release:.6e} {corner.vdd} {release + 100e-9:.6e} 0)"]
         # A 10 ns step limit, a 100 ns release edge and a small charge tolerance: with
-        # any one missing, the release stops the run on a time step too small.
+        # any one missing, the release stopped the first build's run on a time step too small.
         run = [".option chgtol=1e-17", f"tran 10n {BIAS_END:.6e} 0 10n"]
         samples = [("bias", t) for t in BIAS_TIMES] + [("ring", t) for t in BIAS_TIMES]
-        samples += [("bias", BIAS_RELEASE - 0.1e-6), ("bias", BIAS_END - 0.1e-6),
-                    ("ring", BIAS_RELEASE - 0.1e-6)]
+        samples += [("ring", BIAS_RELEASE - 0.1e-6), ("ring", BIAS_END - 0.1e-6),
+                    ("bias", BIAS_RELEASE - 0.1e-6)]
     else:
         lines += ["vfast fast 0 0"]
         run = [".option chgtol=1e-17", f"tran 100n {SLOW_END:.6e} 0 1u"]
-        samples = [("bias", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
+        samples = [("ring", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
     lines += [".control", "set noaskquit"] + run
     lines += ["let bias = i(vsense_bias)", "let ring = i(vsense_ring)"]
     for k, (vector, t) in enumerate(samples):
@@ -607,17 +610,19 @@ def run_bias(corner, fast):
 
 
 def bias_figures(fast, slow):
+    """Lags of the plant's bias and ring from the two runs. The release step
+    is the ring current's, the one that moves the frequency."""
     count = len(BIAS_TIMES)
     bias, ring = fast[:count], fast[count:2 * count]
-    before, final, ring_final = fast[2 * count:]
-    if min(final, ring_final, slow[-1]) <= 0:
+    before, final, bias_final = fast[2 * count:]
+    if min(before, final, bias_final, slow[-1]) <= 0:
         raise BenchError("no current from the bias or into the ring's header")
-    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [before],
-                                  ring + [ring_final])
+    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [bias_final],
+                                  ring + [before])
     tau_slow = rise_time(SLOW_TIMES + [SLOW_END - 1e-6], slow)
     return {"tau_fast": tau_fast, "tau_slow": tau_slow, "ring_tau": ring_tau,
             "release_step": final / before - 1,
-            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / ring_final}
+            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / before}
 
 
 # MODEL
@@ -684,8 +689,11 @@ def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
     spec.loader.exec_module(noise_bench)
     from model import noise as phase_noise
     point = noise_bench.LockPoint(band=band, range=range_code, vctrl=vctrl, icp_code=code, on_time=on_time)
+    # The pump is a level above the listed cells, so the noise bench gets it beside them.
+    netlist = corner.folder / "cells_with_pump.spice"
+    netlist.write_text(corner.netlist.read_text() + "\n" + (ROOT / "blocks" / "cp.sp").read_text())
     try:
-        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(corner.netlist),
+        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(netlist),
                                      corner.vdd, point)
     except noise_bench.NoiseBenchError as error:
         raise BenchError(f"noise bench: {error}") from None
@@ -703,12 +711,11 @@ def main():
     cp_grid = np.linspace(0.1, corner.vdd - 0.1, 11)
 
     # BLOCKS AT THE CORNER
-    band_sets = {t: CENTRE_BANDS if t == corner.temp else END_BANDS for t in temps}
-    centre_points = {t: [(r, b, corner.vmid) for r in range(RANGES) for b in band_sets[t]] for t in temps}
+    centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
     code_parts = split(list(range(ICP_CODES)), WORKERS)
     dtc_parts = split(list(range(DTC_CODES)), WORKERS)
     trims = (0, TRIM_CENTRE, 63)
-    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points[t], t)) for index, t in enumerate(temps)]
+    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
     jobs += [(run_cp, (corner, f"cp{k}", part, cp_grid, None, SEEDS if k == 0 else ()))
              for k, part in enumerate(code_parts)]
     jobs += [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(dtc_parts)]
@@ -719,8 +726,9 @@ def main():
 
     centres = {}
     for t in temps:
-        values = np.array(next(results)).reshape(RANGES, len(band_sets[t]))
-        centres[t] = fit_bands(band_sets[t], values)
+        values = np.array(next(results)).reshape(RANGES, len(CENTRE_BANDS))
+        centres[t] = fit_bands(CENTRE_BANDS, values)
+        centres[t][:, list(CENTRE_BANDS)] = values
     pump_values = [next(results) for _ in code_parts]
     up = np.zeros((ICP_CODES, len(cp_grid)))
     dn = np.zeros((ICP_CODES, len(cp_grid)))
@@ -805,10 +813,17 @@ def main():
     # The loop stays in the band found at calibration while the temperature moves.
     cases = []
     nominal_r1 = blocks["filter"][0] / corner.rscale
+    # A band that no longer reaches the centre frequency at the other end loses
+    # lock, and the logic searches again: that pairing has no loop to judge.
+    unreachable = []
     for calibrated_at in temps:
         r, b = searched[calibrated_at]
         for running_at in temps:
             running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
+            curve = running.vco_freq[r, b]
+            if not curve[1] <= F_CENTRE <= curve[-2]:
+                unreachable.append((calibrated_at, running_at, r, b))
+                continue
             loop = linear_loop(running, r, b, codes[calibrated_at])
             cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
     own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
@@ -850,6 +865,7 @@ def main():
         "dtc_lsb_ps": params.dtc_lsb * 1e12,
         "ring_tau_us": params.ring_tau * 1e6,
         "bias_tau_fast_us": params.bias_tau_fast * 1e6,
+        "temp_pairs_unlocked": len(unreachable),
         "band": b0,
         "range": r0,
         "lock_vctrl": lock_point,
@@ -869,6 +885,9 @@ def main():
     for calibrated_at, running_at, case_code, loop in cases:
         print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
               f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
+    for calibrated_at, running_at, r, b in unreachable:
+        print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
+              f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
     if noise is None:
         print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
     if lock_us is None:

@@ -25,8 +25,8 @@ class Table:
     vdd: float = 0.70         # V the logic assumes for the tap step
 
     def __post_init__(self):
-        if len(self.icp) < 2 or any(not isinstance(v, int) or v <= 0 for v in self.icp):
-            raise ValueError("calibration table: I_cp must be positive integers, one a code")
+        if len(self.icp) < 2 or any(not isinstance(v, int) or v < 0 for v in self.icp) or max(self.icp) == 0:
+            raise ValueError("calibration table: I_cp must be whole numbers, not negative, one a code")
         if not isinstance(self.target, int) or self.target <= 0:
             raise ValueError("calibration table: the target must be a positive integer")
 

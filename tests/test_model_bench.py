@@ -52,11 +52,24 @@ def test_band_fit_recovers_a_capacitor_bank():
     # f = 1/sqrt(a + c b) with a different a a range
     truth = np.array([[1 / math.sqrt(a + 2e-22 * b) for b in range(16)]
                       for a in (1.2e-20, 1.0e-20, 0.8e-20, 0.6e-20)])
-    bands = (0, 5, 10, 15)
+    bands = (0, 7, 15)
     fitted = bench.fit_bands(bands, truth[:, bands])
     assert fitted == pytest.approx(truth, rel=1e-9)
-    assert bench.nearest(fitted) == min(((r, b) for r in range(4) for b in range(16)),
-                                        key=lambda rb: abs(truth[rb] - 7.98e9))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_search_takes_the_range_by_its_middle_band(order):
+    centre = np.zeros((4, 16))
+    middles = [6.0e9, 7.9e9, 8.3e9, 9.0e9]
+    for r, k in enumerate(order):
+        # each range falls 3 % a band from its middle band's frequency
+        centre[r] = middles[k] * 1.03 ** (7 - np.arange(16))
+    r, b = bench.nearest(centre)
+    assert r == order.index(1)
+    assert b == min(range(16), key=lambda band: abs(centre[r, band] - 7.98e9))
+    # a nearer band in another range does not move the pick
+    centre[order.index(0), 0] = 7.98e9
+    assert bench.nearest(centre) == (r, b)
 
 
 def test_band_fit_rejects_rising_bands():
