@@ -16,7 +16,6 @@ if str(ROOT) not in sys.path:
 from model import noise as phase_noise  # noqa: E402
 from model.noise import Profile  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 F_REF = 312.5e6
 F_TARGET = 7.98e9
 WORKERS = 3
@@ -28,8 +27,8 @@ PROFILE_HIGH = 1e9
 TUNING_OFFSET = 1e6
 
 # RING TRANSIENTS
-# 200 steps a cycle at 8 GHz; the kicks need edge times to about 10 fs, so the
-# step limit stays at 0.5 ps at every corner.
+# 250 steps a cycle at 8 GHz, above the 200 that jitter runs need, and
+# reltol 1e-5 in the kicked runs: a kick moves the edges by 0.1 to 1 ps.
 STEP = 0.5e-12
 SETTLE_CYCLES = 24
 KICKS = 32
@@ -48,7 +47,7 @@ SENSITIVITY_VCTRL = 0.01
 SENSITIVITY_STOP = 6e-9
 SENSITIVITY_FROM = 2e-9
 
-# DTC AND SAMPLER
+# DTC
 DTC_PERIOD = 3.2e-9
 
 
@@ -336,6 +335,15 @@ def crossings(time, voltage, level, rising=True):
     return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
 
 
+def mid_level(time, voltage, start):
+    """Middle of a swing after start. The ring swings from vss to its supply,
+    well below VDD, so VDD/2 can sit at the top of the swing."""
+    window = voltage[time >= start]
+    if window.size < 10:
+        raise NoiseBenchError(f"no waveform after {start:.3g} s")
+    return 0.5 * (float(window.max()) + float(window.min()))
+
+
 def mean_frequency(edges, start):
     edges = edges[edges >= start]
     if edges.size < 9:
@@ -461,10 +469,6 @@ class Corner:
         self.nets.update({f"range{bit}": f"range{bit}" for bit in range(2)})
 
     @property
-    def kelvin(self):
-        return self.temperature + 273.15
-
-    @property
     def has_range(self):
         return "range0" in self.cells["ring"].ports
 
@@ -477,7 +481,8 @@ class Corner:
     def levels(self, prefix, value, width):
         return [f"v{prefix}{bit} {prefix}{bit} 0 {self.vdd * ((value >> bit) & 1)}" for bit in range(width)]
 
-    def bias(self, loads=("ib_cp", "ib_uga", "ib_dtc", "ib_vtoi")):
+    def bias(self, loads):
+        # ib_vtoi is the fixed header's gate line, a voltage, so it is never loaded.
         lines = [instance(self.cells, "bias", "xbias", self.nets)]
         lines += [f"nload_{net} {net} {net} 0 0 nmos_lvt nfin=2 l=42n" for net in loads]
         return lines
@@ -523,28 +528,32 @@ def finish(lines):
 
 
 # BAND SEARCH
-def band_search(corner, vctrl):
-    ranges = [corner.point.range] if corner.point.range is not None else (
-        [0, 1, 2, 3] if corner.has_range else [0])
-    lines = corner.start("noise bench: band search") + corner.oscillator(0, ranges[0], vctrl)
+def band_sweep(corner, vctrl, range_code):
+    lines = corner.start(f"noise bench: bands of range {range_code}") + corner.oscillator(0, range_code, vctrl)
     lines += corner.ring_start() + [".options method=trap", ".control", "set noaskquit"]
-    for range_code in ranges:
-        for band in range(16):
-            lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
-            if corner.has_range:
-                lines += [f"alter vrange{bit} dc={corner.vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
-            lines += ["tran 1p 2.5n 0 1p", f"wrdata band_{range_code}_{band}.txt v(osc)", "destroy all"]
-    folder = corner.folder / "bands"
+    for band in range(16):
+        lines += [f"alter vband{bit} dc={corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+        lines += ["tran 1p 2.5n 0 1p", f"wrdata band_{band}.txt v(osc)", "destroy all"]
+    folder = corner.folder / f"bands_{range_code}"
     run_ngspice(folder, "bands", finish(lines))
     table = {}
-    for range_code in ranges:
-        for band in range(16):
-            time, columns = read_columns(folder / f"band_{range_code}_{band}.txt", ["osc"])
-            edges = crossings(time, columns["osc"], corner.vdd / 2)
-            if edges[edges >= 1e-9].size >= 9:
-                table[(range_code, band)] = mean_frequency(edges, 1e-9)
+    for band in range(16):
+        time, columns = read_columns(folder / f"band_{band}.txt", ["osc"])
+        edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 1e-9))
+        if edges[edges >= 1e-9].size >= 9:
+            table[(range_code, band)] = mean_frequency(edges, 1e-9)
+    return table
+
+
+def band_search(corner, vctrl, pool):
+    """The range and band nearest 7.98 GHz at vctrl, and every band's frequency."""
+    ranges = [corner.point.range] if corner.point.range is not None else (
+        [0, 1, 2, 3] if corner.has_range else [0])
+    table = {}
+    for found in [pool.submit(band_sweep, corner, vctrl, range_code) for range_code in ranges]:
+        table.update(found.result())
     if not table:
-        raise NoiseBenchError(f"{folder}: no band oscillated")
+        raise NoiseBenchError(f"{corner.folder}: no band oscillated")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
 
 
@@ -570,7 +579,8 @@ def sensitivity(corner, band, range_code, vctrl):
     frequency, supply = {}, {}
     for name in SENSITIVITY_CASES:
         time, columns = read_columns(folder / f"{name}.txt", ["osc", "supply", "current"])
-        frequency[name] = mean_frequency(crossings(time, columns["osc"], corner.vdd / 2), SENSITIVITY_FROM)
+        level = mid_level(time, columns["osc"], SENSITIVITY_FROM)
+        frequency[name] = mean_frequency(crossings(time, columns["osc"], level), SENSITIVITY_FROM)
         window = time >= SENSITIVITY_FROM
         supply[name] = float(np.trapezoid(columns["supply"][window], time[window]) / (time[-1] - time[window][0]))
     dfdi = (frequency["current_up"] - frequency["current_down"]) / (2 * SENSITIVITY_CURRENT)
@@ -603,8 +613,7 @@ def isf_run(corner, band, range_code, vctrl, period, target):
     folder = corner.folder / f"ring_{name}"
     run_ngspice(folder, name, finish(lines))
     time, columns = read_columns(folder / f"{name}.txt", ["osc", "node1", "node2", "supply"])
-    return {"time": time, "columns": columns, "kicks": kicks,
-            "edges": crossings(time, columns["osc"], corner.vdd / 2)}
+    return {"time": time, "columns": columns, "kicks": kicks}
 
 
 # RING: DEVICE NOISE AT THE CYCLE'S BIAS POINTS
@@ -740,7 +749,7 @@ def filter_noise(corner, vctrl):
 def pump_lines(corner, title, vctrl, code):
     nets = dict(corner.nets, up="up", upb="upb", dn="dn", dnb="dnb", cp_en="vdd", ib="ib_cp",
                 ib_uga="ib_uga", **{f"icp{bit}": f"icp{bit}" for bit in range(6)})
-    lines = corner.start(title) + corner.bias(loads=("ib_dtc", "ib_vtoi"))
+    lines = corner.start(title) + corner.bias(loads=("ib_dtc",))
     lines += [instance(corner.cells, "cp", "xcp", nets),
               f"vup up 0 {corner.vdd}", "vupb upb 0 0", f"vdn dn 0 {corner.vdd}", "vdnb dnb 0 0",
               f"vout vctrl 0 dc {vctrl} ac 1", "hpump pump_current 0 vout 1"]
@@ -788,7 +797,7 @@ def pump(corner, vctrl, choose_code):
 # DTC
 def dtc_lines(corner, title, div_source):
     nets = dict(corner.nets, div="div", ib="ib_dtc", divd="divd", **{f"code{bit}": f"code{bit}" for bit in range(8)})
-    lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga", "ib_vtoi"))
+    lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga"))
     lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source,
               "cdivd divd 0 3f"]   # PFD and sampler inputs
     lines += corner.levels("code", corner.point.dtc_code, 8)
@@ -959,8 +968,14 @@ def bandwidth_code(kvco, r1, c1, c2, n):
 
 
 def measure(corner_dir, header, netlist, vdd, point=None):
-    """Noise of every source at one corner's lock point. Returns the figures,
-    the phase-noise profiles (model.noise.Profile) and the loop it assumed."""
+    """Noise of every source at one corner's lock point, in corner_dir.
+
+    Returns a dict: figures (name to value, for print_figures), profiles (one
+    model.noise.Profile a source, for model.noise.rj_ps with the corner's
+    loop), loop (the model.loop.Loop that the figures' rj_* assumed: the
+    measured K_vco, the pump at point.icp_code or at the code nearest 4 MHz,
+    the netlist's filter), point (band and range resolved), bounded_flicker
+    (ring devices whose flicker is bounded, not signed) and not_measured."""
     import time as clock
     from model.loop import Loop
 
@@ -972,16 +987,17 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     r1, c1, c2 = corner.filter_values()
     n = F_TARGET / F_REF
 
-    if point.band is None or (corner.has_range and point.range is None):
-        (range_code, band), bands = band_search(corner, vctrl)
-    else:
-        range_code, band, bands = point.range or 0, point.band, {}
-    point = replace(point, band=band, range=range_code)
-    corner.point = point
-    period_guess = 1 / bands[(range_code, band)] if bands else 1 / F_TARGET
     targets = (None,) + RING_NODES + (SUPPLY_NODE,)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        if point.band is None or (corner.has_range and point.range is None):
+            (range_code, band), bands = band_search(corner, vctrl, pool)
+        else:
+            range_code, band, bands = point.range or 0, point.band, {}
+        point = replace(point, band=band, range=range_code)
+        corner.point = point
+        period_guess = 1 / bands[(range_code, band)] if bands else 1 / F_TARGET
+
         def sensitivity_then_pump():
             found = sensitivity(corner, band, range_code, vctrl)
             if point.icp_code is None:
@@ -1001,9 +1017,12 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         comparator = pool.submit(sampler, corner)
 
         reference = runs[None].result()
+        level = mid_level(reference["time"], reference["columns"]["osc"], reference["kicks"][0])
+        reference["edges"] = crossings(reference["time"], reference["columns"]["osc"], level)
         isf = {}
         for target in targets[1:]:
             kicked = runs[target].result()
+            kicked["edges"] = crossings(kicked["time"], kicked["columns"]["osc"], level)
             isf[target] = isf_from_edges(reference["edges"], kicked["edges"], reference["kicks"],
                                          KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]
@@ -1056,6 +1075,7 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     loop = Loop(kvco, pumped["icp"], r1, c1, c2, n=n)
     jitter = phase_noise.rj_ps(profiles, loop)
     figures = {
+        "temperature_c": corner.temperature,
         "f_vco_ghz": f_vco / 1e9,
         "band": band,
         "range": range_code,
@@ -1099,7 +1119,7 @@ def print_figures(figures, prefix="noise_"):
 
 
 # COMMAND LINE
-def corner_header(folder, corner_name):
+def corner_header(folder, corner_name, blocks):
     """A header like the sign-off command's, for runs outside it."""
     import tomllib
     limits = tomllib.loads((ROOT / "signoff/dtcpll.limits.toml").read_text())
@@ -1117,7 +1137,7 @@ def corner_header(folder, corner_name):
     header = folder / "header.sp"
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "blocks" / f"{cell}.sp").read_text() + "\n"
+    netlist.write_text("".join((blocks / f"{cell}.sp").read_text() + "\n"
                                for cell in ("bias", "vtoi", "ring", "restore", "cp", "uga", "lf", "dtc",
                                             "sampler")))
     return header, netlist, entry["vdd"]
@@ -1128,10 +1148,17 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="noise of every source at one corner")
     parser.add_argument("--corner", help="run outside the sign-off command at this corner of the limits")
     parser.add_argument("--plot", help="PNG of the output phase noise by source")
+    parser.add_argument("--blocks", default=str(ROOT / "blocks"), help="folder of the block netlists, with --corner")
+    parser.add_argument("--folder", help="run folder, with --corner (default build/noise/CORNER)")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--range", type=int)
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--icp-code", type=int)
     options = parser.parse_args(arguments)
+    point = LockPoint(band=options.band, range=options.range, vctrl=options.vctrl, icp_code=options.icp_code)
     if options.corner:
-        folder = ROOT / "build" / "noise" / options.corner
-        header, netlist, vdd = corner_header(folder, options.corner)
+        folder = Path(options.folder) if options.folder else ROOT / "build" / "noise" / options.corner
+        header, netlist, vdd = corner_header(folder, options.corner, Path(options.blocks))
         name = options.corner
     else:
         try:
@@ -1140,7 +1167,7 @@ def main(arguments):
             vdd, name = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise NoiseBenchError(f"{missing} is not set: give --corner or run through signoff") from None
-    result = measure(folder, header, netlist, vdd)
+    result = measure(folder, header, netlist, vdd, point)
     print_figures(result["figures"])
     if options.plot:
         phase_noise.plot(result["profiles"], result["loop"], options.plot,
