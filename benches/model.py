@@ -840,7 +840,11 @@ def main():
         spur_code = calibration.calibrate(params, *spur_band, table)
         spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
     finally:
-        lock_us = finish_cold_start(corner, cold)
+        # The other figures are printed before a failed cold start ends the bench.
+        try:
+            lock_us, lock_error = finish_cold_start(corner, cold), None
+        except BenchError as error:
+            lock_us, lock_error = None, error
 
     figures = {
         "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
@@ -890,10 +894,12 @@ def main():
               f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
     if noise is None:
         print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
-    if lock_us is None:
+    if lock_us is None and lock_error is None:
         print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
     print(f"# {time.time() - started:.0f} s")
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    if lock_error is not None:
+        raise lock_error
     return 0
 
 

@@ -154,3 +154,24 @@ def test_missing_corner_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError):
         bench.Corner.from_environment()
+
+
+def test_bias_figures_from_synthetic_runs():
+    tau, lag, slow_tau = 0.5e-6, 3e-6, 300e-6
+    times = np.array(bench.BIAS_TIMES)
+    bias = list(1e-5 * (1 - np.exp(-times / tau)))
+    ring = list(5e-3 * (1 - (tau * np.exp(-times / tau) - lag * np.exp(-times / lag)) / (tau - lag)))
+    fast = bias + ring + [5e-3, 5e-3 * 0.9995, 1e-5]
+    slow_times = np.array(bench.SLOW_TIMES + [bench.SLOW_END - 1e-6])
+    slow = list(5e-3 * (1 - np.exp(-slow_times / slow_tau)))
+    figures = bench.bias_figures(fast, slow)
+    assert figures["tau_fast"] == pytest.approx(tau, rel=0.03)
+    assert figures["ring_tau"] == pytest.approx(lag, rel=0.03)
+    assert figures["tau_slow"] == pytest.approx(slow_tau, rel=0.03)
+    assert figures["release_step"] == pytest.approx(-5e-4, rel=1e-6)
+
+
+def test_bias_figures_without_current_fail():
+    count = len(bench.BIAS_TIMES)
+    with pytest.raises(bench.BenchError):
+        bench.bias_figures([0.0] * (2 * count + 3), [0.0] * (len(bench.SLOW_TIMES) + 1))
