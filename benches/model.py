@@ -831,11 +831,11 @@ def main():
     code = codes[corner.temp]
     design = calibration.design_gain(table, nominal_r1, own.n)
 
-    # NOISE, THEN THE SPUR RUN BESIDE THE COLD START
+    # COLD START BESIDE THE NOISE RUNS AND THE SPUR RUN
     lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
-    noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
     cold = start_cold_start(corner, params)
     try:
+        noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
         spur_band = picked[(corner.temp, F_SPUR_OUT)]
         spur_code = calibration.calibrate(params, *spur_band, table)
         spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
