@@ -849,6 +849,7 @@ def main():
     figures = {
         "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
         "bw_mhz": own.bandwidth() / 1e6,
+        "bw_pfd_unity_mhz": linear_loop(params, r0, b0, code, pfd_gain=1.0).bandwidth() / 1e6,
         "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
         "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
         "spur_dbc": spur["spur_dbc"],

@@ -7,11 +7,12 @@ and keeps the code nearest the target product. The logic refuses the result
 when the best product is more than 1/16 of the target away.
 
 The first model bench run at tt on the tuning path with its new ports stopped
-there. The searched band gave a count difference of 14, a K_vco of about
-2.2 GHz/V, so the target product (the filter's design point, 6.6 GHz/V at
-20 uA) needs about 59 uA. The table in the logic is the nominal law of 4 to
-35.5 uA, written before the pump was simulated, while the 6-bit pump on the bias
-block gives about 0 to 125 uA (18.4 uA at code 8 and 72.4 uA at code 32 at
+there, and so do the runs on its final sizes. In the final blocks the searched
+band (range 2, band 8) gives a count difference of 18, a K_vco of about
+2.9 GHz/V, so the table's target product (the first build's design point,
+6.6 GHz/V at 20 uA) needs about 46 uA. The table in the logic is the nominal law
+of 4 to 35.5 uA, written before the pump was simulated, while the 6-bit pump on
+the bias block gives 0 to 134 uA (17.8 uA at code 8, 70.1 uA at code 32 at
 vmid). No entry comes within 1/16, so the calibration fails in the model, and
 the same table makes the cold start through the logic end in `search_err`.
 
@@ -20,9 +21,8 @@ the same table makes the cold start through the logic end in `search_err`.
 - Generate the table from the pump's measured currents at typical
   (`rtl/gen_calibration.py --log` on the cp bench's printout), so that the
   table and the pump agree.
-- Resize the filter, and with it the design point in the table's target, for
-  the K_vco of the new tuning path. The filter as drawn still belongs to the
-  first build's 6.6 GHz/V and 20 uA.
+- Take the target from the filter's new design point (3.011 GHz/V at 66.9 uA,
+  in the filter's comments), not from the first build's.
 
 Until the table is regenerated, the bench exits with the calibration error at
 every corner and prints no figure. A development run that generated the table
