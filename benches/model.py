@@ -835,10 +835,13 @@ def main():
     lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
     cold = start_cold_start(corner, params)
     try:
-        noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
         spur_band = picked[(corner.temp, F_SPUR_OUT)]
         spur_code = calibration.calibrate(params, *spur_band, table)
-        spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+        # The noise runs mostly wait on ngspice, so the spur run shares their time.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            spur_job = pool.submit(spur_run, params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+            noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
+            spur = spur_job.result()
     finally:
         # The other figures are printed before a failed cold start ends the bench.
         try:
