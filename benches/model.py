@@ -28,7 +28,7 @@ SEEDS = range(1, 9)
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 50e-12         # offset search, each side of REF
+SAMPLER_SPAN = 120e-12        # offset search, each side of REF
 PFD_LEADS = (-8e-12, -2e-12, 2e-12, 8e-12)
 
 # START STATES
@@ -446,7 +446,7 @@ def sampler_deck(corner, trim):
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
               "let flips = 0", "let tries = 0", "let cleared = 1",
-              "while tries < 11",
+              "while tries < 12",
               "  let late = (low + high)/2",
               f"  let edges[10] = {second:.6e} + late",
               f"  let edges[12] = {second + 20e-12:.6e} + late",
@@ -469,7 +469,7 @@ def sampler_deck(corner, trim):
               "  let tries = tries + 1",
               "end",
               "let threshold = (low + high)/2",
-              "if cleared > 0 and flips > 0 and flips < 11",
+              "if cleared > 0 and flips > 0 and flips < 12",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
