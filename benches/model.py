@@ -840,10 +840,13 @@ def main():
         # The noise runs mostly wait on ngspice, so the spur run shares their time.
         with ThreadPoolExecutor(max_workers=1) as pool:
             spur_job = pool.submit(spur_run, params, *spur_band, spur_code, calibration.gain_start(), seed=1)
-            noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
+            try:
+                noise, noise_error = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own), None
+            except BenchError as error:
+                noise, noise_error = None, error
             spur = spur_job.result()
     finally:
-        # The other figures are printed before a failed cold start ends the bench.
+        # The other figures are printed before a failed cold start or noise run ends the bench.
         try:
             lock_us, lock_error = finish_cold_start(corner, cold), None
         except BenchError as error:
@@ -896,14 +899,17 @@ def main():
     for calibrated_at, running_at, r, b in unreachable:
         print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
               f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
-    if noise is None:
+    if noise is None and noise_error is None:
         print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
     if lock_us is None and lock_error is None:
         print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
     print(f"# {time.time() - started:.0f} s")
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    if lock_error is not None:
-        raise lock_error
+    for error in (noise_error, lock_error):
+        if error is not None:
+            print(f"model bench failed: {error}", file=sys.stderr)
+    if noise_error or lock_error:
+        return 1
     return 0
 
 
