@@ -44,8 +44,14 @@ def linear_loop(params, range_code, band, icp_code, frequency=F_CENTRE, pfd_gain
 
 
 def ideal_gain(params, frequency):
-    """DTC codes a VCO period, on the end-point line of the measured delays."""
-    return 1 / frequency / params.dtc_lsb
+    """DTC codes a VCO period: the code whose measured delay above code 0 is
+    one period, so the codes in use are judged on their own secant and not
+    on the end-point line of all 256."""
+    delays = np.asarray(params.dtc_delay)
+    period = 1 / frequency
+    if not delays[0] < period <= delays[-1] or np.any(np.diff(delays) <= 0):
+        raise ValueError(f"the DTC's delays do not reach one VCO period ({period * 1e12:.1f} ps) in order")
+    return float(np.interp(period, delays, np.arange(len(delays))))
 
 
 # LOCKED RUN

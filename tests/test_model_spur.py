@@ -73,3 +73,34 @@ def test_offset_is_not_a_spur():
 def test_garbled_record_fails(record):
     with pytest.raises(MeasureError):
         spur_dbc(record, F_SPUR_CASE, 64)
+
+
+# IDEAL DTC GAIN
+def test_ideal_gain_on_a_straight_dtc():
+    from dataclasses import replace
+    from model.plant import PlantParams
+    from model.sampled import ideal_gain
+    p = replace(PlantParams.typical(), dtc_delay=np.arange(256) * 1.2e-12)
+    assert ideal_gain(p, 8e9) == pytest.approx(125e-12 / 1.2e-12, rel=1e-9)
+
+
+def test_ideal_gain_follows_the_codes_in_use():
+    from dataclasses import replace
+    from model.plant import PlantParams
+    from model.sampled import ideal_gain
+    codes = np.arange(256)
+    # a bow that makes the lower codes 2 % slower per code than the end-point line
+    delays = 1.2e-12 * codes * (1 + 0.04 * (1 - codes / 255) / 2)
+    p = replace(PlantParams.typical(), dtc_delay=delays)
+    g = ideal_gain(p, 8e9)
+    assert np.interp(g, codes, delays) == pytest.approx(125e-12, rel=1e-9)
+    assert g < 125e-12 / p.dtc_lsb
+
+
+def test_ideal_gain_refuses_a_short_dtc():
+    from dataclasses import replace
+    from model.plant import PlantParams
+    from model.sampled import ideal_gain
+    p = replace(PlantParams.typical(), dtc_delay=np.arange(256) * 0.3e-12)
+    with pytest.raises(ValueError):
+        ideal_gain(p, 8e9)
