@@ -33,8 +33,9 @@ def rtl_depths(root=ROOT):
     text = source.read_text()
     values = {name: int(value) for name, value in
               re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
-    if "LAUNCH_DEPTH" not in values:
-        raise ValueError(f"{source}: no LAUNCH_DEPTH")
+    missing = [name for name in ("LAUNCH_DEPTH", "SIGN_DEPTH") if name not in values]
+    if missing:
+        raise ValueError(f"{source}: no {', '.join(missing)}")
     return values
 
 

@@ -95,6 +95,7 @@ class LockedLoop:
 
         # Start on the lock point with the first divider edge where the DTC wants it.
         vctrl = lock_vctrl(params, range_code, band, self.frequency)
+        self.signs = []
         self.launch = []
         for _ in range(self.depths["LAUNCH_DEPTH"]):
             self.launch.append(self._next())
@@ -124,8 +125,13 @@ class LockedLoop:
             out = plant.step(controls)
             if len(out.div_edges) != 1:
                 raise RuntimeError(f"cycle {plant.cycle}: {len(out.div_edges)} divider edges, out of lock")
-            if self.lms:
-                self.lms.update(out.sign, residue)
+            # The sign of this edge reaches LMS SIGN_DEPTH REF edges after the step
+            # that made its residue, so the update waits in step with the logic.
+            self.signs.append((out.sign, residue))
+            if len(self.signs) >= self.depths["SIGN_DEPTH"]:
+                late, paired = self.signs.pop(0)
+                if self.lms:
+                    self.lms.update(late, paired)
             if self.servo:
                 self.trim = self.servo.update(out.sign)
             self.launch.append(self._next())

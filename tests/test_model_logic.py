@@ -85,7 +85,8 @@ def test_ssc_end_points_and_period():
 
 # PIPELINE DEPTHS
 def test_depths_read_from_the_rtl():
-    assert rtl_depths()["LAUNCH_DEPTH"] >= 1
+    depths = rtl_depths()
+    assert depths["LAUNCH_DEPTH"] >= 1 and depths["SIGN_DEPTH"] >= 1
 
 
 def test_depths_missing_fail(tmp_path):
