@@ -25,5 +25,8 @@ the same table makes the cold start through the logic end in `search_err`.
   in the filter's comments), not from the first build's.
 
 Until the table is regenerated, the bench exits with the calibration error at
-every corner and prints no figure. A development run that generated the table
-from the same run's own pump currents is reported with the figures it gave.
+every corner and prints no figure. Development runs outside the sign-off command
+built the table from the tt run's own pump currents and the filter's design
+point. With that table in a copy of the logic (code 0, which carries no
+current, entered as 0.1 uA because the generator refuses a zero), the cold
+start through the logic locked in 26.6 us at tt and 28.2 us at ss.
