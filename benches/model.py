@@ -116,7 +116,7 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def head(corner, title, temp=None, parents=(), ramp=False):
+def head(corner, title, temp=None, parents=(), ramp=False, rshunt=1e12):
     lines = [title, f".include {corner.header}"]
     if temp is not None and temp != corner.temp:
         # A later .temp replaces the header's.
@@ -124,7 +124,7 @@ def head(corner, title, temp=None, parents=(), ramp=False):
     lines.append(f".include {corner.netlist}")
     lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
     supply = "pwl(0 0 100n {vdd})" if ramp else "{vdd}"
-    lines += [f"vsupply vdd 0 {supply}", ".options method=trap rshunt=1e12"]
+    lines += [f"vsupply vdd 0 {supply}", f".options method=trap rshunt={rshunt:g}"]
     return lines
 
 
@@ -288,7 +288,9 @@ def cp_devices():
 
 
 def cp_deck(corner, codes, grid, temp=None, seeds=()):
-    lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",))
+    # With every unit off (code 0) the operating point at ff -40 C fails with
+    # 1 TOhm of shunt, so this deck gives each node 10 GOhm, 70 pA at most.
+    lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",), rshunt=1e10)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
         "vfast fast 0 {vdd}",
@@ -341,12 +343,17 @@ def run_cp(corner, name, codes, grid, temp=None, seeds=()):
     return ngspice(corner, name, cp_deck(corner, codes, grid, temp, seeds), names)
 
 
+LEAKAGE = 50e-9               # a pump current this small is leakage, its sign meaningless
+
+
 def cp_tables(values, codes, grid):
+    """UP and DN currents, each positive in its own direction. Leakage-sized
+    currents (code 0 has no unit on) are taken as zero."""
     up = np.array([[values[f"iup_{c}_{j}"] for j in range(len(grid))] for c in codes])
     dn = np.array([[values[f"idn_{c}_{j}"] for j in range(len(grid))] for c in codes])
-    if np.any(up < 0) or np.any(dn < 0):
+    if np.any(up < -LEAKAGE) or np.any(dn < -LEAKAGE):
         raise BenchError("a pump current flows the wrong way over the grid")
-    return up, dn
+    return np.clip(up, 0, None), np.clip(dn, 0, None)
 
 
 def cp_seed_ratio(values, up, dn, grid):

@@ -175,3 +175,9 @@ def test_bias_figures_without_current_fail():
     count = len(bench.BIAS_TIMES)
     with pytest.raises(bench.BenchError):
         bench.bias_figures([0.0] * (2 * count + 3), [0.0] * (len(bench.SLOW_TIMES) + 1))
+
+
+def test_leakage_sized_pump_current_is_zero():
+    values = {"iup_0_0": -4e-9, "iup_0_1": 3e-9, "idn_0_0": 2e-9, "idn_0_1": -1e-9}
+    up, dn = bench.cp_tables(values, [0], [0.3, 0.4])
+    assert up.tolist() == [[0.0, 3e-9]] and dn.tolist() == [[2e-9, 0.0]]
