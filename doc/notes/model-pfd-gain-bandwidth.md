@@ -22,7 +22,9 @@ logic's table is still the nominal one) gave:
 | margin | 66.9 deg |
 
 The bandwidth misses the specification's 3.6 to 4.4 MHz at tt. With the PFD's
-gain taken as 1 the same loop gives about 4.2 MHz.
+gain taken as 1 the same loop gives about 4.2 MHz. At ss (125 C) the PFD's gain
+near lock is 1.41, and the same kind of run gives 4.65 MHz as measured and
+3.19 MHz with a gain of 1, so the PFD's gain also hides a low loop gain there.
 
 ## Fix
 
