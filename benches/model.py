@@ -116,14 +116,14 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def head(corner, title, temp=None, parents=(), ramp=False, rshunt=1e12):
+def head(corner, title, temp=None, parents=(), ramp=None, rshunt=1e12):
     lines = [title, f".include {corner.header}"]
     if temp is not None and temp != corner.temp:
         # A later .temp replaces the header's.
         lines.append(f".temp {temp:g}")
     lines.append(f".include {corner.netlist}")
     lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
-    supply = "pwl(0 0 100n {vdd})" if ramp else "{vdd}"
+    supply = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "{vdd}"
     lines += [f"vsupply vdd 0 {supply}", f".options method=trap rshunt={rshunt:g}"]
     return lines
 
@@ -485,31 +485,36 @@ def sampler_deck(corner, trim):
 
 # PFD
 def pfd_deck(corner, leads):
-    lines = head(corner, "model: PFD net pulse near lock")
+    """Net pulse of the second edge pair, divd `lead` late. The supply ramps
+    up first, as the flops have no single operating point at ff -40 C, and a
+    first pair of equal edges leaves the PFD reset."""
+    vdd = corner.vdd
+    lines = head(corner, "model: PFD net pulse near lock", ramp=0.3e-9)
     lines += [
         "xpfd ref divd up upb dn dnb vdd 0 pfd",
         "cup up 0 1f", "cdn dn 0 1f", "cupb upb 0 1f", "cdnb dnb 0 1f",
-        "vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
-        "vdivdsrc divdsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
+        f"vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd} 4.2n {vdd} 4.22n 0)",
+        f"vdivdsrc divdsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd} 4.2n {vdd} 4.22n 0)",
         "Nrefp ref refsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Nrefn ref refsrc 0 0 nmos_lvt nfin=4 l=21n",
         "Ndivdp divd divdsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Ndivdn divd divdsrc 0 0 nmos_lvt nfin=4 l=21n",
     ]
-    lines += [".control", "set noaskquit", "let edges = vector(6)", "let edges[0] = 0",
-              f"let edges[1] = {corner.vdd}", f"let edges[3] = {corner.vdd}", "let edges[5] = 0"]
+    lines += [".control", "set noaskquit", "let edges = vector(14)"]
+    points = [0, vdd, 1e-9, vdd, 1.02e-9, 0, 2.6e-9, 0, 2.62e-9, vdd, 4.2e-9, vdd, 4.22e-9, 0]
+    lines += [f"let edges[{k}] = {value:.6e}" for k, value in enumerate(points)]
     half = corner.vmid
     for index, lead in enumerate((0.0,) + tuple(leads)):
         lines += [
-            f"let edges[2] = {1e-9 + lead:.6e}",
-            f"let edges[4] = {1.02e-9 + lead:.6e}",
+            f"let edges[10] = {4.2e-9 + lead:.6e}",
+            f"let edges[12] = {4.22e-9 + lead:.6e}",
             "alter @vdivdsrc[pwl] = edges",
-            "tran 0.5p 1.6n",
+            "tran 0.5p 4.8n",
             "let up_rise = -1", "let up_fall = -1", "let dn_rise = -1", "let dn_fall = -1",
-            f"meas tran up_rise when v(up)={half} rise=1",
-            f"meas tran up_fall when v(up)={half} fall=1",
-            f"meas tran dn_rise when v(dn)={half} rise=1",
-            f"meas tran dn_fall when v(dn)={half} fall=1",
+            f"meas tran up_rise when v(up)={half} rise=1 td=3.5n",
+            f"meas tran up_fall when v(up)={half} fall=1 td=3.5n",
+            f"meas tran dn_rise when v(dn)={half} rise=1 td=3.5n",
+            f"meas tran dn_fall when v(dn)={half} fall=1 td=3.5n",
             "if up_rise > 0 and up_fall > up_rise and dn_rise > 0 and dn_fall > dn_rise",
             "  let net = (up_fall - up_rise) - (dn_fall - dn_rise)",
             "  let width = up_fall - up_rise",
@@ -545,7 +550,7 @@ def bias_deck(corner, fast):
     """From a supply ramp, the pump's bias current and the ring's fixed
     header current (a copy of the ring's own header into a held supply node),
     with fast high until BIAS_RELEASE or low throughout."""
-    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=True)
+    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=100e-9)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
         "vsense_bias ib_cp cp_in 0",
