@@ -563,9 +563,10 @@ def bias_deck(corner, fast):
     release = BIAS_RELEASE
     if fast:
         lines += [f"vfast fast 0 pwl(0 0 100n {corner.vdd} {release:.6e} {corner.vdd} {release + 100e-9:.6e} 0)"]
-        # A 10 ns step limit, a 100 ns release edge and a small charge tolerance: with
-        # any one missing, the release stopped the first build's run on a time step too small.
-        run = [".option chgtol=1e-17", f"tran 10n {BIAS_END:.6e} 0 10n"]
+        # A 2 ns step limit, a 100 ns release edge and a small charge tolerance: with
+        # less, fast's release stops the run on a time step too small (10 ns is enough
+        # at tt, not at ff -40 C).
+        run = [".option chgtol=1e-17", f"tran 2n {BIAS_END:.6e} 0 2n"]
         samples = [("bias", t) for t in BIAS_TIMES] + [("ring", t) for t in BIAS_TIMES]
         samples += [("ring", BIAS_RELEASE - 0.1e-6), ("ring", BIAS_END - 0.1e-6),
                     ("bias", BIAS_RELEASE - 0.1e-6)]
