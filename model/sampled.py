@@ -49,9 +49,12 @@ def ideal_gain(params, frequency):
     on the end-point line of all 256."""
     delays = np.asarray(params.dtc_delay)
     period = 1 / frequency
-    if not delays[0] < period <= delays[-1] or np.any(np.diff(delays) <= 0):
-        raise ValueError(f"the DTC's delays do not reach one VCO period ({period * 1e12:.1f} ps) in order")
-    return float(np.interp(period, delays, np.arange(len(delays))))
+    reached = np.nonzero(delays >= period)[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise ValueError(f"the DTC's delays do not reach one VCO period ({period * 1e12:.1f} ps)")
+    # first crossing: a code past it may step back by a fraction of a picosecond
+    k = reached[0]
+    return float(k - 1 + (period - delays[k - 1]) / (delays[k] - delays[k - 1]))
 
 
 # LOCKED RUN

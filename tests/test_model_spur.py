@@ -104,3 +104,13 @@ def test_ideal_gain_refuses_a_short_dtc():
     p = replace(PlantParams.typical(), dtc_delay=np.arange(256) * 0.3e-12)
     with pytest.raises(ValueError):
         ideal_gain(p, 8e9)
+
+
+def test_ideal_gain_ignores_a_step_back_past_the_crossing():
+    from dataclasses import replace
+    from model.plant import PlantParams
+    from model.sampled import ideal_gain
+    delays = np.arange(256) * 1.2e-12
+    delays[254] = delays[253] - 0.1e-12
+    p = replace(PlantParams.typical(), dtc_delay=delays)
+    assert ideal_gain(p, 8e9) == pytest.approx(125e-12 / 1.2e-12, rel=1e-9)
