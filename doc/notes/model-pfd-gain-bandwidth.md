@@ -21,6 +21,11 @@ logic's table is still the nominal one) gave:
 | bandwidth, PFD as measured | 5.45 MHz |
 | margin | 66.9 deg |
 
+The deck was then changed to ramp the supply and to reset the PFD with a pair
+of equal edges before the measured pair, because the flops have no single
+operating point at ff -40 C. It reads 1.22 at tt and 1.23 at ff, and with 1.22
+the same tt loop gives 5.16 MHz and 67.2 deg.
+
 The bandwidth misses the specification's 3.6 to 4.4 MHz at tt. With the PFD's
 gain taken as 1 the same loop gives about 4.2 MHz. At ss (125 C) the PFD's gain
 near lock is 1.41, and the same kind of run gives 4.65 MHz as measured and
