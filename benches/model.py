@@ -28,7 +28,7 @@ SEEDS = range(1, 9)
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 50e-12         # offset search, each side of REF
+SAMPLER_SPAN = 120e-12        # offset search, each side of REF
 PFD_LEADS = (-8e-12, -2e-12, 2e-12, 8e-12)
 
 # START STATES
@@ -116,15 +116,15 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def head(corner, title, temp=None, parents=(), ramp=False):
+def head(corner, title, temp=None, parents=(), ramp=None, rshunt=1e12):
     lines = [title, f".include {corner.header}"]
     if temp is not None and temp != corner.temp:
         # A later .temp replaces the header's.
         lines.append(f".temp {temp:g}")
     lines.append(f".include {corner.netlist}")
     lines += [f".include {ROOT / 'blocks' / parent}" for parent in parents]
-    supply = "pwl(0 0 100n {vdd})" if ramp else "{vdd}"
-    lines += [f"vsupply vdd 0 {supply}", ".options method=trap rshunt=1e12"]
+    supply = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "{vdd}"
+    lines += [f"vsupply vdd 0 {supply}", f".options method=trap rshunt={rshunt:g}"]
     return lines
 
 
@@ -142,7 +142,8 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
 
 
-# Bias outputs that a deck does not use end in diodes, as in their own block.
+# Bias currents that a deck does not use end in diodes, as in their own block.
+# ib_vtoi is the fixed header's gate line, and is left to its capacitors.
 def bias_loads(*unused):
     return [f"Nload_{name} {name} {name} 0 0 nmos_lvt nfin=1 l=42n" for name in unused]
 
@@ -198,8 +199,8 @@ def split(items, parts):
     return [items[k::parts] for k in range(parts)]
 
 
-CENTRE_BANDS = (0, 5, 10, 15)      # at the corner's own temperature
-END_BANDS = (0, 15)                # at the other temperature ends
+CENTRE_BANDS = (0, 7, 15)          # band 7 is where the logic's search compares the ranges
+SEARCH_BAND = 7
 
 
 def fit_bands(bands, measured):
@@ -224,9 +225,10 @@ def vco_grid(corner):
 
 
 def nearest(centre, target=F_CENTRE):
-    """Range and band that an ideal search picks at vmid."""
-    return min(((r, b) for r in range(RANGES) for b in range(BANDS)),
-               key=lambda rb: abs(centre[rb] - target))
+    """Range and band that the logic's search picks at vmid: the range whose
+    middle band is nearest the target, then the nearest band in it."""
+    r = min(range(RANGES), key=lambda k: abs(centre[k, SEARCH_BAND] - target))
+    return r, min(range(BANDS), key=lambda b: abs(centre[r, b] - target))
 
 
 def vco_table(grid, centre, curves):
@@ -286,7 +288,9 @@ def cp_devices():
 
 
 def cp_deck(corner, codes, grid, temp=None, seeds=()):
-    lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",))
+    # With every unit off (code 0) the operating point at ff -40 C fails with
+    # 1 TOhm of shunt, so this deck gives each node 10 GOhm, 70 pA at most.
+    lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",), rshunt=1e10)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
         "vfast fast 0 {vdd}",
@@ -295,7 +299,7 @@ def cp_deck(corner, codes, grid, temp=None, seeds=()):
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         "vcp_en cp_en 0 {vdd}",
     ]
-    lines += bias_loads("ib_vtoi", "ib_dtc") + bit_levels(corner, "icp", 0, 6)
+    lines += bias_loads("ib_dtc") + bit_levels(corner, "icp", 0, 6)
     lines += [".control", "set noaskquit"]
     step = grid[1] - grid[0]
     up = ["alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", "alter vdnb dc={vdd}"]
@@ -339,12 +343,17 @@ def run_cp(corner, name, codes, grid, temp=None, seeds=()):
     return ngspice(corner, name, cp_deck(corner, codes, grid, temp, seeds), names)
 
 
+LEAKAGE = 50e-9               # a pump current this small is leakage, its sign meaningless
+
+
 def cp_tables(values, codes, grid):
+    """UP and DN currents, each positive in its own direction. Leakage-sized
+    currents (code 0 has no unit on) are taken as zero."""
     up = np.array([[values[f"iup_{c}_{j}"] for j in range(len(grid))] for c in codes])
     dn = np.array([[values[f"idn_{c}_{j}"] for j in range(len(grid))] for c in codes])
-    if np.any(up < 0) or np.any(dn < 0):
+    if np.any(up < -LEAKAGE) or np.any(dn < -LEAKAGE):
         raise BenchError("a pump current flows the wrong way over the grid")
-    return up, dn
+    return np.clip(up, 0, None), np.clip(dn, 0, None)
 
 
 def cp_seed_ratio(values, up, dn, grid):
@@ -389,7 +398,7 @@ def dtc_deck(corner, codes):
         "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
         DTC_RESET,
     ]
-    lines += bias_loads("ib_cp", "ib_uga", "ib_vtoi") + bit_levels(corner, "code", 0, 8)
+    lines += bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
     # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
     for code in codes:
@@ -444,7 +453,7 @@ def sampler_deck(corner, trim):
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
               "let flips = 0", "let tries = 0", "let cleared = 1",
-              "while tries < 11",
+              "while tries < 12",
               "  let late = (low + high)/2",
               f"  let edges[10] = {second:.6e} + late",
               f"  let edges[12] = {second + 20e-12:.6e} + late",
@@ -467,7 +476,7 @@ def sampler_deck(corner, trim):
               "  let tries = tries + 1",
               "end",
               "let threshold = (low + high)/2",
-              "if cleared > 0 and flips > 0 and flips < 11",
+              "if cleared > 0 and flips > 0 and flips < 12",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
@@ -476,31 +485,36 @@ def sampler_deck(corner, trim):
 
 # PFD
 def pfd_deck(corner, leads):
-    lines = head(corner, "model: PFD net pulse near lock")
+    """Net pulse of the second edge pair, divd `lead` late. The supply ramps
+    up first, as the flops have no single operating point at ff -40 C, and a
+    first pair of equal edges leaves the PFD reset."""
+    vdd = corner.vdd
+    lines = head(corner, "model: PFD net pulse near lock", ramp=0.3e-9)
     lines += [
         "xpfd ref divd up upb dn dnb vdd 0 pfd",
         "cup up 0 1f", "cdn dn 0 1f", "cupb upb 0 1f", "cdnb dnb 0 1f",
-        "vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
-        "vdivdsrc divdsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
+        f"vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd} 4.2n {vdd} 4.22n 0)",
+        f"vdivdsrc divdsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd} 4.2n {vdd} 4.22n 0)",
         "Nrefp ref refsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Nrefn ref refsrc 0 0 nmos_lvt nfin=4 l=21n",
         "Ndivdp divd divdsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Ndivdn divd divdsrc 0 0 nmos_lvt nfin=4 l=21n",
     ]
-    lines += [".control", "set noaskquit", "let edges = vector(6)", "let edges[0] = 0",
-              f"let edges[1] = {corner.vdd}", f"let edges[3] = {corner.vdd}", "let edges[5] = 0"]
+    lines += [".control", "set noaskquit", "let edges = vector(14)"]
+    points = [0, vdd, 1e-9, vdd, 1.02e-9, 0, 2.6e-9, 0, 2.62e-9, vdd, 4.2e-9, vdd, 4.22e-9, 0]
+    lines += [f"let edges[{k}] = {value:.6e}" for k, value in enumerate(points)]
     half = corner.vmid
     for index, lead in enumerate((0.0,) + tuple(leads)):
         lines += [
-            f"let edges[2] = {1e-9 + lead:.6e}",
-            f"let edges[4] = {1.02e-9 + lead:.6e}",
+            f"let edges[10] = {4.2e-9 + lead:.6e}",
+            f"let edges[12] = {4.22e-9 + lead:.6e}",
             "alter @vdivdsrc[pwl] = edges",
-            "tran 0.5p 1.6n",
+            "tran 0.5p 4.8n",
             "let up_rise = -1", "let up_fall = -1", "let dn_rise = -1", "let dn_fall = -1",
-            f"meas tran up_rise when v(up)={half} rise=1",
-            f"meas tran up_fall when v(up)={half} fall=1",
-            f"meas tran dn_rise when v(dn)={half} rise=1",
-            f"meas tran dn_fall when v(dn)={half} fall=1",
+            f"meas tran up_rise when v(up)={half} rise=1 td=3.5n",
+            f"meas tran up_fall when v(up)={half} fall=1 td=3.5n",
+            f"meas tran dn_rise when v(dn)={half} rise=1 td=3.5n",
+            f"meas tran dn_fall when v(dn)={half} fall=1 td=3.5n",
             "if up_rise > 0 and up_fall > up_rise and dn_rise > 0 and dn_fall > dn_rise",
             "  let net = (up_fall - up_rise) - (dn_fall - dn_rise)",
             "  let width = up_fall - up_rise",
@@ -533,31 +547,33 @@ SLOW_END = 2e-3
 
 
 def bias_deck(corner, fast):
-    """From a supply ramp, the bias current into vtoi and the ring's fixed
-    header current (a copy of the ring's own header into a held supply
-    node), with fast high until BIAS_RELEASE or low throughout."""
-    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=True)
+    """From a supply ramp, the pump's bias current and the ring's fixed
+    header current (a copy of the ring's own header into a held supply node),
+    with fast high until BIAS_RELEASE or low throughout."""
+    lines = head(corner, "model: bias and ring current settling from a dead start", ramp=100e-9)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
-        "vsense_bias ib_vtoi ib_in 0",
-        "xvtoi vctrl ib_in ihdr_fixed ihdr_tune vdd 0 vtoi",
+        "vsense_bias ib_cp cp_in 0",
+        "Nload_cp cp_in cp_in 0 0 nmos_lvt nfin=1 l=42n",
+        "xvtoi vctrl ib_vtoi ihdr_fixed ihdr_tune vdd 0 vtoi",
         "Nheader supply ihdr_fixed vdd vdd pmos_slvt nfin=640 l=42n",
         "vsense_ring supply 0 {vdd - 0.2}",
         f"vctrl vctrl 0 {corner.vmid}",
-    ] + bias_loads("ib_cp", "ib_uga", "ib_dtc")
+    ] + bias_loads("ib_uga", "ib_dtc")
     release = BIAS_RELEASE
     if fast:
         lines += [f"vfast fast 0 pwl(0 0 100n {corner.vdd} {release:.6e} {corner.vdd} {release + 100e-9:.6e} 0)"]
-        # A 10 ns step limit, a 100 ns release edge and a small charge tolerance: with
-        # any one missing, the release stops the run on a time step too small.
-        run = [".option chgtol=1e-17", f"tran 10n {BIAS_END:.6e} 0 10n"]
+        # A 2 ns step limit, a 100 ns release edge and a small charge tolerance: with
+        # less, fast's release stops the run on a time step too small (10 ns is enough
+        # at tt, not at ff -40 C).
+        run = [".option chgtol=1e-17", f"tran 2n {BIAS_END:.6e} 0 2n"]
         samples = [("bias", t) for t in BIAS_TIMES] + [("ring", t) for t in BIAS_TIMES]
-        samples += [("bias", BIAS_RELEASE - 0.1e-6), ("bias", BIAS_END - 0.1e-6),
-                    ("ring", BIAS_RELEASE - 0.1e-6)]
+        samples += [("ring", BIAS_RELEASE - 0.1e-6), ("ring", BIAS_END - 0.1e-6),
+                    ("bias", BIAS_RELEASE - 0.1e-6)]
     else:
         lines += ["vfast fast 0 0"]
         run = [".option chgtol=1e-17", f"tran 100n {SLOW_END:.6e} 0 1u"]
-        samples = [("bias", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
+        samples = [("ring", t) for t in SLOW_TIMES + [SLOW_END - 1e-6]]
     lines += [".control", "set noaskquit"] + run
     lines += ["let bias = i(vsense_bias)", "let ring = i(vsense_ring)"]
     for k, (vector, t) in enumerate(samples):
@@ -607,17 +623,19 @@ def run_bias(corner, fast):
 
 
 def bias_figures(fast, slow):
+    """Lags of the plant's bias and ring from the two runs. The release step
+    is the ring current's, the one that moves the frequency."""
     count = len(BIAS_TIMES)
     bias, ring = fast[:count], fast[count:2 * count]
-    before, final, ring_final = fast[2 * count:]
-    if min(final, ring_final, slow[-1]) <= 0:
+    before, final, bias_final = fast[2 * count:]
+    if min(before, final, bias_final, slow[-1]) <= 0:
         raise BenchError("no current from the bias or into the ring's header")
-    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [before],
-                                  ring + [ring_final])
+    tau_fast, ring_tau = fit_lags(BIAS_TIMES + [BIAS_RELEASE - 0.1e-6], bias + [bias_final],
+                                  ring + [before])
     tau_slow = rise_time(SLOW_TIMES + [SLOW_END - 1e-6], slow)
     return {"tau_fast": tau_fast, "tau_slow": tau_slow, "ring_tau": ring_tau,
             "release_step": final / before - 1,
-            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / ring_final}
+            "ring_settled_2us": float(np.interp(2e-6, BIAS_TIMES, ring)) / before}
 
 
 # MODEL
@@ -684,8 +702,11 @@ def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
     spec.loader.exec_module(noise_bench)
     from model import noise as phase_noise
     point = noise_bench.LockPoint(band=band, range=range_code, vctrl=vctrl, icp_code=code, on_time=on_time)
+    # The pump is a level above the listed cells, so the noise bench gets it beside them.
+    netlist = corner.folder / "cells_with_pump.spice"
+    netlist.write_text(corner.netlist.read_text() + "\n" + (ROOT / "blocks" / "cp.sp").read_text())
     try:
-        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(corner.netlist),
+        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(netlist),
                                      corner.vdd, point)
     except noise_bench.NoiseBenchError as error:
         raise BenchError(f"noise bench: {error}") from None
@@ -703,12 +724,11 @@ def main():
     cp_grid = np.linspace(0.1, corner.vdd - 0.1, 11)
 
     # BLOCKS AT THE CORNER
-    band_sets = {t: CENTRE_BANDS if t == corner.temp else END_BANDS for t in temps}
-    centre_points = {t: [(r, b, corner.vmid) for r in range(RANGES) for b in band_sets[t]] for t in temps}
+    centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
     code_parts = split(list(range(ICP_CODES)), WORKERS)
     dtc_parts = split(list(range(DTC_CODES)), WORKERS)
     trims = (0, TRIM_CENTRE, 63)
-    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points[t], t)) for index, t in enumerate(temps)]
+    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
     jobs += [(run_cp, (corner, f"cp{k}", part, cp_grid, None, SEEDS if k == 0 else ()))
              for k, part in enumerate(code_parts)]
     jobs += [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(dtc_parts)]
@@ -719,8 +739,9 @@ def main():
 
     centres = {}
     for t in temps:
-        values = np.array(next(results)).reshape(RANGES, len(band_sets[t]))
-        centres[t] = fit_bands(band_sets[t], values)
+        values = np.array(next(results)).reshape(RANGES, len(CENTRE_BANDS))
+        centres[t] = fit_bands(CENTRE_BANDS, values)
+        centres[t][:, list(CENTRE_BANDS)] = values
     pump_values = [next(results) for _ in code_parts]
     up = np.zeros((ICP_CODES, len(cp_grid)))
     dn = np.zeros((ICP_CODES, len(cp_grid)))
@@ -805,10 +826,17 @@ def main():
     # The loop stays in the band found at calibration while the temperature moves.
     cases = []
     nominal_r1 = blocks["filter"][0] / corner.rscale
+    # A band that no longer reaches the centre frequency at the other end loses
+    # lock, and the logic searches again: that pairing has no loop to judge.
+    unreachable = []
     for calibrated_at in temps:
         r, b = searched[calibrated_at]
         for running_at in temps:
             running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
+            curve = running.vco_freq[r, b]
+            if not curve[1] <= F_CENTRE <= curve[-2]:
+                unreachable.append((calibrated_at, running_at, r, b))
+                continue
             loop = linear_loop(running, r, b, codes[calibrated_at])
             cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
     own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
@@ -816,20 +844,31 @@ def main():
     code = codes[corner.temp]
     design = calibration.design_gain(table, nominal_r1, own.n)
 
-    # NOISE, THEN THE SPUR RUN BESIDE THE COLD START
+    # COLD START BESIDE THE NOISE RUNS AND THE SPUR RUN
     lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
-    noise = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own)
     cold = start_cold_start(corner, params)
     try:
         spur_band = picked[(corner.temp, F_SPUR_OUT)]
         spur_code = calibration.calibrate(params, *spur_band, table)
-        spur = spur_run(params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+        # The noise runs mostly wait on ngspice, so the spur run shares their time.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            spur_job = pool.submit(spur_run, params, *spur_band, spur_code, calibration.gain_start(), seed=1)
+            try:
+                noise, noise_error = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own), None
+            except BenchError as error:
+                noise, noise_error = None, error
+            spur = spur_job.result()
     finally:
-        lock_us = finish_cold_start(corner, cold)
+        # The other figures are printed before a failed cold start or noise run ends the bench.
+        try:
+            lock_us, lock_error = finish_cold_start(corner, cold), None
+        except BenchError as error:
+            lock_us, lock_error = None, error
 
     figures = {
         "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
         "bw_mhz": own.bandwidth() / 1e6,
+        "bw_pfd_unity_mhz": linear_loop(params, r0, b0, code, pfd_gain=1.0).bandwidth() / 1e6,
         "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
         "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
         "spur_dbc": spur["spur_dbc"],
@@ -850,6 +889,7 @@ def main():
         "dtc_lsb_ps": params.dtc_lsb * 1e12,
         "ring_tau_us": params.ring_tau * 1e6,
         "bias_tau_fast_us": params.bias_tau_fast * 1e6,
+        "temp_pairs_unlocked": len(unreachable),
         "band": b0,
         "range": r0,
         "lock_vctrl": lock_point,
@@ -869,12 +909,20 @@ def main():
     for calibrated_at, running_at, case_code, loop in cases:
         print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
               f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
-    if noise is None:
+    for calibrated_at, running_at, r, b in unreachable:
+        print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
+              f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
+    if noise is None and noise_error is None:
         print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
-    if lock_us is None:
+    if lock_us is None and lock_error is None:
         print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
     print(f"# {time.time() - started:.0f} s")
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    for error in (noise_error, lock_error):
+        if error is not None:
+            print(f"model bench failed: {error}", file=sys.stderr)
+    if noise_error or lock_error:
+        return 1
     return 0
 
 

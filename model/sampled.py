@@ -44,8 +44,17 @@ def linear_loop(params, range_code, band, icp_code, frequency=F_CENTRE, pfd_gain
 
 
 def ideal_gain(params, frequency):
-    """DTC codes a VCO period, on the end-point line of the measured delays."""
-    return 1 / frequency / params.dtc_lsb
+    """DTC codes a VCO period: the code whose measured delay above code 0 is
+    one period, so the codes in use are judged on their own secant and not
+    on the end-point line of all 256."""
+    delays = np.asarray(params.dtc_delay)
+    period = 1 / frequency
+    reached = np.nonzero(delays >= period)[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise ValueError(f"the DTC's delays do not reach one VCO period ({period * 1e12:.1f} ps)")
+    # first crossing: a code past it may step back by a fraction of a picosecond
+    k = reached[0]
+    return float(k - 1 + (period - delays[k - 1]) / (delays[k] - delays[k - 1]))
 
 
 # LOCKED RUN
@@ -89,6 +98,7 @@ class LockedLoop:
 
         # Start on the lock point with the first divider edge where the DTC wants it.
         vctrl = lock_vctrl(params, range_code, band, self.frequency)
+        self.signs = []
         self.launch = []
         for _ in range(self.depths["LAUNCH_DEPTH"]):
             self.launch.append(self._next())
@@ -118,8 +128,13 @@ class LockedLoop:
             out = plant.step(controls)
             if len(out.div_edges) != 1:
                 raise RuntimeError(f"cycle {plant.cycle}: {len(out.div_edges)} divider edges, out of lock")
-            if self.lms:
-                self.lms.update(out.sign, residue)
+            # The sign of this edge reaches LMS SIGN_DEPTH REF edges after the step
+            # that made its residue, so the update waits in step with the logic.
+            self.signs.append((out.sign, residue))
+            if len(self.signs) >= self.depths["SIGN_DEPTH"]:
+                late, paired = self.signs.pop(0)
+                if self.lms:
+                    self.lms.update(late, paired)
             if self.servo:
                 self.trim = self.servo.update(out.sign)
             self.launch.append(self._next())

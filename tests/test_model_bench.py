@@ -52,11 +52,24 @@ def test_band_fit_recovers_a_capacitor_bank():
     # f = 1/sqrt(a + c b) with a different a a range
     truth = np.array([[1 / math.sqrt(a + 2e-22 * b) for b in range(16)]
                       for a in (1.2e-20, 1.0e-20, 0.8e-20, 0.6e-20)])
-    bands = (0, 5, 10, 15)
+    bands = (0, 7, 15)
     fitted = bench.fit_bands(bands, truth[:, bands])
     assert fitted == pytest.approx(truth, rel=1e-9)
-    assert bench.nearest(fitted) == min(((r, b) for r in range(4) for b in range(16)),
-                                        key=lambda rb: abs(truth[rb] - 7.98e9))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_search_takes_the_range_by_its_middle_band(order):
+    centre = np.zeros((4, 16))
+    middles = [6.0e9, 7.9e9, 8.3e9, 9.0e9]
+    for r, k in enumerate(order):
+        # each range falls 3 % a band from its middle band's frequency
+        centre[r] = middles[k] * 1.03 ** (7 - np.arange(16))
+    r, b = bench.nearest(centre)
+    assert r == order.index(1)
+    assert b == min(range(16), key=lambda band: abs(centre[r, band] - 7.98e9))
+    # a nearer band in another range does not move the pick
+    centre[order.index(0), 0] = 7.98e9
+    assert bench.nearest(centre) == (r, b)
 
 
 def test_band_fit_rejects_rising_bands():
@@ -141,3 +154,30 @@ def test_missing_corner_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError):
         bench.Corner.from_environment()
+
+
+def test_bias_figures_from_synthetic_runs():
+    tau, lag, slow_tau = 0.5e-6, 3e-6, 300e-6
+    times = np.array(bench.BIAS_TIMES)
+    bias = list(1e-5 * (1 - np.exp(-times / tau)))
+    ring = list(5e-3 * (1 - (tau * np.exp(-times / tau) - lag * np.exp(-times / lag)) / (tau - lag)))
+    fast = bias + ring + [5e-3, 5e-3 * 0.9995, 1e-5]
+    slow_times = np.array(bench.SLOW_TIMES + [bench.SLOW_END - 1e-6])
+    slow = list(5e-3 * (1 - np.exp(-slow_times / slow_tau)))
+    figures = bench.bias_figures(fast, slow)
+    assert figures["tau_fast"] == pytest.approx(tau, rel=0.03)
+    assert figures["ring_tau"] == pytest.approx(lag, rel=0.03)
+    assert figures["tau_slow"] == pytest.approx(slow_tau, rel=0.03)
+    assert figures["release_step"] == pytest.approx(-5e-4, rel=1e-6)
+
+
+def test_bias_figures_without_current_fail():
+    count = len(bench.BIAS_TIMES)
+    with pytest.raises(bench.BenchError):
+        bench.bias_figures([0.0] * (2 * count + 3), [0.0] * (len(bench.SLOW_TIMES) + 1))
+
+
+def test_leakage_sized_pump_current_is_zero():
+    values = {"iup_0_0": -4e-9, "iup_0_1": 3e-9, "idn_0_0": 2e-9, "idn_0_1": -1e-9}
+    up, dn = bench.cp_tables(values, [0], [0.3, 0.4])
+    assert up.tolist() == [[0.0, 3e-9]] and dn.tolist() == [[2e-9, 0.0]]
