@@ -190,14 +190,15 @@ class PlantParams:
     # FIRST-BUILD FIGURES
     @classmethod
     def typical(cls):
-        """Stand-in figures from the first build at tt until the block benches
-        fill the tables: K_vco 6.6 GHz/V at 8 GHz, the filter as drawn for 20 uA,
-        a 6-bit pump of 0.5 uA steps on a 4 uA base (code 32 gives 20 uA), 4.7 %
-        UP/DN mismatch, 19.7 ps reset pulse, DTC span 290 ps, no INL."""
+        """Stand-in figures at tt until the block benches fill the tables: K_vco
+        3.0 GHz/V at 8 GHz (vco deck, locking setting), the filter as drawn, a
+        6-bit pump of 2.09 uA a code with no current at code 0 (cp deck, code 32
+        gives 66.9 uA), PFD gain 1.22 near lock, 4.7 % UP/DN mismatch, 19.7 ps
+        reset pulse, DTC span 290 ps, no INL."""
         vdd = 0.70
         vctrl = np.linspace(0.0, vdd, 15)
         vmid = vdd / 2
-        relative_kvco = 6.6e9 / 8.0e9
+        relative_kvco = 3.0e9 / 8.0e9
         # Range steps the fixed current by 25 %, a band code adds 6 % of capacitance.
         centre = np.array([[7.0e9 * 1.25 ** r / (1 + 0.06 * (b - 8)) for b in range(BANDS)]
                            for r in range(RANGES)])
@@ -206,14 +207,14 @@ class PlantParams:
         vco_freq = centre[:, :, None] * (1 + tuning[None, None, :])
 
         icp_vctrl = np.linspace(0.0, vdd, 8)
-        units = (np.arange(ICP_CODES) + 8) * 0.5e-6
+        units = np.arange(ICP_CODES) * 2.09e-6
         droop = 1 - 0.4 * np.clip(np.abs(icp_vctrl - vmid) - 0.15, 0, None) / 0.2
         icp_up = units[:, None] * droop[None, :]
         icp_dn = icp_up * 1.047
 
         return cls(vdd=vdd, vco_vctrl=vctrl, vco_freq=vco_freq,
                    icp_vctrl=icp_vctrl, icp_up=icp_up, icp_dn=icp_dn,
-                   r1=3.477e3, c1=92.28e-12, c2=3.076e-12,
+                   r1=2.292e3, c1=140.03e-12, c2=4.668e-12, pfd_gain=1.22,
                    dtc_t0=300e-12, dtc_delay=np.arange(DTC_CODES) * 290e-12 / 255,
                    trim_step=1.0e-12, sampler_offset=0.0, pfd_reset=19.7e-12,
                    source={"all": "first build at tt, stand-in"})

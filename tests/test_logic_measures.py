@@ -107,5 +107,15 @@ def test_generated_file_matches_its_generator(tmp_path):
     """The committed table is what the generator writes for the design point it names."""
     committed = (ROOT / "rtl" / "calibration.svh").read_text()
     out = tmp_path / "calibration.svh"
-    assert gen_calibration.main(["--nominal", "--kvco-ghz-per-v", "6.6", "--icp-ua", "20", "--out", str(out)]) == 0
+    assert gen_calibration.main(["--log", str(ROOT / "rtl" / "cp_tt.log"), "--kvco-ghz-per-v", "2.994",
+                                 "--icp-ua", "66.9", "--pfd-gain", "1.22", "--out", str(out)]) == 0
     assert out.read_text() == committed
+
+
+def test_pfd_gain_divides_the_target():
+    """A PFD that doubles the pulse asks half the pump current for the same loop gain."""
+    plain = gen_calibration.target_word(3.0, 60.0)
+    assert gen_calibration.target_word(3.0, 60.0, pfd_gain=2.0) == pytest.approx(plain / 2, abs=1)
+    assert gen_calibration.target_word(3.0, 60.0, pfd_gain=0.5) == pytest.approx(plain * 2, abs=1)
+    with pytest.raises(ValueError):
+        gen_calibration.target_word(3.0, 60.0, pfd_gain=0.0)

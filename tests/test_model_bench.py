@@ -8,7 +8,7 @@ import pytest
 from model.measures import MeasureError, check_log, parse_figures, worst_high, worst_low
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 

@@ -95,7 +95,7 @@ def test_sign_and_pump_direction(vctrl, late):
 @pytest.mark.parametrize("lead, net", [(2e-12, 2.6e-12), (-2e-12, -2.6e-12), (20e-12, 21.5e-12),
                                        (-20e-12, -21.5e-12)])
 def test_pfd_net_pulse(lead, net):
-    plant = Plant(params(), bias=1.0)
+    plant = Plant(params(pfd_gain=1.3, pfd_linear=5e-12), bias=1.0)
     plant.pfd_up, plant.pfd_dn = (0.0, lead) if lead >= 0 else (-lead, 0.0)
     now = max(plant.pfd_up, plant.pfd_dn)
     ends = dict((which, t) for t, which in plant._reset(now))
