@@ -163,9 +163,13 @@ async def bias_dead(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(kvco=[0.0, 8.0])
+@cocotb.parametrize(kvco=[0.0, 0.25])
 async def calibration_fails(dut, kvco):
-    """Hold taps that move nothing, or a K_vco the I_cp table can't match, raise search_err."""
+    """Hold taps that move nothing, or a K_vco the I_cp table can't match, raise search_err.
+
+    At a quarter of the typical K_vco the target asks about 220 uA, past the
+    pump's top code of 126 uA.
+    """
     h = Harness(dut, plants.tuning_gain(TYPICAL, kvco))
     await h.start()
     closed = []
