@@ -2,14 +2,20 @@ PYTHON ?= python3
 CONFIG := signoff/dtcpll.toml
 CORNER ?= tt
 
-.PHONY: setup loop check test signoff behavioural clean
+.PHONY: setup model loop check test signoff behavioural clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # MAIN JOB
-# The closed loop at one corner through the sign-off command, then its lock
-# transient as a plot.
+# The model bench at one corner through the sign-off command (block decks,
+# noise, the sampled model and the cold start through the RTL), then the
+# phase noise by source as a plot.
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) benches/noise.py --corner $(CORNER) --plot doc/plots/phase_noise_$(CORNER).png
+
+# The closed loop at one corner, then its lock transient as a plot.
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png

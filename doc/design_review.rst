@@ -7,8 +7,6 @@ specification again during the first build (S1 to S5), and after the first
 build landed, on its netlists, benches and CI run (N1 to N13). Each row gives
 the failing case, its severity, the fix, and the test or run that closes it,
 or the reason it is still open. Open rows carry a key of ``signoff/pending``.
-The first round's own table, with the first build's status, is kept in
-``doc/review-first-round.md``.
 
 Figures are named as the bench prints them (``bench.figure``). Where a row
 says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
@@ -93,15 +91,16 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - R and C move together and the margin falls below 55 deg.
      - high
      - C1/C2 = 30 and calibrated loop gain.
-     - ``model.pm_deg`` and ``model.bw_mhz`` at every corner after
-       calibration (rows ``phase_margin``, ``loop_bandwidth``).
+     - ``model.pm_deg`` 67.6, 66.6 and 66.1 deg at tt, ss and ff after
+       calibration, ``model.bw_mhz`` 4.17 MHz at tt (rows ``phase_margin``,
+       ``loop_bandwidth``; CI run of commit 8e4c0a2).
    * - R10
      - The spur budget does not close at -35 dBc.
      - high
      - Gain error <= 1.2 % after LMS, INL bow <= 0.7 ps, dithered code.
-     - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at |H| = 1;
-       ``model.spur_dbc`` at every corner with the measured INL (row
-       ``fractional_spur``).
+     - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at |H| = 1
+       and finds -33.5 dBc; ``model.spur_dbc`` -51.8, -46.3 and -53.2 dBc at
+       tt, ss and ff with the measured INL (row ``fractional_spur``).
    * - R11
      - The chosen band may not reach the SSC range.
      - medium
@@ -119,8 +118,8 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - Random jitter was not budgeted.
      - high
      - Noise budget by source, bandwidth floor.
-     - ``model.rj_ps`` at every corner with the noise bench's sources (row
-       ``random_jitter``); phase noise by source in ``doc/plots/``.
+     - ``model.rj_ps`` 1.04, 1.07 and 0.99 ps at tt, ss and ff (row
+       ``random_jitter``); ``doc/plots/phase_noise_tt.png``.
    * - R14
      - A whole-LSB SSC step misses the end points.
      - medium
@@ -138,14 +137,14 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - high
      - The noise bench takes bias, vtoi and headers through the simulated
        frequency sensitivity.
-     - ``model.tune_noise_hz`` by device group at every corner (noise part
-       of the model bench).
+     - ``model.noise_tuning_hz_rthz`` 38.0, 38.9 and 39.8 Hz/rtHz at 1 MHz
+       at tt, ss and ff; by device group in ``doc/notes/noise-corners.md``.
    * - S2
      - The pump's mismatch offset and the SSC error can exhaust the trim.
      - high
      - 6-bit trim; the worst seed's offset goes to the model.
-     - ``cp.mismatch_seed_max_pct``; the model bench runs the plant with the
-       worst seed's offset.
+     - ``cp.mismatch_seed_max_pct`` (reported, 7.94 % at ff); the model
+       bench runs the plant with the worst seed's offset (``model.cp_seed_mismatch_pct``).
    * - S3
      - Lock stays asserted while the loop slips a cycle every thousand.
      - medium
@@ -171,18 +170,25 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - critical
      - Low-pass on the bias outputs that set a frequency or a delay, with the
        ``fast`` switch.
-     - Noise part of the model bench; ``model.rj_ps`` at every corner.
+     - ``model.rj_ps`` 0.99 to 1.07 ps at every corner; the same noise bench
+       on the first build's blocks gave 4 360 Hz/rtHz and 76.8 ps
+       (``doc/notes/noise-tuning-path-first-build.md``). Open beside it: the
+       fixed header's gate line leaks at 125 C (``tuning-gate-line-leakage``)
+       and the DTC's jitter an edge is 3.6 to 4.0 ps against 0.3
+       (``dtc-jitter-edge``).
    * - N2
      - K_vco 6.6 GHz/V and a pump at code 1 whose neighbours are -+50 %.
      - high
      - 6-bit pump DAC, K_vco stated per corner.
-     - ``vco.kvco_lock_ghzv`` at every corner; ``model.icp_code`` and
-       ``model.loop_gain_rel``.
+     - ``vco.kvco_lock_ghzv`` 2.99, 2.51 and 2.96 GHz/V; ``model.icp_code``
+       26, 33 and 25 at tt, ss and ff, none at an end of the DAC.
    * - N3
      - R1's +-20 % stays in the loop gain.
      - high
      - I_cp from a bias that tracks 1/R of the filter's resistor kind.
-     - ``model.bw_mhz`` at ss and ff after calibration.
+     - ``model.bw_mhz`` 4.08 MHz at ss and 4.60 MHz at ff after
+       calibration; the pump's transfer leaves -7.7 % and +6.5 % beyond the
+       VDD/R law (``icp-law-corners``).
    * - N4
      - The pump's servo is proportional; mismatch 4.7 to 29 %.
      - high
@@ -206,42 +212,59 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - high
      - Paired +-20 ps transistor runs judged on their difference; start in
        lock within 0.02 %; absolute lock band and drift.
-     - ``tests/test_loop_measures.py``: a wrong-sign loop, a drift with no
-       loop and a right loop, both step directions; garbled logs fail; the
-       restored ``correction_sign`` case on a growing error.
+     - ``tests/test_edges.py`` and ``tests/test_loop_measures.py``: a
+       wrong-sign loop, a drift with no loop and a right loop, both step
+       directions; garbled logs fail; the restored case on a growing error
+       passes. The bench prints ``start_error_pct``; the paired runs have not
+       yet completed (``loop-transistor-step``).
    * - N8
      - CI took 76 minutes with more runs to come.
      - high
      - The loop bench's runs side by side; faults at short benches.
-     - The README gives CI's time and the longest bench's from a named run.
+     - The README gives CI's time (38 minutes) and the longest bench's from
+       the CI run of commit 8e4c0a2; the loop bench stopped early there, so
+       its full cost (about 37 minutes a corner) is not yet inside the budget
+       (``loop-run-time``).
    * - N9
      - A 1 kHz bias low-pass makes the search 24 x too slow.
      - high
      - ``fast`` shorts the low-pass until before the first count.
-     - ``bias.settle_fast_us`` and ``bias.release_step_pct`` at every
-       corner; the plant's bias lag is in ``model.lock_us``.
+     - ``bias.settle_fast_us`` (1.30 us worst, ss) and
+       ``bias.release_step_pct`` (0.05 % worst, ff), rows
+       ``bias_settle_fast`` and ``bias_release_step``; the plant's bias lag is
+       in ``model.lock_us``.
    * - N10
      - Even from an ideal bias the 34 x header mirror gives 10 ps.
      - critical
      - Fixed header with an RC-filtered gate, a small tuning header, header
        current sized for its own noise.
-     - ``model.tune_noise_hz`` at every corner (<= 50 Hz/rtHz at 1 MHz).
+     - ``model.noise_tuning_hz_rthz`` 38.0 to 39.8 Hz/rtHz at 1 MHz, headers
+       the largest share (``doc/notes/noise-corners.md``).
    * - N11
      - 16 bands at an acceptable K_vco cannot cover the corners.
      - high
      - A 2-bit coarse range on the fixed header beside the 16 bands.
-     - Rows ``osc_low_edge``, ``osc_high_edge``, ``band_overlap`` and
-       ``band_span`` at every corner and both temperature ends.
+     - Rows ``osc_low_edge``, ``osc_high_edge``, ``band_overlap``,
+       ``kvco_flatness`` and ``band_span_lock`` met at every corner and both
+       temperature ends; K_vco's spread over corners 1.27 : 1. ``band_span``
+       over all 64 settings is missed at ss (0.30 GHz) by settings no search
+       chooses, and listed.
    * - N12
      - A 4-bit pump cannot hold the tt bandwidth inside 3.6 to 4.4 MHz.
      - high
      - 6-bit DAC with <= 4 % steps at the calibrated code; the logic holds
        the typical table.
-     - ``model.bw_mhz`` at tt; logic bench ``calibration_fails``.
+     - ``model.bw_mhz`` 4.17 MHz at tt; logic bench ``calibration_fails``.
+       A calibration error of -+5 % gives 3.79 and 4.21 MHz, just outside
+       the aimed 3.8 to 4.2 (listed misses in ``tests/test_model.py``,
+       ``model-gain-window``).
    * - N13
      - 80 cycles of the settling run take 31 minutes at tt and ff fails.
      - high
      - Finite-slope edges from real source impedances, breakpoints at them;
        ff's failure mended at its cause.
-     - ``loop.seconds_per_cycle`` at every corner
-       (``doc/notes/loop-run-time.md``).
+     - Open: the settling run costs 11.8 s a cycle at tt at a 3 ps limit
+       (``doc/notes/loop-run-time.md``), the all-transistor runs need 1 ps
+       and still stop on a time step too small, and no corner has a loop
+       figure on the final sizes (``loop-transistor-step``,
+       ``loop-divider-fit``, ``loop-ss-ff``).

@@ -16,56 +16,87 @@ loop model is Python in `model/`.
 ## Block diagram
 
 ```
-REF ─► pfd (ref buffer, tri-state PFD) ─UP/DN─► cp ──► lf ──vctrl──► vtoi ─► ring ─► restore ─┬─► obuf ─► CLKP/CLKN
- │          ▲                         (cascoded,   (R1 C1 ∥ C2,    (V to I)  (4-bit   (AC-coupled │            (20 fF each)
- │          │                          4-bit I_cp,  hold buffer)             bands)   restorer)  └─► mmd ─► div ─► dtc ─► divd
- │          └─────────────────────────────────────────────────────────────────────────────────────────────────────────┤
- └─► sampler (6-bit REF trim, sense amplifier, latched sign) ◄──────────────────────────────────────────────────────────┘
-bias ─► ib_cp ib_vtoi ib_uga ib_dtc vmid        logic (REF domain) ─► p[3:0] to mmd, code[7:0] to dtc
+REF ─► pfd (ref buffer, tri-state PFD) ─UP/DN─► cp ──► lf ──vctrl──► vtoi ─┬─ fixed ─► ring ─► restore ─┬─► obuf ─► CLKP/CLKN
+ │          ▲                      (cascoded,   (R1 C1 ∥ C2,     (V to I)  └─ tune ──►  (2-bit range, │            (20 fF each)
+ │          │                       6-bit I_cp)  hold buffer)                         4-bit bands)   └─► mmd ─► div ─► dtc ─► divd
+ │          └────────────────────────────────────────────────────────────────────────────────────────────────────────────┤
+ └─► sampler (6-bit REF trim, sense amplifier, latched sign) ◄───────────────────────────────────────────────────────────┘
+bias (VDD/R reference, 1 kHz low-pass with fast) ─► ib_cp ib_vtoi ib_uga ib_dtc vmid
+logic (REF domain): sequencer, modulator, dithered DTC code, LMS, trim servo, SSC, lock, APB registers
 ```
+
+The ring draws about 5 mA through two PMOS headers. The fixed header's gate
+line comes from the bias block through a 1 kHz RC low-pass, and vctrl tunes
+through a small parallel header (a fifth of the current), so neither the bias
+core's noise nor a mirror's diode noise reaches the ring unfiltered. A 2-bit
+range scales both headers beside the 16 capacitor bands. The pump's 6-bit
+current follows VDD/R of the filter's resistor kind, and the logic calibrates
+it from a K_vco count at the hold taps.
 
 ## Results
 
-The figures below come from `signoff run signoff/dtcpll.toml` on a clean
-clone of commit 95a1dd5 (2026-12-20), the run that `.ci/run` makes. Every
-circuit figure is from transistors on the schematic (nothing is drawn on
-ASAP7); the model rows are not built yet. `signoff/pending` lists each row
-that is not met or not built, with its reason. Commits after that run changed
-the loop bench in two ways, both re-checked on its output files: the settling
-run no longer retries a smaller step limit (which only ff needed), and the
-correction sign is judged from the loop's proportional take-out of the error
-rather than from the error shrinking, so a small frequency error at the start
-does not hide the correction.
+The figures below come from `.ci/run` on a clean clone of commit 8e4c0a2 with
+an empty HOME (20 December 2026): pytest (323 passed, 3 listed misses) and
+`signoff run signoff/dtcpll.toml`, which took 38 minutes on eight cores, the
+longest bench being the model bench (about 11 minutes a corner, three corners
+side by side with the rest). Every circuit figure is from transistors on the
+schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
+linear model with parameters that the model bench measures on the block
+netlists at the same corner in the same run. The run ended `SIGNOFF FAIL`
+because `band_span` was missed at ss and not yet listed; it is listed now, and
+with the list as committed every failing item of that run is in
+`signoff/pending`. Temperature ends are -40 and 125 C.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 3.61 / 4.04 | 2.27 / 2.59 | 5.84 / 6.37 | transistors, vco deck | met |
-| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.55 / 12.72 | 9.56 / 9.10 | 18.75 / 17.24 | transistors, vco deck | met |
-| least band overlap (%), -40 / 125 C | >= 30 | 63.3 / 52.6 | 58.1 / 44.2 | 68.6 / 59.9 | transistors, vco deck | met |
+| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.28 / 4.26 | 2.84 / 2.86 | 6.57 / 6.43 | transistors, vco deck | met |
+| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.75 / 12.08 | 9.87 / 8.76 | 18.80 / 16.30 | transistors, vco deck | met |
+| least band overlap (%), -40 / 125 C | >= 30 | 50.9 / 46.4 | 40.2 / 36.6 | 59.3 / 56.6 | transistors, vco deck | met |
+| K_vco of the locking setting (GHz/V) | reported | 2.99 | 2.51 | 2.96 | transistors, vco deck | |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.04 | 1.07 | 0.99 | model, from `.noise` and impulse sensitivity | met |
+| tuning-path frequency noise at 1 MHz (Hz/rtHz) | <= 50 (plan) | 38.0 | 38.9 | 39.8 | model bench, `.noise` | met |
+| ring L(1 MHz) at 8 GHz (dBc/Hz) | <= -90 (plan) | -94.4 | -92.1 | -96.2 | model bench, impulse sensitivity | met |
+| fractional spur at a = 1/64 (dBc) | <= -35 | -51.8 | -46.3 | -53.2 | model | met |
+| phase margin (deg) | >= 55 | 67.6 | 66.6 | 66.1 | model | met |
+| loop bandwidth (MHz) | 3.6 to 4.4 at tt | 4.17 | 4.08 | 4.60 | model | met |
+| lock from cold start (us) | <= 40 | 26.6 | 28.2 | 28.2 | model around the RTL in cocotb | met |
+| DTC gain error before / after LMS (%) | reported | 6.4 / 0.09 | 47.8 / 0.22 | 31.3 / 0.11 | model | |
 | DTC span (ps), -40 / 125 C | >= 160 | 308.7 / 311.4 | 440.3 / 444.7 | 201.7 / 202.9 | transistors, dtc deck | met |
 | bias leaves zero current | 1 | 1 | 1 | 1 | transistors, bias deck | met |
 | divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
-| first divider stage fmax (GHz) | >= 8.8 (reported) | >= 20 | >= 20 | >= 20 | transistors, div deck (sweep top) | met |
-| loop settles and holds lock | 1 | 1 (88 ps step, -4.7 ps mean after) | 1 (88 ps, 0.6 ps) | no figure | settling run: fitted oscillator and divider, other blocks transistors | met at tt and ss, ff pending |
-| loop divides as the modulator asks | 1 | 1 (10 cycles, 1 ps step limit) | 1 | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
-| loop corrects a phase error with the right sign | 1 | 1 (7 ps step, VCO 0.6 % slow, vctrl +2.2 mV) | 1 (9.7 ps step, vctrl +0.56 mV) | no figure | transistor run, ten reference cycles | met at tt and ss, ff pending |
-| output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.93 to 53.84 | no figure | 48.42 to 53.53 | transistors, duty bench | pending |
-| power with SSC on (mW) | <= 32 | 1.86 with SSC off | | | transistor run | pending: SSC not built |
-| random jitter, spur, phase margin, bandwidth, lock time, model agreement | | | | | model | pending: not built |
-| logic bench and flow rows | | | | | logic | pending: not built |
+| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 0, 25, 0, 1 | | | RTL in Icarus around the sampled model | met |
+| output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.24 to 53.81 | no figure | no figure | transistors, duty bench | pending |
+| loop lock, count, correction, model agreement, power | | no figure | no figure | no figure | loop bench | pending: the bench stops in its divider fit |
+| flow rows | | | | | logic through OpenROAD | pending: not built |
 
-The project's own rows hold the block budgets of the plan: the PFD reset pulse
-(19.7, 25.3 and 15.3 ps at tt, ss and ff against 15 to 20), the pump's UP/DN
-mismatch at vmid (4.7, 13.6 and 0.7 % against 3) and over the window (23.6,
-29.2 and 8.2 % against 5), the hold buffer (settled within 0.77 us, within
-0.5 mV of vmid, steps of 44 to 52 mV), the sampler (right sign 2 ps either
-side, resolved within 0.21 ns, trim range 63.1, 103.6 and 36.5 ps against 64),
-the DTC code settling (0.9 ns at ss 125 C against 0.8) and INL bow (0.95 ps at
-ff 125 C against 0.7), and K_vco flatness (20.1 % against 30). The loop was
-sized by `python3 -m model.size --kvco-ghz-per-v 6.6 --icp-ua 20`: 4.0 MHz
-bandwidth and 68 deg of margin at tt.
+The closed loop has no figure in this run. On the tuning path's first sizes
+(branch commit 1284ec8, 20 December 2026) the loop bench's settling run at tt
+locked from an 87.5 ps step to a -3.75 ps mean (spread 1.80 ps, drift 0.064 ps
+a cycle) and agreed with the model within 6.77 %, but its paired
+all-transistor runs stopped on a time step too small. On the final sizes the
+bench stops earlier, in its divider fit. Both are in `signoff/pending` with
+the attempts in `doc/notes/loop-time-step.md`.
 
-![lock transient at tt](doc/plots/lock_tt.png)
+The project's own rows hold the block budgets of the plan. Met at every
+corner: the hold buffer, the bias's settling with `fast` (1.30 us at ss) and
+its step at release (0.05 % at ff), K_vco flatness (24.8 % at ss -40 C against
+30), the span of every setting the search can lock in (0.575 GHz at ss 125 C),
+the pump's mismatch at vmid (2.57 % at ss) and the sampler's sign and resolve
+time. Missed, and listed: the PFD reset pulse at ss (25.3 ps), the pump's
+mismatch over the window (10.8 % at tt), the span of all 64 settings at ss
+(0.30 GHz, settings no search chooses), DTC settling at ss 125 C (0.9 ns) and
+INL bow at 125 C (0.95 ps), and the sampler's trim range at tt and ff. The
+filter was sized by `python3 -m model.size --kvco-ghz-per-v 2.994
+--icp-measured-ua 66.9 --icp-code 32` (4.0 MHz, 68 deg), and the logic's
+calibration target divides that pump current by the PFD's measured gain near
+lock at tt (1.22).
+
+Phase noise by source at tt, the worst corner for jitter (`python3 benches/noise.py --corner tt --plot`, commit eb62518):
+
+![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+Tuning curves at tt (vco deck, commit 75a8904):
+
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
 ## Set-up and use
@@ -74,16 +105,18 @@ The project needs, on PATH: `signoff` (the sign-off command, which judges every
 figure against the locked limits), ngspice 45 with its XSPICE code models and
 Icarus Verilog's `ivlng` co-simulation library, Icarus Verilog 13, Yosys, and
 the ASAP7 kit under `$PDK_ROOT`. Python packages are installed from
-`requirements.txt` by both commands below.
+`requirements.txt` by both commands below. The linear loop is cross-checked
+in `tests/test_model_crosscheck.py` against `fracpll` (pinned in
+`requirements.txt`), an independent charge-pump PLL package.
 
-The main job, the closed loop at the typical corner through `signoff`, which
-writes its lock transient to `doc/plots/lock_tt.png` (about 45 minutes on
-one core, see `doc/notes/loop-run-time.md`):
+The main job, the model bench at the typical corner through `signoff` (block
+decks, the noise bench, the sampled model and a cold start through the RTL),
+then the phase noise by source as `doc/plots/phase_noise_tt.png`, in about
+15 minutes:
 
-    make loop
+    make model
 
-The tests and the whole sign-off (what `.ci/run` runs, about an hour and a
-half on eight cores, most of it the three corners of the loop bench):
+The tests and the whole sign-off (what `.ci/run` runs):
 
     make check
 
@@ -91,14 +124,18 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stay
 in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
+The closed loop on transistors at one corner stays a target of its own
+(`make loop`, about 35 minutes at tt; its all-transistor runs still stop on a
+time step too small, see `doc/notes/loop-time-step.md`).
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | one subcircuit a file, with the reason for each device's size beside it |
-| `benches/` | ngspice decks of the blocks, and the loop bench (`loop.py`) with its edge-log reader |
-| `rtl/`, `tb/` | the logic, its cocotb test, and the Verilog of the loop benches |
-| `model/` | the linear loop model that sizes the filter |
+| `benches/` | ngspice decks of the blocks; the model bench (`model_bench.py`), the noise bench (`noise.py`), the loop bench (`loop.py`) and the logic bench (`logic.py`) |
+| `rtl/`, `tb/` | the logic, its cocotb cases around the sampled plant, and the Verilog of the loop benches |
+| `model/` | the linear loop, the sampled plant and model, noise integration, filter sizing |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `doc/` | review table, design notes, plots |
-| `tests/` | pytest for the measurement code, the model and the logic |
+| `doc/` | review table (`design_review.rst`), logic notes, design notes, plots |
+| `tests/` | pytest for the measurement code, the model, the noise integration and the logic |
