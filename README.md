@@ -125,8 +125,10 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`, about 35 minutes at tt; its all-transistor runs still stop on a
-time step too small, see `doc/notes/loop-time-step.md`).
+(`make loop`). On the tuning path's first sizes it took about 35 minutes at tt
+and its all-transistor runs stopped on a time step too small
+(`doc/notes/loop-time-step.md`). On the final sizes it stops sooner, in its
+divider fit (`signoff/pending`).
 
 ## Layout of the repository
 
