@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import edges  # noqa: E402
+from model.measures import MeasureError, filter_values as netlist_filter  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 # FREQUENCY PLAN
@@ -487,16 +488,10 @@ def fit_pump(corner, vctrl):
 
 # LOOP GAIN
 def filter_values(corner):
-    text = (ROOT / "blocks" / "lf.sp").read_text()
-    values = {}
-    units = {"k": 1e3, "p": 1e-12, "f": 1e-15, "meg": 1e6}
-    for name, scale in (("R1", corner.rscale), ("C1", corner.cscale), ("C2", corner.cscale)):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kpf])\*[rc]scale\}}", text,
-                          re.M)
-        if not match:
-            raise BenchError(f"cannot read {name} from blocks/lf.sp")
-        values[name] = float(match.group(1)) * units[match.group(2)] * scale
-    return values["R1"], values["C1"], values["C2"]
+    try:
+        return netlist_filter((ROOT / "blocks" / "lf.sp").read_text(), corner.rscale, corner.cscale)
+    except MeasureError as error:
+        raise BenchError(f"blocks/lf.sp: {error}") from None
 
 
 def choose_pump_code(kvco, currents, filter_rc):

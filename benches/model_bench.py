@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import calibration  # noqa: E402
 from model.measures import MeasureError, check_log, parse_figures, worst_low  # noqa: E402
+from model.measures import filter_values as measures_filter  # noqa: E402
 from model.plant import BANDS, DTC_CODES, ICP_CODES, RANGES, TRIM_CENTRE, PlantParams  # noqa: E402
 from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, lock_vctrl,  # noqa: E402
                            spur_run)
@@ -370,19 +371,10 @@ def cp_seed_ratio(values, up, dn, grid):
 # FILTER
 def filter_values(corner):
     """R1, C1 and C2 of the filter as netlisted here, times the corner's scales."""
-    text = corner.netlist.read_text()
-    body = re.search(r"^\.subckt\s+lf\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise BenchError("the netlist holds no subckt lf")
-    units = {"k": 1e3, "meg": 1e6, "p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}
-    values = {}
-    for name, scale in (("R1", corner.rscale), ("C1", corner.cscale), ("C2", corner.cscale)):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kpfn]?)\*[rc]scale\}}",
-                          body.group(1), re.M | re.I)
-        if not match:
-            raise BenchError(f"cannot read {name} of the filter from the netlist")
-        values[name] = float(match.group(1)) * units[match.group(2).lower()] * scale
-    return values["R1"], values["C1"], values["C2"]
+    try:
+        return measures_filter(corner.netlist.read_text(), corner.rscale, corner.cscale)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 # DTC

@@ -48,6 +48,22 @@ def check_log(text, name):
 
 
 # SPUR
+def filter_values(text, rscale, cscale):
+    """R1, C1 and C2 of the lf subcircuit in netlist text, times the corner's scales."""
+    body = re.search(r"^\.subckt\s+lf\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise MeasureError("the netlist holds no subckt lf")
+    units = {"k": 1e3, "meg": 1e6, "p": 1e-12, "f": 1e-15, "n": 1e-9, "": 1.0}
+    values = {}
+    for name, scale in (("R1", rscale), ("C1", cscale), ("C2", cscale)):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kpfn]?)\*[rc]scale\}}",
+                          body.group(1), re.M | re.I)
+        if not match:
+            raise MeasureError(f"cannot read {name} of the filter from the netlist")
+        values[name] = float(match.group(1)) * units[match.group(2).lower()] * scale
+    return values["R1"], values["C1"], values["C2"]
+
+
 def spur_lines(time_error, period):
     """Amplitude in seconds of each line k f_ref/period, k = 1 .. period/2,
     of a time error sampled once a REF cycle over whole periods."""
