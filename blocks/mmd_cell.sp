@@ -39,6 +39,16 @@ Ctmi tmi vss {cwire*wl}
 Cts ts vss {cwire*wl}
 Ctsb tsb vss {cwire*wl}
 Ctmpull tmpull vss {cwire*wl}
+* Stack nodes carry their wire as every net does: without it they have no
+* capacitance of their own, and the loop's decks stopped on a singular matrix.
+Ctmstack tmstack vss {cwire*wl}
+Ctmfoot tmfoot vss {cwire*wl}
+Ctmkp tmkp vss {cwire*wl}
+Ctmkn tmkn vss {cwire*wl}
+Ctspull tspull vss {cwire*wl}
+Ctspush tspush vss {cwire*wl}
+Ctskp tskp vss {cwire*wl}
+Ctskn tskn vss {cwire*wl}
 
 * MODULUS FLOP
 * m follows and(modin, t) at each rising clk.
@@ -69,6 +79,14 @@ Cmmi mmi vss {cwire*wl}
 Cms ms vss {cwire*wl}
 Cmsb msb vss {cwire*wl}
 Cmmpull mmpull vss {cwire*wl}
+Cmmstack mmstack vss {cwire*wl}
+Cmmfoot mmfoot vss {cwire*wl}
+Cmmkp mmkp vss {cwire*wl}
+Cmmkn mmkn vss {cwire*wl}
+Cmspull mspull vss {cwire*wl}
+Cmspush mspush vss {cwire*wl}
+Cmskp mskp vss {cwire*wl}
+Cmskn mskn vss {cwire*wl}
 
 * SWALLOW GATE
 * While m is high, p is read through the toggle master, so p must hold still for
@@ -78,6 +96,7 @@ Nsw2 swallowb p vdd vdd pmos_slvt nfin=1 l=21n           $ as Nsw1
 Nsw3 swallowb ms swstack vss nmos_slvt nfin=2 l=21n      $ 2 fins: series pair matching a 1-fin pull-up
 Nsw4 swstack p vss vss nmos_slvt nfin=2 l=21n            $ as Nsw3
 Cswallowb swallowb vss {cwire*wl}
+Cswstack swstack vss {cwire*wl}
 
 * OUTPUTS
 Nfo1 fo tsb vdd vdd pmos_slvt nfin=2 l=21n               $ next cell's clock, 18 fins of gate

@@ -19,6 +19,11 @@ Ctx tx vss {cwire*wl}
 Cty ty vss {cwire*wl}
 Ctb tb vss {cwire*wl}
 Ctpull tpull vss {cwire*wl}
+* Stack nodes carry their wire as every net does: without it they have no
+* capacitance of their own, and the loop's decks stopped on a singular matrix.
+Ctstack tstack vss {cwire*wl}
+Ctfoot tfoot vss {cwire*wl}
+Ctout tout vss {cwire*wl}
 
 * SWALLOW FLOP
 * sb is loaded with nand(modin, p, t): p is read only at the clk edge that ends a
@@ -40,6 +45,10 @@ Csx sx vss {cwire*wl}
 Csy sy vss {cwire*wl}
 Csb sb vss {cwire*wl}
 Cspull spull vss {cwire*wl}
+Csstack1 sstack1 vss {cwire*wl}
+Csstack2 sstack2 vss {cwire*wl}
+Csfoot sfoot vss {cwire*wl}
+Csout sout vss {cwire*wl}
 
 * OUTPUT
 Nt1 t tb vdd vdd pmos_slvt nfin=2 l=21n                 $ gives the swallow flop its own t, off fo
