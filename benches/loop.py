@@ -43,15 +43,13 @@ WORKERS = 3                   # ngspice runs side by side, one thread each
 
 # TIME STEPS
 # Sources and bridges reach the blocks through real impedances and finite
-# edges with breakpoints at them. Past a 3 ps step limit the solver stopped on
-# a time step too small as the sampler's sense amplifier fired, with or
-# without the XSPICE parts, and the all-transistor pre-run at tt stopped at
-# 2 ps as the MMD's third cell switched (see the note on the loop's time
-# step). The d_cosim
-# delay must exceed the largest step, or d_cosim truncates the step and drops
-# the inputs queued behind an output.
+# edges with breakpoints at them. Past a 3 ps step limit the settling run
+# stopped on a time step too small as the sampler's sense amplifier fired,
+# with or without the XSPICE parts (see the note on the loop's time step).
+# The d_cosim delay must exceed the largest step, or d_cosim truncates the
+# step and drops the inputs queued behind an output.
 SETTLING_MAX_STEP = 3e-12
-TRANSISTOR_MAX_STEP = 1e-12
+TRANSISTOR_MAX_STEP = 2e-12     # 62 steps a VCO period; 1 ps moves clk by 0.035 % and costs 1.5 x
 LOGIC_DELAY = 5e-12
 BRIDGE_EDGE = 15e-12
 DRIVE_RESISTANCE = "1k"       # a small logic gate's output
@@ -68,8 +66,16 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 # point with these nodes held, so the bias and the filtered header gates
 # start settled.
 RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(clk)=0"
+# With clk held low the first divider cell's tb and sb are dynamic nodes set
+# only by leakage, and at ss and ff the operating point of every deck with the
+# MMD failed to converge. Both start high, a state the cell can hold.
+DIVIDER_START = ".ic v(xmmd.xfirst.tb)={vdd} v(xmmd.xfirst.sb)={vdd}"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
+# With both inputs low the PFD flops' q_b nodes (up_b, dn_b) are dynamic, and
+# at ff, cold, their leakage alone could not fix the operating point. Both
+# flops start reset.
+PFD_RESET = ".ic v(xpfd.up_b)={vdd} v(xpfd.dn_b)={vdd}"
 TESTBENCH = ["tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
              "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -129,9 +135,23 @@ def bits(value, width):
 
 
 def level_sources(corner, prefix, value, width):
+    """Logic levels from sources of their own, for the fits that sweep them
+    with alter."""
     if value >= 2 ** width or value < 0:
         raise BenchError(f"{prefix} {value} does not fit in {width} bits")
     return [f"v{prefix}{bit} {prefix}{bit} 0 {corner.vdd * level}"
+            for bit, level in zip(reversed(range(width)), bits(value, width))]
+
+
+def level_ties(prefix, value, width):
+    """Static logic levels tied to a rail through 1 Ohm, as tie cells would be.
+    A source of their own would add its branch current to the unknowns: a
+    gate's charging current of picoamps, which after a source's corner could
+    not converge to abstol at any step, so the run stopped on a time step too
+    small naming the source's branch."""
+    if value >= 2 ** width or value < 0:
+        raise BenchError(f"{prefix} {value} does not fit in {width} bits")
+    return [f"rtie_{prefix}{bit} {prefix}{bit} {'vdd' if level else '0'} 1"
             for bit, level in zip(reversed(range(width)), bits(value, width))]
 
 
@@ -153,7 +173,7 @@ def header(corner, cells, reltol=None, method="trap"):
     lines += ["vdd vdd 0 {vdd}",
               # The bias low-pass only filters noise, and its release moves the
               # outputs by under 0.1 %, so a noiseless transient holds it shorted.
-              "vfast fast 0 {vdd}"]
+              "rtie_fast fast vdd 1"]
     # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
     # dynamic nodes have no DC path, so the operating point needs a 10 GOhm
     # shunt on every node (35 pA at vctrl); 1 TOhm was not enough at reltol 1e-4.
@@ -176,14 +196,17 @@ def bias_loads(*used):
             for name in ("cp", "uga", "dtc") if name not in used]
 
 
-def oscillator_instances(corner, band, coarse):
+def oscillator_instances(corner, band, coarse, swept=False):
     lines = [instance("vtoi", "vtoi", ib="ib_vtoi"),
              instance("ring", "ring"),
              instance("restore", "restore")]
-    lines += level_sources(corner, "band", band, bus_width("ring", "band"))
     width = bus_width("ring", "range")
-    if width:
-        lines += level_sources(corner, "range", coarse, width)
+    if swept:
+        lines += level_sources(corner, "band", band, bus_width("ring", "band"))
+        lines += level_sources(corner, "range", coarse, width) if width else []
+    else:
+        lines += level_ties("band", band, bus_width("ring", "band"))
+        lines += level_ties("range", coarse, width) if width else []
     return lines
 
 
@@ -285,7 +308,7 @@ def oscillator_deck(corner, points):
     vmid = corner.vdd / 2
     lines = ["oscillator fit: vtoi, ring and restore"] + header(corner, ["vtoi", "ring", "restore"])
     lines += [bias_instance(), *bias_loads("vtoi"),
-              *oscillator_instances(corner, 0, 0),
+              *oscillator_instances(corner, 0, 0, swept=True),
               "cload clk 0 4f",
               f"vctrl vctrl 0 {vmid}",
               RING_KICK,
@@ -535,7 +558,7 @@ def divider_deck(corner, lock, change):
               "cclkp clkp 0 20f", "cclkn clkn 0 20f",
               "cdiv div 0 2f",
               f"vctrl vctrl 0 {lock.vctrl:.5f}",
-              RING_KICK]
+              RING_KICK, DIVIDER_START]
     # p = 9 (modulus 25) throughout, or 10 (26) from `change` until 1 ns later.
     for bit, base in zip((3, 2, 1, 0), bits(9, 4)):
         new = bits(10, 4)[3 - bit]
@@ -710,13 +733,15 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
         reference_source(vdd, timing.first_reference, timing.stop),
         f"rref ref_source ref {DRIVE_RESISTANCE}",
         f"cref ref 0 {REFERENCE_WIRE}",
-        f"vrst rst 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
+        f"vrst rst_drive 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
         f"{timing.release + 20e-12:.9g} {vdd})",
-        f"vpump cp_en 0 pwl(0 0 {timing.pump_on:.9g} 0 {timing.pump_on + 20e-12:.9g} {vdd})",
-        "vhold vhold 0 0", "vhold_hi hold_hi 0 0", "vhold_lo hold_lo 0 0",
+        f"rrst rst_drive rst {DRIVE_RESISTANCE}",
+        f"vpump cp_en_drive 0 pwl(0 0 {timing.pump_on:.9g} 0 {timing.pump_on + 20e-12:.9g} {vdd})",
+        f"rpump cp_en_drive cp_en {DRIVE_RESISTANCE}",
+        "rtie_hold vhold 0 1", "rtie_hold_hi hold_hi 0 1", "rtie_hold_lo hold_lo 0 1",
     ]
-    lines += level_sources(corner, "icp", lock.pump_code, icp_width)
-    lines += level_sources(corner, "trim", TRIM_MID, 6)
+    lines += level_ties("icp", lock.pump_code, icp_width)
+    lines += level_ties("trim", TRIM_MID, 6)
     lines += [
         "* ANALOG BLOCKS",
         bias_instance(),
@@ -761,6 +786,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
             f"aout [{bus('dp', 4)} {bus('dcode', 8)}] [{p_drive} {code_drive}] bridge_out",
             *[f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}" for bit in range(4)],
             RING_KICK,
+            DIVIDER_START,
         ]
     last_reference = timing.first_reference + PERIOD * math.floor(
         (timing.stop - timing.first_reference) / PERIOD)
@@ -768,6 +794,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
     lines += [
         DTC_RESET,
         SAMPLER_LATCH,
+        PFD_RESET,
         f".ic v(vctrl)={vctrl:.6f} v(xlf.top)={vctrl:.6f}",
         ".save v(vctrl) i(vdd) v(ref) v(divd)" + ("" if settling else " v(clk)"),
         ".control", "set noaskquit", "set wr_singlescale", "set numdgt=12",

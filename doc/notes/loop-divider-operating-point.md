@@ -21,3 +21,20 @@ through, with the same edge times to 0.1 ps at shunts of 1 TOhm and
 10 GOhm. The transistor runs' reltol of 1e-4 needs the 10 GOhm shunt and
 vntol raised to 10 uV: with 1 TOhm, or with the default vntol, the
 operating point failed on the TSPC or the bias core.
+
+## At ss and ff
+
+On the final block sizes the divider fit's operating point failed again at ss
+and at ff (gmin stepping, source stepping and the transient operating point
+all gave up, on `xmmd.xfirst.tpull` or the bias core), and at ff both
+closed-loop pre-runs failed theirs too. At tt the same point had converged
+with the first cell's `tb` and `sb` at 0.41 V, half way up: with clk held
+low they are dynamic nodes set only by leakage. In the closed-loop decks the
+PFD's two `q_b` nodes are dynamic in the same way with both inputs low:
+taking out either the PFD or the pump let the ff point converge.
+
+We now start each of these nodes from a state its cell can hold, as the
+ring, the DTC and the sampler already were: `tb` and `sb` high
+(`DIVIDER_START`), and both PFD flops reset (`PFD_RESET`, on `up_b` and `dn_b`). With them the
+divider fit converged at ss and at ff (20 December 2026, commit after
+4010cd6), and both ff pre-runs' operating points converged.

@@ -50,6 +50,30 @@ named is incidental, and the cause is at that edge.
 This is open: the all-transistor runs have no step limit yet at which they
 complete.
 
+## The divider fit's stops: stack nodes with no capacitance
+
+On the final sizes one of the divider fit's five runs at tt stopped on a
+time step too small at 11.25 ns, naming `xbias.nbias` (Gear, 2 ps). The
+node named changed with the options (`xring.supply` with abstol 1e-10,
+`xbias.vtoi_diode` with the kit's GIDL off) while the time did not, and
+with `ngdebug` set KLU reported a singular matrix just before the stop. The
+node it named sat in the MMD's second cell. There the stack nodes between
+series devices (`tmstack`, `mspush`, `swstack` and 21 more in the two cell
+kinds) had no wire capacitor, though every other net in the design carries
+one. Such a node has only the devices' own charge and the 10 GOhm shunt,
+and as a stack opens it leaves the matrix close to singular.
+
+With a `{cwire*wl}` capacitor on each of these nodes (commit 4010cd6), the
+same deck ran through at tt with Gear and with trap, and so did the variant
+with the gate current model off that had stopped at 4.75 ns, as the
+all-transistor pre-run once did at 2 ps. The all-transistor pre-run then
+also ran through at 2 ps and at 3 ps, in 163 s and 168 s against 248 s at
+1 ps, with clk frequencies within 0.035 % of the 1 ps run.
+
+The paired all-transistor runs still stop at 1 ps at tt, at 15.1335 ns
+(late) and 15.1735 ns (early), now naming the branch of `vrange1`, each
+0.1 to 0.2 ps after the corner of its reference's third compared rising edge.
+
 ## What we do
 
 The settling run uses a 3 ps limit and the all-transistor runs 1 ps. No run
