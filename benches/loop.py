@@ -144,14 +144,14 @@ def level_sources(corner, prefix, value, width):
 
 
 def level_ties(prefix, value, width):
-    """Static logic levels tied to a rail through 1 Ohm, as tie cells would be.
+    """Static logic levels tied to a rail through a gate's output resistance.
     A source of their own would add its branch current to the unknowns: a
     gate's charging current of picoamps, which after a source's corner could
     not converge to abstol at any step, so the run stopped on a time step too
     small naming the source's branch."""
     if value >= 2 ** width or value < 0:
         raise BenchError(f"{prefix} {value} does not fit in {width} bits")
-    return [f"rtie_{prefix}{bit} {prefix}{bit} {'vdd' if level else '0'} 1"
+    return [f"rtie_{prefix}{bit} {prefix}{bit} {'vdd' if level else '0'} {DRIVE_RESISTANCE}"
             for bit, level in zip(reversed(range(width)), bits(value, width))]
 
 
@@ -173,7 +173,7 @@ def header(corner, cells, reltol=None, method="trap"):
     lines += ["vdd vdd 0 {vdd}",
               # The bias low-pass only filters noise, and its release moves the
               # outputs by under 0.1 %, so a noiseless transient holds it shorted.
-              "rtie_fast fast vdd 1"]
+              f"rtie_fast fast vdd {DRIVE_RESISTANCE}"]
     # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
     # dynamic nodes have no DC path, so the operating point needs a 10 GOhm
     # shunt on every node (35 pA at vctrl); 1 TOhm was not enough at reltol 1e-4.
@@ -738,7 +738,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
         f"rrst rst_drive rst {DRIVE_RESISTANCE}",
         f"vpump cp_en_drive 0 pwl(0 0 {timing.pump_on:.9g} 0 {timing.pump_on + 20e-12:.9g} {vdd})",
         f"rpump cp_en_drive cp_en {DRIVE_RESISTANCE}",
-        "rtie_hold vhold 0 1", "rtie_hold_hi hold_hi 0 1", "rtie_hold_lo hold_lo 0 1",
+        *[f"rtie_{net} {net} 0 {DRIVE_RESISTANCE}" for net in ("vhold", "hold_hi", "hold_lo")],
     ]
     lines += level_ties("icp", lock.pump_code, icp_width)
     lines += level_ties("trim", TRIM_MID, 6)

@@ -47,8 +47,6 @@ The late run stopped at the same 15.1253 ns, 0.3 ps after the corner of the
 reference's PWL edge, with Gear at 1 ps, and with 1 kOhm in series with the
 range lines it named the band source `vband0` instead: the static source
 named is incidental, and the cause is at that edge.
-This is open: the all-transistor runs have no step limit yet at which they
-complete.
 
 ## The divider fit's stops: stack nodes with no capacitance
 
@@ -74,9 +72,38 @@ The paired all-transistor runs still stop at 1 ps at tt, at 15.1335 ns
 (late) and 15.1735 ns (early), now naming the branch of `vrange1`, each
 0.1 to 0.2 ps after the corner of its reference's third compared rising edge.
 
+## The paired runs' stops: branch currents of the level sources
+
+Moving the reference 0.5 ps later moved the late run's stop to 9.3335 ns,
+the corner of the pump enable's PWL, again naming a range source's branch.
+Taking the sampler out did not move it. So the stops follow the corners of
+PWL sources, where ngspice restarts with steps a tenth of the limit, and they
+name the branch of a static source.
+
+Every static level (band, range, I_cp code, trim, hold and `fast`) came from
+a voltage source of its own, and the pump enable and reset from PWL sources
+straight onto their gates. Each such source adds its branch current to the
+unknowns, and that current is only the charging current of a few gates,
+picoamps coupled from the switching ring. Its convergence test is then held
+to abstol, 1 pA, and with steps of 0.1 ps and less the current of each
+iteration moves by more than that, so the step falls until the run stops.
+
+We now tie static levels to vdd or ground through 1 kOhm, a small gate's output,
+and drive the enable and reset through 1 kOhm like the reference. The fits
+that sweep a level with `alter` keep their sources. With these ties the late
+run at tt ran through 20 ns, past both corners where it had stopped, at
+1 ps (7.6 min) and at 2 ps (5.0 min) side by side on a loaded machine. The
+divider edge of the two differed by 6.5 ps after 18 ns, the 0.035 % of the
+clk frequency seen in the pre-runs. The transistor runs now use 2 ps, as
+their pre-runs that set the start error use the same step.
+
+Those runs tied through 1 Ohm. At ff the operating point of the transistor
+pre-run then failed with every node at NaN, and with the ties at 1 kOhm it
+converged, so the ties are 1 kOhm.
+
 ## What we do
 
-The settling run uses a 3 ps limit and the all-transistor runs 1 ps. No run
+The settling run uses a 3 ps limit and the all-transistor runs 2 ps. No run
 retries at a smaller step. The divider fit, which only reads edge times
 against clk, uses Gear at 2 ps: with trap two of its five runs stopped on
 the bias core's nodes as p moved. The d_cosim delay stays above the limit (5 ps), or d_cosim
