@@ -88,18 +88,18 @@ picoamps coupled from the switching ring. Its convergence test is then held
 to abstol, 1 pA, and with steps of 0.1 ps and less the current of each
 iteration moves by more than that, so the step falls until the run stops.
 
-We now tie static levels to vdd or ground through 1 kOhm, a small gate's output,
-and drive the enable and reset through 1 kOhm like the reference. The fits
-that sweep a level with `alter` keep their sources. With these ties the late
-run at tt ran through 20 ns, past both corners where it had stopped, at
-1 ps (7.6 min) and at 2 ps (5.0 min) side by side on a loaded machine. The
+We now tie static levels to vdd or ground through a resistor, and drive the
+enable and reset through 1 kOhm like the reference. The fits that sweep a
+level with `alter` keep their sources. With ties of 1 Ohm the late run at
+tt ran through 20 ns, past both corners where it had stopped, at 1 ps
+(7.6 min) and at 2 ps (5.0 min) side by side on a loaded machine. The
 divider edge of the two differed by 6.5 ps after 18 ns, the 0.035 % of the
 clk frequency seen in the pre-runs. The transistor runs now use 2 ps, as
 their pre-runs that set the start error use the same step.
 
-Those runs tied through 1 Ohm. At ff the operating point of the transistor
-pre-run then failed with every node at NaN, and with the ties at 1 kOhm it
-converged, so the ties are 1 kOhm.
+At ff the operating point of the transistor pre-run then failed with every
+node at NaN. With the ties at 1 kOhm, a small gate's output, it converged,
+so the ties are 1 kOhm.
 
 ## What we do
 
