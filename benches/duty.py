@@ -3,13 +3,17 @@
 import itertools
 import os
 import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 TARGET_HZ = 7.96e9
 WINDOW_MARGIN_V = 0.20
@@ -35,21 +39,6 @@ class MeasureError(ValueError):
 
 
 # MEASUREMENT
-def read_waveforms(path, names):
-    """Columns of an ngspice wrdata file: time, then one signal per name."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: unreadable waveform file ({error})") from error
-    # wrdata writes a time column before every vector
-    if data.shape[0] < 10 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, got shape {data.shape}")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: time not increasing or values not finite")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
 def crossings(time, voltage, level, rising):
     """Linearly interpolated times at which voltage crosses level in one direction."""
     above = voltage > level
@@ -217,28 +206,15 @@ cloadn clkn 0 20f
 .control
 run
 wrdata waves.txt v(osc) v(clk) v(clkp) v(clkn)
+echo RUN COMPLETE
 .endc
 .end
 """
 
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(spiceinit())
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"aborted|too small|fatal|no simulations", log, re.I):
-        raise MeasureError(f"{folder}: ngspice failed, see run.log")
-    return read_waveforms(folder / "waves.txt", ["osc", "clk", "clkp", "clkn"])
-
-
-def spiceinit():
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    return f"set num_threads=1\nosdi {osdi}\n"
+    spice.run(folder, text)
+    return spice.waveforms(folder / "waves.txt", ["osc", "clk", "clkp", "clkn"])
 
 
 # TUNING
@@ -349,12 +325,12 @@ def retune(rings, nominal, start, reach_from_below, bottom, top):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    source = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = spice.Corner.from_environment()
+    work = corner.folder
+    header = corner.header.resolve()
+    source = corner.netlist.resolve()
+    vdd = corner.vdd
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(spiceinit())
     subcircuits = read_subcircuits(source)
     tops = ["vtoi", "ring", "restore", "obuf"]
 
@@ -433,6 +409,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError) as error:
+    except (BenchError, MeasureError, OSError) as error:
         print(f"duty: {error}", file=sys.stderr)
         sys.exit(1)

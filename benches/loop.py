@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -15,6 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import edges  # noqa: E402
+import spice  # noqa: E402
+from spice import NUMBER, BenchError, Corner  # noqa: E402
+from spice import figures as measures  # noqa: E402
 from model.measures import MeasureError, filter_values as netlist_filter  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
@@ -72,32 +74,6 @@ DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 SAMPLER_LATCH = ".ic v(xsampler.q)=0 v(xsampler.qb)={vdd}"
 TESTBENCH = ["tb/loop/monitor.sv", "tb/loop/behavioural_divider.sv",
              "tb/loop/top_settling.sv", "tb/loop/top_transistor.sv"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    rscale: float
-    cscale: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"]),
-                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                       Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this through signoff") from None
 
 
 # CELLS AND NETS
@@ -191,58 +167,12 @@ def oscillator_instances(corner, band, coarse):
 _slots = threading.Semaphore(WORKERS)
 
 
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-
 def ngspice(corner, name, deck, files=()):
     """Runs one deck in its own folder. Returns the log and the seconds taken."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    for path in files:
-        (folder / Path(path).name).write_bytes(Path(path).read_bytes())
-    (folder / "run.sp").write_text(deck)
-    log_path = folder / "run.log"
-    error_path = folder / "run.err"
-    # Warnings go to stderr unbuffered and would split the figures' lines, so
-    # the two streams are kept apart and the figures read from stdout alone.
     with _slots:
         began = time.monotonic()
-        with open(log_path, "w") as log, open(error_path, "w") as errors:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                    stdout=log, stderr=errors)
-        seconds = time.monotonic() - began
-    text = log_path.read_text(errors="replace")
-    both = text + error_path.read_text(errors="replace")
-    # An aborted ASAP7 run can still exit with 0, so the log must reach its end.
-    if result.returncode != 0 or "RUN COMPLETE" not in text:
-        raise BenchError(f"ngspice run {name} failed: see {log_path} and {error_path}")
-    for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
-                   "solution failed", "out of interval", "meas failed"):
-        if marker in both:
-            raise BenchError(f"ngspice run {name}: '{marker}' in {log_path} or {error_path}")
-    return text, seconds
-
-
-def measures(text, names):
-    """The figures `names` from lines 'name = number' of a log. A named line
-    whose value is not a number, or a name never printed, fails."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1) in names:
-            if not re.fullmatch(NUMBER, match.group(2)):
-                raise BenchError(f"unreadable figure: {line.strip()!r}")
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"figures {missing} missing from the log")
-    return values
+        text = spice.run(corner.folder / name, deck, files)
+        return text, time.monotonic() - began
 
 
 def waveform_columns(path, count):

@@ -1,24 +1,25 @@
 import importlib.util
 import json
 import math
-import os
-import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import spice  # noqa: E402
 from model import calibration  # noqa: E402
-from model.measures import MeasureError, check_log, parse_figures, worst_low  # noqa: E402
+from model.measures import MeasureError, worst_low  # noqa: E402
 from model.measures import filter_values as measures_filter  # noqa: E402
-from model.plant import BANDS, DTC_CODES, ICP_CODES, RANGES, TRIM_CENTRE, PlantParams  # noqa: E402
+from model.plant import (BANDS, DTC_CODES, HOLD_STEP_DIVISOR, ICP_CODES, RANGES, TRIM_CENTRE,  # noqa: E402
+                         PlantParams)
+from spice import BenchError, Corner, figures  # noqa: E402
 from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, lock_vctrl,  # noqa: E402
                            spur_run)
 
@@ -39,75 +40,11 @@ RING_KICK = ".ic v(xring.node1)=0 v(xring.node2)={vdd}"
 DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    rscale: float
-    cscale: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            env = os.environ
-            return cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
-                       float(env["SIGNOFF_RSCALE"]), float(env["SIGNOFF_CSCALE"]),
-                       Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
-                       Path(env["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this through signoff") from None
-        except ValueError as error:
-            raise BenchError(f"corner settings: {error}") from None
-
-    @property
-    def vmid(self):
-        return self.vdd / 2
-
-    @property
-    def hold_step(self):
-        return self.vdd / 14
-
-
 # NGSPICE
-def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-
-def ngspice(corner, name, deck, names):
+def ngspice(corner, name, deck, names, may_fail=()):
     """One deck in its own folder, one thread. Returns the figures asked for."""
     folder = corner.folder / name
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    error_path = folder / f"{name}.err"
-    # stderr apart, or its lines can split a printed figure
-    with open(log_path, "w") as log, open(error_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=errors)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {name} exited with {result.returncode}: see {log_path}")
-    try:
-        check_log(text + error_path.read_text(errors="replace"), name)
-    except MeasureError as error:
-        raise BenchError(f"{error}: see {log_path}") from None
-    try:
-        return parse_figures(text, names)
-    except MeasureError as error:
-        raise BenchError(f"{error}: see {log_path}") from None
+    return figures(spice.run(folder, deck, may_fail=may_fail), names, folder / "run.log")
 
 
 def parallel(jobs):
@@ -192,7 +129,9 @@ def vco_deck(corner, points, temp=None):
 
 def run_vco(corner, name, points, temp=None):
     names = [f"f{index}" for index in range(len(points))]
-    values = ngspice(corner, name, vco_deck(corner, points, temp), names)
+    # Each point's run is lengthened until the twelfth rise comes, so its
+    # first and last measures can fail on the way.
+    values = ngspice(corner, name, vco_deck(corner, points, temp), names, may_fail=("first", "last"))
     return [values[n] for n in names]
 
 
@@ -221,8 +160,9 @@ def fit_bands(bands, measured):
 
 def vco_grid(corner):
     vmid = corner.vmid
-    return np.array([0.1, WINDOW_MARGIN, vmid - corner.hold_step, vmid,
-                     vmid + corner.hold_step, corner.vdd - WINDOW_MARGIN, corner.vdd - 0.1])
+    hold_step = corner.vdd / HOLD_STEP_DIVISOR
+    return np.array([0.1, WINDOW_MARGIN, vmid - hold_step, vmid,
+                     vmid + hold_step, corner.vdd - WINDOW_MARGIN, corner.vdd - 0.1])
 
 
 def nearest(centre, target=F_CENTRE):
@@ -680,7 +620,7 @@ def finish_cold_start(corner, process):
     text = (corner.folder / "cold_start.log").read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"cold start through the logic failed: see {corner.folder / 'cold_start.log'}")
-    return parse_figures(text, ["lock_us"])["lock_us"]
+    return figures(text, ["lock_us"], corner.folder / "cold_start.log")["lock_us"]
 
 
 def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
@@ -700,7 +640,7 @@ def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
     try:
         result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(netlist),
                                      corner.vdd, point)
-    except noise_bench.NoiseBenchError as error:
+    except BenchError as error:
         raise BenchError(f"noise bench: {error}") from None
     jitter = phase_noise.rj_ps(result["profiles"], loop)
     return jitter, result["figures"]
@@ -709,7 +649,7 @@ def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
 def main():
     started = time.time()
     corner = Corner.from_environment()
-    spiceinit(corner.folder)
+    corner.folder.mkdir(parents=True, exist_ok=True)
     table = calibration.read_table()
     temps = [corner.temp] + [t for t in TEMPERATURE_ENDS if t != corner.temp]
     grid = vco_grid(corner)

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -10,11 +9,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for path in (str(ROOT / "benches"), str(ROOT)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
 
+import spice  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.noise import Profile  # noqa: E402
+from spice import BenchError, figures, waveforms  # noqa: E402
 
 F_REF = 312.5e6
 F_TARGET = 7.98e9
@@ -49,10 +51,6 @@ SENSITIVITY_FROM = 2e-9
 
 # DTC
 DTC_PERIOD = 3.2e-9
-
-
-class NoiseBenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -96,7 +94,7 @@ def logical_lines(text):
             continue
         if line.lstrip().startswith("+"):
             if not lines:
-                raise NoiseBenchError(f"continuation line with nothing to continue: {raw!r}")
+                raise BenchError(f"continuation line with nothing to continue: {raw!r}")
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
@@ -106,7 +104,7 @@ def logical_lines(text):
 def read_netlist(path):
     path = Path(path)
     if not path.is_file():
-        raise NoiseBenchError(f"netlist {path} not found")
+        raise BenchError(f"netlist {path} not found")
     subcircuits = {}
     current = None
     for line in logical_lines(path.read_text()):
@@ -114,29 +112,29 @@ def read_netlist(path):
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise NoiseBenchError(f"{path}: .subckt {tokens[1]} inside {current.name}")
+                raise BenchError(f"{path}: .subckt {tokens[1]} inside {current.name}")
             ports = [t.lower() for t in tokens[2:] if "=" not in t]
             current = Subcircuit(tokens[1].lower(), ports)
         elif keyword == ".ends":
             if current is None:
-                raise NoiseBenchError(f"{path}: .ends without .subckt")
+                raise BenchError(f"{path}: .ends without .subckt")
             subcircuits[current.name] = current
             current = None
         elif current is not None:
             current.body.append(line)
     if current is not None:
-        raise NoiseBenchError(f"{path}: .subckt {current.name} has no .ends")
+        raise BenchError(f"{path}: .subckt {current.name} has no .ends")
     return subcircuits
 
 
 def instance(subcircuits, cell, name, nets):
     """Instance line of cell with its ports taken by name from nets."""
     if cell not in subcircuits:
-        raise NoiseBenchError(f"cell {cell} is not in the netlist")
+        raise BenchError(f"cell {cell} is not in the netlist")
     ports = subcircuits[cell].ports
     missing = [port for port in ports if port not in nets]
     if missing:
-        raise NoiseBenchError(f"no net for port(s) {missing} of {cell}")
+        raise BenchError(f"no net for port(s) {missing} of {cell}")
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
@@ -162,7 +160,7 @@ def flatten(subcircuits, cell, path, nets):
             positional = [t for t in tokens[1:] if "=" not in t]
             child = positional[-1].lower()
             if child not in subcircuits:
-                raise NoiseBenchError(f"{cell}: instance {name} of unknown cell {child}")
+                raise BenchError(f"{cell}: instance {name} of unknown cell {child}")
             child_nets = dict(zip(subcircuits[child].ports, (node(t) for t in positional[:-1])))
             devices += flatten(subcircuits, child, f"{path}.{name}", child_nets)
         elif letter == "n":
@@ -172,83 +170,19 @@ def flatten(subcircuits, cell, path, nets):
     return devices
 
 
-# NGSPICE
-def spiceinit():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise NoiseBenchError("PDK_ROOT is not set")
-    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise NoiseBenchError(f"{osdi} not found")
-    return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n"
-
-
-def run_ngspice(folder, name, deck):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    error_path = folder / f"{name}.err"
-    # Kept apart: ngspice's notes on stderr can land inside a printed line of stdout.
-    with open(log_path, "w") as log, open(error_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
-    check_log(error_path.read_text(errors="replace") + "\nRUN COMPLETE\n", error_path, result.returncode)
-    return check_log(log_path.read_text(errors="replace"), log_path, result.returncode)
-
-
-def check_log(text, where, returncode=0):
-    # An aborted ASAP7 run can exit with 0, so the log must reach its end.
-    if returncode != 0 or "RUN COMPLETE" not in text:
-        raise NoiseBenchError(f"ngspice did not complete: see {where}")
-    lowered = text.lower()
-    for marker in ("aborted", "no such variable", "rror on line", "imestep too small",
-                   "solution failed", "no such vector", "annot open", "is not available",
-                   "too many iterations"):
-        if marker in lowered:
-            raise NoiseBenchError(f"'{marker}' in {where}")
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise NoiseBenchError(f"{where}: {line.strip()}")
-    return text
-
-
-def echoed(text, where):
-    """name = value lines the deck echoed, every value a finite number."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise NoiseBenchError(f"{where}: {match.group(1)} = {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise NoiseBenchError(f"{where}: {match.group(1)} is {value}")
-        values[match.group(1)] = value
-    return values
-
-
-def require(values, names, where):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise NoiseBenchError(f"{where}: no figure for {missing}")
-    return [values[name] for name in names]
-
-
+# NGSPICE OUTPUT
 def read_raw(path):
     """Plots of an ngspice ASCII raw file: a list of {vector: array}."""
     path = Path(path)
     if not path.is_file():
-        raise NoiseBenchError(f"{path} not found")
+        raise BenchError(f"{path} not found")
     lines = path.read_text(errors="replace").splitlines()
     plots = []
     index = 0
     while index < len(lines):
         if not lines[index].startswith("Title:"):
             if lines[index].strip():
-                raise NoiseBenchError(f"{path}:{index + 1}: unexpected line {lines[index]!r}")
+                raise BenchError(f"{path}:{index + 1}: unexpected line {lines[index]!r}")
             index += 1
             continue
         header = {}
@@ -260,21 +194,21 @@ def read_raw(path):
             count = int(header["No. Variables"])
             points = int(header["No. Points"])
         except (KeyError, ValueError):
-            raise NoiseBenchError(f"{path}: raw header without variable or point count") from None
+            raise BenchError(f"{path}: raw header without variable or point count") from None
         if "complex" in header.get("Flags", ""):
-            raise NoiseBenchError(f"{path}: complex plot, expected real")
+            raise BenchError(f"{path}: complex plot, expected real")
         names = []
         for offset in range(count):
             fields = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
             if len(fields) < 2 or fields[0] != str(offset):
-                raise NoiseBenchError(f"{path}: variable {offset} unreadable")
+                raise BenchError(f"{path}: variable {offset} unreadable")
             name = fields[1]
             while name in names:
                 name += "#"
             names.append(name)
         index += 1 + count
         if index >= len(lines) or lines[index].strip() != "Values:":
-            raise NoiseBenchError(f"{path}: no Values: section")
+            raise BenchError(f"{path}: no Values: section")
         index += 1
         numbers = []
         while index < len(lines) and not lines[index].startswith("Title:"):
@@ -286,15 +220,15 @@ def read_raw(path):
             try:
                 numbers.append(float(token))
             except ValueError:
-                raise NoiseBenchError(f"{path}:{index}: {token!r} is not a number") from None
+                raise BenchError(f"{path}:{index}: {token!r} is not a number") from None
         if len(numbers) != count * points:
-            raise NoiseBenchError(f"{path}: {len(numbers)} values, expected {count} x {points}")
+            raise BenchError(f"{path}: {len(numbers)} values, expected {count} x {points}")
         data = np.array(numbers).reshape(points, count)
         if not np.all(np.isfinite(data)):
-            raise NoiseBenchError(f"{path}: values not finite")
+            raise BenchError(f"{path}: values not finite")
         plots.append({name: data[:, column] for column, name in enumerate(names)})
     if not plots:
-        raise NoiseBenchError(f"{path}: no plot")
+        raise BenchError(f"{path}: no plot")
     return plots
 
 
@@ -304,7 +238,7 @@ def device_noise(plot, devices, where):
     for device in devices:
         key = f"onoise_{device.name}"
         if key not in plot:
-            raise NoiseBenchError(f"{where}: no noise of {device.name}")
+            raise BenchError(f"{where}: no noise of {device.name}")
         flicker = plot.get(f"{key}_1overf", np.zeros_like(plot[key]))
         result[device.name] = (plot[key], flicker)
     return result
@@ -319,20 +253,6 @@ def group_psd(noise, names):
 
 
 # WAVEFORMS
-def read_columns(path, names):
-    """wrdata file: time, then one column per name (each with its own time column)."""
-    path = Path(path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise NoiseBenchError(f"{path}: unreadable waveform file ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != 2 * len(names):
-        raise NoiseBenchError(f"{path}: expected {2 * len(names)} columns, got shape {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise NoiseBenchError(f"{path}: values not finite or time not rising")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
 def crossings(time, voltage, level, rising=True):
     above = voltage > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
@@ -345,14 +265,14 @@ def mid_level(time, voltage, start):
     well below VDD, so VDD/2 can sit at the top of the swing."""
     window = voltage[time >= start]
     if window.size < 10:
-        raise NoiseBenchError(f"no waveform after {start:.3g} s")
+        raise BenchError(f"no waveform after {start:.3g} s")
     return 0.5 * (float(window.max()) + float(window.min()))
 
 
 def mean_frequency(edges, start, least=9):
     edges = edges[edges >= start]
     if edges.size < least:
-        raise NoiseBenchError(f"only {edges.size} edges after {start:.3g} s")
+        raise BenchError(f"only {edges.size} edges after {start:.3g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -375,12 +295,12 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
     if reference.size < 20 or kicked.size < reference.size - 1:
-        raise NoiseBenchError(f"{reference.size} reference and {kicked.size} kicked edges")
+        raise BenchError(f"{reference.size} reference and {kicked.size} kicked edges")
     count = min(reference.size, kicked.size)
     period = float(np.median(np.diff(reference)))
     delta = kicked[:count] - reference[:count]
     if np.max(np.abs(delta)) > period / 4:
-        raise NoiseBenchError("kicked edges are more than a quarter period off the reference: "
+        raise BenchError("kicked edges are more than a quarter period off the reference: "
                               "a kick too large, or an edge lost")
     times = reference[:count]
     bounds = np.concatenate(([times[0] - period], kicks, [times[-1] + period]))
@@ -391,11 +311,11 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
         if k == 0:
             before = (times > kick - 2 * settle_cycles * period) & (times < kick)
         if before.sum() < 2 or after.sum() < 2:
-            raise NoiseBenchError(f"kick {k}: too few clean edges around it")
+            raise BenchError(f"kick {k}: too few clean edges around it")
         shift = np.mean(delta[after]) - np.mean(delta[before])
         last = times[times <= kick]
         if last.size == 0:
-            raise NoiseBenchError(f"kick {k} comes before the first edge")
+            raise BenchError(f"kick {k} comes before the first edge")
         phases.append(((kick - last[-1]) / period) % 1.0)
         sensitivity.append(-2 * math.pi * shift / period / charges[k])
     order = np.argsort(phases)
@@ -420,7 +340,7 @@ def ring_spectrum(white, flicker_terms, f):
 def flicker_corner(white, flicker):
     """Offset where the ring's 1/f^3 part meets its 1/f^2 part."""
     if white <= 0:
-        raise NoiseBenchError("ring white noise is zero")
+        raise BenchError("ring white noise is zero")
     return FLICKER_PROBE * flicker / white
 
 
@@ -432,11 +352,11 @@ def passive(token, params):
     parts = token.split("*")
     for part in parts[1:]:
         if part not in params:
-            raise NoiseBenchError(f"unknown parameter {part} in {token}")
+            raise BenchError(f"unknown parameter {part} in {token}")
         factor *= params[part]
     match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", parts[0].lower())
     if not match:
-        raise NoiseBenchError(f"cannot read value {token}")
+        raise BenchError(f"cannot read value {token}")
     scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
              "meg": 1e6, "g": 1e9}[match.group(2)]
     return float(match.group(1)) * scale * factor
@@ -448,24 +368,24 @@ class Corner:
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         if not self.header.is_file():
-            raise NoiseBenchError(f"header {self.header} not found")
+            raise BenchError(f"header {self.header} not found")
         self.vdd = float(vdd)
         self.point = point
         self.cells = read_netlist(self.netlist)
         for cell in ("bias", "vtoi", "ring", "restore", "cp", "uga", "lf", "dtc", "sampler"):
             if cell not in self.cells:
-                raise NoiseBenchError(f"cell {cell} is not in {self.netlist}")
+                raise BenchError(f"cell {cell} is not in {self.netlist}")
         text = self.header.read_text()
         match = re.search(r"^\s*\.temp\s+(\S+)", text, re.M | re.I)
         if not match:
-            raise NoiseBenchError(f"{self.header}: no .temp line")
+            raise BenchError(f"{self.header}: no .temp line")
         self.temperature = float(match.group(1))
         self.params = {}
         for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", text, re.M | re.I):
             self.params[name.lower()] = float(value)
         for name in ("rscale", "cscale"):
             if name not in self.params:
-                raise NoiseBenchError(f"{self.header}: no .param {name}")
+                raise BenchError(f"{self.header}: no .param {name}")
         self.nets = {"ib_cp": "ib_cp", "ib_vtoi": "ib_vtoi", "ib_uga": "ib_uga", "ib_dtc": "ib_dtc",
                      "vmid": "vmid", "fast": "0", "vdd": "vdd", "vss": "0", "vctrl": "vctrl",
                      "ihdr": "ihdr", "ihdr_fixed": "ihdr_fixed", "ihdr_tune": "ihdr_tune",
@@ -526,7 +446,7 @@ class Corner:
             if tokens[0].lower() in ("r1", "c1", "c2"):
                 values[tokens[0].lower()] = passive(tokens[3], self.params)
         if len(values) != 3:
-            raise NoiseBenchError(f"R1, C1 and C2 not all found in lf: {sorted(values)}")
+            raise BenchError(f"R1, C1 and C2 not all found in lf: {sorted(values)}")
         return values["r1"], values["c1"], values["c2"]
 
 
@@ -549,10 +469,10 @@ def band_sweep(corner, vctrl, pairs, name):
             lines += [f"alter vrange{bit} dc={corner.vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
         lines += ["tran 1p 2.2n 0 1p", f"wrdata band_{range_code}_{band}.txt v(osc)", "destroy all"]
     folder = corner.folder / f"bands_{name}"
-    run_ngspice(folder, "bands", finish(lines))
+    spice.run(folder, finish(lines))
     table = {}
     for range_code, band in pairs:
-        time, columns = read_columns(folder / f"band_{range_code}_{band}.txt", ["osc"])
+        time, columns = waveforms(folder / f"band_{range_code}_{band}.txt", ["osc"])
         edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 0.7e-9))
         if edges[edges >= 0.7e-9].size >= 4:
             table[(range_code, band)] = mean_frequency(edges, 0.7e-9, least=4)
@@ -570,7 +490,7 @@ def band_candidates(table, ranges):
         bands = np.array([band for band, _ in known], dtype=float)
         logs = np.log([f for _, f in known])
         if np.any(np.diff(logs) >= 0):
-            raise NoiseBenchError(f"range {range_code}: frequency not falling with the band: {known}")
+            raise BenchError(f"range {range_code}: frequency not falling with the band: {known}")
         guess = float(np.interp(-math.log(F_TARGET), -logs, bands))
         for band in range(int(math.floor(guess)) - 1, int(math.ceil(guess)) + 2):
             if 0 <= band <= 15 and (range_code, band) not in table:
@@ -591,7 +511,7 @@ def band_search(corner, vctrl, pool):
                       for index, job in enumerate(jobs) if job]:
             table.update(found.result())
     if not table:
-        raise NoiseBenchError(f"{corner.folder}: no band runs above 2.5 GHz")
+        raise BenchError(f"{corner.folder}: no band runs above 2.5 GHz")
     return min(table, key=lambda key: abs(table[key] - F_TARGET)), table
 
 
@@ -609,15 +529,15 @@ def lock_vctrl(corner, band, range_code):
         lines += [f"alter vctrl dc={vctrl:.6f}", "tran 1p 2.5n 0 1p", f"wrdata point_{index}.txt v(osc)",
                   "destroy all"]
     folder = corner.folder / "lock"
-    run_ngspice(folder, "lock", finish(lines))
+    spice.run(folder, finish(lines))
     frequency = []
     for index in range(points.size):
-        time, columns = read_columns(folder / f"point_{index}.txt", ["osc"])
+        time, columns = waveforms(folder / f"point_{index}.txt", ["osc"])
         edges = crossings(time, columns["osc"], mid_level(time, columns["osc"], 0.7e-9))
         frequency.append(mean_frequency(edges, 0.7e-9, least=4))
     frequency = np.array(frequency)
     if np.any(np.diff(frequency) <= 0):
-        raise NoiseBenchError(f"{folder}: frequency not rising with vctrl: {frequency}")
+        raise BenchError(f"{folder}: frequency not rising with vctrl: {frequency}")
     if not frequency[0] <= F_TARGET <= frequency[-1]:
         end = 0 if F_TARGET < frequency[0] else -1
         return float(points[end]), False, float(frequency[end])
@@ -642,10 +562,10 @@ def sensitivity(corner, band, range_code, vctrl):
                   f"tran {STEP} {SENSITIVITY_STOP} 0 {STEP}",
                   f"wrdata {name}.txt v(osc) v({SUPPLY_NODE}) i(vdd_ring)", "destroy all"]
     folder = corner.folder / "sensitivity"
-    run_ngspice(folder, "sensitivity", finish(lines))
+    spice.run(folder, finish(lines))
     frequency, supply, current = {}, {}, {}
     for name in SENSITIVITY_CASES:
-        time, columns = read_columns(folder / f"{name}.txt", ["osc", "supply", "current"])
+        time, columns = waveforms(folder / f"{name}.txt", ["osc", "supply", "current"])
         level = mid_level(time, columns["osc"], SENSITIVITY_FROM)
         frequency[name] = mean_frequency(crossings(time, columns["osc"], level), SENSITIVITY_FROM)
         window = time >= SENSITIVITY_FROM
@@ -655,7 +575,7 @@ def sensitivity(corner, band, range_code, vctrl):
     dfdi = (frequency["current_up"] - frequency["current_down"]) / (2 * SENSITIVITY_CURRENT)
     kvco = (frequency["vctrl_up"] - frequency["vctrl_down"]) / (2 * SENSITIVITY_VCTRL)
     if dfdi <= 0 or kvco <= 0:
-        raise NoiseBenchError(f"df/dI {dfdi:.3g} Hz/A or K_vco {kvco:.3g} Hz/V not positive")
+        raise BenchError(f"df/dI {dfdi:.3g} Hz/A or K_vco {kvco:.3g} Hz/V not positive")
     return {"f_vco": frequency["nominal"], "dfdi": dfdi, "kvco": kvco, "supply": supply["nominal"],
             "header_current": current["nominal"]}
 
@@ -681,8 +601,8 @@ def isf_run(corner, band, range_code, vctrl, period, target):
     name = (target or "reference").replace(".", "_")
     lines.append(f"wrdata {name}.txt {nodes}")
     folder = corner.folder / f"ring_{name}"
-    run_ngspice(folder, name, finish(lines))
-    time, columns = read_columns(folder / f"{name}.txt", ["osc", "node1", "node2", "supply"])
+    spice.run(folder, finish(lines))
+    time, columns = waveforms(folder / f"{name}.txt", ["osc", "node1", "node2", "supply"])
     return {"time": time, "columns": columns, "kicks": kicks}
 
 
@@ -720,7 +640,7 @@ def frozen_noise(corner, band, range_code, vctrl, reference, isf):
         lines += [f"noise v({previous}) vctrl lin 2 {FLICKER_PROBE:g} {WHITE_PROBE:g} 1",
                   f"write point{k}.txt noise1.all", "destroy all"]
     folder = corner.folder / "ring_frozen"
-    run_ngspice(folder, "frozen", finish(lines))
+    spice.run(folder, finish(lines))
 
     devices = [device for device in corner.oscillator_devices()["ring"] if is_stage(device)]
     sensitivity_of = dict(zip(held, range(len(held))))
@@ -777,7 +697,7 @@ def tuning_noise(corner, band, range_code, vctrl, supply, node_means):
               ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
               f"noise v(supply_current) vctrl {NOISE_SWEEP} 1", "write tuning.txt noise1.all"]
     folder = corner.folder / "tuning"
-    run_ngspice(folder, "tuning", finish(lines))
+    spice.run(folder, finish(lines))
     plot = read_raw(folder / "tuning.txt")[0]
     devices = corner.oscillator_devices()
     groups = {"bias": devices["bias"], "vtoi": devices["vtoi"],
@@ -785,7 +705,7 @@ def tuning_noise(corner, band, range_code, vctrl, supply, node_means):
     psd = {}
     for group, members in groups.items():
         if not members:
-            raise NoiseBenchError(f"no devices in group {group}")
+            raise BenchError(f"no devices in group {group}")
         psd[group] = group_psd(device_noise(plot, members, folder), [d.name for d in members])
     return {"frequency": plot["frequency"], "current_psd": psd, "vctrl_referred": plot["inoise_spectrum"]}
 
@@ -801,13 +721,13 @@ def filter_noise(corner, vctrl):
               ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
               f"noise v(vctrl) vlevel {NOISE_SWEEP} 1", "write filter.txt noise1.all"]
     folder = corner.folder / "filter"
-    run_ngspice(folder, "filter", finish(lines))
+    spice.run(folder, finish(lines))
     plot = read_raw(folder / "filter.txt")[0]
     devices = flatten(corner.cells, "lf", "xlf", nets)
     noise = device_noise(plot, devices, folder)
     r1 = [device.name for device in devices if device.name == "r.xlf.r1"]
     if not r1:
-        raise NoiseBenchError("no R1 in lf")
+        raise BenchError("no R1 in lf")
     return {"frequency": plot["frequency"], "total": plot["onoise_spectrum"] ** 2,
             "r1": group_psd(noise, r1)}
 
@@ -836,10 +756,11 @@ def pump_table(corner, vctrl):
     for code in range(2 ** bits):
         lines += [f"alter vicp{bit} dc={corner.vdd * ((code >> bit) & 1)}" for bit in range(bits)]
         lines += ["op", "let up_current = i(vout)", f"echo up_{code} = $&up_current", "destroy all"]
-    values = echoed(run_ngspice(folder, "codes", finish(lines)), folder)
-    table = dict(zip(range(2 ** bits), require(values, [f"up_{code}" for code in range(2 ** bits)], folder)))
+    names = [f"up_{code}" for code in range(2 ** bits)]
+    values = figures(spice.run(folder, finish(lines)), names, folder)
+    table = {code: values[name] for code, name in enumerate(names)}
     if min(table.values()) <= 0:
-        raise NoiseBenchError(f"{folder}: a code's UP current is not positive: {table}")
+        raise BenchError(f"{folder}: a code's UP current is not positive: {table}")
     return table
 
 
@@ -855,10 +776,10 @@ def pump(corner, vctrl, code):
               "op", "let down_current = -i(vout)", "echo down_current = $&down_current", "destroy all",
               f"alter vup dc={corner.vdd}", "alter vupb dc=0",
               f"noise v(pump_current) vout {NOISE_SWEEP} 1", "write pump.txt noise1.all"]
-    values = echoed(run_ngspice(folder, "pump", finish(lines)), folder)
-    up, down = require(values, ["up_current", "down_current"], folder)
+    values = figures(spice.run(folder, finish(lines)), ["up_current", "down_current"], folder)
+    up, down = values["up_current"], values["down_current"]
     if up <= 0 or down <= 0:
-        raise NoiseBenchError(f"pump code {code}: UP {up:.3g} A, DN {down:.3g} A, expected both positive")
+        raise BenchError(f"pump code {code}: UP {up:.3g} A, DN {down:.3g} A, expected both positive")
     plot = read_raw(folder / "pump.txt")[0]
     noise = device_noise(plot, devices, folder)
     total = sum(noise[d.name][0] ** 2 for d in devices)
@@ -888,19 +809,19 @@ def dtc(corner):
     lines += [".options method=trap sparse", ".control", "set noaskquit", "set filetype=ascii",
               "tran 0.5p 3.3n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "destroy all",
               "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
-    run_ngspice(folder, "ramp", finish(lines))
+    spice.run(folder / "ramp", finish(lines))
 
     lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
     lines += [f"vramp xdtc.ramp 0 dc {vdd / 2} ac 1", "hramp ramp_current 0 vramp 1",
               ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
               f"dc vramp 0 {vdd} 1m", "wrdata trip.txt v(xdtc.sense)", "destroy all"]
-    run_ngspice(folder, "trip", finish(lines))
-    volts, columns = read_columns(folder / "trip.txt", ["sense"])
+    spice.run(folder / "trip", finish(lines))
+    volts, columns = waveforms(folder / "trip" / "trip.txt", ["sense"])
     trip = crossings(volts, columns["sense"], vdd / 2, rising=False)
     if trip.size != 1:
         trip = crossings(volts, columns["sense"], vdd / 2, rising=True)
     if trip.size != 1:
-        raise NoiseBenchError(f"{folder}: the threshold inverter crosses VDD/2 {trip.size} times")
+        raise BenchError(f"{folder}: the threshold inverter crosses VDD/2 {trip.size} times")
     threshold = float(trip[0])
 
     lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
@@ -909,30 +830,29 @@ def dtc(corner):
               "op", "let ramp_current = i(vramp)", "echo ramp_current = $&ramp_current",
               "noise v(ramp_current) vramp dec 10 1e3 1e12 1", "write current.txt noise1.all", "destroy all",
               "noise v(xdtc.sense) vramp dec 10 1e3 1e12 1", "write threshold.txt noise1.all"]
-    values = echoed(run_ngspice(folder, "held", finish(lines)), folder)
-    current, = require(values, ["ramp_current"], folder)
-    current = abs(current)
+    current = abs(figures(spice.run(folder / "held", finish(lines)), ["ramp_current"], folder)["ramp_current"])
 
-    time, columns = read_columns(folder / "ramp.txt", ["div", "ramp", "divd"])
+    time, columns = waveforms(folder / "ramp" / "ramp.txt", ["div", "ramp", "divd"])
     start = crossings(time, columns["div"], vdd / 2)
     cross = crossings(time, columns["ramp"], threshold, rising=False)
     if start.size < 1:
-        raise NoiseBenchError(f"{folder}: no div edge")
+        raise BenchError(f"{folder}: no div edge")
     cross = cross[cross > start[0]]
     if cross.size < 1:
-        raise NoiseBenchError(f"{folder}: the ramp never reached the threshold {threshold:.3f} V")
+        raise BenchError(f"{folder}: the ramp never reached the threshold {threshold:.3f} V")
     slope = float(np.interp(cross[0], time[1:], np.diff(columns["ramp"]) / np.diff(time)))
     ramp_time = float(cross[0] - start[0])
     if slope >= 0:
-        raise NoiseBenchError(f"{folder}: ramp slope {slope:.3g} V/s at the threshold, expected falling")
+        raise BenchError(f"{folder}: ramp slope {slope:.3g} V/s at the threshold, expected falling")
 
     devices = (flatten(corner.cells, "bias", "xbias", corner.nets)
                + flatten(corner.cells, "dtc", "xdtc", dict(corner.nets, div="div", ib="ib_dtc", divd="divd",
                                                            **{f"code{bit}": f"code{bit}" for bit in range(8)})))
     spectra = {}
-    for name in ("current", "threshold", "start"):
-        plot = read_raw(folder / f"{name}.txt")[0]
-        noise = device_noise(plot, devices, folder / f"{name}.txt")
+    for name, run in (("current", "held"), ("threshold", "held"), ("start", "ramp")):
+        path = folder / run / f"{name}.txt"
+        plot = read_raw(path)[0]
+        noise = device_noise(plot, devices, path)
         bias = group_psd(noise, [d.name for d in devices if d.name.split(".")[1] == "xbias"])
         total = plot["onoise_spectrum"] ** 2
         if name == "threshold":
@@ -954,7 +874,7 @@ def dtc_timing(result):
     window = (ramp_time / current) ** 2 * np.sinc(frequency * ramp_time) ** 2
     for name in ("start", "threshold"):
         if not np.allclose(result["spectra"][name][0], frequency):
-            raise NoiseBenchError("DTC noise sweeps differ")
+            raise BenchError("DTC noise sweeps differ")
     _, start_bias, start_own = result["spectra"]["start"]
     _, threshold_bias, threshold_own = result["spectra"]["threshold"]
     parts = {
@@ -1001,14 +921,13 @@ def sampler(corner):
               "op", "let threshold = v(xsampler.threshold)", "echo threshold = $&threshold",
               "alter vdata dc=$&threshold",
               "noise v(difference) vdata dec 10 1e3 1e10 1", "write sampler.txt noise1.all"]
-    values = echoed(run_ngspice(folder, "sampler", finish(lines)), folder)
-    require(values, ["threshold"], folder)
+    figures(spice.run(folder, finish(lines)), ["threshold"], folder)
     plot = read_raw(folder / "sampler.txt")[0]
     frequency, density = plot["frequency"], plot["inoise_spectrum"]
     white = at(frequency, density ** 2, 1e9)
     above = frequency[density ** 2 <= 2 * white]
     if above.size == 0:
-        raise NoiseBenchError(f"{folder}: no white floor in the sampler's input noise")
+        raise BenchError(f"{folder}: no white floor in the sampler's input noise")
     return {"density": math.sqrt(white), "corner": float(above[0])}
 
 
@@ -1035,7 +954,7 @@ def bandwidth_code(kvco, r1, c1, c2, n):
                 return float("inf")
         code = min(table, key=miss)
         if miss(code) == float("inf"):
-            raise NoiseBenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
+            raise BenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
         return code
     return choose
 
@@ -1097,7 +1016,7 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         if table is None:
             code = point.icp_code
             if not 0 <= code < 2 ** corner.icp_bits():
-                raise NoiseBenchError(f"I_cp code {code} is outside the pump's {corner.icp_bits()} bits")
+                raise BenchError(f"I_cp code {code} is outside the pump's {corner.icp_bits()} bits")
         else:
             code = bandwidth_code(found["kvco"], r1, c1, c2, n)(table.result())
         pumped = pool.submit(pump, corner, vctrl, code)
@@ -1202,11 +1121,11 @@ def corner_header(folder, corner_name, blocks):
     limits = tomllib.loads((ROOT / "signoff/dtcpll.limits.toml").read_text())
     corners = {entry["name"]: entry for entry in limits["corner"]}
     if corner_name not in corners:
-        raise NoiseBenchError(f"no corner {corner_name} in the limits")
+        raise BenchError(f"no corner {corner_name} in the limits")
     entry = corners[corner_name]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise NoiseBenchError("PDK_ROOT is not set")
+        raise BenchError("PDK_ROOT is not set")
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {corner_name}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
              ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
@@ -1238,12 +1157,8 @@ def main(arguments):
         header, netlist, vdd = corner_header(folder, options.corner, Path(options.blocks))
         name = options.corner
     else:
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            vdd, name = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-        except KeyError as missing:
-            raise NoiseBenchError(f"{missing} is not set: give --corner or run through signoff") from None
+        corner = spice.Corner.from_environment()
+        folder, header, netlist, vdd, name = corner.folder, corner.header, corner.netlist, corner.vdd, corner.name
     result = measure(folder, header, netlist, vdd, point)
     print_figures(result["figures"])
     if options.plot:

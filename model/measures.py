@@ -3,48 +3,9 @@ import re
 
 import numpy as np
 
-MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
 
 class MeasureError(ValueError):
     pass
-
-
-# NGSPICE OUTPUT
-def parse_figures(text, names):
-    """Figures printed as `name = value` by a deck. Every name asked for must
-    appear exactly once with a finite number, and a repeated name fails too,
-    because a failed meas in a loop keeps its old value."""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise MeasureError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"{name}: '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"{name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"missing figures: {', '.join(missing)}")
-    return found
-
-
-def check_log(text, name):
-    """An ASAP7 run can stop early and still exit 0: the log must reach the
-    deck's last echo and carry none of ngspice's failure messages."""
-    if "RUN COMPLETE" not in text:
-        raise MeasureError(f"{name}: the run did not complete")
-    for marker in ("imestep too small", "aborted", "no such variable", "rror on line",
-                   "solution failed"):
-        if marker in text:
-            raise MeasureError(f"{name}: '{marker}' in the log")
 
 
 # SPUR

@@ -17,6 +17,7 @@ ICP_CODES = 64
 DTC_CODES = 256
 TRIM_CODES = 64
 TRIM_CENTRE = 32
+HOLD_STEP_DIVISOR = 14        # lf's ladder taps hold_hi and hold_lo at VDD/2 +- VDD/14
 
 # Longest stretch integrated on one linearisation of the tuning curve.
 SEGMENT = T_REF / 8
@@ -120,7 +121,7 @@ class PlantParams:
 
     @property
     def hold_step(self):
-        return self.vdd / 14
+        return self.vdd / HOLD_STEP_DIVISOR
 
     @property
     def t_ref(self):

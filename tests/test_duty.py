@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import duty  # noqa: E402
+import spice  # noqa: E402
 
 PERIOD = 1 / 7.96e9
 VDD = 0.7
@@ -87,28 +88,28 @@ def test_file_round_trip(tmp_path):
     time, voltage = clock(0.40)
     path = tmp_path / "waves.txt"
     write(path, time, voltage, VDD - voltage)
-    read_time, waves = duty.read_waveforms(path, ["clkp", "clkn"])
+    read_time, waves = spice.waveforms(path, ["clkp", "clkn"])
     assert duty.duty_pct(read_time, waves["clkn"], VDD / 2, 2 * PERIOD) == pytest.approx(60.0, abs=0.05)
 
 
 def test_missing_file_raises(tmp_path):
-    with pytest.raises(duty.MeasureError):
-        duty.read_waveforms(tmp_path / "absent.txt", ["clkp"])
+    with pytest.raises(spice.BenchError):
+        spice.waveforms(tmp_path / "absent.txt", ["clkp"])
 
 
 def test_garbled_file_raises(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("0 0.1\n1e-12 zz\n")
-    with pytest.raises(duty.MeasureError):
-        duty.read_waveforms(path, ["clkp"])
+    with pytest.raises(spice.BenchError):
+        spice.waveforms(path, ["clkp"])
 
 
 def test_missing_column_raises(tmp_path):
     time, voltage = clock(0.40)
     path = tmp_path / "waves.txt"
     write(path, time, voltage)
-    with pytest.raises(duty.MeasureError):
-        duty.read_waveforms(path, ["clkp", "clkn"])
+    with pytest.raises(spice.BenchError):
+        spice.waveforms(path, ["clkp", "clkn"])
 
 
 # NETLIST COPIES

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
+import spice  # noqa: E402
 
 VCO = loop.PERIOD / loop.RATIO
 
@@ -20,20 +21,20 @@ def test_measures_reads_meas_and_echo_lines():
             "f3 = 8.9899E+09\n"
             "vctrl_end = .35\n"
             "unrelated = words\n")
-    values = loop.measures(text, ["first", "supply", "f3", "vctrl_end"])
+    values = spice.figures(text, ["first", "supply", "f3", "vctrl_end"])
     assert values == {"first": 1.047657e-09, "supply": -1.2e-03, "f3": 8.9899e9,
                       "vctrl_end": 0.35}
 
 
 @pytest.mark.parametrize("line", ["f3 = nan", "f3 = 1.2.3", "f3 =", "f3 = 5e", "f3 = --1"])
 def test_measures_refuses_an_unreadable_figure(line):
-    with pytest.raises(loop.BenchError):
-        loop.measures(line + "\n", ["f3"])
+    with pytest.raises(spice.BenchError):
+        spice.figures(line + "\n", ["f3"])
 
 
 def test_measures_refuses_a_missing_figure():
-    with pytest.raises(loop.BenchError):
-        loop.measures("first = 1e-9\n", ["first", "last"])
+    with pytest.raises(spice.BenchError):
+        spice.figures("first = 1e-9\n", ["first", "last"])
 
 
 # PRE-RUN FREQUENCY
@@ -205,8 +206,8 @@ def test_model_share_starts_at_the_step_and_falls():
 
 # FILTER AND PUMP CODE
 def test_filter_values_follow_the_corner_scales(tmp_path):
-    typical = loop.Corner("tt", 0.7, 1.0, 1.0, tmp_path, tmp_path, tmp_path)
-    slow = loop.Corner("ss", 0.665, 1.2, 1.2, tmp_path, tmp_path, tmp_path)
+    typical = spice.Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path, tmp_path, tmp_path)
+    slow = spice.Corner("ss", 0.665, 125.0, 1.2, 1.2, tmp_path, tmp_path, tmp_path)
     r1, c1, c2 = loop.filter_values(typical)
     assert c1 / c2 == pytest.approx(30, rel=0.01)
     assert loop.filter_values(slow) == pytest.approx((1.2 * r1, 1.2 * c1, 1.2 * c2))

@@ -1,13 +1,18 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.measures import MeasureError, check_log, parse_figures, worst_high, worst_low
+from model.measures import MeasureError, worst_high, worst_low
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from spice import BenchError, Corner, check_log, figures  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -16,19 +21,19 @@ spec.loader.exec_module(bench)
 # PRINTED FIGURES
 def test_figures_read():
     text = "junk\nf0 = 7.98E+09\n  f1=-1.5e-3 \nfirst = 2\n"
-    assert parse_figures(text, ["f0", "f1"]) == {"f0": 7.98e9, "f1": -1.5e-3}
+    assert figures(text, ["f0", "f1"]) == {"f0": 7.98e9, "f1": -1.5e-3}
 
 
 @pytest.mark.parametrize("text", ["f0 = 1\nf0 = 2\n", "f0 = \n", "f0 = abc\n", "f0 = nan\n", "g0 = 1\n"])
 def test_garbled_figures_fail(text):
-    with pytest.raises(MeasureError):
-        parse_figures(text, ["f0"])
+    with pytest.raises(BenchError):
+        figures(text, ["f0"])
 
 
 @pytest.mark.parametrize("text", ["f0 = 1\n", "f0 = 1\ndoAnalyses: TRAN:  Timestep too small\nRUN COMPLETE\n",
                                   "Error on line 3\nRUN COMPLETE\n", "tran simulation(s) aborted\nRUN COMPLETE"])
 def test_failed_runs_fail(text):
-    with pytest.raises(MeasureError):
+    with pytest.raises(BenchError):
         check_log(text, "deck")
 
 
@@ -108,7 +113,7 @@ C2 vctrl vss {3.076p*cscale}
 def corner(tmp_path, text, rscale=1.2, cscale=0.8):
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    return bench.Corner("x", 0.7, 25.0, rscale, cscale, path, path, tmp_path)
+    return Corner("x", 0.7, 25.0, rscale, cscale, path, path, tmp_path)
 
 
 def test_filter_values_take_the_corner_scales(tmp_path):
@@ -152,8 +157,8 @@ def test_pump_tables_flowing_backwards_fail():
 def test_missing_corner_fails(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(bench.BenchError):
-        bench.Corner.from_environment()
+    with pytest.raises(BenchError):
+        Corner.from_environment()
 
 
 def test_bias_figures_from_synthetic_runs():

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise as bench  # noqa: E402
+import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12
@@ -177,7 +178,7 @@ def test_isf_fails_on_a_lost_edge():
     period = 125e-12
     kicks = 24 * period + np.arange(4) * 6.618 * period
     edges, kicked = synthetic_edges(period, 80, kicks, np.zeros(4))
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.isf_from_edges(edges, np.delete(kicked, 40), kicks, 2e-15)
 
 
@@ -239,7 +240,7 @@ def test_noise_print_is_read():
 
 
 def test_garbled_noise_print_fails():
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.read_raw(CASES / "noise_print_garbled.txt")
 
 
@@ -247,40 +248,40 @@ def test_truncated_noise_print_fails(tmp_path):
     text = (CASES / "noise_print.txt").read_text().splitlines()
     short = tmp_path / "short.txt"
     short.write_text("\n".join(text[:-3]) + "\n")
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.read_raw(short)
 
 
 def test_missing_noise_print_fails(tmp_path):
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.read_raw(tmp_path / "absent.txt")
 
 
 def test_missing_device_fails():
     plot = bench.read_raw(CASES / "noise_print.txt")[0]
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.device_noise(plot, [bench.Device("n.xbias.nabsent", "n", ())], "case")
 
 
 def test_log_without_completion_fails():
-    with pytest.raises(bench.NoiseBenchError):
-        bench.check_log("Circuit: x\nnoise simulation(s) aborted\n", "case")
-    with pytest.raises(bench.NoiseBenchError):
-        bench.check_log("Circuit: x\n", "case")
-    with pytest.raises(bench.NoiseBenchError):
-        bench.check_log("Error: no such vector onoise\nRUN COMPLETE\n", "case")
-    with pytest.raises(bench.NoiseBenchError):
-        bench.check_log("Warning from checkvalid: vector x is not available or has zero length.\n"
+    with pytest.raises(spice.BenchError):
+        spice.check_log("Circuit: x\nnoise simulation(s) aborted\n", "case")
+    with pytest.raises(spice.BenchError):
+        spice.check_log("Circuit: x\n", "case")
+    with pytest.raises(spice.BenchError):
+        spice.check_log("Error: no such vector onoise\nRUN COMPLETE\n", "case")
+    with pytest.raises(spice.BenchError):
+        spice.check_log("Warning from checkvalid: vector x is not available or has zero length.\n"
                         "RUN COMPLETE\n", "case")
-    assert bench.check_log("Circuit: x\nRUN COMPLETE\n", "case")
+    assert spice.check_log("Circuit: x\nRUN COMPLETE\n", "case")
 
 
 def test_echoed_figures_must_be_numbers():
-    assert bench.echoed("header_current = 2.1e-3\n", "case") == {"header_current": 2.1e-3}
-    with pytest.raises(bench.NoiseBenchError):
-        bench.echoed("header_current = nan\n", "case")
-    with pytest.raises(bench.NoiseBenchError):
-        bench.require({}, ["header_current"], "case")
+    assert spice.figures("header_current = 2.1e-3\n", ["header_current"]) == {"header_current": 2.1e-3}
+    with pytest.raises(spice.BenchError):
+        spice.figures("header_current = nan\n", ["header_current"])
+    with pytest.raises(spice.BenchError):
+        spice.figures("", ["header_current"])
 
 
 # NETLIST
@@ -291,7 +292,7 @@ def test_flatten_names_and_nodes():
     assert devices["n.xtop.xinner.nup"].nodes == ("xtop.mid", "osc", "vsup", "vsup")
     assert devices["r.xtop.rload"].nodes == ("xtop.mid", "0")
     assert bench.instance(cells, "top", "xtop", nets) == "xtop osc vsup 0 top"
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.instance(cells, "top", "xtop", {"a": "osc"})
 
 
@@ -299,7 +300,7 @@ def test_passive_values():
     params = {"rscale": 1.2, "cscale": 0.8}
     assert bench.passive("{3.477k*rscale}", params) == pytest.approx(4172.4)
     assert bench.passive("{92.28p*cscale}", params) == pytest.approx(73.824e-12)
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.passive("{1k*lscale}", params)
 
 
@@ -311,7 +312,7 @@ def test_edges_cross_the_middle_of_a_low_swing():
     assert level == pytest.approx(0.17, abs=1e-3)
     edges = bench.crossings(time, wave, level)
     assert bench.mean_frequency(edges, 0.2e-9) == pytest.approx(7.2e9, rel=1e-4)
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.mid_level(time, wave, 3e-9)
 
 
@@ -323,5 +324,5 @@ def test_band_candidates_bracket_the_target():
     assert (0, 4) in wanted and (0, 3) in wanted
     assert (1, 8) in wanted and (1, 9) in wanted
     assert all(pair not in table for pair in wanted)
-    with pytest.raises(bench.NoiseBenchError):
+    with pytest.raises(bench.BenchError):
         bench.band_candidates({(0, 0): 6e9, (0, 5): 7e9}, [0])
