@@ -19,9 +19,9 @@ from model.measures import MeasureError, worst_low  # noqa: E402
 from model.measures import filter_values as measures_filter  # noqa: E402
 from model.plant import (BANDS, DTC_CODES, HOLD_STEP_DIVISOR, ICP_CODES, RANGES, TRIM_CENTRE,  # noqa: E402
                          PlantParams)
-from spice import BenchError, Corner, figures  # noqa: E402
 from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, lock_vctrl,  # noqa: E402
                            spur_run)
+from spice import BenchError, Corner, figures  # noqa: E402
 
 WORKERS = 3
 F_SPUR_OUT = 312.5e6 * (25 + SPUR_FRACTION)

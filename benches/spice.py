@@ -90,7 +90,8 @@ def run(folder, deck, files=(), may_fail=()):
     with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=errors)
     text = log_path.read_text(errors="replace")
-    check_log(text, log_path, result.returncode, error_path.read_text(errors="replace"), may_fail)
+    check_log(text, f"{log_path} and {error_path.name}", result.returncode,
+              error_path.read_text(errors="replace"), may_fail)
     return text
 
 
@@ -102,7 +103,8 @@ def check_log(log, where, returncode=0, errors="", may_fail=()):
     # An aborted ASAP7 run can exit with 0, so the log must reach its end.
     if COMPLETE not in (line.strip() for line in log.splitlines()):
         raise BenchError(f"ngspice did not complete: see {where}")
-    for line in (log + "\n" + errors).splitlines():
+    # stderr first: it names the cause where stdout names the failed measures
+    for line in (errors + "\n" + log).splitlines():
         lowered = line.lower()
         measure = FAILED_MEASURE.match(line)
         if measure and measure.group(1) in may_fail:
