@@ -38,6 +38,7 @@ PRE_RUNS = 4                  # pre-runs allowed to reach it
 VCO_PERIODS = 200             # VCO periods averaged in the transistor runs
 PRE_RUN_PERIODS = 60          # and in a pre-run
 WAKE_REFERENCE = 0.8e-9       # a lone early reference pulse, see reference_source
+WAKE_WIDTH = 0.5e-9
 FIRST_REFERENCE = 2.6e-9      # earliest edge of the reference train
 PRE_RUN = 13e-9
 WORKERS = 3                   # ngspice runs side by side, one thread each
@@ -622,22 +623,40 @@ def compile_logic(corner, top, lock):
     return output
 
 
-def reference_source(vdd, first, stop):
-    """One reference pulse at WAKE_REFERENCE, then the reference train from
-    `first`. Left low until the train, the PFD and sampler stopped a run on a
-    time step too small, so they are woken early; the core is still in reset
-    and the pump off, so the lone pulse is not compared."""
-    points = []
-    rises = [WAKE_REFERENCE]
+def reference_source(vdd, first, stop, leads=()):
+    """A lone early reference pulse, a reference edge just before each divider
+    edge of the start-up (`leads`), then the reference train from `first`.
+    Left low until the train, the PFD and sampler stopped a run on a time
+    step too small, so they are woken early; the core is still in reset and
+    the pump off, so these pulses are not compared.
+
+    Every divider edge must have its reference edge, or the PFD pairs each
+    reference edge with the divider edge before it. With the lone pulse
+    alone, a divider edge between it and the train set the DN flop with no
+    reference to pair with: DN then stood high for most of a period when the
+    pump was enabled, and the +20 ps run's vctrl fell 31 mV."""
+    rises = [WAKE_REFERENCE] + sorted(leads)
     moment = first
     while moment < stop:
         rises.append(moment)
         moment += PERIOD
-    for rise in rises:
-        fall = rise + PERIOD / 2
+    if any(later - earlier < 2 * REFERENCE_EDGE for earlier, later in zip(rises, rises[1:])):
+        raise BenchError(f"reference edges too close or out of order: {rises}")
+    points = []
+    for index, rise in enumerate(rises):
+        width = WAKE_WIDTH if index == 0 else PERIOD / 2
+        if index + 1 < len(rises):
+            width = min(width, rises[index + 1] - rise - 2 * REFERENCE_EDGE)
         points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd),
-                   (fall, vdd), (fall + REFERENCE_EDGE, 0.0)]
+                   (rise + width, vdd), (rise + width + REFERENCE_EDGE, 0.0)]
     return "vref_source ref_source 0 pwl(0 0 " + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
+
+
+def lead_references(delayed, first, step):
+    """Reference edges `step` before each divider edge between the lone pulse
+    and the train, as the train stands to its own divider edges."""
+    return [edge - step for edge in delayed
+            if WAKE_REFERENCE + WAKE_WIDTH + 2 * REFERENCE_EDGE < edge - step < first - PERIOD / 2]
 
 
 @dataclass
@@ -646,6 +665,7 @@ class Timing:
     first_reference: float
     release: float
     pump_on: float
+    leads: tuple = ()
 
 
 def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
@@ -659,7 +679,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
     lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL)
     lines += [
         "* REFERENCE AND CONTROLS",
-        reference_source(vdd, timing.first_reference, timing.stop),
+        reference_source(vdd, timing.first_reference, timing.stop, timing.leads),
         f"rref ref_source ref {DRIVE_RESISTANCE}",
         f"cref ref 0 {REFERENCE_WIRE}",
         f"vrst rst_drive 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
@@ -795,7 +815,7 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling)
     before it."""
     first, third = placed_reference(delayed, step * 1e-12)
     timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
-                    third - PERIOD + 0.6e-9)
+                    third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)))
     text, seconds = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp,
                                                     settling), [vvp])
     names = ["vctrl_start", "vctrl_end", "supply"]

@@ -136,6 +136,32 @@ def test_placed_reference_late_and_early():
         loop.placed_reference(delayed[:3], 20e-12)
 
 
+def pulses_of(source):
+    values = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))[1:]
+    return [(points[index][0], points[index + 2][0]) for index in range(0, len(points), 4)]
+
+
+def test_reference_pairs_every_divider_edge_of_the_start_up():
+    first, step = 5.534e-9, 20e-12
+    delayed = [0.311e-9, 2.579e-9, first + step, first + step + loop.PERIOD]
+    leads = loop.lead_references(delayed, first, step)
+    assert leads == pytest.approx([2.579e-9 - step])
+    # an edge before the lone pulse pairs with it, not with a lead
+    assert loop.lead_references([0.9e-9, 2.579e-9], first, step) == pytest.approx([2.559e-9])
+    pulses = pulses_of(loop.reference_source(0.7, first, first + 1.5 * loop.PERIOD, leads))
+    rises = [rise for rise, _ in pulses]
+    assert rises == pytest.approx([loop.WAKE_REFERENCE, 2.559e-9, first, first + loop.PERIOD])
+    assert pulses[0][1] == pytest.approx(loop.WAKE_REFERENCE + loop.WAKE_WIDTH)
+    assert all(fall < later for (_, fall), later in zip(pulses, rises[1:]))
+    assert pulses[2][1] - pulses[2][0] == pytest.approx(loop.PERIOD / 2)
+
+
+def test_reference_edges_out_of_order_fail():
+    with pytest.raises(loop.BenchError):
+        loop.reference_source(0.7, 2.6e-9, 9e-9, leads=[2.59e-9])
+
+
 # PUMP CURRENT
 def test_pump_currents_known_answer_and_sign():
     values = {"up0": 10e-6, "dn0": -9e-6, "up1": 20e-6, "dn1": -22e-6}

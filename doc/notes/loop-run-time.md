@@ -46,3 +46,23 @@ the bench about 37. ss and ff were not run with this bench.
 The target of 10 s a cycle for the settling run is met only on an unloaded
 machine, and the bench's 25-minute target is missed while the all-transistor
 runs need 1 ps.
+
+## On the final sizes
+
+At commit c74ea4b (20 December 2026), the transistor runs at their new 2 ps
+limit (see the note on the loop's time step), all three corners side by side
+with a model bench and a duty bench on the machine (load 8 to 11 on eight
+cores):
+
+| corner | fits | settling run, a cycle | transistor pre-runs | paired runs, a cycle | bench |
+|---|---|---|---|---|---|
+| tt | 6.1 min | 16.45 s | 2 | 71 s | 34.1 min |
+| ss | 6.1 min | 16.39 s | 2 | 68 s | 34.0 min |
+| ff | 9.7 min | stopped in its pre-run | 2 | 55 s | 32.3 min |
+
+The settling run's cost a cycle follows the machine's load: the same deck
+took 11.6 s a cycle at tt with two other runs beside it. The first pre-run
+starts 0.16 to 0.26 % off 8.000 GHz at tt and ss, because the oscillator table
+comes from the ring without the pump, DTC and divider around it, so each
+corner needs a second pre-run of about three minutes.
+
