@@ -98,7 +98,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The spur budget does not close at -35 dBc.
      - high
      - Gain error <= 1.2 % after LMS, INL bow <= 0.7 ps, dithered code.
-     - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at |H| = 1
+     - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at ``|H| = 1``
        and finds -33.5 dBc; ``model.spur_dbc`` -51.8, -46.3 and -53.2 dBc at
        tt, ss and ff with the measured INL (row ``fractional_spur``).
    * - R11
@@ -215,16 +215,17 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - ``tests/test_edges.py`` and ``tests/test_loop_measures.py``: a
        wrong-sign loop, a drift with no loop and a right loop, both step
        directions; garbled logs fail; the restored case on a growing error
-       passes. The bench prints ``start_error_pct``; the paired runs have not
-       yet completed (``loop-transistor-step``).
+       passes. In the CI run of commit a2b7065 the paired runs started within
+       0.0024 % (tt) and 0.0036 % (ss), and ``sign_ok`` and ``count_ok`` are 1
+       at both; ``locked`` is 1 at both from the absolute band and drift. ff
+       has no figure (``loop-ss-ff``).
    * - N8
      - CI took 76 minutes with more runs to come.
      - high
      - The loop bench's runs side by side; faults at short benches.
-     - The README gives CI's time (38 minutes) and the longest bench's from
-       the CI run of commit 8e4c0a2; the loop bench stopped early there, so
-       its full cost (about 37 minutes a corner) is not yet inside the budget
-       (``loop-run-time``).
+     - Open: with the whole loop bench, CI took 51 minutes on the clean clone
+       of commit a2b7065 against 45, the loop bench 38.8 minutes at tt
+       (``ci-time``, ``loop-run-time``).
    * - N9
      - A 1 kHz bias low-pass makes the search 24 x too slow.
      - high
@@ -263,8 +264,11 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - high
      - Finite-slope edges from real source impedances, breakpoints at them;
        ff's failure mended at its cause.
-     - Open: the settling run costs 11.8 s a cycle at tt at a 3 ps limit
-       (``doc/notes/loop-run-time.md``), the all-transistor runs need 1 ps
-       and still stop on a time step too small, and no corner has a loop
-       figure on the final sizes (``loop-transistor-step``,
-       ``loop-divider-fit``, ``loop-ss-ff``).
+     - The time-step stops had causes in the decks and the divider: stack
+       nodes with no wire load (a near-singular matrix), static levels from
+       sources whose gate-current branches could not converge after a PWL
+       corner, and dynamic start states (``doc/notes/loop-time-step.md``,
+       ``doc/notes/loop-divider-operating-point.md``). The settling run runs
+       at 3 ps and the all-transistor runs at 2 ps at tt and ss. Open: ff's
+       settling run still stops at 3 ps (``loop-ss-ff``), and the settling
+       run costs 15.0 s a cycle at tt in CI against 10 (``loop-run-time``).

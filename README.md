@@ -35,17 +35,17 @@ it from a K_vco count at the hold taps.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8e4c0a2 with
-an empty HOME (20 December 2026): pytest (323 passed, 3 listed misses) and
-`signoff run signoff/dtcpll.toml`, which took 38 minutes on eight cores, the
-longest bench being the model bench (about 11 minutes a corner, three corners
-side by side with the rest). Every circuit figure is from transistors on the
+The figures below come from `.ci/run` on a clean clone of commit a2b7065 with
+an empty HOME (20 December 2026): pytest (386 passed, 3 listed misses) and
+`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 51 minutes on
+eight cores, over the 45-minute budget (listed as `ci-time`). The longest
+bench was the loop bench (38.8 minutes at tt, its three corners side by side
+with the rest), then the duty bench at tt (24 minutes). Every circuit figure is from transistors on the
 schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
 linear model with parameters that the model bench measures on the block
-netlists at the same corner in the same run. The run ended `SIGNOFF FAIL`
-because `band_span` was missed at ss and not yet listed; it is listed now, and
-with the list as committed every failing item of that run is in
-`signoff/pending`. Temperature ends are -40 and 125 C.
+netlists at the same corner in the same run. The run ended `SIGNOFF OPEN`:
+every item it found open is in `signoff/pending`. Temperature ends are -40
+and 125 C.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -66,16 +66,27 @@ with the list as committed every failing item of that run is in
 | divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
 | logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 0, 25, 0, 1 | | | RTL in Icarus around the sampled model | met |
 | output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.24 to 53.81 | no figure | no figure | transistors, duty bench | pending |
-| loop lock, count, correction, model agreement, power | | no figure | no figure | no figure | loop bench | pending: the bench stops in its divider fit |
+| loop locks (settling run), 1 = yes | 1 | 1 | 1 | no figure | transistors, behavioural ring and divider, RTL in d_cosim | pending at ff |
+| model agreement over 80 cycles (%) | <= 20 | 6.22 | 8.02 | no figure | settling run against the model | pending at ff |
+| every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
+| correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.53 | 3.83 | | transistors, paired runs | met |
 | flow rows | | | | | logic through OpenROAD | pending: not built |
 
-The closed loop has no figure in this run. On the tuning path's first sizes
-(branch commit 1284ec8, 20 December 2026) the loop bench's settling run at tt
-locked from an 87.5 ps step to a -3.75 ps mean (spread 1.80 ps, drift 0.064 ps
-a cycle) and agreed with the model within 6.77 %, but its paired
-all-transistor runs stopped on a time step too small. On the final sizes the
-bench stops earlier, in its divider fit. Both are in `signoff/pending` with
-the attempts in `doc/notes/loop-time-step.md`.
+The closed loop now runs at tt and ss on the final sizes. The settling run
+(every block on transistors but the ring and divider, which are fitted at
+the corner) locks from an 87.6 ps step and follows the model within 6.22 %
+at tt and 8.02 % at ss. The paired all-transistor runs, started within
+0.004 % of 8.000 GHz, count every cycle right, and their difference falls
+from 40 ps to 23 ps at tt and 25 ps at ss over ten cycles. At ff the loop
+has no figure: its settling run stops on a time step too small at the
+bench's 3 ps limit, and its second transistor pre-run failed its operating
+point in this run (`doc/notes/loop-time-step.md`,
+`doc/notes/loop-divider-operating-point.md`). What made the runs go through
+was in the circuit and the decks: wire loads on the divider's stack nodes, the
+static levels tied through resistors instead of sources, start states for
+the divider and the PFD, and a reference edge for every divider edge of the
+start-up (`doc/notes/loop-reference-pairing.md`).
 
 The project's own rows hold the block budgets of the plan. Met at every
 corner: the hold buffer, the bias's settling with `fast` (1.30 us at ss) and
@@ -125,10 +136,9 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`). On the tuning path's first sizes it took about 35 minutes at tt
-and its all-transistor runs stopped on a time step too small
-(`doc/notes/loop-time-step.md`). On the final sizes it stops sooner, in its
-divider fit (`signoff/pending`).
+(`make loop`): about 34 minutes at tt with the machine loaded, its settling
+run and its paired all-transistor runs side by side
+(`doc/notes/loop-run-time.md`).
 
 ## Layout of the repository
 

@@ -35,6 +35,15 @@ taking out either the PFD or the pump let the ff point converge.
 
 We now start each of these nodes from a state its cell can hold, as the
 ring, the DTC and the sampler already were: `tb` and `sb` high
-(`DIVIDER_START`), and both PFD flops reset (`PFD_RESET`, on `up_b` and `dn_b`). With them the
-divider fit converged at ss and at ff (20 December 2026, commit after
-4010cd6), and both ff pre-runs' operating points converged.
+(`DIVIDER_START`), and both PFD flops reset (`PFD_RESET`, on `up_b` and
+`dn_b`). With them the divider fit converged at ss and at ff (commit
+c74ea4b), and so did the operating points of both ff pre-run decks, tried on
+their own.
+
+The ff point is still marginal. In the CI run of commit a2b7065 the first
+transistor pre-run at ff converged at vctrl 0.32626 V, and the second, at
+0.32514 V, failed its operating point (gmin stepping, source stepping and
+the transient operating point), although a run of the same deck at commit
+b619ae3 had converged at that vctrl. Open: a robust start for the ff decks,
+for example the first pre-run's operating point given to the next as
+`.nodeset`.

@@ -66,3 +66,9 @@ starts 0.16 to 0.26 % off 8.000 GHz at tt and ss, because the oscillator table
 comes from the ring without the pump, DTC and divider around it, so each
 corner needs a second pre-run of about three minutes.
 
+In the CI run of commit a2b7065 (all benches side by side, 51 minutes in
+all), the loop bench took 38.8 minutes at tt and 33.6 at ss, the settling run
+15.0 and 13.0 s a cycle and the paired runs 53 and 42 s a cycle. At ff the
+bench ended after 17.3 minutes, when its settling pre-run stopped and its
+second transistor pre-run failed its operating point.
+

@@ -101,6 +101,25 @@ At ff the operating point of the transistor pre-run then failed with every
 node at NaN. With the ties at 1 kOhm, a small gate's output, it converged,
 so the ties are 1 kOhm.
 
+## The settling run at ff
+
+At ff the settling decks still stop at the 3 ps limit, with "cause
+unrecorded" or naming `ref`, 51.5 ps after a reference edge, when the
+sampler's delayed clock fires. Runs at ff on 20 December 2026:
+
+| deck | change | result |
+|---|---|---|
+| settling pre-run (commit b619ae3) | level ties through 1 kOhm | stopped at 2.65 ns, 51.5 ps after the first train edge, naming `ref` |
+| settling run (decks of c74ea4b) | level sources | stopped at 3.40 ns, 51.5 ps after its first train edge |
+| the same | level ties through 1 kOhm | ran past 3.40 ns, stopped at 6.77 ns with the PFD's UP and DN outputs ringing from step to step (0.48 to 0.76 V) during a reset |
+| the same | ties, Gear | stopped at 3.65 ns |
+| the same | ties, 2 ps | ran through all 318 ns in 34 minutes |
+
+The ff settling run has no figure in the bench at its 3 ps limit, and stays
+listed. At 2 ps it runs, but the bench keeps one step limit for every
+corner, and 2 ps would make each corner's settling run about 1.5 times
+longer, past CI's time budget.
+
 ## What we do
 
 The settling run uses a 3 ps limit and the all-transistor runs 2 ps. No run
