@@ -44,6 +44,9 @@ The ff point is still marginal. In the CI run of commit a2b7065 the first
 transistor pre-run at ff converged at vctrl 0.32626 V, and the second, at
 0.32514 V, failed its operating point (gmin stepping, source stepping and
 the transient operating point), although a run of the same deck at commit
-b619ae3 had converged at that vctrl. Open: a robust start for the ff decks,
-for example the first pre-run's operating point given to the next as
-`.nodeset`.
+b619ae3 had converged at that vctrl. We then took the first pre-run's operating
+point from its own deck (every node at time zero, 421 nodes) and gave it to
+the failing deck as `.nodeset`: its operating point converged by dynamic
+gmin stepping (one try, op only, outside the bench). Open: the bench should
+carry the first pre-run's operating point into the later pre-runs and the
+paired runs in this way. It is not in the bench yet, so CI has not run it.
