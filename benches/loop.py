@@ -666,9 +666,10 @@ class Timing:
     release: float
     pump_on: float
     leads: tuple = ()
+    start_point: tuple = ()     # (node, volts) given as .nodeset
 
 
-def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
+def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False):
     vdd = corner.vdd
     icp_width = bus_width("cp", "icp")
     code_drive = bus("code", 8, "_drive")
@@ -745,6 +746,16 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
         SAMPLER_LATCH,
         PFD_RESET,
         f".ic v(vctrl)={vctrl:.6f} v(xlf.top)={vctrl:.6f}",
+    ]
+    lines += [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in
+                                     timing.start_point[index:index + 8])
+              for index in range(0, len(timing.start_point), 8)]
+    if point_only:
+        step = TRANSISTOR_MAX_STEP
+        return "\n".join(lines + [".control", "set noaskquit", "set filetype=ascii",
+                                   f"tran 1p {step:.3g} 0 {step:.3g}", "write point.raw all",
+                                   "echo RUN COMPLETE", ".endc", ".end"]) + "\n"
+    lines += [
         ".save v(vctrl) i(vdd) v(ref) v(divd)" + ("" if settling else " v(clk)"),
         ".control", "set noaskquit", "set wr_singlescale", "set numdgt=12",
         f"tran 1p {timing.stop:.9g} 0 {SETTLING_MAX_STEP if settling else TRANSISTOR_MAX_STEP}",
@@ -765,6 +776,36 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling):
               "wrdata vctrl.txt v(vctrl)",
               "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def first_point(text):
+    """Node voltages at the first point of an ascii raw file, leaving out the
+    supply and the devices' internal nodes."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + index].split()[1] for index in range(count)]
+        values = [float(lines[values_at + index].split()[-1]) for index in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"unreadable raw file: {error}") from None
+    point = tuple((name[2:-1], value) for name, value in zip(names, values)
+                  if name.startswith("v(") and "#" not in name and name != "v(vdd)")
+    if not point or not all(math.isfinite(value) for _, value in point):
+        raise BenchError("the raw file holds no finite node voltage")
+    return point
+
+
+def start_point(corner, lock, vvp):
+    """The all-transistor deck's operating point at the fitted vctrl, as the
+    later decks' .nodeset. At ff the point converged at one vctrl and failed
+    at another 1.1 mV away, and this start made the failing one converge."""
+    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
+    ngspice(corner, "start_point",
+            loop_deck(corner, "start_point", timing, lock.vctrl, lock, vvp, False, point_only=True),
+            [vvp])
+    return first_point((corner.folder / "start_point" / "point.raw").read_text(errors="replace"))
 
 
 def pre_run_frequency(values, periods):
@@ -798,8 +839,8 @@ class Run:
     cycles: float
 
 
-def pre_run(corner, name, vctrl, lock, vvp, settling):
-    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
+def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):
+    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN, start_point=point)
     text, _ = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp, settling),
                       [vvp])
     names = ["vctrl_start", "vctrl_end", "supply"]
@@ -809,13 +850,14 @@ def pre_run(corner, name, vctrl, lock, vvp, settling):
     return measures(text, names), delayed
 
 
-def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling):
+def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=()):
     """The run proper: the core leaves reset so that its first step meets the
     divider edge `step` late, the pump turning on between the two edges
     before it."""
     first, third = placed_reference(delayed, step * 1e-12)
     timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
-                    third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)))
+                    third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)),
+                    point)
     text, seconds = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp,
                                                     settling), [vvp])
     names = ["vctrl_start", "vctrl_end", "supply"]
@@ -844,9 +886,11 @@ def model_share(lock, cycles):
 # TRANSISTOR RUNS
 def transistor_runs(corner, lock):
     vvp = compile_logic(corner, "top_transistor", lock)
+    point = start_point(corner, lock, vvp)
     vctrl = lock.vctrl
     for attempt in range(PRE_RUNS):
-        values, delayed = pre_run(corner, f"transistor_pre{attempt}", vctrl, lock, vvp, False)
+        values, delayed = pre_run(corner, f"transistor_pre{attempt}", vctrl, lock, vvp, False,
+                                  point)
         frequency = pre_run_frequency(values, PRE_RUN_PERIODS)
         error = frequency / F_TARGET - 1
         print(f"transistor pre-run {attempt}: vctrl {vctrl:.5f} V, "
@@ -860,7 +904,7 @@ def transistor_runs(corner, lock):
     with ThreadPoolExecutor(2) as pool:
         late, early = pool.map(
             lambda job: closed_loop(corner, job[0], TRANSISTOR_CYCLES, job[1], vctrl, lock, vvp,
-                                    delayed, False),
+                                    delayed, False, point),
             (("late", TRANSISTOR_STEP_PS), ("early", -TRANSISTOR_STEP_PS)))
     return late, early, error
 

@@ -162,6 +162,44 @@ def test_reference_edges_out_of_order_fail():
         loop.reference_source(0.7, 2.6e-9, 9e-9, leads=[2.59e-9])
 
 
+# START POINT
+RAW = """Title: closed loop, start_point run
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(vctrl)\tvoltage
+\t3\tv(n.xring.nup#di)\tvoltage
+\t4\tv(xmmd.xfirst.tb)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t7.000000000000000e-01
+\t3.912400000000000e-01
+\t1.000000000000000e-02
+\t6.990000000000000e-01
+ 1\t2.000000000000000e-12
+\t7.000000000000000e-01
+\t3.900000000000000e-01
+\t1.000000000000000e-02
+\t6.000000000000000e-01
+"""
+
+
+def test_first_point_reads_the_node_voltages_at_time_zero():
+    assert loop.first_point(RAW) == (("vctrl", 0.39124), ("xmmd.xfirst.tb", 0.699))
+
+
+@pytest.mark.parametrize("broken", [RAW.replace("No. Variables: 5", "No. Variables: x"),
+                                    RAW.split("Values:")[0], "",
+                                    RAW.replace("3.912400000000000e-01", "nan")])
+def test_first_point_refuses_a_garbled_file(broken):
+    with pytest.raises(loop.BenchError):
+        loop.first_point(broken)
+
+
 # PUMP CURRENT
 def test_pump_currents_known_answer_and_sign():
     values = {"up0": 10e-6, "dn0": -9e-6, "up1": 20e-6, "dn1": -22e-6}

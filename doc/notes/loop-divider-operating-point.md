@@ -47,6 +47,7 @@ the transient operating point), although a run of the same deck at commit
 b619ae3 had converged at that vctrl. We then took the first pre-run's operating
 point from its own deck (every node at time zero, 421 nodes) and gave it to
 the failing deck as `.nodeset`: its operating point converged by dynamic
-gmin stepping (one try, op only, outside the bench). Open: the bench should
-carry the first pre-run's operating point into the later pre-runs and the
-paired runs in this way. It is not in the bench yet, so CI has not run it.
+gmin stepping (one try, op only, outside the bench). The bench now
+solves the all-transistor deck's point once at the fitted vctrl
+(`start_point`) and gives it to every pre-run and to both paired runs as
+`.nodeset`. A run of the generated decks at ff converged at 0.32514 V.
