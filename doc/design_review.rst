@@ -215,7 +215,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - ``tests/test_edges.py`` and ``tests/test_loop_measures.py``: a
        wrong-sign loop, a drift with no loop and a right loop, both step
        directions; garbled logs fail; the restored case on a growing error
-       passes. In the CI run of commit a2b7065 the paired runs started within
+       passes. In the CI run of commit 0e7a40b the paired runs started within
        0.0024 % (tt) and 0.0036 % (ss), and ``sign_ok`` and ``count_ok`` are 1
        at both; ``locked`` is 1 at both from the absolute band and drift. ff
        has no figure (``loop-ss-ff``).
@@ -223,8 +223,8 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - CI took 76 minutes with more runs to come.
      - high
      - The loop bench's runs side by side; faults at short benches.
-     - Open: with the whole loop bench, CI took 51 minutes on the clean clone
-       of commit a2b7065 against 45, the loop bench 38.8 minutes at tt
+     - Open: with the whole loop bench, CI took 46.5 minutes on the clean
+       clone of commit 0e7a40b against 45, the loop bench 34.4 minutes at tt
        (``ci-time``, ``loop-run-time``).
    * - N9
      - A 1 kHz bias low-pass makes the search 24 x too slow.
@@ -269,6 +269,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        sources whose gate-current branches could not converge after a PWL
        corner, and dynamic start states (``doc/notes/loop-time-step.md``,
        ``doc/notes/loop-divider-operating-point.md``). The settling run runs
-       at 3 ps and the all-transistor runs at 2 ps at tt and ss. Open: ff's
-       settling run still stops at 3 ps (``loop-ss-ff``), and the settling
-       run costs 15.0 s a cycle at tt in CI against 10 (``loop-run-time``).
+       at 3 ps and the all-transistor runs at 2 ps at tt and ss. Open: at ff
+       the settling run (3 ps) and the +20 ps paired run (2 ps) stop about
+       51.5 ps after a reference edge (``loop-ss-ff``), and the settling run
+       costs 14.0 s a cycle at tt in CI against 10 (``loop-run-time``).

@@ -35,13 +35,13 @@ it from a K_vco count at the hold taps.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a2b7065 with
-an empty HOME (20 December 2026): pytest (386 passed, 3 listed misses) and
-`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 51 minutes on
+The figures below come from `.ci/run` on a clean clone of commit 0e7a40b with
+an empty HOME (20 December 2026): pytest (391 passed, 3 listed misses) and
+`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 46.5 minutes on
 eight cores, over the 45-minute budget (listed as `ci-time`). The longest
-bench was the loop bench (38.8 minutes at tt, its three corners side by side
-with the rest), then the duty bench at tt (24 minutes). Every circuit figure is from transistors on the
-schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
+bench was the loop bench (34.4 minutes at tt, its three corners side by side
+with the rest), then the duty bench at tt (19 minutes). Every circuit figure
+is from transistors on the schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
 linear model with parameters that the model bench measures on the block
 netlists at the same corner in the same run. The run ended `SIGNOFF OPEN`:
 every item it found open is in `signoff/pending`. Temperature ends are -40
@@ -80,13 +80,14 @@ at tt and 8.02 % at ss. The paired all-transistor runs, started within
 0.004 % of 8.000 GHz, count every cycle right, and their difference falls
 from 40 ps to 23 ps at tt and 25 ps at ss over ten cycles. At ff the loop
 has no figure: its settling run stops on a time step too small at the
-bench's 3 ps limit, and its second transistor pre-run failed its operating
-point in this run (`doc/notes/loop-time-step.md`,
-`doc/notes/loop-divider-operating-point.md`). What made the runs go through
-was in the circuit and the decks: wire loads on the divider's stack nodes, the
+bench's 3 ps limit, and its +20 ps paired run at 2 ps, each about 51.5 ps
+after a reference edge (`doc/notes/loop-time-step.md`). What made the runs
+go through was in the circuit and the decks: wire loads on the divider's stack nodes, the
 static levels tied through resistors instead of sources, start states for
-the divider and the PFD, and a reference edge for every divider edge of the
-start-up (`doc/notes/loop-reference-pairing.md`).
+the divider and the PFD with the all-transistor operating point carried from
+deck to deck (`doc/notes/loop-divider-operating-point.md`), and a reference
+edge for every divider edge of the start-up
+(`doc/notes/loop-reference-pairing.md`).
 
 The project's own rows hold the block budgets of the plan. Met at every
 corner: the hold buffer, the bias's settling with `fast` (1.30 us at ss) and

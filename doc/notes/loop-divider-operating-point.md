@@ -50,4 +50,6 @@ the failing deck as `.nodeset`: its operating point converged by dynamic
 gmin stepping (one try, op only, outside the bench). The bench now
 solves the all-transistor deck's point once at the fitted vctrl
 (`start_point`) and gives it to every pre-run and to both paired runs as
-`.nodeset`. A run of the generated decks at ff converged at 0.32514 V.
+`.nodeset`. A run of the generated decks at ff converged at 0.32514 V, and
+in the CI run of commit 0e7a40b both ff pre-runs and both paired runs solved
+their points.

@@ -72,3 +72,7 @@ all), the loop bench took 38.8 minutes at tt and 33.6 at ss, the settling run
 bench ended after 17.3 minutes, when its settling pre-run stopped and its
 second transistor pre-run failed its operating point.
 
+In the CI run of commit 0e7a40b (46.5 minutes in all), the loop bench took
+34.4 minutes at tt, 30.1 at ss and 28.3 at ff. The settling run took 14.0 and
+12.4 s a cycle at tt and ss, and the paired runs 54 and 46 s a cycle.
+

@@ -104,8 +104,9 @@ so the ties are 1 kOhm.
 ## The settling run at ff
 
 At ff the settling decks still stop at the 3 ps limit, with "cause
-unrecorded" or naming `ref`, 51.5 ps after a reference edge, when the
-sampler's delayed clock fires. Runs at ff on 20 December 2026:
+unrecorded" or naming `ref`, 51.5 ps after a reference edge. We take this to
+be when the sampler's delayed clock fires, from its delay, but did not trace
+it. Runs at ff on 20 December 2026:
 
 | deck | change | result |
 |---|---|---|
@@ -116,7 +117,11 @@ sampler's delayed clock fires. Runs at ff on 20 December 2026:
 | the same | ties, 2 ps | ran through all 318 ns in 34 minutes |
 
 The ff settling run has no figure in the bench at its 3 ps limit, and stays
-listed. At 2 ps it runs, but the bench keeps one step limit for every
+listed. In the CI run of commit 0e7a40b the ff +20 ps paired run, at its
+2 ps limit, also stopped 51.9 ps after a reference edge (15.197 ns, cause
+unrecorded), where the same run at commit b619ae3 had run through. The
+-20 ps run and both ff pre-runs ran through. So the ff event after a
+reference edge is the one left to find. At 2 ps it runs, but the bench keeps one step limit for every
 corner, and 2 ps would make each corner's settling run about 1.5 times
 longer, past CI's time budget.
 
