@@ -121,7 +121,22 @@ listed. In the CI run of commit 0e7a40b the ff +20 ps paired run, at its
 2 ps limit, also stopped 51.9 ps after a reference edge (15.197 ns, cause
 unrecorded), where the same run at commit b619ae3 had run through. The
 -20 ps run and both ff pre-runs ran through. So the ff event after a
-reference edge is the one left to find. At 2 ps it runs, but the bench keeps one step limit for every
+reference edge is the one left to find.
+
+A first look at it, after that CI run (ff settling pre-run deck of 0e7a40b,
+to 4 ns, outside the bench):
+- Without the sampler the deck ran past 2.65 ns, where it stops with the
+  sampler in. Without the PFD it still stopped, at 3.65 ns.
+- In the last 10 ps before the stop, the sampler's clock rose by 0.35 V in
+  one 3 ps step. The sense amplifier's two outputs (`early`, `late`) stayed
+  equal to within 0.2 mV as they were kicked to 0.77 V, above the supply.
+  The trim line's nodes `b0` to `b4` were pushed 30 to 90 mV below ground.
+
+So the sense amplifier seems to fire from its balanced point. It has no
+offset and no noise in a transient, so nothing starts its regeneration.
+Untested remedies for the next attempt: a start state for the sense
+amplifier's nodes, as its output latch already has, and a look at the trim
+line's coupling. At 2 ps it runs, but the bench keeps one step limit for every
 corner, and 2 ps would make each corner's settling run about 1.5 times
 longer, past CI's time budget.
 
