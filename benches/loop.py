@@ -110,13 +110,18 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def bus_levels(prefix, value, width):
+    """(bit, level) of a bus from its most significant bit down."""
+    if value >= 2 ** width or value < 0:
+        raise BenchError(f"{prefix} {value} does not fit in {width} bits")
+    return list(zip(reversed(range(width)), bits(value, width)))
+
+
 def level_sources(corner, prefix, value, width):
     """Logic levels from sources of their own, for the fits that sweep them
     with alter."""
-    if value >= 2 ** width or value < 0:
-        raise BenchError(f"{prefix} {value} does not fit in {width} bits")
     return [f"v{prefix}{bit} {prefix}{bit} 0 {corner.vdd * level}"
-            for bit, level in zip(reversed(range(width)), bits(value, width))]
+            for bit, level in bus_levels(prefix, value, width)]
 
 
 def level_ties(prefix, value, width):
@@ -125,10 +130,8 @@ def level_ties(prefix, value, width):
     gate's charging current of picoamps, which after a source's corner could
     not converge to abstol at any step, so the run stopped on a time step too
     small naming the source's branch."""
-    if value >= 2 ** width or value < 0:
-        raise BenchError(f"{prefix} {value} does not fit in {width} bits")
     return [f"rtie_{prefix}{bit} {prefix}{bit} {'vdd' if level else '0'} {DRIVE_RESISTANCE}"
-            for bit, level in zip(reversed(range(width)), bits(value, width))]
+            for bit, level in bus_levels(prefix, value, width)]
 
 
 def bus(prefix, width, suffix=""):
@@ -778,22 +781,14 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
     return "\n".join(lines) + "\n"
 
 
-def first_point(text):
+def first_point(path):
     """Node voltages at the first point of an ascii raw file, leaving out the
     supply and the devices' internal nodes."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-        names = [lines[names_at + index].split()[1] for index in range(count)]
-        values = [float(lines[values_at + index].split()[-1]) for index in range(count)]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"unreadable raw file: {error}") from None
-    point = tuple((name[2:-1], value) for name, value in zip(names, values)
+    plot = spice.read_raw(path)[0]
+    point = tuple((name[2:-1], float(values[0])) for name, values in plot.items()
                   if name.startswith("v(") and "#" not in name and name != "v(vdd)")
-    if not point or not all(math.isfinite(value) for _, value in point):
-        raise BenchError("the raw file holds no finite node voltage")
+    if not point:
+        raise BenchError(f"{path}: no node voltage")
     return point
 
 
@@ -805,7 +800,7 @@ def start_point(corner, lock, vvp):
     ngspice(corner, "start_point",
             loop_deck(corner, "start_point", timing, lock.vctrl, lock, vvp, False, point_only=True),
             [vvp])
-    return first_point((corner.folder / "start_point" / "point.raw").read_text(errors="replace"))
+    return first_point(corner.folder / "start_point" / "point.raw")
 
 
 def pre_run_frequency(values, periods):

@@ -154,3 +154,65 @@ def waveforms(path, names):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: values not finite or time not rising")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+# RAW FILES
+def read_raw(path):
+    """Plots of an ngspice ASCII raw file: a list of {vector: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    plots = []
+    index = 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            if lines[index].strip():
+                raise BenchError(f"{path}:{index + 1}: unexpected line {lines[index]!r}")
+            index += 1
+            continue
+        header = {}
+        while index < len(lines) and not lines[index].startswith("Variables:"):
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+            index += 1
+        try:
+            count = int(header["No. Variables"])
+            points = int(header["No. Points"])
+        except (KeyError, ValueError):
+            raise BenchError(f"{path}: raw header without variable or point count") from None
+        if "complex" in header.get("Flags", ""):
+            raise BenchError(f"{path}: complex plot, expected real")
+        names = []
+        for offset in range(count):
+            fields = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
+            if len(fields) < 2 or fields[0] != str(offset):
+                raise BenchError(f"{path}: variable {offset} unreadable")
+            name = fields[1]
+            while name in names:
+                name += "#"
+            names.append(name)
+        index += 1 + count
+        if index >= len(lines) or lines[index].strip() != "Values:":
+            raise BenchError(f"{path}: no Values: section")
+        index += 1
+        numbers = []
+        while index < len(lines) and not lines[index].startswith("Title:"):
+            fields = lines[index].split()
+            index += 1
+            if not fields:
+                continue
+            token = fields[-1]
+            try:
+                numbers.append(float(token))
+            except ValueError:
+                raise BenchError(f"{path}:{index}: {token!r} is not a number") from None
+        if len(numbers) != count * points:
+            raise BenchError(f"{path}: {len(numbers)} values, expected {count} x {points}")
+        data = np.array(numbers).reshape(points, count)
+        if not np.all(np.isfinite(data)):
+            raise BenchError(f"{path}: values not finite")
+        plots.append({name: data[:, column] for column, name in enumerate(names)})
+    if not plots:
+        raise BenchError(f"{path}: no plot")
+    return plots

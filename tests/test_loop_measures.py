@@ -188,16 +188,19 @@ Values:
 """
 
 
-def test_first_point_reads_the_node_voltages_at_time_zero():
-    assert loop.first_point(RAW) == (("vctrl", 0.39124), ("xmmd.xfirst.tb", 0.699))
+def test_first_point_reads_the_node_voltages_at_time_zero(tmp_path):
+    (tmp_path / "point.raw").write_text(RAW)
+    assert loop.first_point(tmp_path / "point.raw") == (("vctrl", 0.39124),
+                                                         ("xmmd.xfirst.tb", 0.699))
 
 
 @pytest.mark.parametrize("broken", [RAW.replace("No. Variables: 5", "No. Variables: x"),
                                     RAW.split("Values:")[0], "",
                                     RAW.replace("3.912400000000000e-01", "nan")])
-def test_first_point_refuses_a_garbled_file(broken):
+def test_first_point_refuses_a_garbled_file(broken, tmp_path):
+    (tmp_path / "point.raw").write_text(broken)
     with pytest.raises(loop.BenchError):
-        loop.first_point(broken)
+        loop.first_point(tmp_path / "point.raw")
 
 
 # PUMP CURRENT
