@@ -223,9 +223,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - CI took 76 minutes with more runs to come.
      - high
      - The loop bench's runs side by side; faults at short benches.
-     - Open: with the whole loop bench, CI took 46.5 minutes on the clean
-       clone of commit 0e7a40b against 45, the loop bench 34.4 minutes at tt
-       (``ci-time``, ``loop-run-time``).
+     - With the whole loop bench, CI took 42.0 minutes on the clean clone of
+       commit 479ec4f and 46.5 on that of 0e7a40b, against 45; the margin is
+       small and the aim of 30 is not met (``ci-time``, ``loop-run-time``).
    * - N9
      - A 1 kHz bias low-pass makes the search 24 x too slow.
      - high

@@ -38,7 +38,9 @@ it from a K_vco count at the hold taps.
 The figures below come from `.ci/run` on a clean clone of commit 0e7a40b with
 an empty HOME (20 December 2026): pytest (391 passed, 3 listed misses) and
 `signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 46.5 minutes on
-eight cores, over the 45-minute budget (listed as `ci-time`). The longest
+eight cores, over the 45-minute budget; a later run on commit 479ec4f, which
+only moved a raw-file reader, gave the same loop figures in 42.0 minutes
+(listed as `ci-time`). The longest
 bench was the loop bench (34.4 minutes at tt, its three corners side by side
 with the rest), then the duty bench at tt (19 minutes). Every circuit figure
 is from transistors on the schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
