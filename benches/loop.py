@@ -17,7 +17,7 @@ import spice  # noqa: E402
 from spice import NUMBER, BenchError, Corner  # noqa: E402
 from spice import figures as measures  # noqa: E402
 from model.measures import MeasureError, filter_values as netlist_filter  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from model.loop import Loop, bandwidth_code  # noqa: E402
 
 # FREQUENCY PLAN
 PERIOD = 3.2e-9
@@ -451,19 +451,10 @@ def filter_values(corner):
 
 
 def choose_pump_code(kvco, currents, filter_rc):
-    """The code whose measured I_cp, with this K_vco and the filter at the
-    corner, puts the closed-loop bandwidth nearest 4 MHz: what calibration
-    aims at."""
-    def miss(code):
-        try:
-            return abs(Loop(kvco, currents[code], *filter_rc, n=RATIO).bandwidth() - 4e6)
-        except ValueError:
-            return float("inf")
-
-    code = min(currents, key=miss)
-    if miss(code) == float("inf"):
-        raise BenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
-    return code
+    try:
+        return bandwidth_code(kvco, currents, *filter_rc, n=RATIO)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 # DIVIDER FIT

@@ -15,6 +15,7 @@ for path in (str(ROOT / "benches"), str(ROOT)):
 
 import spice  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
+from model.loop import bandwidth_code  # noqa: E402
 from model.noise import Profile  # noqa: E402
 from spice import BenchError, figures, read_raw, waveforms  # noqa: E402
 
@@ -879,24 +880,6 @@ def at(frequency, values, where):
     return float(np.exp(np.interp(math.log(where), np.log(frequency), np.log(np.maximum(values, 1e-300)))))
 
 
-def bandwidth_code(kvco, r1, c1, c2, n):
-    """A chooser of the I_cp code that puts the loop's bandwidth nearest 4 MHz,
-    as calibration aims to."""
-    from model.loop import Loop
-
-    def choose(table):
-        def miss(code):
-            try:
-                return abs(Loop(kvco, table[code], r1, c1, c2, n=n).bandwidth() - 4e6)
-            except ValueError:
-                return float("inf")
-        code = min(table, key=miss)
-        if miss(code) == float("inf"):
-            raise BenchError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
-        return code
-    return choose
-
-
 def measure(corner_dir, header, netlist, vdd, point=None):
     """Noise of every source at one corner's lock point, in corner_dir.
 
@@ -956,7 +939,10 @@ def measure(corner_dir, header, netlist, vdd, point=None):
             if not 0 <= code < 2 ** corner.icp_bits():
                 raise BenchError(f"I_cp code {code} is outside the pump's {corner.icp_bits()} bits")
         else:
-            code = bandwidth_code(found["kvco"], r1, c1, c2, n)(table.result())
+            try:
+                code = bandwidth_code(found["kvco"], table.result(), r1, c1, c2, n)
+            except ValueError as error:
+                raise BenchError(str(error)) from error
         pumped = pool.submit(pump, corner, vctrl, code)
         tuned = pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
                             [means["osc"], means["node1"], means["node2"]])

@@ -237,3 +237,19 @@ def calibrate_code(loop, kvco):
     ratios = [icp_of_code(code) * kvco / (loop.icp * loop.kvco) for code in ICP_CODES]
     code = min(ICP_CODES, key=lambda c: abs(math.log(ratios[c])))
     return code, ratios[code]
+
+
+def bandwidth_code(kvco, currents, r1, c1, c2, n, bandwidth=BANDWIDTH_TARGET):
+    """The code of `currents` (code to measured I_cp) whose loop with this
+    K_vco and filter has its bandwidth nearest `bandwidth`: what calibration
+    aims at."""
+    def miss(code):
+        try:
+            return abs(Loop(kvco, currents[code], r1, c1, c2, n=n).bandwidth() - bandwidth)
+        except ValueError:
+            return math.inf
+
+    code = min(currents, key=miss)
+    if math.isinf(miss(code)):
+        raise ValueError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
+    return code

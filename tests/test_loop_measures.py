@@ -292,3 +292,9 @@ def test_pump_code_puts_the_bandwidth_nearest_4_mhz():
     # twice the K_vco wants about half the current
     half = loop.choose_pump_code(13.2e9, currents, filter_rc)
     assert currents[half] == pytest.approx(currents[code] / 2, rel=0.15)
+
+
+def test_pump_code_fails_when_no_code_gives_a_loop():
+    filter_rc = (3.477e3, 92.28e-12, 3.076e-12)
+    with pytest.raises(loop.BenchError, match="no I_cp code"):
+        loop.choose_pump_code(6.6e9, {code: 0.0 for code in range(4)}, filter_rc)
