@@ -76,3 +76,15 @@ In the CI run of commit 0e7a40b (46.5 minutes in all), the loop bench took
 34.4 minutes at tt, 30.1 at ss and 28.3 at ff. The settling run took 14.0 and
 12.4 s a cycle at tt and ss, and the paired runs 54 and 46 s a cycle.
 
+
+## A longer step for the settling run
+
+The settling run is the bench's longest path (in the CI run of 479ec4f it
+ended 3.5 minutes after the paired runs at tt), so a longer step limit would
+shorten the bench. On 21 December 2026 the settling pre-run at tt was run
+alone at 5 ps, on the blocks of 479ec4f and the fit of that corner (range 0,
+band 1, vctrl 0.3912 V, I_cp code 32). It stopped on a time step too small at
+3.659 ns, cause unrecorded, after ngspice had warned of a singular matrix at
+the pump servo's mirror node (`xcp.xservo.nmirrorp2`). The limit stays at
+3 ps, and the pump servo is being rebuilt (finding N4), so the run is worth
+repeating on the new pump.
