@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dtcpll.toml
 CORNER ?= tt
 
-.PHONY: setup model loop check test signoff behavioural clean
+.PHONY: setup model loop crossings check test signoff behavioural clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -19,6 +19,11 @@ model: setup
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+# Each block's shortest bench at the crossed corners, outside CI; the
+# record of a run goes in doc/notes/crossings.md.
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 # TESTS AND SIGN-OFF
 check: setup test signoff
