@@ -50,13 +50,15 @@ Nstage_load_n stage_load stage_out 0 0 nmos_slvt nfin=9 l=21n
 * One node held low and the next high starts the ring away from its balanced point.
 * The operating point is solved with them held, and the step is kept to 0.8 ps,
 * because runs started with uic or stepped at 1 ps stalled at ff on a
-* non-number in the bias diode.
-.ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}
+* non-number in the bias diode. clk is held low as in the loop decks: left at
+* restore's trip point it sets the divider's input buffer at its highest gain,
+* and the operating point failed at ss.
+.ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd} v(clk)=0
 .options method=trap
 
 .control
 set noaskquit
-save v(clk) v(div) v(p1) v(p0) v(stage_out) i(Vdivider)
+save v(osc) v(clk) v(div) v(p1) v(p0) v(stage_out) i(Vdivider)
 let high = supply
 let threshold = supply/2
 let edge = 20p
@@ -213,6 +215,51 @@ while c < cycles
   let c = c + 1
 end
 
+* CLOCK EDGES AGAINST THE DIVIDER'S STATE
+* restore's delay from osc to clk at every clk edge of the counted span. The
+* ring runs at one setting, so a spread of this delay is the divider's
+* state-dependent load moving the edges that obuf sees too.
+let rise_low = 1
+let rise_high = -1
+let fall_low = 1
+let fall_high = -1
+let k = 1
+while k < span_clocks
+  let clock_rise = -1
+  let clock_fall = -1
+  let osc_rise = -1
+  let osc_fall = -1
+  meas tran clock_rise when v(clk)=threshold rise=$&k td=$&span_start
+  meas tran clock_fall when v(clk)=threshold fall=$&k td=$&span_start
+  let rise_from = clock_rise - 0.75*clock_period
+  let fall_from = clock_fall - 0.75*clock_period
+  meas tran osc_rise when v(osc)=0.2 rise=1 td=$&rise_from
+  meas tran osc_fall when v(osc)=0.2 fall=1 td=$&fall_from
+  if clock_rise < 0 or clock_fall < 0 or osc_rise < 0 or osc_fall < 0 or osc_rise > clock_rise or osc_fall > clock_fall
+    echo "error: clock edge $&k without its osc edge"
+    let ok = 0
+  end
+  let rise_delay = clock_rise - osc_rise
+  let fall_delay = clock_fall - osc_fall
+  if rise_delay > rise_high
+    let rise_high = rise_delay
+  end
+  if rise_delay < rise_low
+    let rise_low = rise_delay
+  end
+  if fall_delay > fall_high
+    let fall_high = fall_delay
+  end
+  if fall_delay < fall_low
+    let fall_low = fall_delay
+  end
+  let k = k + 1
+end
+let clock_spread = rise_high - rise_low
+if fall_high - fall_low > clock_spread
+  let clock_spread = fall_high - fall_low
+end
+
 * PULSE WIDTH
 let high_time = 1
 let c = 0
@@ -290,10 +337,12 @@ if ok = 1
   let fin_ghz = 1e-9/clock_period
   let div_power_mw = power_fast*8e9*clock_period*1e3
   let div_high_ns = high_time*1e9
+  let clk_spread_ps = clock_spread*1e12
   echo "count_errors = $&count_errors"
   echo "stage1_fmax_ghz = $&stage_fmax"
   echo "fin_ghz = $&fin_ghz"
   echo "div_high_ns = $&div_high_ns"
+  echo "clk_spread_ps = $&clk_spread_ps"
   echo "div_power_mw = $&div_power_mw"
 else
   echo "error: the divider bench did not complete, no figures"

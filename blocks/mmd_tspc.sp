@@ -28,10 +28,14 @@ Ctout tout vss {cwire*wl}
 * SWALLOW FLOP
 * sb is loaded with nand(modin, p, t): p is read only at the clk edge that ends a
 * high t while modin is high.
-Nsa1 sx t spull vdd pmos_slvt nfin=2 l=21n              $ as Nta1, one of three parallel pull-ups
-Nsa2 sx modin spull vdd pmos_slvt nfin=2 l=21n          $ as Nsa1
-Nsa3 sx p spull vdd pmos_slvt nfin=2 l=21n              $ as Nsa1
-Nsa4 spull clk vdd vdd pmos_slvt nfin=3 l=21n           $ as Nta3, shared clock PMOS
+* The clock PMOS sits next to sx, as Nta3 does next to tx. With clk high it
+* cuts a low sx off from the input pull-ups, whose node is charged: when t
+* fell there, the charge lifted sx to about 0.2 V, which drained sy through
+* Nsb2 and lost the swallow with the wire loads doubled.
+Nsa1 spull t vdd vdd pmos_slvt nfin=2 l=21n             $ as Nta1, one of three parallel pull-ups
+Nsa2 spull modin vdd vdd pmos_slvt nfin=2 l=21n         $ as Nsa1
+Nsa3 spull p vdd vdd pmos_slvt nfin=2 l=21n             $ as Nsa1
+Nsa4 sx clk spull vdd pmos_slvt nfin=3 l=21n            $ as Nta3, shared clock PMOS
 Nsa5 sx t sstack1 vss nmos_slvt nfin=3 l=21n            $ late input nearest the output
 Nsa6 sstack1 modin sstack2 vss nmos_slvt nfin=3 l=21n   $ as Nsa5, same stack
 Nsa7 sstack2 p vss vss nmos_slvt nfin=3 l=21n           $ as Nsa5, same stack

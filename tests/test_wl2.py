@@ -1,0 +1,207 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
+import wl2  # noqa: E402
+
+LIMITS = (ROOT / "signoff" / "dtcpll.limits.toml").read_text()
+
+
+def ladder(step=0.3, span=0.5, top=12.0):
+    """Window ends of every setting: in each range the band's low end falls by
+    step a code and every band spans span, so neighbours overlap by
+    (span - step)/span."""
+    edges = {}
+    for range_code in range(wl2.RANGES):
+        for band in range(wl2.BANDS):
+            low = top - range_code - step * band
+            edges[range_code, band] = (low, low + span)
+    return edges
+
+
+def log_of(edges):
+    lines = []
+    for (range_code, band), (low, high) in edges.items():
+        lines.append(f"f_low_r{range_code}_b{band}_ghz = {low:.6f}")
+        lines.append(f"f_high_r{range_code}_b{band}_ghz = {high:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+# OSCILLATOR FIGURES
+def test_known_ladder_overlaps_forty_percent():
+    figures = wl2.oscillator_figures(ladder())
+    assert figures["vco_overlap_min_pct"] == pytest.approx(40.0, abs=1e-9)
+    assert figures["vco_fmax_ghz"] == pytest.approx(12.5)
+    assert figures["vco_fmin_ghz"] == pytest.approx(12.0 - 3 - 0.3 * 15)
+
+
+def test_steps_twice_as_wide_overlap_twenty_percent():
+    # double the step of the known case: (0.5 - 0.6)/0.5 would be negative,
+    # so the span is doubled too and the share halves against 40 %
+    figures = wl2.oscillator_figures(ladder(step=0.8, span=1.0))
+    assert figures["vco_overlap_min_pct"] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_gap_between_bands_reads_negative():
+    figures = wl2.oscillator_figures(ladder(step=0.6, span=0.5))
+    assert figures["vco_overlap_min_pct"] == pytest.approx(-20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("place", [(0, 0), (3, 14)])
+def test_worst_pair_found_at_either_end(place):
+    edges = ladder()
+    range_code, band = place
+    low, high = edges[range_code, band + 1]
+    # the slower band of the pair reaches 0.1 GHz less far up
+    edges[range_code, band + 1] = (low - 0.1, high - 0.1)
+    figures = wl2.oscillator_figures(edges)
+    assert figures["vco_overlap_min_pct"] == pytest.approx(0.1 / 0.5 * 100, abs=1e-9)
+
+
+def test_only_neighbours_in_one_range_are_paired():
+    # band 15 of range 0 and band 0 of range 1 do not overlap, and are no pair
+    edges = ladder()
+    for band in range(wl2.BANDS):
+        low, high = edges[1, band]
+        edges[1, band] = (low + 20.0, high + 20.0)
+    assert wl2.oscillator_figures(edges)["vco_overlap_min_pct"] == pytest.approx(40.0, abs=1e-9)
+
+
+def test_band_edges_read_from_log():
+    edges = ladder()
+    names = [f"f_{end}_r{r}_b{b}_ghz" for r in range(4) for b in range(16) for end in ("low", "high")]
+    values = spice.figures(log_of(edges), names)
+    read = wl2.band_edges(values)
+    assert read[2, 7] == pytest.approx(edges[2, 7])
+    assert len(read) == 64
+
+
+def test_missing_setting_fails():
+    edges = ladder()
+    values = {f"f_{end}_r{r}_b{b}_ghz": edges[r, b][index]
+              for r in range(4) for b in range(16) for index, end in enumerate(("low", "high"))}
+    del values["f_high_r3_b15_ghz"]
+    with pytest.raises(spice.BenchError, match="range 3 band 15"):
+        wl2.band_edges(values)
+
+
+@pytest.mark.parametrize("pair", [(8.0, 7.5), (8.0, 8.0), (math.nan, 8.0), (-1.0, 8.0)])
+def test_garbled_window_ends_fail(pair):
+    edges = ladder()
+    values = {f"f_{end}_r{r}_b{b}_ghz": edges[r, b][index]
+              for r in range(4) for b in range(16) for index, end in enumerate(("low", "high"))}
+    values["f_low_r1_b4_ghz"], values["f_high_r1_b4_ghz"] = pair
+    with pytest.raises(spice.BenchError):
+        wl2.band_edges(values)
+
+
+def test_garbled_log_line_fails():
+    text = log_of(ladder()).replace("f_low_r0_b3_ghz = ", "f_low_r0_b3_ghz = x")
+    names = [f"f_{end}_r{r}_b{b}_ghz" for r in range(4) for b in range(16) for end in ("low", "high")]
+    with pytest.raises(spice.BenchError):
+        spice.figures(text, names)
+
+
+# WORST OVER TEMPERATURE
+@pytest.mark.parametrize("order", [(8.7, 9.9), (9.9, 8.7)])
+def test_top_band_worst_is_lower_either_order(order):
+    assert wl2.worst("vco_fmax_ghz", order) == 8.7
+
+
+@pytest.mark.parametrize("order", [(2.8, 6.5), (6.5, 2.8)])
+def test_low_edge_worst_is_higher_either_order(order):
+    assert wl2.worst("vco_fmin_ghz", order) == 6.5
+
+
+@pytest.mark.parametrize("name", ["vco_overlap_min_pct", "dtc_range_ps", "stage1_fmax_ghz"])
+def test_other_figures_worst_is_lower(name):
+    assert wl2.worst(name, (200.0, 100.0)) == 100.0
+    assert wl2.worst(name, (100.0, 200.0)) == 100.0
+
+
+@pytest.mark.parametrize("values", [(), (math.nan, 1.0)])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(spice.BenchError):
+        wl2.worst("dtc_range_ps", values)
+
+
+def test_extracted_top_known_answer():
+    assert wl2.extracted_top_ghz(10.0) == pytest.approx(8.0)
+    with pytest.raises(spice.BenchError):
+        wl2.extracted_top_ghz(-8.0)
+
+
+# TEMPERATURES AND HEADER
+def test_temperature_ends_from_the_locked_rows():
+    assert wl2.temperature_ends(LIMITS, wl2.OSCILLATOR_FIGURES, 25.0) == (-40.0, 125.0)
+    assert wl2.temperature_ends(LIMITS, (wl2.DTC_FIGURE,), 25.0) == (-40.0, 125.0)
+    assert wl2.temperature_ends(LIMITS, ("div.count_errors",), 125.0) == (125.0,)
+
+
+def test_rows_that_differ_in_temperature_fail():
+    with pytest.raises(spice.BenchError, match="differ"):
+        wl2.temperature_ends(LIMITS, ("vco.fmax_ghz", "div.count_errors"), 25.0)
+
+
+def test_missing_row_and_garbled_limits_fail():
+    with pytest.raises(spice.BenchError, match="no row"):
+        wl2.temperature_ends(LIMITS, ("vco.nothing",), 25.0)
+    with pytest.raises(spice.BenchError):
+        wl2.temperature_ends("[[spec]\nname =", wl2.OSCILLATOR_FIGURES, 25.0)
+
+
+def test_header_temperature_replaced():
+    header = "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n"
+    text = wl2.header_at(header, -40.0)
+    assert ".temp -40\n" in text and ".temp 25" not in text and ".param vdd=0.7" in text
+
+
+@pytest.mark.parametrize("header", ["* tt\n.param vdd=0.7\n", ".temp 25\n.temp 125\n"])
+def test_header_without_one_temperature_fails(header):
+    with pytest.raises(spice.BenchError):
+        wl2.header_at(header, 125.0)
+
+
+# REPORT
+def results(corner_temp):
+    runs = []
+    for temp, scale in ((-40.0, 1.1), (125.0, 1.0)):
+        for wl, load in ((1, 1.0), (2, 0.8)):
+            runs.append((wl, temp, {"vco_fmin_ghz": 3.0 * scale * load, "vco_fmax_ghz": 10.0 * scale * load,
+                                    "vco_overlap_min_pct": 40.0 * scale}))
+            runs.append((wl, temp, {"dtc_range_ps": 300.0 * scale / load}))
+    runs += [(1, corner_temp, {"stage1_fmax_ghz": 19.0}), (2, corner_temp, {"stage1_fmax_ghz": 16.0})]
+    return runs
+
+
+def test_report_worst_beside_wl1_and_each_end():
+    values = spice.figures("\n".join(wl2.report(results(25.0), "tt")),
+                           ["vco_fmax_ghz", "vco_fmax_ghz_wl1", "vco_fmin_ghz", "vco_fmin_ghz_wl1",
+                            "vco_fmax_ghz_m40", "vco_fmax_ghz_wl1_125", "dtc_range_ps",
+                            "stage1_fmax_ghz", "stage1_fmax_ghz_wl1"])
+    assert values["vco_fmax_ghz"] == pytest.approx(8.0)
+    assert values["vco_fmax_ghz_wl1"] == pytest.approx(10.0)
+    assert values["vco_fmin_ghz"] == pytest.approx(3.3 * 0.8)
+    assert values["vco_fmin_ghz_wl1"] == pytest.approx(3.3)
+    assert values["vco_fmax_ghz_m40"] == pytest.approx(8.8)
+    assert values["vco_fmax_ghz_wl1_125"] == pytest.approx(10.0)
+    assert values["dtc_range_ps"] == pytest.approx(375.0)
+    assert values["stage1_fmax_ghz"] == 16.0 and values["stage1_fmax_ghz_wl1"] == 19.0
+
+
+def test_report_scaled_top_band_at_ss_only():
+    lines = wl2.report(results(125.0), "ss")
+    assert spice.figures("\n".join(lines), ["vco_fmax_ss125_x08_ghz"])["vco_fmax_ss125_x08_ghz"] == pytest.approx(8.0)
+    assert not any("x08" in line for line in wl2.report(results(25.0), "tt"))
+
+
+def test_report_without_its_wl1_run_fails():
+    runs = [run for run in results(25.0) if not (run[0] == 1 and "dtc_range_ps" in run[2] and run[1] == 125.0)]
+    with pytest.raises(spice.BenchError, match="dtc_range_ps"):
+        wl2.report(runs, "tt")
