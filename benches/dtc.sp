@@ -10,6 +10,7 @@ dtc: delay of every code, linearity, code settling and power of the constant-slo
 .csparam high={high}
 .csparam edge={edge}
 .csparam maxstep={maxstep}
+.csparam rib={41k*rscale}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -31,6 +32,7 @@ vcode0 code0 0 pwl(0 0 1 0)
 
 * ib from a resistor, 10 uA at tt into the 0.29 V diode
 Rib vdd ib {41k*rscale}
+iadjust vdd ib dc 0
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
@@ -121,6 +123,69 @@ while code < 256
   echo "$&code $&value" >> dtc_codes.txt
   let code = code + 1
 end
+
+* T0 AGAINST IB AND VDD
+* Code 0 again with ib moved by -10 % and +10 % through iadjust, then with
+* the DTC's own supply moved by -10 mV and +10 mV. The ib change is taken
+* from the diode's measured current, since the diode's voltage moves with it
+* and so does the current in Rib.
+let bit = 0
+let level[1] = 0
+let level[3] = 0
+while bit < 8
+  alter @vcode{$&bit}[pwl] = level
+  let const.bit = bit + 1
+end
+let t0_runs = vector(4)
+let t0_moves = vector(4)
+let nominal = 0
+let t0_nominal = 0
+let trial = 0
+while trial < 5
+  let rail = supply
+  if trial = 3
+    let rail = supply - 0.01
+  end
+  if trial = 4
+    let rail = supply + 0.01
+  end
+  let move = 0
+  if trial = 1
+    let move = -0.1*nominal
+  end
+  if trial = 2
+    let move = 0.1*nominal
+  end
+  alter @iadjust[dc] = move
+  alter @vdut[dc] = rail
+  let crossing = rail/2
+  tran $&maxstep 2n
+  let start = -1
+  let fire = -1
+  meas tran start when v(div)=$&half rise=1
+  meas tran fire when v(divd)=$&crossing rise=1
+  if start < 0 or fire < 0
+    let const.failures = failures + 1
+    let fire = start + 2n
+  end
+  let diode = (supply - v(ib)[0])/rib + move
+  if trial = 0
+    let const.nominal = diode
+    let const.t0_nominal = 1e12*(fire - start)
+  else
+    let const.t0_runs[trial - 1] = 1e12*(fire - start)
+    let const.t0_moves[trial - 1] = diode
+  end
+  let const.trial = trial + 1
+  destroy all
+end
+setplot const
+alter @iadjust[dc] = 0
+alter @vdut[dc] = supply
+let t0_ib = abs(t0_runs[0,1] - t0_nominal)/abs(100*(t0_moves[0,1]/nominal - 1))
+let t0_vdd = abs(t0_runs[2,3] - t0_nominal)/10
+let t0_ib_worst = vecmax(t0_ib)
+let t0_vdd_worst = vecmax(t0_vdd)
 
 * CODE STEPS AND SHORT PULSES
 * Cycles of 3.2 ns with div high for 1 ns. Edges 0 and 1 hold code 0 and
@@ -271,6 +336,8 @@ end
 let range_ps = range
 let lsb_ps = lsb
 let t0_ps = delays[0]
+let t0_ib_ps_pct = t0_ib_worst
+let t0_vdd_ps_mv = t0_vdd_worst
 let inl_ps = inl_worst
 let inl_bow_ps = bow
 let dnl_max_lsb = dnl_worst
@@ -282,6 +349,8 @@ let dtc_power_mw = power
 echo "range_ps = $&range_ps"
 echo "lsb_ps = $&lsb_ps"
 echo "t0_ps = $&t0_ps"
+echo "t0_ib_ps_pct = $&t0_ib_ps_pct"
+echo "t0_vdd_ps_mv = $&t0_vdd_ps_mv"
 echo "inl_ps = $&inl_ps"
 echo "inl_bow_ps = $&inl_bow_ps"
 echo "dnl_max_lsb = $&dnl_max_lsb"

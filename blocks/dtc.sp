@@ -6,7 +6,7 @@
 * Binary sinks of one mirror pull their share through Rstart from vdd while
 * their code bit is low, so start = vdd - Rstart (255 - code) Iunit and the
 * lowest start, nearest the threshold, is code 0.
-Nib ib ib vss vss nmos_lvt nfin=40 l=84n                   $ 0.25 uA a fin from the 10 uA, the density of every sink below
+Nib ib ib vss vss nmos_lvt nfin=27 l=84n                   $ 0.37 uA a fin from the 10 uA, the density of every sink below
 Nsink7 sink7 ib vss vss nmos_lvt nfin=128 l=84n           $ long and cascoded, as their output conductance bows the span
 Nsink6 sink6 ib vss vss nmos_lvt nfin=64 l=84n            $ bit 6: 64 units, as Nsink7
 Nsink5 sink5 ib vss vss nmos_lvt nfin=32 l=84n            $ bit 5: 32 units, as Nsink7
@@ -23,23 +23,23 @@ Nshield3 steer3 vdd sink3 vss nmos_rvt nfin=8 l=42n        $ as Nshield7, a fin 
 Nshield2 steer2 vdd sink2 vss nmos_rvt nfin=4 l=42n        $ as Nshield7, a fin per sink fin
 Nshield1 steer1 vdd sink1 vss nmos_rvt nfin=2 l=42n        $ as Nshield7, a fin per sink fin
 Nshield0 steer0 vdd sink0 vss nmos_rvt nfin=1 l=42n        $ as Nshield7, a fin per sink fin
-Non7 steer7 code7 start vdd pmos_lvt nfin=16 l=21n          $ 2 uA a fin, one switch drop for bits 7 to 3
-Non6 steer6 code6 start vdd pmos_lvt nfin=8 l=21n           $ 16 uA at 2 uA a fin, as Non7
-Non5 steer5 code5 start vdd pmos_lvt nfin=4 l=21n           $ 8 uA at 2 uA a fin, as Non7
-Non4 steer4 code4 start vdd pmos_lvt nfin=2 l=21n           $ 4 uA at 2 uA a fin, as Non7
-Non3 steer3 code3 start vdd pmos_lvt nfin=1 l=21n           $ 2 uA on one fin, as Non7
-Non2 steer2 code2 start vdd pmos_lvt nfin=1 l=21n           $ minimum: 1 uA, under 2 uA a fin
-Non1 steer1 code1 start vdd pmos_lvt nfin=1 l=21n           $ minimum: 0.5 uA, under 2 uA a fin
-Non0 steer0 code0 start vdd pmos_lvt nfin=1 l=21n           $ minimum: 0.25 uA, under 2 uA a fin
-Noff7 vdd code7 steer7 vss nmos_lvt nfin=8 l=21n         $ a high bit draws from vdd instead, and its cascode stays near saturation
-Noff6 vdd code6 steer6 vss nmos_lvt nfin=4 l=21n         $ 16 uA at 4 uA a fin, as Noff7
-Noff5 vdd code5 steer5 vss nmos_lvt nfin=2 l=21n         $ 8 uA at 4 uA a fin, as Noff7
-Noff4 vdd code4 steer4 vss nmos_lvt nfin=1 l=21n         $ 4 uA on one fin, as Noff7
-Noff3 vdd code3 steer3 vss nmos_lvt nfin=1 l=21n         $ minimum: 2 uA, under 4 uA a fin
-Noff2 vdd code2 steer2 vss nmos_lvt nfin=1 l=21n         $ minimum: 1 uA, under 4 uA a fin
-Noff1 vdd code1 steer1 vss nmos_lvt nfin=1 l=21n         $ minimum: 0.5 uA, under 4 uA a fin
-Noff0 vdd code0 steer0 vss nmos_lvt nfin=1 l=21n         $ minimum: 0.25 uA, under 4 uA a fin
-Rstart vdd start {2.8k*rscale}                            $ 255 units of 0.25 uA drop 0.18 V, low enough to reset the ramp fast
+Non7 steer7 code7 start vdd pmos_lvt nfin=24 l=21n          $ 2 uA a fin, one switch drop for bits 7 to 4
+Non6 steer6 code6 start vdd pmos_lvt nfin=12 l=21n          $ 24 uA at 2 uA a fin, as Non7
+Non5 steer5 code5 start vdd pmos_lvt nfin=6 l=21n           $ 12 uA at 2 uA a fin, as Non7
+Non4 steer4 code4 start vdd pmos_lvt nfin=3 l=21n           $ 6 uA at 2 uA a fin, as Non7
+Non3 steer3 code3 start vdd pmos_lvt nfin=2 l=21n           $ 3 uA on 2 fins, under 2 uA a fin
+Non2 steer2 code2 start vdd pmos_lvt nfin=2 l=21n           $ as Non3, under 2 uA a fin
+Non1 steer1 code1 start vdd pmos_lvt nfin=2 l=21n           $ as Non3, under 2 uA a fin
+Non0 steer0 code0 start vdd pmos_lvt nfin=2 l=21n           $ as Non3, under 2 uA a fin
+Noff7 vdd code7 steer7 vss nmos_lvt nfin=12 l=21n        $ a high bit draws from vdd instead, and its cascode stays near saturation
+Noff6 vdd code6 steer6 vss nmos_lvt nfin=6 l=21n         $ 24 uA at 4 uA a fin, as Noff7
+Noff5 vdd code5 steer5 vss nmos_lvt nfin=3 l=21n         $ 12 uA at 4 uA a fin, as Noff7
+Noff4 vdd code4 steer4 vss nmos_lvt nfin=2 l=21n         $ 6 uA on 2 fins, under 4 uA a fin
+Noff3 vdd code3 steer3 vss nmos_lvt nfin=2 l=21n         $ as Noff4, under 4 uA a fin
+Noff2 vdd code2 steer2 vss nmos_lvt nfin=2 l=21n         $ as Noff4, under 4 uA a fin
+Noff1 vdd code1 steer1 vss nmos_lvt nfin=2 l=21n         $ as Noff4, under 4 uA a fin
+Noff0 vdd code0 steer0 vss nmos_lvt nfin=2 l=21n         $ as Noff4, under 4 uA a fin
+Rstart vdd start {1.87k*rscale}                           $ 255 units of 0.37 uA drop 0.18 V, low enough to reset the ramp within 0.8 ns at ss
 Csink7 sink7 vss {cwire*wl}
 Csink6 sink6 vss {cwire*wl}
 Csink5 sink5 vss {cwire*wl}
@@ -59,14 +59,14 @@ Csteer0 steer0 vss {cwire*wl}
 Cstart start vss {cwire*wl}
 
 * RAMP
-* The ramp sink is 48 units of the same mirror, so the span is
-* 255 x Cramp x Rstart / 48 whatever ib is.
-Nramp_sink ramp_sink ib vss vss nmos_lvt nfin=48 l=84n   $ 48 units, 12 uA: span 0.30 ns nominal
-Nramp_shield ramp_steer vdd ramp_sink vss nmos_rvt nfin=48 l=42n  $ cascode of Nramp_sink, as Nshield7
+* The ramp sink is 32 units of the same mirror, so the span is
+* 255 x Cramp x Rstart / 32 whatever ib is.
+Nramp_sink ramp_sink ib vss vss nmos_lvt nfin=32 l=84n   $ 32 units, 11.9 uA: span 0.30 ns nominal
+Nramp_shield ramp_steer vdd ramp_sink vss nmos_rvt nfin=32 l=42n  $ cascode of Nramp_sink, as Nshield7
 Nramp_on ramp run ramp_steer vss nmos_lvt nfin=4 l=21n     $ a second cascode while the ramp is high
 Nramp_off ramp_steer run vdd vdd pmos_lvt nfin=1 l=21n     $ minimum: keeps the sink drawing in reset
-Nreset ramp run start vdd pmos_lvt nfin=8 l=21n           $ 1.6 kOhm in the window, no larger since its gate edge kicks the ramp
-Nreset_n ramp reset start vss nmos_lvt nfin=8 l=21n       $ barely on in the window, its gate edge offsets the PMOS's kick
+Nreset ramp run start vdd pmos_rvt nfin=8 l=21n           $ rvt: an lvt switch leaks from start into the ramp at 125 C, more the longer the ramp
+Nreset_n ramp reset start vss nmos_rvt nfin=8 l=21n       $ barely on in the window, its gate edge offsets the PMOS's kick; rvt as Nreset
 Ccancel_ramp ramp reset {0.3f*cscale}                    $ the falling reset takes back what the PMOS's channel leaves on each side
 Ccancel_start start reset {0.3f*cscale}
 Cramp ramp vss {20f*cscale}                               $ large against the nonlinear gate and junction charge on the node
