@@ -1,4 +1,4 @@
-dtc: delay of every code, linearity, code settling and power of the constant-slope DTC
+dtc: delay of every code, t0 against ib and VDD, linearity, code settling and power of the constant-slope DTC
 
 .param period=3.2n
 .param high=1n
