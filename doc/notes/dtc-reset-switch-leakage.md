@@ -22,3 +22,9 @@ We drew the reset switch pair as rvt devices with the same 8 fins. A 16-fin
 rvt pair was tried for speed and bowed by 1.35 ps at ff 125 C on the 33-code
 sweep, so the size stayed. The slower switch costs settling time at ss, which
 the note on start settling recovers.
+
+With this switch and the resized DAC of the settling note, the bow is 0.23
+and 0.06 ps at tt, 0.41 and 0.34 ps at ss, and 0.01 and 0.18 ps at ff, at
+-40 C and 125 C (`signoff sim signoff/dtcpll.toml dtc --corner tt`, ss and
+ff, commit 07c7d11). The bow at ss -40 C rose from 0.03 ps, and we did not
+trace why.

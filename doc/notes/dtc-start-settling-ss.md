@@ -16,3 +16,9 @@ raised the unit current from 0.25 to 0.37 uA by a 27-fin diode in place of
 40 fins. The span, the start window's 0.18 V and the ramp's 12 uA stay as
 they were, and the steering switches and off switches grew 1.5 times to keep
 their drop. The DAC draws about 30 uA more.
+
+The step now settles in 0.7 ns at ss 125 C and in 0.4 to 0.6 ns at the
+other five points, and a 1 ns reset leaves 2.1 ps at ss 125 C and at most
+0.7 ps elsewhere (the same runs as the leakage note, commit 07c7d11). The
+span is 308.6 to 310.3 ps at tt, 440.1 to 443.7 ps at ss and 201.2 to
+202.0 ps at ff.

@@ -14,10 +14,12 @@ note the dtc deck prints:
 | ff -40 C | 231.2 | 4.27 | 0.37 |
 | ff 125 C | 175.2 | 3.58 | 0.37 |
 
-These are scratch runs of the deck at commit 061ed34. An ib step of 1 %
-moves the ramp current and the window's depth together, and both shorten t0.
+These come from `signoff sim signoff/dtcpll.toml dtc --corner tt` (and ss,
+ff) on commit 07c7d11. An ib step of 1 % moves the ramp current and the
+window's depth together, and both shorten t0.
 
-We tried to take the DAC's top from a replica of the threshold inverter. A
+We tried to take the DAC's top from a replica of the threshold inverter, in
+scratch copies of the block run through the dtc deck at ss 125 C. A
 5-transistor amplifier held a tap at the replica's trip, with the tap 48
 units below the top through 8 Rstart, and drove a PMOS pass device onto a
 20 pF top. The off bits drew from the top as well, so its load stayed
