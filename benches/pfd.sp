@@ -3,7 +3,7 @@
 * The supply ramps from 0 V because the dynamic flip-flops leave no unique DC state for the
 * operating point at -40 C, and the first edge waits 3 ns for the reset-delay bias to settle.
 .param period=3.2n edge=20p t0=3n
-.param e1=0 e2=1p e3=-1p e4=5p e5=-5p
+.param e1=0 e2=1p e3=-1p e4=5p e5=-5p e6=2p e7=-2p
 Vsupply vdd 0 pwl(0 0 100p {vdd})
 
 * SOURCES
@@ -16,7 +16,9 @@ Vdivd divd_source 0 pwl(
 + {t0+2*period+e2-edge/2} {vdd} {t0+2*period+e2+edge/2} 0 {t0+2.5*period+e2-edge/2} 0 {t0+2.5*period+e2+edge/2} {vdd}
 + {t0+3*period+e3-edge/2} {vdd} {t0+3*period+e3+edge/2} 0 {t0+3.5*period+e3-edge/2} 0 {t0+3.5*period+e3+edge/2} {vdd}
 + {t0+4*period+e4-edge/2} {vdd} {t0+4*period+e4+edge/2} 0 {t0+4.5*period+e4-edge/2} 0 {t0+4.5*period+e4+edge/2} {vdd}
-+ {t0+5*period+e5-edge/2} {vdd} {t0+5*period+e5+edge/2} 0 {t0+5.5*period+e5-edge/2} 0 {t0+5.5*period+e5+edge/2} {vdd})
++ {t0+5*period+e5-edge/2} {vdd} {t0+5*period+e5+edge/2} 0 {t0+5.5*period+e5-edge/2} 0 {t0+5.5*period+e5+edge/2} {vdd}
++ {t0+6*period+e6-edge/2} {vdd} {t0+6*period+e6+edge/2} 0 {t0+6.5*period+e6-edge/2} 0 {t0+6.5*period+e6+edge/2} {vdd}
++ {t0+7*period+e7-edge/2} {vdd} {t0+7*period+e7+edge/2} 0 {t0+7.5*period+e7-edge/2} 0 {t0+7.5*period+e7+edge/2} {vdd})
 Vdrive vdrive 0 {vdd}
 Nrefn ref ref_source 0 0 nmos_lvt nfin=2 l=21n
 Nrefp ref ref_source vdrive vdrive pmos_lvt nfin=2 l=21n
@@ -34,23 +36,23 @@ Cdn dn 0 1.2f
 Cdnb dnb 0 1.2f
 
 .options method=trap
-.tran 0.2p {t0+6*period} 0 0.5p
+.tran 0.2p {t0+8*period} 0 0.5p
 
 .control
 run
 let half = 0.5*v(vdd)[length(time)-1]
 let period = 3.2e-9
 let t0 = 3e-9
-let width_up = vector(6)
-let width_dn = vector(6)
-let delay_up = vector(6)
-let delay_dn = vector(6)
+let width_up = vector(8)
+let width_dn = vector(8)
+let delay_up = vector(8)
+let delay_dn = vector(8)
 let ok = 1
 
 * EDGES OF EACH CYCLE
-* cycle 0 settles, 1 has no phase error, then +1, -1, +5 and -5 ps of ref lead
+* cycle 0 settles, 1 has no phase error, then +1, -1, +5, -5, +2 and -2 ps of ref lead
 let k = 0
-while k lt 6
+while k lt 8
   let start = t0 + k*period - 0.2*period
   let stop = t0 + k*period + 0.4*period
   let ref_rise = -1
@@ -106,6 +108,7 @@ if ok eq 1
   let net_m1_ps = 1e12*(width_up[3] - width_dn[3])
   let net_p5_ps = 1e12*(width_up[4] - width_dn[4])
   let net_m5_ps = 1e12*(width_up[5] - width_dn[5])
+  let gain_near_lock = 1e12*((width_up[6] - width_dn[6]) - (width_up[7] - width_dn[7]))/4
   let delay_ref_ps = 1e12*delay_up[1]
   let delay_divd_ps = 1e12*delay_dn[1]
   let pfd_power_uw = -1e6*supply_current*v(vdd)[length(time)-1]
@@ -114,6 +117,7 @@ if ok eq 1
   echo "net_m1_ps = $&net_m1_ps"
   echo "net_p5_ps = $&net_p5_ps"
   echo "net_m5_ps = $&net_m5_ps"
+  echo "gain_near_lock = $&gain_near_lock"
   echo "delay_ref_ps = $&delay_ref_ps"
   echo "delay_divd_ps = $&delay_divd_ps"
   echo "pfd_power_uw = $&pfd_power_uw"

@@ -53,8 +53,10 @@ Nsln signload sign 0 0 nmos_lvt nfin=1 l=21n
 .tran 1p 13.4n 0 10p
 * start the sign latch in a definite state, not at its balance point
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
-* the default charge tolerance is far above these nodes' charge and stalls the step control
-.options method=trap reltol=1e-4 chgtol=1e-17
+* the default charge tolerance is far above these nodes' charge and stalls the step control;
+* the 1 Tohm shunts give the idle trim capacitors' internal nodes a path, or the operating point
+* fails at ff -40 C
+.options method=trap reltol=1e-4 chgtol=1e-17 rshunt=1e12
 
 .control
 set noaskquit

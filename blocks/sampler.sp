@@ -2,34 +2,50 @@
 
 * TRIMMED DELAY LINE
 .subckt sampler_delay in out trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wl=1
-* input stage drives the trim node, so its strength sets the step
-Nip slow in vdd vdd pmos_lvt nfin=3 l=21n        $ as Nin, same trim node
-Nin slow in vss vss nmos_lvt nfin=3 l=21n        $ about 1 ps for each 0.31 fF at tt
+
+* STARVED INPUT STAGE
+* The trim node falls on REF's rising edge through Nstarve, whose gate sits at 0.46 of the
+* supply. There an lvt device's current, with the kit's gate capacitance, gives nearly the
+* same step at tt, ss and ff, where an inverter's own current spreads 1.8 to 1.
+Rbias_top vdd bias {135k*rscale}                   $ 2.8 uA divider, ratio only
+Rbias_bottom bias vss {115k*rscale}
+Cbias bias vss {200f*cscale}                       $ large, or the last edge's kick on the gate shows as hysteresis
+Nip slow in vdd vdd pmos_lvt nfin=3 l=21n         $ resets the trim node while REF is low
+Nin slow in stack vss nmos_lvt nfin=4 l=21n       $ wider than Nstarve, so Nstarve sets the current
+Nstarve stack bias vss vss nmos_lvt nfin=3 l=21n  $ 3 fins: about 1.3 ps a step
 C1 slow vss {cwire*wl}
+C11 stack vss {cwire*wl}
 
-* binary-weighted capacitors, switched at their bottom plates
-* Switch fins follow the capacitor, so every bit has the same R x C and an off
-* switch leaves the same share of its capacitor on the node.
-Ns5 b5 trim5 vss vss nmos_lvt nfin=32 l=21n      $ 32 x Ns0, as Cb5 is 32 x Cb0
-Cb5 slow b5 {10f*cscale}
-Ns4 b4 trim4 vss vss nmos_lvt nfin=16 l=21n      $ 16 x Ns0, follows Cb4
-Cb4 slow b4 {5f*cscale}
-Ns3 b3 trim3 vss vss nmos_lvt nfin=8 l=21n       $ 8 x Ns0, follows Cb3
-Cb3 slow b3 {2.5f*cscale}
-Ns2 b2 trim2 vss vss nmos_lvt nfin=4 l=21n       $ 4 x Ns0, follows Cb2
-Cb2 slow b2 {1.25f*cscale}
-Ns1 b1 trim1 vss vss nmos_lvt nfin=2 l=21n       $ 2 x Ns0, follows Cb1
-Cb1 slow b1 {0.625f*cscale}
-Ns0 b0 trim0 vss vss nmos_lvt nfin=1 l=21n       $ unit switch for the one-step capacitor
-Cb0 slow b0 {0.3125f*cscale}                      $ one step, 1 ps at tt
-C5 b5 vss {cwire*wl}
-C6 b4 vss {cwire*wl}
-C7 b3 vss {cwire*wl}
-C8 b2 vss {cwire*wl}
-C9 b1 vss {cwire*wl}
-C10 b0 vss {cwire*wl}
+* BINARY-WEIGHTED GATE CAPACITORS
+* Each bit's inverter drives the channel of its capacitor: a set bit puts the channel at
+* ground and the gate, on the trim node, stays inverted over the whole fall. A capacitor
+* whose plate floats pulls that plate below ground and turns its switch on.
+Nb5n bb5 trim5 vss vss nmos_lvt nfin=8 l=21n      $ a quarter of its capacitor's fins, holds the plate
+Nb5p bb5 trim5 vdd vdd pmos_lvt nfin=8 l=21n      $ as Nb5n
+Nc5 bb5 slow bb5 vss nmos_lvt nfin=32 l=21n       $ 32 units
+Nb4n bb4 trim4 vss vss nmos_lvt nfin=4 l=21n      $ as Nb5n
+Nb4p bb4 trim4 vdd vdd pmos_lvt nfin=4 l=21n      $ as Nb5n
+Nc4 bb4 slow bb4 vss nmos_lvt nfin=16 l=21n       $ 16 units
+Nb3n bb3 trim3 vss vss nmos_lvt nfin=2 l=21n      $ as Nb5n
+Nb3p bb3 trim3 vdd vdd pmos_lvt nfin=2 l=21n      $ as Nb5n
+Nc3 bb3 slow bb3 vss nmos_lvt nfin=8 l=21n        $ 8 units
+Nb2n bb2 trim2 vss vss nmos_lvt nfin=1 l=21n      $ as Nb5n
+Nb2p bb2 trim2 vdd vdd pmos_lvt nfin=1 l=21n      $ as Nb5n
+Nc2 bb2 slow bb2 vss nmos_lvt nfin=4 l=21n        $ 4 units
+Nb1n bb1 trim1 vss vss nmos_lvt nfin=1 l=21n      $ minimum
+Nb1p bb1 trim1 vdd vdd pmos_lvt nfin=1 l=21n      $ minimum
+Nc1 bb1 slow bb1 vss nmos_lvt nfin=2 l=21n        $ 2 units
+Nb0n bb0 trim0 vss vss nmos_lvt nfin=1 l=21n      $ minimum
+Nb0p bb0 trim0 vdd vdd pmos_lvt nfin=1 l=21n      $ minimum
+Nc0 bb0 slow bb0 vss nmos_lvt nfin=1 l=21n        $ one unit, one step
+C5 bb5 vss {cwire*wl}
+C6 bb4 vss {cwire*wl}
+C7 bb3 vss {cwire*wl}
+C8 bb2 vss {cwire*wl}
+C9 bb1 vss {cwire*wl}
+C10 bb0 vss {cwire*wl}
 
-* restore the slow edge
+* RESTORE THE SLOW EDGE
 Nap fast1 slow vdd vdd pmos_lvt nfin=2 l=21n     $ 2 fins, keeps the trim node's load small
 Nan fast1 slow vss vss nmos_lvt nfin=2 l=21n     $ as Nap
 C2 fast1 vss {cwire*wl}
