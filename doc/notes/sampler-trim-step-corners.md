@@ -6,15 +6,16 @@ The REF trim must span at least 64 ps at every corner with steps of at most 1.5 
 
 The trim node now falls through a current-limiting device (Nstarve) whose gate sits at 0.46 of the supply, and the capacitors are the gates of lvt devices rather than ideal capacitors. Near that bias an lvt device carries about the same current slow and hot as fast and cold, and the gate capacitance comes from the kit's devices, not from cscale. Each bit's capacitor has its channel driven by an inverter on its trim bit, so no plate floats.
 
-Measured on the REF line alone (ref to the sense amplifier's clock, codes 0, 1, 31, 32, 62 and 63):
+The sampler bench (signoff sim) gives the range between the flip points at codes 0 and 63. The steps between single codes come from a probe deck that timed REF to the sense amplifier's clock at codes 0, 1, 31, 32, 62 and 63, which was not kept.
 
-| corner | range | mean step | code 0 to 1 | code 31 to 32 |
+| corner | range (bench) | mean step (bench) | code 0 to 1 (probe) | code 31 to 32 (probe) |
 |---|---|---|---|---|
-| tt | 83.7 ps | 1.33 ps | 1.36 ps | 1.29 ps |
+| tt | 83.8 ps | 1.33 ps | 1.36 ps | 1.29 ps |
 | ss | 75.8 ps | 1.20 ps | 1.24 ps | 1.17 ps |
-| ff | 82.5 ps | 1.31 ps | 1.34 ps | 1.27 ps |
+| ff | 82.6 ps | 1.31 ps | 1.34 ps | 1.27 ps |
 
 ## Failures on the way
 
 - Gate capacitors behind the old bottom-plate switches were not monotonic. A floating plate was pushed below ground by the falling trim node and turned its own switch on, so code 32 came out 0.3 ps faster than code 31 at tt. Driving each channel from an inverter, a quarter of its capacitor's fins wide, removed it.
 - With Nstarve above the input switch, the sampler bench failed at tt with runs that decided differently after an early and after a late cycle (hysteresis near the flip point at code 63). The node between the two devices charged up through Nstarve while the line was idle, so its level at the next edge depended on how long divd had been low. Nstarve now sits at the bottom, where it holds that node at ground between edges. The bias node's capacitor is 200 fF so that the edges' kicks through Nstarve have died away by the next cycle.
+- At ff -40 C the bench's operating point failed at code 0 on a singular matrix at the internal nodes of the idle gate capacitors, whose gate, drain and source all sit at the supply. The bench now sets 1 Tohm shunts (rshunt), as the model bench does. An operating point like the noise bench's (REF high, code 32, no shunts) converges at ff.
