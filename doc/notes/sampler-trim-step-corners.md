@@ -17,5 +17,5 @@ The sampler bench (signoff sim) gives the range between the flip points at codes
 ## Failures on the way
 
 - Gate capacitors behind the old bottom-plate switches were not monotonic. A floating plate was pushed below ground by the falling trim node and turned its own switch on, so code 32 came out 0.3 ps faster than code 31 at tt. Driving each channel from an inverter, a quarter of its capacitor's fins wide, removed it.
-- With Nstarve above the input switch, the sampler bench failed at tt with runs that decided differently after an early and after a late cycle (hysteresis near the flip point at code 63). The node between the two devices charged up through Nstarve while the line was idle, so its level at the next edge depended on how long divd had been low. Nstarve now sits at the bottom, where it holds that node at ground between edges. The bias node's capacitor is 200 fF so that the edges' kicks through Nstarve have died away by the next cycle.
+- With Nstarve above the input switch and 20 fF on its gate, the sampler bench failed at tt: three runs near the flip points decided differently after an early and after a late cycle, a hysteresis below 0.1 ps. Two slow memories could cause it. The node between the two devices charges through Nstarve while the line is idle, so its level at the next edge depends on how long divd was low, and the edges kick Nstarve's gate. With 200 fF on the gate one run still disagreed, and with Nstarve moved to the bottom, where it holds that node at ground between edges, none did. We did not separate the two causes further.
 - At ff -40 C the bench's operating point failed at code 0 on a singular matrix at the internal nodes of the idle gate capacitors, whose gate, drain and source all sit at the supply. The bench now sets 1 Tohm shunts (rshunt), as the model bench does. An operating point like the noise bench's (REF high, code 32, no shunts) converges at ff.
