@@ -25,12 +25,13 @@ WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
 TOLERANCE_HZ = 10e6
 
 # SIMULATION TIMES
-# restore's coupling capacitor and feedback resistor settle with about 0.8 ns,
-# so the duty is read over the last nine cycles of a 4.2 ns run
+# The tuning runs read the ring's own node, which settles in a few cycles.
+# restore's coupling and obuf's duty corrector settle within about 2 ns at ss,
+# so the duty is read over the last nine cycles of a 4.4 ns run.
 FREQUENCY_STOP = 1.6e-9
 FREQUENCY_FROM = 0.6e-9
-DUTY_STOP = 4.2e-9
-DUTY_FROM = 3.0e-9
+DUTY_STOP = 4.4e-9
+DUTY_FROM = 3.2e-9
 MINIMUM_CYCLES = 8
 
 
@@ -168,7 +169,29 @@ def mismatched_netlist(subcircuits, tops, rng):
 
 
 # DECKS
-def deck(header, netlist, names, band, vctrl, stop, vdd, range_code=0):
+def bias_line_deck(header):
+    return f"""duty: the bias's fixed header line
+.include {header}
+vsupply vdd 0 {{vdd}}
+nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
+iib ib 0 50u
+.control
+op
+let line_v = v(ib)
+print line_v
+echo RUN COMPLETE
+.endc
+.end
+"""
+
+
+def bias_line_v(folder, header):
+    """The unit diode's voltage at 50 uA, which the bias's filtered line holds."""
+    output = spice.run(folder, bias_line_deck(header))
+    return spice.figures(output, ["line_v"], f"{folder}")["line_v"]
+
+
+def deck(header, netlist, names, band, vctrl, stop, vdd, ib, range_code=0, buffer=True):
     bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
     bits += " " + " ".join(f"range{bit}" for bit in (1, 0))
     sources = "\n".join(
@@ -177,53 +200,68 @@ def deck(header, netlist, names, band, vctrl, stop, vdd, range_code=0):
     sources += "\n" + "\n".join(
         f"vrange{bit} range{bit} 0 {vdd if (range_code >> bit) & 1 else 0}" for bit in (1, 0)
     )
+    if buffer:
+        output = f"""Xobuf clk clkp clkn vdd 0 {names["obuf"]}
+* the divider's first stage and the serializer loads
+cdivider clk 0 2f
+cloadp clkp 0 20f
+cloadn clkn 0 20f"""
+        saved = "v(osc) v(clk) v(clkp) v(clkn)"
+    else:
+        output = """* the divider's first stage and obuf's input stage
+cdivider clk 0 2f
+cbuffer clk 0 12f"""
+        saved = "v(osc) v(clk)"
+    # An off band capacitor's bottom plate is held at vdd by a weak pull-up
+    # that would take about 10 ns to charge it from 0 V.
+    plates = " ".join(f"v(xring.xstage{stage}.bottom{bit})={{vdd}}" for stage in (1, 2, 3)
+                      for bit in (3, 2, 1, 0) if not (band >> bit) & 1)
+    plates = f".ic {plates}" if plates else ""
     return f"""duty: ring, restore and output buffer
 .include {header}
 .include {netlist}
 
 vsupply vdd 0 {{vdd}}
 vtune vctrl 0 {vctrl:.6f}
-* the bias block's fixed header line: the header's unit diode at 50 uA
-nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
-iib ib 0 50u
-rib ib vdd 10meg
+* The bias's fixed header line is held at the unit diode's voltage, as its
+* filter holds it in the product. A diode at 50 uA would take about 16 ns to
+* charge the line's 2 pF decoupling from 0 V.
+vib ib 0 {ib:.6f}
 {sources}
 
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
 Xring ihdr_fixed ihdr_tune {bits} osc vdd 0 {names["ring"]}
 Xrestore osc clk vdd 0 {names["restore"]}
-Xobuf clk clkp clkn vdd 0 {names["obuf"]}
-* the divider's first stage and the serializer loads
-cdivider clk 0 2f
-cloadp clkp 0 20f
-cloadn clkn 0 20f
+{output}
 
-* The operating point is solved with one ring node low and the next high, so
-* the header lines start settled and the ring starts away from its balanced point.
+* No operating point is solved, because the ring's operating point failed at ff
+* in range 0 at the window's top. The run starts from one ring node low and the
+* next high with the header's supply at vdd. Nodes not named start at 0 V.
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
-.tran 1p {stop:.4g} 0 2p
-.options method=trap chgtol=1e-17 itl1=500 gminsteps=100
+{plates}
+.tran 1p {stop:.4g} 0 2p uic
+.options method=trap chgtol=1e-17
 .control
 run
-wrdata waves.txt v(osc) v(clk) v(clkp) v(clkn)
+wrdata waves.txt {saved}
 echo RUN COMPLETE
 .endc
 .end
 """
 
 
-def simulate(folder, text):
+def simulate(folder, text, names=("osc", "clk", "clkp", "clkn")):
     spice.run(folder, text)
-    return spice.waveforms(folder / "waves.txt", ["osc", "clk", "clkp", "clkn"])
+    return spice.waveforms(folder / "waves.txt", list(names))
 
 
 # TUNING
 class Ring:
-    """Nominal ring (no mismatch) through restore and obuf, frequency by band and
-    vctrl in one coarse range."""
+    """Ring through restore, frequency by band and vctrl in one coarse range."""
 
-    def __init__(self, work, header, netlist, names, vdd, range_code=0):
+    def __init__(self, work, header, netlist, names, vdd, ib, range_code=0):
         self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
+        self.ib = ib
         self.range_code = range_code
         self.cache = {}
         self.runs = itertools.count()
@@ -235,10 +273,12 @@ class Ring:
             with self.lock:
                 folder = self.work / f"tune{next(self.runs):03d}"
             text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd,
-                        self.range_code)
-            time, waves = simulate(folder, text)
-            # the slowest bands give only about four cycles in the window
-            self.cache[key] = frequency_hz(time, waves["clk"], FREQUENCY_FROM, cycles=3)
+                        self.ib, self.range_code, buffer=False)
+            time, waves = simulate(folder, text, ("osc", "clk"))
+            # The ring's own node is read. restore's delay still drifts while its
+            # bias settles, which made clk read 0.5 % slow at ss. The slowest
+            # bands give only about four cycles in the window.
+            self.cache[key] = frequency_hz(time, waves["osc"], FREQUENCY_FROM, cycles=3)
         return self.cache[key]
 
     def band_for(self, vctrl, reach_from_below, start=None):
@@ -340,7 +380,8 @@ def main():
     text = re.sub(r"\s+delvtrand=\S+", "", text)
     nominal.write_text(text)
     bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
-    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, code) for code in range(RANGES)]
+    ib = bias_line_v(work / "bias_line", header)
+    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, ib, code) for code in range(RANGES)]
     range_code, ring, band_low, band_high = choose_range(rings, bottom, top)
     with ThreadPoolExecutor(WORKERS) as pool:
         low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
@@ -357,11 +398,11 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
         (folder / "netlist.sp").write_text(text)
-        rings = [Ring(folder / f"range{code}", header, folder / "netlist.sp", names, vdd, code)
+        rings = [Ring(folder / f"range{code}", header, folder / "netlist.sp", names, vdd, ib, code)
                  for code in range(RANGES)]
         seed_range, band, vctrl = retune(rings, range_code, start, end == "low", bottom, top)
         time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl,
-                                                     DUTY_STOP, vdd, seed_range))
+                                                     DUTY_STOP, vdd, ib, seed_range))
         level = vdd / 2
         frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
         if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:

@@ -1,47 +1,119 @@
 * obuf
 
 .subckt obuf clk clkp clkn vdd vss wl=1
+
+* INPUT STAGE
+* Restore sees only this stage, a fixed load whatever the outputs do. The edge
+* is rounded before the coupling capacitor so that the corrector's bias moves
+* the switching instants by a useful amount (about 1.5 % duty per 10 mV).
+Rsoften clk soft {1.5k*rscale}                    $ 1.5k with about 12 fF rounds the edge to a near sine at 8 GHz
+Csoften soft vss {4f*cscale}                      $ with the coupling capacitor's 8 fF, about 18 ps
+Ccouple soft in {8f*cscale}                       $ large against the input gates' 1 fF
+Rbias control in {5k*rscale}                      $ corner near 2 GHz with Ccouple, far below 8 GHz
+Cin in vss {cwire*wl}
+Nin_p mid in vdd vdd pmos_lvt nfin=3 l=21n        $ 4 to 3 puts the trip point near vdd/2
+Nin_n mid in vss vss nmos_lvt nfin=4 l=21n        $ as Nin_p
+Cmid mid vss {cwire*wl}
+
 * TRUE PATH
-* Inner stages are 3 to 2 and the drivers 5 to 4. The drivers' ratio sets the
-* level at which the two outputs cross, the inner ratio the difference between
-* the two paths' duty, so each is tuned apart.
-Nap a clk vdd vdd pmos_lvt nfin=3 l=21n          $ light, restore also drives the divider
-Nan a clk vss vss nmos_lvt nfin=2 l=21n          $ inner 3 to 2 with Nap
-C1 a vss {cwire*wl}
-Nbp truea a vdd vdd pmos_lvt nfin=6 l=21n        $ twice the first stage, 3 to 2
-Nbn truea a vss vss nmos_lvt nfin=4 l=21n        $ as Nbp
-C2 truea vss {cwire*wl}
-Ncp trueb truea vdd vdd pmos_lvt nfin=12 l=21n   $ twice truea's stage, 3 to 2
-Ncn trueb truea vss vss nmos_lvt nfin=8 l=21n    $ as Ncp
-C3 trueb vss {cwire*wl}
-Ndp clkp trueb vdd vdd pmos_lvt nfin=20 l=21n    $ 20 fF load at 8 GHz
-Ndn clkp trueb vss vss nmos_lvt nfin=16 l=21n    $ 5 to 4 with Ndp sets the crossing
-C4 clkp vss {cwire*wl}
+Ntrue1_p true1 mid vdd vdd pmos_lvt nfin=6 l=21n  $ 3 to 2, fanout of 2 from mid
+Ntrue1_n true1 mid vss vss nmos_lvt nfin=4 l=21n  $ as Ntrue1_p
+Ctrue1 true1 vss {cwire*wl}
+Ntrue2_p true2 true1 vdd vdd pmos_lvt nfin=12 l=21n $ twice true1's stage
+Ntrue2_n true2 true1 vss vss nmos_lvt nfin=8 l=21n  $ as Ntrue2_p
+Ctrue2 true2 vss {cwire*wl}
+* four units a device, so each driver's threshold mismatch averages over four
+Ndrive_p1 clkp true2 vdd vdd pmos_lvt nfin=5 l=21n $ 20 fins in all for 20 fF at 8 GHz
+Ndrive_p2 clkp true2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrive_p3 clkp true2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrive_p4 clkp true2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrive_n1 clkp true2 vss vss nmos_lvt nfin=4 l=21n $ 16 fins in all, 5 to 4 with the PMOS
+Ndrive_n2 clkp true2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Ndrive_n3 clkp true2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Ndrive_n4 clkp true2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Cclkp clkp vss {cwire*wl}
 
 * COMPLEMENT PATH
-* one inversion fewer, its first stage loaded to stand in for the missing one
-Nep compa clk vdd vdd pmos_lvt nfin=3 l=21n      $ as Nap, 20-fin load stands in for a stage
-Nen compa clk vss vss nmos_lvt nfin=2 l=21n      $ as Nep, 3 to 2
-C5 compa vss {cwire*wl}
-Nfp compb compa vdd vdd pmos_lvt nfin=12 l=21n   $ as Ncp
-Nfn compb compa vss vss nmos_lvt nfin=8 l=21n    $ as Ncn
-C6 compb vss {cwire*wl}
-Ngp clkn compb vdd vdd pmos_lvt nfin=20 l=21n    $ as Ndp
-Ngn clkn compb vss vss nmos_lvt nfin=16 l=21n    $ as Ndn
-C7 clkn vss {cwire*wl}
+* The pass gate stands in for true1's inversion, so both paths are three
+* stages deep after mid.
+Npass_n pass vdd mid vss nmos_lvt nfin=4 l=21n    $ always on, about true1's delay into the next stage
+Npass_p pass vss mid vdd pmos_lvt nfin=4 l=21n    $ as Npass_n, no threshold drop either way
+Cpass pass vss {cwire*wl}
+Ncomp2_p comp2 pass vdd vdd pmos_lvt nfin=12 l=21n $ as Ntrue2_p
+Ncomp2_n comp2 pass vss vss nmos_lvt nfin=8 l=21n  $ as Ntrue2_n
+Ccomp2 comp2 vss {cwire*wl}
+Ndrivc_p1 clkn comp2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrivc_p2 clkn comp2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrivc_p3 clkn comp2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrivc_p4 clkn comp2 vdd vdd pmos_lvt nfin=5 l=21n $ as Ndrive_p1
+Ndrivc_n1 clkn comp2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Ndrivc_n2 clkn comp2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Ndrivc_n3 clkn comp2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Ndrivc_n4 clkn comp2 vss vss nmos_lvt nfin=4 l=21n $ as Ndrive_n1
+Cclkn clkn vss {cwire*wl}
 
 * CROSS-COUPLED PAIRS
 * weak inverters back to back hold each pair of opposite nodes to one crossing
-Nxap compa truea vdd vdd pmos_lvt nfin=2 l=21n   $ weaker than Nep and Nen, which drive compa
-Nxan compa truea vss vss nmos_lvt nfin=1 l=21n   $ as Nxap
-Nxbp truea compa vdd vdd pmos_lvt nfin=2 l=21n   $ as Nxap, weaker than Nbp and Nbn
-Nxbn truea compa vss vss nmos_lvt nfin=1 l=21n   $ as Nxbp
-Nxcp compb trueb vdd vdd pmos_lvt nfin=3 l=21n   $ a quarter of the inner stage
-Nxcn compb trueb vss vss nmos_lvt nfin=2 l=21n   $ as Nxcp
-Nxdp trueb compb vdd vdd pmos_lvt nfin=3 l=21n   $ as Nxcp
-Nxdn trueb compb vss vss nmos_lvt nfin=2 l=21n   $ as Nxcp
-Nxep clkn clkp vdd vdd pmos_lvt nfin=3 l=21n     $ 3 of the driver's 20 PMOS fins
-Nxen clkn clkp vss vss nmos_lvt nfin=2 l=21n     $ as Nxep
-Nxfp clkp clkn vdd vdd pmos_lvt nfin=3 l=21n     $ as Nxep
-Nxfn clkp clkn vss vss nmos_lvt nfin=2 l=21n     $ as Nxep
+Nxa_p pass true1 vdd vdd pmos_lvt nfin=2 l=21n    $ a third of true1's stage
+Nxa_n pass true1 vss vss nmos_lvt nfin=1 l=21n    $ as Nxa_p
+Nxb_p true1 pass vdd vdd pmos_lvt nfin=2 l=21n    $ as Nxa_p
+Nxb_n true1 pass vss vss nmos_lvt nfin=1 l=21n    $ as Nxa_p
+Nxc_p comp2 true2 vdd vdd pmos_lvt nfin=3 l=21n   $ a quarter of the inner stage
+Nxc_n comp2 true2 vss vss nmos_lvt nfin=2 l=21n   $ as Nxc_p
+Nxd_p true2 comp2 vdd vdd pmos_lvt nfin=3 l=21n   $ as Nxc_p
+Nxd_n true2 comp2 vss vss nmos_lvt nfin=2 l=21n   $ as Nxc_p
+Nxe_p clkn clkp vdd vdd pmos_lvt nfin=3 l=21n     $ 3 of the driver's 20 PMOS fins
+Nxe_n clkn clkp vss vss nmos_lvt nfin=2 l=21n     $ as Nxe_p
+Nxf_p clkp clkn vdd vdd pmos_lvt nfin=3 l=21n     $ as Nxe_p
+Nxf_n clkp clkn vss vss nmos_lvt nfin=2 l=21n     $ as Nxe_p
+
+* DUTY CORRECTOR
+* Always on, part of the design and not a trim. The difference of the two
+* outputs' averages is amplified onto the input stage's bias, which moves both
+* outputs' edges against the error. The averaging capacitor sits between the
+* two averages, so their common level settles in a few cycles while their
+* difference settles slowly. The amplifier's devices are split into units to
+* average their threshold mismatch, which sets the corrector's own offset.
+Raverage_p clkp average_p {20k*rscale}            $ 20k and the 100 fF across give 4 ns on the difference
+Raverage_n clkn average_n {20k*rscale}            $ as Raverage_p
+Caverage average_p average_n {100f*cscale}        $ leaves about 3 mV of difference ripple at 8 GHz
+Caverage_p average_p vss {cwire*wl}
+Caverage_n average_n vss {cwire*wl}
+Rtail tail vss {1k*rscale}                        $ about 80 uA at tt from inputs near vdd/2
+Ctail tail vss {cwire*wl}
+* the diode side follows average_n, so control falls when clkp is high too long
+Npair_a1 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ eight units a side, offset about 6 mV
+Npair_a2 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a3 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a4 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a5 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a6 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a7 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_a8 mirror average_n tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b1 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b2 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b3 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b4 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b5 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b6 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b7 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Npair_b8 control average_p tail vss nmos_slvt nfin=2 l=21n $ as Npair_a1
+Nload_a1 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ long and narrow, low gm against the pair's
+Nload_a2 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a3 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a4 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a5 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a6 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a7 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_a8 mirror mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b1 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b2 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b3 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b4 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b5 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b6 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b7 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Nload_b8 control mirror vdd vdd pmos_lvt nfin=1 l=42n $ as Nload_a1
+Cmirror mirror vss {cwire*wl}
+Ccontrol control vss {cwire*wl}
 .ends obuf

@@ -229,3 +229,44 @@ def test_retune_moves_to_the_nearest_range_that_reaches():
 def test_retune_with_no_range_reaching_raises():
     with pytest.raises(duty.MeasureError):
         duty.retune([ShiftedRing(0.3), ShiftedRing(0.4)], 0, None, True, 0.20, 0.50)
+
+
+# DECKS
+NAMES = {"vtoi": "vtoi__vtoi", "ring": "ring__ring", "restore": "restore__restore", "obuf": "obuf__obuf"}
+
+
+def run_deck(band, buffer=True):
+    return duty.deck("header.spice", "netlist.sp", NAMES, band, 0.35, 1.6e-9, 0.7, 0.324, 0, buffer)
+
+
+def test_off_band_plates_start_at_vdd():
+    # band 5 has bits 3 and 1 off, so six plates over the three stages start at vdd
+    text = run_deck(5)
+    plates = [word for word in text.split() if word.startswith("v(xring.xstage")]
+    assert len(plates) == 6
+    assert all(word.endswith("bottom3)={vdd}") or word.endswith("bottom1)={vdd}") for word in plates)
+    assert "uic" in text and "vib ib 0 0.324000" in text
+
+
+def test_all_bands_on_leave_no_empty_initial_condition():
+    lines = [line.strip() for line in run_deck(15).splitlines()]
+    assert ".ic" not in lines
+    assert not any("bottom" in line for line in lines)
+
+
+def test_tuning_deck_leaves_out_the_buffer():
+    tuning, full = run_deck(2, buffer=False), run_deck(2)
+    assert "obuf__obuf" not in tuning and "v(clkp)" not in tuning
+    assert "Xobuf clk clkp clkn vdd 0 obuf__obuf" in full and "v(clkp) v(clkn)" in full
+
+
+def test_bias_line_reads_its_figure(monkeypatch, tmp_path):
+    monkeypatch.setattr(duty.spice, "run", lambda folder, text: "line_v = 3.2416665342e-01\nRUN COMPLETE\n")
+    assert duty.bias_line_v(tmp_path, "header.spice") == pytest.approx(0.32416665)
+
+
+@pytest.mark.parametrize("output", ["line_v = nan\n", "v(ib) = 3.24e-01\n", ""])
+def test_bias_line_without_its_figure_fails(monkeypatch, tmp_path, output):
+    monkeypatch.setattr(duty.spice, "run", lambda folder, text: output)
+    with pytest.raises(spice.BenchError):
+        duty.bias_line_v(tmp_path, "header.spice")
