@@ -18,5 +18,5 @@ an operating point (see duty-ff-operating-point). The bias line with its 2 pF
 decoupling charged from a 50 uA diode, and an off band capacitor's bottom plate
 charged through its weak pull-up with about 10 ns. The line is now held at the
 unit diode's voltage, which the bench finds once a corner, and the off bottom
-plates start at vdd. A nominal run at tt then drifts by 0.05 % between 1 and
-4.4 ns.
+plates start at vdd. In a nominal run of the duty deck at tt (band 2, vctrl
+0.364 V) the ring then drifts by 0.05 % between 1 and 4.4 ns.
