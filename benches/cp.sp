@@ -1,8 +1,9 @@
-* charge pump currents, matching over the tuning window, leakage and mismatch seeds
+* charge pump currents, matching over the tuning window, servo step, leakage and mismatch seeds
 
 * SUPPLY AND CONTROL VOLTAGE
 Vsupply vdd 0 {vdd}
-Vctrl vctrl 0 {vdd/2}
+* the step at 5 ns is for the servo's transient only
+Vctrl vctrl 0 dc {vdd/2} pwl(0 {vdd/2} 5n {vdd/2} 5.02n {vdd/2+0.01})
 
 * BIAS CURRENTS
 * from the bias block on its own rail, so I_cp carries the VDD/R law of ib_cp
@@ -28,26 +29,44 @@ Vcp_en cp_en 0 {vdd}
 Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd 0 cp
 
 .options method=trap
-.op
 
 .control
 * every analysis opens a new plot, so running figures are kept in shell variables
+set corner_temp = $temp
+set ok = 1
+
+* SERVO STEP
+* vctrl steps up 10 mV with the pump idle at code 32, and the replica must follow
+tran 10p 40n
+let error = v(xcp.replica) - v(vctrl)
+let final = error[length(error) - 1]
+let after = time gt 5.02e-9
+let away = abs(error - final) gt 0.5e-3
+let settle = 1e9*(vecmax(time*after*away) - 5.02e-9)
+let overshoot = 100*vecmax((error - final)*after)/0.01
+if abs(final) gt 5e-3
+  set ok = 0
+end
+set servo_settle = "$&settle"
+set servo_overshoot = "$&overshoot"
+
 op
 let high = v(vdd)
 let low_end = 0.2
 let high_end = high - 0.2
 let step_size = (high_end - low_end)/6
+let sweep_stop = high_end + step_size/4
 set high = "$&high"
 set low_end = "$&low_end"
 set high_end = "$&high_end"
 set step_size = "$&step_size"
-set ok = 1
+set sweep_stop = "$&sweep_stop"
 set worst_vmid = 0
 set worst_window = 0
 
 * CURRENTS BY CODE
-* every code at mid-supply; the operating code, 32 (about 70 uA, the code
-* calibration is expected to pick at tt), also at seven points from 0.2 V to
+* every code at mid-supply; the operating code, 32 (about 59 uA at tt, near the
+* code 30 that calibration picks there), also at seven points from 0.2 V to
 * VDD - 0.2 V for the matching figures
 let middle = $high/2
 set middle = "$&middle"
@@ -99,18 +118,21 @@ foreach bit 4 3 2 1 0
 end
 alter vup dc = $high
 alter vupb dc = 0
-dc vctrl $low_end $high_end $step_size
+dc vctrl $low_end $sweep_stop $step_size
 let current_up = i(vctrl)
 set up_plot = $curplot
 alter vup dc = 0
 alter vupb dc = $high
 alter vdn dc = $high
 alter vdnb dc = 0
-dc vctrl $low_end $high_end $step_size
+dc vctrl $low_end $sweep_stop $step_size
 let current_up = {$up_plot}.current_up
 let current_dn = -i(vctrl)
 alter vdn dc = 0
 alter vdnb dc = $high
+if length(current_dn) ne 7
+  set ok = 0
+end
 if vecmin(current_up) le 0
   set ok = 0
 end
@@ -133,10 +155,25 @@ op
 let power = -1e6*i(vsupply)*v(vdd)
 set power = "$&power"
 
-* LEAKAGE WITH THE PUMP OFF
+* LEAKAGE
+* into vctrl with cp_en low and UP and DN idle, at the corner's temperature and
+* at 125 C, then at 125 C with the pump enabled and idle (the lock point between
+* pulses) and with cp_en low while UP or DN is asserted
 alter vcp_en dc = 0
-set worst_leak = 0
-foreach drive 0 1 2
+op
+let leak = 1e9*abs(i(vctrl))
+set leak_off = "$&leak"
+option temp = 125
+op
+let leak = 1e9*abs(i(vctrl))
+set leak_hot = "$&leak"
+alter vcp_en dc = $high
+op
+let leak = 1e9*abs(i(vctrl))
+set leak_enabled_hot = "$&leak"
+alter vcp_en dc = 0
+set leak_driven_hot = 0
+foreach drive 1 2
   let up_level = $high*($drive eq 1)
   let dn_level = $high*($drive eq 2)
   let upb_level = $high - up_level
@@ -147,10 +184,11 @@ foreach drive 0 1 2
   alter vdnb dc = $&dnb_level
   op
   let leak = 1e9*abs(i(vctrl))
-  if leak gt $worst_leak
-    set worst_leak = "$&leak"
+  if leak gt $leak_driven_hot
+    set leak_driven_hot = "$&leak"
   end
 end
+option temp = $corner_temp
 alter vcp_en dc = $high
 alter vup dc = 0
 alter vupb dc = $high
@@ -168,7 +206,7 @@ end
 set worst_seed = 0
 foreach seed 1 2 3 4 5 6 7 8
   let state = 1000003*$seed
-  foreach device nbias1 nbias2 nbias3 nbias4 nugabias1 nugabias2 nugabias3 nugabias4 nreferencen1 nreferencen2 nreferencen3 nreferencen4 nreferencep1 nreferencep2 nreferencep3 nreferencep4 nswitchp_replica nswitchn_replica nupon nupoff ndnon ndnoff
+  foreach device nugabias1 nugabias2 nugabias3 nugabias4 nmirror_n nmirror_p ncolumn_n1 ncolumn_n2 ncopy_n ntriode_n ncolumn_p1 ncolumn_p2 ncopy_p ntriode_p nswitchp_replica nswitchn_replica nupon nupoff ndnon ndnoff
     let state = 16807*state - 2147483647*floor(16807*state/2147483647)
     let first = state/2147483647
     let state = 16807*state - 2147483647*floor(16807*state/2147483647)
@@ -186,7 +224,7 @@ foreach seed 1 2 3 4 5 6 7 8
       alter $name delvtrand = $&shift
     end
   end
-  foreach unit xreplican1 xreplican2 xsink2 xsink3a xsink3b xsink4a xsink4b xsink4c xsink4d xsink5a xsink5b xsink5c xsink5d xsink5e xsink5f xsink5g xsink5h
+  foreach unit xreference xreplican1 xreplican2 xsink2 xsink3a xsink3b xsink4a xsink4b xsink4c xsink4d xsink5a xsink5b xsink5c xsink5d xsink5e xsink5f xsink5g xsink5h
     foreach device nsink1 nsink2 nsink3 nsink4 ncascode
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647
@@ -225,7 +263,7 @@ foreach seed 1 2 3 4 5 6 7 8
     end
   end
   foreach unit xservo xfollower
-    foreach device ntailn1 ntailn2 npairn1 npairn2 nmirrorp1 nmirrorp2 nbiasn nbiasp ntailp1 ntailp2 npairp1 npairp2 nmirrorn1 nmirrorn2
+    foreach device ntailn1 ntailn2 npairn1 npairn2 nbiasn nbiasp ntailp1 ntailp2 npairp1 npairp2 nsource_p nmirror_p ncross_p nsink_n nmirror_n ncross_n noutp noutn
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
       let first = state/2147483647
       let state = 16807*state - 2147483647*floor(16807*state/2147483647)
@@ -267,11 +305,16 @@ end
 if $ok eq 1
   echo "mismatch_vmid_pct = $worst_vmid"
   echo "mismatch_window_pct = $worst_window"
-  echo "leak_off_na = $worst_leak"
+  echo "leak_off_na = $leak_off"
+  echo "leak_hot_na = $leak_hot"
+  echo "leak_enabled_hot_na = $leak_enabled_hot"
+  echo "leak_driven_hot_na = $leak_driven_hot"
+  echo "servo_settle_ns = $servo_settle"
+  echo "servo_overshoot_pct = $servo_overshoot"
   echo "cp_power_uw = $power"
   echo "mismatch_seed_max_pct = $worst_seed"
 else
-  echo "error: a pump current was zero or reversed"
+  echo "error: a pump current was zero or reversed, the window sweep was short, or the servo missed vctrl"
 end
 .endc
 

@@ -3,14 +3,12 @@
 .subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 cp_en ib ib_uga vctrl vdd vss wl=1
 
 * BIAS
-* ib is the bias's VDD/(7 R) current, 10 uA at tt, and I_cp is code x 2.5 uA
+* ib is the bias's VDD/(7 R) current, 10 uA at tt, and I_cp is code x 2 uA
 * scaled by it. I_cp R1 therefore holds at every R corner and moves with VDD
 * as the calibration taps do. Its temperature law is that of the reference:
 * flat, the sense node within 1 % from -40 to 125 C.
-Nbias1 ib ib vss vss nmos_lvt nfin=1 l=168n            $ four 2.5 uA instances, the same unit as every sink
-Nbias2 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
-Nbias3 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
-Nbias4 ib ib vss vss nmos_lvt nfin=1 l=168n              $ as Nbias1
+Xreference ib ib cascode_n vss cp_sink wl={wl}            $ a sink unit as the diode, so every sink copies it at its own drain level
+Xreference_quarter ib ib cascode_n vss cp_sink_quarter wl={wl} $ with it 2 uA a code, so the calibrated code sits near 30 with steps under 4 %
 Nugabias1 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ the 2.5 uA unit the UGA tails copy
 Nugabias2 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
 Nugabias3 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
@@ -18,44 +16,53 @@ Nugabias4 ib_uga ib_uga vss vss nmos_lvt nfin=1 l=168n   $ as Nugabias1
 Cib ib vss {cwire*wl}
 Cib_uga ib_uga vss {cwire*wl}
 
-* cascode gates from a divider, so the sinks and sources keep about 0.12 V each
-Rcascode_top vdd cascode_n {160k*rscale}
-Rcascode_mid cascode_n cascode_p {410k*rscale}
-Rcascode_bottom cascode_p vss {130k*rscale}
-Ccascode_n cascode_n vss {100f*cscale}
-Ccascode_p cascode_p vss {100f*cscale}
-
-* P-SIDE REFERENCE
-* The servo adds or takes up to 5 uA at the diode, so vbp moves the sources by about -+50 %.
-Nreferencen1 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ 1:1 copy of Nbias1, four give 10 uA
-Nreferencen2 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
-Nreferencen3 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
-Nreferencen4 vbp ib vss vss nmos_lvt nfin=1 l=168n       $ as Nreferencen1
-Nreferencep1 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ one source unit without its cascode
-Nreferencep2 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
-Nreferencep3 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
-Nreferencep4 vbp vbp vdd vdd pmos_lvt nfin=2 l=168n      $ as Nreferencep1
-Cvbp vbp vdd {200f*cscale}                              $ quiet gate line for 64 sources
+* CASCODE BIAS
+* Each cascode gate sits on a copy of the cascode at its own density, stacked on a
+* device held in triode, so the sinks and sources keep about 0.1 V each at every
+* corner. The columns take 5 uA from ib through a P copy of the sink unit.
+Nmirror_n pmirror ib vss vss nmos_lvt nfin=1 l=168n      $ 2.5 uA, the sink unit's device
+Nmirror_p pmirror pmirror vdd vdd pmos_lvt nfin=2 l=168n $ diode at the source unit's density
+Ncolumn_n1 cascode_n pmirror vdd vdd pmos_lvt nfin=2 l=168n $ two 2.5 uA copies, 5 uA into the N column
+Ncolumn_n2 cascode_n pmirror vdd vdd pmos_lvt nfin=2 l=168n $ as Ncolumn_n1
+Ncopy_n cascode_n cascode_n knee_n vss nmos_lvt nfin=1 l=42n $ the sink cascode's 5 uA a fin
+Ntriode_n knee_n cascode_n vss vss nmos_lvt nfin=1 l=84n  $ triode at 4x minimum length, 0.09 to 0.11 V across over the corners
+Ncolumn_p1 cascode_p ib vss vss nmos_lvt nfin=1 l=168n   $ two 2.5 uA copies, 5 uA out of the P column
+Ncolumn_p2 cascode_p ib vss vss nmos_lvt nfin=1 l=168n   $ as Ncolumn_p1
+Ncopy_p cascode_p cascode_p knee_p vdd pmos_lvt nfin=1 l=42n $ the source cascode's 5 uA a fin
+Ntriode_p knee_p cascode_p vdd vdd pmos_lvt nfin=1 l=63n  $ as Ntriode_n, a shorter device for the weaker PMOS
+Ccascode_n cascode_n vss {20f*cscale}                   $ quiet gate lines under the switching drains
+Ccascode_p cascode_p vdd {20f*cscale}                   $ as Ccascode_n
+Cpmirror pmirror vdd {cwire*wl}
+Cknee_n knee_n vss {cwire*wl}
+Cknee_p knee_p vss {cwire*wl}
+Ccascode_n_wire cascode_n vss {cwire*wl}
+Ccascode_p_wire cascode_p vss {cwire*wl}
 
 * REPLICA
 * two units each way, always on, with switches held closed like the pump's own
 Xreplicap1 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
 Xreplicap2 replica_mid_p vbp cascode_p vdd vss cp_source wl={wl}
-Nswitchp_replica replica vss replica_mid_p vdd pmos_lvt nfin=4 l=21n $ switch densities match the pump at code 32
-Nswitchn_replica replica vdd replica_mid_n vss nmos_lvt nfin=4 l=21n $ as Nswitchp_replica, 4 fins for 2 units
+Nswitchp_replica replica vss replica_mid_p vdd pmos_slvt nfin=8 l=21n $ switch densities match the pump at code 32
+Nswitchn_replica replica vdd replica_mid_n vss nmos_slvt nfin=4 l=21n $ as Nswitchp_replica
 Xreplican1 replica_mid_n ib cascode_n vss cp_sink wl={wl}
 Xreplican2 replica_mid_n ib cascode_n vss cp_sink wl={wl}
-Creplica replica vss {500f*cscale}                     $ meant as the servo loop's dominant pole
+Creplica replica vss {cwire*wl}
 Creplica_mid_p replica_mid_p vss {cwire*wl}
 Creplica_mid_n replica_mid_n vss {cwire*wl}
 
-* SERVO AND DUMP FOLLOWER
-* the servo's output current lands on the low-impedance P diode, so its own pole is far out
+* SERVO
+* The servo drives the source gate line itself. The Miller capacitor across the
+* replica's P units makes that line the loop's dominant pole, so the servo
+* integrates, and Rzero moves the Miller zero into the left half plane.
 Xservo replica vctrl vbp ib_uga vdd vss uga wl={wl}
-Xfollower vctrl dump dump ib_uga vdd vss uga wl={wl}
+Cmiller vbp miller {200f*cscale}          $ 10 ns settling at ss without overshoot
+Rzero miller replica {20k*rscale}
+Cvbp vbp vdd {50f*cscale}                               $ quiet gate line for 64 sources
+Cmiller_wire miller vss {cwire*wl}
+
+* DUMP FOLLOWER
+Xfollower vctrl dump dump ib_uga vdd vss uga wl={wl} drive=8
 Cdump dump vss {200f*cscale}                            $ holds the dump node through a pulse
-Ccascode_n_wire cascode_n vss {cwire*wl}
-Ccascode_p_wire cascode_p vss {cwire*wl}
 
 * CURRENT SELECT
 * bit k adds 2^k units of 2.5 uA, all gated by cp_en
@@ -113,10 +120,12 @@ Xsink5h mid_n gate_n5 cascode_n vss cp_sink wl={wl}
 Cmid_n mid_n vss {cwire*wl}
 
 * STEERING
-Nupon vctrl upb mid_p vdd pmos_lvt nfin=16 l=21n         $ triode, 2 fins a 10 uA unit at code 32 as in the replica
-Nupoff dump up mid_p vdd pmos_lvt nfin=16 l=21n          $ as Nupon, same drop into dump
-Ndnon vctrl dn mid_n vss nmos_lvt nfin=16 l=21n          $ as Nupon, 2 fins a 10 uA unit at code 32
-Ndnoff dump dnb mid_n vss nmos_lvt nfin=16 l=21n         $ as Ndnon, same drop into dump
+* slvt, and the PMOS pair twice as wide as the NMOS pair, so that on the PFD's edges
+* both switches to vctrl conduct for the same time (static offset)
+Nupon vctrl upb mid_p vdd pmos_slvt nfin=32 l=21n         $ 4 fins a 10 uA unit at code 32, as in the replica
+Nupoff dump up mid_p vdd pmos_slvt nfin=32 l=21n          $ as Nupon, same drop into dump
+Ndnon vctrl dn mid_n vss nmos_slvt nfin=16 l=21n          $ 2 fins a 10 uA unit at code 32, as in the replica
+Ndnoff dump dnb mid_n vss nmos_slvt nfin=16 l=21n         $ as Ndnon, same drop into dump
 Cvctrl vctrl vss {cwire*wl}
 Cdump_wire dump vss {cwire*wl}
 
@@ -153,7 +162,7 @@ Cinner inner vss {cwire*wl}
 
 .subckt cp_sink_quarter drain gate cascode vss wl=1
 Nsink1 inner gate vss vss nmos_lvt nfin=1 l=168n         $ one of cp_sink's four devices
-Ncascode drain cascode inner vss nmos_lvt nfin=1 l=42n   $ smallest cascode, twice the density of cp_sink's
+Ncascode drain cascode inner vss nmos_lvt nfin=1 l=84n   $ one fin at twice the length, near cp_sink's 5 uA a fin
 Cinner inner vss {cwire*wl}
 .ends cp_sink_quarter
 
@@ -166,7 +175,7 @@ Cinner inner vss {cwire*wl}
 
 .subckt cp_source_quarter drain gate cascode vdd vss wl=1
 Nsource1 inner gate vdd vdd pmos_lvt nfin=2 l=168n       $ one of cp_source's four devices
-Ncascode drain cascode inner vdd pmos_lvt nfin=1 l=42n   $ smallest cascode, twice the density of cp_source's
+Ncascode drain cascode inner vdd pmos_lvt nfin=1 l=84n   $ as cp_sink_quarter's cascode
 Cinner inner vss {cwire*wl}
 .ends cp_source_quarter
 
