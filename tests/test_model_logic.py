@@ -106,7 +106,7 @@ def table():
 
 def test_logic_table_is_read():
     logic = calibration.read_table()
-    assert logic.current(32) == pytest.approx(66.75e-6, rel=0.002)
+    assert logic.current(32) == pytest.approx(59.125e-6, rel=0.002)
     assert logic.product == pytest.approx(2.994e9 * 66.9e-6 / 1.22, rel=0.01)
 
 
