@@ -27,3 +27,19 @@ this tree (reset pulse 19.8 ps at tt).
 3. PMOS switches of 12 fins (replica 3): -124 aC. Of 24 fins (replica 6):
    -58 aC, 0.79 ps. A wider PMOS switch carries the whole current at a
    smaller overdrive, so it conducts over more of its gate's edge.
+4. PMOS switches of 32 fins (replica 8), NMOS 16: -20 aC, 0.28 ps at 73 uA.
+
+## Result
+
+The pump as built (attempt 4, then 2 uA a code) gives, from `signoff sim
+signoff/dtcpll.toml cp_pulse` on 2026-12-21:
+
+| corner | net charge a cycle | I_cp from the late cycle | offset | reset pulse |
+|---|---|---|---|---|
+| tt | +28.9 aC | 59.2 uA | +0.49 ps | 19.9 ps |
+| ss | -11.3 aC | 46.7 uA | -0.24 ps | 25.4 ps |
+| ff | +43.1 aC | 80.3 uA | +0.54 ps | 15.6 ps |
+
+The margin at ff is small. The figure moves with the PFD's edges, so the pulsed
+bench must be rerun when the PFD changes. The wider PMOS pair also loads up and
+upb with about twice the gate of dn and dnb.
