@@ -24,7 +24,8 @@ against 5 %.
   its headroom.
 - The sinks' reference diode is a whole sink unit under its own cascode, so
   every sink copies ib at its own drain level. I_cp at code 32 rose from
-  56 uA (the plain diode with the new cascode bias) to 73 uA at tt, and I_cp's
+  56 uA (the plain diode with the new cascode bias) to 73 uA at tt, before the
+  reference was widened to 2 uA a code, and I_cp's
   departure from the VDD/R law fell from -7.7 % and +6.5 % at ss and ff to
   about -2 % and +4 %.
 
