@@ -4,7 +4,8 @@ Design review
 This is the project's one review table. The plan was reviewed three times:
 before any circuit existed (R1 to R15), by reading the plan and the
 specification again during the first build (S1 to S5), and after the first
-build landed, on its netlists, benches and CI run (N1 to N13). Each row gives
+build landed, on its netlists, benches and CI run (N1 to N13), with its
+lesser findings and those of the wire-load bench (L1 to L8). Each row gives
 the failing case, its severity, the fix, and the test or run that closes it,
 or the reason it is still open. Open rows carry a key of ``signoff/pending``.
 
@@ -51,6 +52,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        trim on the sampler servoed to zero mean sign.
      - Logic bench ``ssc_low_gain``: three SSC periods on a low-gain plant
        with +-15 ps offsets, jitter on and off: ``lol`` low, g within 1.4 %.
+       The trim's step follows a starved stage's current, not an inverter's
+       delay: ``sampler.trim_range_ps`` 83.8, 75.8 and 82.6 ps at tt, ss and
+       ff, mean steps 1.33, 1.20 and 1.31 ps (row ``sampler_trim_range``).
        The plant is built from typical scaled down, not from the ss corner's
        figures (pending ``review-r3-trim-servo``).
    * - R4
@@ -67,7 +71,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - high
      - ``restore``, AC-coupled and self-biased.
      - ``div.count_errors`` from the ring through ``restore`` (row
-       ``divider_count``); duty rows as in ``signoff/pending``.
+       ``divider_count``); duty rows met, see N6.
    * - R6
      - The range flag can never rise, because any sign flip restarts its run.
      - medium
@@ -101,6 +105,10 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - ``tests/test_model_spur.py`` plants 1.8 % and a 1 ps bow at ``|H| = 1``
        and finds -33.5 dBc; ``model.spur_dbc`` -51.8, -46.3 and -53.2 dBc at
        tt, ss and ff with the measured INL (row ``fractional_spur``).
+       ``dtc.inl_bow_ps`` at most 0.41 ps over tt, ss and ff at both
+       temperature ends, after the reset switch went to rvt against its
+       leakage at 125 C (row ``dtc_inl_bow``,
+       ``doc/notes/dtc-reset-switch-leakage.md``).
    * - R11
      - The chosen band may not reach the SSC range.
      - medium
@@ -130,8 +138,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The code settles with less margin than planned.
      - medium
      - DAC settles within 0.8 ns, margin stated as >= 0.3 ns.
-     - ``dtc.settle_ns`` (row ``dtc_settle``); open at ss 125 C, see
-       ``signoff/pending``.
+     - ``dtc.settle_ns`` (row ``dtc_settle``) 0.4 to 0.7 ns at every corner
+       and temperature end, 0.7 ns at ss 125 C, after Rstart and the ramp's
+       units were cut by a third (``doc/notes/dtc-start-settling-ss.md``).
    * - S1
      - The jitter estimate left out vtoi, bias and header noise.
      - high
@@ -143,7 +152,8 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The pump's mismatch offset and the SSC error can exhaust the trim.
      - high
      - 6-bit trim; the worst seed's offset goes to the model.
-     - ``cp.mismatch_seed_max_pct`` (reported, 7.94 % at ff); the model
+     - ``cp.mismatch_seed_max_pct`` (reported, 10.51 % at ff with the
+       integrating servo, ``stretch-cp_mismatch_seeds``); the model
        bench runs the plant with the worst seed's offset (``model.cp_seed_mismatch_pct``).
    * - S3
      - Lock stays asserted while the loop slips a cycle every thousand.
@@ -192,21 +202,43 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
    * - N4
      - The pump's servo is proportional; mismatch 4.7 to 29 %.
      - high
-     - Integrating servo, replica switches at the operating code.
-     - Pending for the next build (rows ``cp_mismatch_vmid``,
-       ``cp_mismatch_window`` in ``signoff/pending``).
+     - Integrating servo (a Miller capacitor on the source gate line is its
+       dominant pole), replica switches scaled to code 32, cascode gates from
+       replica devices, a rail-to-rail servo amplifier
+       (``doc/notes/cp-integrating-servo.md``).
+     - cp deck at code 32 over 0.20 V to VDD-0.20 V: ``cp.mismatch_window_pct``
+       0.20, 0.76 and 0.10 % at tt, ss and ff, at vmid 0.017, 0.056 and
+       0.006 %; ``cp.leak_hot_na`` 0.004 nA at tt 125 C (rows
+       ``cp_mismatch_vmid``, ``cp_mismatch_window``, ``cp_leak_hot``); the
+       servo settles a 10 mV step in 8.6, 12.0 and 5.5 ns with no overshoot.
+       The pulsed bench ``benches/cp_pulse.sp`` behind the PFD gives a static
+       offset of 0.49, 0.24 and 0.54 ps (row ``cp_static_offset``). Open: the
+       seeds' worst (``stretch-cp_mismatch_seeds``) and the leak with the
+       pump off while UP or DN is asserted (``cp-leak-driven``).
    * - N5
      - The DTC's t0 follows the unfiltered bias and VDD.
      - medium
-     - ib_dtc behind the bias low-pass now; the DAC's top from a threshold
-       replica is later work.
-     - DTC timing noise in the noise bench; t0 sensitivity to ib and VDD
-       pending for the next build (``review-n5-dtc-t0``).
+     - ib_dtc behind the bias low-pass. The DAC's top from a threshold
+       replica was tried three times and not kept: with 45 to 60 mV of
+       headroom at ss 125 C it broke the code's settling
+       (``doc/notes/dtc-t0-threshold-replica.md``).
+     - The dtc deck prints t0's change: ``dtc.t0_ib_ps_pct`` 3.58 to 9.97
+       ps/% and ``dtc.t0_vdd_ps_mv`` 0.37 to 0.91 ps/mV (stretch rows
+       ``dtc_t0_ib``, ``dtc_t0_vdd``); open as ``review-n5-dtc-t0``. DTC
+       timing noise in the noise bench (``dtc-jitter-edge``).
    * - N6
      - Duty misses 53 % at tt and ff and stops at ss.
      - high
-     - Equal-depth paths, a duty corrector if needed.
-     - Pending for the next build (rows ``duty_low``, ``duty_high``).
+     - Equal-depth paths of three stages after one fixed input stage,
+       four parallel driver units, and an always-on duty corrector (the two
+       outputs averaged, their difference fed back to the input stage's
+       bias): design, not trim (``doc/notes/obuf-duty-corrector.md``). The
+       duty bench tunes on the ring's own node and starts its ff runs from
+       fixed values.
+     - Duty bench, 32 seeds at both window ends: 48.89 to 51.99 % at tt,
+       48.51 to 51.22 % at ss, 48.94 to 52.27 % at ff (rows ``duty_low``,
+       ``duty_high``). The obuf deck drives the buffer from the ring through
+       restore with four mismatch draws.
    * - N7
      - The loop bench's ``sign_ok`` and ``locked`` are not evidence.
      - high
@@ -273,3 +305,63 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        the settling run (3 ps) and the +20 ps paired run (2 ps) stop about
        51.5 ps after a reference edge (``loop-ss-ff``), and the settling run
        costs 14.0 s a cycle at tt in CI against 10 (``loop-run-time``).
+   * - L1
+     - Restore drives the TSPC and obuf from one node, so the divider's
+       state-dependent load moves the output edges with the fractional
+       pattern.
+     - medium
+     - The divider has its own input buffer (a 2-fin then a 4-fin
+       inverter in ``blocks/mmd.sp``), and obuf one fixed input stage.
+     - ``div.clk_spread_ps``, the spread of restore's clk delay over mixed
+       moduli, fell from 0.33, 0.44 and 0.28 ps to 0.036, 0.061 and
+       0.034 ps at tt, ss and ff (row ``div_clk_isolation``).
+   * - L2
+     - Off band capacitors' bottom plates float.
+     - low
+     - Each plate is held to vdd by a 1-fin PMOS while its band is off.
+     - One-off decks at ss 125 C (``doc/notes/vco-band-bottom-hold.md``):
+       with every band off the plate sits at 0.63 V mean, without the holds
+       at 0.17 V and drifting; with every band on the holds move the
+       frequency by 0.0015 %. No bench row.
+   * - L3
+     - The pump's dump follower slews on long one-sided pulses.
+     - low
+     - The follower runs at 8 times its first drive, about 40 uA standing
+       and 80 uA peak.
+     - Not simulated on long one-sided pulses (``cp-dump-follower``).
+   * - L4
+     - The PFD's gain near lock is not in the model.
+     - medium
+     - The model bench measures the gain at each corner and the model runs
+       it; the calibration target divides by the typical 1.22.
+     - ``pfd.gain_near_lock`` 1.31, 1.44 and 1.25 at tt, ss and ff. The PFD
+       itself is not mended (``model-pfd-gain``).
+   * - L5
+     - The top band at ss 125 C leaves a margin that a drawn ring's wiring
+       (0.45 to 0.8 of the schematic) would use up.
+     - medium
+     - Wire loads doubled in the ``wl2`` bench; the datasheet states the
+       margin a drawn ring needs.
+     - ``wl2.vco_fmax_ghz`` 8.75 GHz at ss (8.76 at ``wl=1``);
+       ``wl2.vco_fmax_ss125_x08_ghz`` 7.01 GHz against 8.0, so a drawn ring
+       needs 10.0 GHz on the schematic (``ring-drawn-margin``).
+   * - L6
+     - The TSPC's swallow flop lost its swallow with wire loads doubled:
+       charge sharing lifted its internal node (found by the ``wl2`` bench).
+     - high
+     - The clock PMOS moved next to the node it guards, as in the other
+       flop (``doc/notes/div-tspc-swallow-charge-sharing.md``).
+     - ``wl2.stage1_fmax_ghz`` 20 GHz at ``wl=2`` at tt, ss and ff (0 before
+       the fix).
+   * - L7
+     - The DTC's threshold replica with a falling ramp leaves about 45 mV of
+       headroom at ss 125 C.
+     - medium
+     - Tried three times and not kept (N5).
+     - ``doc/notes/dtc-t0-threshold-replica.md``; ``review-n5-dtc-t0``.
+   * - L8
+     - The paired runs' vctrl difference (about 0.1 mV) is below the
+       default reltol times vctrl.
+     - medium
+     - The paired runs use reltol 1e-4.
+     - ``loop.pair_vctrl_uv`` 1702 uV at tt after ten cycles.
