@@ -152,3 +152,20 @@ note on dropped co-simulation edges).
 At 3 ps the solver sits on the limit between edges, so a reference cycle
 costs about 1070 points. The cost a cycle is then set by the time a point
 takes, about 10 ms for the settling deck on a loaded machine.
+
+## The settling run at ff on the rebuilt blocks
+
+The sampler's delay line was rebuilt (its trim capacitors are now driven
+device gates, so no plate floats), and the sampler deck at ff, bisected at a
+3 ps limit to within 0.008 ps of its decision point, never stopped with the
+old sense amplifier or the new one. So a sense amplifier firing from its
+balanced point does not by itself stop a run.
+
+The loop bench at ff on commit f2d5d2b (the new divider input buffer, DTC,
+sampler and output buffer, the old pump) fitted its corner (range and band
+as before, I_cp code 28, 81.4 uA) and its first transistor pre-run started
+within 0.036 % of 8.000 GHz. The settling pre-run stopped on a time step too
+small at 6.846 ns, cause unrecorded, 1.03 ns after a reference edge and not
+51.5 ps after one, with singular-matrix warnings at the operating point on
+the sampler's divd delay line, the pump's follower and cascode gates and
+the DTC's output. The run was stopped there, as the pump was being replaced.
