@@ -395,6 +395,10 @@ def fit_dtc(corner):
 
 
 # PUMP CURRENT
+PUMP_SWEEP_START = 0.1
+PUMP_SWEEP_POINTS = 4
+
+
 def pump_deck(corner, vctrl):
     width = bus_width("cp", "icp")
     lines = ["pump fit: I_cp against code at the lock vctrl"] + header(corner, ["cp"])
@@ -405,14 +409,20 @@ def pump_deck(corner, vctrl):
               "vcp_en cp_en 0 {vdd}"]
     lines += level_sources(corner, "icp", 0, width)
     lines += [".control", "set noaskquit"]
+    # An operating point straight at the lock vctrl fails for some codes with
+    # the integrating servo; a sweep up from PUMP_SWEEP_START carries each
+    # point's solution to the next and ends on vctrl.
+    step = (vctrl - PUMP_SWEEP_START) / PUMP_SWEEP_POINTS
+    sweep = f"dc vctrl {PUMP_SWEEP_START} {vctrl + step / 2:.6f} {step:.6f}"
     for code in range(2 ** width):
         lines += [f"alter vicp{bit} dc={corner.vdd * level}"
                   for bit, level in zip(reversed(range(width)), bits(code, width))]
         for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
             lines += [f"alter vup dc={corner.vdd * up}", f"alter vupb dc={corner.vdd * (1 - up)}",
                       f"alter vdn dc={corner.vdd * dn}", f"alter vdnb dc={corner.vdd * (1 - dn)}",
-                      "op", f"let current = i(vctrl)", f"echo {side}{code} = $&current",
-                      "destroy all"]
+                      sweep, "let current = i(vctrl)",
+                      "let value = current[length(current) - 1]",
+                      f"echo {side}{code} = $&value", "destroy all"]
     lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
