@@ -31,7 +31,12 @@ through a small parallel header (a fifth of the current), so neither the bias
 core's noise nor a mirror's diode noise reaches the ring unfiltered. A 2-bit
 range scales both headers beside the 16 capacitor bands. The pump's 6-bit
 current follows VDD/R of the filter's resistor kind, and the logic calibrates
-it from a K_vco count at the hold taps.
+it from a K_vco count at the hold taps. The pump's replica servo integrates on
+its own Miller capacitor, so UP and DN match within 0.8 % over the tuning
+window at every corner. The output buffer has equal-depth true and complement
+paths and an always-on duty-cycle corrector, which averages the two outputs
+and feeds their difference back to the buffer's input bias. It is part of the
+design and is never trimmed.
 
 ## Results
 
