@@ -10,16 +10,16 @@ first divider stage, with every subcircuit instance at wl=1 and again at wl=2
 in the same run. The ring and the DTC run at both temperature ends at each
 corner, the first stage at the corner's own temperature.
 
-Every figure below is from transistors on the schematic, from
-`signoff sim signoff/dtcpll.toml wl2 --corner CORNER` on commit 3faaf24, at
-tt, ss and ff. Pairs give -40 C / 125 C.
+Every figure below is from transistors on the schematic, from the `wl2` bench
+in the clean-clone CI run of commit 94197ab, at tt, ss and ff. Pairs give
+-40 C / 125 C.
 
 | Figure | Limit | tt, wl=1 | tt, wl=2 | ss, wl=1 | ss, wl=2 | ff, wl=1 | ff, wl=2 |
 |---|---|---|---|---|---|---|---|
 | lowest band frequency (GHz) | <= 7.0 | 4.275 / 4.261 | 4.274 / 4.260 | 2.840 / 2.855 | 2.840 / 2.855 | 6.569 / 6.427 | 6.567 / 6.425 |
 | highest band frequency (GHz) | >= 8.0 | 13.744 / 12.077 | 13.720 / 12.057 | 9.868 / 8.762 | 9.851 / 8.748 | 18.794 / 16.302 | 18.762 / 16.275 |
 | least band overlap (%) | >= 30 | 50.86 / 46.32 | 51.16 / 46.74 | 40.13 / 36.43 | 40.55 / 36.90 | 59.26 / 56.46 | 59.60 / 56.52 |
-| DTC span (ps) | >= 160 | 308.7 / 311.4 | 311.0 / 313.7 | 440.3 / 444.7 | 442.7 / 447.6 | 201.7 / 202.9 | 203.1 / 204.5 |
+| DTC span (ps) | >= 160 | 308.6 / 310.3 | 310.8 / 312.9 | 440.1 / 443.7 | 442.7 / 446.4 | 201.2 / 202.0 | 202.7 / 203.7 |
 | first stage, highest input (GHz) | >= 8.8 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 | >= 20 |
 
 The first stage divides right over the whole sweep, whose top is 20 GHz, at
@@ -30,7 +30,7 @@ both loads. Doubling the wire loads moves every margin by little:
 - The lowest band edge, tightest at ff -40 C, moves from 6.569 to 6.567 GHz
   against 7.0.
 - The least overlap rises by up to 0.5 points, and the DTC span grows by
-  0.5 to 0.8 %.
+  0.6 to 0.9 %.
 
 The ring moves so little because its 219 fF of fixed load a stage and its band
 capacitors dwarf a few tenths of a femtofarad a net. The doubling therefore
