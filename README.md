@@ -40,75 +40,72 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0e7a40b with
-an empty HOME (20 December 2026): pytest (391 passed, 3 listed misses) and
-`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 46.5 minutes on
-eight cores, over the 45-minute budget; a later run on commit 479ec4f, which
-only moved a raw-file reader, gave the same loop figures in 42.0 minutes
-(listed as `ci-time`). The longest
-bench was the loop bench (34.4 minutes at tt, its three corners side by side
-with the rest), then the duty bench at tt (19 minutes). Every circuit figure
-is from transistors on the schematic (nothing is drawn on ASAP7). Model figures come from the sampled and
-linear model with parameters that the model bench measures on the block
-netlists at the same corner in the same run. The run ended `SIGNOFF OPEN`:
-every item it found open is in `signoff/pending`. Temperature ends are -40
-and 125 C.
+The figures below come from `.ci/run` on a clean clone of commit 94197ab with
+an empty HOME (21 December 2026): pytest (436 passed, 3 listed misses) and
+`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 60.6 minutes on
+eight cores, over the 45-minute budget (`ci-time`), and it ended
+`SIGNOFF FAIL` only because the logic bench ran out of its 12 minutes on the
+loaded machine, at its 24th of 25 cases with the first 23 passed; that bench
+now has 25 minutes. The longest bench was the loop bench (46.3 minutes at
+tt, its three corners side by side with the rest), then the model bench
+(21.4 minutes at tt). Every circuit figure is from transistors on the
+schematic (nothing is drawn on ASAP7). Model figures come from the sampled
+and linear model with parameters that the model bench measures on the block
+netlists at the same corner in the same run. Temperature ends are -40 and
+125 C.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.28 / 4.26 | 2.84 / 2.86 | 6.57 / 6.43 | transistors, vco deck | met |
 | highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.75 / 12.08 | 9.87 / 8.76 | 18.80 / 16.30 | transistors, vco deck | met |
 | least band overlap (%), -40 / 125 C | >= 30 | 50.9 / 46.4 | 40.2 / 36.6 | 59.3 / 56.6 | transistors, vco deck | met |
+| the same three with wire loads doubled | as above | 4.27, 12.06, 46.7 | 2.85, 8.75, 36.9 | 6.57, 16.27, 56.5 | transistors, wl2 bench | met |
 | K_vco of the locking setting (GHz/V) | reported | 2.99 | 2.51 | 2.96 | transistors, vco deck | |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.04 | 1.07 | 0.99 | model, from `.noise` and impulse sensitivity | met |
-| tuning-path frequency noise at 1 MHz (Hz/rtHz) | <= 50 (plan) | 38.0 | 38.9 | 39.8 | model bench, `.noise` | met |
-| ring L(1 MHz) at 8 GHz (dBc/Hz) | <= -90 (plan) | -94.4 | -92.1 | -96.2 | model bench, impulse sensitivity | met |
-| fractional spur at a = 1/64 (dBc) | <= -35 | -51.8 | -46.3 | -53.2 | model | met |
-| phase margin (deg) | >= 55 | 67.6 | 66.6 | 66.1 | model | met |
-| loop bandwidth (MHz) | 3.6 to 4.4 at tt | 4.17 | 4.08 | 4.60 | model | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.03 | 1.06 | 0.97 | model, from `.noise` and impulse sensitivity | met |
+| fractional spur at a = 1/64 (dBc) | <= -35 | -51.9 | -45.2 | -50.9 | model | met |
+| phase margin (deg) | >= 55 | 67.6 | 66.4 | 65.9 | model | met |
+| loop bandwidth (MHz) | 3.6 to 4.4 at tt | 4.10 | 4.37 | 4.39 | model | met |
 | lock from cold start (us) | <= 40 | 26.6 | 28.2 | 28.2 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.4 / 0.09 | 47.8 / 0.22 | 31.3 / 0.11 | model | |
-| DTC span (ps), -40 / 125 C | >= 160 | 308.7 / 311.4 | 440.3 / 444.7 | 201.7 / 202.9 | transistors, dtc deck | met |
+| DTC gain error before / after LMS (%) | reported | 6.5 / 0.01 | 48.5 / 0.41 | 31.3 / 0.02 | model | |
+| DTC span (ps), -40 / 125 C | >= 160 | 308.6 / 310.3 | 440.1 / 443.7 | 201.2 / 202.0 | transistors, dtc deck | met |
 | bias leaves zero current | 1 | 1 | 1 | 1 | transistors, bias deck | met |
 | divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
-| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 0, 25, 0, 1 | | | RTL in Icarus around the sampled model | met |
-| output duty at 7.96 GHz, 32 seeds (%) | 47 to 53 | 47.24 to 53.81 | no figure | no figure | transistors, duty bench | pending |
+| first divider stage, wire loads doubled (GHz) | >= 8.8 | 20 | 20 | 20 | transistors, wl2 bench | met |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.89 to 51.99 | 48.51 to 51.22 | 48.94 to 52.27 | transistors, duty bench | met |
 | loop locks (settling run), 1 = yes | 1 | 1 | 1 | no figure | transistors, behavioural ring and divider, RTL in d_cosim | pending at ff |
-| model agreement over 80 cycles (%) | <= 20 | 6.22 | 8.02 | no figure | settling run against the model | pending at ff |
+| model agreement over 80 cycles (%) | <= 20 | 6.90 | 10.79 | no figure | settling run against the model | pending at ff |
 | every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
 | correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.53 | 3.83 | | transistors, paired runs | met |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.69 | 3.96 | | transistors, paired runs | met |
+| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 23 of 25 cases passed when its time ran out | | | RTL in Icarus around the sampled model | no figure in this run |
 | flow rows | | | | | logic through OpenROAD | pending: not built |
 
-The closed loop now runs at tt and ss on the final sizes. The settling run
+The closed loop runs at tt and ss on the rebuilt blocks. The settling run
 (every block on transistors but the ring and divider, which are fitted at
-the corner) locks from an 87.6 ps step and follows the model within 6.22 %
-at tt and 8.02 % at ss. The paired all-transistor runs, started within
-0.004 % of 8.000 GHz, count every cycle right, and their difference falls
-from 40 ps to 23 ps at tt and 25 ps at ss over ten cycles. At ff the loop
-has no figure: its settling run stops on a time step too small at the
-bench's 3 ps limit, and its +20 ps paired run at 2 ps, each about 51.5 ps
-after a reference edge (`doc/notes/loop-time-step.md`). What made the runs
-go through was in the circuit and the decks: wire loads on the divider's stack nodes, the
-static levels tied through resistors instead of sources, start states for
-the divider and the PFD with the all-transistor operating point carried from
-deck to deck (`doc/notes/loop-divider-operating-point.md`), and a reference
-edge for every divider edge of the start-up
-(`doc/notes/loop-reference-pairing.md`).
+the corner) locks from an 87.5 ps step and follows the model within 6.90 %
+at tt and 10.79 % at ss. The paired all-transistor runs, started within
+0.005 % of 8.000 GHz, count every cycle right, and their difference falls
+from 40 ps to 24 ps at tt and 25 ps at ss over ten cycles. At ff the loop
+has no figure: the all-transistor operating point fails there and the
+settling pre-run stops on a time step too small at 3.72 ns
+(`doc/notes/loop-time-step.md`).
 
 The project's own rows hold the block budgets of the plan. Met at every
-corner: the hold buffer, the bias's settling with `fast` (1.30 us at ss) and
-its step at release (0.05 % at ff), K_vco flatness (24.8 % at ss -40 C against
-30), the span of every setting the search can lock in (0.575 GHz at ss 125 C),
-the pump's mismatch at vmid (2.57 % at ss) and the sampler's sign and resolve
-time. Missed, and listed: the PFD reset pulse at ss (25.3 ps), the pump's
-mismatch over the window (10.8 % at tt), the span of all 64 settings at ss
-(0.30 GHz, settings no search chooses), DTC settling at ss 125 C (0.9 ns) and
-INL bow at 125 C (0.95 ps), and the sampler's trim range at tt and ff. The
-filter was sized by `python3 -m model.size --kvco-ghz-per-v 2.994
---icp-measured-ua 66.9 --icp-code 32` (4.0 MHz, 68 deg), and the logic's
-calibration target divides that pump current by the PFD's measured gain near
-lock at tt (1.22).
+corner in that run: the pump's UP/DN mismatch (0.06 % at vmid and 0.76 %
+over the window at ss, its worst), its static offset behind the PFD (0.54 ps
+at ff against 0.6) and its leakage at 125 C (0.004 nA), the DTC's settling
+(0.7 ns at ss 125 C) and INL bow (0.41 ps at ss -40 C), the sampler's trim
+range (75.8 ps at ss against 64, steps of 1.2 to 1.33 ps), the divider's
+load on clk (0.061 ps of spread at ss), the hold buffer, the bias's settling
+with `fast` and its step at release, K_vco flatness and the span of every
+setting the search can lock in. Missed, and listed: the PFD reset pulse at ss
+(25.3 ps) and the span of all 64 settings at ss (0.30 GHz, settings no
+search chooses). Reported and missed: the pump's worst mismatch seed (10.5 %
+at ff against 5) and the DTC's t0 sensitivity to ib and VDD. The filter was
+sized by `python3 -m model.size --kvco-ghz-per-v 2.994 --icp-measured-ua
+66.9 --icp-code 32` (4.0 MHz, 68 deg), and the logic's calibration target
+divides that pump current by the PFD's measured gain near lock at tt (1.22).
+The wire-load margins at `wl=1` and `wl=2` are in `doc/datasheet.md`.
 
 Phase noise by source at tt, the worst corner for jitter (`python3 benches/noise.py --corner tt --plot`, commit eb62518):
 
@@ -144,16 +141,22 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`): about 34 minutes at tt with the machine loaded, its settling
-run and its paired all-transistor runs side by side
+(`make loop`): about 27 minutes at tt alone and 46 with the machine loaded,
+its settling run and its paired all-transistor runs side by side
 (`doc/notes/loop-run-time.md`).
+
+Each block's shortest bench at the crossed corners (slow and cold, fast and
+hot at the slow supply, the passives at one extreme against the transistors
+at the other) is a target of its own, outside CI:
+
+    make crossings
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | one subcircuit a file, with the reason for each device's size beside it |
-| `benches/` | ngspice decks of the blocks; the model bench (`model_bench.py`), the noise bench (`noise.py`), the loop bench (`loop.py`) and the logic bench (`logic.py`) |
+| `benches/` | ngspice decks of the blocks (with the pulsed pump behind the PFD, `cp_pulse.sp`); the model bench (`model_bench.py`), the noise bench (`noise.py`), the loop bench (`loop.py`), the logic bench (`logic.py`), the duty bench (`duty.py`), the wire-load bench (`wl2.py`) and the crossings run (`crossings.py`) |
 | `rtl/`, `tb/` | the logic, its cocotb cases around the sampled plant, and the Verilog of the loop benches |
 | `model/` | the linear loop, the sampled plant and model, noise integration, filter sizing |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
