@@ -169,3 +169,11 @@ small at 6.846 ns, cause unrecorded, 1.03 ns after a reference edge and not
 51.5 ps after one, with singular-matrix warnings at the operating point on
 the sampler's divd delay line, the pump's follower and cascode gates and
 the DTC's output. The run was stopped there, as the pump was being replaced.
+
+In the clean-clone CI run of 94197ab (every block rebuilt, the new pump
+included) the ff bench ended after 9.8 minutes. The all-transistor operating
+point (`start_point`) failed with "Transient op failed, timestep too small",
+after singular-matrix warnings at the DTC's sense node and the PFD's UP
+output stage, and the settling pre-run stopped on a time step too small at
+3.72 ns, cause unrecorded, after warnings at the pump's UP switch and mirror
+nodes. The ff loop rows stay listed (`loop-ss-ff`).
