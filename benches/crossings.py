@@ -32,14 +32,21 @@ REFUSED = re.compile(r"never uses \{(\w+)\}")
 PARAM = re.compile(r"^\.param (rscale|cscale)=\S+\s*$", re.MULTILINE)
 
 
-def rows(text):
+def rows(text, bench=None):
     """Each row's verdict and its line of figures, from the sign-off's
-    output. Output without a row fails."""
+    output. A bench that no row uses gives its printed figures instead;
+    output with neither fails."""
     found = {}
     for line in text.splitlines():
         match = ROW.match(line.strip())
         if match:
             found[match.group(1)] = (match.group(2), match.group(3))
+    if not found and bench:
+        printed = [line.split(": ", 1)[1] for line in text.splitlines()
+                   if line.startswith(f"{bench} ") and ": " in line and " = " not in line
+                   and "=" in line.split(": ", 1)[1]]
+        if printed:
+            found["figures"] = ("printed", printed[0])
     if not found:
         raise BenchError("no row in the sign-off's output")
     return found
@@ -94,7 +101,7 @@ def cross(bench, name, corner, settings, build):
                    for line in log.splitlines() if re.match(r"^\s*\w+\s*=\s*\S+\s*$", line)}
         return {"stand-in": ("printed", ", ".join(f"{key}={value}" for key, value in
                                                    figures.items()))}
-    return rows(text)
+    return rows(text, bench)
 
 
 def main(argv=None):

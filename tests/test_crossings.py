@@ -58,3 +58,10 @@ def test_a_deck_without_scales_fails():
         crossings.cross_passives("* bench\n.param vdd=0.7\n", {"rscale": 0.8, "cscale": 0.8})
     with pytest.raises(BenchError):
         crossings.cross_passives(".param rscale=1.0\n", {"rscale": 0.8, "cscale": 0.8})
+
+
+def test_a_bench_no_row_uses_gives_its_figures():
+    text = "obuf tt: duty_p_pct=50.83, skew_ps=1.62\nNot a sign-off. Schematic of obuf\n"
+    assert crossings.rows(text, "obuf") == {"figures": ("printed", "duty_p_pct=50.83, skew_ps=1.62")}
+    with pytest.raises(BenchError):
+        crossings.rows("Not a sign-off. Schematic of obuf\n", "obuf")
