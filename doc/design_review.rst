@@ -301,10 +301,11 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        sources whose gate-current branches could not converge after a PWL
        corner, and dynamic start states (``doc/notes/loop-time-step.md``,
        ``doc/notes/loop-divider-operating-point.md``). The settling run runs
-       at 3 ps and the all-transistor runs at 2 ps at tt and ss. Open: at ff
-       the settling run (3 ps) and the +20 ps paired run (2 ps) stop about
-       51.5 ps after a reference edge (``loop-ss-ff``), and the settling run
-       costs 14.0 s a cycle at tt in CI against 10 (``loop-run-time``).
+       at 3 ps and the all-transistor runs at 2 ps at tt and ss. Open: at ff,
+       on the rebuilt blocks, the all-transistor operating point fails and
+       the settling pre-run stops at 3.72 ns (``loop-ss-ff``), and the
+       settling run costs 18.5 s a cycle at tt in the CI run of 94197ab
+       against 10 (``loop-run-time``).
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's
        state-dependent load moves the output edges with the fractional
