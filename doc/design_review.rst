@@ -255,9 +255,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - CI took 76 minutes with more runs to come.
      - high
      - The loop bench's runs side by side; faults at short benches.
-     - With the whole loop bench, CI took 42.0 minutes on the clean clone of
-       commit 479ec4f and 46.5 on that of 0e7a40b, against 45; the margin is
-       small and the aim of 30 is not met (``ci-time``, ``loop-run-time``).
+     - Open. With every bench giving figures (the duty bench at ss and ff,
+       the wire-load bench, the pulsed pump bench), CI took 60.6 minutes and
+       427 core-minutes on the clean clone of commit 94197ab against 45; the
+       loop bench (about 70 core-minutes a corner) and the model bench (about
+       45) must cost less (``ci-time``, ``loop-run-time``). The earlier 42.0
+       and 46.5 minutes came while the ff loop and the duty bench at ss and
+       ff stopped early.
    * - N9
      - A 1 kHz bias low-pass makes the search 24 x too slow.
      - high
