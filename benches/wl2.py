@@ -314,6 +314,13 @@ alter @Vstage_p[pwl] = stage_p
 tran 0.8p $&chirp_end 0 0.8p
 
 * FIRST STAGE SWEEP
+* Each segment is read in a divide-by-2 window and a divide-by-3 window.
+let window_periods = vector(2)
+let window_periods[0] = 2
+let window_periods[1] = 13
+let window_ratio = vector(2)
+let window_ratio[0] = 2
+let window_ratio[1] = 3
 let stage_fmax = 0
 let failed = 0
 let s = 0
@@ -321,33 +328,24 @@ while s < segments
   let period = segment_period[s]
   let start = segment_start[s]
   let passed = 1
-  let window = 2*period + start
-  let a = -1
-  let b = -1
-  let d = -1
-  meas tran a when v(stage_out)=threshold rise=1 td=$&window
-  meas tran b when v(stage_out)=threshold rise=2 td=$&window
-  meas tran d when v(stage_out)=threshold rise=3 td=$&window
-  if a < 0 or b < 0 or d < 0
-    let passed = 0
-  else
-    if abs((b - a)/period - 2) > 0.25 or abs((d - b)/period - 2) > 0.25
+  let w = 0
+  while w < 2
+    let window = window_periods[w]*period + start
+    let ratio = window_ratio[w]
+    let a = -1
+    let b = -1
+    let d = -1
+    meas tran a when v(stage_out)=threshold rise=1 td=$&window
+    meas tran b when v(stage_out)=threshold rise=2 td=$&window
+    meas tran d when v(stage_out)=threshold rise=3 td=$&window
+    if a < 0 or b < 0 or d < 0
       let passed = 0
+    else
+      if abs((b - a)/period - ratio) > 0.25 or abs((d - b)/period - ratio) > 0.25
+        let passed = 0
+      end
     end
-  end
-  let window = 13*period + start
-  let a = -1
-  let b = -1
-  let d = -1
-  meas tran a when v(stage_out)=threshold rise=1 td=$&window
-  meas tran b when v(stage_out)=threshold rise=2 td=$&window
-  meas tran d when v(stage_out)=threshold rise=3 td=$&window
-  if a < 0 or b < 0 or d < 0
-    let passed = 0
-  else
-    if abs((b - a)/period - 3) > 0.25 or abs((d - b)/period - 3) > 0.25
-      let passed = 0
-    end
+    let w = w + 1
   end
   if passed = 0
     let failed = 1
