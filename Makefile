@@ -1,11 +1,21 @@
-PYTHON ?= python3
 CONFIG := signoff/dtcpll.toml
 CORNER ?= tt
 
+# The Python packages go in the project's own environment, since a system
+# Python may refuse pip. Its bin comes first on PATH, so the benches that
+# signoff starts as python3 run in it too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 .PHONY: setup model loop crossings check test signoff behavioural clean
 
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV) || { apt-get update && apt-get install -y python3-venv && python3 -m venv $(VENV); }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 # MAIN JOB
 # The model bench at one corner through the sign-off command (block decks,
