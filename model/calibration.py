@@ -1,17 +1,32 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from model.modulator import GAIN_ONE, ROOT
+from model.modulator import GAIN_ONE, ROOT, rtl_depths
 
 # COUNT
-COUNT_CYCLES = 512
 COUNT_MODULUS = 26
 TAP_DIVISOR = 7               # the logic takes the hold step as VDD/7 between the taps
 F_REF = 312.5e6
+
+# A window reads its ideal count rounded down or up, as its phase falls. The
+# two draws that move the difference furthest give the calibration's ends.
+DRAWS = {
+    "floor": ("floor", "floor"),
+    "low": ("floor", "ceil"),    # hold_lo rounded down, hold_hi up: the largest difference, lowest gain
+    "high": ("ceil", "floor"),   # the smallest difference, highest gain
+}
+
+
+def kvco_window(root=ROOT):
+    """REF cycles of each hold-tap count, KVCO_WINDOW of the logic's package."""
+    values = rtl_depths(root)
+    if values.get("KVCO_WINDOW", 0) <= 0:
+        raise ValueError(f"{root}: the logic's package gives no KVCO_WINDOW")
+    return values["KVCO_WINDOW"]
 
 
 @dataclass(frozen=True)
@@ -23,19 +38,22 @@ class Table:
     target: int
     fraction_bits: int = 4
     vdd: float = 0.70         # V the logic assumes for the tap step
+    window: int = field(default_factory=kvco_window)
 
     def __post_init__(self):
         if len(self.icp) < 2 or any(not isinstance(v, int) or v < 0 for v in self.icp) or max(self.icp) == 0:
             raise ValueError("calibration table: I_cp must be whole numbers, not negative, one a code")
         if not isinstance(self.target, int) or self.target <= 0:
             raise ValueError("calibration table: the target must be a positive integer")
+        if not isinstance(self.window, int) or self.window <= 0:
+            raise ValueError("calibration table: the count window must be a positive number of cycles")
 
     def current(self, code):
         return self.icp[code] / 2 ** self.fraction_bits * 1e-6
 
     @property
     def kvco_per_count(self):
-        return COUNT_MODULUS / (COUNT_CYCLES / F_REF) / (self.vdd / TAP_DIVISOR)
+        return COUNT_MODULUS / (self.window / F_REF) / (self.vdd / TAP_DIVISOR)
 
     @property
     def product(self):
@@ -43,12 +61,13 @@ class Table:
         return self.target / 2 ** self.fraction_bits * 1e-6 * self.kvco_per_count
 
     @classmethod
-    def from_currents(cls, icp, product, fraction_bits=4, vdd=0.70):
+    def from_currents(cls, icp, product, fraction_bits=4, vdd=0.70, window=None):
         """A table in the logic's units from currents in A and a product in A Hz/V."""
+        window = kvco_window() if window is None else window
         scale = 2 ** fraction_bits * 1e6
-        per_count = COUNT_MODULUS / (COUNT_CYCLES / F_REF) / (vdd / TAP_DIVISOR)
+        per_count = COUNT_MODULUS / (window / F_REF) / (vdd / TAP_DIVISOR)
         return cls(tuple(round(i * scale) for i in icp), round(product / per_count * scale),
-                   fraction_bits, vdd)
+                   fraction_bits, vdd, window)
 
 
 def read_table(path=None):
@@ -70,33 +89,70 @@ def read_table(path=None):
     return Table(tuple(icp[c] for c in range(64)), int(target.group(1)), int(bits.group(1)))
 
 
-def counts(params, range_code, band, vctrl):
-    """Divider edges counted over the window at N = 26, floored as a counter
-    would, with the bias settled."""
+def ideal_count(params, range_code, band, vctrl, window):
+    """Divider edges over the window at N = 26 with the bias settled, before
+    the window's phase rounds it."""
     frequency = float(params.frequency(range_code, band, vctrl))
-    return math.floor(frequency * COUNT_CYCLES * params.t_ref / COUNT_MODULUS)
+    return frequency * window * params.t_ref / COUNT_MODULUS
 
 
-def count_difference(params, range_code, band):
-    return (counts(params, range_code, band, params.vmid + params.hold_step)
-            - counts(params, range_code, band, params.vmid - params.hold_step))
+def read(count, way):
+    if way == "floor":
+        return math.floor(count)
+    if way == "ceil":
+        return math.ceil(count)
+    raise ValueError(f"a count is read rounded 'floor' or 'ceil', not {way!r}")
 
 
-def kvco_estimate(params, range_code, band, table):
-    return count_difference(params, range_code, band) * table.kvco_per_count
+def count_difference(params, range_code, band, window=None, draw="floor"):
+    """hold_hi count less hold_lo count, each read the way `draw` names."""
+    window = kvco_window() if window is None else window
+    if draw not in DRAWS:
+        raise ValueError(f"no draw {draw!r}; the draws are {sorted(DRAWS)}")
+    low_way, high_way = DRAWS[draw]
+    low = ideal_count(params, range_code, band, params.vmid - params.hold_step, window)
+    high = ideal_count(params, range_code, band, params.vmid + params.hold_step, window)
+    return read(high, high_way) - read(low, low_way)
 
 
-def calibrate(params, range_code, band, table):
+def kvco_estimate(params, range_code, band, table, draw="floor"):
+    return count_difference(params, range_code, band, table.window, draw) * table.kvco_per_count
+
+
+def code_for(difference, table):
     """The logic's rule: the first code whose table current times the count
     difference comes nearest the target. It refuses a difference under 2
     counts or a best error over 1/16 of the target."""
-    difference = count_difference(params, range_code, band)
     errors = [abs(icp * difference - table.target) for icp in table.icp]
     code = int(np.argmin(errors))
     if difference < 2 or errors[code] * 16 > table.target:
-        raise ValueError(f"range {range_code} band {band}: calibration fails with a count "
-                         f"difference of {difference}")
+        raise ValueError(f"calibration fails with a count difference of {difference}")
     return code
+
+
+def calibrate(params, range_code, band, table, draw="floor"):
+    """The code that the logic sets from counts read the way `draw` names."""
+    difference = count_difference(params, range_code, band, table.window, draw)
+    try:
+        return code_for(difference, table)
+    except ValueError as error:
+        raise ValueError(f"range {range_code} band {band}, draw {draw}: {error}") from None
+
+
+def calibrate_draws(params, range_code, band, table):
+    """Codes of the two extreme draws, {'low': code, 'high': code}: the
+    lowest and the highest loop gain that the counts can give."""
+    return {draw: calibrate(params, range_code, band, table, draw) for draw in ("low", "high")}
+
+
+def worst_draw(gains, design):
+    """The draw whose loop gain is furthest from the design's, by ratio.
+    `gains` maps each draw to its loop gain."""
+    if not gains:
+        raise ValueError("no draws to choose from")
+    if design <= 0 or any(not math.isfinite(g) or g <= 0 for g in gains.values()):
+        raise ValueError(f"loop gains {gains} and design {design} must be positive")
+    return max(sorted(gains), key=lambda draw: abs(math.log(gains[draw] / design)))
 
 
 def design_gain(table, r1, n):

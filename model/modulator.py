@@ -20,20 +20,19 @@ SSC_FRACTION_BITS = 8
 FRAC_TOP = round(0.600 * FRAC_ONE)
 FRAC_BOTTOM = round(0.472 * FRAC_ONE)
 
-# TRIM SERVO
-TRIM_WINDOW = 64
-TRIM_THRESHOLD = 16
-
 
 def rtl_depths(root=ROOT):
     """Integer localparams of the logic's package, or of the core while no
-    package exists. The model copies its pipeline depths from here."""
+    package exists. The model copies its pipeline depths, the hold-tap count
+    window and the trim servo's threshold from here."""
     package = Path(root) / "rtl" / "dtcpll_pkg.sv"
     source = package if package.exists() else Path(root) / "rtl" / "dtcpll_core.sv"
     text = source.read_text()
     values = {name: int(value) for name, value in
               re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
-    missing = [name for name in ("LAUNCH_DEPTH", "SIGN_DEPTH") if name not in values]
+    needed = ("LAUNCH_DEPTH", "SIGN_DEPTH", "KVCO_WINDOW", "TRIM_THRESHOLD") if source == package else \
+        ("LAUNCH_DEPTH", "SIGN_DEPTH")
+    missing = [name for name in needed if name not in values]
     if missing:
         raise ValueError(f"{source}: no {', '.join(missing)}")
     return values
@@ -95,25 +94,37 @@ class SignSignLms:
 
 
 class TrimServo:
-    """Counts signs over a window and steps the REF delay one code towards
-    balance: mostly late signs delay REF more."""
+    """The logic's trim servo: a balance of signs in each half of the residue,
+    each saturating at the threshold of the RTL's package, and one step of the
+    REF delay when both halves lean the same way (mostly late delays REF more).
+    A DTC gain error leans the halves opposite ways, so it moves nothing."""
 
-    def __init__(self, trim=32, window=TRIM_WINDOW, threshold=TRIM_THRESHOLD):
+    def __init__(self, trim=32, threshold=None):
         self.trim = trim
-        self.window = window
-        self.threshold = threshold
-        self.count = 0
-        self.balance = 0
+        self.threshold = rtl_depths()["TRIM_THRESHOLD"] if threshold is None else threshold
+        if self.threshold <= 0:
+            raise ValueError(f"trim threshold {self.threshold} must be positive")
+        self.lower = 0
+        self.upper = 0
 
-    def update(self, late):
-        self.balance += 1 if late else -1
-        self.count += 1
-        if self.count == self.window:
-            if self.balance > self.threshold:
-                self.trim = min(self.trim + 1, 63)
-            elif self.balance < -self.threshold:
-                self.trim = max(self.trim - 1, 0)
-            self.count = self.balance = 0
+    def _moved(self, balance, late):
+        return min(balance + 1, self.threshold) if late else max(balance - 1, -self.threshold)
+
+    def update(self, late, residue=None):
+        """`late` and the residue of the same edge, as LMS takes them."""
+        if residue is None:
+            raise TypeError("the trim servo needs the residue of the edge whose sign it takes")
+        if residue >= FRAC_ONE // 2:
+            self.upper = self._moved(self.upper, late)
+        else:
+            self.lower = self._moved(self.lower, late)
+        full = self.threshold
+        if self.lower == full and self.upper == full:
+            self.trim = min(self.trim + 1, 63)
+            self.lower = self.upper = 0
+        elif self.lower == -full and self.upper == -full:
+            self.trim = max(self.trim - 1, 0)
+            self.lower = self.upper = 0
         return self.trim
 
 

@@ -4,12 +4,14 @@
 module div_count
   import dtcpll_pkg::*;
 #(
-  parameter int WINDOW = 512  // REF cycles a count
+  parameter int WINDOW      = COUNT_WINDOW,  // REF cycles a count
+  parameter int LONG_WINDOW = KVCO_WINDOW    // REF cycles a count opened with long_window
 ) (
   input  logic                  clock,
   input  logic                  reset_n,
   input  logic                  div,
-  input  logic                  restart,  // start a window on this cycle's edge
+  input  logic                  restart,      // start a window on this cycle's edge
+  input  logic                  long_window,  // with restart: the window is LONG_WINDOW cycles
   output logic [COUNT_BITS-1:0] count,
   output logic                  done      // count is new
 );
@@ -60,22 +62,31 @@ module div_count
   end
 
   // WINDOWS
-  // Windows follow one another, each closing snapshot opening the next.
-  logic [$clog2(WINDOW)-1:0] phase;
-  logic [COUNT_BITS-1:0]     base;
+  // Windows follow one another, each closing snapshot opening the next, and
+  // keep the length of the window that the last restart opened.
+  localparam int PHASE_BITS = $clog2(WINDOW > LONG_WINDOW ? WINDOW : LONG_WINDOW);
+
+  logic [PHASE_BITS-1:0] phase;
+  logic [PHASE_BITS-1:0] last_phase;
+  logic                  long_run;
+  logic [COUNT_BITS-1:0] base;
+
+  assign last_phase = long_run ? PHASE_BITS'(LONG_WINDOW - 1) : PHASE_BITS'(WINDOW - 1);
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      phase <= '0;
-      base  <= '0;
-      count <= '0;
-      done  <= 1'b0;
+      phase    <= '0;
+      long_run <= 1'b0;
+      base     <= '0;
+      count    <= '0;
+      done     <= 1'b0;
     end else begin
       done <= 1'b0;
       if (restart) begin
-        phase <= '0;
-        base  <= edges;
-      end else if (phase == WINDOW - 1) begin
+        phase    <= '0;
+        long_run <= long_window;
+        base     <= edges;
+      end else if (phase == last_phase) begin
         phase <= '0;
         base  <= edges;
         count <= edges - base;

@@ -56,6 +56,7 @@ module dtcpll_logic
   logic        restart;
   logic [23:0] frequency;
   logic [21:0] ssc_depth;
+  logic [21:0] ssc_spread;
   logic [13:0] ssc_half_period;
   logic [2:0]  mu_shift;
   logic [3:0]  band_value;
@@ -94,6 +95,7 @@ module dtcpll_logic
     .restart         (restart),
     .frequency       (frequency),
     .ssc_depth       (ssc_depth),
+    .ssc_spread      (ssc_spread),
     .ssc_half_period (ssc_half_period),
     .mu_shift        (mu_shift),
     .band_value      (band_value),
@@ -121,15 +123,17 @@ module dtcpll_logic
 
   // DIVIDER COUNT
   logic window_restart;
+  logic window_long;
   logic count_done;
 
   div_count div_count (
-    .clock   (\ref ),
-    .reset_n (reset_n),
-    .div     (div),
-    .restart (window_restart),
-    .count   (count),
-    .done    (count_done)
+    .clock       (\ref ),
+    .reset_n     (reset_n),
+    .div         (div),
+    .restart     (window_restart),
+    .long_window (window_long),
+    .count       (count),
+    .done        (count_done)
   );
 
   // SEQUENCER
@@ -139,7 +143,7 @@ module dtcpll_logic
   logic load;
   logic [23:0] centre;
 
-  assign centre = frequency - (ssc_enable ? 24'(ssc_depth >> 1) : 24'd0);
+  assign centre = frequency - (ssc_enable ? 24'(ssc_spread >> 1) : 24'd0);
 
   sequencer sequencer (
     .clock          (\ref ),
@@ -152,6 +156,7 @@ module dtcpll_logic
     .gain           (gain),
     .trim_ok        (trim_ok),
     .window_restart (window_restart),
+    .window_long    (window_long),
     .band           (search_band),
     .range          (search_range),
     .icp            (search_icp),
@@ -184,7 +189,7 @@ module dtcpll_logic
     .clear       (!lock),
     .enable      (ssc_enable && lock),
     .word        (frequency),
-    .depth       (ssc_depth),
+    .depth       (ssc_spread),
     .half_period (ssc_half_period),
     .frac        (frac)
   );
@@ -264,6 +269,7 @@ module dtcpll_logic
     .enable  (warm[SIGN_DEPTH-1] && !trim_override),
     .load    (load),
     .late    (late),
+    .upper   (residue_line[SIGN_DEPTH-2][FRAC_BITS-1]),
     .trim    (servo_trim)
   );
 

@@ -18,6 +18,16 @@ package dtcpll_pkg;
   localparam logic [15:0] NOISE_SEED = 16'hACE1;  // dither LFSR after reset
   localparam int COUNT_BITS         = 12;
 
+  // COUNT WINDOWS
+  // Each count of div reads one either side of its ideal from the window's
+  // phase, so the K_vco difference of two counts can be two off. The hold-tap
+  // windows are long enough for that to stay within the calibration's budget.
+  localparam int COUNT_WINDOW = 512;   // REF cycles a search or lock count
+  localparam int KVCO_WINDOW  = 1792;  // REF cycles a count at each hold tap
+
+  // TRIM SERVO
+  localparam int TRIM_THRESHOLD = 8;   // net signs in each half of the residue before a step
+
   localparam logic [3:0] PROGRAM_BASE   = 4'd9;   // modulus 25
   localparam logic [3:0] PROGRAM_SEARCH = 4'd10;  // modulus 26
 

@@ -21,6 +21,7 @@ module registers (
   output logic        restart,
   output logic [23:0] frequency,
   output logic [21:0] ssc_depth,
+  output logic [21:0] ssc_spread,       // depth in use, no deeper than the frequency word
   output logic [13:0] ssc_half_period,
   output logic [2:0]  mu_shift,
   output logic [3:0]  band_value,
@@ -104,6 +105,26 @@ module registers (
     endcase
   end
 
+  // SPREAD IN USE
+  // A down-spread deeper than the frequency word would wrap below modulus 25,
+  // and so would the SSC centre that the search aims at. The spread is cut to
+  // the word, and the clamped bit is set when SSC on meets such a pair.
+  logic spread_short;
+  logic spread_clamped;
+  logic spread_clamped_before;
+  logic spread_event;
+
+  assign spread_short   = {2'b00, ssc_depth} > frequency;
+  assign ssc_spread     = spread_short ? frequency[21:0] : ssc_depth;
+  assign spread_clamped = ssc_enable && spread_short;
+  assign spread_event   = spread_clamped && !spread_clamped_before;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      spread_clamped_before <= 1'b0;
+    else
+      spread_clamped_before <= spread_clamped;
+
   // SETTINGS
   logic clamp_flag;
 
@@ -128,8 +149,10 @@ module registers (
       clamp_flag      <= 1'b0;
     end else begin
       restart <= 1'b0;
+      if (spread_event)
+        clamp_flag <= 1'b1;
       if (write) begin
-        clamp_flag <= clamp_flag | clamped;
+        clamp_flag <= clamp_flag | clamped | spread_event;
         case (word)
           CONTROL: begin
             ssc_enable    <= written[0];
@@ -148,7 +171,7 @@ module registers (
           ICP:       icp_value       <= written[5:0];
           GAIN:      gain_value      <= written[13:0];
           TRIM:      trim_value      <= written[5:0];
-          STATUS:    if (pwdata[4]) clamp_flag <= clamped;
+          STATUS:    if (pwdata[4]) clamp_flag <= spread_event;
           default: ;
         endcase
       end

@@ -14,6 +14,7 @@ module sequencer
   input  logic [13:0]           gain,            // g in use
   input  logic                  trim_ok,
   output logic                  window_restart,
+  output logic                  window_long,     // the window opened is a hold-tap count
   output logic [3:0]            band,
   output logic [1:0]            range,
   output logic [5:0]            icp,
@@ -398,6 +399,7 @@ module sequencer
   assign load           = state == CLOSE;
   assign lock           = state == LOCKED;
   assign window_restart = (state == SETTLE && timer == 0) || (state == CLOSE && timer == 0);
+  assign window_long    = hold_lo || hold_hi;
   assign state_code     = state;
 
 endmodule

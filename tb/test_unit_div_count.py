@@ -4,11 +4,13 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 REF_PS = 3200
 WINDOW = 512
+LONG_WINDOW = 1792
 
 
 async def counts(dut, div_ps, windows, start_ps=0):
     dut.reset_n.value = 0
     dut.restart.value = 0
+    dut.long_window.value = 0
     dut.div.value = 0
     Clock(dut.clock, REF_PS, unit="ps").start(start_high=True)
     await Timer(start_ps + 7, unit="ps")
@@ -48,12 +50,12 @@ async def no_div(dut):
     assert seen == [0, 0, 0], f"counts with div stopped: {seen}"
 
 
-@cocotb.test()
-async def restart_aligns(dut):
-    """A restart opens a full window from that edge."""
+async def restarted_window(dut, long_window):
+    """Cycles from a restart to its window's count, and the count, with div at 3 ns."""
     div_ps = 3000
     dut.reset_n.value = 0
     dut.restart.value = 0
+    dut.long_window.value = 0
     Clock(dut.clock, REF_PS, unit="ps").start(start_high=True)
     Clock(dut.div, div_ps, unit="ps").start()
     await Timer(5 * REF_PS, unit="ps")
@@ -63,14 +65,28 @@ async def restart_aligns(dut):
         await RisingEdge(dut.clock)
     await FallingEdge(dut.clock)
     dut.restart.value = 1
+    dut.long_window.value = long_window
     await FallingEdge(dut.clock)
     dut.restart.value = 0
+    dut.long_window.value = 0
+    lengths = []
     cycles = 0
-    while True:
+    while len(lengths) < 2:
         await FallingEdge(dut.clock)
         cycles += 1
         if int(dut.done.value):
-            break
-    assert cycles == WINDOW, f"first window after restart took {cycles} cycles"
-    expected = WINDOW * REF_PS / div_ps
-    assert abs(int(dut.count.value) - expected) <= 1, f"count {int(dut.count.value)}, expected {expected:.1f}"
+            lengths.append((cycles, int(dut.count.value)))
+            cycles = 0
+    return div_ps, lengths
+
+
+@cocotb.test()
+@cocotb.parametrize(long_window=[0, 1])
+async def restart_aligns(dut, long_window):
+    """A restart opens a full window from that edge, of the length it asks, and the next keeps it."""
+    div_ps, lengths = await restarted_window(dut, long_window)
+    window = LONG_WINDOW if long_window else WINDOW
+    assert [cycles for cycles, _ in lengths] == [window, window], f"windows after restart took {lengths}"
+    expected = window * REF_PS / div_ps
+    wrong = [count for _, count in lengths if abs(count - expected) > 1]
+    assert not wrong, f"counts {lengths}, expected {expected:.1f} within 1"

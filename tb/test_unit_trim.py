@@ -10,6 +10,7 @@ async def start(dut):
     dut.enable.value = 0
     dut.load.value = 0
     dut.late.value = 0
+    dut.upper.value = 0
     Clock(dut.clock, REF_PS, unit="ps").start(start_high=True)
     for _ in range(3):
         await FallingEdge(dut.clock)
@@ -18,8 +19,11 @@ async def start(dut):
 
 
 async def signs(dut, pattern, cycles):
+    """Drives (late, upper) pairs from `pattern` in turn; returns the trim after `cycles`."""
     for cycle in range(cycles):
-        dut.late.value = pattern[cycle % len(pattern)]
+        late, upper = pattern[cycle % len(pattern)]
+        dut.late.value = late
+        dut.upper.value = upper
         await RisingEdge(dut.clock)
         await FallingEdge(dut.clock)
     await ReadOnly()
@@ -29,11 +33,27 @@ async def signs(dut, pattern, cycles):
 
 
 @cocotb.test()
-async def late_raises_early_lowers(dut):
-    """A pinned sign slews one code in 8 cycles towards balance; a balanced sign holds."""
+async def common_sign_slews(dut):
+    """A sign pinned in both halves slews one code in 16 cycles either way and stops at the end."""
     await start(dut)
-    assert await signs(dut, [1], 80) == 32 + 10
-    assert await signs(dut, [0], 160) == 32 + 10 - 20
-    held = await signs(dut, [1, 0], 400)
-    assert held == 22, f"balanced signs moved the trim to {held}"
-    assert await signs(dut, [0], 8 * 40) == 0, "trim did not stop at code 0"
+    assert await signs(dut, [(1, 0), (1, 1)], 160) == 32 + 10
+    assert await signs(dut, [(0, 1), (0, 0)], 320) == 32 + 10 - 20
+    assert await signs(dut, [(0, 0), (0, 1)], 16 * 30) == 0, "trim did not stop at code 0"
+
+
+@cocotb.test()
+@cocotb.parametrize(upper_late=[1, 0])
+async def gradient_moves_nothing(dut, upper_late):
+    """Halves leaning opposite ways, a DTC gain error, leave the trim, in either order and in blocks of 32."""
+    await start(dut)
+    mixed = [(upper_late, 1), (1 - upper_late, 0)]
+    blocks = [(1 - upper_late, 0)] * 32 + [(upper_late, 1)] * 32
+    assert await signs(dut, mixed, 640) == 32
+    assert await signs(dut, blocks, 640) == 32
+
+
+@cocotb.test()
+async def balanced_holds(dut):
+    await start(dut)
+    held = await signs(dut, [(1, 0), (0, 1), (0, 0), (1, 1)], 640)
+    assert held == 32, f"balanced signs moved the trim to {held}"

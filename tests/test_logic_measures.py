@@ -60,12 +60,24 @@ def test_gain_error_rejects_missing_input(gains, ideal, last):
 
 # CALIBRATION TABLE
 def test_target_of_the_design_point():
-    # 6.6 GHz/V x 20 uA over 0.158691 GHz/V a count, 4 fraction bits
-    assert gen_calibration.KVCO_PER_COUNT == pytest.approx(0.158691, rel=1e-5)
-    assert gen_calibration.target_word(6.6, 20) == 13309
-    assert gen_calibration.target_word(13.2, 20) == 26618
+    # 6.6 GHz/V x 20 uA over 0.158691 GHz/V a count in 512 cycles, 4 fraction bits
+    assert gen_calibration.kvco_per_count(512) == pytest.approx(0.158691, rel=1e-5)
+    assert gen_calibration.target_word(6.6, 20, 512) == 13309
+    assert gen_calibration.target_word(13.2, 20, 512) == 26618
+    assert gen_calibration.target_word(6.6, 20, 1792) == pytest.approx(13309 * 3.5, abs=1)
     with pytest.raises(ValueError):
-        gen_calibration.target_word(0, 20)
+        gen_calibration.target_word(0, 20, 512)
+
+
+def test_window_from_the_package(tmp_path):
+    assert gen_calibration.kvco_window() == 1792
+    package = tmp_path / "dtcpll_pkg.sv"
+    package.write_text("package dtcpll_pkg;\n  localparam int COUNT_WINDOW = 512;\nendpackage\n")
+    with pytest.raises(ValueError):
+        gen_calibration.kvco_window(package)
+    package.write_text("  localparam int KVCO_WINDOW = 0;\n")
+    with pytest.raises(ValueError):
+        gen_calibration.kvco_window(package)
 
 
 def test_nominal_table_puts_the_design_point_at_code_32():
@@ -114,8 +126,8 @@ def test_generated_file_matches_its_generator(tmp_path):
 
 def test_pfd_gain_divides_the_target():
     """A PFD that doubles the pulse asks half the pump current for the same loop gain."""
-    plain = gen_calibration.target_word(3.0, 60.0)
-    assert gen_calibration.target_word(3.0, 60.0, pfd_gain=2.0) == pytest.approx(plain / 2, abs=1)
-    assert gen_calibration.target_word(3.0, 60.0, pfd_gain=0.5) == pytest.approx(plain * 2, abs=1)
+    plain = gen_calibration.target_word(3.0, 60.0, 1792)
+    assert gen_calibration.target_word(3.0, 60.0, 1792, pfd_gain=2.0) == pytest.approx(plain / 2, abs=1)
+    assert gen_calibration.target_word(3.0, 60.0, 1792, pfd_gain=0.5) == pytest.approx(plain * 2, abs=1)
     with pytest.raises(ValueError):
-        gen_calibration.target_word(3.0, 60.0, pfd_gain=0.0)
+        gen_calibration.target_word(3.0, 60.0, 1792, pfd_gain=0.0)

@@ -11,10 +11,10 @@ BUILD = Path(os.environ.get("RTL_BUILD", ROOT / "build" / "rtl"))
 
 # Toplevel, cocotb module and the number of cases it holds
 UNITS = [
-    ("div_count", "test_unit_div_count", 14),
+    ("div_count", "test_unit_div_count", 15),
     ("ssc", "test_unit_ssc", 4),
     ("lms", "test_unit_lms", 5),
-    ("trim_servo", "test_unit_trim", 1),
+    ("trim_servo", "test_unit_trim", 4),
 ]
 
 

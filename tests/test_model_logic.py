@@ -43,7 +43,8 @@ def test_lms_step_direction(late, residue, move):
 def test_lms_converges_from_either_side(start):
     p = replace(PlantParams.typical(), noise=True)
     r, b = search_band(p)
-    loop = LockedLoop(p, r, b, 32, 1 / 64, start, seed=3)
+    # No trim servo: the locked loop does not yet hand the servo its residue.
+    loop = LockedLoop(p, r, b, 32, 1 / 64, start, seed=3, trim=False)
     record = loop.run(3000)
     ideal = ideal_gain(p, loop.frequency)
     assert abs(np.mean(record.gain[-500:]) / ideal - 1) < 0.01
@@ -52,26 +53,49 @@ def test_lms_converges_from_either_side(start):
 def test_reversed_lms_runs_away():
     p = replace(PlantParams.typical(), noise=True)
     r, b = search_band(p)
-    loop = LockedLoop(p, r, b, 32, 1 / 64, 105.0, seed=3)
+    loop = LockedLoop(p, r, b, 32, 1 / 64, 105.0, seed=3, trim=False)
     loop.lms.mu = -MU
     record = loop.run(1500)
     assert abs(record.gain[-1] / ideal_gain(p, loop.frequency) - 1) > 0.2
 
 
 # TRIM SERVO
+def drive(servo, pattern, cycles):
+    for cycle in range(cycles):
+        late, residue = pattern[cycle % len(pattern)]
+        servo.update(late, frac_word(residue))
+    return servo.trim
+
+
 @pytest.mark.parametrize("late, move", [(1, 1), (0, -1)])
 def test_trim_servo_direction(late, move):
+    # 8 signs in each half a step, halves alternating: 16 cycles a step
     servo = TrimServo(32)
-    for _ in range(64):
-        servo.update(late)
-    assert servo.trim == 32 + move
+    assert servo.threshold == 8
+    assert drive(servo, [(late, 0.25), (late, 0.75)], 160) == 32 + 10 * move
+
+
+@pytest.mark.parametrize("upper_late", [1, 0])
+def test_gain_error_moves_no_trim(upper_late):
+    servo = TrimServo(32)
+    assert drive(servo, [(upper_late, 0.75), (1 - upper_late, 0.25)], 640) == 32
+    ramp = [(upper_late if k >= 32 else 1 - upper_late, k / 64) for k in range(64)]
+    assert drive(servo, ramp, 640) == 32
 
 
 def test_balanced_signs_leave_trim():
     servo = TrimServo(32)
-    for k in range(640):
-        servo.update(k % 2)
-    assert servo.trim == 32
+    assert drive(servo, [(1, 0.25), (0, 0.75), (0, 0.25), (1, 0.75)], 640) == 32
+
+
+def test_trim_servo_stops_at_its_ends():
+    assert drive(TrimServo(2), [(0, 0.25), (0, 0.75)], 160) == 0
+    assert drive(TrimServo(61), [(1, 0.25), (1, 0.75)], 160) == 63
+
+
+def test_trim_servo_needs_the_residue():
+    with pytest.raises(TypeError):
+        TrimServo(32).update(1)
 
 
 # SSC
@@ -92,6 +116,14 @@ def test_depths_read_from_the_rtl():
 def test_depths_missing_fail(tmp_path):
     (tmp_path / "rtl").mkdir()
     (tmp_path / "rtl" / "dtcpll_core.sv").write_text("module x; endmodule\n")
+    with pytest.raises(ValueError):
+        rtl_depths(tmp_path)
+
+
+def test_package_without_the_servo_threshold_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    text = (calibration.ROOT / "rtl" / "dtcpll_pkg.sv").read_text()
+    (tmp_path / "rtl" / "dtcpll_pkg.sv").write_text(text.replace("TRIM_THRESHOLD", "TRIM_LIMIT"))
     with pytest.raises(ValueError):
         rtl_depths(tmp_path)
 
@@ -143,8 +175,59 @@ def test_counted_kvco_is_near_the_slope():
     p = PlantParams.typical()
     r, b = search_band(p)
     slope = (p.frequency(r, b, p.vmid + p.hold_step) - p.frequency(r, b, p.vmid - p.hold_step)) / (2 * p.hold_step)
-    # one count of 512 cycles at N = 26 is 15.9 MHz in 100 mV
-    assert calibration.kvco_estimate(p, r, b, table()) == pytest.approx(slope, abs=2 * 15.9e6 / 0.1)
+    # one count of 1792 cycles at N = 26 is 4.53 MHz in 100 mV
+    logic = table()
+    assert logic.window == 1792
+    assert logic.kvco_per_count == pytest.approx(4.534e6 / 0.1, rel=1e-3)
+    for draw in calibration.DRAWS:
+        estimate = calibration.kvco_estimate(p, r, b, logic, draw)
+        assert estimate == pytest.approx(slope, abs=2 * logic.kvco_per_count)
+
+
+class Counted:
+    """A band whose hold taps give the ideal counts `low` and `high` over the window."""
+
+    def __init__(self, low, high, window=1792):
+        self.t_ref, self.vmid, self.hold_step = 3.2e-9, 0.35, 0.05
+        self.scale = calibration.COUNT_MODULUS / (window * self.t_ref)
+        self.low, self.high = low, high
+
+    def frequency(self, range_code, band, vctrl):
+        return (self.high if vctrl > self.vmid else self.low) * self.scale
+
+
+@pytest.mark.parametrize("low, high", [(100.95, 117.05), (100.05, 117.95)])
+def test_draws_read_each_count_both_ways(low, high):
+    band = Counted(low, high)
+    differences = {draw: calibration.count_difference(band, 0, 0, 1792, draw) for draw in calibration.DRAWS}
+    assert differences == {"floor": 17, "low": 18, "high": 16}
+
+
+def test_extreme_draws_give_the_ends_of_the_code():
+    logic = calibration.read_table()
+    codes = calibration.calibrate_draws(Counted(1700.9, 1766.1), 0, 0, logic)
+    # 65.2 counts read as 65 or 67: the smaller difference asks more current
+    assert codes["high"] > codes["low"]
+    assert codes["low"] == calibration.code_for(67, logic) and codes["high"] == calibration.code_for(65, logic)
+
+
+def test_unknown_draw_or_reading_fails():
+    with pytest.raises(ValueError):
+        calibration.count_difference(Counted(100.5, 117.5), 0, 0, 1792, "round")
+    with pytest.raises(ValueError):
+        calibration.read(3.5, "nearest")
+
+
+@pytest.mark.parametrize("gains, worst", [({"low": 0.90, "high": 1.05}, "low"), ({"low": 0.97, "high": 1.12}, "high"),
+                                          ({"high": 1.12, "low": 0.97}, "high")])
+def test_worst_draw_is_furthest_from_the_design(gains, worst):
+    assert calibration.worst_draw(gains, 1.0) == worst
+
+
+@pytest.mark.parametrize("gains", [{}, {"low": -1.0, "high": 1.0}, {"low": float("nan"), "high": 1.0}])
+def test_worst_draw_refuses_garbled_gains(gains):
+    with pytest.raises(ValueError):
+        calibration.worst_draw(gains, 1.0)
 
 
 def test_table_missing_fails(tmp_path):
