@@ -740,11 +740,13 @@ def main():
     params.to_json(corner.folder / "plant.json")
 
     # CALIBRATION AT EACH TEMPERATURE
+    # Each hold-tap count reads its ideal rounded down or up, as the window's
+    # phase falls, so every loop below is judged at both extreme draws.
     searched = {t: picked[(t, F_CENTRE)] for t in temps}
     tables = {t: vco_table(grid, centres[t], curves[t]) for t in temps}
-    codes = {t: calibration.calibrate(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
+    codes = {t: calibration.calibrate_draws(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
              for t in temps}
-    end_codes = sorted(set(codes.values()))
+    end_codes = sorted({code for draws in codes.values() for code in draws.values()})
     ends = temps[1:]
     results = parallel([(run_cp, (corner, f"cp_temp{k}", end_codes, cp_grid, t))
                         for k, t in enumerate(ends)])
@@ -769,12 +771,14 @@ def main():
             if not curve[1] <= F_CENTRE <= curve[-2]:
                 unreachable.append((calibrated_at, running_at, r, b))
                 continue
-            loop = linear_loop(running, r, b, codes[calibrated_at])
-            cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
-    own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
+            for draw, draw_code in codes[calibrated_at].items():
+                cases.append((calibrated_at, running_at, draw, draw_code, linear_loop(running, r, b, draw_code)))
+    own_draws = {c[2]: c[4] for c in cases if c[0] == corner.temp and c[1] == corner.temp}
+    design = calibration.design_gain(table, nominal_r1, own_draws["low"].n)
+    worst = calibration.worst_draw({draw: loop.loop_gain for draw, loop in own_draws.items()}, design)
+    own = own_draws[worst]
     r0, b0 = searched[corner.temp]
-    code = codes[corner.temp]
-    design = calibration.design_gain(table, nominal_r1, own.n)
+    code = codes[corner.temp][worst]
 
     # COLD START BESIDE THE NOISE RUNS AND THE SPUR RUN
     lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
@@ -798,18 +802,20 @@ def main():
             lock_us, lock_error = None, error
 
     figures = {
-        "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
+        "pm_deg": worst_low([c[4].phase_margin() for c in cases]),
         "bw_mhz": own.bandwidth() / 1e6,
+        "bw_draw_low_mhz": own_draws["low"].bandwidth() / 1e6,
+        "bw_draw_high_mhz": own_draws["high"].bandwidth() / 1e6,
         "bw_pfd_unity_mhz": linear_loop(params, r0, b0, code, pfd_gain=1.0).bandwidth() / 1e6,
-        "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
-        "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
+        "bw_low_mhz": min(c[4].bandwidth() for c in cases) / 1e6,
+        "bw_high_mhz": max(c[4].bandwidth() for c in cases) / 1e6,
         "spur_dbc": spur["spur_dbc"],
         "dtc_gain_err_pre_pct": spur["dtc_gain_err_pre_pct"],
         "dtc_gain_err_post_pct": spur["dtc_gain_err_post_pct"],
         "icp_code": code,
         "loop_gain_rel": own.loop_gain / design,
-        "loop_gain_rel_low": min(c[3].loop_gain for c in cases) / design,
-        "loop_gain_rel_high": max(c[3].loop_gain for c in cases) / design,
+        "loop_gain_rel_low": min(c[4].loop_gain for c in cases) / design,
+        "loop_gain_rel_high": max(c[4].loop_gain for c in cases) / design,
         "kvco_ghz_per_v": own.kvco / 1e9,
         "icp_ua": own.icp / params.pfd_gain * 1e6,
         "pfd_gain": params.pfd_gain,
@@ -838,8 +844,9 @@ def main():
             figures[f"noise_{name}"] = noise_figures[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for calibrated_at, running_at, case_code, loop in cases:
-        print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
+    print(f"# bw_mhz, icp_code and the loop figures are the {worst} draw's, the one furthest from the design gain")
+    for calibrated_at, running_at, draw, case_code, loop in cases:
+        print(f"# calibrated at {calibrated_at:g} C ({draw} draw), running at {running_at:g} C: code {case_code}, "
               f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
     for calibrated_at, running_at, r, b in unreachable:
         print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
