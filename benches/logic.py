@@ -1,8 +1,11 @@
 import argparse
 import json
 import os
+import resource
 import shutil
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,6 +13,14 @@ TB = ROOT / "tb"
 SOURCES = [ROOT / line.strip() for line in (ROOT / "rtl" / "sources.f").read_text().splitlines() if line.strip()]
 TOP = "dtcpll_logic"
 SEED = 1
+
+# Cases split into two worker processes of about equal length.
+WORKERS = (
+    "^test_logic\\.(dtc_range|band_search|bias_dead|calibration_fails|calibration_resolution|reset|registers"
+    "|ssc_centre_clamp|slow_slip)\\b",
+    "^test_logic\\.(lms|ssc_low_gain|loop_close)\\b",
+)
+CASE_COUNT = 31   # cases the two workers must run between them
 
 for path in (str(TB), str(ROOT)):
     if path not in sys.path:
@@ -71,24 +82,78 @@ def read_figures(out):
         raise BenchError(f"{path}: {error}") from None
 
 
-def bench(out, only=None):
+def worker(out, only):
+    """One worker's cases, its figures in its own folder; prints its cases and failures."""
     build = out / "logic"
     build.mkdir(parents=True, exist_ok=True)
     (out / "figures.json").unlink(missing_ok=True)
     cases, failures = run_module(build, "test_logic", {"LOGIC_OUT": str(out)}, only)
-    figures = read_figures(out)
+    print(f"worker_cases = {cases}")
+    print(f"worker_failures = {failures}")
+
+
+def worker_counts(log):
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, _, number = line.partition(" = ")
+        if name in ("worker_cases", "worker_failures"):
+            found[name] = int(number)
+    if len(found) != 2:
+        raise BenchError(f"a worker stopped without its count of cases; log in {log}")
+    return found["worker_cases"], found["worker_failures"]
+
+
+def bench(out, only=None):
+    started = time.time()
+    filters = [only] if only else list(WORKERS)
+    folders = [out / f"worker{index}" for index in range(len(filters))]
+    processes = []
+    for folder, pattern in zip(folders, filters):
+        folder.mkdir(parents=True, exist_ok=True)
+        log = open(folder / "worker.log", "w")
+        processes.append(subprocess.Popen([sys.executable, __file__, "--worker", pattern, "--out", str(folder)],
+                                          cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True))
+
+    # Figures are printed as the workers record them, so a bench that runs
+    # out of time still leaves what it measured.
+    printed = {}
+    while True:
+        running = any(process.poll() is None for process in processes)
+        for folder in folders:
+            for name, number in read_figures(folder).items():
+                if printed.get(name) != number:
+                    printed[name] = number
+                    print(f"{name} = {number}", flush=True)
+        if not running:
+            break
+        time.sleep(5)
+
+    cases = failures = 0
+    for folder, process in zip(folders, processes):
+        if process.returncode != 0:
+            raise BenchError(f"worker in {folder} exited with status {process.returncode}; log in {folder / 'worker.log'}")
+        worker_cases, worker_failures = worker_counts(folder / "worker.log")
+        cases += worker_cases
+        failures += worker_failures
+    if not only and cases != CASE_COUNT:
+        raise BenchError(f"the workers ran {cases} cases, not the {CASE_COUNT} of the bench")
 
     # A case that fails before it measures leaves its figure out. A missing
     # reset figure can't be read as zero unknowns, so the bench stops; a
     # missing range flag is the flag not raised, and its case is a failure.
-    if "reset_unknown" not in figures:
+    if not only and "reset_unknown" not in printed:
         raise BenchError("the reset case recorded no count of unknown outputs")
+    flags = [printed.get(f"range_flag_seed{seed}", 0) for seed in (6, 7, 8)]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {cases}")
-    print(f"reset_unknown = {int(figures['reset_unknown'])}")
-    print(f"range_flag = {int(figures.get('range_flag', 0))}")
-    if "lock_us" in figures:
-        print(f"lock_us_typical = {figures['lock_us']}")
+    if "reset_unknown" in printed:
+        print(f"reset_unknown = {int(printed['reset_unknown'])}")
+    print(f"range_flag = {int(min(flags))}")
+    if "lock_us" in printed:
+        print(f"lock_us_typical = {printed['lock_us']}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"core_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 def cold_start(params, out):
@@ -114,12 +179,15 @@ def main(argv=None):
     parser.add_argument("--cold-start", metavar="PARAMS.json", help="one cold start with this plant, printing lock_us")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--only", metavar="REGEX", help="cases whose names match, while working")
+    parser.add_argument("--worker", metavar="REGEX", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
         if args.cold_start:
             cold_start(args.cold_start, out)
+        elif args.worker:
+            worker(out, args.worker)
         else:
             bench(out, args.only)
     except BenchError as error:

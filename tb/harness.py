@@ -139,11 +139,13 @@ class Harness:
 
     async def _run(self):
         dut = self.dut
+        handles = [(name, getattr(dut, name)) for name in OUTPUTS]
+        sign_driven = None
         while True:
             await FallingEdge(dut.ref)
             await ReadOnly()
             falling_ps = get_sim_time("ps")
-            outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
+            outputs = {name: value(handle) for name, handle in handles}
             self.last = outputs
             for check in self.watch:
                 check(self, outputs)
@@ -170,7 +172,10 @@ class Harness:
                 self._push(at, dut.div, 1)
                 self._push(at + DIV_HIGH_PS, dut.div, 0)
                 self.div_times.append(at)
-            self._push(rising_ps + REF_PS + self.sign_delay_ps, dut.sign, int(out.sign))
+            # The sampler holds its decision, so only a change needs an event.
+            if int(out.sign) != sign_driven:
+                sign_driven = int(out.sign)
+                self._push(rising_ps + REF_PS + self.sign_delay_ps, dut.sign, sign_driven)
             self.cycle += 1
 
             # Events up to just before the next falling edge

@@ -35,3 +35,13 @@ def worst_gain_pct(gains, ideal):
     if ideal <= 0:
         raise ValueError(f"ideal gain {ideal} must be positive")
     return max(abs(gain - ideal) for gain in gains) / ideal * 100
+
+
+def calibration_error_pct(icp, difference, target):
+    """Loop gain of a calibration against the design's, in %, signed: the
+    chosen code's table current times the true count difference over the
+    target product."""
+    icp, difference, target = _numbers([icp, difference, target], "calibration inputs")
+    if icp < 0 or difference <= 0 or target <= 0:
+        raise ValueError(f"I_cp {icp}, count difference {difference} and target {target} must be positive")
+    return (icp * difference / target - 1) * 100
