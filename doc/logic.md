@@ -47,6 +47,15 @@ The divider edge that ends the cycle programmed by c_k is delayed by the code
 of r_k, reaches the sampler at REF rising edge k + 1, and its sign is captured
 at the falling edge after it.
 
+The package also holds the constants below, which the model and the table
+generator read from it.
+
+| name | value | meaning |
+|---|---|---|
+| `COUNT_WINDOW` | 512 | REF cycles of a search, frequency-lock or lock count |
+| `KVCO_WINDOW` | 1792 | REF cycles of each count at a hold tap |
+| `TRIM_THRESHOLD` | 8 | signs in each residue half that step the trim |
+
 ## Start-up sequence
 
 Each count is the number of `div` edges over 512 REF cycles (1.64 us); at
@@ -61,8 +70,9 @@ modulus 26 one count is 15.9 MHz. The sequencer steps through:
    follows, and the nearer of the two bands that bracket the target is chosen.
    The target is the SSC centre, (25 + a_c) x f_ref, compared as 208 x count
    against (25 + a_c) x 2^12, so no division is needed.
-3. K_vco: counts at `hold_lo` and `hold_hi` after 128 cycles each. The
-   difference D is taken as K_vco over VDD/7 = 0.1 V (0.1587 GHz/V a count).
+3. K_vco: counts of 1792 cycles at `hold_lo` and `hold_hi`, each after 128
+   cycles of settling. The difference D is taken as K_vco over VDD/7 = 0.1 V
+   (45.34 MHz/V a count, so D is about 55 to 71 over the corners).
 4. I_cp: the code whose table current times D is nearest the target product
    of `rtl/calibration.svh`. The calibration fails when D < 2 or the best code
    misses the target by more than 1/16.
@@ -79,6 +89,39 @@ never agree, a failed calibration, or a wait that runs out raises
 count less 512 to a slip total. A window outside 512 +- 1, a slip total beyond
 +-2 or the trim at an end raises `lol` and restarts the search.
 
+## Calibration resolution
+
+A window of W REF cycles holds x = W f_div / f_ref divider edges, and it reads
+either the integer below x or the one above, as the divider's phase at the
+window's opening falls. Each tap's count is therefore within one count of its
+ideal, and D within two, whatever the fractional parts of the two counts. A
+counter zeroed on a divider edge does not remove this. The window it feeds
+still opens and closes on REF edges, and the first divider edge after the
+opening can fall anywhere in a divider period, so the reading keeps both
+roundings.
+
+The calibration error against the design product is the count error, up to
+2/D, plus up to half a step of the I_cp table (1.5 to 1.7 % at codes 29 to 36).
+Over 512 cycles D is 16 to 20 counts and the error reaches 11 to 15 %. We set
+W = 1792, which gives:
+
+| K_vco (GHz/V) | D | worst against the design product | worst against the ideal count's code |
+|---|---|---|---|
+| 2.51 (ss, 125 C) | 55.4 | 3.50 % | 2.71 % |
+| 2.96 (ff) | 65.3 | 4.43 % | 3.38 % |
+| 2.99 (tt) | 66.0 | 3.60 % | 3.26 % |
+| 3.20 (ss, -40 C) | 70.6 | 3.32 % | 3.50 % |
+| 2.3 to 3.4, every 0.01 | 51 to 75 | 4.65 % (at 2.52) | 5.88 % (at 2.52) |
+
+Each figure is the worst over 25 x 25 (the corner rows 50 x 50) fractional
+parts of the two ideal counts, with each pair read at both extreme roundings,
+from `model.calibration.worst_error` on the committed table. Against the code
+that the exact count difference would choose, the error can add a whole
+table step to the count's, so it is reported and not judged. The bandwidth
+row sees the error against the design product. A shorter window fails. At
+1120 cycles, D is 34.6 at ss and two counts alone are 5.8 %. A window of
+1792 cycles adds 2 x 1280 cycles (8.2 us) to the cold start.
+
 ## Loops in the background
 
 - **Code**: `code = floor(g r + e + u)`, g unsigned 8.6, with e the error of
@@ -92,8 +135,16 @@ count less 512 to a slip total. A window outside 512 +- 1, a slip total beyond
   one half makes no update.
 - **range_err**: a leaky count, up by one each cycle with g within one code of
   full scale and down by one otherwise, raises the flag at 256.
-- **Trim servo**: a balance of signs steps the trim one code at +-8 net signs,
-  so a pinned sign slews 1 code in 8 cycles (about 1 ps in 26 ns).
+- **Trim servo**: the sign of each edge is added to one of two balances, by
+  whether its residue is below one half or not, the residue that LMS pairs
+  with the same sign. Each balance saturates at +-8. When both stand at +8 the
+  trim steps up one code, at -8 down, and both restart. A DTC gain error leans
+  the two halves opposite ways, which is exactly LMS's gradient, so it moves
+  no trim. A sign pinned in both halves slews 1 code in 16 cycles (about 1 ps
+  in 51 ns) at the SSC's fractions, and at most 2 codes in 64 cycles at
+  a = 1/64, where the halves come in blocks of 32. The model's servo
+  (`model.modulator.TrimServo`) runs the same rule with the threshold read
+  from the package.
 - **SSC**: a triangle below the frequency word, 2 x half-period cycles a
   period. The step is depth x 2^8 / half-period, found by long division when
   SSC starts, and the last step of each ramp loads the end point, so both ends
@@ -109,7 +160,7 @@ nearest legal value and set the `clamped` status bit.
 |---|---|---|---|---|
 | 0x00 | CONTROL | 0 ssc_enable, 1 bypass, 2 band and range override, 3 icp override, 4 gain override, 5 trim override, 8 restart (reads 0) | 0x001 | bits 0 to 8 |
 | 0x04 | FREQUENCY | 23:0 a x 2^24 | 0x99999A (a = 0.6) | 0 to 0xFFFFFF |
-| 0x08 | DEPTH | 21:0 spread in LSB of the word | 2147484 (0.5 %) | 0 to 2147484 |
+| 0x08 | DEPTH | 21:0 spread in LSB of the word | 2147484 (0.5 %) | 0 to 2147484, and with SSC on no more than FREQUENCY |
 | 0x0C | RATE | 13:0 REF cycles a half period | 5000 (31.25 kHz) | 2500 to 8192 |
 | 0x10 | MU | 2:0 n, mu = 2^-n code | 4 | 2 to 6 |
 | 0x14 | BAND | 3:0 band, 5:4 range (override value) | 0x18 | 6 bits |
@@ -120,6 +171,12 @@ nearest legal value and set the `clamped` status bit.
 | 0x28 | LOOP | 13:0 g in use, 21:16 trim in use | | read only |
 | 0x2C | COUNTS | 11:0 last count, 23:12 K_vco count difference | | read only |
 | 0x30 | CHOSEN | 3:0 band, 5:4 range, 13:8 icp in use | | read only |
+
+With SSC on, a spread deeper than the frequency word would run the triangle
+below modulus 25, and the SSC centre that the search aims at would wrap (a
+word below 0x10624E with the default depth aimed at 8.12 GHz). The spread in
+use is cut to the word instead, the centre is the word less half of that
+spread, and `clamped` is set when SSC on first meets such a pair.
 
 The bypass bit skips search and calibration, closing the loop with the band,
 range and pump code of the override registers when their override bits are
@@ -135,28 +192,41 @@ the table generator known answers. The `logic` bench (`benches/logic.py`)
 closes the loops around the model's sampled plant (`model/plant.py`); its cases
 are listed in its module `tb/test_logic.py`, and `python3 benches/logic.py
 --cold-start PARAMS.json --out DIR` runs one cold start and prints `lock_us`.
+The bench runs its cases in two worker processes and prints its wall time
+(`bench_minutes`) and the CPU time of both (`core_minutes`).
+
+The LMS, DTC range and jittered SSC cases skip search and calibration with the
+bypass bit, the band nearest their frequency and the pump code that the
+model's copy of the calibration rule gives. The cold start itself is covered
+by the loop-close, band-search, calibration and quiet SSC cases. The
+calibration-resolution case drives `div` from an ideal source instead of the
+plant and enters the sequencer at the `hold_lo` tap, so that each window's
+phase can be placed to read its ideal count rounded down or up.
 
 ## Results
 
-From `python3 benches/logic.py` at commit 3f61902 (2026-12-20), 25 cases, all
-passed, 7.0 minutes on one core. The plant is the model's typical stand-in
-(`PlantParams.typical()`), changed as each case says, with its noise off
-unless jitter is on.
+From `python3 benches/logic.py` at commit 65192fb (2026-12-21), 31 cases, all
+passed, 4.58 minutes on two workers and 8.97 core-minutes, with the machine
+shared with other runs (load about 6 on 8 cores). The plant is the model's
+typical stand-in (`PlantParams.typical()`), changed as each case says, with its
+noise off unless jitter is on.
 
 | case | plant | figure | limit |
 |---|---|---|---|
 | reset | typical | no unknown output from reset on, reset values right after an asynchronous assertion | 0 unknown |
 | registers | typical | every out-of-range write clamped and flagged, legal writes read back | all |
+| SSC centre | typical | word 0x10614E with the default depth: spread cut to the word, `clamped` set, target 7.8225 GHz | no wrap |
 | band search at 0.97, 0.985, 1.015 x f_ref | bands scaled | first counts 496, 504, 520 against 496.6, 504.3, 519.7; every count within 1 of the edges driven; chosen band nearest in its range and reaching 7.96 and 8.00 GHz | 1 count |
 | dead bias | bias never starts | zero count, `search_err`, retry from bias settle | raised |
-| calibration | K_vco 0 and 8 x typical | `search_err` before the loop closes | raised |
-| loop close | typical, vctrl from 0 | lock at 24.97 us, locked counts 512 | 40 us, 512 +- 1 |
-| LMS a = 0.536 | 250 ps span | g -0.08 % (jitter off), +0.03 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
-| LMS a = 1/64 | 250 ps span | g -1.16 % (off), -0.37 % (on) | 2 % |
-| SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.36 % of the centre ideal, jitter on or off; trim 9 to 57 | 2 % |
-| slow slip | typical, one div edge dropped in 1 000 cycles | `lol` 2049 cycles after the slip began | raised |
-| DTC span 120 ps | typical | `range_err` 9.98 us after LMS started | 20 us |
-| DTC span 130, 165 ps | typical | no `range_err` in 100 us | none |
+| calibration | K_vco 0 and 0.25 x typical | `search_err` before the loop closes | raised |
+| calibration resolution | ideal divider at K_vco 2.99, 2.51, 2.96 GHz/V (tt, ss, ff) | worst -3.48, -3.36, +4.30 % against the design product; 3.26, 2.71, 3.38 % against the ideal count's code (reported) | 5 % |
+| loop close | typical, vctrl from 0 | lock at 33.16 us, locked counts 512 | 40 us, 512 +- 1 |
+| LMS a = 0.536 | 250 ps span | g -0.07 % (jitter off), +0.03 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
+| LMS a = 1/64 | 250 ps span, trim servo running | g -0.43 % (off), -0.13 % (on) | 0.5 % |
+| SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.30 % of the centre ideal, jitter on or off; trim 8 to 58 | 2 % |
+| slow slip | typical, one div edge dropped in 1 000 cycles | `lol` raised | raised |
+| DTC span 120 ps, seeds 6 to 8 | typical, noise on | `range_err` within 20 us of LMS start at every seed | 20 us |
+| DTC span 130 ps (seeds 6 to 8), 165 ps (seed 6) | typical, noise on | no `range_err` in 100 us | none |
 
 The low-gain plant is built from the typical one (K_vco and pump 20 % low,
 R and C 20 % high, 5 % pump mismatch), not from a corner's block runs.
