@@ -30,11 +30,11 @@ a whole table step adds to the count error there. That comparison is reported
 and not judged. The bandwidth row sees the error against the design product.
 
 The cold start grows by 2 x 1280 cycles (8.2 us). In the logic bench at commit
-178f5e2 the typical stand-in plant locked in 33.16 us (24.97 us before).
+65192fb the typical stand-in plant locked in 33.16 us (24.97 us before).
 
 ## Runs
 
-- Logic bench case `calibration_resolution` (commit 178f5e2 and later): both
+- Logic bench case `calibration_resolution` (commit 65192fb): both
   taps' ideal counts at fractional parts 0.05, 0.5 and 0.95, each read at both
   extreme roundings by placing the first divider edge 0.02 or 0.98 periods after
   the window's opening snapshot. Worst against the design product -3.48 % (tt),

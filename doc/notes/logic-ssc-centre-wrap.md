@@ -15,7 +15,7 @@ word itself.
 
 ## Run
 
-Logic bench case `ssc_centre_clamp` (commit 178f5e2 and later): the word
+Logic bench case `ssc_centre_clamp` (commit 65192fb): the word
 0x10614E with the default depth reads a spread equal to the word, `clamped`
 set and a target of 7.8225 GHz (the centre of the triangle with the spread cut to the word); with SSC off
 the flag stays clear and the target is the word; the default pair sets nothing.

@@ -26,7 +26,7 @@ cycles, which keeps up with the SSC apex flip (R3).
 - Unit cases on `trim_servo` alone (`tests/test_logic_units.py`): a common
   sign slews both ways and stops at the ends; halves leaning opposite ways, in
   alternation or in blocks of 32 as at a = 1/64, move nothing.
-- Logic bench at commit 178f5e2 (typical stand-in plant, 250 ps span, servo
+- Logic bench at commit 65192fb (typical stand-in plant, 250 ps span, servo
   running): g at a = 1/64 settles -0.43 % from the ideal with no noise and
   -0.13 % with the plant's noise (-1.16 and -0.37 % before); a = 0.536 gives
   -0.07 and +0.03 %. The three-period SSC cases at the low-gain end with
