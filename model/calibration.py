@@ -39,6 +39,7 @@ class Table:
     fraction_bits: int = 4
     vdd: float = 0.70         # V the logic assumes for the tap step
     window: int = field(default_factory=kvco_window)
+    pfd_gain: float = 1.0     # PFD gain near lock that the target divides the design's pump current by
 
     def __post_init__(self):
         if len(self.icp) < 2 or any(not isinstance(v, int) or v < 0 for v in self.icp) or max(self.icp) == 0:
@@ -47,6 +48,8 @@ class Table:
             raise ValueError("calibration table: the target must be a positive integer")
         if not isinstance(self.window, int) or self.window <= 0:
             raise ValueError("calibration table: the count window must be a positive number of cycles")
+        if not (isinstance(self.pfd_gain, (int, float)) and math.isfinite(self.pfd_gain) and self.pfd_gain > 0):
+            raise ValueError("calibration table: the design's PFD gain must be a positive number")
 
     def current(self, code):
         return self.icp[code] / 2 ** self.fraction_bits * 1e-6
@@ -77,6 +80,7 @@ def read_table(path=None):
         raise FileNotFoundError(f"{path}: the logic's calibration table is missing")
     text = path.read_text()
     bits = re.search(r"localparam\s+int\s+ICP_FRACTION_BITS\s*=\s*(\d+)\s*;", text)
+    pfd = re.search(r"PFD gain near lock ([0-9.]+(?:[eE][-+]?\d+)?)\s*;", text)
     target = re.search(r"localparam\s+int\s+CALIBRATION_TARGET\s*=\s*(\d+)\s*;", text)
     entries = re.findall(r"6'd(\d+)\s*:\s*icp_table\s*=\s*16'd(\d+)\s*;", text)
     icp = {}
@@ -84,9 +88,10 @@ def read_table(path=None):
         if int(code) in icp:
             raise ValueError(f"{path}: code {code} given twice")
         icp[int(code)] = int(value)
-    if bits is None or target is None or sorted(icp) != list(range(64)):
-        raise ValueError(f"{path}: no complete I_cp table, fraction bits and target")
-    return Table(tuple(icp[c] for c in range(64)), int(target.group(1)), int(bits.group(1)))
+    if bits is None or target is None or pfd is None or sorted(icp) != list(range(64)):
+        raise ValueError(f"{path}: no complete I_cp table, fraction bits, target and design PFD gain")
+    return Table(tuple(icp[c] for c in range(64)), int(target.group(1)), int(bits.group(1)),
+                 pfd_gain=float(pfd.group(1)))
 
 
 def ideal_count(params, range_code, band, vctrl, window):
@@ -156,8 +161,9 @@ def worst_draw(gains, design):
 
 
 def design_gain(table, r1, n):
-    """I_cp K_vco R1 / N that the filter was sized for, rad/s."""
-    return table.product * r1 / n
+    """I_cp K_vco R1 / N that the filter was sized for, with the PFD's gain
+    near lock folded into I_cp as the model's loops fold it."""
+    return table.product * table.pfd_gain * r1 / n
 
 
 def gain_start(root=ROOT):
@@ -167,3 +173,30 @@ def gain_start(root=ROOT):
     if not found:
         raise ValueError(f"{path}: no GAIN_TYPICAL")
     return int(found.group(1)) / GAIN_ONE
+
+
+def worst_error(kvco, table, fractions=np.linspace(0.01, 0.99, 25), centre_count=None):
+    """Worst calibration error at one K_vco, as fractions of one: against the
+    design product and against the code of the ideal count difference. The
+    fractional parts of both taps' ideal counts run over `fractions`, and
+    each pair is read at both extreme draws."""
+    if kvco <= 0:
+        raise ValueError(f"K_vco {kvco} must be positive")
+    icp = np.asarray(table.icp, dtype=float)
+    difference = kvco / table.kvco_per_count
+    centre = table.window * 7.98e9 / F_REF / COUNT_MODULUS if centre_count is None else centre_count
+    base_low = round(centre - difference / 2)
+    base_high = base_low + round(difference)
+    against_design = against_ideal = 0.0
+    for fraction_low in fractions:
+        for fraction_high in fractions:
+            low, high = base_low + fraction_low, base_high + fraction_high
+            true = high - low
+            ideal = icp[int(np.argmin(np.abs(icp * true - table.target)))]
+            for draw in ("low", "high"):
+                low_way, high_way = DRAWS[draw]
+                read_difference = read(high, high_way) - read(low, low_way)
+                chosen = icp[int(np.argmin(np.abs(icp * read_difference - table.target)))]
+                against_design = max(against_design, abs(chosen * true / table.target - 1))
+                against_ideal = max(against_ideal, abs(chosen / ideal - 1))
+    return against_design, against_ideal

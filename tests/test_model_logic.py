@@ -140,6 +140,14 @@ def test_logic_table_is_read():
     logic = calibration.read_table()
     assert logic.current(32) == pytest.approx(59.125e-6, rel=0.002)
     assert logic.product == pytest.approx(2.994e9 * 66.9e-6 / 1.22, rel=0.01)
+    assert logic.pfd_gain == pytest.approx(1.22)
+
+
+def test_design_gain_is_the_filter_design_point():
+    # 66.9 uA at the PFD's output, 2.994 GHz/V, R1 2.292 kOhm, N 25.536
+    logic = calibration.read_table()
+    expected = 66.9e-6 * 2.994e9 * 2292 / 25.536
+    assert calibration.design_gain(logic, 2292, 25.536) == pytest.approx(expected, rel=0.002)
 
 
 def test_calibration_at_typical_picks_the_design_code():
@@ -235,7 +243,7 @@ def test_table_missing_fails(tmp_path):
         calibration.read_table(tmp_path / "calibration.svh")
 
 
-@pytest.mark.parametrize("cut", ["6'd40:", "CALIBRATION_TARGET", "ICP_FRACTION_BITS"])
+@pytest.mark.parametrize("cut", ["6'd40:", "CALIBRATION_TARGET", "ICP_FRACTION_BITS", "PFD gain"])
 def test_table_garbled_fails(tmp_path, cut):
     text = (calibration.ROOT / "rtl" / "calibration.svh").read_text()
     lines = [line for line in text.splitlines() if cut not in line]
@@ -251,3 +259,33 @@ def test_table_repeated_code_fails(tmp_path):
     path.write_text(text.replace("6'd41:", "6'd40:"))
     with pytest.raises(ValueError):
         calibration.read_table(path)
+
+
+def test_calibration_holds_five_percent_over_the_kvco_spread():
+    """Counts over the package's window keep every draw within 5 % of the design
+    product from 2.3 to 3.4 GHz/V (the vco deck's 2.51 to 3.20 and a margin)."""
+    logic = calibration.read_table()
+    worst = max(calibration.worst_error(kvco, logic)[0] for kvco in np.linspace(2.3e9, 3.4e9, 23))
+    assert 0.03 < worst <= 0.05
+
+
+def test_short_window_misses_five_percent():
+    """The same rule over 512 cycles misses by about 2.5 times, where two counts are 11 to 13 %."""
+    logic = calibration.read_table()
+    short = replace(logic, target=round(logic.target * 512 / logic.window), window=512)
+    assert calibration.worst_error(2.51e9, short)[0] > 0.12
+
+
+def test_worst_error_known_answer():
+    # Unit steps, target 30 x 65: 65 counts with fractions 0 or 0.9 read 64 to 66, all at code 29
+    # (30 units), so the worst is the true difference 65 -+ 0.9 against 65
+    table = calibration.Table(tuple(range(1, 65)), 30 * 65, window=1792)
+    design, ideal = calibration.worst_error(65 * table.kvco_per_count, table, fractions=[0.0, 0.9],
+                                            centre_count=1000)
+    assert design == pytest.approx(0.9 / 65, rel=1e-9)
+    assert ideal == 0
+
+
+def test_worst_error_refuses_no_kvco():
+    with pytest.raises(ValueError):
+        calibration.worst_error(0.0, calibration.read_table())
