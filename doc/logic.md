@@ -58,8 +58,9 @@ generator read from it.
 
 ## Start-up sequence
 
-Each count is the number of `div` edges over 512 REF cycles (1.64 us); at
-modulus 26 one count is 15.9 MHz. The sequencer steps through:
+A search or lock count is the number of `div` edges over 512 REF cycles
+(1.64 us); at modulus 26 one count is 15.9 MHz. The K_vco counts run longer
+(see below). The sequencer steps through:
 
 1. Bias settle: `fast` high for 1024 cycles (3.3 us), then 32 cycles with it
    released. `vhold` is high from reset to loop close.
