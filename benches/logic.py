@@ -21,6 +21,7 @@ WORKERS = (
     "^test_logic\\.(lms|ssc_low_gain|loop_close)\\b",
 )
 CASE_COUNT = 31   # cases the two workers must run between them
+RANGE_SEEDS = 3   # seeds of the short-span DTC range case
 
 for path in (str(TB), str(ROOT)):
     if path not in sys.path:
@@ -143,7 +144,9 @@ def bench(out, only=None):
     # missing range flag is the flag not raised, and its case is a failure.
     if not only and "reset_unknown" not in printed:
         raise BenchError("the reset case recorded no count of unknown outputs")
-    flags = [number for name, number in printed.items() if name.startswith("range_flag_seed")] or [0]
+    # A seed whose short-span case recorded nothing counts as the flag not raised.
+    flags = [number for name, number in printed.items() if name.startswith("range_flag_seed")]
+    flags += [0] * (RANGE_SEEDS - len(flags))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {cases}")

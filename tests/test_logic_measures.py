@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "rtl"))
 
 import gen_calibration  # noqa: E402
-from measures import edges_in, gain_error_pct, worst_gain_pct  # noqa: E402
+from measures import calibration_error_pct, edges_in, gain_error_pct, worst_gain_pct  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -131,3 +131,17 @@ def test_pfd_gain_divides_the_target():
     assert gen_calibration.target_word(3.0, 60.0, 1792, pfd_gain=0.5) == pytest.approx(plain * 2, abs=1)
     with pytest.raises(ValueError):
         gen_calibration.target_word(3.0, 60.0, 1792, pfd_gain=0.0)
+
+
+# CALIBRATION ERROR
+@pytest.mark.parametrize("icp, difference, expected", [(946, 61.25, 0.0), (946, 64.3125, 5.0), (946, 58.1875, -5.0)])
+def test_calibration_error_known_answers(icp, difference, expected):
+    # 946 x 61.25 is the target 57942.5
+    assert calibration_error_pct(icp, difference, 57942.5) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("inputs", [(946, 0, 57942.5), (946, 61.25, 0), (-1, 61.25, 57942.5), (946, None, 57942.5),
+                                    (946, float("nan"), 57942.5)])
+def test_calibration_error_rejects_garbled_input(inputs):
+    with pytest.raises(ValueError):
+        calibration_error_pct(*inputs)
