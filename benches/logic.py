@@ -98,7 +98,10 @@ def worker_counts(log):
     for line in log.read_text(errors="replace").splitlines():
         name, _, number = line.partition(" = ")
         if name in ("worker_cases", "worker_failures"):
-            found[name] = int(number)
+            try:
+                found[name] = int(number)
+            except ValueError:
+                raise BenchError(f"{log}: unreadable line {line!r}") from None
     if len(found) != 2:
         raise BenchError(f"a worker stopped without its count of cases; log in {log}")
     return found["worker_cases"], found["worker_failures"]
