@@ -206,9 +206,10 @@ phase can be placed to read its ideal count rounded down or up.
 
 ## Results
 
-From `python3 benches/logic.py` at commit 65192fb (2026-12-21), 31 cases, all
-passed, 4.58 minutes on two workers and 8.97 core-minutes, with the machine
-shared with other runs (load about 6 on 8 cores). The plant is the model's
+From `signoff sim signoff/dtcpll.toml logic` at commit 1a5668c (2026-12-21),
+31 cases, all passed, 4.08 minutes on two workers and 8.0 core-minutes, with
+the machine shared with other runs (load about 6 on 8 cores). The figures are
+those of the run at 65192fb, which had the same RTL and cases. The plant is the model's
 typical stand-in (`PlantParams.typical()`), changed as each case says, with its
 noise off unless jitter is on.
 
