@@ -39,5 +39,8 @@ The cold start grows by 2 x 1280 cycles (8.2 us). In the logic bench at commit
   extreme roundings by placing the first divider edge 0.02 or 0.98 periods after
   the window's opening snapshot. Worst against the design product -3.48 % (tt),
   -3.36 % (ss), +4.30 % (ff); against the ideal code 3.26, 2.71 and 3.38 %.
+- The same case with `KVCO_WINDOW` at 512 and the table regenerated, in a
+  scratch copy of commit 58c7c90, fails at every corner: +10.24 % (tt, ff) and
+  +11.59 % (ss).
 - `tests/test_model_logic.py` checks 5 % over 2.3 to 3.4 GHz/V and that 512
   cycles miss it.

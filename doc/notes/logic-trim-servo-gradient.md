@@ -33,6 +33,10 @@ cycles, which keeps up with the SSC apex flip (R3).
   +-15 ps of sampler offset keep `lol` low, g within 1.47 % of the centre's
   ideal, and the trim within 9 to 58.
 
+- The old rule put back in a scratch copy of commit 58c7c90: a = 1/64 reads
+  +1.24 % with no noise (645 trim steps in 12288 cycles) and fails the case's
+  0.5 %, and -0.26 % with noise.
+
 The model's `LockedLoop` (in `model/sampled.py`) still hands the servo only the
 sign, so the model's locked runs need the residue passed with it before they
 run the servo again.
