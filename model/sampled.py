@@ -135,8 +135,8 @@ class LockedLoop:
                 late, paired = self.signs.pop(0)
                 if self.lms:
                     self.lms.update(late, paired)
-            if self.servo:
-                self.trim = self.servo.update(out.sign)
+                if self.servo:
+                    self.trim = self.servo.update(late, paired)
             self.launch.append(self._next())
 
             record.div_time.append(origin + out.div_edges[0])
