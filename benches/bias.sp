@@ -16,8 +16,17 @@ Xmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vmid_medium vdd_
 Xslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vmid_slow vdd_slow vdd_slow 0 bias
 Xrelease ib_cp_release ib_vtoi_release ib_uga_release ib_dtc_release vmid_release fast_release vdd_release 0 bias
 
-* CONSUMER DIODES
-* ib_vtoi is a gate line, read by a copy of the fixed header's unit
+* LINE HELD APART
+* fast high and low at full supply, for the line's DC shift
+Vhigh vdd_high 0 {vdd}
+Vlow vdd_low 0 {vdd}
+Xhigh ib_cp_high ib_vtoi_high ib_uga_high ib_dtc_high vmid_high vdd_high vdd_high 0 bias
+Xlow ib_cp_low ib_vtoi_low ib_uga_low ib_dtc_low vmid_low 0 vdd_low 0 bias
+
+* CONSUMERS
+* ib_vtoi is a gate line, read by a copy of the fixed header's unit. The ring's
+* fixed headers hang on it as in the product, all three segments on (range 3),
+* their drains at 0.62 of the supply, about the ring's running average there.
 .subckt loads ib_cp ib_vtoi ib_uga ib_dtc vdd
 Vcp ib_cp load_cp 0
 Vvtoi load_vtoi 0 0
@@ -27,16 +36,32 @@ Ncp load_cp load_cp 0 0 nmos_lvt nfin=2 l=42n
 Nvtoi load_vtoi ib_vtoi vdd vdd pmos_slvt nfin=8 l=42n
 Nuga load_uga load_uga 0 0 nmos_lvt nfin=2 l=42n
 Ndtc load_dtc load_dtc 0 0 nmos_lvt nfin=2 l=42n
+Nfixed ring_supply ib_vtoi vdd vdd pmos_slvt nfin=600 l=42n
+Nfixed_range0 ring_supply ib_vtoi vdd vdd pmos_slvt nfin=200 l=42n
+Nfixed_range1 ring_supply ib_vtoi vdd vdd pmos_slvt nfin=400 l=42n
+Ering ring_drain 0 vdd 0 0.62
+Vring ring_supply ring_drain 0
 .ends loads
 Xloadfast ib_cp_fast ib_vtoi_fast ib_uga_fast ib_dtc_fast vdd_fast loads
 Xloadmedium ib_cp_medium ib_vtoi_medium ib_uga_medium ib_dtc_medium vdd_medium loads
 Xloadslow ib_cp_slow ib_vtoi_slow ib_uga_slow ib_dtc_slow vdd_slow loads
 Xloadrelease ib_cp_release ib_vtoi_release ib_uga_release ib_dtc_release vdd_release loads
+Xloadhigh ib_cp_high ib_vtoi_high ib_uga_high ib_dtc_high vdd_high loads
+Xloadlow ib_cp_low ib_vtoi_low ib_uga_low ib_dtc_low vdd_low loads
 
 .options method=trap reltol=1e-4
 .tran 1n {tend} 0 1n
 
 .control
+* LINE SHIFT
+op
+let shift = (v(ib_vtoi_low) - v(ib_vtoi_high))*1000
+set line_shift_mv = "$&shift"
+* the header unit's 50 uA and the headers' current are the ring's, not the bias's
+let supply = (-i(vlow) - i(v.xloadlow.vvtoi) - i(v.xloadlow.vring))*v(vdd_low)
+let power = 1e6*supply
+set bias_power_uw = "$&power"
+
 * an aborted run leaves a short plot, so print nothing then
 run
 set finished = 0
@@ -123,9 +148,6 @@ let ib_uga_ua = 1e6*i(v.xloadslow.vuga)[last]
 let ib_dtc_ua = 1e6*i(v.xloadslow.vdtc)[last]
 let vmid_v = v(vmid_slow)[last]
 let kick_mv = 1e3*v(xslow.kick)[last]
-* the header unit's 50 uA is the ring's, not the bias's
-let supply = (-i(vslow) - i(v.xloadslow.vvtoi))*v(vdd_slow)
-let bias_power_uw = 1e6*mean(supply[last-20,last])
 let start_us = 1e6*start_worst
 let settle_fast_us = 1e6*settle_worst
 let release_step_pct = 100*release_worst
@@ -140,8 +162,9 @@ if $finished eq 1
   echo "ib_uga_ua = $&ib_uga_ua"
   echo "ib_dtc_ua = $&ib_dtc_ua"
   echo "vmid_v = $&vmid_v"
-  echo "bias_power_uw = $&bias_power_uw"
+  echo "bias_power_uw = $bias_power_uw"
   echo "kick_mv = $&kick_mv"
+  echo "line_shift_mv = $line_shift_mv"
 end
 .endc
 

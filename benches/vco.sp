@@ -1,9 +1,11 @@
 oscillator bench: bias, vtoi, ring and restore over 4 ranges, 16 bands and the tuning window
 
 * SUPPLIES AND BIAS
+* fast is low, as the loop runs. Each run's operating point then settles the
+* fixed header's line on its filter with the headers' leakage through it.
 Vsupply vdd 0 {vdd}
 Vbias_supply vdd_bias 0 {vdd}
-Vfast fast 0 {vdd}
+Vfast fast 0 0
 Xbias ib_cp ib 0 0 vmid fast vdd_bias 0 bias
 Vcp_load ib_cp 0 0.3
 .csparam supply = {vdd}
@@ -21,8 +23,25 @@ Vrange0 range0 0 0
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 vtoi
 Xring ihdr_fixed ihdr_tune band3 band2 band1 band0 range1 range0 osc vdd 0 ring
 Xrestore osc clk vdd 0 restore
-Cdivider clk 0 2f
-Cbuffer clk 0 2f
+
+* LOADS
+Xdivider_input clk vdd 0 divider_input
+Xobuf clk clkp clkn vdd 0 obuf
+Cserializer_p clkp 0 20f
+Cserializer_n clkn 0 20f
+
+* the divider's own clock buffer, as in the mmd, into 20 fins of gate for its first cell
+.subckt divider_input clk vdd vss
+Nbuffer1_p clk_b clk vdd vdd pmos_slvt nfin=2 l=21n
+Nbuffer1_n clk_b clk vss vss nmos_slvt nfin=2 l=21n
+Nbuffer2_p clk_first clk_b vdd vdd pmos_slvt nfin=4 l=21n
+Nbuffer2_n clk_first clk_b vss vss nmos_slvt nfin=4 l=21n
+Nfirst_p first clk_first vdd vdd pmos_slvt nfin=8 l=21n
+Nfirst_n first clk_first vss vss nmos_slvt nfin=12 l=21n
+Cclk_b clk_b vss {cwire}
+Cclk_first clk_first vss {cwire}
+Cfirst first vss {cwire}
+.ends divider_input
 
 * One node held low and the next high starts the ring away from its balanced point.
 .ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}
@@ -67,7 +86,8 @@ while range < 4
     alter Vband0 dc = supply*bit0
 
 * Frequency rises with vctrl and falls by under 10 % a band, so each run and its
-* 50 steps a period are sized from the last.
+* 50 steps a period are sized from the last. Steps over 2 ps stopped the slow
+* bands at ss -40 C on a time step too small in the bias.
 * A run too short for its edges is repeated at twice and four times the length.
     let period = 1.15*band_period
 
@@ -79,6 +99,9 @@ while range < 4
       while done = 0
         let stop = 10*period*stretch
         let largest = period/50
+        if largest > 2e-12
+          let largest = 2e-12
+        end
         tran 0.5p $&stop 0 $&largest
         let start_edge = -1
         let end_edge = -1

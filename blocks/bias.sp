@@ -63,15 +63,39 @@ Cib_uga ib_uga vss {cwire*wl}
 * frequency gain when hot.
 Nvtoi_copy vtoi_n reference vdd vdd pmos_lvt nfin=10 l=42n      $ 10 uA from the VDD/R reference
 Nvtoi_n vtoi_n vtoi_n vss vss nmos_lvt nfin=4 l=84n             $ 4 x L_min for matching
-Nvtoi_sink vtoi_diode vtoi_n vss vss nmos_lvt nfin=26 l=84n     $ 6.5 x Nvtoi_n, 65 uA
+Nvtoi_sink vtoi_sink vtoi_n vss vss nmos_lvt nfin=26 l=84n      $ 6.5 x Nvtoi_n, 65 uA
+Nvtoi_match vtoi_diode vdd vtoi_sink vss nmos_lvt nfin=26 l=21n $ always on: the charger's cut device at a tenth
 Nvtoi_ptat vtoi_diode pbias vdd vdd pmos_lvt nfin=16 l=42n      $ 16 x the core's unit, 16 uA at 25 C
 Nvtoi_diode vtoi_diode vtoi_diode vdd vdd pmos_slvt nfin=8 l=42n $ the fixed header's unit, 49 uA at 25 C
-Rvtoi vtoi_diode ib_vtoi {10.4meg*rscale}            $ 0.64 kHz with Cvtoi, 1 kHz at ff
-Cvtoi ib_vtoi vdd {24p*cscale}                       $ large, so the resistor's own noise stays near 3e-10 V/rtHz at 1 MHz
-Xvtoi_switch vtoi_diode ib_vtoi fast fast_b vdd vss bias_switch wl={wl}
+* The ring's 1200 fins of header leak about 2.5 nA from the line at ss 125 C,
+* so the filter is a low resistor on a large capacitor: 3 mV of shift at ss.
+Rvtoi vtoi_diode ib_vtoi {1.04meg*rscale}            $ 0.64 kHz with Cvtoi, 1 kHz at ff
+Cvtoi ib_vtoi vdd {240p*cscale}                      $ large, so the resistor's own noise stays near 1e-10 V/rtHz at 1 MHz
+Nvtoi_short_n vtoi_diode fast ib_vtoi vss nmos_slvt nfin=192 l=21n   $ shorts Rvtoi with fast high: slvt for drive at a 0.33 V line
+Nvtoi_short_p vtoi_diode line_fast_b ib_vtoi vdd pmos_slvt nfin=192 l=21n $ as Nvtoi_short_n
 Cvtoi_n vtoi_n vss {cwire*wl}
+Cvtoi_sink vtoi_sink vss {cwire*wl}
 Cvtoi_diode vtoi_diode vss {cwire*wl}
 Cib_vtoi ib_vtoi vss {cwire*wl}
+
+* FIXED HEADER LINE CHARGER
+* Ten copies of the unit branch join the unit diode while fast is high, so the
+* 240 pF settles in well under 2 us. They run at the unit's current density,
+* each leg with its own share of the cut device, so the line's level does not
+* move when the charger lets go. With fast low the charger's node rises to vdd
+* and draws nothing.
+Ncharge_sink charge_sink vtoi_n vss vss nmos_lvt nfin=260 l=84n     $ 10 x Nvtoi_sink
+Ncharge_cut charge charge_gate charge_sink vss nmos_lvt nfin=260 l=21n $ 10 x Nvtoi_match
+Ncharge_ptat charge pbias vdd vdd pmos_lvt nfin=160 l=42n           $ 10 x Nvtoi_ptat
+Ncharge_diode charge charge vdd vdd pmos_slvt nfin=80 l=42n         $ 10 x Nvtoi_diode
+* The pass device is an NMOS alone. A PMOS beside it would sit at zero Vgs with
+* the charger off and leak about 0.5 uA into the diode at ss 125 C.
+Ncharge_pass charge fast vtoi_diode vss nmos_slvt nfin=256 l=21n    $ slvt for drive at a 0.33 V line
+Ngate_p charge_gate line_fast_b vdd vdd pmos_lvt nfin=1 l=21n       $ the cut's gate follows fast, at vdd as Nvtoi_match's
+Ngate_n charge_gate line_fast_b vss vss nmos_lvt nfin=1 l=21n       $ as Ngate_p
+Ccharge_sink charge_sink vss {cwire*wl}
+Ccharge charge vss {cwire*wl}
+Ccharge_gate charge_gate vss {cwire*wl}
 
 * DTC LOW-PASS
 * as the vtoi line, on the PTAT law that the DTC was designed with
@@ -89,6 +113,10 @@ Cib_dtc ib_dtc vss {cwire*wl}
 Nfast_n fast_b fast vss vss nmos_lvt nfin=1 l=21n    $ minimum: static, moves once after settling
 Nfast_p fast_b fast vdd vdd pmos_lvt nfin=1 l=21n    $ as Nfast_n
 Cfast_b fast_b vss {cwire*wl}
+* The line's switches have their own inverter, so the DTC switch keeps its sharp edge.
+Nline_fast_n line_fast_b fast vss vss nmos_lvt nfin=8 l=21n    $ drives 192 fins of switch gate
+Nline_fast_p line_fast_b fast vdd vdd pmos_lvt nfin=8 l=21n    $ as Nline_fast_n
+Cline_fast_b line_fast_b vss {cwire*wl}
 
 .ends bias
 
