@@ -24,16 +24,17 @@ class BenchRun:
         return (self.end - self.start) / 60
 
 
-def read_run(folder, top):
-    """One run's times. run.log.cmd is written when the run starts and run.log
-    last written when it ends. A command bench prints its own core_minutes; a
-    deck is one ngspice thread, so its core-minutes are at most its wall time."""
-    command, log = folder / "run.log.cmd", folder / "run.log"
+def read_run(command, top):
+    """One run's times. The sign-off writes X.log.cmd when a run starts (run
+    for a deck, command for a command bench) and X.log last when it ends. A
+    command bench prints its own core_minutes; a deck is one ngspice thread,
+    so its core-minutes are at most its wall time."""
+    folder, log = command.parent, command.with_suffix("")
     if not log.is_file():
-        raise RunTimeError(f"{folder}: run.log.cmd without run.log")
+        raise RunTimeError(f"{folder}: {command.name} without {log.name}")
     start, end = command.stat().st_mtime, log.stat().st_mtime
     if end < start:
-        raise RunTimeError(f"{folder}: run.log is older than run.log.cmd")
+        raise RunTimeError(f"{folder}: {log.name} is older than {command.name}")
     name = "/".join(folder.relative_to(top).parts)
     found = CORE_MINUTES.findall(log.read_text(errors="replace"))
     if len(found) > 1:
@@ -51,7 +52,8 @@ def read_run(folder, top):
 
 def read_runs(top):
     top = Path(top)
-    runs = [read_run(path.parent, top) for path in sorted(top.rglob("run.log.cmd"))]
+    commands = sorted(top.rglob("run.log.cmd")) + sorted(top.rglob("command.log.cmd"))
+    runs = [read_run(path, top) for path in commands]
     if not runs:
         raise RunTimeError(f"{top}: no run folder")
     return runs

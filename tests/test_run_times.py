@@ -5,19 +5,22 @@ import pytest
 from benches import run_times
 
 
-def make_run(top, name, start, end, log="figure = 1\n"):
+def make_run(top, name, start, end, log="figure = 1\n", kind="run"):
     folder = top / name
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("cd here && ngspice -b run.sp\n")
-    os.utime(folder / "run.log.cmd", (start, start))
+    (folder / f"{kind}.log.cmd").write_text("cd here && ngspice -b run.sp\n")
+    os.utime(folder / f"{kind}.log.cmd", (start, start))
     if log is not None:
-        (folder / "run.log").write_text(log)
-        os.utime(folder / "run.log", (end, end))
+        (folder / f"{kind}.log").write_text(log)
+        os.utime(folder / f"{kind}.log", (end, end))
     return folder
 
 
 def test_known_times(tmp_path):
-    make_run(tmp_path, "loop/tt", 1000.0, 1000.0 + 25 * 60, "locked = 1\ncore_minutes = 38.5\n")
+    make_run(tmp_path, "loop/tt", 1000.0, 1000.0 + 25 * 60, "locked = 1\ncore_minutes = 38.5\n", "command")
+    # a command bench's own ngspice runs carry no .cmd file and are not counted again
+    (tmp_path / "loop/tt/settling").mkdir()
+    (tmp_path / "loop/tt/settling/run.log").write_text("RUN COMPLETE\n")
     make_run(tmp_path, "vco/ss", 1060.0, 1060.0 + 3 * 60)
     runs = {run.name: run for run in run_times.read_runs(tmp_path)}
     assert runs["loop/tt"].wall_minutes == pytest.approx(25.0)
@@ -43,12 +46,12 @@ def test_order_found_does_not_matter(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     make_run(tmp_path, "dtc/tt", 0.0, 60.0, log=None)
-    with pytest.raises(run_times.RunTimeError, match="without run.log"):
+    with pytest.raises(run_times.RunTimeError, match="run.log.cmd without run.log"):
         run_times.read_runs(tmp_path)
 
 
 def test_garbled_core_minutes_fails(tmp_path):
-    make_run(tmp_path, "model/tt", 0.0, 60.0, "core_minutes = twelve\n")
+    make_run(tmp_path, "model/tt", 0.0, 60.0, "core_minutes = twelve\n", "command")
     with pytest.raises(run_times.RunTimeError, match="twelve"):
         run_times.read_runs(tmp_path)
 
