@@ -1,10 +1,14 @@
 import importlib.util
 import json
 import math
+import multiprocessing
+import resource
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +19,9 @@ sys.path.insert(0, str(ROOT))
 
 import spice  # noqa: E402
 from model import calibration  # noqa: E402
-from model.measures import MeasureError, worst_low  # noqa: E402
+from model import noise as phase_noise  # noqa: E402
+from model.loop import margin_differences  # noqa: E402
+from model.measures import MeasureError, worst_low, worst_of_seeds  # noqa: E402
 from model.measures import filter_values as measures_filter  # noqa: E402
 from model.plant import (BANDS, DTC_CODES, HOLD_STEP_DIVISOR, ICP_CODES, RANGES, TRIM_CENTRE,  # noqa: E402
                          PlantParams)
@@ -23,15 +29,19 @@ from model.sampled import (F_CENTRE, SPUR_FRACTION, ideal_gain, linear_loop, loc
                            spur_run)
 from spice import BenchError, Corner, figures  # noqa: E402
 
-WORKERS = 3
+WORKERS = 2
 F_SPUR_OUT = 312.5e6 * (25 + SPUR_FRACTION)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-SEEDS = range(1, 9)
+SEEDS = range(1, 9)            # pump mismatch
+SPUR_SEEDS = tuple(range(1, 9))  # noise draws of the spur run
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
 SAMPLER_SPAN = 120e-12        # offset search, each side of REF
-PFD_LEADS = (-8e-12, -2e-12, 2e-12, 8e-12)
+PFD_LEADS = (-2e-12, 2e-12)
+CP_POINTS = 7                 # pump grid over vctrl, 0.1 V from each rail; odd, so vmid is on it
+DTC_STEP_LIMIT = 1e-12
+TRIM_STEP_LIMIT = 0.5e-12
 
 # START STATES
 # One ring node low and the next high, or the ring can sit at its balanced
@@ -41,6 +51,32 @@ DTC_RESET = ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"
 
 
 # NGSPICE
+DECK_LOG = []
+
+
+def timed(run):
+    """spice.run with each deck's wall seconds kept for decks.log; the noise
+    bench calls the same module, so its decks are counted too."""
+    def wrapper(folder, deck, *args, **kwargs):
+        with HEAVY:
+            began = time.monotonic()
+            try:
+                return run(folder, deck, *args, **kwargs)
+            finally:
+                DECK_LOG.append((str(folder), time.monotonic() - began))
+    return wrapper
+
+
+spice.run = timed(spice.run)
+
+
+def write_deck_log(corner):
+    rows = sorted(DECK_LOG, key=lambda row: -row[1])
+    text = "".join(f"{seconds:8.1f} s  {Path(folder).relative_to(corner.folder) if Path(folder).is_relative_to(corner.folder) else folder}\n"
+                   for folder, seconds in rows)
+    (corner.folder / "decks.log").write_text(text)
+
+
 def ngspice(corner, name, deck, names, may_fail=()):
     """One deck in its own folder, one thread. Returns the figures asked for."""
     folder = corner.folder / name
@@ -87,7 +123,7 @@ def bias_loads(*unused):
 
 
 # OSCILLATOR
-def vco_deck(corner, points, temp=None):
+def vco_deck(corner, points, temp=None, first_stop=4e-9):
     lines = head(corner, "model: oscillator frequency over range, band and vctrl", temp)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
@@ -108,7 +144,7 @@ def vco_deck(corner, points, temp=None):
             f"alter vctrl dc={vctrl:.6f}",
             "let first = -1",
             "let last = -1",
-            "let stop = 4n",
+            f"let stop = {first_stop:g}",
             "while stop < 20n and last < 0",
             "  tran 2p $&stop",
             f"  meas tran first when v(clk)={corner.vmid} rise=4",
@@ -127,11 +163,11 @@ def vco_deck(corner, points, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run_vco(corner, name, points, temp=None):
+def run_vco(corner, name, points, temp=None, first_stop=4e-9):
     names = [f"f{index}" for index in range(len(points))]
     # Each point's run is lengthened until the twelfth rise comes, so its
     # first and last measures can fail on the way.
-    values = ngspice(corner, name, vco_deck(corner, points, temp), names, may_fail=("first", "last"))
+    values = ngspice(corner, name, vco_deck(corner, points, temp, first_stop), names, may_fail=("first", "last"))
     return [values[n] for n in names]
 
 
@@ -336,7 +372,7 @@ def dtc_deck(corner, codes):
     for code in codes:
         lines += alter_bits(corner, "code", code, 8)
         lines += [
-            "tran 1p $&stop",
+            f"tran {DTC_STEP_LIMIT:g} $&stop",
             "let start = -1",
             "let fire = -1",
             f"meas tran start when v(div)={corner.vmid} rise=1",
@@ -355,6 +391,33 @@ def dtc_deck(corner, codes):
 def run_dtc(corner, name, codes):
     values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes])
     return {c: values[f"d{c}"] for c in codes}
+
+
+DTC_COARSE = 8               # every eighth code first
+DTC_REACH = 1.5              # then every code up to this many times the codes of one VCO period
+
+
+def dtc_fine_codes(coarse, frequency):
+    """Codes the model reads, to be measured one by one: every code up to
+    DTC_REACH times the code whose delay is one VCO period at `frequency`.
+    LMS starts within 10 % of that gain and the dither adds a code, so the
+    codes above are never asked for. All codes if the span is short of a period."""
+    codes = np.array(sorted(coarse))
+    delays = np.array([coarse[c] for c in codes]) - coarse[codes[0]]
+    period = 1 / frequency
+    if delays[-1] <= period:
+        return list(range(DTC_CODES))
+    reached = float(np.interp(period, delays, codes))
+    return list(range(min(DTC_CODES, int(math.ceil(DTC_REACH * reached)) + 1)))
+
+
+def dtc_table(measured):
+    """Delays of all codes: measured ones as they are, the rest linear between
+    measured neighbours."""
+    codes = np.array(sorted(measured))
+    if codes[0] != 0 or codes[-1] != DTC_CODES - 1:
+        raise BenchError("the DTC's end codes must be measured")
+    return np.interp(np.arange(DTC_CODES), codes, [measured[c] for c in codes])
 
 
 # SAMPLER
@@ -412,6 +475,34 @@ def sampler_deck(corner, trim):
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_deck(corner):
+    """The trim step from the sampler's own clock: two samplers, trim 0 and
+    63, on one REF edge. The trim only delays REF ahead of the sense
+    amplifier, so the decision point moves with the clock's edge."""
+    vdd = corner.vdd
+    lines = head(corner, "model: sampler trim step")
+    for name, trim in (("low", 0), ("high", 63)):
+        lines += [f"xsampler_{name} ref divd {' '.join(f'{name}_trim{bit}' for bit in reversed(range(6)))} "
+                  f"sign_{name} vdd 0 sampler", f"csign_{name} sign_{name} 0 1f"]
+        lines += [f"v{name}_trim{bit} {name}_trim{bit} 0 {vdd * ((trim >> bit) & 1)}" for bit in range(6)]
+    lines += [
+        f"vrefsrc refsrc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 2.6n 0 2.62n {vdd})",
+        "Nrefp ref refsrc vdd vdd pmos_lvt nfin=8 l=21n",
+        "Nrefn ref refsrc 0 0 nmos_lvt nfin=8 l=21n",
+        "vdivd divd 0 0",
+        ".ic v(xsampler_low.q)=0 v(xsampler_low.qb)={vdd} v(xsampler_high.q)=0 v(xsampler_high.qb)={vdd}",
+        ".control", "set noaskquit", f"tran {TRIM_STEP_LIMIT:g} 2n",
+        "let low = -1", "let high = -1",
+        f"meas tran low when v(xsampler_low.clock)={corner.vmid} cross=1 td=0.5n",
+        f"meas tran high when v(xsampler_high.clock)={corner.vmid} cross=1 td=0.5n",
+        "if low > 0 and high > low",
+        "  let step = (high - low)/63",
+        "  echo trim_step = $&step",
+        "end",
+        "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -571,6 +662,54 @@ def bias_figures(fast, slow):
 
 
 # MODEL
+CODE_REACH = 3                # pump codes measured each side of a calibrated code
+
+
+def chosen_codes(codes):
+    """Every code that calibration chose: one a temperature, or one for each
+    draw of the counts at a temperature."""
+    chosen = []
+    for value in codes.values():
+        chosen += list(value.values()) if isinstance(value, dict) else [value]
+    return chosen
+
+
+def pump_codes(chosen):
+    """Codes whose pump current the model reads: each calibrated code with
+    CODE_REACH neighbours each side, which the counts' draws can reach, and
+    the mismatch seeds' code."""
+    codes = {SEED_CODE}
+    for code in chosen:
+        codes.update(range(max(code - CODE_REACH, 0), min(code + CODE_REACH, ICP_CODES - 1) + 1))
+    return sorted(codes)
+
+
+def fill_codes(up, dn, measured, table):
+    """Pump tables of all codes from the measured ones. A code not measured
+    takes the nearest measured code's curves scaled by the logic's typical
+    table; only the cold start's search passes through such codes."""
+    full_up = np.zeros((ICP_CODES, up.shape[1]))
+    full_dn = np.zeros((ICP_CODES, dn.shape[1]))
+    rows = dict(zip(measured, range(len(measured))))
+    carrying = [code for code in measured if table.icp[code] > 0]
+    if not carrying:
+        raise BenchError("no measured pump code carries current in the logic's table")
+    for code in range(ICP_CODES):
+        if code in rows:
+            full_up[code], full_dn[code] = up[rows[code]], dn[rows[code]]
+            continue
+        near = min(carrying, key=lambda c: abs(c - code))
+        ratio = table.icp[code] / table.icp[near]
+        full_up[code], full_dn[code] = ratio * up[rows[near]], ratio * dn[rows[near]]
+    return full_up, full_dn
+
+
+def provisional_pump(table, grid):
+    # Calibration reads only the oscillator, so the pump can wait for its codes.
+    currents = np.array([table.current(code) for code in range(ICP_CODES)])
+    return np.repeat(currents[:, None], len(grid), axis=1)
+
+
 def plant_params(corner, blocks, vco_freq=None, pump=None):
     up, dn = pump if pump is not None else (blocks["up"], blocks["dn"])
     r1, c1, c2 = blocks["filter"]
@@ -578,6 +717,7 @@ def plant_params(corner, blocks, vco_freq=None, pump=None):
     offset, trim_step = blocks["sampler"]
     pfd_gain, reset = blocks["pfd"]
     bias = blocks["bias"]
+    codes = blocks["pump_codes"]
     return PlantParams(
         vdd=corner.vdd, vco_vctrl=blocks["grid"],
         vco_freq=blocks["vco"] if vco_freq is None else vco_freq,
@@ -586,64 +726,162 @@ def plant_params(corner, blocks, vco_freq=None, pump=None):
         sampler_offset=offset, pfd_reset=reset, pfd_gain=pfd_gain, leakage=-blocks["leak"],
         bias_tau_fast=bias["tau_fast"], bias_tau_slow=bias["tau_slow"],
         bias_release_step=bias["release_step"], ring_tau=bias["ring_tau"], corner=corner.name,
-        source={"vco": "transistors: bias, vtoi, ring and restore; four bands a range at vmid with "
+        source={"vco": "transistors: bias, vtoi, ring and restore; three bands a range at vmid with "
                        "1/f^2 fitted over the bank, full curves of the searched band and its neighbours",
-                "cp": "transistors: bias and pump over code and vctrl; DN scaled by the worst of "
-                      "8 mismatch seeds at code 32",
+                "cp": (f"transistors: bias and pump over vctrl at codes {codes[0]} to {codes[-1]} "
+                       f"({len(codes)} codes), the rest scaled from the nearest by the logic's typical "
+                       "table; DN scaled by the worst of 8 mismatch seeds at code 32") if codes else
+                      "the logic's typical table, before the pump is measured",
                 "filter": "netlist values times the corner's rscale and cscale",
-                "dtc": "transistors: bias and DTC, all 256 codes",
-                "sampler": "transistors: offset and trim step by bisection",
+                "dtc": (f"transistors: bias and DTC, {blocks['dtc_codes']} codes: every code that the model "
+                        "reads and every eighth above, linear between them"),
+                "sampler": "transistors: offset by bisection at the middle trim, trim step from the "
+                           "clock's edge at trims 0 and 63",
                 "pfd": "transistors: net pulse at -+2 ps and the reset pulse",
                 "bias": "transistors: bias, vtoi and a copy of the ring's fixed header",
-                "noise": "first-build stand-ins for the sampled model's own noise"})
+                "noise": "first-build stand-ins until the noise bench has run"})
+
+
+def noisy(params, noise_figures):
+    """The plant with the noise bench's figures at its corner in place of the stand-ins."""
+    source = dict(params.source)
+    source["noise"] = (
+        f"noise bench at this corner: DTC {noise_figures['dtc_jitter_ps']:.3f} ps an edge "
+        f"(dtc_jitter_ps); sampler {noise_figures['sampler_jitter_ps']:.4f} ps (input noise to 10 GHz "
+        f"over divd's slope, sampler_jitter_ps); VCO white FM at L(1 MHz) "
+        f"{noise_figures['vco_l1mhz_8ghz_dbc']:.2f} dBc/Hz at 8 GHz (ring, tuning path and filter "
+        "summed, vco_l1mhz_8ghz_dbc)")
+    return replace(params, dtc_jitter=noise_figures["dtc_jitter_ps"] * 1e-12,
+                   sampler_noise=noise_figures["sampler_jitter_ps"] * 1e-12,
+                   vco_noise_dbc=noise_figures["vco_l1mhz_8ghz_dbc"], source=source)
+
+
+# SHARED CORES
+# Every ngspice run, the cold start and each spur seed holds one of these,
+# so the bench never has more than HEAVY_RUNS heavy processes at once.
+HEAVY_RUNS = 2
+HEAVY = threading.BoundedSemaphore(HEAVY_RUNS)
+
+
+def report(figures, names=None):
+    """Prints figures as they are measured, so a bench that runs out of time
+    still leaves them in its log."""
+    for name in names or figures:
+        print(f"{name} = {figures[name]:.6g}", flush=True)
 
 
 def start_cold_start(corner, params):
-    """The cold start through the logic in cocotb, as its own process so that
-    it runs beside the spur run. Returns the process, or None without the
-    logic's bench."""
+    """The cold start through the logic in cocotb, in its own process holding
+    one heavy slot. Returns a thread to join and a dict that it fills with the
+    process, or None without the logic's bench."""
     script = ROOT / "benches" / "logic.py"
     if not script.exists():
         return None
     path = corner.folder / "plant.json"
     params.to_json(path)
-    with open(corner.folder / "cold_start.log", "w") as log:
-        return subprocess.Popen([sys.executable, str(script), "--cold-start", str(path),
-                                 "--out", str(corner.folder / "cold_start")],
-                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+    state = {}
+
+    def run():
+        with HEAVY, open(corner.folder / "cold_start.log", "w") as log:
+            began = time.monotonic()
+            process = subprocess.Popen([sys.executable, str(script), "--cold-start", str(path),
+                                        "--out", str(corner.folder / "cold_start")],
+                                       cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+            state["returncode"] = process.wait()
+            DECK_LOG.append((str(corner.folder / "cold_start"), time.monotonic() - began))
+
+    thread = threading.Thread(target=run)
+    thread.start()
+    return thread, state
 
 
-def finish_cold_start(corner, process):
-    if process is None:
+def finish_cold_start(corner, started):
+    if started is None:
         return None
-    process.wait()
+    thread, state = started
+    thread.join()
     text = (corner.folder / "cold_start.log").read_text(errors="replace")
-    if process.returncode != 0:
+    if state.get("returncode") != 0:
         raise BenchError(f"cold start through the logic failed: see {corner.folder / 'cold_start.log'}")
     return figures(text, ["lock_us"], corner.folder / "cold_start.log")["lock_us"]
 
 
-def noise_estimate(corner, band, range_code, vctrl, code, on_time, loop):
-    """The noise bench's sources at this corner's lock point, shaped by the
-    calibrated loop. Returns None without the noise bench."""
+def spur_seed(params, range_code, band, code, gain, seed):
+    result = spur_run(params, range_code, band, code, gain, seed=seed)
+    return {name: result[name] for name in ("spur_dbc", "dtc_gain_err_pre_pct", "dtc_gain_err_post_pct",
+                                            "gain_final")}
+
+
+def start_spur_seeds(params, range_code, band, code, gain):
+    """The spur run at each of the fixed seeds, two processes at most, each
+    holding a heavy slot. Returns a function that waits and gives the
+    results by seed."""
+    processes = ProcessPoolExecutor(max_workers=HEAVY_RUNS, mp_context=multiprocessing.get_context("spawn"))
+    threads = ThreadPoolExecutor(max_workers=HEAVY_RUNS)
+
+    def one(seed):
+        with HEAVY:
+            began = time.monotonic()
+            result = processes.submit(spur_seed, params, range_code, band, code, gain, seed).result()
+            DECK_LOG.append((f"spur seed {seed}", time.monotonic() - began))
+            return result
+
+    futures = {seed: threads.submit(one, seed) for seed in SPUR_SEEDS}
+
+    def wait():
+        try:
+            return {seed: future.result() for seed, future in futures.items()}
+        finally:
+            threads.shutdown()
+            processes.shutdown()
+    return wait
+
+
+def load_noise_bench():
     path = ROOT / "benches" / "noise.py"
     if not path.exists():
         return None
     spec = importlib.util.spec_from_file_location("noise_bench", path)
     noise_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(noise_bench)
-    from model import noise as phase_noise
+    return noise_bench
+
+
+def noise_estimate(noise_bench, corner, band, range_code, vctrl, code, on_time, on_kit):
+    """The noise bench's sources at this corner's lock point, then once more
+    with excess channel noise. on_kit gets the kit's result as soon as it is
+    in, while the excess runs go on."""
     point = noise_bench.LockPoint(band=band, range=range_code, vctrl=vctrl, icp_code=code, on_time=on_time)
     # The pump is a level above the listed cells, so the noise bench gets it beside them.
     netlist = corner.folder / "cells_with_pump.spice"
     netlist.write_text(corner.netlist.read_text() + "\n" + (ROOT / "blocks" / "cp.sp").read_text())
     try:
-        result = noise_bench.measure(corner.folder / "noise", str(corner.header), str(netlist),
-                                     corner.vdd, point)
+        return noise_bench.measure(corner.folder / "noise", str(corner.header), str(netlist),
+                                   corner.vdd, point, excess=True, on_kit=on_kit)
     except BenchError as error:
         raise BenchError(f"noise bench: {error}") from None
-    jitter = phase_noise.rj_ps(result["profiles"], loop)
-    return jitter, result["figures"]
+
+
+def crosscheck_case(corner, loop, profiles, excess_profiles, figures):
+    """The loop and profiles that the cross-check read, for tests/cases."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return {
+        "generated": (f"generated by benches/model_bench.py at corner {corner.name}, commit {commit}"
+                      f"{' with local changes' if dirty else ''}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}"),
+        "corner": corner.name,
+        "loop": {"kvco": loop.kvco, "icp": loop.icp, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
+                 "n": loop.n, "t_ref": loop.t_ref},
+        "profiles": phase_noise.profiles_to_json(profiles),
+        "excess_profiles": phase_noise.profiles_to_json(excess_profiles),
+        "figures": {name: figures[name] for name in ("pm_own_deg", "rj_ps", "rj_excess_ps", "xcheck_pm_diff_deg",
+                                                     "xcheck_crossover_diff_pct", "xcheck_rj_diff_pct")},
+    }
 
 
 def main():
@@ -653,51 +891,42 @@ def main():
     table = calibration.read_table()
     temps = [corner.temp] + [t for t in TEMPERATURE_ENDS if t != corner.temp]
     grid = vco_grid(corner)
-    cp_grid = np.linspace(0.1, corner.vdd - 0.1, 11)
+    cp_grid = np.linspace(0.1, corner.vdd - 0.1, CP_POINTS)
 
     # BLOCKS AT THE CORNER
+    # The longest decks go first, so the two workers finish together.
     centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
-    code_parts = split(list(range(ICP_CODES)), WORKERS)
-    dtc_parts = split(list(range(DTC_CODES)), WORKERS)
-    trims = (0, TRIM_CENTRE, 63)
-    jobs = [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
-    jobs += [(run_cp, (corner, f"cp{k}", part, cp_grid, None, SEEDS if k == 0 else ()))
-             for k, part in enumerate(code_parts)]
-    jobs += [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(dtc_parts)]
-    jobs += [(ngspice, (corner, f"sampler{trim}", sampler_deck(corner, trim), ["threshold"]))
-             for trim in trims]
-    jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)), (run_bias, (corner, False))]
+    coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
+    jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
+            (run_dtc, (corner, "dtc_coarse", coarse_codes))]
+    jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
+    jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
+             (ngspice, (corner, "trim", trim_deck(corner), ["trim_step"])), (run_bias, (corner, False))]
     results = iter(parallel(jobs))
 
+    threshold = next(results)["threshold"]
+    delays = next(results)
     centres = {}
     for t in temps:
         values = np.array(next(results)).reshape(RANGES, len(CENTRE_BANDS))
         centres[t] = fit_bands(CENTRE_BANDS, values)
         centres[t][:, list(CENTRE_BANDS)] = values
-    pump_values = [next(results) for _ in code_parts]
-    up = np.zeros((ICP_CODES, len(cp_grid)))
-    dn = np.zeros((ICP_CODES, len(cp_grid)))
-    for part, values in zip(code_parts, pump_values):
-        up[part], dn[part] = cp_tables(values, part, cp_grid)
-    seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(pump_values[0], up, dn, cp_grid)
-    delays = {}
-    for _ in dtc_parts:
-        delays.update(next(results))
-    delay = np.array([delays[c] for c in range(DTC_CODES)])
-    if delay[-1] <= delay[0]:
-        raise BenchError("DTC delay does not grow from code 0 to 255")
-    threshold = {trim: next(results)["threshold"] for trim in trims}
-    trim_step = (threshold[63] - threshold[0]) / 63
-    if trim_step <= 0:
-        raise BenchError(f"sampler trim does not delay REF: thresholds {threshold}")
     pfd = next(results)
-    fast, slow = next(results), next(results)
+    fast = next(results)
+    trim_step = next(results)["trim_step"]
+    if trim_step <= 0:
+        raise BenchError(f"sampler trim does not delay REF: {trim_step:.3g} s a code")
+    slow = next(results)
     bias = bias_figures(fast, slow)
+    print(f"# blocks measured: {time.time() - started:.0f} s", flush=True)
 
-    # TUNING CURVES NEAR THE CENTRE FREQUENCY
+    # TUNING CURVES NEAR THE CENTRE FREQUENCY, AND THE DTC'S CODES IN USE
     # The fitted pick gets a full curve and its neighbours a point at vmid,
     # then every band picked at one temperature gets its curve at the others.
     # The spur case searches for its own frequency at the corner's temperature.
+    fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT) if c not in delays]
+    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(split(fine_codes, WORKERS))
+                if part]
     targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
     curves = {t: {} for t in temps}
     measured = {t: set() for t in temps}
@@ -718,9 +947,15 @@ def main():
                 measured[t].add(rb)
         if not jobs:
             break
-        results = parallel([(run_vco, (corner, f"vco_round{round_index}_{k}",
-                                       [(rb[0], rb[1], v) for v in points], t))
-                            for k, (t, rb, points) in enumerate(jobs)])
+        # Full curves first, as the longest decks. These bands run near 8 GHz, so
+        # 2 ns holds the twelve rises of a point.
+        jobs.sort(key=lambda job: -len(job[2]))
+        batch = [(run_vco, (corner, f"vco_round{round_index}_{k}", [(rb[0], rb[1], v) for v in points], t, 2e-9))
+                 for k, (t, rb, points) in enumerate(jobs)]
+        results = parallel(dtc_jobs + batch)
+        for values in results[:len(dtc_jobs)]:
+            delays.update(values)
+        results, dtc_jobs = results[len(dtc_jobs):], []
         for (t, rb, points), values in zip(jobs, results):
             if len(points) == 1:
                 centres[t][rb] = values[0]
@@ -731,131 +966,210 @@ def main():
         picked = {key: nearest(centres[key[0]], key[1]) for key in targets}
     else:
         raise BenchError("the band search's pick kept moving with each measurement")
+    for values in parallel(dtc_jobs):
+        delays.update(values)
+    delay = dtc_table(delays)
+    if delay[-1] <= delay[0]:
+        raise BenchError("DTC delay does not grow from code 0 to 255")
+    print(f"# tuning curves measured: {time.time() - started:.0f} s", flush=True)
 
-    blocks = {"grid": grid, "cp_grid": cp_grid, "up": up, "dn": dn, "seed_ratio": seed_ratio,
-              "leak": pump_values[0]["leak"], "filter": filter_values(corner),
-              "dtc": (delay[0], delay - delay[0]), "sampler": (-threshold[TRIM_CENTRE], trim_step),
+    provisional = provisional_pump(table, cp_grid)
+    blocks = {"grid": grid, "cp_grid": cp_grid, "up": provisional, "dn": provisional, "seed_ratio": 1.0,
+              "leak": 0.0, "pump_codes": [], "filter": filter_values(corner),
+              "dtc": (delay[0], delay - delay[0]), "sampler": (-threshold, trim_step),
+              "dtc_codes": len(delays),
               "pfd": pfd, "bias": bias, "vco": vco_table(grid, centres[corner.temp], curves[corner.temp])}
-    params = plant_params(corner, blocks)
-    params.to_json(corner.folder / "plant.json")
 
     # CALIBRATION AT EACH TEMPERATURE
     searched = {t: picked[(t, F_CENTRE)] for t in temps}
     tables = {t: vco_table(grid, centres[t], curves[t]) for t in temps}
     codes = {t: calibration.calibrate(plant_params(corner, blocks, vco_freq=tables[t]), *searched[t], table)
              for t in temps}
-    end_codes = sorted(set(codes.values()))
-    ends = temps[1:]
-    results = parallel([(run_cp, (corner, f"cp_temp{k}", end_codes, cp_grid, t))
-                        for k, t in enumerate(ends)])
-    pumps = {corner.temp: (up, dn)}
-    for t, values in zip(ends, results):
-        end_up, end_dn = up.copy(), dn.copy()
-        end_up[end_codes], end_dn[end_codes] = cp_tables(values, end_codes, cp_grid)
-        pumps[t] = (end_up, end_dn)
 
-    # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE
-    # The loop stays in the band found at calibration while the temperature moves.
-    cases = []
-    nominal_r1 = blocks["filter"][0] / corner.rscale
-    # A band that no longer reaches the centre frequency at the other end loses
-    # lock, and the logic searches again: that pairing has no loop to judge.
-    unreachable = []
-    for calibrated_at in temps:
-        r, b = searched[calibrated_at]
-        for running_at in temps:
-            running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
-            curve = running.vco_freq[r, b]
-            if not curve[1] <= F_CENTRE <= curve[-2]:
-                unreachable.append((calibrated_at, running_at, r, b))
-                continue
-            loop = linear_loop(running, r, b, codes[calibrated_at])
-            cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
-    own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
-    r0, b0 = searched[corner.temp]
-    code = codes[corner.temp]
-    design = calibration.design_gain(table, nominal_r1, own.n)
+    # NOISE BESIDE THE PUMP
+    # The noise runs need only the lock point, so they start before the pump is
+    # measured. The spur seeds and the cold start take the noise bench's
+    # figures, and start once the kit's noise runs are in, beside the runs
+    # with excess channel noise.
+    lock_band = searched[corner.temp]
+    lock_point = lock_vctrl(plant_params(corner, blocks), *lock_band, F_CENTRE)
+    noise_bench = load_noise_bench()
+    waiting, shared = {}, {}
+    ready = threading.Event()
 
-    # COLD START BESIDE THE NOISE RUNS AND THE SPUR RUN
-    lock_point = lock_vctrl(params, r0, b0, F_CENTRE)
-    cold = start_cold_start(corner, params)
-    try:
-        spur_band = picked[(corner.temp, F_SPUR_OUT)]
-        spur_code = calibration.calibrate(params, *spur_band, table)
-        # The noise runs mostly wait on ngspice, so the spur run shares their time.
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            spur_job = pool.submit(spur_run, params, *spur_band, spur_code, calibration.gain_start(), seed=1)
-            try:
-                noise, noise_error = noise_estimate(corner, b0, r0, lock_point, code, params.pfd_reset, own), None
-            except BenchError as error:
-                noise, noise_error = None, error
-            spur = spur_job.result()
-    finally:
-        # The other figures are printed before a failed cold start or noise run ends the bench.
+    def on_kit(result):
+        ready.wait()
+        if "own" not in shared:
+            return
+        own, params = shared["own"], shared["params"]
+        measured = noisy(params, result["figures"])
+        measured.to_json(corner.folder / "plant_noisy.json")
+        waiting["seeds"] = start_spur_seeds(measured, *spur_band, spur_code, calibration.gain_start())
+        waiting["cold"] = start_cold_start(corner, measured)
+        kit = phase_noise.rj_ps(result["profiles"], own)
+        early = {"rj_ps": kit.total_ps, **{f"rj_{name}_ps": value for name, value in kit.by_source_ps.items()}}
+        early["xcheck_rj_diff_pct"] = (kit.total_ps / phase_noise.sampled_rj_ps(result["profiles"], own) - 1) * 100
+        for name in ("ring_fom_db", "ring_power_mw", "ring_l1mhz_dbc", "ring_l1mhz_8ghz_dbc",
+                     "vco_l1mhz_8ghz_dbc", "tuning_hz_rthz", "tuning_l1mhz_dbc", "ring_flicker_corner_mhz",
+                     "dtc_jitter_ps", "sampler_jitter_ps"):
+            early[f"noise_{name}"] = result["figures"][name]
+        figures.update(early)
+        report(early)
+        print("# ring_fom_db is on the whole supply: VDD times the headers' current", flush=True)
+        print(f"# not in rj_ps, not measured: {'; '.join(result['not_measured'])}", flush=True)
+
+    def noise_job():
         try:
-            lock_us, lock_error = finish_cold_start(corner, cold), None
-        except BenchError as error:
-            lock_us, lock_error = None, error
+            if noise_bench is not None:
+                shared["noise"] = noise_estimate(noise_bench, corner, lock_band[1], lock_band[0], lock_point,
+                                                 codes[corner.temp], blocks["pfd"][1], on_kit)
+        except Exception as error:  # noqa: BLE001  the main thread reports it and fails
+            shared["noise_error"] = error
 
-    figures = {
-        "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
-        "bw_mhz": own.bandwidth() / 1e6,
-        "bw_pfd_unity_mhz": linear_loop(params, r0, b0, code, pfd_gain=1.0).bandwidth() / 1e6,
-        "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
-        "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
-        "spur_dbc": spur["spur_dbc"],
-        "dtc_gain_err_pre_pct": spur["dtc_gain_err_pre_pct"],
-        "dtc_gain_err_post_pct": spur["dtc_gain_err_post_pct"],
-        "icp_code": code,
-        "loop_gain_rel": own.loop_gain / design,
-        "loop_gain_rel_low": min(c[3].loop_gain for c in cases) / design,
-        "loop_gain_rel_high": max(c[3].loop_gain for c in cases) / design,
-        "kvco_ghz_per_v": own.kvco / 1e9,
-        "icp_ua": own.icp / params.pfd_gain * 1e6,
-        "pfd_gain": params.pfd_gain,
-        "h_spur": float(own.magnitude(params.f_ref / 64)),
-        "cp_mismatch_pct": nominal_pct,
-        "cp_seed_mismatch_pct": seed_pct,
-        "sampler_offset_ps": params.sampler_offset * 1e12,
-        "trim_step_ps": params.trim_step * 1e12,
-        "dtc_lsb_ps": params.dtc_lsb * 1e12,
-        "ring_tau_us": params.ring_tau * 1e6,
-        "bias_tau_fast_us": params.bias_tau_fast * 1e6,
-        "temp_pairs_unlocked": len(unreachable),
-        "band": b0,
-        "range": r0,
-        "lock_vctrl": lock_point,
-        "gain_ideal": ideal_gain(params, F_CENTRE),
-    }
+    noise_thread = threading.Thread(target=noise_job)
+    noise_thread.start()
+
+    try:
+        # PUMP AT THE CODES IN USE
+        spur_band = picked[(corner.temp, F_SPUR_OUT)]
+        spur_code = calibration.calibrate(plant_params(corner, blocks), *spur_band, table)
+        in_use = pump_codes(chosen_codes(codes) + [spur_code])
+        ends = temps[1:]
+        results = parallel([(run_cp, (corner, "cp", in_use, cp_grid, None, SEEDS))]
+                           + [(run_cp, (corner, f"cp_temp{k}", in_use, cp_grid, t)) for k, t in enumerate(ends)])
+        pumps = {}
+        for t, values in zip(temps, results):
+            up, dn = cp_tables(values, in_use, cp_grid)
+            pumps[t] = fill_codes(up, dn, in_use, table)
+        up, dn = pumps[corner.temp]
+        seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(results[0], up, dn, cp_grid)
+        blocks.update({"up": up, "dn": dn, "seed_ratio": seed_ratio, "leak": results[0]["leak"],
+                       "pump_codes": in_use})
+        params = plant_params(corner, blocks)
+        params.to_json(corner.folder / "plant.json")
+        print(f"# pump at codes {', '.join(map(str, in_use))} at {', '.join(f'{t:g}' for t in temps)} C: "
+              f"{time.time() - started:.0f} s", flush=True)
+
+        # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE
+        # The loop stays in the band found at calibration while the temperature moves.
+        cases = []
+        nominal_r1 = blocks["filter"][0] / corner.rscale
+        # A band that no longer reaches the centre frequency at the other end loses
+        # lock, and the logic searches again: that pairing has no loop to judge.
+        unreachable = []
+        for calibrated_at in temps:
+            r, b = searched[calibrated_at]
+            for running_at in temps:
+                running = plant_params(corner, blocks, vco_freq=tables[running_at], pump=pumps[running_at])
+                curve = running.vco_freq[r, b]
+                if not curve[1] <= F_CENTRE <= curve[-2]:
+                    unreachable.append((calibrated_at, running_at, r, b))
+                    continue
+                loop = linear_loop(running, r, b, codes[calibrated_at])
+                cases.append((calibrated_at, running_at, codes[calibrated_at], loop))
+        own = next(c[3] for c in cases if c[0] == corner.temp and c[1] == corner.temp)
+        r0, b0 = searched[corner.temp]
+        code = codes[corner.temp]
+        design = calibration.design_gain(table, nominal_r1, own.n)
+
+        figures = {
+            "pm_deg": worst_low([c[3].phase_margin() for c in cases]),
+            "bw_mhz": own.bandwidth() / 1e6,
+            "pm_own_deg": own.phase_margin(),
+            "bw_pfd_unity_mhz": linear_loop(params, r0, b0, code, pfd_gain=1.0).bandwidth() / 1e6,
+            "bw_low_mhz": min(c[3].bandwidth() for c in cases) / 1e6,
+            "bw_high_mhz": max(c[3].bandwidth() for c in cases) / 1e6,
+            "icp_code": code,
+            "loop_gain_rel": own.loop_gain / design,
+            "loop_gain_rel_low": min(c[3].loop_gain for c in cases) / design,
+            "loop_gain_rel_high": max(c[3].loop_gain for c in cases) / design,
+            "kvco_ghz_per_v": own.kvco / 1e9,
+            "icp_ua": own.icp / params.pfd_gain * 1e6,
+            "pfd_gain": params.pfd_gain,
+            "h_spur": float(own.magnitude(params.f_ref / 64)),
+            "cp_mismatch_pct": nominal_pct,
+            "cp_seed_mismatch_pct": seed_pct,
+            "sampler_offset_ps": params.sampler_offset * 1e12,
+            "trim_step_ps": params.trim_step * 1e12,
+            "dtc_lsb_ps": params.dtc_lsb * 1e12,
+            "ring_tau_us": params.ring_tau * 1e6,
+            "bias_tau_fast_us": params.bias_tau_fast * 1e6,
+            "bias_tau_slow_us": params.bias_tau_slow * 1e6,
+            "temp_pairs_unlocked": len(unreachable),
+            "band": b0,
+            "range": r0,
+            "gain_ideal": ideal_gain(params, F_CENTRE),
+            "lock_vctrl": lock_point,
+            "dtc_codes_measured": blocks["dtc_codes"],
+        }
+        pm_diff, crossover_diff = margin_differences(own)
+        figures["xcheck_pm_diff_deg"] = pm_diff
+        figures["xcheck_crossover_diff_pct"] = crossover_diff
+        report(figures)
+        for calibrated_at, running_at, case_code, loop in cases:
+            print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
+                  f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
+        for calibrated_at, running_at, r, b in unreachable:
+            print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
+                  f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
+        sys.stdout.flush()
+        shared.update(own=own, params=params)
+    finally:
+        ready.set()
+    noise_thread.join()
+    noise, noise_error = shared.get("noise"), shared.get("noise_error")
+    if noise is not None:
+        excess = phase_noise.rj_ps(noise["excess_profiles"], own)
+        figures["rj_excess_ps"] = excess.total_ps
+        figures["noise_ring_fom_excess_db"] = noise["figures"]["excess_ring_fom_db"]
+        figures.update({f"rj_excess_{name}_ps": value for name, value in excess.by_source_ps.items()})
+        report(figures, ["rj_excess_ps", "noise_ring_fom_excess_db"]
+               + [f"rj_excess_{name}_ps" for name in excess.by_source_ps])
+        case = crosscheck_case(corner, own, noise["profiles"], noise["excess_profiles"], figures)
+        (corner.folder / f"model_xcheck_{corner.name}.json").write_text(json.dumps(case, indent=1) + "\n")
+
+    # Without the noise bench's figures the seeds and the cold start run on the stand-ins.
+    if "seeds" not in waiting:
+        print("# spur seeds and cold start on the plant's noise stand-ins: no noise figures", flush=True)
+        waiting["seeds"] = start_spur_seeds(params, *spur_band, spur_code, calibration.gain_start())
+        waiting["cold"] = start_cold_start(corner, params)
+    seeds, seed_error = None, None
+    try:
+        seeds = waiting["seeds"]()
+        worst = worst_of_seeds(seeds, SPUR_SEEDS)
+        for seed in SPUR_SEEDS:
+            print(f"# seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, gain error after LMS "
+                  f"{seeds[seed]['dtc_gain_err_post_pct']:.3f} %", flush=True)
+        figures["spur_dbc"], figures["spur_seed"] = worst["spur_dbc"]
+        figures["dtc_gain_err_post_pct"], figures["dtc_gain_err_post_seed"] = worst["dtc_gain_err_post_pct"]
+        figures["dtc_gain_err_pre_pct"] = seeds[SPUR_SEEDS[0]]["dtc_gain_err_pre_pct"]
+        report(figures, ["spur_dbc", "spur_seed", "dtc_gain_err_post_pct", "dtc_gain_err_post_seed",
+                         "dtc_gain_err_pre_pct"])
+    except (MeasureError, RuntimeError, ValueError) as error:
+        seed_error = BenchError(f"spur seeds: {error}")
+    try:
+        lock_us, lock_error = finish_cold_start(corner, waiting["cold"]), None
+    except BenchError as error:
+        lock_us, lock_error = None, error
     if lock_us is not None:
         figures["lock_us"] = lock_us
-    if noise is not None:
-        jitter, noise_figures = noise
-        figures["rj_ps"] = jitter.total_ps
-        figures.update({f"rj_{name}_ps": value for name, value in jitter.by_source_ps.items()})
-        for name in ("tuning_hz_rthz", "tuning_l1mhz_dbc", "ring_l1mhz_dbc", "ring_l1mhz_8ghz_dbc",
-                     "ring_flicker_corner_mhz", "dtc_jitter_ps"):
-            figures[f"noise_{name}"] = noise_figures[name]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for calibrated_at, running_at, case_code, loop in cases:
-        print(f"# calibrated at {calibrated_at:g} C, running at {running_at:g} C: code {case_code}, "
-              f"margin {loop.phase_margin():.2f} deg, bandwidth {loop.bandwidth() / 1e6:.3f} MHz")
-    for calibrated_at, running_at, r, b in unreachable:
-        print(f"# calibrated at {calibrated_at:g} C in range {r} band {b}, which does not reach "
-              f"{F_CENTRE / 1e9:.2f} GHz inside the window at {running_at:g} C: lock is lost and the search repeats")
+        report(figures, ["lock_us"])
+
+    write_deck_log(corner)
     if noise is None and noise_error is None:
         print("# rj_ps not printed: the noise estimate (benches/noise.py) is not in this build")
     if lock_us is None and lock_error is None:
         print("# lock_us not printed: the cold start through the logic (benches/logic.py) is not in this build")
-    print(f"# {time.time() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own_usage = resource.getrusage(resource.RUSAGE_SELF)
+    figures["core_minutes"] = (usage.ru_utime + usage.ru_stime + own_usage.ru_utime + own_usage.ru_stime) / 60
+    figures["wall_minutes"] = (time.time() - started) / 60
+    report(figures, ["core_minutes", "wall_minutes"])
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    for error in (noise_error, lock_error):
-        if error is not None:
-            print(f"model bench failed: {error}", file=sys.stderr)
-    if noise_error or lock_error:
-        return 1
-    return 0
+    errors = [error for error in (noise_error, seed_error, lock_error) if error is not None]
+    for error in errors:
+        print(f"model bench failed: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ from spice import BenchError, figures, read_raw, waveforms  # noqa: E402
 
 F_REF = 312.5e6
 F_TARGET = 7.98e9
-WORKERS = 3
+WORKERS = 2
 
 # .noise sweeps: 1 kHz to 1 GHz, ten points a decade
 NOISE_SWEEP = "dec 10 1e3 1e9"
@@ -52,6 +52,11 @@ SENSITIVITY_FROM = 2e-9
 
 # DTC
 DTC_PERIOD = 3.2e-9
+
+# SAMPLER
+# The integration time of the sense amplifier is not measured, so its input
+# noise is integrated up to 10 GHz, the noise bandwidth of a 50 ps integration.
+SAMPLER_BANDWIDTH = 1e10
 
 
 @dataclass(frozen=True)
@@ -783,6 +788,13 @@ def dtc(corner):
     ramp_time = float(cross[0] - start[0])
     if slope >= 0:
         raise BenchError(f"{folder}: ramp slope {slope:.3g} V/s at the threshold, expected falling")
+    output = crossings(time, columns["divd"], vdd / 2)
+    output = output[output > start[0]]
+    if output.size < 1:
+        raise BenchError(f"{folder}: no divd edge after the div edge")
+    output_slope = float(np.interp(output[0], time[1:], np.diff(columns["divd"]) / np.diff(time)))
+    if output_slope <= 0:
+        raise BenchError(f"{folder}: divd slope {output_slope:.3g} V/s at VDD/2, expected rising")
 
     devices = (flatten(corner.cells, "bias", "xbias", corner.nets)
                + flatten(corner.cells, "dtc", "xdtc", dict(corner.nets, div="div", ib="ib_dtc", divd="divd",
@@ -799,7 +811,7 @@ def dtc(corner):
             total, bias = total / gain ** 2, bias / gain ** 2
         spectra[name] = (plot["frequency"], bias, np.maximum(total - bias, 0.0))
     return {"slope": abs(slope), "ramp_time": ramp_time, "current": current, "threshold": threshold,
-            "spectra": spectra}
+            "output_slope": output_slope, "spectra": spectra}
 
 
 def dtc_timing(result):
@@ -859,7 +871,7 @@ def sampler(corner):
               ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
               "op", "let threshold = v(xsampler.threshold)", "echo threshold = $&threshold",
               "alter vdata dc=$&threshold",
-              "noise v(difference) vdata dec 10 1e3 1e10 1", "write sampler.txt noise1.all"]
+              f"noise v(difference) vdata dec 10 1e3 {SAMPLER_BANDWIDTH:g} 1", "write sampler.txt noise1.all"]
     figures(spice.run(folder, finish(lines)), ["threshold"], folder)
     plot = read_raw(folder / "sampler.txt")[0]
     frequency, density = plot["frequency"], plot["inoise_spectrum"]
@@ -867,7 +879,8 @@ def sampler(corner):
     above = frequency[density ** 2 <= 2 * white]
     if above.size == 0:
         raise BenchError(f"{folder}: no white floor in the sampler's input noise")
-    return {"density": math.sqrt(white), "corner": float(above[0])}
+    return {"density": math.sqrt(white), "corner": float(above[0]),
+            "rms": math.sqrt(integrate(frequency, density ** 2))}
 
 
 # MEASURE
@@ -880,7 +893,62 @@ def at(frequency, values, where):
     return float(np.exp(np.interp(math.log(where), np.log(frequency), np.log(np.maximum(values, 1e-300)))))
 
 
-def measure(corner_dir, header, netlist, vdd, point=None):
+def excess_header(header, folder, factor=2):
+    """A copy of the corner's header whose model card sets NTNOI on every
+    model. The kit's cards set no noise parameter, so BSIM-CMG runs its
+    charge-based channel noise at NTNOI = 1, without the excess noise of short
+    channels. The kit's own files are left as they are: the card is copied
+    into folder with one line added after each .model."""
+    header = Path(header)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, cards = [], 0
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            card = Path(words[1].strip("'\""))
+            text = card.read_text() if card.is_file() else ""
+            if re.search(r"^\s*\.model\s+\S+\s+bsimcmg", text, re.M | re.I):
+                copied = folder / f"excess_{card.name}"
+                added = re.sub(r"^(\s*\.model\s+\S+\s+bsimcmg\S*.*)$", rf"\1\n+ntnoi = {factor:g}", text,
+                               flags=re.M | re.I)
+                if re.search(r"^\s*\+.*\bntnoi\s*=", text, re.M | re.I):
+                    raise BenchError(f"{card}: the card already sets ntnoi")
+                copied.write_text(added)
+                line = f".include {copied}"
+                cards += 1
+        lines.append(line)
+    if cards != 1:
+        raise BenchError(f"{header}: expected one BSIM-CMG model card, found {cards}")
+    path = folder / "header_excess.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ring_fom(l_dbc_1mhz, f_vco, power):
+    """Figure of merit of an oscillator, dB: -L(df) + 20 log(f/df) - 10 log(P/1 mW), at df = 1 MHz."""
+    if power <= 0:
+        raise BenchError(f"ring power {power:.3g} W is not positive")
+    return -l_dbc_1mhz + 20 * math.log10(f_vco / 1e6) - 10 * math.log10(power / 1e-3)
+
+
+NOT_MEASURED = ["PFD and its reference buffer", "divider", "restore and output buffer",
+                "header noise upconverted around the carrier's harmonics", "reference (ideal by definition)"]
+
+
+def noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf):
+    """The runs that read device noise, each a future; the kicks and
+    sensitivities that weight them do not depend on the noise parameters."""
+    return {"pumped": pool.submit(pump, corner, vctrl, code),
+            "tuned": pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
+                                 [means["osc"], means["node1"], means["node2"]]),
+            "frozen": pool.submit(frozen_noise, corner, band, range_code, vctrl, reference, isf),
+            "filtered": pool.submit(filter_noise, corner, vctrl),
+            "converter": pool.submit(dtc, corner),
+            "comparator": pool.submit(sampler, corner)}
+
+
+def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=None):
     """Noise of every source at one corner's lock point, in corner_dir.
 
     Returns a dict: figures (name to value, for print_figures), profiles (one
@@ -888,9 +956,11 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     loop), loop (the model.loop.Loop that the figures' rj_* assumed: the
     measured K_vco, the pump at point.icp_code or at the code nearest 4 MHz,
     the netlist's filter), point (band and range resolved), bounded_flicker
-    (ring devices whose flicker is bounded, not signed) and not_measured."""
+    (ring devices whose flicker is bounded, not signed) and not_measured.
+    With excess, the device-noise runs are repeated with NTNOI = 2 on every
+    device, and excess_profiles and the excess_* figures are added; on_kit,
+    if given, gets the kit's result before the excess runs are waited for."""
     import time as clock
-    from model.loop import Loop
 
     began = clock.monotonic()
     point = point or LockPoint()
@@ -918,9 +988,6 @@ def measure(corner_dir, header, netlist, vdd, point=None):
                 for target in targets}
         found = pool.submit(sensitivity, corner, band, range_code, vctrl)
         table = pool.submit(pump_table, corner, vctrl) if point.icp_code is None else None
-        filtered = pool.submit(filter_noise, corner, vctrl)
-        converter = pool.submit(dtc, corner)
-        comparator = pool.submit(sampler, corner)
 
         reference = runs[None].result()
         level = mid_level(reference["time"], reference["columns"]["osc"], reference["kicks"][0])
@@ -943,14 +1010,35 @@ def measure(corner_dir, header, netlist, vdd, point=None):
                 code = bandwidth_code(found["kvco"], table.result(), r1, c1, c2, n)
             except ValueError as error:
                 raise BenchError(str(error)) from error
-        pumped = pool.submit(pump, corner, vctrl, code)
-        tuned = pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
-                            [means["osc"], means["node1"], means["node2"]])
-        frozen = pool.submit(frozen_noise, corner, band, range_code, vctrl, reference, isf)
+        kit = noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf)
+        if excess:
+            heavy = Corner(corner.folder / "excess", excess_header(corner.header, corner.folder / "excess"),
+                           netlist, vdd, point)
+            heavy_runs = noise_runs(pool, heavy, band, range_code, vctrl, code, means, reference, isf)
+        kit = {name: future.result() for name, future in kit.items()}
+        profiles, figures, loop = budget(corner, point, found, isf, r1, c1, c2, n, **kit)
+        if reached is not None:
+            figures["lock_reached"] = float(reached)
+        result = {"figures": figures, "profiles": profiles, "loop": loop, "point": point,
+                  "bounded_flicker": kit["frozen"]["bounded"], "not_measured": list(NOT_MEASURED)}
+        if on_kit is not None:
+            on_kit(result)
+        if excess:
+            heavy_runs = {name: future.result() for name, future in heavy_runs.items()}
 
-        pumped = pumped.result()
-        filtered, converter, comparator = filtered.result(), converter.result(), comparator.result()
-        tuned, frozen = tuned.result(), frozen.result()
+    figures["seconds"] = clock.monotonic() - began
+    if excess:
+        heavy_profiles, heavy_figures, _ = budget(heavy, point, found, isf, r1, c1, c2, n, **heavy_runs)
+        result["excess_profiles"] = heavy_profiles
+        for name in ("rj_ps", "ring_l1mhz_dbc", "ring_fom_db", "tuning_hz_rthz", "dtc_jitter_ps",
+                     "sampler_jitter_ps"):
+            figures[f"excess_{name}"] = heavy_figures[name]
+    return result
+
+
+def budget(corner, point, found, isf, r1, c1, c2, n, pumped, tuned, frozen, filtered, converter, comparator):
+    """Profiles by source and the bench's figures from one set of noise runs."""
+    from model.loop import Loop
 
     # TUNING PATH
     dfdi, kvco, f_vco = found["dfdi"], found["kvco"], found["f_vco"]
@@ -974,6 +1062,9 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     ring_l = float(phase_noise.l_dbc(at(grid, s_ring, 1e6)))
     corner_hz = flicker_corner(frozen["white"], flicker)
     isf_mean_supply = float(np.mean(isf[SUPPLY_NODE][1]))
+    # The ring's power on the whole supply: VDD times the headers' current.
+    ring_power = corner.vdd * found["header_current"]
+    vco_side = sum(profile.at(1e6) for profile in profiles if profile.kind == "vco")
 
     # PUMP
     duty = point.on_time * F_REF
@@ -994,9 +1085,9 @@ def measure(corner_dir, header, netlist, vdd, point=None):
     figures = {
         "temperature_c": corner.temperature,
         "f_vco_ghz": f_vco / 1e9,
-        "band": band,
-        "range": range_code,
-        "vctrl_v": vctrl,
+        "band": point.band,
+        "range": point.range,
+        "vctrl_v": point.vctrl,
         "kvco_ghzv": kvco / 1e9,
         "dfdi_ghz_per_ma": dfdi / 1e12,
         "header_current_ma": found["header_current"] * 1e3,
@@ -1005,6 +1096,9 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         "tuning_l1mhz_dbc": float(phase_noise.l_dbc(tuning_total ** 2 / 1e12)),
         "ring_l1mhz_dbc": ring_l,
         "ring_l1mhz_8ghz_dbc": ring_l + 20 * math.log10(8e9 / f_vco),
+        "ring_power_mw": ring_power * 1e3,
+        "ring_fom_db": ring_fom(ring_l, f_vco, ring_power),
+        "vco_l1mhz_8ghz_dbc": float(phase_noise.l_dbc(vco_side)) + 20 * math.log10(8e9 / f_vco),
         "ring_flicker_corner_mhz": corner_hz / 1e6,
         "ring_isf_dfdi_ratio": isf_mean_supply / (2 * math.pi * dfdi),
         "icp_code": pumped["code"],
@@ -1017,20 +1111,17 @@ def measure(corner_dir, header, netlist, vdd, point=None):
         **{f"dtc_{name}_ps": value * 1e12 for name, value in edge_parts.items()},
         "dtc_slope_mv_ps": converter["slope"] * 1e-9,
         "dtc_ramp_time_ps": converter["ramp_time"] * 1e12,
+        "divd_slope_mv_ps": converter["output_slope"] * 1e-9,
         "sampler_nv_rthz": comparator["density"] * 1e9,
+        "sampler_uv_rms": comparator["rms"] * 1e6,
+        "sampler_jitter_ps": comparator["rms"] / converter["output_slope"] * 1e12,
         "sampler_flicker_corner_mhz": comparator["corner"] / 1e6,
         "rj_ps": jitter.total_ps,
         **{f"rj_{name}_ps": value for name, value in jitter.by_source_ps.items()},
         "loop_bw_mhz": loop.bandwidth() / 1e6,
         "loop_pm_deg": loop.phase_margin(),
-        "seconds": clock.monotonic() - began,
     }
-    if reached is not None:
-        figures["lock_reached"] = float(reached)
-    return {"figures": figures, "profiles": profiles, "loop": loop, "point": point,
-            "bounded_flicker": frozen["bounded"],
-            "not_measured": ["divider", "restore and output buffer", "header noise upconverted "
-                             "around the carrier's harmonics", "reference (ideal by definition)"]}
+    return profiles, figures, loop
 
 
 def print_figures(figures, prefix="noise_"):

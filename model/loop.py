@@ -253,3 +253,26 @@ def bandwidth_code(kvco, currents, r1, c1, c2, n, bandwidth=BANDWIDTH_TARGET):
     if math.isinf(miss(code)):
         raise ValueError(f"no I_cp code gives a stable loop at K_vco {kvco / 1e9:.2f} GHz/V")
     return code
+
+
+# CROSS-CHECK
+def sampled_margin(loop):
+    """Phase margin (deg) and crossover (Hz) of fracpll's exact per-cycle
+    loop on the same pump, oscillator and filter. That loop samples the pump's
+    charge at each REF edge and carries no T_ref/2 delay, so it is compared
+    with this loop's margin and crossover without the delay."""
+    import fracpll
+
+    result = fracpll.sampled_margins(loop.icp, loop.kvco, loop.n, 1 / loop.t_ref, loop.c2,
+                                     branches=[(loop.r1, loop.c1)])
+    if not result["stable"]:
+        raise ValueError("fracpll finds the sampled loop unstable")
+    return float(result["phase_margin_deg"]), float(result["f_crossover_hz"])
+
+
+def margin_differences(loop):
+    """This loop's margin less fracpll's (deg) and its crossover's departure
+    from fracpll's (%), both without the sampling delay."""
+    bare = replace(loop, delay=False)
+    margin, crossover = sampled_margin(loop)
+    return bare.phase_margin() - margin, (bare.crossover() / crossover - 1) * 100

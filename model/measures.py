@@ -94,3 +94,26 @@ def integrated_jitter(f, l_dbc, f0):
         else:
             total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
     return math.sqrt(total) / (2 * math.pi * f0)
+
+
+def worst_of_seeds(results, seeds):
+    """Worst spur (highest) and worst gain error after LMS (largest) over the
+    seeds, each with the seed that gave it. results maps a seed to its
+    spur_dbc and dtc_gain_err_post_pct; every seed in seeds must be there."""
+    seeds = list(seeds)
+    if not seeds:
+        raise MeasureError("no seeds")
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise MeasureError(f"no result for seed {missing}")
+    worst = {}
+    for name in ("spur_dbc", "dtc_gain_err_post_pct"):
+        values = {}
+        for seed in seeds:
+            value = results[seed].get(name) if isinstance(results[seed], dict) else None
+            if value is None or not math.isfinite(float(value)):
+                raise MeasureError(f"seed {seed}: {name} is {value!r}")
+            values[seed] = float(value)
+        seed = max(seeds, key=values.get)
+        worst[name] = (values[seed], seed)
+    return worst

@@ -148,6 +148,40 @@ def rj_ps(profiles, loop, f_low=F_LOW, f_high=F_HIGH, f_carrier=F_CARRIER):
     return Jitter(jitter_s(math.sqrt(total), f_carrier) * 1e12, by_source)
 
 
+def sampled_rj_ps(profiles, loop, f_low=F_LOW, f_high=F_HIGH, f_carrier=F_CARRIER):
+    """rj in ps rms by fracpll alone from the same sources: the VCO-side and
+    input-side profiles summed, shaped by fracpll's exact per-cycle loop gain
+    in synthesizer_psd and integrated by rms_jitter on log-log axes."""
+    import fracpll
+
+    profiles = list(profiles)
+    if not profiles:
+        raise NoiseError("no noise profiles")
+    f = grid(f_low, f_high)
+    sums = {kind: np.zeros_like(f) for kind in KINDS}
+    for profile in profiles:
+        sums[profile.kind] += profile.at(f)
+    gain = fracpll.sampled_open_loop(f, loop.icp, loop.kvco, loop.n, 1 / loop.t_ref, loop.c2,
+                                     branches=[(loop.r1, loop.c1)])
+    output = fracpll.synthesizer_psd(f, gain, loop.n, s_vco=sums["vco"], s_inband=sums["input"])["s_out"]
+    return fracpll.rms_jitter(f, output, f_carrier, method="loglog") * 1e12
+
+
+# CASE FILES
+def profiles_to_json(profiles):
+    return [{"name": p.name, "kind": p.kind, "frequency": p.frequency.tolist(), "s_phi": p.s_phi.tolist()}
+            for p in profiles]
+
+
+def profiles_from_json(entries):
+    if not isinstance(entries, list) or not entries:
+        raise NoiseError("no profiles in the case")
+    try:
+        return [Profile(entry["name"], entry["kind"], entry["frequency"], entry["s_phi"]) for entry in entries]
+    except (KeyError, TypeError) as error:
+        raise NoiseError(f"a profile entry lacks a field: {error}") from None
+
+
 def l_at(profile, offset=1e6):
     """Open-loop L(offset) in dBc/Hz of one profile, at the frame it is given in."""
     return float(l_dbc(profile.at(offset)))

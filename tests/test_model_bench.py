@@ -186,3 +186,65 @@ def test_leakage_sized_pump_current_is_zero():
     values = {"iup_0_0": -4e-9, "iup_0_1": 3e-9, "idn_0_0": 2e-9, "idn_0_1": -1e-9}
     up, dn = bench.cp_tables(values, [0], [0.3, 0.4])
     assert up.tolist() == [[0.0, 3e-9]] and dn.tolist() == [[2e-9, 0.0]]
+
+
+# CODES THE MODEL READS
+def test_dtc_fine_codes_reach_past_one_period():
+    # 1.2 ps a code from 300 ps: one period of 7.8174 GHz (127.9 ps) is code 106.6
+    coarse = {c: 300e-12 + 1.2e-12 * c for c in list(range(0, 256, 8)) + [255]}
+    codes = bench.dtc_fine_codes(coarse, 7.8174e9)
+    assert codes == list(range(161))
+    # a halved LSB doubles the codes read
+    coarse = {c: 300e-12 + 0.6e-12 * c for c in coarse}
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(256))
+
+
+def test_dtc_fine_codes_all_when_the_span_is_short():
+    coarse = {c: 300e-12 + 0.4e-12 * c for c in list(range(0, 256, 8)) + [255]}
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(256))
+
+
+def test_dtc_table_keeps_measured_codes_and_fills_between():
+    measured = {0: 1.0, 8: 9.5, 255: 300.0, 4: 4.2}
+    table = bench.dtc_table(measured)
+    assert len(table) == 256
+    assert table[4] == 4.2 and table[8] == 9.5
+    assert table[6] == pytest.approx((4.2 + 9.5) / 2)
+    with pytest.raises(BenchError):
+        bench.dtc_table({0: 1.0, 8: 9.0})
+
+
+def test_pump_codes_cover_the_neighbours_and_the_seed_code():
+    assert bench.pump_codes([10, 12]) == [7, 8, 9, 10, 11, 12, 13, 14, 15, 32]
+    assert bench.pump_codes([1, 62]) == [0, 1, 2, 3, 4, 32, 59, 60, 61, 62, 63]
+
+
+def test_fill_codes_scales_by_the_typical_table():
+    class Table:
+        icp = tuple(range(64))
+    measured = [10, 11]
+    up = np.array([[10.0, 10.0], [11.0, 12.0]])
+    full_up, full_dn = bench.fill_codes(up, 2 * up, measured, Table())
+    assert full_up[10].tolist() == [10.0, 10.0]
+    assert full_up[22].tolist() == pytest.approx([22.0, 24.0])     # nearest measured is 11, scaled by 2
+    assert full_up[5].tolist() == pytest.approx([5.0, 5.0])       # nearest is 10, halved
+    assert full_up[0].tolist() == [0.0, 0.0]
+    assert full_dn[22].tolist() == pytest.approx([44.0, 48.0])
+
+
+def test_noise_figures_replace_the_stand_ins():
+    from model.plant import PlantParams
+    params = PlantParams.typical()
+    measured = bench.noisy(params, {"dtc_jitter_ps": 3.94, "sampler_jitter_ps": 0.05,
+                                    "vco_l1mhz_8ghz_dbc": -93.5})
+    assert measured.dtc_jitter == pytest.approx(3.94e-12)
+    assert measured.sampler_noise == pytest.approx(0.05e-12)
+    assert measured.vco_noise_dbc == -93.5
+    assert "noise bench" in measured.source["noise"]
+    with pytest.raises(KeyError):
+        bench.noisy(params, {"dtc_jitter_ps": 3.94})
+
+
+def test_chosen_codes_of_temperatures_and_draws():
+    assert sorted(bench.chosen_codes({25.0: 29, 125.0: 33})) == [29, 33]
+    assert sorted(bench.chosen_codes({25.0: {"low": 28, "high": 30}, -40.0: {"low": 27, "high": 29}})) == [27, 28, 29, 30]

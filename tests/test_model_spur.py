@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measures import MeasureError, spur_dbc, spur_lines
+from model.measures import MeasureError, spur_dbc, spur_lines, worst_of_seeds
 from model.sampled import bow, residual_spur
 
 F_SPUR_CASE = 312.5e6 * (25 + 1 / 64)     # 7.8174 GHz
@@ -114,3 +114,35 @@ def test_ideal_gain_ignores_a_step_back_past_the_crossing():
     delays[254] = delays[253] - 0.1e-12
     p = replace(PlantParams.typical(), dtc_delay=delays)
     assert ideal_gain(p, 8e9) == pytest.approx(125e-12 / 1.2e-12, rel=1e-9)
+
+
+# WORST OF THE SEEDS
+def seed_results(spurs, errors):
+    return {seed: {"spur_dbc": spur, "dtc_gain_err_post_pct": error}
+            for seed, (spur, error) in enumerate(zip(spurs, errors), start=1)}
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_worst_seed_in_both_orders(order):
+    spurs = [-59.6, -51.8, -55.0, -60.2][::order]
+    errors = [0.05, 0.10, 0.25, 0.02][::order]
+    worst = worst_of_seeds(seed_results(spurs, errors), range(1, 5))
+    assert worst["spur_dbc"] == (-51.8, spurs.index(-51.8) + 1)
+    assert worst["dtc_gain_err_post_pct"] == (0.25, errors.index(0.25) + 1)
+
+
+def test_missing_seed_fails():
+    results = seed_results([-50.0, -52.0], [0.1, 0.2])
+    with pytest.raises(MeasureError):
+        worst_of_seeds(results, range(1, 4))
+
+
+def test_garbled_seed_fails():
+    results = seed_results([-50.0, float("nan")], [0.1, 0.2])
+    with pytest.raises(MeasureError):
+        worst_of_seeds(results, range(1, 3))
+    results = {1: {"spur_dbc": -50.0}}
+    with pytest.raises(MeasureError):
+        worst_of_seeds(results, [1])
+    with pytest.raises(MeasureError):
+        worst_of_seeds({}, [])

@@ -326,3 +326,60 @@ def test_band_candidates_bracket_the_target():
     assert all(pair not in table for pair in wanted)
     with pytest.raises(bench.BenchError):
         bench.band_candidates({(0, 0): 6e9, (0, 5): 7e9}, [0])
+
+
+# EXCESS CHANNEL NOISE AND FIGURE OF MERIT
+def card_and_header(tmp_path, card_text):
+    card = tmp_path / "kit.pm"
+    card.write_text(card_text)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {card}\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
+    return header
+
+
+def test_excess_header_sets_ntnoi_on_every_model(tmp_path):
+    card = (".model nmos_lvt bsimcmg_va type = 1\n+version = 107\n"
+            ".model pmos_lvt bsimcmg_va type = -1\n+version = 107\n")
+    header = card_and_header(tmp_path, card)
+    path = bench.excess_header(header, tmp_path / "excess")
+    text = path.read_text()
+    assert ".temp 25" in text and str(tmp_path / "kit.pm") not in text
+    copied = (tmp_path / "excess" / "excess_kit.pm").read_text().splitlines()
+    assert copied.count("+ntnoi = 2") == 2
+    for index, line in enumerate(copied):
+        if line.startswith(".model"):
+            assert copied[index + 1] == "+ntnoi = 2"
+    assert (tmp_path / "kit.pm").read_text() == card
+
+
+def test_excess_header_needs_a_bsimcmg_card(tmp_path):
+    header = card_and_header(tmp_path, ".model r1 r\n")
+    with pytest.raises(spice.BenchError):
+        bench.excess_header(header, tmp_path / "excess")
+
+
+def test_excess_header_refuses_a_card_that_sets_ntnoi(tmp_path):
+    header = card_and_header(tmp_path, ".model nmos_lvt bsimcmg_va type = 1\n+ntnoi = 1\n")
+    with pytest.raises(spice.BenchError):
+        bench.excess_header(header, tmp_path / "excess")
+
+
+def test_ring_figure_of_merit_known_answer():
+    # N22's ring: -94.6 dBc/Hz at 1 MHz, 7.98 GHz, 5.44 mA from 0.7 V
+    assert bench.ring_fom(-94.6, 7.98e9, 5.44e-3 * 0.7) == pytest.approx(166.83, abs=0.01)
+    # twice the power costs 3 dB, 6 dB more noise costs 6 dB
+    assert bench.ring_fom(-94.6, 7.98e9, 2 * 5.44e-3 * 0.7) == pytest.approx(166.83 - 3.01, abs=0.01)
+    assert bench.ring_fom(-88.6, 7.98e9, 5.44e-3 * 0.7) == pytest.approx(166.83 - 6.0, abs=0.01)
+    with pytest.raises(spice.BenchError):
+        bench.ring_fom(-94.6, 7.98e9, 0.0)
+
+
+def test_profiles_round_trip_through_a_case():
+    profiles = [flat(1e-12, "vco", "ring"), flat(1e-15, "input", "dtc")]
+    back = noise.profiles_from_json(noise.profiles_to_json(profiles))
+    assert [(p.name, p.kind) for p in back] == [("ring", "vco"), ("dtc", "input")]
+    assert np.allclose(back[0].s_phi, 1e-12)
+    with pytest.raises(NoiseError):
+        noise.profiles_from_json([{"name": "ring", "kind": "vco", "frequency": [1e3, 1e9]}])
+    with pytest.raises(NoiseError):
+        noise.profiles_from_json([])

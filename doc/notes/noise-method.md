@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every noise figure here is an estimate: a simulated sensitivity
 times a device noise from `.noise` at the right operating point. The noise
 bench (`benches/noise.py`) makes these runs at one corner's lock point, up to
-three ngspice runs at once, one thread each, each in its own folder. The
+two ngspice runs at once, one thread each, each in its own folder. The
 model (`model/noise.py`) turns each source into a phase-noise profile, shapes
 it by the loop and integrates it from 10 kHz to 100 MHz at 7.98 GHz. The
 reference is ideal in `rj_ps`.
@@ -21,13 +21,23 @@ reads back. A device that the netlist holds and the table lacks, a value that
 is not a number, a log without its completion line or with an error stops the
 bench.
 
-## Flicker noise
+## Flicker and excess channel noise
 
 The ASAP7 model cards carry no noise parameters, so BSIM-CMG's default flicker
 parameters stand in every flicker figure below (the ring's flicker corner, the
 pump's and the DTC's slow noise, the sampler's flicker corner). The flicker
 share of each device is read from its own `_1overf` contribution and taken as
 1/f.
+
+The same holds for channel noise: the cards leave NTNOI at 1, so BSIM-CMG runs
+its charge-based thermal noise with no short-channel excess. The bench
+therefore runs every device-noise deck a second time with `+ntnoi = 2` added
+after each `.model` line of a copy of the corner's card (the kit's own files
+are not touched; a 4-fin nmos_lvt read 1.41 times the noise current of the
+kit's card in a one-device check). The kicks and the frequency sensitivities
+do not depend on noise parameters and are reused. The model bench reports
+`rj_excess_ps` beside `rj_ps` and holds it to the same 5 ps (row
+`random_jitter_excess`).
 
 ## Sources
 
@@ -69,7 +79,11 @@ of both. With kicks of one sign it read 0.984 on the first build and L(1 MHz)
 came out 1.9 dB higher than with alternating kicks, which read 1.000.
 
 `ring_l1mhz_dbc` is L(1 MHz) at the frequency the ring runs at, and
-`ring_l1mhz_8ghz_dbc` is scaled to 8 GHz by 20 log(8 GHz / f).
+`ring_l1mhz_8ghz_dbc` is scaled to 8 GHz by 20 log(8 GHz / f). The figure of
+merit `ring_fom_db` is -L(1 MHz) + 20 log(f / 1 MHz) - 10 log(P / 1 mW) with P
+on the whole supply, VDD times the headers' current. An inverter ring with
+long-channel noise cannot do much better than about 165 dB, so a higher figure
+points at missing noise rather than at a good ring.
 
 ### Tuning path
 
@@ -108,7 +122,10 @@ sum of their aliases is the DTC's timing noise at the PFD input.
 With the clock high, the data input at the threshold and both latch outputs
 held at the same level, the difference of the two output currents is the
 output, so the bench reads the input-referred density of the integrating
-pair. Its rms needs the integration time, which is not measured here.
+pair. Its integration time is not measured, so the density is integrated up
+to 10 GHz (the noise bandwidth of a 50 ps integration) and divided by divd's
+slope at VDD/2 from the DTC's transient (`sampler_jitter_ps`). The sampled
+model draws the sampler's noise from this figure.
 
 ## Run time
 
@@ -125,5 +142,6 @@ corners), against 8 minutes.
   (its variance over its squared mean is 0.014, 0.003 and 0.023 in the tt, ss
   and ff runs of the note on noise at the corners), so this adds at most that
   share to the headers' white part.
+- The PFD and its reference buffer: neither has a noise source in `rj_ps`.
+  The model bench prints this list beside its figures.
 - The reference: ideal in `rj_ps` by definition.
-- The sampler's rms input noise (density only).
