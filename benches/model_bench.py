@@ -37,11 +37,18 @@ SPUR_SEEDS = tuple(range(1, 9))  # noise draws of the spur run
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 120e-12        # offset search, each side of REF
+SAMPLER_SPAN = 30e-12         # offset search, each side of REF
+SAMPLER_TRIES = 10            # 0.06 ps at the end
 PFD_LEADS = (-2e-12, 2e-12)
 CP_POINTS = 7                 # pump grid over vctrl, 0.1 V from each rail; odd, so vmid is on it
 DTC_STEP_LIMIT = 1e-12
 TRIM_STEP_LIMIT = 0.5e-12
+
+# The loop runs with fast low, where the bias outputs sit behind their filter
+# resistors and carry the gate leakage's drop, so every deck with the bias in
+# it runs that way too. The operating point starts the lines at their leaked
+# DC value.
+LOOP_STATE = "vfast fast 0 0"
 
 # START STATES
 # One ring node low and the next high, or the ring can sit at its balanced
@@ -127,7 +134,7 @@ def vco_deck(corner, points, temp=None, first_stop=4e-9):
     lines = head(corner, "model: oscillator frequency over range, band and vctrl", temp)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
-        "vfast fast 0 {vdd}",
+        LOOP_STATE,
         "xvtoi vctrl ib_vtoi ihdr_fixed ihdr_tune vdd 0 vtoi",
         f"xring ihdr_fixed ihdr_tune {bus('band', 4)} {bus('range', 2)} osc vdd 0 ring",
         "xrestore osc clk vdd 0 restore",
@@ -270,7 +277,7 @@ def cp_deck(corner, codes, grid, temp=None, seeds=()):
     lines = head(corner, "model: pump current over code and vctrl", temp, parents=("cp.sp",), rshunt=1e10)
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
-        "vfast fast 0 {vdd}",
+        LOOP_STATE,
         f"xcp up upb dn dnb {bus('icp', 6)} cp_en ib_cp ib_uga vctrl vdd 0 cp",
         f"vctrl vctrl 0 {corner.vmid}",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
@@ -358,7 +365,7 @@ def dtc_deck(corner, codes):
     lines = head(corner, "model: DTC delay of each code")
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
-        "vfast fast 0 {vdd}",
+        LOOP_STATE,
         f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
         "cload divd 0 3f",
         "vdivsrc divsrc 0 pulse({vdd} 0 50p 20p 20p 1.5n 3.2n)",
@@ -448,7 +455,7 @@ def sampler_deck(corner, trim):
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
               "let flips = 0", "let tries = 0", "let cleared = 1",
-              "while tries < 12",
+              f"while tries < {SAMPLER_TRIES}",
               "  let late = (low + high)/2",
               f"  let edges[10] = {second:.6e} + late",
               f"  let edges[12] = {second + 20e-12:.6e} + late",
@@ -471,7 +478,7 @@ def sampler_deck(corner, trim):
               "  let tries = tries + 1",
               "end",
               "let threshold = (low + high)/2",
-              "if cleared > 0 and flips > 0 and flips < 12",
+              f"if cleared > 0 and flips > 0 and flips < {SAMPLER_TRIES}",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
@@ -662,7 +669,7 @@ def bias_figures(fast, slow):
 
 
 # MODEL
-CODE_REACH = 3                # pump codes measured each side of a calibrated code
+CODE_REACH = 1                # pump codes measured each side of a calibrated code
 
 
 def chosen_codes(codes):
@@ -676,8 +683,7 @@ def chosen_codes(codes):
 
 def pump_codes(chosen):
     """Codes whose pump current the model reads: each calibrated code with
-    CODE_REACH neighbours each side, which the counts' draws can reach, and
-    the mismatch seeds' code."""
+    its neighbours, one DAC step each side, and the mismatch seeds' code."""
     codes = {SEED_CODE}
     for code in chosen:
         codes.update(range(max(code - CODE_REACH, 0), min(code + CODE_REACH, ICP_CODES - 1) + 1))

@@ -30,9 +30,10 @@ PROFILE_HIGH = 1e9
 TUNING_OFFSET = 1e6
 
 # RING TRANSIENTS
-# 250 steps a cycle at 8 GHz, above the 200 that jitter runs need, and
-# reltol 1e-5 in the kicked runs: a kick moves the edges by 0.1 to 1 ps.
-STEP = 0.5e-12
+# 200 steps a cycle at 8 GHz, as jitter runs need, and reltol 1e-5 in the
+# kicked runs: a kick moves the edges by 0.1 to 1 ps. At tt, 0.5 ps gave the
+# same ring L(1 MHz) and rj within 0.07 % for 17 % more time.
+STEP = 0.625e-12
 SETTLE_CYCLES = 24
 KICKS = 24
 KICK_SPACING = 6.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle

@@ -215,8 +215,8 @@ def test_dtc_table_keeps_measured_codes_and_fills_between():
 
 
 def test_pump_codes_cover_the_neighbours_and_the_seed_code():
-    assert bench.pump_codes([10, 12]) == [7, 8, 9, 10, 11, 12, 13, 14, 15, 32]
-    assert bench.pump_codes([1, 62]) == [0, 1, 2, 3, 4, 32, 59, 60, 61, 62, 63]
+    assert bench.pump_codes([10, 12]) == [9, 10, 11, 12, 13, 32]
+    assert bench.pump_codes([0, 63]) == [0, 1, 32, 62, 63]
 
 
 def test_fill_codes_scales_by_the_typical_table():
@@ -248,3 +248,13 @@ def test_noise_figures_replace_the_stand_ins():
 def test_chosen_codes_of_temperatures_and_draws():
     assert sorted(bench.chosen_codes({25.0: 29, 125.0: 33})) == [29, 33]
     assert sorted(bench.chosen_codes({25.0: {"low": 28, "high": 30}, -40.0: {"low": 27, "high": 29}})) == [27, 28, 29, 30]
+
+
+def test_decks_with_the_bias_run_fast_low(tmp_path):
+    corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    decks = [bench.vco_deck(corner, [(0, 0, 0.35)]), bench.cp_deck(corner, [1], [0.1, 0.35, 0.6]),
+             bench.dtc_deck(corner, [0, 1])]
+    for deck in decks:
+        assert "xbias " in deck
+        assert "vfast fast 0 0\n" in deck
+        assert "vfast fast 0 {vdd}" not in deck
