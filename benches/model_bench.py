@@ -404,18 +404,19 @@ DTC_COARSE = 8               # every eighth code first
 DTC_REACH = 1.5              # then every code up to this many times the codes of one VCO period
 
 
-def dtc_fine_codes(coarse, frequency):
+def dtc_fine_codes(coarse, frequency, start_gain=0.0):
     """Codes the model reads, to be measured one by one: every code up to
-    DTC_REACH times the code whose delay is one VCO period at `frequency`.
-    LMS starts within 10 % of that gain and the dither adds a code, so the
-    codes above are never asked for. All codes if the span is short of a period."""
+    DTC_REACH times the code whose delay is one VCO period at `frequency`,
+    and at least to 10 % and two codes over LMS's start value, as LMS starts
+    there and the dither adds a code. All codes if the span is short of a period."""
     codes = np.array(sorted(coarse))
     delays = np.array([coarse[c] for c in codes]) - coarse[codes[0]]
     period = 1 / frequency
     if delays[-1] <= period:
         return list(range(DTC_CODES))
     reached = float(np.interp(period, delays, codes))
-    return list(range(min(DTC_CODES, int(math.ceil(DTC_REACH * reached)) + 1)))
+    top = max(DTC_REACH * reached, 1.1 * start_gain + 2)
+    return list(range(min(DTC_CODES, int(math.ceil(top)) + 1)))
 
 
 def dtc_table(measured):
@@ -930,7 +931,7 @@ def main():
     # The fitted pick gets a full curve and its neighbours a point at vmid,
     # then every band picked at one temperature gets its curve at the others.
     # The spur case searches for its own frequency at the corner's temperature.
-    fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT) if c not in delays]
+    fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT, calibration.gain_start()) if c not in delays]
     dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(split(fine_codes, WORKERS))
                 if part]
     targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]

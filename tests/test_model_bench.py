@@ -258,3 +258,10 @@ def test_decks_with_the_bias_run_fast_low(tmp_path):
         assert "xbias " in deck
         assert "vfast fast 0 0\n" in deck
         assert "vfast fast 0 {vdd}" not in deck
+
+
+def test_dtc_fine_codes_cover_the_lms_start():
+    # at ss the ideal gain is 74 codes while LMS starts at 110: the start sets the reach
+    coarse = {c: 300e-12 + 1.73e-12 * c for c in list(range(0, 256, 8)) + [255]}
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(112))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(124))

@@ -11,7 +11,7 @@ from model.loop import Loop, margin_differences, sampled_margin
 from model.noise import Profile
 
 CASES = Path(__file__).resolve().parent / "cases"
-CORNERS = ("tt",)
+CORNERS = ("tt", "ss", "ff")
 
 # The bounds of the project's rows xcheck_margin, xcheck_crossover and xcheck_jitter.
 MARGIN_DEG = 0.5
