@@ -25,7 +25,7 @@ loop with the delay reads 1.6 deg lower at a 3 MHz crossover (the delay's
 phase at the crossover, 2 pi f_c T_ref/2, less a little). We keep the delay in
 `pm_deg`, so the signed-off margin is the more cautious of the two, and
 compare like with like in the check. With the delay our loop also peaks a
-little more, so our `rj_ps` reads about 1.4 % above fracpll's at tt.
+little more, so our `rj_ps` reads 1.3 to 1.5 % above fracpll's.
 
 The bounds are tight enough to catch a real disagreement. Two planted slips
 in tests/test_model_crosscheck.py are caught: K_vco taken as rad/s/V moves the
@@ -43,6 +43,8 @@ corner and commit). pytest recomputes every figure from them.
 
 ## Runs
 
-| corner | xcheck_pm_diff_deg | xcheck_crossover_diff_pct | xcheck_rj_diff_pct |
-|---|---|---|---|
-| tt | 0.078 | -0.048 | 1.43 |
+| corner | xcheck_pm_diff_deg | xcheck_crossover_diff_pct | xcheck_rj_diff_pct | run |
+|---|---|---|---|---|
+| tt | 0.082 | -0.050 | 1.48 | a74957c |
+| ss | 0.048 | -0.029 | 1.26 | c152d47 |
+| ff | 0.128 | -0.084 | 1.53 | c152d47 |

@@ -38,3 +38,30 @@ Checks that the cuts leave the figures alone, at tt:
   were tried and failed (too few clean edges around a kick).
 
 ## Runs
+
+One corner after the other on the shared machine, `signoff sim
+signoff/dtcpll.toml model --corner CORNER`; wall and core minutes as the
+bench prints them (`wall_minutes`, `core_minutes`).
+
+| corner | commit | load (1 min, at the end) | wall (min) | core (min) | pm_deg | bw_mhz | rj_ps | rj_excess_ps | spur_dbc | dtc_gain_err_post_pct | lock_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | a74957c | 5 to 6 | 10.26 | 20.01 | 67.84 | 4.285 | 1.033 | 1.394 | -50.24 | 0.342 | 26.61 |
+| ss | c152d47 | 5 to 7 | 8.22 | 16.08 | 66.43 | 3.510 | 1.038 | 1.408 | -43.47 | 0.552 | 28.25 |
+| ff | c152d47 | 13 rising to 23 | 11.90 | 23.29 | 66.81 | 4.511 | 0.995 | 1.353 | -51.50 | 0.397 | 28.25 |
+
+The tt run's bench is that of c152d47 (only the sign-off entry's minutes
+changed between them). Every row the bench feeds is met at all three corners;
+`loop_bandwidth` is a row at tt only (3.51 MHz at ss and 4.51 at ff are
+printed, not judged there).
+
+Against the aim of 12 minutes and 15 to 20 core-minutes a corner: the wall
+time is met at every corner, the core time at tt and ss, not at ff (23.3
+core-minutes, while the load rose to 23). ff measures 248 DTC codes (LMS starts
+31 % below the ideal gain there, so nearly every code is read), against 172 at
+tt and 144 at ss. The ring's five kicked transients and the sensitivity run
+are now the largest part (about 8 core-minutes); kicks closer together failed,
+and fewer kicks would coarsen the impulse sensitivity.
+
+The bench's `minutes` is 24, about twice a corner's time at a load of 5 to 7.
+At CI's load of 13 to 19, where a run goes at about half speed, a corner may
+need most of that.

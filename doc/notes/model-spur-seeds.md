@@ -9,7 +9,7 @@ kit's noise decks are in:
 |---|---|---|
 | DTC jitter an edge | `dtc_jitter_ps` | 3.94 ps |
 | sampler noise | `sampler_jitter_ps`: input noise to 10 GHz over divd's slope | 0.50 ps |
-| VCO white FM, L(1 MHz) at 8 GHz | `vco_l1mhz_8ghz_dbc`: ring, tuning path and filter summed | -89.2 dBc/Hz |
+| VCO white FM, L(1 MHz) at 8 GHz | `vco_l1mhz_8ghz_dbc`: ring, tuning path and filter summed | -89.8 dBc/Hz |
 
 The plant's `source` names each of them, and the plant is written to
 `plant_noisy.json` in the run folder. The VCO noise is summed over every VCO-side
@@ -23,17 +23,20 @@ noise. `spur_dbc` is the highest spur of the eight and
 are printed as comment lines. tests/test_model_spur.py checks that the worst
 is picked in both orders and that a missing or garbled seed fails.
 
-| seed | spur (dBc) | gain error after LMS (%) |
-|---|---|---|
-| 1 | -51.68 | 0.098 |
-| 2 | -52.20 | 0.329 |
-| 3 | -56.99 | 0.131 |
-| 4 | -50.92 | 0.151 |
-| 5 | -57.18 | 0.165 |
-| 6 | -62.83 | 0.185 |
-| 7 | -57.88 | 0.203 |
-| 8 | -56.81 | 0.177 |
+| seed | tt spur (dBc), gain error (%) | ss | ff |
+|---|---|---|---|
+| 1 | -52.62, 0.040 | -47.92, 0.355 | -53.03, 0.048 |
+| 2 | -53.04, 0.342 | -43.73, 0.552 | -54.39, 0.397 |
+| 3 | -59.00, 0.110 | -44.98, 0.419 | -60.99, 0.190 |
+| 4 | -50.24, 0.208 | -43.47, 0.377 | -51.50, 0.325 |
+| 5 | -57.05, 0.204 | -45.44, 0.478 | -59.95, 0.089 |
+| 6 | -63.45, 0.004 | -46.93, 0.356 | -61.39, 0.102 |
+| 7 | -58.37, 0.121 | -45.94, 0.550 | -52.90, 0.026 |
+| 8 | -57.60, 0.092 | -45.35, 0.481 | -57.24, 0.246 |
 
-These are from the tt run of 222b76a. The seeds spread the spur over 12 dB,
-so one seed can read the spur 11 dB better than the worst; the worst of the
-eight, -50.9 dBc, still meets -35 dBc with 16 dB to spare.
+These are from the runs named in the note on the model bench's run time (tt
+at a74957c, ss and ff at c152d47). At each corner the seeds spread the spur
+over 10 to 13 dB. The worst of the eight is -50.24 dBc at tt, -43.47 at ss and
+-51.50 at ff (seed 4 each time), against -35 dBc. The worst gain error after
+LMS is 0.34, 0.55 and 0.40 % (seed 2 each time), against the 2 % that the spur
+budget asks for.

@@ -2,8 +2,8 @@
 
 The ASAP7 model cards carry no noise parameters. BSIM-CMG then runs its
 charge-based channel noise at NTNOI = 1, with no short-channel excess, and its
-default flicker parameters. On the kit's cards the ring reached a figure of
-merit of 166.8 dB on the whole supply at tt, above the roughly 165 dB that an
+default flicker parameters. On the kit's cards the ring reaches a figure of
+merit of 166 to 168 dB on the whole supply, above the roughly 165 dB that an
 inverter ring with long-channel noise can reach, so the kit's figure is too
 good to sign off on alone.
 
@@ -27,8 +27,11 @@ VDD supply times the headers' current, and is printed for both runs.
 
 | corner | ring FoM kit (dB) | ring FoM NTNOI = 2 (dB) | rj kit (ps) | rj NTNOI = 2 (ps) | run |
 |---|---|---|---|---|---|
-| tt | 166.79 | 163.84 | 1.029 | 1.391 | model bench at 222b76a, load 7 to 8 |
+| tt | 168.0 | 165.0 | 1.033 | 1.394 | model bench at a74957c |
+| ss | 166.2 | 163.2 | 1.038 | 1.408 | model bench at c152d47 |
+| ff | 167.8 | 164.9 | 0.995 | 1.353 | model bench at c152d47 |
 
-With excess noise the ring's figure of merit falls by 2.95 dB, below 165 dB,
-and rj rises by 35 %. The DTC's share grows most (0.74 to 1.04 ps at tt),
-because its edge noise is the ramp's own channel noise.
+With excess noise the ring's figure of merit falls by about 3 dB, to 165 dB
+or below, and rj rises by 35 %. The DTC's share grows most (0.76 to 1.06 ps
+at tt), because its edge noise is the ramp's own channel noise. rj with
+NTNOI = 2 holds the 5 ps limit at every corner with 3.6 ps to spare.

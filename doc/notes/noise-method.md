@@ -129,9 +129,11 @@ model draws the sampler's noise from this figure.
 
 ## Run time
 
-A corner takes 220 to 280 s on three threads with the band search, and 189 s
-at tt with the lock point given (the runs in the note on noise at the
-corners), against 8 minutes.
+Inside the model bench, with the lock point given and two runs at once, the
+kit's noise runs and their rerun with NTNOI = 2 took 372 s of core time at tt,
+404 s at ss and 534 s at ff, and about 4 minutes of wall time, beside the
+pump's decks (the runs in the note on the model bench's run time). The ring's
+five kicked transients are most of it.
 
 ## Not measured
 
