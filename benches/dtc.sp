@@ -10,7 +10,6 @@ dtc: delay of every code, t0 against ib and VDD, linearity, code settling and po
 .csparam high={high}
 .csparam edge={edge}
 .csparam maxstep={maxstep}
-.csparam rib={41k*rscale}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -30,13 +29,31 @@ vcode2 code2 0 pwl(0 0 1 0)
 vcode1 code1 0 pwl(0 0 1 0)
 vcode0 code0 0 pwl(0 0 1 0)
 
-* ib from a resistor, 10 uA at tt into the 0.29 V diode
-Rib vdd ib {41k*rscale}
+* BIAS
+* ib_dtc from the bias block with fast low, as the loop runs; iadjust moves it
+Vbias_supply vdd_bias 0 {vdd}
+Vfast fast 0 0
+Xbias ib_cp ib_vtoi ib_uga ib_bias vmid fast vdd_bias 0 bias
+Vib_sense ib_bias ib 0
+Ncp_load ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
+Nuga_load ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
 iadjust vdd ib dc 0
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
-Cload divd 0 3f
+
+* LOADS
+* the PFD's divd inverters and the sampler's divd delay line, as they stand in their blocks
+Xpfd_input divd vdd 0 pfd_input
+Xsampler_input divd sampler_line vdd 0 0 0 0 0 vdd 0 sampler_delay
+.subckt pfd_input divd vdd vss
+Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n
+Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n
+Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n
+Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n
+Cdivd_b divd_b vss {cwire}
+Cdivd_clock divd_clock vss {cwire}
+.ends pfd_input
 
 * The run latch is bistable while div is low, and the operating point can
 * land between its states. Every run starts from the reset state, with the
@@ -127,8 +144,8 @@ end
 * T0 AGAINST IB AND VDD
 * Code 0 again with ib moved by -10 % and +10 % through iadjust, then with
 * the DTC's own supply moved by -10 mV and +10 mV. The ib change is taken
-* from the diode's measured current, since the diode's voltage moves with it
-* and so does the current in Rib.
+* from the measured currents, since the bias's output moves a little with the
+* diode's voltage.
 let bit = 0
 let level[1] = 0
 let level[3] = 0
@@ -168,7 +185,7 @@ while trial < 5
     let const.failures = failures + 1
     let fire = start + 2n
   end
-  let diode = (supply - v(ib)[0])/rib + move
+  let diode = i(vib_sense)[0] + move
   if trial = 0
     let const.nominal = diode
     let const.t0_nominal = 1e12*(fire - start)
