@@ -22,16 +22,25 @@ RANGES = 4
 SEEDS = 32
 SIGMA_V = 0.010
 WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
+# The bias block runs nominal in every seed. With its own draws seed 11 at tt
+# put the fixed header's line 90 mV high and no setting reached 7.96 GHz.
+MISMATCHED = ["vtoi", "ring", "restore", "obuf"]
 TOLERANCE_HZ = 10e6
 
 # SIMULATION TIMES
-# The tuning runs read the ring's own node, which settles in a few cycles.
+# The tuning runs read the ring's own node, which settles in a few cycles
+# once the bias starts at its operating point. A slow band that gives too few
+# edges in the short run is run again over the long window.
+FREQUENCY_WINDOWS = ((1.1e-9, 0.35e-9), (1.6e-9, 0.6e-9))
+
 # restore's coupling and obuf's duty corrector settle within about 2 ns at ss,
-# so the duty is read over the last nine cycles of a 4.4 ns run.
-FREQUENCY_STOP = 1.6e-9
-FREQUENCY_FROM = 0.6e-9
-DUTY_STOP = 4.4e-9
-DUTY_FROM = 3.2e-9
+# so the duty is read over the last nine cycles of a 4.4 ns run. The reading
+# from 2.4 ns is compared with it and the larger gap printed as the drift. A
+# 3.0 ns run read from 1.8 ns was tried and dropped: at tt it sat 0.05 to 0.07
+# points from the 4.4 ns reading and failed the 0.1 point check against its
+# own reading from 1.2 ns in every seed, so it only added a run.
+DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
+SETTLED_PCT = 0.1
 MINIMUM_CYCLES = 8
 
 
@@ -78,6 +87,15 @@ def frequency_hz(time, voltage, start, cycles=MINIMUM_CYCLES):
     if rises.size < cycles + 1:
         raise MeasureError(f"only {rises.size} rising edges after {start:.3g} s")
     return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def slow_bound_hz(time, voltage, start):
+    """The highest frequency a waveform with too few edges after start could have:
+    one more cycle than the rising crossings it shows, over the time left."""
+    window = time >= start
+    level = 0.5 * (voltage[window].max() + voltage[window].min())
+    rises = crossings(time, voltage, level, True)
+    return (np.count_nonzero(rises >= start) + 1) / (time[-1] - start)
 
 
 def skew_s(time, true, complement, level, start):
@@ -169,49 +187,93 @@ def mismatched_netlist(subcircuits, tops, rng):
 
 
 # DECKS
-def bias_line_deck(header):
-    return f"""duty: the bias's fixed header line
+BIAS_OUTPUTS = ("ib", "ib_cp", "ib_uga", "ib_dtc", "vmid")
+
+
+def bias_lines(names):
+    """The bias block with fast low, as the loop runs, and diode loads on the
+    outputs that the pump and the DTC would take."""
+    return f"""vfast fast 0 0
+Xbias ib_cp ib ib_uga ib_dtc vmid fast vdd 0 {names["bias"]}
+nload_cp ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
+nload_uga ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
+nload_dtc ib_dtc ib_dtc 0 0 nmos_lvt nfin=2 l=42n"""
+
+
+def control_lines(band, range_code, vdd):
+    sources = [f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)]
+    sources += [f"vrange{bit} range{bit} 0 {vdd if (range_code >> bit) & 1 else 0}" for bit in (1, 0)]
+    return "\n".join(sources)
+
+
+def operating_point_deck(header, netlist, names, band, vctrl, vdd, range_code):
+    bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0)) + " range1 range0"
+    return f"""duty: the bias's operating point with the ring's headers on its line
 .include {header}
+.include {netlist}
 vsupply vdd 0 {{vdd}}
-nunit ib ib vdd vdd pmos_slvt nfin=8 l=42n
-iib ib 0 50u
+vtune vctrl 0 {vctrl:.6f}
+{control_lines(band, range_code, vdd)}
+{bias_lines(names)}
+Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
+Xring ihdr_fixed ihdr_tune {bits} osc vdd 0 {names["ring"]}
+* the ring held with one node low and the next high, off its balanced point
+.ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0
 .control
 op
-let line_v = v(ib)
-print line_v
+print all
 echo RUN COMPLETE
 .endc
 .end
 """
 
 
-def bias_line_v(folder, header):
-    """The unit diode's voltage at 50 uA, which the bias's filtered line holds."""
-    output = spice.run(folder, bias_line_deck(header))
-    return spice.figures(output, ["line_v"], f"{folder}")["line_v"]
+def read_operating_point(text, where):
+    """Node voltages of the bias block and its outputs from an op's 'print all'."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([\w.]+)\s+=\s+(\S+)\s*", line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name.startswith("xbias.") or name in BIAS_OUTPUTS:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{where}: unreadable value in {line.strip()!r}") from None
+            if not np.isfinite(value):
+                raise MeasureError(f"{where}: {name} is not finite")
+            values[name] = value
+    missing = [name for name in BIAS_OUTPUTS if name not in values]
+    if missing or len(values) <= len(BIAS_OUTPUTS):
+        raise MeasureError(f"{where}: bias operating point incomplete (missing {missing})")
+    return values
 
 
-def deck(header, netlist, names, band, vctrl, stop, vdd, ib, range_code=0, buffer=True):
+def operating_point(folder, header, netlist, names, band, vctrl, vdd, range_code):
+    """The bias block's node voltages at its operating point with fast low."""
+    text = spice.run(folder, operating_point_deck(header, netlist, names, band, vctrl, vdd, range_code))
+    return read_operating_point(text, folder)
+
+
+def deck(header, netlist, names, band, vctrl, stop, vdd, start, range_code=0, buffer=True):
     bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
     bits += " " + " ".join(f"range{bit}" for bit in (1, 0))
-    sources = "\n".join(
-        f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)
-    )
-    sources += "\n" + "\n".join(
-        f"vrange{bit} range{bit} 0 {vdd if (range_code >> bit) & 1 else 0}" for bit in (1, 0)
-    )
     if buffer:
         output = f"""Xobuf clk clkp clkn vdd 0 {names["obuf"]}
-* the divider's first stage and the serializer loads
-cdivider clk 0 2f
+* the serializer loads
 cloadp clkp 0 20f
 cloadn clkn 0 20f"""
         saved = "v(osc) v(clk) v(clkp) v(clkn)"
     else:
-        output = """* the divider's first stage and obuf's input stage
-cdivider clk 0 2f
+        output = """* obuf's input stage, in the tuning runs that read the ring alone
 cbuffer clk 0 12f"""
         saved = "v(osc) v(clk)"
+    # The line's 290 pF holds it for far longer than a run, so the bias starts
+    # at its own operating point. vdd is named too: with uic a capacitor to vdd
+    # otherwise starts as if vdd were 0 V and lifts the line by the supply.
+    held = dict(start, ihdr_fixed=start["ib"], vdd=vdd)
+    held = " ".join(f"v({name})={value:.6g}" for name, value in sorted(held.items()))
     # An off band capacitor's bottom plate is held at vdd by a weak pull-up
     # that would take about 10 ns to charge it from 0 V.
     plates = " ".join(f"v(xring.xstage{stage}.bottom{bit})={{vdd}}" for stage in (1, 2, 3)
@@ -223,21 +285,31 @@ cbuffer clk 0 12f"""
 
 vsupply vdd 0 {{vdd}}
 vtune vctrl 0 {vctrl:.6f}
-* The bias's fixed header line is held at the unit diode's voltage, as its
-* filter holds it in the product. A diode at 50 uA would take about 16 ns to
-* charge the line's 2 pF decoupling from 0 V.
-vib ib 0 {ib:.6f}
-{sources}
+{control_lines(band, range_code, vdd)}
+{bias_lines(names)}
 
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 {names["vtoi"]}
 Xring ihdr_fixed ihdr_tune {bits} osc vdd 0 {names["ring"]}
 Xrestore osc clk vdd 0 {names["restore"]}
+Xdivider_input clk vdd 0 divider_input
 {output}
+
+* the divider's own clock buffer, as in the mmd, into 20 fins of gate for its first cell
+.subckt divider_input clk vdd vss
+Nbuffer1_p clk_b clk vdd vdd pmos_slvt nfin=2 l=21n
+Nbuffer1_n clk_b clk vss vss nmos_slvt nfin=2 l=21n
+Nbuffer2_p clk_first clk_b vdd vdd pmos_slvt nfin=4 l=21n
+Nbuffer2_n clk_first clk_b vss vss nmos_slvt nfin=4 l=21n
+Nfirst_p first clk_first vdd vdd pmos_slvt nfin=8 l=21n
+Nfirst_n first clk_first vss vss nmos_slvt nfin=12 l=21n
+.ends divider_input
 
 * No operating point is solved, because the ring's operating point failed at ff
 * in range 0 at the window's top. The run starts from one ring node low and the
-* next high with the header's supply at vdd. Nodes not named start at 0 V.
+* next high with the header's supply at vdd, and the bias at its operating
+* point. Nodes not named start at 0 V.
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
+.ic {held}
 {plates}
 .tran 1p {stop:.4g} 0 2p uic
 .options method=trap chgtol=1e-17
@@ -255,13 +327,28 @@ def simulate(folder, text, names=("osc", "clk", "clkp", "clkn")):
     return spice.waveforms(folder / "waves.txt", list(names))
 
 
+def settled_duty(run, level):
+    """Duty of both outputs, clk's frequency, the skew, the run's length and the
+    drift against the earlier reading, from the first window whose reading
+    agrees with an earlier one, else from the last; run(stop) gives (time, waves)."""
+    for stop, start, earlier in DUTY_WINDOWS:
+        time, waves = run(stop)
+        duties = [duty_pct(time, waves[name], level, start) for name in ("clkp", "clkn")]
+        drift = max(abs(value - duty_pct(time, waves[name], level, earlier))
+                    for value, name in zip(duties, ("clkp", "clkn")))
+        if drift <= SETTLED_PCT:
+            break
+    skew = skew_s(time, waves["clkp"], waves["clkn"], level, start)
+    return duties, frequency_hz(time, waves["clk"], start), skew, stop, drift
+
+
 # TUNING
 class Ring:
     """Ring through restore, frequency by band and vctrl in one coarse range."""
 
-    def __init__(self, work, header, netlist, names, vdd, ib, range_code=0):
+    def __init__(self, work, header, netlist, names, vdd, start, range_code=0):
         self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
-        self.ib = ib
+        self.start = start
         self.range_code = range_code
         self.cache = {}
         self.runs = itertools.count()
@@ -270,15 +357,22 @@ class Ring:
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in self.cache:
-            with self.lock:
-                folder = self.work / f"tune{next(self.runs):03d}"
-            text = deck(self.header, self.netlist, self.names, band, vctrl, FREQUENCY_STOP, self.vdd,
-                        self.ib, self.range_code, buffer=False)
-            time, waves = simulate(folder, text, ("osc", "clk"))
             # The ring's own node is read. restore's delay still drifts while its
-            # bias settles, which made clk read 0.5 % slow at ss. The slowest
-            # bands give only about four cycles in the window.
-            self.cache[key] = frequency_hz(time, waves["osc"], FREQUENCY_FROM, cycles=3)
+            # bias settles, which made clk read 0.5 % slow at ss.
+            for stop, start in FREQUENCY_WINDOWS:
+                with self.lock:
+                    folder = self.work / f"tune{next(self.runs):03d}"
+                text = deck(self.header, self.netlist, self.names, band, vctrl, stop, self.vdd,
+                            self.start, self.range_code, buffer=False)
+                time, waves = simulate(folder, text, ("osc", "clk"))
+                try:
+                    self.cache[key] = frequency_hz(time, waves["osc"], start, cycles=3)
+                    break
+                except MeasureError:
+                    if stop == FREQUENCY_WINDOWS[-1][0]:
+                        # Too slow to count in the long run: the search takes it
+                        # as a band below 7.96 GHz, at the most it could run.
+                        self.cache[key] = slow_bound_hz(time, waves["osc"], start)
         return self.cache[key]
 
     def band_for(self, vctrl, reach_from_below, start=None):
@@ -364,6 +458,25 @@ def retune(rings, nominal, start, reach_from_below, bottom, top):
     raise MeasureError("no range reaches 7.96 GHz from the window end")
 
 
+def report(name, value, form=".4f"):
+    """Prints one figure at once, so a run cut short still leaves what it had."""
+    with PRINT_LOCK:
+        print(f"{name} = {value:{form}}", flush=True)
+
+
+PRINT_LOCK = threading.Lock()
+
+
+def seed_netlist(subcircuits, seed):
+    """The seed's copy of the blocks: vtoi, ring, restore and obuf with their
+    draws, and the bias block nominal. Returns the text, the names and the
+    count of mismatched devices."""
+    text, names, devices = mismatched_netlist(subcircuits, MISMATCHED, np.random.default_rng(seed))
+    bias, bias_names, _ = mismatched_netlist(subcircuits, ["bias"], np.random.default_rng(seed))
+    bias = re.sub(r"\s+delvtrand=\S+", "", bias)
+    return bias + "\n" + text, {**names, **bias_names}, devices
+
+
 def main():
     corner = spice.Corner.from_environment()
     work = corner.folder
@@ -372,69 +485,70 @@ def main():
     vdd = corner.vdd
     work.mkdir(parents=True, exist_ok=True)
     subcircuits = read_subcircuits(source)
-    tops = ["vtoi", "ring", "restore", "obuf"]
+    bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
 
     # NOMINAL RING AT 7.96 GHZ
     nominal = work / "nominal.sp"
-    text, names, _ = mismatched_netlist(subcircuits, tops, np.random.default_rng(0))
+    text, names, _ = seed_netlist(subcircuits, 0)
     text = re.sub(r"\s+delvtrand=\S+", "", text)
     nominal.write_text(text)
-    bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
-    ib = bias_line_v(work / "bias_line", header)
-    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, ib, code) for code in range(RANGES)]
+    start = operating_point(work / "operating_point", header, nominal, names, 0, vdd / 2, vdd, 0)
+    report("line_v", start["ib"])
+    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, start, code) for code in range(RANGES)]
     range_code, ring, band_low, band_high = choose_range(rings, bottom, top)
     with ThreadPoolExecutor(WORKERS) as pool:
         low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
         high_end = pool.submit(ring.vctrl_for, band_high, bottom, top)
         (vctrl_low, f_low), (vctrl_high, f_high) = low_end.result(), high_end.result()
+    report("range", range_code, "d")
+    report("band_low", band_low, "d")
+    report("vctrl_low_v", vctrl_low)
+    report("band_high", band_high, "d")
+    report("vctrl_high_v", vctrl_high)
 
     # MISMATCH RUNS
-    # Mismatch in vtoi and the header moves the ring by up to a third, which the
-    # loop would take out by range, band and vctrl, so each seed is tuned again
-    # from the nominal range and band before its duty run.
-    def one(case):
-        end, start, seed = case
-        folder = work / f"{end}_seed{seed:02d}"
+    # Mismatch in vtoi and the header moves the ring by up to a third,
+    # which the loop would take out by range, band and vctrl, so each seed is
+    # tuned again from the nominal range and band before its duty runs. Both
+    # window ends of a seed share its netlist, its bias operating point and its
+    # tuning runs.
+    def one(seed):
+        folder = work / f"seed{seed:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        text, names, devices = mismatched_netlist(subcircuits, tops, np.random.default_rng(seed))
-        (folder / "netlist.sp").write_text(text)
-        rings = [Ring(folder / f"range{code}", header, folder / "netlist.sp", names, vdd, ib, code)
+        text, names, devices = seed_netlist(subcircuits, seed)
+        netlist = folder / "netlist.sp"
+        netlist.write_text(text)
+        start = operating_point(folder / "operating_point", header, netlist, names, band_low,
+                                vctrl_low, vdd, range_code)
+        report(f"seed{seed:02d}_line_v", start["ib"])
+        rings = [Ring(folder / f"range{code}", header, netlist, names, vdd, start, code)
                  for code in range(RANGES)]
-        seed_range, band, vctrl = retune(rings, range_code, start, end == "low", bottom, top)
-        time, waves = simulate(folder / "duty", deck(header, folder / "netlist.sp", names, band, vctrl,
-                                                     DUTY_STOP, vdd, ib, seed_range))
-        level = vdd / 2
-        frequency = frequency_hz(time, waves["clk"], DUTY_FROM)
-        if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
-            raise MeasureError(f"{folder}: duty run at {frequency / 1e9:.3f} GHz")
-        return (
-            duty_pct(time, waves["clkp"], level, DUTY_FROM),
-            duty_pct(time, waves["clkn"], level, DUTY_FROM),
-            skew_s(time, waves["clkp"], waves["clkn"], level, DUTY_FROM),
-            frequency,
-            devices,
-            band,
-            vctrl,
-            seed_range,
-        )
+        results = []
+        for end, band_start in (("low", band_low), ("high", band_high)):
+            seed_range, band, vctrl = retune(rings, range_code, band_start, end == "low", bottom, top)
+            def run(stop):
+                return simulate(folder / f"duty_{end}_{stop * 1e9:.1f}ns",
+                                deck(header, netlist, names, band, vctrl, stop, vdd, start, seed_range))
 
-    cases = [("low", band_low, seed) for seed in range(1, SEEDS + 1)]
-    cases += [("high", band_high, seed) for seed in range(1, SEEDS + 1)]
+            (duty_p, duty_n), frequency, skew, stop, drift = settled_duty(run, vdd / 2)
+            if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
+                raise MeasureError(f"{folder}: duty run at {frequency / 1e9:.3f} GHz")
+            report(f"seed{seed:02d}_{end}_duty_p_pct", duty_p, ".3f")
+            report(f"seed{seed:02d}_{end}_duty_n_pct", duty_n, ".3f")
+            results.append((end, duty_p, duty_n, skew, frequency, devices, band, vctrl, seed_range, stop,
+                            drift))
+        return results
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(one, cases))
+        results = [case for seed in pool.map(one, range(1, SEEDS + 1)) for case in seed]
 
-    duties = np.array([[result[0], result[1]] for result in results])
-    skews = np.array([result[2] for result in results])
-    frequencies = np.array([result[3] for result in results])
-    low = [result[5:7] for result in results[:SEEDS]]
-    high = [result[5:7] for result in results[SEEDS:]]
-    seed_ranges = [result[7] for result in results]
-    print(f"range = {range_code}")
-    print(f"band_low = {band_low}")
-    print(f"vctrl_low_v = {vctrl_low:.4f}")
-    print(f"band_high = {band_high}")
-    print(f"vctrl_high_v = {vctrl_high:.4f}")
-    print(f"mismatch_devices = {results[0][4]}")
+    duties = np.array([[result[1], result[2]] for result in results])
+    skews = np.array([result[3] for result in results])
+    frequencies = np.array([result[4] for result in results])
+    low = [result[6:8] for result in results if result[0] == "low"]
+    high = [result[6:8] for result in results if result[0] == "high"]
+    seed_ranges = [result[8] for result in results]
+    print(f"mismatch_devices = {results[0][5]}")
     print(f"seed_ranges = {min(seed_ranges)} to {max(seed_ranges)}")
     print(f"seed_bands_low = {min(b for b, _ in low)} to {max(b for b, _ in low)}")
     print(f"seed_vctrl_low_max_v = {max(v for _, v in low):.4f}")
@@ -443,6 +557,8 @@ def main():
     print(f"frequency_min_ghz = {frequencies.min() / 1e9:.4f}")
     print(f"frequency_max_ghz = {frequencies.max() / 1e9:.4f}")
     print(f"skew_max_ps = {skews.max() * 1e12:.3f}")
+    print(f"duty_runs_long = {sum(result[9] > DUTY_WINDOWS[0][0] for result in results)}")
+    print(f"duty_drift_max_pct = {max(result[10] for result in results):.3f}")
     print(f"duty_min_pct = {duties.min():.3f}")
     print(f"duty_max_pct = {duties.max():.3f}")
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -232,11 +233,13 @@ def test_retune_with_no_range_reaching_raises():
 
 
 # DECKS
-NAMES = {"vtoi": "vtoi__vtoi", "ring": "ring__ring", "restore": "restore__restore", "obuf": "obuf__obuf"}
+NAMES = {"bias": "bias__bias", "vtoi": "vtoi__vtoi", "ring": "ring__ring", "restore": "restore__restore",
+         "obuf": "obuf__obuf"}
+START = {"ib": 0.324, "ib_cp": 0.37, "ib_uga": 0.37, "ib_dtc": 0.38, "vmid": 0.35, "xbias.nbias": 0.21}
 
 
 def run_deck(band, buffer=True):
-    return duty.deck("header.spice", "netlist.sp", NAMES, band, 0.35, 1.6e-9, 0.7, 0.324, 0, buffer)
+    return duty.deck("header.spice", "netlist.sp", NAMES, band, 0.35, 1.6e-9, 0.7, START, 0, buffer)
 
 
 def test_off_band_plates_start_at_vdd():
@@ -245,28 +248,185 @@ def test_off_band_plates_start_at_vdd():
     plates = [word for word in text.split() if word.startswith("v(xring.xstage")]
     assert len(plates) == 6
     assert all(word.endswith("bottom3)={vdd}") or word.endswith("bottom1)={vdd}") for word in plates)
-    assert "uic" in text and "vib ib 0 0.324000" in text
+    assert "uic" in text
 
 
-def test_all_bands_on_leave_no_empty_initial_condition():
+def test_all_bands_on_leave_no_plate_initial_condition():
     lines = [line.strip() for line in run_deck(15).splitlines()]
-    assert ".ic" not in lines
     assert not any("bottom" in line for line in lines)
+
+
+def test_bias_block_starts_at_its_operating_point():
+    text = run_deck(2)
+    assert "Xbias ib_cp ib ib_uga ib_dtc vmid fast vdd 0 bias__bias" in text
+    assert "vfast fast 0 0" in text
+    held = next(line for line in text.splitlines() if line.startswith(".ic v(ib)") or "v(ib)=" in line)
+    assert "v(ib)=0.324" in held and "v(ihdr_fixed)=0.324" in held and "v(xbias.nbias)=0.21" in held
+    # no source holds the line
+    assert not any(line.split()[0].lower().startswith(("v", "e")) and " ib " in f" {line} "
+                   for line in text.splitlines() if line.strip() and not line.startswith((".", "*")))
 
 
 def test_tuning_deck_leaves_out_the_buffer():
     tuning, full = run_deck(2, buffer=False), run_deck(2)
     assert "obuf__obuf" not in tuning and "v(clkp)" not in tuning
     assert "Xobuf clk clkp clkn vdd 0 obuf__obuf" in full and "v(clkp) v(clkn)" in full
+    assert "Xdivider_input clk vdd 0 divider_input" in full and "cdivider" not in full
 
 
-def test_bias_line_reads_its_figure(monkeypatch, tmp_path):
-    monkeypatch.setattr(duty.spice, "run", lambda folder, text: "line_v = 3.2416665342e-01\nRUN COMPLETE\n")
-    assert duty.bias_line_v(tmp_path, "header.spice") == pytest.approx(0.32416665)
+# BIAS OPERATING POINT
+PRINTED = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+fast = 0.0000000000e+00
+ib = 3.3521014563e-01
+ib_cp = 3.6749228917e-01
+ib_dtc = 3.7670869494e-01
+ib_uga = 3.7035604587e-01
+n.xbias.ncharge_cut#di = 3.6590728416e-06
+vmid = 3.5000000000e-01
+xbias.nbias = 2.1000000000e-01
+xring.supply = 6.9000000000e-01
+RUN COMPLETE
+"""
 
 
-@pytest.mark.parametrize("output", ["line_v = nan\n", "v(ib) = 3.24e-01\n", ""])
-def test_bias_line_without_its_figure_fails(monkeypatch, tmp_path, output):
-    monkeypatch.setattr(duty.spice, "run", lambda folder, text: output)
-    with pytest.raises(spice.BenchError):
-        duty.bias_line_v(tmp_path, "header.spice")
+def test_operating_point_reads_the_bias_nodes():
+    values = duty.read_operating_point(PRINTED, "log")
+    assert values["ib"] == pytest.approx(0.33521014563)
+    assert values["xbias.nbias"] == pytest.approx(0.21)
+    assert "xring.supply" not in values and "fast" not in values
+    assert not any("#" in name for name in values)
+
+
+@pytest.mark.parametrize("broken", [PRINTED.replace("ib = 3.3521014563e-01\n", ""),
+                                    PRINTED.replace("xbias.nbias = 2.1000000000e-01", "xbias.nbias = nan"),
+                                    PRINTED.replace("xbias.nbias = 2.1000000000e-01", "xbias.nbias = 2.1e-0x"),
+                                    PRINTED.replace("xbias.nbias = 2.1000000000e-01\n", ""),
+                                    ""])
+def test_operating_point_missing_or_garbled_fails(broken):
+    with pytest.raises(duty.MeasureError):
+        duty.read_operating_point(broken, "log")
+
+
+def test_operating_point_deck_runs_fast_low(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(duty.spice, "run", lambda folder, text: decks.append(text) or PRINTED)
+    values = duty.operating_point(tmp_path, "header.spice", "netlist.sp", NAMES, 3, 0.3, 0.7, 2)
+    assert values["ib"] == pytest.approx(0.33521014563)
+    assert "vfast fast 0 0" in decks[0] and "\nop\n" in decks[0]
+    assert "vrange1 range1 0 0.7" in decks[0] and "vband1 band1 0 0.7" in decks[0]
+
+
+# TUNING RUN WINDOWS
+def slow_ring(frequency):
+    """simulate() stand-in: a square wave at frequency for as long as the deck asks."""
+    def simulate(folder, text, names):
+        stop = float(re.search(r"\.tran 1p (\S+)", text).group(1))
+        time = np.arange(0.0, stop, 0.5e-12)
+        osc = np.where(np.mod(time * frequency, 1.0) < 0.5, 0.0, 0.4)
+        return time, {"osc": osc, "clk": osc}
+    return simulate
+
+
+def tuning_ring(tmp_path):
+    return duty.Ring(tmp_path, "header.spice", "netlist.sp", NAMES, 0.7, START)
+
+
+def test_fast_band_reads_from_the_short_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(duty, "simulate", slow_ring(7.9e9))
+    ring = tuning_ring(tmp_path)
+    assert ring.frequency(0, 0.35) == pytest.approx(7.9e9, rel=2e-3)
+    assert next(ring.runs) == 1
+
+
+def test_slow_band_falls_back_to_the_long_run(monkeypatch, tmp_path):
+    # 3.5 GHz gives under four rising edges after 0.35 ns in 1.1 ns
+    monkeypatch.setattr(duty, "simulate", slow_ring(3.5e9))
+    ring = tuning_ring(tmp_path)
+    assert ring.frequency(0, 0.35) == pytest.approx(3.5e9, rel=2e-3)
+    assert next(ring.runs) == 2
+
+
+@pytest.mark.parametrize("frequency", [2.0e9, 0.5e9])
+def test_band_too_slow_for_both_runs_reads_below_its_bound(monkeypatch, tmp_path, frequency):
+    # under four edges in 1 ns: taken as slow, at most one cycle more than seen
+    monkeypatch.setattr(duty, "simulate", slow_ring(frequency))
+    ring = tuning_ring(tmp_path)
+    bound = ring.frequency(0, 0.35)
+    assert frequency <= bound <= 4.0e9 < duty.TARGET_HZ
+    assert next(ring.runs) == 2
+
+
+def test_too_slow_band_is_passed_over_by_the_search(monkeypatch, tmp_path):
+    # bands 12 to 15 too slow to count: the bisection still lands on the fast side
+    class SlowEndRing(TableRing):
+        def frequency(self, band, vctrl):
+            return 1.0e9 if band >= 12 else super().frequency(band, vctrl)
+    ring = SlowEndRing()
+    found = ring.band_for(0.20, True)
+    assert ring.frequency(found - 1, 0.20) > duty.TARGET_HZ >= ring.frequency(found, 0.20)
+
+
+# DUTY RUN SETTLING
+def drifting_clock(duty_at, stop, step=0.5e-12, edge=10e-12):
+    """A clock whose cycle k is high for duty_at(k T) of its period."""
+    time = np.arange(0.0, stop, step)
+    cycle = np.floor(time / PERIOD)
+    phase = time - cycle * PERIOD
+    high = np.array([duty_at(k * PERIOD) for k in cycle]) * PERIOD
+    voltage = np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0.0, 1.0)
+    return time, voltage * VDD
+
+
+def duty_runs(duty_p, duty_n):
+    stops = []
+
+    def run(stop):
+        stops.append(stop)
+        time, clkp = drifting_clock(duty_p, stop)
+        # the complement of a clock high for 1 - duty is high for duty
+        _, clkn = drifting_clock(lambda t: 1.0 - duty_n(t), stop)
+        return time, {"clkp": clkp, "clkn": VDD - clkn, "clk": clkp, "osc": clkp}
+    return run, stops
+
+
+def test_settled_duty_reads_the_first_window():
+    run, stops = duty_runs(lambda t: 0.48, lambda t: 0.52)
+    (duty_p, duty_n), frequency, _, stop, drift = duty.settled_duty(run, VDD / 2)
+    assert stops == [duty.DUTY_WINDOWS[0][0]] and stop == stops[0]
+    assert duty_p == pytest.approx(48.0, abs=0.1) and duty_n == pytest.approx(52.0, abs=0.1)
+    assert frequency == pytest.approx(7.96e9, rel=1e-3) and drift < 0.05
+
+
+@pytest.mark.parametrize("moving", ["clkp", "clkn"])
+def test_drifting_duty_on_either_output_is_read_late(moving):
+    settling = lambda t: 0.50 + 0.04 * np.exp(-t / 1.0e-9)
+    steady = lambda t: 0.50
+    run, stops = duty_runs(settling if moving == "clkp" else steady, settling if moving == "clkn" else steady)
+    (duty_p, duty_n), _, _, stop, drift = duty.settled_duty(run, VDD / 2)
+    assert stops == [window[0] for window in duty.DUTY_WINDOWS] and stop == stops[-1]
+    late = {"clkp": duty_p, "clkn": duty_n}[moving]
+    # read from 3.2 ns, where 4 % has decayed to about 0.1 to 0.2 %
+    assert 50.05 < late < 50.3
+    # the moving output's drift, whichever it is; the steady one's is near 0
+    assert 0.03 < drift < duty.SETTLED_PCT
+
+
+def test_duty_still_moving_at_the_long_run_reports_its_drift():
+    run, stops = duty_runs(lambda t: 0.50 + 0.04 * np.exp(-t / 3.0e-9), lambda t: 0.50)
+    (duty_p, _), _, _, stop, drift = duty.settled_duty(run, VDD / 2)
+    assert stop == duty.DUTY_WINDOWS[-1][0] and len(stops) == len(duty.DUTY_WINDOWS)
+    assert drift > duty.SETTLED_PCT and duty_p > 50.6
+
+
+def test_seed_netlist_draws_all_but_the_bias(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(NETLIST.replace("top", "vtoi") + NETLIST.replace("top", "bias").replace("leaf", "cell")
+                    + "".join(f".subckt {name} a vdd vss\nN1 a a vdd vdd pmos_lvt nfin=1 l=21n\n.ends {name}\n"
+                              for name in ("ring", "restore", "obuf")))
+    subcircuits = duty.read_subcircuits(path)
+    text, names, devices = duty.seed_netlist(subcircuits, 3)
+    assert devices == 4 + 3 and set(names) == {"vtoi", "ring", "restore", "obuf", "bias"}
+    bias = text[text.index(f".subckt {names['bias']}"):text.index(f".ends {names['bias']}")]
+    assert "delvtrand" not in bias and "delvtrand" in text
+    again, _, _ = duty.seed_netlist(subcircuits, 3)
+    assert again == text

@@ -205,3 +205,28 @@ def test_report_without_its_wl1_run_fails():
     runs = [run for run in results(25.0) if not (run[0] == 1 and "dtc_range_ps" in run[2] and run[1] == 125.0)]
     with pytest.raises(spice.BenchError, match="dtc_range_ps"):
         wl2.report(runs, "tt")
+
+
+# DECKS AS THE LOOP RUNS
+@pytest.mark.parametrize("wl", [1, 2])
+def test_oscillator_deck_runs_fast_low_into_real_loads(wl):
+    deck = wl2.OSCILLATOR.format(wl=wl, temp="125", header="header.spice", netlist="netlist.sp")
+    lines = [line.split() for line in deck.splitlines() if line.strip() and not line.startswith("*")]
+    assert ["Vfast", "fast", "0", "0"] in lines
+    assert any(words[0] == "Xobuf" and words[1] == "clk" and f"wl={wl}" in words for words in lines)
+    assert any(words[0] == "Xdivider_input" and words[1] == "clk" for words in lines)
+    # no capacitor stands for a load on clk, and nothing holds the header's line
+    assert not any(words[0].upper().startswith("C") and "clk" in words[1:3] for words in lines)
+    assert not any(words[0][0].upper() in "VEI" and "ib" in words[1:3] for words in lines)
+
+
+def test_dtc_deck_takes_ib_from_the_bias_and_loads_divd_with_its_inputs():
+    deck = wl2.DTC.format(wl=2, temp="-40", header="header.spice", netlist="netlist.sp")
+    lines = [line.split() for line in deck.splitlines() if line.strip() and not line.startswith("*")]
+    bias = next(words for words in lines if words[0] == "Xbias")
+    assert bias[4] == "ib" and bias[6] == "fast" and ["Vfast", "fast", "0", "0"] in lines
+    assert not any(words[0].upper().startswith("R") and "ib" in words[1:3] for words in lines)
+    assert not any(words[0].upper().startswith("C") and "divd" in words[1:3] for words in lines)
+    assert any(words[0] == "Xpfd_input" and words[1] == "divd" for words in lines)
+    assert any(words[0] == "Xsampler_input" and words[1] == "divd" and words[-2] == "sampler_delay"
+               for words in lines)
