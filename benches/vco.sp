@@ -86,8 +86,9 @@ while range < 4
     alter Vband0 dc = supply*bit0
 
 * Frequency rises with vctrl and falls by under 10 % a band, so each run and its
-* 50 steps a period are sized from the last. Steps over 2 ps stopped the slow
-* bands at ss -40 C on a time step too small in the bias.
+* 50 steps a period are sized from the last, at most 1 ps. Longer steps
+* stopped runs at ss -40 C (3.6 ps) and ff -40 C (2 ps) on a time step too small
+* in the bias.
 * A run too short for its edges is repeated at twice and four times the length.
     let period = 1.15*band_period
 
@@ -99,8 +100,8 @@ while range < 4
       while done = 0
         let stop = 10*period*stretch
         let largest = period/50
-        if largest > 2e-12
-          let largest = 2e-12
+        if largest > 1e-12
+          let largest = 1e-12
         end
         tran 0.5p $&stop 0 $&largest
         let start_edge = -1

@@ -26,7 +26,7 @@ DTC_FIGURE = "dtc.range_ps"
 # The vco deck's sweep at the two window ends only: the kvco_flatness row
 # keeps every setting's frequency rising through the window, so its lowest
 # and highest frequencies sit at the ends. Each run and its 50 steps a period
-# are sized from the last, at most 2 ps a step, and a run too short for its
+# are sized from the last, at most 1 ps a step, and a run too short for its
 # edges is repeated at twice and four times the length, as there.
 OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} C
 .include {header}
@@ -117,8 +117,8 @@ while range < 4
       while done = 0
         let stop = 10*period*stretch
         let largest = period/50
-        if largest > 2e-12
-          let largest = 2e-12
+        if largest > 1e-12
+          let largest = 1e-12
         end
         tran 0.5p $&stop 0 $&largest
         let start_edge = -1

@@ -38,3 +38,19 @@ reading from 1.2 ns within 0.1 point. At tt it failed that check in every seed
 and sat 0.05 to 0.07 points from the 4.4 ns reading, so it only added a run.
 The duty run stays at 4.4 ns read from 3.2 ns, and the reading from 2.4 ns is
 compared with it and printed as `duty_drift_max_pct`.
+
+## Runs
+
+The bench run by hand with each corner's header (the same text that `signoff
+sim` writes), two workers, on the shared machine at a load of about 6 on 8
+cores, at commit 74b0021:
+
+| corner | duty (%) | frequency (GHz) | skew (ps) | drift (points) | wall (min) | core-minutes |
+|---|---|---|---|---|---|---|
+| ss | 48.40 to 51.31 | 7.961 to 7.976 | 1.97 | 0.101 | 10.0 | 18.7 |
+
+At ss the nominal ring reaches 7.96 GHz in range 3 only in band 1 (vctrl
+0.339 V), so both window ends start there, and the seeds land in bands 0 to 2
+with vctrl from 0.292 to 0.321 V at the ends. The run at tt with the bias
+block mismatched too stopped at seed 11 (above); its first twelve seeds read
+49.87 to 51.56 %. tt and ff were not run on the final bench.
