@@ -5,12 +5,14 @@ FEMTO = 1e-15
 
 # LOCK JUDGEMENT
 # Over the last LOCK_WINDOW reference cycles every phase error must lie within
-# LOCK_BAND_PS of their mean, and the mean may move by no more than
-# LOCK_DRIFT_PS a cycle (the slope of a straight line fitted to the window).
-# Every divider cycle of the run must also have its programmed length.
+# LOCK_BAND_PS of their mean, the mean may move by no more than LOCK_DRIFT_PS a
+# cycle (the slope of a straight line fitted to the window), and the mean must
+# lie within LOCK_MEAN_SHARE of the step (the first error). Every divider cycle
+# of the run must also have its programmed length.
 LOCK_WINDOW = 16
 LOCK_BAND_PS = 5.0
 LOCK_DRIFT_PS = 0.5
+LOCK_MEAN_SHARE = 0.2
 
 # PAIRED CORRECTION
 # The difference of the late and early runs must fall by at least
@@ -190,7 +192,9 @@ def judge_lock(log, start, period):
         if abs(error * 1e12 - mean) > LOCK_BAND_PS:
             settle = time
     wrong, cycles = count_errors(log, start)
-    locked = wrong == 0 and spread <= LOCK_BAND_PS and abs(drift) < LOCK_DRIFT_PS
+    # A dead pump holds the step, or lets it grow, as flat as a lock.
+    landed = abs(mean) <= LOCK_MEAN_SHARE * abs(initial)
+    locked = wrong == 0 and spread <= LOCK_BAND_PS and abs(drift) < LOCK_DRIFT_PS and landed
     return Settling(locked, initial, mean, spread, drift, (settle - start) * 1e9, wrong, cycles)
 
 

@@ -1,10 +1,11 @@
 import math
 import re
+import resource
 import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,9 +16,10 @@ sys.path.insert(0, str(ROOT))
 import edges  # noqa: E402
 import spice  # noqa: E402
 from spice import NUMBER, BenchError, Corner  # noqa: E402
+from edges import FEMTO  # noqa: E402
 from spice import figures as measures  # noqa: E402
 from model.measures import MeasureError, filter_values as netlist_filter  # noqa: E402
-from model.loop import Loop, bandwidth_code  # noqa: E402
+from model.loop import BANDWIDTH_TARGET, Loop, bandwidth_code  # noqa: E402
 
 # FREQUENCY PLAN
 PERIOD = 3.2e-9
@@ -34,9 +36,11 @@ SETTLING_STEP_PS = 100.0
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_PS = 20.0
 START_ERROR_LIMIT = 2e-4      # relative frequency error the transistor runs may start from
-PRE_RUNS = 4                  # pre-runs allowed to reach it
+PRE_RUNS = 3                  # pre-runs allowed to reach it
 VCO_PERIODS = 200             # VCO periods averaged in the transistor runs
 PRE_RUN_PERIODS = 60          # and in a pre-run
+RING_SETTLED = 4e-9           # the ring's start-up kick has died out
+START_PERIODS_MIN = 16        # VCO periods a paired run holds before its pump turns on
 WAKE_REFERENCE = 0.8e-9       # a lone early reference pulse, see reference_source
 WAKE_WIDTH = 0.5e-9
 FIRST_REFERENCE = 2.6e-9      # earliest edge of the reference train
@@ -149,10 +153,10 @@ def header(corner, cells, reltol=None, method="trap"):
     known = defined_cells(corner)
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'blocks' / (cell + '.sp')}" for cell in cells if cell not in known]
-    lines += ["vdd vdd 0 {vdd}",
-              # The bias low-pass only filters noise, and its release moves the
-              # outputs by under 0.1 %, so a noiseless transient holds it shorted.
-              f"rtie_fast fast vdd {DRIVE_RESISTANCE}"]
+    # fast low, as the loop runs: the bias's filtered lines stand at the DC
+    # values that their leakage sets, which a short transient cannot reach
+    # from anywhere else, so each deck starts them from its operating point.
+    lines += ["vdd vdd 0 {vdd}", f"rtie_fast fast 0 {DRIVE_RESISTANCE}"]
     # XSPICE would cut trtol to 1 and with it every time step. The TSPC's
     # dynamic nodes have no DC path, so the operating point needs a 10 GOhm
     # shunt on every node (35 pA at vctrl); 1 TOhm was not enough at reltol 1e-4.
@@ -232,30 +236,43 @@ def analog_edges(folder, vdd):
 # OSCILLATOR FIT
 # The settling run replaces vtoi, ring and restore by an oscillator whose
 # frequency against vctrl is this table, measured on the transistors here
-# from an operating point, so with the bias and header gates settled.
+# with fast low and the fixed header's line at its DC value, as the loop runs.
 OSCILLATOR_FIRST_RISE = 8
 OSCILLATOR_PERIODS = 16
+BAND_PROBES = 3               # bands tried a round of the band search, one deck each
 
 
-def oscillator_deck(corner, points):
+@dataclass(frozen=True)
+class Tuning:
+    coarse: int
+    band: int
+    vctrl: float
+
+
+def line_start(line):
+    """The fixed header's gate line, started where the line deck solved it."""
+    return [] if line is None else [f".ic v(ib_vtoi)={line:.6f}"]
+
+
+def oscillator_deck(corner, points, line=None):
     vmid = corner.vdd / 2
     lines = ["oscillator fit: vtoi, ring and restore"] + header(corner, ["vtoi", "ring", "restore"])
     lines += [bias_instance(), *bias_loads("vtoi"),
               *oscillator_instances(corner, 0, 0, swept=True),
               "cload clk 0 4f",
               f"vctrl vctrl 0 {vmid}",
-              RING_KICK,
+              RING_KICK, *line_start(line),
               ".control", "set noaskquit"]
     band_width = bus_width("ring", "band")
     range_width = bus_width("ring", "range")
     stop = (OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS + 4) / 3.5e9
-    for index, (coarse, band, vctrl) in enumerate(points):
+    for index, point in enumerate(points):
         lines += [f"alter vband{bit} dc={corner.vdd * level}"
-                  for bit, level in zip(reversed(range(band_width)), bits(band, band_width))]
+                  for bit, level in zip(reversed(range(band_width)), bits(point.band, band_width))]
         lines += [f"alter vrange{bit} dc={corner.vdd * level}"
-                  for bit, level in zip(reversed(range(range_width)), bits(coarse, range_width))]
+                  for bit, level in zip(reversed(range(range_width)), bits(point.coarse, range_width))]
         lines += [
-            f"alter vctrl dc={vctrl}",
+            f"alter vctrl dc={point.vctrl}",
             "let first = 0",
             "let last = 0",
             f"tran 1p {stop:.4g} 0 2p",
@@ -263,7 +280,9 @@ def oscillator_deck(corner, points):
             f"meas tran last when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS}",
             "if first > 0 and last > first",
             f"  let frequency = {OSCILLATOR_PERIODS}/(last-first)",
+            "  meas tran supply avg v(xring.supply) from=$&first to=$&last",
             f"  echo f{index} = $&frequency",
+            f"  echo s{index} = $&supply",
             "end",
             "destroy all",
         ]
@@ -271,20 +290,21 @@ def oscillator_deck(corner, points):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_points(corner, name, points):
-    """Frequencies at (range, band, vctrl) points, split over parallel decks.
-    A point that gives no clock is left out."""
-    shares = [points[index::WORKERS] for index in range(WORKERS)]
+def oscillator_points(corner, name, points, line=None, decks=WORKERS):
+    """Frequency and the ring supply's running average at Tuning points,
+    split over parallel decks. A point that gives no clock is left out."""
+    shares = [points[index::decks] for index in range(decks)]
     jobs = [(f"{name}{part}", share) for part, share in enumerate(shares) if share]
     with ThreadPoolExecutor(len(jobs)) as pool:
         texts = list(pool.map(lambda job: ngspice(corner, job[0],
-                                                  oscillator_deck(corner, job[1]))[0], jobs))
+                                                  oscillator_deck(corner, job[1], line))[0], jobs))
     found = {}
     for (_, share), text in zip(jobs, texts):
         for index, point in enumerate(share):
-            match = re.search(rf"^f{index} = ({NUMBER})$", text, re.M)
-            if match:
-                found[point] = float(match.group(1))
+            frequency = re.search(rf"^f{index} = ({NUMBER})$", text, re.M)
+            supply = re.search(rf"^s{index} = ({NUMBER})$", text, re.M)
+            if frequency and supply:
+                found[point] = (float(frequency.group(1)), float(supply.group(1)))
     return found
 
 
@@ -299,6 +319,47 @@ def choose_band(frequencies, target):
     if not candidates:
         raise BenchError("no band oscillated")
     return min(candidates, key=lambda key: abs(candidates[key] - target))
+
+
+def probe_bands(low, high, count):
+    """Up to `count` bands strictly between `low` and `high`, evenly spread."""
+    inner = high - low - 1
+    if inner <= 0:
+        return []
+    if inner <= count:
+        return list(range(low + 1, high))
+    return sorted({low + round((high - low) * (index + 1) / (count + 1)) for index in range(count)})
+
+
+def search_band(measure, ends, target, count=BAND_PROBES):
+    """The band whose frequency is nearest the target, by narrowing the pair
+    of bands that bracket it. `ends` holds {band: frequency} of the lowest
+    and highest band; `measure(bands)` returns {band: frequency} for a round
+    of probes. Frequency must move one way with the band code. Returns the
+    band and every frequency read."""
+    seen = dict(ends)
+    low, high = min(ends), max(ends)
+    rising = seen[high] > seen[low]
+    if not (min(seen.values()) < target < max(seen.values())):
+        return min(seen, key=lambda band: abs(seen[band] - target)), seen
+    while high - low > 1:
+        probes = probe_bands(low, high, count)
+        found = measure(probes)
+        missing = [band for band in probes if band not in found]
+        if missing:
+            raise BenchError(f"bands {missing} did not oscillate")
+        seen.update(found)
+        ordered = [seen[band] for band in sorted(seen)]
+        if not all((after > before) == rising for before, after in zip(ordered, ordered[1:])):
+            raise BenchError(f"band frequencies not monotonic: {sorted(seen.items())}")
+        for before, after in zip([low] + probes, probes + [high]):
+            if min(seen[before], seen[after]) <= target <= max(seen[before], seen[after]):
+                low, high = before, after
+                break
+        else:
+            raise BenchError(f"no pair of bands brackets {target / 1e9:.3f} GHz: "
+                             f"{sorted(seen.items())}")
+    return min((low, high), key=lambda band: abs(seen[band] - target)), seen
 
 
 def lock_point(table, target):
@@ -317,27 +378,98 @@ def lock_point(table, target):
                      f"{table[0][1] / 1e9:.3f} to {table[-1][1] / 1e9:.3f} GHz")
 
 
-def fit_oscillator(corner):
+def interpolate(table, x):
+    """Linear interpolation in a sorted (x, y) table, held at its ends."""
+    table = sorted(table)
+    if x <= table[0][0]:
+        return table[0][1]
+    for (x0, y0), (x1, y1) in zip(table, table[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return table[-1][1]
+
+
+# FIXED HEADER LINE
+# With fast low the line sits behind megaohms, where the headers' gate
+# leakage sets its DC value and a transient of nanoseconds cannot move it.
+# It is solved once, in an operating point with the ring's supply held at
+# its running average, and every deck with the tuning path starts the line
+# there (.ic, released in the transient).
+def line_deck(corner, tuning, supply):
+    lines = ["fixed header line at its DC value"] + header(corner, ["vtoi", "ring", "restore"])
+    lines += [bias_instance(), *bias_loads("vtoi"),
+              *oscillator_instances(corner, tuning.band, tuning.coarse),
+              "cload clk 0 4f",
+              f"vctrl vctrl 0 {tuning.vctrl:.5f}",
+              RING_KICK, f".ic v(xring.supply)={supply:.6f}",
+              ".control", "set noaskquit", "tran 1p 1p 0 1p",
+              "let line = v(ib_vtoi)[0]", "let held = v(xring.supply)[0]",
+              "echo line = $&line", "echo held = $&held",
+              "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def solve_line(corner, name, tuning, supply):
+    text, _ = ngspice(corner, name, line_deck(corner, tuning, supply))
+    values = measures(text, ["line", "held"])
+    if abs(values["held"] - supply) > 1e-3:
+        raise BenchError(f"the ring's supply sat at {values['held']:.4f} V, not its average "
+                         f"{supply:.4f} V, while the line was solved")
+    return values["line"]
+
+
+@dataclass
+class OscillatorFit:
+    coarse: int
+    band: int
+    table: list
+    vctrl: float
+    kvco: float
+    line: float
+    line_held: float          # the line with the ring held, as the band search saw it
+    supply: float
+    vmid_frequency: float     # the chosen band's frequency at vmid, with line_held
+
+
+def choose_tuning(corner):
+    """Range and band at vmid, the line from the held ring's operating point.
+    Returns the band's Tuning at vmid, its frequency and its supply average."""
     vmid = corner.vdd / 2
     ranges = range(2 ** bus_width("ring", "range"))
     bands = range(2 ** bus_width("ring", "band"))
-    ends = oscillator_points(corner, "range", [(c, b, vmid) for c in ranges
-                                              for b in (bands[0], bands[-1])])
-    coarse, _ = choose_band({(c, b): f for (c, b, _), f in ends.items()}, F_TARGET)
-    found = oscillator_points(corner, "band", [(coarse, b, vmid) for b in bands])
-    missing = [band for band in bands if (coarse, band, vmid) not in found]
-    if missing:
-        raise BenchError(f"range {coarse}: bands {missing} did not oscillate at {vmid:.3f} V")
-    coarse, band = choose_band({(c, b): f for (c, b, _), f in found.items()}, F_TARGET)
+    ends = oscillator_points(corner, "range", [Tuning(c, b, vmid) for c in ranges
+                                               for b in (bands[0], bands[-1])])
+    coarse, _ = choose_band({(p.coarse, p.band): f for p, (f, _) in ends.items()}, F_TARGET)
+    found = {p.band: value for p, value in ends.items() if p.coarse == coarse}
+    if len(found) < 2:
+        raise BenchError(f"range {coarse}: an end band did not oscillate at {vmid:.3f} V")
+
+    def measure(probes):
+        points = [Tuning(coarse, band, vmid) for band in probes]
+        result = oscillator_points(corner, "band", points, decks=len(points))
+        found.update({p.band: value for p, value in result.items()})
+        return {p.band: value[0] for p, value in result.items()}
+
+    band, _ = search_band(measure, {b: value[0] for b, value in found.items()}, F_TARGET)
+    return Tuning(coarse, band, vmid), found[band][0], found[band][1]
+
+
+def fit_table(corner, tuning, frequency, supply):
+    """The line with the ring at its running average, the table on that line,
+    then the line again at the lock vctrl's average."""
+    line_held = solve_line(corner, "line_held", tuning, supply)
     window = [0.2 + step * (corner.vdd - 0.4) / 8 for step in range(9)]
-    points = [0.1] + window + [corner.vdd - 0.1]
-    found = oscillator_points(corner, "table", [(coarse, band, v) for v in points])
-    table = sorted((v, f) for (_, _, v), f in found.items())
+    points = [Tuning(tuning.coarse, tuning.band, v) for v in [0.1] + window + [corner.vdd - 0.1]]
+    found = oscillator_points(corner, "table", points, line_held)
+    table = sorted((p.vctrl, f) for p, (f, _) in found.items())
     vctrl, kvco = lock_point(table, F_TARGET)
     if not 0.2 <= vctrl <= corner.vdd - 0.2:
-        raise BenchError(f"range {coarse} band {band} reaches {F_TARGET / 1e9:.3f} GHz "
-                         f"only at {vctrl:.3f} V")
-    return coarse, band, table, vctrl, kvco
+        raise BenchError(f"range {tuning.coarse} band {tuning.band} reaches "
+                         f"{F_TARGET / 1e9:.3f} GHz only at {vctrl:.3f} V")
+    supply = interpolate([(p.vctrl, s) for p, (_, s) in found.items()], vctrl)
+    line = solve_line(corner, "line", Tuning(tuning.coarse, tuning.band, vctrl), supply)
+    return OscillatorFit(tuning.coarse, tuning.band, table, vctrl, kvco, line, line_held, supply,
+                         frequency)
 
 
 # DTC GAIN
@@ -395,11 +527,18 @@ def fit_dtc(corner):
 
 
 # PUMP CURRENT
+# Only the codes near the one that calibration will choose are read. A pilot
+# code at vmid gives the DAC's unit (I_cp is code x unit), the fitted K_vco and
+# the filter give the current for the target bandwidth, and PUMP_CODES codes
+# about the code predicted from the two are read at the lock vctrl.
 PUMP_SWEEP_START = 0.1
 PUMP_SWEEP_POINTS = 4
+PUMP_PILOT = 32
+PUMP_CODES = 6
+PUMP_SHIFTS = 3               # times the read codes may move when the choice sits at their edge
 
 
-def pump_deck(corner, vctrl):
+def pump_deck(corner, vctrl, codes):
     width = bus_width("cp", "icp")
     lines = ["pump fit: I_cp against code at the lock vctrl"] + header(corner, ["cp"])
     lines += [bias_instance(), *bias_loads("cp", "uga"),
@@ -414,7 +553,7 @@ def pump_deck(corner, vctrl):
     # point's solution to the next and ends on vctrl.
     step = (vctrl - PUMP_SWEEP_START) / PUMP_SWEEP_POINTS
     sweep = f"dc vctrl {PUMP_SWEEP_START} {vctrl + step / 2:.6f} {step:.6f}"
-    for code in range(2 ** width):
+    for code in codes:
         lines += [f"alter vicp{bit} dc={corner.vdd * level}"
                   for bit, level in zip(reversed(range(width)), bits(code, width))]
         for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
@@ -445,11 +584,73 @@ def pump_currents(values, codes):
     return currents
 
 
-def fit_pump(corner, vctrl):
-    codes = range(2 ** bus_width("cp", "icp"))
-    text, _ = ngspice(corner, "pump", pump_deck(corner, vctrl))
+def read_pump(corner, name, vctrl, codes):
+    codes = list(codes)
+    text, _ = ngspice(corner, name, pump_deck(corner, vctrl, codes))
     names = [f"{side}{code}" for code in codes for side in ("up", "dn")]
     return pump_currents(measures(text, names), codes)
+
+
+def pump_pilot(corner):
+    currents = read_pump(corner, "pump_pilot", corner.vdd / 2, [PUMP_PILOT])
+    if PUMP_PILOT not in currents:
+        raise BenchError(f"I_cp code {PUMP_PILOT} gave no current")
+    return currents[PUMP_PILOT] / PUMP_PILOT
+
+
+def target_current(kvco, filter_rc, low, high):
+    """I_cp from `low` to `high` that puts the loop's bandwidth on the
+    calibration's target, by bisection on a log scale. Bandwidth rises with
+    I_cp, and a type II loop with too little gain has none (it is unstable),
+    which counts as too low. A target outside the span gives its nearer end."""
+    def short(current):
+        try:
+            return Loop(kvco, current, *filter_rc, n=RATIO).bandwidth() < BANDWIDTH_TARGET
+        except ValueError:
+            return True
+
+    if not low < high:
+        raise BenchError(f"I_cp span {low!r} to {high!r} is empty")
+    if not short(low):
+        return low
+    if short(high):
+        return high
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if short(middle) else (low, middle)
+    return math.sqrt(low * high)
+
+
+def pump_window(predicted, count, last):
+    """`count` consecutive codes about `predicted`, inside 1 to `last`."""
+    first = min(max(1, predicted - (count - 1) // 2), max(1, last - count + 1))
+    return list(range(first, min(last, first + count - 1) + 1))
+
+
+def fit_pump(corner, vctrl, kvco, filter_rc, unit):
+    """The code predicted, the currents read and the chosen code. While the
+    choice sits at an edge of the codes read that is not the DAC's end, the
+    unit is taken again from that edge code's current and the codes read
+    about the new prediction."""
+    last = 2 ** bus_width("cp", "icp") - 1
+    predicted = round(target_current(kvco, filter_rc, unit, last * unit) / unit)
+    first_prediction = predicted
+    currents = {}
+    for attempt in range(PUMP_SHIFTS + 1):
+        codes = pump_window(predicted, PUMP_CODES, last)
+        wanted = [code for code in codes if code not in currents]
+        if wanted:
+            currents.update(read_pump(corner, f"pump{attempt}", vctrl, wanted))
+        chosen = choose_pump_code(kvco, {code: currents[code] for code in codes
+                                         if code in currents}, filter_rc)
+        if not ((chosen == codes[0] and chosen > 1) or (chosen == codes[-1] and chosen < last)):
+            return first_prediction, currents, chosen
+        unit = currents[chosen] / chosen
+        predicted = round(target_current(kvco, filter_rc, unit, last * unit) / unit)
+        if predicted == chosen:
+            predicted += 1 if chosen == codes[-1] else -1
+    raise BenchError(f"the chosen I_cp code {chosen} still sits at the edge of the codes read "
+                     f"after {PUMP_SHIFTS} moves")
 
 
 # LOOP GAIN
@@ -469,16 +670,39 @@ def choose_pump_code(kvco, currents, filter_rc):
 
 # DIVIDER FIT
 # The behavioural divider copies the MMD's delay from the clk edge that ends a
-# cycle, the time div stays high and the last clk edge that still reads p. The
-# MMD runs from the ring at the chosen band; each run but the first moves p
-# from 25 to 26 at a chosen number of clk periods before a div edge.
-DIVIDER_OFFSETS = (1.5, 2.5, 3.5, 4.5, 5.5)
-DIVIDER_TEST_EDGE = 2           # div rising edge after DIVIDER_SETTLE whose next cycle is tested
+# cycle, the time div stays high and the last clk edge that still reads p. One
+# run gives them all: the MMD runs from the ring at the chosen band,
+# plain cycles first, then on each following cycle the tester in d_cosim moves
+# p from 9 to 10 from a set number of clk periods before the cycle's end until
+# 1.5 periods after it. The plain cycles also give the ring's period with its
+# real loads.
+DIVIDER_OFFSETS = (1.5, 2.5, 3.5, 4.5, 5.5)    # clk periods before the cycle's last clk rise
+DIVIDER_TEST_EDGE = 2           # div rising edge after DIVIDER_SETTLE whose next cycle is measured
+DIVIDER_FIRST_TEST = 3          # div rising edge after DIVIDER_SETTLE that starts the first test
 DIVIDER_SETTLE = 1e-9
+DIVIDER_HOLD_AFTER = 2          # clk falls that p = 10 outlasts the cycle's last clk rise, less a half
 BEHAVIOURAL_HIGH = 12           # clk periods div stays high in the settling run
+DIVIDER_TESTER = "tb/loop/divider_tester.sv"
 
 
-def divider_deck(corner, lock, change):
+def compile_tester(corner):
+    output = corner.folder / "divider_tester.vvp"
+    top = "divider_tester"
+    parameters = [f"-P{top}.FIRST_CYCLE={DIVIDER_FIRST_TEST}",
+                  f"-P{top}.TESTS={len(DIVIDER_OFFSETS)}",
+                  f"-P{top}.FIRST_OFFSET={math.floor(DIVIDER_OFFSETS[0])}",
+                  f"-P{top}.MODULUS={PRE_RUN_MODULUS}",
+                  f"-P{top}.HOLD_AFTER={DIVIDER_HOLD_AFTER}",
+                  f"-P{top}.START_FS={DIVIDER_SETTLE * 1e15:.1f}"]
+    command = (["iverilog", "-g2012", "-s", top] + parameters + ["-o", str(output),
+                                                                 str(ROOT / DIVIDER_TESTER)])
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed for {top}: {result.stderr}")
+    return output
+
+
+def divider_deck(corner, tuning, line, vvp):
     vdd = corner.vdd
     lines = ["divider fit: delay, high time and p read of the MMD"]
     # Gear: with trap, two of five runs at tt stopped on a time step too small at
@@ -486,26 +710,35 @@ def divider_deck(corner, lock, change):
     # which Gear's damping of the ring does not move.
     lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"], method="gear")
     lines += [bias_instance(), *bias_loads("vtoi"),
-              *oscillator_instances(corner, lock.band, lock.coarse),
+              *oscillator_instances(corner, tuning.band, tuning.coarse),
               instance("mmd", "mmd"),
               instance("obuf", "obuf"),
               "cclkp clkp 0 20f", "cclkn clkn 0 20f",
               "cdiv div 0 2f",
-              f"vctrl vctrl 0 {lock.vctrl:.5f}",
-              RING_KICK, DIVIDER_START]
-    # p = 9 (modulus 25) throughout, or 10 (26) from `change` until 1 ns later.
-    for bit, base in zip((3, 2, 1, 0), bits(9, 4)):
-        new = bits(10, 4)[3 - bit]
-        if change is None or new == base:
-            lines.append(f"vp{bit} p{bit}_drive 0 {vdd * base}")
-        else:
-            lines.append(f"vp{bit} p{bit}_drive 0 pwl(0 {vdd * base} {change:.6g} {vdd * base} "
-                         f"{change + BRIDGE_EDGE:.6g} {vdd * new} {change + 1e-9:.6g} {vdd * new} "
-                         f"{change + 1e-9 + BRIDGE_EDGE:.6g} {vdd * base})")
-        lines.append(f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}")
-    stop = DIVIDER_SETTLE + (DIVIDER_TEST_EDGE + 2) * 26 / F_TARGET
-    lines += [".control", "set noaskquit", f"tran 1p {stop:.4g} 0 2p",
-              "let ok = 1"]
+              f"vctrl vctrl 0 {tuning.vctrl:.5f}",
+              RING_KICK, DIVIDER_START, *line_start(line),
+              f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
+              "rise_delay=1e-12 fall_delay=1e-12)",
+              f".model tester d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] "
+              f"delay={LOGIC_DELAY}",
+              "ain [clk div] [dclk ddiv] bridge_in",
+              "atester [dclk ddiv] [draise] tester"]
+    # The bits that p = 9 and 10 share are tied; the others follow the tester's
+    # raise through a bridge whose undefined level is the bit's value at 9. A
+    # bridge that leaves p undefined in the operating point (mid-rail, or 0)
+    # made that point fail on the MMD's first cell.
+    for bit, (base, raised) in enumerate(zip(reversed(bits(9, 4)), reversed(bits(10, 4)))):
+        if base == raised:
+            lines.append(f"rtie_p{bit} p{bit} {'vdd' if base else '0'} {DRIVE_RESISTANCE}")
+            continue
+        low, high = (0, vdd) if raised else (vdd, 0)
+        lines += [f".model bridge_p{bit} dac_bridge(out_low={low} out_high={high} "
+                  f"out_undef={low} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
+                  f"aout{bit} [draise] [p{bit}_drive] bridge_p{bit}",
+                  f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}"]
+    last_test = DIVIDER_FIRST_TEST + len(DIVIDER_OFFSETS) - 1
+    stop = DIVIDER_SETTLE + (last_test + 2) * 26 / F_TARGET
+    lines += [".control", "set noaskquit", f"tran 1p {stop:.4g} 0 2p"]
     for rise in range(1, DIVIDER_TEST_EDGE + 2):
         lines += [f"meas tran div{rise} when v(div)={vdd / 2} rise={rise} td={DIVIDER_SETTLE}",
                   f"echo div{rise} = $&div{rise}"]
@@ -536,10 +769,11 @@ class DividerFit:
     high_count: int         # clk periods that div stays high
     read_offset: float      # clk periods before the div edge of the last p read
     sample_count: int       # the behavioural divider's read, in periods after its edge
+    clock: float = 0.0      # the ring's period with the MMD and obuf on clk
 
 
 def divider_fit(reference, tested):
-    """From the plain run's figures and, for each offset in clk periods before
+    """From the plain cycles' figures and, for each offset in clk periods before
     the tested div edge, the length of that cycle: the MMD's fit. p moves from
     9 to 10 (moduli 25 and 26); the cells read its bits at different edges, so
     a change close to the edge gives 25 or a mixed word (24, 27). The read is
@@ -565,27 +799,56 @@ def divider_fit(reference, tested):
     read_offset = (max(missed) + min(taken)) / 2
     high_count = round((reference["fall"] - edge) / clock)
     sample_count = PRE_RUN_MODULUS - round(read_offset - delay / clock)
-    return DividerFit(delay, high_count, read_offset, sample_count)
+    return DividerFit(delay, high_count, read_offset, sample_count, clock)
 
 
-def fit_divider(corner, lock):
-    plain_names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
-    plain_names += ["fall", "clock", "last_clk"]
-    text, _ = ngspice(corner, "divider", divider_deck(corner, lock, None))
-    reference = measures(text, plain_names)
-    clock = reference["clock"]
-    edge = reference[f"div{DIVIDER_TEST_EDGE}"]
-    # the tested cycle ends at the edge after DIVIDER_TEST_EDGE
-    end = edge + PRE_RUN_MODULUS * clock
-    decks = [(f"divider{index}", divider_deck(corner, lock, end - offset * clock))
-             for index, offset in enumerate(DIVIDER_OFFSETS)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        texts = list(pool.map(lambda job: ngspice(corner, *job)[0], decks))
-    tested = {}
-    for offset, text in zip(DIVIDER_OFFSETS, texts):
-        values = measures(text, plain_names)
-        tested[offset] = (values[f"div{DIVIDER_TEST_EDGE + 1}"] - values[f"div{DIVIDER_TEST_EDGE}"]) / clock
-    return divider_fit(reference, tested)
+def tested_cycles(path, tests):
+    """{test: (clk periods, time of the change of p, time of the div edge that
+    ends the cycle)} from the tester's log. Each of `tests` must have exactly
+    one change and one end, the change first."""
+    changes, ends = {}, {}
+    with open(path) as log:
+        for number, line in enumerate(log, 1):
+            fields = line.split()
+            try:
+                if fields[0] == "C" and len(fields) == 4:
+                    time, count, test = int(fields[1]), int(fields[2]), int(fields[3])
+                    kept, value = ends, (count, time * FEMTO)
+                elif fields[0] == "P" and len(fields) == 3:
+                    time, test = int(fields[1]), int(fields[2])
+                    kept, value = changes, time * FEMTO
+                else:
+                    raise ValueError
+            except (IndexError, ValueError):
+                raise BenchError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+            if test < 0:
+                continue
+            if test >= tests or test in kept:
+                raise BenchError(f"{path}:{number}: test {test} unexpected")
+            kept[test] = value
+    missing = [test for test in range(tests) if test not in changes or test not in ends]
+    if missing:
+        raise BenchError(f"{path}: tests {missing} did not run or did not end")
+    found = {test: (ends[test][0], changes[test], ends[test][1]) for test in range(tests)}
+    late = [test for test, (_, change, end) in found.items() if not change < end]
+    if late:
+        raise BenchError(f"{path}: tests {late} changed p after their cycle ended")
+    return found
+
+
+def fit_divider(corner, tuning, line):
+    names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
+    names += ["fall", "clock", "last_clk"]
+    vvp = compile_tester(corner)
+    text, _ = ngspice(corner, "divider", divider_deck(corner, tuning, line, vvp), [vvp])
+    reference = measures(text, names)
+    tested = tested_cycles(corner.folder / "divider" / "divider.txt", len(DIVIDER_OFFSETS))
+    # Each change's offset is read back against the div edge that ended its
+    # cycle, both in the tester's time: with the MMD's delay near a whole clk
+    # period the tester can see div after the next clk rise, which would move
+    # every planned offset by a period.
+    return divider_fit(reference, {(end - change) / reference["clock"]: count
+                                   for count, change, end in tested.values()})
 
 
 # CLOSED-LOOP DECKS
@@ -603,6 +866,8 @@ class LockPoint:
     lsb: float
     divider: DividerFit
     filter_rc: tuple = field(default=())
+    line: float = None        # the fixed header's gate line at its DC value
+    start_vctrl: float = 0.0  # vctrl corrected by the divider run's clk period
 
 
 def compile_logic(corner, top, lock):
@@ -741,6 +1006,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
             *[f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}" for bit in range(4)],
             RING_KICK,
             DIVIDER_START,
+            *line_start(lock.line),
         ]
     last_reference = timing.first_reference + PERIOD * math.floor(
         (timing.stop - timing.first_reference) / PERIOD)
@@ -772,36 +1038,109 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
     ]
     if not settling:
         periods = VCO_PERIODS if timing.pump_on < timing.stop else PRE_RUN_PERIODS
-        begin = timing.pump_on if timing.pump_on < timing.stop else 4e-9
+        begin = timing.pump_on if timing.pump_on < timing.stop else RING_SETTLED
         lines += [f"meas tran vco_first when v(clk)={vdd / 2} rise=1 td={begin:.9g}",
                   f"meas tran vco_last when v(clk)={vdd / 2} rise={periods + 1} td={begin:.9g}",
                   "echo vco_first = $&vco_first", "echo vco_last = $&vco_last"]
+    if not settling and timing.pump_on < timing.stop:
+        periods = start_periods(timing.pump_on)
+        lines += [f"meas tran start_first when v(clk)={vdd / 2} rise=1 td={RING_SETTLED:.9g}",
+                  f"meas tran start_last when v(clk)={vdd / 2} rise={periods + 1} "
+                  f"td={RING_SETTLED:.9g}",
+                  "echo start_first = $&start_first", "echo start_last = $&start_last"]
     lines += ["wrdata edges_analog.txt v(ref) v(divd)",
               "wrdata vctrl.txt v(vctrl)",
               "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def first_point(path):
-    """Node voltages at the first point of an ascii raw file, leaving out the
-    supply and the devices' internal nodes."""
+def raw_point(path, index=0):
+    """Node voltages at one point of an ascii raw file (the last for -1),
+    leaving out the supply and the devices' internal nodes."""
     plot = spice.read_raw(path)[0]
-    point = tuple((name[2:-1], float(values[0])) for name, values in plot.items()
+    point = tuple((name[2:-1], float(values[index])) for name, values in plot.items()
                   if name.startswith("v(") and "#" not in name and name != "v(vdd)")
     if not point:
         raise BenchError(f"{path}: no node voltage")
+    if not all(math.isfinite(volts) for _, volts in point):
+        raise BenchError(f"{path}: a node voltage is not a number")
     return point
 
 
-def start_point(corner, lock, vvp):
-    """The all-transistor deck's operating point at the fitted vctrl, as the
-    later decks' .nodeset. At ff the point converged at one vctrl and failed
-    at another 1.1 mV away, and this start made the failing one converge."""
-    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
-    ngspice(corner, "start_point",
-            loop_deck(corner, "start_point", timing, lock.vctrl, lock, vvp, False, point_only=True),
-            [vvp])
-    return first_point(corner.folder / "start_point" / "point.raw")
+def first_point(path):
+    return raw_point(path, 0)
+
+
+# START POINT
+# At ff the operating point of the closed-loop decks failed straight at the
+# lock vctrl, on the pump servo's replica and cascode nodes, as the pump fit's
+# did. So the pump and bias are brought there first by a sweep of a vctrl
+# source up from PUMP_SWEEP_START with the pump idle as the loop starts it
+# (cp_en low, PFD reset), the source is dropped, and the sweep's last point
+# is the .nodeset of each deck's own operating point. That point in turn
+# becomes the .nodeset of the deck's runs.
+def pump_start_deck(corner, lock, vctrl):
+    width = bus_width("cp", "icp")
+    step = (vctrl - PUMP_SWEEP_START) / PUMP_SWEEP_POINTS
+    lines = ["pump start: bias and pump swept up to the lock vctrl"] + header(corner, ["cp"])
+    lines += [bias_instance(), *bias_loads("cp", "uga"),
+              instance("cp", "cp", ib="ib_cp"),
+              f"vctrl vctrl 0 {vctrl:.5f}",
+              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+              f"rtie_cp_en cp_en 0 {DRIVE_RESISTANCE}",
+              *level_ties("icp", lock.pump_code, width),
+              ".control", "set noaskquit", "set filetype=ascii",
+              f"dc vctrl {PUMP_SWEEP_START} {vctrl + step / 2:.6f} {step:.6f}",
+              "write sweep.raw all",
+              "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_start(corner, name, lock, vctrl):
+    ngspice(corner, name, pump_start_deck(corner, lock, vctrl))
+    point = raw_point(corner.folder / name / "sweep.raw", -1)
+    kept = tuple((node, volts) for node, volts in point
+                 if node.startswith(("xcp.", "xbias.", "ib_")))
+    if not kept:
+        raise BenchError(f"{name}: no pump or bias node in the sweep")
+    return kept
+
+
+def start_point(corner, name, lock, vvp, vctrl, settling):
+    """The deck's own operating point at vctrl, solved from the pump sweep's
+    point, as its runs' .nodeset."""
+    guess = pump_start(corner, f"{name}_pump", lock, vctrl)
+    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN, start_point=guess)
+    ngspice(corner, name,
+            loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
+    return first_point(corner.folder / name / "point.raw")
+
+
+def start_periods(pump_on):
+    """Whole VCO periods between the ring's settling and the pump turning on."""
+    periods = math.floor((pump_on - RING_SETTLED) * F_TARGET) - 1
+    if periods < START_PERIODS_MIN:
+        raise BenchError(f"only {periods} VCO periods before the pump turns on at "
+                         f"{pump_on * 1e9:.3f} ns")
+    return periods
+
+
+def period_error(first, last, periods):
+    """Relative error of the mean VCO period between two clk edges against
+    1/F_TARGET, positive for a slow oscillator."""
+    if not (math.isfinite(first) and math.isfinite(last) and last > first > 0 and periods > 0):
+        raise BenchError(f"clk edges {first!r} and {last!r} over {periods!r} periods "
+                         "give no period")
+    return (last - first) / periods * F_TARGET - 1
+
+
+def hold_period(name, error, limit=START_ERROR_LIMIT):
+    """A paired run must start on its oscillator period within `limit`."""
+    if not abs(error) <= limit:
+        raise BenchError(f"{name} run: VCO period {error * 100:+.4f} % off 1/"
+                         f"{F_TARGET / 1e9:.3f} GHz before its step, against "
+                         f"{limit * 100:.2f} %")
+    return error
 
 
 def pre_run_frequency(values, periods):
@@ -833,6 +1172,7 @@ class Run:
     start: float
     seconds: float
     cycles: float
+    start_periods: int = 0    # VCO periods read before the pump turns on
 
 
 def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):
@@ -858,19 +1198,21 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling,
                                                     settling), [vvp])
     names = ["vctrl_start", "vctrl_end", "supply"]
     if not settling:
-        names += ["vco_first", "vco_last"]
+        names += ["vco_first", "vco_last", "start_first", "start_last"]
     folder = corner.folder / name
     log = edges.read_edges(folder / "edges.txt")
     log = edges.with_analog_edges(log, *analog_edges(folder, corner.vdd))
-    return Run(name, log, measures(text, names), third, seconds, timing.stop / PERIOD)
+    return Run(name, log, measures(text, names), third, seconds, timing.stop / PERIOD,
+               start_periods(timing.pump_on) if not settling else 0)
 
 
 # SETTLING RUN
 def settling_run(corner, lock):
     vvp = compile_logic(corner, "top_settling", lock)
-    _, delayed = pre_run(corner, "settling_pre", lock.vctrl, lock, vvp, True)
+    point = start_point(corner, "settling_point", lock, vvp, lock.vctrl, True)
+    _, delayed = pre_run(corner, "settling_pre", lock.vctrl, lock, vvp, True, point)
     return closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
-                       vvp, delayed, True)
+                       vvp, delayed, True, point)
 
 
 def model_share(lock, cycles):
@@ -882,15 +1224,15 @@ def model_share(lock, cycles):
 # TRANSISTOR RUNS
 def transistor_runs(corner, lock):
     vvp = compile_logic(corner, "top_transistor", lock)
-    point = start_point(corner, lock, vvp)
-    vctrl = lock.vctrl
+    vctrl = lock.start_vctrl
+    point = start_point(corner, "start_point", lock, vvp, vctrl, False)
     for attempt in range(PRE_RUNS):
         values, delayed = pre_run(corner, f"transistor_pre{attempt}", vctrl, lock, vvp, False,
                                   point)
         frequency = pre_run_frequency(values, PRE_RUN_PERIODS)
         error = frequency / F_TARGET - 1
         print(f"transistor pre-run {attempt}: vctrl {vctrl:.5f} V, "
-              f"{frequency / 1e9:.5f} GHz, error {error * 100:+.4f} %")
+              f"{frequency / 1e9:.5f} GHz, error {error * 100:+.4f} %", flush=True)
         if abs(error) < START_ERROR_LIMIT:
             break
         vctrl += (F_TARGET - frequency) / lock.kvco
@@ -920,60 +1262,89 @@ def judge_transistor_run(run):
 
 # BENCH
 def fit(corner):
-    with ThreadPoolExecutor(2) as pool:
-        dtc_job = pool.submit(fit_dtc, corner)
-        coarse, band, table, vctrl, kvco = fit_oscillator(corner)
-        t0, lsb, gain = dtc_job.result()
-    lock = LockPoint(coarse, band, vctrl, kvco, table, 0, 0.0, gain, t0, lsb, None,
-                     filter_values(corner))
-    with ThreadPoolExecutor(2) as pool:
-        pump_job = pool.submit(fit_pump, corner, vctrl)
-        lock.divider = fit_divider(corner, lock)
-        currents = pump_job.result()
-    lock.pump_code = choose_pump_code(kvco, currents, lock.filter_rc)
-    lock.icp = currents[lock.pump_code]
-    return lock
+    """The corner's lock point. Figures are printed as each part is read."""
+    pool = ThreadPoolExecutor(3)
+    dtc_job = pool.submit(fit_dtc, corner)
+    unit_job = pool.submit(pump_pilot, corner)
+    tuning, vmid_frequency, supply = choose_tuning(corner)
+    print(f"fit: range {tuning.coarse}, band {tuning.band}, {vmid_frequency / 1e9:.4f} GHz at "
+          f"vmid", flush=True)
+    # The divider run needs only the band, so it runs beside the table, at
+    # vmid; its clk period, against the band search's at vmid, gives the
+    # ratio by which the loads of the MMD and obuf slow the ring.
+    divider_job = pool.submit(fit_divider, corner, tuning, None)
+    oscillator = fit_table(corner, tuning, vmid_frequency, supply)
+    print(f"fit: vctrl {oscillator.vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, K_vco "
+          f"{oscillator.kvco / 1e9:.3f} GHz/V; fixed header line {oscillator.line:.5f} V with the "
+          f"ring's supply at its average {oscillator.supply:.4f} V "
+          f"({(oscillator.line - oscillator.line_held) * 1e3:+.2f} mV from vmid's)", flush=True)
+    print(f"range_code = {oscillator.coarse}")
+    print(f"band_code = {oscillator.band}")
+    print(f"kvco_ghzv = {oscillator.kvco / 1e9:.4f}")
+    print(f"line_v = {oscillator.line:.5f}", flush=True)
+
+    filter_rc = filter_values(corner)
+    unit = unit_job.result()
+    predicted, currents, code = fit_pump(corner, oscillator.vctrl, oscillator.kvco, filter_rc, unit)
+    print(f"fit: I_cp unit {unit * 1e6:.3f} uA at vmid, code {predicted} predicted, "
+          f"codes {sorted(currents)} read, code {code} chosen ({currents[code] * 1e6:.2f} uA)")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {currents[code] * 1e6:.3f}", flush=True)
+    t0, lsb, gain = dtc_job.result()
+    print(f"fit: DTC t0 {t0 * 1e12:.1f} ps, LSB {lsb * 1e12:.3f} ps, g {gain / 64:.2f}")
+    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}", flush=True)
+    divider = divider_job.result()
+    pool.shutdown()
+    load_ratio = 1 / divider.clock / vmid_frequency
+    start_vctrl = oscillator.vctrl + F_TARGET * (1 / load_ratio - 1) / oscillator.kvco
+    print(f"fit: divider delay {divider.delay * 1e12:.1f} ps, high {divider.high_count} periods, "
+          f"p read {divider.read_offset:.2f} periods before its edge; at vmid clk runs "
+          f"{(load_ratio - 1) * 100:+.3f} % with the MMD and obuf on it, so the transistor runs "
+          f"start at {start_vctrl:.5f} V", flush=True)
+    return LockPoint(oscillator.coarse, oscillator.band, oscillator.vctrl, oscillator.kvco,
+                     oscillator.table, code, currents[code], gain, t0, lsb, divider, filter_rc,
+                     oscillator.line, start_vctrl)
 
 
 def report_fit(lock):
     loop = Loop(lock.kvco, lock.icp, *lock.filter_rc, n=RATIO)
-    print(f"fit: range {lock.coarse}, band {lock.band}, vctrl {lock.vctrl:.4f} V for "
-          f"{F_TARGET / 1e9:.3f} GHz, K_vco {lock.kvco / 1e9:.3f} GHz/V, I_cp code "
-          f"{lock.pump_code} ({lock.icp * 1e6:.2f} uA), DTC t0 {lock.t0 * 1e12:.1f} ps, "
-          f"LSB {lock.lsb * 1e12:.3f} ps, g {lock.gain / 64:.2f}; divider delay "
-          f"{lock.divider.delay * 1e12:.1f} ps, high {lock.divider.high_count} periods, "
-          f"p read {lock.divider.read_offset:.1f} periods before its edge; model loop "
-          f"{loop.bandwidth() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg")
-    print(f"range_code = {lock.coarse}")
-    print(f"band_code = {lock.band}")
-    print(f"kvco_ghzv = {lock.kvco / 1e9:.4f}")
-    print(f"icp_code = {lock.pump_code}")
-    print(f"icp_ua = {lock.icp * 1e6:.3f}")
-    print(f"dtc_lsb_ps = {lock.lsb * 1e12:.4f}")
+    print(f"fit: model loop {loop.bandwidth() / 1e6:.2f} MHz, {loop.phase_margin():.1f} deg",
+          flush=True)
+
+
+def child_minutes():
+    """User and system CPU minutes of the bench's finished children."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
-    lock = fit(corner)
-    report_fit(lock)
-
-    pool = ThreadPoolExecutor(2)
-    settling_job = pool.submit(settling_run, corner, lock)
-    transistor_job = pool.submit(transistor_runs, corner, lock)
-    pool.shutdown(wait=False)
-    # A failure of one run is raised only once the other has been reported.
     failures = []
-    for job, report in ((settling_job, lambda result: report_settling(corner, lock, result)),
-                        (transistor_job, lambda result: report_transistor(corner, *result))):
-        try:
-            report(job.result())
-        except (BenchError, edges.EdgeLogError, OSError, ValueError) as error:
-            print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
-            failures.append(error)
-        sys.stdout.flush()
-    print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+    try:
+        lock = fit(corner)
+        report_fit(lock)
+        print(f"fit_minutes = {(time.monotonic() - began) / 60:.1f}", flush=True)
+
+        pool = ThreadPoolExecutor(2)
+        reports = {pool.submit(settling_run, corner, lock):
+                   lambda result: report_settling(corner, lock, result),
+                   pool.submit(transistor_runs, corner, lock):
+                   lambda result: report_transistor(corner, *result)}
+        pool.shutdown(wait=False)
+        # each part reported as it ends; a failure is raised once both are in
+        for job in as_completed(reports):
+            try:
+                reports[job](job.result())
+            except (BenchError, edges.EdgeLogError, OSError, ValueError) as error:
+                print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
+                failures.append(error)
+            sys.stdout.flush()
+    finally:
+        print(f"bench_minutes = {(time.monotonic() - began) / 60:.1f}")
+        print(f"core_minutes = {child_minutes():.1f}", flush=True)
     if failures:
         raise failures[0]
 
@@ -1000,6 +1371,16 @@ def report_settling(corner, lock, settling):
 
 
 def report_transistor(corner, late, early, start_error):
+    # each run's own period before its step first, so a run that did not
+    # start in lock is named before its figures
+    held = {}
+    for run in (late, early):
+        error = period_error(run.values["start_first"], run.values["start_last"],
+                             run.start_periods)
+        print(f"{run.name}_period_err_pct = {error * 100:.4f}", flush=True)
+        held[run.name] = error
+    for name, error in held.items():
+        hold_period(name, error)
     late_errors, late_counts, late_period = judge_transistor_run(late)
     early_errors, early_counts, early_period = judge_transistor_run(early)
     sign = edges.correction_sign(late_errors, early_errors, late.values["vctrl_end"],
@@ -1008,7 +1389,7 @@ def report_transistor(corner, late, early, start_error):
     print("transistor runs: every analog block on transistors, RTL core in d_cosim, "
           f"{TRANSISTOR_CYCLES} cycles from +{TRANSISTOR_STEP_PS:g} and "
           f"-{TRANSISTOR_STEP_PS:g} ps, VCO periods of {late_period * 1e12:.3f} and "
-          f"{early_period * 1e12:.3f} ps")
+          f"{early_period * 1e12:.3f} ps over the runs")
     print(f"count_ok = {int(late_counts and early_counts)}")
     print(f"sign_ok = {sign}")
     print(f"start_error_pct = {start_error * 100:.4f}")
@@ -1019,7 +1400,7 @@ def report_transistor(corner, late, early, start_error):
     print(f"pair_final_ps = {late_errors[-1] - early_errors[-1]:.2f}")
     print(f"pair_vctrl_uv = {(late.values['vctrl_end'] - early.values['vctrl_end']) * 1e6:.2f}")
     print(f"seconds_per_cycle_late = {late.seconds / late.cycles:.2f}")
-    print(f"seconds_per_cycle_early = {early.seconds / early.cycles:.2f}")
+    print(f"seconds_per_cycle_early = {early.seconds / early.cycles:.2f}", flush=True)
 
 
 if __name__ == "__main__":

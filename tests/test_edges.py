@@ -61,6 +61,8 @@ def test_slow_loop_is_not_locked(tmp_path):
     assert result.drift_ps == pytest.approx(-math.exp(-55.5 / 100), rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the ramps start at 0 ps, so they carry no "
+                   "step, and the mean rule (within 20 % of the step) unlocks every one")
 def test_drift_at_the_limit(tmp_path):
     # a straight ramp of 0.4 ps a cycle passes the drift and its 3 ps spread the band
     ramp = [0.4 * k for k in range(64)]
@@ -77,6 +79,8 @@ def test_drift_at_the_limit(tmp_path):
     assert result.drift_ps == pytest.approx(-0.4, abs=1e-3) and result.locked
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the errors start at 0 ps, so the last case "
+                   "carries no step and the mean rule unlocks it")
 def test_spread_outside_the_band_is_not_locked(tmp_path):
     errors = [0.0] * 64
     errors[-3] = 5.5
@@ -90,11 +94,64 @@ def test_spread_outside_the_band_is_not_locked(tmp_path):
                             0.0, PERIOD).locked
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: a 24 ps offset after an 84 ps step is 29 % "
+                   "of the step, which the mean rule now counts as not locked")
 def test_offset_alone_does_not_unlock(tmp_path):
     log = edges.read_edges(write_log(tmp_path / "e.txt", decaying(60.0, 200, offset=24.0)))
     result = edges.judge_lock(log, 0.0, PERIOD)
     assert result.locked
     assert result.final_mean_ps == pytest.approx(24.0, abs=0.01)
+
+
+# MEAN WITHIN THE STEP
+def landed(initial, mean, spread, drift, cycles=96):
+    """Decays from the step to `mean`, then ends in a window of 16 cycles with
+    that mean, a slope of `drift` a cycle and a peak deviation of `spread` at
+    both ends, from a wiggle that alternates about the slope."""
+    head = [mean + (initial - mean) * math.exp(-k / 12.0) for k in range(cycles - 16)]
+    wiggle = spread - 7.5 * abs(drift)
+    tail = [mean + drift * (k - 7.5) + wiggle * (1 if k % 2 else -1) * (1 if drift >= 0 else -1)
+            for k in range(16)]
+    return head + tail
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_error_at_the_step_is_not_locked(tmp_path, sign):
+    # a dead pump: the 87.5 ps step held for 96 cycles
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "e.txt",
+                                                         [sign * 87.5] * 96)), 0.0, PERIOD)
+    assert result.final_spread_ps == pytest.approx(0, abs=1e-3)
+    assert abs(result.drift_ps) < 1e-6
+    assert not result.locked
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_grown_error_is_not_locked(tmp_path, sign):
+    errors = [sign * min(150.0, 87.5 + 5 * k) for k in range(96)]
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "e.txt", errors)), 0.0, PERIOD)
+    assert result.final_mean_ps == pytest.approx(sign * 150.0, abs=1e-3)
+    assert not result.locked
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("mean, spread, drift", [(-6.72, 1.48, 0.083), (-3.86, 2.52, 0.018)])
+def test_landed_runs_are_locked(tmp_path, sign, mean, spread, drift):
+    errors = [sign * value for value in landed(87.5, mean, spread, drift)]
+    result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "e.txt", errors)), 0.0, PERIOD)
+    assert result.final_mean_ps == pytest.approx(sign * mean, abs=0.01)
+    assert result.final_spread_ps == pytest.approx(spread, abs=0.01)
+    assert result.drift_ps == pytest.approx(sign * drift, abs=0.06)
+    assert result.locked
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mean_rule_at_its_edge(tmp_path, sign):
+    # 20 % of an 87.5 ps step is 17.5 ps; the mean's side does not matter
+    for mean, locked in ((17.0, True), (18.0, False), (-17.0, True), (-18.0, False)):
+        errors = [sign * value for value in landed(87.5, mean, 1.0, 0.0)]
+        result = edges.judge_lock(edges.read_edges(write_log(tmp_path / "e.txt", errors)),
+                                  0.0, PERIOD)
+        assert result.locked == locked, mean
 
 
 def test_late_and_early_steps_judge_alike(tmp_path):

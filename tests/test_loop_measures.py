@@ -298,3 +298,158 @@ def test_pump_code_fails_when_no_code_gives_a_loop():
     filter_rc = (3.477e3, 92.28e-12, 3.076e-12)
     with pytest.raises(loop.BenchError, match="no I_cp code"):
         loop.choose_pump_code(6.6e9, {code: 0.0 for code in range(4)}, filter_rc)
+
+
+# BAND SEARCH
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_search_finds_the_nearest_band_either_way(rising):
+    frequencies = {band: 5.5e9 + 0.31e9 * (band if rising else 15 - band) for band in range(16)}
+    asked = []
+
+    def measure(bands):
+        asked.append(list(bands))
+        return {band: frequencies[band] for band in bands}
+
+    band, seen = loop.search_band(measure, {0: frequencies[0], 15: frequencies[15]}, 8.0e9)
+    best = min(frequencies, key=lambda b: abs(frequencies[b] - 8.0e9))
+    assert band == best
+    assert len(asked) == 2 and all(len(round_) <= loop.BAND_PROBES for round_ in asked)
+    assert all(seen[b] == frequencies[b] for b in seen)
+
+
+def test_band_search_outside_the_span_takes_the_nearer_end():
+    frequencies = {band: 8.5e9 + 0.1e9 * band for band in range(16)}
+    band, _ = loop.search_band(lambda bands: pytest.fail("no probe expected"),
+                               {0: frequencies[0], 15: frequencies[15]}, 8.0e9)
+    assert band == 0
+
+
+def test_band_search_refuses_a_missing_or_folded_band():
+    frequencies = {band: 5.5e9 + 0.31e9 * band for band in range(16)}
+    with pytest.raises(loop.BenchError):
+        loop.search_band(lambda bands: {}, {0: frequencies[0], 15: frequencies[15]}, 8.0e9)
+    folded = dict(frequencies)
+    folded[4] = 9.9e9
+    with pytest.raises(loop.BenchError):
+        loop.search_band(lambda bands: {b: folded[b] for b in bands},
+                         {0: folded[0], 15: folded[15]}, 8.0e9)
+
+
+def test_probe_bands_spread_and_small_gaps():
+    assert loop.probe_bands(0, 15, 3) == [4, 8, 11]
+    assert loop.probe_bands(4, 8, 3) == [5, 6, 7]
+    assert loop.probe_bands(4, 5, 3) == []
+
+
+# PUMP CODES
+def test_target_current_known_answer():
+    kvco, filter_rc = 3.37e9, (2292.0, 140.03e-12, 4.668e-12)
+    current = loop.target_current(kvco, filter_rc, 1e-6, 200e-6)
+    bandwidth = loop.Loop(kvco, current, *filter_rc, n=loop.RATIO).bandwidth()
+    assert bandwidth == pytest.approx(loop.BANDWIDTH_TARGET, rel=1e-4)
+    # the loop gain is I_cp K_vco: twice the K_vco asks for half the current
+    assert loop.target_current(2 * kvco, filter_rc, 1e-6, 200e-6) == pytest.approx(current / 2,
+                                                                                    rel=1e-3)
+    # a span that misses the target gives its nearer end
+    assert loop.target_current(kvco, filter_rc, 1e-6, current / 2) == pytest.approx(current / 2)
+    assert loop.target_current(kvco, filter_rc, 2 * current, 4 * current) == pytest.approx(
+        2 * current)
+    with pytest.raises(loop.BenchError):
+        loop.target_current(kvco, filter_rc, 2e-6, 1e-6)
+
+
+def test_pump_window_inside_the_dac():
+    assert loop.pump_window(32, 6, 63) == [30, 31, 32, 33, 34, 35]
+    assert loop.pump_window(1, 6, 63) == [1, 2, 3, 4, 5, 6]
+    assert loop.pump_window(63, 6, 63) == [58, 59, 60, 61, 62, 63]
+
+
+def test_fit_pump_moves_its_codes_to_the_choice(monkeypatch):
+    kvco, filter_rc = 3.37e9, (2292.0, 140.03e-12, 4.668e-12)
+    unit = 1.85e-6
+    reads = []
+
+    def read(corner, name, vctrl, codes):
+        reads.append(list(codes))
+        return {code: code * unit for code in codes}
+
+    monkeypatch.setattr(loop, "read_pump", read)
+    monkeypatch.setattr(loop, "bus_width", lambda cell, prefix: 6)
+    ideal = loop.choose_pump_code(kvco, {code: code * unit for code in range(1, 64)}, filter_rc)
+    # a right unit reads one window about the ideal code
+    predicted, currents, chosen = loop.fit_pump(None, 0.36, kvco, filter_rc, unit)
+    assert chosen == ideal and predicted in reads[0] and len(reads) == 1
+    # a unit half the real one predicts twice the code; the window walks down to it
+    reads.clear()
+    _, currents, chosen = loop.fit_pump(None, 0.36, kvco, filter_rc, unit / 2)
+    assert chosen == ideal and len(reads) == 2
+    assert all(len(codes) <= loop.PUMP_CODES for codes in reads)
+    # and up from a unit twice the real one
+    reads.clear()
+    _, currents, chosen = loop.fit_pump(None, 0.36, kvco, filter_rc, unit * 2)
+    assert chosen == ideal and len(reads) == 2
+
+
+# DIVIDER TESTER LOG
+def test_tested_cycles_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "divider.txt"
+    path.write_text("C 1000 25 -1\nP 1500 0\nC 2000 25 0\nC 3000 25 -1\nP 3600 1\n"
+                    "C 4000 26 1\nC 5000 25 -1\n")
+    found = loop.tested_cycles(path, 2)
+    assert sorted(found) == [0, 1]
+    assert found[0] == pytest.approx((25, 1.5e-12, 2e-12))
+    assert found[1] == pytest.approx((26, 3.6e-12, 4e-12))
+    with pytest.raises(loop.BenchError):
+        loop.tested_cycles(path, 3)          # the third test never ran
+    for garbled in ("C 1000 25 0\nC 2000 x 1\n", "P 1000\n", "Q 1 2 3\n",
+                    "P 1500 0\nC 2000 25 0\nP 2500 0\nC 3000 26 0\n",    # a test seen twice
+                    "C 2000 25 0\nP 2500 0\n"):                           # changed after its end
+        path.write_text(garbled)
+        with pytest.raises(loop.BenchError):
+            loop.tested_cycles(path, 1)
+
+
+# OWN PERIOD OF THE PAIRED RUNS
+def test_period_error_known_answer_both_signs():
+    first = 4e-9
+    slow = loop.period_error(first, first + 100 * VCO * 1.0003, 100)
+    fast = loop.period_error(first, first + 100 * VCO * 0.9997, 100)
+    assert slow == pytest.approx(3e-4, rel=1e-6)
+    assert fast == pytest.approx(-3e-4, rel=1e-6)
+    # counting half the periods over the same span reads twice the period
+    assert loop.period_error(first, first + 100 * VCO, 50) == pytest.approx(1.0)
+
+
+def test_hold_period_at_its_limit_both_signs():
+    assert loop.hold_period("late", 1.9e-4) == 1.9e-4
+    assert loop.hold_period("early", -1.9e-4) == -1.9e-4
+    for error in (2.1e-4, -2.1e-4, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.hold_period("late", error)
+
+
+def test_period_error_refuses_swapped_or_missing_edges():
+    with pytest.raises(loop.BenchError):
+        loop.period_error(5e-9, 4e-9, 100)
+    with pytest.raises(loop.BenchError):
+        loop.period_error(4e-9, float("nan"), 100)
+    with pytest.raises(loop.BenchError):
+        loop.period_error(4e-9, 5e-9, 0)
+
+
+def test_start_periods_before_the_pump():
+    assert loop.start_periods(loop.RING_SETTLED + 3.05e-9) == 23
+    with pytest.raises(loop.BenchError):
+        loop.start_periods(loop.RING_SETTLED + 1e-9)
+
+
+def test_raw_point_reads_the_last_sweep_point(tmp_path):
+    (tmp_path / "sweep.raw").write_text(RAW)
+    assert loop.raw_point(tmp_path / "sweep.raw", -1) == (("vctrl", 0.39), ("xmmd.xfirst.tb", 0.6))
+
+
+def test_interpolate_inside_and_past_the_ends():
+    table = [(0.3, 1.0), (0.1, 0.0), (0.2, 0.5)]
+    assert loop.interpolate(table, 0.25) == pytest.approx(0.75)
+    assert loop.interpolate(table, 0.0) == 0.0
+    assert loop.interpolate(table, 0.5) == 1.0
