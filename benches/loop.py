@@ -804,16 +804,18 @@ def divider_fit(reference, tested):
 
 def tested_cycles(path, tests):
     """{test: (clk periods, time of the change of p, time of the div edge that
-    ends the cycle)} from the tester's log. Each of `tests` must have exactly
-    one change and one end, the change first."""
-    changes, ends = {}, {}
+    began the cycle)} from the tester's log. Each of `tests` must have exactly
+    one change and one end, the change inside its cycle."""
+    changes, cycles = {}, {}
+    began = None
     with open(path) as log:
         for number, line in enumerate(log, 1):
             fields = line.split()
             try:
                 if fields[0] == "C" and len(fields) == 4:
                     time, count, test = int(fields[1]), int(fields[2]), int(fields[3])
-                    kept, value = ends, (count, time * FEMTO)
+                    kept, value = cycles, (count, began, time * FEMTO)
+                    began = time * FEMTO
                 elif fields[0] == "P" and len(fields) == 3:
                     time, test = int(fields[1]), int(fields[2])
                     kept, value = changes, time * FEMTO
@@ -826,14 +828,14 @@ def tested_cycles(path, tests):
             if test >= tests or test in kept:
                 raise BenchError(f"{path}:{number}: test {test} unexpected")
             kept[test] = value
-    missing = [test for test in range(tests) if test not in changes or test not in ends]
+    missing = [test for test in range(tests) if test not in changes or test not in cycles]
     if missing:
         raise BenchError(f"{path}: tests {missing} did not run or did not end")
-    found = {test: (ends[test][0], changes[test], ends[test][1]) for test in range(tests)}
-    late = [test for test, (_, change, end) in found.items() if not change < end]
-    if late:
-        raise BenchError(f"{path}: tests {late} changed p after their cycle ended")
-    return found
+    outside = [test for test in range(tests) if cycles[test][1] is None
+               or not cycles[test][1] < changes[test] < cycles[test][2]]
+    if outside:
+        raise BenchError(f"{path}: tests {outside} changed p outside their cycle")
+    return {test: (cycles[test][0], changes[test], cycles[test][1]) for test in range(tests)}
 
 
 def fit_divider(corner, tuning, line):
@@ -843,12 +845,13 @@ def fit_divider(corner, tuning, line):
     text, _ = ngspice(corner, "divider", divider_deck(corner, tuning, line, vvp), [vvp])
     reference = measures(text, names)
     tested = tested_cycles(corner.folder / "divider" / "divider.txt", len(DIVIDER_OFFSETS))
-    # Each change's offset is read back against the div edge that ended its
-    # cycle, both in the tester's time: with the MMD's delay near a whole clk
-    # period the tester can see div after the next clk rise, which would move
-    # every planned offset by a period.
-    return divider_fit(reference, {(end - change) / reference["clock"]: count
-                                   for count, change, end in tested.values()})
+    # Each change's offset is read back against the edge that would end its
+    # cycle at modulus 25, from the div edge that began it, both in the
+    # tester's time: with the MMD's delay near a whole clk period the tester
+    # can see div after the next clk rise, which moves its count by one.
+    clock = reference["clock"]
+    return divider_fit(reference, {(began + PRE_RUN_MODULUS * clock - change) / clock: count
+                                   for count, change, began in tested.values()})
 
 
 # CLOSED-LOOP DECKS

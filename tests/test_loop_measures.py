@@ -397,16 +397,44 @@ def test_tested_cycles_known_answer_and_garbled(tmp_path):
                     "C 4000 26 1\nC 5000 25 -1\n")
     found = loop.tested_cycles(path, 2)
     assert sorted(found) == [0, 1]
-    assert found[0] == pytest.approx((25, 1.5e-12, 2e-12))
-    assert found[1] == pytest.approx((26, 3.6e-12, 4e-12))
+    assert found[0] == pytest.approx((25, 1.5e-12, 1e-12))
+    assert found[1] == pytest.approx((26, 3.6e-12, 3e-12))
     with pytest.raises(loop.BenchError):
         loop.tested_cycles(path, 3)          # the third test never ran
     for garbled in ("C 1000 25 0\nC 2000 x 1\n", "P 1000\n", "Q 1 2 3\n",
-                    "P 1500 0\nC 2000 25 0\nP 2500 0\nC 3000 26 0\n",    # a test seen twice
-                    "C 2000 25 0\nP 2500 0\n"):                           # changed after its end
+                    "C 1000 25 -1\nP 1500 0\nC 2000 25 0\nP 2500 0\nC 3000 26 0\n",
+                    "C 1000 25 -1\nC 2000 25 0\nP 2500 0\n",      # changed after its end
+                    "P 500 0\nC 2000 25 0\n"):                       # no start of its cycle
         path.write_text(garbled)
         with pytest.raises(loop.BenchError):
             loop.tested_cycles(path, 1)
+
+
+def test_divider_offsets_from_the_tester_log(tmp_path, monkeypatch):
+    # the tt run of 3f1e3e5: a mixed word at 2.39 periods, taken from 3.39 on
+    text = ("C 2322853 18 -1\nC 5474853 25 -1\nC 8626853 25 -1\nP 11476853 0\n"
+            "C 12030853 27 0\nP 14754853 1\nC 15307853 26 1\nP 17905853 2\n"
+            "C 18585853 26 2\nP 21057853 3\nC 21863853 26 3\nP 24209853 4\n"
+            "C 25141853 26 4\nC 28293853 25 -1\n")
+    folder = tmp_path / "divider"
+    folder.mkdir()
+    (folder / "divider.txt").write_text(text)
+    reference = {"div1": 2.32098e-09, "div2": 5.4727e-09, "div3": 8.62402e-09,
+                 "fall": 5.4727e-09 + 16 * 1.26069e-10, "clock": 1.26069e-10,
+                 "last_clk": 5.36073e-09}
+    monkeypatch.setattr(loop, "compile_tester", lambda corner: tmp_path / "t.vvp")
+    monkeypatch.setattr(loop, "ngspice", lambda *args: ("", 0.0))
+    monkeypatch.setattr(loop, "measures", lambda text, names: reference)
+    monkeypatch.setattr(loop, "divider_deck", lambda *args: "")
+
+    class Place:
+        folder = tmp_path
+
+    fit = loop.fit_divider(Place, None, None)
+    assert fit.read_offset == pytest.approx(2.89, abs=0.01)
+    assert fit.delay == pytest.approx(112.0e-12, abs=0.1e-12)
+    assert fit.sample_count == 23
+    assert fit.high_count == 16
 
 
 # OWN PERIOD OF THE PAIRED RUNS
