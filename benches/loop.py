@@ -1075,13 +1075,13 @@ def first_point(path):
 
 
 # START POINT
-# At ff the operating point of the closed-loop decks failed straight at the
+# Each closed-loop deck solves its own operating point once (point_only), and
+# its runs take that point as .nodeset. At ff the point failed straight at the
 # lock vctrl, on the pump servo's replica and cascode nodes, as the pump fit's
-# did. So the pump and bias are brought there first by a sweep of a vctrl
-# source up from PUMP_SWEEP_START with the pump idle as the loop starts it
-# (cp_en low, PFD reset), the source is dropped, and the sweep's last point
-# is the .nodeset of each deck's own operating point. That point in turn
-# becomes the .nodeset of the deck's runs.
+# did. A deck whose point fails is then given the pump and bias as a sweep of
+# a vctrl source up from PUMP_SWEEP_START leaves them, with the pump idle as
+# the loop starts it (cp_en low, PFD reset), as .nodeset. At tt that .nodeset
+# made the point fail where the plain one converged, so it is the second try.
 def pump_start_deck(corner, lock, vctrl):
     width = bus_width("cp", "icp")
     step = (vctrl - PUMP_SWEEP_START) / PUMP_SWEEP_POINTS
@@ -1102,20 +1102,24 @@ def pump_start_deck(corner, lock, vctrl):
 def pump_start(corner, name, lock, vctrl):
     ngspice(corner, name, pump_start_deck(corner, lock, vctrl))
     point = raw_point(corner.folder / name / "sweep.raw", -1)
-    kept = tuple((node, volts) for node, volts in point
-                 if node.startswith(("xcp.", "xbias.", "ib_")))
+    kept = tuple((node, volts) for node, volts in point if node.startswith("xcp."))
     if not kept:
-        raise BenchError(f"{name}: no pump or bias node in the sweep")
+        raise BenchError(f"{name}: no pump node in the sweep")
     return kept
 
 
 def start_point(corner, name, lock, vvp, vctrl, settling):
-    """The deck's own operating point at vctrl, solved from the pump sweep's
-    point, as its runs' .nodeset."""
-    guess = pump_start(corner, f"{name}_pump", lock, vctrl)
-    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN, start_point=guess)
-    ngspice(corner, name,
-            loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
+    timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
+    try:
+        ngspice(corner, name,
+                loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
+    except BenchError as error:
+        print(f"{name}: the operating point failed ({error}); tried again from the pump's "
+              "sweep up to vctrl", flush=True)
+        timing.start_point = pump_start(corner, f"{name}_pump", lock, vctrl)
+        name = f"{name}_swept"
+        ngspice(corner, name,
+                loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
     return first_point(corner.folder / name / "point.raw")
 
 
