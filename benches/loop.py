@@ -54,7 +54,6 @@ WORKERS = 3                   # ngspice runs side by side, one thread each
 # with or without the XSPICE parts (see the note on the loop's time step).
 # The d_cosim delay must exceed the largest step, or d_cosim truncates the
 # step and drops the inputs queued behind an output.
-SETTLING_MAX_STEP = 3e-12
 TRANSISTOR_MAX_STEP = 2e-12     # 62 steps a VCO period; 1 ps moves clk by 0.035 % and costs 1.5 x
 LOGIC_DELAY = 5e-12
 BRIDGE_EDGE = 15e-12
@@ -62,6 +61,15 @@ DRIVE_RESISTANCE = "1k"       # a small logic gate's output
 REFERENCE_EDGE = 20e-12
 REFERENCE_WIRE = "2f"
 TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
+# At ff the all-transistor decks' operating point at reltol 1e-4 failed with
+# vntol at 10 uV, even from a .nodeset solved at the default tolerances, and
+# converged at 100 uV. A deck whose point fails is run once more at the next
+# vntol, which the bench prints.
+TRANSISTOR_VNTOL = (1e-5, 1e-4)
+# At ff the settling pre-run stopped on a time step too small at the 3 ps
+# limit, 113 ps after a delayed divider edge, at the sampler's divd delay line.
+# The settling decks then run at the next limit, which the bench prints.
+SETTLING_STEPS = (3e-12, 2e-12)
 
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
@@ -146,7 +154,7 @@ def defined_cells(corner):
     return set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
 
 
-def header(corner, cells, reltol=None, method="trap"):
+def header(corner, cells, reltol=None, method="trap", vntol=None):
     """Title-less head of a deck: corner, cells, supply and options. Cells
     that the sign-off netlist leaves out (the parents of listed cells) are
     included from blocks/."""
@@ -164,7 +172,7 @@ def header(corner, cells, reltol=None, method="trap"):
     if reltol:
         # At reltol 1e-4 the bias core's operating point converges only with
         # vntol raised to 10 uV.
-        options += f" reltol={reltol:g} vntol=1e-5"
+        options += f" reltol={reltol:g} vntol={vntol or TRANSISTOR_VNTOL[0]:g}"
     return lines + [options]
 
 
@@ -203,6 +211,20 @@ def ngspice(corner, name, deck, files=()):
         began = time.monotonic()
         text = spice.run(corner.folder / name, deck, files)
         return text, time.monotonic() - began
+
+
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed")
+TIME_STEP_FAILED = ("timestep too small",)
+
+
+def failed_on(folder, markers):
+    """Whether a failed run's logs name one of `markers` (lower case)."""
+    text = ""
+    for name in ("run.err", "run.log"):
+        path = Path(folder) / name
+        if path.is_file():
+            text += path.read_text(errors="replace").lower()
+    return any(marker in text for marker in markers)
 
 
 def waveform_columns(path, count):
@@ -270,7 +292,8 @@ def oscillator_deck(corner, points, line=None):
         lines += [f"alter vband{bit} dc={corner.vdd * level}"
                   for bit, level in zip(reversed(range(band_width)), bits(point.band, band_width))]
         lines += [f"alter vrange{bit} dc={corner.vdd * level}"
-                  for bit, level in zip(reversed(range(range_width)), bits(point.coarse, range_width))]
+                  for bit, level in zip(reversed(range(range_width)),
+                                        bits(point.coarse, range_width))]
         lines += [
             f"alter vctrl dc={point.vctrl}",
             "let first = 0",
@@ -680,7 +703,7 @@ DIVIDER_OFFSETS = (1.5, 2.5, 3.5, 4.5, 5.5)    # clk periods before the cycle's 
 DIVIDER_TEST_EDGE = 2           # div rising edge after DIVIDER_SETTLE whose next cycle is measured
 DIVIDER_FIRST_TEST = 3          # div rising edge after DIVIDER_SETTLE that starts the first test
 DIVIDER_SETTLE = 1e-9
-DIVIDER_HOLD_AFTER = 2          # clk falls that p = 10 outlasts the cycle's last clk rise, less a half
+DIVIDER_HOLD_AFTER = 2          # p = 10 ends 1.5 clk periods after the cycle's last clk rise
 BEHAVIOURAL_HIGH = 12           # clk periods div stays high in the settling run
 DIVIDER_TESTER = "tb/loop/divider_tester.sv"
 
@@ -941,7 +964,8 @@ class Timing:
     start_point: tuple = ()     # (node, volts) given as .nodeset
 
 
-def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False):
+def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
+              vntol=None, max_step=None):
     vdd = corner.vdd
     icp_width = bus_width("cp", "icp")
     code_drive = bus("code", 8, "_drive")
@@ -949,7 +973,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
     if not settling:
         cells += ["vtoi", "ring", "restore", "mmd", "obuf"]
     lines = [f"closed loop, {run} run"]
-    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL)
+    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL, vntol=vntol)
     lines += [
         "* REFERENCE AND CONTROLS",
         reference_source(vdd, timing.first_reference, timing.stop, timing.leads),
@@ -1023,6 +1047,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
     lines += [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in
                                      timing.start_point[index:index + 8])
               for index in range(0, len(timing.start_point), 8)]
+    max_step = max_step or (SETTLING_STEPS[0] if settling else TRANSISTOR_MAX_STEP)
     if point_only:
         step = TRANSISTOR_MAX_STEP
         return "\n".join(lines + [".control", "set noaskquit", "set filetype=ascii",
@@ -1031,7 +1056,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False)
     lines += [
         ".save v(vctrl) i(vdd) v(ref) v(divd)" + ("" if settling else " v(clk)"),
         ".control", "set noaskquit", "set wr_singlescale", "set numdgt=12",
-        f"tran 1p {timing.stop:.9g} 0 {SETTLING_MAX_STEP if settling else TRANSISTOR_MAX_STEP}",
+        f"tran 1p {timing.stop:.9g} 0 {max_step:.3g}",
         f"meas tran vctrl_start find v(vctrl) at={min(timing.pump_on, timing.stop):.9g}",
         f"meas tran vctrl_end find v(vctrl) at={quiet:.9g}",
         f"meas tran supply avg i(vdd) from={min(timing.pump_on, timing.stop - PERIOD):.9g} "
@@ -1110,17 +1135,23 @@ def pump_start(corner, name, lock, vctrl):
 
 def start_point(corner, name, lock, vvp, vctrl, settling):
     timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN)
-    try:
-        ngspice(corner, name,
-                loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
-    except BenchError as error:
-        print(f"{name}: the operating point failed ({error}); tried again from the pump's "
-              "sweep up to vctrl", flush=True)
-        timing.start_point = pump_start(corner, f"{name}_pump", lock, vctrl)
-        name = f"{name}_swept"
-        ngspice(corner, name,
-                loop_deck(corner, name, timing, vctrl, lock, vvp, settling, point_only=True), [vvp])
-    return first_point(corner.folder / name / "point.raw")
+    tries = [(name, None, False)]
+    if not settling:
+        tries.append((f"{name}_vntol{TRANSISTOR_VNTOL[1]:g}", TRANSISTOR_VNTOL[1], False))
+    tries.append((f"{name}_swept", TRANSISTOR_VNTOL[-1] if not settling else None, True))
+    for index, (folder, vntol, swept) in enumerate(tries):
+        if swept:
+            timing.start_point = pump_start(corner, f"{name}_pump", lock, vctrl)
+        try:
+            ngspice(corner, folder, loop_deck(corner, folder, timing, vctrl, lock, vvp, settling,
+                                              point_only=True, vntol=vntol), [vvp])
+            return first_point(corner.folder / folder / "point.raw")
+        except BenchError as error:
+            if index + 1 == len(tries) or not failed_on(corner.folder / folder,
+                                                        OPERATING_POINT_FAILED):
+                raise
+            print(f"{folder}: the operating point failed ({error}); tried again as "
+                  f"{tries[index + 1][0]}", flush=True)
 
 
 def start_periods(pump_on):
@@ -1182,18 +1213,37 @@ class Run:
     start_periods: int = 0    # VCO periods read before the pump turns on
 
 
-def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):
+def run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step=None):
+    """A closed-loop run; an all-transistor one whose operating point fails is
+    run again at the next vntol."""
+    tolerances = [None] if settling else list(TRANSISTOR_VNTOL)
+    for index, vntol in enumerate(tolerances):
+        folder = name if index == 0 else f"{name}_vntol{vntol:g}"
+        try:
+            text, seconds = ngspice(corner, folder, loop_deck(corner, folder, timing, vctrl, lock,
+                                                              vvp, settling, vntol=vntol,
+                                                              max_step=max_step), [vvp])
+            return text, seconds, corner.folder / folder
+        except BenchError:
+            if index + 1 == len(tolerances) or not failed_on(corner.folder / folder,
+                                                             OPERATING_POINT_FAILED):
+                raise
+            print(f"{name}: the operating point failed at vntol {vntol or TRANSISTOR_VNTOL[0]:g} V;"
+                  f" run again at {tolerances[index + 1]:g} V", flush=True)
+
+
+def pre_run(corner, name, vctrl, lock, vvp, settling, point=(), max_step=None):
     timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN, start_point=point)
-    text, _ = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp, settling),
-                      [vvp])
+    text, _, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step)
     names = ["vctrl_start", "vctrl_end", "supply"]
     if not settling:
         names += ["vco_first", "vco_last"]
-    _, delayed = analog_edges(corner.folder / name, corner.vdd)
+    _, delayed = analog_edges(folder, corner.vdd)
     return measures(text, names), delayed
 
 
-def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=()):
+def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=(),
+                max_step=None):
     """The run proper: the core leaves reset so that its first step meets the
     divider edge `step` late, the pump turning on between the two edges
     before it."""
@@ -1201,12 +1251,10 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling,
     timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
                     third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)),
                     point)
-    text, seconds = ngspice(corner, name, loop_deck(corner, name, timing, vctrl, lock, vvp,
-                                                    settling), [vvp])
+    text, seconds, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step)
     names = ["vctrl_start", "vctrl_end", "supply"]
     if not settling:
         names += ["vco_first", "vco_last", "start_first", "start_last"]
-    folder = corner.folder / name
     log = edges.read_edges(folder / "edges.txt")
     log = edges.with_analog_edges(log, *analog_edges(folder, corner.vdd))
     return Run(name, log, measures(text, names), third, seconds, timing.stop / PERIOD,
@@ -1217,9 +1265,22 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling,
 def settling_run(corner, lock):
     vvp = compile_logic(corner, "top_settling", lock)
     point = start_point(corner, "settling_point", lock, vvp, lock.vctrl, True)
-    _, delayed = pre_run(corner, "settling_pre", lock.vctrl, lock, vvp, True, point)
-    return closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
-                       vvp, delayed, True, point)
+    for index, step in enumerate(SETTLING_STEPS):
+        name = "settling_pre" if index == 0 else f"settling_pre_{step * 1e12:g}ps"
+        try:
+            _, delayed = pre_run(corner, name, lock.vctrl, lock, vvp, True, point, step)
+            break
+        except BenchError:
+            if index + 1 == len(SETTLING_STEPS) or not failed_on(corner.folder / name,
+                                                                 TIME_STEP_FAILED):
+                raise
+            print(f"settling pre-run: stopped on a time step too small at a {step * 1e12:g} ps "
+                  f"limit; the settling decks run at {SETTLING_STEPS[index + 1] * 1e12:g} ps",
+                  flush=True)
+    print(f"settling_step_ps = {step * 1e12:g}", flush=True)
+    run = closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
+                      vvp, delayed, True, point, step)
+    return run
 
 
 def model_share(lock, cycles):

@@ -481,3 +481,47 @@ def test_interpolate_inside_and_past_the_ends():
     assert loop.interpolate(table, 0.25) == pytest.approx(0.75)
     assert loop.interpolate(table, 0.0) == 0.0
     assert loop.interpolate(table, 0.5) == 1.0
+
+
+# FALLBACKS
+def test_failed_on_reads_both_logs(tmp_path):
+    (tmp_path / "run.err").write_text("Error: Transient op failed, timestep too small\n")
+    assert loop.failed_on(tmp_path, loop.OPERATING_POINT_FAILED)
+    assert not loop.failed_on(tmp_path, ("no such vector",))
+    (tmp_path / "run.err").unlink()
+    assert not loop.failed_on(tmp_path, loop.OPERATING_POINT_FAILED)
+
+
+def test_run_deck_retries_a_failed_point_once_and_nothing_else(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(corner, name, deck, files=()):
+        calls.append(name)
+        folder = tmp_path / name
+        folder.mkdir()
+        if "vntol" not in name:
+            (folder / "run.err").write_text(reason)
+            raise loop.BenchError("ngspice exited with 1")
+        return "done", 1.0
+
+    class Place:
+        folder = tmp_path
+
+    monkeypatch.setattr(loop, "ngspice", fake)
+    monkeypatch.setattr(loop, "loop_deck", lambda *args, **keywords: "")
+    reason = "Error: The operating point could not be simulated successfully.\n"
+    text, _, folder = loop.run_deck(Place, "late", None, 0.36, None, None, False)
+    assert text == "done" and calls == ["late", "late_vntol0.0001"]
+    assert folder == tmp_path / "late_vntol0.0001"
+    # a run that stopped for another cause is not run again
+    calls.clear()
+    reason = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-08\n"
+    with pytest.raises(loop.BenchError):
+        loop.run_deck(Place, "early", None, 0.36, None, None, False)
+    assert calls == ["early"]
+    # nor is a settling deck, which has no tighter tolerance to leave
+    calls.clear()
+    reason = "Error: The operating point could not be simulated successfully.\n"
+    with pytest.raises(loop.BenchError):
+        loop.run_deck(Place, "settling", None, 0.36, None, None, True)
+    assert calls == ["settling"]
