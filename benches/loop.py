@@ -1439,16 +1439,12 @@ def report_settling(corner, lock, settling):
 
 
 def report_transistor(corner, late, early, start_error):
-    # each run's own period before its step first, so a run that did not
-    # start in lock is named before its figures
     held = {}
     for run in (late, early):
         error = period_error(run.values["start_first"], run.values["start_last"],
                              run.start_periods)
         print(f"{run.name}_period_err_pct = {error * 100:.4f}", flush=True)
         held[run.name] = error
-    for name, error in held.items():
-        hold_period(name, error)
     late_errors, late_counts, late_period = judge_transistor_run(late)
     early_errors, early_counts, early_period = judge_transistor_run(early)
     sign = edges.correction_sign(late_errors, early_errors, late.values["vctrl_end"],
@@ -1469,6 +1465,10 @@ def report_transistor(corner, late, early, start_error):
     print(f"pair_vctrl_uv = {(late.values['vctrl_end'] - early.values['vctrl_end']) * 1e6:.2f}")
     print(f"seconds_per_cycle_late = {late.seconds / late.cycles:.2f}")
     print(f"seconds_per_cycle_early = {early.seconds / early.cycles:.2f}", flush=True)
+    # A run that did not hold its own period before its step fails the bench,
+    # once its figures are out.
+    for name, error in held.items():
+        hold_period(name, error)
 
 
 if __name__ == "__main__":
