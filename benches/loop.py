@@ -725,13 +725,15 @@ def compile_tester(corner):
     return output
 
 
-def divider_deck(corner, tuning, line, vvp):
+def divider_deck(corner, tuning, line, vvp, vntol=None):
     vdd = corner.vdd
     lines = ["divider fit: delay, high time and p read of the MMD"]
-    # Gear: with trap, two of five runs at tt stopped on a time step too small at
-    # the bias core's nodes as p moved. The fit reads edge times against clk,
-    # which Gear's damping of the ring does not move.
-    lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"], method="gear")
+    # The transistor runs' own method and tolerances, so that the clk period
+    # read here is theirs: at tt the ring ran 0.15 % faster at reltol 1e-4
+    # than in the oscillator fit at the default, and about as much faster than
+    # with Gear.
+    lines += header(corner, ["vtoi", "ring", "restore", "mmd", "obuf"], TRANSISTOR_RELTOL,
+                    vntol=vntol)
     lines += [bias_instance(), *bias_loads("vtoi"),
               *oscillator_instances(corner, tuning.band, tuning.coarse),
               instance("mmd", "mmd"),
@@ -865,9 +867,19 @@ def fit_divider(corner, tuning, line):
     names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
     names += ["fall", "clock", "last_clk"]
     vvp = compile_tester(corner)
-    text, _ = ngspice(corner, "divider", divider_deck(corner, tuning, line, vvp), [vvp])
+    for index, vntol in enumerate(TRANSISTOR_VNTOL):
+        folder = "divider" if index == 0 else f"divider_vntol{vntol:g}"
+        try:
+            text, _ = ngspice(corner, folder, divider_deck(corner, tuning, line, vvp, vntol), [vvp])
+            break
+        except BenchError:
+            if index + 1 == len(TRANSISTOR_VNTOL) or not failed_on(corner.folder / folder,
+                                                                   OPERATING_POINT_FAILED):
+                raise
+            print(f"divider: the operating point failed at vntol {vntol:g} V; run again at "
+                  f"{TRANSISTOR_VNTOL[index + 1]:g} V", flush=True)
     reference = measures(text, names)
-    tested = tested_cycles(corner.folder / "divider" / "divider.txt", len(DIVIDER_OFFSETS))
+    tested = tested_cycles(corner.folder / folder / "divider.txt", len(DIVIDER_OFFSETS))
     # Each change's offset is read back against the edge that would end its
     # cycle at modulus 25, from the div edge that began it, both in the
     # tester's time: with the MMD's delay near a whole clk period the tester
@@ -1338,8 +1350,9 @@ def fit(corner):
     print(f"fit: range {tuning.coarse}, band {tuning.band}, {vmid_frequency / 1e9:.4f} GHz at "
           f"vmid", flush=True)
     # The divider run needs only the band, so it runs beside the table, at
-    # vmid; its clk period, against the band search's at vmid, gives the
-    # ratio by which the loads of the MMD and obuf slow the ring.
+    # vmid. Its clk period, against the band search's at vmid, gives the ratio
+    # by which the MMD and obuf on clk and the transistor runs' tolerances
+    # move the ring, so the transistor runs start from a corrected vctrl.
     divider_job = pool.submit(fit_divider, corner, tuning, None)
     oscillator = fit_table(corner, tuning, vmid_frequency, supply)
     print(f"fit: vctrl {oscillator.vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, K_vco "
@@ -1367,7 +1380,7 @@ def fit(corner):
     start_vctrl = oscillator.vctrl + F_TARGET * (1 / load_ratio - 1) / oscillator.kvco
     print(f"fit: divider delay {divider.delay * 1e12:.1f} ps, high {divider.high_count} periods, "
           f"p read {divider.read_offset:.2f} periods before its edge; at vmid clk runs "
-          f"{(load_ratio - 1) * 100:+.3f} % with the MMD and obuf on it, so the transistor runs "
+          f"{(load_ratio - 1) * 100:+.3f} % off the oscillator fit there, so the transistor runs "
           f"start at {start_vctrl:.5f} V", flush=True)
     return LockPoint(oscillator.coarse, oscillator.band, oscillator.vctrl, oscillator.kvco,
                      oscillator.table, code, currents[code], gain, t0, lsb, divider, filter_rc,
