@@ -88,3 +88,59 @@ band 1, vctrl 0.3912 V, I_cp code 32). It stopped on a time step too small at
 the pump servo's mirror node (`xcp.xservo.nmirrorp2`). The limit stays at
 3 ps, and the pump servo is being rebuilt (finding N4), so the run is worth
 repeating on the new pump.
+
+## Fits cut to what the loop uses (finding N25)
+
+The fits took 13 minutes at tt in the CI run of 94197ab. Most of it read
+figures the loop never uses: 128 serial pump sweeps, a divider fit of one
+plain and five tested runs, and every band of the chosen range. The bench
+now reads:
+- Range and band at vmid: the end bands of every range, then a bracketing
+  search in the chosen range, three bands a round, one deck each. Sixteen
+  bands take two rounds.
+- I_cp: a pilot code at vmid gives the DAC's unit, the fitted K_vco and the
+  filter give the current for a 4 MHz bandwidth, and six codes about the
+  predicted one are read at the lock vctrl. Where the choice sits at an edge
+  of the six, the unit is taken again from that code and six more are read.
+- The divider: one run, in which a tester in d_cosim moves p from 9 to 10 at
+  1.5 to 5.5 clk periods before the end of five successive cycles, beside the
+  oscillator table at vmid. Its clk period, against the band search's, also
+  corrects the transistor runs' start vctrl, which replaces the second
+  transistor pre-run. The correction needs the divider deck on the transistor
+  runs' own method and tolerances (trap, reltol 1e-4): at tt the ring ran
+  0.15 % faster there than in the oscillator fit, and the first pre-run of
+  commit 922f587 missed by exactly that (+0.1545 %), while the divider run at
+  those tolerances read +0.162 % at vmid (commit a016711's deck, run alone).
+
+A longer step limit for the settling run was tried and failed at 4, 5 and
+6 ps (see the note on the settling run's step limit), so it stays at 3 ps. At
+tt the bench's runs are on the critical path in this order: fits, settling
+point and pre-run, settling run.
+
+## Measured on commit 922f587
+
+`signoff sim signoff/dtcpll.toml loop --corner tt`, 21 December 2026, on
+the code of commit a9b9602 (922f587 adds a note). The machine carried the
+other helpers' benches, at a load of 5 to 7 on eight cores.
+
+| stage | time |
+|---|---|
+| fits | 3.6 min |
+| settling run, 99 cycles at 3 ps | 13.43 s a cycle |
+| transistor pre-runs | 2 (the divider's correction on Gear missed by 0.15 %) |
+| paired runs, 13 cycles at 2 ps | 54.6 and 53.3 s a cycle |
+| bench | 26.5 min wall, 60.7 core-minutes |
+
+Figures: `locked` 1 (final mean -7.06 ps after an 87.51 ps step, spread
+1.55 ps, drift 0.090 ps a cycle), `step_err_pct` 6.91, `count_ok` 1, `sign_ok`
+1 (the pair's difference from 40.00 to 23.83 ps, vctrl 1.476 mV apart),
+`start_error_pct` -0.0007, both paired runs' own period -0.0010 % off
+1/8.000 GHz before their steps, `power_mw` 4.072. Fit: range 1, band 3,
+vctrl 0.3593 V, K_vco 3.367 GHz/V, I_cp code 32 (59.19 uA), DTC LSB
+1.217 ps, line 0.34673 V.
+
+The aim of 25 minutes a corner is missed by about 2 minutes at this load,
+and the aim of 40 core-minutes by 20: the settling run (22 minutes) and the
+two paired runs (12 minutes each) alone cost about 46 core-minutes at the
+step limits the blocks allow. With one pre-run (commit a016711) the corner
+costs about 4 core-minutes less.
