@@ -66,10 +66,9 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 # converged at 100 uV. A deck whose point fails is run once more at the next
 # vntol, which the bench prints.
 TRANSISTOR_VNTOL = (1e-5, 1e-4)
-# At ff the settling pre-run stopped on a time step too small at the 3 ps
-# limit, 113 ps after a delayed divider edge, at the sampler's divd delay line.
-# The settling decks then run at the next limit, which the bench prints.
-SETTLING_STEPS = (3e-12, 2e-12)
+# Past 3 ps the settling run stopped on a time step too small as the pump
+# first acted (4 ps) or 137.5 ps after the wake-up reference edge (5 and 6 ps).
+SETTLING_MAX_STEP = 3e-12
 
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
@@ -214,7 +213,6 @@ def ngspice(corner, name, deck, files=()):
 
 
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed")
-TIME_STEP_FAILED = ("timestep too small",)
 
 
 def failed_on(folder, markers):
@@ -976,8 +974,7 @@ class Timing:
     start_point: tuple = ()     # (node, volts) given as .nodeset
 
 
-def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
-              vntol=None, max_step=None):
+def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False, vntol=None):
     vdd = corner.vdd
     icp_width = bus_width("cp", "icp")
     code_drive = bus("code", 8, "_drive")
@@ -1059,7 +1056,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
     lines += [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in
                                      timing.start_point[index:index + 8])
               for index in range(0, len(timing.start_point), 8)]
-    max_step = max_step or (SETTLING_STEPS[0] if settling else TRANSISTOR_MAX_STEP)
+    max_step = SETTLING_MAX_STEP if settling else TRANSISTOR_MAX_STEP
     if point_only:
         step = TRANSISTOR_MAX_STEP
         return "\n".join(lines + [".control", "set noaskquit", "set filetype=ascii",
@@ -1225,7 +1222,7 @@ class Run:
     start_periods: int = 0    # VCO periods read before the pump turns on
 
 
-def run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step=None):
+def run_deck(corner, name, timing, vctrl, lock, vvp, settling):
     """A closed-loop run; an all-transistor one whose operating point fails is
     run again at the next vntol."""
     tolerances = [None] if settling else list(TRANSISTOR_VNTOL)
@@ -1233,8 +1230,7 @@ def run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step=None):
         folder = name if index == 0 else f"{name}_vntol{vntol:g}"
         try:
             text, seconds = ngspice(corner, folder, loop_deck(corner, folder, timing, vctrl, lock,
-                                                              vvp, settling, vntol=vntol,
-                                                              max_step=max_step), [vvp])
+                                                              vvp, settling, vntol=vntol), [vvp])
             return text, seconds, corner.folder / folder
         except BenchError:
             if index + 1 == len(tolerances) or not failed_on(corner.folder / folder,
@@ -1244,9 +1240,9 @@ def run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step=None):
                   f" run again at {tolerances[index + 1]:g} V", flush=True)
 
 
-def pre_run(corner, name, vctrl, lock, vvp, settling, point=(), max_step=None):
+def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):
     timing = Timing(PRE_RUN, FIRST_REFERENCE, 2 * PRE_RUN, 2 * PRE_RUN, start_point=point)
-    text, _, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step)
+    text, _, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling)
     names = ["vctrl_start", "vctrl_end", "supply"]
     if not settling:
         names += ["vco_first", "vco_last"]
@@ -1254,8 +1250,7 @@ def pre_run(corner, name, vctrl, lock, vvp, settling, point=(), max_step=None):
     return measures(text, names), delayed
 
 
-def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=(),
-                max_step=None):
+def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=()):
     """The run proper: the core leaves reset so that its first step meets the
     divider edge `step` late, the pump turning on between the two edges
     before it."""
@@ -1263,7 +1258,7 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling,
     timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
                     third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)),
                     point)
-    text, seconds, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling, max_step)
+    text, seconds, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling)
     names = ["vctrl_start", "vctrl_end", "supply"]
     if not settling:
         names += ["vco_first", "vco_last", "start_first", "start_last"]
@@ -1277,22 +1272,9 @@ def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling,
 def settling_run(corner, lock):
     vvp = compile_logic(corner, "top_settling", lock)
     point = start_point(corner, "settling_point", lock, vvp, lock.vctrl, True)
-    for index, step in enumerate(SETTLING_STEPS):
-        name = "settling_pre" if index == 0 else f"settling_pre_{step * 1e12:g}ps"
-        try:
-            _, delayed = pre_run(corner, name, lock.vctrl, lock, vvp, True, point, step)
-            break
-        except BenchError:
-            if index + 1 == len(SETTLING_STEPS) or not failed_on(corner.folder / name,
-                                                                 TIME_STEP_FAILED):
-                raise
-            print(f"settling pre-run: stopped on a time step too small at a {step * 1e12:g} ps "
-                  f"limit; the settling decks run at {SETTLING_STEPS[index + 1] * 1e12:g} ps",
-                  flush=True)
-    print(f"settling_step_ps = {step * 1e12:g}", flush=True)
-    run = closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
-                      vvp, delayed, True, point, step)
-    return run
+    _, delayed = pre_run(corner, "settling_pre", lock.vctrl, lock, vvp, True, point)
+    return closed_loop(corner, "settling", SETTLING_CYCLES, SETTLING_STEP_PS, lock.vctrl, lock,
+                       vvp, delayed, True, point)
 
 
 def model_share(lock, cycles):

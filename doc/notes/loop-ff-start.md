@@ -58,11 +58,22 @@ and prints which. At reltol 1e-4 the tolerance on vctrl then grows from 45 to
 ## The settling pre-run
 
 With the point converged, the ff settling pre-run at 3 ps stopped on a time
-step too small at 3.688 ns, 113 ps after a delayed divider edge, with
-singular-matrix warnings at `xsampler.xdivd.bb1`, a plate of the sampler's
-divd delay line's trim capacitors, as its slow node falls. The cause inside
-the delay line was not found. Earlier attempts on the first build (see the
-note on the loop's time step) found that only 2 ps ran the ff settling run
-through. The bench now runs the settling decks at 2 ps where the pre-run
-stops at 3 ps, and prints `settling_step_ps`; this costs about 1.5 times the
-settling run's time at that corner.
+step too small at 3.687 ns, 113 ps after a delayed divider edge, with
+singular-matrix warnings at `xsampler.xdivd.bb1`, a plate of the trim
+capacitors in the sampler's divd delay line. Runs of that deck (commit
+a016711, ff, outside signoff):
+
+| change | result |
+|---|---|
+| 2 ps (the bench's run of a016711) | stopped at 5.919 ns, 105 ps after a reference edge, cause unrecorded |
+| reltol 1e-4, vntol 10 uV | stopped at the same 3.68702 ns |
+| trtol 1 instead of 7 | stopped at the same 3.68702 ns |
+| run to 3.687 ns, every node saved | ran; over the last 12 ps the sampler's delayed divd line (`xsampler.line`) rose at 140 V/ns and its sense amplifier (`data`, `early`, `lineb`) switched at 100 V/ns, while `xsampler.bx` stood at 0.804 V, above the 0.735 V supply |
+
+The stop does not move with the tolerances or the step control, so it is an
+event in the sampler, not the step limit: a shorter limit was tried once
+(2 ps) and stopped all the same, about 105 ps after an edge. The settling
+run stays at 3 ps, and at ff it gives no figure. In the settling deck the
+sampler is only a load on ref and divd (its sign goes nowhere), but the
+sampler's netlist is another block's, so its start-up and the node above
+the supply are listed for the sampler's designers instead.
