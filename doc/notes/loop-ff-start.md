@@ -77,3 +77,14 @@ run stays at 3 ps, and at ff it gives no figure. In the settling deck the
 sampler is only a load on ref and divd (its sign goes nowhere), but the
 sampler's netlist is another block's, so its start-up and the node above
 the supply are listed for the sampler's designers instead.
+
+## The paired runs
+
+In the bench's run at ff on commit a016711 every all-transistor deck needed
+the second vntol (100 uV) for its operating point, and the single pre-run then
+started within -0.0057 % of 8.000 GHz from the divider run's correction. The
++20 ps run stopped on a time step too small at 8.837 ns, 105 ps after a
+reference edge, cause unrecorded: the same interval after an edge as the
+settling decks' stops, with the pump on. The pre-runs, with the pump off, ran
+through. So `count_ok` and `sign_ok` have no figure at ff either, and all
+four loop rows stay listed at ff with the sampler's event as their cause.
