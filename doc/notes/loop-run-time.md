@@ -144,3 +144,14 @@ and the aim of 40 core-minutes by 20: the settling run (22 minutes) and the
 two paired runs (12 minutes each) alone cost about 46 core-minutes at the
 step limits the blocks allow. With one pre-run (commit a016711) the corner
 costs about 4 core-minutes less.
+
+## ff on commit a016711
+
+`signoff sim signoff/dtcpll.toml loop --corner ff`, at a load of about 6.
+The fits took 4.0 minutes and the single transistor pre-run started within
+-0.0057 % (the divider run's correction). The bench ended after 21.1 minutes
+(28.0 core-minutes) without a loop figure: the settling pre-run stopped at
+3 ps and at 2 ps, and the +20 ps paired run stopped at 8.837 ns, each about
+105 to 113 ps after an edge in the sampler (see the note on the closed loop
+at ff). The 2 ps retry of the settling decks was dropped afterwards (commit
+acde1ab).
