@@ -113,9 +113,10 @@ now reads:
   those tolerances read +0.162 % at vmid (commit a016711's deck, run alone).
 
 A longer step limit for the settling run was tried and failed at 4, 5 and
-6 ps (see the note on the settling run's step limit), so it stays at 3 ps. At
-tt the bench's runs are on the critical path in this order: fits, settling
-point and pre-run, settling run.
+6 ps (see the note on the settling run's step limit), so it stays at 3 ps.
+The bench's wall time is then the fits, the settling run's start point and
+pre-run, and the settling run itself, one after the other; the transistor
+runs finish a few minutes earlier beside it.
 
 ## Measured on commit 922f587
 
