@@ -204,11 +204,12 @@ def oscillator_instances(corner, band, coarse, swept=False):
 _slots = threading.Semaphore(WORKERS)
 
 
-def ngspice(corner, name, deck, files=()):
-    """Runs one deck in its own folder. Returns the log and the seconds taken."""
+def ngspice(corner, name, deck, files=(), may_fail=()):
+    """Runs one deck in its own folder. Returns the log and the seconds taken.
+    may_fail names the measures that the deck expects to fail."""
     with _slots:
         began = time.monotonic()
-        text = spice.run(corner.folder / name, deck, files)
+        text = spice.run(corner.folder / name, deck, files, may_fail)
         return text, time.monotonic() - began
 
 
@@ -260,6 +261,9 @@ def analog_edges(folder, vdd):
 OSCILLATOR_FIRST_RISE = 8
 OSCILLATOR_PERIODS = 16
 BAND_PROBES = 3               # bands tried a round of the band search, one deck each
+# A point too slow for its window fails its clk measures and is left out: at
+# ss with fast low, the slow end of range 1 at vmid did.
+OSCILLATOR_MAY_FAIL = ("first", "last")
 
 
 @dataclass(frozen=True)
@@ -318,7 +322,8 @@ def oscillator_points(corner, name, points, line=None, decks=WORKERS):
     jobs = [(f"{name}{part}", share) for part, share in enumerate(shares) if share]
     with ThreadPoolExecutor(len(jobs)) as pool:
         texts = list(pool.map(lambda job: ngspice(corner, job[0],
-                                                  oscillator_deck(corner, job[1], line))[0], jobs))
+                                                  oscillator_deck(corner, job[1], line),
+                                                  may_fail=OSCILLATOR_MAY_FAIL)[0], jobs))
     found = {}
     for (_, share), text in zip(jobs, texts):
         for index, point in enumerate(share):
