@@ -525,3 +525,19 @@ def test_run_deck_retries_a_failed_point_once_and_nothing_else(tmp_path, monkeyp
     with pytest.raises(loop.BenchError):
         loop.run_deck(Place, "settling", None, 0.36, None, None, True)
     assert calls == ["settling"]
+
+
+def test_oscillator_points_leave_out_a_point_without_clock(monkeypatch):
+    seen = {}
+
+    def fake(corner, name, deck, files=(), may_fail=()):
+        seen[name] = may_fail
+        # the deck's first point gave no clock: its measures failed, no figure
+        return "f1 = 8.1e9\ns1 = 0.37\n", 1.0
+
+    monkeypatch.setattr(loop, "ngspice", fake)
+    monkeypatch.setattr(loop, "oscillator_deck", lambda corner, points, line=None: "")
+    points = [loop.Tuning(0, 15, 0.35), loop.Tuning(1, 0, 0.35)]
+    found = loop.oscillator_points(None, "range", points, decks=1)
+    assert found == {loop.Tuning(1, 0, 0.35): (8.1e9, 0.37)}
+    assert set(seen["range0"]) == {"first", "last"}
