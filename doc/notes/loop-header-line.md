@@ -30,11 +30,18 @@ decks only need `fast` low for the DTC's filtered line.
 
 ## Measured
 
-At tt on commit 7bc24f7 (range 1, band 3) the line is 0.34673 V, 0.01 mV
-from the held ring's value. The ring's supply averages 0.3750 V against
-0.3736 V held, and tt's leakage is small. The bench prints the line and its
-shift at each corner (`line_v`), so the hot corner's figure is in the run
-notes.
+The bench prints the line (`line_v`) and its shift from the value solved at
+vmid. In `signoff sim` runs of 21 December 2026:
+
+| corner | commit | range, band | line | supply average | shift |
+|---|---|---|---|---|---|
+| tt | 922f587 | 1, 3 | 0.34673 V | 0.3750 V | +0.01 mV |
+| ff | a016711 | 0, 9 | 0.35762 V | 0.3661 V | 0.00 mV |
+| ss | 7cb4685 | 3, 0 | 0.35321 V | 0.3955 V | +0.13 mV |
+
+At ss (125 C) with `fast` low no range reaches 8.000 GHz at vmid any more:
+the fastest, range 3 band 0, gives 7.754 GHz there, and the loop locks at
+vctrl 0.3980 V. This is finding N14's margin seen from the loop bench.
 
 Note that the simulator's `rshunt` of 10 GOhm on every node also loads the
 line: about 35 pA, which is 0.4 mV across the landed 10.4 MOhm resistor.
