@@ -156,3 +156,22 @@ The fits took 4.0 minutes and the single transistor pre-run started within
 105 to 113 ps after an edge in the sampler (see the note on the closed loop
 at ff). The 2 ps retry of the settling decks was dropped afterwards (commit
 acde1ab).
+
+## ss on commit 7cb4685
+
+`signoff sim signoff/dtcpll.toml loop --corner ss`, at a load of about 6.
+
+| stage | time |
+|---|---|
+| fits | 3.1 min |
+| settling run, 99 cycles at 3 ps | 12.22 s a cycle |
+| transistor pre-runs | 2 (the first at +0.0263 %, the divider run's correction from about 0.24 %) |
+| paired runs, 13 cycles at 2 ps | 46.5 and 45.7 s a cycle |
+| bench | 24.4 min wall, 53.5 core-minutes |
+
+Figures: `locked` 1 (final mean -4.50 ps after an 87.57 ps step, spread
+2.76 ps, drift 0.032 ps a cycle), `step_err_pct` 7.27, `count_ok` 1,
+`sign_ok` 1 (the pair's difference from 39.99 to 25.48 ps, vctrl 1.820 mV
+apart), `start_error_pct` 0.0004, both paired runs' own period 0.0021 % off
+before their steps, `power_mw` 3.808. Fit: range 3, band 0, vctrl 0.3980 V,
+K_vco 2.749 GHz/V, I_cp code 41 (60.21 uA), DTC LSB 1.735 ps.
