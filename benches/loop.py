@@ -273,9 +273,24 @@ class Tuning:
     vctrl: float
 
 
-def line_start(line):
-    """The fixed header's gate line, started where the line deck solved it."""
-    return [] if line is None else [f".ic v(ib_vtoi)={line:.6f}"]
+@dataclass(frozen=True)
+class HeaderLine:
+    volts: float
+    bias_point: tuple = ()    # (node, volts) of the bias block's own nodes, given as .nodeset
+
+
+def nodeset_lines(point):
+    return [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in point[index:index + 8])
+            for index in range(0, len(point), 8)]
+
+
+def line_start(line, bias=True):
+    """The fixed header's gate line, started where the line deck solved it,
+    and the bias block's nodes as .nodeset unless the deck has a start point
+    of its own."""
+    if line is None:
+        return []
+    return [f".ic v(ib_vtoi)={line.volts:.6f}"] + (nodeset_lines(line.bias_point) if bias else [])
 
 
 def oscillator_deck(corner, points, line=None):
@@ -431,17 +446,25 @@ def line_deck(corner, tuning, supply):
               ".control", "set noaskquit", "tran 1p 1p 0 1p",
               "let line = v(ib_vtoi)[0]", "let held = v(xring.supply)[0]",
               "echo line = $&line", "echo held = $&held",
+              "set filetype=ascii", "write point.raw all",
               "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+# The bias block's own nodes from the same point start the larger decks'
+# operating points: at ff the divider deck's point failed at every vntol with
+# the line's charger in the bias, and converged from them.
 def solve_line(corner, name, tuning, supply):
     text, _ = ngspice(corner, name, line_deck(corner, tuning, supply))
     values = measures(text, ["line", "held"])
     if abs(values["held"] - supply) > 1e-3:
         raise BenchError(f"the ring's supply sat at {values['held']:.4f} V, not its average "
                          f"{supply:.4f} V, while the line was solved")
-    return values["line"]
+    bias = tuple((node, volts) for node, volts in first_point(corner.folder / name / "point.raw")
+                 if node.startswith("xbias."))
+    if not bias:
+        raise BenchError(f"{name}: no node of the bias block in its operating point")
+    return HeaderLine(values["line"], bias)
 
 
 @dataclass
@@ -451,8 +474,8 @@ class OscillatorFit:
     table: list
     vctrl: float
     kvco: float
-    line: float
-    line_held: float          # the line with the ring held, as the band search saw it
+    line: HeaderLine
+    line_held: HeaderLine     # the line with the ring held, as the band search saw it
     supply: float
     vmid_frequency: float     # the chosen band's frequency at vmid, with line_held
 
@@ -480,10 +503,9 @@ def choose_tuning(corner):
     return Tuning(coarse, band, vmid), found[band][0], found[band][1]
 
 
-def fit_table(corner, tuning, frequency, supply):
-    """The line with the ring at its running average, the table on that line,
-    then the line again at the lock vctrl's average."""
-    line_held = solve_line(corner, "line_held", tuning, supply)
+def fit_table(corner, tuning, frequency, supply, line_held):
+    """The table on the line with the ring at its running average, then the
+    line again at the lock vctrl's average."""
     window = [0.2 + step * (corner.vdd - 0.4) / 8 for step in range(9)]
     points = [Tuning(tuning.coarse, tuning.band, v) for v in [0.1] + window + [corner.vdd - 0.1]]
     found = oscillator_points(corner, "table", points, line_held)
@@ -728,7 +750,7 @@ def compile_tester(corner):
     return output
 
 
-def divider_deck(corner, tuning, line, vvp, vntol=None):
+def divider_deck(corner, tuning, bias_point, vvp, vntol=None):
     vdd = corner.vdd
     lines = ["divider fit: delay, high time and p read of the MMD"]
     # The transistor runs' own method and tolerances, so that the clk period
@@ -744,7 +766,7 @@ def divider_deck(corner, tuning, line, vvp, vntol=None):
               "cclkp clkp 0 20f", "cclkn clkn 0 20f",
               "cdiv div 0 2f",
               f"vctrl vctrl 0 {tuning.vctrl:.5f}",
-              RING_KICK, DIVIDER_START, *line_start(line),
+              RING_KICK, DIVIDER_START, *nodeset_lines(bias_point),
               f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
               "rise_delay=1e-12 fall_delay=1e-12)",
               f".model tester d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] "
@@ -866,14 +888,15 @@ def tested_cycles(path, tests):
     return {test: (cycles[test][0], changes[test], cycles[test][1]) for test in range(tests)}
 
 
-def fit_divider(corner, tuning, line):
+def fit_divider(corner, tuning, bias_point):
     names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
     names += ["fall", "clock", "last_clk"]
     vvp = compile_tester(corner)
     for index, vntol in enumerate(TRANSISTOR_VNTOL):
         folder = "divider" if index == 0 else f"divider_vntol{vntol:g}"
         try:
-            text, _ = ngspice(corner, folder, divider_deck(corner, tuning, line, vvp, vntol), [vvp])
+            text, _ = ngspice(corner, folder, divider_deck(corner, tuning, bias_point, vvp, vntol),
+                              [vvp])
             break
         except BenchError:
             if index + 1 == len(TRANSISTOR_VNTOL) or not failed_on(corner.folder / folder,
@@ -907,7 +930,7 @@ class LockPoint:
     lsb: float
     divider: DividerFit
     filter_rc: tuple = field(default=())
-    line: float = None        # the fixed header's gate line at its DC value
+    line: HeaderLine = None   # the fixed header's gate line at its DC value
     start_vctrl: float = 0.0  # vctrl corrected by the divider run's clk period
 
 
@@ -1047,7 +1070,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
             *[f"rp{bit} p{bit}_drive p{bit} {DRIVE_RESISTANCE}" for bit in range(4)],
             RING_KICK,
             DIVIDER_START,
-            *line_start(lock.line),
+            *line_start(lock.line, bias=not timing.start_point),
         ]
     last_reference = timing.first_reference + PERIOD * math.floor(
         (timing.stop - timing.first_reference) / PERIOD)
@@ -1058,9 +1081,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
         PFD_RESET,
         f".ic v(vctrl)={vctrl:.6f} v(xlf.top)={vctrl:.6f}",
     ]
-    lines += [".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in
-                                     timing.start_point[index:index + 8])
-              for index in range(0, len(timing.start_point), 8)]
+    lines += nodeset_lines(timing.start_point)
     max_step = SETTLING_MAX_STEP if settling else TRANSISTOR_MAX_STEP
     if point_only:
         step = TRANSISTOR_MAX_STEP
@@ -1340,16 +1361,17 @@ def fit(corner):
     # vmid. Its clk period, against the band search's at vmid, gives the ratio
     # by which the MMD and obuf on clk and the transistor runs' tolerances
     # move the ring, so the transistor runs start from a corrected vctrl.
-    divider_job = pool.submit(fit_divider, corner, tuning, None)
-    oscillator = fit_table(corner, tuning, vmid_frequency, supply)
+    line_held = solve_line(corner, "line_held", tuning, supply)
+    divider_job = pool.submit(fit_divider, corner, tuning, line_held.bias_point)
+    oscillator = fit_table(corner, tuning, vmid_frequency, supply, line_held)
     print(f"fit: vctrl {oscillator.vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, K_vco "
-          f"{oscillator.kvco / 1e9:.3f} GHz/V; fixed header line {oscillator.line:.5f} V with the "
+          f"{oscillator.kvco / 1e9:.3f} GHz/V; fixed header line {oscillator.line.volts:.5f} V with the "
           f"ring's supply at its average {oscillator.supply:.4f} V "
-          f"({(oscillator.line - oscillator.line_held) * 1e3:+.2f} mV from vmid's)", flush=True)
+          f"({(oscillator.line.volts - oscillator.line_held.volts) * 1e3:+.2f} mV from vmid's)", flush=True)
     print(f"range_code = {oscillator.coarse}")
     print(f"band_code = {oscillator.band}")
     print(f"kvco_ghzv = {oscillator.kvco / 1e9:.4f}")
-    print(f"line_v = {oscillator.line:.5f}", flush=True)
+    print(f"line_v = {oscillator.line.volts:.5f}", flush=True)
 
     filter_rc = filter_values(corner)
     unit = unit_job.result()

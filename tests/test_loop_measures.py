@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -541,3 +542,35 @@ def test_oscillator_points_leave_out_a_point_without_clock(monkeypatch):
     found = loop.oscillator_points(None, "range", points, decks=1)
     assert found == {loop.Tuning(1, 0, 0.35): (8.1e9, 0.37)}
     assert set(seen["range0"]) == {"first", "last"}
+
+
+def test_line_start_gives_the_line_and_the_bias_point():
+    line = loop.HeaderLine(0.35317, tuple((f"xbias.node{k}", 0.1 * k) for k in range(10)))
+    lines = loop.line_start(line)
+    assert lines[0] == ".ic v(ib_vtoi)=0.353170"
+    # eight nodes a line
+    assert len(lines) == 3
+    assert lines[1].startswith(".nodeset v(xbias.node0)=0 v(xbias.node1)=0.1 ")
+    assert lines[2] == ".nodeset v(xbias.node8)=0.8 v(xbias.node9)=0.9"
+    assert loop.line_start(line, bias=False) == [".ic v(ib_vtoi)=0.353170"]
+    assert loop.line_start(None) == []
+
+
+def test_solve_line_needs_the_bias_nodes(tmp_path, monkeypatch):
+    corner = SimpleNamespace(folder=tmp_path)
+    (tmp_path / "line").mkdir()
+    raw = ("Title: line\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
+           "No. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(ib_vtoi)\tvoltage\n"
+           "\t2\tv(xring.supply)\tvoltage\nValues:\n 0\t0\n\t0.35\n\t0.37\n")
+    (tmp_path / "line" / "point.raw").write_text(raw)
+    monkeypatch.setattr(loop, "ngspice", lambda *args, **kwargs: ("line = 0.35\nheld = 0.37\n", 1.0))
+    monkeypatch.setattr(loop, "line_deck", lambda *args: "")
+    with pytest.raises(loop.BenchError, match="no node of the bias block"):
+        loop.solve_line(corner, "line", None, 0.37)
+    (tmp_path / "line" / "point.raw").write_text(raw.replace("No. Variables: 3", "No. Variables: 4")
+                                                 .replace("\t2\tv(xring.supply)\tvoltage\n",
+                                                          "\t2\tv(xring.supply)\tvoltage\n\t3\tv(xbias.charge)\tvoltage\n")
+                                                 .replace("\t0.37\n", "\t0.37\n\t0.735\n"))
+    line = loop.solve_line(corner, "line", None, 0.37)
+    assert line.volts == pytest.approx(0.35)
+    assert line.bias_point == (("xbias.charge", 0.735),)
