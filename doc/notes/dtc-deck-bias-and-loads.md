@@ -16,19 +16,21 @@ much shorter.
 
 ## Runs
 
-The deck run by hand with each corner's header, one thread, commit d0c037d
-plus this change:
+The deck run by hand with each corner's header, one thread; tt on c150dfa's
+deck, ss on 74b0021's, which prints a settle past the scan as a bound instead
+of dropping every figure:
 
-| point | range (ps) | t0 (ps) | t0 for ib (ps/%) | bow (ps) | settle (ns) | wall (min) |
-|---|---|---|---|---|---|---|
-| tt 25 C | 309.8 | 291.7 | 6.05 | 0.154 | 0.4 | 8.2 |
-| ss 125 C | no figures | 137.2 | | | over 1.0 | 4.7 |
+| point | range (ps) | t0 (ps) | t0 for ib (ps/%) | bow (ps) | settle (ns) | pulse error (ps) | wall (min) |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 309.8 | 291.7 | 6.05 | 0.154 | 0.4 | 0.27 | 8.2 |
+| ss 125 C | 441.9 | 137.4 | 5.51 | 2.03 | over 1.0 (printed 1.1) | 4.81 | 5.5 |
 
-At ss the deck stopped on its settling check. After a step from code 255 to
-code 0 the edge read 272.5, 202.5, 172.5, 157.7, 149.7, 145.0, 142.1, 140.4,
-139.2 and 138.5 ps for the code set 0.1 to 1.0 ns ahead, against 137.2 ps
-settled. At 1.0 ns it is still 1.3 ps off, where half an LSB is 0.87 ps, so the
-settle is over the scan's 1.0 ns and the `dtc_settle` limit of 0.8 ns is missed.
-The start voltage's DAC settles more slowly at the bias's current than at the
-resistor's. This is not mended yet: the DAC and its bias are the DTC's design,
-and the finding stands as a listed miss.
+At ss, after a step from code 255 to code 0 the edge read 272.5, 202.5, 172.5,
+157.7, 149.7, 145.0, 142.1, 140.4, 139.2 and 138.5 ps for the code set 0.1 to
+1.0 ns ahead, against 137.2 ps settled. At 1.0 ns it is still 1.3 ps off, where
+half an LSB is 0.87 ps, so `dtc_settle` (0.8 ns) is missed, and the INL bow of
+2.03 ps misses `dtc_inl_bow` (0.7 ps). With the resistor the same rows were
+met at ss. The DAC and the ramp were sized for the resistor's current, and at
+the bias's 11.9 uA the start voltage settles more slowly and the sinks bow
+more. This is not mended yet (one attempt: the deck itself); the DAC and its
+bias are the DTC's design, and both rows stand as listed misses.

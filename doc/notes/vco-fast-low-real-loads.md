@@ -19,8 +19,8 @@ each run's limit as a fiftieth of the last period, which passes 2 ps below
 about 10 GHz. We capped the limit at 2 ps, and ss and tt then ran through. At
 ff -40 C the first run stopped the same way at 2 ps and passed at 1 ps and
 0.5 ps (3.0 and 7.39 ns edges alike to 0.01 ps), so the cap is now 1 ps in the
-vco deck and in the wl2 bench's copy of it. The ss and tt figures below are
-from the 2 ps cap. A corner-temperature run took 21 to 24 minutes on one core
+vco deck and in the wl2 bench's copy of it. The ss, tt and ff 125 C figures
+below are from the 2 ps cap. A corner-temperature run took 21 to 24 minutes on one core
 at 2 ps, against about 16 before the cap.
 
 ## Figures
@@ -33,6 +33,7 @@ sim` writes), one thread each, two at a time on the shared machine:
 | ss 125 C | 2.787 | 8.640 | 38.4 | 20.0 | range 3, band 1 | 2.59 | 21.3 |
 | ss -40 C | 2.797 | 9.772 | 41.7 | 24.6 | range 3, band 3 | 3.26 | 23.4 |
 | tt 25 C | 4.111 | 12.706 | 50.9 | 14.7 | range 1, band 4 | 3.10 | 22.3 |
+| ff 125 C | 6.311 | 16.124 | 56.4 | 22.7 | range 0, band 9 | 2.67 | 15.1 |
 
 At ss 125 C the top band reaches 8.640 GHz, 8.0 % over 8.0 GHz (the review
 asks for at least 5 %). The same setting with `fast` low on the landed bias
