@@ -30,7 +30,8 @@ At ss, after a step from code 255 to code 0 the edge read 272.5, 202.5, 172.5,
 1.0 ns ahead, against 137.2 ps settled. At 1.0 ns it is still 1.3 ps off, where
 half an LSB is 0.87 ps, so `dtc_settle` (0.8 ns) is missed, and the INL bow of
 2.03 ps misses `dtc_inl_bow` (0.7 ps). With the resistor the same rows were
-met at ss. The DAC and the ramp were sized for the resistor's current, and at
-the bias's 11.9 uA the start voltage settles more slowly and the sinks bow
-more. This is not mended yet (one attempt: the deck itself); the DAC and its
+met at ss. A split run at ss with the bias's ib and the old 3 fF on divd gave
+the same bow (2.03 ps), settle (past 1.0 ns) and span (441.8 ps), so the bias's
+current moves them, not the loads. The DAC and the ramp were sized for the
+resistor's current. This is not mended yet (one attempt: the deck itself); the DAC and its
 bias are the DTC's design, and both rows stand as listed misses.
