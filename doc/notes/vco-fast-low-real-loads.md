@@ -34,6 +34,9 @@ sim` writes), one thread each, two at a time on the shared machine:
 | ss -40 C | 2.797 | 9.772 | 41.7 | 24.6 | range 3, band 3 | 3.26 | 23.4 |
 | tt 25 C | 4.111 | 12.706 | 50.9 | 14.7 | range 1, band 4 | 3.10 | 22.3 |
 | ff 125 C | 6.311 | 16.124 | 56.4 | 22.7 | range 0, band 9 | 2.67 | 15.1 |
+| ff -40 C (1 ps cap) | 6.492 | 18.649 | 59.1 | 17.3 | range 0, band 10 | 3.07 | 22.7 |
+
+tt at -40 C and 125 C was not run on these blocks.
 
 At ss 125 C the top band reaches 8.640 GHz, 8.0 % over 8.0 GHz (the review
 asks for at least 5 %). The same setting with `fast` low on the landed bias
