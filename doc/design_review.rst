@@ -1,11 +1,12 @@
 Design review
 =============
 
-This is the project's one review table. The plan was reviewed three times:
+This is the project's one review table. The plan was reviewed four times:
 before any circuit existed (R1 to R15), by reading the plan and the
 specification again during the first build (S1 to S5), and after the first
-build landed, on its netlists, benches and CI run (N1 to N13), with its
-lesser findings and those of the wire-load bench (L1 to L8). Each row gives
+build landed, on its netlists, benches and CI run (N1 to N13), on the loop
+with its logic, model and corners (N14 to N26), with the lesser findings and
+those of the wire-load bench (L1 to L8). Each row gives
 the failing case, its severity, the fix, and the test or run that closes it,
 or the reason it is still open. Open rows carry a key of ``signoff/pending``.
 
@@ -310,6 +311,139 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        the settling pre-run stops at 3.72 ns (``loop-ss-ff``), and the
        settling run costs 18.5 s a cycle at tt in the CI run of 94197ab
        against 10 (``loop-run-time``).
+   * - N14
+     - The range rows are measured with ``fast`` high while the loop runs
+       with it low; the fixed header's leakage lifts the filtered gate line
+       28 mV at ss 125 C and takes the top band's margin over 8.0 GHz from
+       9.6 % to 1.6 %.
+     - high
+     - The line's filter moved a decade down in impedance (1.04 MOhm on
+       240 pF) with a ``fast`` charger of ten unit branches, so the leakage
+       drops about 3 mV; every deck that runs the tuning path runs it with
+       ``fast`` low and the line started at its DC value
+       (``doc/notes/bias-line-leakage-path.md``).
+     - Row ``bias_line_shift``: 1.33, 2.95 and 0.56 mV at tt, ss and ff
+       against 5; ``bias.settle_fast_us`` 1.30 us at ss, unchanged, so the
+       sequencer's 3.3 us wait holds (bias deck at d0c037d). The vco deck
+       with ``fast`` low reaches 8.640 GHz at ss 125 C, 8.0 % over 8.0 GHz
+       (vco deck at ss on d0c037d). The loop, model, duty, dtc and wl2
+       benches run the line as the loop does. The tuning path's noise was
+       not rerun by the noise bench on the new line outside the model bench;
+       the model bench prints ``noise_tuning_hz_rthz`` 36.2 Hz/rtHz at tt on
+       it (integration run of e1d48a1).
+   * - N15
+     - One 512-cycle count per hold tap leaves the tap difference two counts
+       off, so the calibrated gain can give 3.60 or 4.45 MHz at tt; the model
+       floored every count.
+     - high
+     - Each hold-tap count runs 1792 cycles (``KVCO_WINDOW``); the model
+       draws each count both ways and the model bench judges the bandwidth
+       at the draw furthest from the design gain. Zeroing the counter on a
+       divider edge was worked through and not built, since the REF-timed
+       window keeps both roundings (``doc/notes/logic-calibration-count-resolution.md``).
+     - Logic bench ``calibration_resolution``: worst -3.48, -3.36 and
+       +4.30 % against the design product at the tt, ss and ff K_vco, and
+       +10.2 to +11.6 % with 512 cycles (scratch copy); ``model.bw_mhz``
+       4.18 MHz at tt, draws 4.02 and 4.18 MHz (integration run of e1d48a1);
+       ``tests/test_model_logic.py``. Against the ideal count's code the
+       error reaches 5.88 % at 2.52 GHz/V (``logic-calibration-ideal-code``).
+   * - N16
+     - The loop has no figure at ff: the all-transistor operating point fails
+       and the settling pre-run stops.
+     - high
+     - Operating points from the line's own point and the bias block's nodes
+       as ``.nodeset``, a second vntol where a point fails, the pump sweep as
+       a last resort (``doc/notes/loop-ff-start.md``).
+     - Open. The points converge at ff, but the settling pre-run stops at
+       3.687 ns and the +20 ps run at 8.837 ns, where the sampler's divd line
+       and sense amplifier switch (``loop-ss-ff``).
+   * - N17
+     - ``locked`` passes an error held flat at the step or grown past it.
+     - high
+     - The mean over the last 16 cycles must also lie within 20 % of the
+       step.
+     - ``tests/test_edges.py``: flat 87.5 ps and grown to 150 ps give 0, the
+       landed -6.72 and -3.86 ps runs give 1, both step signs. Loop bench
+       ``locked`` 1 at tt (mean -7.06 ps, run of 922f587) and ss (-4.50 ps,
+       run of 7cb4685).
+   * - N18
+     - The RTL's trim servo follows the residue's pattern and pulls LMS to
+       +1.11 % at a = 1/64; the model's rule is another.
+     - high
+     - One rule, held in ``rtl/dtcpll_pkg.sv`` and read by the model: a
+       sign balance for each half of the residue, a step only when both
+       halves stand at the same end, so a gain error moves nothing
+       (``doc/notes/logic-trim-servo-gradient.md``).
+     - Logic bench ``lms`` at a = 1/64: -0.43 % (noise off) and -0.13 %
+       (noise on) with the servo running, +1.24 % with the old rule (scratch
+       copy); R3's three SSC periods met (g within 1.30 %);
+       ``tests/test_model_logic.py``, ``tb/test_unit_trim.py``.
+   * - N19
+     - The spur and the gain error after LMS come from one seed on the first
+       build's noise stand-ins.
+     - medium
+     - The sampled model takes the noise bench's DTC, sampler and ring
+       figures; both figures are the worst of 8 fixed seeds.
+     - ``model.spur_dbc`` -50.24, -43.47 and -51.50 dBc and
+       ``model.dtc_gain_err_post_pct`` 0.34, 0.55 and 0.40 % at tt, ss and ff
+       (model bench at a74957c and c152d47); ``tests/test_model_spur.py``.
+   * - N20
+     - At the passive crossing the pump's PMOS stack lacks headroom at the
+       window's top.
+     - medium
+     - Not in this round; listed (``crossings-run``).
+     - Open.
+   * - N21
+     - Benches put ideal parts between blocks and light loads on outputs.
+     - medium
+     - The bias block in the vco, duty, dtc and wl2 decks with ``fast`` low;
+       ``clk`` into the divider's input buffer and the obuf, ``divd`` into the
+       PFD's and sampler's inputs, the DTC's ``ib`` from the bias block.
+     - vco, duty, dtc and wl2 rerun that way (``doc/notes/vco-fast-low-real-loads.md``,
+       ``doc/notes/dtc-deck-bias-and-loads.md``). The DTC at ss then misses
+       ``dtc_settle`` and ``dtc_inl_bow`` (listed). The obuf deck still
+       holds the line with an ideal source (``obuf-deck-line``).
+   * - N22
+     - The ring's noise is better than a ring can be: the kit's cards carry
+       no excess channel noise.
+     - medium
+     - The noise part prints the ring's figure of merit and reruns with
+       NTNOI = 2 on every device, on a copy of the corner's model card.
+     - ``model.noise_ring_fom_db`` 168.0, 166.2 and 167.8 dB;
+       ``model.rj_excess_ps`` 1.39, 1.41 and 1.35 ps at tt, ss and ff, row
+       ``random_jitter_excess`` (model bench at a74957c and c152d47);
+       ``tests/test_noise.py``.
+   * - N23
+     - The DTC's jitter is 3.94 ps an edge against its 0.3 ps budget.
+     - high
+     - Not in this round (``dtc-jitter-edge``).
+     - Open.
+   * - N24
+     - The pump's replica is 2 units each way against 8 at code 32.
+     - medium
+     - Not in this round (``stretch-cp_mismatch_seeds``).
+     - Open.
+   * - N25
+     - CI took 60.6 minutes and 427 core-minutes, and a loaded run failed on
+       time-outs.
+     - high
+     - The loop's and the model's rows first, so their benches start at
+       once; the loop bench's fits cut to what it uses (3 to 4 minutes from
+       13); the model bench's sweeps cut to what the model reads; every
+       command bench prints each figure as it has it and its core-minutes;
+       CI prints each bench's wall time and core-minutes
+       (``benches/run_times.py``).
+     - CI_TIME_FIGURES
+   * - N26
+     - The fracpll cross-check ran on made-up loops, and the README named the
+       wrong worst corner.
+     - medium
+     - The model bench runs the cross-check on its own loop and summed
+       profile at each corner; the PFD's noise is listed as not measured.
+     - Rows ``xcheck_margin``, ``xcheck_crossover``, ``xcheck_jitter``:
+       0.08, 0.05 and 0.13 deg, 0.05 to 0.08 %, 1.26 to 1.53 % (model bench
+       at a74957c and c152d47); ``tests/test_model_crosscheck.py`` on the
+       cases in ``tests/cases/``.
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's
        state-dependent load moves the output edges with the fractional
@@ -370,3 +504,32 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - medium
      - The paired runs use reltol 1e-4.
      - ``loop.pair_vctrl_uv`` 1702 uV at tt after ten cycles.
+   * - L9
+     - The SSC centre (frequency word less half the depth) is not clamped, so
+       a low frequency word wraps to a target of 8.12 GHz.
+     - medium
+     - The spread is cut to the frequency word and the cut is flagged with
+       the registers (``doc/notes/logic-ssc-centre-wrap.md``).
+     - Logic bench ``ssc_centre_clamp``: word 0x10614E aims at 7.8225 GHz
+       with the flag set.
+   * - L10
+     - The ``dtc_range`` case runs with noise off and one seed.
+     - low
+     - The case runs with the plant's noise over fixed seeds.
+     - Logic bench ``dtc_range``: 120 and 130 ps at seeds 6, 7 and 8, 165 ps
+       at seed 6; only 120 ps raises the flag.
+   * - L11
+     - The paired runs print their own oscillator period but do not hold it.
+     - low
+     - Each paired run's period before its step must lie within 0.02 % of
+       1/8.000 GHz, or the bench fails.
+     - ``tests/test_loop_measures.py``; -0.0010 % at tt (run of 922f587) and
+       0.0021 % at ss (run of 7cb4685).
+   * - L12
+     - The install step runs pip on the machine's Python, which a plain
+       Debian Python refuses; only fracpll is pinned.
+     - low
+     - ``make setup`` installs the pinned packages in the project's own
+       environment (``build/venv``), whose bin comes first on PATH.
+     - A clean clone with an empty HOME ran ``make setup test`` and the logic
+       bench through that environment.
