@@ -213,7 +213,8 @@ def test_oscillator_deck_runs_fast_low_into_real_loads(wl):
     deck = wl2.OSCILLATOR.format(wl=wl, temp="125", header="header.spice", netlist="netlist.sp")
     lines = [line.split() for line in deck.splitlines() if line.strip() and not line.startswith("*")]
     assert ["Vfast", "fast", "0", "0"] in lines
-    assert any(words[0] == "Xobuf" and words[1] == "clk" and f"wl={wl}" in words for words in lines)
+    assert any(words[0] == "Xobuf_input" and words[1] == "clk" for words in lines)
+    assert [f"Cmid", "mid", "vss", f"{{cwire*{wl}}}"] in lines
     assert any(words[0] == "Xdivider_input" and words[1] == "clk" for words in lines)
     # no capacitor stands for a load on clk, and nothing holds the header's line
     assert not any(words[0].upper().startswith("C") and "clk" in words[1:3] for words in lines)
@@ -230,3 +231,32 @@ def test_dtc_deck_takes_ib_from_the_bias_and_loads_divd_with_its_inputs():
     assert any(words[0] == "Xpfd_input" and words[1] == "divd" for words in lines)
     assert any(words[0] == "Xsampler_input" and words[1] == "divd" and words[-2] == "sampler_delay"
                for words in lines)
+
+
+OBUF_INPUT = ("Rsoften", "Csoften", "Ccouple", "Rbias", "Nin_p", "Nin_n", "Ntrue1_p", "Ntrue1_n",
+              "Npass_n", "Npass_p")
+
+
+def device_lines(text, names):
+    """Each named device's words before its comment."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in names:
+            found[words[0]] = words
+    return found
+
+
+@pytest.mark.parametrize("deck", ["vco", "wl2"])
+def test_obuf_input_load_is_obuf_own_input_stage(deck):
+    """The vco and wl2 decks load clk with a copy of obuf's input stage, which
+    must stay the block's own devices and values."""
+    block = device_lines((ROOT / "blocks" / "obuf.sp").read_text(), OBUF_INPUT)
+    if deck == "vco":
+        text = (ROOT / "benches" / "vco.sp").read_text()
+    else:
+        text = wl2.OSCILLATOR.format(wl=1, temp="25", header="h", netlist="n")
+    copy = device_lines(text[text.index(".subckt obuf_input"):text.index(".ends obuf_input")], OBUF_INPUT)
+    assert sorted(copy) == sorted(block)
+    for name in OBUF_INPUT:
+        assert copy[name] == block[name], name

@@ -120,10 +120,14 @@ Tuning curves at tt (vco deck, commit 75a8904):
 The project needs, on PATH: `signoff` (the sign-off command, which judges every
 figure against the locked limits), ngspice 45 with its XSPICE code models and
 Icarus Verilog's `ivlng` co-simulation library, Icarus Verilog 13, Yosys, and
-the ASAP7 kit under `$PDK_ROOT`. Python packages are installed from
-`requirements.txt` by both commands below. The linear loop is cross-checked
-in `tests/test_model_crosscheck.py` against `fracpll` (pinned in
-`requirements.txt`), an independent charge-pump PLL package.
+the ASAP7 kit under `$PDK_ROOT`. Both commands below install the pinned
+Python packages of `requirements.txt` into the project's own environment
+(`build/venv`, made with the machine's `python3 -m venv`), so a system Python
+that refuses pip is never touched. The linear loop is cross-checked against
+`fracpll` (pinned in `requirements.txt`), an independent charge-pump PLL
+package, on the model bench's own loop and phase-noise profile at each corner
+(rows `xcheck_margin`, `xcheck_crossover` and `xcheck_jitter`) and in
+`tests/test_model_crosscheck.py`.
 
 The main job, the model bench at the typical corner through `signoff` (block
 decks, the noise bench, the sampled model and a cold start through the RTL),
