@@ -71,6 +71,10 @@ With `chgtol=1e-17` added to the same deck and the sampler unchanged, all 11
 offsets ran through the 30 ns. At -30 ps, where both run through, the
 tolerance took the run from 10 250 to 10 909 time points (13.5 s to 16.1 s).
 
+The loop bench's own settling pre-run at ff on commit 569f400 (signoff sim,
+loop bench) stopped at 3.687 ns as before. Its deck, copied and run alone
+with `chgtol=1e-17` as the only change, ran through all 13 ns in 95 s.
+
 ## What we do
 
 The sampler is left as it is. The loop decks need `chgtol=1e-17` in their
