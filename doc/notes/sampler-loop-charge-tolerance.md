@@ -75,7 +75,17 @@ The loop bench's own settling pre-run at ff on commit 569f400 (signoff sim,
 loop bench) stopped at 3.687 ns as before. Its deck, copied and run alone
 with `chgtol=1e-17` as the only change, ran through all 13 ns in 95 s.
 
+In the same bench run the +20 ps all-transistor run stopped on a time step
+too small at 21.637 ns, 105 ps after a reference edge and 98 ps after its divd
+edge, which is the sampler's event again. Its deck with `chgtol=1e-17` added
+reached only 5.4 ns in the 10 minutes in which the bench's own run had reached
+21.5 ns, so the tolerance costs the all-transistor decks about four times their
+run time on a loaded machine, and that run was stopped before it reached the
+point in question.
+
 ## What we do
 
-The sampler is left as it is. The loop decks need `chgtol=1e-17` in their
-options, which is in the loop bench's header and not part of the sampler.
+The sampler is left as it is. The settling decks need `chgtol=1e-17` in their
+options, which belong to the loop bench and not to the sampler. For the
+all-transistor decks the same tolerance is the known cure but its run time
+does not fit the bench as it stands, and it has not been run to the end.
