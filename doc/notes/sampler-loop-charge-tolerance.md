@@ -78,10 +78,10 @@ with `chgtol=1e-17` as the only change, ran through all 13 ns in 95 s.
 In the same bench run the +20 ps all-transistor run stopped on a time step
 too small at 21.637 ns, 105 ps after a reference edge and 98 ps after its divd
 edge, which is the sampler's event again. Its deck with `chgtol=1e-17` added
-reached only 5.4 ns in the 10 minutes in which the bench's own run had reached
-21.5 ns, so the tolerance costs the all-transistor decks about four times their
-run time on a loaded machine, and that run was stopped before it reached the
-point in question.
+had logged edges only up to 5.4 ns after 9.7 minutes, where the bench's own run
+reached 21.6 ns in 7.6 minutes, so on the loaded machine the tolerance costs
+the all-transistor decks two to five times their run time. That run was
+stopped before it reached the point in question.
 
 ## What we do
 
