@@ -51,16 +51,17 @@ on. The original sampler went through at 2 of the 11 (-30 and 0 ps).
 | 16-fin gate capacitors on `early` and `late` | 9 of 11 |
 
 So the latch, its stack node `bx` and the trim line of the divd path are not
-the cause: without them the runs stop at the same moments. Charge on the sense
-amplifier's internal nodes moves the stops, and only a capacitance ten times
-the nodes' own, together with a slower clock, removed them. That is a slower
+the cause: without them the runs stop at the same moments. `bx` does float
+while `set` and `q` are high, but the stops do not follow it. Charge on the
+sense amplifier's internal nodes moves the stops, and only a capacitance many
+times the nodes' own, together with a slower clock, removed them. That is a slower
 and noisier sense amplifier, so none of these variants was kept.
 
 ## Cause
 
 The loop decks leave the charge tolerance at its default of 10 fC. The sense
-amplifier's internal nodes hold about 0.1 fC (0.15 fF of wire and the devices'
-own charge at 0.7 V), so the truncation-error test never limits the step on
+amplifier's internal nodes hold well under 1 fC (their 0.15 fF of wire at
+0.7 V is 0.1 fC), so the truncation-error test never limits the step on
 them, and a 3 ps step is taken straight across their fastest edges. The
 Newton iterations then fail at the next point and the step collapses. The
 sampler bench met this before and runs with `chgtol=1e-17` (see the note on
@@ -86,6 +87,7 @@ stopped before it reached the point in question.
 ## What we do
 
 The sampler is left as it is. The settling decks need `chgtol=1e-17` in their
-options, which belong to the loop bench and not to the sampler. For the
-all-transistor decks the same tolerance is the known cure but its run time
-does not fit the bench as it stands, and it has not been run to the end.
+options, which belong to the loop bench and not to the sampler. The
+all-transistor decks stop on the same event and should be cured the same way,
+but that was not run to the end, and their run time with it does not fit the
+bench as it stands.
