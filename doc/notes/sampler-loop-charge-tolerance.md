@@ -78,7 +78,9 @@ with `chgtol=1e-17` as the only change, ran through all 13 ns in 95 s.
 
 In the same bench run the +20 ps all-transistor run stopped on a time step
 too small at 21.637 ns, 105 ps after a reference edge and 98 ps after its divd
-edge, which is the sampler's event again. Its deck with `chgtol=1e-17` added
+edge, which is the sampler's event again. The -20 ps run, whose divd edges come
+before the sense amplifier's clock, ran through. The bench took 27.0 minutes
+and printed none of `locked`, `count_ok`, `sign_ok` and `step_err_pct`. Its deck with `chgtol=1e-17` added
 had logged edges only up to 5.4 ns after 9.7 minutes, where the bench's own run
 reached 21.6 ns in 7.6 minutes, so on the loaded machine the tolerance costs
 the all-transistor decks two to five times their run time. That run was
