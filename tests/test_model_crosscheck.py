@@ -152,3 +152,20 @@ def test_jitter_known_answer():
     # -110 dBc/Hz flat over 1e8 Hz: sqrt(2e-11 x 1e8) rad = 0.0447 rad, 0.892 ps at 7.98 GHz
     jitter = integrated_jitter([1.0, 1e8 + 1.0], [-110, -110], 7.98e9)
     assert jitter == pytest.approx(math.sqrt(2e-11 * 1e8) / (2 * math.pi * 7.98e9), rel=1e-6)
+
+
+def test_phase_noise_plot_from_a_case(tmp_path):
+    import subprocess
+    import sys
+    script = Path(__file__).resolve().parents[1] / "benches" / "plot_phase_noise.py"
+    png = tmp_path / "pn.png"
+    done = subprocess.run([sys.executable, str(script), str(CASES / "model_xcheck_ss.json"), str(png)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert png.stat().st_size > 1000
+    case, loop, profiles, _ = read_case("ss")
+    assert f"rj {noise.rj_ps(profiles, loop).total_ps:.3f} ps" in done.stdout
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"loop": {"kvco": 1}}')
+    done = subprocess.run([sys.executable, str(script), str(garbled), str(png)], capture_output=True, text=True)
+    assert done.returncode == 1 and "phase noise plot" in done.stderr
