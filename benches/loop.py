@@ -66,12 +66,6 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 # converged at 100 uV. A deck whose point fails is run once more at the next
 # vntol, which the bench prints.
 TRANSISTOR_VNTOL = (1e-5, 1e-4)
-# The sampler's sense-amplifier nodes hold well under a femtocoulomb, so at the
-# default charge tolerance (10 fC) a step can land across their edges; at ff
-# the step then collapsed where they switch (settling pre-run at 3.687 ns, +20 ps
-# run at 21.6 ns), and the settling pre-run's deck ran through at 1e-17 C, as
-# the sampler bench runs. tt and ss run through at the default, which is cheaper.
-LOOP_CHGTOL = {"ff": 1e-17}
 # Past 3 ps the settling run stopped on a time step too small as the pump
 # first acted (4 ps) or 137.5 ps after the wake-up reference edge (5 and 6 ps).
 SETTLING_MAX_STEP = 3e-12
@@ -159,7 +153,7 @@ def defined_cells(corner):
     return set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
 
 
-def header(corner, cells, reltol=None, method="trap", vntol=None, chgtol=None):
+def header(corner, cells, reltol=None, method="trap", vntol=None):
     """Title-less head of a deck: corner, cells, supply and options. Cells
     that the sign-off netlist leaves out (the parents of listed cells) are
     included from blocks/."""
@@ -178,8 +172,6 @@ def header(corner, cells, reltol=None, method="trap", vntol=None, chgtol=None):
         # At reltol 1e-4 the bias core's operating point converges only with
         # vntol raised to 10 uV.
         options += f" reltol={reltol:g} vntol={vntol or TRANSISTOR_VNTOL[0]:g}"
-    if chgtol:
-        options += f" chgtol={chgtol:g}"
     return lines + [options]
 
 
@@ -1018,8 +1010,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
     if not settling:
         cells += ["vtoi", "ring", "restore", "mmd", "obuf"]
     lines = [f"closed loop, {run} run"]
-    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL, vntol=vntol,
-                    chgtol=LOOP_CHGTOL.get(corner.name))
+    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL, vntol=vntol)
     lines += [
         "* REFERENCE AND CONTROLS",
         reference_source(vdd, timing.first_reference, timing.stop, timing.leads),

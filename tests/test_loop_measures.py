@@ -574,12 +574,3 @@ def test_solve_line_needs_the_bias_nodes(tmp_path, monkeypatch):
     line = loop.solve_line(corner, "line", None, 0.37)
     assert line.volts == pytest.approx(0.35)
     assert line.bias_point == (("xbias.charge", 0.735),)
-
-
-def test_header_tightens_the_charge_tolerance_at_ff_only(monkeypatch):
-    monkeypatch.setattr(loop, "defined_cells", lambda corner: {"ring"})
-    for name, expected in (("ff", True), ("tt", False), ("ss", False)):
-        corner = SimpleNamespace(name=name, header="h.spice", netlist="n.spice")
-        options = loop.header(corner, ["ring"], chgtol=loop.LOOP_CHGTOL.get(name))[-1]
-        assert options.startswith(".options")
-        assert ("chgtol=1e-17" in options) == expected
