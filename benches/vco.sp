@@ -26,7 +26,9 @@ Xrestore osc clk vdd 0 restore
 
 * LOADS
 Xdivider_input clk vdd 0 divider_input
-Xobuf_input clk vdd 0 obuf_input
+Xobuf clk clkp clkn vdd 0 obuf
+Cserializer_p clkp 0 20f
+Cserializer_n clkn 0 20f
 
 * the divider's own clock buffer, as in the mmd, into 20 fins of gate for its first cell
 .subckt divider_input clk vdd vss
@@ -40,31 +42,6 @@ Cclk_b clk_b vss {cwire}
 Cclk_first clk_first vss {cwire}
 Cfirst first vss {cwire}
 .ends divider_input
-
-* obuf's input stage, which is all that restore sees of obuf: the rounding RC
-* and coupling capacitor into the first inverter, whose output carries the
-* true path's first gates and the complement's pass gate. The corrector's
-* output biases it at the inverter's trip point, about half the supply, here
-* from a divider. The rest of obuf would double the deck's devices.
-.subckt obuf_input clk vdd vss
-Rsoften clk soft {1.5k*rscale}
-Csoften soft vss {4f*cscale}
-Ccouple soft in {8f*cscale}
-Rbias control in {5k*rscale}
-Rcontrol_top vdd control {40k*rscale}
-Rcontrol_bottom control vss {40k*rscale}
-Nin_p mid in vdd vdd pmos_lvt nfin=3 l=21n
-Nin_n mid in vss vss nmos_lvt nfin=4 l=21n
-Ntrue1_p true1 mid vdd vdd pmos_lvt nfin=6 l=21n
-Ntrue1_n true1 mid vss vss nmos_lvt nfin=4 l=21n
-Npass_n pass vdd mid vss nmos_lvt nfin=4 l=21n
-Npass_p pass vss mid vdd pmos_lvt nfin=4 l=21n
-Cin in vss {cwire}
-Cmid mid vss {cwire}
-Ctrue1 true1 vss {cwire}
-Cpass pass vss {cwire}
-Ccontrol control vss {cwire}
-.ends obuf_input
 
 * One node held low and the next high starts the ring away from its balanced point.
 .ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}

@@ -26,17 +26,16 @@ DTC_FIGURE = "dtc.range_ps"
 # The vco deck's sweep at the two window ends only: the kvco_flatness row
 # keeps every setting's frequency rising through the window, so its lowest
 # and highest frequencies sit at the ends. Each run and its 50 steps a period
-# are sized from the last, at most 1 ps a step, and a run too short for its
-# edges is repeated at twice and four times the length, as there.
+# are sized from the last, and a run too short for its edges is repeated at
+# twice and four times the length, as there.
 OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} C
 .include {header}
 .include {netlist}
 
 * SUPPLIES AND BIAS
-* fast low, as the loop runs, so each operating point holds the line's leakage
 Vsupply vdd 0 {{vdd}}
 Vbias_supply vdd_bias 0 {{vdd}}
-Vfast fast 0 0
+Vfast fast 0 {{vdd}}
 Xbias ib_cp ib 0 0 vmid fast vdd_bias 0 bias wl={wl}
 Vcp_load ib_cp 0 0.3
 .csparam supply = {{vdd}}
@@ -54,48 +53,8 @@ Vrange0 range0 0 0
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 vtoi wl={wl}
 Xring ihdr_fixed ihdr_tune band3 band2 band1 band0 range1 range0 osc vdd 0 ring wl={wl}
 Xrestore osc clk vdd 0 restore wl={wl}
-
-* LOADS
-Xdivider_input clk vdd 0 divider_input
-Xobuf_input clk vdd 0 obuf_input
-
-* the divider's own clock buffer, as in the mmd, into 20 fins of gate for its first cell
-.subckt divider_input clk vdd vss
-Nbuffer1_p clk_b clk vdd vdd pmos_slvt nfin=2 l=21n
-Nbuffer1_n clk_b clk vss vss nmos_slvt nfin=2 l=21n
-Nbuffer2_p clk_first clk_b vdd vdd pmos_slvt nfin=4 l=21n
-Nbuffer2_n clk_first clk_b vss vss nmos_slvt nfin=4 l=21n
-Nfirst_p first clk_first vdd vdd pmos_slvt nfin=8 l=21n
-Nfirst_n first clk_first vss vss nmos_slvt nfin=12 l=21n
-Cclk_b clk_b vss {{cwire*{wl}}}
-Cclk_first clk_first vss {{cwire*{wl}}}
-Cfirst first vss {{cwire*{wl}}}
-.ends divider_input
-
-* obuf's input stage, which is all that restore sees of obuf: the rounding RC
-* and coupling capacitor into the first inverter, whose output carries the
-* true path's first gates and the complement's pass gate. The corrector's
-* output biases it at the inverter's trip point, about half the supply, here
-* from a divider. The rest of obuf would double the deck's devices.
-.subckt obuf_input clk vdd vss
-Rsoften clk soft {{1.5k*rscale}}
-Csoften soft vss {{4f*cscale}}
-Ccouple soft in {{8f*cscale}}
-Rbias control in {{5k*rscale}}
-Rcontrol_top vdd control {{40k*rscale}}
-Rcontrol_bottom control vss {{40k*rscale}}
-Nin_p mid in vdd vdd pmos_lvt nfin=3 l=21n
-Nin_n mid in vss vss nmos_lvt nfin=4 l=21n
-Ntrue1_p true1 mid vdd vdd pmos_lvt nfin=6 l=21n
-Ntrue1_n true1 mid vss vss nmos_lvt nfin=4 l=21n
-Npass_n pass vdd mid vss nmos_lvt nfin=4 l=21n
-Npass_p pass vss mid vdd pmos_lvt nfin=4 l=21n
-Cin in vss {{cwire*{wl}}}
-Cmid mid vss {{cwire*{wl}}}
-Ctrue1 true1 vss {{cwire*{wl}}}
-Cpass pass vss {{cwire*{wl}}}
-Ccontrol control vss {{cwire*{wl}}}
-.ends obuf_input
+Cdivider clk 0 2f
+Cbuffer clk 0 2f
 
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
 .options method=trap
@@ -140,9 +99,6 @@ while range < 4
       while done = 0
         let stop = 10*period*stretch
         let largest = period/50
-        if largest > 1e-12
-          let largest = 1e-12
-        end
         tran 0.5p $&stop 0 $&largest
         let start_edge = -1
         let end_edge = -1
@@ -216,30 +172,11 @@ vcode3 code3 0 pwl(0 0 1 0)
 vcode2 code2 0 pwl(0 0 1 0)
 vcode1 code1 0 pwl(0 0 1 0)
 vcode0 code0 0 pwl(0 0 1 0)
-
-* BIAS
-* ib_dtc from the bias block with fast low, as the loop runs
-Vbias_supply vdd_bias 0 {{vdd}}
-Vfast fast 0 0
-Xbias ib_cp ib_vtoi ib_uga ib vmid fast vdd_bias 0 bias wl={wl}
-Ncp_load ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
-Nuga_load ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
+Rib vdd ib {{41k*rscale}}
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc wl={wl}
-
-* LOADS
-* the PFD's divd inverters and the sampler's divd delay line, as they stand in their blocks
-Xpfd_input divd vdd 0 pfd_input
-Xsampler_input divd sampler_line vdd 0 0 0 0 0 vdd 0 sampler_delay wl={wl}
-.subckt pfd_input divd vdd vss
-Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n
-Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n
-Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n
-Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n
-Cdivd_b divd_b vss {{cwire*{wl}}}
-Cdivd_clock divd_clock vss {{cwire*{wl}}}
-.ends pfd_input
+Cload divd 0 3f
 
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 .options method=trap rshunt=1e12
