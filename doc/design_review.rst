@@ -329,8 +329,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        (vco deck at ss on d0c037d). The loop, model, duty, dtc and wl2
        benches run the line as the loop does. The tuning path's noise was
        not rerun by the noise bench on the new line outside the model bench;
-       the model bench prints ``noise_tuning_hz_rthz`` 36.2 Hz/rtHz at tt on
-       it (integration run of e1d48a1).
+       the model bench prints ``noise_tuning_hz_rthz`` 36.2, 34.0 and 36.7
+       Hz/rtHz at tt, ss and ff on it (check run of 3c50931). The wl2 bench
+       keeps its landed decks (``wl2-landed-decks``).
    * - N15
      - One 512-cycle count per hold tap leaves the tap difference two counts
        off, so the calibrated gain can give 3.60 or 4.45 MHz at tt; the model
@@ -344,7 +345,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - Logic bench ``calibration_resolution``: worst -3.48, -3.36 and
        +4.30 % against the design product at the tt, ss and ff K_vco, and
        +10.2 to +11.6 % with 512 cycles (scratch copy); ``model.bw_mhz``
-       4.18 MHz at tt, draws 4.02 and 4.18 MHz (integration run of e1d48a1);
+       4.18 MHz at tt, draws 4.02 and 4.18 MHz (check run of 3c50931);
        ``tests/test_model_logic.py``. Against the ideal count's code the
        error reaches 5.88 % at 2.52 GHz/V (``logic-calibration-ideal-code``).
    * - N16
@@ -355,8 +356,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        as ``.nodeset``, a second vntol where a point fails, the pump sweep as
        a last resort (``doc/notes/loop-ff-start.md``).
      - Open. The points converge at ff, but the settling pre-run stops at
-       3.687 ns and the +20 ps run at 8.837 ns, where the sampler's divd line
-       and sense amplifier switch (``loop-ss-ff``).
+       3.687 ns and the +20 ps run 105 ps after a reference edge, where the
+       sampler's sense amplifier switches; its nodes hold well under 1 fC
+       against the default charge tolerance of 10 fC. The pre-run's deck runs
+       through at 1e-17 C; the all-transistor runs cost about four times as
+       much there, so the tolerance is not set yet. In the check run of
+       3c50931 the tt settling run stopped the same way at 221 ns
+       (``loop-ss-ff``, ``doc/notes/sampler-loop-charge-tolerance.md``).
    * - N17
      - ``locked`` passes an error held flat at the step or grown past it.
      - high
@@ -365,7 +371,7 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - ``tests/test_edges.py``: flat 87.5 ps and grown to 150 ps give 0, the
        landed -6.72 and -3.86 ps runs give 1, both step signs. Loop bench
        ``locked`` 1 at tt (mean -7.06 ps, run of 922f587) and ss (-4.50 ps,
-       run of 7cb4685).
+       run of 7cb4685), on the blocks before the fixed header line's change.
    * - N18
      - The RTL's trim servo follows the residue's pattern and pulls LMS to
        +1.11 % at a = 1/64; the model's rule is another.
@@ -384,9 +390,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - medium
      - The sampled model takes the noise bench's DTC, sampler and ring
        figures; both figures are the worst of 8 fixed seeds.
-     - ``model.spur_dbc`` -50.24, -43.47 and -51.50 dBc and
-       ``model.dtc_gain_err_post_pct`` 0.34, 0.55 and 0.40 % at tt, ss and ff
-       (model bench at a74957c and c152d47); ``tests/test_model_spur.py``.
+     - ``model.spur_dbc`` -51.39, -41.29 and -51.96 dBc and
+       ``model.dtc_gain_err_post_pct`` 0.23, 0.75 and 0.58 % at tt, ss and ff
+       (check run of 3c50931); ``tests/test_model_spur.py``.
    * - N20
      - At the passive crossing the pump's PMOS stack lacks headroom at the
        window's top.
@@ -396,10 +402,10 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
    * - N21
      - Benches put ideal parts between blocks and light loads on outputs.
      - medium
-     - The bias block in the vco, duty, dtc and wl2 decks with ``fast`` low;
+     - The bias block in the vco, duty and dtc decks with ``fast`` low;
        ``clk`` into the divider's input buffer and the obuf, ``divd`` into the
        PFD's and sampler's inputs, the DTC's ``ib`` from the bias block.
-     - vco, duty, dtc and wl2 rerun that way (``doc/notes/vco-fast-low-real-loads.md``,
+     - vco, duty and dtc rerun that way (``doc/notes/vco-fast-low-real-loads.md``,
        ``doc/notes/dtc-deck-bias-and-loads.md``). The DTC at ss then misses
        ``dtc_settle`` and ``dtc_inl_bow`` (listed). The obuf deck still
        holds the line with an ideal source (``obuf-deck-line``).
@@ -409,9 +415,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - medium
      - The noise part prints the ring's figure of merit and reruns with
        NTNOI = 2 on every device, on a copy of the corner's model card.
-     - ``model.noise_ring_fom_db`` 168.0, 166.2 and 167.8 dB;
-       ``model.rj_excess_ps`` 1.39, 1.41 and 1.35 ps at tt, ss and ff, row
-       ``random_jitter_excess`` (model bench at a74957c and c152d47);
+     - ``model.noise_ring_fom_db`` 167.5, 165.7 and 167.8 dB;
+       ``model.rj_excess_ps`` 1.37, 1.39 and 1.33 ps at tt, ss and ff, row
+       ``random_jitter_excess`` (check run of 3c50931);
        ``tests/test_noise.py``.
    * - N23
      - The DTC's jitter is 3.94 ps an edge against its 0.3 ps budget.
@@ -433,7 +439,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        command bench prints each figure as it has it and its core-minutes;
        CI prints each bench's wall time and core-minutes
        (``benches/run_times.py``).
-     - CI_TIME_FIGURES
+     - Open. In the check run of 3c50931 (clean clone, empty HOME, stopped
+       at 57 minutes by a restart of its shell) the loop bench took 49.4 and
+       52.2 minutes at tt and ff, the model bench 24.3 to 30.9 minutes and
+       22.6 to 28.4 core-minutes, at a load of 15 to 20 on eight cores; the
+       vco deck with ``fast`` low, the whole obuf and a 1 ps step costs 21 to
+       24 core-minutes a corner and temperature. The whole run is estimated
+       at 90 to 100 minutes (``ci-time``, ``doc/notes/ci-time.md``).
    * - N26
      - The fracpll cross-check ran on made-up loops, and the README named the
        wrong worst corner.
@@ -441,9 +453,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The model bench runs the cross-check on its own loop and summed
        profile at each corner; the PFD's noise is listed as not measured.
      - Rows ``xcheck_margin``, ``xcheck_crossover``, ``xcheck_jitter``:
-       0.08, 0.05 and 0.13 deg, 0.05 to 0.08 %, 1.26 to 1.53 % (model bench
-       at a74957c and c152d47); ``tests/test_model_crosscheck.py`` on the
-       cases in ``tests/cases/``.
+       0.080, 0.060 and 0.125 deg and 1.47, 1.55 and 1.53 % on rj at tt, ss
+       and ff (check run of 3c50931); ``tests/test_model_crosscheck.py`` on
+       the cases in ``tests/cases/`` (model bench at a74957c and c152d47).
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's
        state-dependent load moves the output edges with the fractional

@@ -40,76 +40,83 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 94197ab with
-an empty HOME (21 December 2026): pytest (436 passed, 3 listed misses) and
-`signoff run signoff/dtcpll.toml`. The whole `.ci/run` took 60.6 minutes on
-eight cores, over the 45-minute budget (`ci-time`), and it ended
-`SIGNOFF FAIL` only because the logic bench ran out of its 12 minutes on the
-loaded machine, at its 24th of 25 cases with the first 23 passed; that bench
-now has 25 minutes. The longest bench was the loop bench (46.3 minutes at
-tt, its three corners side by side with the rest), then the model bench
-(21.4 minutes at tt). Every circuit figure is from transistors on the
-schematic (nothing is drawn on ASAP7). Model figures come from the sampled
-and linear model with parameters that the model bench measures on the block
-netlists at the same corner in the same run. Temperature ends are -40 and
-125 C.
+The figures below come from the check run of commit 3c50931: `.ci/run` on a
+clean clone with an empty HOME, 21 December 2026. pytest passed (556, with 6
+listed misses), and `signoff run signoff/dtcpll.toml` ran for 57 minutes
+before the run was stopped by a restart of the shell that had started it,
+so the vco, wl2, dtc and block decks and the duty bench at ff have no figure
+from it. Rows without a figure from that run name the run they come from.
+Every circuit figure is from transistors on the schematic (nothing is drawn
+on ASAP7). Model figures come from the sampled and linear model, with
+parameters that the model bench measures on the block netlists at the same
+corner in the same run. Temperature ends are -40 and 125 C.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.28 / 4.26 | 2.84 / 2.86 | 6.57 / 6.43 | transistors, vco deck | met |
-| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.75 / 12.08 | 9.87 / 8.76 | 18.80 / 16.30 | transistors, vco deck | met |
-| least band overlap (%), -40 / 125 C | >= 30 | 50.9 / 46.4 | 40.2 / 36.6 | 59.3 / 56.6 | transistors, vco deck | met |
-| the same three with wire loads doubled | as above | 4.27, 12.06, 46.7 | 2.85, 8.75, 36.9 | 6.57, 16.27, 56.5 | transistors, wl2 bench | met |
-| K_vco of the locking setting (GHz/V) | reported | 2.99 | 2.51 | 2.96 | transistors, vco deck | |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.03 | 1.06 | 0.97 | model, from `.noise` and impulse sensitivity | met |
-| fractional spur at a = 1/64 (dBc) | <= -35 | -51.9 | -45.2 | -50.9 | model | met |
-| phase margin (deg) | >= 55 | 67.6 | 66.4 | 65.9 | model | met |
-| loop bandwidth (MHz) | 3.6 to 4.4 at tt | 4.10 | 4.37 | 4.39 | model | met |
-| lock from cold start (us) | <= 40 | 26.6 | 28.2 | 28.2 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.5 / 0.01 | 48.5 / 0.41 | 31.3 / 0.02 | model | |
-| DTC span (ps), -40 / 125 C | >= 160 | 308.6 / 310.3 | 440.1 / 443.7 | 201.2 / 202.0 | transistors, dtc deck | met |
-| bias leaves zero current | 1 | 1 | 1 | 1 | transistors, bias deck | met |
-| divider wrong cycle lengths | 0 | 0 | 0 | 0 | transistors, div deck from the ring | met |
-| first divider stage, wire loads doubled (GHz) | >= 8.8 | 20 | 20 | 20 | transistors, wl2 bench | met |
-| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.89 to 51.99 | 48.51 to 51.22 | 48.94 to 52.27 | transistors, duty bench | met |
-| loop locks (settling run), 1 = yes | 1 | 1 | 1 | no figure | transistors, behavioural ring and divider, RTL in d_cosim | pending at ff |
-| model agreement over 80 cycles (%) | <= 20 | 6.90 | 10.79 | no figure | settling run against the model | pending at ff |
+| highest band frequency at ss 125 C with `fast` low (GHz) | >= 8.0 | | 8.640 | | transistors, vco deck by hand at d0c037d | met, 8.0 % over |
+| lowest / highest band frequency (GHz), -40 C | <= 7.0 / >= 8.0 | | 2.797 / 9.772 | 6.492 / 18.649 | transistors, vco deck by hand at d0c037d | met |
+| least band overlap (%), -40 / 125 C | >= 30 | | 41.7 / 38.4 | 59.1 / 56.4 | transistors, vco deck by hand at d0c037d | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.006 | 1.017 | 0.969 | model, from `.noise` and impulse sensitivity | met |
+| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.367 | 1.385 | 1.326 | model | met |
+| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.39 | -41.29 | -51.96 | model | met |
+| phase margin, worst pairing and draw (deg) | >= 55 | 67.61 | 66.30 | 64.62 | model | met |
+| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.179 (draws 4.022, 4.179) | 4.450 | 4.426 | model | met |
+| lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
+| DTC gain error before / after LMS (%) | reported | 6.52 / 0.23 | 48.50 / 0.75 | 31.39 / 0.58 | model, worst of 8 seeds after | |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.84 to 52.04 | 48.40 to 51.31 | no figure | transistors, duty bench | met at tt and ss |
 | every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
 | correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.69 | 3.96 | | transistors, paired runs | met |
-| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 23 of 25 cases passed when its time ran out | | | RTL in Icarus around the sampled model | no figure in this run |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.31 | 4.02 | | transistors, paired runs | met |
+| loop locks (settling run), 1 = yes | 1 | no figure | no figure | no figure | transistors, behavioural ring and divider, RTL in d_cosim | pending |
+| model agreement over 80 cycles (%) | <= 20 | no figure | no figure | no figure | settling run against the model | pending |
+| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 0, 31, 0, 1 | | | RTL in Icarus around the sampled model, logic bench at 1a5668c | met |
 | flow rows | | | | | logic through OpenROAD | pending: not built |
 
-The closed loop runs at tt and ss on the rebuilt blocks. The settling run
-(every block on transistors but the ring and divider, which are fitted at
-the corner) locks from an 87.5 ps step and follows the model within 6.90 %
-at tt and 10.79 % at ss. The paired all-transistor runs, started within
-0.005 % of 8.000 GHz, count every cycle right, and their difference falls
-from 40 ps to 24 ps at tt and 25 ps at ss over ten cycles. At ff the loop
-has no figure: the all-transistor operating point fails there and the
-settling pre-run stops on a time step too small at 3.72 ns
-(`doc/notes/loop-time-step.md`).
+Jitter is worst at ss (1.017 ps, 1.385 ps with excess channel noise). The
+settling run now stops where the sampler's sense amplifier switches: at tt
+at 221 ns in that run, and at ff in its pre-run. Its nodes hold well under a
+femtocoulomb against ngspice's default charge tolerance of 10 fC, and the
+ff pre-run's deck runs through at 1e-17 C, but the all-transistor runs at
+that tolerance cost about four times as much, so it is not set yet
+(`doc/notes/sampler-loop-charge-tolerance.md`). On the blocks before the
+fixed header line's change the settling run locked at tt and ss and agreed
+with the model within 6.91 % and 7.27 % (runs of 922f587 and 7cb4685).
 
-The project's own rows hold the block budgets of the plan. Met at every
-corner in that run: the pump's UP/DN mismatch (0.06 % at vmid and 0.76 %
-over the window at ss, its worst), its static offset behind the PFD (0.54 ps
-at ff against 0.6) and its leakage at 125 C (0.004 nA), the DTC's settling
-(0.7 ns at ss 125 C) and INL bow (0.41 ps at ss -40 C), the sampler's trim
-range (75.8 ps at ss against 64, steps of 1.2 to 1.33 ps), the divider's
-load on clk (0.061 ps of spread at ss), the hold buffer, the bias's settling
-with `fast` and its step at release, K_vco flatness and the span of every
-setting the search can lock in. Missed, and listed: the PFD reset pulse at ss
-(25.3 ps) and the span of all 64 settings at ss (0.30 GHz, settings no
-search chooses). Reported and missed: the pump's worst mismatch seed (10.5 %
-at ff against 5) and the DTC's t0 sensitivity to ib and VDD. The filter was
-sized by `python3 -m model.size --kvco-ghz-per-v 2.994 --icp-measured-ua
-66.9 --icp-code 32` (4.0 MHz, 68 deg), and the logic's calibration target
-divides that pump current by the PFD's measured gain near lock at tt (1.22).
-The wire-load margins at `wl=1` and `wl=2` are in `doc/datasheet.md`.
+The fixed header's filtered gate line now has its leakage off the megaohm
+path (1.04 MOhm on 240 pF with a `fast` charger): it moves 2.95 mV at ss
+between `fast` high and low (row `bias_line_shift`, bias deck at d0c037d),
+and every deck that runs the tuning path runs it with `fast` low. K_vco of the
+locking setting at tt is 3.06 GHz/V (model bench) and 3.01 GHz/V (loop bench)
+against the 2.994 the filter was sized from. The hold-tap counts run 1792
+cycles, so the calibrated gain stays within 5 % of the design whatever the
+counts' phases, and the model judges the bandwidth at the worse of the two
+extreme draws. The trim servo has one rule in the RTL and the model.
 
-Phase noise by source at tt, the worst corner for jitter (`python3 benches/noise.py --corner tt --plot`, commit eb62518):
+Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
+of all 64 band settings at ss (settings no search chooses), the DTC's
+settling and INL bow at ss now that its deck takes `ib` from the bias block,
+the loop's settling run, and CI's time.
 
-![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+### CI time
+
+| bench | wall (min) at each corner | core-minutes |
+|---|---|---|
+| loop | 49.4 (tt), more than 57 (ss), 52.2 (ff) | 61.0 (tt), 39.5 (ff) |
+| model | 29.2, 24.3, 30.9 | 27.1, 22.6, 28.4 |
+| duty | 28.7 (tt), 23.2 (ss) | |
+| logic | 4.1 (at 1a5668c, alone on a shared machine) | 8.0 |
+
+These come from the check run of 3c50931 (`benches/run_times.py` on its run
+folders), at a load of 15 to 20 on eight cores. `.ci/run` prints its own
+wall time and core-minutes and this table for every bench. The whole run is
+estimated at 90 to 100 minutes, against the 45-minute budget and the aim of
+240 core-minutes (`ci-time`, `doc/notes/ci-time.md`).
+
+Phase noise by source at ss, the worst corner for jitter, drawn from the
+loop and profiles of the model bench at ss in the check run of 3c50931
+(`python3 benches/plot_phase_noise.py`):
+
+![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 Tuning curves at tt (vco deck, commit 75a8904):
 
