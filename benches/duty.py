@@ -26,6 +26,11 @@ WORKERS = int(os.environ.get("DUTY_WORKERS", "2"))
 # put the fixed header's line 90 mV high and no setting reached 7.96 GHz.
 MISMATCHED = ["vtoi", "ring", "restore", "obuf"]
 TOLERANCE_HZ = 10e6
+# At ff a 2 ps step stopped the first tuning run on a time step too small at
+# the bias core's node (xbias.nbias), as it stopped the vco deck at ff -40 C;
+# that run goes through at 1 ps.
+STEP_LIMIT = 2e-12
+STEP_LIMITS = {"ff": 1e-12}
 
 # SIMULATION TIMES
 # The tuning runs read the ring's own node, which settles in a few cycles
@@ -256,7 +261,8 @@ def operating_point(folder, header, netlist, names, band, vctrl, vdd, range_code
     return read_operating_point(text, folder)
 
 
-def deck(header, netlist, names, band, vctrl, stop, vdd, start, range_code=0, buffer=True):
+def deck(header, netlist, names, band, vctrl, stop, vdd, start, range_code=0, buffer=True,
+         step=STEP_LIMIT):
     bits = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
     bits += " " + " ".join(f"range{bit}" for bit in (1, 0))
     if buffer:
@@ -311,7 +317,7 @@ Nfirst_n first clk_first vss vss nmos_slvt nfin=12 l=21n
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
 .ic {held}
 {plates}
-.tran 1p {stop:.4g} 0 2p uic
+.tran 1p {stop:.4g} 0 {step:.3g} uic
 .options method=trap chgtol=1e-17
 .control
 run
@@ -346,8 +352,9 @@ def settled_duty(run, level):
 class Ring:
     """Ring through restore, frequency by band and vctrl in one coarse range."""
 
-    def __init__(self, work, header, netlist, names, vdd, start, range_code=0):
+    def __init__(self, work, header, netlist, names, vdd, start, range_code=0, step=STEP_LIMIT):
         self.work, self.header, self.netlist, self.names, self.vdd = work, header, netlist, names, vdd
+        self.step = step
         self.start = start
         self.range_code = range_code
         self.cache = {}
@@ -363,7 +370,7 @@ class Ring:
                 with self.lock:
                     folder = self.work / f"tune{next(self.runs):03d}"
                 text = deck(self.header, self.netlist, self.names, band, vctrl, stop, self.vdd,
-                            self.start, self.range_code, buffer=False)
+                            self.start, self.range_code, buffer=False, step=self.step)
                 time, waves = simulate(folder, text, ("osc", "clk"))
                 try:
                     self.cache[key] = frequency_hz(time, waves["osc"], start, cycles=3)
@@ -483,6 +490,7 @@ def main():
     header = corner.header.resolve()
     source = corner.netlist.resolve()
     vdd = corner.vdd
+    step = STEP_LIMITS.get(corner.name, STEP_LIMIT)
     work.mkdir(parents=True, exist_ok=True)
     subcircuits = read_subcircuits(source)
     bottom, top = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
@@ -494,7 +502,8 @@ def main():
     nominal.write_text(text)
     start = operating_point(work / "operating_point", header, nominal, names, 0, vdd / 2, vdd, 0)
     report("line_v", start["ib"])
-    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, start, code) for code in range(RANGES)]
+    rings = [Ring(work / f"range{code}", header, nominal, names, vdd, start, code, step)
+             for code in range(RANGES)]
     range_code, ring, band_low, band_high = choose_range(rings, bottom, top)
     with ThreadPoolExecutor(WORKERS) as pool:
         low_end = pool.submit(ring.vctrl_for, band_low, bottom, top)
@@ -521,14 +530,15 @@ def main():
         start = operating_point(folder / "operating_point", header, netlist, names, band_low,
                                 vctrl_low, vdd, range_code)
         report(f"seed{seed:02d}_line_v", start["ib"])
-        rings = [Ring(folder / f"range{code}", header, netlist, names, vdd, start, code)
+        rings = [Ring(folder / f"range{code}", header, netlist, names, vdd, start, code, step)
                  for code in range(RANGES)]
         results = []
         for end, band_start in (("low", band_low), ("high", band_high)):
             seed_range, band, vctrl = retune(rings, range_code, band_start, end == "low", bottom, top)
             def run(stop):
                 return simulate(folder / f"duty_{end}_{stop * 1e9:.1f}ns",
-                                deck(header, netlist, names, band, vctrl, stop, vdd, start, seed_range))
+                                deck(header, netlist, names, band, vctrl, stop, vdd, start, seed_range,
+                                     step=step))
 
             (duty_p, duty_n), frequency, skew, stop, drift = settled_duty(run, vdd / 2)
             if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
