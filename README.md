@@ -152,9 +152,10 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`): about 27 minutes at tt alone and 46 with the machine loaded,
-its settling run and its paired all-transistor runs side by side
-(`doc/notes/loop-run-time.md`).
+(`make loop`): 26.5 minutes and 60.7 core-minutes at tt with the machine at a
+load of 5 to 7 (run of 922f587), and 49.4 minutes in the check run of 3c50931
+at a load of 15 to 20, its settling run and its paired all-transistor runs
+side by side (`doc/notes/loop-run-time.md`).
 
 Each block's shortest bench at the crossed corners (slow and cold, fast and
 hot at the slow supply, the passives at one extreme against the transistors
