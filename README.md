@@ -95,7 +95,11 @@ extreme draws. The trim servo has one rule in the RTL and the model.
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
 of all 64 band settings at ss (settings no search chooses), the DTC's
 settling and INL bow at ss now that its deck takes `ib` from the bias block,
-the loop's settling run, and CI's time.
+the pump deck's operating point at ff with the new line and its charger in
+the bias block, the loop's settling run, and CI's time. The wire-load bench
+keeps its landed decks and meets its rows at ss on the new bias block
+(`signoff sim` of 5a9dc28: top band 8.70 GHz, overlap 37.8 %, DTC span
+442.7 ps, first stage 20 GHz).
 
 ### CI time
 
