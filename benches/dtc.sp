@@ -10,6 +10,7 @@ dtc: delay of every code, t0 against ib and VDD, linearity, code settling and po
 .csparam high={high}
 .csparam edge={edge}
 .csparam maxstep={maxstep}
+.csparam rib={41k*rscale}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -29,31 +30,13 @@ vcode2 code2 0 pwl(0 0 1 0)
 vcode1 code1 0 pwl(0 0 1 0)
 vcode0 code0 0 pwl(0 0 1 0)
 
-* BIAS
-* ib_dtc from the bias block with fast low, as the loop runs; iadjust moves it
-Vbias_supply vdd_bias 0 {vdd}
-Vfast fast 0 0
-Xbias ib_cp ib_vtoi ib_uga ib_bias vmid fast vdd_bias 0 bias
-Vib_sense ib_bias ib 0
-Ncp_load ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
-Nuga_load ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
+* ib from a resistor, 10 uA at tt into the 0.29 V diode
+Rib vdd ib {41k*rscale}
 iadjust vdd ib dc 0
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
-
-* LOADS
-* the PFD's divd inverters and the sampler's divd delay line, as they stand in their blocks
-Xpfd_input divd vdd 0 pfd_input
-Xsampler_input divd sampler_line vdd 0 0 0 0 0 vdd 0 sampler_delay
-.subckt pfd_input divd vdd vss
-Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n
-Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n
-Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n
-Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n
-Cdivd_b divd_b vss {cwire}
-Cdivd_clock divd_clock vss {cwire}
-.ends pfd_input
+Cload divd 0 3f
 
 * The run latch is bistable while div is low, and the operating point can
 * land between its states. Every run starts from the reset state, with the
@@ -144,8 +127,8 @@ end
 * T0 AGAINST IB AND VDD
 * Code 0 again with ib moved by -10 % and +10 % through iadjust, then with
 * the DTC's own supply moved by -10 mV and +10 mV. The ib change is taken
-* from the measured currents, since the bias's output moves a little with the
-* diode's voltage.
+* from the diode's measured current, since the diode's voltage moves with it
+* and so does the current in Rib.
 let bit = 0
 let level[1] = 0
 let level[3] = 0
@@ -185,7 +168,7 @@ while trial < 5
     let const.failures = failures + 1
     let fire = start + 2n
   end
-  let diode = i(vib_sense)[0] + move
+  let diode = (supply - v(ib)[0])/rib + move
   if trial = 0
     let const.nominal = diode
     let const.t0_nominal = 1e12*(fire - start)
@@ -334,12 +317,9 @@ end
 if down > up
   let up = down
 end
-* A step still off at the scan's last T reads as the scan's end plus 0.1 ns, a
-* lower bound above the settling limit, so the other figures still print.
 let settle = 0.1n + up
-let beyond = 0
 if up >= before[3 + 2*scan]
-  let beyond = 1
+  let failures = failures + 1
 end
 let last = tail + 3
 let pulse_err = vecmax(errors[tail,last])
@@ -375,7 +355,6 @@ echo "inl_ps = $&inl_ps"
 echo "inl_bow_ps = $&inl_bow_ps"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "settle_ns = $&settle_ns"
-echo "settle_beyond_scan = $&beyond"
 echo "pulse_err_ps = $&pulse_err_ps"
 echo "reset_err_ps = $&reset_err_ps"
 echo "divd_gap_ns = $&divd_gap_ns"

@@ -93,8 +93,9 @@ counts' phases, and the model judges the bandwidth at the worse of the two
 extreme draws. The trim servo has one rule in the RTL and the model.
 
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
-of all 64 band settings at ss (settings no search chooses), the DTC's
-settling and INL bow at ss now that its deck takes `ib` from the bias block,
+of all 64 band settings at ss (settings no search chooses), the DTC deck with the bias block's
+`ib` and real loads on `divd` (kept in its landed form, since that deck
+named a subcircuit the sign-off's netlist does not carry),
 the pump deck's operating point at ff with the new line and its charger in
 the bias block, the loop's settling run, and CI's time. The wire-load bench
 keeps its landed decks and meets its rows at ss on the new bias block
