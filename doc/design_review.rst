@@ -402,13 +402,16 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
    * - N21
      - Benches put ideal parts between blocks and light loads on outputs.
      - medium
-     - The bias block in the vco, duty and dtc decks with ``fast`` low;
-       ``clk`` into the divider's input buffer and the obuf, ``divd`` into the
-       PFD's and sampler's inputs, the DTC's ``ib`` from the bias block.
-     - vco, duty and dtc rerun that way (``doc/notes/vco-fast-low-real-loads.md``,
-       ``doc/notes/dtc-deck-bias-and-loads.md``). The DTC at ss then misses
-       ``dtc_settle`` and ``dtc_inl_bow`` (listed). The obuf deck still
-       holds the line with an ideal source (``obuf-deck-line``).
+     - The bias block in the vco and duty decks with ``fast`` low; ``clk``
+       into the divider's input buffer and the obuf.
+     - Partly open. The vco and duty decks run that way
+       (``doc/notes/vco-fast-low-real-loads.md``). The dtc deck with the
+       bias block's ``ib`` and ``divd`` into the PFD's and sampler's inputs
+       missed ``dtc_settle`` and ``dtc_inl_bow`` at ss by hand and named a
+       subcircuit the sign-off's netlist does not carry, so the deck keeps its
+       landed form (``dtc-deck-real-loads``); the wl2 bench keeps its landed
+       decks (``wl2-landed-decks``); the obuf deck still holds the line with an
+       ideal source (``obuf-deck-line``).
    * - N22
      - The ring's noise is better than a ring can be: the kit's cards carry
        no excess channel noise.
