@@ -63,7 +63,7 @@ corner in the same run. Temperature ends are -40 and 125 C.
 | loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.179 (draws 4.022, 4.179) | 4.450 | 4.426 | model | met |
 | lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
 | DTC gain error before / after LMS (%) | reported | 6.52 / 0.23 | 48.50 / 0.75 | 31.39 / 0.58 | model, worst of 8 seeds after | |
-| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.84 to 52.04 | 48.40 to 51.31 | no figure | transistors, duty bench | met at tt and ss |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.84 to 52.04 | 48.40 to 51.31 | 48.94 to 52.28 (`signoff sim` of 0347ba8) | transistors, duty bench | met |
 | every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
 | correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
 | power, analog blocks with SSC on (mW) | <= 32 at tt | 3.31 | 4.02 | | transistors, paired runs | met |
