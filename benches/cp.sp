@@ -116,20 +116,54 @@ alter vicp5 dc = $high
 foreach bit 4 3 2 1 0
   alter vicp$bit dc = 0
 end
+* Each sweep starts at mid-supply, where the code scan's points converge, and
+* walks out to either end of the window. A sweep started at 0.2 V with UP on
+* found no operating point at ff.
+let sweep_low = $low_end - $step_size/4
+set sweep_low = "$&sweep_low"
+let down_step = -$step_size
+set down_step = "$&down_step"
 alter vup dc = $high
 alter vupb dc = 0
-dc vctrl $low_end $sweep_stop $step_size
-let current_up = i(vctrl)
-set up_plot = $curplot
+dc vctrl $middle $sweep_low $down_step
+let up_low = i(vctrl)
+set up_low_plot = $curplot
+dc vctrl $middle $sweep_stop $step_size
+let up_high = i(vctrl)
+set up_high_plot = $curplot
 alter vup dc = 0
 alter vupb dc = $high
 alter vdn dc = $high
 alter vdnb dc = 0
-dc vctrl $low_end $sweep_stop $step_size
-let current_up = {$up_plot}.current_up
-let current_dn = -i(vctrl)
+dc vctrl $middle $sweep_low $down_step
+let dn_low = -i(vctrl)
+set dn_low_plot = $curplot
+dc vctrl $middle $sweep_stop $step_size
+let dn_high = -i(vctrl)
 alter vdn dc = 0
 alter vdnb dc = $high
+
+* the seven points in order from 0.2 V, mid-supply from the upward sweeps
+let up_low = {$up_low_plot}.up_low
+let up_high = {$up_high_plot}.up_high
+let dn_low = {$dn_low_plot}.dn_low
+let current_up = vector(7)
+let current_dn = vector(7)
+if length(up_low) ne 4 or length(up_high) ne 4 or length(dn_low) ne 4 or length(dn_high) ne 4
+  set ok = 0
+else
+  let point = 0
+  while point < 3
+    let current_up[point] = up_low[3 - point]
+    let current_dn[point] = dn_low[3 - point]
+    let point = point + 1
+  end
+  while point < 7
+    let current_up[point] = up_high[point - 3]
+    let current_dn[point] = dn_high[point - 3]
+    let point = point + 1
+  end
+end
 if length(current_dn) ne 7
   set ok = 0
 end
