@@ -26,9 +26,7 @@ Xrestore osc clk vdd 0 restore
 
 * LOADS
 Xdivider_input clk vdd 0 divider_input
-Xobuf clk clkp clkn vdd 0 obuf
-Cserializer_p clkp 0 20f
-Cserializer_n clkn 0 20f
+Xobuf_input clk vdd 0 obuf_input
 
 * the divider's own clock buffer, as in the mmd, into 20 fins of gate for its first cell
 .subckt divider_input clk vdd vss
@@ -43,8 +41,35 @@ Cclk_first clk_first vss {cwire}
 Cfirst first vss {cwire}
 .ends divider_input
 
+* obuf's input stage, all that restore sees of obuf, with the true path's first
+* inverter and the complement's pass gate on mid. The corrector holds control at
+* the first inverter's trip point, here a divider at half the supply. The rest
+* of obuf would nearly double the deck's devices and changes the ring's
+* frequency by under 1e-5.
+.subckt obuf_input clk vdd vss
+Rsoften clk soft {1.5k*rscale}
+Csoften soft vss {4f*cscale}
+Ccouple soft in {8f*cscale}
+Rbias control in {5k*rscale}
+Rcontrol_top vdd control {40k*rscale}
+Rcontrol_bottom control vss {40k*rscale}
+Nin_p mid in vdd vdd pmos_lvt nfin=3 l=21n
+Nin_n mid in vss vss nmos_lvt nfin=4 l=21n
+Ntrue1_p true1 mid vdd vdd pmos_lvt nfin=6 l=21n
+Ntrue1_n true1 mid vss vss nmos_lvt nfin=4 l=21n
+Npass_n pass vdd mid vss nmos_lvt nfin=4 l=21n
+Npass_p pass vss mid vdd pmos_lvt nfin=4 l=21n
+Cin in vss {cwire}
+Cmid mid vss {cwire}
+Ctrue1 true1 vss {cwire}
+Cpass pass vss {cwire}
+Ccontrol control vss {cwire}
+.ends obuf_input
+
 * One node held low and the next high starts the ring away from its balanced point.
-.ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0 v(xring.supply)={vdd}
+* The ring's supply is left at its own DC level. Held at vdd, it stopped a run on
+* a time step too small 5 fs after the start.
+.ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0
 .options method=trap
 
 .control
@@ -66,6 +91,17 @@ let power = vector(64)*0
 let failures = 0
 let tries = 0
 
+* One transient a setting walks the four window points as a staircase of
+* vctrl. Each point is held for a few of its periods, sized from the same point
+* of the last setting run, since frequency rises with vctrl and falls by under
+* 10 % a band. The first setting assumes 5 GHz everywhere.
+let estimate = vector(4)*0 + 1.15/5e9
+let begin = vector(5)*0
+let stair = vector(16)*0
+let ramp = 10p
+let first_edge = vector(4)*0
+let last_edge = vector(4)*0
+
 * RANGE, BAND AND WINDOW SWEEP
 let range = 0
 while range < 4
@@ -73,7 +109,7 @@ while range < 4
   let range_bit0 = range - 2*range_bit1
   alter Vrange1 dc = supply*range_bit1
   alter Vrange0 dc = supply*range_bit0
-  let band_period = 1/7e9
+  let range_estimate = estimate
   let code = 0
   while code < 16
     let bit3 = floor(code/8)
@@ -84,66 +120,99 @@ while range < 4
     alter Vband2 dc = supply*bit2
     alter Vband1 dc = supply*bit1
     alter Vband0 dc = supply*bit0
+    let setting = 16*range + code
 
-* Frequency rises with vctrl and falls by under 10 % a band, so each run and its
-* 50 steps a period are sized from the last, at most 1 ps. Longer steps
-* stopped runs at ss -40 C (3.6 ps) and ff -40 C (2 ps) on a time step too small
-* in the bias.
+* The first point is read on rises 3 to 5 after the start. A later point is
+* read on the first two whole periods after its step, which are within 0.02 %
+* of the level that the ring settles to.
 * A run too short for its edges is repeated at twice and four times the length.
-    let period = 1.15*band_period
-
-    let point = 0
-    while point < 4
-      alter Vcontrol dc = window[point]
-      let stretch = 1
-      let done = 0
-      while done = 0
-        let stop = 10*period*stretch
-        let largest = period/50
-        if largest > 1e-12
-          let largest = 1e-12
+    let stretch = 1
+    let done = 0
+    while done = 0
+      let begin[1] = 5*estimate[0]*stretch
+      let begin[2] = begin[1] + 3.5*estimate[1]*stretch
+      let begin[3] = begin[2] + 3.5*estimate[2]*stretch
+      let begin[4] = begin[3] + 3.5*estimate[3]*stretch
+      let stop = begin[4] + estimate[3]*stretch
+      let point = 0
+      while point < 4
+        let stair[4*point] = begin[point]
+        let stair[4*point + 1] = window[point]
+        let stair[4*point + 2] = begin[point + 1]
+        let stair[4*point + 3] = window[point]
+        if point > 0
+          let stair[4*point] = begin[point] + ramp
         end
-        tran 0.5p $&stop 0 $&largest
+        let point = point + 1
+      end
+      alter @Vcontrol[pwl] = stair
+
+* 50 steps a period, at most 1 ps. Longer steps stopped runs at ss -40 C
+* (3.6 ps), ff -40 C (2 ps) and tt (3 ps) on a time step too small in the bias.
+      let largest = estimate[3]/(50*1.15)
+      if largest > 1e-12
+        let largest = 1e-12
+      end
+      tran 0.5p $&stop 0 $&largest
+
+      let done = 1
+      let point = 0
+      while point < 4
         let start_edge = -1
         let end_edge = -1
-        meas tran start_edge when v(osc)=0.2 rise=4
-        meas tran end_edge when v(osc)=0.2 rise=9
-        if start_edge > 0 and end_edge > start_edge
-          let done = 1
+        if point = 0
+          meas tran start_edge when v(osc)=0.2 rise=3
+          meas tran end_edge when v(osc)=0.2 rise=5
         else
-          let stretch = 2*stretch
-          let tries = tries + 1
-          if stretch > 4
-            let done = 2
-          end
+          let from = begin[point] + ramp
+          meas tran start_edge when v(osc)=0.2 rise=1 td=$&from
+          meas tran end_edge when v(osc)=0.2 rise=3 td=$&from
         end
-        if done = 0
-          destroy all
+        let first_edge[point] = start_edge
+        let last_edge[point] = end_edge
+        if start_edge < begin[point] or end_edge > begin[point + 1] or end_edge <= start_edge
+          let done = 0
+        end
+        let point = point + 1
+      end
+      if done = 0
+        let stretch = 2*stretch
+        let tries = tries + 1
+        if stretch > 4
+          let done = 2
         end
       end
-      let setting = 16*range + code
-      if done = 1
-        let index = 4*setting + point
-        let measured = (end_edge - start_edge)/5
-        let frequency[index] = 1e-9/measured
-        let period = 1.1*measured
-        if point = 0
-          let band_period = measured
-        end
+      if done = 0
+        destroy all
+      end
+    end
+
+    if done = 1
+      let point = 0
+      while point < 4
+        let measured = (last_edge[point] - first_edge[point])/2
+        let frequency[4*setting + point] = 1e-9/measured
+        let estimate[point] = 1.15*measured
         if point = 1 or point = 2
-          let first = start_edge
-          let last = end_edge
+          let first = first_edge[point]
+          let last = last_edge[point]
           meas tran current avg i(Vsupply) from=$&first to=$&last
           let power[setting] = power[setting] - 0.5*current*supply*1e3
         end
-      else
-        let failures = failures + 1
+        let point = point + 1
       end
-      destroy all
-      let point = point + 1
+      if code = 0
+        let range_estimate = estimate
+      end
+    else
+      let failures = failures + 1
     end
+    destroy all
     let code = code + 1
   end
+
+* A higher range runs faster, so the last range's first band sizes the next.
+  let estimate = range_estimate
   let range = range + 1
 end
 

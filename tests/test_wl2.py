@@ -205,3 +205,58 @@ def test_report_without_its_wl1_run_fails():
     runs = [run for run in results(25.0) if not (run[0] == 1 and "dtc_range_ps" in run[2] and run[1] == 125.0)]
     with pytest.raises(spice.BenchError, match="dtc_range_ps"):
         wl2.report(runs, "tt")
+
+
+# VCO DECK
+OBUF_INPUT = ("Rsoften", "Csoften", "Ccouple", "Rbias", "Nin_p", "Nin_n", "Ntrue1_p", "Ntrue1_n",
+              "Npass_n", "Npass_p")
+VCO_DECK = (ROOT / "benches" / "vco.sp").read_text()
+
+
+def device_lines(text, names):
+    """Each named device's words before its comment."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in names:
+            found[words[0]] = words
+    return found
+
+
+def subcircuit(text, name):
+    return text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+
+
+def test_vco_deck_obuf_input_is_the_block_own_input_stage():
+    block = device_lines((ROOT / "blocks" / "obuf.sp").read_text(), OBUF_INPUT)
+    copy = device_lines(subcircuit(VCO_DECK, "obuf_input"), OBUF_INPUT)
+    assert sorted(copy) == sorted(OBUF_INPUT) == sorted(block)
+    for name in OBUF_INPUT:
+        assert copy[name] == block[name], name
+
+
+def test_device_copy_that_differs_is_caught():
+    block = device_lines((ROOT / "blocks" / "obuf.sp").read_text(), OBUF_INPUT)
+    changed = subcircuit(VCO_DECK, "obuf_input").replace("Nin_n mid in vss vss nmos_lvt nfin=4",
+                                                         "Nin_n mid in vss vss nmos_lvt nfin=2")
+    assert device_lines(changed, OBUF_INPUT)["Nin_n"] != block["Nin_n"]
+
+
+def test_vco_deck_runs_fast_low_into_real_loads():
+    lines = [line.split() for line in VCO_DECK.splitlines() if line.strip() and not line.startswith("*")]
+    assert ["Vfast", "fast", "0", "0"] in lines
+    assert any(words[0] == "Xbias" and "fast" in words for words in lines)
+    assert any(words[0] == "Xobuf_input" and words[1] == "clk" for words in lines)
+    assert any(words[0] == "Xdivider_input" and words[1] == "clk" for words in lines)
+    # no capacitor stands for a load on clk, and nothing holds the header's line
+    assert not any(words[0].upper().startswith("C") and "clk" in words[1:3] for words in lines)
+    assert not any(words[0].upper().startswith("V") and words[1] in ("ib", "ihdr_fixed") for words in lines)
+    assert not any(words[0].lower() == ".ic" and "v(xring.supply)" in " ".join(words) for words in lines)
+
+
+def test_vco_deck_walks_all_four_window_points_and_prints_every_row():
+    for figure in ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "span_min_ghz", "span_lock_min_ghz",
+                   "kvco_var_pct", "kvco_lock_ghzv"):
+        assert f'echo "{figure} = ' in VCO_DECK
+    assert "let window = vector(4)" in VCO_DECK
+    assert "alter @Vcontrol[pwl] = stair" in VCO_DECK
