@@ -122,19 +122,18 @@ while range < 4
     alter Vband0 dc = supply*bit0
     let setting = 16*range + code
 
-* The first point is read on rises 8 to 10 after the start, since the ring's
-* frequency still creeps up by about 0.1 % over its first nanosecond. A later
-* point is read on the first two whole periods after its step, which are within
-* 0.02 % of the level that the ring settles to.
+* The first point is read on rises 4 to 6 after the start, as every point was
+* when each had a run of its own. A later point is read on the first two whole
+* periods after its step, which are within 0.02 % of the next few.
 * A run too short for its edges is repeated at twice and four times the length.
     let stretch = 1
     let done = 0
     while done = 0
-      let begin[1] = 9.5*estimate[0]*stretch
+      let begin[1] = 7*estimate[0]*stretch
       let begin[2] = begin[1] + 3.5*estimate[1]*stretch
       let begin[3] = begin[2] + 3.5*estimate[2]*stretch
       let begin[4] = begin[3] + 3.5*estimate[3]*stretch
-      let stop = begin[4] + estimate[3]*stretch
+      let stop = begin[4] + 0.5*estimate[3]*stretch
       let point = 0
       while point < 4
         let stair[4*point] = begin[point]
@@ -162,8 +161,8 @@ while range < 4
         let start_edge = -1
         let end_edge = -1
         if point = 0
-          meas tran start_edge when v(osc)=0.2 rise=8
-          meas tran end_edge when v(osc)=0.2 rise=10
+          meas tran start_edge when v(osc)=0.2 rise=4
+          meas tran end_edge when v(osc)=0.2 rise=6
         else
           let from = begin[point] + ramp
           meas tran start_edge when v(osc)=0.2 rise=1 td=$&from
