@@ -94,8 +94,8 @@ let tries = 0
 * One transient a setting walks the four window points as a staircase of
 * vctrl. Each point is held for a few of its periods, sized from the same point
 * of the last setting run, since frequency rises with vctrl and falls by under
-* 10 % a band. The first setting assumes 5 GHz everywhere.
-let estimate = vector(4)*0 + 1.15/5e9
+* 6 % a band. The first setting assumes 5 GHz everywhere.
+let estimate = vector(4)*0 + 1.1/5e9
 let begin = vector(5)*0
 let stair = vector(16)*0
 let ramp = 10p
@@ -129,11 +129,11 @@ while range < 4
     let stretch = 1
     let done = 0
     while done = 0
-      let begin[1] = 7*estimate[0]*stretch
-      let begin[2] = begin[1] + 3.5*estimate[1]*stretch
-      let begin[3] = begin[2] + 3.5*estimate[2]*stretch
-      let begin[4] = begin[3] + 3.5*estimate[3]*stretch
-      let stop = begin[4] + 0.5*estimate[3]*stretch
+      let begin[1] = 6*estimate[0]*stretch
+      let begin[2] = begin[1] + 3.2*estimate[1]*stretch
+      let begin[3] = begin[2] + 3.2*estimate[2]*stretch
+      let begin[4] = begin[3] + 3.2*estimate[3]*stretch
+      let stop = begin[4] + 0.3*estimate[3]*stretch
       let point = 0
       while point < 4
         let stair[4*point] = begin[point]
@@ -149,7 +149,7 @@ while range < 4
 
 * 50 steps a period, at most 1 ps. Longer steps stopped runs at ss -40 C
 * (3.6 ps), ff -40 C (2 ps) and tt (3 ps) on a time step too small in the bias.
-      let largest = estimate[3]/(50*1.15)
+      let largest = estimate[3]/(50*1.1)
       if largest > 1e-12
         let largest = 1e-12
       end
@@ -192,7 +192,7 @@ while range < 4
       while point < 4
         let measured = (last_edge[point] - first_edge[point])/2
         let frequency[4*setting + point] = 1e-9/measured
-        let estimate[point] = 1.15*measured
+        let estimate[point] = 1.1*measured
         if point = 1 or point = 2
           let first = first_edge[point]
           let last = last_edge[point]
