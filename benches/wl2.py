@@ -25,9 +25,12 @@ DTC_FIGURE = "dtc.range_ps"
 # OSCILLATOR DECK
 # The vco deck's sweep at the two window ends only: the kvco_flatness row
 # keeps every setting's frequency rising through the window, so its lowest
-# and highest frequencies sit at the ends. Each run and its 50 steps a period
-# are sized from the last, and a run too short for its edges is repeated at
-# twice and four times the length, as there.
+# and highest frequencies sit at the ends. As in the vco deck, one transient a
+# setting steps vctrl from one end to the other, each end held for a few of its
+# periods sized from the last setting, and a run too short for its edges is
+# repeated at twice and four times the length. The top end is read on the
+# third to fifth rises after its step, since with fast high the first two
+# periods after the 0.3 V step still ran 0.25 % fast at tt.
 OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} C
 .include {header}
 .include {netlist}
@@ -41,7 +44,7 @@ Vcp_load ib_cp 0 0.3
 .csparam supply = {{vdd}}
 
 * CONTROLS
-Vcontrol vctrl 0 0.35
+Vcontrol vctrl 0 0.2
 Vband3 band3 0 0
 Vband2 band2 0 0
 Vband1 band1 0 0
@@ -56,7 +59,7 @@ Xrestore osc clk vdd 0 restore wl={wl}
 Cdivider clk 0 2f
 Cbuffer clk 0 2f
 
-.ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0 v(xring.supply)={{vdd}}
+.ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0
 .options method=trap
 
 .control
@@ -68,6 +71,12 @@ let window[1] = supply - 0.2
 let failures = 0
 set under = "_b"
 set ghz = "_ghz"
+let estimate = vector(2)*0 + 1.1/5e9
+let begin = vector(3)*0
+let stair = vector(8)*0
+let ramp = 10p
+let first_edge = vector(2)*0
+let last_edge = vector(2)*0
 
 * RANGE, BAND AND WINDOW END SWEEP
 let range = 0
@@ -76,7 +85,7 @@ while range < 4
   let range_bit0 = range - 2*range_bit1
   alter Vrange1 dc = supply*range_bit1
   alter Vrange0 dc = supply*range_bit0
-  let band_period = 1/7e9
+  let range_estimate = estimate
   let code = 0
   while code < 16
     let bit3 = floor(code/8)
@@ -89,52 +98,80 @@ while range < 4
     alter Vband0 dc = supply*bit0
     set rname = "$&range"
     set bname = "$&code"
-    let period = 1.15*band_period
 
-    let point = 0
-    while point < 2
-      alter Vcontrol dc = window[point]
-      let stretch = 1
-      let done = 0
-      while done = 0
-        let stop = 10*period*stretch
-        let largest = period/50
-        tran 0.5p $&stop 0 $&largest
+    let stretch = 1
+    let done = 0
+    while done = 0
+      let begin[1] = 6*estimate[0]*stretch
+      let begin[2] = begin[1] + 5.2*estimate[1]*stretch
+      let stop = begin[2] + 0.3*estimate[1]*stretch
+      let stair[0] = 0
+      let stair[1] = window[0]
+      let stair[2] = begin[1]
+      let stair[3] = window[0]
+      let stair[4] = begin[1] + ramp
+      let stair[5] = window[1]
+      let stair[6] = begin[2]
+      let stair[7] = window[1]
+      alter @Vcontrol[pwl] = stair
+      let largest = estimate[1]/(50*1.1)
+      tran 0.5p $&stop 0 $&largest
+
+      let done = 1
+      let point = 0
+      while point < 2
         let start_edge = -1
         let end_edge = -1
-        meas tran start_edge when v(osc)=0.2 rise=4
-        meas tran end_edge when v(osc)=0.2 rise=9
-        if start_edge > 0 and end_edge > start_edge
-          let done = 1
+        if point = 0
+          meas tran start_edge when v(osc)=0.2 rise=4
+          meas tran end_edge when v(osc)=0.2 rise=6
         else
-          let stretch = 2*stretch
-          if stretch > 4
-            let done = 2
-          end
+          let from = begin[1] + ramp
+          meas tran start_edge when v(osc)=0.2 rise=3 td=$&from
+          meas tran end_edge when v(osc)=0.2 rise=5 td=$&from
         end
-        if done = 0
-          destroy all
+        let first_edge[point] = start_edge
+        let last_edge[point] = end_edge
+        if start_edge < begin[point] or end_edge > begin[point + 1] or end_edge <= start_edge
+          let done = 0
+        end
+        let point = point + 1
+      end
+      if done = 0
+        let stretch = 2*stretch
+        if stretch > 4
+          let done = 2
         end
       end
-      if done = 1
-        let measured = (end_edge - start_edge)/5
+      if done = 0
+        destroy all
+      end
+    end
+
+    if done = 1
+      let point = 0
+      while point < 2
+        let measured = (last_edge[point] - first_edge[point])/2
         let frequency = 1e-9/measured
         if point = 0
           echo "f_low_r$rname$under$bname$ghz = $&frequency"
-          let band_period = measured
         else
           echo "f_high_r$rname$under$bname$ghz = $&frequency"
         end
-        let period = 1.1*measured
-      else
-        let failures = failures + 1
-        echo "wl2: range $rname band $bname window point $&point did not oscillate"
+        let estimate[point] = 1.1*measured
+        let point = point + 1
       end
-      destroy all
-      let point = point + 1
+      if code = 0
+        let range_estimate = estimate
+      end
+    else
+      let failures = failures + 1
+      echo "wl2: range $rname band $bname did not oscillate"
     end
+    destroy all
     let code = code + 1
   end
+  let estimate = range_estimate
   let range = range + 1
 end
 echo "failures = $&failures"
