@@ -29,13 +29,13 @@ One run at tt 25 C (range 0, band 11, 0.2 V), one thread:
 | part | CPU seconds |
 |---|---|
 | operating point (gmin stepping) | 0.8 to 1.2 |
-| 2.6 ns transient, whole obuf on `clk` | 11.6 |
-| the same, obuf's input stage | 6.5 |
+| 2.6 ns transient with its operating point, whole obuf on `clk` | 11.6 |
+| the same, obuf's input stage (ring's supply not held at the start) | 6.5 |
 | the same, no obuf | 6.3 |
 
 Device evaluation takes 94 % of the time, and the accepted steps (2609 in
 2.6 ns) are set by the 1 ps limit, never by the error estimate. obuf's 70
-devices are nearly half the deck, while the ring's frequency with and without
+devices take nearly half the time, while the ring's frequency with and without
 obuf differs by under 1e-5, since restore's coupling capacitor isolates it.
 
 ## Step limit
