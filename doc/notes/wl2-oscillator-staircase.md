@@ -36,5 +36,10 @@ every row met (each figure the worse of -40 C and 125 C):
 Each oscillator run took 123 to 132 s of the five minutes. From the rate of
 the stopped landed run (84 of its 128 runs in 93 CPU seconds) a landed
 oscillator run costs about 140 CPU seconds, so the bench fell from about 11
-to 9.0 core-minutes at tt. It was not run at ss or ff, and its `minutes`
-stays at 40.
+to 9.0 core-minutes at tt.
+
+At ss (593bfda) the bench took 3.8 minutes and 7.1 core-minutes at a load of
+about 7.7, every row met: fmin 2.827 GHz, fmax 8.701 GHz (8.716 at `wl=1`, so
+6.97 GHz at 0.8 of the schematic), least overlap 38.03 %, DTC span 442.7 ps and
+first stage fmax 20 GHz. ff was not run. The bench's `minutes` is now 15,
+twice the tt run's wall time with room for the corner not run.
