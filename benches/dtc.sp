@@ -10,7 +10,6 @@ dtc: delay of every code, t0 against ib and VDD, linearity, code settling and po
 .csparam high={high}
 .csparam edge={edge}
 .csparam maxstep={maxstep}
-.csparam rib={41k*rscale}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -30,18 +29,29 @@ vcode2 code2 0 pwl(0 0 1 0)
 vcode1 code1 0 pwl(0 0 1 0)
 vcode0 code0 0 pwl(0 0 1 0)
 
-* ib from a resistor, 10 uA at tt into the 0.29 V diode
-Rib vdd ib {41k*rscale}
+* BIAS
+* The bias block with fast low, as the loop runs it. Its filtered line starts
+* from the operating point that its leakage sets, and iadjust moves ib beside it.
+Vfast fast 0 0
+Xbias ib_cp ib_vtoi ib_uga ib_bias vmid fast vdd 0 bias
+Vib_sense ib_bias ib 0
+Ncp_load ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
+Nuga_load ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
 iadjust vdd ib dc 0
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
-Cload divd 0 3f
+
+* LOADS
+* divd into the PFD and the sampler, with REF held low and the sampler's trim at 0
+Xpfd 0 divd up upb dn dnb vdd 0 pfd
+Xsampler 0 divd 0 0 0 0 0 0 sign vdd 0 sampler
 
 * The run latch is bistable while div is low, and the operating point can
 * land between its states. Every run starts from the reset state, with the
-* low nodes of the logic path set.
+* low nodes of the logic path set, and the loads' latches as the loop starts them.
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
+.ic v(xpfd.up_b)={vdd} v(xpfd.dn_b)={vdd} v(xsampler.q)=0 v(xsampler.qb)={vdd}
 
 * rshunt gives every node 1 TOhm to ground, 0.7 pA at most, against the
 * singular starts that the models' floating thermal nodes cause
@@ -114,6 +124,20 @@ let p2 = x*x - mean(x*x)
 let bow = abs(mean(inl*p2)/mean(p2*p2))
 let steps = delays[1,255] - delays[0,254]
 let dnl_worst = vecmax(abs(steps/lsb - 1))
+if failures = 0
+  let range_ps = range
+  let lsb_ps = lsb
+  let t0_ps = delays[0]
+  let inl_ps = inl_worst
+  let inl_bow_ps = bow
+  let dnl_max_lsb = dnl_worst
+  echo "range_ps = $&range_ps"
+  echo "lsb_ps = $&lsb_ps"
+  echo "t0_ps = $&t0_ps"
+  echo "inl_ps = $&inl_ps"
+  echo "inl_bow_ps = $&inl_bow_ps"
+  echo "dnl_max_lsb = $&dnl_max_lsb"
+end
 
 let value = delays[0]
 echo "0 $&value" > dtc_codes.txt
@@ -127,8 +151,8 @@ end
 * T0 AGAINST IB AND VDD
 * Code 0 again with ib moved by -10 % and +10 % through iadjust, then with
 * the DTC's own supply moved by -10 mV and +10 mV. The ib change is taken
-* from the diode's measured current, since the diode's voltage moves with it
-* and so does the current in Rib.
+* from the sensed current, since the bias's output moves a little with the
+* diode's voltage.
 let bit = 0
 let level[1] = 0
 let level[3] = 0
@@ -168,7 +192,7 @@ while trial < 5
     let const.failures = failures + 1
     let fire = start + 2n
   end
-  let diode = (supply - v(ib)[0])/rib + move
+  let diode = i(vib_sense)[0] + move
   if trial = 0
     let const.nominal = diode
     let const.t0_nominal = 1e12*(fire - start)
@@ -186,6 +210,12 @@ let t0_ib = abs(t0_runs[0,1] - t0_nominal)/abs(100*(t0_moves[0,1]/nominal - 1))
 let t0_vdd = abs(t0_runs[2,3] - t0_nominal)/10
 let t0_ib_worst = vecmax(t0_ib)
 let t0_vdd_worst = vecmax(t0_vdd)
+if failures = 0
+  let t0_ib_ps_pct = t0_ib_worst
+  let t0_vdd_ps_mv = t0_vdd_worst
+  echo "t0_ib_ps_pct = $&t0_ib_ps_pct"
+  echo "t0_vdd_ps_mv = $&t0_vdd_ps_mv"
+end
 
 * CODE STEPS AND SHORT PULSES
 * Cycles of 3.2 ns with div high for 1 ns. Edges 0 and 1 hold code 0 and
@@ -317,9 +347,11 @@ end
 if down > up
   let up = down
 end
+* A step still off at the scan's last T prints the scan's end plus 0.1 ns, a
+* lower bound that fails dtc_settle, so that the other figures still print.
 let settle = 0.1n + up
 if up >= before[3 + 2*scan]
-  let failures = failures + 1
+  echo "dtc: the code step is still off at the scan's end; settle_ns is a lower bound"
 end
 let last = tail + 3
 let pulse_err = vecmax(errors[tail,last])
@@ -330,30 +362,14 @@ end
 
 * FIGURES
 if failures > 0
-  echo "dtc: $&failures measurements failed; no figures"
+  echo "dtc: $&failures measurements failed"
   quit 1
 end
-let range_ps = range
-let lsb_ps = lsb
-let t0_ps = delays[0]
-let t0_ib_ps_pct = t0_ib_worst
-let t0_vdd_ps_mv = t0_vdd_worst
-let inl_ps = inl_worst
-let inl_bow_ps = bow
-let dnl_max_lsb = dnl_worst
 let settle_ns = 1e9*settle
 let pulse_err_ps = pulse_err
 let reset_err_ps = reset_err
 let divd_gap_ns = 1e9*vecmin(gaps)
 let dtc_power_mw = power
-echo "range_ps = $&range_ps"
-echo "lsb_ps = $&lsb_ps"
-echo "t0_ps = $&t0_ps"
-echo "t0_ib_ps_pct = $&t0_ib_ps_pct"
-echo "t0_vdd_ps_mv = $&t0_vdd_ps_mv"
-echo "inl_ps = $&inl_ps"
-echo "inl_bow_ps = $&inl_bow_ps"
-echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "settle_ns = $&settle_ns"
 echo "pulse_err_ps = $&pulse_err_ps"
 echo "reset_err_ps = $&reset_err_ps"
