@@ -215,6 +215,8 @@ if failures = 0
   let t0_vdd_ps_mv = t0_vdd_worst
   echo "t0_ib_ps_pct = $&t0_ib_ps_pct"
   echo "t0_vdd_ps_mv = $&t0_vdd_ps_mv"
+  let ib_ua = 1e6*nominal
+  echo "ib_ua = $&ib_ua"
 end
 
 * CODE STEPS AND SHORT PULSES

@@ -98,8 +98,10 @@ Ccharge charge vss {cwire*wl}
 Ccharge_gate charge_gate vss {cwire*wl}
 
 * DTC LOW-PASS
-* as the vtoi line, on the PTAT law that the DTC was designed with
-Ndtc_sink dtc_diode nbias vss vss nmos_lvt nfin=20 l=42n  $ 10 uA copy of the core
+* As the vtoi line, on the VDD/R law. The DTC's start window is its unit
+* current through Rstart, so it stays a fixed fraction of VDD over process and
+* temperature, as the DAC's headroom was sized for.
+Ndtc_sink dtc_diode vtoi_n vss vss nmos_lvt nfin=4 l=84n  $ as Nvtoi_n, 10 uA of the VDD/R reference
 Ndtc_diode dtc_diode dtc_diode vdd vdd pmos_lvt nfin=10 l=42n
 Rdtc dtc_diode dtc_quiet {25meg*rscale}              $ 0.64 kHz with Cdtc, 1 kHz at ff
 Cdtc dtc_quiet vdd {10p*cscale}
