@@ -43,15 +43,25 @@ iadjust vdd ib dc 0
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc
 
 * LOADS
-* divd into the PFD and the sampler, with REF held low and the sampler's trim at 0
-Xpfd 0 divd up upb dn dnb vdd 0 pfd
+* divd into the sampler, with REF held low and its trim at 0, and into a copy
+* of the PFD's divd inverters. The copy leaves out the PFD's flip-flops and
+* reset, which divd never sees, and about a quarter of the deck's devices.
 Xsampler 0 divd 0 0 0 0 0 0 sign vdd 0 sampler
+Xpfd_input divd vdd 0 pfd_input
+.subckt pfd_input divd vdd vss wl=1
+Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n
+Ndivp1 divd_b divd vdd vdd pmos_lvt nfin=2 l=21n
+Ndivn2 divd_clock divd_b vss vss nmos_lvt nfin=2 l=21n
+Ndivp2 divd_clock divd_b vdd vdd pmos_lvt nfin=2 l=21n
+Cdivd_b divd_b vss {cwire*wl}
+Cdivd_clock divd_clock vss {cwire*wl}
+.ends pfd_input
 
 * The run latch is bistable while div is low, and the operating point can
 * land between its states. Every run starts from the reset state, with the
-* low nodes of the logic path set, and the loads' latches as the loop starts them.
+* low nodes of the logic path set, and the sampler's latch as the loop starts it.
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
-.ic v(xpfd.up_b)={vdd} v(xpfd.dn_b)={vdd} v(xsampler.q)=0 v(xsampler.qb)={vdd}
+.ic v(xsampler.q)=0 v(xsampler.qb)={vdd}
 
 * rshunt gives every node 1 TOhm to ground, 0.7 pA at most, against the
 * singular starts that the models' floating thermal nodes cause
