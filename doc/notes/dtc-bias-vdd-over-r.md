@@ -39,28 +39,52 @@ gave the DAC, and the sensed current is close to it at every point we ran.
 ## Runs
 
 `signoff sim signoff/dtcpll.toml dtc --corner C`, one thread a run, two runs
-side by side on a machine shared with other work (load 8 to 11 on 8 cores).
+side by side on a machine shared with other work (load 7 to 11 on 8 cores).
 Rows `dtc_range` >= 160 ps, `dtc_settle` <= 0.8 ns and `dtc_inl_bow`
 <= 0.7 ps.
 
-| point | commit | ib (uA) | span (ps) | t0 (ps) | bow (ps) | settle (ns) | t0 for ib (ps/%) | t0 for VDD (ps/mV) |
-|---|---|---|---|---|---|---|---|---|
-| ss 125 C, PTAT | f901cc7 | 11.9 | 441.9 | 137.4 | 2.03 | over 1.0 | 5.51 | 0.61 |
-| ss 125 C | f80efb1 | 8.28 | 443.5 | 398.6 | 0.40 | 0.7 | 8.46 | 0.97 |
-| ss -40 C | f80efb1 | 7.58 | 440.2 | 545.4 | 0.43 | 0.6 | 10.08 | 0.88 |
-| tt -40 C | 426feaf | 9.96 | 308.5 | 362.2 | 0.23 | 0.4 | 6.83 | 0.60 |
-| tt 125 C | 426feaf | 10.77 | 310.3 | 275.9 | 0.08 | 0.5 | 5.83 | 0.64 |
+| point | commit | ib (uA) | span (ps) | t0 (ps) | bow (ps) | settle (ns) | t0 for ib (ps/%) | t0 for VDD (ps/mV) | wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss 125 C, PTAT | f901cc7 | 12.6 | 441.9 | 137.4 | 2.03 | over 1.0 | 5.51 | 0.61 | 10.8 | 10.7 |
+| ss 125 C | f80efb1 | 8.28 | 443.5 | 398.6 | 0.40 | 0.7 | 8.46 | 0.97 | 13.8 | 23.5 for both |
+| ss -40 C | f80efb1 | 7.58 | 440.2 | 545.4 | 0.43 | 0.6 | 10.08 | 0.88 | 13.8 | (with ss 125 C) |
+| tt -40 C | f80efb1 | 9.96 | 308.5 | 362.2 | 0.23 | 0.4 | 6.83 | 0.60 | 10.7 | 19.4 for both |
+| tt 125 C | f80efb1 | 10.78 | 310.3 | 275.9 | 0.07 | 0.5 | 5.83 | 0.63 | 10.7 | (with tt -40 C) |
+| ff -40 C | f80efb1 | 13.54 | 201.1 | 232.9 | 0.003 | 0.4 | 4.36 | 0.38 | 9.3 | 9.3 |
+| ff 125 C | f80efb1 | 14.49 | 202.2 | 185.9 | 0.08 | 0.6 | 3.80 | 0.41 | 6.2 | 6.2 |
 
-The PTAT run's current is from that note, as its deck did not yet
-print `ib_ua`. Commit 426feaf loads `divd` with the whole PFD and f80efb1 with
-a copy of its divd inverters. At ss 125 C the two gave a bow of 0.42 and
-0.40 ps and the same settle (the first of these on f901cc7's deck with
-426feaf's bias block).
+Runs of one corner's two ends went side by side in one `signoff sim`, and
+their wall time is shared. The PTAT run's deck did not yet print `ib_ua`: its
+current is from the short runs below. Commit f80efb1 loads `divd` with a copy
+of the PFD's divd inverters, and 426feaf with the whole PFD. At ss 125 C the
+whole PFD gave a bow of 0.42 ps and the same settle, and at tt the same
+figures to within 0.02 ps at 28.7 CPU-minutes against 19.4 (at loads of
+about 11 and 8).
+
+We also ran codes 0 and 255 alone on f80efb1's netlist, once as it stands and
+once with the old `Ndtc_sink` line, by hand at each point. They give exactly
+the signoff runs' t0 where both exist (the PTAT run at ss 125 C and the six
+points above), so the old law's figures below can stand beside the new.
+
+| point | old ib (uA) | new ib (uA) | old t0 (ps) | new t0 (ps) | old span (ps) | new span (ps) |
+|---|---|---|---|---|---|---|
+| tt 25 C | 10.96 | 10.03 | 291.7 | 342.0 | 309.8 | 309.4 |
+| ss 125 C | 12.60 | 8.28 | 137.4 | 398.6 | 441.8 | 443.5 |
+| ff -40 C | 11.02 | 13.54 | 322.5 | 232.9 | 200.4 | 201.1 |
+| tt -40 C | 8.35 | 9.96 | 481.2 | 362.2 | 307.5 | 308.5 |
+| tt 125 C | 15.93 | 10.78 | 105.7 | 275.9 | 309.1 | 310.3 |
+| ss -40 C | 6.61 | 7.58 | 678.6 | 545.4 | 439.0 | 440.2 |
+| ff 125 C | 20.86 | 14.49 | 81.4 | 185.9 | 201.2 | 202.2 |
+
+On the old law the current spread 3.2 to 1 over the six ends, and 1.9 to 1
+on the new one.
 
 ## Effects elsewhere
 
-- t0 is longer where the PTAT copy ran high: 398.6 ps against 137.4 ps at ss
-  125 C. It is back near the resistor deck's figures (382.2 ps at ss 125 C and
+- t0 is longer where the PTAT copy ran high (ss, tt and ff at 125 C) and
+  shorter where it ran low (the cold ends). At the loop's three points it
+  moves from 291.7 to 342.0 ps at tt, 137.4 to 398.6 ps at ss and 322.5 to
+  232.9 ps at ff. It is back near the resistor deck's figures (382.2 ps at ss 125 C and
   551.7 ps at ss -40 C in "DTC t0 not ratiometric: a threshold-replica top
 tried three times"), and so are t0's
   sensitivities to ib and VDD (stretch rows, still missed).
@@ -69,5 +93,6 @@ tried three times"), and so are t0's
 - The loop and model benches run the DTC on `ib_dtc` and measure its delays
   at each corner, so their t0 moves with it. The span is set by Rstart and
   Cramp alone and does not move.
-- The dtc deck itself runs longer, because each code's run stops just after
-  its edge: 14.2 core-minutes at ss 125 C against 10.7 on the PTAT copy.
+- The dtc deck itself runs longer where t0 grew, because each code's run
+  stops just after its edge: 14.2 CPU-minutes at ss 125 C against 10.7 on the
+  PTAT copy, both with the whole PFD.
