@@ -79,6 +79,23 @@ points above), so the old law's figures below can stand beside the new.
 On the old law the current spread 3.2 to 1 over the six ends, and 1.9 to 1
 on the new one.
 
+## Bias deck
+
+The bias deck meets its rows at every corner on dd2175a (`signoff sim`,
+about a minute each). Against f901cc7 at tt the other outputs, `vmid` and the
+line's shift are unchanged to the last digit printed.
+
+| corner | commit | ib_dtc (uA) | settle with fast (us) | release step (%) | line shift (mV) | start (us) | power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | f901cc7 (PTAT) | 10.63 | 0.77 | 0.027 | 1.33 | 0.43 | 90.1 |
+| tt | dd2175a | 9.74 | 0.85 | 0.027 | 1.33 | 0.52 | 88.8 |
+| ss | dd2175a | 7.98 | 1.30 | 0.016 | 2.95 | 0.67 | 71.2 |
+| ff | dd2175a | 13.14 | 0.51 | 0.046 | 0.56 | 0.35 | 122.4 |
+
+The DTC's line now waits for the VDD/R reference, which starts after the
+core, so it settles 0.08 us later at tt. That is well inside the sequencer's
+3.3 us wait.
+
 ## Effects elsewhere
 
 - t0 is longer where the PTAT copy ran high (ss, tt and ff at 125 C) and

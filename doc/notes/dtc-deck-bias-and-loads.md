@@ -33,5 +33,6 @@ half an LSB is 0.87 ps, so `dtc_settle` (0.8 ns) is missed, and the INL bow of
 met at ss. A split run at ss with the bias's ib and the old 3 fF on divd gave
 the same bow (2.03 ps), settle (past 1.0 ns) and span (441.8 ps), so the bias's
 current moves them, not the loads. The DAC and the ramp were sized for the
-resistor's current. This is not mended yet (one attempt: the deck itself); the DAC and its
-bias are the DTC's design, and both rows stand as listed misses.
+resistor's current. The bias block's `ib_dtc` was then moved to the VDD/R
+law, which meets both rows at every corner and temperature end (see "DTC
+current on the VDD/R law").
