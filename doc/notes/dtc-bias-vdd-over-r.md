@@ -54,7 +54,8 @@ Rows `dtc_range` >= 160 ps, `dtc_settle` <= 0.8 ns and `dtc_inl_bow`
 | ff 125 C | f80efb1 | 14.49 | 202.2 | 185.9 | 0.08 | 0.6 | 3.80 | 0.41 | 6.2 | 6.2 |
 
 Runs of one corner's two ends went side by side in one `signoff sim`, and
-their wall time is shared. The PTAT run's deck did not yet print `ib_ua`: its
+their wall time is shared. The ss runs were made on 07e0d24 and the ff runs
+on 1de02c7, whose deck and blocks are those of f80efb1. The PTAT run's deck did not yet print `ib_ua`: its
 current is from the short runs below. Commit f80efb1 loads `divd` with a copy
 of the PFD's divd inverters, and 426feaf with the whole PFD. At ss 125 C the
 whole PFD gave a bow of 0.42 ps and the same settle, and at tt the same
