@@ -247,7 +247,7 @@ def test_off_band_plates_start_at_vdd():
     text = run_deck(5)
     plates = [word for word in text.split() if word.startswith("v(xring.xstage")]
     assert len(plates) == 6
-    assert all(word.endswith("bottom3)={vdd}") or word.endswith("bottom1)={vdd}") for word in plates)
+    assert all(word.endswith(("bottom3)=0.7", "bottom1)=0.7")) for word in plates)
     assert "uic" in text
 
 
@@ -260,7 +260,7 @@ def test_bias_block_starts_at_its_operating_point():
     text = run_deck(2)
     assert "Xbias ib_cp ib ib_uga ib_dtc vmid fast vdd 0 bias__bias" in text
     assert "vfast fast 0 0" in text
-    held = next(line for line in text.splitlines() if line.startswith(".ic v(ib)") or "v(ib)=" in line)
+    held = " ".join(line for line in text.splitlines() if line.startswith(".ic "))
     assert "v(ib)=0.324" in held and "v(ihdr_fixed)=0.324" in held and "v(xbias.nbias)=0.21" in held
     # no source holds the line
     assert not any(line.split()[0].lower().startswith(("v", "e")) and " ib " in f" {line} "
@@ -380,7 +380,7 @@ def drifting_clock(duty_at, stop, step=0.5e-12, edge=10e-12):
 def duty_runs(duty_p, duty_n):
     stops = []
 
-    def run(stop):
+    def run(stop, warm=False):
         stops.append(stop)
         time, clkp = drifting_clock(duty_p, stop)
         # the complement of a clock high for 1 - duty is high for duty
@@ -430,3 +430,169 @@ def test_seed_netlist_draws_all_but_the_bias(tmp_path):
     assert "delvtrand" not in bias and "delvtrand" in text
     again, _, _ = duty.seed_netlist(subcircuits, 3)
     assert again == text
+
+
+# SAVED STATE
+STATE = """* Intermediate Transient Solution
+* Circuit: duty: ring, restore and output buffer
+* Recorded at simulation time: 4.4e-09
+.ic v(osc) = 0.412
+.ic v(xring.node1) = 0.0312
+.ic v(xring.xstage1.bottom1) = 0.05
+.ic v(ib) = 0.31
+.ic v(xobuf.control) = 0.2037
+.ic v(clkp) = 0.69
+"""
+
+
+def test_state_reads_every_node():
+    values = duty.read_state(STATE, "state.ic")
+    assert values == pytest.approx({"osc": 0.412, "xring.node1": 0.0312, "xring.xstage1.bottom1": 0.05,
+                                    "ib": 0.31, "xobuf.control": 0.2037, "clkp": 0.69})
+
+
+@pytest.mark.parametrize("broken", [STATE.replace(".ic v(ib) = 0.31", "v(ib) 0.31"),
+                                    STATE.replace("0.2037", "nan"),
+                                    STATE.replace("0.2037", "0.2o37"),
+                                    "\n".join(line for line in STATE.splitlines() if "xring" not in line),
+                                    ""])
+def test_state_garbled_or_without_the_ring_fails(broken):
+    with pytest.raises(duty.MeasureError):
+        duty.read_state(broken, "state.ic")
+
+
+def warm_deck(band, buffer=True):
+    return duty.deck("header.spice", "netlist.sp", NAMES, band, 0.35, 2.4e-9, 0.7, START, 0, buffer,
+                     state=duty.read_state(STATE, "state.ic"))
+
+
+def initial_values(text):
+    words = " ".join(line[4:] for line in text.splitlines() if line.startswith(".ic ")).split()
+    return {word[2:word.index(")")]: float(word.split("=")[1]) for word in words}
+
+
+def test_warm_deck_starts_from_the_state_with_the_seed_bias_and_plates():
+    values = initial_values(warm_deck(2))
+    assert values["osc"] == 0.412 and values["xring.node1"] == 0.0312 and values["xobuf.control"] == 0.2037
+    # the seed's own bias point wins over the saved one
+    assert values["ib"] == 0.324 and values["ihdr_fixed"] == 0.324
+    # band 2 turns bit 1 on, so its saved plate stays; the off plates start at vdd
+    assert values["xring.xstage1.bottom1"] == 0.05
+    assert values["xring.xstage1.bottom0"] == 0.7 and values["xring.xstage3.bottom3"] == 0.7
+    # band 0 turns bit 1 off: the saved 0.05 V is replaced by vdd
+    assert initial_values(warm_deck(0))["xring.xstage1.bottom1"] == 0.7
+    assert "xring.node2" not in values and "uic" in warm_deck(2)
+
+
+def test_warm_tuning_deck_drops_the_buffer_nodes():
+    values = initial_values(warm_deck(2, buffer=False))
+    assert "xobuf.control" not in values and "clkp" not in values and values["osc"] == 0.412
+
+
+def test_only_the_nominal_run_saves_its_state():
+    assert "wrnodev state.ic" not in warm_deck(2)
+    saved = duty.deck("header.spice", "netlist.sp", NAMES, 2, 0.35, 4.4e-9, 0.7, START, 0, save_state=True)
+    assert saved.index("wrnodev state.ic") < saved.index("echo RUN COMPLETE")
+
+
+# TUNING FROM THE NOMINAL
+def nominal_guides(ring, bottom=0.20, top=0.50):
+    """Guides from a TableRing after the nominal search, with its readings cached."""
+    ring.cache = {}
+    reading = ring.frequency
+    ring.frequency = lambda band, vctrl: ring.cache.setdefault((band, round(vctrl, 6)), reading(band, vctrl))
+    guides = {}
+    for end, reach_from_below in ((bottom, True), (top, False)):
+        band = ring.band_for(end, reach_from_below)
+        vctrl, _ = ring.vctrl_for(band, bottom, top)
+        guides[reach_from_below] = duty.guide(ring, band, vctrl, end, reach_from_below)
+    return guides
+
+
+def test_guide_reads_the_band_ratio_and_slope():
+    guides = nominal_guides(TableRing())
+    low, high = guides[True], guides[False]
+    # band 2 at 0.20 V: 10.5e9 / 1.09**2 - 0.9e9 = 7.94 GHz, band 1 is 8.73 GHz
+    assert low.band == 2 and low.ratio == pytest.approx((10.5e9 / 1.09 - 0.9e9) / (10.5e9 / 1.09**2 - 0.9e9))
+    assert low.slope == pytest.approx(6e9 / 7.94e9, rel=0.01)
+    # band 4 at 0.50 V: 8.34 GHz, band 5 is 7.72 GHz
+    assert high.band == 4 and high.ratio == pytest.approx(7.724e9 / 8.338e9, rel=1e-3)
+    assert high.slope == pytest.approx(6e9 / 8.338e9, rel=0.01)
+
+
+def test_guide_without_the_nominal_reading_fails():
+    ring = TableRing()
+    ring.cache = {}
+    with pytest.raises(duty.MeasureError):
+        duty.guide(ring, 2, 0.21, 0.20, True)
+
+
+@pytest.mark.parametrize("factor", [0.90, 0.97, 1.0, 1.004, 1.03, 1.12])
+@pytest.mark.parametrize("reach_from_below", [True, False])
+def test_tuning_from_the_guide_keeps_the_band_rule(factor, reach_from_below):
+    guides = nominal_guides(TableRing())
+    seed = ShiftedRing(factor)
+    end = 0.20 if reach_from_below else 0.50
+    band, vctrl, frequency = duty.tune_end(seed, guides[reach_from_below], end, reach_from_below, 0.20, 0.50)
+    assert band == seed.band_for(end, reach_from_below)
+    assert 0.20 <= vctrl <= 0.50 and abs(frequency - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+    assert seed.frequency(band, vctrl) == pytest.approx(frequency)
+
+
+def test_next_band_far_off_is_not_simulated():
+    guides = nominal_guides(TableRing())
+    seed = ShiftedRing(1.0)
+    duty.tune_end(seed, guides[True], 0.20, True, 0.20, 0.50)
+    # one reading at the end and the secant's; band 1 at 0.20 V is 9.7 % fast
+    assert seed.calls <= 3
+
+
+def test_next_band_near_the_target_is_simulated():
+    # band 1 at 0.20 V reads 7.95 GHz, inside the margin, so it is read and chosen
+    guides = nominal_guides(TableRing())
+    seed = ShiftedRing(7.95e9 / (10.5e9 / 1.09 - 0.9e9))
+    band, _, _ = duty.tune_end(seed, guides[True], 0.20, True, 0.20, 0.50)
+    assert band == 1 == seed.band_for(0.20, True)
+
+
+def test_target_outside_the_window_fails():
+    guides = nominal_guides(TableRing())
+    with pytest.raises(duty.MeasureError):
+        duty.tune_end(ShiftedRing(0.5), guides[True], 0.20, True, 0.20, 0.50)
+
+
+def test_retune_with_a_guide_moves_range_when_the_nominal_cannot_reach():
+    guides = nominal_guides(TableRing())
+    rings = [ShiftedRing(0.5), ShiftedRing(1.0), ShiftedRing(1.2)]
+    code, band, vctrl = duty.retune(rings, 0, guides[True].band, True, 0.20, 0.50, guides[True])
+    assert code == 1
+    assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+
+
+# WARM DUTY RUNS
+def warm_then_cold(duty_p, cold_p):
+    calls = []
+
+    def run(stop, warm):
+        calls.append(warm)
+        time, clkp = drifting_clock(duty_p if warm else cold_p, stop)
+        return time, {"clkp": clkp, "clkn": VDD - clkp, "clk": clkp, "osc": clkp}
+    return run, calls
+
+
+def windows():
+    return [(*window, True) for window in duty.WARM_DUTY_WINDOWS] + [(*window, False) for window in duty.DUTY_WINDOWS]
+
+
+def test_settled_warm_run_is_read_alone():
+    run, calls = warm_then_cold(lambda t: 0.48, lambda t: 0.40)
+    (duty_p, duty_n), _, _, stop, _ = duty.settled_duty(run, VDD / 2, windows())
+    assert calls == [True] and stop == duty.WARM_DUTY_WINDOWS[0][0]
+    assert duty_p == pytest.approx(48.0, abs=0.1) and duty_n == pytest.approx(52.0, abs=0.1)
+
+
+def test_drifting_warm_run_is_run_again_cold():
+    run, calls = warm_then_cold(lambda t: 0.48 + 0.05 * np.exp(-t / 0.6e-9), lambda t: 0.47)
+    (duty_p, _), _, _, stop, _ = duty.settled_duty(run, VDD / 2, windows())
+    assert calls == [True, False] and stop == duty.DUTY_WINDOWS[0][0]
+    assert duty_p == pytest.approx(47.0, abs=0.1)
