@@ -61,9 +61,9 @@ DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 WARM_DUTY_WINDOWS = ((2.4e-9, 1.2e-9, 0.8e-9),)
 SETTLED_PCT = 0.1
 MINIMUM_CYCLES = 8
-# The next band's frequency is taken from the nominal ring's band ratio, which
-# varies by 0.1 % over the seeds at tt, and is simulated only within 1 % of
-# 7.96 GHz.
+# A band's frequency is taken from the nominal ring's ratio to a band the seed
+# has read, which varies by 0.1 % over the seeds at tt. It is simulated where
+# that puts it within 1 % of 7.96 GHz.
 BAND_MARGIN = 0.01
 
 
@@ -492,66 +492,114 @@ class Ring:
 
 @dataclass
 class Guide:
-    """What the nominal ring found at one window end: its band and vctrl, the
-    next band's frequency over its own at the end, and the relative slope of
-    frequency with vctrl (1/V)."""
+    """What the nominal ring read at one window end: its band and vctrl there,
+    every band's frequency at the end as far as the nominal read or brackets
+    them (bands), and its own band's frequency against vctrl (curve)."""
     band: int
     vctrl: float
-    ratio: float | None
-    slope: float
+    bands: dict
+    curve: list
+
+    def predict(self, band, known, frequency):
+        """A band's frequency at the end from another band's reading."""
+        if band in self.bands and known in self.bands:
+            return frequency * self.bands[band] / self.bands[known]
+        return None
+
+    def first_guess(self, end, frequency):
+        """vctrl for 7.96 GHz if the seed's band follows the nominal's curve
+        scaled to its own reading at the end: a parabola through the three
+        nominal readings nearest the frequency wanted, as the tuning diode
+        follows a square law."""
+        volts = np.array([point[0] for point in self.curve])
+        relative = np.array([point[1] for point in self.curve]) / dict(self.curve)[round(end, 6)]
+        wanted = TARGET_HZ / frequency
+        nearest = np.argsort(np.abs(relative - wanted))[:3]
+        if nearest.size < 3:
+            first, second = nearest
+            return float(volts[first] + (wanted - relative[first]) * (volts[second] - volts[first])
+                         / (relative[second] - relative[first]))
+        a, b, c = np.polyfit(volts[nearest], relative[nearest], 2)
+        roots = np.roots([a, b, c - wanted])
+        roots = roots[np.isreal(roots)].real
+        linear = np.polyfit(volts[nearest], relative[nearest], 1)
+        straight = (wanted - linear[1]) / linear[0]
+        return float(roots[np.argmin(np.abs(roots - straight))]) if roots.size else float(straight)
 
 
-def guide(ring, band, vctrl, end, reach_from_below):
-    outward = -1 if reach_from_below else 1
-    here = ring.cache.get((band, round(end, 6)))
-    if here is None:
+def guide(ring, band, vctrl, end):
+    """The nominal ring's readings at a window end, with the bands it skipped
+    filled in geometrically between bands it read."""
+    read = {code: value for (code, volts), value in ring.cache.items() if volts == round(end, 6)}
+    if band not in read:
         raise MeasureError(f"nominal ring not read in band {band} at {end:.3f} V")
-    following = ring.cache.get((band + outward, round(end, 6)))
-    ratio = following / here if following is not None else None
-    slope = (TARGET_HZ / here - 1.0) / (vctrl - end) if abs(vctrl - end) > 1e-3 else None
-    if not slope or slope <= 0:
-        raise MeasureError(f"nominal ring gives no slope in band {band} from {end:.3f} V")
-    return Guide(band, vctrl, ratio, slope)
+    known = sorted(read)
+    bands = dict(read)
+    for lower, upper in zip(known[:-1], known[1:]):
+        for code in range(lower + 1, upper):
+            share = (code - lower) / (upper - lower)
+            bands[code] = read[lower] * (read[upper] / read[lower]) ** share
+    curve = sorted((volts, value) for (code, volts), value in ring.cache.items() if code == band)
+    if len(curve) < 2 or curve[-1][1] <= curve[0][1]:
+        raise MeasureError(f"nominal ring gives no slope in band {band} at {end:.3f} V")
+    return Guide(band, vctrl, bands, curve)
 
 
 def tune_end(ring, guide, end, reach_from_below, bottom, top):
     """Band and vctrl for 7.96 GHz at one window end, by the band rule of
-    Ring.band_for, starting from the nominal's band and a secant on vctrl
-    from its slope. Returns the band, vctrl and frequency."""
+    Ring.band_for, starting from the nominal's band. A band is simulated only
+    where the nominal's readings do not place it more than BAND_MARGIN from
+    7.96 GHz. Returns the band, vctrl and frequency."""
     if reach_from_below:
         fits = lambda frequency: frequency <= TARGET_HZ
     else:
         fits = lambda frequency: frequency >= TARGET_HZ
+    clear = lambda frequency: abs(frequency / TARGET_HZ - 1.0) > BAND_MARGIN
     outward = -1 if reach_from_below else 1
+    readings = {}
     band = guide.band
-    here = ring.frequency(band, end)
-    if fits(here):
-        while 0 <= band + outward < BANDS:
-            if band == guide.band and guide.ratio is not None:
-                predicted = here * guide.ratio
-                if not fits(predicted) and abs(predicted / TARGET_HZ - 1.0) > BAND_MARGIN:
-                    break
-            following = ring.frequency(band + outward, end)
-            if not fits(following):
-                break
-            band, here = band + outward, following
-    else:
-        while not fits(here):
+    for _ in range(2 * BANDS):
+        if band not in readings:
+            readings[band] = ring.frequency(band, end)
+        here = readings[band]
+        if not fits(here):
             band -= outward
             if not 0 <= band < BANDS:
                 raise MeasureError(f"no band reaches 7.96 GHz from the window end at {end:.3f} V")
-            here = ring.frequency(band, end)
-    vctrl, frequency = secant(ring, band, end, here, guide.slope, bottom, top)
+            continue
+        following = band + outward
+        if not 0 <= following < BANDS:
+            break
+        if following not in readings:
+            predicted = guide.predict(following, band, here)
+            if predicted is not None and clear(predicted):
+                if not fits(predicted):
+                    break
+                # clearly fitting bands are passed over to the last one predicted to fit
+                while 0 <= following + outward < BANDS and following + outward not in readings:
+                    further = guide.predict(following + outward, band, here)
+                    if further is None or not fits(further) or not clear(further):
+                        break
+                    following += outward
+                band = following
+                continue
+            readings[following] = ring.frequency(following, end)
+        if not fits(readings[following]):
+            break
+        band = following
+    else:
+        raise MeasureError(f"band search at {end:.3f} V did not settle")
+    here = readings[band]
+    vctrl, frequency = secant(ring, band, end, here, guide.first_guess(end, here), bottom, top)
     return band, vctrl, frequency
 
 
-def secant(ring, band, end, frequency, slope, bottom, top):
-    """vctrl for 7.96 GHz in one band, from the end's reading and the slope,
-    kept inside the window and, once found, inside the bracket."""
+def secant(ring, band, end, frequency, guess, bottom, top):
+    """vctrl for 7.96 GHz in one band, from the end's reading and a first
+    guess, kept inside the window and, once found, inside the bracket."""
     points = [(end, frequency)]
     if abs(frequency - TARGET_HZ) <= TOLERANCE_HZ:
         return end, frequency
-    guess = end + (TARGET_HZ / frequency - 1.0) / slope
     for _ in range(12):
         below = [point for point in points if point[1] < TARGET_HZ]
         above = [point for point in points if point[1] > TARGET_HZ]
@@ -663,8 +711,8 @@ def main():
     report("vctrl_low_v", vctrl_low)
     report("band_high", band_high, "d")
     report("vctrl_high_v", vctrl_high)
-    guides = {"low": guide(ring, band_low, vctrl_low, bottom, True),
-              "high": guide(ring, band_high, vctrl_high, top, False)}
+    guides = {"low": guide(ring, band_low, vctrl_low, bottom),
+              "high": guide(ring, band_high, vctrl_high, top)}
 
     # NOMINAL DUTY RUNS
     # Run cold as the seeds were before, and kept as the seeds' starting state.

@@ -496,8 +496,25 @@ def test_only_the_nominal_run_saves_its_state():
 
 
 # TUNING FROM THE NOMINAL
+class CurvedRing(TableRing):
+    """TableRing with a square-law tuning current, as the tuning diode gives."""
+
+    def frequency(self, band, vctrl):
+        self.calls += 1
+        return 10.5e9 / 1.09**band - 0.9e9 + 40e9 * (vctrl - 0.20) ** 2
+
+
+class ScaledRing(CurvedRing):
+    def __init__(self, factor):
+        super().__init__()
+        self.factor = factor
+
+    def frequency(self, band, vctrl):
+        return self.factor * super().frequency(band, vctrl)
+
+
 def nominal_guides(ring, bottom=0.20, top=0.50):
-    """Guides from a TableRing after the nominal search, with its readings cached."""
+    """Guides from a ring after the nominal search, with its readings cached."""
     ring.cache = {}
     reading = ring.frequency
     ring.frequency = lambda band, vctrl: ring.cache.setdefault((band, round(vctrl, 6)), reading(band, vctrl))
@@ -505,33 +522,48 @@ def nominal_guides(ring, bottom=0.20, top=0.50):
     for end, reach_from_below in ((bottom, True), (top, False)):
         band = ring.band_for(end, reach_from_below)
         vctrl, _ = ring.vctrl_for(band, bottom, top)
-        guides[reach_from_below] = duty.guide(ring, band, vctrl, end, reach_from_below)
+        guides[reach_from_below] = duty.guide(ring, band, vctrl, end)
     return guides
 
 
-def test_guide_reads_the_band_ratio_and_slope():
-    guides = nominal_guides(TableRing())
-    low, high = guides[True], guides[False]
+def test_guide_fills_the_bands_between_readings():
+    ring = CurvedRing()
+    guides = nominal_guides(ring)
+    low = guides[True]
     # band 2 at 0.20 V: 10.5e9 / 1.09**2 - 0.9e9 = 7.94 GHz, band 1 is 8.73 GHz
-    assert low.band == 2 and low.ratio == pytest.approx((10.5e9 / 1.09 - 0.9e9) / (10.5e9 / 1.09**2 - 0.9e9))
-    assert low.slope == pytest.approx(6e9 / 7.94e9, rel=0.01)
-    # band 4 at 0.50 V: 8.34 GHz, band 5 is 7.72 GHz
-    assert high.band == 4 and high.ratio == pytest.approx(7.724e9 / 8.338e9, rel=1e-3)
-    assert high.slope == pytest.approx(6e9 / 8.338e9, rel=0.01)
+    assert low.band == 2 and low.bands[2] == pytest.approx(7.938e9, rel=1e-3)
+    assert low.bands[1] == pytest.approx(8.733e9, rel=1e-3)
+    # every band between the lowest and highest read has a value, falling with the code
+    codes = sorted(low.bands)
+    assert codes == list(range(codes[0], codes[-1] + 1))
+    assert all(low.bands[code] > low.bands[code + 1] for code in codes[:-1])
+    assert low.predict(1, 2, 7.0e9) == pytest.approx(7.0e9 * 8.733 / 7.938, rel=1e-3)
+    assert low.predict(15, 2, 7.0e9) is None or 15 in low.bands
+
+
+def test_first_guess_follows_the_nominal_curve():
+    guides = nominal_guides(CurvedRing())
+    seed = ScaledRing(1.0)
+    # the same ring: the parabola through the nominal's readings lands on 7.96 GHz
+    guess = guides[True].first_guess(0.20, seed.frequency(2, 0.20))
+    assert seed.frequency(2, guess) == pytest.approx(duty.TARGET_HZ, abs=1e6)
+    # a seed 1 % slow needs a higher vctrl, and a fast one a lower
+    assert guides[True].first_guess(0.20, 0.99 * seed.frequency(2, 0.20)) > guides[True].vctrl + 0.005
+    assert guides[False].first_guess(0.50, 1.01 * seed.frequency(guides[False].band, 0.50)) < guides[False].vctrl
 
 
 def test_guide_without_the_nominal_reading_fails():
     ring = TableRing()
     ring.cache = {}
     with pytest.raises(duty.MeasureError):
-        duty.guide(ring, 2, 0.21, 0.20, True)
+        duty.guide(ring, 2, 0.21, 0.20)
 
 
-@pytest.mark.parametrize("factor", [0.90, 0.97, 1.0, 1.004, 1.03, 1.12])
+@pytest.mark.parametrize("factor", [0.80, 0.90, 0.97, 1.0, 1.004, 1.03, 1.12, 1.25])
 @pytest.mark.parametrize("reach_from_below", [True, False])
 def test_tuning_from_the_guide_keeps_the_band_rule(factor, reach_from_below):
-    guides = nominal_guides(TableRing())
-    seed = ShiftedRing(factor)
+    guides = nominal_guides(CurvedRing())
+    seed = ScaledRing(factor)
     end = 0.20 if reach_from_below else 0.50
     band, vctrl, frequency = duty.tune_end(seed, guides[reach_from_below], end, reach_from_below, 0.20, 0.50)
     assert band == seed.band_for(end, reach_from_below)
@@ -539,30 +571,42 @@ def test_tuning_from_the_guide_keeps_the_band_rule(factor, reach_from_below):
     assert seed.frequency(band, vctrl) == pytest.approx(frequency)
 
 
-def test_next_band_far_off_is_not_simulated():
-    guides = nominal_guides(TableRing())
-    seed = ShiftedRing(1.0)
+def test_a_seed_like_the_nominal_takes_few_runs():
+    guides = nominal_guides(CurvedRing())
+    seed = ScaledRing(1.0)
     duty.tune_end(seed, guides[True], 0.20, True, 0.20, 0.50)
-    # one reading at the end and the secant's; band 1 at 0.20 V is 9.7 % fast
+    # the end's reading and at most two of the secant; band 1 at 0.20 V is 10 % fast
     assert seed.calls <= 3
 
 
 def test_next_band_near_the_target_is_simulated():
     # band 1 at 0.20 V reads 7.95 GHz, inside the margin, so it is read and chosen
-    guides = nominal_guides(TableRing())
-    seed = ShiftedRing(7.95e9 / (10.5e9 / 1.09 - 0.9e9))
+    guides = nominal_guides(CurvedRing())
+    seed = ScaledRing(7.95e9 / (10.5e9 / 1.09 - 0.9e9))
     band, _, _ = duty.tune_end(seed, guides[True], 0.20, True, 0.20, 0.50)
     assert band == 1 == seed.band_for(0.20, True)
 
 
+@pytest.mark.parametrize("error", [0.995, 1.005])
+def test_a_band_table_off_by_less_than_the_margin_keeps_the_band_rule(error):
+    guides = nominal_guides(CurvedRing())
+    guides[True].bands = {code: value * (error if code < 2 else 1.0) for code, value in guides[True].bands.items()}
+    base = 10.5e9 / 1.09 - 0.9e9
+    # seeds whose band 1 at 0.20 V lies from 1.5 % below to 1.5 % above 7.96 GHz
+    for factor in np.linspace(0.985, 1.015, 13) * 7.96e9 / base:
+        seed = ScaledRing(factor)
+        band, _, _ = duty.tune_end(seed, guides[True], 0.20, True, 0.20, 0.50)
+        assert band == seed.band_for(0.20, True)
+
+
 def test_target_outside_the_window_fails():
-    guides = nominal_guides(TableRing())
+    guides = nominal_guides(CurvedRing())
     with pytest.raises(duty.MeasureError):
-        duty.tune_end(ShiftedRing(0.5), guides[True], 0.20, True, 0.20, 0.50)
+        duty.tune_end(ScaledRing(0.5), guides[True], 0.20, True, 0.20, 0.50)
 
 
 def test_retune_with_a_guide_moves_range_when_the_nominal_cannot_reach():
-    guides = nominal_guides(TableRing())
+    guides = nominal_guides(CurvedRing())
     rings = [ShiftedRing(0.5), ShiftedRing(1.0), ShiftedRing(1.2)]
     code, band, vctrl = duty.retune(rings, 0, guides[True].band, True, 0.20, 0.50, guides[True])
     assert code == 1
@@ -596,3 +640,12 @@ def test_drifting_warm_run_is_run_again_cold():
     (duty_p, _), _, _, stop, _ = duty.settled_duty(run, VDD / 2, windows())
     assert calls == [True, False] and stop == duty.DUTY_WINDOWS[0][0]
     assert duty_p == pytest.approx(47.0, abs=0.1)
+
+
+def test_window_top_from_the_supply_finds_its_readings():
+    # 0.7 - 0.2 is not 0.5 in floating point; readings are keyed on the rounded value
+    top = 0.7 - duty.WINDOW_MARGIN_V
+    guides = nominal_guides(CurvedRing(), 0.20, top)
+    seed = ScaledRing(1.02)
+    band, vctrl, frequency = duty.tune_end(seed, guides[False], top, False, 0.20, top)
+    assert band == seed.band_for(top, False) and abs(frequency - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
