@@ -54,11 +54,12 @@ WARM_FREQUENCY_WINDOWS = ((0.7e-9, 0.15e-9),)
 # own reading from 1.2 ns in every seed, so it only added a run.
 DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 # A seed's duty run starts from the nominal's settled state at the same window
-# end. The seed's own offsets in restore and the corrector still take about
-# 1.2 ns to settle from there, so the same nine cycles are read from 1.2 ns of
-# a 2.4 ns run. A seed that drifts more than SETTLED_PCT between the readings
-# from 0.8 and 1.2 ns is run again cold.
-WARM_DUTY_WINDOWS = ((2.4e-9, 1.2e-9, 0.8e-9),)
+# end. The seed's own offsets in restore and the corrector still settle from
+# there with about 0.33 ns, so the same nine cycles are read from 1.6 ns of a
+# 2.8 ns run. Read from 1.2 ns of 2.4 ns, the seeds at tt kept 2.6 % of their
+# distance from the nominal, up to 0.05 point. A seed that drifts more than
+# SETTLED_PCT between the readings from 1.2 and 1.6 ns is run again cold.
+WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
 SETTLED_PCT = 0.1
 MINIMUM_CYCLES = 8
 # A band's frequency is taken from the nominal ring's ratio to a band the seed

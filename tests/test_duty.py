@@ -636,7 +636,7 @@ def test_settled_warm_run_is_read_alone():
 
 
 def test_drifting_warm_run_is_run_again_cold():
-    run, calls = warm_then_cold(lambda t: 0.48 + 0.05 * np.exp(-t / 0.6e-9), lambda t: 0.47)
+    run, calls = warm_then_cold(lambda t: 0.48 + 0.05 * np.exp(-t / 1.0e-9), lambda t: 0.47)
     (duty_p, _), _, _, stop, _ = duty.settled_duty(run, VDD / 2, windows())
     assert calls == [True, False] and stop == duty.DUTY_WINDOWS[0][0]
     assert duty_p == pytest.approx(47.0, abs=0.1)
