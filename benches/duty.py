@@ -57,10 +57,12 @@ DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 # end. The seed's own offsets in restore and the corrector still settle from
 # there with about 0.33 ns, so the same nine cycles are read from 1.6 ns of a
 # 2.8 ns run. Read from 1.2 ns of 2.4 ns, the seeds at tt kept 2.6 % of their
-# distance from the nominal, up to 0.05 point. A seed that drifts more than
-# SETTLED_PCT between the readings from 1.2 and 1.6 ns is run again cold.
+# distance from the nominal, up to 0.05 point. A seed whose readings from 1.2
+# and 1.6 ns differ by more than WARM_SETTLED_PCT is run again cold. At ss the
+# warm reading sat up to 1.3 times that difference from the cold one.
 WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
 SETTLED_PCT = 0.1
+WARM_SETTLED_PCT = 0.03
 MINIMUM_CYCLES = 8
 # A band's frequency is taken from the nominal ring's ratio to a band the seed
 # has read, which varies by 0.1 % over the seeds at tt. It is simulated where
@@ -391,7 +393,7 @@ def settled_duty(run, level, windows=None):
         duties = [duty_pct(time, waves[name], level, start) for name in ("clkp", "clkn")]
         drift = max(abs(value - duty_pct(time, waves[name], level, earlier))
                     for value, name in zip(duties, ("clkp", "clkn")))
-        if drift <= SETTLED_PCT:
+        if drift <= (WARM_SETTLED_PCT if warm else SETTLED_PCT):
             break
     skew = skew_s(time, waves["clkp"], waves["clkn"], level, start)
     return duties, frequency_hz(time, waves["clk"], start), skew, stop, drift

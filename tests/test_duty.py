@@ -649,3 +649,14 @@ def test_window_top_from_the_supply_finds_its_readings():
     seed = ScaledRing(1.02)
     band, vctrl, frequency = duty.tune_end(seed, guides[False], top, False, 0.20, top)
     assert band == seed.band_for(top, False) and abs(frequency - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+
+
+def test_warm_run_drifting_less_than_a_cold_one_may_still_be_run_again():
+    # 3 % decaying with 0.6 ns moves the warm reading by about 0.05 point
+    # between 1.2 and 1.6 ns: settled for a cold run, not for a warm one
+    run, calls = warm_then_cold(lambda t: 0.48 + 0.03 * np.exp(-t / 0.6e-9), lambda t: 0.47)
+    *_, drift = duty.settled_duty(run, VDD / 2, windows()[:1])
+    assert duty.WARM_SETTLED_PCT < drift < duty.SETTLED_PCT
+    run, calls = warm_then_cold(lambda t: 0.48 + 0.03 * np.exp(-t / 0.6e-9), lambda t: 0.47)
+    duty.settled_duty(run, VDD / 2, windows())
+    assert calls == [True, False]
