@@ -63,6 +63,10 @@ DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
 SETTLED_PCT = 0.1
 WARM_SETTLED_PCT = 0.03
+# At ss a warm reading sat up to three times its own movement from the cold
+# reading, 0.08 to 0.18 point where it moved by 0.04 to 0.1, so every seed's
+# duty run at ss is cold.
+COLD_DUTY_CORNERS = ("ss",)
 MINIMUM_CYCLES = 8
 # A band's frequency is taken from the nominal ring's ratio to a band the seed
 # has read, which varies by 0.1 % over the seeds at tt. It is simulated where
@@ -768,7 +772,8 @@ def main():
                                      step=step, state=state))
 
             # a seed moved to another range runs cold, since the nominal's state is of its own range
-            windows = [(*window, True) for window in WARM_DUTY_WINDOWS] if seed_range == range_code else []
+            warm = seed_range == range_code and corner.name not in COLD_DUTY_CORNERS
+            windows = [(*window, True) for window in WARM_DUTY_WINDOWS] if warm else []
             windows += [(*window, False) for window in DUTY_WINDOWS]
             (duty_p, duty_n), frequency, skew, stop, drift = settled_duty(run, vdd / 2, windows)
             if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
