@@ -403,6 +403,14 @@ def settled_duty(run, level, windows=None):
     return duties, frequency_hz(time, waves["clk"], start), skew, stop, drift
 
 
+def duty_windows(corner, nominal_range):
+    """The duty runs to try in turn: warm, then cold. A seed moved out of the
+    nominal's range runs cold, since the saved state is of the nominal's range."""
+    warm = nominal_range and corner not in COLD_DUTY_CORNERS
+    windows = [(*window, True) for window in WARM_DUTY_WINDOWS] if warm else []
+    return windows + [(*window, False) for window in DUTY_WINDOWS]
+
+
 # TUNING
 class Ring:
     """Ring through restore, frequency by band and vctrl in one coarse range."""
@@ -771,10 +779,7 @@ def main():
                                 deck(header, netlist, names, band, vctrl, stop, vdd, start, seed_range,
                                      step=step, state=state))
 
-            # a seed moved to another range runs cold, since the nominal's state is of its own range
-            warm = seed_range == range_code and corner.name not in COLD_DUTY_CORNERS
-            windows = [(*window, True) for window in WARM_DUTY_WINDOWS] if warm else []
-            windows += [(*window, False) for window in DUTY_WINDOWS]
+            windows = duty_windows(corner.name, seed_range == range_code)
             (duty_p, duty_n), frequency, skew, stop, drift = settled_duty(run, vdd / 2, windows)
             if abs(frequency - TARGET_HZ) > 0.005 * TARGET_HZ:
                 raise MeasureError(f"{folder}: duty run at {frequency / 1e9:.3f} GHz")

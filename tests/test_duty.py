@@ -625,7 +625,7 @@ def warm_then_cold(duty_p, cold_p):
 
 
 def windows():
-    return [(*window, True) for window in duty.WARM_DUTY_WINDOWS] + [(*window, False) for window in duty.DUTY_WINDOWS]
+    return duty.duty_windows("tt", True)
 
 
 def test_settled_warm_run_is_read_alone():
@@ -660,3 +660,11 @@ def test_warm_run_drifting_less_than_a_cold_one_may_still_be_run_again():
     run, calls = warm_then_cold(lambda t: 0.48 + 0.03 * np.exp(-t / 0.6e-9), lambda t: 0.47)
     duty.settled_duty(run, VDD / 2, windows())
     assert calls == [True, False]
+
+
+def test_ss_and_a_moved_range_run_cold():
+    assert [window[-1] for window in duty.duty_windows("tt", True)] == [True, False]
+    assert [window[-1] for window in duty.duty_windows("ff", True)] == [True, False]
+    assert [window[-1] for window in duty.duty_windows("ss", True)] == [False]
+    assert [window[-1] for window in duty.duty_windows("tt", False)] == [False]
+    assert duty.duty_windows("ss", True)[0][:3] == duty.DUTY_WINDOWS[0]
