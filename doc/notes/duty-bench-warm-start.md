@@ -94,7 +94,11 @@ towards the cold reading within its 2.8 ns, and the cause is not traced. Every
 duty run at ss is now cold (e9f74b4), and its tuning runs stay warm.
 
 At tt no kept reading moved by more than 0.028 point (8d2708c), and every
-seed sits within 0.024 point of the bench before.
+seed sits within 0.024 point of the bench before. At ff the bench of e9f74b4
+was run once more with ff added to the cold corners in a scratch copy (not
+committed): every seed's cold reading sat within 0.016 point of its warm one
+in the run of c458acd (48.938 to 52.281 %, 29.8 core-minutes and 29.9 minutes
+at a load of about 8).
 
 ## Runs
 
@@ -108,10 +112,15 @@ recorded for the bench. Tuning runs are the seeds' own, without the nominal's.
 | tt | f06a9c6 (bench before, two workers) | 48.837 to 52.037 | 48.89 to 51.99 | 1.77 | 64 | 294 | 13.3 | 22.2 |
 | tt | 8d2708c | 48.834 to 52.045 | 48.89 to 51.99 | 1.76 | 7 | 243 | 17.3 | 17.2 |
 | ss | 8d2708c | 48.395 to 51.315 | 48.51 to 51.22 | 1.96 | 50 | 191 | 20.4 | 20.3 |
-| ss | SS_COMMIT | SS_DUTY | 48.51 to 51.22 | SS_SKEW | SS_COLD | SS_TUNE | SS_WALL | SS_CORE |
+| ss | e9f74b4 | 48.395 to 51.315 | 48.51 to 51.22 | 1.96 | 64 | 191 | 14.7 | 14.7 |
 | ff | c458acd | 48.944 to 52.279 | 48.94 to 52.28 | 1.57 | 0 | 282 | 24.2 | 24.0 |
+
+The rows of the bench as it stands are tt at 8d2708c, ss at e9f74b4 and ff at
+c458acd. The later commits change nothing at tt and ff: no warm run kept at
+ff moved by more than 0.017 point, and only ss runs cold.
 
 The aim of about 6 core-minutes a corner is not reached. The nine cycles read
 with obuf at a 2 ps step cost about 4 s a seed and end at tt, 4.3 core-minutes
 a corner by themselves, and the settling before them and the tuning runs cost
-as much again. ff runs at a 1 ps step and costs about half as much again as tt.
+as much again. ff runs at a 1 ps step and costs about half as much again as
+tt, and ss runs every duty run cold.
