@@ -70,6 +70,17 @@ TRANSISTOR_VNTOL = (1e-5, 1e-4)
 # first acted (4 ps) or 137.5 ps after the wake-up reference edge (5 and 6 ps).
 SETTLING_MAX_STEP = 3e-12
 
+# CHARGE TOLERANCE
+# The sampler's sense amplifier holds well under 1 fC on its internal nodes,
+# so at the default chgtol of 10 fC the truncation-error test never limits a
+# step there, a step lands across its edges and the run stops on a time step
+# too small. The test's floor is reltol x chgtol, and the settling decks
+# (default reltol) take 1e-17 C. The all-transistor decks (reltol 1e-4) take
+# 1e-16 C, the same floor, at ff only, the one corner where they stopped.
+SETTLING_CHGTOL = 1e-17
+TRANSISTOR_CHGTOL = 1e-16
+TRANSISTOR_CHGTOL_CORNERS = ("ff",)
+
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
 # DTC's run latch starts reset and the sampler's output latch starts set to
@@ -153,7 +164,7 @@ def defined_cells(corner):
     return set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
 
 
-def header(corner, cells, reltol=None, method="trap", vntol=None):
+def header(corner, cells, reltol=None, method="trap", vntol=None, chgtol=None):
     """Title-less head of a deck: corner, cells, supply and options. Cells
     that the sign-off netlist leaves out (the parents of listed cells) are
     included from blocks/."""
@@ -172,6 +183,8 @@ def header(corner, cells, reltol=None, method="trap", vntol=None):
         # At reltol 1e-4 the bias core's operating point converges only with
         # vntol raised to 10 uV.
         options += f" reltol={reltol:g} vntol={vntol or TRANSISTOR_VNTOL[0]:g}"
+    if chgtol:
+        options += f" chgtol={chgtol:g}"
     return lines + [options]
 
 
@@ -214,6 +227,24 @@ def ngspice(corner, name, deck, files=(), may_fail=()):
 
 
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed")
+
+
+def run_at_vntol(corner, name, deck, files, tolerances):
+    """Runs deck(folder, vntol) at each of `tolerances` in turn while its
+    operating point fails, and gives up on any other failure. Returns the
+    log, the seconds taken and the folder."""
+    for index, vntol in enumerate(tolerances):
+        folder = name if index == 0 else f"{name}_vntol{vntol:g}"
+        try:
+            text, seconds = ngspice(corner, folder, deck(folder, vntol), files)
+            return text, seconds, corner.folder / folder
+        except BenchError:
+            if index + 1 == len(tolerances) or not failed_on(corner.folder / folder,
+                                                             OPERATING_POINT_FAILED):
+                raise
+            print(f"{name}: the operating point failed at vntol "
+                  f"{vntol or TRANSISTOR_VNTOL[0]:g} V; run again at {tolerances[index + 1]:g} V",
+                  flush=True)
 
 
 def failed_on(folder, markers):
@@ -892,20 +923,11 @@ def fit_divider(corner, tuning, bias_point):
     names = [f"div{rise}" for rise in range(1, DIVIDER_TEST_EDGE + 2)]
     names += ["fall", "clock", "last_clk"]
     vvp = compile_tester(corner)
-    for index, vntol in enumerate(TRANSISTOR_VNTOL):
-        folder = "divider" if index == 0 else f"divider_vntol{vntol:g}"
-        try:
-            text, _ = ngspice(corner, folder, divider_deck(corner, tuning, bias_point, vvp, vntol),
-                              [vvp])
-            break
-        except BenchError:
-            if index + 1 == len(TRANSISTOR_VNTOL) or not failed_on(corner.folder / folder,
-                                                                   OPERATING_POINT_FAILED):
-                raise
-            print(f"divider: the operating point failed at vntol {vntol:g} V; run again at "
-                  f"{TRANSISTOR_VNTOL[index + 1]:g} V", flush=True)
+    text, _, folder = run_at_vntol(
+        corner, "divider", lambda _, vntol: divider_deck(corner, tuning, bias_point, vvp, vntol),
+        [vvp], TRANSISTOR_VNTOL)
     reference = measures(text, names)
-    tested = tested_cycles(corner.folder / folder / "divider.txt", len(DIVIDER_OFFSETS))
+    tested = tested_cycles(folder / "divider.txt", len(DIVIDER_OFFSETS))
     # Each change's offset is read back against the edge that would end its
     # cycle at modulus 25, from the div edge that began it, both in the
     # tester's time: with the MMD's delay near a whole clk period the tester
@@ -1002,6 +1024,12 @@ class Timing:
     start_point: tuple = ()     # (node, volts) given as .nodeset
 
 
+def charge_tolerance(corner, settling):
+    if settling:
+        return SETTLING_CHGTOL
+    return TRANSISTOR_CHGTOL if corner.name in TRANSISTOR_CHGTOL_CORNERS else None
+
+
 def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False, vntol=None):
     vdd = corner.vdd
     icp_width = bus_width("cp", "icp")
@@ -1010,7 +1038,8 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
     if not settling:
         cells += ["vtoi", "ring", "restore", "mmd", "obuf"]
     lines = [f"closed loop, {run} run"]
-    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL, vntol=vntol)
+    lines += header(corner, cells, None if settling else TRANSISTOR_RELTOL, vntol=vntol,
+                    chgtol=charge_tolerance(corner, settling))
     lines += [
         "* REFERENCE AND CONTROLS",
         reference_source(vdd, timing.first_reference, timing.stop, timing.leads),
@@ -1251,19 +1280,10 @@ class Run:
 def run_deck(corner, name, timing, vctrl, lock, vvp, settling):
     """A closed-loop run; an all-transistor one whose operating point fails is
     run again at the next vntol."""
-    tolerances = [None] if settling else list(TRANSISTOR_VNTOL)
-    for index, vntol in enumerate(tolerances):
-        folder = name if index == 0 else f"{name}_vntol{vntol:g}"
-        try:
-            text, seconds = ngspice(corner, folder, loop_deck(corner, folder, timing, vctrl, lock,
-                                                              vvp, settling, vntol=vntol), [vvp])
-            return text, seconds, corner.folder / folder
-        except BenchError:
-            if index + 1 == len(tolerances) or not failed_on(corner.folder / folder,
-                                                             OPERATING_POINT_FAILED):
-                raise
-            print(f"{name}: the operating point failed at vntol {vntol or TRANSISTOR_VNTOL[0]:g} V;"
-                  f" run again at {tolerances[index + 1]:g} V", flush=True)
+    return run_at_vntol(
+        corner, name, lambda folder, vntol: loop_deck(corner, folder, timing, vctrl, lock, vvp,
+                                                      settling, vntol=vntol),
+        [vvp], [None] if settling else TRANSISTOR_VNTOL)
 
 
 def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):

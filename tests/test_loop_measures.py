@@ -574,3 +574,51 @@ def test_solve_line_needs_the_bias_nodes(tmp_path, monkeypatch):
     line = loop.solve_line(corner, "line", None, 0.37)
     assert line.volts == pytest.approx(0.35)
     assert line.bias_point == (("xbias.charge", 0.735),)
+
+
+# CHARGE TOLERANCE
+def test_charge_tolerance_by_deck_and_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd a b\n.ends\n")
+    corners = {name: SimpleNamespace(name=name, header=tmp_path / "header.spice", netlist=netlist)
+               for name in ("tt", "ss", "ff")}
+    for corner in corners.values():
+        assert loop.charge_tolerance(corner, True) == 1e-17
+    assert loop.charge_tolerance(corners["ff"], False) == 1e-16
+    assert loop.charge_tolerance(corners["tt"], False) is None
+    assert loop.charge_tolerance(corners["ss"], False) is None
+    # the floor of the truncation test, reltol x chgtol, is the same in both kinds of deck
+    assert loop.TRANSISTOR_RELTOL * loop.TRANSISTOR_CHGTOL == pytest.approx(1e-3 * loop.SETTLING_CHGTOL)
+    options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-16)[-1]
+    assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-16")
+    assert "chgtol" not in loop.header(corners["tt"], ["pfd"], loop.TRANSISTOR_RELTOL)[-1]
+
+
+def test_fit_divider_reads_the_log_of_its_retried_run(tmp_path, monkeypatch):
+    text = ("C 2322853 18 -1\nC 5474853 25 -1\nC 8626853 25 -1\nP 11476853 0\n"
+            "C 12030853 27 0\nP 14754853 1\nC 15307853 26 1\nP 17905853 2\n"
+            "C 18585853 26 2\nP 21057853 3\nC 21863853 26 3\nP 24209853 4\n"
+            "C 25141853 26 4\nC 28293853 25 -1\n")
+    reference = {"div1": 2.32098e-09, "div2": 5.4727e-09, "div3": 8.62402e-09,
+                 "fall": 5.4727e-09 + 16 * 1.26069e-10, "clock": 1.26069e-10,
+                 "last_clk": 5.36073e-09}
+    calls = []
+
+    def fake(corner, name, deck, files=()):
+        calls.append(name)
+        folder = tmp_path / name
+        folder.mkdir()
+        if name == "divider":
+            (folder / "run.err").write_text("Error: Transient op failed, timestep too small\n")
+            (folder / "divider.txt").write_text("garbled\n")
+            raise loop.BenchError("ngspice exited with 1")
+        (folder / "divider.txt").write_text(text)
+        return "", 1.0
+
+    monkeypatch.setattr(loop, "compile_tester", lambda corner: tmp_path / "t.vvp")
+    monkeypatch.setattr(loop, "ngspice", fake)
+    monkeypatch.setattr(loop, "measures", lambda text, names: reference)
+    monkeypatch.setattr(loop, "divider_deck", lambda *args: "")
+    fit = loop.fit_divider(SimpleNamespace(folder=tmp_path), None, None)
+    assert calls == ["divider", "divider_vntol0.0001"]
+    assert fit.read_offset == pytest.approx(2.89, abs=0.01)
