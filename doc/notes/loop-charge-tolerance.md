@@ -65,6 +65,29 @@ through.
 The bench took 78.0 minutes and 135.6 core-minutes. The paired runs took
 250 s a cycle and 42.7 CPU-minutes each, and were the bench's longest path.
 
+## The bench at tt
+
+`signoff sim signoff/dtcpll.toml loop --corner tt` on commit 0fd8c9f, at a
+machine load of 5 to 8. At tt the all-transistor decks keep the default
+tolerance, so the change from 1e-16 to 1e-15 at ff does not touch this run.
+
+| figure | tt, 0fd8c9f | tt, check run of 3c50931 |
+|---|---|---|
+| `locked` | 1 (final mean -5.59 ps after 87.49, spread 1.44, drift 0.066) | none, stopped at 221 ns |
+| `step_err_pct` | 7.13 | none |
+| `count_ok`, `sign_ok` | 1, 1 (40.00 to 23.64 ps, vctrl 1.692 mV apart) | the same |
+| `start_error_pct` | -0.0132 | -0.0132 |
+| `power_mw` | 3.307 | 3.307 |
+| settling run, a cycle | 15.79 s | |
+| paired runs, a cycle | 51.4 and 51.6 s | 114.6 and 115.8 s |
+| fits | 5.2 min | 10.9 min |
+| bench | 32.3 min, 61.0 core-minutes | 49.4 min, 61.0 core-minutes |
+
+The settling run went past 221 ns and ran through. The fit and the paired
+runs gave the check run's figures exactly. The bench is within half of its
+100 minutes at this load, and it still misses the aim of 40 core-minutes a
+corner by 21: the settling run and the two paired runs take about 46 of them.
+
 ## The paired runs at 1e-15
 
 The +20 ps deck of the check run of 3c50931 at ff (the same blocks and lock
