@@ -86,7 +86,8 @@ tolerance, so the change from 1e-16 to 1e-15 at ff does not touch this run.
 The settling run went past 221 ns and ran through. The fit and the paired
 runs gave the check run's figures exactly. The bench is within half of its
 100 minutes at this load, and it still misses the aim of 40 core-minutes a
-corner by 21: the settling run and the two paired runs take about 46 of them.
+corner by 21. Most of it is the settling run (26 minutes of wall time on one
+thread) and the two paired runs (12 minutes each).
 
 ## The paired runs at 1e-15
 
