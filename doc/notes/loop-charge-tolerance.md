@@ -89,6 +89,13 @@ runs gave the check run's figures exactly. The bench is within half of its
 corner by 21. Most of it is the settling run (26 minutes of wall time on one
 thread) and the two paired runs (12 minutes each).
 
+## The settling run at ss
+
+The bench was not run at ss. The settling deck of the check run of 3c50931
+at ss, which that run had left at 281 ns when it was stopped, was run alone
+with `chgtol=1e-17` added and ran through all 317.7 ns in 23 CPU-minutes.
+Its edges were not judged, so ss has no new loop figure.
+
 ## The paired runs at 1e-15
 
 The +20 ps deck of the check run of 3c50931 at ff (the same blocks and lock
