@@ -325,9 +325,10 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - Row ``bias_line_shift``: 1.33, 2.95 and 0.56 mV at tt, ss and ff
        against 5; ``bias.settle_fast_us`` 1.30 us at ss, unchanged, so the
        sequencer's 3.3 us wait holds (bias deck at d0c037d). The vco deck
-       with ``fast`` low reaches 8.640 GHz at ss 125 C, 8.0 % over 8.0 GHz
-       (vco deck at ss on d0c037d). The loop, model, duty, dtc and wl2
-       benches run the line as the loop does. The tuning path's noise was
+       with ``fast`` low reaches 8.659 GHz at ss 125 C, 8.2 % over 8.0 GHz
+       (vco deck at ss, signoff sim of 491a0d5), and the range rows are met
+       at tt, ss and ff at both temperature ends in that state. The loop,
+       model, duty and dtc benches run the line as the loop does. The tuning path's noise was
        not rerun by the noise bench on the new line outside the model bench;
        the model bench prints ``noise_tuning_hz_rthz`` 36.2, 34.0 and 36.7
        Hz/rtHz at tt, ss and ff on it (check run of 3c50931). The wl2 bench
@@ -353,16 +354,20 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        and the settling pre-run stops.
      - high
      - Operating points from the line's own point and the bias block's nodes
-       as ``.nodeset``, a second vntol where a point fails, the pump sweep as
-       a last resort (``doc/notes/loop-ff-start.md``).
-     - Open. The points converge at ff, but the settling pre-run stops at
-       3.687 ns and the +20 ps run 105 ps after a reference edge, where the
-       sampler's sense amplifier switches; its nodes hold well under 1 fC
-       against the default charge tolerance of 10 fC. The pre-run's deck runs
-       through at 1e-17 C; the all-transistor runs cost about four times as
-       much there, so the tolerance is not set yet. In the check run of
-       3c50931 the tt settling run stopped the same way at 221 ns
-       (``loop-ss-ff``, ``doc/notes/sampler-loop-charge-tolerance.md``).
+       as ``.nodeset``, a second vntol where a point fails
+       (``doc/notes/loop-ff-start.md``). The settling decks run at a charge
+       tolerance of 1e-17 C at every corner and the all-transistor decks at
+       1e-15 C at ff, since the sampler's sense-amplifier nodes hold well
+       under 1 fC against the default 10 fC
+       (``doc/notes/sampler-loop-charge-tolerance.md``,
+       ``doc/notes/loop-charge-tolerance.md``).
+     - Loop bench at ff (signoff sim of 0fd8c9f, paired runs at 1e-16 C):
+       ``locked`` 1, mean -8.25 ps after a step of 87.42 ps,
+       ``step_err_pct`` 7.05, ``count_ok`` and ``sign_ok`` 1 (pair 39.98 to
+       22.07 ps); at tt the settling run now runs through (``locked`` 1,
+       7.13 %). ``tests/test_loop_measures.py`` holds each deck's
+       tolerance. ss on these decks and ff at 1e-15 C come from the CI run
+       named in the README.
    * - N17
      - ``locked`` passes an error held flat at the step or grown past it.
      - high
@@ -402,16 +407,20 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
    * - N21
      - Benches put ideal parts between blocks and light loads on outputs.
      - medium
-     - The bias block in the vco and duty decks with ``fast`` low; ``clk``
-       into the divider's input buffer and the obuf.
-     - Partly open. The vco and duty decks run that way
-       (``doc/notes/vco-fast-low-real-loads.md``). The dtc deck with the
-       bias block's ``ib`` and ``divd`` into the PFD's and sampler's inputs
-       missed ``dtc_settle`` and ``dtc_inl_bow`` at ss by hand and named a
-       subcircuit the sign-off's netlist does not carry, so the deck keeps its
-       landed form (``dtc-deck-real-loads``); the wl2 bench keeps its landed
-       decks (``wl2-landed-decks``); the obuf deck still holds the line with an
-       ideal source (``obuf-deck-line``).
+     - The bias block in the vco, duty and dtc decks with ``fast`` low;
+       ``clk`` into the divider's input buffer and obuf's input stage;
+       ``divd`` into the sampler and a copy of the PFD's divd inverters;
+       ``ib_dtc`` moved from the PTAT law to VDD/R, the law the DTC's start
+       window was sized on (``doc/notes/dtc-bias-vdd-over-r.md``).
+     - The vco deck meets the range rows at every corner and temperature end
+       (``doc/notes/vco-deck-staircase.md``, tests in
+       ``tests/test_wl2.py``); the dtc deck meets ``dtc_range``,
+       ``dtc_settle`` and ``dtc_inl_bow`` at every corner and end, bow at
+       most 0.43 ps and settle at most 0.7 ns (``tests/test_dtc_deck.py``,
+       signoff sim of 07e0d24 to 1de02c7). Open: the wl2 bench keeps its
+       landed decks (``wl2-landed-decks``), the obuf deck holds the line
+       with an ideal source (``obuf-deck-line``), and the model bench's own
+       DTC deck loads ``divd`` with 3 fF (``model-dtc-loads``).
    * - N22
      - The ring's noise is better than a ring can be: the kit's cards carry
        no excess channel noise.
