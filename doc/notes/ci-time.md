@@ -49,3 +49,43 @@ A whole run on these blocks is estimated at 90 to 100 minutes and 550 to 650
 core-minutes, against 45 minutes and the aim of 240 core-minutes: the vco
 deck's operating points and step limit, the wl2 bench's fast-low decks and
 the settling run's step limit are the places to cut next.
+
+## The cuts of 21 December and the run of a44209f
+
+Four benches were cut without dropping a row or weakening a measure:
+- the vco deck runs one operating point and one transient a setting, with
+  vctrl stepped through the four window points and `clk` into obuf's input
+  stage: 5.2 to 9.3 core-minutes a corner and temperature against 21 to 24
+  (`doc/notes/vco-deck-staircase.md`);
+- the duty bench starts every seed from the nominal ring's saved state and
+  runs one worker: 14.7 to 24.0 core-minutes a corner against about 22
+  (`doc/notes/duty-bench-warm-start.md`);
+- the wl2 bench's oscillator decks use the same staircase: 7 to 9
+  core-minutes a corner;
+- the loop bench's settling decks run at a charge tolerance of 1e-17 C, so
+  they run through at every corner, at about 17 % more CPU time.
+
+`.ci/run` on a clean clone of a44209f with an empty HOME took 87.3 minutes
+and 641 core-minutes, and ended `SIGNOFF FAIL` on the four loop rows at ff
+(`doc/notes/loop-charge-tolerance.md`). pytest passed (613, 6 listed
+misses) in 55 s. CI's load stood at 13 to 14 for the first 40 minutes and
+about 10 after.
+
+| bench | wall (min) by corner | core-minutes |
+|---|---|---|
+| loop | 57.6 tt, 55.4 ss, 63.6 ff | 69.7, 68.6, 101.2 |
+| duty | 29.8 tt, 26.0 ss, 41.2 ff | 17.4, 15.2, 28.4 |
+| model | 19.9 tt, 17.6 ss, 21.1 ff | 22.8, 19.8, 23.9 |
+| vco (nine runs) | 5.6 to 16.6 each | at most the wall time |
+| dtc (six runs) | 11.5 to 16.6 each | at most the wall time |
+| div, cp, cp_pulse, sampler | 4.3 to 11.1 each | at most the wall time |
+| wl2 | 6.7 tt, 7.0 ss, 5.8 ff | at most the wall time |
+| logic | 7.5 | 10.9 |
+
+The loop bench is the longest path and 240 of the 641 core-minutes. The vco
+deck ran three more times at the corners' own temperatures for the one
+stretch row read there (`kvco_lock`); that row is now read at the
+temperature ends as the others, which removes those runs. Each bench's
+`minutes` is at least twice its wall time in this run. The next levers are
+the loop bench's two ten-cycle paired runs and its settling run, and then
+the model and duty benches.

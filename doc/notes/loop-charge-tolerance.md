@@ -112,3 +112,20 @@ The ff figures above come from the 1e-16 run, and the whole bench has not yet
 been run at 1e-15. At 1e-15 the transistor path at ff should end about when
 the settling run does, so the bench should take about 47 minutes at a load of
 8 to 10.
+
+## The whole bench at 1e-15 in CI
+
+In the check run of a44209f (`.ci/run` on a clean clone, load about 14) the
+ff bench ran the paired runs at 1e-15 on the blocks of this commit, whose
+DTC current now follows VDD/R. The -20 ps run ran through. The +20 ps run
+stopped at 34.3 ns of 44.6, with singular-matrix warnings at the pump's
+`xcp.cascode_p`, so `vctrl_end` had no value and the bench exited 1, which
+voided every ff figure. The settling run had already printed `locked` 1
+(mean -8.21 ps after 87.40 ps) and a step error of 7.18 %. The bench took
+63.6 minutes and 101.2 core-minutes.
+
+So the tolerance that lets the +20 ps run through at ff costs about 80
+minutes a bench (1e-16), and the one that fits CI's time (1e-15) does not
+hold on these blocks. The four loop rows stay pending at ff. The next step
+is the `xcp.cascode_p` node itself, which at ff leaves the regime where the
+cascode is on during the run's late pulses, rather than the tolerance.
