@@ -127,5 +127,5 @@ voided every ff figure. The settling run had already printed `locked` 1
 So the tolerance that lets the +20 ps run through at ff costs about 80
 minutes a bench (1e-16), and the one that fits CI's time (1e-15) does not
 hold on these blocks. The four loop rows stay pending at ff. The next step
-is the `xcp.cascode_p` node itself, which at ff leaves the regime where the
-cascode is on during the run's late pulses, rather than the tolerance.
+is to trace what happens at `xcp.cascode_p` where the run stopped, which has
+not been done.
