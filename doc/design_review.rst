@@ -446,18 +446,21 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        time-outs.
      - high
      - The loop's and the model's rows first, so their benches start at
-       once; the loop bench's fits cut to what it uses (3 to 4 minutes from
-       13); the model bench's sweeps cut to what the model reads; every
-       command bench prints each figure as it has it and its core-minutes;
-       CI prints each bench's wall time and core-minutes
-       (``benches/run_times.py``).
-     - Open. In the check run of 3c50931 (clean clone, empty HOME, stopped
-       at 57 minutes by a restart of its shell) the loop bench took 49.4 and
-       52.2 minutes at tt and ff, the model bench 24.3 to 30.9 minutes and
-       22.6 to 28.4 core-minutes, at a load of 15 to 20 on eight cores; the
-       vco deck with ``fast`` low, the whole obuf and a 1 ps step costs 21 to
-       24 core-minutes a corner and temperature. The whole run is estimated
-       at 90 to 100 minutes (``ci-time``, ``doc/notes/ci-time.md``).
+       once; the loop bench's fits cut to what it uses; the model bench's
+       sweeps cut to what the model reads; the vco deck one transient a
+       setting; the duty bench started from the nominal ring's saved state
+       with one worker; every command bench prints each figure as it has it
+       and its core-minutes; CI prints each bench's wall time and
+       core-minutes (``benches/run_times.py``); each bench's ``minutes`` at
+       least twice its wall time in the check run.
+     - Open. The check run of a44209f (clean clone, empty HOME) took 87.3
+       minutes and 641 core-minutes; the loop bench 55.4 to 63.6 minutes and
+       240 core-minutes over its three corners is the longest path and the
+       largest share (``ci-time``, ``loop-run-time``,
+       ``doc/notes/ci-time.md``). The vco deck fell from 21 to 24
+       core-minutes a corner and temperature to 5.2 to 9.3
+       (``doc/notes/vco-deck-staircase.md``), the duty bench from about 22
+       to 14.7 to 24.0 (``duty-run-time``).
    * - N26
      - The fracpll cross-check ran on made-up loops, and the README named the
        wrong worst corner.

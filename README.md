@@ -40,82 +40,90 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from the check run of commit 3c50931: `.ci/run` on a
-clean clone with an empty HOME, 21 December 2026. pytest passed (556, with 6
-listed misses), and `signoff run signoff/dtcpll.toml` ran for 57 minutes
-before the run was stopped by a restart of the shell that had started it,
-so the vco, wl2, dtc and block decks and the duty bench at ff have no figure
-from it. Rows without a figure from that run name the run they come from.
-Every circuit figure is from transistors on the schematic (nothing is drawn
-on ASAP7). Model figures come from the sampled and linear model, with
-parameters that the model bench measures on the block netlists at the same
-corner in the same run. Temperature ends are -40 and 125 C.
+The figures below come from the check run of commit a44209f: `.ci/run` on a
+clean clone with an empty HOME, 21 December 2026. pytest passed (613, with 6
+listed misses), and `signoff run signoff/dtcpll.toml` ended `SIGNOFF FAIL`
+only on the four loop rows at ff, which are now in `signoff/pending`; every
+other failed item was already listed. Every circuit figure is from
+transistors on the schematic (nothing is drawn on ASAP7). Model figures come
+from the sampled and linear model, with parameters that the model bench
+measures on the block netlists at the same corner in the same run.
+Temperature ends are -40 and 125 C; the range and DTC rows are read at both.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| highest band frequency at ss 125 C with `fast` low (GHz) | >= 8.0 | | 8.640 | | transistors, vco deck by hand at d0c037d | met, 8.0 % over |
-| lowest / highest band frequency (GHz), -40 C | <= 7.0 / >= 8.0 | | 2.797 / 9.772 | 6.492 / 18.649 | transistors, vco deck by hand at d0c037d | met |
-| least band overlap (%), -40 / 125 C | >= 30 | | 41.7 / 38.4 | 59.1 / 56.4 | transistors, vco deck by hand at d0c037d | met |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.006 | 1.017 | 0.969 | model, from `.noise` and impulse sensitivity | met |
-| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.367 | 1.385 | 1.326 | model | met |
-| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.39 | -41.29 | -51.96 | model | met |
+| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.221 / 4.177 | 2.799 / 2.789 | 6.495 / 6.318 | transistors, vco deck with `fast` low | met |
+| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.64 / 11.95 | 9.794 / 8.659 | 18.67 / 16.15 | transistors, vco deck | met, 8.2 % over at ss 125 C |
+| least band overlap (%), -40 / 125 C | >= 30 | 51.3 / 48.0 | 42.7 / 38.9 | 59.6 / 56.8 | transistors, vco deck | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.068 | 1.326 | 0.858 | model, from `.noise` and impulse sensitivity | met |
+| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.456 | 1.828 | 1.166 | model | met |
+| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.26 | -48.40 | -52.04 | model | met |
 | phase margin, worst pairing and draw (deg) | >= 55 | 67.61 | 66.30 | 64.62 | model | met |
-| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.179 (draws 4.022, 4.179) | 4.450 | 4.426 | model | met |
-| lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.52 / 0.23 | 48.50 / 0.75 | 31.39 / 0.58 | model, worst of 8 seeds after | |
-| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.84 to 52.04 | 48.40 to 51.31 | 48.94 to 52.28 (`signoff sim` of 0347ba8) | transistors, duty bench | met |
+| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.180 (draws 4.022, 4.180) | 4.449 | 4.426 | model | met |
+| lock from cold start (us) | <= 40 | 34.80 | 38.08 | 36.44 | model around the RTL in cocotb | met |
+| DTC gain error before / after LMS (%) | reported | 6.44 / 0.32 | 52.59 / 0.28 | 30.99 / 0.22 | model, worst of 8 seeds after | |
+| DTC span (ps), -40 / 125 C | >= 160 | 308.5 / 310.3 | 440.2 / 443.5 | 201.1 / 202.2 | transistors, dtc deck on the bias block's `ib_dtc` | met |
+| DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.23 / 0.07 | 0.43 / 0.40 | 0.003 / 0.08 | transistors, dtc deck | met |
+| DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.5 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.40 to 51.31 | 48.94 to 52.28 | transistors, duty bench | met |
+| loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1, voided by the bench's exit | transistors, behavioural ring and divider, RTL in d_cosim | pending at ff |
+| model agreement over 80 cycles (%) | <= 20 | 7.18 | 8.13 | 7.18, voided | settling run against the model | pending at ff |
 | every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
 | correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.31 | 4.02 | | transistors, paired runs | met |
-| loop locks (settling run), 1 = yes | 1 | no figure | no figure | no figure | transistors, behavioural ring and divider, RTL in d_cosim | pending |
-| model agreement over 80 cycles (%) | <= 20 | no figure | no figure | no figure | settling run against the model | pending |
-| logic bench: failures, cases, reset unknowns, range flag | 0, >= 8, 0, 1 | 0, 31, 0, 1 | | | RTL in Icarus around the sampled model, logic bench at 1a5668c | met |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.99 | | transistors, paired runs | met |
+| PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, pending |
+| logic bench: failures, cases | 0, >= 8 | 0, 31 | | | RTL in Icarus around the sampled model | met |
 | flow rows | | | | | logic through OpenROAD | pending: not built |
 
-Jitter is worst at ss (1.017 ps, 1.385 ps with excess channel noise). The
-settling run now stops where the sampler's sense amplifier switches: at tt
-at 221 ns in that run, and at ff in its pre-run. Its nodes hold well under a
-femtocoulomb against ngspice's default charge tolerance of 10 fC, and the
-ff pre-run's deck runs through at 1e-17 C, but the all-transistor runs at
-that tolerance cost about four times as much, so it is not set yet
-(`doc/notes/sampler-loop-charge-tolerance.md`). On the blocks before the
-fixed header line's change the settling run locked at tt and ss and agreed
-with the model within 6.91 % and 7.27 % (runs of 922f587 and 7cb4685).
+Jitter is worst at ss (1.326 ps, 1.828 ps with excess channel noise). It
+rose from 1.017 ps at ss since the DTC's current moved from a PTAT law to
+VDD/R, which lengthens its start delay at ss 125 C from 137 to 399 ps and
+with it the ramp's noise; the DTC's jitter an edge (finding N23) comes after
+the release.
 
-The fixed header's filtered gate line now has its leakage off the megaohm
-path (1.04 MOhm on 240 pF with a `fast` charger): it moves 2.95 mV at ss
-between `fast` high and low (row `bias_line_shift`, bias deck at d0c037d),
-and every deck that runs the tuning path runs it with `fast` low. K_vco of the
-locking setting at tt is 3.06 GHz/V (model bench) and 3.01 GHz/V (loop bench)
-against the 2.994 the filter was sized from. The hold-tap counts run 1792
-cycles, so the calibrated gain stays within 5 % of the design whatever the
-counts' phases, and the model judges the bandwidth at the worse of the two
-extreme draws. The trim servo has one rule in the RTL and the model.
+The loop's settling decks now run at a charge tolerance of 1e-17 C, since
+the sampler's sense-amplifier nodes hold well under a femtocoulomb, and the
+settling run runs through at every corner. At ff the +20 ps paired run, at
+1e-15 C, stopped at 34.3 ns of 44.6, and the bench's exit voided its ff
+figures; at 1e-16 C every loop row was met at ff (signoff sim of 0fd8c9f)
+but the bench took 78 minutes (`doc/notes/loop-charge-tolerance.md`).
 
-Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
-of all 64 band settings at ss (settings no search chooses), the DTC deck with the bias block's
-`ib` and real loads on `divd` (kept in its landed form, since that deck
-named a subcircuit the sign-off's netlist does not carry),
-the pump deck's operating point at ff with the new line and its charger in
-the bias block, the loop's settling run, and CI's time. The wire-load bench
-keeps its landed decks and meets its rows at ss on the new bias block
-(`signoff sim` of 5a9dc28: top band 8.70 GHz, overlap 37.8 %, DTC span
-442.7 ps, first stage 20 GHz).
+The fixed header's filtered gate line has its leakage off the megaohm path
+(1.04 MOhm on 240 pF with a `fast` charger): it moves 1.33, 2.95 and 0.56 mV
+at tt, ss and ff between `fast` high and low (row `bias_line_shift`), and
+every deck that runs the tuning path runs it with `fast` low, `clk` into the
+divider's and obuf's input stages. The DTC deck runs on the bias block's
+`ib_dtc` with `divd` into the sampler and the PFD's divd inverters. The
+hold-tap counts run 1792 cycles, so the calibrated gain stays within 5 % of
+the design whatever the counts' phases, and the model judges the bandwidth
+at the worse of the two extreme draws. The trim servo has one rule in the
+RTL and the model.
+
+Missed, and listed in `signoff/pending`: the four loop rows at ff, the PFD
+reset pulse at ss, the span of all 64 band settings at ss (0.310 GHz against
+0.45, settings no search chooses), and CI's time. The wire-load bench keeps
+its landed decks and meets its rows at tt, ss and ff.
 
 ### CI time
 
-| bench | wall (min) at each corner | core-minutes |
+| bench | wall (min) at tt, ss, ff | core-minutes |
 |---|---|---|
-| loop | 49.4 (tt), more than 57 (ss), 52.2 (ff) | 61.0 (tt), 39.5 (ff) |
-| model | 29.2, 24.3, 30.9 | 27.1, 22.6, 28.4 |
-| duty | 28.7 (tt), 23.2 (ss) | |
-| logic | 4.1 (at 1a5668c, alone on a shared machine) | 8.0 |
+| loop | 57.6, 55.4, 63.6 | 69.7, 68.6, 101.2 |
+| duty | 29.8, 26.0, 41.2 | 17.4, 15.2, 28.4 |
+| model | 19.9, 17.6, 21.1 | 22.8, 19.8, 23.9 |
+| vco, nine runs | 5.6 to 16.6 each | at most the wall time |
+| dtc, six runs | 11.5 to 16.6 each | at most the wall time |
+| wl2 | 6.7, 7.0, 5.8 | at most the wall time |
+| div, cp, cp_pulse, sampler | 4.3 to 11.1 each | at most the wall time |
+| logic | 7.5 | 10.9 |
 
-These come from the check run of 3c50931 (`benches/run_times.py` on its run
-folders), at a load of 15 to 20 on eight cores. `.ci/run` prints its own
-wall time and core-minutes and this table for every bench. The whole run is
-estimated at 90 to 100 minutes, against the 45-minute budget and the aim of
-240 core-minutes (`ci-time`, `doc/notes/ci-time.md`).
+These come from the check run of a44209f (`benches/run_times.py` on its run
+folders), at a load of 13 to 14 on eight cores for its first 40 minutes and
+about 10 after. `.ci/run` took 87.3 minutes and 641 core-minutes, against the
+45-minute budget and the aim of 240 core-minutes (`ci-time`,
+`doc/notes/ci-time.md`); the loop bench is its longest path and 240 of its
+core-minutes. The vco deck's three runs at the corners' own temperatures
+are dropped since that run.
 
 Phase noise by source at ss, the worst corner for jitter, drawn from the
 loop and profiles of the model bench at ss in the check run of 3c50931
@@ -157,10 +165,10 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`): 26.5 minutes and 60.7 core-minutes at tt with the machine at a
-load of 5 to 7 (run of 922f587), and 49.4 minutes in the check run of 3c50931
-at a load of 15 to 20, its settling run and its paired all-transistor runs
-side by side (`doc/notes/loop-run-time.md`).
+(`make loop`): 32.3 minutes and 61.0 core-minutes at tt with the machine at a
+load of 5 to 8 (signoff sim of 0fd8c9f), and 57.6 minutes in the check run of
+a44209f at a load of about 14, its settling run and its paired
+all-transistor runs side by side (`doc/notes/loop-run-time.md`).
 
 Each block's shortest bench at the crossed corners (slow and cold, fast and
 hot at the slow supply, the passives at one extreme against the transistors
