@@ -366,8 +366,11 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        ``step_err_pct`` 7.05, ``count_ok`` and ``sign_ok`` 1 (pair 39.98 to
        22.07 ps); at tt the settling run now runs through (``locked`` 1,
        7.13 %). ``tests/test_loop_measures.py`` holds each deck's
-       tolerance. ss on these decks and ff at 1e-15 C come from the CI run
-       named in the README.
+       tolerance. Open at ff: in the check run of a44209f the settling run
+       locked at ff and every loop row was met at tt and ss, but the +20 ps
+       paired run at 1e-15 C stopped at 34.3 ns of 44.6 and the bench's exit
+       voided its ff figures (``dtcpll:spec:loop_count``,
+       ``doc/notes/loop-charge-tolerance.md``).
    * - N17
      - ``locked`` passes an error held flat at the step or grown past it.
      - high
