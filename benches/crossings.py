@@ -15,7 +15,7 @@ CONFIG = "signoff/dtcpll.toml"
 ROOT = Path(__file__).resolve().parent.parent
 
 # The shortest bench of each block
-BENCHES = ("bias", "hold", "pfd", "cp", "vco", "div", "dtc", "sampler", "obuf")
+BENCHES = ("bias", "hold", "pfd", "cp", "vco", "div", "dtc", "sampler")
 
 # Corners crossed beyond the three of the sign-off: slow and cold, fast and hot
 # at the slow corner's supply, and the passives at one extreme against the

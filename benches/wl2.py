@@ -22,15 +22,43 @@ OSCILLATOR_FIGURES = ("vco.fmin_ghz", "vco.fmax_ghz", "vco.overlap_min_pct")
 DTC_FIGURE = "dtc.range_ps"
 
 
+# DECKS' OWN LOADS
+VCO_DECK = Path(__file__).resolve().parent / "vco.sp"
+DTC_DECK = Path(__file__).resolve().parent / "dtc.sp"
+
+
+def deck_subcircuit(text, name, where):
+    """A subcircuit of a landed deck, its wires scaled by the wire load: a
+    `wl` parameter on its line and every {cwire} made {cwire*wl}."""
+    match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n.*?^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{where}: no subckt {name}")
+    lines = match.group(0).splitlines()
+    words = lines[0].split()
+    if not any(word.startswith("wl=") for word in words):
+        words.append("wl=1")
+    body = "\n".join(lines[1:])
+    if "{cwire}" not in body and "{cwire*wl}" not in body:
+        raise BenchError(f"{where}: subckt {name} has no wire load")
+    return " ".join(words) + "\n" + body.replace("{cwire}", "{cwire*wl}")
+
+
+def landed_loads(path, names):
+    text = path.read_text()
+    return "\n".join(deck_subcircuit(text, name, path.name) for name in names)
+
+
 # OSCILLATOR DECK
 # The vco deck's sweep at the two window ends only: the kvco_flatness row
 # keeps every setting's frequency rising through the window, so its lowest
-# and highest frequencies sit at the ends. As in the vco deck, one transient a
-# setting steps vctrl from one end to the other, each end held for a few of its
-# periods sized from the last setting, and a run too short for its edges is
-# repeated at twice and four times the length. The top end is read on the
-# third to fifth rises after its step, since with fast high the first two
-# periods after the 0.3 V step still ran 0.25 % fast at tt.
+# and highest frequencies sit at the ends. As in the vco deck, the bias runs
+# with fast low, clk drives the divider's and obuf's input stages, and one
+# transient a setting steps vctrl from one end to the other, each end held for
+# a few of its periods sized from the last setting; a run too short for its
+# edges is repeated at twice and four times the length. The top end is read on
+# the third to fifth rises after its step. The step limit is the vco deck's
+# 1 ps: with fast low, 4 ps stopped the first run at -40 C on a time step too
+# small in the bias (xbias.nbias).
 OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} C
 .include {header}
 .include {netlist}
@@ -38,7 +66,7 @@ OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} 
 * SUPPLIES AND BIAS
 Vsupply vdd 0 {{vdd}}
 Vbias_supply vdd_bias 0 {{vdd}}
-Vfast fast 0 {{vdd}}
+Vfast fast 0 0
 Xbias ib_cp ib 0 0 vmid fast vdd_bias 0 bias wl={wl}
 Vcp_load ib_cp 0 0.3
 .csparam supply = {{vdd}}
@@ -56,8 +84,11 @@ Vrange0 range0 0 0
 Xvtoi vctrl ib ihdr_fixed ihdr_tune vdd 0 vtoi wl={wl}
 Xring ihdr_fixed ihdr_tune band3 band2 band1 band0 range1 range0 osc vdd 0 ring wl={wl}
 Xrestore osc clk vdd 0 restore wl={wl}
-Cdivider clk 0 2f
-Cbuffer clk 0 2f
+
+* LOADS
+Xdivider_input clk vdd 0 divider_input wl={wl}
+Xobuf_input clk vdd 0 obuf_input wl={wl}
+{loads}
 
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0
 .options method=trap
@@ -115,6 +146,9 @@ while range < 4
       let stair[7] = window[1]
       alter @Vcontrol[pwl] = stair
       let largest = estimate[1]/(50*1.1)
+      if largest > 1e-12
+        let largest = 1e-12
+      end
       tran 0.5p $&stop 0 $&largest
 
       let done = 1
@@ -183,7 +217,8 @@ echo RUN COMPLETE
 
 # DTC DECK
 # The dtc deck's code sweep at codes 0 and 255: one run a code from the reset
-# state to the edge that fires divd.
+# state to the edge that fires divd, on the bias block's ib_dtc with fast low
+# and divd into the sampler and the PFD's divd inverters, as in the dtc deck.
 DTC = """wl2 dtc: delay at codes 0 and 255 at wl={wl}, {temp} C
 .include {header}
 .include {netlist}
@@ -209,13 +244,23 @@ vcode3 code3 0 pwl(0 0 1 0)
 vcode2 code2 0 pwl(0 0 1 0)
 vcode1 code1 0 pwl(0 0 1 0)
 vcode0 code0 0 pwl(0 0 1 0)
-Rib vdd ib {{41k*rscale}}
+
+* BIAS
+Vfast fast 0 0
+Xbias ib_cp ib_vtoi ib_uga ib vmid fast vdd 0 bias wl={wl}
+Ncp_load ib_cp ib_cp 0 0 nmos_lvt nfin=2 l=42n
+Nuga_load ib_uga ib_uga 0 0 nmos_lvt nfin=2 l=42n
 
 * DEVICE UNDER TEST
 Xdut div code7 code6 code5 code4 code3 code2 code1 code0 ib divd vdds 0 dtc wl={wl}
-Cload divd 0 3f
+
+* LOADS
+Xsampler 0 divd 0 0 0 0 0 0 sign vdd 0 sampler wl={wl}
+Xpfd_input divd vdd 0 pfd_input wl={wl}
+{loads}
 
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
+.ic v(xsampler.q)=0 v(xsampler.qb)={{vdd}}
 .options method=trap rshunt=1e12
 
 .control
@@ -533,15 +578,17 @@ class Bench:
             self.headers[temp] = path
         return self.headers[temp]
 
-    def run(self, kind, template, wl, temp, may_fail=()):
+    def run(self, kind, template, wl, temp, may_fail=(), loads=""):
         folder = self.work / f"{kind}_wl{wl}_{temperature_name(temp)}"
-        deck = template.format(wl=wl, temp=f"{temp:g}", header=self.header(temp), netlist=self.netlist)
+        deck = template.format(wl=wl, temp=f"{temp:g}", header=self.header(temp), netlist=self.netlist,
+                               loads=loads)
         return spice.run(folder, deck, may_fail=may_fail)
 
     def oscillator(self, wl, temp):
         names = [f"f_{end}_r{range_code}_b{band}_ghz"
                  for range_code in range(RANGES) for band in range(BANDS) for end in ("low", "high")]
-        text = self.run("vco", OSCILLATOR, wl, temp, may_fail=("start_edge", "end_edge"))
+        text = self.run("vco", OSCILLATOR, wl, temp, may_fail=("start_edge", "end_edge"),
+                        loads=landed_loads(VCO_DECK, ("divider_input", "obuf_input")))
         where = f"oscillator at wl={wl}, {temp:g} C"
         failures = spice.figures(text, ["failures"], where)["failures"]
         if failures != 0:
@@ -549,7 +596,7 @@ class Bench:
         return oscillator_figures(band_edges(spice.figures(text, names, where)))
 
     def dtc(self, wl, temp):
-        text = self.run("dtc", DTC, wl, temp)
+        text = self.run("dtc", DTC, wl, temp, loads=landed_loads(DTC_DECK, ("pfd_input",)))
         values = spice.figures(text, ["failures", "delay_first_ps", "delay_last_ps"], f"dtc at wl={wl}, {temp:g} C")
         if values["failures"] != 0:
             raise BenchError(f"dtc at wl={wl}, {temp:g} C: {values['failures']:g} measurements failed")

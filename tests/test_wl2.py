@@ -260,3 +260,48 @@ def test_vco_deck_walks_all_four_window_points_and_prints_every_row():
         assert f'echo "{figure} = ' in VCO_DECK
     assert "let window = vector(4)" in VCO_DECK
     assert "alter @Vcontrol[pwl] = stair" in VCO_DECK
+
+
+# WL2 DECKS IN THE LOOP'S STATE
+def deck_lines(template, loads):
+    text = template.format(wl=2, temp="25", header="header.spice", netlist="netlist.spice", loads=loads)
+    return text, [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_landed_load_gets_wire_scale():
+    deck = ".subckt thing a vdd vss\nN1 b a vss vss nmos_lvt nfin=2 l=21n\nCb b vss {cwire}\n.ends thing\n"
+    scaled = wl2.deck_subcircuit(deck, "thing", "deck")
+    assert scaled.splitlines()[0].split() == [".subckt", "thing", "a", "vdd", "vss", "wl=1"]
+    assert "Cb b vss {cwire*wl}" in scaled
+    assert "{cwire}" not in scaled
+
+
+def test_landed_load_missing_or_without_wires_fails():
+    with pytest.raises(spice.BenchError, match="no subckt other"):
+        wl2.deck_subcircuit(".subckt thing a\nN1 b a 0 0 nmos_lvt\n.ends thing\n", "other", "deck")
+    with pytest.raises(spice.BenchError, match="no wire load"):
+        wl2.deck_subcircuit(".subckt thing a\nN1 b a 0 0 nmos_lvt\n.ends thing\n", "thing", "deck")
+
+
+def test_oscillator_deck_runs_fast_low_into_the_vco_deck_loads():
+    loads = wl2.landed_loads(wl2.VCO_DECK, ("divider_input", "obuf_input"))
+    text, lines = deck_lines(wl2.OSCILLATOR, loads)
+    assert ["Vfast", "fast", "0", "0"] in lines
+    assert ["Xdivider_input", "clk", "vdd", "0", "divider_input", "wl=2"] in lines
+    assert ["Xobuf_input", "clk", "vdd", "0", "obuf_input", "wl=2"] in lines
+    assert not any(words[0].upper().startswith("C") and "clk" in words[1:3] for words in lines)
+    # the loads' devices are the vco deck's own
+    vco = device_lines(subcircuit(VCO_DECK, "obuf_input"), OBUF_INPUT)
+    assert device_lines(subcircuit(text, "obuf_input"), OBUF_INPUT) == vco
+
+
+def test_dtc_deck_runs_on_the_bias_block_into_real_loads():
+    _, lines = deck_lines(wl2.DTC, wl2.landed_loads(wl2.DTC_DECK, ("pfd_input",)))
+    assert ["Vfast", "fast", "0", "0"] in lines
+    bias = [words for words in lines if words[0] == "Xbias"]
+    assert len(bias) == 1 and bias[0][4] == "ib" and bias[0][6] == "fast"
+    assert any(words[0] == "Xdut" and words[10] == "ib" for words in lines)
+    assert any(words[0] == "Xsampler" and words[2] == "divd" for words in lines)
+    assert any(words[0] == "Xpfd_input" and words[1] == "divd" for words in lines)
+    assert not any(words[0].upper().startswith("R") and "ib" in words[1:3] for words in lines)
+    assert not any(words[0].upper().startswith("C") and "divd" in words[1:3] for words in lines)
