@@ -14,10 +14,10 @@ from spice import BenchError  # noqa: E402
 
 LIMITS = Path("signoff/dtcpll.limits.toml")
 LOADS = (1, 2)
+OSCILLATOR_LOADS = (2,)   # the vco deck reads wl=1 in the same state
 RANGES = 4
 BANDS = 16
 WORKERS = 2
-EXTRACTED_SCALE = 0.8     # mildest share of its schematic's frequency at which an extracted ring runs
 OSCILLATOR_FIGURES = ("vco.fmin_ghz", "vco.fmax_ghz", "vco.overlap_min_pct")
 DTC_FIGURE = "dtc.range_ps"
 
@@ -526,17 +526,11 @@ def worst(name, values):
     return max(values) if name in HIGHER_IS_WORSE else min(values)
 
 
-def extracted_top_ghz(fmax_ghz):
-    if not math.isfinite(fmax_ghz) or fmax_ghz <= 0:
-        raise BenchError(f"top band {fmax_ghz!r} GHz")
-    return EXTRACTED_SCALE * fmax_ghz
-
-
 # REPORT
-def report(results, corner_name):
+def report(results):
     """Printed lines from (wl, temp, {figure: value}) of every run: each row's
-    figure as the worst over the temperatures, the wl=1 figure beside it, then
-    each temperature's."""
+    figure as the worst over the temperatures, the wl=1 figure beside it where
+    the bench ran one, then each temperature's."""
     by_name = {}
     for wl, temp, figures in results:
         for name, value in figures.items():
@@ -544,20 +538,17 @@ def report(results, corner_name):
     lines = []
     for name, measured in by_name.items():
         temps = sorted({temp for _, temp in measured})
-        if set(measured) != {(wl, temp) for wl in LOADS for temp in temps}:
-            raise BenchError(f"{name}: runs {sorted(measured)} do not pair wl=1 and wl=2")
-        for wl in (2, 1):
+        loads = sorted({wl for wl, _ in measured}, reverse=True)
+        if 2 not in loads or set(measured) != {(wl, temp) for wl in loads for temp in temps}:
+            raise BenchError(f"{name}: runs {sorted(measured)} do not cover wl=2 at every temperature")
+        for wl in loads:
             suffix = "" if wl == 2 else "_wl1"
             lines.append(f"{name}{suffix} = {worst(name, [measured[wl, temp] for temp in temps]):.6g}")
         if len(temps) > 1:
             for temp in temps:
-                for wl in (2, 1):
+                for wl in loads:
                     suffix = "" if wl == 2 else "_wl1"
                     lines.append(f"{name}{suffix}_{temperature_name(temp)} = {measured[wl, temp]:.6g}")
-    # The schematic's top band at ss 125 C, scaled as an extracted ring would run.
-    top = by_name.get("vco_fmax_ghz", {})
-    if corner_name == "ss" and (1, 125.0) in top:
-        lines.append(f"vco_fmax_ss125_x08_ghz = {extracted_top_ghz(top[1, 125.0]):.6g}")
     return lines
 
 
@@ -615,14 +606,14 @@ def main():
     bench = Bench(corner)
 
     # Longest runs first, two at a time.
-    jobs = [(bench.oscillator, wl, temp) for temp in oscillator_temps for wl in LOADS]
+    jobs = [(bench.oscillator, wl, temp) for temp in oscillator_temps for wl in OSCILLATOR_LOADS]
     jobs += [(bench.stage, wl, corner.temp) for wl in LOADS]
     jobs += [(bench.dtc, wl, temp) for temp in dtc_temps for wl in LOADS]
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [(wl, temp, pool.submit(job, wl, temp)) for job, wl, temp in jobs]
         results = [(wl, temp, future.result()) for wl, temp, future in futures]
 
-    print("\n".join(report(results, corner.name)))
+    print("\n".join(report(results)))
 
 
 if __name__ == "__main__":

@@ -131,12 +131,6 @@ def test_worst_of_nothing_fails(values):
         wl2.worst("dtc_range_ps", values)
 
 
-def test_extracted_top_known_answer():
-    assert wl2.extracted_top_ghz(10.0) == pytest.approx(8.0)
-    with pytest.raises(spice.BenchError):
-        wl2.extracted_top_ghz(-8.0)
-
-
 # TEMPERATURES AND HEADER
 def test_temperature_ends_from_the_locked_rows():
     assert wl2.temperature_ends(LIMITS, wl2.OSCILLATOR_FIGURES, 25.0) == (-40.0, 125.0)
@@ -170,41 +164,44 @@ def test_header_without_one_temperature_fails(header):
 
 # REPORT
 def results(corner_temp):
+    """Runs as the bench makes them: the oscillator at wl=2 only, the DTC and
+    the first stage at both loads."""
     runs = []
     for temp, scale in ((-40.0, 1.1), (125.0, 1.0)):
+        runs.append((2, temp, {"vco_fmin_ghz": 3.0 * scale * 0.8, "vco_fmax_ghz": 10.0 * scale * 0.8,
+                               "vco_overlap_min_pct": 40.0 * scale}))
         for wl, load in ((1, 1.0), (2, 0.8)):
-            runs.append((wl, temp, {"vco_fmin_ghz": 3.0 * scale * load, "vco_fmax_ghz": 10.0 * scale * load,
-                                    "vco_overlap_min_pct": 40.0 * scale}))
             runs.append((wl, temp, {"dtc_range_ps": 300.0 * scale / load}))
     runs += [(1, corner_temp, {"stage1_fmax_ghz": 19.0}), (2, corner_temp, {"stage1_fmax_ghz": 16.0})]
     return runs
 
 
 def test_report_worst_beside_wl1_and_each_end():
-    values = spice.figures("\n".join(wl2.report(results(25.0), "tt")),
-                           ["vco_fmax_ghz", "vco_fmax_ghz_wl1", "vco_fmin_ghz", "vco_fmin_ghz_wl1",
-                            "vco_fmax_ghz_m40", "vco_fmax_ghz_wl1_125", "dtc_range_ps",
-                            "stage1_fmax_ghz", "stage1_fmax_ghz_wl1"])
+    text = "\n".join(wl2.report(results(25.0)))
+    values = spice.figures(text, ["vco_fmax_ghz", "vco_fmin_ghz", "vco_fmax_ghz_m40", "vco_fmax_ghz_125",
+                                  "dtc_range_ps", "dtc_range_ps_wl1", "dtc_range_ps_wl1_125",
+                                  "stage1_fmax_ghz", "stage1_fmax_ghz_wl1"])
     assert values["vco_fmax_ghz"] == pytest.approx(8.0)
-    assert values["vco_fmax_ghz_wl1"] == pytest.approx(10.0)
     assert values["vco_fmin_ghz"] == pytest.approx(3.3 * 0.8)
-    assert values["vco_fmin_ghz_wl1"] == pytest.approx(3.3)
     assert values["vco_fmax_ghz_m40"] == pytest.approx(8.8)
-    assert values["vco_fmax_ghz_wl1_125"] == pytest.approx(10.0)
+    assert values["vco_fmax_ghz_125"] == pytest.approx(8.0)
     assert values["dtc_range_ps"] == pytest.approx(375.0)
+    assert values["dtc_range_ps_wl1"] == pytest.approx(300.0)
+    assert values["dtc_range_ps_wl1_125"] == pytest.approx(300.0)
     assert values["stage1_fmax_ghz"] == 16.0 and values["stage1_fmax_ghz_wl1"] == 19.0
-
-
-def test_report_scaled_top_band_at_ss_only():
-    lines = wl2.report(results(125.0), "ss")
-    assert spice.figures("\n".join(lines), ["vco_fmax_ss125_x08_ghz"])["vco_fmax_ss125_x08_ghz"] == pytest.approx(8.0)
-    assert not any("x08" in line for line in wl2.report(results(25.0), "tt"))
+    assert "vco_fmax_ghz_wl1" not in text
 
 
 def test_report_without_its_wl1_run_fails():
     runs = [run for run in results(25.0) if not (run[0] == 1 and "dtc_range_ps" in run[2] and run[1] == 125.0)]
     with pytest.raises(spice.BenchError, match="dtc_range_ps"):
-        wl2.report(runs, "tt")
+        wl2.report(runs)
+
+
+def test_report_without_a_wl2_run_fails():
+    only_wl1 = [(1, 25.0, {"stage1_fmax_ghz": 19.0})]
+    with pytest.raises(spice.BenchError, match="stage1_fmax_ghz"):
+        wl2.report(only_wl1)
 
 
 # VCO DECK
