@@ -420,9 +420,14 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        ``tests/test_wl2.py``); the dtc deck meets ``dtc_range``,
        ``dtc_settle`` and ``dtc_inl_bow`` at every corner and end, bow at
        most 0.43 ps and settle at most 0.7 ns (``tests/test_dtc_deck.py``,
-       signoff sim of 07e0d24 to 1de02c7). Open: the wl2 bench keeps its
-       landed decks (``wl2-landed-decks``), the obuf deck holds the line
-       with an ideal source (``obuf-deck-line``), and the model bench's own
+       signoff sim of 07e0d24 to 1de02c7). The wl2 bench runs the bias
+       block at ``fast`` low into the vco and dtc decks' own loads and meets
+       every wl2 row at tt, ss and ff, the top band at ss 125 C 8.642 GHz
+       with both loads doubled (``doc/notes/wl2-loop-state.md``,
+       ``tests/test_wl2.py``, signoff sim of bb58d21). The obuf deck, which
+       held the line with an ideal source and which no row read, is retired;
+       the duty bench reads obuf's duty and skew in the loop's state
+       (``doc/notes/obuf-deck-retired.md``). Open: the model bench's own
        DTC deck loads ``divd`` with 3 fF (``model-dtc-loads``).
    * - N22
      - The ring's noise is better than a ring can be: the kit's cards carry
