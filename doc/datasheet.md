@@ -35,7 +35,7 @@ both loads. Doubling the wire loads moves every margin by little:
 The ring moves so little because its 219 fF of fixed load a stage and its band
 capacitors dwarf a few tenths of a femtofarad a net. The doubling therefore
 says little about a drawn ring, which runs at 0.45 to 0.8 of its schematic.
-At 0.8 the top band at ss 125 C would reach 7.01 GHz (0.8 times the vco deck's top band,
-0.8 times the schematic's 8.762 GHz), 12 % short of 8.0 GHz. To keep 8.0 GHz
+At 0.8 the top band at ss 125 C would reach 7.01 GHz (0.8 times the
+schematic's 8.762 GHz), 12 % short of 8.0 GHz. To keep 8.0 GHz
 a drawn ring needs a schematic top band of at least 10.0 GHz at ss 125 C,
 14 % above today's, and 17.8 GHz if it runs at 0.45.
