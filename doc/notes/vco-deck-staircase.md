@@ -47,6 +47,12 @@ bias (`xbias.nbias`, `xbias.vtoi_sink`). At 4 ps the stop came also with trap
 and `xmu=0.4`, with gear at `reltol=1e-4` and with trap at `vntol=1e-5` and
 `abstol=1e-10`.
 
+On 21 December 2026 (blocks of bb58d21) the deck at ff -40 C with a 2 ps
+limit stopped at 0.316 ns on a time step too small at `xbias.nbias`, and it
+stopped at the same instant with 20 fF added on the bias core's `nbias` and
+`pbias`. So the stop does not come from those nodes lacking capacitance, and
+the limit stays at 1 ps.
+
 ## Why the run with obuf's input stage did not start
 
 With obuf's input stage on `clk`, the run at tt, range 0, band 11 and 0.2 V
