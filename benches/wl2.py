@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -614,6 +615,8 @@ def main():
         results = [(wl, temp, future.result()) for wl, temp, future in futures]
 
     print("\n".join(report(results)))
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"core_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":
