@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import itertools
 import os
 import re
 import resource
@@ -30,11 +29,12 @@ WORKERS = int(os.environ.get("DUTY_WORKERS", "1"))
 # put the fixed header's line 90 mV high and no setting reached 7.96 GHz.
 MISMATCHED = ["vtoi", "ring", "restore", "obuf"]
 TOLERANCE_HZ = 10e6
-# At ff a 2 ps step stopped the first tuning run on a time step too small at
-# the bias core's node (xbias.nbias), as it stopped the vco deck at ff -40 C;
-# that run goes through at 1 ps.
+# At ff a 2 ps step stops every run on a time step too small at the bias
+# core's node (xbias.nbias), cold or warm, as it stopped the vco deck at ff
+# -40 C. 1.5 ps goes through and reads the ring within 1.4 MHz and the duty
+# within 0.007 point of 1 ps, at about 20 % less CPU time.
 STEP_LIMIT = 2e-12
-STEP_LIMITS = {"ff": 1e-12}
+STEP_LIMITS = {"ff": 1.5e-12}
 
 # SIMULATION TIMES
 # The tuning runs read the ring's own node, which settles in a few cycles
@@ -423,7 +423,7 @@ class Ring:
         self.range_code = range_code
         self.state = state
         self.cache = {}
-        self.runs = itertools.count()
+        self.runs = 0
         self.lock = threading.Lock()
 
     def frequency(self, band, vctrl):
@@ -436,7 +436,8 @@ class Ring:
                 windows = [(stop, start, self.state) for stop, start in WARM_FREQUENCY_WINDOWS] + windows
             for stop, start, state in windows:
                 with self.lock:
-                    folder = self.work / f"tune{next(self.runs):03d}"
+                    folder = self.work / f"tune{self.runs:03d}"
+                    self.runs += 1
                 text = deck(self.header, self.netlist, self.names, band, vctrl, stop, self.vdd,
                             self.start, self.range_code, buffer=False, step=self.step, state=state)
                 time, waves = simulate(folder, text, ("osc", "clk"))
@@ -450,59 +451,107 @@ class Ring:
                         self.cache[key] = slow_bound_hz(time, waves["osc"], start)
         return self.cache[key]
 
-    def band_for(self, vctrl, reach_from_below, start=None):
+    def band_for(self, vctrl, reach_from_below, start=None, guide=None):
         """Band whose frequency at vctrl sits nearest 7.96 GHz on the side that keeps
         vctrl inside the window: the fastest band at or below it at the window's
         bottom, the slowest at or above it at the top. Higher band codes are slower.
-        With a start band it walks from there, otherwise it bisects."""
+        Without a start band it bisects. With one it walks from there, and with a
+        guide it passes over the bands that the guide places more than
+        BAND_MARGIN from 7.96 GHz without simulating them."""
         if reach_from_below:
-            fits = lambda band: self.frequency(band, vctrl) <= TARGET_HZ
+            fits = lambda frequency: bool(frequency <= TARGET_HZ)
         else:
-            fits = lambda band: self.frequency(band, vctrl) >= TARGET_HZ
-        # fits() holds for the slow bands at the bottom end and the fast ones at the top
+            fits = lambda frequency: bool(frequency >= TARGET_HZ)
         outward = -1 if reach_from_below else 1
+        inside = lambda band: 0 <= band < BANDS
         if start is None:
             low, high = 0, BANDS - 1
             edge = high if reach_from_below else low
-            if not fits(edge):
+            if not fits(self.frequency(edge, vctrl)):
                 raise MeasureError(f"no band reaches 7.96 GHz from the window end at {vctrl:.3f} V")
             while low < high:
                 if reach_from_below:
                     middle = (low + high) // 2
-                    low, high = (low, middle) if fits(middle) else (middle + 1, high)
+                    low, high = (low, middle) if fits(self.frequency(middle, vctrl)) else (middle + 1, high)
                 else:
                     middle = (low + high + 1) // 2
-                    low, high = (middle, high) if fits(middle) else (low, middle - 1)
+                    low, high = (middle, high) if fits(self.frequency(middle, vctrl)) else (low, middle - 1)
             return low
-        band = start
-        if fits(band):
-            while 0 <= band + outward < BANDS and fits(band + outward):
-                band += outward
-            return band
-        while not fits(band):
-            band -= outward
-            if not 0 <= band < BANDS:
-                raise MeasureError(f"no band reaches 7.96 GHz from the window end at {vctrl:.3f} V")
-        return band
 
-    def vctrl_for(self, band, bottom, top):
-        """Bisection, with a secant step, on vctrl for 7.96 GHz within [bottom, top]."""
-        f_bottom, f_top = self.frequency(band, bottom), self.frequency(band, top)
-        if not f_bottom <= TARGET_HZ <= f_top:
-            raise MeasureError(
-                f"band {band}: 7.96 GHz not between {f_bottom / 1e9:.3f} and {f_top / 1e9:.3f} GHz"
-            )
-        for _ in range(12):
-            guess = bottom + (TARGET_HZ - f_bottom) * (top - bottom) / (f_top - f_bottom)
-            guess = min(max(guess, bottom + 0.1 * (top - bottom)), top - 0.1 * (top - bottom))
-            f_guess = self.frequency(band, guess)
-            if abs(f_guess - TARGET_HZ) <= TOLERANCE_HZ:
-                return guess, f_guess
-            if f_guess < TARGET_HZ:
-                bottom, f_bottom = guess, f_guess
+        def placed(band):
+            """True or False where the band is read or clearly placed, else None."""
+            read = self.reading(band, vctrl)
+            if read is not None:
+                return fits(read)
+            if guide is None:
+                return None
+            known = [code for code in range(BANDS) if self.reading(code, vctrl) is not None]
+            anchor = min(known, key=lambda code: (abs(code - band), code))
+            predicted = guide.predict(band, anchor, self.reading(anchor, vctrl))
+            if predicted is None or abs(predicted / TARGET_HZ - 1.0) <= BAND_MARGIN:
+                return None
+            return fits(predicted)
+
+        band = start
+        for _ in range(2 * BANDS):
+            if fits(self.frequency(band, vctrl)):
+                following = band + outward
+                if not inside(following) or placed(following) is False:
+                    return band
+                # clearly fitting bands are passed over to the last one placed to fit
+                while placed(following) is True and inside(following + outward) \
+                        and placed(following + outward) is True:
+                    following += outward
+                band = following
             else:
-                top, f_top = guess, f_guess
+                band -= outward
+                if not inside(band):
+                    raise MeasureError(f"no band reaches 7.96 GHz from the window end at {vctrl:.3f} V")
+                while placed(band) is False and inside(band - outward):
+                    band -= outward
+        raise MeasureError(f"band search at {vctrl:.3f} V did not settle")
+
+    def vctrl_for(self, band, bottom, top, guess=None):
+        """vctrl for 7.96 GHz in one band within [bottom, top]: a secant on the
+        band's readings, kept inside the window and, once found, 10 % inside the
+        bracket. Without a guess it starts from both window ends. Stops after 12
+        runs. Returns vctrl and the frequency read there."""
+        if guess is None:
+            f_bottom, f_top = self.frequency(band, bottom), self.frequency(band, top)
+            if not f_bottom <= TARGET_HZ <= f_top:
+                raise MeasureError(
+                    f"band {band}: 7.96 GHz not between {f_bottom / 1e9:.3f} and {f_top / 1e9:.3f} GHz"
+                )
+        points = [(volts, value) for (code, volts), value in self.cache.items()
+                  if code == band and bottom - 1e-9 <= volts <= top + 1e-9]
+        hits = [point for point in points if abs(point[1] - TARGET_HZ) <= TOLERANCE_HZ]
+        if hits:
+            return min(hits, key=lambda point: abs(point[1] - TARGET_HZ))
+        for _ in range(12):
+            below = [point for point in points if point[1] < TARGET_HZ]
+            above = [point for point in points if point[1] > TARGET_HZ]
+            low = max(below, key=lambda point: point[1]) if below else None
+            high = min(above, key=lambda point: point[1]) if above else None
+            if guess is None:
+                first, second = (low, high) if low and high else points[-2:]
+                if first[1] == second[1]:
+                    raise MeasureError(f"band {band}: frequency flat between {first[0]:.4f} and {second[0]:.4f} V")
+                guess = first[0] + (TARGET_HZ - first[1]) * (second[0] - first[0]) / (second[1] - first[1])
+            guess = min(max(guess, bottom), top)
+            if low and high:
+                span = high[0] - low[0]
+                guess = min(max(guess, low[0] + 0.1 * span), high[0] - 0.1 * span)
+            if any(abs(guess - volts) < 1e-6 for volts, _ in points):
+                raise MeasureError(f"band {band}: 7.96 GHz not reached inside the window")
+            reading = self.frequency(band, guess)
+            if abs(reading - TARGET_HZ) <= TOLERANCE_HZ:
+                return guess, reading
+            points.append((guess, reading))
+            guess = None
         raise MeasureError(f"band {band}: no vctrl within {TOLERANCE_HZ / 1e6:.0f} MHz of 7.96 GHz")
+
+    def reading(self, band, vctrl):
+        return self.cache.get((band, round(vctrl, 6)))
 
 
 @dataclass
@@ -560,87 +609,14 @@ def guide(ring, band, vctrl, end):
     return Guide(band, vctrl, bands, curve)
 
 
-def tune_end(ring, guide, end, reach_from_below, bottom, top):
-    """Band and vctrl for 7.96 GHz at one window end, by the band rule of
-    Ring.band_for, starting from the nominal's band. A band is simulated only
-    where the nominal's readings do not place it more than BAND_MARGIN from
-    7.96 GHz. Returns the band, vctrl and frequency."""
-    if reach_from_below:
-        fits = lambda frequency: frequency <= TARGET_HZ
-    else:
-        fits = lambda frequency: frequency >= TARGET_HZ
-    clear = lambda frequency: abs(frequency / TARGET_HZ - 1.0) > BAND_MARGIN
-    outward = -1 if reach_from_below else 1
-    readings = {}
-    band = guide.band
-    for _ in range(2 * BANDS):
-        if band not in readings:
-            readings[band] = ring.frequency(band, end)
-        here = readings[band]
-        if not fits(here):
-            band -= outward
-            if not 0 <= band < BANDS:
-                raise MeasureError(f"no band reaches 7.96 GHz from the window end at {end:.3f} V")
-            continue
-        following = band + outward
-        if not 0 <= following < BANDS:
-            break
-        if following not in readings:
-            predicted = guide.predict(following, band, here)
-            if predicted is not None and clear(predicted):
-                if not fits(predicted):
-                    break
-                # clearly fitting bands are passed over to the last one predicted to fit
-                while 0 <= following + outward < BANDS and following + outward not in readings:
-                    further = guide.predict(following + outward, band, here)
-                    if further is None or not fits(further) or not clear(further):
-                        break
-                    following += outward
-                band = following
-                continue
-            readings[following] = ring.frequency(following, end)
-        if not fits(readings[following]):
-            break
-        band = following
-    else:
-        raise MeasureError(f"band search at {end:.3f} V did not settle")
-    here = readings[band]
-    vctrl, frequency = secant(ring, band, end, here, guide.first_guess(end, here), bottom, top)
+def tune_end(ring, guide, end, reach_from_below, bottom, top, predict=True):
+    """Band and vctrl for 7.96 GHz at one window end, walking from the nominal's
+    band and starting the secant from the guide's first guess. The guide's band
+    table is used only where predict is set. Returns the band, vctrl and frequency."""
+    band = ring.band_for(end, reach_from_below, guide.band, guide if predict else None)
+    guess = guide.first_guess(end, ring.frequency(band, end))
+    vctrl, frequency = ring.vctrl_for(band, bottom, top, guess)
     return band, vctrl, frequency
-
-
-def secant(ring, band, end, frequency, guess, bottom, top):
-    """vctrl for 7.96 GHz in one band, from the end's reading and a first
-    guess, kept inside the window and, once found, inside the bracket."""
-    points = [(end, frequency)]
-    if abs(frequency - TARGET_HZ) <= TOLERANCE_HZ:
-        return end, frequency
-    for _ in range(12):
-        below = [point for point in points if point[1] < TARGET_HZ]
-        above = [point for point in points if point[1] > TARGET_HZ]
-        low = max(below, key=lambda point: point[1]) if below else None
-        high = min(above, key=lambda point: point[1]) if above else None
-        guess = min(max(guess, bottom), top)
-        if low and high:
-            span = high[0] - low[0]
-            guess = min(max(guess, low[0] + 0.1 * span), high[0] - 0.1 * span)
-        if any(abs(guess - vctrl) < 1e-6 for vctrl, _ in points):
-            raise MeasureError(f"band {band}: 7.96 GHz not reached inside the window")
-        reading = ring.frequency(band, guess)
-        if abs(reading - TARGET_HZ) <= TOLERANCE_HZ:
-            return guess, reading
-        points.append((guess, reading))
-        below = [point for point in points if point[1] < TARGET_HZ]
-        above = [point for point in points if point[1] > TARGET_HZ]
-        if below and above:
-            first = max(below, key=lambda point: point[1])
-            second = min(above, key=lambda point: point[1])
-        else:
-            first, second = points[-1], points[-2]
-        if first[1] == second[1]:
-            raise MeasureError(f"band {band}: frequency flat between {first[0]:.4f} and {second[0]:.4f} V")
-        guess = first[0] + (TARGET_HZ - first[1]) * (second[0] - first[0]) / (second[1] - first[1])
-    raise MeasureError(f"band {band}: no vctrl within {TOLERANCE_HZ / 1e6:.0f} MHz of 7.96 GHz")
 
 
 def choose_range(rings, bottom, top):
@@ -657,18 +633,18 @@ def choose_range(rings, bottom, top):
 def retune(rings, nominal, start, reach_from_below, bottom, top, guide=None):
     """Band and vctrl for 7.96 GHz at the window end, from the nominal range and
     band first; mismatch can move the ring out of its nominal range, so the
-    other ranges are tried nearest first. With a guide the nominal range is
-    tuned by tune_end. Returns the range, band and vctrl."""
+    other ranges are tried nearest first, each walking from the same band. A
+    guide gives the secant its first guess in every range, and its band table
+    is used in the nominal range alone. Returns the range, band and vctrl."""
     order = sorted(range(len(rings)), key=lambda code: (abs(code - nominal), code))
+    end = bottom if reach_from_below else top
     for code in order:
         ring = rings[code]
         try:
-            if guide is not None and code == nominal:
-                band, vctrl, _ = tune_end(ring, guide, bottom if reach_from_below else top,
-                                          reach_from_below, bottom, top)
+            if guide is not None:
+                band, vctrl, _ = tune_end(ring, guide, end, reach_from_below, bottom, top, code == nominal)
                 return code, band, vctrl
-            band = ring.band_for(bottom if reach_from_below else top, reach_from_below,
-                                 start if code == nominal else None)
+            band = ring.band_for(end, reach_from_below, start)
             vctrl, _ = ring.vctrl_for(band, bottom, top)
             return code, band, vctrl
         except MeasureError:
@@ -771,7 +747,7 @@ def main():
                      for code in range(RANGES)]
             seed_range, band, vctrl = retune(rings, range_code, guides[end].band, end == "low", bottom, top,
                                              guides[end])
-            tuning += sum(next(ring.runs) for ring in rings)
+            tuning += sum(ring.runs for ring in rings)
 
             def run(stop, warm):
                 state = states[end] if warm else None

@@ -149,13 +149,21 @@ def test_missing_subcircuit_raises(tmp_path):
 
 # TUNING
 class TableRing(duty.Ring):
-    """Bands 9 % apart, 6 GHz/V inside a band, band 0 fastest; no simulation."""
+    """Bands 9 % apart, 6 GHz/V inside a band, band 0 fastest; no simulation.
+    Readings are kept as Ring keeps them, and calls counts the runs."""
 
     def __init__(self):
         self.calls = 0
+        self.cache = {}
 
     def frequency(self, band, vctrl):
-        self.calls += 1
+        key = (band, round(vctrl, 6))
+        if key not in self.cache:
+            self.calls += 1
+            self.cache[key] = self.table(band, vctrl)
+        return self.cache[key]
+
+    def table(self, band, vctrl):
         return 10.5e9 / 1.09**band + 6e9 * (vctrl - 0.35)
 
 
@@ -195,8 +203,8 @@ class ShiftedRing(TableRing):
         super().__init__()
         self.factor = factor
 
-    def frequency(self, band, vctrl):
-        return self.factor * super().frequency(band, vctrl)
+    def table(self, band, vctrl):
+        return self.factor * super().table(band, vctrl)
 
 
 def test_lowest_range_that_reaches_both_ends_is_chosen():
@@ -335,7 +343,7 @@ def test_fast_band_reads_from_the_short_run(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "simulate", slow_ring(7.9e9))
     ring = tuning_ring(tmp_path)
     assert ring.frequency(0, 0.35) == pytest.approx(7.9e9, rel=2e-3)
-    assert next(ring.runs) == 1
+    assert ring.runs == 1
 
 
 def test_slow_band_falls_back_to_the_long_run(monkeypatch, tmp_path):
@@ -343,7 +351,7 @@ def test_slow_band_falls_back_to_the_long_run(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "simulate", slow_ring(3.5e9))
     ring = tuning_ring(tmp_path)
     assert ring.frequency(0, 0.35) == pytest.approx(3.5e9, rel=2e-3)
-    assert next(ring.runs) == 2
+    assert ring.runs == 2
 
 
 @pytest.mark.parametrize("frequency", [2.0e9, 0.5e9])
@@ -353,14 +361,14 @@ def test_band_too_slow_for_both_runs_reads_below_its_bound(monkeypatch, tmp_path
     ring = tuning_ring(tmp_path)
     bound = ring.frequency(0, 0.35)
     assert frequency <= bound <= 4.0e9 < duty.TARGET_HZ
-    assert next(ring.runs) == 2
+    assert ring.runs == 2
 
 
 def test_too_slow_band_is_passed_over_by_the_search(monkeypatch, tmp_path):
     # bands 12 to 15 too slow to count: the bisection still lands on the fast side
     class SlowEndRing(TableRing):
-        def frequency(self, band, vctrl):
-            return 1.0e9 if band >= 12 else super().frequency(band, vctrl)
+        def table(self, band, vctrl):
+            return 1.0e9 if band >= 12 else super().table(band, vctrl)
     ring = SlowEndRing()
     found = ring.band_for(0.20, True)
     assert ring.frequency(found - 1, 0.20) > duty.TARGET_HZ >= ring.frequency(found, 0.20)
@@ -499,8 +507,7 @@ def test_only_the_nominal_run_saves_its_state():
 class CurvedRing(TableRing):
     """TableRing with a square-law tuning current, as the tuning diode gives."""
 
-    def frequency(self, band, vctrl):
-        self.calls += 1
+    def table(self, band, vctrl):
         return 10.5e9 / 1.09**band - 0.9e9 + 40e9 * (vctrl - 0.20) ** 2
 
 
@@ -509,15 +516,12 @@ class ScaledRing(CurvedRing):
         super().__init__()
         self.factor = factor
 
-    def frequency(self, band, vctrl):
-        return self.factor * super().frequency(band, vctrl)
+    def table(self, band, vctrl):
+        return self.factor * super().table(band, vctrl)
 
 
 def nominal_guides(ring, bottom=0.20, top=0.50):
     """Guides from a ring after the nominal search, with its readings cached."""
-    ring.cache = {}
-    reading = ring.frequency
-    ring.frequency = lambda band, vctrl: ring.cache.setdefault((band, round(vctrl, 6)), reading(band, vctrl))
     guides = {}
     for end, reach_from_below in ((bottom, True), (top, False)):
         band = ring.band_for(end, reach_from_below)
