@@ -58,15 +58,15 @@ DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 # there with about 0.33 ns, so the same nine cycles are read from 1.6 ns of a
 # 2.8 ns run. Read from 1.2 ns of 2.4 ns, the seeds at tt kept 2.6 % of their
 # distance from the nominal, up to 0.05 point. A seed whose readings from 1.2
-# and 1.6 ns differ by more than WARM_SETTLED_PCT is run again cold. At ss the
-# warm reading sat up to 1.3 times that difference from the cold one.
+# and 1.6 ns differ by more than WARM_SETTLED_PCT is run again cold.
 WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
+# At ss the corrector overshoots from the nominal's state and is still 0.2
+# point off at 1.6 ns, so the warm run there is read from 2.8 ns of 4.0 ns.
+# Its reading then sits within 0.013 point of an 8 ns run, where the cold
+# run read from 3.2 ns is still up to 0.05 point short of it.
+LATE_WARM_DUTY_WINDOWS = {"ss": ((4.0e-9, 2.8e-9, 2.4e-9),)}
 SETTLED_PCT = 0.1
 WARM_SETTLED_PCT = 0.03
-# At ss a warm reading sat up to three times its own movement from the cold
-# reading, 0.08 to 0.18 point where it moved by 0.04 to 0.1, so every seed's
-# duty run at ss is cold.
-COLD_DUTY_CORNERS = ("ss",)
 MINIMUM_CYCLES = 8
 # A band's frequency is taken from the nominal ring's ratio to a band the seed
 # has read, which varies by 0.1 % over the seeds at tt. It is simulated where
@@ -406,9 +406,8 @@ def settled_duty(run, level, windows=None):
 def duty_windows(corner, nominal_range):
     """The duty runs to try in turn: warm, then cold. A seed moved out of the
     nominal's range runs cold, since the saved state is of the nominal's range."""
-    warm = nominal_range and corner not in COLD_DUTY_CORNERS
-    windows = [(*window, True) for window in WARM_DUTY_WINDOWS] if warm else []
-    return windows + [(*window, False) for window in DUTY_WINDOWS]
+    warm = LATE_WARM_DUTY_WINDOWS.get(corner, WARM_DUTY_WINDOWS) if nominal_range else ()
+    return [(*window, True) for window in warm] + [(*window, False) for window in DUTY_WINDOWS]
 
 
 # TUNING
@@ -532,6 +531,8 @@ class Ring:
             above = [point for point in points if point[1] > TARGET_HZ]
             low = max(below, key=lambda point: point[1]) if below else None
             high = min(above, key=lambda point: point[1]) if above else None
+            if guess is None and len(points) < 2:
+                guess = bottom if points[0][1] > TARGET_HZ else top
             if guess is None:
                 first, second = (low, high) if low and high else points[-2:]
                 if first[1] == second[1]:

@@ -182,6 +182,27 @@ def test_band_search_bisects_and_walks_to_the_same_band():
             assert ring.frequency(found, vctrl) >= duty.TARGET_HZ > ring.frequency(found + 1, vctrl)
 
 
+def test_vctrl_search_takes_a_reading_already_within_tolerance():
+    ring = TableRing()
+    # band 3 reads 7.96 GHz at 0.35 + (7.96 - 10.5 / 1.09**3) / 6 V
+    vctrl = 0.35 + (7.96e9 - 10.5e9 / 1.09**3) / 6e9
+    ring.frequency(3, vctrl)
+    found, frequency = ring.vctrl_for(3, 0.20, 0.50, guess=0.45)
+    assert found == pytest.approx(vctrl, abs=1e-6) and ring.calls == 1
+
+
+@pytest.mark.parametrize("guess", [None, 0.21, 0.49])
+def test_vctrl_search_stops_on_count(guess):
+    class SteppedRing(TableRing):
+        # jumps across 7.96 GHz at 0.3 V, with no setting within 10 MHz of it
+        def table(self, band, vctrl):
+            return 7.90e9 if vctrl < 0.3 else 8.02e9
+    ring = SteppedRing()
+    with pytest.raises(duty.MeasureError):
+        ring.vctrl_for(0, 0.20, 0.50, guess)
+    assert ring.calls <= 14
+
+
 def test_vctrl_found_inside_the_window():
     ring = TableRing()
     band = ring.band_for(0.20, True)
@@ -575,6 +596,19 @@ def test_tuning_from_the_guide_keeps_the_band_rule(factor, reach_from_below):
     assert seed.frequency(band, vctrl) == pytest.approx(frequency)
 
 
+@pytest.mark.parametrize("reach_from_below, factor, calls", [(True, 1.25, 2), (False, 0.75, 2), (False, 1.25, 3)])
+def test_guided_walk_passes_over_placed_bands_in_either_direction(reach_from_below, factor, calls):
+    # 25 % off moves the band by three to four codes, inward at the low end for a
+    # fast seed and at the high end for a slow one, outward otherwise
+    guide_end = nominal_guides(CurvedRing())[reach_from_below]
+    end = 0.20 if reach_from_below else 0.50
+    guided, walked, bisected = ScaledRing(factor), ScaledRing(factor), ScaledRing(factor)
+    band = guided.band_for(end, reach_from_below, guide_end.band, guide_end)
+    assert band == walked.band_for(end, reach_from_below, guide_end.band) == bisected.band_for(end, reach_from_below)
+    assert abs(band - guide_end.band) >= 3
+    assert guided.calls == calls < walked.calls
+
+
 def test_a_seed_like_the_nominal_takes_few_runs():
     guides = nominal_guides(CurvedRing())
     seed = ScaledRing(1.0)
@@ -666,9 +700,21 @@ def test_warm_run_drifting_less_than_a_cold_one_may_still_be_run_again():
     assert calls == [True, False]
 
 
-def test_ss_and_a_moved_range_run_cold():
-    assert [window[-1] for window in duty.duty_windows("tt", True)] == [True, False]
-    assert [window[-1] for window in duty.duty_windows("ff", True)] == [True, False]
-    assert [window[-1] for window in duty.duty_windows("ss", True)] == [False]
-    assert [window[-1] for window in duty.duty_windows("tt", False)] == [False]
-    assert duty.duty_windows("ss", True)[0][:3] == duty.DUTY_WINDOWS[0]
+def test_ss_reads_its_warm_run_late_and_a_moved_range_runs_cold():
+    assert duty.duty_windows("tt", True) == [(2.8e-9, 1.6e-9, 1.2e-9, True), (4.4e-9, 3.2e-9, 2.4e-9, False)]
+    assert duty.duty_windows("ff", True) == duty.duty_windows("tt", True)
+    assert duty.duty_windows("ss", True) == [(4.0e-9, 2.8e-9, 2.4e-9, True), (4.4e-9, 3.2e-9, 2.4e-9, False)]
+    for corner in ("tt", "ss", "ff"):
+        assert duty.duty_windows(corner, False) == [(4.4e-9, 3.2e-9, 2.4e-9, False)]
+
+
+def test_ss_warm_run_settling_with_an_overshoot_is_read_after_it():
+    # 2 % ringing down with 0.6 ns: off by 0.1 point at 1.6 ns, settled by 2.8 ns
+    ringing = lambda t: 0.49 + 0.02 * np.exp(-t / 0.6e-9) * np.cos(t / 0.5e-9)
+    run, calls = warm_then_cold(ringing, lambda t: 0.47)
+    (duty_p, _), _, _, stop, drift = duty.settled_duty(run, VDD / 2, duty.duty_windows("ss", True))
+    assert calls == [True] and stop == 4.0e-9 and drift < duty.WARM_SETTLED_PCT
+    assert duty_p == pytest.approx(49.0, abs=0.03)
+    run, calls = warm_then_cold(ringing, lambda t: 0.47)
+    duty.settled_duty(run, VDD / 2, duty.duty_windows("tt", True))
+    assert calls == [True, False]
