@@ -592,18 +592,34 @@ class Guide:
         return float(roots[np.argmin(np.abs(roots - straight))]) if roots.size else float(straight)
 
 
-def guide(ring, band, vctrl, end):
-    """The nominal ring's readings at a window end, with the bands it skipped
+def band_table(ring, volts):
+    """The nominal ring's readings at one vctrl, with the bands it skipped
     filled in geometrically between bands it read."""
-    read = {code: value for (code, volts), value in ring.cache.items() if volts == round(end, 6)}
-    if band not in read:
-        raise MeasureError(f"nominal ring not read in band {band} at {end:.3f} V")
+    read = {code: value for (code, at), value in ring.cache.items() if at == round(volts, 6)}
     known = sorted(read)
     bands = dict(read)
     for lower, upper in zip(known[:-1], known[1:]):
         for code in range(lower + 1, upper):
             share = (code - lower) / (upper - lower)
             bands[code] = read[lower] * (read[upper] / read[lower]) ** share
+    return bands
+
+
+def guide(ring, band, vctrl, end, other_end=None):
+    """The nominal ring's band table at a window end and its own band's curve.
+    Bands outside the span read at the end take their ratios from the table at
+    the other end: at ff the nominal's ratios of bands 8 and 9 at 0.2 and
+    0.535 V differ by 0.06 %."""
+    bands = band_table(ring, end)
+    if band not in bands:
+        raise MeasureError(f"nominal ring not read in band {band} at {end:.3f} V")
+    if other_end is not None:
+        other = band_table(ring, other_end)
+        shared = [code for code in bands if code in other]
+        for code in sorted(set(other) - set(bands)):
+            if shared:
+                anchor = min(shared, key=lambda known: (abs(known - code), known))
+                bands[code] = bands[anchor] * other[code] / other[anchor]
     curve = sorted((volts, value) for (code, volts), value in ring.cache.items() if code == band)
     if len(curve) < 2 or curve[-1][1] <= curve[0][1]:
         raise MeasureError(f"nominal ring gives no slope in band {band} at {end:.3f} V")
@@ -703,8 +719,8 @@ def main():
     report("vctrl_low_v", vctrl_low)
     report("band_high", band_high, "d")
     report("vctrl_high_v", vctrl_high)
-    guides = {"low": guide(ring, band_low, vctrl_low, bottom),
-              "high": guide(ring, band_high, vctrl_high, top)}
+    guides = {"low": guide(ring, band_low, vctrl_low, bottom, top),
+              "high": guide(ring, band_high, vctrl_high, top, bottom)}
 
     # NOMINAL DUTY RUNS
     # Run cold as the seeds were before, and kept as the seeds' starting state.

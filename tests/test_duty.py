@@ -566,6 +566,21 @@ def test_guide_fills_the_bands_between_readings():
     assert low.predict(15, 2, 7.0e9) is None or 15 in low.bands
 
 
+def test_guide_takes_bands_outside_its_span_from_the_other_end():
+    ring = CurvedRing()
+    guides = nominal_guides(ring)
+    # the search read bands 1 to 15 at 0.20 V and 0 to 12 at 0.50 V
+    assert 0 not in guides[True].bands and 13 not in guides[False].bands
+    low = duty.guide(ring, guides[True].band, guides[True].vctrl, 0.20, 0.50)
+    high = duty.guide(ring, guides[False].band, guides[False].vctrl, 0.50, 0.20)
+    top, bottom = duty.band_table(ring, 0.50), duty.band_table(ring, 0.20)
+    assert low.bands[0] == pytest.approx(ring.table(1, 0.20) * top[0] / top[1], rel=1e-9)
+    assert high.bands[13] == pytest.approx(ring.table(12, 0.50) * bottom[13] / bottom[12], rel=1e-9)
+    assert high.bands[13] == pytest.approx(ring.table(13, 0.50), rel=0.02)
+    # bands read at the end keep their own readings
+    assert low.bands[3] == ring.table(3, 0.20) and high.bands[4] == ring.table(4, 0.50)
+
+
 def test_first_guess_follows_the_nominal_curve():
     guides = nominal_guides(CurvedRing())
     seed = ScaledRing(1.0)
