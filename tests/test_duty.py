@@ -577,7 +577,7 @@ def test_guide_takes_bands_outside_its_span_from_the_other_end():
     assert low.bands[0] == pytest.approx(ring.table(1, 0.20) * top[0] / top[1], rel=1e-9)
     assert high.bands[13] == pytest.approx(ring.table(12, 0.50) * bottom[13] / bottom[12], rel=1e-9)
     # bands read at the end keep their own readings
-    assert low.bands[3] == ring.table(3, 0.20) and high.bands[4] == ring.table(4, 0.50)
+    assert low.bands[3] == ring.table(3, 0.20) and high.bands[2] == ring.table(2, 0.50)
 
 
 def test_first_guess_follows_the_nominal_curve():
