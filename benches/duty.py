@@ -32,7 +32,7 @@ TOLERANCE_HZ = 10e6
 # At ff a 2 ps step stops every run on a time step too small at the bias
 # core's node (xbias.nbias), cold or warm, as it stopped the vco deck at ff
 # -40 C. 1.5 ps goes through and reads the ring within 1.4 MHz and the duty
-# within 0.007 point of 1 ps, at about 20 % less CPU time.
+# within 0.007 point of 1 ps, at about 18 % less CPU time.
 STEP_LIMIT = 2e-12
 STEP_LIMITS = {"ff": 1.5e-12}
 
@@ -63,7 +63,7 @@ WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
 # At ss the corrector overshoots from the nominal's state and is still 0.2
 # point off at 1.6 ns, so the warm run there is read from 2.8 ns of 4.0 ns.
 # Its reading then sits within 0.013 point of an 8 ns run, where the cold
-# run read from 3.2 ns is still up to 0.05 point short of it.
+# run read from 3.2 ns still sits 0.04 to 0.05 point from it.
 LATE_WARM_DUTY_WINDOWS = {"ss": ((4.0e-9, 2.8e-9, 2.4e-9),)}
 SETTLED_PCT = 0.1
 WARM_SETTLED_PCT = 0.03
