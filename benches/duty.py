@@ -60,10 +60,11 @@ DUTY_WINDOWS = ((4.4e-9, 3.2e-9, 2.4e-9),)
 # distance from the nominal, up to 0.05 point. A seed whose readings from 1.2
 # and 1.6 ns differ by more than WARM_SETTLED_PCT is run again cold.
 WARM_DUTY_WINDOWS = ((2.8e-9, 1.6e-9, 1.2e-9),)
-# At ss the corrector overshoots from the nominal's state and is still 0.2
-# point off at 1.6 ns, so the warm run there is read from 2.8 ns of 4.0 ns.
-# Its reading then sits within 0.02 point of an 8 ns run, where the cold
-# run read from 3.2 ns still sits 0.04 to 0.05 point from it.
+# At ss a seed's reading from the nominal's state is still up to 0.23 point
+# off at 1.6 ns and overshoots before it settles, so the warm run there is
+# read from 2.8 ns of 4.0 ns. Its reading then sits within 0.02 point of a
+# 6 to 8 ns run, where the cold run read from 3.2 ns still sits 0.04 to 0.05
+# point from it.
 LATE_WARM_DUTY_WINDOWS = {"ss": ((4.0e-9, 2.8e-9, 2.4e-9),)}
 SETTLED_PCT = 0.1
 WARM_SETTLED_PCT = 0.03
