@@ -518,6 +518,12 @@ def test_warm_tuning_deck_drops_the_buffer_nodes():
     assert "xobuf.control" not in values and "clkp" not in values and values["osc"] == 0.412
 
 
+def test_ff_deck_runs_at_its_own_step_limit():
+    assert duty.STEP_LIMITS == {"ff": 1.5e-12} and duty.STEP_LIMIT == 2e-12
+    text = duty.deck("h.sp", "n.sp", NAMES, 0, 0.35, 0.7e-9, 0.735, START, step=duty.STEP_LIMITS["ff"])
+    assert re.search(r"^\.tran 1p 7e-10 0 1\.5e-12 uic$", text, re.M)
+
+
 def test_only_the_nominal_run_saves_its_state():
     assert "wrnodev state.ic" not in warm_deck(2)
     saved = duty.deck("header.spice", "netlist.sp", NAMES, 2, 0.35, 4.4e-9, 0.7, START, 0, save_state=True)
@@ -663,6 +669,20 @@ def test_retune_with_a_guide_moves_range_when_the_nominal_cannot_reach():
     code, band, vctrl = duty.retune(rings, 0, guides[True].band, True, 0.20, 0.50, guides[True])
     assert code == 1
     assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+
+
+@pytest.mark.parametrize("reach_from_below", [True, False])
+def test_moved_range_walks_from_the_nominal_band_under_the_band_rule(reach_from_below):
+    # range 0 cannot reach; range 1 walks from the guide's band instead of bisecting
+    guide_end = nominal_guides(CurvedRing())[reach_from_below]
+    end = 0.20 if reach_from_below else 0.50
+    rings = [ShiftedRing(0.5), ShiftedRing(1.0)]
+    code, band, vctrl = duty.retune(rings, 0, guide_end.band, reach_from_below, 0.20, 0.50, guide_end)
+    bisected = ShiftedRing(1.0)
+    assert code == 1 and band == bisected.band_for(end, reach_from_below)
+    bisected.vctrl_for(band, 0.20, 0.50)
+    assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+    assert rings[1].calls <= bisected.calls
 
 
 # WARM DUTY RUNS
