@@ -5,8 +5,8 @@ The duty bench keeps its 32 seeds, both window ends, the band rule, the
 tuning now takes fewer runs, ff runs at a 1.5 ps step, and ss reads its seeds
 from the nominal's state as tt and ff do, later in a longer run. It costs
 14.5, 12.9 and 16.4 core-minutes at tt, ss and ff at a load of 7 to 9 on 8
-cores, against 17.4, 15.2 and 28.4 in the check run of a44209f at a load of
-13 to 14. The aim of about 6 a corner is not reached.
+cores (15.6 at tt in a second run), against 17.4, 15.2 and 28.4 in the check
+run of a44209f at a load of 13 to 14. The aim of about 6 a corner is not reached.
 
 ## Where the time went
 
@@ -117,6 +117,7 @@ a44209f (`.ci/run`, load 13 to 14) is beside each.
 |---|---|---|---|---|---|---|---|---|
 | tt | a44209f, check run | 48.834 to 52.042 | | 1.758 | 8 | 243 | 29.8 | 17.4 |
 | tt | 0ee5a1b | 48.834 to 52.042 | 48.834 to 52.042 | 1.758 | 8 | 231 | 14.6 | 14.5 |
+| tt | 9a0195c | 48.834 to 52.042 | 48.834 to 52.042 | 1.758 | 8 | 231 | 15.7 | 15.6 |
 | ss | a44209f, check run | 48.399 to 51.311 | | 1.964 | 64 | 191 | 26.0 | 15.2 |
 | ss | d22726a | 48.356 to 51.357 | 48.399 to 51.311 | 1.965 | 0 | 191 | 13.0 | 12.9 |
 | ff | a44209f, check run | 48.942 to 52.278 | | 1.564 | 0 | 282 | 41.2 | 28.4 |
@@ -124,6 +125,8 @@ a44209f (`.ci/run`, load 13 to 14) is beside each.
 
 At tt every seed's figure sits within 0.020 point of the check run (seed 21,
 moved to range 1, tuned to a slightly different vctrl), at ff within 0.013.
+The two tt runs give the same figures seed for seed, and their CPU times
+differ by 8 % with the shared machine's load.
 The bench has run about 1.7 times as long at CI's load as at a load of 7 to 8
 (29.8 against 17.3 minutes at tt, 26.0 against 14.7 at ss), so ff is
 estimated at about 28 minutes in CI, and the bench's `minutes` is 60.
