@@ -149,13 +149,21 @@ def test_missing_subcircuit_raises(tmp_path):
 
 # TUNING
 class TableRing(duty.Ring):
-    """Bands 9 % apart, 6 GHz/V inside a band, band 0 fastest; no simulation."""
+    """Bands 9 % apart, 6 GHz/V inside a band, band 0 fastest; no simulation.
+    Readings are kept as Ring keeps them, and calls counts the runs."""
 
     def __init__(self):
         self.calls = 0
+        self.cache = {}
 
     def frequency(self, band, vctrl):
-        self.calls += 1
+        key = (band, round(vctrl, 6))
+        if key not in self.cache:
+            self.calls += 1
+            self.cache[key] = self.table(band, vctrl)
+        return self.cache[key]
+
+    def table(self, band, vctrl):
         return 10.5e9 / 1.09**band + 6e9 * (vctrl - 0.35)
 
 
@@ -172,6 +180,27 @@ def test_band_search_bisects_and_walks_to_the_same_band():
         else:
             # slowest band still at or above 7.96 GHz
             assert ring.frequency(found, vctrl) >= duty.TARGET_HZ > ring.frequency(found + 1, vctrl)
+
+
+def test_vctrl_search_takes_a_reading_already_within_tolerance():
+    ring = TableRing()
+    # band 3 reads 7.96 GHz at 0.35 + (7.96 - 10.5 / 1.09**3) / 6 V
+    vctrl = 0.35 + (7.96e9 - 10.5e9 / 1.09**3) / 6e9
+    ring.frequency(3, vctrl)
+    found, frequency = ring.vctrl_for(3, 0.20, 0.50, guess=0.45)
+    assert found == pytest.approx(vctrl, abs=1e-6) and ring.calls == 1
+
+
+@pytest.mark.parametrize("guess", [None, 0.21, 0.49])
+def test_vctrl_search_stops_on_count(guess):
+    class SteppedRing(TableRing):
+        # jumps across 7.96 GHz at 0.3 V, with no setting within 10 MHz of it
+        def table(self, band, vctrl):
+            return 7.90e9 if vctrl < 0.3 else 8.02e9
+    ring = SteppedRing()
+    with pytest.raises(duty.MeasureError):
+        ring.vctrl_for(0, 0.20, 0.50, guess)
+    assert ring.calls <= 14
 
 
 def test_vctrl_found_inside_the_window():
@@ -195,8 +224,8 @@ class ShiftedRing(TableRing):
         super().__init__()
         self.factor = factor
 
-    def frequency(self, band, vctrl):
-        return self.factor * super().frequency(band, vctrl)
+    def table(self, band, vctrl):
+        return self.factor * super().table(band, vctrl)
 
 
 def test_lowest_range_that_reaches_both_ends_is_chosen():
@@ -335,7 +364,7 @@ def test_fast_band_reads_from_the_short_run(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "simulate", slow_ring(7.9e9))
     ring = tuning_ring(tmp_path)
     assert ring.frequency(0, 0.35) == pytest.approx(7.9e9, rel=2e-3)
-    assert next(ring.runs) == 1
+    assert ring.runs == 1
 
 
 def test_slow_band_falls_back_to_the_long_run(monkeypatch, tmp_path):
@@ -343,7 +372,7 @@ def test_slow_band_falls_back_to_the_long_run(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "simulate", slow_ring(3.5e9))
     ring = tuning_ring(tmp_path)
     assert ring.frequency(0, 0.35) == pytest.approx(3.5e9, rel=2e-3)
-    assert next(ring.runs) == 2
+    assert ring.runs == 2
 
 
 @pytest.mark.parametrize("frequency", [2.0e9, 0.5e9])
@@ -353,14 +382,14 @@ def test_band_too_slow_for_both_runs_reads_below_its_bound(monkeypatch, tmp_path
     ring = tuning_ring(tmp_path)
     bound = ring.frequency(0, 0.35)
     assert frequency <= bound <= 4.0e9 < duty.TARGET_HZ
-    assert next(ring.runs) == 2
+    assert ring.runs == 2
 
 
 def test_too_slow_band_is_passed_over_by_the_search(monkeypatch, tmp_path):
     # bands 12 to 15 too slow to count: the bisection still lands on the fast side
     class SlowEndRing(TableRing):
-        def frequency(self, band, vctrl):
-            return 1.0e9 if band >= 12 else super().frequency(band, vctrl)
+        def table(self, band, vctrl):
+            return 1.0e9 if band >= 12 else super().table(band, vctrl)
     ring = SlowEndRing()
     found = ring.band_for(0.20, True)
     assert ring.frequency(found - 1, 0.20) > duty.TARGET_HZ >= ring.frequency(found, 0.20)
@@ -489,6 +518,12 @@ def test_warm_tuning_deck_drops_the_buffer_nodes():
     assert "xobuf.control" not in values and "clkp" not in values and values["osc"] == 0.412
 
 
+def test_ff_deck_runs_at_its_own_step_limit():
+    assert duty.STEP_LIMITS == {"ff": 1.5e-12} and duty.STEP_LIMIT == 2e-12
+    text = duty.deck("h.sp", "n.sp", NAMES, 0, 0.35, 0.7e-9, 0.735, START, step=duty.STEP_LIMITS["ff"])
+    assert re.search(r"^\.tran 1p 7e-10 0 1\.5e-12 uic$", text, re.M)
+
+
 def test_only_the_nominal_run_saves_its_state():
     assert "wrnodev state.ic" not in warm_deck(2)
     saved = duty.deck("header.spice", "netlist.sp", NAMES, 2, 0.35, 4.4e-9, 0.7, START, 0, save_state=True)
@@ -499,8 +534,7 @@ def test_only_the_nominal_run_saves_its_state():
 class CurvedRing(TableRing):
     """TableRing with a square-law tuning current, as the tuning diode gives."""
 
-    def frequency(self, band, vctrl):
-        self.calls += 1
+    def table(self, band, vctrl):
         return 10.5e9 / 1.09**band - 0.9e9 + 40e9 * (vctrl - 0.20) ** 2
 
 
@@ -509,15 +543,12 @@ class ScaledRing(CurvedRing):
         super().__init__()
         self.factor = factor
 
-    def frequency(self, band, vctrl):
-        return self.factor * super().frequency(band, vctrl)
+    def table(self, band, vctrl):
+        return self.factor * super().table(band, vctrl)
 
 
 def nominal_guides(ring, bottom=0.20, top=0.50):
     """Guides from a ring after the nominal search, with its readings cached."""
-    ring.cache = {}
-    reading = ring.frequency
-    ring.frequency = lambda band, vctrl: ring.cache.setdefault((band, round(vctrl, 6)), reading(band, vctrl))
     guides = {}
     for end, reach_from_below in ((bottom, True), (top, False)):
         band = ring.band_for(end, reach_from_below)
@@ -539,6 +570,20 @@ def test_guide_fills_the_bands_between_readings():
     assert all(low.bands[code] > low.bands[code + 1] for code in codes[:-1])
     assert low.predict(1, 2, 7.0e9) == pytest.approx(7.0e9 * 8.733 / 7.938, rel=1e-3)
     assert low.predict(15, 2, 7.0e9) is None or 15 in low.bands
+
+
+def test_guide_takes_bands_outside_its_span_from_the_other_end():
+    ring = CurvedRing()
+    guides = nominal_guides(ring)
+    # the search read bands 1 to 15 at 0.20 V and 0 to 12 at 0.50 V
+    assert 0 not in guides[True].bands and 13 not in guides[False].bands
+    low = duty.guide(ring, guides[True].band, guides[True].vctrl, 0.20, 0.50)
+    high = duty.guide(ring, guides[False].band, guides[False].vctrl, 0.50, 0.20)
+    top, bottom = duty.band_table(ring, 0.50), duty.band_table(ring, 0.20)
+    assert low.bands[0] == pytest.approx(ring.table(1, 0.20) * top[0] / top[1], rel=1e-9)
+    assert high.bands[13] == pytest.approx(ring.table(12, 0.50) * bottom[13] / bottom[12], rel=1e-9)
+    # bands read at the end keep their own readings
+    assert low.bands[3] == ring.table(3, 0.20) and high.bands[2] == ring.table(2, 0.50)
 
 
 def test_first_guess_follows_the_nominal_curve():
@@ -569,6 +614,19 @@ def test_tuning_from_the_guide_keeps_the_band_rule(factor, reach_from_below):
     assert band == seed.band_for(end, reach_from_below)
     assert 0.20 <= vctrl <= 0.50 and abs(frequency - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
     assert seed.frequency(band, vctrl) == pytest.approx(frequency)
+
+
+@pytest.mark.parametrize("reach_from_below, factor, calls", [(True, 1.25, 2), (False, 0.75, 2), (False, 1.25, 3)])
+def test_guided_walk_passes_over_placed_bands_in_either_direction(reach_from_below, factor, calls):
+    # 25 % off moves the band by three to four codes, inward at the low end for a
+    # fast seed and at the high end for a slow one, outward otherwise
+    guide_end = nominal_guides(CurvedRing())[reach_from_below]
+    end = 0.20 if reach_from_below else 0.50
+    guided, walked, bisected = ScaledRing(factor), ScaledRing(factor), ScaledRing(factor)
+    band = guided.band_for(end, reach_from_below, guide_end.band, guide_end)
+    assert band == walked.band_for(end, reach_from_below, guide_end.band) == bisected.band_for(end, reach_from_below)
+    assert abs(band - guide_end.band) >= 3
+    assert guided.calls == calls < walked.calls
 
 
 def test_a_seed_like_the_nominal_takes_few_runs():
@@ -611,6 +669,20 @@ def test_retune_with_a_guide_moves_range_when_the_nominal_cannot_reach():
     code, band, vctrl = duty.retune(rings, 0, guides[True].band, True, 0.20, 0.50, guides[True])
     assert code == 1
     assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+
+
+@pytest.mark.parametrize("reach_from_below", [True, False])
+def test_moved_range_walks_from_the_nominal_band_under_the_band_rule(reach_from_below):
+    # range 0 cannot reach; range 1 walks from the guide's band instead of bisecting
+    guide_end = nominal_guides(CurvedRing())[reach_from_below]
+    end = 0.20 if reach_from_below else 0.50
+    rings = [ShiftedRing(0.5), ShiftedRing(1.0)]
+    code, band, vctrl = duty.retune(rings, 0, guide_end.band, reach_from_below, 0.20, 0.50, guide_end)
+    bisected = ShiftedRing(1.0)
+    assert code == 1 and band == bisected.band_for(end, reach_from_below)
+    bisected.vctrl_for(band, 0.20, 0.50)
+    assert abs(rings[1].frequency(band, vctrl) - duty.TARGET_HZ) <= duty.TOLERANCE_HZ
+    assert rings[1].calls <= bisected.calls
 
 
 # WARM DUTY RUNS
@@ -662,9 +734,21 @@ def test_warm_run_drifting_less_than_a_cold_one_may_still_be_run_again():
     assert calls == [True, False]
 
 
-def test_ss_and_a_moved_range_run_cold():
-    assert [window[-1] for window in duty.duty_windows("tt", True)] == [True, False]
-    assert [window[-1] for window in duty.duty_windows("ff", True)] == [True, False]
-    assert [window[-1] for window in duty.duty_windows("ss", True)] == [False]
-    assert [window[-1] for window in duty.duty_windows("tt", False)] == [False]
-    assert duty.duty_windows("ss", True)[0][:3] == duty.DUTY_WINDOWS[0]
+def test_ss_reads_its_warm_run_late_and_a_moved_range_runs_cold():
+    assert duty.duty_windows("tt", True) == [(2.8e-9, 1.6e-9, 1.2e-9, True), (4.4e-9, 3.2e-9, 2.4e-9, False)]
+    assert duty.duty_windows("ff", True) == duty.duty_windows("tt", True)
+    assert duty.duty_windows("ss", True) == [(4.0e-9, 2.8e-9, 2.4e-9, True), (4.4e-9, 3.2e-9, 2.4e-9, False)]
+    for corner in ("tt", "ss", "ff"):
+        assert duty.duty_windows(corner, False) == [(4.4e-9, 3.2e-9, 2.4e-9, False)]
+
+
+def test_ss_warm_run_settling_with_an_overshoot_is_read_after_it():
+    # 2 % ringing down with 0.6 ns: off by 0.1 point at 1.6 ns, settled by 2.8 ns
+    ringing = lambda t: 0.49 + 0.02 * np.exp(-t / 0.6e-9) * np.cos(t / 0.5e-9)
+    run, calls = warm_then_cold(ringing, lambda t: 0.47)
+    (duty_p, _), _, _, stop, drift = duty.settled_duty(run, VDD / 2, duty.duty_windows("ss", True))
+    assert calls == [True] and stop == 4.0e-9 and drift < duty.WARM_SETTLED_PCT
+    assert duty_p == pytest.approx(49.0, abs=0.03)
+    run, calls = warm_then_cold(ringing, lambda t: 0.47)
+    duty.settled_duty(run, VDD / 2, duty.duty_windows("tt", True))
+    assert calls == [True, False]
