@@ -124,3 +124,9 @@ with obuf at a 2 ps step cost about 4 s a seed and end at tt, 4.3 core-minutes
 a corner by themselves, and the settling before them and the tuning runs cost
 as much again. ff runs at a 1 ps step and costs about half as much again as
 tt, and ss runs every duty run cold.
+
+## Later
+
+The ss duty runs are warm again since 0535dcc: each run lasts 4.0 ns and is
+read from 2.8 ns, and the old cold reading turned out to be the one still
+moving (see the note on the duty bench's cost).
