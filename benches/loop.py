@@ -30,8 +30,10 @@ PRE_RUN_MODULUS = 25          # the core holds p at 9 while in reset
 TRIM_MID = 32
 
 # RUNS
-SETTLING_CYCLES = 96          # from the step; lock is judged on the last 16
 STEP_WINDOW = 80              # cycles from the step compared with the model
+# The run ends with the model's window, so lock is judged on its last 16
+# cycles (65 to 80), where the landed 96-cycle runs had settled too.
+SETTLING_CYCLES = STEP_WINDOW
 SETTLING_STEP_PS = 100.0
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_PS = 20.0
@@ -536,12 +538,12 @@ def choose_tuning(corner):
     return Tuning(coarse, band, vmid), found[band][0], found[band][1]
 
 
-def fit_table(corner, tuning, frequency, supply, line_held):
+def fit_table(corner, tuning, frequency, supply, line_held, decks=WORKERS):
     """The table on the line with the ring at its running average, then the
     line again at the lock vctrl's average."""
     window = [0.2 + step * (corner.vdd - 0.4) / 8 for step in range(9)]
     points = [Tuning(tuning.coarse, tuning.band, v) for v in [0.1] + window + [corner.vdd - 0.1]]
-    found = oscillator_points(corner, "table", points, line_held)
+    found = oscillator_points(corner, "table", points, line_held, decks)
     table = sorted((p.vctrl, f) for p, (f, _) in found.items())
     vctrl, kvco = lock_point(table, F_TARGET)
     if not 0.2 <= vctrl <= corner.vdd - 0.2:
@@ -1298,12 +1300,18 @@ def pre_run(corner, name, vctrl, lock, vvp, settling, point=()):
     return measures(text, names), delayed
 
 
+def run_stop(third, cycles):
+    """End of a run whose step meets the divider edge at `third`: `cycles`
+    reference cycles on, and 1 ns for the last divider edge to land."""
+    return third + cycles * PERIOD + 1.0e-9
+
+
 def closed_loop(corner, name, cycles, step, vctrl, lock, vvp, delayed, settling, point=()):
     """The run proper: the core leaves reset so that its first step meets the
     divider edge `step` late, the pump turning on between the two edges
     before it."""
     first, third = placed_reference(delayed, step * 1e-12)
-    timing = Timing(third + cycles * PERIOD + 1.0e-9, first, first - 0.4e-9,
+    timing = Timing(run_stop(third, cycles), first, first - 0.4e-9,
                     third - PERIOD + 0.6e-9, tuple(lead_references(delayed, first, step * 1e-12)),
                     point)
     text, seconds, folder = run_deck(corner, name, timing, vctrl, lock, vvp, settling)
@@ -1373,8 +1381,10 @@ def judge_transistor_run(run):
 # BENCH
 def fit(corner):
     """The corner's lock point. Figures are printed as each part is read."""
+    # The divider run is the fits' longest part, so the table leaves it a slot
+    # and the DTC fit waits until the table is read. Started at once, the DTC
+    # fit held a slot that the range decks and then the divider run waited for.
     pool = ThreadPoolExecutor(3)
-    dtc_job = pool.submit(fit_dtc, corner)
     unit_job = pool.submit(pump_pilot, corner)
     tuning, vmid_frequency, supply = choose_tuning(corner)
     print(f"fit: range {tuning.coarse}, band {tuning.band}, {vmid_frequency / 1e9:.4f} GHz at "
@@ -1385,7 +1395,8 @@ def fit(corner):
     # move the ring, so the transistor runs start from a corrected vctrl.
     line_held = solve_line(corner, "line_held", tuning, supply)
     divider_job = pool.submit(fit_divider, corner, tuning, line_held.bias_point)
-    oscillator = fit_table(corner, tuning, vmid_frequency, supply, line_held)
+    oscillator = fit_table(corner, tuning, vmid_frequency, supply, line_held, WORKERS - 1)
+    dtc_job = pool.submit(fit_dtc, corner)
     print(f"fit: vctrl {oscillator.vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, K_vco "
           f"{oscillator.kvco / 1e9:.3f} GHz/V; fixed header line {oscillator.line.volts:.5f} V with the "
           f"ring's supply at its average {oscillator.supply:.4f} V "

@@ -137,6 +137,23 @@ def test_placed_reference_late_and_early():
         loop.placed_reference(delayed[:3], 20e-12)
 
 
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_settling_run_holds_the_model_window_and_its_lock_window(step):
+    import edges
+    third = 9.2e-9
+    stop = loop.run_stop(third, loop.SETTLING_CYCLES)
+    reference = [third + k * loop.PERIOD for k in range(-2, 200) if third + k * loop.PERIOD < stop]
+    delayed = [edge + step * 0.9 ** max(k - 2, 0) for k, edge in enumerate(reference)]
+    log = edges.EdgeLog(reference, [edge for edge in delayed if edge < stop], [], [])
+    errors = edges.phase_errors(log, third - 0.5 * loop.PERIOD, loop.PERIOD)
+    assert len(errors) == loop.STEP_WINDOW + 1
+    assert errors[0][1] == pytest.approx(step)
+    # lock is judged on the last 16, cycles 65 to 80, inside the model's window
+    window = errors[-edges.LOCK_WINDOW:]
+    assert window[0][0] == pytest.approx(third + 65 * loop.PERIOD)
+    assert window[-1][0] == pytest.approx(third + loop.STEP_WINDOW * loop.PERIOD)
+
+
 def pulses_of(source):
     values = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
     points = list(zip(values[0::2], values[1::2]))[1:]
