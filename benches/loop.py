@@ -78,11 +78,12 @@ SETTLING_MAX_STEP = 3e-12
 # step there, a step lands across its edges and the run stops on a time step
 # too small. The test's floor is reltol x chgtol, and the settling decks
 # (default reltol) take 1e-17 C. The all-transistor decks (reltol 1e-4) need
-# it at ff only, the one corner where they stopped. They take 1e-15 C there,
-# a floor ten times the settling decks', because at 1e-16 C the paired runs
-# ran through but cost 1.7 times as much.
+# it at ff only, the one corner where they stopped, and take 1e-16 C there
+# for the same floor. At 1e-15 C a step of 2 ps still straddled the sense
+# amplifier's clock edge in a +20 ps run, which stopped; 1e-16 C costs those
+# decks about 1.7 times the CPU time.
 SETTLING_CHGTOL = 1e-17
-TRANSISTOR_CHGTOL = 1e-15
+TRANSISTOR_CHGTOL = 1e-16
 TRANSISTOR_CHGTOL_CORNERS = ("ff",)
 
 # START STATES

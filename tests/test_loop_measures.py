@@ -601,14 +601,14 @@ def test_charge_tolerance_by_deck_and_corner(tmp_path):
                for name in ("tt", "ss", "ff")}
     for corner in corners.values():
         assert loop.charge_tolerance(corner, True) == 1e-17
-    assert loop.charge_tolerance(corners["ff"], False) == 1e-15
+    assert loop.charge_tolerance(corners["ff"], False) == 1e-16
     assert loop.charge_tolerance(corners["tt"], False) is None
     assert loop.charge_tolerance(corners["ss"], False) is None
-    # the truncation test's floor, reltol x chgtol, far below the default's 1e-17
-    assert loop.TRANSISTOR_RELTOL * loop.TRANSISTOR_CHGTOL == pytest.approx(1e-19)
+    # the truncation test's floor, reltol x chgtol, the same in both kinds of deck
+    assert loop.TRANSISTOR_RELTOL * loop.TRANSISTOR_CHGTOL == pytest.approx(1e-20)
     assert 1e-3 * loop.SETTLING_CHGTOL == pytest.approx(1e-20)
-    options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-15)[-1]
-    assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-15")
+    options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-16)[-1]
+    assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-16")
     assert "chgtol" not in loop.header(corners["tt"], ["pfd"], loop.TRANSISTOR_RELTOL)[-1]
 
 
