@@ -23,3 +23,21 @@ time step). At 4 ps the pump's first compared pulses stop the run instead.
 So the pump does not allow more than 3 ps, and the settling run keeps it. The
 cause at the PFD's reset was not traced further. The bench's cost is cut in
 the fits instead (see the note on the loop bench's run time).
+
+## 4 ps with the charge tolerance
+
+The earlier stops at 4 to 6 ps came before the integrating servo and the
+charge tolerance of 1e-17 C, so we tried 4 ps once more, on the ff decks of
+the check run of a44209f (copied and run alone, at a machine load of 6 to
+10).
+
+| deck | result | CPU time |
+|---|---|---|
+| settling run cut to 80 cycles (266.6 ns), reference placed by the 3 ps pre-run | ran through; `locked` 1, mean -10.62 ps, spread 1.58 ps, drift 0.106 ps a cycle, `step_err_pct` 7.18, every phase error within 0.14 ps of the 3 ps run | 16.6 min |
+| settling pre-run (13 ns) | stopped on a time step too small at 3.595 ns, after singular-matrix warnings at the sampler's divd delay line (`xsampler.xdivd.bb1`) | 0.2 min |
+
+The 3 ps run of the same 80 cycles read `locked` 1, mean -10.62 ps, spread
+1.53 ps and `step_err_pct` 7.18. So 4 ps would not move a figure, but the
+pre-run's stop shows that the sampler's edges still stop a 4 ps deck, and a
+stop in CI voids every loop figure of its corner. The settling decks keep
+3 ps.
