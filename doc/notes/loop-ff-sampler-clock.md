@@ -48,10 +48,48 @@ transistor decks about 1.7 times their CPU time, as it did on commit 0fd8c9f.
 That run was stopped at 18 ns to free its core for the bench run, which shows
 the whole effect (see the note on the loop bench's run time).
 
-Neither of the other remedies was tried. A shorter step limit (1 ps) costs
-about as much, 1.5 times at tt, and does not act on the cause. A breakpoint
-just before the clock edge in every cycle would rest on the sampler's delay,
-which moves with the corner and the trim.
+## The bench at ff
+
+`signoff sim signoff/dtcpll.toml loop --corner ff` on commit b77b70a, at a
+machine load of 4.5 to 11.6 (mostly 7 to 8) on eight cores, printed every
+loop row at ff and met them all.
+
+| figure | ff, b77b70a (1e-16 C) | ff, check run of a44209f (1e-15 C) |
+|---|---|---|
+| `locked` | 1 (mean -10.62 ps after an 87.40 ps step, spread 1.53 ps, drift 0.102 ps a cycle, cycles 65 to 80) | 1 (mean -8.21 ps, cycles 81 to 96) |
+| `step_err_pct` | 7.18 | 7.18 |
+| `count_ok` | 1 | none, the bench exited 1 |
+| `sign_ok` | 1 (the pair's difference from 40.02 to 22.08 ps, vctrl 1592 uV apart) | none |
+| `start_error_pct` | +0.0153 (one pre-run, at the same 0.34816 V) | -0.0017 |
+| paired runs' own period before their steps | -0.0152 % (late), -0.0158 % (early) | |
+| `power_mw` | 5.135 | |
+| bench | 57.3 min, 117.5 core-minutes | 63.6 min, 101.2 core-minutes |
+
+The fit chose the check run's lock point (range 0, band 10, I_cp code 33,
+DTC LSB 0.789 ps) in 5.4 minutes. The settling run took 17.05 s a cycle and
+ended about 30 minutes into the bench. The transistor pre-run took about
+13.5 minutes and the paired runs 170 and 172 s a cycle, about 38 minutes, so
+the transistor path was the bench's longest. The tolerance moved the
+ring's frequency at the same vctrl by 0.017 % (from -0.0017 to +0.0153 %),
+still inside the 0.02 % that a paired run may start from.
+
+## Breakpoints at the clock edge
+
+A shorter step limit (1 ps) would cost about as much as the tolerance, 1.5
+times at tt, and does not act on the cause. A cheaper remedy is to make the
+solver take short steps only across the clock's edge. We tried it once on
+the reproduction deck, at 1e-15 C: a source of its own, loaded by 1 kOhm
+and held at 0 V, with a PWL corner every picosecond from 108 to 128 ps after
+each reference edge's start, which forces a breakpoint there. The run went
+past 34.3537 ns, took steps of 0.04 to 0.5 ps across the clock's edge, and
+reached 34.6 ns in 18.4 CPU-minutes, against 16.0 for the reproduction to
+its stop (load 7 to 8, and 3 to 10 for the reproduction).
+
+This covers only the clock's edge. The other event of the same note, `data`
+rising with the clock still high, follows divd and moves with the loop's
+phase error. The window would also have to come from the sampler's delay at
+the corner and trim, read in the pre-run. Neither was built, so the bench
+keeps the tolerance, and the breakpoints are the next step for the ff cost.
 
 ## For the sampler
 
