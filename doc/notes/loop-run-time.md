@@ -175,3 +175,41 @@ Figures: `locked` 1 (final mean -4.50 ps after an 87.57 ps step, spread
 apart), `start_error_pct` 0.0004, both paired runs' own period 0.0021 % off
 before their steps, `power_mw` 3.808. Fit: range 3, band 0, vctrl 0.3980 V,
 K_vco 2.749 GHz/V, I_cp code 41 (60.21 uA), DTC LSB 1.735 ps.
+
+## After the ff cure and the 80-cycle settling run
+
+`signoff sim signoff/dtcpll.toml loop --corner X` on commit b77b70a (the
+settling run cut to 80 cycles, the divider fit first in the fits, the ff
+all-transistor decks at 1e-16 C), one corner at a time, 21 December 2026.
+
+| | tt | ff | tt, check run of a44209f | ff, check run of a44209f |
+|---|---|---|---|---|
+| machine load | 1.7 to 5.5 | 4.5 to 11.6, mostly 7 to 8 | about 14 | about 14 |
+| fits | 2.3 min | 5.4 min | 7.9 min | 8.6 min |
+| settling run, a cycle | 8.26 s | 17.05 s | 28.88 s | 30.70 s |
+| paired runs, a cycle | 27.3 and 27.9 s | 170 and 172 s | 99.9 and 102.3 s | stopped |
+| bench | 14.5 min, 32.5 core-minutes | 57.3 min, 117.5 core-minutes | 57.6 min, 69.7 core-minutes | 63.6 min, 101.2 core-minutes |
+
+Every loop row was met at both corners. At tt the fit, the transistor
+pre-run, the paired runs' figures and `power_mw` are the check run's to the
+digit (`count_ok` 1, `sign_ok` 1 with the pair's difference from 40.00 to
+23.75 ps and vctrl 1696 uV apart, `start_error_pct` -0.0112, 3.300 mW); the
+settling run gave `locked` 1 (mean -6.88 ps, spread 1.53 ps, drift 0.056 ps
+a cycle) and `step_err_pct` 7.18, as judging the check run's own edges on
+80 cycles had given (see the note on the settling run's length).
+
+The tt bench meets the aim of 40 core-minutes and 25 minutes on a quiet
+machine. The ff bench misses both: its transistor path (a 13 ns pre-run and
+two 44.6 ns paired runs at 1e-16 C) took about 52 of its 57 minutes and
+most of its core-minutes, because the tolerance that lets the +20 ps run
+through costs those decks about 1.7 times their CPU time (see the note on
+the +20 ps run's stop at ff). At CI's load of 14 the ff bench would take
+about 100 minutes, scaled from the settling run's cost a cycle (30.7 s
+against 17.05 s). Breakpoints across the sampler's clock edge, tried once at
+1e-15 C, are the lever left for ff.
+
+The fits no longer start the DTC fit at once: it held a slot that the range
+decks and then the divider run waited for, and the divider run is the fits'
+longest part. At ff the divider run now starts as soon as the band is read
+(19:42:53, right after `line_held`) and the fits took 5.4 minutes at a load
+of about 10, against 8.6 at 14.
