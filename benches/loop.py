@@ -70,6 +70,8 @@ TRANSISTOR_RELTOL = 1e-4      # the paired runs differ by about 0.1 mV of vctrl
 TRANSISTOR_VNTOL = (1e-5, 1e-4)
 # Past 3 ps the settling run stopped on a time step too small as the pump
 # first acted (4 ps) or 137.5 ps after the wake-up reference edge (5 and 6 ps).
+# With the charge tolerance the ff pre-run still stopped at 4 ps, on the
+# sampler's divd delay line.
 SETTLING_MAX_STEP = 3e-12
 
 # CHARGE TOLERANCE
