@@ -180,7 +180,8 @@ K_vco 2.749 GHz/V, I_cp code 41 (60.21 uA), DTC LSB 1.735 ps.
 
 `signoff sim signoff/dtcpll.toml loop --corner X` on commit b77b70a (the
 settling run cut to 80 cycles, the divider fit first in the fits, the ff
-all-transistor decks at 1e-16 C), one corner at a time, 21 December 2026.
+all-transistor decks at 1e-16 C), one corner at a time, 21 December 2026
+(ss on b72fc06, which changes only notes and the bench's comment).
 
 | | tt | ff | tt, check run of a44209f | ff, check run of a44209f |
 |---|---|---|---|---|
@@ -198,8 +199,15 @@ settling run gave `locked` 1 (mean -6.88 ps, spread 1.53 ps, drift 0.056 ps
 a cycle) and `step_err_pct` 7.18, as judging the check run's own edges on
 80 cycles had given (see the note on the settling run's length).
 
-The tt bench meets the aim of 40 core-minutes and 25 minutes on a quiet
-machine. The ff bench misses both: its transistor path (a 13 ns pre-run and
+At ss (load 3.9 to 6.8) the bench took 12.4 minutes and 27.8 core-minutes
+with two transistor pre-runs, as in the check run. Its paired runs gave the
+check run's figures to the digit (`count_ok` 1, `sign_ok` 1 with the pair's
+difference from 40.00 to 25.49 ps and vctrl 1962 uV apart, `start_error_pct`
+-0.0007, 3.988 mW), and the settling run `locked` 1 (mean -5.47 ps, spread
+1.65 ps, drift 0.019 ps a cycle) and `step_err_pct` 8.13, at 7.34 s a cycle.
+
+The tt and ss benches meet the aim of 40 core-minutes and 25 minutes on a
+quiet machine. The ff bench misses both: its transistor path (a 13 ns pre-run and
 two 44.6 ns paired runs at 1e-16 C) took about 52 of its 57 minutes and
 most of its core-minutes, because the tolerance that lets the +20 ps run
 through costs those decks about 1.7 times their CPU time (see the note on
