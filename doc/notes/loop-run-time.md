@@ -181,7 +181,7 @@ K_vco 2.749 GHz/V, I_cp code 41 (60.21 uA), DTC LSB 1.735 ps.
 `signoff sim signoff/dtcpll.toml loop --corner X` on commit b77b70a (the
 settling run cut to 80 cycles, the divider fit first in the fits, the ff
 all-transistor decks at 1e-16 C), one corner at a time, 21 December 2026
-(ss on b72fc06, which changes only notes and the bench's comment).
+(ss with only notes and the bench's comment in signoff/dtcpll.toml changed since).
 
 | | tt | ff | tt, check run of a44209f | ff, check run of a44209f |
 |---|---|---|---|---|
