@@ -21,7 +21,7 @@ import spice  # noqa: E402
 from model import calibration  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.loop import margin_differences  # noqa: E402
-from model.measures import MeasureError, worst_low, worst_of_seeds  # noqa: E402
+from model.measures import MeasureError, divd_input_copy, worst_low, worst_of_seeds  # noqa: E402
 from model.measures import filter_values as measures_filter  # noqa: E402
 from model.plant import (BANDS, DTC_CODES, HOLD_STEP_DIVISOR, ICP_CODES, RANGES, TRIM_CENTRE,  # noqa: E402
                          PlantParams)
@@ -42,6 +42,7 @@ SAMPLER_TRIES = 10            # 0.06 ps at the end
 PFD_LEADS = (-2e-12, 2e-12)
 CP_POINTS = 7                 # pump grid over vctrl, 0.1 V from each rail; odd, so vmid is on it
 DTC_STEP_LIMIT = 1e-12
+DTC_MARGIN = 50e-12           # run past the last code's edge
 TRIM_STEP_LIMIT = 0.5e-12
 
 # The loop runs with fast low, where the bias outputs sit behind their filter
@@ -361,62 +362,95 @@ def filter_values(corner):
 
 
 # DTC
+def divd_loads(corner):
+    """divd into copies of the sampler's divd delay line and the PFD's divd
+    inverters, as the loop loads it. The copies leave out REF's side of the
+    sampler and the PFD's flip-flops, which divd never sees and which cost
+    most of the time of a step."""
+    try:
+        text = corner.netlist.read_text()
+        copies = divd_input_copy(text, "sampler") + divd_input_copy(text, "pfd")
+    except (MeasureError, OSError) as error:
+        raise BenchError(f"divd loads: {error}") from None
+    return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
+
+
 def dtc_deck(corner, codes):
     lines = head(corner, "model: DTC delay of each code")
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
         LOOP_STATE,
         f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
-        "cload divd 0 3f",
         "vdivsrc divsrc 0 pulse({vdd} 0 50p 20p 20p 1.5n 3.2n)",
         "Ndivp div divsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
         DTC_RESET,
     ]
-    lines += bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
-    # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
+    lines += divd_loads(corner) + bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
+    # Codes run in rising order, so each run stops DTC_MARGIN after the last
+    # code's edge; a run that ends before its edge is run again twice as long.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
     for code in codes:
         lines += alter_bits(corner, "code", code, 8)
         lines += [
-            f"tran {DTC_STEP_LIMIT:g} $&stop",
             "let start = -1",
             "let fire = -1",
-            f"meas tran start when v(div)={corner.vmid} rise=1",
-            f"meas tran fire when v(divd)={corner.vmid} rise=1",
+            "while fire < 0 and stop < 6n",
+            f"  tran {DTC_STEP_LIMIT:g} $&stop",
+            f"  meas tran start when v(div)={corner.vmid} rise=1",
+            f"  meas tran fire when v(divd)={corner.vmid} rise=1",
+            "  let const.start = start",
+            "  let const.fire = fire",
+            "  destroy all",
+            "  if fire < 0",
+            "    let stop = 2*stop",
+            "  end",
+            "end",
             "if start > 0 and fire > start",
             "  let delay = fire - start",
             f"  echo d{code} = $&delay",
-            "  let const.stop = fire + 0.3n",
+            f"  let stop = fire + {DTC_MARGIN:g}",
             "end",
-            "destroy all",
         ]
     lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run_dtc(corner, name, codes):
-    values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes])
+    values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes], may_fail=("fire",))
     return {c: values[f"d{c}"] for c in codes}
 
 
 DTC_COARSE = 8               # every eighth code first
-DTC_REACH = 1.5              # then every code up to this many times the codes of one VCO period
+DTC_REACH = 1.1              # then every code up to this many times the larger gain, and two more
 
 
 def dtc_fine_codes(coarse, frequency, start_gain=0.0):
-    """Codes the model reads, to be measured one by one: every code up to
-    DTC_REACH times the code whose delay is one VCO period at `frequency`,
-    and at least to 10 % and two codes over LMS's start value, as LMS starts
-    there and the dither adds a code. All codes if the span is short of a period."""
+    """Codes the model reads, to be measured one by one. The locked loop's
+    code is floor(g r + d) with the gain g between LMS's start and the code
+    whose delay is one VCO period at `frequency`, so it never passes g + 1:
+    every code up to DTC_REACH times the larger of the two, and two more.
+    All codes if the span is short of a period."""
     codes = np.array(sorted(coarse))
     delays = np.array([coarse[c] for c in codes]) - coarse[codes[0]]
     period = 1 / frequency
     if delays[-1] <= period:
         return list(range(DTC_CODES))
     reached = float(np.interp(period, delays, codes))
-    top = max(DTC_REACH * reached, 1.1 * start_gain + 2)
+    top = DTC_REACH * max(reached, start_gain) + 2
     return list(range(min(DTC_CODES, int(math.ceil(top)) + 1)))
+
+
+def read_past_measured(highest, measured):
+    """Fails when the spur runs read a DTC code above the codes measured one
+    by one, where the table is only interpolated."""
+    top = 0
+    while top + 1 in measured:
+        top += 1
+    if highest > top:
+        raise BenchError(f"the spur runs read DTC code {highest}, above code {top}, the last "
+                         "of the codes measured one by one")
+    return top
 
 
 def dtc_table(measured):
@@ -819,7 +853,7 @@ def finish_cold_start(corner, started):
 def spur_seed(params, range_code, band, code, gain, seed):
     result = spur_run(params, range_code, band, code, gain, seed=seed)
     return {name: result[name] for name in ("spur_dbc", "dtc_gain_err_pre_pct", "dtc_gain_err_post_pct",
-                                            "gain_final")}
+                                            "gain_final", "code_max")}
 
 
 def start_spur_seeds(params, range_code, band, code, gain):
@@ -1167,6 +1201,9 @@ def main():
         figures["dtc_gain_err_pre_pct"] = seeds[SPUR_SEEDS[0]]["dtc_gain_err_pre_pct"]
         report(figures, ["spur_dbc", "spur_seed", "dtc_gain_err_post_pct", "dtc_gain_err_post_seed",
                          "dtc_gain_err_pre_pct"])
+        highest = max(seeds[seed]["code_max"] for seed in SPUR_SEEDS)
+        top = read_past_measured(highest, delays)
+        print(f"# the spur runs read DTC codes up to {highest}, measured one by one up to {top}", flush=True)
     except (MeasureError, RuntimeError, ValueError) as error:
         seed_error = BenchError(f"spur seeds: {error}")
     try:

@@ -16,6 +16,7 @@ for path in (str(ROOT / "benches"), str(ROOT)):
 import spice  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.loop import bandwidth_code  # noqa: E402
+from model.measures import MeasureError, divd_input_copy  # noqa: E402
 from model.noise import Profile  # noqa: E402
 from spice import BenchError, figures, read_raw, waveforms  # noqa: E402
 
@@ -734,13 +735,33 @@ def pump(corner, vctrl, code):
 
 
 # DTC
-def dtc_lines(corner, title, div_source):
+def dtc_lines(corner, title, div_source, loads=False):
     nets = dict(corner.nets, div="div", ib="ib_dtc", divd="divd", **{f"code{bit}": f"code{bit}" for bit in range(8)})
     lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga"))
-    lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source,
-              "cdivd divd 0 3f"]   # PFD and sampler inputs
+    lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source]
+    if loads:
+        # The run latch starts reset, as in the loop, and rshunt gives the
+        # copies' floating internal nodes a path to ground.
+        lines += divd_loads(corner) + [".options rshunt=1e12", ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"]
+    else:
+        # The sampler's copy reaches no operating point with the sparse
+        # solver that .noise needs, so the .noise runs keep a capacitor on
+        # divd. They hold the ramp or sit in reset, where divd's load does
+        # not reach the ramp or the threshold.
+        lines += ["cdivd divd 0 3f"]
     lines += corner.levels("code", corner.point.dtc_code, 8)
     return lines
+
+
+def divd_loads(corner):
+    """divd into copies of the sampler's divd delay line and the PFD's divd
+    inverters, the loads it drives in the loop."""
+    try:
+        text = corner.netlist.read_text()
+        copies = divd_input_copy(text, "sampler") + divd_input_copy(text, "pfd")
+    except MeasureError as error:
+        raise BenchError(f"divd loads: {error}") from None
+    return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
 
 
 def dtc(corner):
@@ -750,11 +771,15 @@ def dtc(corner):
     folder = corner.folder / "dtc"
     vdd = corner.vdd
     source = f"vdiv div 0 dc 0 ac 1 pulse(0 {vdd} 0.2n 20p 20p 1.6n {DTC_PERIOD})"
-    lines = dtc_lines(corner, "noise bench: DTC ramp and start level", source)
-    lines += [".options method=trap sparse", ".control", "set noaskquit", "set filetype=ascii",
-              "tran 0.5p 3.3n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "destroy all",
-              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
+    lines = dtc_lines(corner, "noise bench: DTC ramp with divd's loads", source, loads=True)
+    lines += [".options method=trap", ".control", "set noaskquit",
+              "tran 0.5p 3.3n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)"]
     spice.run(folder / "ramp", finish(lines))
+
+    lines = dtc_lines(corner, "noise bench: DTC start level", source)
+    lines += [".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
+    spice.run(folder / "start", finish(lines))
 
     lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
     lines += [f"vramp xdtc.ramp 0 dc {vdd / 2} ac 1", "hramp ramp_current 0 vramp 1",
@@ -801,7 +826,7 @@ def dtc(corner):
                + flatten(corner.cells, "dtc", "xdtc", dict(corner.nets, div="div", ib="ib_dtc", divd="divd",
                                                            **{f"code{bit}": f"code{bit}" for bit in range(8)})))
     spectra = {}
-    for name, run in (("current", "held"), ("threshold", "held"), ("start", "ramp")):
+    for name, run in (("current", "held"), ("threshold", "held"), ("start", "start")):
         path = folder / run / f"{name}.txt"
         plot = read_raw(path)[0]
         noise = device_noise(plot, devices, path)
@@ -1151,7 +1176,7 @@ def corner_header(folder, corner_name, blocks):
     netlist = folder / "cells.spice"
     netlist.write_text("".join((blocks / f"{cell}.sp").read_text() + "\n"
                                for cell in ("bias", "vtoi", "ring", "restore", "cp", "uga", "lf", "dtc",
-                                            "sampler")))
+                                            "sampler", "pfd")))
     return header, netlist, entry["vdd"]
 
 

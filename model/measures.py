@@ -8,6 +8,26 @@ class MeasureError(ValueError):
     pass
 
 
+# NETLIST
+DIVD_INPUTS = {"pfd": r"(Ndiv|Cdivd_)", "sampler": r"Xdivd\b"}
+
+
+def divd_input_copy(text, cell):
+    """The devices of a cell that take divd (DIVD_INPUTS), from netlist text,
+    as a subcircuit of their own, CELL_input divd vdd vss, with the cell's
+    parameters: the load that the cell puts on divd, without the rest of it."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"the netlist holds no subckt {cell}")
+    params = [word for word in match.group(1).split() if "=" in word]
+    lines = [line.split("$")[0].strip() for line in match.group(2).splitlines()
+             if re.match(DIVD_INPUTS[cell], line.strip())]
+    if not any("divd" in line.lower().split()[1:] for line in lines):
+        raise MeasureError(f"{cell} has no device on divd")
+    name = f"{cell}_input"
+    return [f".subckt {name} divd vdd vss {' '.join(params)}".rstrip(), *lines, f".ends {name}"]
+
+
 # SPUR
 def filter_values(text, rscale, cscale):
     """R1, C1 and C2 of the lf subcircuit in netlist text, times the corner's scales."""

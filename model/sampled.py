@@ -64,6 +64,7 @@ class Record:
     div_time: list = field(default_factory=list)     # absolute, s
     div_phase: list = field(default_factory=list)    # VCO cycles at each divider edge
     sign: list = field(default_factory=list)
+    code: list = field(default_factory=list)         # DTC code of each edge
     gain: list = field(default_factory=list)         # codes a VCO period
     trim: list = field(default_factory=list)
     vctrl: list = field(default_factory=list)
@@ -142,6 +143,7 @@ class LockedLoop:
             record.div_time.append(origin + out.div_edges[0])
             record.div_phase.append(plant.last_div_phase)
             record.sign.append(out.sign)
+            record.code.append(code)
             record.gain.append((self.lms.gain if self.lms else self.gain_word) / GAIN_ONE)
             record.trim.append(self.trim)
             record.vctrl.append(out.vctrl)
@@ -164,6 +166,7 @@ def spur_run(params, range_code, band, icp_code, gain_start, seed=0, settle=6000
         "dtc_gain_err_post_pct": abs(settled.mean() / ideal - 1) * 100,
         "gain_ideal": ideal,
         "gain_final": float(settled.mean()),
+        "code_max": int(max(record.code)),
         "record": record,
     }
 

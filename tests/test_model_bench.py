@@ -1,6 +1,8 @@
 import importlib.util
 import math
+import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -193,10 +195,10 @@ def test_dtc_fine_codes_reach_past_one_period():
     # 1.2 ps a code from 300 ps: one period of 7.8174 GHz (127.9 ps) is code 106.6
     coarse = {c: 300e-12 + 1.2e-12 * c for c in list(range(0, 256, 8)) + [255]}
     codes = bench.dtc_fine_codes(coarse, 7.8174e9)
-    assert codes == list(range(161))
+    assert codes == list(range(121))
     # a halved LSB doubles the codes read
     coarse = {c: 300e-12 + 0.6e-12 * c for c in coarse}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(256))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(238))
 
 
 def test_dtc_fine_codes_all_when_the_span_is_short():
@@ -252,6 +254,8 @@ def test_chosen_codes_of_temperatures_and_draws():
 
 def test_decks_with_the_bias_run_fast_low(tmp_path):
     corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "pfd.sp").read_text()
+                                          + (ROOT / "blocks" / "sampler.sp").read_text())
     decks = [bench.vco_deck(corner, [(0, 0, 0.35)]), bench.cp_deck(corner, [1], [0.1, 0.35, 0.6]),
              bench.dtc_deck(corner, [0, 1])]
     for deck in decks:
@@ -263,5 +267,60 @@ def test_decks_with_the_bias_run_fast_low(tmp_path):
 def test_dtc_fine_codes_cover_the_lms_start():
     # at ss the ideal gain is 74 codes while LMS starts at 110: the start sets the reach
     coarse = {c: 300e-12 + 1.73e-12 * c for c in list(range(0, 256, 8)) + [255]}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(112))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(85))
     assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(124))
+
+
+def test_spur_codes_past_the_measured_ones_fail():
+    measured = {c: 0.0 for c in list(range(121)) + list(range(128, 256, 8)) + [255]}
+    assert bench.read_past_measured(121 - 1, measured) == 120
+    with pytest.raises(BenchError):
+        bench.read_past_measured(121, measured)
+    with pytest.raises(BenchError):
+        bench.read_past_measured(3, {0: 0.0, 1: 0.0, 3: 0.0})
+
+
+# DTC LOADS
+def test_dtc_deck_loads_divd_with_copies_of_the_loop_inputs(tmp_path):
+    corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "pfd.sp").read_text()
+                                          + (ROOT / "blocks" / "sampler.sp").read_text())
+    deck = bench.dtc_deck(corner, [0])
+    top = re.sub(r"^\.subckt.*?^\.ends.*?$", "", deck, flags=re.M | re.S)
+    instances = [line.split() for line in top.splitlines() if line[:1] in "xX"]
+    loads = sorted(words[-1] for words in instances if "divd" in words[1:-1] and words[-1] != "dtc")
+    assert loads == ["pfd_input", "sampler_input"]
+    assert "cload" not in deck
+    assert "Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n" in deck
+    assert "Xdivd divd line vdd vss vss vss vss vss vdd vss sampler_delay wl={wl}" in deck
+
+
+def test_dtc_deck_without_the_load_cells_fails(tmp_path):
+    corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "sampler.sp").read_text())
+    with pytest.raises(BenchError):
+        bench.dtc_deck(corner, [0])
+    with pytest.raises(BenchError):
+        bench.dtc_deck(replace(corner, netlist=tmp_path / "missing.spice"), [0])
+
+
+def test_divd_input_copy_of_the_blocks():
+    from model.measures import divd_input_copy
+    pfd = divd_input_copy((ROOT / "blocks" / "pfd.sp").read_text(), "pfd")
+    assert pfd[0] == ".subckt pfd_input divd vdd vss wl=1" and pfd[-1] == ".ends pfd_input"
+    assert [line.split()[0] for line in pfd[1:-1]] == ["Ndivn1", "Ndivp1", "Ndivn2", "Ndivp2", "Cdivd_b",
+                                                       "Cdivd_clock"]
+    sampler = divd_input_copy((ROOT / "blocks" / "sampler.sp").read_text(), "sampler")
+    assert len(sampler) == 3 and sampler[1].split()[:2] == ["Xdivd", "divd"]
+
+
+@pytest.mark.parametrize("edits", [[("Ndivn1 divd_b divd", "Ndivn1 divd_b ref"),
+                                    ("Ndivp1 divd_b divd", "Ndivp1 divd_b ref")],
+                                   [(".subckt pfd ", ".subckt pfd2 ")]])
+def test_divd_input_copy_garbled_fails(edits):
+    from model.measures import divd_input_copy
+    text = (ROOT / "blocks" / "pfd.sp").read_text()
+    for old, new in edits:
+        text = text.replace(old, new)
+    with pytest.raises(MeasureError):
+        divd_input_copy(text, "pfd")
