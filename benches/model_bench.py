@@ -37,8 +37,9 @@ SPUR_SEEDS = tuple(range(1, 9))  # noise draws of the spur run
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 30e-12         # offset search, each side of REF
-SAMPLER_TRIES = 10            # 0.06 ps at the end
+# Offset search, each side of REF, and its tries: 0.06 ps at the end of
+# either. The wide search runs only when the narrow one ends at its edge.
+SAMPLER_SEARCHES = ((7.5e-12, 8), (30e-12, 10))
 PFD_LEADS = (-2e-12, 2e-12)
 CP_POINTS = 7                 # pump grid over vctrl, 0.1 V from each rail; odd, so vmid is on it
 DTC_STEP_LIMIT = 1e-12
@@ -131,6 +132,20 @@ def bias_loads(*unused):
 
 
 # OSCILLATOR
+def run_order(points):
+    """Order in which a deck runs its (range, band, vctrl) points, slowest
+    first by design (a higher range, a lower band and a higher vctrl run
+    faster), and for each point the last one before it that runs no faster,
+    or None."""
+    order = sorted(range(len(points)), key=lambda k: (points[k][0], -points[k][1], points[k][2]))
+    slower = []
+    for position, k in enumerate(order):
+        r, b, v = points[k]
+        earlier = [j for j in order[:position] if points[j][0] <= r and points[j][1] >= b and points[j][2] <= v]
+        slower.append(earlier[-1] if earlier else None)
+    return order, slower
+
+
 def vco_deck(corner, points, temp=None, first_stop=4e-9):
     lines = head(corner, "model: oscillator frequency over range, band and vctrl", temp)
     lines += [
@@ -145,14 +160,24 @@ def vco_deck(corner, points, temp=None, first_stop=4e-9):
     ]
     lines += bias_loads("ib_cp", "ib_uga", "ib_dtc")
     lines += bit_levels(corner, "band", 0, 4) + bit_levels(corner, "range", 0, 2)
-    lines += [".control", "set noaskquit"]
-    for index, (range_code, band, vctrl) in enumerate(points):
+    lines += [".control", "set noaskquit", f"let lasts = vector({len(points)})"]
+    # A point's run ends a tenth and 0.1 ns past the twelfth rise of a point
+    # that runs no faster; a run too short for it is repeated 2.5 times longer.
+    order, slower = run_order(points)
+    for index, reference in zip(order, slower):
+        range_code, band, vctrl = points[index]
         lines += alter_bits(corner, "band", band, 4) + alter_bits(corner, "range", range_code, 2)
         lines += [
             f"alter vctrl dc={vctrl:.6f}",
             "let first = -1",
             "let last = -1",
             f"let stop = {first_stop:g}",
+        ]
+        if reference is not None:
+            lines += [f"if lasts[{reference}] > 0",
+                      f"  let stop = 1.1*lasts[{reference}] + 0.1n",
+                      "end"]
+        lines += [
             "while stop < 20n and last < 0",
             "  tran 2p $&stop",
             f"  meas tran first when v(clk)={corner.vmid} rise=4",
@@ -162,6 +187,7 @@ def vco_deck(corner, points, temp=None, first_stop=4e-9):
             "  destroy all",
             "  let stop = 2.5*stop",
             "end",
+            f"let lasts[{index}] = last",
             "if first > 0 and last > first",
             "  let frequency = 8/(last - first)",
             f"  echo f{index} = $&frequency",
@@ -484,36 +510,43 @@ def sampler_deck(corner, trim):
     ]
     lines += bit_levels(corner, "trim", trim, 6)
     lines += [".control", "set noaskquit",
-              f"let low = {-SAMPLER_SPAN}", f"let high = {SAMPLER_SPAN}",
               "let edges = vector(14)",
               f"let edges[0] = 0", f"let edges[1] = {vdd}", "let edges[2] = 0.8n", f"let edges[3] = {vdd}",
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
-              "let flips = 0", "let tries = 0", "let cleared = 1",
-              f"while tries < {SAMPLER_TRIES}",
-              "  let late = (low + high)/2",
-              f"  let edges[10] = {second:.6e} + late",
-              f"  let edges[12] = {second + 20e-12:.6e} + late",
-              "  alter @vdivdsrc[pwl] = edges",
-              "  let first_sign = -1",
-              "  let level = -1",
-              "  tran 1p 5.3n",
-              "  meas tran first_sign find v(sign) at=3.0n",
-              "  meas tran level find v(sign) at=5.25n",
-              "  destroy all",
-              f"  if first_sign < 0 or first_sign > {vdd / 2} or level < 0",
-              "    let cleared = 0",
-              "  end",
-              f"  if level > {vdd / 2}",
-              "    let high = late",
-              "    let flips = flips + 1",
-              "  else",
-              "    let low = late",
-              "  end",
-              "  let tries = tries + 1",
-              "end",
-              "let threshold = (low + high)/2",
-              f"if cleared > 0 and flips > 0 and flips < {SAMPLER_TRIES}",
+              "let found = 0"]
+    for span, limit in SAMPLER_SEARCHES:
+        lines += ["if found = 0",
+                  f"let low = {-span}", f"let high = {span}",
+                  "let flips = 0", "let tries = 0", "let cleared = 1",
+                  f"while tries < {limit}",
+                  "  let late = (low + high)/2",
+                  f"  let edges[10] = {second:.6e} + late",
+                  f"  let edges[12] = {second + 20e-12:.6e} + late",
+                  "  alter @vdivdsrc[pwl] = edges",
+                  "  let first_sign = -1",
+                  "  let level = -1",
+                  "  tran 1p 5.3n",
+                  "  meas tran first_sign find v(sign) at=3.0n",
+                  "  meas tran level find v(sign) at=5.25n",
+                  "  destroy all",
+                  f"  if first_sign < 0 or first_sign > {vdd / 2} or level < 0",
+                  "    let cleared = 0",
+                  "  end",
+                  f"  if level > {vdd / 2}",
+                  "    let high = late",
+                  "    let flips = flips + 1",
+                  "  else",
+                  "    let low = late",
+                  "  end",
+                  "  let tries = tries + 1",
+                  "end",
+                  f"if cleared > 0 and flips > 0 and flips < {limit}",
+                  "  let found = 1",
+                  "end",
+                  "end"]
+    lines += ["let threshold = (low + high)/2",
+              "if found > 0",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
@@ -943,7 +976,8 @@ def main():
     coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
     jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
             (run_dtc, (corner, "dtc_coarse", coarse_codes))]
-    jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
+    # The slowest centre point, range 0 band 15, needs 4.2 ns for its twelve rises at ss.
+    jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
              (ngspice, (corner, "trim", trim_deck(corner), ["trim_step"])), (run_bias, (corner, False))]
     results = iter(parallel(jobs))
@@ -1083,20 +1117,24 @@ def main():
         # The spur grows with the loop gain, so it runs at the high draw's code.
         spur_code = calibration.calibrate_draws(plant_params(corner, blocks), *spur_band, table)["high"]
         in_use = pump_codes(chosen_codes(codes) + [spur_code])
+        # At the temperature ends the model reads only the calibrated codes,
+        # the loop at every pairing of calibration and running temperature.
+        at_ends = sorted(set(chosen_codes(codes)))
         ends = temps[1:]
         results = parallel([(run_cp, (corner, "cp", in_use, cp_grid, None, SEEDS))]
-                           + [(run_cp, (corner, f"cp_temp{k}", in_use, cp_grid, t)) for k, t in enumerate(ends)])
+                           + [(run_cp, (corner, f"cp_temp{k}", at_ends, cp_grid, t)) for k, t in enumerate(ends)])
         pumps = {}
-        for t, values in zip(temps, results):
-            up, dn = cp_tables(values, in_use, cp_grid)
-            pumps[t] = fill_codes(up, dn, in_use, table)
+        for t, values, measured_codes in zip(temps, results, [in_use] + [at_ends] * len(ends)):
+            up, dn = cp_tables(values, measured_codes, cp_grid)
+            pumps[t] = fill_codes(up, dn, measured_codes, table)
         up, dn = pumps[corner.temp]
         seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(results[0], up, dn, cp_grid)
         blocks.update({"up": up, "dn": dn, "seed_ratio": seed_ratio, "leak": results[0]["leak"],
                        "pump_codes": in_use})
         params = plant_params(corner, blocks)
         params.to_json(corner.folder / "plant.json")
-        print(f"# pump at codes {', '.join(map(str, in_use))} at {', '.join(f'{t:g}' for t in temps)} C: "
+        print(f"# pump at codes {', '.join(map(str, in_use))} at {corner.temp:g} C and "
+              f"{', '.join(map(str, at_ends))} at {', '.join(f'{t:g}' for t in ends)} C: "
               f"{time.time() - started:.0f} s", flush=True)
 
         # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE

@@ -18,6 +18,7 @@ DTC_CODES = 256
 TRIM_CODES = 64
 TRIM_CENTRE = 32
 HOLD_STEP_DIVISOR = 14        # lf's ladder taps hold_hi and hold_lo at VDD/2 +- VDD/14
+ROOT_RTOL = 4 * np.finfo(float).eps   # brentq's least relative tolerance
 
 # Longest stretch integrated on one linearisation of the tuning curve.
 SEGMENT = T_REF / 8
@@ -133,7 +134,7 @@ class PlantParams:
     def kvco(self, range_code, band, vctrl):
         """Slope of the tuning curve in Hz/V, the segment's own above and below its points."""
         grid = self.vco_vctrl
-        k = int(np.clip(np.searchsorted(grid, vctrl) - 1, 0, len(grid) - 2))
+        k = min(max(int(np.searchsorted(grid, vctrl)) - 1, 0), len(grid) - 2)
         curve = self.vco_freq[range_code][band]
         return (curve[k + 1] - curve[k]) / (grid[k + 1] - grid[k])
 
@@ -357,7 +358,7 @@ class Plant:
             duration, crossed = 0.0, True
         elif self.phase + advance(duration) >= threshold:
             duration = brentq(lambda t: self.phase + advance(t) - threshold, 0.0, duration,
-                              xtol=1e-19, rtol=4 * np.finfo(float).eps)
+                              xtol=1e-19, rtol=ROOT_RTOL)
             crossed = True
 
         self.phase = threshold if crossed else self.phase + advance(duration)

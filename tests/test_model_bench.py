@@ -324,3 +324,33 @@ def test_divd_input_copy_garbled_fails(edits):
         text = text.replace(old, new)
     with pytest.raises(MeasureError):
         divd_input_copy(text, "pfd")
+
+
+# RUN ORDER OF THE OSCILLATOR DECK
+def test_run_order_of_the_centre_points():
+    points = [(r, b, 0.35) for r in range(4) for b in (0, 7, 15)]
+    order, slower = bench.run_order(points)
+    assert [points[k][:2] for k in order[:4]] == [(0, 15), (0, 7), (0, 0), (1, 15)]
+    assert slower[0] is None
+    assert points[slower[3]][:2] == (0, 15) and points[slower[4]][:2] == (1, 15)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_run_order_refers_to_points_no_faster(reverse):
+    points = [(0, 4, v) for v in (0.1, 0.2, 0.3)] + [(1, 4, 0.35), (1, 3, 0.35)]
+    if reverse:
+        points = points[::-1]
+    order, slower = bench.run_order(points)
+    assert sorted(order) == list(range(len(points)))
+    for position, (k, j) in enumerate(zip(order, slower)):
+        if j is None:
+            continue
+        assert j in order[:position]
+        assert points[j][0] <= points[k][0] and points[j][1] >= points[k][1] and points[j][2] <= points[k][2]
+    assert [points[k] for k in order][:3] == [(0, 4, 0.1), (0, 4, 0.2), (0, 4, 0.3)]
+
+
+def test_sampler_searches_end_at_one_resolution():
+    ends = {2 * span / 2 ** tries for span, tries in bench.SAMPLER_SEARCHES}
+    assert len(ends) == 1 and ends.pop() == pytest.approx(0.0586e-12, rel=1e-2)
+    assert bench.SAMPLER_SEARCHES[0][0] < bench.SAMPLER_SEARCHES[1][0]

@@ -48,6 +48,9 @@ def test_lms_converges_from_either_side(start):
     record = loop.run(3000)
     ideal = ideal_gain(p, loop.frequency)
     assert abs(np.mean(record.gain[-500:]) / ideal - 1) < 0.01
+    # the codes stay below the larger gain and one more, which the model bench's DTC reach assumes
+    assert len(record.code) == 3000
+    assert max(record.code) <= max(start, ideal) + 1 and max(record.code) >= 0.9 * min(start, ideal)
 
 
 def test_reversed_lms_runs_away():
