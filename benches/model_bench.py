@@ -448,22 +448,23 @@ def run_dtc(corner, name, codes):
 
 
 DTC_COARSE = 8               # every eighth code first
-DTC_REACH = 1.1              # then every code up to this many times the larger gain, and two more
+DTC_SPARE = 4                # then every code up to the larger gain and this many more
 
 
 def dtc_fine_codes(coarse, frequency, start_gain=0.0):
     """Codes the model reads, to be measured one by one. The locked loop's
-    code is floor(g r + d) with the gain g between LMS's start and the code
-    whose delay is one VCO period at `frequency`, so it never passes g + 1:
-    every code up to DTC_REACH times the larger of the two, and two more.
-    All codes if the span is short of a period."""
+    code is floor(g r + d), r and d under 1, with the gain g between LMS's
+    start and the code whose delay is one VCO period at `frequency`, so it
+    never passes g. Every code up to the larger of the two and DTC_SPARE
+    more, for the coarse codes' estimate of the period's code. All codes if
+    the span is short of a period."""
     codes = np.array(sorted(coarse))
     delays = np.array([coarse[c] for c in codes]) - coarse[codes[0]]
     period = 1 / frequency
     if delays[-1] <= period:
         return list(range(DTC_CODES))
     reached = float(np.interp(period, delays, codes))
-    top = DTC_REACH * max(reached, start_gain) + 2
+    top = max(reached, start_gain) + DTC_SPARE
     return list(range(min(DTC_CODES, int(math.ceil(top)) + 1)))
 
 

@@ -764,22 +764,19 @@ def divd_loads(corner):
     return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
 
 
-def dtc(corner):
-    """Ramp slope and length from one transient; the noise of the ramp
-    current and of the threshold with the ramp held at the trip point; the
-    start level's noise in reset."""
+def dtc_transient(corner):
+    """Ramp slope and length and divd's slope from one transient with divd's
+    loads, and the threshold inverter's trip point. The noise parameters do
+    not move them, so the run with excess channel noise takes them from the
+    kit's run."""
     folder = corner.folder / "dtc"
     vdd = corner.vdd
+    # The edge of code 128 comes at most 0.7 ns after div's, which falls at 1.8 ns.
     source = f"vdiv div 0 dc 0 ac 1 pulse(0 {vdd} 0.2n 20p 20p 1.6n {DTC_PERIOD})"
     lines = dtc_lines(corner, "noise bench: DTC ramp with divd's loads", source, loads=True)
     lines += [".options method=trap", ".control", "set noaskquit",
-              "tran 0.5p 3.3n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)"]
+              "tran 0.5p 1.6n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)"]
     spice.run(folder / "ramp", finish(lines))
-
-    lines = dtc_lines(corner, "noise bench: DTC start level", source)
-    lines += [".options sparse", ".control", "set noaskquit", "set filetype=ascii",
-              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
-    spice.run(folder / "start", finish(lines))
 
     lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
     lines += [f"vramp xdtc.ramp 0 dc {vdd / 2} ac 1", "hramp ramp_current 0 vramp 1",
@@ -793,14 +790,6 @@ def dtc(corner):
     if trip.size != 1:
         raise BenchError(f"{folder}: the threshold inverter crosses VDD/2 {trip.size} times")
     threshold = float(trip[0])
-
-    lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
-    lines += [f"vramp xdtc.ramp 0 dc {threshold:.6f} ac 1", "hramp ramp_current 0 vramp 1",
-              ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
-              "op", "let ramp_current = i(vramp)", "echo ramp_current = $&ramp_current",
-              "noise v(ramp_current) vramp dec 10 1e3 1e12 1", "write current.txt noise1.all", "destroy all",
-              "noise v(xdtc.sense) vramp dec 10 1e3 1e12 1", "write threshold.txt noise1.all"]
-    current = abs(figures(spice.run(folder / "held", finish(lines)), ["ramp_current"], folder)["ramp_current"])
 
     time, columns = waveforms(folder / "ramp" / "ramp.txt", ["div", "ramp", "divd"])
     start = crossings(time, columns["div"], vdd / 2)
@@ -822,6 +811,30 @@ def dtc(corner):
     if output_slope <= 0:
         raise BenchError(f"{folder}: divd slope {output_slope:.3g} V/s at VDD/2, expected rising")
 
+    return {"slope": abs(slope), "ramp_time": ramp_time, "threshold": threshold, "output_slope": output_slope}
+
+
+def dtc(corner, transient):
+    """The noise of the ramp current and of the threshold with the ramp held
+    at the trip point, and the start level's noise in reset, beside the
+    transient's figures (dtc_transient)."""
+    folder = corner.folder / "dtc"
+    vdd = corner.vdd
+    threshold = transient["threshold"]
+    source = f"vdiv div 0 dc 0 ac 1 pulse(0 {vdd} 0.2n 20p 20p 1.6n {DTC_PERIOD})"
+    lines = dtc_lines(corner, "noise bench: DTC start level", source)
+    lines += [".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
+    spice.run(folder / "start", finish(lines))
+
+    lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
+    lines += [f"vramp xdtc.ramp 0 dc {threshold:.6f} ac 1", "hramp ramp_current 0 vramp 1",
+              ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "op", "let ramp_current = i(vramp)", "echo ramp_current = $&ramp_current",
+              "noise v(ramp_current) vramp dec 10 1e3 1e12 1", "write current.txt noise1.all", "destroy all",
+              "noise v(xdtc.sense) vramp dec 10 1e3 1e12 1", "write threshold.txt noise1.all"]
+    current = abs(figures(spice.run(folder / "held", finish(lines)), ["ramp_current"], folder)["ramp_current"])
+
     devices = (flatten(corner.cells, "bias", "xbias", corner.nets)
                + flatten(corner.cells, "dtc", "xdtc", dict(corner.nets, div="div", ib="ib_dtc", divd="divd",
                                                            **{f"code{bit}": f"code{bit}" for bit in range(8)})))
@@ -836,8 +849,7 @@ def dtc(corner):
             gain = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
             total, bias = total / gain ** 2, bias / gain ** 2
         spectra[name] = (plot["frequency"], bias, np.maximum(total - bias, 0.0))
-    return {"slope": abs(slope), "ramp_time": ramp_time, "current": current, "threshold": threshold,
-            "output_slope": output_slope, "spectra": spectra}
+    return {**transient, "current": current, "spectra": spectra}
 
 
 def dtc_timing(result):
@@ -962,15 +974,16 @@ NOT_MEASURED = ["PFD and its reference buffer", "divider", "restore and output b
                 "header noise upconverted around the carrier's harmonics", "reference (ideal by definition)"]
 
 
-def noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf):
-    """The runs that read device noise, each a future; the kicks and
-    sensitivities that weight them do not depend on the noise parameters."""
+def noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf, transient):
+    """The runs that read device noise, each a future; the kicks,
+    sensitivities and DTC transient (a future) that weight them do not
+    depend on the noise parameters."""
     return {"pumped": pool.submit(pump, corner, vctrl, code),
             "tuned": pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
                                  [means["osc"], means["node1"], means["node2"]]),
             "frozen": pool.submit(frozen_noise, corner, band, range_code, vctrl, reference, isf),
             "filtered": pool.submit(filter_noise, corner, vctrl),
-            "converter": pool.submit(dtc, corner),
+            "converter": pool.submit(lambda: dtc(corner, transient.result())),
             "comparator": pool.submit(sampler, corner)}
 
 
@@ -1013,6 +1026,7 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
         runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, target)
                 for target in targets}
         found = pool.submit(sensitivity, corner, band, range_code, vctrl)
+        transient = pool.submit(dtc_transient, corner)
         table = pool.submit(pump_table, corner, vctrl) if point.icp_code is None else None
 
         reference = runs[None].result()
@@ -1036,11 +1050,11 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
                 code = bandwidth_code(found["kvco"], table.result(), r1, c1, c2, n)
             except ValueError as error:
                 raise BenchError(str(error)) from error
-        kit = noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf)
+        kit = noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf, transient)
         if excess:
             heavy = Corner(corner.folder / "excess", excess_header(corner.header, corner.folder / "excess"),
                            netlist, vdd, point)
-            heavy_runs = noise_runs(pool, heavy, band, range_code, vctrl, code, means, reference, isf)
+            heavy_runs = noise_runs(pool, heavy, band, range_code, vctrl, code, means, reference, isf, transient)
         kit = {name: future.result() for name, future in kit.items()}
         profiles, figures, loop = budget(corner, point, found, isf, r1, c1, c2, n, **kit)
         if reached is not None:

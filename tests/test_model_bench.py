@@ -195,10 +195,10 @@ def test_dtc_fine_codes_reach_past_one_period():
     # 1.2 ps a code from 300 ps: one period of 7.8174 GHz (127.9 ps) is code 106.6
     coarse = {c: 300e-12 + 1.2e-12 * c for c in list(range(0, 256, 8)) + [255]}
     codes = bench.dtc_fine_codes(coarse, 7.8174e9)
-    assert codes == list(range(121))
-    # a halved LSB doubles the codes read
+    assert codes == list(range(112))
+    # a halved LSB about doubles the codes read
     coarse = {c: 300e-12 + 0.6e-12 * c for c in coarse}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(238))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(219))
 
 
 def test_dtc_fine_codes_all_when_the_span_is_short():
@@ -267,8 +267,8 @@ def test_decks_with_the_bias_run_fast_low(tmp_path):
 def test_dtc_fine_codes_cover_the_lms_start():
     # at ss the ideal gain is 74 codes while LMS starts at 110: the start sets the reach
     coarse = {c: 300e-12 + 1.73e-12 * c for c in list(range(0, 256, 8)) + [255]}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(85))
-    assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(124))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(79))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(115))
 
 
 def test_spur_codes_past_the_measured_ones_fail():
