@@ -37,7 +37,10 @@ TUNING_OFFSET = 1e6
 STEP = 0.625e-12
 SETTLE_CYCLES = 24
 KICKS = 24
-KICK_SPACING = 6.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
+# Kicks 4.618 cycles apart leave one or two clean edges on each side of a
+# kick after three cycles of settling. An edge's scatter there is about
+# 0.05 fs against a shift of about 200 fs at tt, so one edge is enough.
+KICK_SPACING = 4.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
 KICK_CHARGE = 2e-15           # about 2 % of a node's swing charge
 KICK_WIDTH = 2e-12
 BIAS_POINTS = 24              # frozen .noise points over one cycle
@@ -236,7 +239,7 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
     """Phase in the cycle (0 to 1, from a reference rising edge) and
     sensitivity h in rad/C of each kick of the given charge. Charge in and
     an earlier edge make h > 0. Edges within settle_cycles after a kick are
-    left out."""
+    left out, and at least one clean edge must remain on each side."""
     charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(kicks))
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
@@ -256,8 +259,8 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
         after = (times > kick + settle_cycles * period) & (times < bounds[k + 2])
         if k == 0:
             before = (times > kick - 2 * settle_cycles * period) & (times < kick)
-        if before.sum() < 2 or after.sum() < 2:
-            raise BenchError(f"kick {k}: too few clean edges around it")
+        if before.sum() < 1 or after.sum() < 1:
+            raise BenchError(f"kick {k}: no clean edge on one side of it")
         shift = np.mean(delta[after]) - np.mean(delta[before])
         last = times[times <= kick]
         if last.size == 0:

@@ -174,6 +174,26 @@ def test_isf_with_kicks_of_both_signs():
     assert h == pytest.approx(h_true[order], rel=1e-6)
 
 
+@pytest.mark.parametrize("spacing", [4.618, 6.618])
+def test_isf_at_the_bench_spacing_and_the_old_one(spacing):
+    period, charge = 125e-12, 2e-15
+    kicks = 24 * period + np.arange(8) * spacing * period
+    shifts = np.array([0.2, -0.1, 0.3, -0.05, 0.4, -0.25, 0.3, -0.15]) * 1e-12
+    edges, kicked = synthetic_edges(period, 120, kicks, shifts)
+    phases, h = bench.isf_from_edges(edges, kicked, kicks, charge)
+    order = np.argsort(((kicks - 0.3 * period) / period) % 1)
+    assert h == pytest.approx(-2 * math.pi * shifts[order] / period / charge, rel=1e-6)
+    assert bench.KICK_SPACING == 4.618
+
+
+def test_isf_fails_on_kicks_without_clean_edges_between():
+    period = 125e-12
+    kicks = 24 * period + np.arange(6) * 3.3 * period
+    edges, kicked = synthetic_edges(period, 80, kicks, np.full(6, 0.1e-12))
+    with pytest.raises(bench.BenchError):
+        bench.isf_from_edges(edges, kicked, kicks, 2e-15)
+
+
 def test_isf_fails_on_a_lost_edge():
     period = 125e-12
     kicks = 24 * period + np.arange(4) * 6.618 * period
