@@ -41,6 +41,7 @@ KICKS = 24
 # kick after three cycles of settling. An edge's scatter there is about
 # 0.05 fs against a shift of about 200 fs at tt, so one edge is enough.
 KICK_SPACING = 4.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
+REFERENCE_REACH = 1.03        # the unkicked run's length over the kicked runs', for a period 3 % over its guess
 KICK_CHARGE = 2e-15           # about 2 % of a node's swing charge
 KICK_WIDTH = 2e-12
 BIAS_POINTS = 24              # frozen .noise points over one cycle
@@ -228,6 +229,15 @@ def mean_frequency(edges, start, least=9):
 # IMPULSE SENSITIVITY
 def kick_times(period, start):
     return start + np.arange(KICKS) * KICK_SPACING * period
+
+
+def ring_period(edges, start):
+    """Median period of the edges after start."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 10:
+        raise BenchError(f"only {edges.size} ring edges after {start:.3g} s")
+    return float(np.median(np.diff(edges)))
 
 
 def kick_signs(count=KICKS):
@@ -530,11 +540,12 @@ def sensitivity(corner, band, range_code, vctrl):
 
 
 # RING: REFERENCE AND KICKED RUNS
-def isf_run(corner, band, range_code, vctrl, period, target):
-    """One transient; target None is the unkicked reference."""
+def isf_run(corner, band, range_code, vctrl, period, target, reach=1.0):
+    """One transient; target None is the unkicked reference, which runs
+    `reach` times as long as the kicked runs."""
     start = SETTLE_CYCLES * period
     kicks = kick_times(period, start)
-    stop = kicks[-1] + (KICK_SPACING + 2) * period
+    stop = reach * (kicks[-1] + (KICK_SPACING + 2) * period)
     lines = corner.start(f"noise bench: ring kicks into {target or 'nothing'}")
     lines += corner.oscillator(band, range_code, vctrl) + corner.ring_start()
     if target:
@@ -1026,20 +1037,29 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
         corner.point = point
         period_guess = 1 / running
 
-        runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, target)
-                for target in targets}
+        # The kicks are placed on the reference run's own period: on a guess
+        # 0.7 % off (tt), 6.618 cycles came to 6.667, and the kick phases fell in
+        # three bands of 4 % of the cycle.
+        unkicked = pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, None, REFERENCE_REACH)
         found = pool.submit(sensitivity, corner, band, range_code, vctrl)
         transient = pool.submit(dtc_transient, corner)
         table = pool.submit(pump_table, corner, vctrl) if point.icp_code is None else None
 
-        reference = runs[None].result()
+        reference = unkicked.result()
         level = mid_level(reference["time"], reference["columns"]["osc"], reference["kicks"][0])
         reference["edges"] = crossings(reference["time"], reference["columns"]["osc"], level)
+        period = ring_period(reference["edges"], reference["kicks"][0])
+        reference["kicks"] = kick_times(period, SETTLE_CYCLES * period)
+        if reference["kicks"][-1] + (KICK_SPACING + 2) * period > reference["time"][-1]:
+            raise BenchError(f"the ring's period {period * 1e12:.2f} ps is too long for the reference run, "
+                             f"sized for {period_guess * 1e12:.2f} ps")
+        runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period, target)
+                for target in targets[1:]}
         isf = {}
         for target in targets[1:]:
             kicked = runs[target].result()
             kicked["edges"] = crossings(kicked["time"], kicked["columns"]["osc"], level)
-            isf[target] = isf_from_edges(reference["edges"], kicked["edges"], reference["kicks"],
+            isf[target] = isf_from_edges(reference["edges"], kicked["edges"], kicked["kicks"],
                                          KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]
         means = {key: float(np.mean(values[window])) for key, values in reference["columns"].items()}

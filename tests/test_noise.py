@@ -403,3 +403,32 @@ def test_profiles_round_trip_through_a_case():
         noise.profiles_from_json([{"name": "ring", "kind": "vco", "frequency": [1e3, 1e9]}])
     with pytest.raises(NoiseError):
         noise.profiles_from_json([])
+
+
+# KICK PLACEMENT
+def test_ring_period_from_edges():
+    edges = 1e-9 + np.arange(40) * 125.4e-12
+    assert bench.ring_period(edges, 2e-9) == pytest.approx(125.4e-12)
+    with pytest.raises(bench.BenchError):
+        bench.ring_period(edges[:12], 2e-9)
+
+
+def largest_phase_gap(period, kicks, first_edge):
+    phases = np.sort(((kicks - first_edge) / period) % 1)
+    return float(np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))))
+
+
+@pytest.mark.parametrize("spacing", [4.618, 6.618])
+def test_kicks_on_the_true_period_fill_the_cycle(spacing, monkeypatch):
+    monkeypatch.setattr(bench, "KICK_SPACING", spacing)
+    period = 124.36e-12
+    kicks = bench.kick_times(period, bench.SETTLE_CYCLES * period)
+    assert largest_phase_gap(period, kicks, 0.0) < 0.1
+
+
+def test_kicks_on_a_guessed_period_can_bunch(monkeypatch):
+    # tt in the check run of a44209f: the ring at 124.36 ps, the kicks placed on 125.31 ps
+    monkeypatch.setattr(bench, "KICK_SPACING", 6.618)
+    guess = 1 / 7.98e9
+    kicks = bench.kick_times(guess, bench.SETTLE_CYCLES * guess)
+    assert largest_phase_gap(124.36e-12, kicks, 0.0) > 0.25
