@@ -1059,8 +1059,9 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
         for target in targets[1:]:
             kicked = runs[target].result()
             kicked["edges"] = crossings(kicked["time"], kicked["columns"]["osc"], level)
-            isf[target] = isf_from_edges(reference["edges"], kicked["edges"], kicked["kicks"],
-                                         KICK_CHARGE * kick_signs())
+            # The reference runs on past the kicked run's end.
+            shared = reference["edges"][reference["edges"] <= kicked["time"][-1]]
+            isf[target] = isf_from_edges(shared, kicked["edges"], kicked["kicks"], KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]
         means = {key: float(np.mean(values[window])) for key, values in reference["columns"].items()}
         found = found.result()
