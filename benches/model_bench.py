@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import re
 import multiprocessing
 import resource
 import subprocess
@@ -401,7 +402,7 @@ def divd_loads(corner):
     return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
 
 
-def dtc_deck(corner, codes):
+def dtc_circuit(corner):
     lines = head(corner, "model: DTC delay of each code")
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
@@ -412,7 +413,49 @@ def dtc_deck(corner, codes):
         "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
         DTC_RESET,
     ]
-    lines += divd_loads(corner) + bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
+    return lines + divd_loads(corner) + bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
+
+
+def bias_nodes(text):
+    """Nodes inside the bias block, as xbias.NAME, from netlist text."""
+    body = re.search(r"^\.subckt\s+bias\s+([^\n]*)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError("the netlist holds no subckt bias")
+    ports = {word.lower() for word in body.group(1).split() if "=" not in word}
+    nodes = set()
+    for line in body.group(2).splitlines():
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].lower()
+        nets = words[1:5] if kind == "n" else words[1:3] if kind in "rcvil" else words[1:-1] if kind == "x" else []
+        nodes.update(net.lower() for net in nets)
+    inside = sorted(f"xbias.{node}" for node in nodes - ports - {"0", "gnd"})
+    if not inside:
+        raise BenchError("the bias block has no inner node")
+    return inside
+
+
+def bias_nodeset(corner):
+    """A .nodeset line of the bias block's nodes from the DTC deck's own
+    operating point at code 0, taken at the start of a transient, as op leaves
+    the run latch's .ic out. At ff -40 C with divd's loads, one code's
+    operating point failed from the solver's own start, so every DTC run
+    starts from this one."""
+    try:
+        nodes = bias_nodes(corner.netlist.read_text()) + ["ib_cp", "ib_vtoi", "ib_uga", "ib_dtc", "vmid"]
+    except OSError as error:
+        raise BenchError(f"bias nodes: {error}") from None
+    deck = dtc_circuit(corner) + [".control", "set noaskquit", "tran 1p 2p"]
+    for index, node in enumerate(nodes):
+        deck += [f"let level = v({node})[0]", f"echo node{index} = $&level"]
+    deck += ["echo RUN COMPLETE", ".endc", ".end"]
+    values = ngspice(corner, "dtc_bias", "\n".join(deck) + "\n", [f"node{k}" for k in range(len(nodes))])
+    return ".nodeset " + " ".join(f"v({node})={values[f'node{k}']:.6g}" for k, node in enumerate(nodes))
+
+
+def dtc_deck(corner, codes, nodeset=None):
+    lines = dtc_circuit(corner) + ([nodeset] if nodeset else [])
     # Codes run in rising order, so each run stops DTC_MARGIN after the last
     # code's edge; a run that ends before its edge is run again twice as long.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
@@ -442,8 +485,8 @@ def dtc_deck(corner, codes):
     return "\n".join(lines) + "\n"
 
 
-def run_dtc(corner, name, codes):
-    values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes], may_fail=("fire",))
+def run_dtc(corner, name, codes, nodeset=None):
+    values = ngspice(corner, name, dtc_deck(corner, codes, nodeset), [f"d{c}" for c in codes], may_fail=("fire",))
     return {c: values[f"d{c}"] for c in codes}
 
 
@@ -975,8 +1018,9 @@ def main():
     # The longest decks go first, so the two workers finish together.
     centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
     coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
+    nodeset = bias_nodeset(corner)
     jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
-            (run_dtc, (corner, "dtc_coarse", coarse_codes))]
+            (run_dtc, (corner, "dtc_coarse", coarse_codes, nodeset))]
     # The slowest centre point, range 0 band 15, needs 4.2 ns for its twelve rises at ss.
     jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
@@ -1004,7 +1048,7 @@ def main():
     # then every band picked at one temperature gets its curve at the others.
     # The spur case searches for its own frequency at the corner's temperature.
     fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT, calibration.gain_start()) if c not in delays]
-    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(split(fine_codes, WORKERS))
+    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part, nodeset)) for k, part in enumerate(split(fine_codes, WORKERS))
                 if part]
     targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
     curves = {t: {} for t in temps}

@@ -354,3 +354,15 @@ def test_sampler_searches_end_at_one_resolution():
     ends = {2 * span / 2 ** tries for span, tries in bench.SAMPLER_SEARCHES}
     assert len(ends) == 1 and ends.pop() == pytest.approx(0.0586e-12, rel=1e-2)
     assert bench.SAMPLER_SEARCHES[0][0] < bench.SAMPLER_SEARCHES[1][0]
+
+
+# BIAS START OF THE DTC DECKS
+def test_bias_nodes_of_the_block():
+    nodes = bench.bias_nodes((ROOT / "blocks" / "bias.sp").read_text())
+    assert "xbias.nbias" in nodes and "xbias.pbias" in nodes
+    assert not any(node.split(".")[1] in ("ib_cp", "ib_dtc", "vmid", "vdd", "vss", "fast") for node in nodes)
+
+
+def test_bias_nodes_without_the_block_fail():
+    with pytest.raises(BenchError):
+        bench.bias_nodes((ROOT / "blocks" / "pfd.sp").read_text())
