@@ -436,12 +436,14 @@ def bias_nodes(text):
     return inside
 
 
-def bias_nodeset(corner):
-    """A .nodeset line of the bias block's nodes from the DTC deck's own
-    operating point at code 0, taken at the start of a transient, as op leaves
-    the run latch's .ic out. At ff -40 C with divd's loads, one code's
-    operating point failed from the solver's own start, so every DTC run
-    starts from this one."""
+def bias_start(corner):
+    """An .ic line of the bias block's nodes from the DTC deck's own operating
+    point at code 0, taken at the start of a transient, as op leaves the run
+    latch's .ic out. At ff -40 C with divd's loads, the transient operating
+    point of one code or another failed at the bias from the solver's own
+    start, and a nodeset did not keep it from another code. The code moves
+    none of these nodes, so every DTC run holds them through its operating
+    point."""
     try:
         nodes = bias_nodes(corner.netlist.read_text()) + ["ib_cp", "ib_vtoi", "ib_uga", "ib_dtc", "vmid"]
     except OSError as error:
@@ -451,11 +453,11 @@ def bias_nodeset(corner):
         deck += [f"let level = v({node})[0]", f"echo node{index} = $&level"]
     deck += ["echo RUN COMPLETE", ".endc", ".end"]
     values = ngspice(corner, "dtc_bias", "\n".join(deck) + "\n", [f"node{k}" for k in range(len(nodes))])
-    return ".nodeset " + " ".join(f"v({node})={values[f'node{k}']:.6g}" for k, node in enumerate(nodes))
+    return ".ic " + " ".join(f"v({node})={values[f'node{k}']:.9g}" for k, node in enumerate(nodes))
 
 
-def dtc_deck(corner, codes, nodeset=None):
-    lines = dtc_circuit(corner) + ([nodeset] if nodeset else [])
+def dtc_deck(corner, codes, start=None):
+    lines = dtc_circuit(corner) + ([start] if start else [])
     # Codes run in rising order, so each run stops DTC_MARGIN after the last
     # code's edge; a run that ends before its edge is run again twice as long.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
@@ -485,8 +487,8 @@ def dtc_deck(corner, codes, nodeset=None):
     return "\n".join(lines) + "\n"
 
 
-def run_dtc(corner, name, codes, nodeset=None):
-    values = ngspice(corner, name, dtc_deck(corner, codes, nodeset), [f"d{c}" for c in codes], may_fail=("fire",))
+def run_dtc(corner, name, codes, start=None):
+    values = ngspice(corner, name, dtc_deck(corner, codes, start), [f"d{c}" for c in codes], may_fail=("fire",))
     return {c: values[f"d{c}"] for c in codes}
 
 
@@ -1018,9 +1020,9 @@ def main():
     # The longest decks go first, so the two workers finish together.
     centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
     coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
-    nodeset = bias_nodeset(corner)
+    bias_ic = bias_start(corner)
     jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
-            (run_dtc, (corner, "dtc_coarse", coarse_codes, nodeset))]
+            (run_dtc, (corner, "dtc_coarse", coarse_codes, bias_ic))]
     # The slowest centre point, range 0 band 15, needs 4.2 ns for its twelve rises at ss.
     jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
@@ -1048,7 +1050,7 @@ def main():
     # then every band picked at one temperature gets its curve at the others.
     # The spur case searches for its own frequency at the corner's temperature.
     fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT, calibration.gain_start()) if c not in delays]
-    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part, nodeset)) for k, part in enumerate(split(fine_codes, WORKERS))
+    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part, bias_ic)) for k, part in enumerate(split(fine_codes, WORKERS))
                 if part]
     targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
     curves = {t: {} for t in temps}
