@@ -436,14 +436,10 @@ def bias_nodes(text):
     return inside
 
 
-def bias_start(corner):
-    """An .ic line of the bias block's nodes from the DTC deck's own operating
-    point at code 0, taken at the start of a transient, as op leaves the run
-    latch's .ic out. At ff -40 C with divd's loads, the transient operating
-    point of one code or another failed at the bias from the solver's own
-    start, and a nodeset did not keep it from another code. The code moves
-    none of these nodes, so every DTC run holds them through its operating
-    point."""
+def bias_start(corner, name):
+    """An .ic line of the bias block's nodes, read at the start of a 2 ps
+    transient of the DTC deck at code 0 (op leaves the run latch's .ic out
+    and fails there too). The code moves none of these nodes."""
     try:
         nodes = bias_nodes(corner.netlist.read_text()) + ["ib_cp", "ib_vtoi", "ib_uga", "ib_dtc", "vmid"]
     except OSError as error:
@@ -452,7 +448,7 @@ def bias_start(corner):
     for index, node in enumerate(nodes):
         deck += [f"let level = v({node})[0]", f"echo node{index} = $&level"]
     deck += ["echo RUN COMPLETE", ".endc", ".end"]
-    values = ngspice(corner, "dtc_bias", "\n".join(deck) + "\n", [f"node{k}" for k in range(len(nodes))])
+    values = ngspice(corner, f"{name}_bias", "\n".join(deck) + "\n", [f"node{k}" for k in range(len(nodes))])
     return ".ic " + " ".join(f"v({node})={values[f'node{k}']:.9g}" for k, node in enumerate(nodes))
 
 
@@ -487,9 +483,43 @@ def dtc_deck(corner, codes, start=None):
     return "\n".join(lines) + "\n"
 
 
-def run_dtc(corner, name, codes, start=None):
-    values = ngspice(corner, name, dtc_deck(corner, codes, start), [f"d{c}" for c in codes], may_fail=("fire",))
-    return {c: values[f"d{c}"] for c in codes}
+OP_FAILED = "transient op failed"
+DELAY = re.compile(rf"^d(\d+) = ({spice.NUMBER})$")
+
+
+def run_dtc(corner, name, codes):
+    """Delays of the codes. With divd's loads at ff -40 C the transient
+    operating point of one code or another fails at the bias block from the
+    solver's own start (a different code from run to run, and a different
+    one again with a nodeset or an .ic of the bias). Codes whose operating
+    point failed, and only those, are run again from the bias block's
+    nodes held by .ic and then guided by .nodeset; any other failure, or a
+    code that fails every start, fails the bench."""
+    values, missing, starts = {}, list(codes), [None, "ic", "nodeset"]
+    for attempt, start in enumerate(starts):
+        folder_name = name if attempt == 0 else f"{name}_{start}"
+        line = None
+        if start is not None:
+            line = bias_start(corner, folder_name)
+            line = line if start == "ic" else line.replace(".ic ", ".nodeset ", 1)
+        try:
+            found = ngspice(corner, folder_name, dtc_deck(corner, missing, line), [f"d{c}" for c in missing],
+                            may_fail=("fire",))
+            values.update({c: found[f"d{c}"] for c in missing})
+            return values
+        except BenchError:
+            folder = corner.folder / folder_name
+            errors = (folder / "run.err").read_text(errors="replace").lower()
+            if OP_FAILED not in errors or attempt == len(starts) - 1:
+                raise
+            printed = {int(match.group(1)): float(match.group(2))
+                       for match in map(DELAY.match, (folder / "run.log").read_text(errors="replace").splitlines())
+                       if match}
+            values.update({c: printed[c] for c in missing if c in printed})
+            missing = [c for c in missing if c not in printed]
+            print(f"# {folder_name}: the operating point of DTC code(s) {', '.join(map(str, missing))} failed; "
+                  f"run again from the bias block's nodes ({starts[attempt + 1]})", flush=True)
+    raise BenchError(f"DTC codes {missing} measured from no start")
 
 
 DTC_COARSE = 8               # every eighth code first
@@ -1020,9 +1050,8 @@ def main():
     # The longest decks go first, so the two workers finish together.
     centre_points = [(r, b, corner.vmid) for r in range(RANGES) for b in CENTRE_BANDS]
     coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
-    bias_ic = bias_start(corner)
     jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
-            (run_dtc, (corner, "dtc_coarse", coarse_codes, bias_ic))]
+            (run_dtc, (corner, "dtc_coarse", coarse_codes))]
     # The slowest centre point, range 0 band 15, needs 4.2 ns for its twelve rises at ss.
     jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
@@ -1050,7 +1079,7 @@ def main():
     # then every band picked at one temperature gets its curve at the others.
     # The spur case searches for its own frequency at the corner's temperature.
     fine_codes = [c for c in dtc_fine_codes(delays, F_SPUR_OUT, calibration.gain_start()) if c not in delays]
-    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part, bias_ic)) for k, part in enumerate(split(fine_codes, WORKERS))
+    dtc_jobs = [(run_dtc, (corner, f"dtc{k}", part)) for k, part in enumerate(split(fine_codes, WORKERS))
                 if part]
     targets = [(t, F_CENTRE) for t in temps] + [(corner.temp, F_SPUR_OUT)]
     curves = {t: {} for t in temps}

@@ -366,3 +366,46 @@ def test_bias_nodes_of_the_block():
 def test_bias_nodes_without_the_block_fail():
     with pytest.raises(BenchError):
         bench.bias_nodes((ROOT / "blocks" / "pfd.sp").read_text())
+
+
+# DTC RUNS AGAIN WHERE AN OPERATING POINT FAILED
+def fake_runs(tmp_path, monkeypatch, outcomes):
+    """ngspice stand-in: each call takes the next outcome, a dict of printed
+    delays and the error text it leaves (None for a clean run)."""
+    calls = []
+
+    def ngspice(corner, name, deck, names, may_fail=()):
+        printed, error = outcomes[len(calls)]
+        calls.append((name, deck))
+        folder = corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text("".join(f"d{c} = {v:.6E}\n" for c, v in printed.items()) + "RUN COMPLETE\n")
+        (folder / "run.err").write_text(error or "")
+        if error or any(n[1:].isdigit() and int(n[1:]) not in printed for n in names):
+            raise BenchError(f"failed: {name}")
+        return {f"d{c}": v for c, v in printed.items()}
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    monkeypatch.setattr(bench, "bias_start", lambda corner, name: ".ic v(xbias.nbias)=0.27")
+    monkeypatch.setattr(bench, "dtc_deck", lambda corner, codes, start=None: f"{codes} {start}")
+    return calls
+
+
+def test_dtc_codes_whose_operating_point_failed_run_again(tmp_path, monkeypatch):
+    corner = Corner("ff", 0.735, -40.0, 0.8, 0.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    failed = "Error: Transient op failed, timestep too small\n"
+    calls = fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10, 16: 2.5e-10}, failed), ({8: 2.4e-10}, None)])
+    values = bench.run_dtc(corner, "dtc_coarse", [0, 8, 16])
+    assert values == pytest.approx({0: 2.3e-10, 8: 2.4e-10, 16: 2.5e-10})
+    assert calls[1] == ("dtc_coarse_ic", "[8] .ic v(xbias.nbias)=0.27")
+
+
+def test_dtc_runs_fail_on_another_error_or_on_every_start(tmp_path, monkeypatch):
+    corner = Corner("ff", 0.735, -40.0, 0.8, 0.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10}, "Error: singular matrix\n")])
+    with pytest.raises(BenchError):
+        bench.run_dtc(corner, "dtc_a", [0, 8])
+    failed = "Error: Transient op failed, timestep too small\n"
+    fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10}, failed), ({}, failed), ({}, failed)])
+    with pytest.raises(BenchError):
+        bench.run_dtc(corner, "dtc_b", [0, 8])
