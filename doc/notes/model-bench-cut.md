@@ -87,20 +87,29 @@ DTC table, so the worst seed's spur and gain error moved (table below).
 
 ## Operating point of the DTC runs at ff
 
-The first ff run with divd's loads (9575c1f) stopped in its
-coarse DTC deck: code 136's transient operating point failed ("timestep too
-small", trouble at `xbias.nbias`) after gmin and source stepping, while the
-codes around it went through. With 10 GOhm of shunt on every node in place of
-1 TOhm the point went through, but at 319.5 ps against 340.2 ps between its
-neighbours, a bias state with the DTC's current about 6 % high. A `.nodeset`
-of the bias block's nodes let code 136 through, and code 32 failed in the
-same way in the next run (e2af0e7). The DTC decks now hold the bias block's
-nodes with an `.ic` through every operating point, at the values read at the
-start of a 2 ps transient of the same deck at code 0 (a plain `op` leaves out
-the run latch's `.ic` and fails there too). The code moves none of these
-nodes. At ff codes 24, 32, 40, 128 and 136 then give 251.794, 258.155,
-264.440, 333.991 and 340.217 ps, within 0.02 ps of the runs without it where
-those went through.
+The first ff run with divd's loads (9575c1f) stopped in its coarse DTC deck:
+code 136's transient operating point failed ("timestep too small", trouble
+at `xbias.nbias`) after gmin and source stepping, while the codes around it
+went through. The old deck with 3 fF had gone through at every code. With
+10 GOhm of shunt on every node in place of 1 TOhm the point went through, but
+at 319.5 ps against 340.2 ps between its neighbours, a bias state with the
+DTC's current about 6 % high, so the shunt was left as it was. Two other
+starts each let code 136 through and failed another code instead: a
+`.nodeset` of the bias block's nodes (e2af0e7, code 32) and the same nodes
+held by `.ic` (5db5eed, codes 200 and 248), each value read at the start of a
+2 ps transient of the same deck at code 0 (a plain `op` leaves out the run
+latch's `.ic` and fails there too). The failing code moves from run to run
+and from start to start, so the cause looks numerical rather than a second
+state of the circuit.
+
+The bench now runs every code from the solver's own start, as before, and
+runs a code whose operating point failed once more with the bias block's
+nodes held by `.ic`, and then with them as a `.nodeset`. A code that fails
+every start, or any other failure, fails the bench, and each rerun is
+printed. Codes that went through from two starts agree within 0.02 ps (ff:
+251.794 against 251.812 ps at code 24, 333.991 against 333.988 ps at code
+128). `tests/test_model_bench.py` checks that only the failed codes run again
+and that another error, or a code that fails every start, fails.
 
 ## Runs
 
@@ -108,7 +117,29 @@ those went through.
 corner at a time; load is the 1-minute average during the run. The check run's
 figures are in parentheses.
 
-RUNS_TABLE
+| corner | commit | load | wall (min) | core-minutes | pm_deg | bw_mhz | rj_ps | rj_excess_ps | ring FoM (dB) | sampler jitter (ps) | spur_dbc | gain error after LMS (%) | lock_us | DTC codes run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9575c1f | 5.5 to 7 | 8.6 (19.9) | 16.9 (22.8) | 67.61 (67.61) | 4.180 (4.180) | 1.080 (1.068) | 1.474 (1.456) | 166.76 (167.51) | 0.20 (0.50) | -51.04 (-51.26) | 0.50 (0.32) | 34.80 (34.80) | 135 (172) |
+| ss | 16a0130 | 4 to 7 | 5.0 (17.6) | 9.7 (19.8) | 66.30 (66.30) | 4.449 (4.449) | 1.325 (1.326) | 1.827 (1.828) | 165.73 (165.72) | 0.40 (1.00) | -48.21 (-48.40) | 0.40 (0.28) | 36.44 (38.08) | 135 (144) |
+| ff | 16a0130 | 3.6 to 5.4 | 5.3 (21.1) | 10.1 (23.9) | 64.62 (64.62) | 4.426 (4.426) | 0.858 (0.858) | 1.166 (1.166) | 167.82 (167.83) | 0.11 (0.26) | -51.69 (-52.04) | 0.25 (0.22) | 36.44 (36.44) | 180 (247) |
 
-The `minutes` of the bench is set to MINUTES, at least twice the slowest
-corner's wall time scaled to CI's load of 13 to 14.
+The check run's wall and core figures are at CI's load of 13 to 14 and these
+at 4 to 7, so the two are not alike; at tt the bench's deck time fell from
+2330 to 1013 wall seconds, most of which is the load. Every row the bench
+feeds is met at every corner. `loop_bandwidth` is judged at tt only, and
+`signoff sim` prints it as missed at ss and ff (4.449 and 4.426 MHz), the
+same figures as in the check run. The loop's figures (margin, bandwidth,
+codes, K_vco) are unchanged at every corner. `rj_ps` moved at tt through the
+ring kicks' phases, and elsewhere by under 0.1 %. At ff
+codes 136 and 146 were run again from the bias block's start; at tt and ss
+no code was. The lock time at ss moved from 38.08 to 36.44 us, as the cold
+start runs on the plant with the new DTC table and sampler noise.
+
+At 16.9 core-minutes at tt and about 10 at ss and ff the bench is over the
+aim of 8 to 10 a corner at tt, and the ring transients and the sensitivity run
+(31 % at tt) are the next item. Fewer kicks, fewer settling cycles or a
+longer step would coarsen the ring's noise, and none was made.
+
+The bench's `minutes` is 32 (it was 60): tt's 16.9 core-minutes on two
+runs at a time, at the 0.6 of a core that each gets at CI's load of 13 to 14,
+come to about 14 minutes, and 32 is over twice that.
