@@ -120,23 +120,25 @@ figures are in parentheses.
 | corner | commit | load | wall (min) | core-minutes | pm_deg | bw_mhz | rj_ps | rj_excess_ps | ring FoM (dB) | sampler jitter (ps) | spur_dbc | gain error after LMS (%) | lock_us | DTC codes run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9575c1f | 5.5 to 7 | 8.6 (19.9) | 16.9 (22.8) | 67.61 (67.61) | 4.180 (4.180) | 1.080 (1.068) | 1.474 (1.456) | 166.76 (167.51) | 0.20 (0.50) | -51.04 (-51.26) | 0.50 (0.32) | 34.80 (34.80) | 135 (172) |
+| tt | 16a0130 | 4.8 to 5.4 | 5.6 (19.9) | 11.0 (22.8) | 67.61 (67.61) | 4.180 (4.180) | 1.080 (1.068) | 1.474 (1.456) | 166.76 (167.51) | 0.20 (0.50) | -51.04 (-51.26) | 0.50 (0.32) | 34.80 (34.80) | 135 (172) |
 | ss | 16a0130 | 4 to 7 | 5.0 (17.6) | 9.7 (19.8) | 66.30 (66.30) | 4.449 (4.449) | 1.325 (1.326) | 1.827 (1.828) | 165.73 (165.72) | 0.40 (1.00) | -48.21 (-48.40) | 0.40 (0.28) | 36.44 (38.08) | 135 (144) |
 | ff | 16a0130 | 3.6 to 5.4 | 5.3 (21.1) | 10.1 (23.9) | 64.62 (64.62) | 4.426 (4.426) | 0.858 (0.858) | 1.166 (1.166) | 167.82 (167.83) | 0.11 (0.26) | -51.69 (-52.04) | 0.25 (0.22) | 36.44 (36.44) | 180 (247) |
 
 The check run's wall and core figures are at CI's load of 13 to 14 and these
-at 4 to 7, so the two are not alike; at tt the bench's deck time fell from
-2330 to 1013 wall seconds, most of which is the load. Every row the bench
+at 4 to 7, so only the core-minutes compare, and those only roughly: the two
+tt runs, which printed the same figures, took 16.9 and 11.0 core-minutes at a
+load of 5.5 to 7 and of about 5. Every row the bench
 feeds is met at every corner. `loop_bandwidth` is judged at tt only, and
 `signoff sim` prints it as missed at ss and ff (4.449 and 4.426 MHz), the
 same figures as in the check run. The loop's figures (margin, bandwidth,
 codes, K_vco) are unchanged at every corner. `rj_ps` moved at tt through the
-ring kicks' phases, and elsewhere by under 0.1 %. At ff
-codes 136 and 146 were run again from the bias block's start; at tt and ss
+ring kicks' phases, and elsewhere by under 0.1 %. At ff codes 136 and 146
+were run again from the bias block's start; at tt and ss
 no code was. The lock time at ss moved from 38.08 to 36.44 us, as the cold
 start runs on the plant with the new DTC table and sampler noise.
 
-At 16.9 core-minutes at tt and about 10 at ss and ff the bench is over the
-aim of 8 to 10 a corner at tt, and the ring transients and the sensitivity run
+At 11 to 17 core-minutes at tt and about 10 at ss and ff the bench is over
+the aim of 8 to 10 a corner at tt, and the ring transients and the sensitivity run
 (31 % at tt) are the next item. Fewer kicks, fewer settling cycles or a
 longer step would coarsen the ring's noise, and none was made.
 
