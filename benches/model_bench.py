@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import re
 import multiprocessing
 import resource
 import subprocess
@@ -21,7 +22,7 @@ import spice  # noqa: E402
 from model import calibration  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.loop import margin_differences  # noqa: E402
-from model.measures import MeasureError, worst_low, worst_of_seeds  # noqa: E402
+from model.measures import MeasureError, divd_input_copy, worst_low, worst_of_seeds  # noqa: E402
 from model.measures import filter_values as measures_filter  # noqa: E402
 from model.plant import (BANDS, DTC_CODES, HOLD_STEP_DIVISOR, ICP_CODES, RANGES, TRIM_CENTRE,  # noqa: E402
                          PlantParams)
@@ -37,11 +38,13 @@ SPUR_SEEDS = tuple(range(1, 9))  # noise draws of the spur run
 SEED_SIGMA = 0.01             # V of threshold a device
 SEED_CODE = 32                # pump code of the mismatch seeds
 WINDOW_MARGIN = 0.2           # tuning window, V from each rail
-SAMPLER_SPAN = 30e-12         # offset search, each side of REF
-SAMPLER_TRIES = 10            # 0.06 ps at the end
+# Offset search, each side of REF, and its tries: 0.06 ps at the end of
+# either. The wide search runs only when the narrow one ends at its edge.
+SAMPLER_SEARCHES = ((7.5e-12, 8), (30e-12, 10))
 PFD_LEADS = (-2e-12, 2e-12)
 CP_POINTS = 7                 # pump grid over vctrl, 0.1 V from each rail; odd, so vmid is on it
 DTC_STEP_LIMIT = 1e-12
+DTC_MARGIN = 50e-12           # run past the last code's edge
 TRIM_STEP_LIMIT = 0.5e-12
 
 # The loop runs with fast low, where the bias outputs sit behind their filter
@@ -130,6 +133,20 @@ def bias_loads(*unused):
 
 
 # OSCILLATOR
+def run_order(points):
+    """Order in which a deck runs its (range, band, vctrl) points, slowest
+    first by design (a higher range, a lower band and a higher vctrl run
+    faster), and for each point the last one before it that runs no faster,
+    or None."""
+    order = sorted(range(len(points)), key=lambda k: (points[k][0], -points[k][1], points[k][2]))
+    slower = []
+    for position, k in enumerate(order):
+        r, b, v = points[k]
+        earlier = [j for j in order[:position] if points[j][0] <= r and points[j][1] >= b and points[j][2] <= v]
+        slower.append(earlier[-1] if earlier else None)
+    return order, slower
+
+
 def vco_deck(corner, points, temp=None, first_stop=4e-9):
     lines = head(corner, "model: oscillator frequency over range, band and vctrl", temp)
     lines += [
@@ -144,14 +161,24 @@ def vco_deck(corner, points, temp=None, first_stop=4e-9):
     ]
     lines += bias_loads("ib_cp", "ib_uga", "ib_dtc")
     lines += bit_levels(corner, "band", 0, 4) + bit_levels(corner, "range", 0, 2)
-    lines += [".control", "set noaskquit"]
-    for index, (range_code, band, vctrl) in enumerate(points):
+    lines += [".control", "set noaskquit", f"let lasts = vector({len(points)})"]
+    # A point's run ends a tenth and 0.1 ns past the twelfth rise of a point
+    # that runs no faster; a run too short for it is repeated 2.5 times longer.
+    order, slower = run_order(points)
+    for index, reference in zip(order, slower):
+        range_code, band, vctrl = points[index]
         lines += alter_bits(corner, "band", band, 4) + alter_bits(corner, "range", range_code, 2)
         lines += [
             f"alter vctrl dc={vctrl:.6f}",
             "let first = -1",
             "let last = -1",
             f"let stop = {first_stop:g}",
+        ]
+        if reference is not None:
+            lines += [f"if lasts[{reference}] > 0",
+                      f"  let stop = 1.1*lasts[{reference}] + 0.1n",
+                      "end"]
+        lines += [
             "while stop < 20n and last < 0",
             "  tran 2p $&stop",
             f"  meas tran first when v(clk)={corner.vmid} rise=4",
@@ -161,6 +188,7 @@ def vco_deck(corner, points, temp=None, first_stop=4e-9):
             "  destroy all",
             "  let stop = 2.5*stop",
             "end",
+            f"let lasts[{index}] = last",
             "if first > 0 and last > first",
             "  let frequency = 8/(last - first)",
             f"  echo f{index} = $&frequency",
@@ -361,62 +389,170 @@ def filter_values(corner):
 
 
 # DTC
-def dtc_deck(corner, codes):
+def divd_loads(corner):
+    """divd into copies of the sampler's divd delay line and the PFD's divd
+    inverters, as the loop loads it. The copies leave out REF's side of the
+    sampler and the PFD's flip-flops, which divd never sees and which cost
+    most of the time of a step."""
+    try:
+        text = corner.netlist.read_text()
+        copies = divd_input_copy(text, "sampler") + divd_input_copy(text, "pfd")
+    except (MeasureError, OSError) as error:
+        raise BenchError(f"divd loads: {error}") from None
+    return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
+
+
+def dtc_circuit(corner):
     lines = head(corner, "model: DTC delay of each code")
     lines += [
         "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
         LOOP_STATE,
         f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 dtc",
-        "cload divd 0 3f",
         "vdivsrc divsrc 0 pulse({vdd} 0 50p 20p 20p 1.5n 3.2n)",
         "Ndivp div divsrc vdd vdd pmos_lvt nfin=4 l=21n",
         "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
         DTC_RESET,
     ]
-    lines += bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
-    # Codes run in rising order, so each run stops 0.3 ns after the last code's edge.
+    return lines + divd_loads(corner) + bias_loads("ib_cp", "ib_uga") + bit_levels(corner, "code", 0, 8)
+
+
+def bias_nodes(text):
+    """Nodes inside the bias block, as xbias.NAME, from netlist text."""
+    body = re.search(r"^\.subckt\s+bias\s+([^\n]*)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError("the netlist holds no subckt bias")
+    ports = {word.lower() for word in body.group(1).split() if "=" not in word}
+    nodes = set()
+    for line in body.group(2).splitlines():
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].lower()
+        nets = words[1:5] if kind == "n" else words[1:3] if kind in "rcvil" else words[1:-1] if kind == "x" else []
+        nodes.update(net.lower() for net in nets)
+    inside = sorted(f"xbias.{node}" for node in nodes - ports - {"0", "gnd"})
+    if not inside:
+        raise BenchError("the bias block has no inner node")
+    return inside
+
+
+def bias_start(corner, name):
+    """An .ic line of the bias block's nodes, read at the start of a 2 ps
+    transient of the DTC deck at code 0 (op leaves the run latch's .ic out
+    and fails there too). The code moves none of these nodes."""
+    try:
+        nodes = bias_nodes(corner.netlist.read_text()) + ["ib_cp", "ib_vtoi", "ib_uga", "ib_dtc", "vmid"]
+    except OSError as error:
+        raise BenchError(f"bias nodes: {error}") from None
+    deck = dtc_circuit(corner) + [".control", "set noaskquit", "tran 1p 2p"]
+    for index, node in enumerate(nodes):
+        deck += [f"let level = v({node})[0]", f"echo node{index} = $&level"]
+    deck += ["echo RUN COMPLETE", ".endc", ".end"]
+    values = ngspice(corner, f"{name}_bias", "\n".join(deck) + "\n", [f"node{k}" for k in range(len(nodes))])
+    return ".ic " + " ".join(f"v({node})={values[f'node{k}']:.9g}" for k, node in enumerate(nodes))
+
+
+def dtc_deck(corner, codes, start=None):
+    lines = dtc_circuit(corner) + ([start] if start else [])
+    # Codes run in rising order, so each run stops DTC_MARGIN after the last
+    # code's edge; a run that ends before its edge is run again twice as long.
     lines += [".control", "set noaskquit", "let stop = 1.5n"]
     for code in codes:
         lines += alter_bits(corner, "code", code, 8)
         lines += [
-            f"tran {DTC_STEP_LIMIT:g} $&stop",
             "let start = -1",
             "let fire = -1",
-            f"meas tran start when v(div)={corner.vmid} rise=1",
-            f"meas tran fire when v(divd)={corner.vmid} rise=1",
+            "while fire < 0 and stop < 6n",
+            f"  tran {DTC_STEP_LIMIT:g} $&stop",
+            f"  meas tran start when v(div)={corner.vmid} rise=1",
+            f"  meas tran fire when v(divd)={corner.vmid} rise=1",
+            "  let const.start = start",
+            "  let const.fire = fire",
+            "  destroy all",
+            "  if fire < 0",
+            "    let stop = 2*stop",
+            "  end",
+            "end",
             "if start > 0 and fire > start",
             "  let delay = fire - start",
             f"  echo d{code} = $&delay",
-            "  let const.stop = fire + 0.3n",
+            f"  let stop = fire + {DTC_MARGIN:g}",
             "end",
-            "destroy all",
         ]
     lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+OP_FAILED = "transient op failed"
+DELAY = re.compile(rf"^d(\d+) = ({spice.NUMBER})$")
+
+
 def run_dtc(corner, name, codes):
-    values = ngspice(corner, name, dtc_deck(corner, codes), [f"d{c}" for c in codes])
-    return {c: values[f"d{c}"] for c in codes}
+    """Delays of the codes. With divd's loads at ff -40 C the transient
+    operating point of one code or another fails at the bias block from the
+    solver's own start (a different code from run to run, and a different
+    one again with a nodeset or an .ic of the bias). Codes whose operating
+    point failed, and only those, are run again from the bias block's
+    nodes held by .ic and then guided by .nodeset; any other failure, or a
+    code that fails every start, fails the bench."""
+    values, missing, starts = {}, list(codes), [None, "ic", "nodeset"]
+    for attempt, start in enumerate(starts):
+        folder_name = name if attempt == 0 else f"{name}_{start}"
+        line = None
+        if start is not None:
+            line = bias_start(corner, folder_name)
+            line = line if start == "ic" else line.replace(".ic ", ".nodeset ", 1)
+        try:
+            found = ngspice(corner, folder_name, dtc_deck(corner, missing, line), [f"d{c}" for c in missing],
+                            may_fail=("fire",))
+            values.update({c: found[f"d{c}"] for c in missing})
+            return values
+        except BenchError:
+            folder = corner.folder / folder_name
+            errors = (folder / "run.err").read_text(errors="replace").lower()
+            if OP_FAILED not in errors or attempt == len(starts) - 1:
+                raise
+            printed = {int(match.group(1)): float(match.group(2))
+                       for match in map(DELAY.match, (folder / "run.log").read_text(errors="replace").splitlines())
+                       if match}
+            values.update({c: printed[c] for c in missing if c in printed})
+            missing = [c for c in missing if c not in printed]
+            print(f"# {folder_name}: the operating point of DTC code(s) {', '.join(map(str, missing))} failed; "
+                  f"run again from the bias block's nodes ({starts[attempt + 1]})", flush=True)
+    raise BenchError(f"DTC codes {missing} measured from no start")
 
 
 DTC_COARSE = 8               # every eighth code first
-DTC_REACH = 1.5              # then every code up to this many times the codes of one VCO period
+DTC_SPARE = 4                # then every code up to the larger gain and this many more
 
 
 def dtc_fine_codes(coarse, frequency, start_gain=0.0):
-    """Codes the model reads, to be measured one by one: every code up to
-    DTC_REACH times the code whose delay is one VCO period at `frequency`,
-    and at least to 10 % and two codes over LMS's start value, as LMS starts
-    there and the dither adds a code. All codes if the span is short of a period."""
+    """Codes the model reads, to be measured one by one. The locked loop's
+    code is floor(g r + d), r and d under 1, with the gain g between LMS's
+    start and the code whose delay is one VCO period at `frequency`, so it
+    never passes g. Every code up to the larger of the two and DTC_SPARE
+    more, for the coarse codes' estimate of the period's code. All codes if
+    the span is short of a period."""
     codes = np.array(sorted(coarse))
     delays = np.array([coarse[c] for c in codes]) - coarse[codes[0]]
     period = 1 / frequency
     if delays[-1] <= period:
         return list(range(DTC_CODES))
     reached = float(np.interp(period, delays, codes))
-    top = max(DTC_REACH * reached, 1.1 * start_gain + 2)
+    top = max(reached, start_gain) + DTC_SPARE
     return list(range(min(DTC_CODES, int(math.ceil(top)) + 1)))
+
+
+def read_past_measured(highest, measured):
+    """Fails when the spur runs read a DTC code above the codes measured one
+    by one, where the table is only interpolated."""
+    top = 0
+    while top + 1 in measured:
+        top += 1
+    if highest > top:
+        raise BenchError(f"the spur runs read DTC code {highest}, above code {top}, the last "
+                         "of the codes measured one by one")
+    return top
 
 
 def dtc_table(measured):
@@ -450,36 +586,43 @@ def sampler_deck(corner, trim):
     ]
     lines += bit_levels(corner, "trim", trim, 6)
     lines += [".control", "set noaskquit",
-              f"let low = {-SAMPLER_SPAN}", f"let high = {SAMPLER_SPAN}",
               "let edges = vector(14)",
               f"let edges[0] = 0", f"let edges[1] = {vdd}", "let edges[2] = 0.8n", f"let edges[3] = {vdd}",
               "let edges[4] = 0.82n", "let edges[5] = 0", "let edges[6] = 2.2n", "let edges[7] = 0",
               "let edges[8] = 2.22n", f"let edges[9] = {vdd}", f"let edges[11] = {vdd}", "let edges[13] = 0",
-              "let flips = 0", "let tries = 0", "let cleared = 1",
-              f"while tries < {SAMPLER_TRIES}",
-              "  let late = (low + high)/2",
-              f"  let edges[10] = {second:.6e} + late",
-              f"  let edges[12] = {second + 20e-12:.6e} + late",
-              "  alter @vdivdsrc[pwl] = edges",
-              "  let first_sign = -1",
-              "  let level = -1",
-              "  tran 1p 5.3n",
-              "  meas tran first_sign find v(sign) at=3.0n",
-              "  meas tran level find v(sign) at=5.25n",
-              "  destroy all",
-              f"  if first_sign < 0 or first_sign > {vdd / 2} or level < 0",
-              "    let cleared = 0",
-              "  end",
-              f"  if level > {vdd / 2}",
-              "    let high = late",
-              "    let flips = flips + 1",
-              "  else",
-              "    let low = late",
-              "  end",
-              "  let tries = tries + 1",
-              "end",
-              "let threshold = (low + high)/2",
-              f"if cleared > 0 and flips > 0 and flips < {SAMPLER_TRIES}",
+              "let found = 0"]
+    for span, limit in SAMPLER_SEARCHES:
+        lines += ["if found = 0",
+                  f"let low = {-span}", f"let high = {span}",
+                  "let flips = 0", "let tries = 0", "let cleared = 1",
+                  f"while tries < {limit}",
+                  "  let late = (low + high)/2",
+                  f"  let edges[10] = {second:.6e} + late",
+                  f"  let edges[12] = {second + 20e-12:.6e} + late",
+                  "  alter @vdivdsrc[pwl] = edges",
+                  "  let first_sign = -1",
+                  "  let level = -1",
+                  "  tran 1p 5.3n",
+                  "  meas tran first_sign find v(sign) at=3.0n",
+                  "  meas tran level find v(sign) at=5.25n",
+                  "  destroy all",
+                  f"  if first_sign < 0 or first_sign > {vdd / 2} or level < 0",
+                  "    let cleared = 0",
+                  "  end",
+                  f"  if level > {vdd / 2}",
+                  "    let high = late",
+                  "    let flips = flips + 1",
+                  "  else",
+                  "    let low = late",
+                  "  end",
+                  "  let tries = tries + 1",
+                  "end",
+                  f"if cleared > 0 and flips > 0 and flips < {limit}",
+                  "  let found = 1",
+                  "end",
+                  "end"]
+    lines += ["let threshold = (low + high)/2",
+              "if found > 0",
               "  echo threshold = $&threshold",
               "end",
               "echo RUN COMPLETE", ".endc", ".end"]
@@ -819,7 +962,7 @@ def finish_cold_start(corner, started):
 def spur_seed(params, range_code, band, code, gain, seed):
     result = spur_run(params, range_code, band, code, gain, seed=seed)
     return {name: result[name] for name in ("spur_dbc", "dtc_gain_err_pre_pct", "dtc_gain_err_post_pct",
-                                            "gain_final")}
+                                            "gain_final", "code_max")}
 
 
 def start_spur_seeds(params, range_code, band, code, gain):
@@ -909,7 +1052,8 @@ def main():
     coarse_codes = list(range(0, DTC_CODES, DTC_COARSE)) + [DTC_CODES - 1]
     jobs = [(ngspice, (corner, "sampler", sampler_deck(corner, TRIM_CENTRE), ["threshold"])),
             (run_dtc, (corner, "dtc_coarse", coarse_codes))]
-    jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t)) for index, t in enumerate(temps)]
+    # The slowest centre point, range 0 band 15, needs 4.2 ns for its twelve rises at ss.
+    jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
              (ngspice, (corner, "trim", trim_deck(corner), ["trim_step"])), (run_bias, (corner, False))]
     results = iter(parallel(jobs))
@@ -1049,20 +1193,24 @@ def main():
         # The spur grows with the loop gain, so it runs at the high draw's code.
         spur_code = calibration.calibrate_draws(plant_params(corner, blocks), *spur_band, table)["high"]
         in_use = pump_codes(chosen_codes(codes) + [spur_code])
+        # At the temperature ends the model reads only the calibrated codes,
+        # the loop at every pairing of calibration and running temperature.
+        at_ends = sorted(set(chosen_codes(codes)))
         ends = temps[1:]
         results = parallel([(run_cp, (corner, "cp", in_use, cp_grid, None, SEEDS))]
-                           + [(run_cp, (corner, f"cp_temp{k}", in_use, cp_grid, t)) for k, t in enumerate(ends)])
+                           + [(run_cp, (corner, f"cp_temp{k}", at_ends, cp_grid, t)) for k, t in enumerate(ends)])
         pumps = {}
-        for t, values in zip(temps, results):
-            up, dn = cp_tables(values, in_use, cp_grid)
-            pumps[t] = fill_codes(up, dn, in_use, table)
+        for t, values, measured_codes in zip(temps, results, [in_use] + [at_ends] * len(ends)):
+            up, dn = cp_tables(values, measured_codes, cp_grid)
+            pumps[t] = fill_codes(up, dn, measured_codes, table)
         up, dn = pumps[corner.temp]
         seed_ratio, seed_pct, nominal_pct = cp_seed_ratio(results[0], up, dn, cp_grid)
         blocks.update({"up": up, "dn": dn, "seed_ratio": seed_ratio, "leak": results[0]["leak"],
                        "pump_codes": in_use})
         params = plant_params(corner, blocks)
         params.to_json(corner.folder / "plant.json")
-        print(f"# pump at codes {', '.join(map(str, in_use))} at {', '.join(f'{t:g}' for t in temps)} C: "
+        print(f"# pump at codes {', '.join(map(str, in_use))} at {corner.temp:g} C and "
+              f"{', '.join(map(str, at_ends))} at {', '.join(f'{t:g}' for t in ends)} C: "
               f"{time.time() - started:.0f} s", flush=True)
 
         # LOOP AT EVERY PAIRING OF CALIBRATION AND RUNNING TEMPERATURE
@@ -1167,6 +1315,9 @@ def main():
         figures["dtc_gain_err_pre_pct"] = seeds[SPUR_SEEDS[0]]["dtc_gain_err_pre_pct"]
         report(figures, ["spur_dbc", "spur_seed", "dtc_gain_err_post_pct", "dtc_gain_err_post_seed",
                          "dtc_gain_err_pre_pct"])
+        highest = max(seeds[seed]["code_max"] for seed in SPUR_SEEDS)
+        top = read_past_measured(highest, delays)
+        print(f"# the spur runs read DTC codes up to {highest}, measured one by one up to {top}", flush=True)
     except (MeasureError, RuntimeError, ValueError) as error:
         seed_error = BenchError(f"spur seeds: {error}")
     try:

@@ -16,6 +16,7 @@ for path in (str(ROOT / "benches"), str(ROOT)):
 import spice  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.loop import bandwidth_code  # noqa: E402
+from model.measures import MeasureError, divd_input_copy  # noqa: E402
 from model.noise import Profile  # noqa: E402
 from spice import BenchError, figures, read_raw, waveforms  # noqa: E402
 
@@ -36,7 +37,11 @@ TUNING_OFFSET = 1e6
 STEP = 0.625e-12
 SETTLE_CYCLES = 24
 KICKS = 24
-KICK_SPACING = 6.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
+# Kicks 4.618 cycles apart leave one or two clean edges on each side of a
+# kick after three cycles of settling. An edge's scatter there is about
+# 0.05 fs against a shift of about 200 fs at tt, so one edge is enough.
+KICK_SPACING = 4.618          # cycles; the fraction is the golden ratio's, so the kick phases fill the cycle
+REFERENCE_REACH = 1.03        # the unkicked run's length over the kicked runs', for a period 3 % over its guess
 KICK_CHARGE = 2e-15           # about 2 % of a node's swing charge
 KICK_WIDTH = 2e-12
 BIAS_POINTS = 24              # frozen .noise points over one cycle
@@ -226,6 +231,15 @@ def kick_times(period, start):
     return start + np.arange(KICKS) * KICK_SPACING * period
 
 
+def ring_period(edges, start):
+    """Median period of the edges after start."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 10:
+        raise BenchError(f"only {edges.size} ring edges after {start:.3g} s")
+    return float(np.median(np.diff(edges)))
+
+
 def kick_signs(count=KICKS):
     # Kicks alternate in sign so the phase they leave does not pile up over the run.
     return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
@@ -235,7 +249,7 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
     """Phase in the cycle (0 to 1, from a reference rising edge) and
     sensitivity h in rad/C of each kick of the given charge. Charge in and
     an earlier edge make h > 0. Edges within settle_cycles after a kick are
-    left out."""
+    left out, and at least one clean edge must remain on each side."""
     charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(kicks))
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
@@ -255,8 +269,8 @@ def isf_from_edges(reference, kicked, kicks, charges, settle_cycles=3):
         after = (times > kick + settle_cycles * period) & (times < bounds[k + 2])
         if k == 0:
             before = (times > kick - 2 * settle_cycles * period) & (times < kick)
-        if before.sum() < 2 or after.sum() < 2:
-            raise BenchError(f"kick {k}: too few clean edges around it")
+        if before.sum() < 1 or after.sum() < 1:
+            raise BenchError(f"kick {k}: no clean edge on one side of it")
         shift = np.mean(delta[after]) - np.mean(delta[before])
         last = times[times <= kick]
         if last.size == 0:
@@ -526,11 +540,12 @@ def sensitivity(corner, band, range_code, vctrl):
 
 
 # RING: REFERENCE AND KICKED RUNS
-def isf_run(corner, band, range_code, vctrl, period, target):
-    """One transient; target None is the unkicked reference."""
+def isf_run(corner, band, range_code, vctrl, period, target, reach=1.0):
+    """One transient; target None is the unkicked reference, which runs
+    `reach` times as long as the kicked runs."""
     start = SETTLE_CYCLES * period
     kicks = kick_times(period, start)
-    stop = kicks[-1] + (KICK_SPACING + 2) * period
+    stop = reach * (kicks[-1] + (KICK_SPACING + 2) * period)
     lines = corner.start(f"noise bench: ring kicks into {target or 'nothing'}")
     lines += corner.oscillator(band, range_code, vctrl) + corner.ring_start()
     if target:
@@ -734,26 +749,47 @@ def pump(corner, vctrl, code):
 
 
 # DTC
-def dtc_lines(corner, title, div_source):
+def dtc_lines(corner, title, div_source, loads=False):
     nets = dict(corner.nets, div="div", ib="ib_dtc", divd="divd", **{f"code{bit}": f"code{bit}" for bit in range(8)})
     lines = corner.start(title) + corner.bias(loads=("ib_cp", "ib_uga"))
-    lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source,
-              "cdivd divd 0 3f"]   # PFD and sampler inputs
+    lines += [instance(corner.cells, "dtc", "xdtc", nets), div_source]
+    if loads:
+        # The run latch starts reset, as in the loop, and rshunt gives the
+        # copies' floating internal nodes a path to ground.
+        lines += divd_loads(corner) + [".options rshunt=1e12", ".ic v(xdtc.run)=0 v(xdtc.sense)=0 v(divd)=0"]
+    else:
+        # The sampler's copy reaches no operating point with the sparse
+        # solver that .noise needs, so the .noise runs keep a capacitor on
+        # divd. They hold the ramp or sit in reset, where divd's load does
+        # not reach the ramp or the threshold.
+        lines += ["cdivd divd 0 3f"]
     lines += corner.levels("code", corner.point.dtc_code, 8)
     return lines
 
 
-def dtc(corner):
-    """Ramp slope and length from one transient; the noise of the ramp
-    current and of the threshold with the ramp held at the trip point; the
-    start level's noise in reset."""
+def divd_loads(corner):
+    """divd into copies of the sampler's divd delay line and the PFD's divd
+    inverters, the loads it drives in the loop."""
+    try:
+        text = corner.netlist.read_text()
+        copies = divd_input_copy(text, "sampler") + divd_input_copy(text, "pfd")
+    except MeasureError as error:
+        raise BenchError(f"divd loads: {error}") from None
+    return ["xsampler_input divd vdd 0 sampler_input", "xpfd_input divd vdd 0 pfd_input"] + copies
+
+
+def dtc_transient(corner):
+    """Ramp slope and length and divd's slope from one transient with divd's
+    loads, and the threshold inverter's trip point. The noise parameters do
+    not move them, so the run with excess channel noise takes them from the
+    kit's run."""
     folder = corner.folder / "dtc"
     vdd = corner.vdd
+    # The edge of code 128 comes at most 0.7 ns after div's, which falls at 1.8 ns.
     source = f"vdiv div 0 dc 0 ac 1 pulse(0 {vdd} 0.2n 20p 20p 1.6n {DTC_PERIOD})"
-    lines = dtc_lines(corner, "noise bench: DTC ramp and start level", source)
-    lines += [".options method=trap sparse", ".control", "set noaskquit", "set filetype=ascii",
-              "tran 0.5p 3.3n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "destroy all",
-              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
+    lines = dtc_lines(corner, "noise bench: DTC ramp with divd's loads", source, loads=True)
+    lines += [".options method=trap", ".control", "set noaskquit",
+              "tran 0.5p 1.6n 0 0.5p", "wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)"]
     spice.run(folder / "ramp", finish(lines))
 
     lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
@@ -768,14 +804,6 @@ def dtc(corner):
     if trip.size != 1:
         raise BenchError(f"{folder}: the threshold inverter crosses VDD/2 {trip.size} times")
     threshold = float(trip[0])
-
-    lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
-    lines += [f"vramp xdtc.ramp 0 dc {threshold:.6f} ac 1", "hramp ramp_current 0 vramp 1",
-              ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
-              "op", "let ramp_current = i(vramp)", "echo ramp_current = $&ramp_current",
-              "noise v(ramp_current) vramp dec 10 1e3 1e12 1", "write current.txt noise1.all", "destroy all",
-              "noise v(xdtc.sense) vramp dec 10 1e3 1e12 1", "write threshold.txt noise1.all"]
-    current = abs(figures(spice.run(folder / "held", finish(lines)), ["ramp_current"], folder)["ramp_current"])
 
     time, columns = waveforms(folder / "ramp" / "ramp.txt", ["div", "ramp", "divd"])
     start = crossings(time, columns["div"], vdd / 2)
@@ -797,11 +825,35 @@ def dtc(corner):
     if output_slope <= 0:
         raise BenchError(f"{folder}: divd slope {output_slope:.3g} V/s at VDD/2, expected rising")
 
+    return {"slope": abs(slope), "ramp_time": ramp_time, "threshold": threshold, "output_slope": output_slope}
+
+
+def dtc(corner, transient):
+    """The noise of the ramp current and of the threshold with the ramp held
+    at the trip point, and the start level's noise in reset, beside the
+    transient's figures (dtc_transient)."""
+    folder = corner.folder / "dtc"
+    vdd = corner.vdd
+    threshold = transient["threshold"]
+    source = f"vdiv div 0 dc 0 ac 1 pulse(0 {vdd} 0.2n 20p 20p 1.6n {DTC_PERIOD})"
+    lines = dtc_lines(corner, "noise bench: DTC start level", source)
+    lines += [".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "noise v(xdtc.ramp) vdiv dec 10 1e3 1e12 1", "write start.txt noise1.all"]
+    spice.run(folder / "start", finish(lines))
+
+    lines = dtc_lines(corner, "noise bench: DTC ramp current and threshold", f"vdiv div 0 dc {vdd}")
+    lines += [f"vramp xdtc.ramp 0 dc {threshold:.6f} ac 1", "hramp ramp_current 0 vramp 1",
+              ".options sparse", ".control", "set noaskquit", "set filetype=ascii",
+              "op", "let ramp_current = i(vramp)", "echo ramp_current = $&ramp_current",
+              "noise v(ramp_current) vramp dec 10 1e3 1e12 1", "write current.txt noise1.all", "destroy all",
+              "noise v(xdtc.sense) vramp dec 10 1e3 1e12 1", "write threshold.txt noise1.all"]
+    current = abs(figures(spice.run(folder / "held", finish(lines)), ["ramp_current"], folder)["ramp_current"])
+
     devices = (flatten(corner.cells, "bias", "xbias", corner.nets)
                + flatten(corner.cells, "dtc", "xdtc", dict(corner.nets, div="div", ib="ib_dtc", divd="divd",
                                                            **{f"code{bit}": f"code{bit}" for bit in range(8)})))
     spectra = {}
-    for name, run in (("current", "held"), ("threshold", "held"), ("start", "ramp")):
+    for name, run in (("current", "held"), ("threshold", "held"), ("start", "start")):
         path = folder / run / f"{name}.txt"
         plot = read_raw(path)[0]
         noise = device_noise(plot, devices, path)
@@ -811,8 +863,7 @@ def dtc(corner):
             gain = plot["onoise_spectrum"][0] / plot["inoise_spectrum"][0]
             total, bias = total / gain ** 2, bias / gain ** 2
         spectra[name] = (plot["frequency"], bias, np.maximum(total - bias, 0.0))
-    return {"slope": abs(slope), "ramp_time": ramp_time, "current": current, "threshold": threshold,
-            "output_slope": output_slope, "spectra": spectra}
+    return {**transient, "current": current, "spectra": spectra}
 
 
 def dtc_timing(result):
@@ -937,15 +988,16 @@ NOT_MEASURED = ["PFD and its reference buffer", "divider", "restore and output b
                 "header noise upconverted around the carrier's harmonics", "reference (ideal by definition)"]
 
 
-def noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf):
-    """The runs that read device noise, each a future; the kicks and
-    sensitivities that weight them do not depend on the noise parameters."""
+def noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf, transient):
+    """The runs that read device noise, each a future; the kicks,
+    sensitivities and DTC transient (a future) that weight them do not
+    depend on the noise parameters."""
     return {"pumped": pool.submit(pump, corner, vctrl, code),
             "tuned": pool.submit(tuning_noise, corner, band, range_code, vctrl, means["supply"],
                                  [means["osc"], means["node1"], means["node2"]]),
             "frozen": pool.submit(frozen_noise, corner, band, range_code, vctrl, reference, isf),
             "filtered": pool.submit(filter_noise, corner, vctrl),
-            "converter": pool.submit(dtc, corner),
+            "converter": pool.submit(lambda: dtc(corner, transient.result())),
             "comparator": pool.submit(sampler, corner)}
 
 
@@ -985,20 +1037,31 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
         corner.point = point
         period_guess = 1 / running
 
-        runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, target)
-                for target in targets}
+        # The kicks are placed on the reference run's own period: on a guess
+        # 0.7 % off (tt), 6.618 cycles came to 6.667, and the kick phases fell in
+        # three bands of 4 % of the cycle.
+        unkicked = pool.submit(isf_run, corner, band, range_code, vctrl, period_guess, None, REFERENCE_REACH)
         found = pool.submit(sensitivity, corner, band, range_code, vctrl)
+        transient = pool.submit(dtc_transient, corner)
         table = pool.submit(pump_table, corner, vctrl) if point.icp_code is None else None
 
-        reference = runs[None].result()
+        reference = unkicked.result()
         level = mid_level(reference["time"], reference["columns"]["osc"], reference["kicks"][0])
         reference["edges"] = crossings(reference["time"], reference["columns"]["osc"], level)
+        period = ring_period(reference["edges"], reference["kicks"][0])
+        reference["kicks"] = kick_times(period, SETTLE_CYCLES * period)
+        if reference["kicks"][-1] + (KICK_SPACING + 2) * period > reference["time"][-1]:
+            raise BenchError(f"the ring's period {period * 1e12:.2f} ps is too long for the reference run, "
+                             f"sized for {period_guess * 1e12:.2f} ps")
+        runs = {target: pool.submit(isf_run, corner, band, range_code, vctrl, period, target)
+                for target in targets[1:]}
         isf = {}
         for target in targets[1:]:
             kicked = runs[target].result()
             kicked["edges"] = crossings(kicked["time"], kicked["columns"]["osc"], level)
-            isf[target] = isf_from_edges(reference["edges"], kicked["edges"], reference["kicks"],
-                                         KICK_CHARGE * kick_signs())
+            # The reference runs on past the kicked run's end.
+            shared = reference["edges"][reference["edges"] <= kicked["time"][-1]]
+            isf[target] = isf_from_edges(shared, kicked["edges"], kicked["kicks"], KICK_CHARGE * kick_signs())
         window = reference["time"] >= reference["kicks"][0]
         means = {key: float(np.mean(values[window])) for key, values in reference["columns"].items()}
         found = found.result()
@@ -1011,11 +1074,11 @@ def measure(corner_dir, header, netlist, vdd, point=None, excess=False, on_kit=N
                 code = bandwidth_code(found["kvco"], table.result(), r1, c1, c2, n)
             except ValueError as error:
                 raise BenchError(str(error)) from error
-        kit = noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf)
+        kit = noise_runs(pool, corner, band, range_code, vctrl, code, means, reference, isf, transient)
         if excess:
             heavy = Corner(corner.folder / "excess", excess_header(corner.header, corner.folder / "excess"),
                            netlist, vdd, point)
-            heavy_runs = noise_runs(pool, heavy, band, range_code, vctrl, code, means, reference, isf)
+            heavy_runs = noise_runs(pool, heavy, band, range_code, vctrl, code, means, reference, isf, transient)
         kit = {name: future.result() for name, future in kit.items()}
         profiles, figures, loop = budget(corner, point, found, isf, r1, c1, c2, n, **kit)
         if reached is not None:
@@ -1151,7 +1214,7 @@ def corner_header(folder, corner_name, blocks):
     netlist = folder / "cells.spice"
     netlist.write_text("".join((blocks / f"{cell}.sp").read_text() + "\n"
                                for cell in ("bias", "vtoi", "ring", "restore", "cp", "uga", "lf", "dtc",
-                                            "sampler")))
+                                            "sampler", "pfd")))
     return header, netlist, entry["vdd"]
 
 

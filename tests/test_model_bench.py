@@ -1,6 +1,8 @@
 import importlib.util
 import math
+import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -193,10 +195,10 @@ def test_dtc_fine_codes_reach_past_one_period():
     # 1.2 ps a code from 300 ps: one period of 7.8174 GHz (127.9 ps) is code 106.6
     coarse = {c: 300e-12 + 1.2e-12 * c for c in list(range(0, 256, 8)) + [255]}
     codes = bench.dtc_fine_codes(coarse, 7.8174e9)
-    assert codes == list(range(161))
-    # a halved LSB doubles the codes read
+    assert codes == list(range(112))
+    # a halved LSB about doubles the codes read
     coarse = {c: 300e-12 + 0.6e-12 * c for c in coarse}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(256))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(219))
 
 
 def test_dtc_fine_codes_all_when_the_span_is_short():
@@ -252,6 +254,8 @@ def test_chosen_codes_of_temperatures_and_draws():
 
 def test_decks_with_the_bias_run_fast_low(tmp_path):
     corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "pfd.sp").read_text()
+                                          + (ROOT / "blocks" / "sampler.sp").read_text())
     decks = [bench.vco_deck(corner, [(0, 0, 0.35)]), bench.cp_deck(corner, [1], [0.1, 0.35, 0.6]),
              bench.dtc_deck(corner, [0, 1])]
     for deck in decks:
@@ -263,5 +267,145 @@ def test_decks_with_the_bias_run_fast_low(tmp_path):
 def test_dtc_fine_codes_cover_the_lms_start():
     # at ss the ideal gain is 74 codes while LMS starts at 110: the start sets the reach
     coarse = {c: 300e-12 + 1.73e-12 * c for c in list(range(0, 256, 8)) + [255]}
-    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(112))
-    assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(124))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9) == list(range(79))
+    assert bench.dtc_fine_codes(coarse, 7.8174e9, start_gain=109.7) == list(range(115))
+
+
+def test_spur_codes_past_the_measured_ones_fail():
+    measured = {c: 0.0 for c in list(range(121)) + list(range(128, 256, 8)) + [255]}
+    assert bench.read_past_measured(121 - 1, measured) == 120
+    with pytest.raises(BenchError):
+        bench.read_past_measured(121, measured)
+    with pytest.raises(BenchError):
+        bench.read_past_measured(3, {0: 0.0, 1: 0.0, 3: 0.0})
+
+
+# DTC LOADS
+def test_dtc_deck_loads_divd_with_copies_of_the_loop_inputs(tmp_path):
+    corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "pfd.sp").read_text()
+                                          + (ROOT / "blocks" / "sampler.sp").read_text())
+    deck = bench.dtc_deck(corner, [0])
+    top = re.sub(r"^\.subckt.*?^\.ends.*?$", "", deck, flags=re.M | re.S)
+    instances = [line.split() for line in top.splitlines() if line[:1] in "xX"]
+    loads = sorted(words[-1] for words in instances if "divd" in words[1:-1] and words[-1] != "dtc")
+    assert loads == ["pfd_input", "sampler_input"]
+    assert "cload" not in deck
+    assert "Ndivn1 divd_b divd vss vss nmos_lvt nfin=2 l=21n" in deck
+    assert "Xdivd divd line vdd vss vss vss vss vss vdd vss sampler_delay wl={wl}" in deck
+
+
+def test_dtc_deck_without_the_load_cells_fails(tmp_path):
+    corner = Corner("tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "cells.spice").write_text((ROOT / "blocks" / "sampler.sp").read_text())
+    with pytest.raises(BenchError):
+        bench.dtc_deck(corner, [0])
+    with pytest.raises(BenchError):
+        bench.dtc_deck(replace(corner, netlist=tmp_path / "missing.spice"), [0])
+
+
+def test_divd_input_copy_of_the_blocks():
+    from model.measures import divd_input_copy
+    pfd = divd_input_copy((ROOT / "blocks" / "pfd.sp").read_text(), "pfd")
+    assert pfd[0] == ".subckt pfd_input divd vdd vss wl=1" and pfd[-1] == ".ends pfd_input"
+    assert [line.split()[0] for line in pfd[1:-1]] == ["Ndivn1", "Ndivp1", "Ndivn2", "Ndivp2", "Cdivd_b",
+                                                       "Cdivd_clock"]
+    sampler = divd_input_copy((ROOT / "blocks" / "sampler.sp").read_text(), "sampler")
+    assert len(sampler) == 3 and sampler[1].split()[:2] == ["Xdivd", "divd"]
+
+
+@pytest.mark.parametrize("edits", [[("Ndivn1 divd_b divd", "Ndivn1 divd_b ref"),
+                                    ("Ndivp1 divd_b divd", "Ndivp1 divd_b ref")],
+                                   [(".subckt pfd ", ".subckt pfd2 ")]])
+def test_divd_input_copy_garbled_fails(edits):
+    from model.measures import divd_input_copy
+    text = (ROOT / "blocks" / "pfd.sp").read_text()
+    for old, new in edits:
+        text = text.replace(old, new)
+    with pytest.raises(MeasureError):
+        divd_input_copy(text, "pfd")
+
+
+# RUN ORDER OF THE OSCILLATOR DECK
+def test_run_order_of_the_centre_points():
+    points = [(r, b, 0.35) for r in range(4) for b in (0, 7, 15)]
+    order, slower = bench.run_order(points)
+    assert [points[k][:2] for k in order[:4]] == [(0, 15), (0, 7), (0, 0), (1, 15)]
+    assert slower[0] is None
+    assert points[slower[3]][:2] == (0, 15) and points[slower[4]][:2] == (1, 15)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_run_order_refers_to_points_no_faster(reverse):
+    points = [(0, 4, v) for v in (0.1, 0.2, 0.3)] + [(1, 4, 0.35), (1, 3, 0.35)]
+    if reverse:
+        points = points[::-1]
+    order, slower = bench.run_order(points)
+    assert sorted(order) == list(range(len(points)))
+    for position, (k, j) in enumerate(zip(order, slower)):
+        if j is None:
+            continue
+        assert j in order[:position]
+        assert points[j][0] <= points[k][0] and points[j][1] >= points[k][1] and points[j][2] <= points[k][2]
+    assert [points[k] for k in order][:3] == [(0, 4, 0.1), (0, 4, 0.2), (0, 4, 0.3)]
+
+
+def test_sampler_searches_end_at_one_resolution():
+    ends = {2 * span / 2 ** tries for span, tries in bench.SAMPLER_SEARCHES}
+    assert len(ends) == 1 and ends.pop() == pytest.approx(0.0586e-12, rel=1e-2)
+    assert bench.SAMPLER_SEARCHES[0][0] < bench.SAMPLER_SEARCHES[1][0]
+
+
+# BIAS START OF THE DTC DECKS
+def test_bias_nodes_of_the_block():
+    nodes = bench.bias_nodes((ROOT / "blocks" / "bias.sp").read_text())
+    assert "xbias.nbias" in nodes and "xbias.pbias" in nodes
+    assert not any(node.split(".")[1] in ("ib_cp", "ib_dtc", "vmid", "vdd", "vss", "fast") for node in nodes)
+
+
+def test_bias_nodes_without_the_block_fail():
+    with pytest.raises(BenchError):
+        bench.bias_nodes((ROOT / "blocks" / "pfd.sp").read_text())
+
+
+# DTC RUNS AGAIN WHERE AN OPERATING POINT FAILED
+def fake_runs(tmp_path, monkeypatch, outcomes):
+    """ngspice stand-in: each call takes the next outcome, a dict of printed
+    delays and the error text it leaves (None for a clean run)."""
+    calls = []
+
+    def ngspice(corner, name, deck, names, may_fail=()):
+        printed, error = outcomes[len(calls)]
+        calls.append((name, deck))
+        folder = corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text("".join(f"d{c} = {v:.6E}\n" for c, v in printed.items()) + "RUN COMPLETE\n")
+        (folder / "run.err").write_text(error or "")
+        if error or any(n[1:].isdigit() and int(n[1:]) not in printed for n in names):
+            raise BenchError(f"failed: {name}")
+        return {f"d{c}": v for c, v in printed.items()}
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    monkeypatch.setattr(bench, "bias_start", lambda corner, name: ".ic v(xbias.nbias)=0.27")
+    monkeypatch.setattr(bench, "dtc_deck", lambda corner, codes, start=None: f"{codes} {start}")
+    return calls
+
+
+def test_dtc_codes_whose_operating_point_failed_run_again(tmp_path, monkeypatch):
+    corner = Corner("ff", 0.735, -40.0, 0.8, 0.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    failed = "Error: Transient op failed, timestep too small\n"
+    calls = fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10, 16: 2.5e-10}, failed), ({8: 2.4e-10}, None)])
+    values = bench.run_dtc(corner, "dtc_coarse", [0, 8, 16])
+    assert values == pytest.approx({0: 2.3e-10, 8: 2.4e-10, 16: 2.5e-10})
+    assert calls[1] == ("dtc_coarse_ic", "[8] .ic v(xbias.nbias)=0.27")
+
+
+def test_dtc_runs_fail_on_another_error_or_on_every_start(tmp_path, monkeypatch):
+    corner = Corner("ff", 0.735, -40.0, 0.8, 0.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10}, "Error: singular matrix\n")])
+    with pytest.raises(BenchError):
+        bench.run_dtc(corner, "dtc_a", [0, 8])
+    failed = "Error: Transient op failed, timestep too small\n"
+    fake_runs(tmp_path, monkeypatch, [({0: 2.3e-10}, failed), ({}, failed), ({}, failed)])
+    with pytest.raises(BenchError):
+        bench.run_dtc(corner, "dtc_b", [0, 8])

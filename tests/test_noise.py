@@ -174,6 +174,26 @@ def test_isf_with_kicks_of_both_signs():
     assert h == pytest.approx(h_true[order], rel=1e-6)
 
 
+@pytest.mark.parametrize("spacing", [4.618, 6.618])
+def test_isf_at_the_bench_spacing_and_the_old_one(spacing):
+    period, charge = 125e-12, 2e-15
+    kicks = 24 * period + np.arange(8) * spacing * period
+    shifts = np.array([0.2, -0.1, 0.3, -0.05, 0.4, -0.25, 0.3, -0.15]) * 1e-12
+    edges, kicked = synthetic_edges(period, 120, kicks, shifts)
+    phases, h = bench.isf_from_edges(edges, kicked, kicks, charge)
+    order = np.argsort(((kicks - 0.3 * period) / period) % 1)
+    assert h == pytest.approx(-2 * math.pi * shifts[order] / period / charge, rel=1e-6)
+    assert bench.KICK_SPACING == 4.618
+
+
+def test_isf_fails_on_kicks_without_clean_edges_between():
+    period = 125e-12
+    kicks = 24 * period + np.arange(6) * 3.3 * period
+    edges, kicked = synthetic_edges(period, 80, kicks, np.full(6, 0.1e-12))
+    with pytest.raises(bench.BenchError):
+        bench.isf_from_edges(edges, kicked, kicks, 2e-15)
+
+
 def test_isf_fails_on_a_lost_edge():
     period = 125e-12
     kicks = 24 * period + np.arange(4) * 6.618 * period
@@ -383,3 +403,32 @@ def test_profiles_round_trip_through_a_case():
         noise.profiles_from_json([{"name": "ring", "kind": "vco", "frequency": [1e3, 1e9]}])
     with pytest.raises(NoiseError):
         noise.profiles_from_json([])
+
+
+# KICK PLACEMENT
+def test_ring_period_from_edges():
+    edges = 1e-9 + np.arange(40) * 125.4e-12
+    assert bench.ring_period(edges, 2e-9) == pytest.approx(125.4e-12)
+    with pytest.raises(bench.BenchError):
+        bench.ring_period(edges[:12], 2e-9)
+
+
+def largest_phase_gap(period, kicks, first_edge):
+    phases = np.sort(((kicks - first_edge) / period) % 1)
+    return float(np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))))
+
+
+@pytest.mark.parametrize("spacing", [4.618, 6.618])
+def test_kicks_on_the_true_period_fill_the_cycle(spacing, monkeypatch):
+    monkeypatch.setattr(bench, "KICK_SPACING", spacing)
+    period = 124.36e-12
+    kicks = bench.kick_times(period, bench.SETTLE_CYCLES * period)
+    assert largest_phase_gap(period, kicks, 0.0) < 0.1
+
+
+def test_kicks_on_a_guessed_period_can_bunch(monkeypatch):
+    # tt in the check run of a44209f: the ring at 124.36 ps, the kicks placed on 125.31 ps
+    monkeypatch.setattr(bench, "KICK_SPACING", 6.618)
+    guess = 1 / 7.98e9
+    kicks = bench.kick_times(guess, bench.SETTLE_CYCLES * guess)
+    assert largest_phase_gap(124.36e-12, kicks, 0.0) > 0.25
