@@ -427,8 +427,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        ``tests/test_wl2.py``, signoff sim of bb58d21). The obuf deck, which
        held the line with an ideal source and which no row read, is retired;
        the duty bench reads obuf's duty and skew in the loop's state
-       (``doc/notes/obuf-deck-retired.md``). Open: the model bench's own
-       DTC deck loads ``divd`` with 3 fF (``model-dtc-loads``).
+       (``doc/notes/obuf-deck-retired.md``). The model bench's DTC decks
+       drive copies of the sampler's divd delay line and the PFD's divd
+       inverters (``tests/test_model_bench.py``, model bench at 9575c1f and
+       16a0130, ``doc/notes/model-bench-cut.md``); its ``.noise`` runs of the
+       DTC keep 3 fF, since with the copies the operating point fails under
+       the sparse solver, and they hold the ramp or sit in reset, where
+       divd's load does not reach.
    * - N22
      - The ring's noise is better than a ring can be: the kit's cards carry
        no excess channel noise.
