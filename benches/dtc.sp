@@ -77,7 +77,9 @@ let level[0] = 0
 let level[2] = 1
 
 * CODE SWEEP
-* one short run a code, from the reset state, to the edge that fires divd
+* One short run a code, from the reset state, to just past the edge that fires
+* divd. The delay grows by about an LSB a code, so each run stops 25 ps after
+* the last code's edge, and a run that misses its edge is repeated at 2 ns.
 let delays = vector(256)
 let power = 0
 let edges = vector(6)
@@ -106,12 +108,21 @@ while code < 256
   let fire = -1
   meas tran start when v(div)=$&half rise=1
   meas tran fire when v(divd)=$&half rise=1
+  if fire < 0 and stop < 2n
+    destroy all
+    let const.stop = 2n
+    tran $&maxstep $&stop
+    let start = -1
+    let fire = -1
+    meas tran start when v(div)=$&half rise=1
+    meas tran fire when v(divd)=$&half rise=1
+  end
   if start < 0 or fire < 0
     let const.failures = failures + 1
     let fire = start + stop
   end
   let const.delays[code] = 1e12*(fire - start)
-  let const.stop = fire + 0.15n
+  let const.stop = fire + 25p
   let const.code = code + 1
   destroy all
 end
@@ -170,6 +181,8 @@ while bit < 8
   alter @vcode{$&bit}[pwl] = level
   let const.bit = bit + 1
 end
+* ib 10 % low lengthens t0 by at most a fifth
+let t0_stop = first + edge + 1.3e-12*delays[0] + 25p
 let t0_runs = vector(4)
 let t0_moves = vector(4)
 let nominal = 0
@@ -193,11 +206,19 @@ while trial < 5
   alter @iadjust[dc] = move
   alter @vdut[dc] = rail
   let crossing = rail/2
-  tran $&maxstep 2n
+  tran $&maxstep $&t0_stop
   let start = -1
   let fire = -1
   meas tran start when v(div)=$&half rise=1
   meas tran fire when v(divd)=$&crossing rise=1
+  if fire < 0
+    destroy all
+    tran $&maxstep 2n
+    let start = -1
+    let fire = -1
+    meas tran start when v(div)=$&half rise=1
+    meas tran fire when v(divd)=$&crossing rise=1
+  end
   if start < 0 or fire < 0
     let const.failures = failures + 1
     let fire = start + 2n
