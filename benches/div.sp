@@ -36,16 +36,26 @@ Ndtc_p dtc_input div vdd vdd pmos_lvt nfin=2 l=21n
 Ndtc_n dtc_input div 0 0 nmos_lvt nfin=4 l=21n
 
 * FIRST STAGE ALONE
-* A chirp of 15 segments from 6 to 20 GHz, built in the control section.
-Vchirp chirp 0 pwl(0 0 1u 0)
-Rchirp chirp chirp_gate 100
-Nchirp_p stage_clk chirp_gate vdd_stage vdd_stage pmos_slvt nfin=4 l=21n
-Nchirp_n stage_clk chirp_gate 0 0 nmos_slvt nfin=4 l=21n
-Vstage_p stage_p 0 pwl(0 0 1u 0)
-Xstage stage_clk vdd_stage stage_p stage_out vdd_stage 0 mmd_tspc
+* A chirp of 15 segments from 6 to 20 GHz, built in the control section. Two
+* copies of the stage share it, one from 6 to 10 GHz and one from 11 to
+* 20 GHz, so that the sweep ends with the count at tt and ff.
+Vchirp_low chirp_low 0 pwl(0 0 1u 0)
+Rchirp_low chirp_low chirp_gate_low 100
+Nchirp_low_p stage_clk_low chirp_gate_low vdd_stage vdd_stage pmos_slvt nfin=4 l=21n
+Nchirp_low_n stage_clk_low chirp_gate_low 0 0 nmos_slvt nfin=4 l=21n
+Vstage_p_low stage_p_low 0 pwl(0 0 1u 0)
+Xstage_low stage_clk_low vdd_stage stage_p_low stage_out_low vdd_stage 0 mmd_tspc
+Vchirp_high chirp_high 0 pwl(0 0 1u 0)
+Rchirp_high chirp_high chirp_gate_high 100
+Nchirp_high_p stage_clk_high chirp_gate_high vdd_stage vdd_stage pmos_slvt nfin=4 l=21n
+Nchirp_high_n stage_clk_high chirp_gate_high 0 0 nmos_slvt nfin=4 l=21n
+Vstage_p_high stage_p_high 0 pwl(0 0 1u 0)
+Xstage_high stage_clk_high vdd_stage stage_p_high stage_out_high vdd_stage 0 mmd_tspc
 * The next cell's clock input: its inverter and eight clocked gates.
-Nstage_load_p stage_load stage_out vdd_stage vdd_stage pmos_slvt nfin=9 l=21n
-Nstage_load_n stage_load stage_out 0 0 nmos_slvt nfin=9 l=21n
+Nstage_load_low_p stage_load_low stage_out_low vdd_stage vdd_stage pmos_slvt nfin=9 l=21n
+Nstage_load_low_n stage_load_low stage_out_low 0 0 nmos_slvt nfin=9 l=21n
+Nstage_load_high_p stage_load_high stage_out_high vdd_stage vdd_stage pmos_slvt nfin=9 l=21n
+Nstage_load_high_n stage_load_high stage_out_high 0 0 nmos_slvt nfin=9 l=21n
 
 * One node held low and the next high starts the ring away from its balanced point.
 * The operating point is solved with them held, and the step is kept to 0.8 ps,
@@ -58,14 +68,16 @@ Nstage_load_n stage_load stage_out 0 0 nmos_slvt nfin=9 l=21n
 
 .control
 set noaskquit
-save v(osc) v(clk) v(div) v(p1) v(p0) v(stage_out) i(Vdivider)
+save v(osc) v(clk) v(div) v(p1) v(p0) v(stage_out_low) v(stage_out_high) i(Vdivider)
 let high = supply
 let threshold = supply/2
 let edge = 20p
 let ok = 1
 
 * CHIRP
+* segments 0 to 4 on the low copy, 5 to 14 on the high one
 let segments = 15
+let split = 5
 let periods = 24
 let segment_start = vector(segments)
 let segment_period = vector(segments)
@@ -75,6 +87,13 @@ let t = 0.3n
 let point = 0
 let s = 0
 while s < segments
+  if s = split
+    let last_point = point - 1
+    let last_change = 8*s - 1
+    let chirp_low = chirp[0,last_point]
+    let stage_p_low = stage_p[0,last_change]
+    let t = 0.3n
+  end
   let period = 1/((6 + s)*1e9)
   let segment_start[s] = t
   let segment_period[s] = period
@@ -103,8 +122,19 @@ while s < segments
   let s = s + 1
 end
 let chirp_end = t + 0.2n
-alter @Vchirp[pwl] = chirp
-alter @Vstage_p[pwl] = stage_p
+if segment_start[split - 1] + periods*segment_period[split - 1] + 0.2n > chirp_end
+  let chirp_end = segment_start[split - 1] + periods*segment_period[split - 1] + 0.2n
+end
+let first_point = 8*split*periods
+let last_point = length(chirp) - 1
+let first_change = 8*split
+let last_change = length(stage_p) - 1
+let chirp_high = chirp[first_point,last_point]
+let stage_p_high = stage_p[first_change,last_change]
+alter @Vchirp_low[pwl] = chirp_low
+alter @Vstage_p_low[pwl] = stage_p_low
+alter @Vchirp_high[pwl] = chirp_high
+alter @Vstage_p_high[pwl] = stage_p_high
 
 * SETTLING AND CLOCK PERIOD
 stop when time > 2n
@@ -295,13 +325,17 @@ while s < segments
   let period = segment_period[s]
   let start = segment_start[s]
   let passed = 1
+  set stage_out = stage_out_high
+  if s < split
+    set stage_out = stage_out_low
+  end
   let window = 2*period + start
   let a = -1
   let b = -1
   let d = -1
-  meas tran a when v(stage_out)=threshold rise=1 td=$&window
-  meas tran b when v(stage_out)=threshold rise=2 td=$&window
-  meas tran d when v(stage_out)=threshold rise=3 td=$&window
+  meas tran a when v($stage_out)=threshold rise=1 td=$&window
+  meas tran b when v($stage_out)=threshold rise=2 td=$&window
+  meas tran d when v($stage_out)=threshold rise=3 td=$&window
   if a < 0 or b < 0 or d < 0
     let passed = 0
   else
@@ -313,9 +347,9 @@ while s < segments
   let a = -1
   let b = -1
   let d = -1
-  meas tran a when v(stage_out)=threshold rise=1 td=$&window
-  meas tran b when v(stage_out)=threshold rise=2 td=$&window
-  meas tran d when v(stage_out)=threshold rise=3 td=$&window
+  meas tran a when v($stage_out)=threshold rise=1 td=$&window
+  meas tran b when v($stage_out)=threshold rise=2 td=$&window
+  meas tran d when v($stage_out)=threshold rise=3 td=$&window
   if a < 0 or b < 0 or d < 0
     let passed = 0
   else
