@@ -233,6 +233,9 @@ alter vdnb dc = $high
 * Every device of the pump and both amplifiers gets a threshold offset of 10 mV sigma, at
 * code 32 and mid-supply. The offsets come from a Park-Miller sequence started from each seed
 * and shaped by Box-Muller, so the eight samples are the same on every run.
+* The old plots are dropped first: with the code scan's 130 plots still open,
+* the interpreted draws took about 18 s of CPU a seed against 1 s.
+destroy all
 alter vicp5 dc = $high
 foreach bit 4 3 2 1 0
   alter vicp$bit dc = 0
