@@ -13,7 +13,10 @@ through `signoff sim`.
 |---|---|---|---|
 | dtc, ss 125 C | 570 | 2 to 7 | 262 operating points and about 300 ns of transient at the 2 ps limit |
 | div, tt | 337 | 2 to 7 | one 31.8 ns transient at the 0.8 ps limit |
-| cp, tt | 308 | 7 to 8 | 19 s in the 40 ns servo run, 135 s in the 129 operating points of the code scan, 26 s in the window sweeps, leakage and seeds |
+| cp, tt | 332 | 7 to 8 | 24 s to the end of the 40 ns servo run, 137 s in the 129 operating points of the code scan, 8 s in the window sweeps, power and leakage, 163 s in the eight mismatch seeds |
+
+The cp row is the check run's netlist with CPU probes between its sections;
+the same netlist took 308 s without them.
 
 Every operating point in these decks goes through dynamic gmin stepping:
 the direct Newton start meets a singular matrix at the devices' thermal
@@ -21,8 +24,30 @@ nodes. One operating point costs 400 to 600 iterations, about as much as
 0.45 ns of transient at 2 ps (2.28 iterations a time point). A dc sweep does
 not help, because every point of it falls back to gmin stepping as well: a
 sweep of the pump's code over nine values took 4372 iterations, 486 a point,
-with or without `rshunt`. The cp deck therefore stays as it was. Its CPU time
-outside the analyses (about 127 s of the 308) was not traced.
+with or without `rshunt`.
+
+## Charge pump deck
+
+The eight mismatch seeds need 16 operating points, about 16 s of analysis,
+but took 163 s. Their offsets are drawn in the control language, about 1500
+statements a seed, and those statements ran slower with every plot left
+open: one seed's draws took under 1 s after one operating point, 2 s after
+40 and about 18 s after the code scan's 130. The deck now drops every plot
+(`destroy all`) before the seeds. Its figures are kept in shell variables,
+so nothing it prints comes from a dropped plot.
+
+`signoff sim signoff/dtcpll.toml cp --corner C` on 1e166cb:
+
+| corner | figures against the check run | CPU (s) | wall (min), load |
+|---|---|---|---|
+| tt | every printed figure, the 128 code currents and the 8 seeds the same | 131 | 2.2, 4 to 5 |
+| ff | every printed figure, the 128 code currents and the 8 seeds the same | 156 | 2.6, 4 to 5 |
+
+In the check run cp took 7.1 to 8.5 minutes a corner at a load of 13 to 14.
+The operating points' own cost is unchanged. Skipping the direct Newton
+start (`noopiter`) saves about a quarter of each operating point's
+iterations, but it moves the pA-level leakage figures in their third digit,
+so it was not kept.
 
 ## DTC deck
 
