@@ -50,7 +50,9 @@ Xdut ref divd trim5 trim4 trim3 trim2 trim1 trim0 sign vdds 0 sampler
 Nslp signload sign vddb vddb pmos_lvt nfin=1 l=21n
 Nsln signload sign 0 0 nmos_lvt nfin=1 l=21n
 
-.tran 1p 13.4n 0 10p
+* the run ends 0.1 ns after the last decision is read, 1.8 ns after REF's last
+* rise, so a sign later than the 1.6 ns allowed still fails
+.tran 1p 12.4n 0 10p
 * start the sign latch in a definite state, not at its balance point
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 * the default charge tolerance is far above these nodes' charge and stalls the step control;

@@ -85,3 +85,40 @@ def test_missing_copy_fails():
 def test_inner_subckt_instance_fails():
     deck = DECK.read_text() + "Xline divd line vdd 0 0 0 0 0 vdd 0 sampler_delay\n"
     assert foreign_instances(deck, library_cells()) == ["sampler_delay"]
+
+
+# CODE SWEEP STOP
+LARGEST_STEP_PS = 1.74 * 1.77   # ss LSB with the worst DNL of the six points
+
+
+def sweep_margin_ps(deck):
+    """How far past the last code's edge each code's run stops, in ps."""
+    found = re.findall(r"^\s*let const\.stop = fire \+ (\d+(?:\.\d+)?)p\s*$", deck, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the sweep's stop is set {len(found)} times")
+    if not re.search(r"^\s*if fire < 0 and stop < 2n\s*$", deck, re.M):
+        raise ValueError("a run that misses its edge is not run again")
+    return float(found[0])
+
+
+def test_sweep_stops_well_past_the_next_edge():
+    margin = sweep_margin_ps(DECK.read_text())
+    assert margin == 25
+    assert margin > 5 * LARGEST_STEP_PS
+
+
+def test_sweep_margin_of_one_ps_is_too_short():
+    deck = DECK.read_text().replace("let const.stop = fire + 25p", "let const.stop = fire + 1p")
+    assert sweep_margin_ps(deck) < 5 * LARGEST_STEP_PS
+
+
+def test_sweep_without_rerun_fails():
+    deck = DECK.read_text().replace("if fire < 0 and stop < 2n", "if fire < 0")
+    with pytest.raises(ValueError):
+        sweep_margin_ps(deck)
+
+
+def test_sweep_stop_missing_fails():
+    deck = DECK.read_text().replace("let const.stop = fire + 25p", "")
+    with pytest.raises(ValueError):
+        sweep_margin_ps(deck)

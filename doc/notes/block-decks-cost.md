@@ -166,3 +166,21 @@ depends on the step. We ran the check run's tt and ff netlists by hand at
 At 1 ps the offset moves by 0.11 to 0.21 ps against the 0.6 ps limit, so
 the deck keeps its 0.5 ps limit. The 0.5 ps figures lie within 0.054 ps of
 the 0.25 ps ones, and `cp_static_offset` is met at both steps.
+
+## Sampler deck
+
+The sampler deck runs 35 transients of 13.4 ns, one for each point of its
+three bisections and the two single points, and is bound by their analysis
+(about 6 s of CPU a run at tt). Each run now ends at 12.4 ns, 0.1 ns after
+the last sign is read and 1.8 ns after REF's last rise. A sign that comes
+later than the 1.6 ns the deck allows still fails the run, since its
+crossing is then missing. The figures did not move:
+
+| corner | figures against the check run | CPU (s) | wall (min), load |
+|---|---|---|---|
+| tt, a44209f by hand | the same as the check run | 228 | 3.8, about 8 |
+| tt, signoff sim of the new deck | every printed figure the same | 155 | 2.6, 4 to 5 |
+| ff, signoff sim of the new deck | every printed figure the same | 179 | 3.0, 4 to 5 |
+
+The run is 7.5 % shorter. The rest of the difference in CPU time is the
+lower load.
