@@ -1,11 +1,13 @@
-# Cost of the dtc, div, cp and cp_pulse decks
+# Cost of the block decks
 
 In the check run of a44209f (load 13 to 14 on 8 cores) the dtc deck's six
-runs took 11.5 to 16.6 minutes each, div 9.5 to 11.1, cp 7.1 to 8.5 and
-cp_pulse about 6.4. We profiled each deck by hand on the check run's own
-netlists (header, `cells.spice` and `run.sp` copied, the signoff
-`.spiceinit`, one thread), then changed the dtc and div decks and ran them
-through `signoff sim`.
+runs took 11.5 to 16.6 minutes each, div 9.5 to 11.1, cp 7.1 to 8.5,
+cp_pulse about 6.4 and sampler 4.3 to 5.2. We profiled the decks by hand on
+the check run's own netlists (header, `cells.spice` and `run.sp` copied, the
+signoff `.spiceinit`, one thread), then changed the dtc, div, cp and sampler
+decks and ran them through `signoff sim`. None of the changes moves a figure
+beyond the scatter of reading a crossing, and the cp_pulse deck is
+unchanged.
 
 ## Where the time goes
 
@@ -107,13 +109,15 @@ temperature ends side by side:
 | tt 125 C | every printed figure and all 256 codes the same | 9.2 | 7.5 | 8 to 9 |
 | ss -40 C | every printed figure and all 256 codes the same | 9.0 | 8.6 | about 8 |
 | ss 125 C | every printed figure and all 256 codes the same | 8.2 | 8.6 | about 8 |
+| ff -40 C | every printed figure and all 256 codes the same | 7.7 | 7.7 | 5 to 8 |
+| ff 125 C | every printed figure and all 256 codes the same | 3.8 | 3.8 | 2 to 5 |
 
 The CPU minutes are the user time of each `signoff sim` shared over its two
 runs. No run repeated a code at 2 ns. The ss 125 C netlist of a44209f took
 9.5 CPU minutes by hand at a lower load (2 to 7), so the cut is about a
 tenth. The rows at ss 125 C, where the margins are least, are unchanged:
 settle 0.7 ns (0.8), bow 0.399 ps (0.7; 0.425 ps at ss -40 C), span
-443.5 ps (160). ff was not run on this commit.
+443.5 ps (160). The ff ends were run one at a time.
 
 ## Divider deck
 
