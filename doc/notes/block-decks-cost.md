@@ -113,9 +113,10 @@ temperature ends side by side:
 | ff 125 C | every printed figure and all 256 codes the same | 3.8 | 3.8 | 2 to 5 |
 
 The CPU minutes are the user time of each `signoff sim` shared over its two
-runs. No run repeated a code at 2 ns. The ss 125 C netlist of a44209f took
-9.5 CPU minutes by hand at a lower load (2 to 7), so the cut is about a
-tenth. The rows at ss 125 C, where the margins are least, are unchanged:
+runs. No run repeated a code at 2 ns. Side by side at one load (3 to 5),
+the ss 125 C netlist of a44209f and the same netlist with the new deck took
+345 and 305 s of CPU by hand, with the same figures and codes: the cut is
+12 %. The rows at ss 125 C, where the margins are least, are unchanged:
 settle 0.7 ns (0.8), bow 0.399 ps (0.7; 0.425 ps at ss -40 C), span
 443.5 ps (160). The ff ends were run one at a time.
 
