@@ -45,7 +45,11 @@ so nothing it prints comes from a dropped plot.
 | tt | every printed figure, the 128 code currents and the 8 seeds the same | 131 | 2.2, 4 to 5 |
 | ff | every printed figure, the 128 code currents and the 8 seeds the same | 156 | 2.6, 4 to 5 |
 
-In the check run cp took 7.1 to 8.5 minutes a corner at a load of 13 to 14.
+Side by side at one load (3 to 4), the tt netlist of a44209f and the same
+netlist with the new deck took 160 and 102 s of CPU by hand, with the same
+figures: the cut is 37 %. The same old netlist had taken 308 s at a load of
+7 to 8, so the draws' cost also grows with the machine's load. In the check
+run cp took 7.1 to 8.5 minutes a corner at a load of 13 to 14.
 The operating points' own cost is unchanged. Skipping the direct Newton
 start (`noopiter`) saves about a quarter of each operating point's
 iterations, but it moves the pA-level leakage figures in their third digit,
