@@ -149,6 +149,12 @@ run.
 At ss the count itself runs to 29.6 ns, so the split saves little there and
 the 32 devices of the second copy cost about a tenth more a time point.
 
+The CPU time moves with the machine's load, so the old and new netlists were
+also run by hand at one load (3 to 5), each corner's pair together or within
+minutes: tt 202 and 213 s against 169 s (-18 %), ff 227 s against 141 s
+(-38 %) and ss 176 s against 184 s (+4.5 %), 19 % less over the three
+corners. The new netlists printed the figures of the table above.
+
 The CPU seconds marked by hand are the check run's netlist run alone with
 `/usr/bin/time` (load 2 to 8), with the same figures as the check run. The
 clock and its high time move by the last printed digit, and the ff
