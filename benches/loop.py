@@ -85,7 +85,7 @@ SETTLING_MAX_STEP = 3e-12
 # amplifier's clock edge in a +20 ps run, which stopped; 1e-16 C costs those
 # decks about 1.7 times the CPU time.
 SETTLING_CHGTOL = 1e-17
-TRANSISTOR_CHGTOL = 1e-16
+TRANSISTOR_CHGTOL = 1e-15
 TRANSISTOR_CHGTOL_CORNERS = ("ff",)
 
 # START STATES
@@ -997,11 +997,7 @@ def reference_source(vdd, first, stop, leads=()):
     alone, a divider edge between it and the train set the DN flop with no
     reference to pair with: DN then stood high for most of a period when the
     pump was enabled, and the +20 ps run's vctrl fell 31 mV."""
-    rises = [WAKE_REFERENCE] + sorted(leads)
-    moment = first
-    while moment < stop:
-        rises.append(moment)
-        moment += PERIOD
+    rises = reference_rises(first, stop, leads)
     if any(later - earlier < 2 * REFERENCE_EDGE for earlier, later in zip(rises, rises[1:])):
         raise BenchError(f"reference edges too close or out of order: {rises}")
     points = []
@@ -1012,6 +1008,35 @@ def reference_source(vdd, first, stop, leads=()):
         points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd),
                    (rise + width, vdd), (rise + width + REFERENCE_EDGE, 0.0)]
     return "vref_source ref_source 0 pwl(0 0 " + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
+
+
+def reference_rises(first, stop, leads=()):
+    rises = [WAKE_REFERENCE] + sorted(leads)
+    moment = first
+    while moment < stop:
+        rises.append(moment)
+        moment += PERIOD
+    return rises
+
+
+# At ff the sense amplifier's nodes hold under 1 fC, so the step control lets
+# a 2 ps step straddle the sampler's clock or data edge, and Newton then fails
+# at every smaller step. A PWL corner every picosecond over the window in which
+# both edges arrive after a reference edge forces short steps across them.
+SAMPLER_WINDOW = (60e-12, 200e-12)
+SAMPLER_BREAK_STEP = 1e-12
+
+
+def sampler_breakpoints(rises, stop):
+    """A source held at 0 V whose PWL corners fall every SAMPLER_BREAK_STEP
+    over SAMPLER_WINDOW after each reference rise, up to `stop`."""
+    count = round((SAMPLER_WINDOW[1] - SAMPLER_WINDOW[0]) / SAMPLER_BREAK_STEP)
+    times = sorted({round((rise + SAMPLER_WINDOW[0] + k * SAMPLER_BREAK_STEP) * 1e15)
+                    for rise in rises for k in range(count + 1)})
+    times = [t * 1e-15 for t in times if 0 < t * 1e-15 < stop]
+    if not times:
+        raise BenchError("no sampler breakpoint before the run's stop")
+    return "vbreak break 0 pwl(0 0 " + " ".join(f"{t:.15g} 0" for t in times) + ")"
 
 
 def lead_references(delayed, first, step):
@@ -1051,6 +1076,9 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
         "* REFERENCE AND CONTROLS",
         reference_source(vdd, timing.first_reference, timing.stop, timing.leads),
         f"rref ref_source ref {DRIVE_RESISTANCE}",
+        *([sampler_breakpoints(reference_rises(timing.first_reference, timing.stop, timing.leads),
+                               timing.stop), f"rbreak break 0 {DRIVE_RESISTANCE}"]
+          if not settling and corner.name in TRANSISTOR_CHGTOL_CORNERS else []),
         f"cref ref 0 {REFERENCE_WIRE}",
         f"vrst rst_drive 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
         f"{timing.release + 20e-12:.9g} {vdd})",

@@ -175,6 +175,41 @@ def test_reference_pairs_every_divider_edge_of_the_start_up():
     assert pulses[2][1] - pulses[2][0] == pytest.approx(loop.PERIOD / 2)
 
 
+def corners_of(line):
+    words = line.split("pwl(", 1)[1].rstrip(")").split()
+    return [float(t) for t in words[0::2]], [float(v) for v in words[1::2]]
+
+
+def test_sampler_breakpoints_cover_the_window_after_each_rise():
+    times, values = corners_of(loop.sampler_breakpoints([1e-9, 1e-9 + loop.PERIOD], 10e-9))
+    assert times[0] == 0 and set(values) == {0.0}
+    window = [t for t in times[1:] if t < 2e-9]
+    assert len(window) == 141
+    assert window[0] == pytest.approx(1.06e-9) and window[-1] == pytest.approx(1.2e-9)
+    assert all(b - a == pytest.approx(1e-12) for a, b in zip(window, window[1:]))
+    assert len(times) == 1 + 2 * 141
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_sampler_breakpoints_merge_close_rises_and_stop_at_the_run_end():
+    times, _ = corners_of(loop.sampler_breakpoints([1e-9, 1.05e-9], 10e-9))
+    assert len(times) == 1 + 191 and all(b > a for a, b in zip(times, times[1:]))
+    times, _ = corners_of(loop.sampler_breakpoints([1e-9], 1.1e-9))
+    assert max(times) < 1.1e-9
+    with pytest.raises(loop.BenchError):
+        loop.sampler_breakpoints([1e-9], 1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.sampler_breakpoints([], 1e-9)
+
+
+def test_reference_rises_are_the_source_edges():
+    rises = loop.reference_rises(2.6e-9, 9.1e-9, [1.5e-9])
+    assert rises == pytest.approx([loop.WAKE_REFERENCE, 1.5e-9, 2.6e-9, 5.8e-9, 9.0e-9])
+    pulses = pulses_of(loop.reference_source(0.7, 2.6e-9, 9.1e-9, [1.5e-9]))
+    assert [rise for rise, _ in pulses] == pytest.approx(rises)
+    assert loop.TRANSISTOR_CHGTOL_CORNERS == ("ff",)
+
+
 def test_reference_edges_out_of_order_fail():
     with pytest.raises(loop.BenchError):
         loop.reference_source(0.7, 2.6e-9, 9e-9, leads=[2.59e-9])
@@ -601,14 +636,11 @@ def test_charge_tolerance_by_deck_and_corner(tmp_path):
                for name in ("tt", "ss", "ff")}
     for corner in corners.values():
         assert loop.charge_tolerance(corner, True) == 1e-17
-    assert loop.charge_tolerance(corners["ff"], False) == 1e-16
+    assert loop.charge_tolerance(corners["ff"], False) == 1e-15
     assert loop.charge_tolerance(corners["tt"], False) is None
     assert loop.charge_tolerance(corners["ss"], False) is None
-    # the truncation test's floor, reltol x chgtol, the same in both kinds of deck
-    assert loop.TRANSISTOR_RELTOL * loop.TRANSISTOR_CHGTOL == pytest.approx(1e-20)
-    assert 1e-3 * loop.SETTLING_CHGTOL == pytest.approx(1e-20)
-    options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-16)[-1]
-    assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-16")
+    options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-15)[-1]
+    assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-15")
     assert "chgtol" not in loop.header(corners["tt"], ["pfd"], loop.TRANSISTOR_RELTOL)[-1]
 
 

@@ -87,9 +87,40 @@ its stop (load 7 to 8, and 3 to 10 for the reproduction).
 
 This covers only the clock's edge. The other event of the same note, `data`
 rising with the clock still high, follows divd and moves with the loop's
-phase error. The window would also have to come from the sampler's delay at
-the corner and trim, read in the pre-run. Neither was built, so the bench
-keeps the tolerance, and the breakpoints are the next step for the ff cost.
+phase error.
+
+## Breakpoints over the whole sampling window
+
+The bench now puts a PWL corner every picosecond from 60 to 200 ps after
+each reference rise into the ff all-transistor decks, which covers the
+sampler's clock edge (108 to 128 ps after the reference at ff) and its data
+edge for a phase error within a few tens of picoseconds either way, and runs
+them at 1e-15 C again. The window adds about 140 corners a reference cycle
+to the 1600 steps that the 2 ps limit already takes.
+
+`signoff sim signoff/dtcpll.toml loop --corner ff` on the blocks of 223ce2d
+with this change, at a load of 1 to 3:
+
+| figure | breakpoints, 1e-15 C | 1e-16 C (b77b70a) |
+|---|---|---|
+| `locked` | 1 (mean -10.62 ps, spread 1.53 ps, drift 0.102 ps a cycle) | 1 (the same) |
+| `step_err_pct` | 7.18 | 7.18 |
+| `count_ok`, `sign_ok` | 1, 1 | 1, 1 |
+| pair's difference | 40.01 to 22.10 ps | 40.02 to 22.08 ps |
+| pair's vctrl apart | 1637 uV | 1592 uV |
+| `start_error_pct` | +0.0007 | +0.0153 |
+| paired runs' own period before their steps | -0.0006 %, -0.0012 % | -0.0152 %, -0.0158 % |
+| `power_mw` | 5.136 | 5.135 |
+| paired runs, a cycle | 59.5 and 59.0 s | 170 and 172 s |
+| bench | 20.3 min, 49.5 core-minutes | 57.3 min, 117.5 core-minutes |
+
+Both runs pass every loop row, and the settling run is the same deck in
+both. The pair's vctrl difference moved by 45 uV (3 %), within what the
+ring's start error moves it by. The ring ran 0.015 % slower at 1e-16 C at
+the same vctrl. At 1e-15 C it runs where the fit put it, so we take the
+tighter tolerance's offset as the tolerance's own error and not the
+breakpoints'. The breakpoint run is one run at one corner; tt and ss do
+not need it and do not get it.
 
 ## For the sampler
 
