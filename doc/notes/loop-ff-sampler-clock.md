@@ -116,11 +116,10 @@ with this change, at a load of 1 to 3:
 
 Both runs pass every loop row, and the settling run is the same deck in
 both. The pair's vctrl difference moved by 45 uV (3 %), within what the
-ring's start error moves it by. The ring ran 0.015 % slower at 1e-16 C at
-the same vctrl. At 1e-15 C it runs where the fit put it, so we take the
-tighter tolerance's offset as the tolerance's own error and not the
-breakpoints'. The breakpoint run is one run at one corner; tt and ss do
-not need it and do not get it.
+ring's start error moves it by. At the same vctrl the ring ran 0.015 %
+slower at 1e-16 C than at 1e-15 C with breakpoints; which of the two is
+nearer the ring's true frequency was not traced. The breakpoint run is one
+run at one corner; tt and ss do not need it and do not get it.
 
 ## For the sampler
 
