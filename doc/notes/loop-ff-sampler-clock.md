@@ -115,8 +115,8 @@ with this change, at a load of 1 to 3:
 | bench | 20.3 min, 49.5 core-minutes | 57.3 min, 117.5 core-minutes |
 
 Both runs pass every loop row, and the settling run is the same deck in
-both. The pair's vctrl difference moved by 45 uV (3 %), within what the
-ring's start error moves it by. At the same vctrl the ring ran 0.015 %
+both. The pair's vctrl difference moved by 45 uV (3 %), with the runs'
+start errors 0.015 % apart. At the same vctrl the ring ran 0.015 %
 slower at 1e-16 C than at 1e-15 C with breakpoints; which of the two is
 nearer the ring's true frequency was not traced. The breakpoint run is one
 run at one corner; tt and ss do not need it and do not get it.
