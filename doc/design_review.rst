@@ -361,16 +361,19 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        under 1 fC against the default 10 fC
        (``doc/notes/sampler-loop-charge-tolerance.md``,
        ``doc/notes/loop-charge-tolerance.md``).
-     - Loop bench at ff (signoff sim of 0fd8c9f, paired runs at 1e-16 C):
-       ``locked`` 1, mean -8.25 ps after a step of 87.42 ps,
-       ``step_err_pct`` 7.05, ``count_ok`` and ``sign_ok`` 1 (pair 39.98 to
-       22.07 ps); at tt the settling run now runs through (``locked`` 1,
-       7.13 %). ``tests/test_loop_measures.py`` holds each deck's
-       tolerance. Open at ff: in the check run of a44209f the settling run
-       locked at ff and every loop row was met at tt and ss, but the +20 ps
-       paired run at 1e-15 C stopped at 34.3 ns of 44.6 and the bench's exit
-       voided its ff figures (``dtcpll:spec:loop_count``,
-       ``doc/notes/loop-charge-tolerance.md``).
+     - Loop bench at ff: every loop row met with the all-transistor decks at
+       1e-15 C and a PWL corner every picosecond from 60 to 200 ps after each
+       reference rise, so no step straddles the sampler's clock or data edge
+       (signoff sim of the bench committed as 729f29c, on 223ce2d: ``locked``
+       1, mean -10.62 ps after 87.40 ps, ``step_err_pct`` 7.18,
+       ``count_ok`` and ``sign_ok`` 1, pair 40.01 to 22.10 ps, 20.3 minutes
+       and 49.5 core-minutes). The stop at 34.3 ns was the sampler's delayed
+       reference rising 0.36 V in one 2 ps step, not the pump node KLU named
+       (``doc/notes/loop-ff-sampler-clock.md``). The settling run ends with
+       the 80-cycle model window and judges lock on cycles 65 to 80
+       (``doc/notes/loop-settling-window.md``). ``tests/test_loop_measures.py``
+       holds each deck's tolerance, the breakpoints' window and the lock
+       window.
    * - N17
      - ``locked`` passes an error held flat at the step or grown past it.
      - high
