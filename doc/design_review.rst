@@ -401,9 +401,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - medium
      - The sampled model takes the noise bench's DTC, sampler and ring
        figures; both figures are the worst of 8 fixed seeds.
-     - ``model.spur_dbc`` -51.39, -41.29 and -51.96 dBc and
-       ``model.dtc_gain_err_post_pct`` 0.23, 0.75 and 0.58 % at tt, ss and ff
-       (check run of 3c50931); ``tests/test_model_spur.py``.
+     - ``model.spur_dbc`` -51.04, -48.21 and -51.69 dBc and
+       ``model.dtc_gain_err_post_pct`` 0.50, 0.40 and 0.25 % at tt, ss and ff
+       (check run of 13ec6b4); ``tests/test_model_spur.py``.
    * - N20
      - At the passive crossing the pump's PMOS stack lacks headroom at the
        window's top.
@@ -443,9 +443,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - medium
      - The noise part prints the ring's figure of merit and reruns with
        NTNOI = 2 on every device, on a copy of the corner's model card.
-     - ``model.noise_ring_fom_db`` 167.5, 165.7 and 167.8 dB;
-       ``model.rj_excess_ps`` 1.37, 1.39 and 1.33 ps at tt, ss and ff, row
-       ``random_jitter_excess`` (check run of 3c50931);
+     - ``model.noise_ring_fom_db`` 166.76, 165.73 and 167.82 dB;
+       ``model.rj_excess_ps`` 1.474, 1.827 and 1.166 ps at tt, ss and ff, row
+       ``random_jitter_excess`` (check run of 13ec6b4);
        ``tests/test_noise.py``.
    * - N23
      - The DTC's jitter is 3.94 ps an edge against its 0.3 ps budget.
@@ -469,14 +469,19 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        and its core-minutes; CI prints each bench's wall time and
        core-minutes (``benches/run_times.py``); each bench's ``minutes`` at
        least twice its wall time in the check run.
-     - Open. The check run of a44209f (clean clone, empty HOME) took 87.3
-       minutes and 641 core-minutes; the loop bench 55.4 to 63.6 minutes and
-       240 core-minutes over its three corners is the longest path and the
-       largest share (``ci-time``, ``loop-run-time``,
-       ``doc/notes/ci-time.md``). The vco deck fell from 21 to 24
-       core-minutes a corner and temperature to 5.2 to 9.3
-       (``doc/notes/vco-deck-staircase.md``), the duty bench from about 22
-       to 14.7 to 24.0 (``duty-run-time``).
+     - The check run of 13ec6b4 (``.ci/run`` on a clean clone, empty HOME)
+       took 39.1 minutes and 296 core-minutes and ended ``SIGNOFF OPEN``;
+       every bench ended within half its ``minutes``, the nearest the loop
+       at ff with 35.3 of 100 (README, ``doc/notes/ci-time.md``). The
+       second round of cuts: the loop's settling run ends with its 80-cycle
+       window and its ff decks run at 1e-15 C with breakpoints over the
+       sampler's window (53.5 core-minutes at ff against 101.2), the model
+       bench's sweeps cut to what the model reads (33 core-minutes against
+       67), the duty bench's single band walk and vctrl search (29 against
+       61), the block decks' runs stopped soon after their last edge.
+       ``benches/run_times.py`` and its tests give each bench's wall time
+       and core-minutes. Open: the aim of 240 core-minutes, missed by 56
+       (``ci-time``).
    * - N26
      - The fracpll cross-check ran on made-up loops, and the README named the
        wrong worst corner.
@@ -484,8 +489,8 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The model bench runs the cross-check on its own loop and summed
        profile at each corner; the PFD's noise is listed as not measured.
      - Rows ``xcheck_margin``, ``xcheck_crossover``, ``xcheck_jitter``:
-       0.080, 0.060 and 0.125 deg and 1.47, 1.55 and 1.53 % on rj at tt, ss
-       and ff (check run of 3c50931); ``tests/test_model_crosscheck.py`` on
+       0.080, 0.060 and 0.125 deg and 1.46, 1.50 and 1.57 % on rj at tt, ss
+       and ff (check run of 13ec6b4); ``tests/test_model_crosscheck.py`` on
        the cases in ``tests/cases/`` (model bench at a74957c and c152d47).
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's

@@ -40,11 +40,10 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from the check run of commit a44209f: `.ci/run` on a
-clean clone with an empty HOME, 21 December 2026. pytest passed (613, with 6
-listed misses), and `signoff run signoff/dtcpll.toml` ended `SIGNOFF FAIL`
-only on the four loop rows at ff, which are now in `signoff/pending`; every
-other failed item was already listed. Every circuit figure is from
+The figures below come from the check run of commit 13ec6b4: `.ci/run` on a
+clean clone with an empty HOME, 21 December 2026. pytest passed (669, with 6
+listed misses), and `signoff run signoff/dtcpll.toml` ended `SIGNOFF OPEN`:
+every failed item is in `signoff/pending`. Every circuit figure is from
 transistors on the schematic (nothing is drawn on ASAP7). Model figures come
 from the sampled and linear model, with parameters that the model bench
 measures on the block netlists at the same corner in the same run.
@@ -55,75 +54,74 @@ Temperature ends are -40 and 125 C; the range and DTC rows are read at both.
 | lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.221 / 4.177 | 2.799 / 2.789 | 6.495 / 6.318 | transistors, vco deck with `fast` low | met |
 | highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.64 / 11.95 | 9.794 / 8.659 | 18.67 / 16.15 | transistors, vco deck | met, 8.2 % over at ss 125 C |
 | least band overlap (%), -40 / 125 C | >= 30 | 51.3 / 48.0 | 42.7 / 38.9 | 59.6 / 56.8 | transistors, vco deck | met |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.068 | 1.326 | 0.858 | model, from `.noise` and impulse sensitivity | met |
-| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.456 | 1.828 | 1.166 | model | met |
-| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.26 | -48.40 | -52.04 | model | met |
+| the same three with wire loads doubled | as above | 4.220, 11.93, 48.2 | 2.799, 8.642, 39.2 | 6.493, 16.12, 57.0 | transistors, wl2 bench, worst end | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.080 | 1.325 | 0.858 | model, from `.noise` and impulse sensitivity | met |
+| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.474 | 1.827 | 1.166 | model | met |
+| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.04 | -48.21 | -51.69 | model | met |
 | phase margin, worst pairing and draw (deg) | >= 55 | 67.61 | 66.30 | 64.62 | model | met |
 | loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.180 (draws 4.022, 4.180) | 4.449 | 4.426 | model | met |
-| lock from cold start (us) | <= 40 | 34.80 | 38.08 | 36.44 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.44 / 0.32 | 52.59 / 0.28 | 30.99 / 0.22 | model, worst of 8 seeds after | |
+| lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
+| DTC gain error before / after LMS (%) | reported | 6.28 / 0.50 | 52.59 / 0.40 | 30.99 / 0.25 | model, worst of 8 seeds after | |
 | DTC span (ps), -40 / 125 C | >= 160 | 308.5 / 310.3 | 440.2 / 443.5 | 201.1 / 202.2 | transistors, dtc deck on the bias block's `ib_dtc` | met |
 | DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.23 / 0.07 | 0.43 / 0.40 | 0.003 / 0.08 | transistors, dtc deck | met |
 | DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.5 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
-| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.40 to 51.31 | 48.94 to 52.28 | transistors, duty bench | met |
-| loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1, voided by the bench's exit | transistors, behavioural ring and divider, RTL in d_cosim | pending at ff |
-| model agreement over 80 cycles (%) | <= 20 | 7.18 | 8.13 | 7.18, voided | settling run against the model | pending at ff |
-| every cycle's count right, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
-| correction sign, paired runs | 1 | 1 | 1 | no figure | transistors, every block, RTL in d_cosim | pending at ff |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.99 | | transistors, paired runs | met |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.36 to 51.36 | 48.94 to 52.28 | transistors, duty bench | met |
+| loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1 | transistors, behavioural ring and divider, RTL in d_cosim | met |
+| model agreement over 80 cycles (%) | <= 20 | 7.18 | 8.13 | 7.18 | settling run against the model | met |
+| every cycle's count right, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
+| correction sign, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.99 | 5.14 | transistors, paired runs | met |
 | PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, pending |
 | logic bench: failures, cases | 0, >= 8 | 0, 31 | | | RTL in Icarus around the sampled model | met |
 | flow rows | | | | | logic through OpenROAD | pending: not built |
 
-Jitter is worst at ss (1.326 ps, 1.828 ps with excess channel noise). It
-rose from 1.017 ps at ss since the DTC's current moved from a PTAT law to
-VDD/R, which lengthens its start delay at ss 125 C from 137 to 399 ps and
-with it the ramp's noise; the DTC's jitter an edge (finding N23) comes after
-the release.
+Jitter is worst at ss (1.325 ps, 1.827 ps with excess channel noise), where
+the DTC's start delay is longest (399 ps in the dtc deck at ss 125 C against
+233 ps at ff -40 C) and its ramp's noise with it; the DTC's jitter an edge
+(finding N23) comes after the release.
 
-The loop's settling decks now run at a charge tolerance of 1e-17 C, since
-the sampler's sense-amplifier nodes hold well under a femtocoulomb, and the
-settling run runs through at every corner. At ff the +20 ps paired run, at
-1e-15 C, stopped at 34.3 ns of 44.6, and the bench's exit voided its ff
-figures; at 1e-16 C every loop row was met at ff (signoff sim of 0fd8c9f)
-but the bench took 78 minutes (`doc/notes/loop-charge-tolerance.md`).
+The loop's four rows are met at every corner. At ff the all-transistor decks
+put a PWL corner every picosecond over the 60 to 200 ps after each reference
+rise, so no 2 ps step straddles the sampler's clock or data edge, whose sense
+amplifier's nodes hold under a femtocoulomb; they then run through at a
+charge tolerance of 1e-15 C (`doc/notes/loop-ff-sampler-clock.md`). The
+settling run ends with the 80-cycle window that the model is compared over
+and judges lock on its last 16 cycles, 65 to 80.
 
 The fixed header's filtered gate line has its leakage off the megaohm path
 (1.04 MOhm on 240 pF with a `fast` charger): it moves 1.33, 2.95 and 0.56 mV
 at tt, ss and ff between `fast` high and low (row `bias_line_shift`), and
-every deck that runs the tuning path runs it with `fast` low, `clk` into the
-divider's and obuf's input stages. The DTC deck runs on the bias block's
-`ib_dtc` with `divd` into the sampler and the PFD's divd inverters. The
-hold-tap counts run 1792 cycles, so the calibrated gain stays within 5 % of
-the design whatever the counts' phases, and the model judges the bandwidth
-at the worse of the two extreme draws. The trim servo has one rule in the
-RTL and the model.
+every deck that runs the tuning path runs it with `fast` low and real loads:
+`clk` into the divider's and obuf's input stages, `divd` into the sampler and
+the PFD's divd inverters, the DTC on the bias block's `ib_dtc`. The wire-load
+bench runs in that state too. The hold-tap counts run 1792 cycles, so the
+calibrated gain stays within 5 % of the design whatever the counts' phases,
+and the model judges the bandwidth at the worse of the two extreme draws.
+The trim servo has one rule in the RTL and the model.
 
-Missed, and listed in `signoff/pending`: the four loop rows at ff, the PFD
-reset pulse at ss, the span of all 64 band settings at ss (0.310 GHz against
-0.45, settings no search chooses), and CI's time. The wire-load bench keeps
-its landed decks and meets its rows at tt, ss and ff.
+Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
+of all 64 band settings at ss (0.310 GHz against 0.45, settings no search
+chooses), and CI's aim of 240 core-minutes.
 
 ### CI time
 
 | bench | wall (min) at tt, ss, ff | core-minutes |
 |---|---|---|
-| loop | 57.6, 55.4, 63.6 | 69.7, 68.6, 101.2 |
-| duty | 29.8, 26.0, 41.2 | 17.4, 15.2, 28.4 |
-| model | 19.9, 17.6, 21.1 | 22.8, 19.8, 23.9 |
-| vco, nine runs | 5.6 to 16.6 each | at most the wall time |
-| dtc, six runs | 11.5 to 16.6 each | at most the wall time |
-| wl2 | 6.7, 7.0, 5.8 | at most the wall time |
-| div, cp, cp_pulse, sampler | 4.3 to 11.1 each | at most the wall time |
-| logic | 7.5 | 10.9 |
+| loop | 24.9, 23.1, 35.3 | 33.9, 32.5, 53.5 |
+| duty | 17.1, 14.6, 16.8 | 9.7, 8.4, 11.0 |
+| model | 10.7, 10.0, 10.5 | 11.4, 10.6, 11.2 |
+| vco, six runs | 4.5 to 7.8 each | at most the wall time |
+| dtc, six runs | 4.3 to 7.4 each | at most the wall time |
+| wl2 | 4.9, 6.1, 3.9 | 6.3, 8.3, 5.2 |
+| div, cp, cp_pulse, sampler | 2.1 to 4.6 each | at most the wall time |
+| logic | 3.7 | 4.7 |
 
-These come from the check run of a44209f (`benches/run_times.py` on its run
-folders), at a load of 13 to 14 on eight cores for its first 40 minutes and
-about 10 after. `.ci/run` took 87.3 minutes and 641 core-minutes, against the
-45-minute budget and the aim of 240 core-minutes (`ci-time`,
-`doc/notes/ci-time.md`); the loop bench is its longest path and 240 of its
-core-minutes. The vco deck's three runs at the corners' own temperatures
-are dropped since that run.
+These come from the check run of 13ec6b4 (`benches/run_times.py` on its run
+folders), at a load of 12 to 14 on eight cores for its first 35 minutes.
+`.ci/run` took 39.1 minutes and 296 core-minutes, inside the 45-minute budget
+and 56 core-minutes over the aim of 240 (`ci-time`, `doc/notes/ci-time.md`).
+Every bench ended within half its `minutes`. The loop bench at ff is the
+longest path, and the loop bench takes 120 of the core-minutes.
 
 Phase noise by source at ss, the worst corner for jitter, drawn from the
 loop and profiles of the model bench at ss in the check run of 3c50931
@@ -152,7 +150,7 @@ package, on the model bench's own loop and phase-noise profile at each corner
 The main job, the model bench at the typical corner through `signoff` (block
 decks, the noise bench, the sampled model and a cold start through the RTL),
 then the phase noise by source as `doc/plots/phase_noise_tt.png`, in about
-15 minutes:
+10 minutes:
 
     make model
 
@@ -165,9 +163,9 @@ in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
 The closed loop on transistors at one corner stays a target of its own
-(`make loop`): 32.3 minutes and 61.0 core-minutes at tt with the machine at a
-load of 5 to 8 (signoff sim of 0fd8c9f), and 57.6 minutes in the check run of
-a44209f at a load of about 14, its settling run and its paired
+(`make loop`): 14.5 minutes and 32.5 core-minutes at tt with the machine at a
+load of 2 to 5 (signoff sim of b77b70a), and 24.9 minutes in the check run of
+13ec6b4 at a load of 12 to 14, its settling run and its paired
 all-transistor runs side by side (`doc/notes/loop-run-time.md`).
 
 Each block's shortest bench at the crossed corners (slow and cold, fast and

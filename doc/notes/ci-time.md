@@ -89,3 +89,49 @@ temperature ends as the others, which removes those runs. Each bench's
 `minutes` is at least twice its wall time in this run. The next levers are
 the loop bench's two ten-cycle paired runs and its settling run, and then
 the model and duty benches.
+
+## The cuts of the second round and the run of 13ec6b4
+
+Each bench was cut on its own branch and measured with `signoff sim` at one
+corner, with no row dropped and no measure weakened:
+- the loop bench's settling run ends with the 80-cycle model window and
+  judges lock on cycles 65 to 80, its divider fit starts as soon as the band
+  is known, and its ff all-transistor decks run at 1e-15 C with a PWL corner
+  every picosecond over the sampler's window after each reference rise
+  (`doc/notes/loop-settling-window.md`, `loop-ff-sampler-clock.md`);
+- the model bench runs its oscillator points slowest first and stops each at
+  its twelfth rise, reads DTC codes one by one only up to four past what LMS
+  and one period need, and searches the sampler's offset over a narrower
+  span first (`doc/notes/model-bench-cut.md`);
+- the duty bench walks bands and searches vctrl once for the nominal and
+  every seed, with warm runs at ss and a 1.5 ps step at ff
+  (`doc/notes/duty-bench-cost.md`);
+- the dtc, div, cp and sampler decks stop each run soon after its last
+  edge, the div deck's chirp drives two copies of the first stage, and the
+  cp deck drops its plots before the seeds (`doc/notes/block-decks-cost.md`);
+- the wl2 bench runs in the loop's state at 1 ps and reads the ring at wl=2
+  only (`doc/notes/wl2-loop-state.md`), which costs about 7 core-minutes
+  more over its three corners than its landed decks did.
+
+`.ci/run` on a clean clone of 13ec6b4 with an empty HOME took 39.1 minutes
+and 296 core-minutes and ended `SIGNOFF OPEN`. pytest passed (669, 6 listed
+misses) in 34 s. CI's load stood at 12 to 14 for its first 35 minutes.
+
+| bench | wall (min) by corner | core-minutes |
+|---|---|---|
+| loop | 24.9 tt, 23.1 ss, 35.3 ff | 33.9, 32.5, 53.5 |
+| duty | 17.1 tt, 14.6 ss, 16.8 ff | 9.7, 8.4, 11.0 |
+| model | 10.7 tt, 10.0 ss, 10.5 ff | 11.4, 10.6, 11.2 |
+| vco (six runs) | 4.5 to 7.8 each | at most the wall time |
+| dtc (six runs) | 4.3 to 7.4 each | at most the wall time |
+| wl2 | 4.9 tt, 6.1 ss, 3.9 ff | 6.3, 8.3, 5.2 |
+| div, cp, cp_pulse, sampler | 2.1 to 4.6 each | at most the wall time |
+| logic | 3.7 | 4.7 |
+
+Every bench ended within half its `minutes`; the nearest is the loop at ff,
+35.3 of 100. The loop bench's ff corner is the longest path and the loop
+bench 120 of the 296 core-minutes. The aim of 240 core-minutes is missed by
+56. The next levers are the loop's paired runs at ff (98 s a cycle at CI's
+load against 59 alone) and its settling runs (13 to 15 s a cycle at CI's load
+against 9 alone), then the vco and dtc decks, whose every operating point
+runs through gmin stepping.
