@@ -223,8 +223,9 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        replica was tried three times and not kept: with 45 to 60 mV of
        headroom at ss 125 C it broke the code's settling
        (``doc/notes/dtc-t0-threshold-replica.md``).
-     - The dtc deck prints t0's change: ``dtc.t0_ib_ps_pct`` 3.58 to 9.97
-       ps/% and ``dtc.t0_vdd_ps_mv`` 0.37 to 0.91 ps/mV (stretch rows
+     - The dtc deck prints t0's change: ``dtc.t0_ib_ps_pct`` 3.80 to 10.08
+       ps/% and ``dtc.t0_vdd_ps_mv`` 0.38 to 0.97 ps/mV over the corners and
+       temperature ends (check run of 13ec6b4; stretch rows
        ``dtc_t0_ib``, ``dtc_t0_vdd``); open as ``review-n5-dtc-t0``. DTC
        timing noise in the noise bench (``dtc-jitter-edge``).
    * - N6
@@ -236,10 +237,10 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        bias): design, not trim (``doc/notes/obuf-duty-corrector.md``). The
        duty bench tunes on the ring's own node and starts its ff runs from
        fixed values.
-     - Duty bench, 32 seeds at both window ends: 48.89 to 51.99 % at tt,
-       48.51 to 51.22 % at ss, 48.94 to 52.27 % at ff (rows ``duty_low``,
-       ``duty_high``). The obuf deck drives the buffer from the ring through
-       restore with four mismatch draws.
+     - Duty bench, 32 seeds at both window ends: 48.83 to 52.04 % at tt,
+       48.36 to 51.36 % at ss, 48.94 to 52.28 % at ff (rows ``duty_low``,
+       ``duty_high``, check run of 13ec6b4; ``tests/test_duty.py``). The
+       obuf deck is retired (``doc/notes/obuf-deck-retired.md``).
    * - N7
      - The loop bench's ``sign_ok`` and ``locked`` are not evidence.
      - high
