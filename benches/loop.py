@@ -80,10 +80,10 @@ SETTLING_MAX_STEP = 3e-12
 # step there, a step lands across its edges and the run stops on a time step
 # too small. The test's floor is reltol x chgtol, and the settling decks
 # (default reltol) take 1e-17 C. The all-transistor decks (reltol 1e-4) need
-# it at ff only, the one corner where they stopped, and take 1e-16 C there
-# for the same floor. At 1e-15 C a step of 2 ps still straddled the sense
-# amplifier's clock edge in a +20 ps run, which stopped; 1e-16 C costs those
-# decks about 1.7 times the CPU time.
+# it at ff only, the one corner where they stopped, and take 1e-15 C there.
+# At 1e-15 C alone a 2 ps step still straddled the sense amplifier's clock
+# edge in a +20 ps run, which stopped, and 1e-16 C cost those decks about 1.7
+# times the CPU time, so the ff decks also get the sampler breakpoints below.
 SETTLING_CHGTOL = 1e-17
 TRANSISTOR_CHGTOL = 1e-15
 TRANSISTOR_CHGTOL_CORNERS = ("ff",)
