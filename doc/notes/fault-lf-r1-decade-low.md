@@ -3,8 +3,8 @@
 The planted slip (`tests/faults/lf_r1_decade_low.patch`) writes R1 in
 `blocks/lf.sp` as 229.2 Ohm instead of 2.292 kOhm. The model bench reads R1,
 C1 and C2 from the netlist text, and the logic's calibration sets I_cp from the
-measured K_vco alone, so the loop keeps its I_cp and loses a decade of
-proportional gain. Its zero moves from 0.50 to 5 MHz, above the crossover, and
+measured K_vco alone, so the loop keeps its I_cp (codes 29, 38 and 28 at tt,
+ss and ff, as without the slip) and loses a decade of proportional gain. Its zero moves from 0.50 to 5 MHz, above the crossover, and
 the margin collapses. Row `phase_margin` (at least 55 deg) fails at every
 corner, which is the row the fault entry names.
 

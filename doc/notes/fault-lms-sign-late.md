@@ -1,17 +1,18 @@
 # Fault: the LMS sign pipeline one cycle late
 
 The planted slip (`tests/faults/lms_sign_one_cycle_late.patch`) sets
-SIGN_DEPTH to 3 in `rtl/dtcpll_pkg.sv`. The sampler's sign of edge k reaches
-the logic after 2 REF edges, so with a depth of 3 the residue line is one stage
-too long. LMS and the trim servo then pair each sign with the residue of the
-edge before it. The model reads SIGN_DEPTH from the package, so only the RTL
-against the sampled plant shows the slip.
+SIGN_DEPTH to 3 in `rtl/dtcpll_pkg.sv`, one REF edge more than lies between
+step k and the LMS update with the sign of edge k. The residue line is then one
+stage too long, and LMS and the trim servo pair the sign of edge k with the
+residue of step k - 1. The model copies SIGN_DEPTH from the package too, and
+the model bench was not run under the slip.
 
 Under the slip g runs down to 0 from its start of 112 codes in the logic
-bench's LMS cases at a = 0.536 (ideal 127.82), and the loop no longer closes in
-the cases that need LMS and the trim servo. Row `logic_failures` (at most 0)
+bench's LMS cases at a = 0.536 (ideal 127.82), and loop_close, slow_slip and
+two of the ssc_low_gain cases report no lock. Row `logic_failures` (at most 0)
 fails, which is the row the fault entry names. Row `dtc_range_flag` fails too,
-because g no longer reaches the end of the short DTC range.
+because range_err is not raised within 20 us in the three cases with a 120 ps
+DTC span.
 
 | figure | clean | slip |
 |---|---|---|
