@@ -25,3 +25,8 @@ same in both commits). Each corner took 0.6 to 0.7 wall minutes and 0.55 to
 and printed all its figures. Rows bias_settle_fast and bias_line_shift stay
 met under the slip, and bias_release_step fails at tt (0.229 %) and ff
 (11.6 %) against 0.1 %.
+
+signoff's own fault run on a scratch clone (`signoff run --only faults`, with
+this fault and the logic's) read bias_start as 0 at all three corners in 2.3
+wall minutes at a load of about 20. That run was stopped before its end,
+because it goes on to rerun every clean row for the comparison.

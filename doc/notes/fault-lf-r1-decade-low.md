@@ -1,12 +1,13 @@
 # Fault: R1 of the loop filter a decade low
 
 The planted slip (`tests/faults/lf_r1_decade_low.patch`) writes R1 in
-`blocks/lf.sp` as 229.2 Ohm instead of 2.292 kOhm. The model bench reads R1,
-C1 and C2 from the netlist text, and the logic's calibration sets I_cp from the
-measured K_vco alone, so the loop keeps its I_cp (codes 29, 38 and 28 at tt,
-ss and ff, as without the slip) and loses a decade of proportional gain. Its zero moves from 0.50 to 5 MHz, above the crossover, and
-the margin collapses. Row `phase_margin` (at least 55 deg) fails at every
-corner, which is the row the fault entry names.
+`blocks/lf.sp` as 229.2 Ohm instead of 2.292 kOhm. The model bench reads R1, C1
+and C2 from the netlist text, and the logic's calibration sets I_cp from the
+measured K_vco alone, so the loop keeps its I_cp (codes 29, 38 and 28 at tt, ss
+and ff, as without the slip) and loses a decade of proportional gain. Its zero
+moves from 0.50 to 5 MHz, above the crossover, and the margin collapses. Row
+`phase_margin` (at least 55 deg) fails at every corner, which is the row the
+fault entry names.
 
 | figure | tt clean | tt slip | ss clean | ss slip | ff clean | ff slip |
 |---|---|---|---|---|---|---|
@@ -15,9 +16,11 @@ corner, which is the row the fault entry names.
 | random_jitter (ps rms) | 1.08 | 2.21 | 1.33 | 2.37 | 0.86 | 2.06 |
 | lock_time (us) | 34.80 | 33.16 | 36.44 | 33.16 | 36.44 | 33.16 |
 
-Row loop_bandwidth (3.6 to 4.4 MHz, judged at tt) fails too. Every other row of the model
-bench stays met, and the cold start through the logic still locks. The bench
-ran to its end and printed every figure at each corner.
+Row loop_bandwidth (3.6 to 4.4 MHz, judged at tt) fails too. Every other row of
+the model bench stays met, and the cold start through the logic still locks.
+The bench ran to its end and printed every figure at each corner.
+Note that the cold start locks in 33.16 us at every corner under the slip,
+sooner than without it, so row lock_time does not see the lost margin.
 
 The clean figures are the check run of 13ec6b4. The slip's are
 `signoff sim signoff/dtcpll.toml model --corner C` on clones of 84d84e0 with
