@@ -6,8 +6,10 @@ and C2 from the netlist text, and the logic's calibration sets I_cp from the
 measured K_vco alone, so the loop keeps its I_cp (codes 29, 38 and 28 at tt, ss
 and ff, as without the slip) and loses a decade of proportional gain. Its zero
 moves from 0.50 to 5 MHz, above the crossover, and the margin collapses. Row
-`phase_margin` (at least 55 deg) fails at every corner, which is the row the
-fault entry names.
+`phase_margin` (at least 55 deg) fails at every corner, and row
+`loop_bandwidth` (3.6 to 4.4 MHz, judged at tt) fails with 1.88 MHz. The
+fault entry names `loop_bandwidth`, so the faults check reruns the model
+bench at tt alone, about 11 core-minutes where three corners take 33.
 
 | figure | tt clean | tt slip | ss clean | ss slip | ff clean | ff slip |
 |---|---|---|---|---|---|---|
@@ -16,8 +18,7 @@ fault entry names.
 | random_jitter (ps rms) | 1.08 | 2.21 | 1.33 | 2.37 | 0.86 | 2.06 |
 | lock_time (us) | 34.80 | 33.16 | 36.44 | 33.16 | 36.44 | 33.16 |
 
-Row loop_bandwidth (3.6 to 4.4 MHz, judged at tt) fails too. Every other row of
-the model bench stays met, and the cold start through the logic still locks.
+Every other row of the model bench stays met, and the cold start through the logic still locks.
 The bench ran to its end and printed every figure at each corner.
 Note that the cold start locks in 33.16 us at every corner under the slip,
 sooner than without it, so row lock_time does not see the lost margin.
@@ -33,5 +34,5 @@ both commits), the three corners side by side at a load of 7 to 13 on 8 cores:
 | ss | 9.3 | 10.5 |
 | ff | 9.5 | 10.9 |
 
-The fault reruns the model bench at its three corners after every other check,
-so it adds about 10 minutes to CI's wall time and about 33 core-minutes.
+The fault reruns the model bench at tt after every other check, so it adds
+about 10 minutes to CI's wall time and about 11 core-minutes.
