@@ -120,9 +120,12 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - The pump and PFD budgets disagree on the static offset.
      - medium
      - Reset pulse 15 to 20 ps, mismatch <= 3 %, trim servo.
-     - Rows ``pfd_reset_pulse``, ``cp_mismatch_vmid``,
-       ``cp_mismatch_window``; the figures not yet met are in
-       ``signoff/pending`` with the pump's servo (N4).
+     - Rows ``cp_mismatch_vmid``, ``cp_mismatch_window`` and
+       ``cp_static_offset`` met at every corner with the pump's servo (N4).
+       ``pfd_reset_pulse`` is 19.7, 25.3 and 15.3 ps at tt, ss and ff, out
+       of reach at ss after three attempts: the window's end ratio of 1.33
+       is narrower than the kit's 1.77 between ss and ff
+       (``doc/notes/pfd-reset-out-of-reach.md``, pending).
    * - R13
      - Random jitter was not budgeted.
      - high
@@ -286,8 +289,11 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
      - Rows ``osc_low_edge``, ``osc_high_edge``, ``band_overlap``,
        ``kvco_flatness`` and ``band_span_lock`` met at every corner and both
        temperature ends; K_vco's spread over corners 1.27 : 1. ``band_span``
-       over all 64 settings is missed at ss (0.30 GHz) by settings no search
-       chooses, and listed.
+       over all 64 settings is missed at ss (0.310 GHz) by settings no search
+       chooses. Three attempts: a 1.5 x tuning header meets it but raises
+       K_vco 40 % and spends the tt bandwidth's and the ss lock time's
+       margins (``doc/notes/band-span-tuning-share.md``); it stands as out
+       of reach (pending).
    * - N12
      - A 4-bit pump cannot hold the tt bandwidth inside 3.6 to 4.4 MHz.
      - high
