@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup model loop crossings check test signoff behavioural clean
+.PHONY: setup main sheet model loop crossings check test signoff behavioural clean
 
 setup: $(VENV)/installed
 
@@ -18,12 +18,50 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # MAIN JOB
-# The model bench at one corner through the sign-off command (block decks,
-# noise, the sampled model and the cold start through the RTL), then the
-# phase noise by source as a plot.
+# The block decks and the model bench at one corner through the sign-off
+# command, each in its own run folder, JOBS of them side by side, then the
+# datasheet's table and plots of that corner in build/datasheet/. The model
+# bench runs alone after the decks because it keeps two simulations going by
+# itself. A bench that fails or misses a row still leaves its figures for the
+# table, and the job fails at its end.
+JOBS ?= 2
+SHEET := build/datasheet
+DECKS := vco dtc cp div sampler cp_pulse pfd hold bias
+SIMS := $(DECKS) model
+
+main: setup
+	rm -rf $(SHEET) $(SIMS:%=build/signoff/dtcpll.sim.%)
+	mkdir -p $(SHEET)
+	status=0; \
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(DECKS:%=$(SHEET)/%.sim) || status=1; \
+	$(MAKE) --no-print-directory $(SHEET)/model.sim || status=1; \
+	$(MAKE) --no-print-directory sheet RUN="$(SIMS:%=build/signoff/dtcpll.sim.%)" OUT=$(SHEET) || status=1; \
+	exit $$status
+
+$(SHEET)/%.sim:
+	signoff sim $(CONFIG) $* --corner $(CORNER) > $(SHEET)/$*.log 2>&1 || { tail -5 $(SHEET)/$*.log; exit 1; }
+	touch $@
+
+# The datasheet's table and plots from a run: RUN is a check run's folder
+# (build/signoff/dtcpll) or signoff sim folders, OUT the folder written.
+# Without OUT the table goes into doc/datasheet.md and the plots into doc/plots.
+RUN ?= build/signoff/dtcpll
+OUT ?=
+COMMIT ?= $(shell git describe --always --dirty --abbrev=7)
+DATE ?= $(shell date -u +"%-d %B %Y")
+DESCRIPTION ?= the run of commit $(COMMIT), $(DATE)
+
+sheet: setup
+	$(PYTHON) benches/datasheet.py --limits signoff/dtcpll.limits.toml --config $(CONFIG) --pending signoff/pending \
+	  --run "$(DESCRIPTION)" $(if $(OUT),--out $(OUT)/results.md,--datasheet doc/datasheet.md) $(RUN)
+	$(PYTHON) benches/plot_all.py --out $(or $(OUT),doc/plots) $(RUN)
+
+# The model bench alone at one corner, and its phase noise by source.
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	$(PYTHON) benches/noise.py --corner $(CORNER) --plot doc/plots/phase_noise_$(CORNER).png
+	mkdir -p $(SHEET)
+	$(PYTHON) benches/plot_phase_noise.py build/signoff/dtcpll.sim.model/spec/model/$(CORNER)/model_xcheck_$(CORNER).json \
+	  $(SHEET)/phase_noise_$(CORNER).png
 
 # The closed loop at one corner, then its lock transient as a plot.
 loop: setup
