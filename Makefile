@@ -19,12 +19,14 @@ $(VENV)/installed: requirements.txt
 
 # MAIN JOB
 # The block decks and the model bench at one corner through the sign-off
-# command, each in its own run folder, JOBS of them side by side, then the
+# command, each in its own run folder, JOBS of them side by side with
+# SIM_CORES cores each, then the
 # datasheet's table and plots of that corner in build/datasheet/. The model
 # bench runs alone after the decks because it keeps two simulations going by
 # itself. A bench that fails or misses a row still leaves its figures for the
 # table, and the job fails at its end.
 JOBS ?= 2
+SIM_CORES ?= 1
 SHEET := build/datasheet
 DECKS := vco dtc cp div sampler cp_pulse pfd hold bias
 SIMS := $(DECKS) model
@@ -39,7 +41,7 @@ main: setup
 	exit $$status
 
 $(SHEET)/%.sim:
-	signoff sim $(CONFIG) $* --corner $(CORNER) > $(SHEET)/$*.log 2>&1 || { tail -5 $(SHEET)/$*.log; exit 1; }
+	signoff sim -j $(SIM_CORES) $(CONFIG) $* --corner $(CORNER) > $(SHEET)/$*.log 2>&1 || { tail -5 $(SHEET)/$*.log; exit 1; }
 	touch $@
 
 # The datasheet's table and plots from a run: RUN is a check run's folder
