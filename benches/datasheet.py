@@ -455,7 +455,7 @@ def dtc_gain_section(run, corners):
         return ["The run holds no model bench, so no DTC gain figure is given."]
     figures = {corner: model_figures(run, corner) for corner in shown}
     lines = [
-        ["ideal gain (codes a VCO period)", *[number(need(figures[c], "gain_ideal", c)) for c in shown]],
+        ["ideal gain at 7.98 GHz (codes a VCO period)", *[number(need(figures[c], "gain_ideal", c)) for c in shown]],
         ["DTC LSB (ps)", *[number(need(figures[c], "dtc_lsb_ps", c)) for c in shown]],
         ["gain error at LMS start (%)", *[number(need(figures[c], "dtc_gain_err_pre_pct", c)) for c in shown]],
         ["gain error after LMS, worst of 8 seeds (%)",
