@@ -16,9 +16,8 @@ We checked it against the check run of 13ec6b4 at commit 8c5bf76, whose RTL,
 | tt | 34.803 | 34.800 |
 | ss | 36.441 | 36.438 |
 
-The redrawn run reads its time on REF's falling edge, a cycle's fraction
-before the bench's own reading, which accounts for the 3 ns. Each run took
-about 13 s and 9 CPU seconds.
+The two readings differ by about one REF cycle (3.2 ns), the step at which
+each reads the `lock` output. Each run took about 13 s and 9 CPU seconds.
 
 The plots that the datasheet used before came from older runs (phase noise at
 tt and ss from 3c50931 and earlier, tuning curves at tt from 75a8904, the
