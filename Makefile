@@ -20,11 +20,10 @@ $(VENV)/installed: requirements.txt
 # MAIN JOB
 # The block decks and the model bench at one corner through the sign-off
 # command, each in its own run folder, JOBS of them side by side with
-# SIM_CORES cores each, then the
-# datasheet's table and plots of that corner in build/datasheet/. The model
-# bench runs alone after the decks because it keeps two simulations going by
-# itself. A bench that fails or misses a row still leaves its figures for the
-# table, and the job fails at its end.
+# SIM_CORES cores each, then the datasheet's table and plots of that corner
+# in build/datasheet/. The model bench runs alone after the decks because it
+# keeps two simulations going by itself. A bench that fails or misses a row
+# still leaves its figures for the table, and the job fails at its end.
 JOBS ?= 2
 SIM_CORES ?= 1
 SHEET := build/datasheet
@@ -37,7 +36,8 @@ main: setup
 	status=0; \
 	$(MAKE) --no-print-directory -k -j$(JOBS) $(DECKS:%=$(SHEET)/%.sim) || status=1; \
 	$(MAKE) --no-print-directory $(SHEET)/model.sim || status=1; \
-	$(MAKE) --no-print-directory sheet RUN="$(SIMS:%=build/signoff/dtcpll.sim.%)" OUT=$(SHEET) || status=1; \
+	$(MAKE) --no-print-directory sheet RUN="$(SIMS:%=build/signoff/dtcpll.sim.%)" OUT=$(SHEET) \
+	  DESCRIPTION="the main job's signoff sim runs at $(CORNER), commit $(COMMIT), $(DATE)" || status=1; \
 	exit $$status
 
 $(SHEET)/%.sim:
