@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 # in build/datasheet/. The model bench runs alone after the decks because it
 # keeps two simulations going by itself. A bench that fails or misses a row
 # still leaves its figures for the table, and the job fails at its end.
-# At fd0ad9e the job took 27.9 minutes and 39.0 core-minutes at tt with
+# At 8cc6959 the job took 27.9 minutes and 39.0 core-minutes at tt with
 # JOBS=2 on a shared machine (load 5 to 25 on 8 cores): 19.9 minutes of
 # decks, 7.9 of the model bench and half a minute of table and plots.
 JOBS ?= 2
