@@ -68,10 +68,12 @@ model: setup
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/dtcpll.sim.model/spec/model/$(CORNER)/model_xcheck_$(CORNER).json \
 	  $(SHEET)/phase_noise_$(CORNER).png
 
-# The closed loop at one corner, then its lock transient as a plot.
+# The closed loop at one corner, then its lock transient as a plot beside
+# the main job's; the committed plots come from a check run (make sheet).
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+	mkdir -p build/datasheet
+	$(PYTHON) benches/plot_lock.py build/signoff/dtcpll.sim.loop/spec/loop/$(CORNER) build/datasheet/lock_$(CORNER).png
 
 # Each block's shortest bench at the crossed corners, outside CI; the
 # record of a run goes in doc/notes/crossings.md.
