@@ -17,10 +17,10 @@ SEED = 1
 # Cases split into two worker processes of about equal length.
 WORKERS = (
     "^test_logic\\.(dtc_range|band_search|bias_dead|calibration_fails|calibration_resolution|reset|registers"
-    "|ssc_centre_clamp|slow_slip)\\b",
-    "^test_logic\\.(lms|ssc_low_gain|loop_close)\\b",
+    "|ssc_centre_clamp|slow_slip|ssc_corner/offset_ps=15\\.0)\\b",
+    "^test_logic\\.(lms|ssc_low_gain|loop_close|ssc_corner/offset_ps=-15\\.0)\\b",
 )
-CASE_COUNT = 31   # cases the two workers must run between them
+CASE_COUNT = 35   # cases the two workers must run between them
 RANGE_SEEDS = 3   # seeds of the short-span DTC range case
 
 for path in (str(TB), str(ROOT)):

@@ -67,3 +67,53 @@ def window_covers(params, range_code, band, low=7.96e9, high=8.00e9, margin=0.2)
 def nearest_band(params, target=F_CENTRE):
     points = [(r, b) for r in range(len(params.vco_freq)) for b in range(len(params.vco_freq[0]))]
     return min(points, key=lambda rb: abs(params.frequency(rb[0], rb[1], params.vmid) - target))
+
+
+# SSC TRACKING
+SSC_DEPTH = 2147484 / 2 ** 24     # default spread, in fractions of the modulus
+SSC_HALF_PERIOD = 5000            # REF cycles a ramp
+
+
+def ssc_ramp(params, depth=SSC_DEPTH, half_period=SSC_HALF_PERIOD):
+    """Output frequency slope of one SSC ramp, Hz/s."""
+    return depth * params.f_ref / (half_period * params.t_ref)
+
+
+def lock_point(params, range_code, band, target=F_CENTRE):
+    """vctrl at which the band runs at `target`; the curve must rise through it."""
+    grid = np.asarray(params.vco_vctrl)
+    curve = np.asarray(params.frequency(range_code, band, grid))
+    if np.any(np.diff(curve) <= 0) or not curve[0] <= target <= curve[-1]:
+        raise ValueError(f"range {range_code} band {band} does not rise through {target / 1e9:.4f} GHz")
+    return float(np.interp(target, curve, grid))
+
+
+def ssc_offsets(params, table, draw="low", ramp=None):
+    """Static phase offsets at the PFD in the band nearest the SSC centre,
+    with the pump at the code that calibration gives for `draw`: the SSC
+    ramp's tracking error (C1 + C2) dF/dt T_ref / (K_vco I_cp), the pump's
+    mismatch times the reset pulse, and the sampler's own offset, all in s."""
+    from model import calibration
+
+    range_code, band = nearest_band(params)
+    vctrl = lock_point(params, range_code, band)
+    kvco = params.kvco(range_code, band, vctrl)
+    code = calibration.calibrate(params, range_code, band, table, draw)
+    up, dn = params.pump(code, vctrl)
+    icp = (up + dn) / 2 * params.pfd_gain
+    if kvco <= 0 or icp <= 0:
+        raise ValueError(f"K_vco {kvco:.3g} Hz/V and I_cp {icp:.3g} A must be positive")
+    ramp = ssc_ramp(params) if ramp is None else ramp
+    return {"range": range_code, "band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "icp": icp,
+            "tracking": (params.c1 + params.c2) * ramp * params.t_ref / (kvco * icp),
+            "pump": (dn - up) / ((up + dn) / 2) * params.pfd_reset,
+            "sampler": params.sampler_offset}
+
+
+def lowest_gain(corners, table, draw="low"):
+    """Name of the plant, of a mapping name: params, whose SSC tracking error
+    is largest, that is whose K_vco I_cp / (C1 + C2) is lowest after calibration."""
+    if not corners:
+        raise ValueError("no plants to compare")
+    errors = {name: ssc_offsets(params, table, draw)["tracking"] for name, params in corners.items()}
+    return max(sorted(errors), key=lambda name: errors[name])

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
@@ -270,6 +272,59 @@ async def ssc_low_gain(dut, offset_ps, jitter):
                   offset_ps, jitter, gains.min(), gains.max(), centre, worst, min(trims), max(trims), lol)
     assert not lol, "lol rose under SSC"
     assert worst <= 2, f"g left 2 % of its ideal: {worst:.2f} %"
+
+
+CORNER_PLANT = Path(__file__).resolve().parents[1] / "tests" / "cases" / "plant_ss_13ec6b4.json"
+
+
+@cocotb.test()
+@cocotb.parametrize(offset_ps=[15.0, -15.0], jitter=[False, True])
+async def ssc_corner(dut, offset_ps, jitter):
+    """ssc_low_gain on the plant of the corner with the lowest loop gain after calibration, ss from the
+    check run of 13ec6b4, with its own pump mismatch and noise and the sampler offset at either end of
+    its budget. With jitter off the loop starts cold and must lock within 40 us; with it on, search and
+    calibration are skipped and the pump takes the code of the count draw that gives the lowest gain.
+
+    With jitter on, g within 2 % is a listed miss (pending review-r3-trim-servo): the corner's DTC
+    jitter of 5.7 ps an edge makes g wander about 0.7 codes rms, 1 % at this corner's g of 72, while its
+    mean holds within 0.3 %. Those cases record the worst and assert only lol."""
+    corner = PlantParams.from_json(CORNER_PLANT)
+    params = plants.changed(corner, sampler_offset=offset_ps * 1e-12, noise=jitter)
+    h = Harness(dut, params, seed=4)
+    writes = ()
+    if jitter:
+        range_code, band = plants.nearest_band(params, params.f_ref * (25 + 0.6 - 0.064))
+        low = calibration.calibrate(params, range_code, band, calibration.read_table(), "low")
+        writes = [(address, low if address == ICP else data)
+                  for address, data in bypass_writes(params, 0.6, ssc=True)]
+    trace = []
+    waited = await cold_start(h, writes)
+    assert waited is not None, f"no lock, state {h.state()}"
+    lock_us = h.time_us()
+    h.watch.append(track_gain(trace))
+    await h.cycles(3 * SSC_PERIOD)
+
+    gains = np.array([row[0] for row in trace]) / GAIN_ONE
+    centre = ideal_gain(params, 0.6 - 0.064)
+    worst = worst_gain_pct(gains.tolist(), centre)
+    lol = any(row[2] for row in trace)
+    trims = [row[3] for row in trace]
+    name = f"ssc_{corner.corner}_{'plus' if offset_ps > 0 else 'minus'}{abs(offset_ps):.0f}" \
+           f"_{'jitter' if jitter else 'quiet'}"
+    if not jitter:
+        record_figure(f"{name}_lock_us", round(lock_us, 3))
+    record_figure(f"{name}_worst_pct", round(worst, 3))
+    record_figure(f"{name}_mean_pct", round(gain_error_pct(gains.tolist(), centre, len(gains)), 3))
+    record_figure(f"{name}_trim_low", min(trims))
+    record_figure(f"{name}_trim_high", max(trims))
+    record_figure(f"{name}_lol", int(lol))
+    dut._log.info("%s: offset %+.0f ps, jitter %s, icp %d, lock at %.2f us: g %.2f to %.2f (ideal at the centre "
+                  "%.2f), worst %.2f %%, trim %d to %d, lol %d", corner.corner, offset_ps, jitter, h.last["icp"],
+                  lock_us, gains.min(), gains.max(), centre, worst, min(trims), max(trims), lol)
+    assert not lol, "lol rose under SSC"
+    if worst > 2:
+        dut._log.warning("listed miss: g %.2f %% from its ideal, limit 2 %%", worst)
+    assert jitter or worst <= 2, f"g left 2 % of its ideal: {worst:.2f} %"
 
 
 # LOSS OF LOCK
