@@ -104,3 +104,10 @@ clean:
 	rm -rf build
 
 include rtl/Makefile.inc
+
+# The loop bench's ten transistor cycles at one corner with the DTC gain
+# preset 20 % high and 20 % low, each run's signs summed into the LMS update
+# that they would make; outside CI.
+.PHONY: lms-transistor
+lms-transistor: setup
+	signoff sim benches/lms_transistor.toml lms_transistor --corner $(CORNER)
