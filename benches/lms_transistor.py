@@ -7,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
@@ -83,6 +85,20 @@ def updates(log, sign_times, sign_values, start, gain_codes, vdd, cycles=TRANSIS
     return rows
 
 
+def residue_slope_ps(rows, gain_codes):
+    """Least-squares slope of divd - REF against the residue, read as code / g,
+    in ps per unit residue, beside an offset and a drift a cycle: the DTC's
+    gain error times T_vco, positive for g high."""
+    if len(rows) < 4:
+        raise BenchError(f"{len(rows)} cycles are too few for a slope beside an offset and a drift")
+    errors = np.array([row[1] for row in rows]) * 1e12
+    residue = np.array([row[2] for row in rows]) / gain_codes
+    terms = np.column_stack([np.ones(len(rows)), np.arange(len(rows)), residue])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise BenchError("the residues do not move apart from the drift, so no slope can be read")
+    return float(np.linalg.lstsq(terms, errors, rcond=None)[0][2])
+
+
 # RUNS
 def start_in_lock(corner, lock, vvp):
     """Operating point and pre-runs as the loop bench's transistor runs take
@@ -130,6 +146,8 @@ def report(name, preset, fitted, step, rows, run):
     total = sum(row[-1] for row in rows)
     agree = sum(1 for row in rows if row[4] == row[5])
     print(f"lms_sum_{name}_codes = {total:.4f}")
+    print(f"residue_slope_{name}_ps = {residue_slope_ps(rows, preset.gain / 64):.2f}")
+    print(f"residue_slope_{name}_expected_ps = {(preset.gain / fitted - 1) / loop.F_TARGET * 1e12:.2f}")
     print(f"sign_agrees_{name} = {agree}")
     print(f"seconds_per_cycle_{name} = {run.seconds / run.cycles:.2f}", flush=True)
     return total

@@ -94,3 +94,18 @@ def test_deck_gains_the_sign_lines():
 def test_deck_without_its_save_line_fails():
     with pytest.raises(bench.BenchError):
         bench.with_sign(lambda corner, run, **kwargs: "title\n.end\n", {})(None, "gain_high")
+
+
+def test_residue_slope_known_answer_beside_a_drift():
+    r = bench.residues(0.6, 10)
+    codes = [int(GAIN * x) for x in r]
+    for slope in (25.0, -25.0):
+        errors = [3.0 + 1.8 * k + slope * code / GAIN for k, code in enumerate(codes)]
+        log, times, values = synthetic(errors, codes, [e > 0 for e in errors])
+        rows = bench.updates(log, times, values, PERIOD * 2.5, GAIN, VDD)
+        assert bench.residue_slope_ps(rows, GAIN) == pytest.approx(slope, abs=0.01)
+
+
+def test_residue_slope_of_too_few_cycles_fails():
+    with pytest.raises(bench.BenchError):
+        bench.residue_slope_ps([(0.0, 1e-12, 10, 1, 1, 1, 0.0)] * 3, GAIN)
