@@ -43,8 +43,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        ``rtl/dtcpll_pkg.sv`` and read by the model.
      - Logic bench ``lms`` at a = 0.536 and 1/64 with the sign 0.02 and
        0.95 ns after REF: g within 1.2 % of ideal (figures in
-       ``doc/logic.md``). The ten-cycle transistor run with g 20 % high is
-       not built (pending ``review-r2-lms-pipeline``).
+       ``doc/logic.md``). The planted slip (``SIGN_DEPTH`` 3) is fault
+       ``lms_sign_one_cycle_late``: 14 logic cases fail, g falls to 0.
+       ``make lms-transistor`` at tt (f45e7e7): the ten transistor cycles
+       sum to an update of -0.250 codes with g 20 % high and +0.375 with g
+       20 % low, slopes +24.88 and -25.58 ps against +-24.99
+       (``doc/notes/review-r2-transistor-run.md``,
+       ``tests/test_lms_transistor.py``).
    * - R3
      - SSC's ramp tracking error and the offsets pin the sign; "64 equal
        signs" trips loss of lock within a microsecond of SSC on.
@@ -56,8 +61,12 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        The trim's step follows a starved stage's current, not an inverter's
        delay: ``sampler.trim_range_ps`` 83.8, 75.8 and 82.6 ps at tt, ss and
        ff, mean steps 1.33, 1.20 and 1.31 ps (row ``sampler_trim_range``).
-       The plant is built from typical scaled down, not from the ss corner's
-       figures (pending ``review-r3-trim-servo``).
+       Logic bench ``ssc_corner`` on the ss plant of the check run of
+       13ec6b4, the lowest loop gain after calibration, +-15 ps: ``lol`` low,
+       g within 1.96 % and lock within 39.72 us with jitter off; with the
+       corner's 5.7 ps DTC jitter an edge g reaches 3.35 %, a listed miss
+       (``doc/notes/review-r3-ss-plant.md``, pending
+       ``review-r3-trim-servo``).
    * - R4
      - Cold start searches with vctrl far from vmid and never times out.
      - high

@@ -226,9 +226,14 @@ noise off unless jitter is on.
 | LMS a = 0.536 | 250 ps span | g -0.07 % (jitter off), +0.03 % (on), sign at 0.02 and 0.95 ns alike | 2 % |
 | LMS a = 1/64 | 250 ps span, trim servo running | g -0.43 % (off), -0.13 % (on) | 0.5 % |
 | SSC, three periods | low gain, sampler offset +-15 ps | `lol` low; g within 1.30 % of the centre ideal, jitter on or off; trim 8 to 58 | 2 % |
+| SSC on the ss plant, three periods | the ss corner's own plant (check run of 13ec6b4), sampler offset +-15 ps | `lol` low, trim 13 to 56; jitter off: g within 1.96 %, lock at 39.72 and 36.44 us; jitter on: g within 3.35 %, a listed miss (`doc/notes/review-r3-ss-plant.md`) | 2 % |
 | slow slip | typical, one div edge dropped in 1 000 cycles | `lol` raised | raised |
 | DTC span 120 ps, seeds 6 to 8 | typical, noise on | `range_err` within 20 us of LMS start at every seed | 20 us |
 | DTC span 130 ps (seeds 6 to 8), 165 ps (seed 6) | typical, noise on | no `range_err` in 100 us | none |
 
 The low-gain plant is built from the typical one (K_vco and pump 20 % low,
-R and C 20 % high, 5 % pump mismatch), not from a corner's block runs.
+R and C 20 % high, 5 % pump mismatch). The four cases on the ss plant, the
+corner with the lowest loop gain after calibration, came later: the logic
+bench at 78861e4 ran 35 cases with no failure, the two jittered ss cases
+judging `lol` only and recording g, since the ss corner's 5.7 ps of DTC
+jitter an edge walks g by about 1 % rms.
