@@ -59,3 +59,4 @@ clean:
 	rm -rf build
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
