@@ -71,6 +71,9 @@ def derate_pct(derated, plain, kind):
 
 
 # POWER
+UNANNOTATED_LIMIT = 0.01  # of the pins, left to the timer's default activity
+
+
 def total_power_mw(report):
     if "(Watts)" not in report:
         raise ReportError("the power report gives no unit")
@@ -78,3 +81,15 @@ def total_power_mw(report):
     if not match:
         raise ReportError("the power report has no total")
     return _number(match.group(4)) * 1e3
+
+
+def check_annotation(report):
+    """Pins given activity by the VCD, which must be nearly all of them."""
+    annotated = re.search(r"^vcd\s+(\d+)\s*$", report, re.M)
+    left = re.search(r"^unannotated\s+(\d+)\s*$", report, re.M)
+    if not annotated or not left:
+        raise ReportError("the power report gives no activity annotation")
+    annotated, left = int(annotated.group(1)), int(left.group(1))
+    if annotated == 0 or left > UNANNOTATED_LIMIT * (annotated + left):
+        raise ReportError(f"the VCD annotates {annotated} pins and leaves {left}")
+    return annotated

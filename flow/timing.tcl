@@ -1,6 +1,3 @@
-# Timing of the routed logic with one corner's libraries loaded, and at the
-# typical corner its power.
-
 set results $::env(FLOW_RESULTS)
 set out $::env(FLOW_OUT)
 set corner $::env(FLOW_CORNER)
@@ -25,11 +22,10 @@ proc to_file {name body} {
 
 if {$corner eq "typical"} {
   # POWER
-  if {[info exists ::env(FLOW_VCD)]} {
-    read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
-  }
+  read_vcd -scope $::env(FLOW_VCD_SCOPE) $::env(FLOW_VCD)
   to_file power_typical.rpt {
     report_units
+    report_activity_annotation
     report_power -digits 6
   }
   exit

@@ -112,3 +112,17 @@ def test_total_power_in_mw():
 def test_power_report_without_total_fails():
     with pytest.raises(report.ReportError):
         report.total_power_mw(case("power_no_total.rpt"))
+
+
+def test_annotation_counts_the_pins_from_the_vcd():
+    assert report.check_annotation(case("power_typical.rpt")) == 33937
+
+
+def test_power_with_only_the_ports_annotated_fails():
+    with pytest.raises(report.ReportError):
+        report.check_annotation(case("power_few_annotated.rpt"))
+
+
+def test_power_report_without_annotation_fails():
+    with pytest.raises(report.ReportError):
+        report.check_annotation(case("power_no_total.rpt"))
