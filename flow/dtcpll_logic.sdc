@@ -20,8 +20,8 @@ set_max_delay -ignore_clock_latency -from [get_clocks ref] -to [get_clocks div] 
 set_false_path -hold -from [get_clocks ref] -to [get_clocks div]
 
 # PORTS
-# The APB master and the analog blocks are clocked by REF beside the logic;
-# each side of a port path gets a fifth of the period.
+# The APB master and the analog blocks run on REF beside the logic, so each
+# side of a port path gets a fifth of the period.
 set io_fraction 0.2
 set io_delay [expr {$ref_period * $io_fraction}]
 set data_inputs [all_inputs -no_clocks]

@@ -49,6 +49,9 @@ core-minutes with two threads at a load of 4 to 6 on 8 cores.
 | REF period timed | 3.2 ns |
 | power at typical, SSC on | 1.139 mW (0.113 mW leakage) |
 
+The kit's only flip-flop with an asynchronous reset also has a set input, and
+nearly all of the 654 tie-high cells hold those inputs high, one a flip-flop.
+
 The worst setup path at the slow corner is the DTC code, from the gain
 override bit through the gain select and the 14 x 24 bit product to the code
 register on REF's falling edge. The derate is read back from the timer: the worst register
