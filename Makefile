@@ -104,6 +104,7 @@ clean:
 	rm -rf build
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
 
 # The loop bench's ten transistor cycles at one corner with the DTC gain
 # preset 20 % high and 20 % low, each run's signs summed into the LMS update
