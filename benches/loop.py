@@ -79,14 +79,13 @@ SETTLING_MAX_STEP = 3e-12
 # so at the default chgtol of 10 fC the truncation-error test never limits a
 # step there, a step lands across its edges and the run stops on a time step
 # too small. The test's floor is reltol x chgtol, and the settling decks
-# (default reltol) take 1e-17 C. The all-transistor decks (reltol 1e-4) need
-# it at ff only, the one corner where they stopped, and take 1e-15 C there.
-# At 1e-15 C alone a 2 ps step still straddled the sense amplifier's clock
-# edge in a +20 ps run, which stopped, and 1e-16 C cost those decks about 1.7
-# times the CPU time, so the ff decks also get the sampler breakpoints below.
+# (default reltol) take 1e-17 C. The all-transistor decks (reltol 1e-4) keep
+# the default at every corner. At ff, where a +20 ps run stopped across the
+# sense amplifier's clock edge, they get the sampler breakpoints below
+# instead. With the breakpoints, 1e-15 C there took 3090 time points a
+# reference cycle against 2270 and moved no loop figure beyond its scatter.
 SETTLING_CHGTOL = 1e-17
-TRANSISTOR_CHGTOL = 1e-15
-TRANSISTOR_CHGTOL_CORNERS = ("ff",)
+SAMPLER_BREAK_CORNERS = ("ff",)
 
 # START STATES
 # The ring is started out of balance, or it can sit at its balanced point, the
@@ -1059,7 +1058,7 @@ class Timing:
 def charge_tolerance(corner, settling):
     if settling:
         return SETTLING_CHGTOL
-    return TRANSISTOR_CHGTOL if corner.name in TRANSISTOR_CHGTOL_CORNERS else None
+    return None
 
 
 def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False, vntol=None):
@@ -1078,7 +1077,7 @@ def loop_deck(corner, run, timing, vctrl, lock, vvp, settling, point_only=False,
         f"rref ref_source ref {DRIVE_RESISTANCE}",
         *([sampler_breakpoints(reference_rises(timing.first_reference, timing.stop, timing.leads),
                                timing.stop), f"rbreak break 0 {DRIVE_RESISTANCE}"]
-          if not settling and corner.name in TRANSISTOR_CHGTOL_CORNERS else []),
+          if not settling and corner.name in SAMPLER_BREAK_CORNERS else []),
         f"cref ref 0 {REFERENCE_WIRE}",
         f"vrst rst_drive 0 pwl(0 {vdd} 50p {vdd} 70p 0 {timing.release:.9g} 0 "
         f"{timing.release + 20e-12:.9g} {vdd})",

@@ -207,7 +207,7 @@ def test_reference_rises_are_the_source_edges():
     assert rises == pytest.approx([loop.WAKE_REFERENCE, 1.5e-9, 2.6e-9, 5.8e-9, 9.0e-9])
     pulses = pulses_of(loop.reference_source(0.7, 2.6e-9, 9.1e-9, [1.5e-9]))
     assert [rise for rise, _ in pulses] == pytest.approx(rises)
-    assert loop.TRANSISTOR_CHGTOL_CORNERS == ("ff",)
+    assert loop.SAMPLER_BREAK_CORNERS == ("ff",)
 
 
 def test_reference_edges_out_of_order_fail():
@@ -636,9 +636,8 @@ def test_charge_tolerance_by_deck_and_corner(tmp_path):
                for name in ("tt", "ss", "ff")}
     for corner in corners.values():
         assert loop.charge_tolerance(corner, True) == 1e-17
-    assert loop.charge_tolerance(corners["ff"], False) == 1e-15
-    assert loop.charge_tolerance(corners["tt"], False) is None
-    assert loop.charge_tolerance(corners["ss"], False) is None
+    for corner in corners.values():
+        assert loop.charge_tolerance(corner, False) is None
     options = loop.header(corners["ff"], ["pfd"], loop.TRANSISTOR_RELTOL, chgtol=1e-15)[-1]
     assert options.endswith("reltol=0.0001 vntol=1e-05 chgtol=1e-15")
     assert "chgtol" not in loop.header(corners["tt"], ["pfd"], loop.TRANSISTOR_RELTOL)[-1]
