@@ -324,6 +324,9 @@ cbuffer clk 0 12f"""
     words = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
     initial = "\n".join(".ic " + " ".join(words[index:index + 6]) for index in range(0, len(words), 6))
     keep = "wrnodev state.ic\n" if save_state else ""
+    # The default charge tolerance. A floor of 1e-17 C, which the loop's
+    # decks need for the sampler, gave a warm run at tt 23 % more time points
+    # and moved its duty by under 0.01 point.
     return f"""duty: ring, restore and output buffer
 .include {header}
 .include {netlist}
@@ -351,7 +354,7 @@ Nfirst_n first clk_first vss vss nmos_slvt nfin=12 l=21n
 
 {initial}
 .tran 1p {stop:.4g} 0 {step:.3g} uic
-.options method=trap chgtol=1e-17
+.options method=trap
 .control
 run
 wrdata waves.txt {saved}
