@@ -147,11 +147,12 @@ while range < 4
       end
       alter @Vcontrol[pwl] = stair
 
-* 50 steps a period, at most 1 ps. Longer steps stopped runs at ss -40 C
+* 50 steps a period, at most 1.5 ps. Longer steps stopped runs at ss -40 C
 * (3.6 ps), ff -40 C (2 ps) and tt (3 ps) on a time step too small in the bias.
+* 1.5 ps reads the ring within 0.02 % of 1 ps, as close as 1 ps reads to 0.5 ps.
       let largest = estimate[3]/(50*1.1)
-      if largest > 1e-12
-        let largest = 1e-12
+      if largest > 1.5e-12
+        let largest = 1.5e-12
       end
       tran 0.5p $&stop 0 $&largest
 

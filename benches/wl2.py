@@ -58,8 +58,8 @@ def landed_loads(path, names):
 # a few of its periods sized from the last setting; a run too short for its
 # edges is repeated at twice and four times the length. The top end is read on
 # the third to fifth rises after its step. The step limit is the vco deck's
-# 1 ps: with fast low, 4 ps stopped the first run at -40 C on a time step too
-# small in the bias (xbias.nbias).
+# 1.5 ps: with fast low, 4 ps stopped the first run at -40 C on a time step
+# too small in the bias (xbias.nbias).
 OSCILLATOR = """wl2 oscillator: bias, vtoi, ring and restore at wl={wl}, {temp} C
 .include {header}
 .include {netlist}
@@ -147,8 +147,8 @@ while range < 4
       let stair[7] = window[1]
       alter @Vcontrol[pwl] = stair
       let largest = estimate[1]/(50*1.1)
-      if largest > 1e-12
-        let largest = 1e-12
+      if largest > 1.5e-12
+        let largest = 1.5e-12
       end
       tran 0.5p $&stop 0 $&largest
 
