@@ -37,6 +37,7 @@ of 13ec6b4 (load 12 to 14) is beside each.
 
 Both duty rows are met at every corner, and every figure sits within 0.012
 point of the check run. The three corners took 21.3 core-minutes against
-29.1. Part of that is the lower load, since the warm run by hand gave 30 %
-less CPU time at one load, not 27 %. The bench's `minutes` of 60 stays well
-over twice its wall time.
+29.1 (27 % less). Part of that may be the lower load, so the saving is
+better judged from the warm run by hand, whose two decks ran at one load and
+differed by 30 % in CPU time. The bench's `minutes` of 60 stays well over
+twice its wall time.
