@@ -341,30 +341,51 @@ def oscillator_deck(corner, points, line=None):
               ".control", "set noaskquit"]
     band_width = bus_width("ring", "band")
     range_width = bus_width("ring", "range")
-    stop = (OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS + 4) / 3.5e9
-    for index, point in enumerate(points):
+    full = (OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS + 4) / 3.5e9
+    measure = [
+        "let first = 0",
+        "let last = 0",
+        "tran 1p $&stop 0 2p",
+        f"meas tran first when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE}",
+        f"meas tran last when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS}",
+    ]
+    # A point runs no slower than the one before it, so its run stops a tenth
+    # and 0.1 ns past the last rise read there. A point that misses its rises
+    # in that time is run again over the whole length.
+    lines.append(f"let stop = {full:.4g}")
+    for index, point in enumerate(slowest_first(points)):
         lines += [f"alter vband{bit} dc={corner.vdd * level}"
                   for bit, level in zip(reversed(range(band_width)), bits(point.band, band_width))]
         lines += [f"alter vrange{bit} dc={corner.vdd * level}"
                   for bit, level in zip(reversed(range(range_width)),
                                         bits(point.coarse, range_width))]
-        lines += [
-            f"alter vctrl dc={point.vctrl}",
-            "let first = 0",
-            "let last = 0",
-            f"tran 1p {stop:.4g} 0 2p",
-            f"meas tran first when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE}",
-            f"meas tran last when v(clk)={vmid} rise={OSCILLATOR_FIRST_RISE + OSCILLATOR_PERIODS}",
-            "if first > 0 and last > first",
-            f"  let frequency = {OSCILLATOR_PERIODS}/(last-first)",
-            "  meas tran supply avg v(xring.supply) from=$&first to=$&last",
-            f"  echo f{index} = $&frequency",
-            f"  echo s{index} = $&supply",
-            "end",
-            "destroy all",
-        ]
+        lines += [f"alter vctrl dc={point.vctrl}", *measure,
+                  f"if last <= first and stop < {full:.4g}",
+                  "  destroy all",
+                  f"  let stop = {full:.4g}",
+                  *[f"  {line}" for line in measure],
+                  "end",
+                  f"let stop = {full:.4g}",
+                  "if first > 0 and last > first",
+                  f"  let frequency = {OSCILLATOR_PERIODS}/(last-first)",
+                  "  meas tran supply avg v(xring.supply) from=$&first to=$&last",
+                  f"  echo f{index} = $&frequency",
+                  f"  echo s{index} = $&supply",
+                  "  let stop = 1.1*last + 0.1n",
+                  "end",
+                  f"if stop > {full:.4g}",
+                  f"  let stop = {full:.4g}",
+                  "end",
+                  "destroy all"]
     lines += ["echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def slowest_first(points):
+    """Tuning points in the order in which they run. A higher band, a lower
+    range and a lower vctrl run slower, and at the range search's end bands
+    the band counts for more than the range."""
+    return sorted(points, key=lambda point: (-point.band, point.coarse, point.vctrl))
 
 
 def oscillator_points(corner, name, points, line=None, decks=WORKERS):
@@ -378,7 +399,7 @@ def oscillator_points(corner, name, points, line=None, decks=WORKERS):
                                                   may_fail=OSCILLATOR_MAY_FAIL)[0], jobs))
     found = {}
     for (_, share), text in zip(jobs, texts):
-        for index, point in enumerate(share):
+        for index, point in enumerate(slowest_first(share)):
             frequency = re.search(rf"^f{index} = ({NUMBER})$", text, re.M)
             supply = re.search(rf"^s{index} = ({NUMBER})$", text, re.M)
             if frequency and supply:

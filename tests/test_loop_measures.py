@@ -596,6 +596,40 @@ def test_oscillator_points_leave_out_a_point_without_clock(monkeypatch):
     assert set(seen["range0"]) == {"first", "last"}
 
 
+def test_oscillator_points_run_slowest_first_in_either_order(monkeypatch):
+    slow, middle, fast = (loop.Tuning(0, 15, 0.2), loop.Tuning(0, 15, 0.4),
+                          loop.Tuning(1, 0, 0.35))
+    for points in ([fast, middle, slow], [slow, middle, fast]):
+        assert loop.slowest_first(points) == [slow, middle, fast]
+    # the end bands of two ranges: the band counts for more than the range
+    assert loop.slowest_first([loop.Tuning(0, 0, 0.35), loop.Tuning(1, 15, 0.35)]) == \
+        [loop.Tuning(1, 15, 0.35), loop.Tuning(0, 0, 0.35)]
+
+    def fake(corner, name, deck, files=(), may_fail=()):
+        return "f0 = 5e9\ns0 = 0.30\nf1 = 6e9\ns1 = 0.32\nf2 = 9e9\ns2 = 0.36\n", 1.0
+
+    monkeypatch.setattr(loop, "ngspice", fake)
+    monkeypatch.setattr(loop, "oscillator_deck", lambda corner, points, line=None: "")
+    found = loop.oscillator_points(None, "table", [fast, middle, slow], decks=1)
+    assert found == {slow: (5e9, 0.30), middle: (6e9, 0.32), fast: (9e9, 0.36)}
+
+
+def test_oscillator_deck_stops_past_the_last_rise_and_falls_back_to_the_whole_run(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n"
+                               for cell in ("bias", "vtoi", "ring", "restore")))
+    corner = SimpleNamespace(name="tt", vdd=0.7, header=tmp_path / "header.spice", netlist=netlist)
+    deck = loop.oscillator_deck(corner, [loop.Tuning(1, 0, 0.35), loop.Tuning(0, 15, 0.35)])
+    full = (loop.OSCILLATOR_FIRST_RISE + loop.OSCILLATOR_PERIODS + 4) / 3.5e9
+    assert deck.count("tran 1p $&stop 0 2p") == 4
+    assert f"let stop = {full:.4g}" in deck
+    assert deck.count("let stop = 1.1*last + 0.1n") == 2
+    assert deck.count(f"if last <= first and stop < {full:.4g}") == 2
+    # the slower point runs first, with the whole length
+    assert deck.index("alter vctrl dc=0.35") < deck.index("echo f0")
+    assert deck.index("alter vband0 dc=0.7") < deck.index("alter vband0 dc=0.0")
+
+
 def test_line_start_gives_the_line_and_the_bias_point():
     line = loop.HeaderLine(0.35317, tuple((f"xbias.node{k}", 0.1 * k) for k in range(10)))
     lines = loop.line_start(line)
