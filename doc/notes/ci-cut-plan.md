@@ -49,3 +49,23 @@ The loop's own measures leave little else: the paired runs and pre-runs at
 tt and ss sit on their 2 ps limit, and 3 ps was no faster on the first
 build. The oscillator fits run 8 ns a point where 3 to 4 ns would do near
 8 GHz, worth about 3 core-minutes over the three corners.
+
+## What was done
+
+The first lever and two that the profile turned up were taken, each
+measured through `signoff sim` at every corner its bench runs:
+- the loop's ff all-transistor decks at the default charge tolerance
+  (`ci-cut-ff-charge-tolerance.md`): 37.3 core-minutes at ff against 53.5;
+- the duty decks at the default charge tolerance
+  (`ci-cut-duty-charge-tolerance.md`): 21.3 core-minutes over three corners
+  against 29.1;
+- the vco and wl2 oscillator decks at a 1.5 ps step limit
+  (`ci-cut-vco-step.md`): 19 to 26 % of those decks at one load;
+- the loop fits' oscillator decks, each point stopped a tenth and 0.1 ns
+  past the last rise read at the slower point before it: 60 s of CPU against
+  107 s at ff, with every frequency the same.
+
+KLU was not taken: 5 to 8 % on a deck is less than a corner's scatter in
+CPU time with the machine's load, and every deck would have to be measured
+again. The settling run's 4 ps was not tried, since a stop at any corner
+voids that corner's loop figures.
