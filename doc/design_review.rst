@@ -32,8 +32,10 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        flops at each window's end (``rtl/div_count.sv``).
      - Logic bench ``band_search`` at 0.97, 0.985 and 1.015 x f_ref: first
        counts 496, 504 and 520 against 496.6, 504.3 and 519.7; locked windows
-       count 512. Slack on ``div`` in the flow is later work (pending
-       ``review-r1-div-counter``).
+       count 512. The flow's SDC times ``div`` as its own clock at 1330 ps
+       (18.67 GHz over modulus 25), asynchronous to REF, with the Gray
+       count's crossing held to one ``div`` period; rows ``flow_setup_*``
+       and ``flow_hold_*`` met (``doc/notes/flow-first-run.md``).
    * - R2
      - The sign of edge k may be read at the wrong REF edge, which reverses
        LMS at a = 0.47 to 0.6 while a = 1/64 hides it.
