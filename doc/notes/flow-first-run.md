@@ -67,6 +67,14 @@ the REF rate. OpenSTA reads the VCD (33,937 pins annotated) and reports
 power with the typical libraries and the extracted parasitics. The run has
 zero delays, so glitches are not counted.
 
+## Planted fault
+
+`tests/faults/flow_derate.patch` writes the late derate as 1.005, a slip for
+5 %. On a clone of 10aca53 with the patch, `signoff sim` of the bench read
+`derate_pct` 0.50 and missed row `flow_derate`, while every other row was met
+(slow setup slack +0.137 ns). That run took 18.9 minutes and 32.2 core-minutes
+at a load of 5 to 10.
+
 ## What it took
 
 - RVT cells missed setup by 0.89 ns at the slow corner on the DTC code path
