@@ -33,7 +33,9 @@ second reading of the SDC was not needed.
 ## Results
 
 From `signoff sim signoff/dtcpll.toml flow` at 10aca53, 15.9 minutes and 27.5
-core-minutes with two threads at a load of 4 to 6 on 8 cores.
+core-minutes with two threads at a load of 4 to 6 on 8 cores. The run at
+f34a53a gave the same figures in 16.3 minutes and 26.9 core-minutes at a load
+of 5 to 18.
 
 | figure | value |
 |---|---|
