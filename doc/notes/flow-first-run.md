@@ -33,7 +33,9 @@ second reading of the SDC was not needed.
 ## Results
 
 From `signoff sim signoff/dtcpll.toml flow` at 10aca53, 15.9 minutes and 27.5
-core-minutes with two threads at a load of 4 to 6 on 8 cores.
+core-minutes with two threads at a load of 4 to 6 on 8 cores. The run at
+f34a53a gave the same figures in 16.3 minutes and 26.9 core-minutes at a load
+of 5 to 18.
 
 | figure | value |
 |---|---|
@@ -66,6 +68,14 @@ with SSC on. The sign is a pseudo-random sequence, and `div` runs at exactly
 the REF rate. OpenSTA reads the VCD (33,937 pins annotated) and reports
 power with the typical libraries and the extracted parasitics. The run has
 zero delays, so glitches are not counted.
+
+## Planted fault
+
+`tests/faults/flow_derate.patch` writes the late derate as 1.005, a slip for
+5 %. On a clone of 10aca53 with the patch, `signoff sim` of the bench read
+`derate_pct` 0.50 and missed row `flow_derate`, while every other row was met
+(slow setup slack +0.137 ns). That run took 18.9 minutes and 32.2 core-minutes
+at a load of 5 to 10.
 
 ## What it took
 
