@@ -37,7 +37,10 @@ of 13ec6b4 (load 12 to 14) is beside each.
 
 Both duty rows are met at every corner, and every figure sits within 0.012
 point of the check run. The three corners took 21.3 core-minutes against
-29.1 (27 % less). Part of that may be the lower load, so the saving is
-better judged from the warm run by hand, whose two decks ran at one load and
-differed by 30 % in CPU time. The bench's `minutes` of 60 stays well over
-twice its wall time.
+29.1 (27 % less), part of it the lower load. At one load the bench before
+and after the change, at tt side by side in two clones (0d19b8f and
+b80a697, load 15 to 18), took 9.3 and 6.2 minutes and 543 and 356 s of CPU,
+34 % less. The old deck gave the check run's figures to the digit (48.834
+to 52.042 %, 8 cold runs), the new one those of the table (48.832 to
+52.037 %, 6 cold runs). The bench's `minutes` of 60 stays well over twice
+its wall time.
