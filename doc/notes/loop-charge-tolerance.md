@@ -129,3 +129,8 @@ minutes a bench (1e-16), and the one that fits CI's time (1e-15) does not
 hold on these blocks. The four loop rows stay pending at ff. The next step
 is to trace what happens at `xcp.cascode_p` where the run stopped, which has
 not been done.
+
+Later: the ff stop was traced to the sampler's clock edge and cured with
+breakpoints around each reference rise (`loop-ff-sampler-clock.md`). With
+them the ff all-transistor decks run through at the default tolerance
+(`ci-cut-ff-charge-tolerance.md`); the settling decks keep 1e-17 C.

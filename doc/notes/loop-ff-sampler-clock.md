@@ -127,3 +127,7 @@ The sense amplifier's clock edge kicks its internal nodes about 50 mV above
 the supply in every cycle with divd late. That is the sampler's own
 behaviour and is not changed here. It is what makes the loop decks need the
 tight charge tolerance.
+
+Later the ff all-transistor decks went back to the default charge tolerance
+with the breakpoints kept, and ran through at ff with the same
+figures (`ci-cut-ff-charge-tolerance.md`).
