@@ -94,3 +94,13 @@ at a load of 5 to 10.
 The run stays well over its aim of 8 minutes and 10 core-minutes. Detailed
 routing of about 10,000 cells takes most of it, and each of global and
 detailed routing spends about a minute on pin access.
+
+## Threads
+
+In the sign-off the flow starts after the long benches (about 33 minutes
+into the check run of d168b26) and its fault runs beside few others, so the
+cores are mostly free. We raised the flow's threads from 2 to 6: the same
+bench at 729e60a took 10.2 minutes and 31.5 core-minutes with the machine
+at a load of 4 to 8, detailed routing 3.8 minutes of it (10.0 at two
+threads), and gave every figure to the digit. At 4 threads it took 14.4
+minutes at a load of 7 to 8 with the same figures.
