@@ -135,3 +135,42 @@ bench 120 of the 296 core-minutes. The aim of 240 core-minutes is missed by
 load against 59 alone) and its settling runs (13 to 15 s a cycle at CI's load
 against 9 alone), then the vco and dtc decks, whose every operating point
 runs through gmin stepping.
+
+## The flow, the faults and the run of d168b26
+
+This run added the flow bench and the four faults, and took in the cuts of
+`ci-cut-plan.md` (the loop's ff decks and the duty decks at the default
+charge tolerance, the oscillator decks at 1.5 ps, the loop fits stopped past
+their last rise). `.ci/run` on a clean clone of d168b26 with an empty HOME
+took 69.2 minutes and 338 core-minutes and ended `SIGNOFF OPEN`, with only
+`pfd_reset_pulse` and `band_span` open at ss. pytest passed (741, 6 listed
+misses). Two runs of ours shared the machine with it: a flow bench at six
+threads from its 39th to its 49th minute, and the release run from its 56th.
+
+| bench | wall (min) by corner | core-minutes |
+|---|---|---|
+| loop | 31.1 tt, 29.8 ss, 32.0 ff | 33.0, 32.4, 39.7 |
+| duty | 18.1 tt, 19.5 ss, 13.3 ff | 6.5, 7.4, 8.1 |
+| model | 16.6 tt, 16.0 ss, 16.8 ff | 11.3, 10.5, 11.1 |
+| vco (six runs) | 3.6 to 6.6 each | at most the wall time |
+| dtc (six runs) | 4.1 to 7.3 each | at most the wall time |
+| wl2 | 3.6 tt, 4.5 ss, 3.0 ff | 5.1, 6.2, 4.3 |
+| div, cp, cp_pulse, sampler | 1.8 to 4.5 each | at most the wall time |
+| logic | 4.2 | 6.2 |
+| flow (two threads) | 19.1, from minute 32.6 | 28.0 |
+
+The spec check took 51.7 minutes and the faults check 16.5. The loop's ff
+corner is no longer the longest path: the three loop corners end within
+2.2 minutes of each other, at about 32 minutes, and every other bench but
+the flow has ended by minute 42. The flow is the last row of the locked
+order that the sign-off starts, so it starts at minute 33 and sets the end
+of the spec check, and its fault, the longest of the four, sets the faults
+check. With six threads (38b19fb) the flow takes about 10 minutes, which
+puts an unshared run at about 43 minutes for the spec check and 11 for the
+faults, about 55 in all: 10 over the 45-minute budget and 25 over the aim
+of 30. The core-minutes stand at about 340 against the aim of 240, of which
+the flow and its fault take about 60 and the other three faults about 18.
+Without the flow the benches hold about 290 core-minutes, at least 36
+minutes on eight cores, and the faults check adds about 10 whatever the
+order, so the budget of 45 needs about 60 core-minutes out of the benches
+beyond the cuts already made.
