@@ -40,119 +40,138 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from the check run of commit 13ec6b4: `.ci/run` on a
-clean clone with an empty HOME, 21 December 2026. pytest passed (669, with 6
-listed misses), and `signoff run signoff/dtcpll.toml` ended `SIGNOFF OPEN`:
-every failed item is in `signoff/pending`. Every circuit figure is from
-transistors on the schematic (nothing is drawn on ASAP7). Model figures come
-from the sampled and linear model, with parameters that the model bench
-measures on the block netlists at the same corner in the same run.
-Temperature ends are -40 and 125 C; the range and DTC rows are read at both.
+The figures below come from the check run of commit d168b26: `.ci/run` on a
+clean clone with an empty HOME, 22 December 2026. pytest passed (741, with 6
+listed misses), and `signoff run` ended `SIGNOFF OPEN` with every failed
+item in `signoff/pending`. Every circuit figure is from transistors on the
+schematic, since nothing is drawn on ASAP7. Model figures come from the sampled and linear model, with
+parameters that the model bench measures on the block netlists at the same
+corner in the same run. Temperature ends are -40 and 125 C, and the range
+and DTC rows are read at both. `doc/datasheet.md` has every row of the
+specification at every corner, generated from a whole run, with each
+figure's source.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.221 / 4.177 | 2.799 / 2.789 | 6.495 / 6.318 | transistors, vco deck with `fast` low | met |
-| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.64 / 11.95 | 9.794 / 8.659 | 18.67 / 16.15 | transistors, vco deck | met, 8.2 % over at ss 125 C |
-| least band overlap (%), -40 / 125 C | >= 30 | 51.3 / 48.0 | 42.7 / 38.9 | 59.6 / 56.8 | transistors, vco deck | met |
-| the same three with wire loads doubled | as above | 4.220, 11.93, 48.2 | 2.799, 8.642, 39.2 | 6.493, 16.12, 57.0 | transistors, wl2 bench, worst end | met |
+| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.221 / 4.177 | 2.799 / 2.789 | 6.494 / 6.317 | transistors, vco deck with `fast` low | met |
+| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.64 / 11.95 | 9.792 / 8.657 | 18.67 / 16.15 | transistors, vco deck | met, 8.2 % over at ss 125 C |
+| least band overlap (%), -40 / 125 C | >= 30 | 51.3 / 48.0 | 42.7 / 39.0 | 59.5 / 57.0 | transistors, vco deck | met |
+| the same three with wire loads doubled | as above | 4.220, 11.93, 48.2 | 2.798, 8.640, 39.2 | 6.492, 16.12, 57.1 | transistors, wl2 bench, worst end | met |
 | random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.080 | 1.325 | 0.858 | model, from `.noise` and impulse sensitivity | met |
 | the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.474 | 1.827 | 1.166 | model | met |
 | fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.04 | -48.21 | -51.69 | model | met |
 | phase margin, worst pairing and draw (deg) | >= 55 | 67.61 | 66.30 | 64.62 | model | met |
-| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.180 (draws 4.022, 4.180) | 4.449 | 4.426 | model | met |
+| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.180 | | | model | met |
 | lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
 | DTC gain error before / after LMS (%) | reported | 6.28 / 0.50 | 52.59 / 0.40 | 30.99 / 0.25 | model, worst of 8 seeds after | |
 | DTC span (ps), -40 / 125 C | >= 160 | 308.5 / 310.3 | 440.2 / 443.5 | 201.1 / 202.2 | transistors, dtc deck on the bias block's `ib_dtc` | met |
 | DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.23 / 0.07 | 0.43 / 0.40 | 0.003 / 0.08 | transistors, dtc deck | met |
 | DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.5 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
-| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.36 to 51.36 | 48.94 to 52.28 | transistors, duty bench | met |
+| output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.36 to 51.35 | 48.94 to 52.27 | transistors, duty bench | met |
 | loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1 | transistors, behavioural ring and divider, RTL in d_cosim | met |
 | model agreement over 80 cycles (%) | <= 20 | 7.18 | 8.13 | 7.18 | settling run against the model | met |
 | every cycle's count right, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
 | correction sign, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
 | power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.99 | 5.14 | transistors, paired runs | met |
-| PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, pending |
-| logic bench: failures, cases | 0, >= 8 | 0, 31 | | | RTL in Icarus around the sampled model | met |
-| flow rows | | | | | logic through OpenROAD | pending: not built |
+| PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, out of reach |
+| least span of all 64 settings (GHz), -40 / 125 C | >= 0.45 | 0.537 / 0.473 | 0.341 / 0.310 | 0.834 / 0.712 | transistors, vco deck | missed at ss, out of reach |
+| logic bench: failures, cases | 0, >= 8 | 0, 35 | | | RTL in Icarus around the sampled model | met |
+| routed logic: violations, setup and hold slack slow / fast (ns) | 0, >= 0 | 0; +0.108, +0.034 / +0.643, +0.020 | | | routed logic, OpenROAD flow at the slow and fast libraries, 5 % derate | met |
+| logic power at 312.5 MHz, SSC on (mW) | reported | 1.139 | | | routed logic, activity from a gate-level run | |
+| total power, analog and logic (mW) | <= 32 | 4.44 | | | goal, the two rows above | met |
 
 Jitter is worst at ss (1.325 ps, 1.827 ps with excess channel noise), where
 the DTC's start delay is longest (399 ps in the dtc deck at ss 125 C against
-233 ps at ff -40 C) and its ramp's noise with it; the DTC's jitter an edge
-(finding N23) comes after the release.
+233 ps at ff -40 C) and its ramp's noise with it. The DTC's jitter an edge
+(finding N23, 4.4 to 5.7 ps) is the largest open item after the release.
 
 The loop's four rows are met at every corner. At ff the all-transistor decks
 put a PWL corner every picosecond over the 60 to 200 ps after each reference
-rise, so no 2 ps step straddles the sampler's clock or data edge, whose sense
-amplifier's nodes hold under a femtocoulomb; they then run through at a
-charge tolerance of 1e-15 C (`doc/notes/loop-ff-sampler-clock.md`). The
-settling run ends with the 80-cycle window that the model is compared over
-and judges lock on its last 16 cycles, 65 to 80.
+rise, so no step straddles the sampler's clock or data edge, and they run at
+the default charge tolerance (`doc/notes/loop-ff-sampler-clock.md`,
+`doc/notes/ci-cut-ff-charge-tolerance.md`). The settling run ends with the
+80-cycle window that the model is compared over and judges lock on its last
+16 cycles, 65 to 80.
 
-The fixed header's filtered gate line has its leakage off the megaohm path
-(1.04 MOhm on 240 pF with a `fast` charger): it moves 1.33, 2.95 and 0.56 mV
-at tt, ss and ff between `fast` high and low (row `bias_line_shift`), and
-every deck that runs the tuning path runs it with `fast` low and real loads:
-`clk` into the divider's and obuf's input stages, `divd` into the sampler and
-the PFD's divd inverters, the DTC on the bias block's `ib_dtc`. The wire-load
-bench runs in that state too. The hold-tap counts run 1792 cycles, so the
-calibrated gain stays within 5 % of the design whatever the counts' phases,
-and the model judges the bandwidth at the worse of the two extreme draws.
-The trim servo has one rule in the RTL and the model.
+The logic goes through the kit's stock OpenROAD-flow-scripts on ASAP7 by one
+script (`flow/run`): synthesis through Yosys's `read_slang`, REF at 3.2 ns
+and `div` as its own asynchronous clock at 1.33 ns, repair at the slow and
+fast libraries, a 5 % on-chip derate, and timing at each corner with one
+corner's libraries loaded. It needs SLVT cells for the DTC code's
+half-cycle path (`doc/notes/flow-first-run.md`).
 
-Missed, and listed in `signoff/pending`: the PFD reset pulse at ss, the span
-of all 64 band settings at ss (0.310 GHz against 0.45, settings no search
-chooses), and CI's aim of 240 core-minutes.
+Four planted faults, each a patch in `tests/faults/`, are caught in every
+sign-off run: R1 of the loop filter a decade low (`loop_bandwidth` 1.88 MHz,
+phase margin 8.6 to 15.4 deg), the bias start-up's sense gate on the wrong
+node (`bias_start` 0 at every corner), the LMS sign pipeline one cycle late
+(14 logic cases fail) and the SDC's late derate written as 1.005
+(`flow_derate` 0.5 %).
+
+Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
+span of all 64 band settings at ss, each out of reach after three recorded
+attempts (`doc/notes/pfd-reset-out-of-reach.md`,
+`doc/notes/band-span-tuning-share.md`), and CI's time budget.
 
 ### CI time
 
 | bench | wall (min) at tt, ss, ff | core-minutes |
 |---|---|---|
-| loop | 24.9, 23.1, 35.3 | 33.9, 32.5, 53.5 |
-| duty | 17.1, 14.6, 16.8 | 9.7, 8.4, 11.0 |
-| model | 10.7, 10.0, 10.5 | 11.4, 10.6, 11.2 |
-| vco, six runs | 4.5 to 7.8 each | at most the wall time |
-| dtc, six runs | 4.3 to 7.4 each | at most the wall time |
-| wl2 | 4.9, 6.1, 3.9 | 6.3, 8.3, 5.2 |
-| div, cp, cp_pulse, sampler | 2.1 to 4.6 each | at most the wall time |
-| logic | 3.7 | 4.7 |
+| loop | 31.1, 29.8, 32.0 | 33.0, 32.4, 39.7 |
+| duty | 18.1, 19.5, 13.3 | 6.5, 7.4, 8.1 |
+| model | 16.6, 16.0, 16.8 | 11.3, 10.5, 11.1 |
+| vco, six runs | 3.6 to 6.6 each | at most the wall time |
+| dtc, six runs | 4.1 to 7.3 each | at most the wall time |
+| wl2 | 3.6, 4.5, 3.0 | 5.1, 6.2, 4.3 |
+| div, cp, cp_pulse, sampler | 1.8 to 4.5 each | at most the wall time |
+| logic | 4.2 | 6.2 |
+| flow, two threads | 19.1 | 28.0 |
 
-These come from the check run of 13ec6b4 (`benches/run_times.py` on its run
-folders), at a load of 12 to 14 on eight cores for its first 35 minutes.
-`.ci/run` took 39.1 minutes and 296 core-minutes, inside the 45-minute budget
-and 56 core-minutes over the aim of 240 (`ci-time`, `doc/notes/ci-time.md`).
-Every bench ended within half its `minutes`. The loop bench at ff is the
-longest path, and the loop bench takes 120 of the core-minutes.
+These come from the check run of d168b26 (`benches/run_times.py` on its run
+folders), at a load of 12 to 16 on eight cores. `.ci/run` took 69.2 minutes
+and 338 core-minutes: 51.7 minutes for the spec check, whose flow bench
+starts last, at minute 33, and 16.5 for the faults check, which reruns the
+flow and the model bench at tt. Our own flow run and the release run shared
+the machine for part of it. The flow now runs at six threads, 10.2 minutes
+and 31.5 core-minutes alone, which puts an unshared run at about 55 minutes,
+over the 45-minute budget (`ci-time`, `doc/notes/ci-time.md`). Every bench
+ended within half its `minutes`.
 
-Phase noise by source at ss, the worst corner for jitter, drawn from the
-loop and profiles of the model bench at ss in the check run of 3c50931
-(`python3 benches/plot_phase_noise.py`):
+Phase noise by source at ss, the worst corner for jitter, from the model
+bench at ss in the check run of 13ec6b4 (`make sheet`,
+`benches/plot_all.py`):
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-Tuning curves at tt (vco deck, commit 75a8904):
+Tuning curves at tt (vco deck, check run of 13ec6b4); those at ss and ff,
+the lock transients and the cold start are in the datasheet:
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
+
+The logic as routed by the stock OpenROAD flow (the flow bench at 10aca53; the run at six threads gave the same figures):
+
+![routed logic](doc/plots/logic_routed.png)
 
 ## Set-up and use
 
 The project needs, on PATH: `signoff` (the sign-off command, which judges every
 figure against the locked limits), ngspice 45 with its XSPICE code models and
-Icarus Verilog's `ivlng` co-simulation library, Icarus Verilog 13, Yosys, and
-the ASAP7 kit under `$PDK_ROOT`. Both commands below install the pinned
-Python packages of `requirements.txt` into the project's own environment
-(`build/venv`, made with the machine's `python3 -m venv`), so a system Python
-that refuses pip is never touched. The linear loop is cross-checked against
-`fracpll` (pinned in `requirements.txt`), an independent charge-pump PLL
-package, on the model bench's own loop and phase-noise profile at each corner
-(rows `xcheck_margin`, `xcheck_crossover` and `xcheck_jitter`) and in
-`tests/test_model_crosscheck.py`.
+Icarus Verilog's `ivlng` co-simulation library, Icarus Verilog 13, Yosys with
+its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (platform asap7), and the ASAP7 kit under `$PDK_ROOT`; KLayout's
+Python module (in `$PYTHON_EXE`) draws the routed logic. Both commands below
+install the pinned Python packages of `requirements.txt` into the project's
+own environment (`build/venv`, made with the machine's `python3 -m venv`), so a
+system Python that refuses pip is never touched. The linear loop is
+cross-checked against `fracpll` (pinned in `requirements.txt`), an independent
+charge-pump PLL package, on the model bench's own loop and phase-noise profile
+at each corner (rows `xcheck_margin`, `xcheck_crossover` and `xcheck_jitter`)
+and in `tests/test_model_crosscheck.py`.
 
-The main job, the model bench at the typical corner through `signoff` (block
-decks, the noise bench, the sampled model and a cold start through the RTL),
-then the phase noise by source as `doc/plots/phase_noise_tt.png`, in about
-10 minutes:
+The main job runs the block decks and the model bench at the typical corner
+through `signoff sim`, two at a time, then writes the datasheet's table for
+that corner and its plots into `build/datasheet/` (27.9 minutes and 39 core-minutes at tt at 8cc6959, with the machine at a load of 7 to 15):
 
-    make model
+    make main
 
 The tests and the whole sign-off (what `.ci/run` runs):
 
@@ -162,17 +181,19 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stay
 in `signoff/pending`, a clean run ends `SIGNOFF OPEN`, and the list is printed
 after it.
 
-The closed loop on transistors at one corner stays a target of its own
-(`make loop`): 14.5 minutes and 32.5 core-minutes at tt with the machine at a
-load of 2 to 5 (signoff sim of b77b70a), and 24.9 minutes in the check run of
-13ec6b4 at a load of 12 to 14, its settling run and its paired
-all-transistor runs side by side (`doc/notes/loop-run-time.md`).
-
-Each block's shortest bench at the crossed corners (slow and cold, fast and
-hot at the slow supply, the passives at one extreme against the transistors
-at the other) is a target of its own, outside CI:
-
-    make crossings
+`make sheet RUN=build/signoff/dtcpll DESCRIPTION="..."` rewrites the
+datasheet's generated tables and `doc/plots` from a whole sign-off run. Longer
+runs are targets of their own, outside CI, with their results recorded in
+`doc/notes/`:
+- `make loop CORNER=tt`: the closed loop on transistors at one corner
+  (16.0 minutes and 34.1 core-minutes at tt in `signoff sim` at 934d719 with the machine at a load of 5 to 18, and 31.1 minutes in the check run of d168b26).
+- `make flow`: the logic through the OpenROAD flow alone, and `make
+  flow-plot` for its picture (10.2 minutes and 31.5 core-minutes at six threads, `signoff sim` at 729e60a).
+- `make lms-transistor`: the loop bench's ten transistor cycles with the DTC
+  gain preset 20 % high and low (11.9 minutes and 20.6 core-minutes at tt, f45e7e7, `doc/notes/review-r2-transistor-run.md`).
+- `make crossings`: each block's shortest bench at the crossed corners (slow
+  and cold, fast and hot at the slow supply, the passives at one extreme
+  against the transistors at the other).
 
 ## Layout of the repository
 
@@ -181,7 +202,8 @@ at the other) is a target of its own, outside CI:
 | `blocks/` | one subcircuit a file, with the reason for each device's size beside it |
 | `benches/` | ngspice decks of the blocks (with the pulsed pump behind the PFD, `cp_pulse.sp`); the model bench (`model_bench.py`), the noise bench (`noise.py`), the loop bench (`loop.py`), the logic bench (`logic.py`), the duty bench (`duty.py`), the wire-load bench (`wl2.py`) and the crossings run (`crossings.py`) |
 | `rtl/`, `tb/` | the logic, its cocotb cases around the sampled plant, and the Verilog of the loop benches |
+| `flow/` | the logic's OpenROAD-flow-scripts configuration, its SDC, the script that runs the stock flow and reads its reports, and the activity bench for its power |
 | `model/` | the linear loop, the sampled plant and model, noise integration, filter sizing |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | review table (`design_review.rst`), logic notes, design notes, plots |
-| `tests/` | pytest for the measurement code, the model, the noise integration and the logic |
+| `tests/` | pytest for the measurement code, the model, the noise integration and the logic; `tests/faults/` holds the four planted faults, each a patch |
