@@ -498,8 +498,17 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        67), the duty bench's single band walk and vctrl search (29 against
        61), the block decks' runs stopped soon after their last edge.
        ``benches/run_times.py`` and its tests give each bench's wall time
-       and core-minutes. Open: the aim of 240 core-minutes, missed by 56
-       (``ci-time``).
+       and core-minutes. The third round: the loop's ff decks and the duty
+       decks at the default charge tolerance, the oscillator decks at
+       1.5 ps, the loop fits stopped past their last rise
+       (``doc/notes/ci-cut-plan.md``). The check run of d168b26, the first
+       with the flow bench and the four faults, took 69.2 minutes and 338
+       core-minutes with other runs sharing the machine; the loop's three
+       corners end within 32 minutes, and the flow, started last in the
+       locked order, and its fault set the end. Open: the budget of 45
+       minutes and the aim of 240 core-minutes (``ci-time``, about 55
+       minutes and 340 core-minutes unshared with the flow at six
+       threads).
    * - N26
      - The fracpll cross-check ran on made-up loops, and the README named the
        wrong worst corner.
