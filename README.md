@@ -110,7 +110,11 @@ node (`bias_start` 0 at every corner), the LMS sign pipeline one cycle late
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
 span of all 64 band settings at ss, each out of reach after three recorded
 attempts (`doc/notes/pfd-reset-out-of-reach.md`,
-`doc/notes/band-span-tuning-share.md`), and CI's time budget.
+`doc/notes/band-span-tuning-share.md`), and CI's time budget. The release
+run, `signoff run signoff/dtcpll.toml --release` on 38b19fb, ended `SIGNOFF
+OPEN` with only those two rows open, each standing on its three attempts
+(`doc/notes/release-run.md`). Nothing is signed off until a run ends
+`SIGNOFF PASS`.
 
 ### CI time
 
@@ -131,10 +135,11 @@ folders), at a load of 12 to 16 on eight cores. `.ci/run` took 69.2 minutes
 and 338 core-minutes: 51.7 minutes for the spec check, whose flow bench
 starts last, at minute 33, and 16.5 for the faults check, which reruns the
 flow and the model bench at tt. Our own flow run and the release run shared
-the machine for part of it. The flow now runs at six threads, 10.2 minutes
-and 31.5 core-minutes alone, which puts an unshared run at about 55 minutes,
-over the 45-minute budget (`ci-time`, `doc/notes/ci-time.md`). Every bench
-ended within half its `minutes`.
+the machine for part of it. The flow now runs at six threads: in the
+release run of 38b19fb it started at minute 29 and took 14.3 minutes, the
+spec check 43.3 and the faults check 10.9, 55 minutes in all with a shared
+start. That is over the 45-minute budget (`ci-time`, `doc/notes/ci-time.md`).
+Every bench ended within half its `minutes`.
 
 Phase noise by source at ss, the worst corner for jitter, from the model
 bench at ss in the check run of 13ec6b4 (`make sheet`,
