@@ -174,3 +174,8 @@ Without the flow the benches hold about 290 core-minutes, at least 36
 minutes on eight cores, and the faults check adds about 10 whatever the
 order, so the budget of 45 needs about 60 core-minutes out of the benches
 beyond the cuts already made.
+
+The release run of 38b19fb, with the flow at six threads and the check run's
+faults check sharing its first 20 minutes, took 55 minutes: the spec check
+43.3 (the loop's corners 25.8 to 28.5, the flow 14.3 from minute 29) and the
+faults check 10.9 (`release-run.md`).
