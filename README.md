@@ -139,7 +139,8 @@ the machine for part of it. The flow now runs at six threads: in the
 release run of 38b19fb it started at minute 29 and took 14.3 minutes, the
 spec check 43.3 and the faults check 10.9, 55 minutes in all with a shared
 start. That is over the 45-minute budget (`ci-time`, `doc/notes/ci-time.md`).
-Every bench ended within half its `minutes`.
+Every bench ended within half its `minutes` but the model bench, 16.8 of 32
+at ff in the check run, whose `minutes` is now 40.
 
 Phase noise by source at ss, the worst corner for jitter, from the model
 bench at ss in the check run of 13ec6b4 (`make sheet`,
