@@ -138,7 +138,12 @@ flow and the model bench at tt. Our own flow run and the release run shared
 the machine for part of it. The flow now runs at six threads: in the
 release run of 38b19fb it started at minute 29 and took 14.3 minutes, the
 spec check 43.3 and the faults check 10.9, 55 minutes in all with a shared
-start. That is over the 45-minute budget (`ci-time`, `doc/notes/ci-time.md`).
+start. A last `.ci/run` on a clean clone of dc43f50 with an empty HOME, with nothing
+else on the machine, took 57.3 minutes and 398 core-minutes and ended
+`SIGNOFF OPEN` with the same two rows open: 44.7 minutes for the spec check
+(the loop 27.8 to 30.4 minutes a corner, the flow 14.3 from minute 30.4) and
+11.5 for the faults. That is over the 45-minute budget (`ci-time`,
+`doc/notes/ci-time.md`).
 Every bench ended within half its `minutes` but the model bench, 16.8 of 32
 at ff in the check run, whose `minutes` is now 40.
 

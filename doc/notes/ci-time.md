@@ -179,3 +179,11 @@ The release run of 38b19fb, with the flow at six threads and the check run's
 faults check sharing its first 20 minutes, took 55 minutes: the spec check
 43.3 (the loop's corners 25.8 to 28.5, the flow 14.3 from minute 29) and the
 faults check 10.9 (`release-run.md`).
+
+The last `.ci/run`, on a clean clone of dc43f50 with an empty HOME and
+nothing else on the machine, took 57.3 minutes and 398 core-minutes and
+ended `SIGNOFF OPEN`: the spec check 44.7 minutes (loop 29.3, 27.8 and 30.4
+minutes and 39.2, 38.6 and 46.8 core-minutes at tt, ss and ff; the flow 14.3
+minutes and 37.2 core-minutes from minute 30.4) and the faults check 11.5.
+CI's load stood at 12 to 14, which raises every bench's CPU time over its
+time alone.
