@@ -185,5 +185,5 @@ nothing else on the machine, took 57.3 minutes and 398 core-minutes and
 ended `SIGNOFF OPEN`: the spec check 44.7 minutes (loop 29.3, 27.8 and 30.4
 minutes and 39.2, 38.6 and 46.8 core-minutes at tt, ss and ff; the flow 14.3
 minutes and 37.2 core-minutes from minute 30.4) and the faults check 11.5.
-CI's load stood at 12 to 14, which raises every bench's CPU time over its
+CI's load stood at 10 to 14, which raises every bench's CPU time over its
 time alone.
