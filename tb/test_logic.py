@@ -249,6 +249,21 @@ async def lms(dut, fraction, delay_ns, jitter):
     assert abs(error) <= limit, f"g against {target:.2f}: {error:.2f} %, limit {limit} %"
 
 
+async def ssc_periods(h, params, writes):
+    """Cold start (or the bypass writes), then three SSC periods: the lock time, the gain in each cycle
+    over ideal, the ideal at the SSC centre, the worst departure from it, whether lol rose, and the trims."""
+    trace = []
+    waited = await cold_start(h, writes)
+    assert waited is not None, f"no lock, state {h.state()}"
+    lock_us = h.time_us()
+    h.watch.append(track_gain(trace))
+    await h.cycles(3 * SSC_PERIOD)
+    gains = np.array([row[0] for row in trace]) / GAIN_ONE
+    centre = ideal_gain(params, 0.6 - 0.064)
+    return (lock_us, gains, centre, worst_gain_pct(gains.tolist(), centre), any(row[2] for row in trace),
+            [row[3] for row in trace])
+
+
 # SSC
 @cocotb.test()
 @cocotb.parametrize(offset_ps=[15.0, -15.0], jitter=[False, True])
@@ -258,16 +273,8 @@ async def ssc_low_gain(dut, offset_ps, jitter):
     skipped."""
     params = plants.changed(plants.low_gain(TYPICAL, offset_ps * 1e-12), noise=jitter)
     h = Harness(dut, params, seed=4)
-    trace = []
-    waited = await cold_start(h, bypass_writes(params, 0.6, ssc=True) if jitter else ())
-    assert waited is not None, f"no lock, state {h.state()}"
-    h.watch.append(track_gain(trace))
-    await h.cycles(3 * SSC_PERIOD)
-    gains = np.array([row[0] for row in trace]) / GAIN_ONE
-    centre = ideal_gain(params, 0.6 - 0.064)
-    worst = worst_gain_pct(gains.tolist(), centre)
-    lol = any(row[2] for row in trace)
-    trims = [row[3] for row in trace]
+    _, gains, centre, worst, lol, trims = await ssc_periods(
+        h, params, bypass_writes(params, 0.6, ssc=True) if jitter else ())
     dut._log.info("offset %+.0f ps, jitter %s: g %.2f to %.2f (ideal at the centre %.2f), worst %.2f %%, trim %d to %d, lol %d",
                   offset_ps, jitter, gains.min(), gains.max(), centre, worst, min(trims), max(trims), lol)
     assert not lol, "lol rose under SSC"
@@ -297,18 +304,7 @@ async def ssc_corner(dut, offset_ps, jitter):
         low = calibration.calibrate(params, range_code, band, calibration.read_table(), "low")
         writes = [(address, low if address == ICP else data)
                   for address, data in bypass_writes(params, 0.6, ssc=True)]
-    trace = []
-    waited = await cold_start(h, writes)
-    assert waited is not None, f"no lock, state {h.state()}"
-    lock_us = h.time_us()
-    h.watch.append(track_gain(trace))
-    await h.cycles(3 * SSC_PERIOD)
-
-    gains = np.array([row[0] for row in trace]) / GAIN_ONE
-    centre = ideal_gain(params, 0.6 - 0.064)
-    worst = worst_gain_pct(gains.tolist(), centre)
-    lol = any(row[2] for row in trace)
-    trims = [row[3] for row in trace]
+    lock_us, gains, centre, worst, lol, trims = await ssc_periods(h, params, writes)
     name = f"ssc_{corner.corner}_{'plus' if offset_ps > 0 else 'minus'}{abs(offset_ps):.0f}" \
            f"_{'jitter' if jitter else 'quiet'}"
     if not jitter:
