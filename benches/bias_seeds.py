@@ -20,9 +20,9 @@ from spice import BenchError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PUMP = ROOT / "blocks" / "cp.sp"
 SEEDS = range(1, 33)
-# signoff runs a corner's two temperature ends side by side, so
-# BIAS_SEEDS_WORKERS=1 holds a corner to two ngspice runs
-WORKERS = int(os.environ.get("BIAS_SEEDS_WORKERS", "2"))
+# signoff runs a corner's two temperature ends side by side, so one
+# worker each holds a corner to two ngspice runs
+WORKERS = int(os.environ.get("BIAS_SEEDS_WORKERS", "1"))
 WINDOW_MARGIN_V = 0.20
 FAST_SETTING = (3, 0)     # range, band
 SLOW_SETTING = (0, 15)

@@ -107,6 +107,13 @@ node (`bias_start` 0 at every corner), the LMS sign pipeline one cycle late
 (14 logic cases fail) and the SDC's late derate written as 1.005
 (`flow_derate` 0.5 %).
 
+The bias block's own mismatch is judged by the `bias_seeds` bench: 32 fixed
+seeds of 10 mV on every bias device, the ring's fastest and slowest settings
+and the DTC at codes 0 and 255 on the seeds whose outputs sit furthest out.
+On the present bias block its four rows are missed at most corners (the
+fixed header line moves 48 to 51 mV sigma and ib_dtc 31 to 45 %), and they
+stand in `signoff/pending` with their figures.
+
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
 span of all 64 band settings at ss, each out of reach after three recorded
 attempts (`doc/notes/pfd-reset-out-of-reach.md`,
