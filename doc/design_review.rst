@@ -519,6 +519,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        0.080, 0.060 and 0.125 deg and 1.46, 1.50 and 1.57 % on rj at tt, ss
        and ff (check run of 13ec6b4); ``tests/test_model_crosscheck.py`` on
        the cases in ``tests/cases/`` (model bench at a74957c and c152d47).
+   * - N28
+     - The bias block's per-device mismatch moves the header line about
+       50 mV sigma and ib_dtc 31 to 45 %.
+     - high
+     - Open: a drafted mend is not landed
+       (``doc/notes/bias-line-mismatch.md``).
+     - ``bias_seeds`` rows, pending.
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's
        state-dependent load moves the output edges with the fractional

@@ -112,7 +112,10 @@ seeds of 10 mV on every bias device, the ring's fastest and slowest settings
 and the DTC at codes 0 and 255 on the seeds whose outputs sit furthest out.
 On the present bias block its four rows are missed at most corners (the
 fixed header line moves 48 to 51 mV sigma and ib_dtc 31 to 45 %), and they
-stand in `signoff/pending` with their figures.
+stand in `signoff/pending` with their figures. A mend that brings the line
+to 4.4 to 7.0 mV sigma and ib_dtc to 4.4 to 6.5 % is drafted but not landed,
+because the DTC deck loses its operating point with it at ff -40 C
+(`doc/notes/bias-line-mismatch.md`).
 
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
 span of all 64 band settings at ss, each out of reach after three recorded
@@ -145,11 +148,17 @@ flow and the model bench at tt. Our own flow run and the release run shared
 the machine for part of it. The flow now runs at six threads: in the
 release run of 38b19fb it started at minute 29 and took 14.3 minutes, the
 spec check 43.3 and the faults check 10.9, 55 minutes in all with a shared
-start. A last `.ci/run` on a clean clone of dc43f50 with an empty HOME, with nothing
+start. A `.ci/run` on a clean clone of dc43f50 with an empty HOME, with nothing
 else on the machine, took 57.3 minutes and 398 core-minutes and ended
 `SIGNOFF OPEN` with the same two rows open: 44.7 minutes for the spec check
 (the loop 27.8 to 30.4 minutes a corner, the flow 14.3 from minute 30.4) and
-11.5 for the faults. That is over the 45-minute budget (`ci-time`,
+11.5 for the faults. The last, on a clean clone of b85eee8 with the
+`bias_seeds` bench added (six runs of 1.7 to 2.2 minutes and 1.4 to 1.5
+core-minutes each), took 66.1 minutes and 457 core-minutes and ended
+`SIGNOFF OPEN` with those two rows and the four `bias_seeds` rows open:
+52.3 minutes for the spec check (the loop 34.3 to 36.8 minutes a corner and
+46 to 57 core-minutes, the flow 15.5 from minute 36.8) and 12.4 for the
+faults. That is over the 45-minute budget (`ci-time`,
 `doc/notes/ci-time.md`).
 Every bench ended within half its `minutes` but the model bench, 16.8 of 32
 at ff in the check run, whose `minutes` is now 40.

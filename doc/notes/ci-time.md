@@ -180,10 +180,19 @@ faults check sharing its first 20 minutes, took 55 minutes: the spec check
 43.3 (the loop's corners 25.8 to 28.5, the flow 14.3 from minute 29) and the
 faults check 10.9 (`release-run.md`).
 
-The last `.ci/run`, on a clean clone of dc43f50 with an empty HOME and
+The `.ci/run` on a clean clone of dc43f50 with an empty HOME and
 nothing else on the machine, took 57.3 minutes and 398 core-minutes and
 ended `SIGNOFF OPEN`: the spec check 44.7 minutes (loop 29.3, 27.8 and 30.4
 minutes and 39.2, 38.6 and 46.8 core-minutes at tt, ss and ff; the flow 14.3
 minutes and 37.2 core-minutes from minute 30.4) and the faults check 11.5.
 CI's load stood at 10 to 14, which raises every bench's CPU time over its
 time alone.
+
+The run of b85eee8, on a clean clone with an empty HOME, added the
+`bias_seeds` bench (six runs of 1.7 to 2.2 minutes, 8.7 core-minutes in all)
+and took 66.1 minutes and 457 core-minutes: the spec check 52.3 minutes (loop
+35.8, 34.3 and 36.8 minutes and 46.9, 46.1 and 56.6 core-minutes at tt, ss and
+ff; the flow 15.5 minutes and 37.8 core-minutes from minute 36.8) and the
+faults check 12.4. The loop's decks did not change, yet its corners took 7 to 10
+core-minutes more each than in the run of dc43f50, at a load of 10 to 14.
+Most of the rise is outside the new bench, and its cause was not traced.
