@@ -69,12 +69,7 @@ class MeasureError(BenchError):
     pass
 
 
-PRINT_LOCK = threading.Lock()
-
-
-def report(name, value, form=".4f"):
-    with PRINT_LOCK:
-        print(f"{name} = {value:{form}}", flush=True)
+report = duty.report
 
 
 # EDGES
@@ -465,7 +460,7 @@ class Bench:
         t0, late = readings[0]
         span = span_ps(readings[0], readings[-1])
         if any(late for _, late in readings):
-            with PRINT_LOCK:
+            with duty.PRINT_LOCK:
                 print(f"{self.name(seed)}: a DTC code gives no divd edge in its own cycle", flush=True)
         report(f"dtc_{self.name(seed)}_t0_ps", t0, ".2f")
         report(f"dtc_{self.name(seed)}_span_ps", span, ".2f")
