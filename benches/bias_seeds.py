@@ -367,7 +367,9 @@ Xpfd_input divd vdd 0 pfd_input
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 .ic v(xsampler.q)=0 v(xsampler.qb)={{vdd}}
 {initial_lines(bias_values)}
-.options method=trap rshunt=1e12
+* noopiter: from plain Newton, code 255's operating point at tt 125 C on seed
+* 21 ended with megaamperes in the DTC's supply, and its run stopped at once
+.options method=trap rshunt=1e12 noopiter
 
 .control
 save v(div) v(divd)

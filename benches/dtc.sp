@@ -64,8 +64,13 @@ Cdivd_clock divd_clock vss {cwire*wl}
 .ic v(xsampler.q)=0 v(xsampler.qb)={vdd}
 
 * rshunt gives every node 1 TOhm to ground, 0.7 pA at most, against the
-* singular starts that the models' floating thermal nodes cause
-.options method=trap rshunt=1e12
+* singular starts that the models' floating thermal nodes cause. The shunt
+* does not reach the models' internal thermal nodes, and an operating point
+* can still end in NaN at some code: with the bias block of unit devices
+* one code of 256 did so at ff -40 C, at ss -40 C or at tt -40 C under other
+* settings. noopiter (gmin stepping from the start) with vntol at 10 uV,
+* 0.02 ps on the ramp, ran every end clean (doc/notes/bias-line-mismatch.md).
+.options method=trap rshunt=1e12 noopiter vntol=1e-5
 
 .control
 set noaskquit

@@ -70,7 +70,10 @@ Ccontrol control vss {cwire}
 * The ring's supply is left at its own DC level. Held at vdd, it stopped a run on
 * a time step too small 5 fs after the start.
 .ic v(xring.node1)=0 v(xring.node2)={vdd} v(osc)=0
-.options method=trap
+* Each setting's operating point starts from gmin stepping (noopiter): from
+* the last run's state plain Newton once ended with obuf's input stage at
+* -6e18 V at ss 125 C, and that run stopped 5 fs in.
+.options method=trap noopiter
 
 .control
 set noaskquit

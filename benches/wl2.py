@@ -92,7 +92,9 @@ Xobuf_input clk vdd 0 obuf_input wl={wl}
 {loads}
 
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0
-.options method=trap
+* noopiter as in the vco deck: a setting's operating point from plain Newton
+* ended far off the circuit's states at ss 125 C, and its run stopped 5 fs in
+.options method=trap noopiter
 
 .control
 set noaskquit
@@ -262,7 +264,8 @@ Xpfd_input divd vdd 0 pfd_input wl={wl}
 
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 .ic v(xsampler.q)=0 v(xsampler.qb)={{vdd}}
-.options method=trap rshunt=1e12
+* the dtc deck's options, against an operating point that ends in NaN at some code
+.options method=trap rshunt=1e12 noopiter vntol=1e-5
 
 .control
 set noaskquit

@@ -8,7 +8,7 @@
 * Each segment is switched in its drain, where the header's output resistance
 * swamps the switch's own noise. A switch in the gate line would put its
 * channel noise straight onto the header's gate.
-Nfixed supply ihdr_fixed vdd vdd pmos_slvt nfin=600 l=42n              $ 75 x the unit diode in the bias, 3.75 mA
+Nfixed supply ihdr_fixed vdd vdd pmos_slvt nfin=600 l=42n              $ 75 x the unit diode in the bias, 3.5 mA
 Nfixed_range0 fixed_drain0 ihdr_fixed vdd vdd pmos_slvt nfin=200 l=42n $ a third of Nfixed
 Nfixed_range1 fixed_drain1 ihdr_fixed vdd vdd pmos_slvt nfin=400 l=42n $ 2 x Nfixed_range0
 Ntune supply ihdr_tune vdd vdd pmos_slvt nfin=120 l=42n                $ 1 x the vtoi tuning diode
