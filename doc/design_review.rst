@@ -520,12 +520,12 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        and ff (check run of 13ec6b4); ``tests/test_model_crosscheck.py`` on
        the cases in ``tests/cases/`` (model bench at a74957c and c152d47).
    * - N28
-     - The bias block's per-device mismatch moves the header line about
-       50 mV sigma and ib_dtc 31 to 45 %.
+     - Bias mismatch moves the header line 50 mV sigma, ib_dtc 31 to 45 %.
      - high
-     - Open: a drafted mend is not landed
-       (``doc/notes/bias-line-mismatch.md``).
-     - ``bias_seeds`` rows, pending.
+     - Unit devices; header diode in the reference branch; no PTAT
+       difference (``doc/notes/bias-line-mismatch.md``).
+     - ``bias_seeds`` met: 5.1 to 7.7 mV, 4.8 to 5.9 % (check run of
+       41396ef).
    * - L1
      - Restore drives the TSPC and obuf from one node, so the divider's
        state-dependent load moves the output edges with the fractional

@@ -40,8 +40,8 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from the check run of commit d168b26: `.ci/run` on a
-clean clone with an empty HOME, 22 December 2026. pytest passed (741, with 6
+The figures below come from the check run of commit 41396ef: `.ci/run` on a
+clean clone with an empty HOME, 23 December 2026. pytest passed (773, with 6
 listed misses), and `signoff run` ended `SIGNOFF OPEN` with every failed
 item in `signoff/pending`. Every circuit figure is from transistors on the
 schematic, since nothing is drawn on ASAP7. Model figures come from the sampled and linear model, with
@@ -53,37 +53,39 @@ figure's source.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.221 / 4.177 | 2.799 / 2.789 | 6.494 / 6.317 | transistors, vco deck with `fast` low | met |
-| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.64 / 11.95 | 9.792 / 8.657 | 18.67 / 16.15 | transistors, vco deck | met, 8.2 % over at ss 125 C |
-| least band overlap (%), -40 / 125 C | >= 30 | 51.3 / 48.0 | 42.7 / 39.0 | 59.5 / 57.0 | transistors, vco deck | met |
-| the same three with wire loads doubled | as above | 4.220, 11.93, 48.2 | 2.798, 8.640, 39.2 | 6.492, 16.12, 57.1 | transistors, wl2 bench, worst end | met |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 1.080 | 1.325 | 0.858 | model, from `.noise` and impulse sensitivity | met |
-| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.474 | 1.827 | 1.166 | model | met |
-| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.04 | -48.21 | -51.69 | model | met |
-| phase margin, worst pairing and draw (deg) | >= 55 | 67.61 | 66.30 | 64.62 | model | met |
-| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.180 | | | model | met |
+| lowest band frequency (GHz), -40 / 125 C | <= 7.0 | 4.000 / 4.290 | 2.729 / 2.926 | 6.028 / 6.381 | transistors, vco deck with `fast` low | met |
+| highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.20 / 12.13 | 9.641 / 8.892 | 17.86 / 16.24 | transistors, vco deck | met, 11.2 % over at ss 125 C |
+| least band overlap (%), -40 / 125 C | >= 30 | 54.4 / 45.7 | 44.5 / 34.2 | 63.2 / 56.2 | transistors, vco deck | met |
+| the same three with wire loads doubled | as above | 4.289, 12.11, 46.1 | 2.926, 8.875, 34.5 | 6.379, 16.21, 56.5 | transistors, wl2 bench, worst end | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 0.979 | 1.245 | 0.817 | model, from `.noise` and impulse sensitivity | met |
+| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.303 | 1.672 | 1.087 | model | met |
+| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -50.81 | -48.69 | -52.95 | model | met |
+| phase margin, worst pairing and draw (deg) | >= 55 | 65.96 | 66.99 | 63.74 | model | met |
+| loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.329 | | | model | met |
 | lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.28 / 0.50 | 52.59 / 0.40 | 30.99 / 0.25 | model, worst of 8 seeds after | |
-| DTC span (ps), -40 / 125 C | >= 160 | 308.5 / 310.3 | 440.2 / 443.5 | 201.1 / 202.2 | transistors, dtc deck on the bias block's `ib_dtc` | met |
-| DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.23 / 0.07 | 0.43 / 0.40 | 0.003 / 0.08 | transistors, dtc deck | met |
-| DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.5 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
+| DTC gain error before / after LMS (%) | reported | 6.43 / 0.36 | 52.61 / 0.28 | 30.95 / 0.19 | model, worst of 8 seeds after | |
+| DTC span (ps), -40 / 125 C | >= 160 | 308.8 / 310.3 | 440.6 / 443.4 | 201.3 / 202.0 | transistors, dtc deck on the bias block's `ib_dtc` | met |
+| DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.20 / 0.12 | 0.36 / 0.49 | 0.01 / 0.05 | transistors, dtc deck | met |
+| DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.6 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
 | output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.36 to 51.35 | 48.94 to 52.27 | transistors, duty bench | met |
+| bias block mismatch, 32 seeds: fastest setting's least / slowest setting's greatest frequency (GHz), worse end | >= 8.0 / <= 7.0 | 11.65 / 4.52 | 8.51 / 3.09 | 15.66 / 6.70 | transistors, bias_seeds bench | met |
+| the same seeds: DTC t0 greatest / span least (ps), worse end | <= 674 / >= 160 | 443 / 308 | 649 / 439 | 291 / 201 | transistors, bias_seeds bench | met |
 | loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1 | transistors, behavioural ring and divider, RTL in d_cosim | met |
-| model agreement over 80 cycles (%) | <= 20 | 7.18 | 8.13 | 7.18 | settling run against the model | met |
+| model agreement over 80 cycles (%) | <= 20 | 7.08 | 8.79 | 7.15 | settling run against the model | met |
 | every cycle's count right, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
 | correction sign, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.99 | 5.14 | transistors, paired runs | met |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.85 | 5.86 | transistors, paired runs | met |
 | PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, out of reach |
-| least span of all 64 settings (GHz), -40 / 125 C | >= 0.45 | 0.537 / 0.473 | 0.341 / 0.310 | 0.834 / 0.712 | transistors, vco deck | missed at ss, out of reach |
+| least span of all 64 settings (GHz), -40 / 125 C | >= 0.45 | 0.551 / 0.464 | 0.345 / 0.299 | 0.868 / 0.706 | transistors, vco deck | missed at ss, out of reach |
 | logic bench: failures, cases | 0, >= 8 | 0, 35 | | | RTL in Icarus around the sampled model | met |
 | routed logic: violations, setup and hold slack slow / fast (ns) | 0, >= 0 | 0; +0.108, +0.034 / +0.643, +0.020 | | | routed logic, OpenROAD flow at the slow and fast libraries, 5 % derate | met |
 | logic power at 312.5 MHz, SSC on (mW) | reported | 1.139 | | | routed logic, activity from a gate-level run | |
 | total power, analog and logic (mW) | <= 32 | 4.44 | | | goal, the two rows above | met |
 
-Jitter is worst at ss (1.325 ps, 1.827 ps with excess channel noise), where
-the DTC's start delay is longest (399 ps in the dtc deck at ss 125 C against
-233 ps at ff -40 C) and its ramp's noise with it. The DTC's jitter an edge
-(finding N23, 4.4 to 5.7 ps) is the largest open item after the release.
+Jitter is worst at ss (1.245 ps, 1.672 ps with excess channel noise), where
+the DTC's start delay is longest (484 ps in the dtc deck at ss -40 C against
+200 ps at ff 125 C) and its ramp's noise with it. The DTC's jitter an edge
+(finding N23, 2.4 to 5.3 ps) is the largest open item after the release.
 
 The loop's four rows are met at every corner. At ff the all-transistor decks
 put a PWL corner every picosecond over the 60 to 200 ps after each reference
@@ -110,12 +112,12 @@ node (`bias_start` 0 at every corner), the LMS sign pipeline one cycle late
 The bias block's own mismatch is judged by the `bias_seeds` bench: 32 fixed
 seeds of 10 mV on every bias device, the ring's fastest and slowest settings
 and the DTC at codes 0 and 255 on the seeds whose outputs sit furthest out.
-On the present bias block its four rows are missed at most corners (the
-fixed header line moves 48 to 51 mV sigma and ib_dtc 31 to 45 %), and they
-stand in `signoff/pending` with their figures. A mend that brings the line
-to 4.4 to 7.0 mV sigma and ib_dtc to 4.4 to 6.5 % is drafted but not landed,
-because the DTC deck loses its operating point with it at ff -40 C
-(`doc/notes/bias-line-mismatch.md`).
+The fixed header's unit diode sits in the block's VDD/R reference branch, and
+every device that sets the header line or `ib_dtc` is a unit instance, so
+the line moves 5.1 to 7.7 mV sigma and `ib_dtc` 4.8 to 5.9 %, and the four
+rows are met at every corner and end (`doc/notes/bias-line-mismatch.md`).
+`ib_uga`, the pump amplifiers' bias, still spreads 24 to 38 % (pending
+`bias-uga-mismatch`).
 
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
 span of all 64 band settings at ss, each out of reach after three recorded
@@ -130,46 +132,33 @@ OPEN` with only those two rows open, each standing on its three attempts
 
 | bench | wall (min) at tt, ss, ff | core-minutes |
 |---|---|---|
-| loop | 31.1, 29.8, 32.0 | 33.0, 32.4, 39.7 |
-| duty | 18.1, 19.5, 13.3 | 6.5, 7.4, 8.1 |
-| model | 16.6, 16.0, 16.8 | 11.3, 10.5, 11.1 |
-| vco, six runs | 3.6 to 6.6 each | at most the wall time |
-| dtc, six runs | 4.1 to 7.3 each | at most the wall time |
-| wl2 | 3.6, 4.5, 3.0 | 5.1, 6.2, 4.3 |
-| div, cp, cp_pulse, sampler | 1.8 to 4.5 each | at most the wall time |
-| logic | 4.2 | 6.2 |
-| flow, two threads | 19.1 | 28.0 |
+| loop | 26.9, 25.9, 27.8 | 36.1, 35.5, 44.3 |
+| duty | 14.3, 14.9, 15.5 | 8.0, 8.4, 9.5 |
+| model | 11.6, 10.9, 11.3 | 12.3, 11.9, 11.8 |
+| vco, six runs | 4.7 to 7.9 each | at most the wall time |
+| dtc, six runs | 4.2 to 6.6 each | at most the wall time |
+| wl2 | 4.1, 5.3, 3.4 | 5.4, 7.0, 4.5 |
+| bias_seeds, six runs | 1.6 to 2.2 each | 1.3 to 1.5 each |
+| div, cp, cp_pulse, sampler | 2.5 to 5.2 each | at most the wall time |
+| logic | 4.8 | 6.5 |
+| flow, six threads | 14.1 | 32.0 |
 
-These come from the check run of d168b26 (`benches/run_times.py` on its run
-folders), at a load of 12 to 16 on eight cores. `.ci/run` took 69.2 minutes
-and 338 core-minutes: 51.7 minutes for the spec check, whose flow bench
-starts last, at minute 33, and 16.5 for the faults check, which reruns the
-flow and the model bench at tt. Our own flow run and the release run shared
-the machine for part of it. The flow now runs at six threads: in the
-release run of 38b19fb it started at minute 29 and took 14.3 minutes, the
-spec check 43.3 and the faults check 10.9, 55 minutes in all with a shared
-start. A `.ci/run` on a clean clone of dc43f50 with an empty HOME, with nothing
-else on the machine, took 57.3 minutes and 398 core-minutes and ended
-`SIGNOFF OPEN` with the same two rows open: 44.7 minutes for the spec check
-(the loop 27.8 to 30.4 minutes a corner, the flow 14.3 from minute 30.4) and
-11.5 for the faults. The last, on a clean clone of b85eee8 with the
-`bias_seeds` bench added (six runs of 1.7 to 2.2 minutes and 1.4 to 1.5
-core-minutes each), took 66.1 minutes and 457 core-minutes and ended
-`SIGNOFF OPEN` with those two rows and the four `bias_seeds` rows open:
-52.3 minutes for the spec check (the loop 34.3 to 36.8 minutes a corner and
-46 to 57 core-minutes, the flow 15.5 from minute 36.8) and 12.4 for the
-faults. That is over the 45-minute budget (`ci-time`,
-`doc/notes/ci-time.md`).
-Every bench ended within half its `minutes` but the model bench, 16.8 of 32
-at ff in the check run, whose `minutes` is now 40.
+These come from the check run of 41396ef (`benches/run_times.py` on its run
+folders), at a load of up to 14 on eight cores. `.ci/run` took 52.8 minutes
+and 378 core-minutes: 42.8 minutes for the spec check, whose flow bench
+starts last, at minute 28.7, and 9.2 for the faults check, which reruns the
+flow and the model bench at tt. The run before it, on b85eee8, took 66.1
+minutes and 457 core-minutes. Both are over the 45-minute budget and the
+aims of 30 minutes and 240 core-minutes (`ci-time`, `doc/notes/ci-time.md`).
+Every bench ended within half its `minutes`.
 
 Phase noise by source at ss, the worst corner for jitter, from the model
-bench at ss in the check run of 13ec6b4 (`make sheet`,
+bench at ss in the check run of 41396ef (`make sheet`,
 `benches/plot_all.py`):
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-Tuning curves at tt (vco deck, check run of 13ec6b4); those at ss and ff,
+Tuning curves at tt (vco deck, check run of 41396ef); those at ss and ff,
 the lock transients and the cold start are in the datasheet:
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)

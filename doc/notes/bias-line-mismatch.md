@@ -56,8 +56,8 @@ was about 28 mV upward at ss 125 C (range 3, band 0 at VDD - 0.2 V) and only
   filter at 50 MOhm and 5 pF (10 pF settled in 2.43 us at ss). ib_cp is a
   four-unit copy of that branch's diode.
 
-The block has 52 devices where it had 39. In `signoff sim` on the working
-tree before commit (32 seeds, 10 mV): line sigma 5.1 to 7.7 mV (spread 20.7
+The block has 52 devices where it had 39. In the check run of 41396ef (32
+seeds, 10 mV), as in `signoff sim` before it: line sigma 5.1 to 7.7 mV (spread 20.7
 to 29.8 mV), ib_dtc sigma 4.8 to 5.9 % (extremes -17.6 and +9.2 %);
 `bias_seeds_high_edge` 12.45 and 11.65 GHz at tt -40 and 125 C, 9.08 and
 8.51 at ss, 16.92 and 15.66 at ff; `bias_seeds_low_edge` 4.31 and 4.52,
@@ -65,7 +65,12 @@ to 29.8 mV), ib_dtc sigma 4.8 to 5.9 % (extremes -17.6 and +9.2 %);
 -40 C, seed 5); `bias_seeds_dtc_span` at least 200.6 ps. ib_uga, the
 beta multiplier's single-device PTAT output that this change leaves as it
 was, spreads 24 to 38 % sigma over the same seeds (pending
-`bias-uga-mismatch`).
+`bias-uga-mismatch`). The amplifier's systematic offset also moves
+ib_cp off the VDD/R law: 9.78, 7.40 and 13.22 uA at tt, ss and ff against
+9.49, 7.65 and 12.81 before, so I_cp R1 at code 32 now departs from the law
+by -7.2 % at ss and +4.4 % at ff (pending `icp-law-corners`); the
+calibration's code takes it up, and the loop bandwidth at tt is 4.329 MHz
+(4.180 before) against 3.6 to 4.4.
 
 ## Attempt 1 (not landed)
 

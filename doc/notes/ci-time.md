@@ -196,3 +196,16 @@ ff; the flow 15.5 minutes and 37.8 core-minutes from minute 36.8) and the
 faults check 12.4. The loop's decks did not change, yet its corners took 7 to 10
 core-minutes more each than in the run of dc43f50, at a load of 10 to 14.
 Most of the rise is outside the new bench, and its cause was not traced.
+
+The run of 41396ef, on a clean clone with an empty HOME, carried the bias
+block of unit devices and `noopiter` in the vco, dtc, wl2 and `bias_seeds`
+DTC decks (`bias-line-mismatch.md`). It took 52.8 minutes and 378
+core-minutes: the spec check 42.8 minutes (loop 26.9, 25.9 and 27.8 minutes
+and 36.1, 35.5 and 44.3 core-minutes at tt, ss and ff; the flow 14.1 minutes
+and 32.0 core-minutes from minute 28.7) and the faults check 9.2. The vco
+runs took 4.7 to 7.9 minutes each, the dtc runs 4.2 to 6.6, the duty bench
+8.0 to 9.5 core-minutes a corner and `bias_seeds` 8.4 in all. It is under
+the last run's 457 core-minutes but over 333, and still over the 45-minute
+budget and the aims of 30 minutes and 240 core-minutes. Which part of the
+fall from 457 the decks' options made, and which the machine's load, was
+not traced.
