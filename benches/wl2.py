@@ -23,7 +23,7 @@ OSCILLATOR_FIGURES = ("vco.fmin_ghz", "vco.fmax_ghz", "vco.overlap_min_pct")
 DTC_FIGURE = "dtc.range_ps"
 
 
-# DECKS' OWN LOADS
+# DECKS' OWN LOADS AND OPTIONS
 VCO_DECK = Path(__file__).resolve().parent / "vco.sp"
 DTC_DECK = Path(__file__).resolve().parent / "dtc.sp"
 
@@ -47,6 +47,15 @@ def deck_subcircuit(text, name, where):
 def landed_loads(path, names):
     text = path.read_text()
     return "\n".join(deck_subcircuit(text, name, path.name) for name in names)
+
+
+def landed_options(path):
+    """A landed deck's one .options line, so that the copy here solves its
+    operating points with the settings the deck itself was found to need."""
+    lines = re.findall(r"^\.options\b[^\n]*$", path.read_text(), re.M | re.I)
+    if len(lines) != 1:
+        raise BenchError(f"{path.name}: {len(lines)} .options lines where one was expected")
+    return lines[0]
 
 
 # OSCILLATOR DECK
@@ -92,9 +101,7 @@ Xobuf_input clk vdd 0 obuf_input wl={wl}
 {loads}
 
 .ic v(xring.node1)=0 v(xring.node2)={{vdd}} v(osc)=0
-* noopiter as in the vco deck: a setting's operating point from plain Newton
-* ended far off the circuit's states at ss 125 C, and its run stopped 5 fs in
-.options method=trap noopiter
+{options}
 
 .control
 set noaskquit
@@ -264,8 +271,7 @@ Xpfd_input divd vdd 0 pfd_input wl={wl}
 
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 .ic v(xsampler.q)=0 v(xsampler.qb)={{vdd}}
-* the dtc deck's options, against an operating point that ends in NaN at some code
-.options method=trap rshunt=1e12 noopiter vntol=1e-5
+{options}
 
 .control
 set noaskquit
@@ -573,17 +579,18 @@ class Bench:
             self.headers[temp] = path
         return self.headers[temp]
 
-    def run(self, kind, template, wl, temp, may_fail=(), loads=""):
+    def run(self, kind, template, wl, temp, may_fail=(), loads="", options=""):
         folder = self.work / f"{kind}_wl{wl}_{temperature_name(temp)}"
         deck = template.format(wl=wl, temp=f"{temp:g}", header=self.header(temp), netlist=self.netlist,
-                               loads=loads)
+                               loads=loads, options=options)
         return spice.run(folder, deck, may_fail=may_fail)
 
     def oscillator(self, wl, temp):
         names = [f"f_{end}_r{range_code}_b{band}_ghz"
                  for range_code in range(RANGES) for band in range(BANDS) for end in ("low", "high")]
         text = self.run("vco", OSCILLATOR, wl, temp, may_fail=("start_edge", "end_edge"),
-                        loads=landed_loads(VCO_DECK, ("divider_input", "obuf_input")))
+                        loads=landed_loads(VCO_DECK, ("divider_input", "obuf_input")),
+                        options=landed_options(VCO_DECK))
         where = f"oscillator at wl={wl}, {temp:g} C"
         failures = spice.figures(text, ["failures"], where)["failures"]
         if failures != 0:
@@ -591,7 +598,8 @@ class Bench:
         return oscillator_figures(band_edges(spice.figures(text, names, where)))
 
     def dtc(self, wl, temp):
-        text = self.run("dtc", DTC, wl, temp, loads=landed_loads(DTC_DECK, ("pfd_input",)))
+        text = self.run("dtc", DTC, wl, temp, loads=landed_loads(DTC_DECK, ("pfd_input",)),
+                        options=landed_options(DTC_DECK))
         values = spice.figures(text, ["failures", "delay_first_ps", "delay_last_ps"], f"dtc at wl={wl}, {temp:g} C")
         if values["failures"] != 0:
             raise BenchError(f"dtc at wl={wl}, {temp:g} C: {values['failures']:g} measurements failed")

@@ -260,8 +260,9 @@ def test_vco_deck_walks_all_four_window_points_and_prints_every_row():
 
 
 # WL2 DECKS IN THE LOOP'S STATE
-def deck_lines(template, loads):
-    text = template.format(wl=2, temp="25", header="header.spice", netlist="netlist.spice", loads=loads)
+def deck_lines(template, loads, options=""):
+    text = template.format(wl=2, temp="25", header="header.spice", netlist="netlist.spice", loads=loads,
+                           options=options)
     return text, [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 
@@ -302,3 +303,26 @@ def test_dtc_deck_runs_on_the_bias_block_into_real_loads():
     assert any(words[0] == "Xpfd_input" and words[1] == "divd" for words in lines)
     assert not any(words[0].upper().startswith("R") and "ib" in words[1:3] for words in lines)
     assert not any(words[0].upper().startswith("C") and "divd" in words[1:3] for words in lines)
+
+
+def test_landed_options_are_the_decks_own():
+    assert wl2.landed_options(wl2.VCO_DECK) == ".options method=trap noopiter"
+    assert wl2.landed_options(wl2.DTC_DECK) == ".options method=trap rshunt=1e12 noopiter vntol=1e-5"
+
+
+def test_landed_options_need_exactly_one_line(tmp_path):
+    none = tmp_path / "none.sp"
+    none.write_text("title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(spice.BenchError, match="0 .options lines"):
+        wl2.landed_options(none)
+    two = tmp_path / "two.sp"
+    two.write_text("title\n.options method=trap\n.options rshunt=1e12\n.end\n")
+    with pytest.raises(spice.BenchError, match="2 .options lines"):
+        wl2.landed_options(two)
+
+
+def test_copied_decks_carry_the_landed_options():
+    _, oscillator = deck_lines(wl2.OSCILLATOR, "", wl2.landed_options(wl2.VCO_DECK))
+    _, dtc = deck_lines(wl2.DTC, "", wl2.landed_options(wl2.DTC_DECK))
+    assert [".options", "method=trap", "noopiter"] in oscillator
+    assert [".options", "method=trap", "rshunt=1e12", "noopiter", "vntol=1e-5"] in dtc
