@@ -35,7 +35,7 @@ Ctap_wire tap vss {cwire*wl}
 * like the calibration taps. The header's unit diode is this branch's own
 * load, so no mirror lies between the reference and the header line, and a
 * tap of VDD/3 keeps the amplifier's offset a small share of its input.
-* Every device that sets the line is split into single-fin units, each its
+* Every device whose offset reaches the line is split into single-fin units, each its
 * own instance, so each unit's 10 mV threshold offset averages out.
 Ntail tail pbias vdd vdd pmos_lvt nfin=2 l=42n                     $ 2 uA from the core
 Npair_tap0 amp_diode tap tail vdd pmos_lvt nfin=1 l=168n           $ pair of 4 long units a side: 4 x L_min for its offset
