@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import dtc_seeds  # noqa: E402
+import duty  # noqa: E402
 import spice  # noqa: E402
 from model import calibration  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
@@ -522,6 +524,114 @@ def run_dtc(corner, name, codes):
     raise BenchError(f"DTC codes {missing} measured from no start")
 
 
+# DTC MISMATCH SEEDS
+# Every device of the DTC carries its own threshold draw, the bias block
+# nominal. One run a seed, from the reset state: the code steps through code
+# 0 and each bit alone with div low, the DAC's reset level read at the end of
+# each hold, then ends at code 255 and div releases the ramp, which passes
+# every lower code's level on its way down. Operating points of each code
+# stopped on the bias block at tt for two seeds of eight, where the run's one
+# operating point from the reset state did not. divd drives 3 fF in place of
+# the sampler and the PFD; the load moves every code's delay alike, and the
+# nominal's measured table puts it back (dtc_seeds.seed_table).
+DTC_SEED_HOLD = 1.0e-9        # the code's own settling is within 0.8 ns
+DTC_SEED_EDGE = 20e-12
+DTC_SEED_RAMP = 1.3e-9        # code 255 fires by 1.0 ns at ss -40 C
+DTC_SEED_LOAD = 3e-15
+
+
+def dtc_seed_deck(corner, seed_file=None, cell="dtc"):
+    codes = dtc_seeds.OP_CODES
+    release = len(codes) * DTC_SEED_HOLD
+    stop = release + DTC_SEED_RAMP
+    lines = head(corner, "model: DTC start levels and one ramp on a mismatch seed")
+    lines += [f".include {seed_file}"] if seed_file else []
+    lines += [
+        "xbias ib_cp ib_vtoi ib_uga ib_dtc vmid fast vdd 0 bias",
+        LOOP_STATE,
+        f"xdtc div {bus('code', 8)} ib_dtc divd vdd 0 {cell}",
+        f"vdivsrc divsrc 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + DTC_SEED_EDGE:g} 0)",
+        "Ndivp div divsrc vdd vdd pmos_lvt nfin=4 l=21n",
+        "Ndivn div divsrc 0 0 nmos_lvt nfin=4 l=21n",
+        f"cdivd divd 0 {DTC_SEED_LOAD:g}",
+        DTC_RESET,
+        ".options noopiter vntol=1e-5",
+    ]
+    for bit in reversed(range(8)):
+        points, level = [(0.0, 0.0)], 0.0
+        for index, code in enumerate(codes):
+            new_level = corner.vdd * ((code >> bit) & 1)
+            if new_level != level:
+                edge = index * DTC_SEED_HOLD
+                points += [(edge, level), (edge + DTC_SEED_EDGE, new_level)]
+                level = new_level
+        wave = " ".join(f"{time:.6g} {value:g}" for time, value in points)
+        lines.append(f"vcode{bit} code{bit} 0 pwl({wave})")
+    lines += bias_loads("ib_cp", "ib_uga")
+    lines += [".control", "set noaskquit", "save v(div) v(xdtc.ramp) v(divd) v(xdtc.start)",
+              f"tran {DTC_STEP_LIMIT:g} {stop:g} 0 {DTC_STEP_LIMIT:g}"]
+    for index, code in enumerate(codes):
+        lines.append(f"meas tran s{code} find v(xdtc.start) at={(index + 1) * DTC_SEED_HOLD - DTC_SEED_EDGE:g}")
+    lines += [f"wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "echo RUN COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_dtc_seed(corner, seed):
+    """Levels and delays of every code on one seed (0: the nominal)."""
+    name = "dtc_nominal" if seed == 0 else f"dtc_seed{seed}"
+    seed_file, cell = None, "dtc"
+    if seed:
+        text, cell = dtc_seeds.seed_netlist(duty.read_subcircuits(corner.netlist), seed)
+        seed_file = corner.folder / f"{name}.sp"
+        seed_file.write_text(text)
+    values = ngspice(corner, name, dtc_seed_deck(corner, seed_file, cell),
+                     [f"s{code}" for code in dtc_seeds.OP_CODES])
+    levels, superposition = dtc_seeds.start_levels({code: values[f"s{code}"] for code in dtc_seeds.OP_CODES})
+    time_axis, waves = spice.waveforms(corner.folder / name / "ramp.txt", ["div", "ramp", "divd"])
+    release = len(dtc_seeds.OP_CODES) * DTC_SEED_HOLD
+    after = time_axis >= release - DTC_SEED_HOLD / 2
+    leads, delay = dtc_seeds.ramp_leads(time_axis[after], waves["div"][after], waves["ramp"][after],
+                                        waves["divd"][after], corner.vmid, levels)
+    return {"levels": levels, "delays": dtc_seeds.code_delays(levels, leads, delay),
+            "superposition_v": superposition}
+
+
+def dtc_seed_tables(measured, runs):
+    """Each seed's 256 delays on the nominal's measured ones, and how far the
+    method reads the nominal's own codes measured one by one."""
+    top = 0
+    while top + 1 in measured:
+        top += 1
+    nominal = runs[0]["delays"]
+    departure = dtc_seeds.method_departure({code: measured[code] for code in range(top + 1)}, nominal)
+    superposition = max(abs(run["superposition_v"]) for run in runs.values())
+    report({"dtc_seeds_method_ps": departure * 1e12, "dtc_seeds_superposition_mv": superposition * 1e3})
+    print(f"# DTC seeds: the method's departure from the nominal's codes 0 to {top} once a line is taken out, "
+          "and code 255's level against its bits' sum, worst run", flush=True)
+    return {seed: dtc_seeds.seed_table(measured, nominal, runs[seed]["delays"]) for seed in dtc_seeds.SEEDS}
+
+
+def dtc_seed_cases(params, tables):
+    """The plant with each seed's delays, run on the noise draw of the same number."""
+    return {seed: (replace(params, dtc_t0=float(table[0]), dtc_delay=table - table[0]), seed)
+            for seed, table in tables.items()}
+
+
+def dtc_seed_figures(results, tables, figures):
+    spurs = {seed: results[seed]["spur_dbc"] for seed in dtc_seeds.SEEDS}
+    for seed in dtc_seeds.SEEDS:
+        table = tables[seed]
+        print(f"# DTC seed {seed}: spur {spurs[seed]:.2f} dBc, gain after LMS {results[seed]['gain_final']:.2f} "
+              f"codes a period, steps 63 to 64 and 127 to 128 {dtc_seeds.step_lsb(table, 64):.2f} and "
+              f"{dtc_seeds.step_lsb(table, 128):.2f} LSB, span {(table[-1] - table[0]) * 1e12:.1f} ps", flush=True)
+    figures["dtc_seeds_spur_dbc"], figures["dtc_seeds_spur_seed"] = dtc_seeds.worst_seed(spurs)
+    gains = [results[seed]["gain_final"] for seed in dtc_seeds.SEEDS]
+    figures["dtc_seeds_gain_min"], figures["dtc_seeds_gain_max"] = min(gains), max(gains)
+    figures["dtc_seeds_code_max"] = max(results[seed]["code_max"] for seed in dtc_seeds.SEEDS)
+    report(figures, ["dtc_seeds_spur_dbc", "dtc_seeds_spur_seed", "dtc_seeds_gain_min", "dtc_seeds_gain_max",
+                     "dtc_seeds_code_max"])
+
+
 DTC_COARSE = 8               # every eighth code first
 DTC_SPARE = 4                # then every code up to the larger gain and this many more
 
@@ -969,17 +1079,25 @@ def start_spur_seeds(params, range_code, band, code, gain):
     """The spur run at each of the fixed seeds, two processes at most, each
     holding a heavy slot. Returns a function that waits and gives the
     results by seed."""
+    return start_spur_cases({seed: (params, seed) for seed in SPUR_SEEDS}, range_code, band, code, gain,
+                            "spur seed")
+
+
+def start_spur_cases(cases, range_code, band, code, gain, label):
+    """The spur run of each case, a key mapped to its plant and noise seed,
+    as start_spur_seeds."""
     processes = ProcessPoolExecutor(max_workers=HEAVY_RUNS, mp_context=multiprocessing.get_context("spawn"))
     threads = ThreadPoolExecutor(max_workers=HEAVY_RUNS)
 
-    def one(seed):
+    def one(key):
+        params, seed = cases[key]
         with HEAVY:
             began = time.monotonic()
             result = processes.submit(spur_seed, params, range_code, band, code, gain, seed).result()
-            DECK_LOG.append((f"spur seed {seed}", time.monotonic() - began))
+            DECK_LOG.append((f"{label} {key}", time.monotonic() - began))
             return result
 
-    futures = {seed: threads.submit(one, seed) for seed in SPUR_SEEDS}
+    futures = {key: threads.submit(one, key) for key in cases}
 
     def wait():
         try:
@@ -1056,6 +1174,7 @@ def main():
     jobs += [(run_vco, (corner, f"vco_centre{index}", centre_points, t, 4.6e-9)) for index, t in enumerate(temps)]
     jobs += [(measure_pfd, (corner,)), (run_bias, (corner, True)),
              (ngspice, (corner, "trim", trim_deck(corner), ["trim_step"])), (run_bias, (corner, False))]
+    jobs += [(run_dtc_seed, (corner, seed)) for seed in (0,) + dtc_seeds.SEEDS]
     results = iter(parallel(jobs))
 
     threshold = next(results)["threshold"]
@@ -1072,6 +1191,7 @@ def main():
         raise BenchError(f"sampler trim does not delay REF: {trim_step:.3g} s a code")
     slow = next(results)
     bias = bias_figures(fast, slow)
+    dtc_runs = {seed: next(results) for seed in (0,) + dtc_seeds.SEEDS}
     print(f"# blocks measured: {time.time() - started:.0f} s", flush=True)
 
     # TUNING CURVES NEAR THE CENTRE FREQUENCY, AND THE DTC'S CODES IN USE
@@ -1125,6 +1245,7 @@ def main():
     delay = dtc_table(delays)
     if delay[-1] <= delay[0]:
         raise BenchError("DTC delay does not grow from code 0 to 255")
+    seed_tables = dtc_seed_tables(delays, dtc_runs)
     print(f"# tuning curves measured: {time.time() - started:.0f} s", flush=True)
 
     provisional = provisional_pump(table, cp_grid)
@@ -1161,6 +1282,8 @@ def main():
         measured = noisy(params, result["figures"])
         measured.to_json(corner.folder / "plant_noisy.json")
         waiting["seeds"] = start_spur_seeds(measured, *spur_band, spur_code, calibration.gain_start())
+        waiting["dtc_seeds"] = start_spur_cases(dtc_seed_cases(measured, seed_tables), *spur_band, spur_code,
+                                                calibration.gain_start(), "DTC seed")
         waiting["cold"] = start_cold_start(corner, measured)
         kit = phase_noise.rj_ps(result["profiles"], own)
         early = {"rj_ps": kit.total_ps, **{f"rj_{name}_ps": value for name, value in kit.by_source_ps.items()}}
@@ -1302,6 +1425,8 @@ def main():
     if "seeds" not in waiting:
         print("# spur seeds and cold start on the plant's noise stand-ins: no noise figures", flush=True)
         waiting["seeds"] = start_spur_seeds(params, *spur_band, spur_code, calibration.gain_start())
+        waiting["dtc_seeds"] = start_spur_cases(dtc_seed_cases(params, seed_tables), *spur_band, spur_code,
+                                                calibration.gain_start(), "DTC seed")
         waiting["cold"] = start_cold_start(corner, params)
     seeds, seed_error = None, None
     try:
@@ -1321,6 +1446,11 @@ def main():
     except (MeasureError, RuntimeError, ValueError) as error:
         seed_error = BenchError(f"spur seeds: {error}")
     try:
+        dtc_seed_error = None
+        dtc_seed_figures(waiting["dtc_seeds"](), seed_tables, figures)
+    except (MeasureError, dtc_seeds.MeasureError, RuntimeError, ValueError) as error:
+        dtc_seed_error = BenchError(f"DTC mismatch seeds: {error}")
+    try:
         lock_us, lock_error = finish_cold_start(corner, waiting["cold"]), None
     except BenchError as error:
         lock_us, lock_error = None, error
@@ -1339,7 +1469,7 @@ def main():
     figures["wall_minutes"] = (time.time() - started) / 60
     report(figures, ["core_minutes", "wall_minutes"])
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    errors = [error for error in (noise_error, seed_error, lock_error) if error is not None]
+    errors = [error for error in (noise_error, seed_error, dtc_seed_error, lock_error) if error is not None]
     for error in errors:
         print(f"model bench failed: {error}", file=sys.stderr)
     return 1 if errors else 0
