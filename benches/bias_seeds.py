@@ -36,9 +36,11 @@ EXTREME_SEEDS = 2
 PUMP_REFERENCE = ("Xreference", "Xreference_quarter")
 PUMP_UGA_BIAS = "Nugabias"
 PUMP_CASCODE = ("Nmirror_n", "Nmirror_p", "Ncolumn_n1", "Ncolumn_n2", "Ncopy_n", "Ntriode_n")
-# The DTC's ib diode is its whole DC load on ib_dtc. An op with the whole DTC
-# on a seed's bias failed at ss 125 C on xbias.nbias.
-DTC_DIODE = "Nib"
+# The DTC's diode units on ib, with the line's capacitor, are its whole DC
+# load on ib_dtc. An op with the whole DTC on a seed's bias failed at ss 125 C
+# on xbias.nbias.
+DTC_DIODE = "Xib"
+DTC_LINE = ("Cib",)
 
 # RING RUNS
 # 1.5 ps as the vco deck: longer steps stopped its runs on a time step too
@@ -182,9 +184,9 @@ def lines_named(subcircuits, name, wanted, prefix=None):
 
 def load_subcircuits(netlist, pump):
     """The loads on the bias outputs as subcircuits: the pump's bias lines on
-    ib and ib_uga, and the DTC's ib diode on ib."""
+    ib and ib_uga, and the DTC's diode units on ib."""
     pump_lines = lines_named(pump, "cp", PUMP_REFERENCE + PUMP_CASCODE, PUMP_UGA_BIAS)
-    diode = lines_named(netlist, "dtc", (DTC_DIODE,))
+    diode = lines_named(netlist, "dtc", DTC_LINE, DTC_DIODE)
     return "\n".join([
         ".subckt pump_bias_load ib ib_uga vdd vss wl=1", *pump_lines, ".ends pump_bias_load", "",
         ".subckt dtc_bias_load ib vdd vss wl=1", *diode, ".ends dtc_bias_load", ""])

@@ -462,6 +462,8 @@ def dtc_gain_section(run, corners):
          *[number(need(figures[c], "dtc_gain_err_post_pct", c)) for c in shown]],
         ["fractional spur at a = 1/64, worst of 8 seeds (dBc)",
          *[number(need(figures[c], "spur_dbc", c)) for c in shown]],
+        ["the same, worst of 8 mismatch seeds of the DTC (dBc)",
+         *[number(need(figures[c], "dtc_seeds_spur_dbc", c)) for c in shown]],
     ]
     return table(["Figure", *shown], lines)
 

@@ -63,14 +63,15 @@ Cdivd_clock divd_clock vss {cwire*wl}
 .ic v(xdut.run)=0 v(xdut.sense)=0 v(divd)=0
 .ic v(xsampler.q)=0 v(xsampler.qb)={vdd}
 
-* rshunt gives every node 1 TOhm to ground, 0.7 pA at most, against the
+* rshunt gives every node 100 GOhm to ground, 7 pA at most, against the
 * singular starts that the models' floating thermal nodes cause. The shunt
 * does not reach the models' internal thermal nodes, and an operating point
-* can still end in NaN at some code: with the bias block of unit devices
-* one code of 256 did so at ff -40 C, at ss -40 C or at tt -40 C under other
-* settings. noopiter (gmin stepping from the start) with vntol at 10 uV,
-* 0.02 ps on the ramp, ran every end clean (doc/notes/bias-line-mismatch.md).
-.options method=trap rshunt=1e12 noopiter vntol=1e-5
+* can still end in NaN at some code: at 1 TOhm, with the DTC's start DAC of
+* unit cells, a sample of 52 codes lost one at tt -40 C, where 100 GOhm lost
+* none. noopiter (gmin stepping from the start) with vntol at 10 uV, 0.02 ps
+* on the ramp, is needed as well (doc/notes/bias-line-mismatch.md,
+* doc/notes/dtc-dac-mismatch.md).
+.options method=trap rshunt=1e11 noopiter vntol=1e-5
 
 .control
 set noaskquit

@@ -6,8 +6,10 @@ from duty import mismatched_netlist
 
 CODES = 256
 SEEDS = tuple(range(1, 9))
-BITS = 8
-OP_CODES = (0,) + tuple(1 << bit for bit in range(BITS)) + (CODES - 1,)
+LOWER_BITS = 5                # binary; the three above switch thermometer segments
+SEGMENT = 1 << LOWER_BITS
+OP_CODES = ((0,) + tuple(1 << bit for bit in range(LOWER_BITS))
+            + tuple(SEGMENT * count for count in range(1, CODES // SEGMENT)) + (CODES - 1,))
 RAMP_CODE = CODES - 1
 # The ramp's first few mV after release carry the reset switches' kick, so the
 # levels above this much below its start are placed on the slope below it.
@@ -29,20 +31,22 @@ def seed_netlist(subcircuits, seed):
 
 # START LEVELS
 def start_levels(starts):
-    """Reset level of every code from the operating points of code 0 and each
-    bit alone: code 0's level plus each of its bits' steps. starts maps the
-    codes of OP_CODES to volts. Returns the 256 levels and code 255's op less
-    its sum of steps, in V."""
+    """Reset level of every code from the levels of each count of the upper
+    bits with the lower bits low, and of each lower bit alone: the upper
+    bits' level plus the steps of the lower bits that are high. starts maps
+    the codes of OP_CODES to volts. Returns the 256 levels and code 255's own
+    level less the one built, in V."""
     missing = [code for code in OP_CODES if code not in starts]
     if missing:
         raise MeasureError(f"no start level for codes {missing}")
     values = {code: float(starts[code]) for code in OP_CODES}
     if not all(math.isfinite(value) for value in values.values()):
         raise MeasureError("a start level is not finite")
-    steps = np.array([values[1 << bit] - values[0] for bit in range(BITS)])
     codes = np.arange(CODES)
-    bits = (codes[:, None] >> np.arange(BITS)) & 1
-    levels = values[0] + bits @ steps
+    upper = np.array([values[SEGMENT * count] for count in range(CODES // SEGMENT)])
+    steps = np.array([values[1 << bit] - values[0] for bit in range(LOWER_BITS)])
+    bits = (codes[:, None] >> np.arange(LOWER_BITS)) & 1
+    levels = upper[codes // SEGMENT] + bits @ steps
     if not levels[-1] > levels[0]:
         raise MeasureError(f"code 255 starts at {levels[-1]:.4f} V, not above code 0's {levels[0]:.4f} V")
     return levels, values[CODES - 1] - levels[-1]

@@ -526,12 +526,13 @@ def run_dtc(corner, name, codes):
 
 # DTC MISMATCH SEEDS
 # Every device of the DTC carries its own threshold draw, the bias block
-# nominal. One run a seed, from the reset state: the code steps through code
-# 0 and each bit alone with div low, the DAC's reset level read at the end of
-# each hold, then ends at code 255 and div releases the ramp, which passes
-# every lower code's level on its way down. Operating points of each code
-# stopped on the bias block at tt for two seeds of eight, where the run's one
-# operating point from the reset state did not. divd drives 3 fF in place of
+# nominal. One run a seed, from the reset state: with div low the code steps
+# through each count of the upper bits' segments and each lower bit alone,
+# the DAC's reset level read at the end of each hold, then ends at code 255
+# and div releases the ramp, which passes every lower code's level on its way
+# down. Operating points of each code stopped on the bias block at tt for two
+# seeds of eight, where the run's one operating point from the reset state
+# did not. divd drives 3 fF in place of
 # the sampler and the PFD; the load moves every code's delay alike, and the
 # nominal's measured table puts it back (dtc_seeds.seed_table).
 DTC_SEED_HOLD = 1.0e-9        # the code's own settling is within 0.8 ns

@@ -209,7 +209,7 @@ def test_loads_come_from_the_pump_and_dtc_netlists():
     pump = duty.read_subcircuits(ROOT / "blocks" / "cp.sp")
     text = bias_seeds.load_subcircuits(netlist, pump)
     names = [line.split()[0] for line in text.splitlines() if line and not line.startswith(".")]
-    assert names.count("Nib") == 1
+    assert "Cib" in names and sum(name.startswith("Xib") for name in names) >= 2
     assert {"Xreference", "Xreference_quarter", "Ncopy_n", "Ntriode_n"} <= set(names)
     assert sum(name.startswith("Nugabias") for name in names) == 4
 

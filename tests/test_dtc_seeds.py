@@ -19,12 +19,10 @@ TRIP = 0.30
 
 
 def ideal_starts(weights=None):
+    """Levels of the codes that the deck reads, from binary bit weights."""
     weights = np.ones(8) if weights is None else np.asarray(weights)
-    starts = {0: CODE0}
-    for bit in range(8):
-        starts[1 << bit] = CODE0 + STEP * (1 << bit) * weights[bit]
-    starts[255] = CODE0 + STEP * sum((1 << bit) * weights[bit] for bit in range(8))
-    return starts
+    return {code: CODE0 + STEP * sum((1 << bit) * weights[bit] for bit in range(8) if code >> bit & 1)
+            for code in dtc_seeds.OP_CODES}
 
 
 def ramp_run(top, release=1e-9, kick=0.0, step=0.5e-12, slope=SLOPE, stop=3e-9, fires=True):
@@ -51,6 +49,20 @@ def test_start_levels_carry_of_a_heavy_bit():
     levels, _ = dtc_seeds.start_levels(ideal_starts(weights))
     assert (levels[64] - levels[63]) / STEP == pytest.approx(33.0, rel=1e-9)
     assert (levels[65] - levels[64]) / STEP == pytest.approx(1.0, rel=1e-9)
+
+
+def test_start_levels_one_segment_off():
+    """Segment 2 (the third 32 LSB of the upper bits) 4 LSB heavy: codes 96
+    to 255 carry it, codes below do not."""
+    starts = ideal_starts()
+    for code in dtc_seeds.OP_CODES:
+        if code >= 96:
+            starts[code] += 4 * STEP
+    levels, superposition = dtc_seeds.start_levels(starts)
+    assert (levels[96] - levels[95]) / STEP == pytest.approx(5.0, rel=1e-9)
+    assert (levels[64] - levels[63]) / STEP == pytest.approx(1.0, rel=1e-9)
+    assert (levels[127] - levels[96]) / STEP == pytest.approx(31.0, rel=1e-9)
+    assert superposition == pytest.approx(0.0, abs=1e-12)
 
 
 def test_start_levels_superposition_sign():

@@ -307,7 +307,7 @@ def test_dtc_deck_runs_on_the_bias_block_into_real_loads():
 
 def test_landed_options_are_the_decks_own():
     assert wl2.landed_options(wl2.VCO_DECK) == ".options method=trap noopiter"
-    assert wl2.landed_options(wl2.DTC_DECK) == ".options method=trap rshunt=1e12 noopiter vntol=1e-5"
+    assert wl2.landed_options(wl2.DTC_DECK) == ".options method=trap rshunt=1e11 noopiter vntol=1e-5"
 
 
 def test_landed_options_need_exactly_one_line(tmp_path):
@@ -325,4 +325,4 @@ def test_copied_decks_carry_the_landed_options():
     _, oscillator = deck_lines(wl2.OSCILLATOR, "", wl2.landed_options(wl2.VCO_DECK))
     _, dtc = deck_lines(wl2.DTC, "", wl2.landed_options(wl2.DTC_DECK))
     assert [".options", "method=trap", "noopiter"] in oscillator
-    assert [".options", "method=trap", "rshunt=1e12", "noopiter", "vntol=1e-5"] in dtc
+    assert [".options", "method=trap", "rshunt=1e11", "noopiter", "vntol=1e-5"] in dtc
