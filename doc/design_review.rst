@@ -519,6 +519,13 @@ says "logic bench", the case is in ``tb/test_logic.py`` and runs in the
        0.080, 0.060 and 0.125 deg and 1.46, 1.50 and 1.57 % on rj at tt, ss
        and ff (check run of 13ec6b4); ``tests/test_model_crosscheck.py`` on
        the cases in ``tests/cases/`` (model bench at a74957c and c152d47).
+   * - N27
+     - One device a bit in the DTC's start DAC: mismatch spur -10.5 dBc.
+     - high
+     - Binary bits of 2-LSB units, degenerated 0.15 V
+       (``doc/notes/dtc-dac-mismatch.md``).
+     - ``fractional_spur_dtc_seeds`` met: -43.8, -36.9, -42.6 dBc (check
+       run of 2db47e2).
    * - N28
      - Bias mismatch moves the header line 50 mV sigma, ib_dtc 31 to 45 %.
      - high

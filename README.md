@@ -40,8 +40,8 @@ design and is never trimmed.
 
 ## Results
 
-The figures below come from the check run of commit 41396ef: `.ci/run` on a
-clean clone with an empty HOME, 23 December 2026. pytest passed (773, with 6
+The figures below come from the check run of commit 2db47e2: `.ci/run` on a
+clean clone with an empty HOME, 23 December 2026. pytest passed (797, with 6
 listed misses), and `signoff run` ended `SIGNOFF OPEN` with every failed
 item in `signoff/pending`. Every circuit figure is from transistors on the
 schematic, since nothing is drawn on ASAP7. Model figures come from the sampled and linear model, with
@@ -57,35 +57,37 @@ figure's source.
 | highest band frequency (GHz), -40 / 125 C | >= 8.0 | 13.20 / 12.13 | 9.641 / 8.892 | 17.86 / 16.24 | transistors, vco deck | met, 11.2 % over at ss 125 C |
 | least band overlap (%), -40 / 125 C | >= 30 | 54.4 / 45.7 | 44.5 / 34.2 | 63.2 / 56.2 | transistors, vco deck | met |
 | the same three with wire loads doubled | as above | 4.289, 12.11, 46.1 | 2.926, 8.875, 34.5 | 6.379, 16.21, 56.5 | transistors, wl2 bench, worst end | met |
-| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 0.979 | 1.245 | 0.817 | model, from `.noise` and impulse sensitivity | met |
-| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 1.303 | 1.672 | 1.087 | model | met |
-| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -50.81 | -48.69 | -52.95 | model | met |
+| random jitter, 10 kHz to 100 MHz (ps rms) | <= 5 (stretch 4) | 0.769 | 0.984 | 0.694 | model, from `.noise` and impulse sensitivity | met |
+| the same with excess channel noise, NTNOI = 2 (ps rms) | <= 5 | 0.992 | 1.285 | 0.908 | model | met |
+| fractional spur at a = 1/64, worst of 8 seeds (dBc) | <= -35 | -51.52 | -50.98 | -52.36 | model | met |
+| the same, worst of 8 mismatch seeds of every DTC device (dBc) | <= -35 | -43.77 | -36.89 | -42.55 | model on transistor start levels and ramps | met, 1.9 dB to spare at ss |
 | phase margin, worst pairing and draw (deg) | >= 55 | 65.96 | 66.99 | 63.74 | model | met |
 | loop bandwidth at the worst count draw (MHz) | 3.6 to 4.4 at tt | 4.329 | | | model | met |
 | lock from cold start (us) | <= 40 | 34.80 | 36.44 | 36.44 | model around the RTL in cocotb | met |
-| DTC gain error before / after LMS (%) | reported | 6.43 / 0.36 | 52.61 / 0.28 | 30.95 / 0.19 | model, worst of 8 seeds after | |
-| DTC span (ps), -40 / 125 C | >= 160 | 308.8 / 310.3 | 440.6 / 443.4 | 201.3 / 202.0 | transistors, dtc deck on the bias block's `ib_dtc` | met |
-| DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.20 / 0.12 | 0.36 / 0.49 | 0.01 / 0.05 | transistors, dtc deck | met |
-| DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.6 | 0.6 / 0.7 | 0.4 / 0.6 | transistors, dtc deck | met |
+| DTC gain error before / after LMS (%) | reported | 6.00 / 0.34 | 51.82 / 0.31 | 31.19 / 0.14 | model, worst of 8 seeds after | |
+| DTC span (ps), -40 / 125 C | >= 160 | 308.2 / 309.1 | 439.8 / 441.7 | 200.8 / 201.1 | transistors, dtc deck on the bias block's `ib_dtc` | met |
+| DTC INL bow (ps), -40 / 125 C | <= 0.7 | 0.04 / 0.04 | 0.17 / 0.21 | 0.11 / 0.16 | transistors, dtc deck | met |
+| DTC code settling (ns), -40 / 125 C | <= 0.8 | 0.4 / 0.4 | 0.6 / 0.7 | 0.1 / 0.3 | transistors, dtc deck | met |
 | output duty at 7.96 GHz, 32 seeds, both window ends (%) | 47 to 53 | 48.83 to 52.04 | 48.36 to 51.35 | 48.94 to 52.27 | transistors, duty bench | met |
 | bias block mismatch, 32 seeds: fastest setting's least / slowest setting's greatest frequency (GHz), worse end | >= 8.0 / <= 7.0 | 11.65 / 4.52 | 8.51 / 3.09 | 15.66 / 6.70 | transistors, bias_seeds bench | met |
-| the same seeds: DTC t0 greatest / span least (ps), worse end | <= 674 / >= 160 | 443 / 308 | 649 / 439 | 291 / 201 | transistors, bias_seeds bench | met |
+| the same seeds: DTC t0 greatest / span least (ps), worse end | <= 674 / >= 160 | 397 / 308 | 580 / 439 | 263 / 201 | transistors, bias_seeds bench | met |
 | loop locks (settling run), 1 = yes | 1 | 1 | 1 | 1 | transistors, behavioural ring and divider, RTL in d_cosim | met |
 | model agreement over 80 cycles (%) | <= 20 | 7.08 | 8.79 | 7.15 | settling run against the model | met |
 | every cycle's count right, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
 | correction sign, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.30 | 3.85 | 5.86 | transistors, paired runs | met |
+| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.33 | 3.87 | 5.90 | transistors, paired runs | met |
 | PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, out of reach |
 | least span of all 64 settings (GHz), -40 / 125 C | >= 0.45 | 0.551 / 0.464 | 0.345 / 0.299 | 0.868 / 0.706 | transistors, vco deck | missed at ss, out of reach |
 | logic bench: failures, cases | 0, >= 8 | 0, 35 | | | RTL in Icarus around the sampled model | met |
 | routed logic: violations, setup and hold slack slow / fast (ns) | 0, >= 0 | 0; +0.108, +0.034 / +0.643, +0.020 | | | routed logic, OpenROAD flow at the slow and fast libraries, 5 % derate | met |
 | logic power at 312.5 MHz, SSC on (mW) | reported | 1.139 | | | routed logic, activity from a gate-level run | |
-| total power, analog and logic (mW) | <= 32 | 4.44 | | | goal, the two rows above | met |
+| total power, analog and logic (mW) | <= 32 | 4.47 | | | goal, the two rows above | met |
 
-Jitter is worst at ss (1.245 ps, 1.672 ps with excess channel noise), where
-the DTC's start delay is longest (484 ps in the dtc deck at ss -40 C against
-200 ps at ff 125 C) and its ramp's noise with it. The DTC's jitter an edge
-(finding N23, 2.4 to 5.3 ps) is the largest open item after the release.
+Jitter is worst at ss (0.984 ps, 1.285 ps with excess channel noise), where
+the DTC's start delay is longest (448 ps in the dtc deck at ss -40 C against
+193 ps at ff 125 C) and its ramp's noise with it. The DTC's jitter an edge
+(finding N23, 1.1 to 3.0 ps against 1 ps) is the largest open item after the
+release.
 
 The loop's four rows are met at every corner. At ff the all-transistor decks
 put a PWL corner every picosecond over the 60 to 200 ps after each reference
@@ -119,6 +121,15 @@ rows are met at every corner and end (`doc/notes/bias-line-mismatch.md`).
 `ib_uga`, the pump amplifiers' bias, still spreads 24 to 38 % (pending
 `bias-uga-mismatch`).
 
+The DTC's start DAC is judged under mismatch in the model bench: 8 fixed
+seeds of 10 mV on every DTC device with the bias block nominal, each seed's
+code curve from its own start levels and ramp on transistors, through the
+spur run at a = 1/64 with LMS. Every bit is built of 2-LSB unit cells, each
+its own instance over 0.15 V of source resistance, so a unit moves about 5 %
+for 10 mV where a bit of one device moved 23 to 40 %. The worst seed gives
+-43.77, -36.89 and -42.55 dBc at tt, ss and ff against -35; at ss that is
+1.9 dB to spare (`doc/notes/dtc-dac-mismatch.md`).
+
 Missed, and listed in `signoff/pending`: the PFD reset pulse at ss and the
 span of all 64 band settings at ss, each out of reach after three recorded
 attempts (`doc/notes/pfd-reset-out-of-reach.md`,
@@ -132,33 +143,36 @@ OPEN` with only those two rows open, each standing on its three attempts
 
 | bench | wall (min) at tt, ss, ff | core-minutes |
 |---|---|---|
-| loop | 26.9, 25.9, 27.8 | 36.1, 35.5, 44.3 |
-| duty | 14.3, 14.9, 15.5 | 8.0, 8.4, 9.5 |
-| model | 11.6, 10.9, 11.3 | 12.3, 11.9, 11.8 |
-| vco, six runs | 4.7 to 7.9 each | at most the wall time |
-| dtc, six runs | 4.2 to 6.6 each | at most the wall time |
-| wl2 | 4.1, 5.3, 3.4 | 5.4, 7.0, 4.5 |
-| bias_seeds, six runs | 1.6 to 2.2 each | 1.3 to 1.5 each |
-| div, cp, cp_pulse, sampler | 2.5 to 5.2 each | at most the wall time |
-| logic | 4.8 | 6.5 |
-| flow, six threads | 14.1 | 32.0 |
+| loop | 40.0, 38.6, 40.4 | 51.3, 49.2, 59.3 |
+| model | 26.4, 25.2, 26.1 | 26.2, 26.0, 25.9 |
+| duty | 16.3, 18.7, 18.7 | 9.4, 10.3, 10.3 |
+| vco, six runs | 3.3 to 8.3 each | at most the wall time |
+| dtc, six runs | 8.2 to 12.5 each | at most the wall time |
+| wl2 | 4.7, 6.2, 3.9 | 5.9, 7.9, 4.8 |
+| bias_seeds, six runs | 2.4 to 4.0 each | 2.0 to 2.5 each |
+| div, cp, cp_pulse, sampler | 2.1 to 4.8 each | at most the wall time |
+| logic | 4.8 | 7.3 |
+| flow, six threads | 14.7 | 34.3 |
 
-These come from the check run of 41396ef (`benches/run_times.py` on its run
-folders), at a load of up to 14 on eight cores. `.ci/run` took 52.8 minutes
-and 378 core-minutes: 42.8 minutes for the spec check, whose flow bench
-starts last, at minute 28.7, and 9.2 for the faults check, which reruns the
-flow and the model bench at tt. The run before it, on b85eee8, took 66.1
-minutes and 457 core-minutes. Both are over the 45-minute budget and the
-aims of 30 minutes and 240 core-minutes (`ci-time`, `doc/notes/ci-time.md`).
-Every bench ended within half its `minutes`.
+These come from the check run of 2db47e2 (`benches/run_times.py` on its run
+folders), at a load of up to 17 on eight cores. `.ci/run` took 71.2 minutes
+and 526 core-minutes: 58.6 minutes for the spec check, whose flow bench
+starts last, at minute 44.0, and 11.5 for the faults check, which reruns the
+flow and the model bench at tt. The start DAC of unit cells lengthened every
+run that holds the DTC on transistors: the dtc deck and the model bench's
+core-minutes about twice, the loop 1.3 to 1.4 times. The run of 41396ef took 52.8 minutes and 378
+core-minutes. Both are over the 45-minute budget and the aims of 30 minutes
+and 240 core-minutes (`ci-time`, `doc/notes/ci-time.md`). Every bench ended
+within two thirds of its `minutes`; the model bench's time-out is now 60
+minutes.
 
 Phase noise by source at ss, the worst corner for jitter, from the model
-bench at ss in the check run of 41396ef (`make sheet`,
+bench at ss in the check run of 2db47e2 (`make sheet`,
 `benches/plot_all.py`):
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-Tuning curves at tt (vco deck, check run of 41396ef); those at ss and ff,
+Tuning curves at tt (vco deck, check run of 2db47e2); those at ss and ff,
 the lock transients and the cold start are in the datasheet:
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)

@@ -209,3 +209,15 @@ the last run's 457 core-minutes but over 333, and still over the 45-minute
 budget and the aims of 30 minutes and 240 core-minutes. Which part of the
 fall from 457 the decks' options made, and which the machine's load, was
 not traced.
+
+The run of 2db47e2, on a clean clone with an empty HOME, carried the DTC's
+start DAC of unit cells (192 transistors where there were 53,
+`dtc-dac-mismatch.md`) and the model bench's 8 DTC mismatch seeds. It took
+71.2 minutes and 526 core-minutes: the spec check 58.6 minutes (loop 40.0,
+38.6 and 40.4 minutes and 51.3, 49.2 and 59.3 core-minutes at tt, ss and ff;
+the model bench about 26 core-minutes a corner where it took about 12; the
+dtc deck's runs 8.2 to 12.5 minutes where they took 4.2 to 6.6; the flow
+14.7 minutes and 34.3 core-minutes from minute 44.0) and the faults check
+11.5. Every run that holds the DTC on transistors grew with its devices. A
+DAC of fewer units with more source resistance would cost fewer devices; it
+was not priced here.

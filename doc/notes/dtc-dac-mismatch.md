@@ -96,3 +96,11 @@ The dtc deck at all six ends, no failed code: span 308.2 / 309.1, 439.8 /
 -40 C). The DTC's jitter an edge in the model bench fell from 3.64, 5.32 and
 2.40 ps to 1.73, 2.99 and 1.08 ps at tt, ss and ff, since the degenerated
 units carry less channel noise into the ramp.
+
+## Check run
+
+The check run of 2db47e2 (`.ci/run` on a clean clone with an empty HOME)
+gave the same figures: `fractional_spur_dtc_seeds` -43.77, -36.89 and -42.55
+dBc at tt, ss and ff, every dtc, bias_seeds, wl2 and loop row as before, and
+`SIGNOFF OPEN` on the two rows out of reach. It took 71.2 minutes and 526
+core-minutes where the run of 41396ef took 52.8 and 378 (`ci-time.md`).
