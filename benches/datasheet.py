@@ -489,7 +489,7 @@ def power_section(run, corners):
         folder = bench_folders(run, "loop", corner).get(None)
         value = printed(folder / "command.log").get("power_mw") if folder else None
         cells.append(number(value) if value is not None else "not run")
-    lines.append(["every analog block", "loop bench, paired transistor runs, SSC on", *cells])
+    lines.append(["every analog block", "loop bench, paired transistor runs, SSC on, at the bench's own ring setting", *cells])
     return table(["Block", "Measured by", *[f"{corner} (mW)" for corner in shown]], lines)
 
 

@@ -33,7 +33,10 @@ range scales both headers beside the 16 capacitor bands. The pump's 6-bit
 current follows VDD/R of the filter's resistor kind, and the logic calibrates
 it from a K_vco count at the hold taps. The pump's replica servo integrates on
 its own Miller capacitor, so UP and DN match within 0.8 % over the tuning
-window at every corner. The output buffer has equal-depth true and complement
+window at code 32 at every corner, the one code that the cp deck sweeps over
+the window. At the higher codes that the calibration can pick the mismatch
+is larger, and a one-off measurement on the pump's bias block put code 63
+over the block's 5 % budget at ss. The output buffer has equal-depth true and complement
 paths and an always-on duty-cycle corrector, which averages the two outputs
 and feeds their difference back to the buffer's input bias. It is part of the
 design and is never trimmed.
@@ -75,13 +78,13 @@ figure's source.
 | model agreement over 80 cycles (%) | <= 20 | 7.08 | 8.79 | 7.15 | settling run against the model | met |
 | every cycle's count right, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
 | correction sign, paired runs | 1 | 1 | 1 | 1 | transistors, every block, RTL in d_cosim | met |
-| power, analog blocks with SSC on (mW) | <= 32 at tt | 3.33 | 3.87 | 5.90 | transistors, paired runs | met |
+| power, analog blocks with SSC on (mW), ring at range 0, band 0 at tt; a setting with more band capacitance, which the logic's search can pick, draws more | <= 32 at tt | 3.33 | 3.87 | 5.90 | transistors, paired runs at the loop bench's own setting | met |
 | PFD reset pulse (ps) | 15 to 20 | 19.67 | 25.31 | 15.27 | transistors, pfd deck | missed at ss, out of reach |
 | least span of all 64 settings (GHz), -40 / 125 C | >= 0.45 | 0.551 / 0.464 | 0.345 / 0.299 | 0.868 / 0.706 | transistors, vco deck | missed at ss, out of reach |
 | logic bench: failures, cases | 0, >= 8 | 0, 35 | | | RTL in Icarus around the sampled model | met |
 | routed logic: violations, setup and hold slack slow / fast (ns) | 0, >= 0 | 0; +0.108, +0.034 / +0.643, +0.020 | | | routed logic, OpenROAD flow at the slow and fast libraries, 5 % derate | met |
 | logic power at 312.5 MHz, SSC on (mW) | reported | 1.139 | | | routed logic, activity from a gate-level run | |
-| total power, analog and logic (mW) | <= 32 | 4.47 | | | goal, the two rows above | met |
+| total power, analog and logic (mW), ring at range 0, band 0 | <= 32 | 4.47 | | | goal, the two rows above | met |
 
 Jitter is worst at ss (0.984 ps, 1.285 ps with excess channel noise), where
 the DTC's start delay is longest (448 ps in the dtc deck at ss -40 C against
