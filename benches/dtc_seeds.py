@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from duty import mismatched_netlist
+from duty import crossings, mismatched_netlist
 
 CODES = 256
 SEEDS = tuple(range(1, 9))
@@ -10,7 +10,6 @@ LOWER_BITS = 5                # binary; the three above switch thermometer segme
 SEGMENT = 1 << LOWER_BITS
 OP_CODES = ((0,) + tuple(1 << bit for bit in range(LOWER_BITS))
             + tuple(SEGMENT * count for count in range(1, CODES // SEGMENT)) + (CODES - 1,))
-RAMP_CODE = CODES - 1
 # The ramp's first few mV after release carry the reset switches' kick, so the
 # levels above this much below its start are placed on the slope below it.
 KICK_MARGIN_V = 0.01
@@ -53,12 +52,6 @@ def start_levels(starts):
 
 
 # RAMP
-def rises(time, voltage, level):
-    above = voltage >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - voltage[index]) * (time[index + 1] - time[index]) / (voltage[index + 1] - voltage[index])
-
-
 def ramp_leads(time, div, ramp, divd, level, starts):
     """Time from the ramp passing each start level to divd's edge, and the
     delay of the run's own code (div's rise to divd's rise). One run from
@@ -72,8 +65,8 @@ def ramp_leads(time, div, ramp, divd, level, starts):
         raise MeasureError("ramp run too short or its columns unequal")
     if not np.all(np.isfinite(np.stack([time, div, ramp, divd]))) or np.any(np.diff(time) <= 0):
         raise MeasureError("ramp run not finite or its time not rising")
-    release = rises(time, div, level)
-    fire = rises(time, divd, level)
+    release = crossings(time, div, level, True)
+    fire = crossings(time, divd, level, True)
     if release.size != 1:
         raise MeasureError(f"{release.size} div rises in the ramp run, expected 1")
     fire = fire[fire > release[0]]

@@ -532,10 +532,11 @@ def run_dtc(corner, name, codes):
 # and div releases the ramp, which passes every lower code's level on its way
 # down. Operating points of each code stopped on the bias block at tt for two
 # seeds of eight, where the run's one operating point from the reset state
-# did not. divd drives 3 fF in place of
-# the sampler and the PFD; the load moves every code's delay alike, and the
-# nominal's measured table puts it back (dtc_seeds.seed_table).
+# did not. divd drives 3 fF in place of the sampler and the PFD; the load
+# moves every code's delay alike, and the nominal's measured table puts it
+# back (dtc_seeds.seed_table).
 DTC_SEED_HOLD = 1.0e-9        # the code's own settling is within 0.8 ns
+DTC_SEED_RELEASE = len(dtc_seeds.OP_CODES) * DTC_SEED_HOLD
 DTC_SEED_EDGE = 20e-12
 DTC_SEED_RAMP = 1.3e-9        # code 255 fires by 1.0 ns at ss -40 C
 DTC_SEED_LOAD = 3e-15
@@ -543,7 +544,7 @@ DTC_SEED_LOAD = 3e-15
 
 def dtc_seed_deck(corner, seed_file=None, cell="dtc"):
     codes = dtc_seeds.OP_CODES
-    release = len(codes) * DTC_SEED_HOLD
+    release = DTC_SEED_RELEASE
     stop = release + DTC_SEED_RAMP
     lines = head(corner, "model: DTC start levels and one ramp on a mismatch seed")
     lines += [f".include {seed_file}"] if seed_file else []
@@ -573,7 +574,7 @@ def dtc_seed_deck(corner, seed_file=None, cell="dtc"):
               f"tran {DTC_STEP_LIMIT:g} {stop:g} 0 {DTC_STEP_LIMIT:g}"]
     for index, code in enumerate(codes):
         lines.append(f"meas tran s{code} find v(xdtc.start) at={(index + 1) * DTC_SEED_HOLD - DTC_SEED_EDGE:g}")
-    lines += [f"wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "echo RUN COMPLETE", ".endc", ".end"]
+    lines += ["wrdata ramp.txt v(div) v(xdtc.ramp) v(divd)", "echo RUN COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -589,8 +590,7 @@ def run_dtc_seed(corner, seed):
                      [f"s{code}" for code in dtc_seeds.OP_CODES])
     levels, superposition = dtc_seeds.start_levels({code: values[f"s{code}"] for code in dtc_seeds.OP_CODES})
     time_axis, waves = spice.waveforms(corner.folder / name / "ramp.txt", ["div", "ramp", "divd"])
-    release = len(dtc_seeds.OP_CODES) * DTC_SEED_HOLD
-    after = time_axis >= release - DTC_SEED_HOLD / 2
+    after = time_axis >= DTC_SEED_RELEASE - DTC_SEED_HOLD / 2
     leads, delay = dtc_seeds.ramp_leads(time_axis[after], waves["div"][after], waves["ramp"][after],
                                         waves["divd"][after], corner.vmid, levels)
     return {"levels": levels, "delays": dtc_seeds.code_delays(levels, leads, delay),
@@ -600,9 +600,7 @@ def run_dtc_seed(corner, seed):
 def dtc_seed_tables(measured, runs):
     """Each seed's 256 delays on the nominal's measured ones, and how far the
     method reads the nominal's own codes measured one by one."""
-    top = 0
-    while top + 1 in measured:
-        top += 1
+    top = measured_top(measured)
     nominal = runs[0]["delays"]
     departure = dtc_seeds.method_departure({code: measured[code] for code in range(top + 1)}, nominal)
     superposition = max(abs(run["superposition_v"]) for run in runs.values())
@@ -654,12 +652,18 @@ def dtc_fine_codes(coarse, frequency, start_gain=0.0):
     return list(range(min(DTC_CODES, int(math.ceil(top)) + 1)))
 
 
-def read_past_measured(highest, measured):
-    """Fails when the spur runs read a DTC code above the codes measured one
-    by one, where the table is only interpolated."""
+def measured_top(measured):
+    """The last code of the run of codes measured one by one from code 0."""
     top = 0
     while top + 1 in measured:
         top += 1
+    return top
+
+
+def read_past_measured(highest, measured):
+    """Fails when the spur runs read a DTC code above the codes measured one
+    by one, where the table is only interpolated."""
+    top = measured_top(measured)
     if highest > top:
         raise BenchError(f"the spur runs read DTC code {highest}, above code {top}, the last "
                          "of the codes measured one by one")
@@ -1446,8 +1450,8 @@ def main():
         print(f"# the spur runs read DTC codes up to {highest}, measured one by one up to {top}", flush=True)
     except (MeasureError, RuntimeError, ValueError) as error:
         seed_error = BenchError(f"spur seeds: {error}")
+    dtc_seed_error = None
     try:
-        dtc_seed_error = None
         dtc_seed_figures(waiting["dtc_seeds"](), seed_tables, figures)
     except (MeasureError, dtc_seeds.MeasureError, RuntimeError, ValueError) as error:
         dtc_seed_error = BenchError(f"DTC mismatch seeds: {error}")
